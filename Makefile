@@ -1,0 +1,54 @@
+# Inductive-coupling die-to-die data slice on ASAP7
+
+PYTHON ?= python3
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
+LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(LEVELS:%=$(BUILD)/spice/%.sp)
+XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
+
+.PHONY: all netlists corners sim test lane clean
+.DELETE_ON_ERROR:
+
+all: netlists corners
+
+netlists: $(NETLISTS)
+
+# Corner headers and ngspice start-up file for design benches
+corners: $(BUILD)/corners/tt.spice
+$(BUILD)/corners/tt.spice: signoff/slice.limits.toml tools/corner_header.py
+	$(PYTHON) tools/corner_header.py $< $(BUILD)/corners
+
+# Run one design bench: make sim DECK=benches/tb_rx_cmp.sp
+NGSPICE := SPICE_USERINIT_DIR=$(abspath $(BUILD)/corners) ngspice -b
+sim: all
+	$(NGSPICE) $(DECK)
+
+# Leaf cells from xschem, with wire loads added
+$(BUILD)/netlist/%.spice: xschem/cells/%.sch $(wildcard xschem/devices/*.sym) tools/wire_load.py
+	@mkdir -p $(BUILD)/xschem $(BUILD)/netlist "$${HOME:-/tmp}/.xschem"
+	$(XSCHEM) -o $(BUILD)/xschem -N $*.spice $<
+	@test -s $(BUILD)/xschem/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	$(PYTHON) tools/wire_load.py $(BUILD)/xschem/$*.spice $@
+
+# Hand-written levels above the leaf cells
+$(BUILD)/spice/%.sp: spice/%.sp tools/wire_load.py
+	@mkdir -p $(BUILD)/spice
+	$(PYTHON) tools/wire_load.py $< $@
+
+# Project tests: build everything, then the unit tests
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# The lane at the typical corner, 43 um, two aggressors, 8 Gb/s
+LANE_DIR := $(BUILD)/lane/tt
+lane: all
+	@mkdir -p $(LANE_DIR)
+	cat $(CELLS:%=$(BUILD)/netlist/%.spice) > $(LANE_DIR)/cells.spice
+	SPICE_USERINIT_DIR=$(abspath $(BUILD)/corners) SIGNOFF_HEADER=$(abspath $(BUILD)/corners/tt.spice) \
+	SIGNOFF_NETLIST=$(abspath $(LANE_DIR)/cells.spice) SIGNOFF_DIR=$(abspath $(LANE_DIR)) SIGNOFF_CORNER=tt \
+	SIGNOFF_VDD=0.70 SIGNOFF_DISTANCE_UM=43 SIGNOFF_NEIGHBOURS=2 SIGNOFF_RATE_GBPS=8 SIGNOFF_WIRE_SCALE=1.0 \
+	$(PYTHON) -m lane.run
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,121 @@
+"""Lane measurements"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform that is missing, garbled or too short to measure."""
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first line names no time column")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, the header has {len(header)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {"time": data[:, 0], **{name: data[:, header.index(name)] for name in names}}
+
+
+def crossings(time, value, level, rising=None):
+    """Times where value crosses level, by linear interpolation; rising True or False keeps one direction."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def eye_window(time, value, level, ui, start, stop, reference=0.0, least=8):
+    """Width of the eye at one level, and the phase of its centre after the reference time.
+
+    Every crossing inside [start, stop] is folded into one unit interval. The eye is the largest arc
+    of that interval that no crossing falls in, so a glitch inside the eye narrows it.
+    """
+    times = crossings(time, value, level)
+    times = times[(times >= start) & (times <= stop)]
+    if len(times) < least:
+        raise MeasureError(f"{len(times)} crossings of {level:g} between {start:g} and {stop:g}, fewer than {least}")
+    phases = np.sort(np.mod(times - reference, ui))
+    gaps = np.diff(np.append(phases, phases[0] + ui))
+    widest = int(np.argmax(gaps))
+    centre = math.fmod(phases[widest] + gaps[widest] / 2, ui)
+    return float(gaps[widest]), float(centre)
+
+
+def sample_words(time, clock, outputs, level, start, least=1):
+    """The bits on the outputs at each rising crossing of clock after start, earliest output first.
+
+    A bit within 30% of the swing around the level at that instant is unknown (None).
+    """
+    edges = crossings(time, clock, level, rising=True)
+    edges = edges[edges >= start]
+    if len(edges) < least:
+        raise MeasureError(f"{len(edges)} clock edges after {start:g}, fewer than {least}")
+    bits = []
+    band = 0.3 * level
+    for edge in edges:
+        for output in outputs:
+            value = float(np.interp(edge, time, output))
+            bits.append(None if abs(value - level) < band else int(value > level))
+    return bits
+
+
+def compare_bits(received, sent, least):
+    """Errors of the received bits against the sent ones at the best latency.
+
+    The latency is searched over every shift that keeps the received bits inside the sent sequence.
+    An unknown received bit is always an error. Returns errors, bits compared and the shift.
+    """
+    count = len(received)
+    if count < least:
+        raise MeasureError(f"{count} received bits, fewer than {least}")
+    if len(sent) < count:
+        raise MeasureError(f"{len(sent)} sent bits, fewer than the {count} received")
+    sent = np.array(sent, dtype=int)
+    known = np.array([bit is not None for bit in received])
+    values = np.array([bit if bit is not None else 0 for bit in received], dtype=int)
+    best = None
+    for shift in range(len(sent) - count + 1):
+        errors = int(np.sum((values != sent[shift:shift + count]) | ~known))
+        if best is None or errors < best[0]:
+            best = (errors, shift)
+    return best[0], count, best[1]
+
+
+def energy_per_bit(time, currents, vdd, start, stop, rate):
+    """Energy per bit in joules from supply currents in amperes, drawn from the supply, over [start, stop]."""
+    if stop <= start:
+        raise MeasureError("the energy window is empty")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the run covers {time[0]:g} to {time[-1]:g}, not the window {start:g} to {stop:g}")
+    grid = np.linspace(start, stop, 20001)
+    total = sum(np.interp(grid, time, current) for current in currents)
+    return float(np.trapezoid(total, grid) / (stop - start) * vdd / rate)

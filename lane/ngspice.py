@@ -1,0 +1,32 @@
+"""Batch ngspice runs"""
+import re
+import subprocess
+from pathlib import Path
+
+FAILURE = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                     r"no such command|unable to open|undefined parameter|too (few|many) parameters for subcircuit|"
+                     r"can't find model|unknown subckt|could not find")
+
+
+class SimulationError(Exception):
+    """An ngspice run that did not finish cleanly."""
+
+
+def run(deck, folder, name, minutes=30):
+    """Write the deck into folder, run it in batch mode there, and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path} ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [match.group(0).strip() for match in FAILURE.finditer(text)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{path}: exit {done.returncode}, {bad[:3]}; see {log}")
+    return text
