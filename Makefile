@@ -7,10 +7,10 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(LEVELS:%=$(BUILD)/spice/%.sp)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 
-.PHONY: all netlists corners sim test lane clean
+.PHONY: all netlists corners coil budget sim test lane clean
 .DELETE_ON_ERROR:
 
-all: netlists corners
+all: netlists corners coil
 
 netlists: $(NETLISTS)
 
@@ -35,6 +35,14 @@ $(BUILD)/netlist/%.spice: xschem/cells/%.sch $(wildcard xschem/devices/*.sym) to
 $(BUILD)/spice/%.sp: spice/%.sp tools/wire_load.py
 	@mkdir -p $(BUILD)/spice
 	$(PYTHON) tools/wire_load.py $< $@
+
+# Coil tables, and the link budget with its plot (both committed in doc/)
+coil: $(BUILD)/coil/done
+$(BUILD)/coil/done: model/coil.py
+	$(PYTHON) model/coil.py tables -o $(BUILD)/coil
+	@touch $@
+budget: model/coil.py model/link_budget.py model/levels.py
+	$(PYTHON) model/link_budget.py -o doc/link_budget.rst --plot doc/coil_coupling.png
 
 # Project tests: build everything, then the unit tests
 test: all

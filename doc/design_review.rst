@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan of the slice was reviewed before any circuit was designed, by reading and arithmetic only. Each
+finding below showed a failing case, and the plan was changed as the fix column says. No limit of the
+specification was changed. The last column names the test or run that covers the finding today, or says
+plainly that nothing covers it yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With every neighbour switching on the same edges and the clock coil beside four lanes, an edge lane
+       of a 3 x 3 tile sees a crosstalk share of about 0.39 at 43 um, which leaves a 3% voltage window at
+       best; at 59 um the share passes 0.5 and no level works.
+     - blocks
+     - One row of nine coils, alternate coils launched half a UI apart (two launch groups). The voltage
+       budget is held lane by lane from the coil model's full matrix.
+     - The link-budget table (``doc/link_budget.rst``, from ``model/link_budget.py``) and the ``lane``
+       bench, which drives both neighbours of D2 from group B with the clock coil in its place.
+   * - R2
+     - The first lobe is bounded by f x VDD x M / Ltx, about 42 to 60 mV at 43 um on the slow corner,
+       not the 129 mV of the first estimate.
+     - blocks
+     - Coils sized from the coil model, Vp budgeted as f x VDD x M / Ltx, hysteresis lowered to 25 mV
+       with a finer trim.
+     - ``tests/test_coil.py`` (closed-form inductances) and the link-budget table.
+   * - R3
+     - The second lobe of the comparator's own doublet can exceed the hysteresis, so a high level flips
+       the output back, and a linear level ladder steps over the window.
+     - blocks
+     - Self-timed blanking raises the hysteresis for about 50 ps after each trip. Levels decode to a
+       geometric drive word (about 1.25 times a level).
+     - The comparator bench ``benches/tb_rx_cmp.sp`` (doublet with a second lobe above the hysteresis).
+       The ``model`` rows at 15 and 28 um are not built yet.
+   * - R4
+     - Trimming while the clock runs nulls its crosstalk into the offset, and a calibration mode that
+       switches off the hysteresis leaves an offset that shows only in mission mode.
+     - blocks at 15 um
+     - Trim with every transmitter idle and the hysteresis on, from the two trip codes and their midpoint.
+     - ``lane/trim.py`` uses that rule for the lane's trim. The ``offset`` bench is not built yet.
+   * - R5
+     - A trim search that always completes never flags an offset beyond the range.
+     - diagnosis
+     - A trip not found within the range fails the trim step with cause and index.
+     - ``lane/trim.py`` raises when no trip is found. The logic and its bench are not built yet.
+   * - R6
+     - Eight error-free codes (36 ps) are below the required window, and an eye near code 28 shows as two
+       short runs.
+     - blocks
+     - Accept a level only with at least 13 error-free codes, and scan modulo 28.
+     - Not covered yet: the logic is not built.
+   * - R7
+     - Interpolator steps exceed 6 ps with limited inputs.
+     - blocks
+     - Mix before limiting, with slow edges, and size slices for equal phase steps.
+     - The code sweep of ``benches/clk_sweep.py`` at tt and ss. The ``deskew`` bench with mismatch seeds
+       is not built yet.
+   * - R8
+     - One power register for clock and data switches the clock off during the level scan, and a dead
+       clock counts no errors.
+     - blocks
+     - A separate clock level trained first, and a minimum word count at each code.
+     - Not covered yet: the logic is not built. The lane bench has its own clock level input.
+   * - R9
+     - The model's tables left out the quadrature generator, buffers and the eight-lane load, about 40 to
+       80 ps on the slow corner.
+     - blocks
+     - Characterise the whole data and clock paths with their full loads, and print the offset in codes
+       between the model's centre and the transistor eye's.
+     - The ``lane`` bench loads each clock buffer with every sampler of its group and prints
+       ``phase_error_ps``. The model is not built yet.
+   * - R10
+     - The lowest passing level clears its worst pattern by only 2 to 2.5 sigma.
+     - blocks
+     - Pass a level only if the centre code stays error-free with every trim shifted by two steps.
+     - Not covered yet: the logic and the ``model`` row ``ber_43um`` are not built.
+   * - R11
+     - Training takes about 3,300 word clocks, not 1,900, and the clock's energy share can reach
+       0.85 pJ/bit.
+     - margin
+     - Every step is counted (2,870 worst), and the clock lane has its own level and a 0.30 pJ/bit share.
+     - The ``lane`` bench's energy figure includes one eighth of the clock path. The training rows are
+       not built yet.
