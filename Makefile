@@ -40,6 +40,9 @@ $(BUILD)/spice/%.sp: spice/%.sp tools/wire_load.py
 coil: $(BUILD)/coil/done
 $(BUILD)/coil/done: model/coil.py
 	$(PYTHON) model/coil.py tables -o $(BUILD)/coil
+	for distance in 15 28 43 59; do \
+	  $(PYTHON) model/coil.py netlist --distance-um $$distance --coils D1,D2,D3,CK -o $(BUILD)/coil/row_$${distance}um.sp || exit 1; \
+	done
 	@touch $@
 budget: model/coil.py model/link_budget.py model/levels.py
 	$(PYTHON) model/link_budget.py -o doc/link_budget.rst --plot doc/coil_coupling.png
