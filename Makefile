@@ -2,9 +2,10 @@
 
 PYTHON ?= python3
 BUILD := build
-CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
+SCHEMATICS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
+CELLS := tx_ser4 tx_drv_unit rx_bias rx_cmp rx_samp rx_dff rx_dff_neg clk_div2 clk_quad clk_pi clk_buf
 LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice) $(LEVELS:%=$(BUILD)/spice/%.sp)
+NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice) $(LEVELS:%=$(BUILD)/spice/%.sp)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 
 .PHONY: all netlists corners coil budget sim test lane clean

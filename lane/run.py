@@ -20,6 +20,10 @@ SETTLE_S = 4e-9
 WORDS = 17
 EDGE = 20e-12
 SOURCE_OHMS = 100
+SERIALISER_PS = 150
+TERMINATION_OHMS = 200
+RAMP = 100e-12
+MAX_STEP = 2e-12
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -103,6 +107,23 @@ class Deck:
         text = " ".join(f"{time:.4e} {value * vdd:g}" for time, value in points)
         self.lines.append(f"v{name} {name} 0 pwl({text})")
 
+    def aggressor(self, lane, bits, level, supply):
+        """A neighbour's driver fed straight from a full-rate bench source, half a UI after the victim's edges."""
+        ui, vdd = self.point.ui, self.point.vdd
+        shift = SERIALISER_PS * 1e-12 + ui / 2
+        points = [(0.0, bits[0])]
+        for index in range(1, len(bits)):
+            if bits[index] != bits[index - 1]:
+                time = shift + index * ui - EDGE / 2
+                points += [(time, bits[index - 1]), (time + EDGE, bits[index])]
+        text = " ".join(f"{time:.4e} {value * vdd:g}" for time, value in points)
+        source, node = f"src_{lane}", self.net(f"{lane}_serial")
+        self.lines.append(f"v{source} {source} 0 pwl({text})")
+        self.lines.append(f"rs_{lane} {source} {node} {SOURCE_OHMS}")
+        word = drive_word(level)
+        drive = [supply if word >> bit & 1 else "0" for bit in range(6)]
+        self.lines.append(f"xdrv_{lane} {node} {' '.join(drive)} tx_{lane} {supply} 0 tx_drv")
+
     def transmitter(self, lane, bits, level, supply):
         group = "b" if lane in GROUP_B else "a"
         shift = self.point.ui / 2 if group == "b" else 0.0
@@ -136,7 +157,7 @@ class Deck:
 
         # Supplies, one per share of the energy figure
         for name in ("vdd_tx", "vdd_agg", "vdd_cktx", "vdd_rx", "vdd_ckrx", "vdd_load"):
-            self.lines.append(f"v{name} {name} 0 {{vdd}}")
+            self.lines.append(f"v{name} {name} 0 pwl(0 0 {RAMP:.1e} {{vdd}})")
 
         # Quarter-rate phases of both launch groups
         self.phases("a")
@@ -146,7 +167,7 @@ class Deck:
         self.transmitter(VICTIM, bits[VICTIM], level, "vdd_tx")
         self.transmitter("ck", None, level, "vdd_cktx")
         for lane in aggressors:
-            self.transmitter(lane, bits[lane], level, "vdd_agg")
+            self.aggressor(lane, bits[lane], level, "vdd_agg")
 
         # Coupled coils of the row
         ports = " ".join(f"tx_{name} rxp_{name} rxn_{name}" for name in present)
@@ -175,10 +196,10 @@ class Deck:
         for index in range(4):
             self.lines.append(f"xloadb{index}e 0 ckb nc_b{index}e vdd_load 0 rx_samp")
             self.lines.append(f"xloadb{index}o 0 ckbb nc_b{index}o vdd_load 0 rx_samp")
+        # The neighbours' receive coils end in their comparators' bias resistors, which set their damping
         for lane in aggressors:
-            self.lines.append(f"xbias_{lane} vcm_{lane} nbias_{lane} vdd_load 0 rx_bias")
-            self.lines.append(f"xcmp_{lane} rxp_{lane} rxn_{lane} {' '.join(t.replace('vdd_rx', 'vdd_load') for t in trim)} "
-                              f"vcm_{lane} nbias_{lane} out_{lane} vdd_load 0 rx_cmp")
+            self.lines.append(f"rterm_{lane}p rxp_{lane} 0 {{{TERMINATION_OHMS}*res_scale}}")
+            self.lines.append(f"rterm_{lane}n rxn_{lane} 0 {{{TERMINATION_OHMS}*res_scale}}")
 
         # Wire load on the bench's own nets
         for index, net in enumerate(self.nets):
@@ -186,7 +207,7 @@ class Deck:
 
         probes = ["v(xrx.data)", "v(cka)", "v(ckab)", "v(ck1a)"] + [f"v(q{index})" for index in range(8)]
         probes += [f"i(v{name})" for name in ("vdd_tx", "vdd_cktx", "vdd_rx", "vdd_ckrx")]
-        self.lines += [f".tran 1p {self.stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+        self.lines += [f".tran 1p {self.stop:.4e} 0 {MAX_STEP:.1e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
                        "run", f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end"]
         return "\n".join(self.lines) + "\n"
 

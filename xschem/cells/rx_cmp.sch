@@ -1,0 +1,408 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=inp}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=inn}
+C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=trim0}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=trim1}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=trim2}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=trim3}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=trim4}
+C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vcm}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=nbias}
+C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=out}
+C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vss}
+C {devices/res.sym} 0 600 0 0 {name=Rbias_p value=200}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l1 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l2 sig_type=std_logic lab=vcm}
+T {200 ohm each: damps the coil, first lobe kept} 25 640 0 0 0.15 0.15 {}
+C {devices/res.sym} 260 600 0 0 {name=Rbias_n value=200}
+C {devices/lab_pin.sym} 260 570 0 0 {name=l3 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 260 630 0 0 {name=l4 sig_type=std_logic lab=vcm}
+C {devices/nfet.sym} 520 600 0 0 {name=Min_p model=nmos_slvt l=20n nfin=38}
+C {devices/lab_pin.sym} 540 570 0 0 {name=l5 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l6 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 540 630 0 0 {name=l7 sig_type=std_logic lab=tail1}
+C {devices/lab_pin.sym} 540 600 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {38 fins: offset sigma 6 mV} 545 640 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 780 600 0 0 {name=Min_n model=nmos_slvt l=20n nfin=38}
+C {devices/lab_pin.sym} 800 570 0 0 {name=l9 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 760 600 0 0 {name=l10 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l11 sig_type=std_logic lab=tail1}
+C {devices/lab_pin.sym} 800 600 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1040 600 0 0 {name=Mtail1 model=nmos_lvt l=20n nfin=48}
+C {devices/lab_pin.sym} 1060 570 0 0 {name=l13 sig_type=std_logic lab=tail1}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l14 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1060 630 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 600 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {48 fins: 0.5 mA, gm sets the trip points} 1065 640 0 0 0.15 0.15 {}
+C {devices/res.sym} 1300 600 0 0 {name=Rload1_p value=1000}
+C {devices/lab_pin.sym} 1300 570 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 630 0 0 {name=l18 sig_type=std_logic lab=pre_p}
+T {keeps pre near 0.45 V for the next tail} 1325 640 0 0 0.15 0.15 {}
+C {devices/res.sym} 1560 600 0 0 {name=Rload1_n value=1000}
+C {devices/lab_pin.sym} 1560 570 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1560 630 0 0 {name=l20 sig_type=std_logic lab=pre_n}
+C {devices/nfet.sym} 1820 600 0 0 {name=Mpref model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1840 570 0 0 {name=l21 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1800 600 0 0 {name=l22 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1840 630 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1840 600 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {copies nbias to the pull-up side} 1845 640 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 0 760 0 0 {name=Mpdiode model=pmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l25 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} -20 760 0 0 {name=l26 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 20 790 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 760 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {4 fins: low density, sources stay saturated} 25 800 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 260 760 0 0 {name=Mhys_p model=pmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 280 730 0 0 {name=l29 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 240 760 0 0 {name=l30 sig_type=std_logic lab=state_b}
+C {devices/lab_pin.sym} 280 790 0 0 {name=l31 sig_type=std_logic lab=hys_src}
+C {devices/lab_pin.sym} 280 760 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {PMOS push keeps the load drop low} 285 800 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 520 760 0 0 {name=Mhys_n model=pmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 540 730 0 0 {name=l33 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 500 760 0 0 {name=l34 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 540 790 0 0 {name=l35 sig_type=std_logic lab=hys_src}
+C {devices/lab_pin.sym} 540 760 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 780 760 0 0 {name=Mhys_src model=pmos_lvt l=20n nfin=34}
+C {devices/lab_pin.sym} 800 730 0 0 {name=l37 sig_type=std_logic lab=hys_src}
+C {devices/lab_pin.sym} 760 760 0 0 {name=l38 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 800 790 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 760 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {34 fins: 25 mV hysteresis plus blanking share} 805 800 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1040 760 0 0 {name=Mblank_p model=pmos_slvt l=20n nfin=4}
+C {devices/lab_pin.sym} 1060 730 0 0 {name=l41 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1020 760 0 0 {name=l42 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 1060 790 0 0 {name=l43 sig_type=std_logic lab=blank_src}
+C {devices/lab_pin.sym} 1060 760 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {opposes the hysteresis once late settles} 1065 800 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1300 760 0 0 {name=Mblank_n model=pmos_slvt l=20n nfin=4}
+C {devices/lab_pin.sym} 1320 730 0 0 {name=l45 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1280 760 0 0 {name=l46 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 1320 790 0 0 {name=l47 sig_type=std_logic lab=blank_src}
+C {devices/lab_pin.sym} 1320 760 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 1560 760 0 0 {name=Mblank_src model=pmos_lvt l=20n nfin=14}
+C {devices/lab_pin.sym} 1580 730 0 0 {name=l49 sig_type=std_logic lab=blank_src}
+C {devices/lab_pin.sym} 1540 760 0 0 {name=l50 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1580 790 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 760 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {14 fins: blanking adds twice this} 1585 800 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1820 760 0 0 {name=Mtrim_inv0p model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1840 730 0 0 {name=l53 sig_type=std_logic lab=trim0_b}
+C {devices/lab_pin.sym} 1800 760 0 0 {name=l54 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 1840 790 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1840 760 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {static level} 1845 800 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 0 920 0 0 {name=Mtrim_inv0n model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 890 0 0 {name=l57 sig_type=std_logic lab=trim0_b}
+C {devices/lab_pin.sym} -20 920 0 0 {name=l58 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 20 950 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 920 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 260 920 0 0 {name=Mtrim_p0 model=nmos_slvt l=20n nfin=1}
+C {devices/lab_pin.sym} 280 890 0 0 {name=l61 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 240 920 0 0 {name=l62 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 280 950 0 0 {name=l63 sig_type=std_logic lab=trim_tail0}
+C {devices/lab_pin.sym} 280 920 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {switches sized to their current} 285 960 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 520 920 0 0 {name=Mtrim_n0 model=nmos_slvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 890 0 0 {name=l65 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 500 920 0 0 {name=l66 sig_type=std_logic lab=trim0_b}
+C {devices/lab_pin.sym} 540 950 0 0 {name=l67 sig_type=std_logic lab=trim_tail0}
+C {devices/lab_pin.sym} 540 920 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 780 920 0 0 {name=Mtrim_top0 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 800 890 0 0 {name=l69 sig_type=std_logic lab=trim_tail0}
+C {devices/lab_pin.sym} 760 920 0 0 {name=l70 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 800 950 0 0 {name=l71 sig_type=std_logic lab=trim_mid0}
+C {devices/lab_pin.sym} 800 920 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {stack of two 1-fin: weight 1} 805 960 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1040 920 0 0 {name=Mtrim_bot0 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1060 890 0 0 {name=l73 sig_type=std_logic lab=trim_mid0}
+C {devices/lab_pin.sym} 1020 920 0 0 {name=l74 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1060 950 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 920 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 1300 920 0 0 {name=Mtrim_inv1p model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1320 890 0 0 {name=l77 sig_type=std_logic lab=trim1_b}
+C {devices/lab_pin.sym} 1280 920 0 0 {name=l78 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1320 950 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 920 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 1560 920 0 0 {name=Mtrim_inv1n model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1580 890 0 0 {name=l81 sig_type=std_logic lab=trim1_b}
+C {devices/lab_pin.sym} 1540 920 0 0 {name=l82 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1580 950 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 920 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1820 920 0 0 {name=Mtrim_p1 model=nmos_slvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1840 890 0 0 {name=l85 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1800 920 0 0 {name=l86 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1840 950 0 0 {name=l87 sig_type=std_logic lab=trim_tail1}
+C {devices/lab_pin.sym} 1840 920 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 0 1080 0 0 {name=Mtrim_n1 model=nmos_slvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 1050 0 0 {name=l89 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -20 1080 0 0 {name=l90 sig_type=std_logic lab=trim1_b}
+C {devices/lab_pin.sym} 20 1110 0 0 {name=l91 sig_type=std_logic lab=trim_tail1}
+C {devices/lab_pin.sym} 20 1080 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 260 1080 0 0 {name=Mtrim_top1 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 280 1050 0 0 {name=l93 sig_type=std_logic lab=trim_tail1}
+C {devices/lab_pin.sym} 240 1080 0 0 {name=l94 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 280 1110 0 0 {name=l95 sig_type=std_logic lab=trim_mid1}
+C {devices/lab_pin.sym} 280 1080 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {weight 2} 285 1120 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 520 1080 0 0 {name=Mtrim_bot1 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 540 1050 0 0 {name=l97 sig_type=std_logic lab=trim_mid1}
+C {devices/lab_pin.sym} 500 1080 0 0 {name=l98 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 540 1110 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1080 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 780 1080 0 0 {name=Mtrim_inv2p model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 800 1050 0 0 {name=l101 sig_type=std_logic lab=trim2_b}
+C {devices/lab_pin.sym} 760 1080 0 0 {name=l102 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 800 1110 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 1080 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 1040 1080 0 0 {name=Mtrim_inv2n model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1060 1050 0 0 {name=l105 sig_type=std_logic lab=trim2_b}
+C {devices/lab_pin.sym} 1020 1080 0 0 {name=l106 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 1060 1110 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1080 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1300 1080 0 0 {name=Mtrim_p2 model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1320 1050 0 0 {name=l109 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1280 1080 0 0 {name=l110 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 1320 1110 0 0 {name=l111 sig_type=std_logic lab=trim_tail2}
+C {devices/lab_pin.sym} 1320 1080 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1560 1080 0 0 {name=Mtrim_n2 model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1580 1050 0 0 {name=l113 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1540 1080 0 0 {name=l114 sig_type=std_logic lab=trim2_b}
+C {devices/lab_pin.sym} 1580 1110 0 0 {name=l115 sig_type=std_logic lab=trim_tail2}
+C {devices/lab_pin.sym} 1580 1080 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1820 1080 0 0 {name=Mtrim_top2 model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} 1840 1050 0 0 {name=l117 sig_type=std_logic lab=trim_tail2}
+C {devices/lab_pin.sym} 1800 1080 0 0 {name=l118 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1840 1110 0 0 {name=l119 sig_type=std_logic lab=trim_mid2}
+C {devices/lab_pin.sym} 1840 1080 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {weight 4} 1845 1120 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 0 1240 0 0 {name=Mtrim_bot2 model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} 20 1210 0 0 {name=l121 sig_type=std_logic lab=trim_mid2}
+C {devices/lab_pin.sym} -20 1240 0 0 {name=l122 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1240 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 260 1240 0 0 {name=Mtrim_inv3p model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 280 1210 0 0 {name=l125 sig_type=std_logic lab=trim3_b}
+C {devices/lab_pin.sym} 240 1240 0 0 {name=l126 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 280 1270 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 1240 0 0 {name=l128 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 520 1240 0 0 {name=Mtrim_inv3n model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 1210 0 0 {name=l129 sig_type=std_logic lab=trim3_b}
+C {devices/lab_pin.sym} 500 1240 0 0 {name=l130 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 540 1270 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1240 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 780 1240 0 0 {name=Mtrim_p3 model=nmos_slvt l=20n nfin=4}
+C {devices/lab_pin.sym} 800 1210 0 0 {name=l133 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 760 1240 0 0 {name=l134 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 800 1270 0 0 {name=l135 sig_type=std_logic lab=trim_tail3}
+C {devices/lab_pin.sym} 800 1240 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1040 1240 0 0 {name=Mtrim_n3 model=nmos_slvt l=20n nfin=4}
+C {devices/lab_pin.sym} 1060 1210 0 0 {name=l137 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1020 1240 0 0 {name=l138 sig_type=std_logic lab=trim3_b}
+C {devices/lab_pin.sym} 1060 1270 0 0 {name=l139 sig_type=std_logic lab=trim_tail3}
+C {devices/lab_pin.sym} 1060 1240 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1300 1240 0 0 {name=Mtrim_top3 model=nmos_lvt l=20n nfin=8}
+C {devices/lab_pin.sym} 1320 1210 0 0 {name=l141 sig_type=std_logic lab=trim_tail3}
+C {devices/lab_pin.sym} 1280 1240 0 0 {name=l142 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1320 1270 0 0 {name=l143 sig_type=std_logic lab=trim_mid3}
+C {devices/lab_pin.sym} 1320 1240 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {weight 8} 1325 1280 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1560 1240 0 0 {name=Mtrim_bot3 model=nmos_lvt l=20n nfin=8}
+C {devices/lab_pin.sym} 1580 1210 0 0 {name=l145 sig_type=std_logic lab=trim_mid3}
+C {devices/lab_pin.sym} 1540 1240 0 0 {name=l146 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1580 1270 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1240 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 1820 1240 0 0 {name=Mtrim_inv4p model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1840 1210 0 0 {name=l149 sig_type=std_logic lab=trim4_b}
+C {devices/lab_pin.sym} 1800 1240 0 0 {name=l150 sig_type=std_logic lab=trim4}
+C {devices/lab_pin.sym} 1840 1270 0 0 {name=l151 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1840 1240 0 0 {name=l152 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 0 1400 0 0 {name=Mtrim_inv4n model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l153 sig_type=std_logic lab=trim4_b}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l154 sig_type=std_logic lab=trim4}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 260 1400 0 0 {name=Mtrim_p4 model=nmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 280 1370 0 0 {name=l157 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 240 1400 0 0 {name=l158 sig_type=std_logic lab=trim4}
+C {devices/lab_pin.sym} 280 1430 0 0 {name=l159 sig_type=std_logic lab=trim_tail4}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 520 1400 0 0 {name=Mtrim_n4 model=nmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 540 1370 0 0 {name=l161 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 500 1400 0 0 {name=l162 sig_type=std_logic lab=trim4_b}
+C {devices/lab_pin.sym} 540 1430 0 0 {name=l163 sig_type=std_logic lab=trim_tail4}
+C {devices/lab_pin.sym} 540 1400 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 780 1400 0 0 {name=Mtrim_top4 model=nmos_lvt l=20n nfin=16}
+C {devices/lab_pin.sym} 800 1370 0 0 {name=l165 sig_type=std_logic lab=trim_tail4}
+C {devices/lab_pin.sym} 760 1400 0 0 {name=l166 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 800 1430 0 0 {name=l167 sig_type=std_logic lab=trim_mid4}
+C {devices/lab_pin.sym} 800 1400 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {weight 16} 805 1440 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1040 1400 0 0 {name=Mtrim_bot4 model=nmos_lvt l=20n nfin=16}
+C {devices/lab_pin.sym} 1060 1370 0 0 {name=l169 sig_type=std_logic lab=trim_mid4}
+C {devices/lab_pin.sym} 1020 1400 0 0 {name=l170 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1060 1430 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1400 0 0 {name=l172 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1300 1400 0 0 {name=Mamp_p model=nmos_slvt l=20n nfin=16}
+C {devices/lab_pin.sym} 1320 1370 0 0 {name=l173 sig_type=std_logic lab=amp_n}
+C {devices/lab_pin.sym} 1280 1400 0 0 {name=l174 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1320 1430 0 0 {name=l175 sig_type=std_logic lab=tail2}
+C {devices/lab_pin.sym} 1320 1400 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {16 fins: offset small after stage 1 gain} 1325 1440 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1560 1400 0 0 {name=Mamp_n model=nmos_slvt l=20n nfin=16}
+C {devices/lab_pin.sym} 1580 1370 0 0 {name=l177 sig_type=std_logic lab=amp_p}
+C {devices/lab_pin.sym} 1540 1400 0 0 {name=l178 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1580 1430 0 0 {name=l179 sig_type=std_logic lab=tail2}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1820 1400 0 0 {name=Mtail2 model=nmos_lvt l=20n nfin=24}
+C {devices/lab_pin.sym} 1840 1370 0 0 {name=l181 sig_type=std_logic lab=tail2}
+C {devices/lab_pin.sym} 1800 1400 0 0 {name=l182 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1840 1430 0 0 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1840 1400 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {0.24 mA for bandwidth} 1845 1440 0 0 0.15 0.15 {}
+C {devices/res.sym} 0 1560 0 0 {name=Rload2_p value=2000}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l185 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 1590 0 0 {name=l186 sig_type=std_logic lab=amp_p}
+T {gain 2.5 per stage} 25 1600 0 0 0.15 0.15 {}
+C {devices/res.sym} 260 1560 0 0 {name=Rload2_n value=2000}
+C {devices/lab_pin.sym} 260 1530 0 0 {name=l187 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 260 1590 0 0 {name=l188 sig_type=std_logic lab=amp_n}
+C {devices/nfet.sym} 520 1560 0 0 {name=Mdrv_p model=nmos_slvt l=20n nfin=16}
+C {devices/lab_pin.sym} 540 1530 0 0 {name=l189 sig_type=std_logic lab=drv_n}
+C {devices/lab_pin.sym} 500 1560 0 0 {name=l190 sig_type=std_logic lab=amp_p}
+C {devices/lab_pin.sym} 540 1590 0 0 {name=l191 sig_type=std_logic lab=tail3}
+C {devices/lab_pin.sym} 540 1560 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {second gain stage} 545 1600 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 780 1560 0 0 {name=Mdrv_n model=nmos_slvt l=20n nfin=16}
+C {devices/lab_pin.sym} 800 1530 0 0 {name=l193 sig_type=std_logic lab=drv_p}
+C {devices/lab_pin.sym} 760 1560 0 0 {name=l194 sig_type=std_logic lab=amp_n}
+C {devices/lab_pin.sym} 800 1590 0 0 {name=l195 sig_type=std_logic lab=tail3}
+C {devices/lab_pin.sym} 800 1560 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1040 1560 0 0 {name=Mtail3 model=nmos_lvt l=20n nfin=24}
+C {devices/lab_pin.sym} 1060 1530 0 0 {name=l197 sig_type=std_logic lab=tail3}
+C {devices/lab_pin.sym} 1020 1560 0 0 {name=l198 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1060 1590 0 0 {name=l199 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1560 0 0 {name=l200 sig_type=std_logic lab=vss}
+C {devices/res.sym} 1300 1560 0 0 {name=Rload3_p value=2000}
+C {devices/lab_pin.sym} 1300 1530 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 1590 0 0 {name=l202 sig_type=std_logic lab=drv_p}
+C {devices/res.sym} 1560 1560 0 0 {name=Rload3_n value=2000}
+C {devices/lab_pin.sym} 1560 1530 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1560 1590 0 0 {name=l204 sig_type=std_logic lab=drv_n}
+C {devices/nfet.sym} 1820 1560 0 0 {name=Mcmos_p model=nmos_slvt l=20n nfin=16}
+C {devices/lab_pin.sym} 1840 1530 0 0 {name=l205 sig_type=std_logic lab=conv}
+C {devices/lab_pin.sym} 1800 1560 0 0 {name=l206 sig_type=std_logic lab=drv_p}
+C {devices/lab_pin.sym} 1840 1590 0 0 {name=l207 sig_type=std_logic lab=tail4}
+C {devices/lab_pin.sym} 1840 1560 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {converter pair} 1845 1600 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 0 1720 0 0 {name=Mcmos_n model=nmos_slvt l=20n nfin=16}
+C {devices/lab_pin.sym} 20 1690 0 0 {name=l209 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} -20 1720 0 0 {name=l210 sig_type=std_logic lab=drv_n}
+C {devices/lab_pin.sym} 20 1750 0 0 {name=l211 sig_type=std_logic lab=tail4}
+C {devices/lab_pin.sym} 20 1720 0 0 {name=l212 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 260 1720 0 0 {name=Mtail4 model=nmos_lvt l=20n nfin=20}
+C {devices/lab_pin.sym} 280 1690 0 0 {name=l213 sig_type=std_logic lab=tail4}
+C {devices/lab_pin.sym} 240 1720 0 0 {name=l214 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 280 1750 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1720 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 520 1720 0 0 {name=Mmirror_d model=pmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 540 1690 0 0 {name=l217 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 500 1720 0 0 {name=l218 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 540 1750 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1720 0 0 {name=l220 sig_type=std_logic lab=vdd}
+T {mirror: pull-up slew into the inverters} 545 1760 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 780 1720 0 0 {name=Mmirror_o model=pmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 800 1690 0 0 {name=l221 sig_type=std_logic lab=conv}
+C {devices/lab_pin.sym} 760 1720 0 0 {name=l222 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 800 1750 0 0 {name=l223 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 1720 0 0 {name=l224 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 1040 1720 0 0 {name=Moutp model=pmos_slvt l=20n nfin=6}
+C {devices/lab_pin.sym} 1060 1690 0 0 {name=l225 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1020 1720 0 0 {name=l226 sig_type=std_logic lab=conv}
+C {devices/lab_pin.sym} 1060 1750 0 0 {name=l227 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 1720 0 0 {name=l228 sig_type=std_logic lab=vdd}
+T {6 fins: two sampler inputs plus wire} 1065 1760 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1300 1720 0 0 {name=Moutn model=nmos_slvt l=20n nfin=6}
+C {devices/lab_pin.sym} 1320 1690 0 0 {name=l229 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1280 1720 0 0 {name=l230 sig_type=std_logic lab=conv}
+C {devices/lab_pin.sym} 1320 1750 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 1720 0 0 {name=l232 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 1560 1720 0 0 {name=Mstatep model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1580 1690 0 0 {name=l233 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 1540 1720 0 0 {name=l234 sig_type=std_logic lab=conv}
+C {devices/lab_pin.sym} 1580 1750 0 0 {name=l235 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 1720 0 0 {name=l236 sig_type=std_logic lab=vdd}
+T {local copy keeps the port load off the loop} 1585 1760 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1820 1720 0 0 {name=Mstaten model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1840 1690 0 0 {name=l237 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 1800 1720 0 0 {name=l238 sig_type=std_logic lab=conv}
+C {devices/lab_pin.sym} 1840 1750 0 0 {name=l239 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1840 1720 0 0 {name=l240 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 0 1880 0 0 {name=Mstate_bp model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 20 1850 0 0 {name=l241 sig_type=std_logic lab=state_b}
+C {devices/lab_pin.sym} -20 1880 0 0 {name=l242 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 20 1910 0 0 {name=l243 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1880 0 0 {name=l244 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 260 1880 0 0 {name=Mstate_bn model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 280 1850 0 0 {name=l245 sig_type=std_logic lab=state_b}
+C {devices/lab_pin.sym} 240 1880 0 0 {name=l246 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 280 1910 0 0 {name=l247 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1880 0 0 {name=l248 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 520 1880 0 0 {name=Mdelay0p model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 540 1850 0 0 {name=l249 sig_type=std_logic lab=delay1}
+C {devices/lab_pin.sym} 500 1880 0 0 {name=l250 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 540 1910 0 0 {name=l251 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1880 0 0 {name=l252 sig_type=std_logic lab=vdd}
+T {blanking delay, 4 stages} 545 1920 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 780 1880 0 0 {name=Mdelay0n model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 800 1850 0 0 {name=l253 sig_type=std_logic lab=delay1}
+C {devices/lab_pin.sym} 760 1880 0 0 {name=l254 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 800 1910 0 0 {name=l255 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1880 0 0 {name=l256 sig_type=std_logic lab=vss}
+C {devices/cap.sym} 1040 1880 0 0 {name=Cdelay0 value=2f}
+C {devices/lab_pin.sym} 1040 1850 0 0 {name=l257 sig_type=std_logic lab=delay1}
+C {devices/lab_pin.sym} 1040 1910 0 0 {name=l258 sig_type=std_logic lab=vss}
+T {2f each: 50 ps from state to late} 1065 1920 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1300 1880 0 0 {name=Mdelay1p model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1320 1850 0 0 {name=l259 sig_type=std_logic lab=delay2}
+C {devices/lab_pin.sym} 1280 1880 0 0 {name=l260 sig_type=std_logic lab=delay1}
+C {devices/lab_pin.sym} 1320 1910 0 0 {name=l261 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 1880 0 0 {name=l262 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 1560 1880 0 0 {name=Mdelay1n model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1580 1850 0 0 {name=l263 sig_type=std_logic lab=delay2}
+C {devices/lab_pin.sym} 1540 1880 0 0 {name=l264 sig_type=std_logic lab=delay1}
+C {devices/lab_pin.sym} 1580 1910 0 0 {name=l265 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1880 0 0 {name=l266 sig_type=std_logic lab=vss}
+C {devices/cap.sym} 1820 1880 0 0 {name=Cdelay1 value=2f}
+C {devices/lab_pin.sym} 1820 1850 0 0 {name=l267 sig_type=std_logic lab=delay2}
+C {devices/lab_pin.sym} 1820 1910 0 0 {name=l268 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 0 2040 0 0 {name=Mdelay2p model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 20 2010 0 0 {name=l269 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} -20 2040 0 0 {name=l270 sig_type=std_logic lab=delay2}
+C {devices/lab_pin.sym} 20 2070 0 0 {name=l271 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2040 0 0 {name=l272 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 260 2040 0 0 {name=Mdelay2n model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 280 2010 0 0 {name=l273 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 240 2040 0 0 {name=l274 sig_type=std_logic lab=delay2}
+C {devices/lab_pin.sym} 280 2070 0 0 {name=l275 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 2040 0 0 {name=l276 sig_type=std_logic lab=vss}
+C {devices/cap.sym} 520 2040 0 0 {name=Cdelay2 value=2f}
+C {devices/lab_pin.sym} 520 2010 0 0 {name=l277 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 520 2070 0 0 {name=l278 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 780 2040 0 0 {name=Mdelay3p model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 800 2010 0 0 {name=l279 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 760 2040 0 0 {name=l280 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 800 2070 0 0 {name=l281 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 2040 0 0 {name=l282 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 1040 2040 0 0 {name=Mdelay3n model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1060 2010 0 0 {name=l283 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 1020 2040 0 0 {name=l284 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 1060 2070 0 0 {name=l285 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 2040 0 0 {name=l286 sig_type=std_logic lab=vss}
