@@ -8,8 +8,9 @@ Xfall_even de ck2 fall_even vdd vss rx_dff_neg
 Xrise_odd do ck2 rise_odd vdd vss rx_dff
 
 * Capture the early nibble on rising ck1
-* ck1 follows a rising ck2 edge by one divider delay, so rise_odd has only just settled when ck1 samples it.
-* de is read directly because it is stable for about 100 ps on either side of every ck1 edge.
+* ck1 must come from a divider clocked by ck2 itself, as in rx_clock. It then follows a rising ck2 edge
+* by one divider delay, so rise_odd settles only 45 to 95 ps before ck1 samples it.
+* de is read directly, because every ck1 edge lands at least 40 ps inside its stable interval.
 Xearly0 fall_odd ck1 early0 vdd vss rx_dff
 Xearly1 fall_even ck1 early1 vdd vss rx_dff
 Xearly2 rise_odd ck1 early2 vdd vss rx_dff

@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 1700 -30 0 1 {name=l17 lab=second}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=first}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l19 lab=second_stack}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-T {3 fins: second falls fast, which keeps the qb dip short} 1770 20 0 0 0.15 0.15 {}
+T {3 fins: second falls fast, which keeps the toggle dip short} 1770 20 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 2100 0 0 0 {name=Meval_ck model=nmos_rvt l=20n nfin=3}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l21 lab=second_stack}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=ck}
@@ -53,13 +53,13 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l25 lab=toggle}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=second}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l28 lab=vdd}
-T {1 fin: qb holds on its own while ck is low} 90 240 0 0 0.15 0.15 {}
+T {1 fin: output stage, floats while ck is low} 90 240 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 420 220 0 0 {name=Mout_ck model=nmos_rvt l=20n nfin=1}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l29 lab=toggle}
 C {devices/lab_pin.sym} 400 220 0 0 {name=l30 lab=ck}
 C {devices/lab_pin.sym} 440 250 0 1 {name=l31 lab=out_stack}
 C {devices/lab_pin.sym} 440 220 0 1 {name=l32 lab=vss}
-T {ck next to qb to avoid charge sharing} 510 240 0 0 0.15 0.15 {}
+T {ck next to toggle to avoid charge sharing} 510 240 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 840 220 0 0 {name=Mout_n model=nmos_rvt l=20n nfin=1}
 C {devices/lab_pin.sym} 860 190 0 1 {name=l33 lab=out_stack}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l34 lab=second}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1700 410 0 1 {name=l65 lab=q}
 C {devices/lab_pin.sym} 1660 440 0 0 {name=l66 lab=qb}
 C {devices/lab_pin.sym} 1700 470 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1700 440 0 1 {name=l68 lab=vdd}
-T {Timing note: q follows the rising edge of ck by about 80 ps at tt on purpose. The demultiplexer samples de and do on the edges of ck2, so each ck2 edge must land between the even and the odd sampler transitions, which are half a UI apart. No reset is needed because every node is driven or precharged once a clock period.} -400 -260 0 0 0.3 0.3 {}
+T {Timing note: q follows the rising edge of ck by about 76 ps at tt (110 at ss, 55 at ff) on purpose. The demultiplexer samples de and do on the edges of ck2, so each ck2 edge must land between the even and the odd sampler transitions, which are half a UI apart. No reset is needed because every node is driven or precharged once a clock period.} -400 -260 0 0 0.3 0.3 {}
 C {devices/cap.sym} 0 760 0 0 {name=Cdelay1 value=1.5f}
 C {devices/lab_pin.sym} 0 730 0 1 {name=lc0p lab=delay1}
 C {devices/lab_pin.sym} 0 790 0 1 {name=lc0m lab=vss}

@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l25 lab=qb}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=second}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l28 lab=vdd}
-T {1 fin: qb holds on its own while ck is low} 90 240 0 0 0.15 0.15 {}
+T {1 fin: output stage, floats while ck is low} 90 240 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 420 220 0 0 {name=Mout_ck model=nmos_rvt l=20n nfin=1}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l29 lab=qb}
 C {devices/lab_pin.sym} 400 220 0 0 {name=l30 lab=ck}

@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 860 190 0 1 {name=l33 lab=qb}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l34 lab=second}
 C {devices/lab_pin.sym} 860 250 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l36 lab=vss}
-T {1 fin: qb holds on its own while ck is high} 930 240 0 0 0.15 0.15 {}
+T {1 fin: output stage, floats while ck is high} 930 240 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1260 220 0 0 {name=Mqn model=nmos_rvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1280 190 0 1 {name=l37 lab=q}
 C {devices/lab_pin.sym} 1240 220 0 0 {name=l38 lab=qb}

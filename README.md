@@ -1,0 +1,58 @@
+# Inductive-coupling die-to-die data slice on ASAP7
+
+This IP carries eight single-ended data bits at 8 Gb/s each and a forwarded 4 GHz clock between two stacked dies, through stacked coil pairs on a 50 um pitch, with no contact between the dies. It is a pre-layout design on the ASAP7 predictive FinFET PDK at 0.70 V +-5% and 0 to 100 C. The transmitter turns each data transition into a current pulse in its coil through a series-capacitor driver with 15 power levels. The receiving coil sees the derivative of that current as a voltage doublet, and a hysteresis comparator with offset trim turns the first lobe of each doublet back into NRZ. The forwarded clock takes the same path through its own coil pair, is split into quadrature and deskewed by a 32-code phase interpolator, and clocks half-rate samplers and a 1:8 demultiplexer that hand eight bits per lane to the logic at 1 GHz.
+
+```
+transmitting die                                      | receiving die
+ d[3:0] 4 x 2 Gb/s                                    |
+  -> tx_ser4 -> tx_drv -> TX coil ~~ M(d) ~~ RX coil -> rx_cmp -> rx_samp x2 -> rx_demux -> q[7:0] at 1 GHz
+      ^ group A/B phases  ^ drive[5:0]                |          ^ trim[4:0]  ^ ck, ckb     ^ ck2, ck1
+ clock lane, 1010 on group A phases                   |
+  -> tx_ser4 -> tx_drv -> TX coil ~~ M(d) ~~ RX coil -> rx_cmp -> clk_quad -> clk_pi x2 -> clk_buf -> lanes
+                                                      |                         ^ codes c and c+14
+```
+
+The nine coils lie in one row, D0 D1 D2 D3 CK D4 D5 D6 D7. Even positions launch on group A phases and odd positions half a UI later on group B phases, so that a neighbour's pulse reaches a victim while the victim holds its state.
+
+## Results
+
+RESULTS_TABLE
+
+Figures marked *schematic* come from ngspice on the xschem netlists with estimated wire loads. The coupling figures come from the coil model. Nothing here is from a layout: the slice has none yet.
+
+The lane bench still sets its own codes. The trim comes from the comparator's two trip codes (`lane/trim.py`), the power level from the link budget (`lane/run.py`, table `LEVELS`), and the phase code from a short run of the same lane that places the sampling clock at the centre of the eye at the sampler input. The training logic that is to find these codes on the real-number model is not built yet. The coil pair is the channel, and its capacitance is the pad load: no bump or pad is modelled.
+
+Every open item is listed, with its reason, in `signoff/pending`, which CI prints.
+
+## Running it
+
+You need the ASAP7 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3.11 with the packages of `requirements.txt`, GNU make, and the sign-off command `signoff`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has passed every check that is not on the pending list, and is not signed off.
+
+Set up and run the lane at the typical corner (43 um, two aggressors, 8 Gb/s), which prints its figures:
+
+```
+python3 -m pip install -r requirements.txt
+make lane
+```
+
+Run the project's tests, which build every netlist first:
+
+```
+make test
+```
+
+The whole sign-off, as CI runs it, is `bash .ci/run`. It takes about LANE_MINUTES minutes on eight cores.
+
+## Contents
+
+| Path | What it holds |
+|---|---|
+| `xschem/cells/` | leaf cells as xschem schematics, with the reason for each size beside the device |
+| `xschem/devices/` | the project's device symbols for the PDK's FinFETs and for scaled resistors and capacitors |
+| `spice/` | the hand-written levels above the leaf cells (`tx_drv`, `rx_demux`, `tx_lane`, `rx_lane`, `rx_clock`) |
+| `model/` | the coil model, the link budget, the power-level and phase-code decodes |
+| `lane/` | the lane bench, its measurements and its trim and aperture searches |
+| `benches/` | design benches of the blocks, plain ngspice decks |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheets, link budget, design review, design notes, eye plot |
+| `tests/` | unit tests, with their inputs in `tests/cases/` |
