@@ -13,14 +13,12 @@ FAILURE = re.compile(r"(?im)^\s*error\b|timestep too small|aborted")
 
 
 def without_blanking(netlist):
-    """Copy of the comparator with the blanking source off and the static hysteresis kept."""
+    """Copy of the comparator with both blanking sources off, leaving the latch hysteresis."""
     text = netlist.read_text()
-    blank = re.search(r"^NMblank_src \S+ pbias .* nfin=(\d+)", text, re.M)
-    hys = re.search(r"^(NMhys_src .* nfin=)(\d+)", text, re.M)
-    if not blank or not hys:
-        raise SystemExit(f"{netlist}: blanking or hysteresis source not found")
-    text = re.sub(r"^(NMblank_src \S+) pbias ", r"\1 vdd ", text, flags=re.M)
-    return text.replace(hys.group(0), f"{hys.group(1)}{int(hys.group(2)) - int(blank.group(1))}")
+    pattern = re.compile(r"^(NM(?:hys|blank)_src \S+) pbias ", re.M)
+    if len(pattern.findall(text)) != 2:
+        raise SystemExit(f"{netlist}: blanking sources not found")
+    return pattern.sub(r"\1 vdd ", text)
 
 
 def run(name, deck, workdir):

@@ -4,9 +4,8 @@ Comparator testbench: trip points, trim, delay, blanking and doublet
 .include build/netlist/rx_cmp.spice
 .include build/netlist/rx_samp.spice
 .options rshunt=1e9
-* Start every run from rest with the bias near its point, because the operating point
-* of the biased, bistable loop does not always converge
-.ic v(vcm)=0.45 v(nbias)=0.41 v(inp)=0.45 v(inn)=0.45 v(emf_p)=0.45 v(emf_n)=0.45
+* Start every run from all nodes at zero, because the operating point of the
+* bistable loop does not always converge and the bias starts by itself
 
 * Supplies, split to read the comparator and its bias apart
 Vcmp vdd_cmp 0 {vdd}
@@ -179,15 +178,21 @@ if $run_delay
   tran 0.5p 1.4n uic
   let vin = v(inp) - v(inn)
   meas tran lobe_peak max vin from=1n to=1.1n
-  meas tran cross_up when vin=$trip_up15 rise=1 from=0.99n to=1.1n
-  meas tran out_up when v(out)=$vhalf rise=1 from=0.99n to=1.4n
+  meas tran out_peak max v(out) from=1n to=1.4n
   meas tran out_end find v(out) at=1.39n
-  let lobe_ps = (out_up - cross_up)*1e12
   let lobe_mv = lobe_peak*1e3
   let lobe_held = out_end gt $vhalf
   echo "lobe_peak_mv = $&lobe_mv"
-  echo "delay_lobe_ps = $&lobe_ps"
   echo "lobe_held = $&lobe_held"
+  * Time the edge only if out crossed, since a failed measure keeps no value
+  if out_peak gt $vhalf
+    meas tran cross_up when vin=$trip_up15 rise=1 from=0.99n to=1.1n
+    meas tran out_up when v(out)=$vhalf rise=1 from=0.99n to=1.4n
+    let lobe_ps = (out_up - cross_up)*1e12
+    echo "delay_lobe_ps = $&lobe_ps"
+  else
+    echo "lobe: out never crossed half supply"
+  end
 end
 
 * Doublets of alternating sign, second lobe 20, 30 and 40 ps after the first

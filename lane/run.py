@@ -15,9 +15,12 @@ ROW = ["d0", "d1", "d2", "d3", "ck", "d4", "d5", "d6", "d7"]
 GROUP_B = {"d1", "d3", "d4", "d6"}
 VICTIM = "d2"
 SEEDS = {"d0": 0x11, "d1": 0x2B, "d2": 0x01, "d3": 0x4D, "d4": 0x35, "d5": 0x5E, "d6": 0x62, "d7": 0x7A}
-LEVELS = {15: 7, 28: 11, 43: 14, 59: 15}
-SETTLE_S = 4e-9
+LEVELS = {15: 7, 28: 11, 43: 15, 59: 15}
+SETTLE_S = 2e-9
+READ_S = 3.5e-9
+PROBE_UI = 24
 WORDS = 17
+PIN_FARADS = 0.6e-15
 EDGE = 20e-12
 SOURCE_OHMS = 100
 SERIALISER_PS = 150
@@ -190,12 +193,13 @@ class Deck:
         self.lines.append(f"xrx rxp_{VICTIM} rxn_{VICTIM} {' '.join(trim)} cka ckab ck2a ck1a {' '.join(outputs)} vdd_rx 0 rx_lane")
 
         # Loads of the other lanes on the clock buffers, and the aggressors' receivers
+        # The other lanes' samplers on the victim's clock buffers. Group B's lanes are taken as the clock pin
+        # capacitance of their samplers, from the sampler bench, to keep the lane's transistor count down.
         for index in range(3):
             self.lines.append(f"xloada{index}e 0 cka nc_a{index}e vdd_load 0 rx_samp")
             self.lines.append(f"xloada{index}o 0 ckab nc_a{index}o vdd_load 0 rx_samp")
-        for index in range(4):
-            self.lines.append(f"xloadb{index}e 0 ckb nc_b{index}e vdd_load 0 rx_samp")
-            self.lines.append(f"xloadb{index}o 0 ckbb nc_b{index}o vdd_load 0 rx_samp")
+        for net in ("ckb", "ckbb"):
+            self.lines.append(f"cpins_{net} {net} 0 {{{4 * PIN_FARADS:.3e}*cap_scale}}")
         # The neighbours' receive coils end in their comparators' bias resistors, which set their damping
         for lane in aggressors:
             self.lines.append(f"rterm_{lane}p rxp_{lane} 0 {{{TERMINATION_OHMS}*res_scale}}")
@@ -261,24 +265,24 @@ def main():
     print(f"lane: sampler setup {setup:.1f} ps, hold {hold:.1f} ps", flush=True)
 
     # Characterise both paths at code 0 and centre the sampling clock in the data eye
-    count = int(math.ceil((SETTLE_S + (WORDS + 3) * 8 * point.ui) / point.ui / 4)) * 4 + 64
+    count = int(math.ceil((READ_S + (WORDS + 3) * 8 * point.ui) / point.ui / 4)) * 4 + 64
     bits = lane_bits(count)
     step = point.ui / 28
-    probe_stop = SETTLE_S + 48 * point.ui
+    probe_stop = SETTLE_S + PROBE_UI * point.ui
     table = simulate(point, 0, trim, probe_stop, "phase", coils, bits)
     level = point.vdd / 2
-    _, centre = measure.eye_window(table["time"], table["v(xrx.data)"], level, point.ui, SETTLE_S / 2, probe_stop)
-    sampling = sampling_phase(table, point, SETTLE_S / 2)
+    _, centre = measure.eye_window(table["time"], table["v(xrx.data)"], level, point.ui, SETTLE_S, probe_stop)
+    sampling = sampling_phase(table, point, SETTLE_S)
     offset = (hold - setup) * 1e-12 / 2
     code = int(round(((centre - sampling - offset) % point.ui) / step)) % 28
     print(f"lane: eye centre {centre * 1e12:.1f} ps, clock at code 0 {sampling * 1e12:.1f} ps, code {code}", flush=True)
 
     # Run the lane and compare
-    stop = SETTLE_S + (WORDS + 2) * 8 * point.ui
+    stop = READ_S + (WORDS + 0.5) * 8 * point.ui
     table = simulate(point, code, trim, stop, "run", coils, bits)
     time = table["time"]
     outputs = [table[f"v(q{index})"] for index in range(8)]
-    received = measure.sample_words(time, table["v(ck1a)"], outputs, level, SETTLE_S, least=WORDS)[:WORDS * 8]
+    received = measure.sample_words(time, table["v(ck1a)"], outputs, level, READ_S, least=WORDS)[:WORDS * 8]
     errors, compared, shift = measure.compare_bits(received, bits[VICTIM], 127)
     width, centre = measure.eye_window(time, table["v(xrx.data)"], level, point.ui, SETTLE_S, stop)
     sampling = sampling_phase(table, point, SETTLE_S)

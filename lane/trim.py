@@ -17,7 +17,6 @@ DECK = """Comparator trim point, code {code}
 .include {header}
 {includes}
 .options rshunt=1e9
-.ic v(vcm)=0.45 v(nbias)=0.41 v(inp)=0.45 v(inn)=0.45 v(emf_p)=0.45 v(emf_n)=0.45
 Vcmp vdd_cmp 0 {{vdd}}
 Vbias vdd_bias 0 {{vdd}}
 Xbias vcm nbias vdd_bias 0 rx_bias

@@ -7,22 +7,19 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 80 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=a dir=inout}
+B 4 -60 -20 60 60 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=w dir=inout}
 L 4 -80 0 -60 0 {}
-T {a} -55 -6 0 0 0.15 0.15 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=b dir=inout}
+T {w} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=ta dir=inout}
 L 4 -80 20 -60 20 {}
-T {b} -55 14 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=w dir=inout}
+T {ta} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=tb dir=inout}
 L 4 -80 40 -60 40 {}
-T {w} -55 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=wb dir=inout}
-L 4 -80 60 -60 60 {}
-T {wb} -55 54 0 0 0.15 0.15 {}
-B 5 77.5 -2.5 82.5 2.5 {name=y dir=inout}
+T {tb} -55 34 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=u dir=inout}
 L 4 80 0 60 0 {}
-T {y} 55 -6 0 1 0.15 0.15 {}
+T {u} 55 -6 0 1 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
 L 4 80 20 60 20 {}
 T {vdd} 55 14 0 1 0.15 0.15 {}

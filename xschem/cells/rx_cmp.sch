@@ -40,11 +40,11 @@ C {devices/lab_pin.sym} 1020 600 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1060 630 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {48 fins: 0.5 mA, gm sets the trip points} 1065 640 0 0 0.15 0.15 {}
-C {devices/res.sym} 1300 600 0 0 {name=Rload1_p value=1000}
+C {devices/res.sym} 1300 600 0 0 {name=Rload1_p value=600}
 C {devices/lab_pin.sym} 1300 570 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l18 sig_type=std_logic lab=pre_p}
-T {keeps pre near 0.45 V for the next tail} 1325 640 0 0 0.15 0.15 {}
-C {devices/res.sym} 1560 600 0 0 {name=Rload1_n value=1000}
+T {600 ohm: a 13 ps lobe must flip the latch, so the time constant is kept short} 1325 640 0 0 0.15 0.15 {}
+C {devices/res.sym} 1560 600 0 0 {name=Rload1_n value=600}
 C {devices/lab_pin.sym} 1560 570 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 630 0 0 {name=l20 sig_type=std_logic lab=pre_n}
 C {devices/nfet.sym} 1820 600 0 0 {name=Mpref model=nmos_lvt l=20n nfin=2}
@@ -64,35 +64,35 @@ C {devices/lab_pin.sym} 280 730 0 0 {name=l29 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 240 760 0 0 {name=l30 sig_type=std_logic lab=state_b}
 C {devices/lab_pin.sym} 280 790 0 0 {name=l31 sig_type=std_logic lab=hys_src}
 C {devices/lab_pin.sym} 280 760 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {PMOS push keeps the load drop low} 285 800 0 0 0.15 0.15 {}
+T {blanking push, follows state} 285 800 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 520 760 0 0 {name=Mhys_n model=pmos_slvt l=20n nfin=8}
 C {devices/lab_pin.sym} 540 730 0 0 {name=l33 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 500 760 0 0 {name=l34 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 540 790 0 0 {name=l35 sig_type=std_logic lab=hys_src}
 C {devices/lab_pin.sym} 540 760 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 780 760 0 0 {name=Mhys_src model=pmos_lvt l=20n nfin=34}
+C {devices/pfet.sym} 780 760 0 0 {name=Mhys_src model=pmos_lvt l=20n nfin=20}
 C {devices/lab_pin.sym} 800 730 0 0 {name=l37 sig_type=std_logic lab=hys_src}
 C {devices/lab_pin.sym} 760 760 0 0 {name=l38 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 800 790 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 760 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {34 fins: 25 mV hysteresis plus blanking share} 805 800 0 0 0.15 0.15 {}
+T {equal to the blanking source: no static push} 805 800 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1040 760 0 0 {name=Mblank_p model=pmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1060 730 0 0 {name=l41 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1020 760 0 0 {name=l42 sig_type=std_logic lab=late_b}
 C {devices/lab_pin.sym} 1060 790 0 0 {name=l43 sig_type=std_logic lab=blank_src}
 C {devices/lab_pin.sym} 1060 760 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {opposes the hysteresis once late settles} 1065 800 0 0 0.15 0.15 {}
+T {blanking push, follows late} 1065 800 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1300 760 0 0 {name=Mblank_n model=pmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1320 730 0 0 {name=l45 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1280 760 0 0 {name=l46 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1320 790 0 0 {name=l47 sig_type=std_logic lab=blank_src}
 C {devices/lab_pin.sym} 1320 760 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 1560 760 0 0 {name=Mblank_src model=pmos_lvt l=20n nfin=14}
+C {devices/pfet.sym} 1560 760 0 0 {name=Mblank_src model=pmos_lvt l=20n nfin=20}
 C {devices/lab_pin.sym} 1580 730 0 0 {name=l49 sig_type=std_logic lab=blank_src}
 C {devices/lab_pin.sym} 1540 760 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1580 790 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 760 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {14 fins: blanking adds twice this} 1585 800 0 0 0.15 0.15 {}
+T {cancels the state push once late settles} 1585 800 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1820 760 0 0 {name=Mtrim_inv0p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1840 730 0 0 {name=l53 sig_type=std_logic lab=trim0_b}
 C {devices/lab_pin.sym} 1800 760 0 0 {name=l54 sig_type=std_logic lab=trim0}
@@ -406,3 +406,20 @@ C {devices/lab_pin.sym} 1060 2010 0 0 {name=l283 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1020 2040 0 0 {name=l284 sig_type=std_logic lab=late_b}
 C {devices/lab_pin.sym} 1060 2070 0 0 {name=l285 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 2040 0 0 {name=l286 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1040 2200 0 0 {name=Mlatch_p model=nmos_slvt l=20n nfin=24}
+C {devices/lab_pin.sym} 1060 2170 0 0 {name=l287 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1020 2200 0 0 {name=l288 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1060 2230 0 0 {name=l289 sig_type=std_logic lab=latch_tail}
+C {devices/lab_pin.sym} 1060 2200 0 0 {name=l290 sig_type=std_logic lab=vss}
+T {cross pair: holds a trip within the lobe} 1065 2240 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1300 2200 0 0 {name=Mlatch_n model=nmos_slvt l=20n nfin=24}
+C {devices/lab_pin.sym} 1320 2170 0 0 {name=l291 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1280 2200 0 0 {name=l292 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1320 2230 0 0 {name=l293 sig_type=std_logic lab=latch_tail}
+C {devices/lab_pin.sym} 1320 2200 0 0 {name=l294 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1560 2200 0 0 {name=Mlatch_tail model=nmos_lvt l=20n nfin=32}
+C {devices/lab_pin.sym} 1580 2170 0 0 {name=l295 sig_type=std_logic lab=latch_tail}
+C {devices/lab_pin.sym} 1540 2200 0 0 {name=l296 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1580 2230 0 0 {name=l297 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=l298 sig_type=std_logic lab=vss}
+T {32 fins: latch gain above one with the 600 ohm loads} 1585 2240 0 0 0.15 0.15 {}
