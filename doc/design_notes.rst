@@ -52,6 +52,23 @@ Hysteresis loop oscillation
 Compressed trim MSB
    An undersized MSB switch compressed the MSB weight. The trim switches are sized to their currents.
 
+Output falling back after a narrow lobe
+   The received first lobe at 43 um is only about 13 ps wide at its base. The first comparator closed its
+   hysteresis loop through the CMOS output copy about 15 ps after the input, after the lobe had gone, so
+   its output pulsed for 4 ps and fell back. A cross-coupled latch now sits on the first-stage outputs,
+   whose loads were cut from 1 kohm to 600 ohm so that a 13 ps lobe can flip it. The static hysteresis is
+   about +-10 mV from the latch, and the state and delayed-state pushes cancel at rest and add for about
+   50 ps after each trip. Any static hysteresis above about 15 mV stopped such lobes from tripping at all.
+   At drive word 50 every rising trip still bounced and one clock lobe was lost, so the lane drives level
+   15 (word 63) at 43 um. At the slow corner, with lobes of 35 to 46 mV, the rising trips fall back and the
+   lane fails there. That is open.
+
+Slow bias start-up
+   From a power-up with all nodes at 0, the first vcm (10 uA into about 300 fF of coil and input) took
+   more than 10 ns to settle, and the beta-multiplier's start-up kick ended at nbias of about 0.3 V. vcm now
+   comes from a 5 kohm and 9 kohm divider with 140 fF to vdd, and the reference runs at 40 uA with an rvt
+   sense device, so both settle within 0.6 ns at every corner.
+
 Receive back-end
 ----------------
 
@@ -80,8 +97,34 @@ Step at a quadrant boundary
    quadrant boundary and a 46% duty cycle in a single-ended mixer. A complementary mixer and a
    pseudo-differential limiter fixed both.
 
+Interpolator slices without weight
+   In the lean interpolator the first slices were bare switches to ground, so each pair's gate-source
+   voltage set its tail current and the code barely moved it (a 21 ps first step and 1 ps steps after).
+   A resistor in series with each slice now sets its share of the tail.
+
+Staircase interpolation
+   The input pairs switched hard on the full swing of the quadrature filter, which gave steps of up to
+   19 ps. A resistive attenuator halves the swing and keeps the pairs linear.
+
+Limiter self-bias
+   Biasing the limiter through a resistor from its own output fed about 66 mV of its square wave back into
+   its input, 90 degrees out of phase, and made its delay depend on the code by 16 ps. It is now biased from a
+   replica inverter.
+
+Unequal end slices
+   A tail shared by few slices sits higher, so the first and last slices carried extra current and gave
+   7 ps end steps against 3 ps in the middle. The slice resistors are graded, weaker at the ends.
+
 Lane
 ----
+
+Simulation time
+   The first lane held 3,088 transistors and ran at about 180 s of CPU per simulated nanosecond, since
+   ngspice spends about 11 us on each of the PDK's FinFETs at each Newton iteration. The interpolator went
+   from 612 to 90 transistors, the demultiplexer from 396 to 165 with single-phase flip-flops, and the
+   divider from 48 to 17. The neighbours' drivers are fed straight from bench sources at the full rate,
+   their receive coils end in 200 ohm resistors, the value of their comparators' bias resistors, and group B's sampler clock pins
+   are taken as their measured capacitance. The lane is about 1,500 transistors.
 
 Operating point of the lane
    ngspice finds no operating point for the lane or for the clock path, since dividers without reset and

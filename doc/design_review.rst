@@ -91,3 +91,53 @@ First review
      - Every step is counted (2,870 worst), and the clock lane has its own level and a 0.30 pJ/bit share.
      - The ``lane`` bench's energy figure includes one eighth of the clock path. The training rows are
        not built yet.
+
+Second review
+-------------
+
+A second reading of the plan against the specification found four more cases. Each holds for the plan.
+The first, third and fourth concern logic that is not built yet, so their rules are written into the
+logic's description (``doc/logic.rst``) and each case stands in ``signoff/pending`` until its part and
+its bench exist. The second was checked with the link budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A self-synchronising checker reads a lane stuck at 0 as error-free, and a lane stuck at 1 as the
+       inverted pattern. A comparator with a +6 mV residual offset and a first lobe of 30 mV sticks low
+       after its first falling edge, passes every code, and training ends done on a dead lane.
+     - blocks
+     - The checker counts an error for every run of 7 (PRBS7) or 31 (PRBS31) equal bits, and the logic
+       bench holds a stuck-low and a stuck-high lane.
+     - Not covered yet: the checker is not built. The lane bench's bit comparison rejects stuck and
+       inverted lanes (``tests/test_measure.py``).
+   * - S2
+     - With X taken as the worst trimmed offset plus 7 sigma (two trim steps and one of rounding,
+       12.6 mV), the window at 43 um shrinks to about 40 to 41 mV, a ratio of 1.02 against a level step of
+       1.25, so no level fits.
+     - blocks
+     - Choose the hysteresis, the coils and the level step again until the 43 um slow-corner window
+       exceeds one step, and apply that offset in the model's training and error-rate runs.
+     - The second table of ``doc/link_budget.rst`` shows no level fitting at 43 um on any corner with
+       X = 12.6 mV. The case is still open.
+   * - S3
+     - A training run that times out still reports a clock count below 4,000 and a level of 1 to 15, so
+       the training and level rows pass at 59 um on the slow corner where no level works.
+     - blocks
+     - The model bench reports level 0 and a clock count above 4,000 unless training ended done with fail
+       clear and every lane's bits match at the final settings.
+     - Not covered yet: the model bench is not built.
+   * - S4
+     - Nothing sets the bit-slip, so words arrive rotated, and differently on each lane and at each start,
+       after a training that ends done.
+     - blocks
+     - After the centre step, a framing word on every lane sets each lane's slip and word delay, with a
+       time-out, and the logic bench checks non-PRBS words from random divider states.
+     - Not covered yet: the logic is not built. The lane bench searches the latency itself.

@@ -200,7 +200,7 @@ class Deck:
             self.lines.append(f"xloada{index}o 0 ckab nc_a{index}o vdd_load 0 rx_samp")
         for net in ("ckb", "ckbb"):
             self.lines.append(f"cpins_{net} {net} 0 {{{4 * PIN_FARADS:.3e}*cap_scale}}")
-        # The neighbours' receive coils end in their comparators' bias resistors, which set their damping
+        # End the neighbours' receive coils in resistors of their comparators' bias value
         for lane in aggressors:
             self.lines.append(f"rterm_{lane}p rxp_{lane} 0 {{{TERMINATION_OHMS}*res_scale}}")
             self.lines.append(f"rterm_{lane}n rxn_{lane} 0 {{{TERMINATION_OHMS}*res_scale}}")

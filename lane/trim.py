@@ -41,6 +41,18 @@ print after_low after_high supply
 """
 
 
+def boundary(holds):
+    """First code at which holds turns false, for a predicate true at code 0 and false at the last code."""
+    low, high = 0, CODES - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    return high
+
+
 class TrimError(Exception):
     """No trip point inside the trim range."""
 
@@ -89,25 +101,9 @@ def find_trim(header, netlists, workdir):
     if not at(CODES - 1)[1] or at(0)[1]:
         raise TrimError("down-trip code outside the trim range")
 
-    # Bisect for the highest code that still trips up
-    low, high = 0, CODES - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle)[0]:
-            low = middle
-        else:
-            high = middle
-    code_up = low
-
-    # Bisect for the lowest code that trips down
-    low, high = 0, CODES - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle)[1]:
-            high = middle
-        else:
-            low = middle
-    code_down = high
+    # Bisect for the last code that trips up and the first that trips down
+    code_up = boundary(lambda code: at(code)[0]) - 1
+    code_down = boundary(lambda code: not at(code)[1])
 
     code = (code_up + code_down) // 2
     print(f"trim: up-trip code {code_up}, down-trip code {code_down}, trim {code}", flush=True)
