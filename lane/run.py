@@ -18,7 +18,7 @@ SEEDS = {"d0": 0x11, "d1": 0x2B, "d2": 0x01, "d3": 0x4D, "d4": 0x35, "d5": 0x5E,
 LEVELS = {15: 7, 28: 11, 43: 15, 59: 15}
 SETTLE_S = 2e-9
 READ_S = 3.5e-9
-PROBE_UI = 24
+PROBE_S = 3e-9
 WORDS = 17
 PIN_FARADS = 0.6e-15
 EDGE = 20e-12
@@ -268,7 +268,7 @@ def main():
     count = int(math.ceil((READ_S + (WORDS + 3) * 8 * point.ui) / point.ui / 4)) * 4 + 64
     bits = lane_bits(count)
     step = point.ui / 28
-    probe_stop = SETTLE_S + PROBE_UI * point.ui
+    probe_stop = SETTLE_S + PROBE_S
     table = simulate(point, 0, trim, probe_stop, "phase", coils, bits)
     level = point.vdd / 2
     _, centre = measure.eye_window(table["time"], table["v(xrx.data)"], level, point.ui, SETTLE_S, probe_stop)
@@ -288,7 +288,9 @@ def main():
     sampling = sampling_phase(table, point, SETTLE_S)
     currents = [-table[f"i(v{name})"] for name in ("vdd_tx", "vdd_rx")]
     currents += [-table[f"i(v{name})"] / 8 for name in ("vdd_cktx", "vdd_ckrx")]
-    energy = measure.energy_per_bit(time, currents, point.vdd, SETTLE_S, stop, point.rate)
+    if time[-1] < stop - 1e-12:
+        raise measure.MeasureError(f"the run ended at {time[-1]:g} s, before {stop:g} s")
+    energy = measure.energy_per_bit(time, currents, point.vdd, SETTLE_S, time[-1], point.rate)
 
     print("lane: codes set by the bench (trim from the comparator, level from the link budget, phase from the paths), "
           "not yet by the logic")
