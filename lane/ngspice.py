@@ -12,18 +12,14 @@ class SimulationError(Exception):
     """An ngspice run that did not finish cleanly."""
 
 
-def run(deck, folder, name, minutes=30):
+def run(deck, folder, name):
     """Write the deck into folder, run it in batch mode there, and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     bad = [match.group(0).strip() for match in FAILURE.finditer(text)]

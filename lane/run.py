@@ -231,7 +231,7 @@ def coil_netlist(point):
 def simulate(point, code, trim, stop, name, coils, bits):
     deck = Deck(point, code, trim, stop).write(bits, coils)
     folder = point.folder / name
-    ngspice.run(deck, folder, "lane", minutes=35)
+    ngspice.run(deck, folder, "lane")
     names = ["v(xrx.data)", "v(cka)", "v(ckab)", "v(ck1a)"] + [f"v(q{index})" for index in range(8)]
     names += [f"i(v{name})" for name in ("vdd_tx", "vdd_cktx", "vdd_rx", "vdd_ckrx")]
     return measure.read_table(folder / "wave.txt", names)

@@ -16,7 +16,26 @@ The nine coils lie in one row, D0 D1 D2 D3 CK D4 D5 D6 D7. Even positions launch
 
 ## Results
 
-RESULTS_TABLE
+All lane figures are from the CI run of `signoff run signoff/slice.toml` (bench `lane`, schematic), with victim D2 at trim code 16 and the phase code that the bench chose. Coupling figures are from the coil model.
+
+| Row of the specification | Limit | Result | Corner and conditions | Source | Status |
+|---|---|---|---|---|---|
+| PRBS7 through the coils, errors | 0 of at least 127 bits | 0 errors in 136 bits | tt, 43 um, two aggressors, 8 Gb/s, level 15 | schematic, bench `lane` | met |
+| PRBS7 through the coils, every corner | 0 errors | tt: 0 in 136 bits; ss: no data out of the comparator; ff: not measured yet | 43 um, two aggressors | schematic, bench `lane` | not met |
+| Sampling window at the sampler data input | at least 56 ps at ss | ss: no eye; tt: 110.3 ps (eye 115.8 ps less a 5.5 ps aperture) | 43 um | schematic, bench `lane` | not met |
+| Energy per bit at the level for 15 um | at most 1.2 pJ/bit | 0.277 pJ/bit at level 7, with 0 errors in 136 bits | tt, 15 um | schematic, bench `lane` | met |
+| Energy per bit at 43 um, level 15 | (reported) | 0.655 pJ/bit | tt, 43 um | schematic, bench `lane` | reported |
+| PRBS7 with wire loads doubled | 0 errors | 0 in 136 bits, window 104.6 ps | tt, 43 um | schematic, bench `lane` | reported |
+| 16 Gb/s at 43 um | 0 errors (stretch) | the word clock does not toggle at an 8 GHz forwarded clock | tt | schematic, bench `lane` | not met |
+| 59 um with eight neighbours | 0 errors (stretch) | no data out of the comparator; the link budget has no voltage window at 59 um | every corner | schematic, bench `lane` | not met |
+| Comparator residual offset after trim | at most 12 mV | offset bench not built | | | not built |
+| Deskew step and range | at most 6 ps over at least 125 ps at ss | 5.86 ps over 135.2 ps at tt, 7.70 ps over 130.9 ps at ss, nominal devices only | clock path | schematic, `benches/clk_sweep.py` | not met |
+| Training time and lowest level, four distances | at most 4,000 word clocks | model and logic not built | | | not built |
+| Estimated BER at 43 um | at most 1e-12 | model not built | | | not built |
+| Model agreement on the sampling window | within 20% | model not built | | | not built |
+| Logic bench, reset test, flow | as locked | logic not built | | | not built |
+
+M/Ltx of the chosen coils is 0.668, 0.283, 0.125 and 0.061 at 15, 28, 43 and 59 um (coil model, `doc/datasheet_coil.rst`). The eye at the sampler data input at the typical corner is in `doc/eye_typical.png`, plotted by `lane/plot_eye.py` from the CI run's waveform.
 
 Figures marked *schematic* come from ngspice on the xschem netlists with estimated wire loads. The coupling figures come from the coil model. Nothing here is from a layout: the slice has none yet.
 
@@ -41,7 +60,7 @@ Run the project's tests, which build every netlist first:
 make test
 ```
 
-The whole sign-off, as CI runs it, is `bash .ci/run`. It takes about LANE_MINUTES minutes on eight cores.
+The whole sign-off, as CI runs it, is `bash .ci/run`. It runs twelve lane points of about 25 to 60 minutes of CPU each, and takes about 70 minutes on eight cores.
 
 ## Contents
 
