@@ -39,15 +39,20 @@ nodes, into which the five binary trim pairs and the state and delayed-state pus
 stages and an output converter drive ``out``. ``rx_bias`` holds a beta-multiplier reference with start-up
 and a divider for ``vcm``.
 
-==========================================================  =====================  =======================================
-Figure                                                      Value                  Bench
-==========================================================  =====================  =======================================
-Static trip points at trim code 16                          +12.1 / -8.2 mV        lobe bench of the comparator
-Trim code found by the trip-code rule                       16                     ``lane/trim.py``
-Supply current of the comparator                            1.65 mA                lobe bench of the comparator
-Lobes of 57 to 62 mV through the coils, word 63, tt and ff  every lobe trips once  front-end deck of lane D2 and the clock
-Lobes of 39 to 46 mV, word 63, ss                           4 of 7 missed          front-end deck of lane D2 and the clock
-==========================================================  =====================  =======================================
+==========================================================  ==============================  =======================================
+Figure                                                      Value                           Bench
+==========================================================  ==============================  =======================================
+Trip points at trim code 16                                 +10.5 / -6.6 mV                 ``rx_cmp_bench.py`` (``tb_rx_cmp.sp``)
+Trip-point centre at codes 0 / 15 / 16 / 31                 -63.8 / -2.1 / +1.9 / +63.6 mV  ``rx_cmp_bench.py`` (``tb_rx_cmp.sp``)
+Trim step                                                   4.1 mV                          ``rx_cmp_bench.py`` (``tb_rx_cmp.sp``)
+Delay at 5 / 15 / 40 mV overdrive, rising                   28.6 / 22.3 / 18.9 ps           ``rx_cmp_bench.py`` (``tb_rx_cmp.sp``)
+Blanking time                                               52 ps                           ``rx_cmp_bench.py`` (``tb_rx_cmp.sp``)
+Doublets flipped back, with / without blanking              0 / 6 of 6                      ``rx_cmp_bench.py`` (``tb_rx_cmp.sp``)
+Supply current, comparator and bias                         1.81 mA                         ``rx_cmp_bench.py`` (``tb_rx_cmp.sp``)
+Trim code found by the trip-code rule                       16                              ``lane/trim.py``
+Lobes of 57 to 62 mV through the coils, word 63, tt and ff  every lobe trips once           front-end deck, not kept in the project
+Lobes of 39 to 46 mV, word 63, ss                           4 of 7 missed                   front-end deck, not kept in the project
+==========================================================  ==============================  =======================================
 
 The static hysteresis of about +-10 mV is below the 25 mV of the plan, because a larger static
 hysteresis stopped 13 ps lobes from tripping the comparator at all. The link budget with the plan's

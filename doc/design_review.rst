@@ -40,8 +40,10 @@ First review
      - blocks
      - Self-timed blanking raises the hysteresis for about 50 ps after each trip. Levels decode to a
        geometric drive word (about 1.25 times a level).
-     - The comparator bench ``benches/tb_rx_cmp.sp`` (doublet with a second lobe above the hysteresis).
-       The ``model`` rows at 15 and 28 um are not built yet.
+     - The comparator bench ``benches/tb_rx_cmp.sp``, run by ``benches/rx_cmp_bench.py``: six doublets
+       whose second lobe (34 mV) exceeds the hysteresis, none flipped back at tt with blanking and all six
+       without it. It was not run at ss and ff after the last change of the comparator. The ``model`` rows at
+       15 and 28 um are not built yet.
    * - R4
      - Trimming while the clock runs nulls its crosstalk into the offset, and a calibration mode that
        switches off the hysteresis leaves an offset that shows only in mission mode.
