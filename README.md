@@ -28,6 +28,7 @@ All lane figures are from the CI run of `signoff run signoff/slice.toml` (bench 
 | PRBS7 with wire loads doubled | 0 errors | 0 in 136 bits, window 104.6 ps | tt, 43 um | schematic, bench `lane` | reported |
 | 16 Gb/s at 43 um | 0 errors (stretch) | the word clock does not toggle at an 8 GHz forwarded clock | tt | schematic, bench `lane` | not met |
 | 59 um with eight neighbours | 0 errors (stretch) | no data out of the comparator; the link budget has no voltage window at 59 um | every corner | schematic, bench `lane` | not met |
+| Comparator doublet with a second lobe above the hysteresis (design review R3) | no flip-back | 0 of 6 flipped back with blanking, 6 of 6 without | tt | schematic, `benches/rx_cmp_bench.py` | met at tt |
 | Comparator residual offset after trim | at most 12 mV | offset bench not built | | | not built |
 | Deskew step and range | at most 6 ps over at least 125 ps at ss | 5.86 ps over 135.2 ps at tt, 7.70 ps over 130.9 ps at ss, nominal devices only | clock path | schematic, `benches/clk_sweep.py` | not met |
 | Training time and lowest level, four distances | at most 4,000 word clocks | model and logic not built | | | not built |
