@@ -40,7 +40,7 @@ M/Ltx of the chosen coils is 0.668, 0.283, 0.125 and 0.061 at 15, 28, 43 and 59 
 
 Figures marked *schematic* come from ngspice on the xschem netlists with estimated wire loads. The coupling figures come from the coil model. Nothing here is from a layout: the slice has none yet.
 
-The lane bench still sets its own codes. The trim comes from the comparator's two trip codes (`lane/trim.py`), the power level from the link budget (`lane/run.py`, table `LEVELS`), and the phase code from a short run of the same lane that places the sampling clock at the centre of the eye at the sampler input. The training logic that is to find these codes on the real-number model is not built yet. The coil pair is the channel, and its capacitance is the pad load: no bump or pad is modelled.
+The lane bench still sets its own codes. The trim comes from the comparator's two trip codes (`lane/trim.py`), the power level from the link budget (`lane/run.py`, table `LEVELS`), and the phase code from a short run of the same lane that places the sampling clock at the centre of the eye at the sampler input. The training logic that is to find these codes on the real-number model is not built yet. The coil pair is the channel, and its capacitance is the pad load: no bump or pad is modelled. To keep a lane point within the CI's time, the neighbours' drivers are fed at the full rate straight from bench sources, their receive coils end in 200 ohm resistors (the value of a comparator's bias resistors), and group B's sampler clock pins are taken as their measured 0.6 fF each. The victim's own path, the clock path and group A's clock loads are all transistors.
 
 Every open item is listed, with its reason, in `signoff/pending`, which CI prints.
 
