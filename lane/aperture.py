@@ -7,11 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-try:
-    from lane import measure, ngspice
-except ImportError:
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-    from lane import measure, ngspice
+from lane import measure, ngspice
 
 CLOCK_PERIOD_PS = 250.0
 EDGE_PS = 20.0

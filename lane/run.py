@@ -1,6 +1,7 @@
 """Transistor lane bench"""
 import math
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -252,6 +253,11 @@ def sampling_phase(table, point, start):
 def main():
     point = Point.from_environment()
     point.folder.mkdir(parents=True, exist_ok=True)
+
+    # Check that the corner header carries the wire load asked for, since every deck takes it from there
+    found = re.findall(r"(?m)^\.param .*\bwire_scale=(\S+)", point.header.read_text())
+    if not found or float(found[-1]) != point.wire_scale:
+        raise SystemExit(f"lane: the header sets wire_scale {found[-1:] or 'nowhere'}, not {point.wire_scale:g}")
     print(f"lane: {point.distance} um, {point.neighbours} neighbours, {point.rate / 1e9:g} Gb/s, corner {point.corner}", flush=True)
     from lane.aperture import measure_aperture
     from lane.trim import find_trim

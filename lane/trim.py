@@ -1,14 +1,9 @@
 """Comparator offset trim"""
 import os
 import re
-import sys
 from pathlib import Path
 
-try:
-    from lane.ngspice import run
-except ImportError:
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-    from lane.ngspice import run
+from lane.ngspice import run
 
 CODES = 32
 FORCE_V = 0.2
@@ -114,4 +109,4 @@ if __name__ == "__main__":
     root = Path(__file__).resolve().parent.parent
     netlist = root / "build" / "netlist"
     print(find_trim(root / "build" / "corners" / "tt.spice",
-                    [netlist / "rx_bias.spice", netlist / "rx_cmp.spice"], "/tmp/run_cmp/trim"))
+                    [netlist / "rx_bias.spice", netlist / "rx_cmp.spice"], root / "build" / "trim"))
