@@ -130,3 +130,13 @@ Operating point of the lane
    ngspice finds no operating point for the lane or for the clock path, since dividers without reset and
    the receiver's hysteresis have several stable states. The lane starts from all nodes at zero with a
    100 ps supply ramp (``uic``), as a die powers up, and measures only after it has settled.
+
+Energy window past the end of the run
+   The energy measurement asked for a window ending exactly at the transient's stop time, and ngspice's last
+   time point fell a few femtoseconds short of it, so the measurement refused a complete run. The window
+   now ends at the last time point, after a check that the run reached its stop time within 1 ps.
+
+Wall-clock limit on the lane transient
+   A 35-minute limit inside the lane script stopped the fast corner's transient when eight lane points shared
+   the cores. The script no longer limits a simulation by time. The bench's own time-out in the sign-off
+   configuration, 85 minutes, bounds a run.
