@@ -34,7 +34,7 @@ Vtrim2 trim2 0 {vdd}
 Vtrim3 trim3 0 {vdd}
 Vtrim4 trim4 0 0
 
-Xcmp inp inn trim0 trim1 trim2 trim3 trim4 vcm nbias out vdd_cmp 0 rx_cmp
+Xcmp inp inn trim0 trim1 trim2 trim3 trim4 vdd_cmp vcm nbias out vdd_cmp 0 rx_cmp
 
 * Load: two samplers on opposite clock phases, plus the route to them
 Croute out 0 {1f*cap_scale}

@@ -23,7 +23,7 @@ Rcoil_n coil_n inn {{5.42*res_scale}}
 Csub_p inp 0 {{18.4f*cap_scale}}
 Csub_n inn 0 {{18.4f*cap_scale}}
 {trims}
-Xcmp inp inn trim0 trim1 trim2 trim3 trim4 vcm nbias out vdd_cmp 0 rx_cmp
+Xcmp inp inn trim0 trim1 trim2 trim3 trim4 vdd_cmp vcm nbias out vdd_cmp 0 rx_cmp
 Cload out 0 {{2f*cap_scale}}
 .control
 tran 2p 1.6n uic

@@ -4,7 +4,7 @@
 + selb0 selb1 selb2 selb3 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13
 + cka ckab ckb ckbb ck2a ck1a ck2b ck1b vdd vss
 xbias vcm nbias vdd vss rx_bias
-xcmp inp inn trim0 trim1 trim2 trim3 trim4 vcm nbias clock vdd vss rx_cmp
+xcmp inp inn trim0 trim1 trim2 trim3 trim4 vdd vcm nbias clock vdd vss rx_cmp
 xquad clock i q ib qb vdd vss clk_quad
 
 * Interpolators at codes c (group A) and c + 14 (group B)

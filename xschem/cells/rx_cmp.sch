@@ -11,6 +11,7 @@ C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=trim1}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=trim2}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=trim3}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=trim4}
+C {devices/iopin.sym} -400 260 0 0 {name=p13 lab=track}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vcm}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=nbias}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=out}
