@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice) $(LEVELS:%=$(BUILD)/spice/%.sp)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 
-.PHONY: all netlists corners coil budget sim test lane clean
+.PHONY: all netlists corners crossed coil budget sim test lane clean
 .DELETE_ON_ERROR:
 
 all: netlists corners coil
@@ -18,6 +18,11 @@ netlists: $(NETLISTS)
 # Corner headers and ngspice start-up file for design benches
 corners: $(BUILD)/corners/tt.spice
 $(BUILD)/corners/tt.spice: signoff/slice.limits.toml tools/corner_header.py
+	$(PYTHON) tools/corner_header.py $< $(BUILD)/corners
+
+# Crossed corners of the block benches, outside CI
+crossed: $(BUILD)/corners/ss_cold.spice
+$(BUILD)/corners/ss_cold.spice: benches/crossed_corners.toml tools/corner_header.py
 	$(PYTHON) tools/corner_header.py $< $(BUILD)/corners
 
 # Run one design bench: make sim DECK=benches/tb_rx_cmp.sp
