@@ -50,7 +50,7 @@ $(BUILD)/coil/done: model/coil.py
 	  $(PYTHON) model/coil.py netlist --distance-um $$distance --coils D1,D2,D3,CK -o $(BUILD)/coil/row_$${distance}um.sp || exit 1; \
 	done
 	@touch $@
-budget: model/coil.py model/link_budget.py model/levels.py
+budget: model/coil.py model/link_budget.py model/levels.py $(wildcard model/tables/*.json)
 	$(PYTHON) model/link_budget.py -o doc/link_budget.rst --plot doc/coil_coupling.png
 
 # Project tests: build everything, then the unit tests
@@ -61,7 +61,7 @@ test: all
 LANE_DIR := $(BUILD)/lane/tt
 lane: all
 	@mkdir -p $(LANE_DIR)
-	cat $(CELLS:%=$(BUILD)/netlist/%.spice) > $(LANE_DIR)/cells.spice
+	cat $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/clk_window.spice > $(LANE_DIR)/cells.spice
 	SPICE_USERINIT_DIR=$(abspath $(BUILD)/corners) SIGNOFF_HEADER=$(abspath $(BUILD)/corners/tt.spice) \
 	SIGNOFF_NETLIST=$(abspath $(LANE_DIR)/cells.spice) SIGNOFF_DIR=$(abspath $(LANE_DIR)) SIGNOFF_CORNER=tt \
 	SIGNOFF_VDD=0.70 SIGNOFF_DISTANCE_UM=43 SIGNOFF_NEIGHBOURS=2 SIGNOFF_RATE_GBPS=8 SIGNOFF_WIRE_SCALE=1.0 \

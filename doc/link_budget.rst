@@ -3,79 +3,100 @@
 Link budget
 ===========
 
-The budget compares the first lobe of the received doublet with the comparator's trip points for every RX position of the row, every distance and every corner. The first lobe at level 15 is Vp = f x VDD x M / Ltx with f = 0.6, where M already carries the corner's coupling_scale. The coils are the ones of the coil datasheet (TX 1 turn, RX 4 turns, 46 um at 50 um pitch).
+The budget compares the received first lobe of every power level with the comparator at every RX position of the row, every distance and every corner. The first lobe and its width come from the driver table (``model/tables/tx_drv_<corner>.json``, written by ``benches/tx_drv_bench.py``), which drives the D2 coil of the coil model's netlist with the transistor driver at each level. Other positions scale it by their own main M. Run ``make budget`` again whenever a driver or comparator table changes.
 
-At the victim's own edge the coils of its launch group (same group) add to or subtract from its pulse, so Vp x (1 - same) must exceed Vhys + X. While the victim holds, a pulse from either group must stay below Vhys - X, and the two groups arrive half a UI apart. Each share is the sum of the magnitudes of M of the aggressors over the victim's own M, the worst polarity of random data. The ratio of the upper to the lower bound is the voltage window, and a level step of 1.25 needs a window above 1.25.
+A level fits a position when three conditions hold:
 
-Vhys is 25 mV and X is 8 mV. Each cell is the worst over the nine positions, and the position that sets it is given in parentheses. A level is listed only when it fits every position.
+- At the lane's own edge, Vp x (1 - same) exceeds Vt + X. Vt is the smallest first lobe that trips the comparator at the lobe's base width, read from the comparator's sensitivity curve.
+- While the lane holds, the same group's pulses stay below Vhys - X.
+- While the lane holds, the other group's pulses, less the largest pulse that the receive window rejects, stay below Vhys - X.
 
-Assumptions
------------
+Each share is the sum of the magnitudes of M of the aggressors over the victim's own M, the worst polarity of random data. An aggressor sends the larger of its two lobes, because at the low words the second lobe is as large as the first. Every coil, the clock coil included, is driven at the same level.
 
-- Vp scales with the drive word of the level decode (below), so level L gives Vp x word(L) / 63. This holds while the pulse shape stays the same at every level and is the first cut of the budget.
-- Every coil, the clock coil included, is driven at the same level.
-- The first-lobe factor f = 0.6 is taken as given. It must be confirmed by the driver bench, and Vp moves in proportion to it.
-- Coils of dies between the two communicating dies and substrate eddy losses are not modelled.
+Comparator figures
+------------------
 
-Drive words of the levels:
+======  =========  ======  =========================  ================  =====================================
+Corner  Vhys (mV)  X (mV)  Sensitivity (mV at width)  Window rejection  Placeholders
+======  =========  ======  =========================  ================  =====================================
+tt      18.0       8.0     one pole, tau 6.8 ps       0.6 x own lobe    hysteresis, X, sensitivity, rejection
+ss      18.0       8.0     one pole, tau 6.8 ps       0.6 x own lobe    hysteresis, X, sensitivity, rejection
+ff      18.0       8.0     one pole, tau 6.8 ps       0.6 x own lobe    hysteresis, X, sensitivity, rejection
+======  =========  ======  =========================  ================  =====================================
 
-==========  =  =  =  =  =  =  ==  ==  ==  ==  ==  ==  ==  ==  ==
-Level       1  2  3  4  5  6  7   8   9   10  11  12  13  14  15
-==========  =  =  =  =  =  =  ==  ==  ==  ==  ==  ==  ==  ==  ==
-Drive word  2  3  4  5  7  8  11  13  17  21  26  32  40  50  63
-==========  =  =  =  =  =  =  ==  ==  ==  ==  ==  ==  ==  ==  ==
+Where no comparator table gives a figure, the budget uses a placeholder: Vhys of 18 mV, X of 8 mV, a window that rejects other-group pulses up to 0.6 of the lane's own first lobe, and a sensitivity of 2 x Vhys at 13 ps. The placeholder curve is that of a one-pole front end fitted to that point and tripping at Vhys. Verdicts that rest on placeholders must be rerun once ``benches/rx_cmp_bench.py`` has written ``model/tables/rx_cmp_<corner>.json``.
+
+Drive levels
+------------
+
+The first lobe at 43 um on the D2 position, its base width (at a tenth of its peak) and the second lobe over the first, with the driver's energy per bit on the typical corner:
+
+=====  ====  ==================  ==================  ===================  =========
+Level  Word  tt mV / ps / 2nd    ss mV / ps / 2nd    ff mV / ps / 2nd     tt pJ/bit
+=====  ====  ==================  ==================  ===================  =========
+1      1     8.5 / 9.4 / 1.09    6.1 / 9.5 / 1.02    10.8 / 9.6 / 1.10    0.064
+2      2     14.7 / 10.0 / 1.03  9.6 / 10.1 / 0.98   19.8 / 10.2 / 1.01   0.084
+3      3     20.6 / 10.3 / 0.97  13.1 / 10.5 / 0.94  28.0 / 10.4 / 0.91   0.105
+4      4     26.4 / 10.6 / 0.92  16.6 / 10.8 / 0.91  35.4 / 10.6 / 0.83   0.126
+5      5     31.5 / 10.7 / 0.86  19.6 / 11.1 / 0.88  41.9 / 10.8 / 0.75   0.147
+6      6     36.3 / 10.9 / 0.81  22.1 / 11.3 / 0.85  47.5 / 11.0 / 0.68   0.168
+7      7     40.6 / 11.1 / 0.75  24.3 / 11.5 / 0.81  52.4 / 11.2 / 0.61   0.189
+8      8     44.6 / 11.2 / 0.70  26.4 / 11.8 / 0.78  56.8 / 11.4 / 0.55   0.210
+9      10    50.7 / 11.6 / 0.60  30.0 / 12.2 / 0.72  63.8 / 11.8 / 0.44   0.251
+10     12    54.8 / 12.0 / 0.51  33.1 / 12.4 / 0.65  69.4 / 12.3 / 0.36   0.293
+11     16    61.1 / 12.7 / 0.36  38.6 / 12.9 / 0.53  77.4 / 13.3 / 0.27   0.375
+12     22    68.0 / 13.8 / 0.20  45.4 / 13.6 / 0.36  84.9 / 15.2 / 0.29   0.500
+13     30    74.9 / 15.5 / 0.22  53.2 / 14.7 / 0.18  91.1 / 18.9 / 0.31   0.667
+14     42    83.0 / 22.2 / 0.24  63.3 / 16.8 / 0.15  97.2 / 24.1 / 0.34   0.923
+15     63    92.5 / 28.1 / 0.27  75.7 / 26.6 / 0.18  104.7 / 29.5 / 0.36  1.386
+=====  ====  ==================  ==================  ===================  =========
 
 Budget
 ------
 
-=============  ======  ================  ==========  ===========  ==========  ==========  ======  ========  ============
-Distance (um)  Corner  Vp level 15 (mV)  Same group  Other group  Lower (mV)  Upper (mV)  Window  Levels    Verdict     
-=============  ======  ================  ==========  ===========  ==========  ==========  ======  ========  ============
-15             tt      280.4             0.030 (CK)  0.134 (D4)   34.0        126.9       3.73    6 to 11   fits        
-15             ss      239.8             0.030 (CK)  0.134 (D4)   34.0        126.9       3.73    7 to 12   fits        
-15             ff      323.9             0.030 (CK)  0.134 (D4)   34.0        126.9       3.73    5 to 10   fits        
-28             tt      118.8             0.053 (CK)  0.053 (CK)   34.8        320.6       9.20    10 to 15  fits        
-28             ss      101.6             0.053 (CK)  0.053 (CK)   34.8        320.6       9.20    11 to 15  fits        
-28             ff      137.2             0.053 (CK)  0.053 (CK)   34.8        320.6       9.20    9 to 15   fits        
-43             tt      52.5              0.069 (CK)  0.299 (D4)   35.5        56.8        1.60    14 to 15  fits        
-43             ss      44.8              0.069 (CK)  0.299 (D4)   35.5        56.8        1.60    14 to 15  fits        
-43             ff      60.6              0.069 (CK)  0.299 (D4)   35.5        56.8        1.60    13 to 14  fits        
-59             tt      25.6              0.053 (CK)  0.592 (D4)   34.8        28.7        0.82    none      empty window
-59             ss      21.8              0.053 (CK)  0.592 (D4)   34.8        28.7        0.82    none      empty window
-59             ff      29.5              0.053 (CK)  0.592 (D4)   34.8        28.7        0.82    none      empty window
-=============  ======  ================  ==========  ===========  ==========  ==========  ======  ========  ============
+The levels that fit each position, and those that fit the whole row:
 
-No level fits at 59 um on every corner. There the upper bound lies below the lower one, so no drive level can help, and the distance is out of reach with these coils.
+=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====================
+Distance (um)  Corner  D0     D1     D2     D3     CK     D4     D5     D6     D7     Row    Verdict
+=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====================
+15             tt      2-15   2-15   2-11   2-11   2-11   2-11   2-11   2-15   2-15   2-11   fits
+15             ss      2-15   2-15   3-14   3-14   3-13   3-14   3-14   2-15   2-15   3-13   fits
+15             ff      1-15   1-15   1-9    1-9    1-8    1-9    1-9    1-15   1-15   1-8    fits
+28             tt      4-15   4-15   4-14   4-14   4-14   4-14   4-14   4-15   4-15   4-14   fits
+28             ss      6-15   6-15   6-15   6-15   6-15   6-15   6-15   6-15   6-15   6-15   fits
+28             ff      3-15   3-15   3-12   3-12   3-11   3-12   3-12   3-15   3-15   3-11   fits
+43             tt      9-15   9-15   9-15   9-15   9-15   9-15   9-15   9-15   9-15   9-15   fits
+43             ss      12-15  12-15  13-15  13-15  13-15  13-15  13-15  12-15  12-15  13-15  fits
+43             ff      7-15   7-15   7-15   7-15   7-15   7-15   7-15   7-15   7-15   7-15   fits
+59             tt      14-15  14-15  14-15  14-15  14-15  14-15  14-15  14-15  14-15  14-15  fits
+59             ss      15     15     15     15     15     15     15     15     15     15     fits at level 15 only
+59             ff      13-15  13-15  13-15  13-15  13-15  13-15  13-15  13-15  13-15  13-15  fits
+=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====================
 
-Level 15 lies above the upper bound at 15 um on every corner and 43 um on the fast corner, so the level must be trained at each corner and never fixed at full drive.
+A level fits the row at every distance and corner.
+Only level 15 fits at 59 um on the slow corner, with no level step to spare.
 
-The shares and bounds of each position at 43 um are below. They are the same at every corner, because coupling_scale moves every mutual inductance together.
+At 15 um on the typical corner the lowest level that fits is 2 (word 2), where the driver and its shared buffer take 0.084 pJ/bit with a transition every other bit. Level 15 at 43 um takes 1.386 pJ/bit.
 
-========  ====  =====  ==========  ===========  ==========  ==========
-Position  Coil  Group  Same group  Other group  Lower (mV)  Upper (mV)
-========  ====  =====  ==========  ===========  ==========  ==========
-0         D0    A      0.038       0.151        34.3        112.7     
-1         D1    B      0.037       0.286        34.3        59.4      
-2         D2    A      0.064       0.284        35.3        59.8      
-3         D3    B      0.062       0.299        35.2        56.8      
-4         CK    A      0.069       0.295        35.5        57.6      
-5         D4    B      0.062       0.299        35.2        56.8      
-6         D5    A      0.065       0.285        35.3        59.7      
-7         D6    B      0.038       0.286        34.3        59.4      
-8         D7    A      0.039       0.156        34.3        109.1     
-========  ====  =====  ==========  ===========  ==========  ==========
+The shares of each position at 43 um are below. They are the same at every corner, because coupling_scale moves every mutual inductance together.
 
-Worst-case offset
------------------
+========  ====  =====  =========  ==========  ===========
+Position  Coil  Group  M / M(D2)  Same group  Other group
+========  ====  =====  =========  ==========  ===========
+0         D0    A      1.000      0.038       0.151
+1         D1    B      1.000      0.037       0.286
+2         D2    A      1.000      0.064       0.284
+3         D3    B      1.000      0.062       0.299
+4         CK    A      1.000      0.069       0.295
+5         D4    B      1.000      0.062       0.299
+6         D5    A      1.000      0.065       0.285
+7         D6    B      1.000      0.038       0.286
+8         D7    A      1.000      0.039       0.156
+========  ====  =====  =========  ==========  ===========
 
-The case below takes X = 12.6 mV at 43 um, the worst trimmed offset plus 7 sigma of noise, counted as two trim steps of 4.2 mV plus one step of rounding.
+Assumptions
+-----------
 
-=============  ======  ================  ==========  ===========  ==========  ==========  ======  ======  ===============
-Distance (um)  Corner  Vp level 15 (mV)  Same group  Other group  Lower (mV)  Upper (mV)  Window  Levels  Verdict        
-=============  ======  ================  ==========  ===========  ==========  ==========  ======  ======  ===============
-43             tt      52.5              0.069 (CK)  0.299 (D4)   40.4        41.4        1.02    none    no level inside
-43             ss      44.8              0.069 (CK)  0.299 (D4)   40.4        41.4        1.02    none    no level inside
-43             ff      60.6              0.069 (CK)  0.299 (D4)   40.4        41.4        1.02    none    no level inside
-=============  ======  ================  ==========  ===========  ==========  ==========  ======  ======  ===============
-
-On the slow corner no level fits at 43 um with this X. The window there is 1.02, against a level step of 1.25.
+- Coils of dies between the two communicating dies and substrate eddy losses are not modelled.
+- The driver bench loads the receive coils with 200 ohm to a fixed common mode, the comparator's input bias resistors.
+- A lobe narrower than the narrowest width of the sensitivity curve needs more in proportion to its width, and one wider than the widest needs what the widest needs.

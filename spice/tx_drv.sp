@@ -2,10 +2,16 @@
 .subckt tx_drv d drive0 drive1 drive2 drive3 drive4 drive5 coil vdd vss
 
 * Shared predriver
-Nbuf1_p data_b d vdd vdd pmos_slvt l=20n nfin=6
-Nbuf1_n data_b d vss vss nmos_slvt l=20n nfin=6
-Nbuf2_p data data_b vdd vdd pmos_slvt l=20n nfin=24
-Nbuf2_n data data_b vss vss nmos_slvt l=20n nfin=24
+* Four stages at a fanout of about 5 from the serialiser's load of 6 fins to the
+* 4,300 fins of NAND and NOR inputs that the six units hang on data.
+Nbuf1_p data_1 d vdd vdd pmos_slvt l=20n nfin=6
+Nbuf1_n data_1 d vss vss nmos_slvt l=20n nfin=6
+Nbuf2_p data_2 data_1 vdd vdd pmos_slvt l=20n nfin=30
+Nbuf2_n data_2 data_1 vss vss nmos_slvt l=20n nfin=30
+Nbuf3_p data_3 data_2 vdd vdd pmos_slvt l=20n nfin=150
+Nbuf3_n data_3 data_2 vss vss nmos_slvt l=20n nfin=150
+Nbuf4_p data data_3 vdd vdd pmos_slvt l=20n nfin=750
+Nbuf4_n data data_3 vss vss nmos_slvt l=20n nfin=750
 
 * Weighted units
 * The unit scales its own fins, resistor and capacitor by weight, because an

@@ -180,33 +180,6 @@ def test_worst_pick_in_both_orders():
         link_budget.worst_position([1.0, float("nan")])
 
 
-def _synthetic_row(aggressor, victim, value):
-    n = len(coil.ROW)
-    whole = np.eye(2 * n) * 100e-12
-    for p in range(n):
-        whole[p, n + p] = whole[n + p, p] = 10e-12
-    whole[aggressor, n + victim] = whole[n + victim, aggressor] = value
-    return whole
-
-
-def test_budget_picks_the_worst_position_either_way():
-    print("one strong aggressor at each end of the row in turn")
-    n = len(coil.ROW)
-    for aggressor, victim in ((1, 0), (n - 2, n - 1)):
-        whole = _synthetic_row(aggressor, victim, -4e-12)
-        row = link_budget.budget(43.0, 1.0, 0.7, 0.6, 25e-3, 8e-3, whole, 100e-12)
-        assert row["other_at"] == coil.ROW[victim]
-        assert row["other"] == pytest.approx(0.4)
-        assert row["upper"] == pytest.approx(17e-3 / 0.4)
-
-
-def test_bounds_known_answer():
-    lower, upper = link_budget.bounds([0.0, 0.1], [0.3, 0.3], 25e-3, 8e-3)
-    assert lower[0] == pytest.approx(33e-3)
-    assert lower[1] == pytest.approx(33e-3 / 0.9)
-    assert upper[0] == pytest.approx(17e-3 / 0.3)
-
-
 def test_tables_cover_every_distance(tmp_path):
     coil.write_tables(tmp_path)
     for distance in coil.DISTANCES:

@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Coil driver table"""
+import argparse
+import json
+import os
+import re
+import shlex
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from lane.measure import MeasureError, read_table  # noqa: E402
+from lane.ngspice import run  # noqa: E402
+from model import coil, levels  # noqa: E402
+
+DECK = ROOT / "benches" / "tb_tx_drv.sp"
+COLUMNS = ["icoil", "vrx", "isupply", "vsupply"]
+RISE_AT, FALL_AT, STOP = 200e-12, 600e-12, 1000e-12
+EDGE_WINDOW = 300e-12
+BASE_FRACTION = 0.1
+SETTLE = 1e-12
+
+
+class BenchError(Exception):
+    """A driver run or measurement that can't give a figure."""
+
+
+def first_lobe(time, value, start, stop, sign=1):
+    """Amplitude, base width and second-lobe ratio of the doublet that starts in [start, stop].
+
+    The base is taken at BASE_FRACTION of the peak on both sides. sign -1 reads a falling edge's
+    doublet, whose first lobe is negative. Amplitudes are returned positive.
+    """
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 8:
+        raise BenchError(f"fewer than 8 points between {start:.3g} and {stop:.3g} s")
+    t, v = time[inside], sign * value[inside]
+    peak_at = int(np.argmax(v))
+    peak = float(v[peak_at])
+    if peak <= 0:
+        raise BenchError("no first lobe of the expected sign")
+    if peak_at == 0 or peak_at == len(v) - 1:
+        raise BenchError("first lobe peaks at the edge of its window")
+    if -v[:peak_at].min() > 0.5 * peak:
+        raise BenchError("a lobe of the other sign comes first, so the edge has the wrong sign")
+    level = BASE_FRACTION * peak
+
+    # Find the base crossings on both sides of the peak
+    before = np.nonzero(v[:peak_at] <= level)[0]
+    after = np.nonzero(v[peak_at:] <= level)[0]
+    if before.size == 0 or after.size == 0:
+        raise BenchError("first lobe does not return to its base inside the window")
+    i = before[-1]
+    j = peak_at + after[0]
+    rise = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    fall = t[j - 1] + (level - v[j - 1]) * (t[j] - t[j - 1]) / (v[j] - v[j - 1])
+
+    # Take the second lobe as the largest excursion of the other sign after the first
+    second = float(max(0.0, -v[j:].min()))
+    return {"amplitude": peak, "width": float(fall - rise), "peak_at": float(t[peak_at]),
+            "second": second, "second_ratio": second / peak}
+
+
+def current_pulse(time, current, start, stop, sign=1):
+    """Peak of the coil current pulse in [start, stop] and its width at half the peak."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 8:
+        raise BenchError(f"fewer than 8 points between {start:.3g} and {stop:.3g} s")
+    t, i = time[inside], sign * current[inside]
+    at = int(np.argmax(i))
+    peak = float(i[at])
+    if peak <= 0 or at == 0 or at == len(i) - 1:
+        raise BenchError("no coil current pulse of the expected sign inside the window")
+    half = peak / 2
+    before = np.nonzero(i[:at] <= half)[0]
+    after = np.nonzero(i[at:] <= half)[0]
+    if before.size == 0 or after.size == 0:
+        raise BenchError("coil current pulse does not fall to half inside the window")
+    a, b = before[-1], at + after[0]
+    rise = t[a] + (half - i[a]) * (t[a + 1] - t[a]) / (i[a + 1] - i[a])
+    fall = t[b - 1] + (half - i[b - 1]) * (t[b] - t[b - 1]) / (i[b] - i[b - 1])
+    return {"peak": peak, "width": float(fall - rise)}
+
+
+def supply_energy(time, current, voltage, start, stop):
+    """Energy drawn from the supply between start and stop (J)."""
+    if time[0] > start or time[-1] < stop - SETTLE:
+        raise BenchError(f"waveform covers {time[0]:.3g} to {time[-1]:.3g} s, not {start:.3g} to {stop:.3g} s")
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(current[inside] * voltage[inside], time[inside]))
+
+
+def measure(table):
+    """Figures of one run: both edges' lobes and currents, and the energy of one rise and one fall."""
+    time = table["time"]
+    if time[-1] < STOP - SETTLE:
+        raise BenchError(f"run stopped at {time[-1]:.4g} s, before {STOP:.4g} s")
+    rise = first_lobe(time, table["vrx"], RISE_AT, RISE_AT + EDGE_WINDOW, 1)
+    fall = first_lobe(time, table["vrx"], FALL_AT, FALL_AT + EDGE_WINDOW, -1)
+    rise_current = current_pulse(time, table["icoil"], RISE_AT, RISE_AT + EDGE_WINDOW, 1)
+    fall_current = current_pulse(time, table["icoil"], FALL_AT, FALL_AT + EDGE_WINDOW, -1)
+    cycle = supply_energy(time, table["isupply"], table["vsupply"], RISE_AT - 50e-12, STOP)
+    return {
+        # The budget takes the weaker edge, so the worst of the two is kept with both
+        "first_mv": 1e3 * min(rise["amplitude"], fall["amplitude"]),
+        "width_ps": 1e12 * min(rise["width"], fall["width"]),
+        "second_ratio": max(rise["second_ratio"], fall["second_ratio"]),
+        "rise_first_mv": 1e3 * rise["amplitude"], "fall_first_mv": 1e3 * fall["amplitude"],
+        "rise_width_ps": 1e12 * rise["width"], "fall_width_ps": 1e12 * fall["width"],
+        "current_ma": 1e3 * min(rise_current["peak"], fall_current["peak"]),
+        "current_width_ps": 1e12 * min(rise_current["width"], fall_current["width"]),
+        # One rise and one fall cover two transitions, and random data has one every other bit
+        "energy_pj_per_bit": 1e12 * cycle / 4,
+    }
+
+
+def deck(header, row, word, wire_scale=None):
+    """The testbench with its corner header, coil row and drive word replaced."""
+    text = DECK.read_text()
+    swaps = [
+        (r"(?m)^\.include build/corners/\S+$", f".include {header}"),
+        (r"(?m)^\.include build/netlist/tx_drv_unit\.spice$", f".include {ROOT / 'build/netlist/tx_drv_unit.spice'}"),
+        (r"(?m)^\.include build/spice/tx_drv\.sp$", f".include {ROOT / 'build/spice/tx_drv.sp'}"),
+        (r"(?m)^\.include build/coil/row_\S+$", f".include {row}"),
+        (r"(?m)^\.param word=\d+$", f".param word={word}"),
+    ]
+    for pattern, line in swaps:
+        text, count = re.subn(pattern, line.replace("\\", "\\\\"), text)
+        if count != 1:
+            raise BenchError(f"{DECK.name}: expected one line matching {pattern}, found {count}")
+    return text
+
+
+def coil_row(distance, folder):
+    """Coil row netlist of D1, D2, D3 and CK at one distance, written afresh by the coil model."""
+    path = Path(folder) / f"row_{distance:g}um.sp"
+    path.unlink(missing_ok=True)
+    command = [sys.executable, str(ROOT / "model" / "coil.py"), "netlist", "--distance-um", f"{distance:g}",
+               "--coils", "D1,D2,D3,CK", "-o", str(path)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not path.is_file():
+        raise BenchError(f"coil netlist at {distance:g} um failed: {done.stderr.strip()[-300:]}")
+    return path
+
+
+def one_point(header, folder, row, distance, word):
+    """Run and measure one drive word at one distance."""
+    point = Path(folder) / f"word{word}_{distance:g}um"
+    (point / "tx_drv_wave.txt").unlink(missing_ok=True)
+    run(deck(header, row, word), point, "tb_tx_drv")
+    try:
+        table = read_table(point / "tx_drv_wave.txt", COLUMNS)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    return measure(table)
+
+
+def normalised(first_mv, vdd, distance, coupling_scale, ratio):
+    """First lobe over VDD x M / Ltx at the corner (the factor f)."""
+    return first_mv * 1e-3 / (vdd * ratio[distance] * coupling_scale)
+
+
+def header_values(header):
+    """vdd and coupling_scale of a corner header."""
+    text = Path(header).read_text()
+    values = {}
+    for name in ("vdd", "coupling_scale"):
+        match = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", text)
+        if not match:
+            raise BenchError(f"{header}: no {name}")
+        values[name] = float(match.group(1))
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Coil driver pulse and received first lobe per level")
+    parser.add_argument("--corner", required=True, help="corner name, for the header and the table")
+    parser.add_argument("--header", help="corner header (default build/corners/CORNER.spice)")
+    parser.add_argument("--distances", default="15,28,43,59", help="stack distances in um")
+    parser.add_argument("--words", help="drive words to run instead of the 15 levels")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--run-dir", default=str(ROOT / "build" / "work" / "drive"))
+    parser.add_argument("-o", "--output", help="JSON table to write")
+    args = parser.parse_args(argv)
+
+    header = Path(args.header or ROOT / "build" / "corners" / f"{args.corner}.spice").resolve()
+    if not header.is_file():
+        print(f"tx_drv_bench: error: no corner header {header}", file=sys.stderr)
+        return 1
+    try:
+        distances = [float(x) for x in args.distances.split(",")]
+        if args.words:
+            points = [(None, int(x)) for x in args.words.split(",")]
+        else:
+            points = [(level, levels.drive_word(level)) for level in range(1, levels.LEVELS + 1)]
+    except ValueError as error:
+        print(f"tx_drv_bench: error: {error}", file=sys.stderr)
+        return 1
+    if any(not 1 <= word <= 63 for _, word in points) or args.jobs < 1:
+        print("tx_drv_bench: error: drive words must be 1 to 63 and jobs at least 1", file=sys.stderr)
+        return 1
+    folder = Path(args.run_dir).resolve() / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        corner = header_values(header)
+        rows = {d: coil_row(d, folder) for d in distances}
+    except BenchError as error:
+        print(f"tx_drv_bench: error: {error}", file=sys.stderr)
+        return 1
+    os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build" / "corners"))
+    ltx = coil.self_inductance(coil.TX_COIL)
+    ratio = {d: coil.mutual_inductance(coil.TX_COIL, coil.RX_COIL, d) / ltx for d in distances}
+
+    # Run every point, a few at a time
+    jobs = [(level, word, distance) for level, word in points for distance in distances]
+    print(f"tx_drv_bench: {len(jobs)} runs at {args.corner} ({header})", flush=True)
+    results = {}
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {pool.submit(one_point, header, folder, rows[distance], distance, word): (word, distance)
+                   for _, word, distance in jobs}
+        failed = []
+        for future, (word, distance) in futures.items():
+            try:
+                results[word, distance] = future.result()
+            except Exception as error:  # every failure is reported and fails the bench
+                failed.append(f"word {word} at {distance:g} um: {error}")
+                continue
+            r = results[word, distance]
+            print(f"tx_drv_bench: {args.corner} word {word:2d} {distance:g} um: first lobe {r['first_mv']:.1f} mV, "
+                  f"{r['width_ps']:.1f} ps, second {r['second_ratio']:.2f}, coil {r['current_ma']:.1f} mA, "
+                  f"{r['energy_pj_per_bit']:.3f} pJ/bit", flush=True)
+    if failed:
+        for line in failed:
+            print(f"tx_drv_bench: error: {line}", file=sys.stderr)
+        return 1
+
+    # Print the table and collect it by level
+    entries = []
+    print(f"\n{'level':>5} {'word':>4} {'coil mA':>8} {'pJ/bit':>7}  " +
+          "  ".join(f"{d:g} um: mV / ps / 2nd / f" for d in distances))
+    for level, word in points:
+        base = results[word, distances[0]]
+        lobes = {}
+        for distance in distances:
+            r = results[word, distance]
+            lobes[f"{distance:g}"] = {
+                "first_mv": round(r["first_mv"], 3), "width_ps": round(r["width_ps"], 2),
+                "second_ratio": round(r["second_ratio"], 3),
+                "f": round(normalised(r["first_mv"], corner["vdd"], distance, corner["coupling_scale"], ratio), 4),
+                "rise_first_mv": round(r["rise_first_mv"], 3), "fall_first_mv": round(r["fall_first_mv"], 3)}
+        energy = float(np.mean([results[word, d]["energy_pj_per_bit"] for d in distances]))
+        row = {"level": level, "word": word, "current_ma": round(base["current_ma"], 2),
+               "current_width_ps": round(base["current_width_ps"], 2),
+               "energy_pj_per_bit": round(energy, 4), "lobes": lobes}
+        entries.append(row)
+        print(f"{level if level else '-':>5} {word:>4} {row['current_ma']:>8.1f} {energy:>7.3f}  " +
+              "  ".join(f"{lobes[f'{d:g}']['first_mv']:7.1f} {lobes[f'{d:g}']['width_ps']:5.1f} "
+                        f"{lobes[f'{d:g}']['second_ratio']:4.2f} {lobes[f'{d:g}']['f']:4.2f}" for d in distances))
+
+    if args.output:
+        command = " ".join(["python3 benches/tx_drv_bench.py"] + [shlex.quote(a) for a in (argv or sys.argv[1:])])
+        table = {
+            "generator": command,
+            "corner": args.corner, "header": header.name, "vdd": corner["vdd"],
+            "coupling_scale": corner["coupling_scale"],
+            "base_fraction": BASE_FRACTION,
+            "m_over_ltx": {f"{d:g}": round(ratio[d], 5) for d in distances},
+            "notes": "first_mv and width_ps are the weaker of the rising and falling edges; width is the base "
+                     f"width at {BASE_FRACTION:g} of the peak; energy is per bit at a transition every other bit",
+            "levels": entries,
+        }
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(json.dumps(table, indent=1) + "\n")
+        print(f"tx_drv_bench: wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
