@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 SCHEMATICS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
-CELLS := tx_ser4 tx_drv_unit rx_bias rx_cmp rx_samp rx_dff rx_dff_neg clk_div2 clk_quad clk_pi clk_buf
+CELLS := tx_ser4 tx_drv_unit rx_bias rx_cmp rx_samp rx_dff rx_dff_neg clk_div2 clk_quad clk_pi clk_buf clk_window
 LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice) $(LEVELS:%=$(BUILD)/spice/%.sp)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
@@ -61,7 +61,7 @@ test: all
 LANE_DIR := $(BUILD)/lane/tt
 lane: all
 	@mkdir -p $(LANE_DIR)
-	cat $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/clk_window.spice > $(LANE_DIR)/cells.spice
+	cat $(CELLS:%=$(BUILD)/netlist/%.spice) > $(LANE_DIR)/cells.spice
 	SPICE_USERINIT_DIR=$(abspath $(BUILD)/corners) SIGNOFF_HEADER=$(abspath $(BUILD)/corners/tt.spice) \
 	SIGNOFF_NETLIST=$(abspath $(LANE_DIR)/cells.spice) SIGNOFF_DIR=$(abspath $(LANE_DIR)) SIGNOFF_CORNER=tt \
 	SIGNOFF_VDD=0.70 SIGNOFF_DISTANCE_UM=43 SIGNOFF_NEIGHBOURS=2 SIGNOFF_RATE_GBPS=8 SIGNOFF_WIRE_SCALE=1.0 \

@@ -77,12 +77,217 @@ Xread7 q7 ck1 r7 vdd_aux 0 rx_dff
 Cload_ck2b ck2b 0 {1f*cap_scale}
 Cload_ck1b ck1b 0 {1f*cap_scale}
 
-.tran 1p 20n 0 2p uic
+* A 2 ps step limit let the kit's models abort the run at the fast corner with
+* raised passives, with no message, so the step is held to 1 ps.
+.tran 1p 20n 0 1p uic
 .control
 run
 meas tran isamp avg i(vsamp) from=2.5n to=19.5n
 meas tran idiv avg i(vdiv) from=2.5n to=19.5n
 meas tran idemux avg i(vdemux) from=2.5n to=19.5n
-wrdata /tmp/run_demux2/demux.txt v(ck) v(ckb) v(d) v(de) v(do) v(ck2) v(ck1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdemux.fall_odd) v(xdemux.rise_odd) v(ck2b) v(xdemux.early0)
+meas tran supply_v avg v(vdd_samp) from=2.5n to=19.5n
+let half = supply_v/2
+
+* Sample the byte on 15 rising ck1 edges after the dividers have settled
+let edges = 15
+let times = vector(edges)
+let byte = vector(edges*8)
+let next = 3n
+let k = 0
+while k lt edges
+  meas tran edge when v(ck1)=$&half rise=1 from=$&next to=20n
+  let times[k] = edge
+  let index = 0
+  while index lt 8
+    meas tran level find v(q$&index) at=$&edge
+    let byte[k*8+index] = level gt half
+    let index = index + 1
+  end
+  let next = edge + 10p
+  let k = k + 1
+end
+
+* Crossing times of the flip-flop inputs from 3 ns on, at most 300 in all
+let late = time ge 3n
+let points = length(time)
+let crossings = vector(300)
+let owner = vector(300)
+let total = 0
+let signal = 0
+foreach name v(de) v(do) v(xdemux.rise_odd)
+  let above = $name gt half
+  let changes = abs(above[1,points-1] - above[0,points-2]) * late[1,points-1]
+  let count = mean(changes)*(points-1)
+  let number = 1
+  while number le count
+    if total lt 300
+      meas tran crossing when $name=$&half cross=$&number from=3n to=20n
+      let crossings[total] = crossing
+      let owner[total] = signal
+      let total = total + 1
+    end
+    let number = number + 1
+  end
+  let signal = signal + 1
+end
+
+* Setup and hold of every stage: time from each clock edge to the input changes around it
+* Rising ck2 takes do, falling ck2 takes do and de, rising ck1 takes de and rise_odd.
+let setup = vector(3) + 1
+let hold = vector(3) + 1
+let number = 1
+while number le 30
+  meas tran rising when v(ck2)=$&half rise=$&number from=3n to=19.7n
+  meas tran falling when v(ck2)=$&half fall=$&number from=3n to=19.7n
+  let index = 0
+  while index lt total
+    let uses_rise = owner[index] eq 1
+    let uses_fall = owner[index] le 1
+    let gap = rising - crossings[index]
+    if uses_rise
+      if gap gt 0
+        if gap lt setup[0]
+          let setup[0] = gap
+        end
+      else
+        if -gap lt hold[0]
+          let hold[0] = -gap
+        end
+      end
+    end
+    let gap = falling - crossings[index]
+    if uses_fall
+      if gap gt 0
+        if gap lt setup[1]
+          let setup[1] = gap
+        end
+      else
+        if -gap lt hold[1]
+          let hold[1] = -gap
+        end
+      end
+    end
+    let index = index + 1
+  end
+  let number = number + 1
+end
+let k = 0
+while k lt edges
+  let index = 0
+  while index lt total
+    let gap = times[k] - crossings[index]
+    if owner[index] ne 1
+      if gap gt 0
+        if gap lt setup[2]
+          let setup[2] = gap
+        end
+      else
+        if -gap lt hold[2]
+          let hold[2] = -gap
+        end
+      end
+    end
+    let index = index + 1
+  end
+  let k = k + 1
+end
+
+* Find for each output the bit latency that matches every byte, first bit centred at 562.5 ps
+compose sent values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0
+let latency = vector(8)
+let errors = 0
+let index = 0
+while index lt 8
+  let latency[index] = -1
+  let candidate = 0
+  while candidate lt 40
+    let misses = 0
+    let k = 0
+    while k lt edges
+      let bit = floor((times[k] - 562.5p)/125p + 0.5) - candidate
+      if bit lt 0
+        let misses = misses + 1
+      else
+        if byte[k*8+index] ne sent[bit]
+          let misses = misses + 1
+        end
+      end
+      let k = k + 1
+    end
+    if misses eq 0
+      if latency[index] lt 0
+        let latency[index] = candidate
+      end
+    end
+    let candidate = candidate + 1
+  end
+  if latency[index] lt 0
+    let errors = errors + 1
+  end
+  let index = index + 1
+end
+
+* The run must reach its stop time, because an aborted transient still runs this block
+let points = length(time)
+let stop_ns = time[points-1]*1e9
+if stop_ns lt 19.99
+  let errors = errors + 1
+end
+echo "stop_ns = $&stop_ns"
+
+* Every stage must have seen its input move on both sides of an edge
+if total lt 20
+  let errors = errors + 1
+end
+if total ge 300
+  let errors = errors + 1
+end
+let index = 0
+while index lt 3
+  if setup[index] ge 1n
+    let errors = errors + 1
+  end
+  if hold[index] ge 1n
+    let errors = errors + 1
+  end
+  let index = index + 1
+end
+
+* Outputs must hold eight consecutive bits, q7 the newest
+let index = 1
+while index lt 8
+  if latency[index-1] - latency[index] ne 1
+    let errors = errors + 1
+  end
+  let index = index + 1
+end
+
+let isamp_ua = -isamp*1e6
+let idiv_ua = -idiv*1e6
+let idemux_ua = -idemux*1e6
+echo "isamp_ua = $&isamp_ua"
+echo "idiv_ua = $&idiv_ua"
+echo "idemux_ua = $&idemux_ua"
+let latency_q0 = latency[0]
+let latency_q7 = latency[7]
+let margin = setup[0]*1e12
+echo "setup_ck2_rise_ps = $&margin"
+let margin = hold[0]*1e12
+echo "hold_ck2_rise_ps = $&margin"
+let margin = setup[1]*1e12
+echo "setup_ck2_fall_ps = $&margin"
+let margin = hold[1]*1e12
+echo "hold_ck2_fall_ps = $&margin"
+let margin = setup[2]*1e12
+echo "setup_ck1_ps = $&margin"
+let margin = hold[2]*1e12
+echo "hold_ck1_ps = $&margin"
+let crossings_found = total
+echo "crossings_found = $&crossings_found"
+echo "latency_q0_bits = $&latency_q0"
+echo "latency_q7_bits = $&latency_q7"
+let bytes = edges
+echo "bytes = $&bytes"
+echo "errors = $&errors"
 .endc
 .end
