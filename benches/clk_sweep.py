@@ -89,10 +89,11 @@ def measure(waves, codes, vdd):
     result = {name: [] for name in ["cka", "ckb", "ya", "yb", "duty"]}
     for index in range(len(codes)):
         start = SETTLE + index * WINDOW if index else SETTLE
-        reference = first_after(edges["ckin"], start + PERIOD - 5e-12)
+        # Take edges late in the window, so that the mixer has seen the new code for a while
         for name in ["cka", "ckb", "ya", "yb"]:
-            result[name].append(first_after(edges[name], reference) - reference)
-        rise = first_after(edges["cka"], reference)
+            edge = first_after(edges[name], start + 1.8 * PERIOD)
+            result[name].append(edge - max(t for t in edges["ckin"] if t < edge))
+        rise = first_after(edges["cka"], start + 1.8 * PERIOD)
         result["duty"].append((first_after(falls, rise) - rise) / PERIOD)
     span = [i for i, t in enumerate(times) if SETTLE <= t < SETTLE + 2 * PERIOD]
     currents = {name: -sum(signals[name][i] for i in span) / len(span) for name in ["iquad", "ipi", "ibuf"]}
@@ -112,7 +113,7 @@ def main():
     # Read the supply of the corner
     header = (ROOT / "build" / "corners" / f"{args.corner}.spice").read_text()
     vdd = float(re.search(r"\bvdd=([0-9.]+)", header).group(1))
-    workdir = Path(args.workdir or tempfile.mkdtemp(prefix="clk_sweep_"))
+    workdir = Path(args.workdir or tempfile.mkdtemp(prefix="clk_sweep_")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     codes = list(range(args.codes))
 
