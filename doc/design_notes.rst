@@ -32,6 +32,22 @@ Clipped coil current
    explicit series resistor, with a slow turn-on and a fast turn-off in the gate drivers, brought the
    second lobe to 0.20 of the first at drive word 63 and removed the crowbar current.
 
+Weak first lobe at the slow corner
+   The first driver unit turned on through 2 fins per weight against 25 fins of output, behind 450 ohm per
+   weight, so its slow edge and iR drop ended the lobe early: 39 to 41 mV and about 12 ps at 43 um on ss.
+   The unit now drives its output gates straight from a NAND and a NOR (80 and 64 output fins, 50 ohm and
+   150 fF per weight) behind a shared four-stage buffer, and the lobe is 75.7 mV and 26.6 ps wide there.
+
+Lobe not proportional to the drive word
+   A small unit behaves as a fast RC, so its current follows the drive edge, while a large one is limited by
+   the coil to VDD / L. Word 1 gives one eleventh of word 63, not one 63rd. The level decode is now chosen
+   from the measured first lobe, which leaves coarse steps (1.7, 1.4 and 1.3 times) at the three lowest
+   levels. Note that the second lobe of a low word is about as large as its first.
+
+Zero crossing found ahead of the lobe
+   A ``.meas when`` for the lobe's base found sub-millivolt ringing around 0 V before the edge. The driver
+   bench now measures the base in Python, at 10% of the peak on either side of it.
+
 Comparison operators in benches
    In the ngspice control language ``>`` and ``<>`` are read as file redirection, so a bench wrote a stray
    file and counted every bit as an error. Benches use ``gt``, ``ne`` and ``lt``.
@@ -80,6 +96,11 @@ Demultiplexer race
    Every ck2 edge follows a ck edge by a fixed delay, and with a fast divider the ck2 edges fell within
    about 30 ps of the even-sample transitions. A longer divider output delay centres them.
 
+Demultiplexer bench stopped short
+   At ff with the passives high, ngspice stopped the demultiplexer bench at 6.2 ns with a 2 ps maximum step
+   and printed no error, and the bench judged nothing. It now runs with a 1 ps maximum step and checks its
+   stop time, its bits and its timing margins.
+
 Missing inverted clock
    Positive-edge flip-flops alone can't split a half-rate stream without an inverted ck2, so a falling-edge
    flip-flop (``rx_dff_neg``) was added.
@@ -115,6 +136,32 @@ Unequal end slices
    A tail shared by few slices sits higher, so the first and last slices carried extra current and gave
    7 ps end steps against 3 ps in the middle. The slice resistors are graded, weaker at the ends.
 
+Alternating window widths
+   The first receive window took each input straight and through an inverter, so half of its edges skipped
+   an inverter delay and windows alternated between 73 and 56 ps at tt. The true copy now passes a gate
+   matched to the inverter, each input switches next to the output in both stacks, and every window is 61.3
+   to 63.1 ps at the seven corners run.
+
+Window cell on the raw quadrature
+   The clock comparator's window was first driven from clk_quad's i and q, which swing only 0.13 V at ss,
+   and the window's pass gates toggled about every 500 ps. i and q are now AC-coupled onto a replica-inverter
+   bias and squared by two inverters ahead of that window.
+
+Quadrants of unequal width
+   A square drive's third harmonic passes the polyphase filter turning the same way as the fundamental, so
+   the quadrants were 50 and 75 ps at tt and 57 and 68 ps at ss. A reversed third stage with its null at
+   12 GHz and more buffer gain bring them to 61 to 65 ps with nominal devices.
+
+Common mode on the mixer tail
+   About 30 mV of 8 GHz common mode on each quadrature output rode on the interpolator's resistive tail, so
+   pure-Q codes had 20% less swing than pure-I codes and steps reached 14 ps. Cross-coupled inverters on the
+   quadrature outputs and a higher input common mode cut it.
+
+False steps in the sweep
+   The first clock-path sweep read edges whose mixer crossing came within 50 ps of a code change, and it
+   showed 3 to 5 ps steps that were settling. Each code is now held for three periods and read 450 ps after
+   the change.
+
 Lane
 ----
 
@@ -140,3 +187,13 @@ Wall-clock limit on the lane transient
    A 35-minute limit inside the lane script stopped the fast corner's transient when eight lane points shared
    the cores. The script no longer limits a simulation by time. The bench's own time-out in the sign-off
    configuration, 85 minutes, bounds a run.
+
+One draw for every seed
+   The sign-off header carries its own ``.option seed``, and ngspice keeps the first seed option it reads,
+   so every mismatch seed of the offset and deskew benches first drew the same devices. Both benches now put
+   their own seed ahead of the header's.
+
+Glitch read as a trip
+   The offset bench first took the first output crossing of a ramp as the trip, and a comparator output that
+   pulses before it holds gave an up-trip below the down-trip. The trip is now the last crossing, extra edges
+   are counted, and a seed whose output never holds fails.

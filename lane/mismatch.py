@@ -21,7 +21,8 @@ def with_mismatch(netlist, seed):
     """Netlist text with a threshold shift of 25 mV over root fin count drawn per device instance.
 
     Each device gets agauss(0, 1, 1) scaled by its own sigma, so every instance of a subcircuit draws
-    anew, and `.options seed` makes the draw repeat.
+    anew, and `.options seed` makes the draw repeat. ngspice keeps the first seed option that it reads, so
+    the text must come ahead of any header that sets its own seed.
     """
     if not isinstance(seed, int) or seed < 1:
         raise MismatchError(f"seed {seed!r} must be a positive integer")
