@@ -1,74 +1,596 @@
 #!/usr/bin/env python3
 """Comparator bench at one corner"""
 import argparse
+import concurrent.futures
+import json
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "tb_rx_cmp.sp"
-FAILURE = re.compile(r"(?im)^\s*error\b|timestep too small|aborted")
+sys.path.insert(0, str(ROOT))
+from lane.measure import MeasureError, crossings, read_table  # noqa: E402
+from lane.mismatch import with_mismatch  # noqa: E402
+
+STATIC_DECK = ROOT / "benches" / "tb_rx_cmp.sp"
+WINDOW_DECK = ROOT / "benches" / "tb_rx_cmp_window.sp"
+NOISE_DECK = ROOT / "benches" / "tb_rx_cmp_noise.sp"
+FAILURE = re.compile(r"(?im)^\s*error\b|timestep too small|aborted|simulation interrupted")
+FIGURE = re.compile(r"^\s*(\w+) = (\S*)\s*$", re.M)
+
+UI = 125e-12
+WINDOW = 62.5e-12
+TRACK_EDGE = 15e-12
+# Lobe peak 20.5 ps after the window opens: 14 ps of edge jitter ahead of a 6.5 ps half lobe
+LOBE_AFTER_RISE = 20.5e-12
+# Second lobe 0.20 of the first behind a 13 ps first lobe at 43 um, word 63
+SECOND_BASE = 65e-12
+WIDTHS_PS = (10, 15, 20, 30, 40)
+QUICK_WIDTHS_PS = (15, 20)
+OVERDRIVE = 5e-3
+SEEDS = 30
 
 
-def without_blanking(netlist):
-    """Copy of the comparator with both blanking sources off, leaving the latch hysteresis."""
-    text = netlist.read_text()
-    pattern = re.compile(r"^(NM(?:hys|blank)_src \S+) pbias ", re.M)
+class BenchError(Exception):
+    """A simulation or a measurement that gave no valid figure."""
+
+
+def replace_once(text, old, new):
+    """text with old replaced by new, where old must occur."""
+    if old not in text:
+        raise BenchError(f"deck line not found: {old}")
+    return text.replace(old, new)
+
+
+def figures(log, names):
+    """The figures `name = number` that a log prints, all of names required."""
+    found = {}
+    for name, value in FIGURE.findall(log):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            if name in names:
+                raise BenchError(f"figure {name} is not a number: {value!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"figures missing from the log: {', '.join(missing)}")
+    if not all(np.isfinite(found[name]) for name in names):
+        raise BenchError("a figure is not finite")
+    return {name: found[name] for name in names}
+
+
+def doublet(peak, amplitude, width, ratio=None, spread=None, points=8):
+    """Breakpoints of one received doublet: a raised-cosine first lobe of the given base width, then an
+    opposite second lobe spread times as wide and ratio times as high.
+
+    By default the second lobe lasts SECOND_BASE, the decay of the coil current, and carries the first
+    lobe's area back, so a wider first lobe brings a higher second lobe.
+    """
+    if width <= 0:
+        raise BenchError(f"lobe width {width} must be positive")
+    if spread is None:
+        spread = SECOND_BASE / width
+    if ratio is None:
+        ratio = width / SECOND_BASE
+    if spread <= 0 or ratio < 0:
+        raise BenchError(f"second lobe spread {spread} and ratio {ratio} must be positive")
+    start, end = peak - width / 2, peak + width / 2
+    phase = np.arange(points + 1) / points
+    shape = np.sin(np.pi * phase) ** 2
+    first = [(start + width * p, amplitude * s) for p, s in zip(phase, shape)]
+    second = [(end + spread * width * p, -ratio * amplitude * s) for p, s in zip(phase, shape)]
+    return first + second[1:]
+
+
+def pwl(pieces, stop):
+    """PWL text of the sum of piecewise-linear pieces, each zero outside its own breakpoints."""
+    times = {0.0, stop}
+    for piece in pieces:
+        stamps = [t for t, _ in piece]
+        if any(b <= a for a, b in zip(stamps, stamps[1:])):
+            raise BenchError("piece breakpoints must increase")
+        times.update(stamps)
+    grid = np.array(sorted(t for t in times if 0 <= t <= stop))
+    total = np.zeros_like(grid)
+    for piece in pieces:
+        stamps = np.array([t for t, _ in piece])
+        values = np.array([v for _, v in piece])
+        total += np.interp(grid, stamps, values, left=0.0, right=0.0)
+    return " ".join(f"{t * 1e12:.4g}p {v:.6g}" for t, v in zip(grid, total))
+
+
+def track_pwl(vdd, stop, short=None):
+    """Window source: high for the first half of each UI (50 % points at n UI and n UI + 62.5 ps).
+
+    short maps a UI index to the time after that UI's start at which its window falls instead.
+    """
+    short = short or {}
+    points = [(0.0, 0.0)]
+    for index in range(1, int(stop / UI) + 2):
+        rise = index * UI
+        fall = rise + short.get(index, WINDOW)
+        if fall - rise < TRACK_EDGE:
+            raise BenchError(f"window {index} shorter than an edge")
+        points += [(rise - TRACK_EDGE / 2, 0.0), (rise + TRACK_EDGE / 2, vdd),
+                   (fall - TRACK_EDGE / 2, vdd), (fall + TRACK_EDGE / 2, 0.0)]
+    return " ".join(f"{t * 1e12:.4g}p {v:.6g}" for t, v in points if t <= stop + UI)
+
+
+def trip_held(time, out, vdd, start, stop, rising):
+    """True if out crosses half supply once, in the given direction, between start and stop and stays."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 3:
+        raise BenchError(f"no samples between {start} and {stop}")
+    edges = crossings(time[window], out[window], vdd / 2)
+    if len(edges) != 1:
+        return False
+    final = out[window][-1]
+    settled = final > 0.9 * vdd if rising else final < 0.1 * vdd
+    went = out[window][0] < vdd / 2 if rising else out[window][0] > vdd / 2
+    return bool(settled and went)
+
+
+def stayed(time, out, vdd, start, stop):
+    """True if out keeps its side of half supply from start to stop."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 3:
+        raise BenchError(f"no samples between {start} and {stop}")
+    return len(crossings(time[window], out[window], vdd / 2)) == 0
+
+
+def peak_between(time, value, start, stop, sign):
+    """Largest value (sign +1) or most negative value (sign -1) between start and stop."""
+    window = (time >= start) & (time <= stop)
+    if not window.any():
+        raise BenchError(f"no samples between {start} and {stop}")
+    index = np.argmax(sign * value[window])
+    return float(value[window][index]), float(time[window][index])
+
+
+def threshold(passes, low, high, steps):
+    """Smallest value that passes by bisection, given that passes rises with the value.
+
+    Returns None when high fails, and low when low already passes.
+    """
+    if not passes(high):
+        return None
+    if passes(low):
+        return low
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def delay_table(log):
+    """Rows (overdrive mV, rise ps, fall ps) from the static deck."""
+    rows = re.findall(r"^overdrive (\S+) mV: delay_rise_ps = (\S+) delay_fall_ps = (\S+)\s*$", log, re.M)
+    if not rows:
+        raise BenchError("no delay rows in the log")
+    try:
+        return [tuple(float(x) for x in row) for row in rows]
+    except ValueError:
+        raise BenchError("a delay row is not numeric") from None
+
+
+def trip_codes(log):
+    """Trip points (up, down, mid in mV) of each trim code the static deck ramped."""
+    rows = re.findall(r"^code (\d+): up_mv = (\S+) down_mv = (\S+) mid_mv = (\S+)\s*$", log, re.M)
+    try:
+        return {int(code): tuple(float(x) for x in rest) for code, *rest in rows}
+    except ValueError:
+        raise BenchError("a trip row is not numeric") from None
+
+
+def doublet_edges(log):
+    """Output edges counted in each doublet slot of the static deck."""
+    return [float(x) for x in re.findall(r"^doublet \d+: .* (\S+) output edges\s*$", log, re.M)]
+
+
+class Bench:
+    """Runs the decks of one corner in one folder."""
+
+    def __init__(self, corner, workdir, netlist, jobs):
+        self.corner = corner
+        self.workdir = workdir
+        self.netlist = netlist
+        self.jobs = jobs
+        self.header = ROOT / "build" / "corners" / f"{corner}.spice"
+        if not self.header.is_file():
+            raise BenchError(f"no corner header {self.header}; run make all or make crossed")
+        match = re.search(r"\bvdd=([0-9.]+)", self.header.read_text())
+        if not match:
+            raise BenchError(f"{self.header}: no vdd parameter")
+        self.vdd = float(match.group(1))
+        self.count = 0
+
+    def deck(self, template, netlist=None):
+        """Deck text pointed at this corner and netlist with absolute includes."""
+        text = replace_once(template.read_text(), "build/corners/tt.spice", str(self.header))
+        text = replace_once(text, ".include build/netlist/rx_cmp.spice", f".include {netlist or self.netlist}")
+        return text.replace(".include build/", f".include {ROOT}/build/")
+
+    def run(self, name, text):
+        """Run one deck and return its log."""
+        path = self.workdir / f"{name}.sp"
+        path.write_text(text)
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "build" / "corners"))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir, capture_output=True, text=True,
+                              env=env)
+        log = done.stdout + done.stderr
+        (self.workdir / f"{name}.log").write_text(log)
+        if done.returncode or FAILURE.search(log):
+            raise BenchError(f"{name}: simulation failed, see {self.workdir / name}.log")
+        return log
+
+    def window_run(self, name, lobes, stop, short=None, netlist=None):
+        """One transient of the window deck with the given doublets; returns the waveforms."""
+        text = self.deck(WINDOW_DECK, netlist)
+        text, found = re.subn(r"^Vemf emf_p emf_n pwl\(.*\)$", f"Vemf emf_p emf_n pwl({pwl(lobes, stop)})", text,
+                              flags=re.M)
+        text, found_track = re.subn(r"^Vtrack track_src 0 .*$",
+                                    f"Vtrack track_src 0 pwl({track_pwl(self.vdd, stop, short)})", text, flags=re.M)
+        text, found_tran = re.subn(r"^tran 0.5p \S+ uic$", f"tran 0.5p {stop * 1e12:.1f}p uic", text, flags=re.M)
+        text = text.replace("wrdata window.txt", f"wrdata {name}.txt")
+        if (found, found_track, found_tran) != (1, 1, 1):
+            raise BenchError(f"{WINDOW_DECK}: source or transient line not found")
+        self.run(name, text)
+        try:
+            return read_table(self.workdir / f"{name}.txt",
+                              ["v(out)", "v(track)", "vin", "pre", "v(xcmp.late)", "v(xcmp.state)"])
+        except MeasureError as error:
+            raise BenchError(str(error)) from None
+
+    def name(self, stem):
+        self.count += 1
+        return f"{stem}_{self.count:03d}"
+
+
+# Window scenarios: every run presets out low, then works in whole UIs
+PRESET = [(100e-12, 0.0), (120e-12, -0.06), (400e-12, -0.06), (450e-12, 0.0)]
+UP_UI, DOWN_UI = 6, 9
+
+
+def sensitivity_case(bench, width, emf):
+    """Trip and hold on a rising then a falling doublet of the given EMF peak; returns (passed, pin peak)."""
+    up = UP_UI * UI + LOBE_AFTER_RISE
+    down = DOWN_UI * UI + LOBE_AFTER_RISE
+    stop = (DOWN_UI + 2) * UI
+    wave = bench.window_run(bench.name(f"sens_{width * 1e12:.0f}ps"),
+                            [PRESET, doublet(up, emf, width), doublet(down, -emf, width)], stop)
+    time, out = wave["time"], wave["v(out)"]
+    rose = trip_held(time, out, bench.vdd, up - UI / 2, down - UI / 2, True)
+    fell = trip_held(time, out, bench.vdd, down - UI / 2, stop, False)
+    pin, _ = peak_between(time, wave["vin"], up - width, up + width, 1)
+    return rose and fell, pin
+
+
+def sensitivity(bench, width, steps):
+    """Smallest EMF and pin peak of a doublet that trips and holds both ways."""
+    seen = {}
+
+    def passes(emf):
+        ok, pin = sensitivity_case(bench, width, emf)
+        seen[emf] = pin
+        return ok
+
+    emf = threshold(passes, 0.015, 0.175, steps)
+    if emf is None:
+        return None, None
+    return emf, seen[emf]
+
+
+def decision_case(bench, width, emf, after_peak):
+    """Trip and hold with the window of the lobe's UI falling after_peak after the lobe's peak."""
+    up = UP_UI * UI + LOBE_AFTER_RISE
+    stop = (UP_UI + 3) * UI
+    fall = LOBE_AFTER_RISE + after_peak
+    wave = bench.window_run(bench.name("decision"), [PRESET, doublet(up, emf, width)], stop,
+                            short={UP_UI: fall})
+    time, out = wave["time"], wave["v(out)"]
+    held = trip_held(time, out, bench.vdd, up - UI / 2, stop, True)
+    _, peak_time = peak_between(time, wave["vin"], up - width, up + width, 1)
+    falls = crossings(time, wave["v(track)"], bench.vdd / 2, rising=False)
+    falls = falls[falls > peak_time - width]
+    if not len(falls):
+        raise BenchError("no falling window edge after the lobe")
+    return held, float(falls[0] - peak_time)
+
+
+def decision_time(bench, width, emf, steps):
+    """Earliest fall of the window after the lobe's peak (ps) that still leaves a held trip."""
+    measured = {}
+
+    def passes(after):
+        held, actual = decision_case(bench, width, emf, after)
+        measured[after] = actual
+        return held
+
+    after = threshold(passes, 0.0, WINDOW - LOBE_AFTER_RISE, steps)
+    return None if after is None else measured[after]
+
+
+def rejection_case(bench, emf, strong, width=15e-12):
+    """Other group's doublet in the closed window, against both states; True when neither flips."""
+    own_up = UP_UI * UI + LOBE_AFTER_RISE
+    other_up = own_up + WINDOW
+    own_down = (UP_UI + 4) * UI + LOBE_AFTER_RISE
+    other_down = own_down + WINDOW
+    stop = (UP_UI + 7) * UI
+    wave = bench.window_run(bench.name("reject"), [PRESET, doublet(own_up, strong, width),
+                                                   doublet(other_up, -emf, width),
+                                                   doublet(own_down, -strong, width),
+                                                   doublet(other_down, emf, width)], stop)
+    time, out = wave["time"], wave["v(out)"]
+    vdd = bench.vdd
+    if not trip_held(time, out, vdd, own_up - UI / 2, own_down - UI / 2, True):
+        raise BenchError("the own lobe of the rejection run did not trip")
+    if not trip_held(time, out, vdd, own_down - UI / 2, stop, False):
+        raise BenchError("the own falling lobe of the rejection run did not trip")
+    pin, _ = peak_between(time, wave["vin"], other_up - width, other_up + width, -1)
+    kept = stayed(time, out, vdd, own_up + UI / 2, own_down - width) and stayed(time, out, vdd, own_down + UI / 2,
+                                                                                 stop)
+    return kept, -pin, wave
+
+
+def rejection(bench, strong, steps):
+    """Largest other-group EMF and pin peak that the closed window rejects."""
+    seen, flips_seen = {}, {}
+
+    def flips(emf):
+        kept, pin, _ = rejection_case(bench, emf, strong)
+        seen[emf], flips_seen[emf] = pin, not kept
+        return not kept
+
+    top = 0.6
+    threshold(flips, 0.0, top, steps)
+    kept = [emf for emf in seen if not flips_seen[emf]]
+    if not kept:
+        return 0.0, 0.0, False
+    emf = max(kept)
+    return emf, seen[emf], emf == top
+
+
+def blanking_end(wave, vdd, start):
+    """Margins (s) from each settling of late onto state to the next rise of the window, after start."""
+    time = wave["time"]
+    rises = crossings(time, wave["v(track)"], vdd / 2, rising=True)
+    lates = crossings(time, wave["v(xcmp.late)"], vdd / 2)
+    lates = lates[lates > start]
+    if not len(lates):
+        raise BenchError("late never followed a trip")
+    margins = []
+    for moment in lates:
+        after = rises[rises > moment]
+        if not len(after):
+            raise BenchError("no window rise after the end of blanking")
+        margins.append(float(after[0] - moment))
+    return margins
+
+
+def doublet_case(bench, netlist, tag):
+    """R3 doublets in the window: second lobe above the hysteresis; returns (flipped back, missed)."""
+    first, second, width = 0.08, 0.4, 15e-12
+    pieces, slots = [PRESET], []
+    for index in range(4):
+        peak = (UP_UI + 2 * index) * UI + LOBE_AFTER_RISE
+        sign = 1 if index % 2 == 0 else -1
+        pieces.append(doublet(peak, sign * first, width, ratio=second, spread=2.0))
+        slots.append((peak - width, peak + 2 * UI - width, sign))
+    stop = slots[-1][1]
+    wave = bench.window_run(bench.name(f"doublet_{tag}"), pieces, stop, netlist=netlist)
+    time, out = wave["time"], wave["v(out)"]
+    flipped = missed = 0
+    for start, end, sign in slots:
+        window = (time >= start) & (time <= end)
+        edges = len(crossings(time[window], out[window], bench.vdd / 2))
+        missed += edges == 0
+        flipped += edges > 1
+    second_pin, _ = peak_between(time, wave["vin"], slots[0][0] + width, slots[0][0] + 4 * width, -1)
+    return flipped, missed, -second_pin
+
+
+def without_blanking(text):
+    """Netlist with the blanking pushes driven from state, so that they cancel the hysteresis push only."""
+    pattern = re.compile(r"^(NMblank_([pn]) \S+) (late_b|late) ", re.M)
     if len(pattern.findall(text)) != 2:
-        raise SystemExit(f"{netlist}: blanking sources not found")
-    return pattern.sub(r"\1 vdd ", text)
+        raise BenchError("blanking push devices not found")
+    return pattern.sub(lambda m: f"{m.group(1)} {'state_b' if m.group(3) == 'late_b' else 'state'} ", text)
 
 
-def run(name, deck, workdir):
-    """Run one deck in workdir and return its figures."""
-    path = workdir / f"{name}.sp"
-    path.write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "build" / "corners"))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, env=env)
-    log = done.stdout + done.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if done.returncode or FAILURE.search(log):
-        raise SystemExit(f"{name}: simulation failed, see {workdir / name}.log")
-    return log
+def for_noise(text):
+    """Netlist with the latch tail off and every push gate at vss, so that the first stage is linear."""
+    text, tails = re.subn(r"^(NMlatch_tail \S+) nbias ", r"\1 vss ", text, flags=re.M)
+    text, pushes = re.subn(r"^(NM(?:hys|blank)_[pn] \S+) \S+ ", r"\1 vss ", text, flags=re.M)
+    if (tails, pushes) != (1, 4):
+        raise BenchError("latch tail or push devices not found")
+    return text
+
+
+def offset_margin(mids, low, high):
+    """Smallest trim margin (mV) over the seeds' trip-point midpoints at one code.
+
+    low and high are how far the lowest and highest codes move the midpoint from that code. A seed is
+    trimmed when some code brings its midpoint through 0 mV.
+    """
+    if not mids:
+        raise BenchError("no mismatch seeds")
+    if not low < 0 < high:
+        raise BenchError(f"trim range {low} to {high} mV does not straddle the code")
+    return min(min(-(mid + low), mid + high) for mid in mids)
+
+
+def trim_figures(codes):
+    """Hysteresis, trip points and steps from the trip rows of codes 15, 16 and, when ramped, 0 and 31."""
+    if 15 not in codes or 16 not in codes:
+        raise BenchError("trip rows of codes 15 and 16 missing")
+    up, down, _ = codes[15]
+    result = {"trip_up_mv": up, "trip_down_mv": down, "hysteresis_mv": (up - down) / 2,
+              "step_15_16_mv": codes[16][2] - codes[15][2]}
+    if 0 in codes and 31 in codes:
+        result["trim_step_mv"] = (codes[31][2] - codes[0][2]) / 31
+        result["trim_low_mv"] = codes[0][2]
+        result["trim_high_mv"] = codes[31][2]
+    for name in ("hysteresis_mv", "step_15_16_mv", "trim_step_mv"):
+        if name in result and result[name] <= 0:
+            raise BenchError(f"{name} = {result[name]:.3g} is not positive")
+    return result
+
+
+def static_part(bench, quick):
+    """Current, trip points, trim, delay table and static-deck doublets with the window held open."""
+    text = bench.deck(STATIC_DECK)
+    if quick:
+        text = replace_once(text, 'set trim_codes = ( 15 0 16 31 )', 'set trim_codes = ( 15 16 )')
+    log = bench.run("static", text)
+    names = ["supply_ua", "bias_ua", "blanking_ps", "blanking_fall_ps", "rise_fall_skew_ps", "doublet_flipback",
+             "doublet_missed"]
+    result = figures(log, names)
+    codes = trip_codes(log)
+    result.update(trim_figures(codes))
+    if not quick and "trim_step_mv" not in result:
+        raise BenchError("trip rows of codes 0 and 31 missing")
+    result["delay"] = delay_table(log)
+    result["codes"] = codes
+    if len(doublet_edges(log)) != 6:
+        raise BenchError("static doublet slots missing")
+    variant = bench.workdir / "rx_cmp_no_blanking.spice"
+    variant.write_text(without_blanking(Path(bench.netlist).read_text()))
+    text = replace_once(bench.deck(STATIC_DECK, variant), "set run_trim = 1", "set run_trim = 0")
+    text = replace_once(text, "set run_delay = 1", "set run_delay = 0")
+    plain = figures(bench.run("static_no_blanking", text), ["doublet_flipback", "doublet_missed"])
+    result["doublet_flipback_no_blanking"] = plain["doublet_flipback"]
+    result["doublet_missed_no_blanking"] = plain["doublet_missed"]
+    return result
+
+
+def noise_part(bench):
+    variant = bench.workdir / "rx_cmp_noise.spice"
+    variant.write_text(for_noise(Path(bench.netlist).read_text()))
+    return figures(bench.run("noise", bench.deck(NOISE_DECK, variant)), ["noise_gain", "noise_sigma_mv"])
+
+
+def mismatch_part(bench, seeds, pool):
+    """Trip-point midpoints at code 16 over fixed seeds."""
+    base = Path(bench.netlist).read_text()
+
+    def one(seed):
+        text, _ = with_mismatch(base, seed)
+        variant = bench.workdir / f"rx_cmp_seed{seed}.spice"
+        variant.write_text(text)
+        deck = replace_once(bench.deck(STATIC_DECK, variant), "set trim_codes = ( 15 0 16 31 )",
+                            "set trim_codes = ( 16 )")
+        deck = replace_once(deck, "set run_delay = 1", "set run_delay = 0")
+        deck = replace_once(deck, "set run_doublet = 1", "set run_doublet = 0")
+        codes = trip_codes(bench.run(f"seed{seed}", deck))
+        if 16 not in codes:
+            raise BenchError(f"seed {seed}: no trip points")
+        return codes[16][2]
+
+    return list(pool.map(one, range(1, seeds + 1)))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
-    parser.add_argument("--workdir", default="/tmp/run_cmp/bench")
-    parser.add_argument("--skip-trim", action="store_true", help="leave out the four trim ramps")
+    parser.add_argument("--corner", default="tt", help="header in build/corners (tt, ss, ff, ss_cold, ...)")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "work" / "cmp"))
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "rx_cmp.spice"))
+    parser.add_argument("--quick", action="store_true",
+                        help="two trim codes, lobes of 15 and 20 ps, coarse search, no mismatch seeds")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="mismatch seeds, 0 to skip")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--table", help="figures file (default model/tables/rx_cmp_<corner>.json at tt/ss/ff)")
     args = parser.parse_args()
     workdir = Path(args.workdir) / args.corner
     workdir.mkdir(parents=True, exist_ok=True)
+    bench = Bench(args.corner, workdir, args.netlist, args.jobs)
+    steps = 4 if args.quick else 6
+    widths = QUICK_WIDTHS_PS if args.quick else WIDTHS_PS
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs)
 
-    # Point the deck at this corner with absolute includes
-    deck = DECK.read_text().replace("build/corners/tt.spice", f"build/corners/{args.corner}.spice")
-    deck = deck.replace(".include build/", f".include {ROOT}/build/")
-    if args.skip_trim:
-        deck = deck.replace("set run_trim = 1", "set run_trim = 0")
-
-    # Run the full deck
-    print(f"rx_cmp bench: {args.corner}, full deck", flush=True)
-    log = run("tb_rx_cmp", deck, workdir)
-    for line in log.splitlines():
-        if re.match(r"^(code|overdrive|doublet \d)", line) or re.match(r"^\w+ = \S+$", line.strip()):
-            print(line.strip())
-
-    # Repeat the doublets with the blanking off
-    print(f"rx_cmp bench: {args.corner}, doublets without blanking", flush=True)
+    # Static figures with the window held open; window runs that need no sensitivity go first
+    print(f"rx_cmp bench: {args.corner}, window held open, rejection and doublets", flush=True)
+    static = pool.submit(static_part, bench, args.quick)
+    strong = 0.15
+    reject = pool.submit(rejection, bench, strong, steps)
     variant = workdir / "rx_cmp_no_blanking.spice"
-    variant.write_text(without_blanking(ROOT / "build" / "netlist" / "rx_cmp.spice"))
-    deck = deck.replace(f"{ROOT}/build/netlist/rx_cmp.spice", str(variant))
-    deck = deck.replace("set run_trim = 1", "set run_trim = 0").replace("set run_delay = 1", "set run_delay = 0")
-    log = run("tb_rx_cmp_no_blanking", deck, workdir)
-    figures = dict(re.findall(r"^(doublet_flipback|doublet_missed) = (\S+)", log, re.M))
-    if len(figures) != 2:
-        sys.exit("doublet figures missing without blanking")
-    print(f"doublet_flipback_no_blanking = {figures['doublet_flipback']}")
-    print(f"doublet_missed_no_blanking = {figures['doublet_missed']}")
+    variant.write_text(without_blanking(Path(args.netlist).read_text()))
+    with_blank = pool.submit(doublet_case, bench, None, "blanking")
+    without = pool.submit(doublet_case, bench, variant, "no_blanking")
+    noise = pool.submit(noise_part, bench)
+
+    # Sensitivity curve in the clocked window
+    print(f"rx_cmp bench: {args.corner}, sensitivity curve", flush=True)
+    curve = {width: pool.submit(sensitivity, bench, width * 1e-12, steps) for width in widths}
+    result = {"corner": args.corner, "vdd": bench.vdd}
+    emf, pin, saturated = reject.result()
+    result["reject_other_emf_mv"] = emf * 1e3
+    result["reject_other_mv"] = pin * 1e3
+    result["reject_search_top_reached"] = saturated
+    _, _, wave = rejection_case(bench, 0.02, strong)
+    margins = blanking_end(wave, bench.vdd, UP_UI * UI)
+    result["blanking_end_before_rise_ps"] = min(margins) * 1e12
+    flipped, missed, second = with_blank.result()
+    result.update(window_doublet_flipback=flipped, window_doublet_missed=missed, window_doublet_second_mv=second * 1e3)
+    flipped, missed, _ = without.result()
+    result.update(window_doublet_flipback_no_blanking=flipped, window_doublet_missed_no_blanking=missed)
+    result.update(static.result())
+    result.update(noise.result())
+    for width, job in curve.items():
+        emf, pin = job.result()
+        result[f"sensitivity_{width}ps_mv"] = None if pin is None else pin * 1e3
+        result[f"sensitivity_{width}ps_emf_mv"] = None if emf is None else emf * 1e3
+
+    # Decision time at 5 mV overdrive on a 15 ps lobe
+    print(f"rx_cmp bench: {args.corner}, decision time", flush=True)
+    base_emf = result["sensitivity_15ps_emf_mv"]
+    base_pin = result["sensitivity_15ps_mv"]
+    result["decision_ps"] = None
+    if base_emf is not None:
+        emf = base_emf * 1e-3 * (base_pin + OVERDRIVE * 1e3) / base_pin
+        after = decision_time(bench, 15e-12, emf, steps)
+        result["decision_ps"] = None if after is None else after * 1e12
+
+    # Offset over mismatch seeds against the trim range
+    if not args.quick and args.seeds:
+        print(f"rx_cmp bench: {args.corner}, {args.seeds} mismatch seeds", flush=True)
+        mids = mismatch_part(bench, args.seeds, pool)
+        nominal = result["codes"][16][2]
+        margin = offset_margin(mids, result["trim_low_mv"] - nominal, result["trim_high_mv"] - nominal)
+        worst = max(mids, key=abs)
+        result.update(offset_worst_mv=worst, offset_sigma_mv=float(np.std(mids)), trim_margin_mv=margin,
+                      seeds=len(mids))
+    pool.shutdown()
+
+    # Figures
+    print(f"rx_cmp bench: {args.corner}, figures", flush=True)
+    for key, value in result.items():
+        if key in ("delay", "codes", "corner"):
+            continue
+        print(f"{key} = {'none' if value is None else format(value, '.4g') if isinstance(value, float) else value}")
+    print("delay against overdrive (mV, rise ps, fall ps)")
+    for row in result["delay"]:
+        print(f"  {row[0]:6.1f} {row[1]:7.2f} {row[2]:7.2f}")
+    result["codes"] = {str(k): v for k, v in result["codes"].items()}
+    result["generator"] = f"benches/rx_cmp_bench.py --corner {args.corner}{' --quick' if args.quick else ''}"
+    table = args.table
+    if table is None and args.corner in ("tt", "ss", "ff") and not args.quick:
+        table = ROOT / "model" / "tables" / f"rx_cmp_{args.corner}.json"
+    target = Path(table) if table else workdir / f"rx_cmp_{args.corner}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(result, indent=1) + "\n")
+    print(f"rx_cmp bench: figures written to {target}", flush=True)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"rx_cmp bench: {error}")

@@ -34,7 +34,11 @@ Vtrim2 trim2 0 {vdd}
 Vtrim3 trim3 0 {vdd}
 Vtrim4 trim4 0 0
 
-Xcmp inp inn trim0 trim1 trim2 trim3 trim4 vdd_cmp vcm nbias out vdd_cmp 0 rx_cmp
+* Window held open, as the logic's hold does during trim
+Vtrack track_src 0 {vdd}
+Rtrack track_src track {100*res_scale}
+
+Xcmp inp inn trim0 trim1 trim2 trim3 trim4 track vcm nbias out vdd_cmp 0 rx_cmp
 
 * Load: two samplers on opposite clock phases, plus the route to them
 Croute out 0 {1f*cap_scale}
@@ -52,6 +56,7 @@ Cq_odd q_odd 0 {1f*cap_scale}
 set run_trim = 1
 set run_delay = 1
 set run_doublet = 1
+set trim_codes = ( 15 0 16 31 )
 set gain = 0.97362
 
 * Settle the bias and read the static current at code 15
@@ -77,11 +82,11 @@ echo "nbias_mv = $&nbias_mv"
 echo "supply_ua = $&supply_ua"
 echo "bias_ua = $&bias_ua"
 
-* Trip points by slow ramps at codes 15, 0, 16 and 31
+* Trip points by slow ramps at each code of trim_codes, code 15 first
 set trip_up15 = 0.027
 set trip_down15 = -0.029
 if $run_trim
-  foreach code 15 0 16 31
+  foreach code $trim_codes
     let rest = $code
     let level = $vsup*(rest - 2*floor(rest/2))
     alter Vtrim0 dc = $&level
@@ -110,7 +115,6 @@ if $run_trim
     let down_mv = trip_down*1e3
     let mid_mv = (up_mv + down_mv)/2
     echo "code $code: up_mv = $&up_mv down_mv = $&down_mv mid_mv = $&mid_mv"
-    set mid$code = "$&mid_mv"
     if $code = 15
       set trip_up15 = "$&trip_up"
       set trip_down15 = "$&trip_down"
@@ -120,10 +124,6 @@ if $run_trim
       echo "hysteresis_mv = $&hys_mv"
     end
   end
-  let step_mv = ($mid31 - $mid0)/31
-  let step_mid_mv = $mid16 - $mid15
-  echo "trim_step_mv = $&step_mv"
-  echo "step_15_16_mv = $&step_mid_mv"
   alter Vtrim0 dc = $vsup
   alter Vtrim1 dc = $vsup
   alter Vtrim2 dc = $vsup

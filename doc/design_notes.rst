@@ -147,16 +147,6 @@ Window cell on the raw quadrature
    and the window's pass gates toggled about every 500 ps. i and q are now AC-coupled onto a replica-inverter
    bias and squared by two inverters ahead of that window.
 
-Quadrants of unequal width
-   A square drive's third harmonic passes the polyphase filter turning the same way as the fundamental, so
-   the quadrants were 50 and 75 ps at tt and 57 and 68 ps at ss. A reversed third stage with its null at
-   12 GHz and more buffer gain bring them to 61 to 65 ps with nominal devices.
-
-Common mode on the mixer tail
-   About 30 mV of 8 GHz common mode on each quadrature output rode on the interpolator's resistive tail, so
-   pure-Q codes had 20% less swing than pure-I codes and steps reached 14 ps. Cross-coupled inverters on the
-   quadrature outputs and a higher input common mode cut it.
-
 False steps in the sweep
    The first clock-path sweep read edges whose mixer crossing came within 50 ps of a code change, and it
    showed 3 to 5 ps steps that were settling. Each code is now held for three periods and read 450 ps after

@@ -107,7 +107,7 @@ def _sweep(header, netlists, workdir, leads, count):
     """One transient with a data edge at each lead; returns per lead the sampled outcome of both polarities."""
     folder = Path(workdir) / f"aperture_{count:02d}"
     try:
-        ngspice.run(_deck(header, netlists, leads), folder, "aperture")
+        ngspice.run(_deck(header, netlists, leads), folder, "aperture", part="aperture")
         names = ["v(vdd)", "v(ck)", "v(d_a)", "v(d_b)", "v(q_a)", "v(q_b)"]
         table = measure.read_table(folder / "aperture.txt", names)
     except (ngspice.SimulationError, measure.MeasureError) as error:

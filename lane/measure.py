@@ -119,3 +119,73 @@ def energy_per_bit(time, currents, vdd, start, stop, rate):
     grid = np.linspace(start, stop, 20001)
     total = sum(np.interp(grid, time, current) for current in currents)
     return float(np.trapezoid(total, grid) / (stop - start) * vdd / rate)
+
+
+def track_margin(time, decision, track, level, start):
+    """Smallest time from a comparator decision to the fall of the track window it was taken in, and its time.
+
+    A decision is a zero crossing of the latch's differential voltage after start. Its window opens at the last
+    rise of track before it and closes at the first fall after that rise, so a decision taken after the window
+    closed gives a negative margin.
+    """
+    decisions = crossings(time, decision, 0.0)
+    decisions = decisions[decisions >= start]
+    if len(decisions) == 0:
+        raise MeasureError(f"the comparator takes no decision after {start:g}")
+    rises = crossings(time, track, level, rising=True)
+    falls = crossings(time, track, level, rising=False)
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasureError("track does not toggle")
+    worst = None
+    for moment in decisions:
+        opened = rises[rises < moment]
+        if len(opened) == 0:
+            continue
+        closed = falls[falls > opened[-1]]
+        if len(closed) == 0:
+            continue
+        margin = float(closed[0] - moment)
+        if worst is None or margin < worst[0]:
+            worst = (margin, float(moment))
+    if worst is None:
+        raise MeasureError("no decision falls inside a track window")
+    return worst
+
+
+def lobe_peaks(time, signal, threshold, start):
+    """Times of the extreme of each excursion of |signal| above threshold after start."""
+    above = np.abs(signal) > threshold
+    above &= time >= start
+    edges = np.diff(above.astype(int))
+    starts = list(np.nonzero(edges == 1)[0] + 1)
+    ends = list(np.nonzero(edges == -1)[0] + 1)
+    if above[0]:
+        starts.insert(0, 0)
+    if len(ends) < len(starts):
+        ends.append(len(time))
+    if not starts:
+        raise MeasureError(f"no lobe above {threshold:g} after {start:g}")
+    return np.array([time[first + int(np.argmax(np.abs(signal[first:last])))] for first, last in zip(starts, ends)])
+
+
+def window_placement(time, peaks, track, level):
+    """For lobe peaks against a track window: the least time from a rise of track to the peak after it,
+    the least time from a peak to the next fall, and the count of peaks that fall while track is low."""
+    rises = crossings(time, track, level, rising=True)
+    falls = crossings(time, track, level, rising=False)
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasureError("track does not toggle")
+    leads, lags, missed = [], [], 0
+    for peak in peaks:
+        opened, closed = rises[rises <= peak], falls[falls <= peak]
+        if len(opened) == 0 or (len(closed) and closed[-1] > opened[-1]):
+            missed += 1
+            continue
+        after = falls[falls > peak]
+        if len(after) == 0:
+            continue
+        leads.append(peak - opened[-1])
+        lags.append(after[0] - peak)
+    if not leads:
+        raise MeasureError("no lobe falls inside a track window")
+    return float(min(leads)), float(min(lags)), missed

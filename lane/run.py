@@ -7,7 +7,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lane import measure, ngspice
+import numpy as np
+
+from lane import clock_path, measure, ngspice
+from lane.deck_size import count_devices
 from lane.prbs import prbs
 from model.levels import drive_word
 from model.pi_code import decode
@@ -16,12 +19,12 @@ ROW = ["d0", "d1", "d2", "d3", "ck", "d4", "d5", "d6", "d7"]
 GROUP_B = {"d1", "d3", "d4", "d6"}
 VICTIM = "d2"
 SEEDS = {"d0": 0x11, "d1": 0x2B, "d2": 0x01, "d3": 0x4D, "d4": 0x35, "d5": 0x5E, "d6": 0x62, "d7": 0x7A}
-LEVELS = {15: 7, 28: 11, 43: 15, 59: 15}
-SETTLE_S = 2e-9
+LEVELS = {15: 4, 28: 13, 43: 15, 59: 15}
+HOLD_S = 2e-9
+SETTLE_S = 2.5e-9
 READ_S = 3.5e-9
-PROBE_S = 3e-9
-WORDS = 17
-PIN_FARADS = 0.6e-15
+TAIL_S = 0.1e-9
+WORDS = 16
 EDGE = 20e-12
 SOURCE_OHMS = 100
 SERIALISER_PS = 150
@@ -29,6 +32,14 @@ TERMINATION_OHMS = 200
 RAMP = 100e-12
 MAX_STEP = 2e-12
 ROOT = Path(__file__).resolve().parent.parent
+PROBES = ["v(xrx.data)", "v(xrxck.clock)", "v(cka)", "v(ckab)", "v(ck1a)"] + [f"v(q{index})" for index in range(8)]
+PROBES += [f"i(v{name})" for name in ("vdd_tx", "vdd_cktx", "vdd_rx", "vdd_ckrx")]
+PROBES += ["v(track_a)", "v(xrxck.track_clock)", "v(xrxck.xtree.i)", "v(xrxck.xtree.q)", "v(hold_data)"]
+PROBES += [f"v({side}_{lane})" for lane in (VICTIM, "ck") for side in ("rxp", "rxn")]
+
+# Latch nodes of rx_cmp whose crossing is the comparator's decision
+DECISION = ("pre_p", "pre_n")
+PROBES += [f"v({receiver}.xcmp.{node})" for receiver in ("xrx", "xrxck") for node in DECISION]
 
 
 @dataclass
@@ -82,6 +93,7 @@ class Deck:
     code: int
     trim: int
     stop: float
+    pins: dict
     lines: list = field(default_factory=list)
     nets: list = field(default_factory=list)
 
@@ -113,20 +125,18 @@ class Deck:
 
     def aggressor(self, lane, bits, level, supply):
         """A neighbour's driver fed straight from a full-rate bench source, half a UI after the victim's edges."""
-        ui, vdd = self.point.ui, self.point.vdd
+        ui = self.point.ui
         shift = SERIALISER_PS * 1e-12 + ui / 2
         points = [(0.0, bits[0])]
         for index in range(1, len(bits)):
             if bits[index] != bits[index - 1]:
                 time = shift + index * ui - EDGE / 2
                 points += [(time, bits[index - 1]), (time + EDGE, bits[index])]
-        text = " ".join(f"{time:.4e} {value * vdd:g}" for time, value in points)
+        text = " ".join(f"{time:.4e} {value * self.point.vdd:g}" for time, value in points)
         source, node = f"src_{lane}", self.net(f"{lane}_serial")
         self.lines.append(f"v{source} {source} 0 pwl({text})")
-        self.lines.append(f"rs_{lane} {source} {node} {SOURCE_OHMS}")
-        word = drive_word(level)
-        drive = [supply if word >> bit & 1 else "0" for bit in range(6)]
-        self.lines.append(f"xdrv_{lane} {node} {' '.join(drive)} tx_{lane} {supply} 0 tx_drv")
+        self.lines.append(f"rs_{lane} {source} {node} {{{SOURCE_OHMS}*res_scale}}")
+        self.lines.append(f"xdrv_{lane} {node} tx_{lane} {supply} 0 tx_neighbour")
 
     def transmitter(self, lane, bits, level, supply):
         group = "b" if lane in GROUP_B else "a"
@@ -139,18 +149,18 @@ class Deck:
             else:
                 self.data_source(source, index, bits, shift)
             node = self.net(f"{lane}_d{index}")
-            self.lines.append(f"rs_{lane}_d{index} {source} {node} {SOURCE_OHMS}")
+            self.lines.append(f"rs_{lane}_d{index} {source} {node} {{{SOURCE_OHMS}*res_scale}}")
             inputs.append(node)
         clocks = []
         for angle in (0, 90, 180, 270):
             node = self.net(f"{lane}_ck{angle}")
-            self.lines.append(f"rs_{lane}_ck{angle} ph{group}{angle} {node} {SOURCE_OHMS}")
+            self.lines.append(f"rs_{lane}_ck{angle} ph{group}{angle} {node} {{{SOURCE_OHMS}*res_scale}}")
             clocks.append(node)
         word = drive_word(level)
         drive = [supply if word >> bit & 1 else "0" for bit in range(6)]
         self.lines.append(f"xtx_{lane} {' '.join(inputs + clocks + drive)} tx_{lane} {supply} 0 tx_lane")
 
-    def write(self, bits, coils):
+    def write(self, bits, coils, max_step=MAX_STEP):
         point = self.point
         aggressors, present = active_coils(point.neighbours)
         level = LEVELS[point.distance]
@@ -158,14 +168,14 @@ class Deck:
                        f".include {point.header}", f".include {point.netlist}"]
         self.lines += [f".include {ROOT / 'build' / 'spice' / name}.sp" for name in ("tx_drv", "rx_demux", "tx_lane", "rx_lane", "rx_clock")]
         self.lines.append(f".include {coils}")
+        self.lines += neighbour_driver((ROOT / "build" / "spice" / "tx_drv.sp").read_text(), drive_word(level))
 
         # Supplies, one per share of the energy figure
-        for name in ("vdd_tx", "vdd_agg", "vdd_cktx", "vdd_rx", "vdd_ckrx", "vdd_load"):
+        for name in ("vdd_tx", "vdd_agg", "vdd_cktx", "vdd_rx", "vdd_ckrx"):
             self.lines.append(f"v{name} {name} 0 pwl(0 0 {RAMP:.1e} {{vdd}})")
 
-        # Quarter-rate phases of both launch groups
+        # Quarter-rate phases of group A, for the victim and the clock
         self.phases("a")
-        self.phases("b")
 
         # Transmitters: victim, clock and aggressors
         self.transmitter(VICTIM, bits[VICTIM], level, "vdd_tx")
@@ -185,22 +195,26 @@ class Deck:
             select, weights = decode(code)
             codes += [("vdd_ckrx" if bit else "0") for bit in select + weights]
 
-        # Clock receiver with both interpolators, buffers and dividers
-        clocks = [self.net(name) for name in ("cka", "ckab", "ckb", "ckbb", "ck2a", "ck1a", "ck2b", "ck1b")]
-        self.lines.append(f"xrxck rxp_ck rxn_ck {' '.join(clock_trim + codes + clocks)} vdd_ckrx 0 rx_clock")
+        # Window hold, released once the forwarded clock runs
+        self.lines.append(f"vhold src_hold 0 pwl(0 0 {RAMP:.1e} {{vdd}} {HOLD_S:.4e} {{vdd}} {HOLD_S + EDGE:.4e} 0)")
+        for name in ("hold_data", "hold_clock"):
+            self.lines.append(f"r{name} src_hold {self.net(name)} {{{SOURCE_OHMS}*res_scale}}")
+
+        # Clock receiver with both interpolators and windows, group A's buffers and dividers
+        interpolated = [self.net(name) for name in ("pia", "piab", "pib", "pibb", "track_a", "track_b")]
+        self.lines.append(f"xrxck rxp_ck rxn_ck {' '.join(clock_trim)} hold_data hold_clock {' '.join(codes + interpolated)} "
+                          "vdd_ckrx 0 rx_clock")
+        clocks = [self.net(name) for name in ("cka", "ckab", "ck2a", "ck1a")]
+        self.lines.append(f"xgroupa pia piab {' '.join(clocks)} vdd_ckrx 0 clk_group")
 
         # Victim receiver
         outputs = [self.net(f"q{index}") for index in range(8)]
-        self.lines.append(f"xrx rxp_{VICTIM} rxn_{VICTIM} {' '.join(trim)} cka ckab ck2a ck1a {' '.join(outputs)} vdd_rx 0 rx_lane")
+        self.lines.append(f"xrx rxp_{VICTIM} rxn_{VICTIM} {' '.join(trim)} track_a cka ckab ck2a ck1a {' '.join(outputs)} vdd_rx 0 rx_lane")
 
-        # Loads of the other lanes on the clock buffers, and the aggressors' receivers
-        # The other lanes' samplers on the victim's clock buffers. Group B's lanes are taken as the clock pin
-        # capacitance of their samplers, from the sampler bench, to keep the lane's transistor count down.
-        for index in range(3):
-            self.lines.append(f"xloada{index}e 0 cka nc_a{index}e vdd_load 0 rx_samp")
-            self.lines.append(f"xloada{index}o 0 ckab nc_a{index}o vdd_load 0 rx_samp")
-        for net in ("ckb", "ckbb"):
-            self.lines.append(f"cpins_{net} {net} 0 {{{4 * PIN_FARADS:.3e}*cap_scale}}")
+        # Loads on neither path as the capacitances measured at this corner: the other group A lanes' sampler
+        # clock pins and track pins, group B's buffers, which carry its samplers and dividers, and its track pins
+        self.lines += clock_path.load_lines(self.pins, tracks_a=3)
+
         # End the neighbours' receive coils in resistors of their comparators' bias value
         for lane in aggressors:
             self.lines.append(f"rterm_{lane}p rxp_{lane} 0 {{{TERMINATION_OHMS}*res_scale}}")
@@ -210,11 +224,31 @@ class Deck:
         for index, net in enumerate(self.nets):
             self.lines.append(f"cwire_top{index} {net} 0 {{0.15f*wire_scale}}")
 
-        probes = ["v(xrx.data)", "v(cka)", "v(ckab)", "v(ck1a)"] + [f"v(q{index})" for index in range(8)]
-        probes += [f"i(v{name})" for name in ("vdd_tx", "vdd_cktx", "vdd_rx", "vdd_ckrx")]
-        self.lines += [f".tran 1p {self.stop:.4e} 0 {MAX_STEP:.1e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-                       "run", f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end"]
+        self.lines += [f".tran 1p {self.stop:.4e} 0 {max_step:.1e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+                       "run", f"wrdata wave.txt {' '.join(PROBES)}", ".endc", ".end"]
         return "\n".join(self.lines) + "\n"
+
+
+def neighbour_driver(text, word):
+    """tx_neighbour: the predriver of tx_drv behind one unit that carries the whole drive word as its weight."""
+    body = re.search(r"(?ms)^\.subckt tx_drv (.*?)^\.ends", text)
+    if not body:
+        raise SystemExit("lane: tx_drv.sp holds no tx_drv")
+    lines = ["* Neighbour's driver, one unit at drive word {word}".format(word=word), ".subckt tx_neighbour d coil vdd vss"]
+    units = 0
+    for line in body.group(1).split("\n")[1:]:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0][:1] in "xX":
+            units += 1
+            if units == 1:
+                lines.append(f"xunit {words[1]} vdd coil vdd vss tx_drv_unit weight={word}")
+            continue
+        lines.append(line)
+    if units == 0:
+        raise SystemExit("lane: tx_drv has no unit to copy")
+    return lines + [".ends tx_neighbour"]
 
 
 def lane_bits(count):
@@ -229,13 +263,22 @@ def coil_netlist(point):
     return path
 
 
-def simulate(point, code, trim, stop, name, coils, bits):
-    deck = Deck(point, code, trim, stop).write(bits, coils)
+def simulate(point, code, trim, pins, stop, name, coils, bits):
+    deck = Deck(point, code, trim, stop, pins).write(bits, coils)
+    library = [point.netlist.read_text(), Path(coils).read_text()]
+    library += [(ROOT / "build" / "spice" / f"{cell}.sp").read_text() for cell in ("tx_drv", "rx_demux", "tx_lane", "rx_lane", "rx_clock")]
+    print(f"lane: {count_devices(*library, deck)} FinFETs in the lane deck, {stop * 1e9:.2f} ns", flush=True)
     folder = point.folder / name
-    ngspice.run(deck, folder, "lane")
-    names = ["v(xrx.data)", "v(cka)", "v(ckab)", "v(ck1a)"] + [f"v(q{index})" for index in range(8)]
-    names += [f"i(v{name})" for name in ("vdd_tx", "vdd_cktx", "vdd_rx", "vdd_ckrx")]
-    return measure.read_table(folder / "wave.txt", names)
+    try:
+        ngspice.run(deck, folder, "lane", part="lane")
+    except ngspice.SimulationError as error:
+        # Rerun once with a 1 ps step, which the kit's devices sometimes need at the fast corner
+        if "timestep too small" not in str(error).lower():
+            raise
+        print("lane: time step too small, rerun with a 1 ps step", flush=True)
+        deck = Deck(point, code, trim, stop, pins).write(bits, coils, max_step=1e-12)
+        ngspice.run(deck, folder, "lane", part="lane")
+    return measure.read_table(folder / "wave.txt", PROBES)
 
 
 def sampling_phase(table, point, start):
@@ -250,18 +293,32 @@ def sampling_phase(table, point, start):
     return (mean / (2 * math.pi) % 1.0) * point.ui
 
 
+def decision(table, receiver):
+    """Differential voltage of a comparator's latch."""
+    return table[f"v({receiver}.xcmp.{DECISION[0]})"] - table[f"v({receiver}.xcmp.{DECISION[1]})"]
+
+
+def corner_scale(header, name):
+    found = re.findall(rf"(?m)^\.param .*\b{name}=(\S+)", header.read_text())
+    if not found:
+        raise SystemExit(f"lane: the header sets no {name}")
+    return float(found[-1])
+
+
 def main():
     point = Point.from_environment()
     point.folder.mkdir(parents=True, exist_ok=True)
 
     # Check that the corner header carries the wire load asked for, since every deck takes it from there
-    found = re.findall(r"(?m)^\.param .*\bwire_scale=(\S+)", point.header.read_text())
-    if not found or float(found[-1]) != point.wire_scale:
-        raise SystemExit(f"lane: the header sets wire_scale {found[-1:] or 'nowhere'}, not {point.wire_scale:g}")
+    if corner_scale(point.header, "wire_scale") != point.wire_scale:
+        raise SystemExit(f"lane: the header sets wire_scale {corner_scale(point.header, 'wire_scale'):g}, "
+                         f"not {point.wire_scale:g}")
     print(f"lane: {point.distance} um, {point.neighbours} neighbours, {point.rate / 1e9:g} Gb/s, corner {point.corner}", flush=True)
     from lane.aperture import measure_aperture
+    from lane.loads import measure_pins
     from lane.trim import find_trim
 
+    # Characterise the comparator, the sampler and the off-path loads
     coils = coil_netlist(point)
     netlists = [point.netlist]
     trim = find_trim(point.header, netlists, point.folder / "trim")
@@ -269,24 +326,32 @@ def main():
     setup, hold = measure_aperture(point.header, netlists, point.folder / "aperture")
     aperture = setup + hold
     print(f"lane: sampler setup {setup:.1f} ps, hold {hold:.1f} ps", flush=True)
+    pins = measure_pins(point.header, point.netlist, point.folder / "pins")
+    pins["cap_scale"] = corner_scale(point.header, "cap_scale")
+    print(f"lane: pin capacitance {pins['rx_samp'] * 1e15:.3f} fF (rx_samp ck), {pins['clk_buf'] * 1e15:.3f} fF (clk_buf a), "
+          f"{pins['rx_cmp'] * 1e15:.3f} fF (rx_cmp track)", flush=True)
 
-    # Characterise both paths at code 0 and centre the sampling clock in the data eye
-    count = int(math.ceil((READ_S + (WORDS + 3) * 8 * point.ui) / point.ui / 4)) * 4 + 64
-    bits = lane_bits(count)
-    step = point.ui / 28
-    probe_stop = SETTLE_S + PROBE_S
-    table = simulate(point, 0, trim, probe_stop, "phase", coils, bits)
-    level = point.vdd / 2
-    _, centre = measure.eye_window(table["time"], table["v(xrx.data)"], level, point.ui, SETTLE_S, probe_stop)
-    sampling = sampling_phase(table, point, SETTLE_S)
+    # Place the sampling edge from the clock path's delay at a few codes. Data and clock leave on the same
+    # group A phases through the same driver, coil and comparator at the same level, so the data eye at the
+    # sampler input is centred half a UI after the clock comparator's output edges.
+    measured = clock_path.characterise(point.header, point.netlist, point.folder / "clock", point.vdd, pins)
+    delay_by_code = dict(zip(range(28), clock_path.interpolate(list(clock_path.CODES), measured, range(28))))
     offset = (hold - setup) * 1e-12 / 2
-    code = int(round(((centre - sampling - offset) % point.ui) / step)) % 28
-    print(f"lane: eye centre {centre * 1e12:.1f} ps, clock at code 0 {sampling * 1e12:.1f} ps, code {code}", flush=True)
+    target = point.ui / 2 - offset
+    code, predicted = clock_path.choose_code(delay_by_code, target, point.ui)
+    print("lane: clock path delay " + ", ".join(f"code {c} {d * 1e12:.1f} ps" for c, d in zip(clock_path.CODES, measured)),
+          flush=True)
+    print(f"lane: code {code}, sampling edge {predicted * 1e12:+.1f} ps from the predicted eye centre", flush=True)
 
     # Run the lane and compare
-    stop = READ_S + (WORDS + 0.5) * 8 * point.ui
-    table = simulate(point, code, trim, stop, "run", coils, bits)
+    count = int(math.ceil((READ_S + (WORDS + 3) * 8 * point.ui) / point.ui / 4)) * 4 + 64
+    bits = lane_bits(count)
+    level = point.vdd / 2
+    stop = READ_S + WORDS * 8 * point.ui + TAIL_S
+    table = simulate(point, code, trim, pins, stop, "run", coils, bits)
     time = table["time"]
+    if time[-1] < stop - 1e-12:
+        raise measure.MeasureError(f"the run ended at {time[-1]:g} s, before {stop:g} s")
     outputs = [table[f"v(q{index})"] for index in range(8)]
     received = measure.sample_words(time, table["v(ck1a)"], outputs, level, READ_S, least=WORDS)[:WORDS * 8]
     errors, compared, shift = measure.compare_bits(received, bits[VICTIM], 127)
@@ -294,9 +359,13 @@ def main():
     sampling = sampling_phase(table, point, SETTLE_S)
     currents = [-table[f"i(v{name})"] for name in ("vdd_tx", "vdd_rx")]
     currents += [-table[f"i(v{name})"] / 8 for name in ("vdd_cktx", "vdd_ckrx")]
-    if time[-1] < stop - 1e-12:
-        raise measure.MeasureError(f"the run ended at {time[-1]:g} s, before {stop:g} s")
     energy = measure.energy_per_bit(time, currents, point.vdd, SETTLE_S, time[-1], point.rate)
+
+    # Check the prediction against the clock comparator's edges in the run
+    clock_edges = measure.crossings(time, table["v(xrxck.clock)"], level)
+    clock_edges = clock_edges[clock_edges >= SETTLE_S]
+    clock_phase = clock_path.circular_phase(clock_edges, point.ui)
+    print(f"lane: eye centre {(centre - clock_phase) % point.ui * 1e12:.1f} ps after the clock comparator's edges")
 
     print("lane: codes set by the bench (trim from the comparator, level from the link budget, phase from the paths), "
           "not yet by the logic")
@@ -310,11 +379,34 @@ def main():
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"level = {LEVELS[point.distance]}")
     print(f"trim_code = {trim}")
-    print(f"pi_code = {code}")
+    print(f"pi_code = {code}", flush=True)
+
+    # Check each window against its comparator's lobes and latest decision
+    for name, receiver, lane, track in (("data", "xrx", VICTIM, "v(track_a)"), ("clock", "xrxck", "ck", "v(xrxck.track_clock)")):
+        coil = table[f"v(rxp_{lane})"] - table[f"v(rxn_{lane})"]
+        peaks = measure.lobe_peaks(time, coil, 0.5 * float(np.max(np.abs(coil[time >= SETTLE_S]))), SETTLE_S)
+        lead, lag, missed = measure.window_placement(time, peaks, table[track], level)
+        latest, _ = measure.track_margin(time, decision(table, receiver), table[track], level, SETTLE_S)
+        print(f"lane: {name} window opens {lead * 1e12:.1f} ps before a lobe peak at least, closes {lag * 1e12:.1f} ps after, "
+              f"{latest * 1e12:.1f} ps after the latest decision; {missed} of {len(peaks)} lobes outside it", flush=True)
+    margin, _ = measure.track_margin(time, decision(table, "xrx"), table["v(track_a)"], level, SETTLE_S)
+    print(f"track_margin_ps = {margin * 1e12:.2f}")
+
+    print_cost()
+
+
+def print_cost():
+    parts = ", ".join(f"{part} {seconds / 60:.2f}" for part, seconds in ngspice.cpu_seconds.items())
+    print(f"lane: CPU minutes by part: {parts}")
+    print(f"cpu_minutes = {sum(ngspice.cpu_seconds.values()) / 60:.2f}")
 
 
 if __name__ == "__main__":
+    from lane.aperture import ApertureError
+    from lane.trim import TrimError
+
     try:
         main()
-    except (measure.MeasureError, ngspice.SimulationError) as error:
+    except (measure.MeasureError, ngspice.SimulationError, ApertureError, TrimError) as error:
+        print_cost()
         sys.exit(f"lane: {error}")

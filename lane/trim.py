@@ -62,7 +62,7 @@ def probe(code, header, netlists, workdir):
     includes = "\n".join(f".include {Path(name).resolve()}" for name in netlists)
     deck = DECK.format(code=code, header=Path(header).resolve(), includes=includes,
                        trims=trim_levels(code), low=-FORCE_V, high=FORCE_V)
-    log = run(deck, workdir, f"trim_code{code}")
+    log = run(deck, workdir, f"trim_code{code}", part="trim")
     values = dict(re.findall(r"^(after_low|after_high|supply)\s*=\s*(\S+)", log, re.M))
     if len(values) != 3:
         raise TrimError(f"code {code}: measures missing from {workdir}/trim_code{code}.log")

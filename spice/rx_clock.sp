@@ -1,25 +1,61 @@
 * Forwarded-clock receiver
-.subckt rx_clock inp inn trim0 trim1 trim2 trim3 trim4
+.subckt rx_clock inp inn trim0 trim1 trim2 trim3 trim4 hold_data hold_clock
 + sela0 sela1 sela2 sela3 wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13
 + selb0 selb1 selb2 selb3 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13
-+ cka ckab ckb ckbb ck2a ck1a ck2b ck1b vdd vss
++ pia piab pib pibb track_a track_b vdd vss
 xbias vcm nbias vdd vss rx_bias
-xcmp inp inn trim0 trim1 trim2 trim3 trim4 vdd vcm nbias clock vdd vss rx_cmp
+xcmp inp inn trim0 trim1 trim2 trim3 trim4 track_clock vcm nbias clock vdd vss rx_cmp
+xtree clock hold_data hold_clock sela0 sela1 sela2 sela3 wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13
++ selb0 selb1 selb2 selb3 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13
++ pia piab pib pibb track_a track_b track_clock vdd vss clk_tree
+.ends rx_clock
+
+* Quadrature, both interpolators and both receive windows
+.subckt clk_tree clock hold_data hold_clock
++ sela0 sela1 sela2 sela3 wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13
++ selb0 selb1 selb2 selb3 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13
++ pia piab pib pibb track_a track_b track_clock vdd vss
 xquad clock i q ib qb vdd vss clk_quad
+
+* Clock comparator's own window from i and q
+* i and q swing only about 0.13 V, and their mid-level sits off the trip point of any inverter, too little for
+* the window's inputs. Each is AC-coupled onto the trip point of a replica inverter, as in the limiter of
+* clk_pi, and squared by two slvt inverters. 8 fF and 40 kohm settle in about 1 ns from power-up.
+Nsquare_refp square_bias square_bias vdd vdd pmos_slvt l=20n nfin=2
+Nsquare_refn square_bias square_bias vss vss nmos_slvt l=20n nfin=2
+Csquare_i i i_ac c={8f*cap_scale}
+Rsquare_i square_bias i_ac r={40k*res_scale}
+Nsquare_i1p i_bar i_ac vdd vdd pmos_slvt l=20n nfin=2
+Nsquare_i1n i_bar i_ac vss vss nmos_slvt l=20n nfin=2
+Nsquare_i2p i_square i_bar vdd vdd pmos_slvt l=20n nfin=4
+Nsquare_i2n i_square i_bar vss vss nmos_slvt l=20n nfin=4
+Csquare_q q q_ac c={8f*cap_scale}
+Rsquare_q square_bias q_ac r={40k*res_scale}
+Nsquare_q1p q_bar q_ac vdd vdd pmos_slvt l=20n nfin=2
+Nsquare_q1n q_bar q_ac vss vss nmos_slvt l=20n nfin=2
+Nsquare_q2p q_square q_bar vdd vdd pmos_slvt l=20n nfin=4
+Nsquare_q2n q_square q_bar vss vss nmos_slvt l=20n nfin=4
+xwinck i_square q_square hold_clock track_clock track_clock_b vdd vss clk_window delay_units=0
 
 * Interpolators at codes c (group A) and c + 14 (group B)
 xpia i q ib qb sela0 sela1 sela2 sela3 wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 pia piab vdd vss clk_pi
 xpib i q ib qb selb0 selb1 selb2 selb3 wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 wb9 wb10 wb11 wb12 wb13 pib pibb vdd vss clk_pi
 
-* Sampler clock drivers of each group
-xbufa pia cka vdd vss clk_buf
-xbufab piab ckab vdd vss clk_buf
-xbufb pib ckb vdd vss clk_buf
-xbufbb pibb ckbb vdd vss clk_buf
+* Data window, open between the sampling edges of group B and group A
+* The window's inputs pass straight into its XOR through pass gates, and that load and kickback on the
+* interpolators' weak limiter outputs skewed their duty cycle to 40% at ss. An inverter on each complement
+* output drives the window instead, at the cost of one inverter delay.
+Nwin_ap window_a piab vdd vdd pmos_slvt l=20n nfin=4
+Nwin_an window_a piab vss vss nmos_slvt l=20n nfin=4
+Nwin_bp window_b pibb vdd vdd pmos_slvt l=20n nfin=4
+Nwin_bn window_b pibb vss vss nmos_slvt l=20n nfin=4
+xwin window_a window_b hold_data track_a track_b vdd vss clk_window delay_units=0
+.ends clk_tree
 
-* Word clocks of the demultiplexers
-xdiv2a cka ck2a ck2an vdd vss clk_div2
-xdiv1a ck2a ck1a ck1an vdd vss clk_div2
-xdiv2b ckb ck2b ck2bn vdd vss clk_div2
-xdiv1b ck2b ck1b ck1bn vdd vss clk_div2
-.ends rx_clock
+* Sampler clock drivers and word-clock dividers of one launch group
+.subckt clk_group pi pib ck ckb ck2 ck1 vdd vss
+xbuf pi ck vdd vss clk_buf
+xbufb pib ckb vdd vss clk_buf
+xdiv2 ck ck2 ck2n vdd vss clk_div2
+xdiv1 ck2 ck1 ck1n vdd vss clk_div2
+.ends clk_group

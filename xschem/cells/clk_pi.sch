@@ -30,31 +30,31 @@ C {devices/iopin.sym} -200 660 0 0 {name=p23 lab=ck}
 C {devices/iopin.sym} -200 690 0 0 {name=p24 lab=ckb}
 C {devices/iopin.sym} -200 720 0 0 {name=p25 lab=vdd}
 C {devices/iopin.sym} -200 750 0 0 {name=p26 lab=vss}
-C {devices/res.sym} 0 200 0 0 {name=Rsi value=4k}
+C {devices/res.sym} 0 200 0 0 {name=Rsi value=8k}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l1 sig_type=std_logic lab=i}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l2 sig_type=std_logic lab=gi}
-T {halves the swing so the pairs stay linear} 25 240 0 0 0.15 0.15 {}
-C {devices/res.sym} 360 200 0 0 {name=Rsib value=4k}
+T {8k against 16k to vdd: two thirds of the swing, input common mode raised to about 0.42 V} 25 240 0 0 0.15 0.15 {}
+C {devices/res.sym} 360 200 0 0 {name=Rsib value=8k}
 C {devices/lab_pin.sym} 360 170 0 1 {name=l3 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 360 230 0 1 {name=l4 sig_type=std_logic lab=gib}
-C {devices/res.sym} 720 200 0 0 {name=Rhi value=8k}
-C {devices/lab_pin.sym} 720 170 0 1 {name=l5 sig_type=std_logic lab=gi}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l6 sig_type=std_logic lab=gib}
-C {devices/res.sym} 1080 200 0 0 {name=Rsq value=4k}
+C {devices/res.sym} 720 200 0 0 {name=Rui value=16k}
+C {devices/lab_pin.sym} 720 170 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 230 0 1 {name=l6 sig_type=std_logic lab=gi}
+C {devices/res.sym} 1080 200 0 0 {name=Rsq value=8k}
 C {devices/lab_pin.sym} 1080 170 0 1 {name=l7 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1080 230 0 1 {name=l8 sig_type=std_logic lab=gq}
-C {devices/res.sym} 1440 200 0 0 {name=Rsqb value=4k}
+C {devices/res.sym} 1440 200 0 0 {name=Rsqb value=8k}
 C {devices/lab_pin.sym} 1440 170 0 1 {name=l9 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1440 230 0 1 {name=l10 sig_type=std_logic lab=gqb}
-C {devices/res.sym} 1800 200 0 0 {name=Rhq value=8k}
-C {devices/lab_pin.sym} 1800 170 0 1 {name=l11 sig_type=std_logic lab=gq}
-C {devices/lab_pin.sym} 1800 230 0 1 {name=l12 sig_type=std_logic lab=gqb}
+C {devices/res.sym} 1800 200 0 0 {name=Ruq value=16k}
+C {devices/lab_pin.sym} 1800 170 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 230 0 1 {name=l12 sig_type=std_logic lab=gq}
 C {devices/nfet.sym} 0 420 0 0 {name=Mp0 model=nmos_slvt l=20n nfin=8}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l13 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l14 sig_type=std_logic lab=gi}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l15 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {8 fins slvt: low gate drive keeps headroom for the tail} 25 460 0 0 0.15 0.15 {}
+T {8 fins slvt: the raised common mode leaves about 0.17 V on the tail at ss, so the slice currents hardly follow its ripple} 25 460 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 360 420 0 0 {name=Mn0 model=nmos_slvt l=20n nfin=8}
 C {devices/lab_pin.sym} 380 390 0 1 {name=l17 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 340 420 0 0 {name=l18 sig_type=std_logic lab=gib}
@@ -138,10 +138,10 @@ C {devices/lab_pin.sym} 1360 900 0 0 {name=l79 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 1520 860 0 1 {name=l80 sig_type=std_logic lab=u0}
 C {devices/lab_pin.sym} 1520 880 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 900 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1800 860 0 0 {name=Ru0 value=29k}
+C {devices/res.sym} 1800 860 0 0 {name=Ru0 value=31.6k}
 C {devices/lab_pin.sym} 1800 830 0 1 {name=l83 sig_type=std_logic lab=u0}
 C {devices/lab_pin.sym} 1800 890 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {slice resistors set equal phase steps, end slices weaker because the tail voltage rises at low current} 1825 900 0 0 0.15 0.15 {}
+T {slice resistors graded for equal phase steps at the slow corner, from the measured step profile} 1825 900 0 0 0.15 0.15 {}
 C {cells/clk_pi_slice.sym} 0 1080 0 0 {name=xs1}
 C {devices/lab_pin.sym} -80 1080 0 0 {name=l85 sig_type=std_logic lab=w1}
 C {devices/lab_pin.sym} -80 1100 0 0 {name=l86 sig_type=std_logic lab=ta}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} -80 1120 0 0 {name=l87 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 80 1080 0 1 {name=l88 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} 80 1100 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 1120 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {devices/res.sym} 360 1080 0 0 {name=Ru1 value=36.5k}
+C {devices/res.sym} 360 1080 0 0 {name=Ru1 value=36.8k}
 C {devices/lab_pin.sym} 360 1050 0 1 {name=l91 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} 360 1110 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 720 1080 0 0 {name=xs2}
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 640 1120 0 0 {name=l95 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 800 1080 0 1 {name=l96 sig_type=std_logic lab=u2}
 C {devices/lab_pin.sym} 800 1100 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 1120 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1080 1080 0 0 {name=Ru2 value=35.5k}
+C {devices/res.sym} 1080 1080 0 0 {name=Ru2 value=32.9k}
 C {devices/lab_pin.sym} 1080 1050 0 1 {name=l99 sig_type=std_logic lab=u2}
 C {devices/lab_pin.sym} 1080 1110 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 1440 1080 0 0 {name=xs3}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 1360 1120 0 0 {name=l103 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 1520 1080 0 1 {name=l104 sig_type=std_logic lab=u3}
 C {devices/lab_pin.sym} 1520 1100 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 1120 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1800 1080 0 0 {name=Ru3 value=33k}
+C {devices/res.sym} 1800 1080 0 0 {name=Ru3 value=26.1k}
 C {devices/lab_pin.sym} 1800 1050 0 1 {name=l107 sig_type=std_logic lab=u3}
 C {devices/lab_pin.sym} 1800 1110 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 0 1300 0 0 {name=xs4}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} -80 1340 0 0 {name=l111 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 80 1300 0 1 {name=l112 sig_type=std_logic lab=u4}
 C {devices/lab_pin.sym} 80 1320 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 1340 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {devices/res.sym} 360 1300 0 0 {name=Ru4 value=29.5k}
+C {devices/res.sym} 360 1300 0 0 {name=Ru4 value=20.7k}
 C {devices/lab_pin.sym} 360 1270 0 1 {name=l115 sig_type=std_logic lab=u4}
 C {devices/lab_pin.sym} 360 1330 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 720 1300 0 0 {name=xs5}
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 640 1340 0 0 {name=l119 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 800 1300 0 1 {name=l120 sig_type=std_logic lab=u5}
 C {devices/lab_pin.sym} 800 1320 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 1340 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1080 1300 0 0 {name=Ru5 value=25k}
+C {devices/res.sym} 1080 1300 0 0 {name=Ru5 value=16.8k}
 C {devices/lab_pin.sym} 1080 1270 0 1 {name=l123 sig_type=std_logic lab=u5}
 C {devices/lab_pin.sym} 1080 1330 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 1440 1300 0 0 {name=xs6}
@@ -199,7 +199,7 @@ C {devices/lab_pin.sym} 1360 1340 0 0 {name=l127 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 1520 1300 0 1 {name=l128 sig_type=std_logic lab=u6}
 C {devices/lab_pin.sym} 1520 1320 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 1340 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1800 1300 0 0 {name=Ru6 value=20.5k}
+C {devices/res.sym} 1800 1300 0 0 {name=Ru6 value=15.5k}
 C {devices/lab_pin.sym} 1800 1270 0 1 {name=l131 sig_type=std_logic lab=u6}
 C {devices/lab_pin.sym} 1800 1330 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 0 1520 0 0 {name=xs7}
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} -80 1560 0 0 {name=l135 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 80 1520 0 1 {name=l136 sig_type=std_logic lab=u7}
 C {devices/lab_pin.sym} 80 1540 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 1560 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {devices/res.sym} 360 1520 0 0 {name=Ru7 value=18k}
+C {devices/res.sym} 360 1520 0 0 {name=Ru7 value=16.2k}
 C {devices/lab_pin.sym} 360 1490 0 1 {name=l139 sig_type=std_logic lab=u7}
 C {devices/lab_pin.sym} 360 1550 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 720 1520 0 0 {name=xs8}
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 640 1560 0 0 {name=l143 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 800 1520 0 1 {name=l144 sig_type=std_logic lab=u8}
 C {devices/lab_pin.sym} 800 1540 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 1560 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1080 1520 0 0 {name=Ru8 value=17k}
+C {devices/res.sym} 1080 1520 0 0 {name=Ru8 value=18.2k}
 C {devices/lab_pin.sym} 1080 1490 0 1 {name=l147 sig_type=std_logic lab=u8}
 C {devices/lab_pin.sym} 1080 1550 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 1440 1520 0 0 {name=xs9}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1360 1560 0 0 {name=l151 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 1520 1520 0 1 {name=l152 sig_type=std_logic lab=u9}
 C {devices/lab_pin.sym} 1520 1540 0 1 {name=l153 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 1560 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1800 1520 0 0 {name=Ru9 value=17k}
+C {devices/res.sym} 1800 1520 0 0 {name=Ru9 value=22.2k}
 C {devices/lab_pin.sym} 1800 1490 0 1 {name=l155 sig_type=std_logic lab=u9}
 C {devices/lab_pin.sym} 1800 1550 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 0 1740 0 0 {name=xs10}
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} -80 1780 0 0 {name=l159 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 80 1740 0 1 {name=l160 sig_type=std_logic lab=u10}
 C {devices/lab_pin.sym} 80 1760 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 1780 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {devices/res.sym} 360 1740 0 0 {name=Ru10 value=18.5k}
+C {devices/res.sym} 360 1740 0 0 {name=Ru10 value=26.7k}
 C {devices/lab_pin.sym} 360 1710 0 1 {name=l163 sig_type=std_logic lab=u10}
 C {devices/lab_pin.sym} 360 1770 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 720 1740 0 0 {name=xs11}
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 640 1780 0 0 {name=l167 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 800 1740 0 1 {name=l168 sig_type=std_logic lab=u11}
 C {devices/lab_pin.sym} 800 1760 0 1 {name=l169 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 1780 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1080 1740 0 0 {name=Ru11 value=21k}
+C {devices/res.sym} 1080 1740 0 0 {name=Ru11 value=30.9k}
 C {devices/lab_pin.sym} 1080 1710 0 1 {name=l171 sig_type=std_logic lab=u11}
 C {devices/lab_pin.sym} 1080 1770 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 1440 1740 0 0 {name=xs12}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1360 1780 0 0 {name=l175 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 1520 1740 0 1 {name=l176 sig_type=std_logic lab=u12}
 C {devices/lab_pin.sym} 1520 1760 0 1 {name=l177 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 1780 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {devices/res.sym} 1800 1740 0 0 {name=Ru12 value=25.5k}
+C {devices/res.sym} 1800 1740 0 0 {name=Ru12 value=35.3k}
 C {devices/lab_pin.sym} 1800 1710 0 1 {name=l179 sig_type=std_logic lab=u12}
 C {devices/lab_pin.sym} 1800 1770 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {cells/clk_pi_slice.sym} 0 1960 0 0 {name=xs13}
@@ -269,14 +269,14 @@ C {devices/lab_pin.sym} -80 2000 0 0 {name=l183 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 80 1960 0 1 {name=l184 sig_type=std_logic lab=u13}
 C {devices/lab_pin.sym} 80 1980 0 1 {name=l185 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 2000 0 1 {name=l186 sig_type=std_logic lab=vss}
-C {devices/res.sym} 360 1960 0 0 {name=Ru13 value=36.5k}
+C {devices/res.sym} 360 1960 0 0 {name=Ru13 value=40.0k}
 C {devices/lab_pin.sym} 360 1930 0 1 {name=l187 sig_type=std_logic lab=u13}
 C {devices/lab_pin.sym} 360 1990 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {devices/res.sym} 720 1960 0 0 {name=Rlp value=5k}
+C {devices/res.sym} 720 1960 0 0 {name=Rlp value=2k}
 C {devices/lab_pin.sym} 720 1930 0 1 {name=l189 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 1990 0 1 {name=l190 sig_type=std_logic lab=outp}
-T {5k: swing of about 70 mV a side} 745 2000 0 0 0.15 0.15 {}
-C {devices/res.sym} 1080 1960 0 0 {name=Rln value=5k}
+T {2k: keeps the outputs above the pairs' saturation with the larger tail current} 745 2000 0 0 0.15 0.15 {}
+C {devices/res.sym} 1080 1960 0 0 {name=Rln value=2k}
 C {devices/lab_pin.sym} 1080 1930 0 1 {name=l191 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 1990 0 1 {name=l192 sig_type=std_logic lab=outn}
 C {devices/cap.sym} 1440 1960 0 0 {name=Ccp value=8f}
@@ -386,3 +386,9 @@ C {devices/lab_pin.sym} 380 2810 0 1 {name=l269 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 340 2840 0 0 {name=l270 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 380 2870 0 1 {name=l271 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 2840 0 1 {name=l272 sig_type=std_logic lab=vdd}
+C {devices/res.sym} 0 3060 0 0 {name=Ruib value=16k}
+C {devices/lab_pin.sym} 0 3030 0 1 {name=l400 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 3090 0 1 {name=l401 sig_type=std_logic lab=gib}
+C {devices/res.sym} 360 3060 0 0 {name=Ruqb value=16k}
+C {devices/lab_pin.sym} 360 3030 0 1 {name=l402 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 360 3090 0 1 {name=l403 sig_type=std_logic lab=gqb}

@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} 800 570 0 0 {name=l9 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l11 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 800 600 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1040 600 0 0 {name=Mtail1 model=nmos_lvt l=20n nfin=48}
-C {devices/lab_pin.sym} 1060 570 0 0 {name=l13 sig_type=std_logic lab=tail1}
+C {devices/nfet.sym} 1040 600 0 0 {name=Mtail1 model=nmos_lvt l=20n nfin=64}
+C {devices/lab_pin.sym} 1060 570 0 0 {name=l13 sig_type=std_logic lab=tail_src}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1060 630 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {48 fins: 0.5 mA, gm sets the trip points} 1065 640 0 0 0.15 0.15 {}
+T {64 fins: 0.64 mA, gm sets trip points and narrow-lobe sensitivity} 1065 640 0 0 0.15 0.15 {}
 C {devices/res.sym} 1300 600 0 0 {name=Rload1_p value=600}
 C {devices/lab_pin.sym} 1300 570 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l18 sig_type=std_logic lab=pre_p}
@@ -116,13 +116,13 @@ C {devices/lab_pin.sym} 540 890 0 0 {name=l65 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 500 920 0 0 {name=l66 sig_type=std_logic lab=trim0_b}
 C {devices/lab_pin.sym} 540 950 0 0 {name=l67 sig_type=std_logic lab=trim_tail0}
 C {devices/lab_pin.sym} 540 920 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 780 920 0 0 {name=Mtrim_top0 model=nmos_lvt l=20n nfin=1}
+C {devices/nfet.sym} 780 920 0 0 {name=Mtrim_top0 model=nmos_rvt l=20n nfin=1}
 C {devices/lab_pin.sym} 800 890 0 0 {name=l69 sig_type=std_logic lab=trim_tail0}
 C {devices/lab_pin.sym} 760 920 0 0 {name=l70 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 800 950 0 0 {name=l71 sig_type=std_logic lab=trim_mid0}
 C {devices/lab_pin.sym} 800 920 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {stack of two 1-fin: weight 1} 805 960 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1040 920 0 0 {name=Mtrim_bot0 model=nmos_lvt l=20n nfin=1}
+T {rvt stack of two 1-fin: weight 1, step under 4.2 mV at ss} 805 960 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1040 920 0 0 {name=Mtrim_bot0 model=nmos_rvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1060 890 0 0 {name=l73 sig_type=std_logic lab=trim_mid0}
 C {devices/lab_pin.sym} 1020 920 0 0 {name=l74 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1060 950 0 0 {name=l75 sig_type=std_logic lab=vss}
@@ -147,13 +147,13 @@ C {devices/lab_pin.sym} 20 1050 0 0 {name=l89 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=l90 sig_type=std_logic lab=trim1_b}
 C {devices/lab_pin.sym} 20 1110 0 0 {name=l91 sig_type=std_logic lab=trim_tail1}
 C {devices/lab_pin.sym} 20 1080 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 260 1080 0 0 {name=Mtrim_top1 model=nmos_lvt l=20n nfin=2}
+C {devices/nfet.sym} 260 1080 0 0 {name=Mtrim_top1 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 280 1050 0 0 {name=l93 sig_type=std_logic lab=trim_tail1}
 C {devices/lab_pin.sym} 240 1080 0 0 {name=l94 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 280 1110 0 0 {name=l95 sig_type=std_logic lab=trim_mid1}
 C {devices/lab_pin.sym} 280 1080 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {weight 2} 285 1120 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 520 1080 0 0 {name=Mtrim_bot1 model=nmos_lvt l=20n nfin=2}
+C {devices/nfet.sym} 520 1080 0 0 {name=Mtrim_bot1 model=nmos_rvt l=20n nfin=2}
 C {devices/lab_pin.sym} 540 1050 0 0 {name=l97 sig_type=std_logic lab=trim_mid1}
 C {devices/lab_pin.sym} 500 1080 0 0 {name=l98 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 540 1110 0 0 {name=l99 sig_type=std_logic lab=vss}
@@ -178,13 +178,13 @@ C {devices/lab_pin.sym} 1580 1050 0 0 {name=l113 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1540 1080 0 0 {name=l114 sig_type=std_logic lab=trim2_b}
 C {devices/lab_pin.sym} 1580 1110 0 0 {name=l115 sig_type=std_logic lab=trim_tail2}
 C {devices/lab_pin.sym} 1580 1080 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1820 1080 0 0 {name=Mtrim_top2 model=nmos_lvt l=20n nfin=4}
+C {devices/nfet.sym} 1820 1080 0 0 {name=Mtrim_top2 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1840 1050 0 0 {name=l117 sig_type=std_logic lab=trim_tail2}
 C {devices/lab_pin.sym} 1800 1080 0 0 {name=l118 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1840 1110 0 0 {name=l119 sig_type=std_logic lab=trim_mid2}
 C {devices/lab_pin.sym} 1840 1080 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {weight 4} 1845 1120 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 0 1240 0 0 {name=Mtrim_bot2 model=nmos_lvt l=20n nfin=4}
+C {devices/nfet.sym} 0 1240 0 0 {name=Mtrim_bot2 model=nmos_rvt l=20n nfin=4}
 C {devices/lab_pin.sym} 20 1210 0 0 {name=l121 sig_type=std_logic lab=trim_mid2}
 C {devices/lab_pin.sym} -20 1240 0 0 {name=l122 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 1270 0 0 {name=l123 sig_type=std_logic lab=vss}
@@ -209,13 +209,13 @@ C {devices/lab_pin.sym} 1060 1210 0 0 {name=l137 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1020 1240 0 0 {name=l138 sig_type=std_logic lab=trim3_b}
 C {devices/lab_pin.sym} 1060 1270 0 0 {name=l139 sig_type=std_logic lab=trim_tail3}
 C {devices/lab_pin.sym} 1060 1240 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1300 1240 0 0 {name=Mtrim_top3 model=nmos_lvt l=20n nfin=8}
+C {devices/nfet.sym} 1300 1240 0 0 {name=Mtrim_top3 model=nmos_rvt l=20n nfin=8}
 C {devices/lab_pin.sym} 1320 1210 0 0 {name=l141 sig_type=std_logic lab=trim_tail3}
 C {devices/lab_pin.sym} 1280 1240 0 0 {name=l142 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1320 1270 0 0 {name=l143 sig_type=std_logic lab=trim_mid3}
 C {devices/lab_pin.sym} 1320 1240 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {weight 8} 1325 1280 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1560 1240 0 0 {name=Mtrim_bot3 model=nmos_lvt l=20n nfin=8}
+C {devices/nfet.sym} 1560 1240 0 0 {name=Mtrim_bot3 model=nmos_rvt l=20n nfin=8}
 C {devices/lab_pin.sym} 1580 1210 0 0 {name=l145 sig_type=std_logic lab=trim_mid3}
 C {devices/lab_pin.sym} 1540 1240 0 0 {name=l146 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1580 1270 0 0 {name=l147 sig_type=std_logic lab=vss}
@@ -240,13 +240,13 @@ C {devices/lab_pin.sym} 540 1370 0 0 {name=l161 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l162 sig_type=std_logic lab=trim4_b}
 C {devices/lab_pin.sym} 540 1430 0 0 {name=l163 sig_type=std_logic lab=trim_tail4}
 C {devices/lab_pin.sym} 540 1400 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 780 1400 0 0 {name=Mtrim_top4 model=nmos_lvt l=20n nfin=16}
+C {devices/nfet.sym} 780 1400 0 0 {name=Mtrim_top4 model=nmos_rvt l=20n nfin=16}
 C {devices/lab_pin.sym} 800 1370 0 0 {name=l165 sig_type=std_logic lab=trim_tail4}
 C {devices/lab_pin.sym} 760 1400 0 0 {name=l166 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 800 1430 0 0 {name=l167 sig_type=std_logic lab=trim_mid4}
 C {devices/lab_pin.sym} 800 1400 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {weight 16} 805 1440 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1040 1400 0 0 {name=Mtrim_bot4 model=nmos_lvt l=20n nfin=16}
+C {devices/nfet.sym} 1040 1400 0 0 {name=Mtrim_bot4 model=nmos_rvt l=20n nfin=16}
 C {devices/lab_pin.sym} 1060 1370 0 0 {name=l169 sig_type=std_logic lab=trim_mid4}
 C {devices/lab_pin.sym} 1020 1400 0 0 {name=l170 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1060 1430 0 0 {name=l171 sig_type=std_logic lab=vss}
@@ -346,67 +346,16 @@ C {devices/lab_pin.sym} 1840 1690 0 0 {name=l237 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 1800 1720 0 0 {name=l238 sig_type=std_logic lab=conv}
 C {devices/lab_pin.sym} 1840 1750 0 0 {name=l239 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1840 1720 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 0 1880 0 0 {name=Mstate_bp model=pmos_slvt l=20n nfin=2}
+C {devices/pfet.sym} 0 1880 0 0 {name=Mstate_bp model=pmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 20 1850 0 0 {name=l241 sig_type=std_logic lab=state_b}
 C {devices/lab_pin.sym} -20 1880 0 0 {name=l242 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 20 1910 0 0 {name=l243 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1880 0 0 {name=l244 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 260 1880 0 0 {name=Mstate_bn model=nmos_slvt l=20n nfin=2}
+C {devices/nfet.sym} 260 1880 0 0 {name=Mstate_bn model=nmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 280 1850 0 0 {name=l245 sig_type=std_logic lab=state_b}
 C {devices/lab_pin.sym} 240 1880 0 0 {name=l246 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 280 1910 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 1880 0 0 {name=l248 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 520 1880 0 0 {name=Mdelay0p model=pmos_slvt l=20n nfin=2}
-C {devices/lab_pin.sym} 540 1850 0 0 {name=l249 sig_type=std_logic lab=delay1}
-C {devices/lab_pin.sym} 500 1880 0 0 {name=l250 sig_type=std_logic lab=state}
-C {devices/lab_pin.sym} 540 1910 0 0 {name=l251 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 540 1880 0 0 {name=l252 sig_type=std_logic lab=vdd}
-T {blanking delay, 4 stages} 545 1920 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 780 1880 0 0 {name=Mdelay0n model=nmos_slvt l=20n nfin=2}
-C {devices/lab_pin.sym} 800 1850 0 0 {name=l253 sig_type=std_logic lab=delay1}
-C {devices/lab_pin.sym} 760 1880 0 0 {name=l254 sig_type=std_logic lab=state}
-C {devices/lab_pin.sym} 800 1910 0 0 {name=l255 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 1880 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {devices/cap.sym} 1040 1880 0 0 {name=Cdelay0 value=2f}
-C {devices/lab_pin.sym} 1040 1850 0 0 {name=l257 sig_type=std_logic lab=delay1}
-C {devices/lab_pin.sym} 1040 1910 0 0 {name=l258 sig_type=std_logic lab=vss}
-T {2f each: 50 ps from state to late} 1065 1920 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1300 1880 0 0 {name=Mdelay1p model=pmos_slvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1320 1850 0 0 {name=l259 sig_type=std_logic lab=delay2}
-C {devices/lab_pin.sym} 1280 1880 0 0 {name=l260 sig_type=std_logic lab=delay1}
-C {devices/lab_pin.sym} 1320 1910 0 0 {name=l261 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 1880 0 0 {name=l262 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 1560 1880 0 0 {name=Mdelay1n model=nmos_slvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1580 1850 0 0 {name=l263 sig_type=std_logic lab=delay2}
-C {devices/lab_pin.sym} 1540 1880 0 0 {name=l264 sig_type=std_logic lab=delay1}
-C {devices/lab_pin.sym} 1580 1910 0 0 {name=l265 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 1880 0 0 {name=l266 sig_type=std_logic lab=vss}
-C {devices/cap.sym} 1820 1880 0 0 {name=Cdelay1 value=2f}
-C {devices/lab_pin.sym} 1820 1850 0 0 {name=l267 sig_type=std_logic lab=delay2}
-C {devices/lab_pin.sym} 1820 1910 0 0 {name=l268 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 0 2040 0 0 {name=Mdelay2p model=pmos_slvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 2010 0 0 {name=l269 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} -20 2040 0 0 {name=l270 sig_type=std_logic lab=delay2}
-C {devices/lab_pin.sym} 20 2070 0 0 {name=l271 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 2040 0 0 {name=l272 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 260 2040 0 0 {name=Mdelay2n model=nmos_slvt l=20n nfin=2}
-C {devices/lab_pin.sym} 280 2010 0 0 {name=l273 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 240 2040 0 0 {name=l274 sig_type=std_logic lab=delay2}
-C {devices/lab_pin.sym} 280 2070 0 0 {name=l275 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 2040 0 0 {name=l276 sig_type=std_logic lab=vss}
-C {devices/cap.sym} 520 2040 0 0 {name=Cdelay2 value=2f}
-C {devices/lab_pin.sym} 520 2010 0 0 {name=l277 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 520 2070 0 0 {name=l278 sig_type=std_logic lab=vss}
-C {devices/pfet.sym} 780 2040 0 0 {name=Mdelay3p model=pmos_slvt l=20n nfin=2}
-C {devices/lab_pin.sym} 800 2010 0 0 {name=l279 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 760 2040 0 0 {name=l280 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 800 2070 0 0 {name=l281 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 2040 0 0 {name=l282 sig_type=std_logic lab=vdd}
-C {devices/nfet.sym} 1040 2040 0 0 {name=Mdelay3n model=nmos_slvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1060 2010 0 0 {name=l283 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 1020 2040 0 0 {name=l284 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 1060 2070 0 0 {name=l285 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 2040 0 0 {name=l286 sig_type=std_logic lab=vss}
 C {devices/nfet.sym} 1040 2200 0 0 {name=Mlatch_p model=nmos_slvt l=20n nfin=24}
 C {devices/lab_pin.sym} 1060 2170 0 0 {name=l287 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1020 2200 0 0 {name=l288 sig_type=std_logic lab=pre_n}
@@ -424,3 +373,87 @@ C {devices/lab_pin.sym} 1540 2200 0 0 {name=l296 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1580 2230 0 0 {name=l297 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 2200 0 0 {name=l298 sig_type=std_logic lab=vss}
 T {32 fins: latch gain above one with the 600 ohm loads} 1585 2240 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 0 2360 0 0 {name=Mtrack_bp model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 20 2330 0 0 {name=l299 sig_type=std_logic lab=track_b}
+C {devices/lab_pin.sym} -20 2360 0 0 {name=l300 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 20 2390 0 0 {name=l301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2360 0 0 {name=l302 sig_type=std_logic lab=vdd}
+T {track buffer} 25 2400 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 260 2360 0 0 {name=Mtrack_bn model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 280 2330 0 0 {name=l303 sig_type=std_logic lab=track_b}
+C {devices/lab_pin.sym} 240 2360 0 0 {name=l304 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 280 2390 0 0 {name=l305 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 2360 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 520 2360 0 0 {name=Msteer_in model=nmos_slvt l=20n nfin=48}
+C {devices/lab_pin.sym} 540 2330 0 0 {name=l307 sig_type=std_logic lab=tail1}
+C {devices/lab_pin.sym} 500 2360 0 0 {name=l308 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 540 2390 0 0 {name=l309 sig_type=std_logic lab=tail_src}
+C {devices/lab_pin.sym} 540 2360 0 0 {name=l310 sig_type=std_logic lab=vss}
+T {48 fins: small drop at 0.64 mA keeps the tail saturated} 545 2400 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 780 2360 0 0 {name=Mdump_p model=nmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 800 2330 0 0 {name=l311 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 760 2360 0 0 {name=l312 sig_type=std_logic lab=track_b}
+C {devices/lab_pin.sym} 800 2390 0 0 {name=l313 sig_type=std_logic lab=tail_src}
+C {devices/lab_pin.sym} 800 2360 0 0 {name=l314 sig_type=std_logic lab=vss}
+T {track low: tail split equally, first-stage common mode kept} 805 2400 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1040 2360 0 0 {name=Mdump_n model=nmos_slvt l=20n nfin=8}
+C {devices/lab_pin.sym} 1060 2330 0 0 {name=l315 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1020 2360 0 0 {name=l316 sig_type=std_logic lab=track_b}
+C {devices/lab_pin.sym} 1060 2390 0 0 {name=l317 sig_type=std_logic lab=tail_src}
+C {devices/lab_pin.sym} 1060 2360 0 0 {name=l318 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 0 2520 0 0 {name=Mdelay_p model=pmos_slvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 2490 0 0 {name=l319 sig_type=std_logic lab=delay_pu}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=l320 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 20 2550 0 0 {name=l321 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2520 0 0 {name=l322 sig_type=std_logic lab=vdd}
+T {1 fin into Cdelay: about 50 ps from state to late at tt} 25 2560 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 260 2520 0 0 {name=Mdelay_ep model=pmos_slvt l=20n nfin=1}
+C {devices/lab_pin.sym} 280 2490 0 0 {name=l323 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 240 2520 0 0 {name=l324 sig_type=std_logic lab=track_b}
+C {devices/lab_pin.sym} 280 2550 0 0 {name=l325 sig_type=std_logic lab=delay_pu}
+C {devices/lab_pin.sym} 280 2520 0 0 {name=l326 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 520 2520 0 0 {name=Mdelay_en model=nmos_slvt l=20n nfin=1}
+C {devices/lab_pin.sym} 540 2490 0 0 {name=l327 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 500 2520 0 0 {name=l328 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 540 2550 0 0 {name=l329 sig_type=std_logic lab=delay_pd}
+C {devices/lab_pin.sym} 540 2520 0 0 {name=l330 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 780 2520 0 0 {name=Mdelay_n model=nmos_slvt l=20n nfin=1}
+C {devices/lab_pin.sym} 800 2490 0 0 {name=l331 sig_type=std_logic lab=delay_pd}
+C {devices/lab_pin.sym} 760 2520 0 0 {name=l332 sig_type=std_logic lab=state}
+C {devices/lab_pin.sym} 800 2550 0 0 {name=l333 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 2520 0 0 {name=l334 sig_type=std_logic lab=vss}
+C {devices/cap.sym} 1040 2520 0 0 {name=Cdelay value=2f}
+C {devices/lab_pin.sym} 1040 2490 0 0 {name=l335 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 1040 2550 0 0 {name=l336 sig_type=std_logic lab=vss}
+T {sets the self-timed blanking with track held high} 1065 2560 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1300 2520 0 0 {name=Mforce_n model=nmos_slvt l=20n nfin=4}
+C {devices/lab_pin.sym} 1320 2490 0 0 {name=l337 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 1280 2520 0 0 {name=l338 sig_type=std_logic lab=track_b}
+C {devices/lab_pin.sym} 1320 2550 0 0 {name=l339 sig_type=std_logic lab=state_b}
+C {devices/lab_pin.sym} 1320 2520 0 0 {name=l340 sig_type=std_logic lab=vss}
+T {track low: late follows state, so blanking ends before the next window} 1325 2560 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1560 2520 0 0 {name=Mforce_p model=pmos_slvt l=20n nfin=4}
+C {devices/lab_pin.sym} 1580 2490 0 0 {name=l341 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 1540 2520 0 0 {name=l342 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 1580 2550 0 0 {name=l343 sig_type=std_logic lab=state_b}
+C {devices/lab_pin.sym} 1580 2520 0 0 {name=l344 sig_type=std_logic lab=vdd}
+C {devices/pfet.sym} 0 2680 0 0 {name=Mlate_p model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 20 2650 0 0 {name=l345 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} -20 2680 0 0 {name=l346 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 20 2710 0 0 {name=l347 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2680 0 0 {name=l348 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 260 2680 0 0 {name=Mlate_n model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 280 2650 0 0 {name=l349 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 240 2680 0 0 {name=l350 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 280 2710 0 0 {name=l351 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 2680 0 0 {name=l352 sig_type=std_logic lab=vss}
+C {devices/pfet.sym} 520 2680 0 0 {name=Mlate_bp model=pmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 540 2650 0 0 {name=l353 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 500 2680 0 0 {name=l354 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 540 2710 0 0 {name=l355 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 2680 0 0 {name=l356 sig_type=std_logic lab=vdd}
+C {devices/nfet.sym} 780 2680 0 0 {name=Mlate_bn model=nmos_slvt l=20n nfin=2}
+C {devices/lab_pin.sym} 800 2650 0 0 {name=l357 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 760 2680 0 0 {name=l358 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 800 2710 0 0 {name=l359 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 2680 0 0 {name=l360 sig_type=std_logic lab=vss}

@@ -1,0 +1,84 @@
+"""Clock path characterisation tests"""
+import numpy as np
+import pytest
+
+from lane import clock_path
+from lane.measure import MeasureError
+
+UI = 125e-12
+VDD = 0.7
+
+
+def square(time, phase, period=250e-12):
+    return np.where(np.mod(time - phase, period) < period / 2, VDD, 0.0)
+
+
+def table(delays, step=0.25e-12, clock_phase=40e-12):
+    """The clock node and sampler clocks of the characterisation deck, one delay per code window."""
+    window = clock_path.HOLD_PERIODS * clock_path.PERIOD
+    stop = clock_path.SETTLE + len(delays) * window
+    time = np.arange(0, stop, step)
+    clock = square(time, clock_phase)
+    cka = np.zeros_like(time)
+    for index, delay in enumerate(delays):
+        start = clock_path.SETTLE + index * window if index else 0.0
+        inside = (time >= start) & (time < clock_path.SETTLE + (index + 1) * window)
+        cka[inside] = square(time[inside], clock_phase + delay)
+    return {"time": time, "v(clock)": clock, "v(cka)": cka, "v(ckab)": VDD - cka}
+
+
+def test_known_delays():
+    wanted = [20e-12, 51e-12, 83e-12, 114e-12, 145e-12]
+    found = clock_path.delays(table(wanted), list(clock_path.CODES), VDD)
+    print([f"{value * 1e12:.2f}" for value in found])
+    assert found == pytest.approx(wanted, abs=0.5e-12)
+
+
+def test_delays_unwrap_past_one_ui():
+    wanted = [100e-12, 120e-12, 140e-12, 160e-12, 180e-12]
+    found = clock_path.delays(table(wanted), list(clock_path.CODES), VDD)
+    assert found == pytest.approx(wanted, abs=0.5e-12)
+
+
+def test_dead_sampler_clock_fails():
+    data = table([20e-12] * 5)
+    data["v(cka)"] = np.zeros_like(data["time"])
+    data["v(ckab)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        clock_path.delays(data, list(clock_path.CODES), VDD)
+
+
+def test_interpolation_between_codes():
+    values = clock_path.interpolate([0, 7, 14], [10.0, 17.0, 31.0], [0, 3, 7, 10, 14])
+    assert values == pytest.approx([10.0, 13.0, 17.0, 23.0, 31.0])
+    with pytest.raises(MeasureError):
+        clock_path.interpolate([0, 7, 14], [10.0, 17.0, 31.0], [15])
+
+
+@pytest.mark.parametrize("target, code", [(62.5e-12, 10), (10e-12, 27), (120e-12, 23)])
+def test_choose_code(target, code):
+    delays = {index: 16e-12 + index * 4.46e-12 for index in range(28)}
+    found, error = clock_path.choose_code(delays, target)
+    print(f"target {target * 1e12:.1f} ps: code {found}, error {error * 1e12:+.2f} ps")
+    assert found == code
+    assert abs(error) <= 2.3e-12
+
+
+def test_choose_code_wraps_the_interval():
+    delays = {0: 100e-12, 1: 130e-12}
+    code, error = clock_path.choose_code(delays, 2e-12)
+    assert code == 1 and error == pytest.approx(3e-12)
+
+
+def test_output_stage_copied():
+    text = (".subckt rx_cmp inp inn out vdd vss\nNMoutp out conv vdd vdd pmos_slvt l=20n nfin=6\n"
+            "NMoutn out conv vss vss nmos_slvt l=20n nfin=6\nNMx conv a vss vss nmos_slvt l=20n nfin=2\n.ends\n")
+    lines = clock_path.output_stage(text)
+    print(lines)
+    assert lines == ["NMoutp_copy clock drive vdd vdd pmos_slvt l=20n nfin=6",
+                     "NMoutn_copy clock drive 0 0 nmos_slvt l=20n nfin=6"]
+
+
+def test_missing_comparator_fails():
+    with pytest.raises(MeasureError):
+        clock_path.output_stage(".subckt rx_samp d ck q vdd vss\n.ends\n")
