@@ -85,6 +85,25 @@ Slow bias start-up
    comes from a 5 kohm and 9 kohm divider with 140 fF to vdd, and the reference runs at 40 uA with an rvt
    sense device, so both settle within 0.6 ns at every corner.
 
+Delayed state slow to follow while track is low
+   While ``track`` is low the blanking node is forced to follow ``state``, and a 2-fin gate and 2-fin
+   inverter into 4 fF gave it a 30 ps time constant, so blanking could still be on at the next rise of
+   ``track``. A 4-fin gate and inverter into 2 fF fixed it.
+
+Starved input tail
+   A 24-fin steering switch in series with the input pair's tail pushed the tail out of saturation, cut the
+   supply current by 90 uA and raised the trim step by 14%. The switch is 48 fins with a 64-fin tail.
+
+Trim step too large at the slow corner
+   The trim current sources of nmos_lvt gave 5.45 mV a step at ss. Sources of nmos_rvt give 1.5 to 2.75 mV
+   over the corners, with a range of about +-24 to +-43 mV.
+
+Hysteresis against sensitivity
+   Raising the static hysteresis to 16 to 18 mV (a 32-fin latch) raised the smallest 15 ps lobe that trips
+   at ss from 49 to about 110 mV, because the coil's pins undershoot by about 35% of the lobe some 8 ps
+   after its peak and the first stage follows that undershoot before the latch has regenerated. The cell
+   keeps about +-9 to +-10 mV. This is open.
+
 Receive back-end
 ----------------
 
@@ -187,3 +206,24 @@ Glitch read as a trip
    The offset bench first took the first output crossing of a ramp as the trip, and a comparator output that
    pulses before it holds gave an up-trip below the down-trip. The trip is now the last crossing, extra edges
    are counted, and a seed whose output never holds fails.
+
+Window cell loading the interpolators
+   The receive window's pass-gate inputs sat on the interpolators' limiter outputs and skewed their duty
+   cycle to 40% at ss. An inverter on each complement output now drives the window.
+
+Limiter settling after power-up
+   The interpolators' AC-coupled limiters settle slowly from power-up, and the sampler clock had a 39% duty
+   cycle for the first 2 ns. The clock-path deck settles 2 ns before its first code, and the lane releases
+   ``hold`` at 2.0 ns.
+
+Clock comparator following its second lobe
+   With the stronger driver, the second lobe at 43 um lasts about 60 ps at 0.27 (tt) and 0.36 (ff) of the
+   first, and the clock comparator, with +-9 mV of hysteresis and 40 to 53 ps of self-timed blanking, trips
+   on it while ``hold`` keeps its window open. Its output then lags, its own window opens late, and after
+   ``hold`` is released it misses lobes, so the divided clock stops. This is open at tt and ff.
+
+Second lobe after the blanking
+   At ss the data comparator's blanking ends at the next rise of ``track``, as planned, but the second lobe
+   of a rising trip (-10 to -16 mV for about 90 ps) still lasts past it and flips the comparator, which
+   gives 11 errors in 128 bits. A hysteresis above the tail of the second lobe, or a shorter second lobe,
+   is needed. This is open.

@@ -143,3 +143,90 @@ its bench exist. The second was checked with the link budget.
      - After the centre step, a framing word on every lane sets each lane's slip and word delay, with a
        time-out, and the logic bench checks non-PRBS words from random divider states.
      - Not covered yet: the logic is not built. The lane bench searches the latency itself.
+
+Review of the first lane
+------------------------
+
+The first lane was read with its netlists, the comparator bench was rerun at tt, ss and ff, and the lane
+was rerun at tt from a clean clone. Four faults of the plan showed (R12 to R15). A fresh reading of the
+revised plan by arithmetic found five more (R16 to R20). The plan was revised for each, and no limit of the
+specification was changed. Figures in the last column are from the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The other launch group's pulses reach a comparator that holds by level alone. At 43 um they bring
+       0.30 of the victim's pulse, which leaves a window ratio of 1.02 against a level step of 1.25, and at
+       59 um (0.59) no window at all.
+     - blocks
+     - Receive window: a data comparator tracks only in its own half UI (``track`` from ``clk_window``, the
+       XOR of codes c and c + 14), and the clock comparator takes a window from its own quadrature.
+     - ``benches/rx_cmp_bench.py``: every other-group pulse up to the search limit (630 to 687 mV at the
+       pins) is rejected at tt, ss and ff. ``doc/link_budget.rst`` applies the window. The ``lane`` bench at
+       ss shows the effect: 9 errors and a 48 ps eye with ``track`` tied high against a 92.6 ps eye with the
+       window. Training at 59 um on the model is not built.
+   * - R13
+     - The budget used static trip points, but a 13 ps lobe needs far more than the hysteresis, so the slow
+       corner carried no data where the budget said levels 14 and 15 fit.
+     - blocks
+     - The sensitivity curve at each corner enters the budget. More drive at the top of the range.
+     - The comparator bench's sensitivity curve at tt, ss and ff (at ss 70, 51, 41, 28 and 21 mV at 10, 15,
+       20, 30 and 40 ps). The driver now gives 75.7 mV and 26.6 ps at 43 um, level 15, ss. ``prbs7`` and
+       ``sampling_window`` at ss are the run that must cover it, and they are open.
+   * - R14
+     - A lane point cost 25 to 60 CPU minutes, and CI 70 to 95 minutes on 8 cores.
+     - blocks landing
+     - One transient a point with the phase from the clock path, off-path loads as measured capacitances,
+       aggressor drivers as one scaled unit.
+     - ``cpu_minutes`` printed by every lane point: 15 at 15 um and 21 to 23 at 43 um, over the 15 aimed at.
+       The CI wall time is in the README.
+   * - R15
+     - With the clock off, a windowed comparator never tracks, and a trim taken with the window open misses
+       the window's own offset.
+     - blocks
+     - The logic holds every ``track`` high during trim, and the offset bench takes the residual with the
+       window clocked.
+     - The ``offset`` bench trims with ``track`` held high and takes the residual with ``track`` clocked.
+       The logic bench is not built.
+   * - R16
+     - The trim-margin check needs a hysteresis above two and a half trim steps plus 7 sigma of noise, about
+       18 mV, and the comparator had +-8.6 mV.
+     - blocks
+     - Static hysteresis of about 18 mV at every corner, trim step at most 4.2 mV.
+     - The comparator bench: trim step 1.8, 2.8 and 1.5 mV at tt, ss and ff (met); hysteresis +-8.6, 10.4
+       and 8.9 mV (not met). The model check of every shifted trim is not built.
+   * - R17
+     - Self-timed blanking at ss reaches the next UI's lobe, and no fixed blanking serves the clock
+       comparator.
+     - blocks
+     - Blanking cleared by the next rising edge of ``track``; the clock comparator takes its own window.
+     - The comparator bench: blanking ends 46.8, 40.6 and 52.3 ps before the next rise of ``track`` at tt,
+       ss and ff. The lane showed a new case: a second lobe that outlasts the UI flips the comparator once
+       the next rise of ``track`` clears its blanking (see the design notes).
+   * - R18
+     - The window is exactly half a UI, shorter than a late decision takes at the output.
+     - blocks
+     - A decision that the latch has started before ``track`` falls is finished, with no hysteresis push
+       against it.
+     - The comparator bench's decision time at 5 mV overdrive (-0.9, -1.7 and -0.8 ps after the lobe's peak
+       at tt, ss and ff, against 28 ps allowed), and ``track_margin_ps`` printed by the lane.
+   * - R19
+     - Nothing carries ``track_hold`` to the comparators, so with the clock off half of them stay deaf.
+     - blocks
+     - ``clk_window`` and the clock comparator's window get a ``hold`` input that forces ``track`` high.
+     - ``benches/tb_clk_window.sp`` checks ``hold`` at seven corners. The lane deck holds both windows
+       from power-up and releases them at 2 ns. The logic's hold path is not built.
+   * - R20
+     - With both interpolators on the victim's path a point still costs 17 to 20 CPU minutes, and the
+       offset and deskew twins were missing from the plan's CI list.
+     - landing
+     - Measure one point at the slowest corner first; both interpolators stay in transistors; the twins are
+       in the cost.
+     - The measured ``cpu_minutes`` and the CI wall time in the README. Both twins run in CI.
