@@ -16,13 +16,13 @@ Each share is the sum of the magnitudes of M of the aggressors over the victim's
 Comparator figures
 ------------------
 
-======  =========  ======  =========================  ================  =====================================
-Corner  Vhys (mV)  X (mV)  Sensitivity (mV at width)  Window rejection  Placeholders
-======  =========  ======  =========================  ================  =====================================
-tt      18.0       8.0     one pole, tau 6.8 ps       0.6 x own lobe    hysteresis, X, sensitivity, rejection
-ss      18.0       8.0     one pole, tau 6.8 ps       0.6 x own lobe    hysteresis, X, sensitivity, rejection
-ff      18.0       8.0     one pole, tau 6.8 ps       0.6 x own lobe    hysteresis, X, sensitivity, rejection
-======  =========  ======  =========================  ================  =====================================
+======  =========  ======  ==========================================================  ================  ============
+Corner  Vhys (mV)  X (mV)  Sensitivity (mV at width)                                   Window rejection  Placeholders
+======  =========  ======  ==========================================================  ================  ============
+tt      8.6        8.0     10 ps 55.8, 15 ps 43.3, 20 ps 33.5, 30 ps 24.2, 40 ps 17.9  662.9 mV          X
+ss      10.4       8.0     10 ps 69.7, 15 ps 50.8, 20 ps 40.8, 30 ps 27.8, 40 ps 20.8  687.0 mV          X
+ff      8.9        8.0     10 ps 51.0, 15 ps 41.1, 20 ps 34.6, 30 ps 23.4, 40 ps 20.1  630.4 mV          X
+======  =========  ======  ==========================================================  ================  ============
 
 Where no comparator table gives a figure, the budget uses a placeholder: Vhys of 18 mV, X of 8 mV, a window that rejects other-group pulses up to 0.6 of the lane's own first lobe, and a sensitivity of 2 x Vhys at 13 ps. The placeholder curve is that of a one-pole front end fitted to that point and tripping at Vhys. Verdicts that rest on placeholders must be rerun once ``benches/rx_cmp_bench.py`` has written ``model/tables/rx_cmp_<corner>.json``.
 
@@ -56,27 +56,24 @@ Budget
 
 The levels that fit each position, and those that fit the whole row:
 
-=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====================
-Distance (um)  Corner  D0     D1     D2     D3     CK     D4     D5     D6     D7     Row    Verdict
-=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====================
-15             tt      2-15   2-15   2-11   2-11   2-11   2-11   2-11   2-15   2-15   2-11   fits
-15             ss      2-15   2-15   3-14   3-14   3-13   3-14   3-14   2-15   2-15   3-13   fits
-15             ff      1-15   1-15   1-9    1-9    1-8    1-9    1-9    1-15   1-15   1-8    fits
-28             tt      4-15   4-15   4-14   4-14   4-14   4-14   4-14   4-15   4-15   4-14   fits
-28             ss      6-15   6-15   6-15   6-15   6-15   6-15   6-15   6-15   6-15   6-15   fits
-28             ff      3-15   3-15   3-12   3-12   3-11   3-12   3-12   3-15   3-15   3-11   fits
-43             tt      9-15   9-15   9-15   9-15   9-15   9-15   9-15   9-15   9-15   9-15   fits
-43             ss      12-15  12-15  13-15  13-15  13-15  13-15  13-15  12-15  12-15  13-15  fits
-43             ff      7-15   7-15   7-15   7-15   7-15   7-15   7-15   7-15   7-15   7-15   fits
-59             tt      14-15  14-15  14-15  14-15  14-15  14-15  14-15  14-15  14-15  14-15  fits
-59             ss      15     15     15     15     15     15     15     15     15     15     fits at level 15 only
-59             ff      13-15  13-15  13-15  13-15  13-15  13-15  13-15  13-15  13-15  13-15  fits
-=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====================
+=============  ======  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ==================================
+Distance (um)  Corner  D0    D1    D2    D3    CK    D4    D5    D6    D7    Row   Verdict
+=============  ======  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ==================================
+15             tt      none  none  none  none  none  none  none  none  none  none  no level inside
+15             ss      4-8   4-8   none  none  none  none  none  4-8   4-8   none  no level inside
+15             ff      none  none  none  none  none  none  none  none  none  none  no level inside
+28             tt      none  none  none  none  none  none  none  none  none  none  no level inside
+28             ss      10    10    none  none  none  none  none  10    10    none  no level inside
+28             ff      none  none  none  none  none  none  none  none  none  none  no level inside
+43             tt      none  none  none  none  none  none  none  none  none  none  no level inside
+43             ss      none  14    none  none  none  none  none  none  none  none  no level inside
+43             ff      none  none  none  none  none  none  none  none  none  none  no level inside
+59             tt      none  none  none  none  none  none  none  none  none  none  no level inside
+59             ss      none  none  none  none  none  none  none  none  none  none  level 15 below the trip bound (CK)
+59             ff      none  none  none  none  none  none  none  none  none  none  no level inside
+=============  ======  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ==================================
 
-A level fits the row at every distance and corner.
-Only level 15 fits at 59 um on the slow corner, with no level step to spare.
-
-At 15 um on the typical corner the lowest level that fits is 2 (word 2), where the driver and its shared buffer take 0.084 pJ/bit with a transition every other bit. Level 15 at 43 um takes 1.386 pJ/bit.
+No level fits the row at 15 um on the typical corner, 28 um on the typical corner, 43 um on the typical corner, 59 um on the typical corner, 15 um on the slow corner, 28 um on the slow corner, 43 um on the slow corner, 59 um on the slow corner, 15 um on the fast corner, 28 um on the fast corner, 43 um on the fast corner and 59 um on the fast corner.
 
 The shares of each position at 43 um are below. They are the same at every corner, because coupling_scale moves every mutual inductance together.
 

@@ -19,7 +19,20 @@ ROW = ["d0", "d1", "d2", "d3", "ck", "d4", "d5", "d6", "d7"]
 GROUP_B = {"d1", "d3", "d4", "d6"}
 VICTIM = "d2"
 SEEDS = {"d0": 0x11, "d1": 0x2B, "d2": 0x01, "d3": 0x4D, "d4": 0x35, "d5": 0x5E, "d6": 0x62, "d7": 0x7A}
-LEVELS = {15: 4, 28: 13, 43: 15, 59: 15}
+LEVELS = {15: 4, 28: 13, 43: 12, 59: 15}
+
+# Levels per corner at 43 um. The driver's second lobe grows with the level and from level 13 at tt
+# (every level at ff) it can flip the comparator on its own. The clock comparator powers up in either
+# state, and when its state already agrees with the first clock lobe it trips on the second lobe and
+# then stays locked one lobe late. Each corner takes the highest level that recovers from both
+# power-up states in a driver, coil and comparator deck. The clock uses the same level.
+CORNER_LEVELS = {(43, "tt"): 12, (43, "ss"): 14, (43, "ff"): 11}
+
+
+def level_at(point):
+    return CORNER_LEVELS.get((point.distance, point.corner), LEVELS[point.distance])
+
+
 HOLD_S = 2e-9
 SETTLE_S = 2.5e-9
 READ_S = 3.5e-9
@@ -163,7 +176,7 @@ class Deck:
     def write(self, bits, coils, max_step=MAX_STEP):
         point = self.point
         aggressors, present = active_coils(point.neighbours)
-        level = LEVELS[point.distance]
+        level = level_at(point)
         self.lines += [f"* Lane at {point.distance} um, {point.neighbours} neighbours, {point.rate / 1e9:g} Gb/s, corner {point.corner}",
                        f".include {point.header}", f".include {point.netlist}"]
         self.lines += [f".include {ROOT / 'build' / 'spice' / name}.sp" for name in ("tx_drv", "rx_demux", "tx_lane", "rx_lane", "rx_clock")]
@@ -377,7 +390,7 @@ def main():
     print(f"window_ps = {width * 1e12 - aperture:.2f}")
     print(f"phase_error_ps = {((centre - sampling - offset + point.ui / 2) % point.ui - point.ui / 2) * 1e12:.2f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"level = {LEVELS[point.distance]}")
+    print(f"level = {level_at(point)}")
     print(f"trim_code = {trim}")
     print(f"pi_code = {code}", flush=True)
 
