@@ -218,12 +218,17 @@ Limiter settling after power-up
 
 Clock comparator following its second lobe
    With the stronger driver, the second lobe at 43 um lasts about 60 ps at 0.27 (tt) and 0.36 (ff) of the
-   first, and the clock comparator, with +-9 mV of hysteresis and 40 to 53 ps of self-timed blanking, trips
-   on it while ``hold`` keeps its window open. Its output then lags, its own window opens late, and after
-   ``hold`` is released it misses lobes, so the divided clock stops. This is open at tt and ff.
+   first. The clock comparator can power up already in the state that the first clock lobe asks for, and
+   then that lobe does nothing, its 16 mV second lobe trips it (hysteresis about +-9 mV), and blanking starts
+   from that late trip, so it stays locked one lobe late and its own window opens late. Level 13 at tt gave
+   53 errors in 128 bits this way. Each corner's level at 43 um is now the highest that recovers from both
+   power-up states in a deck of the driver, the coil row and the comparator: 12 at tt, 14 at ss and 11 at
+   ff. At ff the lane still carries no data, because after ``hold`` is released the clock comparator's own
+   window is closed over every clock lobe. That is open.
 
 Second lobe after the blanking
    At ss the data comparator's blanking ends at the next rise of ``track``, as planned, but the second lobe
    of a rising trip (-10 to -16 mV for about 90 ps) still lasts past it and flips the comparator, which
-   gives 11 errors in 128 bits. A hysteresis above the tail of the second lobe, or a shorter second lobe,
-   is needed. This is open.
+   gave 11 errors in 128 bits at level 15. Level 14, whose second lobe is 9.4 mV against 10.4 mV of
+   hysteresis, carries the data with a 107 ps window. A hysteresis above the tail of the second lobe would
+   let the top of the range serve again, and that is open.
