@@ -185,7 +185,7 @@ specification was changed. Figures in the last column are from the schematic net
      - blocks landing
      - One transient a point with the phase from the clock path, off-path loads as measured capacitances,
        aggressor drivers as one scaled unit.
-     - ``cpu_minutes`` printed by every lane point: 15 at 15 um and 21 to 23 at 43 um, over the 15 aimed at.
+     - ``cpu_minutes`` printed by every lane point: 17 to 34 in the CI run, over the 15 aimed at.
        The CI wall time is in the README.
    * - R15
      - With the clock off, a windowed comparator never tracks, and a trim taken with the window open misses

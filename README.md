@@ -3,52 +3,68 @@
 This IP carries eight single-ended data bits at 8 Gb/s each and a forwarded 4 GHz clock between two stacked dies, through stacked coil pairs on a 50 um pitch, with no contact between the dies. It is a pre-layout design on the ASAP7 predictive FinFET PDK at 0.70 V +-5% and 0 to 100 C. The transmitter turns each data transition into a current pulse in its coil through a series-capacitor driver with 15 power levels. The receiving coil sees the derivative of that current as a voltage doublet, and a hysteresis comparator with offset trim turns the first lobe of each doublet back into NRZ. The forwarded clock takes the same path through its own coil pair, is split into quadrature and deskewed by a 32-code phase interpolator, and clocks half-rate samplers and a 1:8 demultiplexer that hand eight bits per lane to the logic at 1 GHz.
 
 ```
-transmitting die                                      | receiving die
- d[3:0] 4 x 2 Gb/s                                    |
+transmitting die                                      | receiving die                      track (own half UI)
+ d[3:0] 4 x 2 Gb/s                                    |                                       v
   -> tx_ser4 -> tx_drv -> TX coil ~~ M(d) ~~ RX coil -> rx_cmp -> rx_samp x2 -> rx_demux -> q[7:0] at 1 GHz
       ^ group A/B phases  ^ drive[5:0]                |          ^ trim[4:0]  ^ ck, ckb     ^ ck2, ck1
  clock lane, 1010 on group A phases                   |
   -> tx_ser4 -> tx_drv -> TX coil ~~ M(d) ~~ RX coil -> rx_cmp -> clk_quad -> clk_pi x2 -> clk_buf -> lanes
-                                                      |                         ^ codes c and c+14
+                                                      |    ^ own clk_window      ^ codes c, c+14 -> clk_window -> track
 ```
 
-The nine coils lie in one row, D0 D1 D2 D3 CK D4 D5 D6 D7. Even positions launch on group A phases and odd positions half a UI later on group B phases, so that a neighbour's pulse reaches a victim while the victim holds its state.
+The nine coils lie in one row, D0 D1 D2 D3 CK D4 D5 D6 D7. Even positions launch on group A phases and odd positions half a UI later on group B phases. Each data comparator listens only in its own half UI: `clk_window` makes `track` from the XOR of the two interpolator outputs, and while `track` is low the comparator's input pair is steered off and it holds its state, so a neighbour's pulse arrives while the victim is deaf. The clock comparator takes its window from its own quadrature. Both windows have a `hold` input that keeps them open while the forwarded clock is off.
+
+## Sign-off
+
+The project is judged by the machine's sign-off command, `signoff`, which the project needs as a tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The slice is not signed off: the last whole CI run ended `SIGNOFF OPEN`, which means that every check passed except those in `signoff/pending`, and that list still holds binding rows. The binding rows open today are `prbs7` and `prbs7_bits` (no data at the fast corner at 43 um), `offset_residual` and `offset_seeds` (the comparator does not hold its state with the window clocked on some mismatch seeds), `deskew_step` and `deskew_range` (the deskew bench loses clock edges at ss), and every row of the model and the logic, which are not built yet. Each reason is in `signoff/pending`, which CI prints.
 
 ## Results
 
-All lane figures are from the CI run of `signoff run signoff/slice.toml` (bench `lane`, schematic), with victim D2 at trim code 16 and the phase code that the bench chose. Coupling figures are from the coil model.
+Lane figures are from ngspice on the xschem netlists with estimated wire loads (schematic), victim D2 with D1 and D3 as aggressors, 8 Gb/s, 128 PRBS7 bits compared, with the codes that the bench set (trim from the comparator's trip codes, levels from the table in `lane/run.py`, phase from the measured clock path). No figure comes from a layout: the slice has none. The training logic and the real-number model are not built, so no code comes from them yet.
 
-| Row of the specification | Limit | Result | Corner and conditions | Source | Status |
-|---|---|---|---|---|---|
-| PRBS7 through the coils, errors | 0 of at least 127 bits | 0 errors in 136 bits | tt, 43 um, two aggressors, 8 Gb/s, level 15 | schematic, bench `lane` | met |
-| PRBS7 through the coils, every corner | 0 errors | tt: 0 in 136 bits; ss: no data out of the comparator; ff: not measured yet | 43 um, two aggressors | schematic, bench `lane` | not met |
-| Sampling window at the sampler data input | at least 56 ps at ss | ss: no eye; tt: 110.3 ps (eye 115.8 ps less a 5.5 ps aperture) | 43 um | schematic, bench `lane` | not met |
-| Energy per bit at the level for 15 um | at most 1.2 pJ/bit | 0.277 pJ/bit at level 7, with 0 errors in 136 bits | tt, 15 um | schematic, bench `lane` | met |
-| Energy per bit at 43 um, level 15 | (reported) | 0.655 pJ/bit | tt, 43 um | schematic, bench `lane` | reported |
-| PRBS7 with wire loads doubled | 0 errors | 0 in 136 bits, window 104.6 ps | tt, 43 um | schematic, bench `lane` | reported |
-| 16 Gb/s at 43 um | 0 errors (stretch) | the word clock does not toggle at an 8 GHz forwarded clock | tt | schematic, bench `lane` | not met |
-| 59 um with eight neighbours | 0 errors (stretch) | no data out of the comparator; the link budget has no voltage window at 59 um | every corner | schematic, bench `lane` | not met |
-| Comparator doublet with a second lobe above the hysteresis (design review R3) | no flip-back | 0 of 6 flipped back with blanking, 6 of 6 without | tt | schematic, `benches/rx_cmp_bench.py` | met at tt |
-| Comparator residual offset after trim | at most 12 mV | offset bench not built | | | not built |
-| Deskew step and range | at most 6 ps over at least 125 ps at ss | 5.86 ps over 135.2 ps at tt, 7.70 ps over 130.9 ps at ss, nominal devices only | clock path | schematic, `benches/clk_sweep.py` | not met |
-| Training time and lowest level, four distances | at most 4,000 word clocks | model and logic not built | | | not built |
-| Estimated BER at 43 um | at most 1e-12 | model not built | | | not built |
-| Model agreement on the sampling window | within 20% | model not built | | | not built |
-| Logic bench, reset test, flow | as locked | logic not built | | | not built |
+All figures of this table come from the CI run of this tree on 2026-12-20 (`signoff run signoff/slice.toml`), unless the last column names another run.
 
-M/Ltx of the chosen coils is 0.668, 0.283, 0.125 and 0.061 at 15, 28, 43 and 59 um (coil model, `doc/datasheet_coil.rst`). The eye at the sampler data input at the typical corner is in `doc/eye_typical.png`, plotted by `lane/plot_eye.py` from the CI run's waveform.
+| Row of the specification | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| PRBS7 through the coils, 43 um, two aggressors | 0 errors in at least 127 bits | 0 in 128 (level 12, code 20) | 0 in 128 (level 14, code 10) | no data: the divided clock stops after `hold` is released (level 11) | schematic, bench `lane` | met at tt and ss, open at ff |
+| Sampling window at the sampler data input, 43 um | at least 56 ps at ss | 112.7 ps (eye 118.2 less 5.5 aperture) | 107.0 ps (eye 114.8 less 7.7 aperture) | none | schematic, bench `lane` | met |
+| `track` against the latest decision, 43 um | printed | 11.5 ps | 16.2 ps | none | schematic, bench `lane` | reported |
+| Energy per bit at the level for 15 um | at most 1.2 pJ/bit | 0.350 pJ/bit at level 4, 0 errors in 128 bits | | | schematic, bench `lane` | met |
+| Energy per bit at 43 um | reported | 0.824 pJ/bit (level 12) | 1.308 pJ/bit (level 14) | | schematic, bench `lane` | reported |
+| Comparator residual offset after trim, 30 seeds | at most 12 mV | 6 seeds do not hold; 24.8 mV worst of the rest | 8 do not hold; 29.0 mV | 7 do not hold; 4.9 mV | schematic, bench `offset` | not met |
+| Comparator offset before trim (code 16) | reported | 19.4 mV | 22.4 mV | 22.5 mV | schematic, bench `offset` | reported |
+| Deskew step and range | at most 6 ps over at least 125 ps at ss | | the bench loses sampler clock edges and prints nothing | | schematic, bench `deskew` | not met |
+| Training time and lowest level, four distances | at most 4,000 word clocks | model and logic not built | | | | not built |
+| Estimated BER at 43 um | at most 1e-12 | model not built | | | | not built |
+| Model agreement on the sampling window | within 20% | model not built | | | | not built |
+| Logic bench, reset test, flow | as locked | logic not built | | | | not built |
+| 16 Gb/s at 43 um (stretch) | 0 errors | no data: 6 word-clock edges where 16 are due, with an 8 GHz forwarded clock | | | schematic, bench `lane` | not met |
+| 59 um with eight neighbours (stretch) | 0 errors | no data: 9 word-clock edges where 16 are due (level 15) | | | schematic, bench `lane` | not met |
 
-Figures marked *schematic* come from ngspice on the xschem netlists with estimated wire loads. The coupling figures come from the coil model. Nothing here is from a layout: the slice has none yet.
+Wire loads doubled (every local net at 0.30 fF), same points:
 
-The lane bench still sets its own codes. The trim comes from the comparator's two trip codes (`lane/trim.py`), the power level from the link budget (`lane/run.py`, table `LEVELS`), and the phase code from a short run of the same lane that places the sampling clock at the centre of the eye at the sampler input. The training logic that is to find these codes on the real-number model is not built yet. The coil pair is the channel, and its capacitance is the pad load: no bump or pad is modelled. To keep a lane point within the CI's time, the neighbours' drivers are fed at the full rate straight from bench sources, their receive coils end in 200 ohm resistors (the value of a comparator's bias resistors), and group B's sampler clock pins are taken as their measured 0.6 fF each. The victim's own path, the clock path and group A's clock loads are all transistors.
+| Row | tt | ss | ff | Source |
+|---|---|---|---|---|
+| PRBS7, 43 um | 0 in 128, window 107.9 ps, 0.825 pJ/bit | no data: 7 word-clock edges where 16 are due | not finished when this table was written | schematic, bench `lane` |
+| Energy at the level for 15 um | 0.352 pJ/bit, 0 errors in 128 bits, window 84.9 ps | | | schematic, bench `lane` |
+| Comparator residual offset | 7 seeds do not hold; 9.7 mV worst of the rest | 6 do not hold; 18.4 mV | 5 do not hold; 20.7 mV | schematic, bench `offset` |
+| Deskew step and range | | the bench loses sampler clock edges | | schematic, bench `deskew` |
 
-Every open item is listed, with its reason, in `signoff/pending`, which CI prints.
+The crossed corners (slow and cold, fast and hot at 0.665 V, and the passives' spread against the transistors') were run once with each block's own bench, outside CI. The serialiser, sampler, demultiplexer and window cell work at all of them. The comparator at ss with the passives low does not hold its low state at trim code 16, the link budget finds no level at 59 um there, and the interpolator's step at the two fast crossings was 10 and 12.6 ps (on a quadrature generator that was not kept). The lane itself was not run at the crossed corners.
+
+The whole `.ci/run` of this tree on a clean clone with an empty HOME ran on 8 cores from 08:38 and had not finished by 09:30, so it takes more than 52 minutes there, against an aim of 30. Its simulations add up to more than 240 CPU minutes, so a 2-core machine would not finish it within CI's 120 minutes (listed in `signoff/pending`).
+
+The eyes at the sampler data input at 43 um are in `doc/eye_typical.png` (tt, level 12) and `doc/eye_slow.png` (ss, level 14), plotted by `lane/plot_eye.py` from the waveforms of the CI run named above.
+
+The lane bench keeps its cost down with one transient a point. The phase code comes from a small deck of the clock path at five codes, interpolated (checked once against every code at ss: 2.8 ps worst). The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, measured by the same script at the same corner. The victim's path and the clock path, both interpolators and both windows included, are transistors. ngspice's tolerances are at their defaults: a study at 15 um on tt with reltol=2e-3 saved 31% of the time but moved the phase error by 3.7% and the track margin by 14%.
+
+The driver's second lobe outlasts the comparator's blanking at the top of the range, so the lane runs 43 um at level 12 on tt, 14 on ss and 11 on ff (both data and clock), chosen in a deck of the driver, the coil row and the comparator started from both power-up states. The coil model gives M/Ltx of 0.668, 0.283, 0.125 and 0.061 at 15, 28, 43 and 59 um (`doc/datasheet_coil.rst`), and `doc/link_budget.rst` holds the budget on the measured driver and comparator.
 
 ## Running it
 
-You need the ASAP7 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3.11 with the packages of `requirements.txt`, GNU make, and the sign-off command `signoff`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has passed every check that is not on the pending list, and is not signed off.
+You need the ASAP7 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3.11 with the packages of `requirements.txt`, GNU make, and the sign-off command `signoff`.
 
-Set up and run the lane at the typical corner (43 um, two aggressors, 8 Gb/s), which prints its figures:
+Set up and run the lane at the typical corner (43 um, two aggressors, 8 Gb/s), which prints its figures and the codes that the bench set:
 
 ```
 python3 -m pip install -r requirements.txt
@@ -61,7 +77,7 @@ Run the project's tests, which build every netlist first:
 make test
 ```
 
-The whole sign-off, as CI runs it, is `bash .ci/run`. It runs twelve lane points of about 25 to 60 minutes of CPU each, and takes about 70 minutes on eight cores.
+The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list of open items and its own wall time. One bench at one corner runs with `signoff sim signoff/slice.toml BENCH --corner ss` (benches `lane`, `offset` and `deskew`). The design benches of the blocks run by hand: `python3 benches/rx_cmp_bench.py --corner ss`, `python3 benches/tx_drv_bench.py --corner ss`, and the decks in `benches/` with `make sim DECK=benches/tb_clk_window.sp`. `make crossed` writes the headers of the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) that the block benches were run at once.
 
 ## Contents
 
@@ -69,10 +85,10 @@ The whole sign-off, as CI runs it, is `bash .ci/run`. It runs twelve lane points
 |---|---|
 | `xschem/cells/` | leaf cells as xschem schematics, with the reason for each size beside the device |
 | `xschem/devices/` | the project's device symbols for the PDK's FinFETs and for scaled resistors and capacitors |
-| `spice/` | the hand-written levels above the leaf cells (`tx_drv`, `rx_demux`, `tx_lane`, `rx_lane`, `rx_clock`) |
-| `model/` | the coil model, the link budget, the power-level and phase-code decodes |
-| `lane/` | the lane bench, its measurements and its trim and aperture searches |
-| `benches/` | design benches of the blocks, plain ngspice decks |
+| `spice/` | the hand-written levels above the leaf cells (`tx_drv`, `rx_demux`, `tx_lane`, `rx_lane`, `rx_clock` with its clock tree and windows) |
+| `model/` | the coil model, the link budget, the power-level and phase-code decodes, and the block tables in `model/tables/` (written by the driver and comparator benches) |
+| `lane/` | the lane bench, its clock-path deck, load and trim measurements, and the mismatch writer |
+| `benches/` | the offset and deskew benches, and the design benches of the blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheets, link budget, design review, design notes, eye plot |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
