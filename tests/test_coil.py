@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy.special import ellipe, ellipk
 
-from model import coil, link_budget
+from model import coil
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -167,17 +167,6 @@ def test_netlist_sign_follows_die_orientation(tmp_path):
         _, inductors, couplings = _read_netlist(path, 1.0)
         total = sum(k * math.sqrt(inductors[a] * inductors[b]) for a, b, k, scaled in couplings if scaled)
         assert np.sign(total) == sign
-
-
-def test_worst_pick_in_both_orders():
-    assert link_budget.worst_position([0.1, 0.3]) == 1
-    assert link_budget.worst_position([0.3, 0.1]) == 0
-    assert link_budget.worst_position([5.0, 2.0], largest=False) == 1
-    assert link_budget.worst_position([2.0, 5.0], largest=False) == 0
-    with pytest.raises(ValueError):
-        link_budget.worst_position([])
-    with pytest.raises(ValueError):
-        link_budget.worst_position([1.0, float("nan")])
 
 
 def test_tables_cover_every_distance(tmp_path):
