@@ -45,14 +45,14 @@ Wire loads doubled (every local net at 0.30 fF), same points:
 
 | Row | tt | ss | ff | Source |
 |---|---|---|---|---|
-| PRBS7, 43 um | 0 in 128, window 107.9 ps, 0.825 pJ/bit | no data: 7 word-clock edges where 16 are due | not finished when this table was written | schematic, bench `lane` |
+| PRBS7, 43 um | 0 in 128, window 107.9 ps, 0.825 pJ/bit | no data: 7 word-clock edges where 16 are due | no data (wires doubled, level 11) | schematic, bench `lane` |
 | Energy at the level for 15 um | 0.352 pJ/bit, 0 errors in 128 bits, window 84.9 ps | | | schematic, bench `lane` |
 | Comparator residual offset | 7 seeds do not hold; 9.7 mV worst of the rest | 6 do not hold; 18.4 mV | 5 do not hold; 20.7 mV | schematic, bench `offset` |
 | Deskew step and range | | the bench loses sampler clock edges | | schematic, bench `deskew` |
 
 The crossed corners (slow and cold, fast and hot at 0.665 V, and the passives' spread against the transistors') were run once with each block's own bench, outside CI. The serialiser, sampler, demultiplexer and window cell work at all of them. The comparator at ss with the passives low does not hold its low state at trim code 16, the link budget finds no level at 59 um there, and the interpolator's step at the two fast crossings was 10 and 12.6 ps (on a quadrature generator that was not kept). The lane itself was not run at the crossed corners.
 
-The whole `.ci/run` of this tree on a clean clone with an empty HOME ran on 8 cores from 08:38 and had not finished by 09:30, so it takes more than 52 minutes there, against an aim of 30. Its simulations add up to more than 240 CPU minutes, so a 2-core machine would not finish it within CI's 120 minutes (listed in `signoff/pending`).
+The last whole `.ci/run`, on a clean clone of commit 9457682 with an empty HOME, ended `SIGNOFF OPEN` with exit 0 after 4,092 s (68 minutes) on 8 cores, against an aim of 30 minutes. Its simulations add up to more than 240 CPU minutes, so a 2-core machine would not finish it within CI's 120 minutes (listed in `signoff/pending`).
 
 The eyes at the sampler data input at 43 um are in `doc/eye_typical.png` (tt, level 12) and `doc/eye_slow.png` (ss, level 14), plotted by `lane/plot_eye.py` from the waveforms of the CI run named above.
 
