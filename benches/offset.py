@@ -44,9 +44,9 @@ STEP_GUESS = 4e-3
 RETRIES = 2
 WIDEN = 2.5
 
-# Transient steps of the scan and the ramps, the finer one for a run whose time step collapses on the
+# Transient steps of the scan and the ramps, the finer ones for a run whose time step collapses on the
 # kit's devices
-STEPS = {"trim": ("8p", "4p"), "ramps": ("4p", "2p")}
+STEPS = {"trim": ("8p", "4p", "3p", "2p"), "ramps": ("4p", "2p", "1.5p")}
 
 
 class OffsetError(Exception):

@@ -95,8 +95,28 @@ Starved input tail
    supply current by 90 uA and raised the trim step by 14%. The switch is 48 fins with a 64-fin tail.
 
 Trim step too large at the slow corner
-   The trim current sources of nmos_lvt gave 5.45 mV a step at ss. Sources of nmos_rvt give 1.5 to 2.75 mV
-   over the corners, with a range of about +-24 to +-43 mV.
+   The trim current sources of nmos_lvt gave 5.45 mV a step at ss. Sources of nmos_rvt gave 1.5 to 2.75 mV
+   over the corners, with a range of about +-24 to +-43 mV. The sources are nmos_lvt again now, behind the
+   track switch described below, which takes about 30 mV of their headroom.
+
+Hysteresis set by two mismatched sources
+   The static hysteresis was the difference between the state push and the blanking push, each drawn from
+   its own 20-fin source, so the mismatch between the two sources set much of it. Over eight seeds at tt
+   the span between the trim scan's two trip codes ran from 1 to 10 codes, and the seeds with the least
+   hysteresis did not hold their state with track clocked. Both pushes now draw on one source node, and the
+   state push's 7-fin switches against the blanking push's 5-fin switches set the static push. The smallest
+   span over the same seeds went from 1 to 5 codes, and the 15 ps sensitivity at ss stayed at 51 mV.
+
+Trim current while the window is closed
+   With track low the input pair is steered off, but the trim current still pushed the first stage, and a
+   seed whose trim cancelled more than its hysteresis flipped during the hold. The trim sources now return
+   to vss through a 24-fin switch on track. The first stage does not hold its own differential while track
+   is low (it decays in about 40 ps), so each rise of track decides again before the trim current has
+   recovered, and 2 of 30 seeds at tt and 4 at ss still fell back. A 36-fin latch keeps its own offset
+   below that margin, and the offset bench then passes every seed. It costs sensitivity, since the 15 ps
+   lobe that trips at ss rises from 51 to 62 mV. Tried and not kept: the trim left on while track is low
+   (5 seeds fell back at tt and at ss), the trim parked on vdd while track is low, a pmos latch or a larger
+   latch tail enabled while track is low, and a hold push driven from the second stage.
 
 Hysteresis against sensitivity
    Raising the static hysteresis to 16 to 18 mV (a 32-fin latch) raised the smallest 15 ps lobe that trips
@@ -166,6 +186,58 @@ Window cell on the raw quadrature
    and the window's pass gates toggled about every 500 ps. i and q are now AC-coupled onto a replica-inverter
    bias and squared by two inverters ahead of that window.
 
+Clock window on the quadrature
+   The clock comparator's own window was the XOR of clk_quad's ``i`` and ``q``, each squared after AC
+   coupling, so both edges of ``track`` passed through the quadrature generator, the squarers and the
+   window cell. The squared ``i`` came 28 ps after the comparator's edge at ff and 61 ps at ss, and ``q``
+   followed it by 47 ps at ff and 63 ps at ss, so no fixed delay placed the window at every corner. At ff
+   the window opened about 50 ps after each lobe and closed before the next one, and once ``hold`` was
+   released the divided clock stopped.
+
+   The window now closes on the comparator's own edge and reopens where an RC ramp of that edge (9 kohm,
+   10 fF) crosses its mean. A square wave's ramp crosses its mean at a fixed fraction of the half period,
+   so the reopening follows the clock period and moves only from 39 ps (ff) to 48 ps (ss) after the edge.
+   In a deck of the clock driver, the 43 um coil row and the clock receiver, every lobe fell inside the
+   window at the three corners and the four crossed corners, opening 18 to 49 ps before the lobe's peak
+   and closing 28 to 39 ps after it.
+
+   A window timed from the comparator's own edges keeps whatever lock the comparator has when ``hold`` is
+   released. A neighbour that toggles every UI against the clock can hold it half a UI off, and PRBS data
+   on the neighbour brings it back within a few UIs.
+
+Interpolator clock lost with mismatch
+   At ss the limiter after the mixer saw about 75 mV peak to peak, and each 2-fin first-stage inverter
+   differed from its 2-fin replica by about 18 mV (one sigma). On three of five seeds a limiter output
+   started after 3 ns or stopped after a code change, and the deskew testbench found no edge. The mixer
+   loads are now 4 kohm and the first stage and its replica have 32 fins, so 90 to 110 mV reaches the
+   limiter against a few millivolts of offset.
+
+Quadrature offsets reaching the mixer
+   The resistive attenuator at the interpolator's inputs passed the output offsets of the quadrature
+   buffers to the input pairs, which switch partly, so the span of a quadrant moved with the seed (55 to
+   72 ps on one seed). The pairs now take i, q, ib and qb through 4 fF capacitors onto a bias of two thirds
+   of vdd, and have 16 fins.
+
+Unequal quadrants at the slow corner
+   At ss the q pair of clk_quad crosses 57 ps after the i pair instead of 62.5 ps and is 23% larger, so
+   the two kinds of quadrant were 59 and 66 ps long. The coupling networks of i and ib have a larger shunt
+   capacitor and a smaller bias resistor than those of q and qb, which evens the quadrants at ss. This
+   correction holds at ss only.
+
+Slow settling after a code change
+   The mixer's common-mode current changes with the code, and the step passes the limiter's coupling
+   capacitor. With 20 to 40 kohm of bias and the Miller load of the larger first stage, the delay was still
+   moving when the testbench read it 450 ps after a change, and the first step of each quadrant read up to
+   1.4 ps away from its settled value. A 10 kohm bias settles within about 0.5 ns, and the testbench now
+   agrees with a seven-period hold within 0.1 ps. The slice resistors were graded again on the new input
+   network from that settled sweep.
+
+Interpolator step at the fast crossed corners
+   With nominal devices the step is 7.98 ps at ff_hot_low and 11.22 ps at ff_passives_high. The quadrature
+   error of clk_quad grows as the passives fall (quadrants of 57 and 68 ps), and at high supply the pairs
+   switch harder and the steps form a staircase. A quadrature filter that holds over the passives' spread
+   would mend it. This is open.
+
 False steps in the sweep
    The first clock-path sweep read edges whose mixer crossing came within 50 ps of a code change, and it
    showed 3 to 5 ps steps that were settling. Each code is now held for three periods and read 450 ps after
@@ -223,8 +295,7 @@ Clock comparator following its second lobe
    from that late trip, so it stays locked one lobe late and its own window opens late. Level 13 at tt gave
    53 errors in 128 bits this way. Each corner's level at 43 um is now the highest that recovers from both
    power-up states in a deck of the driver, the coil row and the comparator: 12 at tt, 14 at ss and 11 at
-   ff. At ff the lane still carries no data, because after ``hold`` is released the clock comparator's own
-   window is closed over every clock lobe. That is open.
+   ff.
 
 Second lobe after the blanking
    At ss the data comparator's blanking ends at the next rise of ``track``, as planned, but the second lobe

@@ -17,25 +17,19 @@ xtree clock hold_data hold_clock sela0 sela1 sela2 sela3 wa0 wa1 wa2 wa3 wa4 wa5
 + pia piab pib pibb track_a track_b track_clock vdd vss
 xquad clock i q ib qb vdd vss clk_quad
 
-* Clock comparator's own window from i and q
-* i and q swing only about 0.13 V, and their mid-level sits off the trip point of any inverter, too little for
-* the window's inputs. Each is AC-coupled onto the trip point of a replica inverter, as in the limiter of
-* clk_pi, and squared by two slvt inverters. 8 fF and 40 kohm settle in about 1 ns from power-up.
-Nsquare_refp square_bias square_bias vdd vdd pmos_slvt l=20n nfin=2
+* Clock comparator's own window
+* The window closes on the comparator's own edge and reopens where an RC ramp of that edge crosses its
+* mean, a little less than a quarter period later. That crossing follows the clock period and moves only
+* a few ps with the RC, where the squared i and q of clk_quad moved by 35 ps from ff to ss.
+Rramp clock ramp r={9k*res_scale} $ tau 90 ps with Cramp: crossing 39 ps (ff) to 48 ps (ss) after the edge
+Cramp ramp vss c={10f*cap_scale} $ large against the squarer's input
+Nsquare_refp square_bias square_bias vdd vdd pmos_slvt l=20n nfin=2 $ replica of the squarer, sets its trip point
 Nsquare_refn square_bias square_bias vss vss nmos_slvt l=20n nfin=2
-Csquare_i i i_ac c={8f*cap_scale}
-Rsquare_i square_bias i_ac r={40k*res_scale}
-Nsquare_i1p i_bar i_ac vdd vdd pmos_slvt l=20n nfin=2
-Nsquare_i1n i_bar i_ac vss vss nmos_slvt l=20n nfin=2
-Nsquare_i2p i_square i_bar vdd vdd pmos_slvt l=20n nfin=4
-Nsquare_i2n i_square i_bar vss vss nmos_slvt l=20n nfin=4
-Csquare_q q q_ac c={8f*cap_scale}
-Rsquare_q square_bias q_ac r={40k*res_scale}
-Nsquare_q1p q_bar q_ac vdd vdd pmos_slvt l=20n nfin=2
-Nsquare_q1n q_bar q_ac vss vss nmos_slvt l=20n nfin=2
-Nsquare_q2p q_square q_bar vdd vdd pmos_slvt l=20n nfin=4
-Nsquare_q2n q_square q_bar vss vss nmos_slvt l=20n nfin=4
-xwinck i_square q_square hold_clock track_clock track_clock_b vdd vss clk_window delay_units=0
+Csquare ramp ramp_ac c={8f*cap_scale} $ with Rsquare, settles within the hold time
+Rsquare square_bias ramp_ac r={40k*res_scale}
+Nsquare_p ramp_bar ramp_ac vdd vdd pmos_slvt l=20n nfin=4 $ one stage only, because each stage is twice as slow at ss
+Nsquare_n ramp_bar ramp_ac vss vss nmos_slvt l=20n nfin=4
+xwinck clock ramp_bar hold_clock track_clock window_xnor vdd vss clk_window delay_units=0
 
 * Interpolators at codes c (group A) and c + 14 (group B)
 xpia i q ib qb sela0 sela1 sela2 sela3 wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 pia piab vdd vss clk_pi

@@ -60,13 +60,13 @@ C {devices/lab_pin.sym} -20 760 0 0 {name=l26 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 790 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 760 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {4 fins: low density, sources stay saturated} 25 800 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 260 760 0 0 {name=Mhys_p model=pmos_slvt l=20n nfin=8}
+C {devices/pfet.sym} 260 760 0 0 {name=Mhys_p model=pmos_slvt l=20n nfin=7}
 C {devices/lab_pin.sym} 280 730 0 0 {name=l29 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 240 760 0 0 {name=l30 sig_type=std_logic lab=state_b}
 C {devices/lab_pin.sym} 280 790 0 0 {name=l31 sig_type=std_logic lab=hys_src}
 C {devices/lab_pin.sym} 280 760 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {blanking push, follows state} 285 800 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 520 760 0 0 {name=Mhys_n model=pmos_slvt l=20n nfin=8}
+T {push toward state; 7 fins against 5 set the static hysteresis} 285 800 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 520 760 0 0 {name=Mhys_n model=pmos_slvt l=20n nfin=7}
 C {devices/lab_pin.sym} 540 730 0 0 {name=l33 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 500 760 0 0 {name=l34 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 540 790 0 0 {name=l35 sig_type=std_logic lab=hys_src}
@@ -76,24 +76,24 @@ C {devices/lab_pin.sym} 800 730 0 0 {name=l37 sig_type=std_logic lab=hys_src}
 C {devices/lab_pin.sym} 760 760 0 0 {name=l38 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 800 790 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 760 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {equal to the blanking source: no static push} 805 800 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1040 760 0 0 {name=Mblank_p model=pmos_slvt l=20n nfin=4}
+T {one node feeds both pushes, so source mismatch cannot move the hysteresis} 805 800 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1040 760 0 0 {name=Mblank_p model=pmos_slvt l=20n nfin=5}
 C {devices/lab_pin.sym} 1060 730 0 0 {name=l41 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1020 760 0 0 {name=l42 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 1060 790 0 0 {name=l43 sig_type=std_logic lab=blank_src}
+C {devices/lab_pin.sym} 1060 790 0 0 {name=l43 sig_type=std_logic lab=hys_src}
 C {devices/lab_pin.sym} 1060 760 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {blanking push, follows late} 1065 800 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 1300 760 0 0 {name=Mblank_n model=pmos_slvt l=20n nfin=4}
+T {push against state once late settles} 1065 800 0 0 0.15 0.15 {}
+C {devices/pfet.sym} 1300 760 0 0 {name=Mblank_n model=pmos_slvt l=20n nfin=5}
 C {devices/lab_pin.sym} 1320 730 0 0 {name=l45 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1280 760 0 0 {name=l46 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 1320 790 0 0 {name=l47 sig_type=std_logic lab=blank_src}
+C {devices/lab_pin.sym} 1320 790 0 0 {name=l47 sig_type=std_logic lab=hys_src}
 C {devices/lab_pin.sym} 1320 760 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/pfet.sym} 1560 760 0 0 {name=Mblank_src model=pmos_lvt l=20n nfin=20}
-C {devices/lab_pin.sym} 1580 730 0 0 {name=l49 sig_type=std_logic lab=blank_src}
+C {devices/lab_pin.sym} 1580 730 0 0 {name=l49 sig_type=std_logic lab=hys_src}
 C {devices/lab_pin.sym} 1540 760 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1580 790 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 760 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {cancels the state push once late settles} 1585 800 0 0 0.15 0.15 {}
+T {second half of the shared push current} 1585 800 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1820 760 0 0 {name=Mtrim_inv0p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1840 730 0 0 {name=l53 sig_type=std_logic lab=trim0_b}
 C {devices/lab_pin.sym} 1800 760 0 0 {name=l54 sig_type=std_logic lab=trim0}
@@ -116,16 +116,16 @@ C {devices/lab_pin.sym} 540 890 0 0 {name=l65 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 500 920 0 0 {name=l66 sig_type=std_logic lab=trim0_b}
 C {devices/lab_pin.sym} 540 950 0 0 {name=l67 sig_type=std_logic lab=trim_tail0}
 C {devices/lab_pin.sym} 540 920 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 780 920 0 0 {name=Mtrim_top0 model=nmos_rvt l=20n nfin=1}
+C {devices/nfet.sym} 780 920 0 0 {name=Mtrim_top0 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 800 890 0 0 {name=l69 sig_type=std_logic lab=trim_tail0}
 C {devices/lab_pin.sym} 760 920 0 0 {name=l70 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 800 950 0 0 {name=l71 sig_type=std_logic lab=trim_mid0}
 C {devices/lab_pin.sym} 800 920 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {rvt stack of two 1-fin: weight 1, step under 4.2 mV at ss} 805 960 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1040 920 0 0 {name=Mtrim_bot0 model=nmos_rvt l=20n nfin=1}
+T {lvt stack of two 1-fin: weight 1, step 3.8 mV at ss, range covers offset plus hysteresis at ff} 805 960 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1040 920 0 0 {name=Mtrim_bot0 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1060 890 0 0 {name=l73 sig_type=std_logic lab=trim_mid0}
 C {devices/lab_pin.sym} 1020 920 0 0 {name=l74 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1060 950 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 950 0 0 {name=l75 sig_type=std_logic lab=trim_gnd}
 C {devices/lab_pin.sym} 1060 920 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {devices/pfet.sym} 1300 920 0 0 {name=Mtrim_inv1p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1320 890 0 0 {name=l77 sig_type=std_logic lab=trim1_b}
@@ -147,16 +147,16 @@ C {devices/lab_pin.sym} 20 1050 0 0 {name=l89 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=l90 sig_type=std_logic lab=trim1_b}
 C {devices/lab_pin.sym} 20 1110 0 0 {name=l91 sig_type=std_logic lab=trim_tail1}
 C {devices/lab_pin.sym} 20 1080 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 260 1080 0 0 {name=Mtrim_top1 model=nmos_rvt l=20n nfin=2}
+C {devices/nfet.sym} 260 1080 0 0 {name=Mtrim_top1 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 280 1050 0 0 {name=l93 sig_type=std_logic lab=trim_tail1}
 C {devices/lab_pin.sym} 240 1080 0 0 {name=l94 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 280 1110 0 0 {name=l95 sig_type=std_logic lab=trim_mid1}
 C {devices/lab_pin.sym} 280 1080 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {weight 2} 285 1120 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 520 1080 0 0 {name=Mtrim_bot1 model=nmos_rvt l=20n nfin=2}
+C {devices/nfet.sym} 520 1080 0 0 {name=Mtrim_bot1 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 540 1050 0 0 {name=l97 sig_type=std_logic lab=trim_mid1}
 C {devices/lab_pin.sym} 500 1080 0 0 {name=l98 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 540 1110 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1110 0 0 {name=l99 sig_type=std_logic lab=trim_gnd}
 C {devices/lab_pin.sym} 540 1080 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {devices/pfet.sym} 780 1080 0 0 {name=Mtrim_inv2p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 800 1050 0 0 {name=l101 sig_type=std_logic lab=trim2_b}
@@ -178,16 +178,16 @@ C {devices/lab_pin.sym} 1580 1050 0 0 {name=l113 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1540 1080 0 0 {name=l114 sig_type=std_logic lab=trim2_b}
 C {devices/lab_pin.sym} 1580 1110 0 0 {name=l115 sig_type=std_logic lab=trim_tail2}
 C {devices/lab_pin.sym} 1580 1080 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1820 1080 0 0 {name=Mtrim_top2 model=nmos_rvt l=20n nfin=4}
+C {devices/nfet.sym} 1820 1080 0 0 {name=Mtrim_top2 model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1840 1050 0 0 {name=l117 sig_type=std_logic lab=trim_tail2}
 C {devices/lab_pin.sym} 1800 1080 0 0 {name=l118 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1840 1110 0 0 {name=l119 sig_type=std_logic lab=trim_mid2}
 C {devices/lab_pin.sym} 1840 1080 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {weight 4} 1845 1120 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 0 1240 0 0 {name=Mtrim_bot2 model=nmos_rvt l=20n nfin=4}
+C {devices/nfet.sym} 0 1240 0 0 {name=Mtrim_bot2 model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 20 1210 0 0 {name=l121 sig_type=std_logic lab=trim_mid2}
 C {devices/lab_pin.sym} -20 1240 0 0 {name=l122 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 20 1270 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l123 sig_type=std_logic lab=trim_gnd}
 C {devices/lab_pin.sym} 20 1240 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {devices/pfet.sym} 260 1240 0 0 {name=Mtrim_inv3p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 280 1210 0 0 {name=l125 sig_type=std_logic lab=trim3_b}
@@ -209,16 +209,16 @@ C {devices/lab_pin.sym} 1060 1210 0 0 {name=l137 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1020 1240 0 0 {name=l138 sig_type=std_logic lab=trim3_b}
 C {devices/lab_pin.sym} 1060 1270 0 0 {name=l139 sig_type=std_logic lab=trim_tail3}
 C {devices/lab_pin.sym} 1060 1240 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1300 1240 0 0 {name=Mtrim_top3 model=nmos_rvt l=20n nfin=8}
+C {devices/nfet.sym} 1300 1240 0 0 {name=Mtrim_top3 model=nmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 1320 1210 0 0 {name=l141 sig_type=std_logic lab=trim_tail3}
 C {devices/lab_pin.sym} 1280 1240 0 0 {name=l142 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1320 1270 0 0 {name=l143 sig_type=std_logic lab=trim_mid3}
 C {devices/lab_pin.sym} 1320 1240 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {weight 8} 1325 1280 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1560 1240 0 0 {name=Mtrim_bot3 model=nmos_rvt l=20n nfin=8}
+C {devices/nfet.sym} 1560 1240 0 0 {name=Mtrim_bot3 model=nmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 1580 1210 0 0 {name=l145 sig_type=std_logic lab=trim_mid3}
 C {devices/lab_pin.sym} 1540 1240 0 0 {name=l146 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1580 1270 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1270 0 0 {name=l147 sig_type=std_logic lab=trim_gnd}
 C {devices/lab_pin.sym} 1580 1240 0 0 {name=l148 sig_type=std_logic lab=vss}
 C {devices/pfet.sym} 1820 1240 0 0 {name=Mtrim_inv4p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1840 1210 0 0 {name=l149 sig_type=std_logic lab=trim4_b}
@@ -240,16 +240,16 @@ C {devices/lab_pin.sym} 540 1370 0 0 {name=l161 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l162 sig_type=std_logic lab=trim4_b}
 C {devices/lab_pin.sym} 540 1430 0 0 {name=l163 sig_type=std_logic lab=trim_tail4}
 C {devices/lab_pin.sym} 540 1400 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 780 1400 0 0 {name=Mtrim_top4 model=nmos_rvt l=20n nfin=16}
+C {devices/nfet.sym} 780 1400 0 0 {name=Mtrim_top4 model=nmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 800 1370 0 0 {name=l165 sig_type=std_logic lab=trim_tail4}
 C {devices/lab_pin.sym} 760 1400 0 0 {name=l166 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 800 1430 0 0 {name=l167 sig_type=std_logic lab=trim_mid4}
 C {devices/lab_pin.sym} 800 1400 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {weight 16} 805 1440 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1040 1400 0 0 {name=Mtrim_bot4 model=nmos_rvt l=20n nfin=16}
+C {devices/nfet.sym} 1040 1400 0 0 {name=Mtrim_bot4 model=nmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 1060 1370 0 0 {name=l169 sig_type=std_logic lab=trim_mid4}
 C {devices/lab_pin.sym} 1020 1400 0 0 {name=l170 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1060 1430 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1430 0 0 {name=l171 sig_type=std_logic lab=trim_gnd}
 C {devices/lab_pin.sym} 1060 1400 0 0 {name=l172 sig_type=std_logic lab=vss}
 C {devices/nfet.sym} 1300 1400 0 0 {name=Mamp_p model=nmos_slvt l=20n nfin=16}
 C {devices/lab_pin.sym} 1320 1370 0 0 {name=l173 sig_type=std_logic lab=amp_n}
@@ -356,13 +356,13 @@ C {devices/lab_pin.sym} 280 1850 0 0 {name=l245 sig_type=std_logic lab=state_b}
 C {devices/lab_pin.sym} 240 1880 0 0 {name=l246 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 280 1910 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 1880 0 0 {name=l248 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1040 2200 0 0 {name=Mlatch_p model=nmos_slvt l=20n nfin=24}
+C {devices/nfet.sym} 1040 2200 0 0 {name=Mlatch_p model=nmos_slvt l=20n nfin=36}
 C {devices/lab_pin.sym} 1060 2170 0 0 {name=l287 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1020 2200 0 0 {name=l288 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1060 2230 0 0 {name=l289 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 1060 2200 0 0 {name=l290 sig_type=std_logic lab=vss}
-T {cross pair: holds a trip within the lobe} 1065 2240 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1300 2200 0 0 {name=Mlatch_n model=nmos_slvt l=20n nfin=24}
+T {36 fins: its offset stays under the hold margin over the mismatch seeds} 1065 2240 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1300 2200 0 0 {name=Mlatch_n model=nmos_slvt l=20n nfin=36}
 C {devices/lab_pin.sym} 1320 2170 0 0 {name=l291 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1280 2200 0 0 {name=l292 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1320 2230 0 0 {name=l293 sig_type=std_logic lab=latch_tail}
@@ -457,3 +457,9 @@ C {devices/lab_pin.sym} 800 2650 0 0 {name=l357 sig_type=std_logic lab=late_b}
 C {devices/lab_pin.sym} 760 2680 0 0 {name=l358 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 800 2710 0 0 {name=l359 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 2680 0 0 {name=l360 sig_type=std_logic lab=vss}
+C {devices/nfet.sym} 1300 2360 0 0 {name=Mtrim_on model=nmos_slvt l=20n nfin=24}
+C {devices/lab_pin.sym} 1320 2330 0 0 {name=l361 sig_type=std_logic lab=trim_gnd}
+C {devices/lab_pin.sym} 1280 2360 0 0 {name=l362 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 1320 2390 0 0 {name=l363 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 2360 0 0 {name=l364 sig_type=std_logic lab=vss}
+T {track low: trim off with the input pair, so its push cannot flip a held state; 24 fins keep the drop near 30 mV} 1325 2400 0 0 0.15 0.15 {}
