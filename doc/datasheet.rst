@@ -42,42 +42,47 @@ which also damps the coil. An NMOS input pair with 600 ohm loads feeds a cross-c
 nodes, into which the five binary trim pairs and the state and delayed-state pushes also steer. Two gain
 stages and an output converter drive ``out``. While ``track`` is high the input pair tracks the coil. While
 it is low, the pair's tail is steered to a dummy pair split equally between the two first-stage outputs,
-and the delayed state is forced to follow the state, so the pushes cancel, the latch finishes any decision
-it has started and blanking is over before ``track`` rises again. With ``track`` held high, blanking is
-self-timed. ``rx_bias`` holds a beta-multiplier reference with start-up and a divider for ``vcm``.
+the trim current is switched off, and the delayed state is forced to follow the state, so blanking is over
+before ``track`` rises again. With ``track`` held high, blanking is self-timed. ``rx_bias`` holds a beta-multiplier reference with start-up and a divider for ``vcm``.
 
-The figures below are from ``benches/rx_cmp_bench.py`` at each corner (76 FinFETs). Sensitivity is the
-smallest first lobe at the pins that trips and holds, in the window, at trim code 16.
+The figures below are from ``benches/rx_cmp_bench.py`` at each corner (77 FinFETs), written to
+``model/tables/rx_cmp_<corner>.json``. Sensitivity is the smallest first lobe at the pins that trips and
+holds, in the window, at trim code 16.
 
 ==============================================================  ===================================  ===================
 Figure                                                          tt / ss / ff                         Bench
 ==============================================================  ===================================  ===================
-Static hysteresis (half the distance between the trip points)   8.6 / 10.4 / 8.9 mV                  ``rx_cmp_bench.py``
-Trim step                                                       1.82 / 2.75 / 1.54 mV                ``rx_cmp_bench.py``
-Trip-point centre at codes 0 and 31                             +-28 / +-43 / +-24 mV                ``rx_cmp_bench.py``
-Sensitivity at 10 / 15 / 20 / 30 / 40 ps, tt                    55.8 / 43.4 / 33.5 / 24.2 / 17.9 mV  ``rx_cmp_bench.py``
-Sensitivity at 10 / 15 / 20 / 30 / 40 ps, ss                    69.7 / 50.8 / 40.8 / 27.8 / 20.8 mV  ``rx_cmp_bench.py``
-Sensitivity at 10 / 15 / 20 / 30 / 40 ps, ff                    51.0 / 41.1 / 34.6 / 23.4 / 20.1 mV  ``rx_cmp_bench.py``
-Delay at 5 mV overdrive, rising                                 30.0 / 29.2 / 30.6 ps                ``rx_cmp_bench.py``
-Latest fall of ``track`` after the lobe's peak, 5 mV overdrive  -0.9 / -1.7 / -0.8 ps                ``rx_cmp_bench.py``
-Largest other-group pulse rejected with ``track`` low           above 663 / 687 / 630 mV             ``rx_cmp_bench.py``
-Blanking over before the next rise of ``track``                 46.8 / 40.6 / 52.3 ps                ``rx_cmp_bench.py``
-Doublets flipped back in the window, with blanking              0 of 4 at every corner               ``rx_cmp_bench.py``
-Input noise sigma from ``.noise``                               1.47 / 1.93 / 1.26 mV                ``rx_cmp_bench.py``
-Supply current, comparator and bias                             1.75 / 1.45 / 2.20 mA                ``rx_cmp_bench.py``
+Static hysteresis (half the distance between the trip points)   12.9 / 11.6 / 13.8 mV                ``rx_cmp_bench.py``
+Trim step                                                       3.02 / 3.93 / 2.68 mV                ``rx_cmp_bench.py``
+Trip-point centre at codes 0 and 31                             +-47 / +-62 / +-42 mV                ``rx_cmp_bench.py``
+Sensitivity at 10 / 15 / 20 / 30 / 40 ps, tt                    74.6 / 59.7 / 47.6 / 35.0 / 28.1 mV  ``rx_cmp_bench.py``
+Sensitivity at 10 / 15 / 20 / 30 / 40 ps, ss                    79.5 / 62.1 / 49.5 / 33.4 / 26.0 mV  ``rx_cmp_bench.py``
+Sensitivity at 10 / 15 / 20 / 30 / 40 ps, ff                    62.3 / 51.6 / 42.7 / 31.2 / 25.1 mV  ``rx_cmp_bench.py``
+Delay at 5 mV overdrive, rising                                 34.8 / 35.0 / 31.1 ps                ``rx_cmp_bench.py``
+Latest fall of ``track`` after the lobe's peak, 5 mV overdrive  -1.4 / -2.8 / -1.2 ps                ``rx_cmp_bench.py``
+Largest other-group pulse rejected with ``track`` low           above 663 / 687 / 631 mV             ``rx_cmp_bench.py``
+Blanking over before the next rise of ``track``                 46.1 / 39.9 / 51.7 ps                ``rx_cmp_bench.py``
+Doublets flipped back in the window, with blanking              0 / 0 / 0 of 4                       ``rx_cmp_bench.py``
+Input noise sigma from ``.noise``                               1.45 / 1.89 / 1.25 mV                ``rx_cmp_bench.py``
+Supply current, comparator and bias                             1.80 / 1.43 / 2.27 mA                ``rx_cmp_bench.py``
+Offset at code 16, sigma over 30 seeds                          5.74 / 5.84 / 5.66 mV                ``rx_cmp_bench.py``
 ==============================================================  ===================================  ===================
 
-The static hysteresis is below the 18 mV of the plan, because a larger latch raised the smallest 15 ps
-lobe that trips at ss to about 110 mV. The offset bench finds that 6 to 8 of 30 mismatch seeds do not hold
-their state with ``track`` clocked. Both are open items.
+The static hysteresis is below the 18 mV of the plan. Both pushes draw on one source node, so the mismatch
+of two sources no longer sets the hysteresis, and a 36-fin latch keeps every mismatch seed in its state
+with ``track`` clocked. Together they raised the hysteresis from about 9 mV and the smallest 15 ps lobe
+that trips at ss from 51 to 62 mV. The trim current returns through a switch on ``track``, so it stops
+while the comparator holds. The offset bench with ``track`` clocked gives a worst trimmed offset over 30
+seeds of 4.5 (tt), 6.8 (ss) and 4.3 (ff) mV, from runs in a working folder of this tree before the CI run.
 
 Receive window
 --------------
 
 ``clk_window`` makes ``track_a`` as the XOR of its inputs ``a`` and ``b`` (the interpolator outputs of
 codes c and c + 14) and ``track_b`` as its complement, each driving the ``track`` pins of its group. ``hold``
-forces both high. A second instance on the clock receiver's own squared quadrature opens the clock
-comparator's window. The cell has 31 FinFETs and a ``delay_units`` parameter of about 2.1 ps a unit.
+forces both high. A second instance opens the clock comparator's window: it closes on the comparator's
+own edge and reopens where an RC ramp of that edge (9 kohm, 10 fF), squared by one AC-coupled inverter,
+crosses its mean, 39 ps (ff) to 48 ps (ss) after the edge. The cell has 31 FinFETs and a ``delay_units`` parameter of about 2.1 ps a unit.
 
 ========================================  =====================  ====================
 Figure                                    tt / ss / ff           Bench
@@ -116,19 +121,32 @@ splits it into I, Q, IB and QB with a two-stage RC polyphase filter and linear b
 the quadrant's pair of phases and mixes them in 14 slices, then limits after the mixer. ``clk_buf`` drives
 the clock pins of four lanes' samplers and a divider.
 
-The interpolator steers a tail current made of 14 graded resistor slices between two of four input
-pairs, behind a resistive network (8 kohm in series, 16 kohm to vdd) that keeps the pairs linear, with
-2 kohm loads, and an AC-coupled limiter restores full swing. The slices were regraded from a profile
-measured at ss. The deskew bench (``benches/deskew.py``) loses sampler clock edges after a code change at
-ss with this interpolator and the two-stage quadrature filter, so it prints no step or range, and the
-deskew rows are open.
+The interpolator steers a tail current made of 14 graded resistor slices between two of four 16-fin input
+pairs, which take i, q, ib and qb through 4 fF capacitors onto a bias at two thirds of vdd. The mixer has
+4 kohm loads, and an AC-coupled limiter with a 32-fin first stage restores full swing. The coupling networks
+of i and ib differ from those of q and qb, which evens the quadrants at ss. The slices were regraded from a
+settled sweep at ss.
+
+The deskew bench (``benches/deskew.py``) runs both interpolators with the quadrature generator, the
+buffers and their full load over 32 codes, nominal and five mismatch seeds. The figures below are from its
+run at ss in a working folder of this tree, not from CI.
+
+=====================================================  ===================================  ======================
+Figure                                                 Value                                Bench
+=====================================================  ===================================  ======================
+Largest step, ss, nominal / worst seed                 4.95 / 5.61 ps                       ``benches/deskew.py``
+Range over 32 codes, ss, nominal / worst seed          137.5 / 134.7 ps                     ``benches/deskew.py``
+Largest step, ss, wire loads doubled, worst seed       5.95 ps                              ``benches/deskew.py``
+Largest step, ff_hot_low / ff_passives_high, nominal   7.98 / 11.22 ps                      ``benches/deskew.py``
+Clock-path power, ss                                   918 uW                               ``benches/deskew.py``
+=====================================================  ===================================  ======================
 
 The lane measures the delay from the clock comparator's output to the group A sampler clock pins at five
 codes in its clock-path deck (``lane/clock_path.py``) at every point.
 
-=====================================================  =======================================  ======================
-Figure                                                 Value                                    Bench
-=====================================================  =======================================  ======================
-Clock-path delay at codes 0 / 7 / 14 / 21 / 28, tt     86.2 / 116.4 / 146.1 / 188.6 / 211.6 ps  ``lane/clock_path.py``
-Largest difference of the five-code interpolation, ss  2.83 ps against every code               ``lane/clock_path.py``
-=====================================================  =======================================  ======================
+=====================================================  =========================================  ======================
+Figure                                                 Value                                      Bench
+=====================================================  =========================================  ======================
+Clock-path delay at codes 0 / 7 / 14 / 21 / 28, tt     63.2 / 90.7 / 117.9 / 143.7 / 188.1 ps     ``lane/clock_path.py``
+Largest difference of the five-code interpolation, ss  2.83 ps (interpolator before its regrade)  ``lane/clock_path.py``
+=====================================================  =========================================  ======================

@@ -19,9 +19,9 @@ Comparator figures
 ======  =========  ======  ==========================================================  ================  ============
 Corner  Vhys (mV)  X (mV)  Sensitivity (mV at width)                                   Window rejection  Placeholders
 ======  =========  ======  ==========================================================  ================  ============
-tt      8.6        8.0     10 ps 55.8, 15 ps 43.3, 20 ps 33.5, 30 ps 24.2, 40 ps 17.9  662.9 mV          X
-ss      10.4       8.0     10 ps 69.7, 15 ps 50.8, 20 ps 40.8, 30 ps 27.8, 40 ps 20.8  687.0 mV          X
-ff      8.9        8.0     10 ps 51.0, 15 ps 41.1, 20 ps 34.6, 30 ps 23.4, 40 ps 20.1  630.4 mV          X
+tt      12.9       8.0     10 ps 74.6, 15 ps 59.7, 20 ps 47.6, 30 ps 35.0, 40 ps 28.1  662.9 mV          X
+ss      11.6       8.0     10 ps 79.5, 15 ps 62.1, 20 ps 49.5, 30 ps 33.4, 40 ps 26.0  687.5 mV          X
+ff      13.8       8.0     10 ps 62.3, 15 ps 51.6, 20 ps 42.7, 30 ps 31.2, 40 ps 25.1  630.8 mV          X
 ======  =========  ======  ==========================================================  ================  ============
 
 Where no comparator table gives a figure, the budget uses a placeholder: Vhys of 18 mV, X of 8 mV, a window that rejects other-group pulses up to 0.6 of the lane's own first lobe, and a sensitivity of 2 x Vhys at 13 ps. The placeholder curve is that of a one-pole front end fitted to that point and tripping at Vhys. Verdicts that rest on placeholders must be rerun once ``benches/rx_cmp_bench.py`` has written ``model/tables/rx_cmp_<corner>.json``.
@@ -56,24 +56,26 @@ Budget
 
 The levels that fit each position, and those that fit the whole row:
 
-=============  ======  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ==================================
-Distance (um)  Corner  D0    D1    D2    D3    CK    D4    D5    D6    D7    Row   Verdict
-=============  ======  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ==================================
-15             tt      none  none  none  none  none  none  none  none  none  none  no level inside
-15             ss      4-8   4-8   none  none  none  none  none  4-8   4-8   none  no level inside
-15             ff      none  none  none  none  none  none  none  none  none  none  no level inside
-28             tt      none  none  none  none  none  none  none  none  none  none  no level inside
-28             ss      10    10    none  none  none  none  none  10    10    none  no level inside
-28             ff      none  none  none  none  none  none  none  none  none  none  no level inside
-43             tt      none  none  none  none  none  none  none  none  none  none  no level inside
-43             ss      none  14    none  none  none  none  none  none  none  none  no level inside
-43             ff      none  none  none  none  none  none  none  none  none  none  no level inside
-59             tt      none  none  none  none  none  none  none  none  none  none  no level inside
-59             ss      none  none  none  none  none  none  none  none  none  none  level 15 below the trip bound (CK)
-59             ff      none  none  none  none  none  none  none  none  none  none  no level inside
-=============  ======  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ==================================
+=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ==================================
+Distance (um)  Corner  D0     D1     D2     D3     CK     D4     D5     D6     D7     Row    Verdict
+=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ==================================
+15             tt      3-10   3-10   3-5    3-5    3-4    3-5    3-5    3-10   3-10   3-4    fits
+15             ss      4-11   4-11   4-6    4-6    4-6    4-6    4-6    4-11   4-11   4-6    fits
+15             ff      2-10   2-10   2-4    2-4    2-4    2-4    2-4    2-10   2-9    2-4    fits
+28             tt      6-13   6-13   7      7      7      7      7      6-13   6-13   7      fits
+28             ss      11-13  11-13  none   none   none   none   none   11-13  11-13  none   no level inside
+28             ff      4-13   4-13   4-6    4-6    4-6    4-6    4-6    4-13   4-12   4-6    fits
+43             tt      13-15  13-15  13     13     none   13     13     13-15  13-15  none   no level inside
+43             ss      15     15     none   none   none   none   none   15     15     none   no level inside
+43             ff      10-15  10-15  10-12  10-13  10-11  10-13  10-12  10-15  10-15  10-11  fits
+59             tt      none   none   none   none   none   none   none   none   none   none   level 15 below the trip bound (CK)
+59             ss      none   none   none   none   none   none   none   none   none   none   level 15 below the trip bound (CK)
+59             ff      14-15  14-15  14-15  14-15  14-15  14-15  14-15  14-15  14-15  14-15  fits
+=============  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ==================================
 
-No level fits the row at 15 um on the typical corner, 28 um on the typical corner, 43 um on the typical corner, 59 um on the typical corner, 15 um on the slow corner, 28 um on the slow corner, 43 um on the slow corner, 59 um on the slow corner, 15 um on the fast corner, 28 um on the fast corner, 43 um on the fast corner and 59 um on the fast corner.
+No level fits the row at 43 um on the typical corner, 59 um on the typical corner, 28 um on the slow corner, 43 um on the slow corner and 59 um on the slow corner.
+
+At 15 um on the typical corner the lowest level that fits is 3 (word 3), where the driver and its shared buffer take 0.105 pJ/bit with a transition every other bit. Level 15 at 43 um takes 1.386 pJ/bit.
 
 The shares of each position at 43 um are below. They are the same at every corner, because coupling_scale moves every mutual inductance together.
 
