@@ -167,7 +167,9 @@ specification was changed. Figures in the last column are from the schematic net
        59 um (0.59) no window at all.
      - blocks
      - Receive window: a data comparator tracks only in its own half UI (``track`` from ``clk_window``, the
-       XOR of codes c and c + 14), and the clock comparator takes a window from its own quadrature.
+       XOR of codes c and c + 14). The clock comparator's window closes on its own edge and reopens where
+       an RC ramp of that edge crosses its mean, since a window on its quadrature could not be placed at
+       every corner (see the design notes).
      - ``benches/rx_cmp_bench.py``: every other-group pulse up to the search limit (630 to 687 mV at the
        pins) is rejected at tt, ss and ff. ``doc/link_budget.rst`` applies the window. The ``lane`` bench at
        ss shows the effect: 9 errors and a 48 ps eye with ``track`` tied high against a 92.6 ps eye with the
@@ -177,15 +179,17 @@ specification was changed. Figures in the last column are from the schematic net
        corner carried no data where the budget said levels 14 and 15 fit.
      - blocks
      - The sensitivity curve at each corner enters the budget. More drive at the top of the range.
-     - The comparator bench's sensitivity curve at tt, ss and ff (at ss 70, 51, 41, 28 and 21 mV at 10, 15,
-       20, 30 and 40 ps). The driver now gives 75.7 mV and 26.6 ps at 43 um, level 15, ss. ``prbs7`` and
-       ``sampling_window`` at ss are the run that must cover it, and they are open.
+     - The comparator bench's sensitivity curve at tt, ss and ff (at ss 79, 62, 50, 33 and 26 mV at 10, 15,
+       20, 30 and 40 ps). The driver gives 75.7 mV and 26.6 ps at 43 um, level 15, ss. ``prbs7`` and
+       ``sampling_window`` at ss: 0 errors in 128 bits and a 108.2 ps window at level 14 in the CI run of
+       commit f4a8b38.
    * - R14
      - A lane point cost 25 to 60 CPU minutes, and CI 70 to 95 minutes on 8 cores.
      - blocks landing
      - One transient a point with the phase from the clock path, off-path loads as measured capacitances,
        aggressor drivers as one scaled unit.
-     - ``cpu_minutes`` printed by every lane point: 17 to 34 in the CI run, over the 15 aimed at.
+     - ``cpu_minutes`` printed by every lane point: 15 to 31 in the CI run of commit f4a8b38, over the 15
+       aimed at.
        The CI wall time is in the README.
    * - R15
      - With the clock off, a windowed comparator never tracks, and a trim taken with the window open misses
@@ -193,15 +197,15 @@ specification was changed. Figures in the last column are from the schematic net
      - blocks
      - The logic holds every ``track`` high during trim, and the offset bench takes the residual with the
        window clocked.
-     - The ``offset`` bench trims with ``track`` held high and takes the residual with ``track`` clocked.
-       The logic bench is not built.
+     - The ``offset`` bench trims with ``track`` held high and takes the residual with ``track`` clocked:
+       4.5, 6.8 and 4.3 mV worst over 30 seeds at tt, ss and ff. The logic bench is not built.
    * - R16
      - The trim-margin check needs a hysteresis above two and a half trim steps plus 7 sigma of noise, about
        18 mV, and the comparator had +-8.6 mV.
      - blocks
      - Static hysteresis of about 18 mV at every corner, trim step at most 4.2 mV.
-     - The comparator bench: trim step 1.8, 2.8 and 1.5 mV at tt, ss and ff (met); hysteresis +-8.6, 10.4
-       and 8.9 mV (not met). The model check of every shifted trim is not built.
+     - The comparator bench: trim step 3.0, 3.9 and 2.7 mV at tt, ss and ff (met); hysteresis +-12.9,
+       11.6 and 13.8 mV (not met). The model check of every shifted trim is not built.
    * - R17
      - Self-timed blanking at ss reaches the next UI's lobe, and no fixed blanking serves the clock
        comparator.
@@ -215,8 +219,11 @@ specification was changed. Figures in the last column are from the schematic net
      - blocks
      - A decision that the latch has started before ``track`` falls is finished, with no hysteresis push
        against it.
-     - The comparator bench's decision time at 5 mV overdrive (-0.9, -1.7 and -0.8 ps after the lobe's peak
-       at tt, ss and ff, against 28 ps allowed), and ``track_margin_ps`` printed by the lane.
+     - The comparator bench's decision time at 5 mV overdrive (-1.4, -2.8 and -1.2 ps after the lobe's peak
+       at tt, ss and ff, against 28 ps allowed), and ``track_margin_ps`` printed by the lane. The first
+       stage alone does not hold its differential while ``track`` is low, so a decision is finished by the
+       state loop: the state push, net of the blanking push, still leans slightly toward the old state
+       until the state flips.
    * - R19
      - Nothing carries ``track_hold`` to the comparators, so with the clock off half of them stay deaf.
      - blocks

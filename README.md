@@ -12,51 +12,53 @@ transmitting die                                      | receiving die           
                                                       |    ^ own clk_window      ^ codes c, c+14 -> clk_window -> track
 ```
 
-The nine coils lie in one row, D0 D1 D2 D3 CK D4 D5 D6 D7. Even positions launch on group A phases and odd positions half a UI later on group B phases. Each data comparator listens only in its own half UI: `clk_window` makes `track` from the XOR of the two interpolator outputs, and while `track` is low the comparator's input pair is steered off and it holds its state, so a neighbour's pulse arrives while the victim is deaf. The clock comparator takes its window from its own quadrature. Both windows have a `hold` input that keeps them open while the forwarded clock is off.
+The nine coils lie in one row, D0 D1 D2 D3 CK D4 D5 D6 D7. Even positions launch on group A phases and odd positions half a UI later on group B phases. Each data comparator listens only in its own half UI: `clk_window` makes `track` from the XOR of the two interpolator outputs, and while `track` is low the comparator's input pair is steered off and it holds its state, so a neighbour's pulse arrives while the victim is deaf. The clock comparator's own window closes on its own edge and reopens a fixed fraction of a half period later. Both windows have a `hold` input that keeps them open while the forwarded clock is off.
 
 ## Sign-off
 
-The project is judged by the machine's sign-off command, `signoff`, which the project needs as a tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The slice is not signed off: the last whole CI run ended `SIGNOFF OPEN`, which means that every check passed except those in `signoff/pending`, and that list still holds binding rows. The binding rows open today are `prbs7` and `prbs7_bits` (no data at the fast corner at 43 um), `offset_residual` and `offset_seeds` (the comparator does not hold its state with the window clocked on some mismatch seeds), `deskew_step` and `deskew_range` (the deskew bench loses clock edges at ss), and every row of the model and the logic, which are not built yet. Each reason is in `signoff/pending`, which CI prints.
+The project is judged by the machine's sign-off command, `signoff`, which the project needs as a tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The slice is not signed off: the last whole CI run ended `SIGNOFF OPEN`, which means that every check passed except those in `signoff/pending`, and that list still holds binding rows. The binding rows open today are every row of the real-number model and of the logic (training time and level at four distances, the error-rate estimate, the model's agreement with the transistors, the logic bench, the reset test and the flow), because the model and the logic are not built yet. Each reason is in `signoff/pending`, which CI prints.
 
 ## Results
 
 Lane figures are from ngspice on the xschem netlists with estimated wire loads (schematic), victim D2 with D1 and D3 as aggressors, 8 Gb/s, 128 PRBS7 bits compared, with the codes that the bench set (trim from the comparator's trip codes, levels from the table in `lane/run.py`, phase from the measured clock path). No figure comes from a layout: the slice has none. The training logic and the real-number model are not built, so no code comes from them yet.
 
-All figures of this table come from the CI run of this tree on 2026-12-20 (`signoff run signoff/slice.toml`), unless the last column names another run.
+All figures of this table come from the CI run of commit f4a8b38 on 2026-12-20 (`signoff run signoff/slice.toml` in `.ci/run`), unless the last column names another run.
 
 | Row of the specification | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 through the coils, 43 um, two aggressors | 0 errors in at least 127 bits | 0 in 128 (level 12, code 20) | 0 in 128 (level 14, code 10) | no data: the divided clock stops after `hold` is released (level 11) | schematic, bench `lane` | met at tt and ss, open at ff |
-| Sampling window at the sampler data input, 43 um | at least 56 ps at ss | 112.7 ps (eye 118.2 less 5.5 aperture) | 107.0 ps (eye 114.8 less 7.7 aperture) | none | schematic, bench `lane` | met |
-| `track` against the latest decision, 43 um | printed | 11.5 ps | 16.2 ps | none | schematic, bench `lane` | reported |
-| Energy per bit at the level for 15 um | at most 1.2 pJ/bit | 0.350 pJ/bit at level 4, 0 errors in 128 bits | | | schematic, bench `lane` | met |
-| Energy per bit at 43 um | reported | 0.824 pJ/bit (level 12) | 1.308 pJ/bit (level 14) | | schematic, bench `lane` | reported |
-| Comparator residual offset after trim, 30 seeds | at most 12 mV | 6 seeds do not hold; 24.8 mV worst of the rest | 8 do not hold; 29.0 mV | 7 do not hold; 4.9 mV | schematic, bench `offset` | not met |
-| Comparator offset before trim (code 16) | reported | 19.4 mV | 22.4 mV | 22.5 mV | schematic, bench `offset` | reported |
-| Deskew step and range | at most 6 ps over at least 125 ps at ss | | the bench loses sampler clock edges and prints nothing | | schematic, bench `deskew` | not met |
+| PRBS7 through the coils, 43 um, two aggressors | 0 errors in at least 127 bits | 0 in 128 (level 12, code 27) | 0 in 128 (level 14, code 19) | 0 in 128 (level 11, code 5) | schematic, bench `lane` | met |
+| Sampling window at the sampler data input, 43 um | at least 56 ps at ss | 112.5 ps (eye 118.0 less 5.5 aperture) | 108.2 ps (eye 115.9 less 7.7 aperture) | 115.0 ps (eye 119.6 less 4.7 aperture) | schematic, bench `lane` | met |
+| `track` against the latest decision, 43 um | printed | 20.0 ps | 30.4 ps | 3.3 ps | schematic, bench `lane` | reported |
+| Energy per bit at the level for 15 um | at most 1.2 pJ/bit | 0.352 pJ/bit at level 4, 0 errors in 128 bits, window 90.9 ps | | | schematic, bench `lane` | met |
+| Energy per bit at 43 um | reported | 0.825 pJ/bit (level 12) | 1.309 pJ/bit (level 14) | 0.760 pJ/bit (level 11) | schematic, bench `lane` | reported |
+| Comparator residual offset after trim, 30 seeds | at most 12 mV | 4.46 mV | 6.77 mV | 4.25 mV | schematic, bench `offset` | met |
+| Comparator offset before trim (code 16) | reported | 22.9 mV | 25.1 mV | 23.2 mV | schematic, bench `offset` | reported |
+| Deskew step and range, nominal and five seeds | at most 6 ps over at least 125 ps at ss | | 5.61 ps, 134.7 ps | | schematic, bench `deskew` | met |
 | Training time and lowest level, four distances | at most 4,000 word clocks | model and logic not built | | | | not built |
 | Estimated BER at 43 um | at most 1e-12 | model not built | | | | not built |
 | Model agreement on the sampling window | within 20% | model not built | | | | not built |
 | Logic bench, reset test, flow | as locked | logic not built | | | | not built |
-| 16 Gb/s at 43 um (stretch) | 0 errors | no data: 6 word-clock edges where 16 are due, with an 8 GHz forwarded clock | | | schematic, bench `lane` | not met |
-| 59 um with eight neighbours (stretch) | 0 errors | no data: 9 word-clock edges where 16 are due (level 15) | | | schematic, bench `lane` | not met |
+| 16 Gb/s at 43 um (stretch) | 0 errors | no data: 5 word-clock edges where 16 are due, with an 8 GHz forwarded clock | | | schematic, bench `lane` | not met |
+| 59 um with eight neighbours (stretch) | 0 errors | no data: 11 word-clock edges where 16 are due (level 15) | | | schematic, bench `lane` | not met |
 
 Wire loads doubled (every local net at 0.30 fF), same points:
 
 | Row | tt | ss | ff | Source |
 |---|---|---|---|---|
-| PRBS7, 43 um | 0 in 128, window 107.9 ps, 0.825 pJ/bit | no data: 7 word-clock edges where 16 are due | no data (wires doubled, level 11) | schematic, bench `lane` |
-| Energy at the level for 15 um | 0.352 pJ/bit, 0 errors in 128 bits, window 84.9 ps | | | schematic, bench `lane` |
-| Comparator residual offset | 7 seeds do not hold; 9.7 mV worst of the rest | 6 do not hold; 18.4 mV | 5 do not hold; 20.7 mV | schematic, bench `offset` |
-| Deskew step and range | | the bench loses sampler clock edges | | schematic, bench `deskew` |
+| PRBS7, 43 um | 0 in 128, window 107.7 ps, 0.828 pJ/bit | no data: 8 word-clock edges where 16 are due | 0 in 128, window 112.5 ps, 0.762 pJ/bit | schematic, bench `lane` |
+| Energy at the level for 15 um | 0.353 pJ/bit with 60 errors in 128 bits (the bench found the best match at a latency of 5 bits, against 14 to 20 at the other points) | | | schematic, bench `lane` |
+| Comparator residual offset, 30 seeds | 4.50 mV | 7.04 mV | 4.84 mV | schematic, bench `offset` |
+| Deskew step and range | | 5.95 ps, 135.2 ps | | schematic, bench `deskew` |
 
-The crossed corners (slow and cold, fast and hot at 0.665 V, and the passives' spread against the transistors') were run once with each block's own bench, outside CI. The serialiser, sampler, demultiplexer and window cell work at all of them. The comparator at ss with the passives low does not hold its low state at trim code 16, the link budget finds no level at 59 um there, and the interpolator's step at the two fast crossings was 10 and 12.6 ps (on a quadrature generator that was not kept). The lane itself was not run at the crossed corners.
+Doubling the wire loads costs the lane 4.8 ps of window at tt and 2.5 ps at ff, 43 um, and the deskew step 0.34 ps of its 0.39 ps margin at ss. The residual offset moves by less than 0.6 mV. At ss, 43 um, the divided clock stops with doubled wires, and at 15 um on tt the lane makes errors, so both points lose their margin entirely.
 
-The last whole `.ci/run`, on a clean clone of commit 9457682 with an empty HOME, ended `SIGNOFF OPEN` with exit 0 after 4,092 s (68 minutes) on 8 cores, against an aim of 30 minutes. Its simulations add up to more than 240 CPU minutes, so a 2-core machine would not finish it within CI's 120 minutes (listed in `signoff/pending`).
+The crossed corners (slow and cold, fast and hot at 0.665 V, and the passives' spread against the transistors') were run once with each block's own bench or a small deck, outside CI. The serialiser, sampler, demultiplexer and window cell work at all of them, and in a deck of the clock driver, the 43 um coil row and the clock receiver every clock lobe falls inside the clock comparator's window at all four. The comparator at ss with the passives low does not trip on a 15 ps lobe of 150 mV, the link budget finds no level at 59 um there, and the interpolator's step at the two fast crossings is 7.98 and 11.22 ps. The lane itself was not run at the crossed corners.
 
-The eyes at the sampler data input at 43 um are in `doc/eye_typical.png` (tt, level 12) and `doc/eye_slow.png` (ss, level 14), plotted by `lane/plot_eye.py` from the waveforms of the CI run named above.
+The whole `.ci/run` on a clean clone of commit f4a8b38 with an empty HOME took 4,031 s (67 minutes) on 8 cores, against an aim of 30 minutes, and ended `SIGNOFF FAIL`: the rerun of the offset bench under the planted fault `trim_dac_sign` hit the bench's 20-minute time-out at every corner, so the fault gave no value instead of a failing row. The offset bench now has 45 minutes. The simulations add up to about 340 CPU minutes, so a 2-core machine would not finish within CI's 120 minutes (listed in `signoff/pending`).
 
-The lane bench keeps its cost down with one transient a point. The phase code comes from a small deck of the clock path at five codes, interpolated (checked once against every code at ss: 2.8 ps worst). The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, measured by the same script at the same corner. The victim's path and the clock path, both interpolators and both windows included, are transistors. ngspice's tolerances are at their defaults: a study at 15 um on tt with reltol=2e-3 saved 31% of the time but moved the phase error by 3.7% and the track margin by 14%.
+The eyes at the sampler data input at 43 um are in `doc/eye_typical.png` (tt, level 12), `doc/eye_slow.png` (ss, level 14) and `doc/eye_fast.png` (ff, level 11), plotted with `python3 -m lane.plot_eye` from the waveforms of the CI run named above.
+
+The lane bench keeps its cost down with one transient a point. The phase code comes from a small deck of the clock path at five codes, interpolated (checked once against every code at ss, on the interpolator before its last regrade: 2.8 ps worst). The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, measured by the same script at the same corner. The victim's path and the clock path, both interpolators and both windows included, are transistors (1,101 FinFETs). ngspice's tolerances are at their defaults: a study at 15 um on tt with reltol=2e-3 saved 31% of the time but moved the phase error by 3.7% and the track margin by 14%. A lane point at tt takes about 24,000 time points at a median step of 0.8 ps, which the circuit's own edges set rather than the 2 ps step limit or the sources' breakpoints.
 
 The driver's second lobe outlasts the comparator's blanking at the top of the range, so the lane runs 43 um at level 12 on tt, 14 on ss and 11 on ff (both data and clock), chosen in a deck of the driver, the coil row and the comparator started from both power-up states. The coil model gives M/Ltx of 0.668, 0.283, 0.125 and 0.061 at 15, 28, 43 and 59 um (`doc/datasheet_coil.rst`), and `doc/link_budget.rst` holds the budget on the measured driver and comparator.
 
