@@ -303,3 +303,9 @@ Second lobe after the blanking
    gave 11 errors in 128 bits at level 15. Level 14, whose second lobe is 9.4 mV against 10.4 mV of
    hysteresis, carries the data with a 107 ps window. A hysteresis above the tail of the second lobe would
    let the top of the range serve again, and that is open.
+
+Planted fault past the bench's time-out
+   Under the trim-sign fault most seeds need their ramp windows widened, and the offset bench took about
+   20 CPU minutes at tt, past its 20-minute limit in the sign-off configuration, so the fault's reruns gave
+   no value at any corner and caught nothing. The bench now has 45 minutes. A seed that can't be trimmed
+   or does not hold prints no residual, so the fault is caught by the seed count (27 of 30 at tt).

@@ -182,13 +182,13 @@ specification was changed. Figures in the last column are from the schematic net
      - The comparator bench's sensitivity curve at tt, ss and ff (at ss 79, 62, 50, 33 and 26 mV at 10, 15,
        20, 30 and 40 ps). The driver gives 75.7 mV and 26.6 ps at 43 um, level 15, ss. ``prbs7`` and
        ``sampling_window`` at ss: 0 errors in 128 bits and a 108.2 ps window at level 14 in the CI run of
-       commit f4a8b38.
+       commit f1f5d32.
    * - R14
      - A lane point cost 25 to 60 CPU minutes, and CI 70 to 95 minutes on 8 cores.
      - blocks landing
      - One transient a point with the phase from the clock path, off-path loads as measured capacitances,
        aggressor drivers as one scaled unit.
-     - ``cpu_minutes`` printed by every lane point: 15 to 31 in the CI run of commit f4a8b38, over the 15
+     - ``cpu_minutes`` printed by every lane point: 17 to 33 in the CI run of commit f1f5d32, over the 15
        aimed at.
        The CI wall time is in the README.
    * - R15

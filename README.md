@@ -22,7 +22,7 @@ The project is judged by the machine's sign-off command, `signoff`, which the pr
 
 Lane figures are from ngspice on the xschem netlists with estimated wire loads (schematic), victim D2 with D1 and D3 as aggressors, 8 Gb/s, 128 PRBS7 bits compared, with the codes that the bench set (trim from the comparator's trip codes, levels from the table in `lane/run.py`, phase from the measured clock path). No figure comes from a layout: the slice has none. The training logic and the real-number model are not built, so no code comes from them yet.
 
-All figures of this table come from the CI run of commit f4a8b38 on 2026-12-20 (`signoff run signoff/slice.toml` in `.ci/run`), unless the last column names another run.
+All figures of this table come from the CI run of commit f1f5d32 on 2026-12-20 (`signoff run signoff/slice.toml` in `.ci/run`), unless the last column names another run. The run of commit f4a8b38 before it, on the same circuits, printed the same figures.
 
 | Row of the specification | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -54,9 +54,9 @@ Doubling the wire loads costs the lane 4.8 ps of window at tt and 2.5 ps at ff, 
 
 The crossed corners (slow and cold, fast and hot at 0.665 V, and the passives' spread against the transistors') were run once with each block's own bench or a small deck, outside CI. The serialiser, sampler, demultiplexer and window cell work at all of them, and in a deck of the clock driver, the 43 um coil row and the clock receiver every clock lobe falls inside the clock comparator's window at all four. The comparator at ss with the passives low does not trip on a 15 ps lobe of 150 mV, the link budget finds no level at 59 um there, and the interpolator's step at the two fast crossings is 7.98 and 11.22 ps. The lane itself was not run at the crossed corners.
 
-The whole `.ci/run` on a clean clone of commit f4a8b38 with an empty HOME took 4,031 s (67 minutes) on 8 cores, against an aim of 30 minutes, and ended `SIGNOFF FAIL`: the rerun of the offset bench under the planted fault `trim_dac_sign` hit the bench's 20-minute time-out at every corner, so the fault gave no value instead of a failing row. The offset bench now has 45 minutes. The simulations add up to about 340 CPU minutes, so a 2-core machine would not finish within CI's 120 minutes (listed in `signoff/pending`).
+The last whole `.ci/run`, on a clean clone of commit f1f5d32 with an empty HOME, ended `SIGNOFF OPEN` with exit 0 after 4,288 s (71 minutes) on 8 cores, against an aim of 30 minutes. Its `spec` check passed 10 of 30 items, with every failure on the pending list, and its `faults` check caught the planted fault `trim_dac_sign` (trim bit 3 wired with the wrong sign): 3, 1 and 4 seeds at tt, ss and ff could not be trimmed or did not hold, so `offset_seeds` fell below 30. The simulations add up to about 374 CPU minutes, so a 2-core machine would not finish within CI's 120 minutes (listed in `signoff/pending`).
 
-The eyes at the sampler data input at 43 um are in `doc/eye_typical.png` (tt, level 12), `doc/eye_slow.png` (ss, level 14) and `doc/eye_fast.png` (ff, level 11), plotted with `python3 -m lane.plot_eye` from the waveforms of the CI run named above.
+The eyes at the sampler data input at 43 um are in `doc/eye_typical.png` (tt, level 12), `doc/eye_slow.png` (ss, level 14) and `doc/eye_fast.png` (ff, level 11), plotted with `python3 -m lane.plot_eye` from the waveforms of the CI run of commit f4a8b38.
 
 The lane bench keeps its cost down with one transient a point. The phase code comes from a small deck of the clock path at five codes, interpolated (checked once against every code at ss, on the interpolator before its last regrade: 2.8 ps worst). The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, measured by the same script at the same corner. The victim's path and the clock path, both interpolators and both windows included, are transistors (1,101 FinFETs). ngspice's tolerances are at their defaults: a study at 15 um on tt with reltol=2e-3 saved 31% of the time but moved the phase error by 3.7% and the track margin by 14%. A lane point at tt takes about 24,000 time points at a median step of 0.8 ps, which the circuit's own edges set rather than the 2 ps step limit or the sources' breakpoints.
 
