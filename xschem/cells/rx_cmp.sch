@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 800 890 0 0 {name=l69 sig_type=std_logic lab=trim_tail0}
 C {devices/lab_pin.sym} 760 920 0 0 {name=l70 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 800 950 0 0 {name=l71 sig_type=std_logic lab=trim_mid0}
 C {devices/lab_pin.sym} 800 920 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {lvt stack of two 1-fin: weight 1, step 3.8 mV at ss, range covers offset plus hysteresis at ff} 805 960 0 0 0.15 0.15 {}
+T {lvt stack of two 1-fin: weight 1, step 3.9 mV at ss, range covers offset plus hysteresis at ff} 805 960 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1040 920 0 0 {name=Mtrim_bot0 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1060 890 0 0 {name=l73 sig_type=std_logic lab=trim_mid0}
 C {devices/lab_pin.sym} 1020 920 0 0 {name=l74 sig_type=std_logic lab=nbias}
