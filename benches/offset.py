@@ -1,6 +1,7 @@
 """Comparator offset over mismatch"""
 import math
 import os
+import re
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -16,7 +17,7 @@ from model import coil  # noqa: E402
 
 SEEDS = range(1, 31)
 MIDDLE = 16
-SCAN = [trim.CODES - 1, *range(trim.CODES - 2, -1, -1), *range(1, trim.CODES)]
+STRIDE = 4
 
 # Trim scan timing (s)
 START = 800e-12
@@ -41,12 +42,23 @@ PARK = 60e-12
 PARK_MARGIN = 0.03
 CODE_SETTLE = 100e-12
 STEP_GUESS = 4e-3
-RETRIES = 2
-WIDEN = 2.5
+RETRIES = 1
+OVERLAP = 2e-3
+REACH = 15e-3
+DECIDE = 2 * TRACK_PERIOD
 
 # Transient steps of the scan and the ramps, the finer ones for a run whose time step collapses on the
 # kit's devices
-STEPS = {"trim": ("8p", "4p", "3p", "2p"), "ramps": ("4p", "2p", "1.5p")}
+STEPS = {"trim": ("8p", "4p", "3p", "2p"), "ramps": ("4p", "3p", "2p", "1.5p")}
+
+# Reruns of a stalled deck at the same step, each with a time point just past one more stall
+STALLS = 3
+BREAK_AFTER = 0.5e-12
+STALL_REPORT = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+
+# Stalled decks after which the later decks start one step finer. An 8p scan collapses in about 40% of
+# the decks at tt but never at ss, and at tt a 4p scan costs only 8% more than a clean 8p one.
+DROP_AFTER = {"trim": 2, "ramps": 8}
 
 
 class OffsetError(Exception):
@@ -109,37 +121,72 @@ def value_at(wave, name, when):
 
 # Trim search
 
-def scan_times():
-    """Sampling instant at the end of each dwell of the scan."""
-    return [START + (index + 1) * DWELL - SAMPLE_BEFORE for index in range(len(SCAN))]
+def scan_codes(stride):
+    """Top code, every stride-th code down to 0, then every stride-th code back up to the top."""
+    top = trim.CODES - 1
+    return [top, *range(top - stride, 0, -stride), 0, *range(stride, top, stride), top]
 
 
-def trip_codes(forced, states):
-    """Up-trip and down-trip codes from the output states along SCAN.
+SCAN = scan_codes(1)
+COARSE = scan_codes(STRIDE)
+
+
+def scan_times(codes):
+    """Sampling instant at the end of each dwell of a scan."""
+    return [START + (index + 1) * DWELL - SAMPLE_BEFORE for index in range(len(codes))]
+
+
+def trip_codes(forced, states, codes=SCAN):
+    """Up-trip and down-trip codes from the output states along a scan from the top code to 0 and back.
 
     The output is forced high at the top code first, so it must have tripped down there. On the way
     down the first high state gives the up-trip code, and on the way back up the first low state gives
-    the down-trip code.
+    the down-trip code. On a coarse scan these are the first coarse codes past each trip.
     """
     states = [bool(state) for state in states]
     if not forced:
         raise trim.TrimError("the output did not follow the forcing pulse high")
-    if len(states) != len(SCAN):
-        raise OffsetError(f"{len(states)} scan states, the scan has {len(SCAN)} codes")
+    if len(states) != len(codes):
+        raise OffsetError(f"{len(states)} scan states, the scan has {len(codes)} codes")
     top = trim.CODES - 1
+    turn = codes.index(0)
     if states[0]:
         raise trim.TrimError(f"no trip down at code {top}: down-trip code outside the trim range")
-    falling = states[1:trim.CODES]
+    falling = states[1:turn + 1]
     if not any(falling):
         raise trim.TrimError("no trip up at code 0: up-trip code outside the trim range")
-    code_up = SCAN[1 + falling.index(True)]
-    if not states[trim.CODES - 1]:
+    code_up = codes[1 + falling.index(True)]
+    if not states[turn]:
         raise trim.TrimError("trips down at code 0: down-trip code outside the trim range")
-    rising = states[trim.CODES:]
+    rising = states[turn + 1:]
     if all(rising):
         raise trim.TrimError(f"no trip down at code {top}: down-trip code outside the trim range")
-    code_down = SCAN[trim.CODES + rising.index(False)]
+    code_down = codes[turn + 1 + rising.index(False)]
     return code_up, code_down
+
+
+def refine_codes(coarse_up, coarse_down, stride=STRIDE):
+    """Codes of the refining scan and the index of its first code on the way up.
+
+    Each part starts one code beyond the coarse code before the trip and steps one code at a time to one
+    code past the coarse trip. Every code that can trip is then reached by a single step as in the full
+    scan, since a trip near the end of a dwell depends on the size of the step into it.
+    """
+    top = trim.CODES - 1
+    falling = list(range(min(coarse_up + stride + 1, top - 1), max(coarse_up - 2, -1), -1))
+    rising = list(range(max(coarse_down - stride - 1, 0), min(coarse_down + 2, trim.CODES)))
+    return [top, *falling, *rising], 1 + len(falling)
+
+
+def refined_trips(forced, states, codes, turn):
+    """Trip codes from a refining scan, or None if a trip lies outside the codes that it visits."""
+    states = [bool(state) for state in states]
+    if len(states) != len(codes):
+        raise OffsetError(f"{len(states)} scan states, the scan has {len(codes)} codes")
+    falling, rising = states[1:turn], states[turn:]
+    if not forced or states[0] or falling[0] or True not in falling or not rising[0] or False not in rising:
+        return None
+    return codes[1 + falling.index(True)], codes[turn + rising.index(False)]
 
 
 def trim_code(code_up, code_down):
@@ -170,14 +217,28 @@ class Window:
 
 @dataclass
 class Section:
-    """Trip points at one trim code: a slow ramp up through one window, then down through another."""
+    """Trip points at one trim code: a slow ramp up through one window, then down through another.
+
+    A section may leave out either window, and its parks also clear the levels in clear (V), which are
+    trip points taken before.
+    """
 
     code: int
-    up: Window
-    down: Window
+    up: Window = None
+    down: Window = None
     begin: float = 0.0
     end: float = 0.0
     parks: list = field(default_factory=list)
+    clear: list = field(default_factory=list)
+
+    def park_levels(self):
+        levels = [*self.clear]
+        for window in (self.up, self.down):
+            if window is not None:
+                levels += [window.start, window.stop]
+        if not levels:
+            raise OffsetError(f"code {self.code}: a section with no window and nothing to clear")
+        return min(levels) - PARK_MARGIN, max(levels) + PARK_MARGIN
 
 
 def window_around(centre, half, rate, rising):
@@ -189,9 +250,10 @@ def plan(sections):
     """PWL points of the differential input and of the trim code for a list of sections.
 
     The input parks well below the section's windows while the code changes, sweeps up through the up
-    window, parks above it so the output holds high, and sweeps down through the down window.
+    window, parks above it so the output holds high, and sweeps down through the down window. Where a
+    window is left out the input moves straight to the next park.
     """
-    low_parks = [min(s.up.start, s.down.stop) - PARK_MARGIN for s in sections]
+    low_parks = [section.park_levels()[0] for section in sections]
     points = [(0.0, low_parks[0]), (MISSION_START, low_parks[0])]
     codes = [(0.0, sections[0].code)]
     now = MISSION_START
@@ -207,24 +269,35 @@ def plan(sections):
             points += [(now, park)]
 
         # Sweep up through the up window
-        now += MOVE
-        points.append((now, section.up.start))
-        now = section.up.place(now)
-        points.append((now, section.up.stop))
+        if section.up is not None:
+            now += MOVE
+            points.append((now, section.up.start))
+            now = section.up.place(now)
+            points.append((now, section.up.stop))
 
         # Park high, sweep down through the down window and park low
-        high_park = max(section.up.stop, section.down.start) + PARK_MARGIN
+        high_park = section.park_levels()[1]
         now += MOVE
         points.append((now, high_park))
+
+        # Wait two decisions on a park reached without a window, since the input crossed the trip faster
+        # than the comparator decides
+        if section.up is None:
+            now += DECIDE
+            points.append((now, high_park))
         section.parks = [(now, now + PARK, high_park, True)]
         now += PARK
         points.append((now, high_park))
-        now += MOVE
-        points.append((now, section.down.start))
-        now = section.down.place(now)
-        points.append((now, section.down.stop))
+        if section.down is not None:
+            now += MOVE
+            points.append((now, section.down.start))
+            now = section.down.place(now)
+            points.append((now, section.down.stop))
         now += MOVE
         points.append((now, low_parks[index]))
+        if section.down is None:
+            now += DECIDE
+            points.append((now, low_parks[index]))
         section.parks.append((now, now + PARK, low_parks[index], False))
         now += PARK
         points.append((now, low_parks[index]))
@@ -260,6 +333,31 @@ def trip_point(wave, window, level):
     if len(edges[0]) == 0:
         return None
     return value_at(wave, "vin", float(edges[0][-1])), len(edges[0]) + len(edges[1])
+
+
+def missed_side(wave, window, level):
+    """Where a trip that the window missed lies: -1 before its start, +1 past its stop.
+
+    0 means that the output was already on the far side at the end of the park before the window, so
+    the opposite trip lay beyond that park and the window itself tells nothing.
+    """
+    rising = window.rising
+    if (value_at(wave, "out", window.begin - MOVE) > level) == rising:
+        return 0
+    if (value_at(wave, "out", window.begin) > level) == rising:
+        return -1
+    return 1
+
+
+def moved(window, side):
+    """Window for a retry, reaching past the side on which the trip was missed and overlapping the old one."""
+    sign = 1 if window.rising else -1
+    reach = max(REACH, abs(window.stop - window.start) / 2)
+    if side < 0:
+        return Window(window.start - sign * reach, window.start + sign * OVERLAP, window.rate)
+    if side > 0:
+        return Window(window.stop - sign * OVERLAP, window.stop + sign * reach, window.rate)
+    return Window(window.start, window.stop, window.rate)
 
 
 def unheld(wave, section, level):
@@ -325,6 +423,43 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time * 1e12:.3f}p {value:.6g}" for time, value in points) + ")"
 
 
+def with_breaks(points, breaks):
+    """PWL points with a corner added at each break time, on the line between its neighbours.
+
+    The waveform does not change, but ngspice stops at every corner and starts again with a short step.
+    """
+    points = sorted(points)
+    for when in sorted(breaks):
+        if not (math.isfinite(when) and when > points[0][0]):
+            raise OffsetError(f"break at {when!r} s is not inside the waveform")
+        times = [time for time, _ in points]
+        if any(abs(when - time) < 1e-15 for time in times):
+            continue
+        if when > times[-1]:
+            points.append((when, points[-1][1]))
+            continue
+        value = float(np.interp(when, times, [value for _, value in points]))
+        points.insert(int(np.searchsorted(times, when)), (when, value))
+    return points
+
+
+def stall_time(log):
+    """Time (s) of the last point that ngspice accepted before its time step collapsed, from its log."""
+    log = Path(log)
+    if not log.is_file():
+        raise OffsetError(f"no log {log}")
+    found = STALL_REPORT.findall(log.read_text())
+    if not found:
+        raise OffsetError(f"{log}: no time at which the time step collapsed")
+    try:
+        when = float(found[-1].rstrip(",."))
+    except ValueError:
+        raise OffsetError(f"{log}: stall time {found[-1]!r} is not a number") from None
+    if not (math.isfinite(when) and when >= 0):
+        raise OffsetError(f"{log}: stall time {when!r} is not a time in the run")
+    return when
+
+
 def trim_sources(codes):
     """Trim pins driven from the code steps, every bit through a resistor with real edges."""
     lines = []
@@ -372,19 +507,20 @@ quit
 """
 
 
-def trim_deck(title, cells, header, stop):
+def trim_deck(title, cells, header, stop, scan, breaks=()):
     """Track held high and the samplers' clocks stopped, input at rest after one forcing pulse."""
     # Force the output high once at the top code, so that the scan starts from a known state
     high = [(0.0, 0.0), (FORCE_HIGH[0], 0.0), (FORCE_HIGH[0] + 20e-12, trim.FORCE_V),
             (FORCE_HIGH[1], trim.FORCE_V), (FORCE_HIGH[1] + 20e-12, 0.0)]
-    codes = [(0.0, SCAN[0])] + [(START + index * DWELL, code) for index, code in enumerate(SCAN) if index > 0]
-    body = COMMON.format(cells=cells, header=header, coil=coil_stand_in(), emf=pwl(high), trims=trim_sources(codes),
+    codes = [(0.0, scan[0])] + [(START + index * DWELL, code) for index, code in enumerate(scan) if index > 0]
+    emf = pwl(with_breaks(high, breaks))
+    body = COMMON.format(cells=cells, header=header, coil=coil_stand_in(), emf=emf, trims=trim_sources(codes),
                          track="pwl(0 0 100p {vdd})", ck="0", ckb="pwl(0 0 100p {vdd})", ohms=SOURCE_OHMS,
                          stop=f"{stop * 1e12:.0f}p", wave="scan.txt")
     return f"{title}\n{body}"
 
 
-def mission_deck(title, cells, header, points, codes, stop):
+def mission_deck(title, cells, header, points, codes, stop, breaks=()):
     """Track clocked as in mission mode and the samplers clocked at half rate.
 
     Track is held high until the bias has settled, because track edges during bias start-up stall the
@@ -396,7 +532,8 @@ def mission_deck(title, cells, header, points, codes, stop):
     width = SAMPLER_PERIOD / 2 - SAMPLER_EDGE
     delay = CLOCK_START + TRACK_PERIOD / 2 - SAMPLER_EDGE / 2
     timing = f"{delay * 1e12:g}p {SAMPLER_EDGE * 1e12:g}p {SAMPLER_EDGE * 1e12:g}p {width * 1e12:g}p {SAMPLER_PERIOD * 1e12:g}p"
-    body = COMMON.format(cells=cells, header=header, coil=coil_stand_in(), emf=pwl(points), trims=trim_sources(codes),
+    emf = pwl(with_breaks(points, breaks))
+    body = COMMON.format(cells=cells, header=header, coil=coil_stand_in(), emf=emf, trims=trim_sources(codes),
                          track=track, ck=f"pulse(0 {{vdd}} {timing})", ckb=f"pulse({{vdd}} 0 {timing})", ohms=SOURCE_OHMS,
                          stop=f"{stop * 1e12:.0f}p", wave="ramps.txt")
     return f"{title}\n{body}"
@@ -444,13 +581,12 @@ def predicted_trips(code, code_up, code_down, estimate):
     return centre + half, centre - half
 
 
-def section_for(code, code_up, code_down, estimate, rate, widen):
+def section_for(code, code_up, code_down, estimate, rate):
     up, down = predicted_trips(code, code_up, code_down, estimate)
     if estimate.hysteresis:
-        spread = 6e-3 + 0.25 * max(abs(up), abs(down))
+        half = 6e-3 + 0.25 * max(abs(up), abs(down))
     else:
-        spread = 15e-3 + 0.5 * max(abs(up), abs(down))
-    half = spread * widen
+        half = 15e-3 + 0.5 * max(abs(up), abs(down))
     return Section(code, window_around(up, half, rate, True), window_around(down, half, rate, False))
 
 
@@ -462,26 +598,59 @@ class Bench:
         self.text = self.netlist.read_text()
         self.estimate = Estimate()
         self.cpu = {"trim": 0.0, "ramps": 0.0}
-        self.finer = {"trim": 0, "ramps": 0}
+        self.first = {"trim": 0, "ramps": 0}
+        self.stalled = {"trim": 0, "ramps": 0}
 
-    def simulate(self, part, deck, folder, name):
-        """Run a deck, again with a finer step if the time step collapses.
+    def simulate(self, part, make, folder, name):
+        """Run the deck that make(breaks) writes, again past each collapse of its time step.
 
-        A step that collapsed once is not tried again for the later seeds, since the same corner
-        tends to collapse it again.
+        The step collapses where a full step runs into a fast edge of the comparator and its Newton
+        iteration fails, because the failed iterate is not a number and every shorter retry starts from
+        it. A corner in the input just past the last accepted point makes ngspice take a short step
+        there instead, so the deck is run again with one, up to STALLS times. A step that the corners
+        can't carry through, or that stalled in DROP_AFTER decks, is dropped for the later seeds too,
+        since at ff the ramps at 4p collapse on nearly every edge of track.
         """
         before = cpu_minutes()
         try:
-            steps = STEPS[part][self.finer[part]:]
-            for step in steps:
-                try:
-                    ngspice.run(deck.replace("tran STEP ", f"tran {step} "), folder, name)
-                    return
-                except ngspice.SimulationError as problem:
-                    if "timestep too small" not in str(problem).lower() or step == steps[-1]:
-                        raise
-                    self.finer[part] += 1
-                    print(f"{folder.name}: {name} stalled at a {step} step, rerun finer", flush=True)
+            for index, step in enumerate(STEPS[part][self.first[part]:], start=self.first[part]):
+                breaks = []
+                while True:
+                    try:
+                        ngspice.run(make(breaks).replace("tran STEP ", f"tran {step} "), folder, name)
+                        return
+                    except ngspice.SimulationError as problem:
+                        if "timestep too small" not in str(problem).lower():
+                            raise
+                        stalled = problem
+                    try:
+                        when = stall_time(folder / f"{name}.log")
+                    except OffsetError as problem:
+                        print(f"{folder.name}: {name} stalled at a {step} step ({problem}), rerun finer", flush=True)
+                        self.first[part] = min(index + 1, len(STEPS[part]) - 1)
+                        self.stalled[part] = 0
+                        break
+
+                    # Go finer when a corner did not move the stall or the count is used up
+                    if len(breaks) == STALLS or (breaks and when <= breaks[-1]):
+                        print(f"{folder.name}: {name} stalled at {when * 1e12:.1f} ps with a {step} step "
+                              f"after {len(breaks)} corner{'s' * (len(breaks) != 1)}, rerun finer", flush=True)
+                        self.first[part] = min(index + 1, len(STEPS[part]) - 1)
+                        self.stalled[part] = 0
+                        break
+                    breaks.append(when + BREAK_AFTER)
+                    print(f"{folder.name}: {name} stalled at {when * 1e12:.1f} ps with a {step} step, "
+                          f"rerun with a corner just past it", flush=True)
+
+                    # Start the later decks finer once enough decks have stalled at this step
+                    if len(breaks) == 1 and index == self.first[part]:
+                        self.stalled[part] += 1
+                        if self.stalled[part] == DROP_AFTER[part] and index + 1 < len(STEPS[part]):
+                            self.first[part] = index + 1
+                            self.stalled[part] = 0
+                            print(f"{part}: {DROP_AFTER[part]} decks stalled at a {step} step, "
+                                  f"the later ones start at {STEPS[part][index + 1]}", flush=True)
+            raise stalled
         finally:
             self.cpu[part] += cpu_minutes() - before
 
@@ -497,24 +666,46 @@ class Bench:
         path.write_text(text + "\n")
         return path
 
-    def trim(self, seed, cells):
+    def scan(self, seed, cells, codes, name):
+        """Forced state and output states along one scan deck."""
         folder = self.seed_folder(seed)
-        times = scan_times()
+        times = scan_times(codes)
         stop = times[-1] + SAMPLE_BEFORE
-        self.simulate("trim", trim_deck(f"Comparator trim scan, seed {seed}", cells, self.header, stop), folder, "scan")
-        wave = read_wave(folder / "scan.txt", ["v(out)", "v(vdd)"])
+        title = f"Comparator trim scan, seed {seed}"
+
+        def make(breaks):
+            return trim_deck(title, cells, self.header, stop, codes, breaks).replace("scan.txt", f"{name}.txt")
+
+        self.simulate("trim", make, folder, name)
+        wave = read_wave(folder / f"{name}.txt", ["v(out)", "v(vdd)"])
         wave["out"] = wave["v(out)"]
         half = value_at(wave, "v(vdd)", times[0]) / 2
         forced = value_at(wave, "out", FORCE_HIGH[1]) > half
-        states = [value_at(wave, "out", when) > half for when in times]
-        return trip_codes(forced, states)
+        return forced, [value_at(wave, "out", when) > half for when in times]
+
+    def trim(self, seed, cells):
+        """Trip codes from a coarse scan refined around its trips, or from the full scan if they disagree."""
+        coarse = trip_codes(*self.scan(seed, cells, COARSE, "coarse"), COARSE)
+        codes, turn = refine_codes(*coarse)
+        found = refined_trips(*self.scan(seed, cells, codes, "refine"), codes, turn)
+        if found is not None:
+            return found
+
+        # Fall back to every code when the refining scan does not bracket the coarse trips
+        print(f"seed {seed}: refining scan does not bracket the coarse trip codes {coarse}, full scan", flush=True)
+        return trip_codes(*self.scan(seed, cells, SCAN, "scan"))
 
     def ramps(self, seed, cells, sections, attempt):
         folder = self.seed_folder(seed)
         points, codes, stop = plan(sections)
         name = f"ramps{attempt}"
-        deck = mission_deck(f"Comparator trip points in mission mode, seed {seed}", cells, self.header, points, codes, stop)
-        self.simulate("ramps", deck.replace("ramps.txt", f"{name}.txt"), folder, name)
+        title = f"Comparator trip points in mission mode, seed {seed}"
+
+        def make(breaks):
+            deck = mission_deck(title, cells, self.header, points, codes, stop, breaks)
+            return deck.replace("ramps.txt", f"{name}.txt")
+
+        self.simulate("ramps", make, folder, name)
         wave = read_wave(folder / f"{name}.txt", ["vin", "v(out)", "v(vdd)"])
         wave["out"] = wave["v(out)"]
         level = value_at(wave, "v(vdd)", MISSION_START) / 2
@@ -523,30 +714,42 @@ class Bench:
             lost = unheld(wave, section, level)
             if lost is not None:
                 raise TripError(f"code {section.code}: output changed state with the input held at {lost * 1e3:+.0f} mV")
-            found[section.code] = (trip_point(wave, section.up, level), trip_point(wave, section.down, level))
+            for key in ("up", "down"):
+                window = getattr(section, key)
+                if window is not None:
+                    found[section.code, key] = trip_point(wave, window, level) or missed_side(wave, window, level)
         return found
 
     def trips(self, seed, cells, code_up, code_down, codes):
-        """Up and down trip points at each code, widening a window that missed its trip."""
-        rates = {code: RESIDUAL_RATE if index == 0 else BEFORE_RATE for index, code in enumerate(codes)}
-        widen = {code: 1.0 for code in codes}
-        result = {}
+        """Up and down trip points at each code.
+
+        A window that missed its trip is run again once, moved past the side on which the trip lay, and
+        only the windows still missing go into the next run.
+        """
+        windows = {}
+        for index, code in enumerate(codes):
+            section = section_for(code, code_up, code_down, self.estimate, RESIDUAL_RATE if index == 0 else BEFORE_RATE)
+            windows[code] = {"up": section.up, "down": section.down}
+        result = {code: {} for code in codes}
         for attempt in range(RETRIES + 1):
-            todo = [code for code in codes if code not in result]
-            sections = [section_for(code, code_up, code_down, self.estimate, rates[code], widen[code]) for code in todo]
-            for code, (up, down) in self.ramps(seed, cells, sections, attempt).items():
-                if up is None or down is None:
-                    print(f"seed {seed}: code {code} trip outside its window, widened", flush=True)
-                    widen[code] *= WIDEN
+            sections = []
+            for code in codes:
+                todo = {key: window for key, window in windows[code].items() if key not in result[code]}
+                if todo:
+                    sections.append(Section(code, todo.get("up"), todo.get("down"), clear=list(result[code].values())))
+            for (code, key), found in self.ramps(seed, cells, sections, attempt).items():
+                if isinstance(found, tuple):
+                    result[code][key] = found[0]
+                    if found[1] > 1:
+                        print(f"seed {seed}: code {code} {key}-trip after {found[1] - 1} extra edges", flush=True)
                     continue
-                result[code] = (up[0], down[0])
-                if up[1] + down[1] > 2:
-                    print(f"seed {seed}: code {code} output gave {up[1] + down[1] - 2} extra edges "
-                          f"before holding", flush=True)
-            if len(result) == len(codes):
-                return result
-        missed = [code for code in codes if code not in result]
-        raise TripError(f"no trip at codes {missed} within {WIDEN ** RETRIES:g} times the predicted window")
+                where = {-1: "before its start", 1: "past its stop", 0: "with the output not reset by the park"}[found]
+                print(f"seed {seed}: code {code} {key}-trip {where}, window moved", flush=True)
+                windows[code][key] = moved(windows[code][key], found)
+            if all(len(result[code]) == 2 for code in codes):
+                return {code: (result[code]["up"], result[code]["down"]) for code in codes}
+        missed = [f"{code} {key}" for code in codes for key in ("up", "down") if key not in result[code]]
+        raise TripError(f"no trip at {', '.join(missed)} after {RETRIES} moved window{'s' * (RETRIES > 1)}")
 
 
 def cpu_minutes():

@@ -124,6 +124,21 @@ Hysteresis against sensitivity
    after its peak and the first stage follows that undershoot before the latch has regenerated. The cell
    keeps about +-9 to +-10 mV. This is open.
 
+Hysteresis carried by the push (third attempt, not kept)
+   A copy of the comparator moved hold current from the latch to the pushes: the latch pair went from 36 to
+   28 fins, each push source from 20 to 52 fins, and the state inverters doubled so that the pushes turn
+   sooner after a trip. The static hysteresis rose from +-12.9 / 11.6 / 13.8 to +-15.0 / 13.9 / 15.8 mV
+   (tt / ss / ff), with the trim step, the noise and the 15 ps lobe that trips at ss (62 mV) held. The
+   smaller latch raised the worst trimmed offset at ss from 6.8 to 11.5 mV (seed 16), against the
+   specification's 12 mV, so the cell was not changed. Every other lever tried (a 44-fin latch tail, a
+   larger static push, separate push sources, faster later stages, a degenerated input pair, smaller
+   loads) cost 4 to 10 mV of that lobe per millivolt of hysteresis, because a hold present at rest must be
+   undone by the lobe before the undershoot 8 ps after its peak, and the pushes turn only after the state
+   flips. At a 15 ps lobe of at most 65 mV the hysteresis reaches about 14 mV at ss, and 18 mV would need a
+   lobe of about 85 mV. With the ss figures, two and a half trim steps plus 7 sigma of noise already come to
+   23.4 mV before any crosstalk, so the plan's 18 mV holds only at tt. The figures are from
+   ``benches/rx_cmp_bench.py`` and a copy of ``benches/offset.py`` run by hand on the copy.
+
 Receive back-end
 ----------------
 
@@ -269,6 +284,18 @@ Wall-clock limit on the lane transient
    the cores. The script no longer limits a simulation by time. The bench's own time-out in the sign-off
    configuration, 85 minutes, bounds a run.
 
+Charge tolerance of the lane transient
+   At ngspice's default charge tolerance (1e-14 C) the lane transient took about 24,000 time points at a
+   median step of 0.8 ps, and in its first 4 ns it rejected 28% of the steps it tried. A point cost 22 to 31 CPU
+   minutes. The lane deck now sets ``chgtol`` to 1e-13 C and keeps every other tolerance at its default. The
+   tt point at 43 um was run with both settings (CI run of f1f5d32 against a run by hand of the same
+   netlists): errors, bits, latency, eye width, aperture, window, energy, level, trim and phase code moved
+   by less than 0.1%, the phase error by 0.04 ps (0.6%) and the track margin by 0.26 ps (1.3%). In the
+   window lines of the log the clock window's close moved by 0.7 ps (2.0%). The point cost 14.6 CPU
+   minutes against 28.0. A charge tolerance of 1e-12 C or 3e-13 C was cheaper still (10.4 and 13.1 CPU
+   minutes at tt) but moved the phase error and track margin by 2.2 to 2.8% at tt and by up to 18% at ff,
+   where the track margin is only 3.3 ps, so neither is used.
+
 One draw for every seed
    The sign-off header carries its own ``.option seed``, and ngspice keeps the first seed option it reads,
    so every mismatch seed of the offset and deskew benches first drew the same devices. Both benches now put
@@ -309,3 +336,17 @@ Planted fault past the bench's time-out
    20 CPU minutes at tt, past its 20-minute limit in the sign-off configuration, so the fault's reruns gave
    no value at any corner and caught nothing. The bench now has 45 minutes. A seed that can't be trimmed
    or does not hold prints no residual, so the fault is caught by the seed count (27 of 30 at tt).
+
+Offset bench stalls and its search by count
+   In about a third of the trim decks at tt the time step of 8 ps grew through the slow start of an up-trip,
+   the next step landed in its fast part, Newton failed with a NaN solution (reported against node
+   ``nbias``, the first node of the comparator), and every shorter retry started from it until the step
+   fell to 1e-23 s. An operating point, gear integration, ideal trim and track drivers and a resistive coil
+   all stalled at the same instant. The bench now reads the stall time from the log and reruns the deck at
+   the same step with one extra source corner 0.5 ps later, which leaves the waveform unchanged, up to
+   three times before it takes a finer step. The trim scan first steps every fourth code and then single
+   codes across each coarse trip. A residual window that missed its trip is moved once, by at least 15 mV,
+   towards the trip, and a seed whose trip is still missing is counted as failed with its reason. Against
+   the CI run of f1f5d32 the residual moved by at most 0.03 mV and every seed still counts, and the planted
+   trim-sign fault now costs 9 to 11 CPU minutes a corner instead of about 22, with 0, 0 and 1 seeds held
+   at tt, ss and ff.

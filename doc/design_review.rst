@@ -205,7 +205,9 @@ specification was changed. Figures in the last column are from the schematic net
      - blocks
      - Static hysteresis of about 18 mV at every corner, trim step at most 4.2 mV.
      - The comparator bench: trim step 3.0, 3.9 and 2.7 mV at tt, ss and ff (met); hysteresis +-12.9,
-       11.6 and 13.8 mV (not met). The model check of every shifted trim is not built.
+       11.6 and 13.8 mV (not met after three recorded attempts; the best, 13.9 to 15.8 mV, raised the
+       worst trimmed offset at ss to 11.5 mV and was not kept). The model check of every shifted trim is
+       not built.
    * - R17
      - Self-timed blanking at ss reaches the next UI's lobe, and no fixed blanking serves the clock
        comparator.

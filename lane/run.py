@@ -44,6 +44,11 @@ SERIALISER_PS = 150
 TERMINATION_OHMS = 200
 RAMP = 100e-12
 MAX_STEP = 2e-12
+
+# ngspice's charge tolerance for the lane transient. At the default 1e-14 C a quarter of the time points
+# were rejected and the step sat near 0.8 ps. At 1e-13 C a point costs about half as much, and the design
+# notes give the study of every printed figure against the default.
+CHARGE_TOLERANCE = 1e-13
 ROOT = Path(__file__).resolve().parent.parent
 PROBES = ["v(xrx.data)", "v(xrxck.clock)", "v(cka)", "v(ckab)", "v(ck1a)"] + [f"v(q{index})" for index in range(8)]
 PROBES += [f"i(v{name})" for name in ("vdd_tx", "vdd_cktx", "vdd_rx", "vdd_ckrx")]
@@ -237,7 +242,7 @@ class Deck:
         for index, net in enumerate(self.nets):
             self.lines.append(f"cwire_top{index} {net} 0 {{0.15f*wire_scale}}")
 
-        self.lines += [f".tran 1p {self.stop:.4e} 0 {max_step:.1e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+        self.lines += [f".option chgtol={CHARGE_TOLERANCE:.0e}", f".tran 1p {self.stop:.4e} 0 {max_step:.1e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
                        "run", f"wrdata wave.txt {' '.join(PROBES)}", ".endc", ".end"]
         return "\n".join(self.lines) + "\n"
 
