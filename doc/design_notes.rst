@@ -292,7 +292,9 @@ Charge tolerance of the lane transient
    netlists): errors, bits, latency, eye width, aperture, window, energy, level, trim and phase code moved
    by less than 0.1%, the phase error by 0.04 ps (0.6%) and the track margin by 0.26 ps (1.3%). In the
    window lines of the log the clock window's close moved by 0.7 ps (2.0%). The point cost 14.6 CPU
-   minutes against 28.0. A charge tolerance of 1e-12 C or 3e-13 C was cheaper still (10.4 and 13.1 CPU
+   minutes against 28.0. For scale, the default tolerances with a 1.5 ps step limit moved the same figures
+   by at most 0.12 ps. At ss and ff the same setting moved the phase error by 0.12 and 0.14 ps and the track
+   margin by 0.21 and 0.29 ps, and cost 14.7 and 19.8 CPU minutes against 22.2 and 31.4. A charge tolerance of 1e-12 C or 3e-13 C was cheaper still (10.4 and 13.1 CPU
    minutes at tt) but moved the phase error and track margin by 2.2 to 2.8% at tt and by up to 18% at ff,
    where the track margin is only 3.3 ps, so neither is used.
 

@@ -22,16 +22,16 @@ The project is judged by the machine's sign-off command, `signoff`, which the pr
 
 Lane figures are from ngspice on the xschem netlists with estimated wire loads (schematic), victim D2 with D1 and D3 as aggressors, 8 Gb/s, 128 PRBS7 bits compared, with the codes that the bench set (trim from the comparator's trip codes, levels from the table in `lane/run.py`, phase from the measured clock path). No figure comes from a layout: the slice has none. The training logic and the real-number model are not built, so no code comes from them yet.
 
-All figures of this table come from the CI run of commit f1f5d32 on 2026-12-20 (`signoff run signoff/slice.toml` in `.ci/run`), unless the last column names another run. The run of commit f4a8b38 before it, on the same circuits, printed the same figures.
+All figures of this table come from the CI run of commit c26e802 on 2026-12-20 (`signoff run signoff/slice.toml` in `.ci/run`), unless the last column names another run. That run simulated the lane at ngspice's charge tolerance of 1e-13 C (see the design notes); the run of commit f1f5d32 before it, at the default tolerances on the same circuits, printed the same rows within 0.2 ps of window and 0.03 mV of offset.
 
 | Row of the specification | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 through the coils, 43 um, two aggressors | 0 errors in at least 127 bits | 0 in 128 (level 12, code 27) | 0 in 128 (level 14, code 19) | 0 in 128 (level 11, code 5) | schematic, bench `lane` | met |
-| Sampling window at the sampler data input, 43 um | at least 56 ps at ss | 112.5 ps (eye 118.0 less 5.5 aperture) | 108.2 ps (eye 115.9 less 7.7 aperture) | 115.0 ps (eye 119.6 less 4.7 aperture) | schematic, bench `lane` | met |
-| `track` against the latest decision, 43 um | printed | 20.0 ps | 30.4 ps | 3.3 ps | schematic, bench `lane` | reported |
+| Sampling window at the sampler data input, 43 um | at least 56 ps at ss | 112.5 ps (eye 118.0 less 5.5 aperture) | 108.4 ps (eye 116.1 less 7.7 aperture) | 114.7 ps (eye 119.3 less 4.7 aperture) | schematic, bench `lane` | met |
+| `track` against the latest decision, 43 um | printed | 20.3 ps | 30.6 ps | 3.6 ps | schematic, bench `lane` | reported |
 | Energy per bit at the level for 15 um | at most 1.2 pJ/bit | 0.352 pJ/bit at level 4, 0 errors in 128 bits, window 90.9 ps | | | schematic, bench `lane` | met |
-| Energy per bit at 43 um | reported | 0.825 pJ/bit (level 12) | 1.309 pJ/bit (level 14) | 0.760 pJ/bit (level 11) | schematic, bench `lane` | reported |
-| Comparator residual offset after trim, 30 seeds | at most 12 mV | 4.46 mV | 6.77 mV | 4.25 mV | schematic, bench `offset` | met |
+| Energy per bit at 43 um | reported | 0.826 pJ/bit (level 12) | 1.309 pJ/bit (level 14) | 0.761 pJ/bit (level 11) | schematic, bench `lane` | reported |
+| Comparator residual offset after trim, 30 seeds | at most 12 mV | 4.46 mV | 6.79 mV | 4.23 mV | schematic, bench `offset` | met |
 | Comparator offset before trim (code 16) | reported | 22.9 mV | 25.1 mV | 23.2 mV | schematic, bench `offset` | reported |
 | Deskew step and range, nominal and five seeds | at most 6 ps over at least 125 ps at ss | | 5.61 ps, 134.7 ps | | schematic, bench `deskew` | met |
 | Training time and lowest level, four distances | at most 4,000 word clocks | model and logic not built | | | | not built |
@@ -45,20 +45,20 @@ Wire loads doubled (every local net at 0.30 fF), same points:
 
 | Row | tt | ss | ff | Source |
 |---|---|---|---|---|
-| PRBS7, 43 um | 0 in 128, window 107.7 ps, 0.828 pJ/bit | no data: 8 word-clock edges where 16 are due | 0 in 128, window 112.5 ps, 0.762 pJ/bit | schematic, bench `lane` |
-| Energy at the level for 15 um | 0.353 pJ/bit with 60 errors in 128 bits (the bench found the best match at a latency of 5 bits, against 14 to 20 at the other points) | | | schematic, bench `lane` |
-| Comparator residual offset, 30 seeds | 4.50 mV | 7.04 mV | 4.84 mV | schematic, bench `offset` |
+| PRBS7, 43 um | 0 in 128, window 107.6 ps, 0.828 pJ/bit | no data: 8 word-clock edges where 16 are due | 0 in 128, window 112.3 ps, 0.763 pJ/bit | schematic, bench `lane` |
+| Energy at the level for 15 um | 0.354 pJ/bit with 52 errors in 128 bits (the bench found its best match at a latency of 99 bits, against 17 to 20 at the other points) | | | schematic, bench `lane` |
+| Comparator residual offset, 30 seeds | 4.50 mV | 7.04 mV | 4.83 mV | schematic, bench `offset` |
 | Deskew step and range | | 5.95 ps, 135.2 ps | | schematic, bench `deskew` |
 
-Doubling the wire loads costs the lane 4.8 ps of window at tt and 2.5 ps at ff, 43 um, and the deskew step 0.34 ps of its 0.39 ps margin at ss. The residual offset moves by less than 0.6 mV. At ss, 43 um, the divided clock stops with doubled wires, and at 15 um on tt the lane makes errors, so both points lose their margin entirely.
+Doubling the wire loads costs the lane 4.9 ps of window at tt and 2.3 ps at ff, 43 um, and the deskew step 0.34 ps of its 0.39 ps margin at ss. The residual offset moves by less than 0.6 mV. At ss, 43 um, the divided clock stops with doubled wires, and at 15 um on tt the lane makes errors, so both points lose their margin entirely.
 
 The crossed corners (slow and cold, fast and hot at 0.665 V, and the passives' spread against the transistors') were run once with each block's own bench or a small deck, outside CI. The serialiser, sampler, demultiplexer and window cell work at all of them, and in a deck of the clock driver, the 43 um coil row and the clock receiver every clock lobe falls inside the clock comparator's window at all four. The comparator at ss with the passives low does not trip on a 15 ps lobe of 150 mV, the link budget finds no level at 59 um there, and the interpolator's step at the two fast crossings is 7.98 and 11.22 ps. The lane itself was not run at the crossed corners.
 
-The last whole `.ci/run`, on a clean clone of commit f1f5d32 with an empty HOME, ended `SIGNOFF OPEN` with exit 0 after 4,288 s (71 minutes) on 8 cores, against an aim of 30 minutes. Its `spec` check passed 10 of 30 items, with every failure on the pending list, and its `faults` check caught the planted fault `trim_dac_sign` (trim bit 3 wired with the wrong sign): 3, 1 and 4 seeds at tt, ss and ff could not be trimmed or did not hold, so `offset_seeds` fell below 30. The simulations add up to about 374 CPU minutes, so a 2-core machine would not finish within CI's 120 minutes (listed in `signoff/pending`).
+The last whole `.ci/run`, on a clean clone of commit c26e802 with an empty HOME, ended `SIGNOFF OPEN` with exit 0 after 3,636 s (61 minutes) on 8 cores, against an aim of 30 minutes; other work shared the machine during the run (load average 10 to 17). Its `spec` check passed 10 of 30 items in 2,965 s, with every failure on the pending list, and its `faults` check caught the planted fault `trim_dac_sign` (trim bit 3 wired with the wrong sign) in 634 s: 1, 0 and 0 seeds at tt, ss and ff could be trimmed and measured, so `offset_seeds` fell below 30. The simulations add up to 268 CPU minutes (ten lane points 171, six offset points 41, two deskew points 27, the fault's three offset reruns 29), so a 2-core machine would not finish within CI's 120 minutes (listed in `signoff/pending`).
 
 The eyes at the sampler data input at 43 um are in `doc/eye_typical.png` (tt, level 12), `doc/eye_slow.png` (ss, level 14) and `doc/eye_fast.png` (ff, level 11), plotted with `python3 -m lane.plot_eye` from the waveforms of the CI run of commit f4a8b38.
 
-The lane bench keeps its cost down with one transient a point. The phase code comes from a small deck of the clock path at five codes, interpolated (checked once against every code at ss, on the interpolator before its last regrade: 2.8 ps worst). The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, measured by the same script at the same corner. The victim's path and the clock path, both interpolators and both windows included, are transistors (1,101 FinFETs). ngspice's tolerances are at their defaults: a study at 15 um on tt with reltol=2e-3 saved 31% of the time but moved the phase error by 3.7% and the track margin by 14%. A lane point at tt takes about 24,000 time points at a median step of 0.8 ps, which the circuit's own edges set rather than the 2 ps step limit or the sources' breakpoints.
+The lane bench keeps its cost down with one transient a point. The phase code comes from a small deck of the clock path at five codes, interpolated (checked once against every code at ss, on the interpolator before its last regrade: 2.8 ps worst). The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, measured by the same script at the same corner. The victim's path and the clock path, both interpolators and both windows included, are transistors (1,101 FinFETs). The lane transient runs at a charge tolerance of 1e-13 C, with every other ngspice tolerance at its default. A study of the tt point at 43 um against the default moved every figure the bench prints by less than 2% (the phase error by 0.04 ps, the track margin by 0.26 ps) and halved its cost, from 28.0 to 14.6 CPU minutes run alone; the design notes give the study. An earlier study at 15 um on tt with reltol=2e-3 saved 31% but moved the phase error by 3.7% and the track margin by 14%, so it was not used. A lane point in the CI run of c26e802 cost 12.9 to 24.2 CPU minutes on the loaded machine (tt 43 um 17.9, ss 15.4, ff 20.4, 59 um with eight neighbours 24.2), against about 15 aimed at.
 
 The driver's second lobe outlasts the comparator's blanking at the top of the range, so the lane runs 43 um at level 12 on tt, 14 on ss and 11 on ff (both data and clock), chosen in a deck of the driver, the coil row and the comparator started from both power-up states. The coil model gives M/Ltx of 0.668, 0.283, 0.125 and 0.061 at 15, 28, 43 and 59 um (`doc/datasheet_coil.rst`), and `doc/link_budget.rst` holds the budget on the measured driver and comparator.
 
