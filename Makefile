@@ -8,10 +8,10 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice) $(LEVELS:%=$(BUILD)/spice/%.sp)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 
-.PHONY: all netlists corners crossed coil budget sim test lane clean
+.PHONY: all netlists corners crossed coil budget model_tables sim test lane clean
 .DELETE_ON_ERROR:
 
-all: netlists corners coil
+all: netlists corners coil model_tables
 
 netlists: $(NETLISTS)
 
@@ -53,8 +53,16 @@ $(BUILD)/coil/done: model/coil.py
 budget: model/coil.py model/link_budget.py model/levels.py $(wildcard model/tables/*.json)
 	$(PYTHON) model/link_budget.py -o doc/link_budget.rst --plot doc/coil_coupling.png
 
-# Project tests: build everything, then the unit tests
-test: all
+# Include files of the real-number model, one a corner
+MODEL_CORNERS := tt ss ff
+MODEL_TABLES := $(MODEL_CORNERS:%=$(BUILD)/model/sv/tables_%.svh)
+model_tables: $(MODEL_TABLES)
+$(BUILD)/model/sv/tables_%.svh: model/tables/tx_drv_%.json model/tables/rx_cmp_%.json model/sv_tables.py \
+		model/coil.py model/link_budget.py model/levels.py lane/clock_path.py doc/datasheet.rst
+	$(PYTHON) model/sv_tables.py --corner $* -o $@
+
+# Project tests: build everything, lint the logic, run its testbenches and the model's smoke test, then the unit tests
+test: all lint rtl-test model-test
 	$(PYTHON) -m pytest -q tests
 
 # The lane at the typical corner, 43 um, two aggressors, 8 Gb/s
@@ -69,3 +77,28 @@ lane: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Logic: Verilator lint and the Icarus unit testbenches
+RTL := $(wildcard rtl/*.sv)
+RTL_BENCHES := $(basename $(notdir $(wildcard tests/rtl/tb_*.sv)))
+RTL_BUILD := $(BUILD)/rtl
+.PHONY: lint rtl-test model-test
+
+lint:
+	verilator --lint-only -Wall -Irtl $(RTL) --top-module slice_logic
+	verilator --lint-only -Wall -Irtl rtl/sync_2ff.sv rtl/tx_gearbox.sv --top-module tx_gearbox
+	verilator --lint-only -Wall rtl/level_decode.sv --top-module level_decode
+
+rtl-test: $(RTL_BENCHES:%=$(RTL_BUILD)/%.log)
+	@grep -H "^failures = " $^
+
+$(RTL_BUILD)/%.log: tests/rtl/%.sv $(RTL)
+	@mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -s $* -o $(RTL_BUILD)/$*.vvp $(RTL) $<
+	vvp -n $(RTL_BUILD)/$*.vvp | tee $@.run
+	@grep -q "^failures = 0$$" $@.run || { echo "$*: testbench failed"; exit 1; }
+	@mv $@.run $@
+
+# Real-number model: smoke testbench at the typical corner
+model-test: model_tables
+	sh tests/model/run.sh tt

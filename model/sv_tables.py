@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+"""Tables of the real-number model"""
+import argparse
+import json
+import math
+import re
+import shlex
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from lane import clock_path  # noqa: E402
+from lane.measure import MeasureError  # noqa: E402
+from model import coil, link_budget  # noqa: E402
+from model.link_budget import BudgetError  # noqa: E402
+
+TABLES = ROOT / "model" / "tables"
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+UI_PS = 125.0
+CODES_PER_UI = 28
+GROUP_B_CODES = 14
+CODES = 32
+TRIM_ZERO = 16
+
+
+class TableError(Exception):
+    """A table that is missing, garbled or incomplete."""
+
+
+def _read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no table {path}")
+    try:
+        table = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: not JSON ({error})") from None
+    if not isinstance(table, dict):
+        raise TableError(f"{path}: not a table of figures")
+    return table
+
+
+def _number(table, key, path):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TableError(f"{path}: {key} is missing or not a number: {value!r}")
+    return float(value)
+
+
+def couplings(distances=coil.DISTANCES):
+    """Signed M from each TX coil to each RX coil over the driver bench's main M, and the group shares."""
+    count = len(coil.ROW)
+    reference = coil.ROW.index(link_budget.DRIVER_POSITION)
+    result = {}
+    for distance in distances:
+        print(f"sv_tables: coupling matrix at {distance:g} um", flush=True)
+        whole = coil.coil_matrix(coil.coupling_matrix(distance, coil.ROW))
+        main, same, other = link_budget.crosstalk_shares(whole)
+        ratio = whole[:count, count:].T / main[reference]
+        result[distance] = {"ratio": ratio, "same": same, "other": other}
+    return result
+
+
+def driver_figures(path, distances=coil.DISTANCES):
+    """First lobe (mV), base width (ps) and second-lobe ratio of every level at every distance."""
+    try:
+        lobes, _ = link_budget.load_driver(path, distances)
+    except BudgetError as error:
+        raise TableError(str(error)) from None
+    return {level: {distance: lobes[level][distance] for distance in distances} for level in lobes}
+
+
+def comparator_figures(path, lobes):
+    """Trip points, trim, sensitivity at every lobe's width, blanking, delay and noise."""
+    path = Path(path)
+    table = _read_json(path)
+    try:
+        comparator = link_budget.load_comparator(path)
+    except BudgetError as error:
+        raise TableError(str(error)) from None
+    if "sensitivity" in comparator.placeholders or "hysteresis" in comparator.placeholders:
+        raise TableError(f"{path}: no sensitivity curve or hysteresis")
+
+    # Take trip points of code 16 about their own centre
+    try:
+        up, down, centre = (float(x) for x in table["codes"][str(TRIM_ZERO)])
+    except (KeyError, TypeError, ValueError):
+        raise TableError(f"{path}: no trip points at code {TRIM_ZERO}") from None
+    if not up > centre > down:
+        raise TableError(f"{path}: trip points {up} and {down} at code {TRIM_ZERO} are not about {centre}")
+    step = _number(table, "trim_step_mv", path)
+    low = _number(table, "trim_low_mv", path) - centre
+    high = _number(table, "trim_high_mv", path) - centre
+    if not (step > 0 and low < 0 < high):
+        raise TableError(f"{path}: trim step {step} and range {low} to {high} mV are not usable")
+
+    # Read delay against overdrive
+    rows = table.get("delay")
+    try:
+        delay = sorted((float(a), float(b), float(c)) for a, b, c in rows)
+    except (TypeError, ValueError):
+        raise TableError(f"{path}: delay is not a list of overdrive, rise and fall") from None
+    if len(delay) < 2 or any(not all(math.isfinite(x) and x > 0 for x in row) for row in delay):
+        raise TableError(f"{path}: delay needs at least two positive rows")
+
+    sensitivity = {level: {distance: comparator.sensitivity(lobe.width) * 1e3
+                           for distance, lobe in row.items()} for level, row in lobes.items()}
+    return {
+        "hysteresis_mv": comparator.hysteresis * 1e3,
+        "trip_up_mv": up - centre,
+        "trip_down_mv": down - centre,
+        "trim_step_mv": step,
+        "trim_low_mv": low,
+        "trim_high_mv": high,
+        "sensitivity_mv": sensitivity,
+        "blanking_ps": _number(table, "blanking_ps", path),
+        "delay": delay,
+        "noise_mv": _number(table, "noise_sigma_mv", path),
+        "generator": table.get("generator", "unnamed"),
+    }
+
+
+def _datasheet_row(text, pattern, path):
+    match = re.search(pattern, text, re.MULTILINE)
+    if not match:
+        raise TableError(f"{path}: no row matching {pattern!r}")
+    return match
+
+
+def _numbers(text):
+    return [float(x) for x in text.split("/")]
+
+
+def clock_path_delays(corner, tables, datasheet):
+    """Clock-path delay (ps) at a few codes, from a table of the corner or the datasheet's row."""
+    path = Path(tables) / f"clk_path_{corner}.json"
+    if path.is_file():
+        table = _read_json(path)
+        try:
+            codes = [int(x) for x in table["codes"]]
+            delays = [float(x) for x in table["delay_ps"]]
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{path}: needs codes and delay_ps") from None
+        return codes, delays, f"{path.name} ({table.get('generator', 'unnamed')})"
+    text = Path(datasheet).read_text()
+    match = _datasheet_row(text, r"^Clock-path delay at codes ([0-9 /]+), (\w+)\s+([0-9. /]+) ps", datasheet)
+    codes = [int(x) for x in _numbers(match.group(1))]
+    delays = _numbers(match.group(3))
+    measured = match.group(2)
+    source = f"the clock-path row of {Path(datasheet).name}, measured at {measured}"
+    if measured != corner:
+        source += f" and used at {corner} because no table holds the clock path there"
+    return codes, delays, source
+
+
+def sampler_aperture(corner, datasheet):
+    """Setup and hold (ps) of the sampler, from the datasheet's rows."""
+    text = Path(datasheet).read_text()
+    match = _datasheet_row(text, r"^Sampler setup / hold, tt\s+(-?[0-9.]+) / (-?[0-9.]+) ps", datasheet)
+    setup, hold = float(match.group(1)), float(match.group(2))
+    if corner == "tt":
+        return setup, hold, f"the sampler setup and hold row of {Path(datasheet).name}"
+    match = _datasheet_row(text, r"^Sampler aperture, ss / ff\s+([0-9.]+) / ([0-9.]+) ps", datasheet)
+    widths = dict(zip(("ss", "ff"), (float(match.group(1)), float(match.group(2)))))
+    if corner not in widths:
+        raise TableError(f"{datasheet}: no sampler aperture at {corner}")
+    middle, half = (hold - setup) / 2, widths[corner] / 2
+    return half - middle, middle + half, (f"the aperture row of {Path(datasheet).name} at {corner}, "
+                                          "placed about the typical corner's centre")
+
+
+def phase_figures(codes, delays, setup, hold):
+    """Delay of every code 0 to 45 and the code whose sampling edge meets the eye centre."""
+    if list(codes) != sorted(codes) or codes[0] != 0 or codes[-1] < CODES_PER_UI - 1:
+        raise TableError(f"clock-path codes {codes} must rise from 0 to at least {CODES_PER_UI - 1}")
+    if any(not math.isfinite(x) for x in delays) or len(delays) != len(codes):
+        raise TableError("clock-path delays are not one number for each code")
+    try:
+        within = clock_path.interpolate(codes, delays, range(CODES_PER_UI))
+    except MeasureError as error:
+        raise TableError(str(error)) from None
+    path = within + [within[c - CODES_PER_UI] + UI_PS for c in range(CODES_PER_UI, CODES + GROUP_B_CODES)]
+
+    # Centre the aperture half a UI after the clock comparator's edge
+    target = UI_PS / 2 - (hold - setup) / 2
+    centre, error = clock_path.choose_code(dict(enumerate(within)), target, UI_PS)
+    return path, centre, error, target
+
+
+def collect(corner, tables=TABLES, datasheet=DATASHEET, matrices=None):
+    """Every number of one corner's include file, with where it came from."""
+    tables = Path(tables)
+    driver = tables / f"tx_drv_{corner}.json"
+    compare = tables / f"rx_cmp_{corner}.json"
+    lobes = driver_figures(driver)
+    figures = comparator_figures(compare, lobes)
+    codes, delays, path_source = clock_path_delays(corner, tables, datasheet)
+    setup, hold, aperture_source = sampler_aperture(corner, datasheet)
+    path, centre, error, target = phase_figures(codes, delays, setup, hold)
+    matrices = couplings() if matrices is None else matrices
+    figures.update({
+        "corner": corner, "lobes": lobes, "matrices": matrices,
+        "setup_ps": setup, "hold_ps": hold, "path_ps": path, "centre_code": centre,
+        "centre_error_ps": error, "centre_target_ps": target,
+        "sources": {"driver": driver.name, "comparator": f"{compare.name} ({figures['generator']})",
+                    "path": path_source, "aperture": aperture_source},
+    })
+    return figures
+
+
+def _row(values, digits=4):
+    return "'{" + ", ".join(f"{v:.{digits}f}" for v in values) + "}"
+
+
+def _function(name, arguments, selector, rows, size, index):
+    lines = [f"function automatic real {name}({arguments});"]
+    lines += [f"  real row [{size}];", f"  case ({selector})"]
+    lines += [f"    {key}: row = {values};" for key, values in rows]
+    lines += [f"    default: row = {_row([0.0] * size, 1)};", "  endcase", f"  return row[{index}];",
+              "endfunction", ""]
+    return lines
+
+
+def render(figures, command):
+    corner = figures["corner"]
+    distances = list(figures["matrices"])
+    lobes = figures["lobes"]
+    sources = figures["sources"]
+    text = [
+        f"// Generated by model/sv_tables.py ({command}), do not edit",
+        f"// Corner {corner}",
+        f"// First lobe, width and second lobe: {sources['driver']} through link_budget.load_driver",
+        "// Coupling: model/coil.py Neumann matrix of the whole row over the driver bench's main M",
+        f"// Comparator: {sources['comparator']}, keys hysteresis_mv, codes {TRIM_ZERO}, trim_step_mv, "
+        "trim_low_mv, trim_high_mv,",
+        "// blanking_ps, noise_sigma_mv and delay, and the sensitivity curve at each lobe's width through "
+        "link_budget.load_comparator",
+        f"// Clock path: {sources['path']}",
+        f"// Sampler: {sources['aperture']}",
+        "",
+        f'localparam string TABLE_CORNER = "{corner}";',
+        f"localparam real UI_PS = {UI_PS:.1f};",
+        "",
+        "// Comparator at code 16, about its own centre",
+        f"localparam real HYSTERESIS_MV = {figures['hysteresis_mv']:.4f};",
+        f"localparam real TRIP_UP_MV = {figures['trip_up_mv']:.4f};",
+        f"localparam real TRIP_DOWN_MV = {figures['trip_down_mv']:.4f};",
+        f"localparam real TRIM_STEP_MV = {figures['trim_step_mv']:.4f};",
+        f"localparam real TRIM_LOW_MV = {figures['trim_low_mv']:.4f};",
+        f"localparam real TRIM_HIGH_MV = {figures['trim_high_mv']:.4f};",
+        f"localparam real BLANKING_PS = {figures['blanking_ps']:.3f};",
+        f"localparam real NOISE_MV = {figures['noise_mv']:.4f};",
+        "",
+        "// Sampler and clock path",
+        f"localparam real SETUP_PS = {figures['setup_ps']:.2f};",
+        f"localparam real HOLD_PS = {figures['hold_ps']:.2f};",
+        f"localparam int CENTRE_CODE = {figures['centre_code']};",
+        f"// Code {figures['centre_code']} samples {figures['centre_error_ps']:+.1f} ps from the eye centre, "
+        f"{figures['centre_target_ps']:.2f} ps after the clock comparator's edge",
+        "",
+        "function automatic int distance_index(input real distance_um);",
+    ]
+    for index, distance in enumerate(distances):
+        text.append(f"  if (distance_um > {distance - 0.5:g} && distance_um < {distance + 0.5:g}) return {index};")
+    text += ["  return -1;", "endfunction", ""]
+
+    # Write the level tables, one row a level across the distances
+    for name, key, digits in (("first_lobe_mv", "first", 3), ("lobe_width_ps", "width", 2),
+                              ("second_ratio", "second_ratio", 3)):
+        scale = {"first": 1e3, "width": 1e12, "second_ratio": 1.0}[key]
+        rows = [(level, _row([getattr(lobes[level][d], key) * scale for d in distances], digits))
+                for level in sorted(lobes)]
+        text += _function(name, "input int level, input int distance", "level", rows, len(distances), "distance")
+    rows = [(level, _row([figures["sensitivity_mv"][level][d] for d in distances], 3)) for level in sorted(lobes)]
+    text += _function("sensitivity_mv", "input int level, input int distance", "level", rows, len(distances),
+                      "distance")
+
+    # Write the coupling, one row a victim across the aggressors
+    count = len(coil.ROW)
+    rows = []
+    for index, distance in enumerate(distances):
+        ratio = figures["matrices"][distance]["ratio"]
+        rows += [(index * count + victim, _row(ratio[victim], 5)) for victim in range(count)]
+    text += _function("coupling", "input int distance, input int victim, input int aggressor",
+                      f"distance * {count} + victim", rows, count, "aggressor")
+    for name in ("same", "other"):
+        rows = [(index, _row(figures["matrices"][d][name], 4)) for index, d in enumerate(distances)]
+        text += _function(f"{name}_share", "input int distance, input int victim", "distance", rows, count,
+                          "victim")
+
+    # Write delay against overdrive
+    delay = figures["delay"]
+    text += [f"localparam int DELAY_ROWS = {len(delay)};"]
+    for column, name in ((0, "delay_overdrive_mv"), (1, "delay_rise_ps"), (2, "delay_fall_ps")):
+        text += [f"function automatic real {name}(input int row);",
+                 f"  real column [{len(delay)}];",
+                 f"  column = {_row([r[column] for r in delay], 3)};",
+                 "  return column[row];", "endfunction", ""]
+
+    # Write the clock-path delay of every code, group B's included
+    path = figures["path_ps"]
+    text += ["function automatic real clock_path_ps(input int code);",
+             f"  real column [{len(path)}];",
+             f"  column = {_row(path, 2)};",
+             "  return column[code];", "endfunction"]
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the include file of the real-number model")
+    parser.add_argument("--corner", required=True, help="corner whose tables are read (tt, ss, ff)")
+    parser.add_argument("--tables", default=str(TABLES), help="folder of the block tables")
+    parser.add_argument("--datasheet", default=str(DATASHEET), help="datasheet with the clock-path rows")
+    parser.add_argument("-o", "--output", required=True, help="include file to write")
+    args = parser.parse_args(argv)
+    command = " ".join(["model/sv_tables.py"] + [shlex.quote(a) for a in (argv or sys.argv[1:])])
+    try:
+        figures = collect(args.corner, args.tables, args.datasheet)
+    except (TableError, OSError) as error:
+        print(f"sv_tables: error: {error}", file=sys.stderr)
+        return 1
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(render(figures, command))
+    print(f"sv_tables: {args.corner}: hysteresis {figures['hysteresis_mv']:.2f} mV, trim step "
+          f"{figures['trim_step_mv']:.3f} mV, centre code {figures['centre_code']}")
+    print(f"sv_tables: wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,177 @@
+// Slice register block
+`timescale 1ps/1fs
+
+module regs (
+  input  logic             clk_i,
+  input  logic             rst_ni,
+
+  // Bus
+  input  logic             bus_we_i,
+  input  logic             bus_re_i,
+  input  logic [5:0]       bus_addr_i,
+  input  logic [15:0]      bus_wdata_i,
+  output logic [15:0]      bus_rdata_o,
+
+  // Control
+  output logic             start_o,
+  output logic             clear_o,
+  output logic             prbs31_o,
+  output logic             tx_idle_o,
+  output logic             track_hold_o,
+  output logic             polarity_override_o,
+
+  // Settings, loaded from training while it runs
+  input  logic             train_busy_i,
+  input  logic             train_tx_idle_i,
+  input  logic             train_track_hold_i,
+  input  logic [3:0]       train_tx_level_i,
+  input  logic [3:0]       train_clk_level_i,
+  input  logic [4:0]       train_pi_code_i,
+  input  logic [8:0][4:0]  train_trim_i,
+  input  logic [7:0][3:0]  train_slip_i,
+  input  logic [7:0][1:0]  train_delay_i,
+  input  logic [7:0]       train_polarity_i,
+  output logic [3:0]       tx_level_o,
+  output logic [3:0]       clk_level_o,
+  output logic [4:0]       pi_code_o,
+  output logic [8:0][4:0]  trim_o,
+  output logic [7:0][3:0]  slip_o,
+  output logic [7:0][1:0]  delay_o,
+  output logic [7:0]       polarity_o,
+
+  // Results
+  input  logic [15:0]      status_i,
+  input  logic [15:0]      clocks_i,
+  input  logic [7:0][15:0] errors_i,
+  input  logic [7:0][15:0] words_i,
+  input  logic             shmoo_we_i,
+  input  logic [3:0]       shmoo_level_i,
+  input  logic [27:0]      shmoo_row_i
+);
+
+  localparam logic [5:0] AddrCtrl       = 6'h00;
+  localparam logic [5:0] AddrTxLevel    = 6'h01;
+  localparam logic [5:0] AddrClkLevel   = 6'h02;
+  localparam logic [5:0] AddrPiCode     = 6'h03;
+  localparam logic [5:0] AddrTrimClk    = 6'h04;
+  localparam logic [5:0] AddrStatus     = 6'h05;
+  localparam logic [5:0] AddrClocks     = 6'h06;
+  localparam logic [5:0] AddrShmooSel   = 6'h07;
+  localparam logic [5:0] AddrShmoo      = 6'h18;
+  localparam logic [5:0] AddrShmooTried = 6'h19;
+
+  logic [3:0]  ctrl_q;
+  logic [4:0]  shmoo_sel_q;
+  logic [27:0] shmoo_q [16];
+  logic [15:0] tried_q;
+  logic [27:0] shmoo_row;
+  logic [2:0]  lane;
+  logic        write_trim, write_slip;
+  logic        unused_wdata;
+
+  assign unused_wdata = ^{bus_wdata_i[15:9], bus_wdata_i[7:6]};
+
+  assign prbs31_o            = ctrl_q[0];
+  assign tx_idle_o           = ctrl_q[1];
+  assign track_hold_o        = ctrl_q[2];
+  assign polarity_override_o = ctrl_q[3];
+
+  assign lane       = bus_addr_i[2:0];
+  assign write_trim = bus_we_i && (bus_addr_i[5:3] == 3'b001);
+  assign write_slip = bus_we_i && (bus_addr_i[5:3] == 3'b010);
+
+  // Control, with idle and hold taken from training while it runs
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ctrl_q      <= 4'b0110;
+      start_o     <= 1'b0;
+      clear_o     <= 1'b0;
+      shmoo_sel_q <= '0;
+    end else begin
+      start_o <= bus_we_i && (bus_addr_i == AddrCtrl) && bus_wdata_i[0];
+      clear_o <= bus_we_i && (bus_addr_i == AddrCtrl) && bus_wdata_i[5];
+      if (train_busy_i) begin
+        ctrl_q[1] <= train_tx_idle_i;
+        ctrl_q[2] <= train_track_hold_i;
+      end else if (bus_we_i && bus_addr_i == AddrCtrl) begin
+        ctrl_q <= bus_wdata_i[4:1];
+      end
+      if (bus_we_i && bus_addr_i == AddrShmooSel) shmoo_sel_q <= bus_wdata_i[4:0];
+    end
+  end
+
+  // Trained settings follow training while it runs and the bus otherwise
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      tx_level_o  <= '0;
+      clk_level_o <= '0;
+      pi_code_o   <= '0;
+      trim_o      <= {9{5'd16}};
+      slip_o      <= '0;
+      delay_o     <= '0;
+      polarity_o  <= '0;
+    end else if (train_busy_i) begin
+      tx_level_o  <= train_tx_level_i;
+      clk_level_o <= train_clk_level_i;
+      pi_code_o   <= train_pi_code_i;
+      trim_o      <= train_trim_i;
+      slip_o      <= train_slip_i;
+      delay_o     <= train_delay_i;
+      polarity_o  <= train_polarity_i;
+    end else begin
+      if (bus_we_i && bus_addr_i == AddrTxLevel)  tx_level_o  <= bus_wdata_i[3:0];
+      if (bus_we_i && bus_addr_i == AddrClkLevel) clk_level_o <= bus_wdata_i[3:0];
+      if (bus_we_i && bus_addr_i == AddrPiCode)   pi_code_o   <= bus_wdata_i[4:0];
+      if (bus_we_i && bus_addr_i == AddrTrimClk)  trim_o[8]   <= bus_wdata_i[4:0];
+      if (write_trim) trim_o[lane] <= bus_wdata_i[4:0];
+      if (write_slip) begin
+        slip_o[lane]     <= bus_wdata_i[3:0];
+        delay_o[lane]    <= bus_wdata_i[5:4];
+        polarity_o[lane] <= bus_wdata_i[8];
+      end
+    end
+  end
+
+  // Shmoo record, one row of passing codes per level
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      tried_q <= '0;
+    end else if (start_o) begin
+      tried_q <= '0;
+    end else if (shmoo_we_i) begin
+      tried_q[shmoo_level_i] <= 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (shmoo_we_i) shmoo_q[shmoo_level_i] <= shmoo_row_i;
+  end
+
+  assign shmoo_row = tried_q[shmoo_sel_q[3:0]] ? shmoo_q[shmoo_sel_q[3:0]] : 28'd0;
+
+  // Read data, registered
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      bus_rdata_o <= '0;
+    end else if (bus_re_i) begin
+      unique casez (bus_addr_i)
+        AddrCtrl:       bus_rdata_o <= {11'd0, ctrl_q, 1'b0};
+        AddrTxLevel:    bus_rdata_o <= {12'd0, tx_level_o};
+        AddrClkLevel:   bus_rdata_o <= {12'd0, clk_level_o};
+        AddrPiCode:     bus_rdata_o <= {11'd0, pi_code_o};
+        AddrTrimClk:    bus_rdata_o <= {11'd0, trim_o[8]};
+        AddrStatus:     bus_rdata_o <= status_i;
+        AddrClocks:     bus_rdata_o <= clocks_i;
+        AddrShmooSel:   bus_rdata_o <= {11'd0, shmoo_sel_q};
+        6'b001???:      bus_rdata_o <= {11'd0, trim_o[lane]};
+        6'b010???:      bus_rdata_o <= {7'd0, polarity_o[lane], 2'd0, delay_o[lane], slip_o[lane]};
+        AddrShmoo:      bus_rdata_o <= shmoo_sel_q[4] ? {4'd0, shmoo_row[27:16]} : shmoo_row[15:0];
+        AddrShmooTried: bus_rdata_o <= tried_q;
+        6'b100???:      bus_rdata_o <= errors_i[lane];
+        6'b101???:      bus_rdata_o <= words_i[lane];
+        default:        bus_rdata_o <= '0;
+      endcase
+    end
+  end
+
+endmodule

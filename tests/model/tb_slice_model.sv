@@ -1,0 +1,248 @@
+// Smoke testbench of the slice model
+`timescale 1ps/1fs
+
+module tb_slice_model;
+
+  localparam real TX_PERIOD_PS = 500.0;
+  localparam int HISTORY = 1 << 16;
+  localparam int SETTLE_BYTES = 8;
+  localparam int CHECK_BYTES = 64;
+
+  logic            tx_clk = 1'b0;
+  logic [8:0][3:0] tx_nibble = '0;
+  logic [3:0]      tx_level = 4'd0;
+  logic [3:0]      clk_level = 4'd0;
+  logic            tx_idle = 1'b1;
+  logic [8:0][4:0] trim = {9{5'd16}};
+  logic            track_hold = 1'b0;
+  logic [4:0]      pi_code = 5'd0;
+  logic [8:0]      cmp;
+  logic            rx_clk;
+  logic [7:0][7:0] rx_byte;
+
+  real             distance_um = 15.0;
+  real             offset_mv [9];
+  logic [1:0]      stuck [8];
+  logic            face_down = 1'b0;
+  logic            clock_absent = 1'b0;
+  logic [2:0]      divider_state;
+  real             blanking_ps = 0.0;
+
+  int failures = 0;
+  int seed = 7;
+
+  slice_model dut (
+    .tx_clk_i(tx_clk), .tx_nibble_i(tx_nibble), .tx_level_i(tx_level), .clk_level_i(clk_level),
+    .tx_idle_i(tx_idle), .trim_i(trim), .track_hold_i(track_hold), .pi_code_i(pi_code),
+    .cmp_o(cmp), .rx_clk_o(rx_clk), .rx_byte_o(rx_byte),
+    .distance_um(distance_um), .offset_mv(offset_mv), .stuck(stuck), .face_down(face_down),
+    .clock_absent(clock_absent), .divider_state(divider_state), .blanking_ps(blanking_ps)
+  );
+
+  always #(TX_PERIOD_PS / 2) tx_clk = ~tx_clk;
+
+  // Send PRBS7 on every data lane from its own start state, and 1010 on the clock lane
+  logic [6:0] prbs_q [8];
+  logic       sent [8][HISTORY];
+  int         sent_count = 0;
+
+  initial for (int lane = 0; lane < 8; lane++) prbs_q[lane] = 7'(lane * 13 + 1);
+
+  always @(posedge tx_clk) begin
+    logic [3:0] nibble;
+    for (int lane = 0; lane < 8; lane++) begin
+      for (int bit_index = 3; bit_index >= 0; bit_index--) begin
+        logic next;
+        next = prbs_q[lane][6] ^ prbs_q[lane][5];
+        prbs_q[lane] = {prbs_q[lane][5:0], next};
+        nibble[bit_index] = next;
+        sent[lane][(sent_count + 3 - bit_index) % HISTORY] = next;
+      end
+      tx_nibble[lane] <= nibble;
+    end
+    tx_nibble[8] <= 4'b1010;
+    sent_count += 4;
+  end
+
+  // Align each lane's bytes to the sent bits once, then count bytes that match
+  int base [8];
+  int matched [8];
+  int errored [8];
+  logic inverted [8];
+  int received = 0;
+  logic checking = 1'b0;
+
+  function automatic logic byte_matches(input int lane, input int start, input logic [7:0] value);
+    for (int bit_index = 0; bit_index < 8; bit_index++)
+      if ((sent[lane][(start + bit_index) % HISTORY] ^ inverted[lane]) !== value[bit_index]) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  task automatic restart_check();
+    for (int lane = 0; lane < 8; lane++) begin
+      base[lane] = -1;
+      inverted[lane] = 1'b0;
+      matched[lane] = 0;
+      errored[lane] = 0;
+    end
+    received = 0;
+  endtask
+
+  always @(negedge rx_clk) begin
+    if (checking) begin
+      received++;
+      if (received > SETTLE_BYTES) begin
+        for (int lane = 0; lane < 8; lane++) begin
+          // Lock to the pattern or its inverse, as the logic's checker does
+          if (base[lane] < 0) begin
+            for (int start = sent_count - 8; start > sent_count - 400 && start >= 0 && base[lane] < 0; start--)
+              for (int polarity = 0; polarity < 2 && base[lane] < 0; polarity++) begin
+                inverted[lane] = polarity[0];
+                if (byte_matches(lane, start, rx_byte[lane])) base[lane] = start;
+              end
+            if (base[lane] < 0) inverted[lane] = 1'b0;
+          end else begin
+            base[lane] += 8;
+          end
+          if (base[lane] >= 0 && byte_matches(lane, base[lane], rx_byte[lane])) matched[lane]++;
+          else errored[lane]++;
+        end
+      end
+    end
+  end
+
+  int rx_edges = 0;
+  always @(posedge rx_clk) rx_edges++;
+
+  task automatic wait_bytes(input int count);
+    while (received <= SETTLE_BYTES + count) @(negedge rx_clk);
+  endtask
+
+  task automatic check(input logic condition, input string message);
+    if (condition) $display("tb_slice_model: pass: %s", message);
+    else begin
+      $display("tb_slice_model: FAIL: %s", message);
+      failures++;
+    end
+  endtask
+
+  // Trim search on the bare offset, as the logic does it with every transmitter idle
+  int up [9];
+  int down [9];
+
+  task automatic trim_search();
+    for (int index = 0; index < 9; index++) begin
+      up[index] = -1;
+      down[index] = -1;
+    end
+    for (int code = 31; code >= 0; code--) begin
+      trim = {9{5'(code)}};
+      #2000;
+      for (int index = 0; index < 9; index++) if (up[index] < 0 && cmp[index]) up[index] = code;
+    end
+    for (int code = 0; code <= 31; code++) begin
+      trim = {9{5'(code)}};
+      #2000;
+      for (int index = 0; index < 9; index++) if (down[index] < 0 && up[index] >= 0 && !cmp[index]) down[index] = code;
+    end
+  endtask
+
+  initial begin
+    int lanes_clean, lanes_dead, edges_before;
+    real ideal;
+
+    void'($value$plusargs("seed=%d", seed));
+    $display("tb_slice_model: seed %0d", seed);
+    divider_state = 3'($random(seed) >>> 16);
+    for (int index = 0; index < 9; index++) offset_mv[index] = 0.0;
+    for (int lane = 0; lane < 8; lane++) stuck[lane] = 2'd0;
+    $display("tb_slice_model: divider state %0d, eye centre code %0d", divider_state, dut.CENTRE_CODE);
+
+    // Level 4 at 15 um
+    distance_um = 15.0;
+    tx_level = 4'd4;
+    clk_level = 4'd4;
+    tx_idle = 1'b0;
+    pi_code = 5'(dut.CENTRE_CODE);
+    restart_check();
+    checking = 1'b1;
+    wait_bytes(CHECK_BYTES);
+    lanes_clean = 0;
+    for (int lane = 0; lane < 8; lane++) begin
+      $display("tb_slice_model: 15 um level 4 lane %0d: %0d bytes match, %0d in error%s", lane, matched[lane],
+               errored[lane], inverted[lane] ? ", inverted" : "");
+      if (matched[lane] >= CHECK_BYTES && errored[lane] == 0) lanes_clean++;
+    end
+    check(lanes_clean == 8, "level 4 at 15 um gives error-free bytes on every lane");
+
+    // Level 1 at 59 um with the clock at level 15
+    checking = 1'b0;
+    distance_um = 59.0;
+    tx_level = 4'd1;
+    clk_level = 4'd15;
+    #20000;
+    restart_check();
+    checking = 1'b1;
+    wait_bytes(CHECK_BYTES);
+    lanes_dead = 0;
+    for (int lane = 0; lane < 8; lane++) begin
+      $display("tb_slice_model: 59 um level 1 lane %0d: %0d bytes match, %0d in error", lane, matched[lane],
+               errored[lane]);
+      if (matched[lane] == 0) lanes_dead++;
+    end
+    check(lanes_dead == 8, "level 1 at 59 um gives no matching byte on any lane");
+    checking = 1'b0;
+
+    // Clock that never reaches the receiver
+    distance_um = 15.0;
+    tx_level = 4'd4;
+    clk_level = 4'd4;
+    clock_absent = 1'b1;
+    #5000;
+    edges_before = rx_edges;
+    #100000;
+    $display("tb_slice_model: %0d rx_clk edges in 100 ns with the clock absent", rx_edges - edges_before);
+    check(rx_edges == edges_before, "rx_clk stops with the clock absent");
+    clock_absent = 1'b0;
+    #5000;
+    edges_before = rx_edges;
+    #100000;
+    $display("tb_slice_model: %0d rx_clk edges in 100 ns with the clock back", rx_edges - edges_before);
+    check(rx_edges - edges_before >= 99, "rx_clk runs again with the clock back");
+
+    // Trim with every transmitter idle and the windows held open
+    tx_idle = 1'b1;
+    track_hold = 1'b1;
+    offset_mv[0] = 20.0;
+    offset_mv[1] = -20.0;
+    offset_mv[3] = 60.0;
+    offset_mv[8] = 10.0;
+    #5000;
+    edges_before = rx_edges;
+    trim_search();
+    check(rx_edges == edges_before, "rx_clk stays still while the trim search moves the clock comparator");
+    for (int index = 0; index < 9; index++) begin
+      ideal = 16.0 - offset_mv[index] / dut.TRIM_STEP_MV;
+      $display("tb_slice_model: comparator %0d offset %0.1f mV: trips up at code %0d, down at %0d, ideal %0.1f",
+               index, offset_mv[index], up[index], down[index], ideal);
+      if (index == 3) begin
+        check(up[index] < 0 || down[index] < 0, "a +60 mV offset has no midpoint in the trim range");
+      end else begin
+        check(up[index] >= 0 && down[index] >= 0 && (up[index] + down[index]) / 2.0 - ideal < 1.0 &&
+              ideal - (up[index] + down[index]) / 2.0 < 1.0,
+              $sformatf("comparator %0d trims to its midpoint", index));
+      end
+    end
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #3000000;
+    $display("tb_slice_model: FAIL: time-out");
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule

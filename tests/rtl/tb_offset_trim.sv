@@ -1,0 +1,123 @@
+// Comparator offset trim
+`timescale 1ps/1fs
+
+module tb_offset_trim;
+
+  logic            clk = 1'b0;
+  logic            rst_n = 1'b1;
+  logic            start = 1'b0;
+  logic [8:0]      cmp = '0;
+  logic [8:0][4:0] trim;
+  logic            busy, done, fail;
+  logic [3:0]      index;
+  int              failures = 0;
+
+  offset_trim #(.SettleClocks(6)) u_dut (
+    .clk_i   (clk),
+    .rst_ni  (rst_n),
+    .start_i (start),
+    .cmp_i   (cmp),
+    .trim_o  (trim),
+    .busy_o  (busy),
+    .done_o  (done),
+    .fail_o  (fail),
+    .index_o (index)
+  );
+
+  always #1000 clk = ~clk;
+
+  // Comparators with 10 mV hysteresis and a 4 mV trim step at 0 V input, one word clock late; a higher
+  // code raises the threshold
+  real offset_mv [9];
+  int  stuck [9];
+  bit  changed = 1'b0;
+
+  always @(trim or changed) begin
+    #2000;
+    for (int c = 0; c < 9; c++) begin
+      real v;
+      v = -(offset_mv[c] + 4.0 * ($itor(trim[c]) - 16.0));
+      if (stuck[c] == 1)      cmp[c] = 1'b0;
+      else if (stuck[c] == 2) cmp[c] = 1'b1;
+      else if (v > 10.0)      cmp[c] = 1'b1;
+      else if (v < -10.0)     cmp[c] = 1'b0;
+    end
+  end
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      $display("  FAIL %s", what);
+    end else begin
+      $display("  ok   %s", what);
+    end
+  endtask
+
+  int clocks;
+
+  task automatic run_trim();
+    changed = ~changed;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    clocks = 1;
+    while (busy) begin
+      @(negedge clk);
+      clocks++;
+    end
+  endtask
+
+  initial begin
+    #100 rst_n = 1'b0;
+    #1500 rst_n = 1'b1;
+
+    // Offsets spread over the range, both signs
+    $display("nine comparators from -48 to +48 mV");
+    for (int c = 0; c < 9; c++) begin
+      offset_mv[c] = -48.0 + 12.0 * c + 0.7;
+      stuck[c] = 0;
+    end
+    run_trim();
+    check(done && !fail, $sformatf("done after %0d word clocks", clocks));
+    check(clocks <= 220, "within the trim step with the 20 clocks of sideband before it");
+    for (int c = 0; c < 9; c++) begin
+      real residual;
+      residual = offset_mv[c] + 4.0 * ($itor(trim[c]) - 16.0);
+      check(residual <= 4.0 && residual >= -4.0,
+            $sformatf("comparator %0d: offset %5.1f mV, code %0d, residual %5.1f mV", c, offset_mv[c], trim[c], residual));
+    end
+
+    // A comparator beyond the range fails with its own index
+    $display("comparator 5 at +75 mV");
+    offset_mv[5] = 75.0;
+    run_trim();
+    check(fail && !done && index == 4'd5, $sformatf("fail %0d, index %0d", fail, index));
+
+    $display("comparators 2 and 7 at -75 mV");
+    offset_mv[5] = 12.0;
+    offset_mv[2] = -75.0;
+    offset_mv[7] = -75.0;
+    run_trim();
+    check(fail && !done && index == 4'd2, $sformatf("fail %0d, lowest index %0d", fail, index));
+
+    // Inside the hysteresis at code 0: the search would end at a rail code
+    $display("comparator 1 at +70 mV, trips up at code 1");
+    offset_mv[2] = 0.0;
+    offset_mv[7] = 0.0;
+    offset_mv[1] = 70.0;
+    run_trim();
+    check(fail && !done && index == 4'd1, $sformatf("fail %0d, index %0d, never done at a rail code", fail, index));
+
+    $display("clock comparator stuck high, then stuck low");
+    offset_mv[1] = 0.0;
+    stuck[8] = 2;
+    run_trim();
+    check(fail && index == 4'd8, $sformatf("stuck high: fail %0d, index %0d", fail, index));
+    stuck[8] = 1;
+    run_trim();
+    check(fail && index == 4'd8, $sformatf("stuck low: fail %0d, index %0d", fail, index));
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
