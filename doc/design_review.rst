@@ -54,13 +54,17 @@ First review
      - A trim search that always completes never flags an offset beyond the range.
      - diagnosis
      - A trip not found within the range fails the trim step with cause and index.
-     - ``lane/trim.py`` raises when no trip is found. The logic and its bench are not built yet.
+     - ``lane/trim.py`` raises when no trip is found. ``tests/rtl/tb_offset_trim.sv`` (out of range, a trip at a
+       rail code, stuck outputs) and the closed-loop logic bench's range case, run by hand: training fails
+       with step trim, cause range and index 5 after 34 word clocks. The logic bench is not yet in CI.
    * - R6
      - Eight error-free codes (36 ps) are below the required window, and an eye near code 28 shows as two
        short runs.
      - blocks
      - Accept a level only with at least 13 error-free codes, and scan modulo 28.
-     - Not covered yet: the logic is not built.
+     - The closed-loop logic bench places the eye at every code, by hand: 24 of 28 cases pass, including
+       those across code 28; the other four end in a data-step time-out or with a polarity taken from the
+       first words of a level (listed). Not yet in CI.
    * - R7
      - Interpolator steps exceed 6 ps with limited inputs.
      - blocks
@@ -72,7 +76,8 @@ First review
        clock counts no errors.
      - blocks
      - A separate clock level trained first, and a minimum word count at each code.
-     - Not covered yet: the logic is not built. The lane bench has its own clock level input.
+     - The logic has its own clock level, trained first, and a minimum word count. The closed-loop bench's
+       case of a clock that never starts fails in the clock step with its own cause, by hand. Not yet in CI.
    * - R9
      - The model's tables left out the quadrature generator, buffers and the eight-lane load, about 40 to
        80 ps on the slow corner.
@@ -80,12 +85,17 @@ First review
      - Characterise the whole data and clock paths with their full loads, and print the offset in codes
        between the model's centre and the transistor eye's.
      - The ``lane`` bench loads each clock buffer with every sampler of its group and prints
-       ``phase_error_ps``. The model is not built yet.
+       ``phase_error_ps``. The real-number model takes the clock path from the typical corner's deskew
+       table at every corner (listed), and the model bench that would print the offset in codes is not
+       built.
    * - R10
      - The lowest passing level clears its worst pattern by only 2 to 2.5 sigma.
      - blocks
      - Pass a level only if the centre code stays error-free with every trim shifted by two steps.
-     - Not covered yet: the logic and the ``model`` row ``ber_43um`` are not built.
+     - The data step checks the centre with every data trim shifted by two steps. In the closed-loop bench,
+       by hand, a lane shifted by two steps fails to hold its state at 0 V, since the hysteresis is 12.9 mV
+       at tt (R16).
+       The ``model`` row ``ber_43um`` is not built.
    * - R11
      - Training takes about 3,300 word clocks, not 1,900, and the clock's energy share can reach
        0.85 pJ/bit.
@@ -116,10 +126,12 @@ its bench exist. The second was checked with the link budget.
        inverted pattern. A comparator with a +6 mV residual offset and a first lobe of 30 mV sticks low
        after its first falling edge, passes every code, and training ends done on a dead lane.
      - blocks
-     - The checker counts an error for every run of 7 (PRBS7) or 31 (PRBS31) equal bits, and the logic
-       bench holds a stuck-low and a stuck-high lane.
-     - Not covered yet: the checker is not built. The lane bench's bit comparison rejects stuck and
-       inverted lanes (``tests/test_measure.py``).
+     - After polarity correction the checker counts an error for every bit that ends a run of 7 zeros or 8
+       ones (PRBS7), or 31 zeros or 32 ones (PRBS31), so a stuck lane fails and the legal runs pass, and the
+       logic bench holds a stuck-low and a stuck-high lane.
+     - ``tests/rtl/tb_prbs.sv`` (stuck low and high, run limits bit by bit) and ``tests/rtl/tb_slice_logic.sv``
+       (a stuck-low and a stuck-high lane fail the data step). The lane bench's bit comparison rejects stuck
+       and inverted lanes (``tests/test_measure.py``).
    * - S2
      - With X taken as the worst trimmed offset plus 7 sigma (two trim steps and one of rounding,
        12.6 mV), the window at 43 um shrinks to about 40 to 41 mV, a ratio of 1.02 against a level step of
@@ -142,7 +154,8 @@ its bench exist. The second was checked with the link budget.
      - blocks
      - After the centre step, a framing word on every lane sets each lane's slip and word delay, with a
        time-out, and the logic bench checks non-PRBS words from random divider states.
-     - Not covered yet: the logic is not built. The lane bench searches the latency itself.
+     - The framing step sets each lane's slip and word delay. The closed-loop bench's four cases of divider
+       states deliver 64 non-PRBS words in order and aligned on all eight lanes, by hand. Not yet in CI.
 
 Review of the first lane
 ------------------------
@@ -188,8 +201,9 @@ specification was changed. Figures in the last column are from the schematic net
      - blocks landing
      - One transient a point with the phase from the clock path, off-path loads as measured capacitances,
        aggressor drivers as one scaled unit.
-     - ``cpu_minutes`` printed by every lane point: 17 to 33 in the CI run of commit f1f5d32, over the 15
-       aimed at.
+     - ``cpu_minutes`` printed by every lane point: 12.9 to 24.2 in the CI run of commit c26e802, at a
+       charge tolerance of 1e-13 C (17 to 33 at the defaults in the run of f1f5d32), over the 15 aimed at.
+       The CI run of c26e802 took 61 minutes on 8 cores.
        The CI wall time is in the README.
    * - R15
      - With the clock off, a windowed comparator never tracks, and a trim taken with the window open misses
@@ -198,7 +212,8 @@ specification was changed. Figures in the last column are from the schematic net
      - The logic holds every ``track`` high during trim, and the offset bench takes the residual with the
        window clocked.
      - The ``offset`` bench trims with ``track`` held high and takes the residual with ``track`` clocked:
-       4.5, 6.8 and 4.3 mV worst over 30 seeds at tt, ss and ff. The logic bench is not built.
+       4.5, 6.8 and 4.2 mV worst over 30 seeds at tt, ss and ff. The closed-loop logic bench's trim with the
+       clock off trims nine comparators within one code of their midpoints, with ``track_hold`` high, by hand.
    * - R16
      - The trim-margin check needs a hysteresis above two and a half trim steps plus 7 sigma of noise, about
        18 mV, and the comparator had +-8.6 mV.
@@ -206,8 +221,8 @@ specification was changed. Figures in the last column are from the schematic net
      - Static hysteresis of about 18 mV at every corner, trim step at most 4.2 mV.
      - The comparator bench: trim step 3.0, 3.9 and 2.7 mV at tt, ss and ff (met); hysteresis +-12.9,
        11.6 and 13.8 mV (not met after three recorded attempts; the best, 13.9 to 15.8 mV, raised the
-       worst trimmed offset at ss to 11.5 mV and was not kept). The model check of every shifted trim is
-       not built.
+       worst trimmed offset at ss to 11.5 mV and was not kept). The closed-loop logic bench's trim-margin
+       case fails on it, by hand (see R10).
    * - R17
      - Self-timed blanking at ss reaches the next UI's lobe, and no fixed blanking serves the clock
        comparator.
@@ -231,7 +246,8 @@ specification was changed. Figures in the last column are from the schematic net
      - blocks
      - ``clk_window`` and the clock comparator's window get a ``hold`` input that forces ``track`` high.
      - ``benches/tb_clk_window.sp`` checks ``hold`` at seven corners. The lane deck holds both windows
-       from power-up and releases them at 2 ns. The logic's hold path is not built.
+       from power-up and releases them at 2 ns. The logic drives ``track_hold`` through the trim step, and
+       the closed-loop bench checks it there, by hand.
    * - R20
      - With both interpolators on the victim's path a point still costs 17 to 20 CPU minutes, and the
        offset and deskew twins were missing from the plan's CI list.

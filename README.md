@@ -37,7 +37,9 @@ All figures of this table come from the CI run of commit c26e802 on 2026-12-20 (
 | Training time and lowest level, four distances | at most 4,000 word clocks | model and logic not built | | | | not built |
 | Estimated BER at 43 um | at most 1e-12 | model not built | | | | not built |
 | Model agreement on the sampling window | within 20% | model not built | | | | not built |
-| Logic bench, reset test, flow | as locked | logic not built | | | | not built |
+| Reset test, output bits unknown after reset | 0, with at least 1 bit checked | 0 of 220 | | | logic, bench `reset` run by hand on the final tree (Icarus) | met by hand |
+| Logic bench on the real-number model | 0 failures, calibration failure flagged | 86 failed checks in 8 of 44 cases, flagged | | | logic and model, `python3 benches/logic.py` run by hand (Icarus), not in CI | not met |
+| Flow | as locked | flow script not built | | | | not built |
 | 16 Gb/s at 43 um (stretch) | 0 errors | no data: 5 word-clock edges where 16 are due, with an 8 GHz forwarded clock | | | schematic, bench `lane` | not met |
 | 59 um with eight neighbours (stretch) | 0 errors | no data: 11 word-clock edges where 16 are due (level 15) | | | schematic, bench `lane` | not met |
 
@@ -62,9 +64,15 @@ The lane bench keeps its cost down with one transient a point. The phase code co
 
 The driver's second lobe outlasts the comparator's blanking at the top of the range, so the lane runs 43 um at level 12 on tt, 14 on ss and 11 on ff (both data and clock), chosen in a deck of the driver, the coil row and the comparator started from both power-up states. The coil model gives M/Ltx of 0.668, 0.283, 0.125 and 0.061 at 15, 28, 43 and 59 um (`doc/datasheet_coil.rst`), and `doc/link_budget.rst` holds the budget on the measured driver and comparator.
 
+## Logic and model
+
+The training logic is synthesisable SystemVerilog in `rtl/` (top `slice_logic`), described for its users in `doc/logic.rst`: PRBS7 and PRBS31 generators and self-synchronising checkers with the stuck-lane rule, the transmit and receive gearboxes with bit-slip, word delay and a Gray-pointer FIFO, the level decode, the register block, the offset trim that fails with cause range instead of ending at a rail code, and the training sequence (trim, clock, data, centre, framing) with a time-out on every step. Verilator's lint runs clean with `-Wall` (`make lint`), and six Icarus testbenches in `tests/rtl/` pass (`make rtl-test`, part of `make test`).
+
+The real-number model of drivers, coils and receive blocks is `model/sv/slice_model.sv`, one event per bit, with its tables written for each corner by `model/sv_tables.py` from the block tables in `model/tables/` and the coil model. Its smoke testbench (`tests/model/`) runs in `make test`. The closed-loop logic bench (`benches/logic.py`, 44 cases of the logic on the model) and the reset test (`benches/reset.py`) run in Icarus. The reset test is in the sign-off configuration. The logic bench is not yet: run by hand on the final logic it reports 86 failed checks in 8 of its 44 cases (data-step time-outs where the ±2-step trim margin check passes or fails with the model's noise, a lane that keeps a wrong polarity found just as a data level is applied, a stuck-high lane at 15 um that times out instead of failing with its index, and the trim-margin case that the comparator's 12.9 mV hysteresis misses at tt), and it costs 40 to 60 CPU minutes, since the model takes about 15 ms of CPU a word clock. The model bench (training at four distances and the error-rate estimate) and the flow are not built, and the lane still runs on the codes that its bench sets, not on the logic's.
+
 ## Running it
 
-You need the ASAP7 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3.11 with the packages of `requirements.txt`, GNU make, and the sign-off command `signoff`.
+You need the ASAP7 PDK under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog, Verilator, Python 3.11 with the packages of `requirements.txt`, GNU make, and the sign-off command `signoff`.
 
 Set up and run the lane at the typical corner (43 um, two aggressors, 8 Gb/s), which prints its figures and the codes that the bench set:
 
@@ -73,13 +81,20 @@ python3 -m pip install -r requirements.txt
 make lane
 ```
 
-Run the project's tests, which build every netlist first:
+Run the project's tests, which build every netlist and the model's tables first, lint the logic and run its testbenches and the model's smoke testbench:
 
 ```
 make test
 ```
 
-The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list of open items and its own wall time. One bench at one corner runs with `signoff sim signoff/slice.toml BENCH --corner ss` (benches `lane`, `offset` and `deskew`). The design benches of the blocks run by hand: `python3 benches/rx_cmp_bench.py --corner ss`, `python3 benches/tx_drv_bench.py --corner ss`, and the decks in `benches/` with `make sim DECK=benches/tb_clk_window.sp`. `make crossed` writes the headers of the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) that the block benches were run at once.
+Run the logic bench on the real-number model (5 to 8 minutes on 8 cores) and the reset test:
+
+```
+python3 benches/logic.py
+python3 benches/reset.py
+```
+
+The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list of open items and its own wall time. One bench at one corner runs with `signoff sim signoff/slice.toml BENCH --corner ss` (benches `lane`, `offset`, `deskew` and `reset`). The design benches of the blocks run by hand: `python3 benches/rx_cmp_bench.py --corner ss`, `python3 benches/tx_drv_bench.py --corner ss`, and the decks in `benches/` with `make sim DECK=benches/tb_clk_window.sp`. `make crossed` writes the headers of the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) that the block benches were run at once.
 
 ## Contents
 
@@ -88,9 +103,10 @@ The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list o
 | `xschem/cells/` | leaf cells as xschem schematics, with the reason for each size beside the device |
 | `xschem/devices/` | the project's device symbols for the PDK's FinFETs and for scaled resistors and capacitors |
 | `spice/` | the hand-written levels above the leaf cells (`tx_drv`, `rx_demux`, `tx_lane`, `rx_lane`, `rx_clock` with its clock tree and windows) |
-| `model/` | the coil model, the link budget, the power-level and phase-code decodes, and the block tables in `model/tables/` (written by the driver and comparator benches) |
+| `model/` | the coil model, the link budget, the power-level and phase-code decodes, the block tables in `model/tables/` (written by the driver and comparator benches), and the real-number model in `model/sv/` with its table writer |
+| `rtl/` | the training logic in SystemVerilog, one module a file, top `slice_logic` |
 | `lane/` | the lane bench, its clock-path deck, load and trim measurements, and the mismatch writer |
-| `benches/` | the offset and deskew benches, and the design benches of the blocks |
+| `benches/` | the offset and deskew benches, the logic bench and reset test (`benches/logic/`), and the design benches of the blocks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheets, link budget, design review, design notes, eye plot |
-| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | unit tests, the logic's testbenches in `tests/rtl/`, the model's smoke testbench in `tests/model/`, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
