@@ -201,9 +201,9 @@ specification was changed. Figures in the last column are from the schematic net
      - blocks landing
      - One transient a point with the phase from the clock path, off-path loads as measured capacitances,
        aggressor drivers as one scaled unit.
-     - ``cpu_minutes`` printed by every lane point: 12.9 to 24.2 in the CI run of commit c26e802, at a
+     - ``cpu_minutes`` printed by every lane point: 13.0 to 24.8 in the CI run of commit c68f99f, at a
        charge tolerance of 1e-13 C (17 to 33 at the defaults in the run of f1f5d32), over the 15 aimed at.
-       The CI run of c26e802 took 61 minutes on 8 cores.
+       The CI run of c68f99f took 49 minutes on 8 cores.
        The CI wall time is in the README.
    * - R15
      - With the clock off, a windowed comparator never tracks, and a trim taken with the window open misses

@@ -22,7 +22,7 @@ The project is judged by the machine's sign-off command, `signoff`, which the pr
 
 Lane figures are from ngspice on the xschem netlists with estimated wire loads (schematic), victim D2 with D1 and D3 as aggressors, 8 Gb/s, 128 PRBS7 bits compared, with the codes that the bench set (trim from the comparator's trip codes, levels from the table in `lane/run.py`, phase from the measured clock path). No figure comes from a layout: the slice has none. The training logic and the real-number model are not built, so no code comes from them yet.
 
-All figures of this table come from the CI run of commit c26e802 on 2026-12-20 (`signoff run signoff/slice.toml` in `.ci/run`), unless the last column names another run. That run simulated the lane at ngspice's charge tolerance of 1e-13 C (see the design notes); the run of commit f1f5d32 before it, at the default tolerances on the same circuits, printed the same rows within 0.2 ps of window and 0.03 mV of offset.
+All figures of this table come from the CI runs of commits c26e802 (2026-12-20) and c68f99f (2026-12-21), which printed the same transistor figures (`signoff run signoff/slice.toml` in `.ci/run`), unless the last column names another run. That run simulated the lane at ngspice's charge tolerance of 1e-13 C (see the design notes); the run of commit f1f5d32 before it, at the default tolerances on the same circuits, printed the same rows within 0.2 ps of window and 0.03 mV of offset.
 
 | Row of the specification | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ All figures of this table come from the CI run of commit c26e802 on 2026-12-20 (
 | Training time and lowest level, four distances | at most 4,000 word clocks | model and logic not built | | | | not built |
 | Estimated BER at 43 um | at most 1e-12 | model not built | | | | not built |
 | Model agreement on the sampling window | within 20% | model not built | | | | not built |
-| Reset test, output bits unknown after reset | 0, with at least 1 bit checked | 0 of 220 | | | logic, bench `reset` run by hand on the final tree (Icarus) | met by hand |
+| Reset test, output bits unknown after reset | 0, with at least 1 bit checked | 0 of 220 | | | logic, bench `reset` (Icarus), CI run of c68f99f | met |
 | Logic bench on the real-number model | 0 failures, calibration failure flagged | 86 failed checks in 8 of 44 cases, flagged | | | logic and model, `python3 benches/logic.py` run by hand (Icarus), not in CI | not met |
 | Flow | as locked | flow script not built | | | | not built |
 | 16 Gb/s at 43 um (stretch) | 0 errors | no data: 5 word-clock edges where 16 are due, with an 8 GHz forwarded clock | | | schematic, bench `lane` | not met |
@@ -56,11 +56,11 @@ Doubling the wire loads costs the lane 4.9 ps of window at tt and 2.3 ps at ff, 
 
 The crossed corners (slow and cold, fast and hot at 0.665 V, and the passives' spread against the transistors') were run once with each block's own bench or a small deck, outside CI. The serialiser, sampler, demultiplexer and window cell work at all of them, and in a deck of the clock driver, the 43 um coil row and the clock receiver every clock lobe falls inside the clock comparator's window at all four. The comparator at ss with the passives low does not trip on a 15 ps lobe of 150 mV, the link budget finds no level at 59 um there, and the interpolator's step at the two fast crossings is 7.98 and 11.22 ps. The lane itself was not run at the crossed corners.
 
-The last whole `.ci/run`, on a clean clone of commit c26e802 with an empty HOME, ended `SIGNOFF OPEN` with exit 0 after 3,636 s (61 minutes) on 8 cores, against an aim of 30 minutes; other work shared the machine during the run (load average 10 to 17). Its `spec` check passed 10 of 30 items in 2,965 s, with every failure on the pending list, and its `faults` check caught the planted fault `trim_dac_sign` (trim bit 3 wired with the wrong sign) in 634 s: 1, 0 and 0 seeds at tt, ss and ff could be trimmed and measured, so `offset_seeds` fell below 30. The simulations add up to 268 CPU minutes (ten lane points 171, six offset points 41, two deskew points 27, the fault's three offset reruns 29), so a 2-core machine would not finish within CI's 120 minutes (listed in `signoff/pending`).
+The last whole `.ci/run`, on a clean clone of commit c68f99f with an empty HOME, ended `SIGNOFF OPEN` with exit 0 after 2,944 s (49 minutes) on 8 cores with nothing else running, against an aim of 30 minutes. Its `spec` check passed 12 of 30 items in 2,143 s, with every failure on the pending list, and its `faults` check caught the planted fault `trim_dac_sign` (trim bit 3 wired with the wrong sign) in 681 s: 1, 0 and 0 seeds at tt, ss and ff could be trimmed and measured, so `offset_seeds` fell below 30. The simulations add up to 272 CPU minutes (ten lane points 172, six offset points 42, two deskew points 27, the fault's three offset reruns 31), so a 2-core machine would not finish within CI's 120 minutes (listed in `signoff/pending`). The run of c26e802 before it took 61 minutes while other work shared the machine.
 
 The eyes at the sampler data input at 43 um are in `doc/eye_typical.png` (tt, level 12), `doc/eye_slow.png` (ss, level 14) and `doc/eye_fast.png` (ff, level 11), plotted with `python3 -m lane.plot_eye` from the waveforms of the CI run of commit f4a8b38.
 
-The lane bench keeps its cost down with one transient a point. The phase code comes from a small deck of the clock path at five codes, interpolated (checked once against every code at ss, on the interpolator before its last regrade: 2.8 ps worst). The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, measured by the same script at the same corner. The victim's path and the clock path, both interpolators and both windows included, are transistors (1,101 FinFETs). The lane transient runs at a charge tolerance of 1e-13 C, with every other ngspice tolerance at its default. A study of the tt point at 43 um against the default moved every figure the bench prints by less than 2% (the phase error by 0.04 ps, the track margin by 0.26 ps) and halved its cost, from 28.0 to 14.6 CPU minutes run alone; the design notes give the study. An earlier study at 15 um on tt with reltol=2e-3 saved 31% but moved the phase error by 3.7% and the track margin by 14%, so it was not used. A lane point in the CI run of c26e802 cost 12.9 to 24.2 CPU minutes on the loaded machine (tt 43 um 17.9, ss 15.4, ff 20.4, 59 um with eight neighbours 24.2), against about 15 aimed at.
+The lane bench keeps its cost down with one transient a point. The phase code comes from a small deck of the clock path at five codes, interpolated (checked once against every code at ss, on the interpolator before its last regrade: 2.8 ps worst). The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, measured by the same script at the same corner. The victim's path and the clock path, both interpolators and both windows included, are transistors (1,101 FinFETs). The lane transient runs at a charge tolerance of 1e-13 C, with every other ngspice tolerance at its default. A study of the tt point at 43 um against the default moved every figure the bench prints by less than 2% (the phase error by 0.04 ps, the track margin by 0.26 ps) and halved its cost, from 28.0 to 14.6 CPU minutes run alone; the design notes give the study. An earlier study at 15 um on tt with reltol=2e-3 saved 31% but moved the phase error by 3.7% and the track margin by 14%, so it was not used. A lane point in the CI run of c68f99f cost 13.0 to 24.8 CPU minutes with eight points sharing the cores (tt 43 um 18.2, ss 15.6, ff 21.1, 59 um with eight neighbours 24.8), against about 15 aimed at.
 
 The driver's second lobe outlasts the comparator's blanking at the top of the range, so the lane runs 43 um at level 12 on tt, 14 on ss and 11 on ff (both data and clock), chosen in a deck of the driver, the coil row and the comparator started from both power-up states. The coil model gives M/Ltx of 0.668, 0.283, 0.125 and 0.061 at 15, 28, 43 and 59 um (`doc/datasheet_coil.rst`), and `doc/link_budget.rst` holds the budget on the measured driver and comparator.
 
