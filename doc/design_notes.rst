@@ -352,3 +352,25 @@ Offset bench stalls and its search by count
    the CI run of f1f5d32 the residual moved by at most 0.03 mV and every seed still counts, and the planted
    trim-sign fault now costs 9 to 11 CPU minutes a corner instead of about 22, with 0, 0 and 1 seeds held
    at tt, ss and ff.
+
+Logic
+-----
+
+Trim direction against the comparator
+   The first offset trim assumed that a higher code pushes the comparator's output high at 0 V. In the
+   comparator tables a higher code raises the trip centre (-47 mV at code 0, +47 mV at code 31), so the
+   output falls as the code rises, and on the real-number model the trim step failed with cause range after
+   34 word clocks. ``offset_trim`` now reads each comparator through ``above = ~cmp_sync``, and the unit
+   testbenches' stand-in comparators raise their threshold with the code as the cell does.
+
+Lane resting high read as inverted
+   A constant word of ones gives an all-ones syndrome in the self-synchronising checker, so a lane whose
+   comparator rested high, during the clock step or at the start of a data scan, set its polarity bit, and
+   the lane could end training inverted. A word that ends a run of ones longer than the pattern allows no
+   longer counts toward the inverted pattern. The checker's testbench holds a stuck-high lane in both
+   patterns.
+
+Index of an aborted data scan
+   When a data scan aborted, the reported index was the lowest lane whose run was not finished, which
+   included healthy lanes, so a stuck lane 2 was reported as lane 0. The index is now the lowest lane that
+   failed the scan, with a case in ``tests/rtl/tb_slice_logic.sv``.
