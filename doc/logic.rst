@@ -1,23 +1,25 @@
 Training logic
 ==============
 
-The logic of the receiving die trims the nine comparators, finds the clock level, the lowest data level
-that passes with margin and the interpolator code at the centre of the eye, and aligns the words of the
-eight lanes. It runs on the 500 MHz word clock of the die's own reference (``clk_i``), with 16 bits a
-lane a word clock. It is synthesisable SystemVerilog in ``rtl/``, one module a file, and ``slice_logic``
-is its top. It reaches the transmitting die over the package sideband, which applies ``tx_word_o``,
-``tx_level_o``, ``clk_level_o`` and ``tx_idle_o`` 16 word clocks later.
+The logic of the receiving die trims the nine comparators, finds the clock level, trims the data
+comparators again with the clock running, finds the lowest data level that passes with margin and the
+interpolator code at the centre of the eye, and aligns the words of the eight lanes. It runs on the
+500 MHz word clock of the die's own reference (``clk_i``), with 16 bits a lane a word clock. It is
+synthesisable SystemVerilog in ``rtl/``, one module a file, and ``slice_logic`` is its top. It reaches
+the transmitting die over the package sideband, which applies ``tx_word_o``, ``tx_level_o``,
+``clk_level_o`` and ``tx_idle_o`` 16 word clocks later.
 
 ============  =================================================================================
 Module        Function
 ============  =================================================================================
+slice_pkg     register addresses, step and cause codes, and the time-out of every step
 prbs_gen      PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), 16 bits a clock, a seed per lane
 prbs_check    self-synchronising checker with error and word counts and inverted-pattern detection
 tx_gearbox    16-bit word to four 4-bit nibbles on the 2 GHz clock, bit 15 first
 rx_gearbox    bytes on the 1 GHz ``rx_clk_i`` to words, bit-slip 0 to 15, word delay 0 to 3, four-entry FIFO with Gray pointers
 level_decode  level 0 to 15 to the 6-bit drive word
 regs          register block on the bus
-offset_trim   both trip codes of every comparator, trim set to their midpoint
+offset_trim   both trip codes of every comparator, or of the data comparators alone, trim set to their midpoint
 train         the training sequence, its time-outs and the shmoo record
 sync_2ff      two-flop synchroniser
 slice_logic   top of the receiving die
@@ -40,9 +42,9 @@ bus_addr_i      in    6        register address
 bus_wdata_i     in    16       write data
 bus_rdata_o     out   16       read data, valid the clock after ``bus_re_i``
 tx_word_o       out   8 x 16   word each data lane sends, bit 15 first
-tx_level_o      out   4        data level, 0 is off
+tx_level_o      out   4        data level, 0 is off, so every data transmitter is idle
 clk_level_o     out   4        clock lane level, 0 is off
-tx_idle_o       out   1        every transmitter idle
+tx_idle_o       out   1        every transmitter idle, the clock transmitter's too
 track_hold_o    out   1        holds every track window and the clock comparator's window high
 trim_o          out   9 x 5    comparator trims, index 8 the clock comparator, code 16 is zero
 pi_code_o       out   5        interpolator code
@@ -85,29 +87,41 @@ The ``tx_idle`` and ``track_hold`` bits of ``ctrl`` also follow training while i
 successful training they read 0 and the link stays up. With polarity override set, training keeps the
 polarity bits that you wrote to ``slip n``. Otherwise it sets them itself.
 
+The shmoo record holds one row for every data level that training tried, with bit c set for each code c
+that passed on every lane. The row of a level that the data step gave up holds the even codes its search
+passed, and codes that it did not measure read 0. The row of the chosen level is the full row of the
+centre step.
+
 Training sequence
 -----------------
 
 You start training by writing 1 to bit 0 of ``ctrl``, with bit 1 selecting PRBS31 for the data step and
-every later word. Training runs five steps and sets done or fail in ``status``. Each step has its own
-time-out, and the worst counts below are those of a passing run, counted from the design.
+every later word. Training runs six steps and sets done or fail in ``status``. Each step has its own
+time-out, which is also the step's budget, so the time-outs add up to the worst training time. The middle
+column gives the largest count that ``tb_slice_logic`` measured in a passing run.
 
-===========  ==============================================================================  =====  ========
-Step         What it does                                                                    Worst  Time-out
-===========  ==============================================================================  =====  ========
-Trim (1)     Every transmitter idle and ``track_hold`` high. For each comparator it finds      178       240
-             the code where the output trips up and the code where it trips down, and
-             sets their midpoint
-Clock (2)    Data level 0. Raises the clock level from 1 until ``rx_clk_i`` counts right,      672       720
-             then adds two levels, releases ``track_hold`` and counts again
-Data (3)     From two levels below the clock's, raises the data level until every lane       2,000     2,000
-             passes
-Centre (4)   Scans the 28 codes again at the chosen level and sets the code at the middle      617       660
-             of the codes that pass on every lane
-Framing (5)  Sends framing words, sets each lane's bit-slip and word delay, checks the          98       120
-             alignment, and returns to PRBS
-Total                                                                                        3,565     3,740
-===========  ==============================================================================  =====  ========
+=============  ==============================================================================  ========  ========
+Step (code)    What it does                                                                    Measured  Time-out
+=============  ==============================================================================  ========  ========
+Trim (1)       Every transmitter idle and ``track_hold`` high. For each comparator it finds         178       240
+               the code where the output trips up and the code where it trips down, and
+               sets their midpoint
+Clock (2)      Data level 0. Raises the clock level from 1 until ``rx_clk_i`` counts right,         588       720
+               then adds two levels, releases ``track_hold`` and counts again
+Retrim (3)     Data level 0, the clock running at its level and every window clocked as in          157       240
+               mission mode. Trims the eight data comparators again by the same rule, so
+               that the offset that switching the input pair adds is nulled too
+Data (4)       From two levels below the clock's, raises the data level until every lane         1,095     1,500
+               opens 7 consecutive even codes and holds the margin check
+Centre (5)     Scans the 28 codes at the chosen level and sets the code at the middle of the        617       660
+               codes that pass on every lane
+Framing (6)    Sends framing words, sets each lane's bit-slip and word delay, checks the             88       100
+               alignment, and returns to PRBS
+Total                                                                                                       3,460
+=============  ==============================================================================  ========  ========
+
+The 3,460 word clocks of the time-outs are within the specification's 4,000. A step that runs to its
+time-out fails with cause time-out and index 0.
 
 Every change of level or of ``tx_idle`` is followed by 20 word clocks, because the sideband applies it 16
 word clocks later. The trim search runs on all nine comparators at once. It reads each comparator through
@@ -123,31 +137,78 @@ through a synchroniser for 21 word clocks. It counts right at 9 to 11 toggles. A
 right, or stops once the windows are released, fails the step with cause no clock and index 8. Each
 level takes 42 word clocks, so a clock that starts only at level 15 gives the worst count.
 
-The data step scans codes 0 to 27 at each level. At each code it waits 9 word clocks for the receive path
-to flush, then counts errors and words for 4 words. A code passes on a lane with no errors and at least 3
-words, and a level passes when every lane has a run of at least 13 passing codes modulo 28, so an eye that
-wraps from code 27 to code 0 counts as one run. The code at the middle of the longest run that passes on
-every lane is then checked for 16 words with every data trim shifted by +2 and by -2 steps, and must stay
-error-free. The clock comparator's trim is not shifted, because the clock lane's margin comes from its two
-extra levels. A level costs 468 word clocks when it passes, 414 when it fails at the margin check, and 246
-when a lane fails 16 codes and the scan stops early. The 2,000-clock time-out therefore allows four full
-levels, which covers a data level up to three above the clock's. When level 15 fails, the index in
-``status`` is the lowest lane that failed 16 codes if the scan stopped early, because the lanes whose
-codes were not all scanned also read as closed. Otherwise it is the lowest lane without a run of 13
-codes, or the lowest lane that failed the margin check.
+The retrim step starts as soon as the clock has counted right with the windows released. The data
+transmitters stay idle because the data level is still 0, while ``tx_idle_o`` is low so that the clock
+transmitter keeps running. The search, its rail reads and its failure rule are those of the trim step,
+applied to comparators 0 to 7 only. A trip not found fails the step with cause range and the data
+comparator's index. The clock comparator keeps the trim of the first step, because its own clock toggles
+it throughout.
+
+Data step
+---------
+
+Every measurement at an interpolator code waits 9 word clocks for the receive path to flush, clears the
+checkers, and then counts until every lane has checked at least 16 words (256 bits). With PRBS31 the
+flush takes 11 word clocks, because the checker predicts each bit from bits up to two words back. A lane
+passes the code with no errors in those words. The code is left on the first error in any lane, without
+waiting for the rest of the count, so on PRBS7 a failing code costs about 12 word clocks and a passing
+one 27. A count that sees no word on any lane within 20 word clocks fails the step with cause no words,
+because the forwarded clock or the receive path has stopped.
+
+While it searches, the step measures only the 14 even codes. A level is open when 7 consecutive even codes
+pass on every lane, modulo 28, which is the same 12-step span as 13 consecutive codes and may wrap from
+code 26 to code 0. Every run of 7 even codes holds exactly one of codes 2k and 2k + 14, so the search
+measures that pair first, and the level is closed when both fail. From the first of them that passes, it
+extends the run to higher codes and then to lower codes until the run holds 7 codes or meets a failing
+code on each side. Note that an eye of exactly 13 codes that starts on an odd code holds only 6 even
+codes, so the search can need 14 codes to open a level.
+
+At the middle of the run, every data trim is shifted by +2 steps and then by -2 steps, and each must give
+no errors in 256 bits on every lane. The clock comparator's trim is not shifted, because the clock lane's
+margin comes from its two extra levels. A level that passes both checks is the data level. A level that
+opened the eye but failed the margin check passes its code to the next level, which checks the margin at
+that code first and searches only if the check passes. The level is then accepted once its search opens 7
+codes. The level costs are these.
+
+=======================================================  ============
+Level                                                    Word clocks
+=======================================================  ============
+closed, both first codes failing                         about 45
+margin check failing at the previous level's code        31 to 60
+eye open, margin check failing                           about 235
+accepted                                                 260 to 300
+=======================================================  ============
+
+A data step that starts at level 1 and passes only at level 15 therefore stays within its 1,500 word
+clocks. A level that is open on some codes but not on 7 consecutive ones costs up to about 220, and the
+levels on PRBS31 cost about 5% more.
+
+A lane that fails a code alone, at a level where no code has yet passed on every lane, is suspected stuck.
+When such a level closes, the step searches it again with that lane set aside. If the other lanes then
+open 7 codes while the suspected lane passes none of them, the step fails with cause stuck and the lane's
+index. If the suspected lane passes a code, it is cleared of suspicion for the rest of the step and the
+level is raised. When level 15 fails, the index in ``status`` is the lowest lane that failed the last
+code or margin check.
+
+A checker that locks to the inverted pattern flips its lane's polarity bit, and the level is searched
+again. Each lane flips at most once a search, because the words already in the receive path still read
+inverted for a few clocks. This handles a face-down die.
 
 The data and centre scans assume that a code change reaches the checker within 9 word clocks (the
 demultiplexer, one word of packing, the FIFO and its synchroniser, and the slip register). A receive path
 with more latency makes codes at the edges of the eye fail, which narrows the runs. You can change the
-flush with the ``FlushClocks`` parameter of ``train``, at a cost of 28 word clocks a level per clock.
+flush with the ``FlushClocks`` parameter of ``train`` (the PRBS7 flush), at a cost of one word clock a
+code.
 
-A checker that locks to the inverted pattern flips its lane's polarity bit, and the level is scanned again
-from code 0. Each lane flips at most once a scan, because the words already in the receive path still read
-inverted for a few clocks. This handles a face-down die.
+Centre step
+-----------
 
-The centre step scans all 28 codes with 12 words each and sets the middle of the longest run that passes
-on every lane. One code serves both launch groups, because the interpolator outputs c and c + 14 sample
-groups A and B.
+The centre step completes the row of the chosen level over all 28 codes, with at least 256 bits a lane at
+each code. The even codes that the data step measured at that level, at the same trims and polarity, are
+taken as they are, and every other code is measured, again leaving a code on its first error. The code at
+the middle of the longest run that passes on every lane, modulo 28, is set. One code serves both launch
+groups, because the interpolator outputs c and c + 14 sample groups A and B. The step costs at most about
+620 word clocks, when every code passes on PRBS31 and the data step measured only 7 of them.
 
 Framing
 -------
@@ -165,6 +226,9 @@ words, or a check that fails, ends the step with cause framing and the lowest fa
 Status
 ------
 
+The step field of ``status`` holds the code of the step that was running, as in the training table
+(1 trim, 2 clock, 3 retrim, 4 data, 5 centre, 6 framing). The cause field holds one of these codes.
+
 =====  ============  ===========================================================================
 Code   Cause         Meaning
 =====  ============  ===========================================================================
@@ -174,7 +238,11 @@ Code   Cause         Meaning
 4      no words      no lane received a word during a code's count
 5      no level      no level up to 15 passed (index is the lowest failing lane)
 6      framing       a marker was not found or the lanes did not align (index is the lane)
+7      stuck         one lane passed no code while every other lane opened the level (index is the lane)
 =====  ============  ===========================================================================
+
+The register addresses, step codes, cause codes and time-outs are defined once, in the package
+``slice_pkg``, which every module and testbench that names them imports.
 
 Checker
 -------
@@ -218,31 +286,55 @@ tb_level_decode      the drive word of every level
 tb_regs              reset values, every register written and read back, read latency, pulses, training
                      ownership, the shmoo record
 tb_offset_trim       nine offsets from -48 to +48 mV trimmed to within one step, comparators beyond the
-                     range, a trip at the rail code, stuck outputs
+                     range, a trip at the rail code, a midpoint at code 0 with both rail reads passing,
+                     stuck outputs, and the data comparators trimmed alone while the clock comparator
+                     is stuck
 tb_slice_logic       training closed around a behavioural link (below)
 ===================  ==============================================================================
 
 ``tb_slice_logic`` closes the loop around a behavioural link, not around the real-number model. Its
-comparators have 10 mV hysteresis and a 4 mV trim step, the clock runs from a chosen clock level, and a
-lane's bits are correct only at a data level, trim shift and code inside an eye that widens with the
-level. Its cases are these.
+comparators have 10 mV hysteresis and a 4 mV trim step, and each can take an extra offset once the windows
+are clocked. The clock runs from a chosen clock level, and a lane's bits are correct only at a data level,
+trim shift and code inside an eye that widens with the level. With every trim shifted by two steps a lane
+needs one level more. The testbench follows the training's own state, and in every run it checks that
+each passing code was counted on at least 16 words on every lane, and that every step stayed within its
+time-out. Its cases are these.
 
-===============================================  ===================================================
-Case                                             Result
-===============================================  ===================================================
-Nominal, three byte boundaries and lane skews    done in 2,286 to 2,289 word clocks, at the data
-                                                 level where the margin check first passes, code at
-                                                 the eye centre, random words aligned on every lane
-                                                 (one boundary needs a word delay on group A)
-Face-down die                                    done in 2,302 word clocks, every polarity bit set
-Clock lane needing level 13                      done in 2,625 word clocks
-Data comparator 3 beyond the trim range          fail, step trim, cause range, index 3
-Clock comparator beyond the trim range           fail, step trim, cause range, index 8
-Clock that never starts                          fail, step clock, cause no clock, index 8
-Lane 2 stuck low, lane 5 stuck high              fail in the data step after raising the level
-Lane 2 stuck low, clock lane needing level 13     fail, step data, cause no level, index 2, at level 15
-Lane 6 with an eye of 9, 11 and 13 codes         done in 2,525 word clocks at the level that opens
-                                                 13 codes
-===============================================  ===================================================
+==================================================  ================================================
+Case                                                Result
+==================================================  ================================================
+Nominal, three byte boundaries and lane skews       done in 1,642 to 1,645 word clocks at the level
+                                                    where the margin check first passes, code at the
+                                                    eye centre, random words aligned on every lane
+                                                    (one boundary needs a word delay on group A), a
+                                                    failing code left within 2 clocks of counting, a
+                                                    closed level in 45 word clocks, and the margin
+                                                    checked first at the code where the level below
+                                                    failed it
+Shmoo record of the last nominal run                levels 5 to 7 tried, even codes only at level 6,
+                                                    the full eye at level 7
+Nominal on PRBS31                                   done in 1,725 word clocks at the same level and code
+Face-down die                                       done in 1,666 word clocks, every polarity bit set
+Clock lane needing level 13                         done in 1,981 word clocks
+Data step from level 1, eye open at 14, margin      done at level 15, data step 1,095 word clocks
+at 15
+Data step from level 1, eye and margin only at 15   done at level 15, data step 906 word clocks
+Data offsets that move when the windows are         done, every data comparator trimmed to its
+clocked, clock comparator's too                     clocked offset, the clock comparator to its first
+Data comparator 4 beyond the range once clocked     fail, step retrim, cause range, index 4
+Data comparator 3 beyond the trim range             fail, step trim, cause range, index 3
+Clock comparator beyond the trim range              fail, step trim, cause range, index 8
+Clock that never starts                             fail, step clock, cause no clock, index 8
+Lane 2 stuck low, lane 5 stuck high                 fail, step data, cause stuck, the lane's index, at
+                                                    the level where the other lanes open
+Lane 2 stuck low, clock lane needing level 13       fail, step data, cause stuck, index 2, at level 14
+No level opens the eye                              fail, step data, cause no level, after level 15
+                                                    in 495 word clocks
+Lane 6 with an eye of 9, 11 and 13 codes            done in 1,717 word clocks at the level that opens
+                                                    13 codes
+Eye open at every code, on PRBS31                   done, centre step 617 word clocks
+Each step held in turn                              fail, that step, cause time-out, after its
+                                                    time-out
+==================================================  ================================================
 
-The closed-loop bench on the real-number model, the reset test and the flow are not built yet.
+The closed-loop bench on the real-number model runs the same training under Verilator.

@@ -7,6 +7,7 @@ module offset_trim #(
   input  logic            clk_i,
   input  logic            rst_ni,
   input  logic            start_i,
+  input  logic [8:0]      mask_i,
   input  logic [8:0]      cmp_i,
   output logic [8:0][4:0] trim_o,
   output logic            busy_o,
@@ -25,7 +26,7 @@ module offset_trim #(
   logic [2:0]      probe_q;
   logic [8:0][4:0] up_lo_q, up_hi_q, down_lo_q, down_hi_q;
   logic [8:0][4:0] up_mid, down_mid, centre;
-  logic [8:0]      out_of_range;
+  logic [8:0]      out_of_range, checked_q, bad;
   logic [3:0]      first_bad;
   logic [5:0]      sum [9];
 
@@ -52,10 +53,12 @@ module offset_trim #(
     end
   end
 
-  // Lowest failing comparator
+  // Lowest failing comparator among those being trimmed
+  assign bad = out_of_range & checked_q;
+
   always_comb begin
     first_bad = 4'd0;
-    for (int c = 8; c >= 0; c--) if (out_of_range[c]) first_bad = 4'(c);
+    for (int c = 8; c >= 0; c--) if (bad[c]) first_bad = 4'(c);
   end
 
   always_comb begin
@@ -83,13 +86,15 @@ module offset_trim #(
       done_o    <= 1'b0;
       fail_o    <= 1'b0;
       index_o   <= '0;
+      checked_q <= '0;
     end else if (start_i) begin
-      state_q <= RailLow;
-      timer_q <= 4'(SettleClocks);
-      trim_o  <= {9{5'd0}};
-      done_o  <= 1'b0;
-      fail_o  <= 1'b0;
-      index_o <= '0;
+      state_q   <= RailLow;
+      checked_q <= mask_i;
+      timer_q   <= 4'(SettleClocks);
+      trim_o    <= {9{5'd0}};
+      done_o    <= 1'b0;
+      fail_o    <= 1'b0;
+      index_o   <= '0;
     end else if (state_q != Idle && timer_q != 4'd0) begin
       timer_q <= timer_q - 4'd1;
     end else begin
@@ -100,7 +105,7 @@ module offset_trim #(
         // Check that every trip lies inside the code range. The low rail is read twice
         // because a comparator that starts low can hold there inside its hysteresis.
         RailLow: begin
-          if (|out_of_range) begin
+          if (|bad) begin
             state_q <= Idle;
             fail_o  <= 1'b1;
             index_o <= first_bad;
@@ -111,7 +116,7 @@ module offset_trim #(
         end
 
         RailHigh: begin
-          if (|out_of_range) begin
+          if (|bad) begin
             state_q <= Idle;
             fail_o  <= 1'b1;
             index_o <= first_bad;
@@ -122,7 +127,7 @@ module offset_trim #(
         end
 
         RailLowAgain: begin
-          if (|out_of_range) begin
+          if (|bad) begin
             state_q <= Idle;
             fail_o  <= 1'b1;
             index_o <= first_bad;
@@ -184,7 +189,7 @@ module offset_trim #(
         Finish: begin
           state_q <= Idle;
           trim_o  <= centre;
-          if (|out_of_range) begin
+          if (|bad) begin
             fail_o  <= 1'b1;
             index_o <= first_bad;
           end else begin

@@ -1,7 +1,9 @@
 // Slice register block
 `timescale 1ps/1fs
 
-module regs (
+module regs
+  import slice_pkg::*;
+(
   input  logic             clk_i,
   input  logic             rst_ni,
 
@@ -49,17 +51,6 @@ module regs (
   input  logic [27:0]      shmoo_row_i
 );
 
-  localparam logic [5:0] AddrCtrl       = 6'h00;
-  localparam logic [5:0] AddrTxLevel    = 6'h01;
-  localparam logic [5:0] AddrClkLevel   = 6'h02;
-  localparam logic [5:0] AddrPiCode     = 6'h03;
-  localparam logic [5:0] AddrTrimClk    = 6'h04;
-  localparam logic [5:0] AddrStatus     = 6'h05;
-  localparam logic [5:0] AddrClocks     = 6'h06;
-  localparam logic [5:0] AddrShmooSel   = 6'h07;
-  localparam logic [5:0] AddrShmoo      = 6'h18;
-  localparam logic [5:0] AddrShmooTried = 6'h19;
-
   logic [3:0]  ctrl_q;
   logic [4:0]  shmoo_sel_q;
   logic [27:0] shmoo_q [16];
@@ -77,8 +68,8 @@ module regs (
   assign polarity_override_o = ctrl_q[3];
 
   assign lane       = bus_addr_i[2:0];
-  assign write_trim = bus_we_i && (bus_addr_i[5:3] == 3'b001);
-  assign write_slip = bus_we_i && (bus_addr_i[5:3] == 3'b010);
+  assign write_trim = bus_we_i && (bus_addr_i[5:3] == AddrTrimData[5:3]);
+  assign write_slip = bus_we_i && (bus_addr_i[5:3] == AddrSlip[5:3]);
 
   // Control, with idle and hold taken from training while it runs
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -155,21 +146,21 @@ module regs (
       bus_rdata_o <= '0;
     end else if (bus_re_i) begin
       unique casez (bus_addr_i)
-        AddrCtrl:       bus_rdata_o <= {11'd0, ctrl_q, 1'b0};
-        AddrTxLevel:    bus_rdata_o <= {12'd0, tx_level_o};
-        AddrClkLevel:   bus_rdata_o <= {12'd0, clk_level_o};
-        AddrPiCode:     bus_rdata_o <= {11'd0, pi_code_o};
-        AddrTrimClk:    bus_rdata_o <= {11'd0, trim_o[8]};
-        AddrStatus:     bus_rdata_o <= status_i;
-        AddrClocks:     bus_rdata_o <= clocks_i;
-        AddrShmooSel:   bus_rdata_o <= {11'd0, shmoo_sel_q};
-        6'b001???:      bus_rdata_o <= {11'd0, trim_o[lane]};
-        6'b010???:      bus_rdata_o <= {7'd0, polarity_o[lane], 2'd0, delay_o[lane], slip_o[lane]};
-        AddrShmoo:      bus_rdata_o <= shmoo_sel_q[4] ? {4'd0, shmoo_row[27:16]} : shmoo_row[15:0];
-        AddrShmooTried: bus_rdata_o <= tried_q;
-        6'b100???:      bus_rdata_o <= errors_i[lane];
-        6'b101???:      bus_rdata_o <= words_i[lane];
-        default:        bus_rdata_o <= '0;
+        AddrCtrl:                     bus_rdata_o <= {11'd0, ctrl_q, 1'b0};
+        AddrTxLevel:                  bus_rdata_o <= {12'd0, tx_level_o};
+        AddrClkLevel:                 bus_rdata_o <= {12'd0, clk_level_o};
+        AddrPiCode:                   bus_rdata_o <= {11'd0, pi_code_o};
+        AddrTrimClk:                  bus_rdata_o <= {11'd0, trim_o[8]};
+        AddrStatus:                   bus_rdata_o <= status_i;
+        AddrClocks:                   bus_rdata_o <= clocks_i;
+        AddrShmooSel:                 bus_rdata_o <= {11'd0, shmoo_sel_q};
+        {AddrTrimData[5:3], 3'b???}:  bus_rdata_o <= {11'd0, trim_o[lane]};
+        {AddrSlip[5:3], 3'b???}:      bus_rdata_o <= {7'd0, polarity_o[lane], 2'd0, delay_o[lane], slip_o[lane]};
+        AddrShmoo:                    bus_rdata_o <= shmoo_sel_q[4] ? {4'd0, shmoo_row[27:16]} : shmoo_row[15:0];
+        AddrShmooTried:               bus_rdata_o <= tried_q;
+        {AddrErrors[5:3], 3'b???}:    bus_rdata_o <= errors_i[lane];
+        {AddrWords[5:3], 3'b???}:     bus_rdata_o <= words_i[lane];
+        default:                      bus_rdata_o <= '0;
       endcase
     end
   end

@@ -83,6 +83,7 @@ module slice_logic (
 
   // Offset trim
   logic            trim_start, trim_busy, trim_done, trim_fail;
+  logic [8:0]      trim_mask;
   logic [3:0]      trim_index;
   logic [8:0][4:0] trim_code;
 
@@ -90,6 +91,7 @@ module slice_logic (
     .clk_i   (clk_i),
     .rst_ni  (rst_ni),
     .start_i (trim_start),
+    .mask_i  (trim_mask),
     .cmp_i   (cmp_i),
     .trim_o  (trim_code),
     .busy_o  (trim_busy),
@@ -172,9 +174,11 @@ module slice_logic (
     .clk_i               (clk_i),
     .rst_ni              (rst_ni),
     .start_i             (start),
+    .prbs31_i            (prbs31),
     .polarity_override_i (polarity_override),
     .polarity_i          (polarity),
     .trim_start_o        (trim_start),
+    .trim_mask_o         (trim_mask),
     .trim_busy_i         (trim_busy),
     .trim_done_i         (trim_done),
     .trim_fail_i         (trim_fail),

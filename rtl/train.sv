@@ -1,22 +1,24 @@
 // Slice training sequence
 `timescale 1ps/1fs
 
-module train #(
+module train
+  import slice_pkg::*;
+#(
   parameter int SidebandClocks = 16,
   parameter int FlushClocks    = 9,
-  parameter int ScanWords      = 4,
-  parameter int MarginWords    = 16,
-  parameter int CentreWords    = 12,
+  parameter int CodeBits       = 256,
   parameter int ClockWindow    = 20
 ) (
   input  logic             clk_i,
   input  logic             rst_ni,
   input  logic             start_i,
+  input  logic             prbs31_i,
   input  logic             polarity_override_i,
   input  logic [7:0]       polarity_i,
 
   // Offset trim
   output logic             trim_start_o,
+  output logic [8:0]       trim_mask_o,
   input  logic             trim_busy_i,
   input  logic             trim_done_i,
   input  logic             trim_fail_i,
@@ -56,31 +58,22 @@ module train #(
   output logic [27:0]      shmoo_row_o
 );
 
-  localparam int ApplyClocks = SidebandClocks + 4;
-  localparam int Codes       = 28;
-  localparam int MinRun      = 13;
+  localparam int ApplyClocks   = SidebandClocks + 4;
+  localparam int Codes         = 28;
+  localparam int Probes        = Codes / 2;
+  localparam int RunProbes     = 7;
+  localparam int MinWords      = CodeBits / 16;
+  localparam int MeasureClocks = MinWords + 4;
 
   localparam logic [15:0] FillWord = 16'hcc33;
 
-  // Steps and causes as read in status
-  localparam logic [2:0] StepTrim    = 3'd1;
-  localparam logic [2:0] StepClock   = 3'd2;
-  localparam logic [2:0] StepData    = 3'd3;
-  localparam logic [2:0] StepCentre  = 3'd4;
-  localparam logic [2:0] StepFraming = 3'd5;
-
-  localparam logic [2:0] CauseRange   = 3'd1;
-  localparam logic [2:0] CauseTimeout = 3'd2;
-  localparam logic [2:0] CauseNoClock = 3'd3;
-  localparam logic [2:0] CauseNoWords = 3'd4;
-  localparam logic [2:0] CauseNoLevel = 3'd5;
-  localparam logic [2:0] CauseFraming = 3'd6;
-
   typedef enum logic [4:0] {
-    Idle, TrimIdle, TrimRun, ClockSet, ClockCount, ConfirmSet, ConfirmCount,
-    LevelSet, CodeFlush, CodeMeasure, LevelJudge, MarginFlush, MarginMeasure,
-    CentreJudge, FrameWait, FrameSearch, FrameSettle, FrameVerify, FrameEnd
+    Idle, TrimIdle, TrimRun, ClockSet, ClockCount, ConfirmSet, ConfirmCount, RetrimRun,
+    LevelSet, CodeFlush, CodeMeasure, ScanJudge, MarginJudge, CentreJudge, CentreEnd,
+    FrameWait, FrameSearch, FrameSettle, FrameVerify, FrameEnd
   } state_e;
+
+  typedef enum logic [1:0] {Anchor, Right, Left} phase_e;
 
   state_e          state_q;
   logic [2:0]      step_q, cause_q;
@@ -88,7 +81,6 @@ module train #(
   logic            done_q, fail_q;
   logic [11:0]     timer_q;
   logic [11:0]     step_clocks_q;
-  logic [11:0]     step_limit;
   logic [8:0][4:0] trained_q;
   logic [1:0]      margin_q;
   logic [4:0]      code_q;
@@ -97,26 +89,17 @@ module train #(
   logic [5:0]      toggles_q;
   logic            toggle_seen_q;
 
-  // Time-out of each step
-  always_comb begin
-    unique case (step_q)
-      StepTrim:    step_limit = 12'd240;
-      StepClock:   step_limit = 12'd720;
-      StepData:    step_limit = 12'd2000;
-      StepCentre:  step_limit = 12'd660;
-      StepFraming: step_limit = 12'd120;
-      default:     step_limit = 12'hfff;
-    endcase
-  end
+  assign busy_o      = (state_q != Idle);
+  assign status_o    = {done_q, fail_q, step_q, cause_q, index_q, 4'd0};
+  assign trim_mask_o = (step_q == StepRetrim) ? 9'h0ff : 9'h1ff;
 
-  assign busy_o   = (state_q != Idle);
-  assign status_o = {done_q, fail_q, step_q, cause_q, index_q, 4'd0};
-
-  // Data trims shifted for the margin check
+  // Trims from the search while it runs, data trims shifted for the margin check
   always_comb begin
     trim_o = trained_q;
     if (state_q == TrimRun) begin
       trim_o = trim_code_i;
+    end else if (state_q == RetrimRun) begin
+      trim_o[7:0] = trim_code_i[7:0];
     end else if (margin_q != 2'd0) begin
       for (int n = 0; n < 8; n++) begin
         if (margin_q == 2'd1) trim_o[n] = (trained_q[n] > 5'd29) ? 5'd31 : trained_q[n] + 5'd2;
@@ -125,71 +108,154 @@ module train #(
     end
   end
 
-  // Per-code result of every lane
-  logic [7:0] lane_pass;
-  logic       all_pass, stalled;
-  logic [15:0] min_words;
+  // Verdict of a code on every lane, early on the first error
+  logic [7:0] excluded_q;
+  logic [7:0] errored, filled, receiving, watched;
+  logic       any_error, all_filled, stalled, excluded_passed;
 
-  // Allow one word of FIFO jitter in each window
-  assign min_words = (state_q == MarginMeasure) ? 16'(MarginWords - 1)
-                   : (step_q == StepCentre)     ? 16'(CentreWords - 1) : 16'(ScanWords - 1);
-
-  logic [7:0] receiving;
-
-  for (genvar n = 0; n < 8; n++) begin : g_lane_pass
-    assign lane_pass[n] = (errors_i[n] == 16'd0) && (words_i[n] >= min_words);
+  for (genvar n = 0; n < 8; n++) begin : g_lane
+    assign errored[n]   = (errors_i[n] != 16'd0);
+    assign filled[n]    = (words_i[n] >= 16'(MinWords));
     assign receiving[n] = (words_i[n] != 16'd0);
   end
 
-  assign all_pass = &lane_pass;
-  assign stalled  = ~|receiving;
+  assign watched         = ~excluded_q;
+  assign any_error       = |(errored & watched);
+  assign all_filled      = &(filled | excluded_q);
+  assign stalled         = ~|receiving;
+  assign excluded_passed = |(excluded_q & filled & ~errored);
 
-  // Runs of passing codes, tracked as the scan goes so that no long chain is needed
-  logic [8:0][4:0] run_q, best_q, lead_q, fails_q;
-  logic [4:0]      best_end_q;
-  logic [8:0]      broken_q;
-  logic [8:0]      sample;
-  logic [7:0][4:0] cyclic_run;
-  logic [7:0]      lane_open;
-  logic [4:0]      centre;
-  logic [5:0]      wrap_run, wrap_centre;
-  logic            abort;
+  // Search of a level over the even codes
+  phase_e      phase_q;
+  logic        second_q;
+  logic [3:0]  base_q, probe_q, low_q;
+  logic [2:0]  length_q;
+  logic [13:0] passed_q, failed_q;
+  logic        result_q, excluded_result_q, measured_q;
+  logic [7:0]  mask_q, last_mask_q;
+  logic        any_pass_q, suspect_valid_q;
+  logic [2:0]  suspect_q;
+  logic [7:0]  cleared_q;
+  logic        memo_valid_q, margin_first_q, margin_ok_q;
+  logic [3:0]  memo_q;
+  logic [27:0] row_q, known_q;
 
-  assign sample = {all_pass, lane_pass};
+  // Probe index a number of even codes further on, modulo 14
+  function automatic logic [3:0] probe_add(input logic [3:0] probe, input logic [3:0] step);
+    logic [4:0] sum;
+    sum = 5'(probe) + 5'(step);
+    if (sum >= 5'(Probes)) sum = sum - 5'(Probes);
+    return sum[3:0];
+  endfunction
 
-  logic [7:0] too_many_fails;
+  function automatic logic [4:0] probe_code(input logic [3:0] probe);
+    return {probe, 1'b0};
+  endfunction
 
-  for (genvar n = 0; n < 8; n++) begin : g_run
-    assign cyclic_run[n] = !broken_q[n] ? 5'(Codes)
-                         : (6'(lead_q[n]) + 6'(run_q[n]) > 6'(best_q[n])) ? lead_q[n] + run_q[n]
-                         : best_q[n];
-  end
+  function automatic logic [27:0] spread(input logic [13:0] probes);
+    logic [27:0] row;
+    row = '0;
+    for (int i = 0; i < Probes; i++) row[2 * i] = probes[i];
+    return row;
+  endfunction
 
-  // A lane with more than 15 failing codes can no longer open 13
-  for (genvar n = 0; n < 8; n++) begin : g_open
-    assign lane_open[n]      = (cyclic_run[n] >= 5'(MinRun));
-    assign too_many_fails[n] = (fails_q[n] > 5'(Codes - MinRun));
-  end
+  // Results so far, with the probe being judged
+  logic [13:0] probe_bit, passed_now, failed_now;
+  logic [27:0] row_now;
 
-  assign abort = |too_many_fails;
+  assign probe_bit  = 14'(1) << probe_q;
+  assign passed_now = passed_q | (result_q ? probe_bit : 14'd0);
+  assign failed_now = failed_q | (result_q ? 14'd0 : probe_bit);
+  assign row_now    = row_q | ((result_q && excluded_q == 8'd0) ? spread(probe_bit) : 28'd0);
 
-  // Middle of the longest run of codes passing on every lane, modulo 28
+  // Next probe of the search and what the judged one decides
+  logic       run_found, run_dead;
+  logic [3:0] next_probe, run_low;
+  phase_e     next_phase;
+  logic       next_second;
+
   always_comb begin
-    wrap_run    = 6'(lead_q[8]) + 6'(run_q[8]);
-    wrap_centre = 6'(Codes) - 6'(run_q[8]) + (wrap_run >> 1);
+    run_found   = 1'b0;
+    run_dead    = 1'b0;
+    next_probe  = probe_q;
+    next_phase  = phase_q;
+    next_second = second_q;
+    run_low     = low_q;
+    unique case (phase_q)
+      Anchor: begin
+        if (result_q) begin
+          next_phase = Right;
+          next_probe = probe_add(probe_q, 4'd1);
+          run_low    = probe_q;
+        end else if (!second_q) begin
+          next_second = 1'b1;
+          next_probe  = probe_add(base_q, 4'(RunProbes));
+        end else begin
+          run_dead = 1'b1;
+        end
+      end
+      Right: begin
+        if (result_q && length_q == 3'(RunProbes - 1)) begin
+          run_found = 1'b1;
+        end else if (result_q) begin
+          next_probe = probe_add(probe_q, 4'd1);
+        end else begin
+          next_phase = Left;
+          next_probe = probe_add(low_q, 4'(Probes - 1));
+        end
+      end
+      default: begin
+        if (result_q) run_low = probe_q;
+        if (result_q && length_q == 3'(RunProbes - 1)) begin
+          run_found = 1'b1;
+        end else if (result_q) begin
+          next_probe = probe_add(probe_q, 4'(Probes - 1));
+        end else if (!second_q) begin
+          next_second = 1'b1;
+          next_phase  = Anchor;
+          next_probe  = probe_add(base_q, 4'(RunProbes));
+        end else begin
+          run_dead = 1'b1;
+        end
+      end
+    endcase
+  end
+
+  // Longest run of codes passing on every lane in the centre scan, modulo 28
+  logic [4:0] run_q, best_q, lead_q, best_end_q;
+  logic       broken_q;
+  logic [4:0] centre;
+  logic [5:0] wrap_run, wrap_centre;
+
+  always_comb begin
+    wrap_run    = 6'(lead_q) + 6'(run_q);
+    wrap_centre = 6'(Codes) - 6'(run_q) + (wrap_run >> 1);
     if (wrap_centre >= 6'(Codes)) wrap_centre = wrap_centre - 6'(Codes);
-    if (!broken_q[8])                   centre = 5'(Codes / 2);
-    else if (wrap_run > 6'(best_q[8]))  centre = wrap_centre[4:0];
-    else                                centre = best_end_q - (best_q[8] >> 1);
+    if (!broken_q)                   centre = 5'(Codes / 2);
+    else if (wrap_run > 6'(best_q))  centre = wrap_centre[4:0];
+    else                             centre = best_end_q - (best_q >> 1);
   end
 
   // Lowest lane of a mask, reported as the index of a failure
-  function automatic logic [3:0] lowest(input logic [7:0] mask);
-    logic [3:0] index;
-    index = '0;
-    for (int n = 7; n >= 0; n--) if (mask[n]) index = 4'(n);
-    return index;
+  function automatic logic [2:0] lowest(input logic [7:0] mask);
+    logic [2:0] lane;
+    lane = '0;
+    for (int n = 7; n >= 0; n--) if (mask[n]) lane = 3'(n);
+    return lane;
   endfunction
+
+  function automatic logic one_hot(input logic [7:0] mask);
+    return (mask != 8'd0) && ((mask & (mask - 8'd1)) == 8'd0);
+  endfunction
+
+  // A lane alone in failing a code, while no code of the level has passed yet
+  logic       suspect_new, stuck_suspected;
+  logic [2:0] suspect_lane;
+
+  assign suspect_new     = measured_q && !result_q && excluded_q == 8'd0 && !suspect_valid_q && one_hot(mask_q);
+  assign suspect_lane    = suspect_valid_q ? suspect_q : lowest(mask_q);
+  assign stuck_suspected = excluded_q == 8'd0 && !any_pass_q && !result_q && (suspect_valid_q || suspect_new)
+                           && !cleared_q[suspect_lane];
 
   // Framing words and their search
   logic [7:0][15:0] frame_word;
@@ -198,7 +264,7 @@ module train #(
   logic [7:0][3:0]  match_offset;
   logic [7:0]       found_q, seen_q;
   logic [7:0][3:0]  offset_q;
-  logic [7:0][1:0]  phase_q;
+  logic [7:0][1:0]  word_phase_q;
   logic [1:0]       word_index_q;
   logic [3:0]       frame_words_q;
   logic             marker_seen_q;
@@ -241,13 +307,13 @@ module train #(
     best_worst = 2'd3;
     for (int p = 3; p >= 0; p--) begin
       worst = 2'd0;
-      for (int n = 0; n < 8; n++) if (2'(p) - phase_q[n] > worst) worst = 2'(p) - phase_q[n];
+      for (int n = 0; n < 8; n++) if (2'(p) - word_phase_q[n] > worst) worst = 2'(p) - word_phase_q[n];
       if (worst <= best_worst) begin
         best_worst = worst;
         target     = 2'(p);
       end
     end
-    for (int n = 0; n < 8; n++) lane_delay[n] = target - phase_q[n];
+    for (int n = 0; n < 8; n++) lane_delay[n] = target - word_phase_q[n];
   end
 
   // Verify words after alignment
@@ -275,69 +341,154 @@ module train #(
     index_q <= index;
   endtask
 
-  task automatic restart_scan();
-    code_q      <= '0;
-    pi_code_o   <= '0;
-    rescan_q    <= 1'b0;
-    toggled_q   <= '0;
-    run_q       <= '0;
-    best_q      <= '0;
-    best_end_q  <= '0;
-    lead_q      <= '0;
-    fails_q     <= '0;
-    broken_q    <= '0;
-    shmoo_row_o <= '0;
-    state_q     <= CodeFlush;
-    timer_q     <= 12'(FlushClocks - 1);
+  // PRBS31 predicts each bit from bits up to two words back, so it flushes two words longer
+  task automatic measure(input logic [4:0] code);
+    pi_code_o <= code;
+    state_q   <= CodeFlush;
+    timer_q   <= prbs31_i ? 12'(FlushClocks + 1) : 12'(FlushClocks - 1);
+  endtask
+
+  // Judge a probe from an earlier measurement, or measure it
+  task automatic probe(input logic [3:0] index, input logic [13:0] passed, input logic [13:0] failed);
+    probe_q    <= index;
+    measured_q <= 1'b0;
+    if (passed[index] || failed[index]) begin
+      result_q <= passed[index];
+      state_q  <= ScanJudge;
+    end else begin
+      measure(probe_code(index));
+    end
+  endtask
+
+  task automatic start_search(input logic [3:0] base);
+    base_q          <= base;
+    phase_q         <= Anchor;
+    second_q        <= 1'b0;
+    length_q        <= '0;
+    passed_q        <= '0;
+    failed_q        <= '0;
+    any_pass_q      <= 1'b0;
+    suspect_valid_q <= 1'b0;
+    rescan_q        <= 1'b0;
+    toggled_q       <= '0;
+    probe(base, 14'd0, 14'd0);
+  endtask
+
+  task automatic record_row(input logic [27:0] row);
+    shmoo_we_o    <= 1'b1;
+    shmoo_level_o <= tx_level_o;
+    shmoo_row_o   <= row;
+  endtask
+
+  // Give up a level and raise the data level
+  task automatic next_level(input logic [27:0] row, input logic [7:0] mask);
+    record_row(row);
+    excluded_q  <= '0;
+    margin_ok_q <= 1'b0;
+    if (tx_level_o == 4'd15) begin
+      fail_with(CauseNoLevel, {1'b0, lowest(mask)});
+    end else begin
+      tx_level_o <= tx_level_o + 4'd1;
+      state_q    <= LevelSet;
+      timer_q    <= 12'(ApplyClocks);
+    end
+  endtask
+
+  // Take a code of the centre scan from the data step, or measure it
+  task automatic centre_probe(input logic [4:0] code, input logic [27:0] row, input logic [27:0] known);
+    code_q <= code;
+    if (known[code]) begin
+      result_q <= row[code];
+      state_q  <= CentreJudge;
+    end else begin
+      measure(code);
+    end
+  endtask
+
+  // Start the centre scan, keeping the codes the data step measured at this level
+  task automatic start_centre(input logic [27:0] row, input logic [27:0] known);
+    record_row(row);
+    enter_step(StepCentre);
+    row_q      <= row;
+    known_q    <= known;
+    run_q      <= '0;
+    best_q     <= '0;
+    best_end_q <= '0;
+    lead_q     <= '0;
+    broken_q   <= 1'b0;
+    centre_probe(5'd0, row, known);
   endtask
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q       <= Idle;
-      step_q        <= '0;
-      cause_q       <= '0;
-      index_q       <= '0;
-      done_q        <= 1'b0;
-      fail_q        <= 1'b0;
-      timer_q       <= '0;
-      step_clocks_q <= '0;
-      clocks_o      <= '0;
-      trained_q     <= {9{5'd16}};
-      margin_q      <= '0;
-      code_q        <= '0;
-      rescan_q      <= 1'b0;
-      toggled_q     <= '0;
-      toggles_q     <= '0;
-      toggle_seen_q <= 1'b0;
-      trim_start_o  <= 1'b0;
-      check_clear_o <= 1'b0;
-      tx_idle_o     <= 1'b1;
-      track_hold_o  <= 1'b1;
-      framing_o     <= 1'b0;
-      frame_phase_q <= '0;
-      tx_level_o    <= '0;
-      clk_level_o   <= '0;
-      pi_code_o     <= '0;
-      slip_o        <= '0;
-      delay_o       <= '0;
-      polarity_o    <= '0;
-      shmoo_we_o    <= 1'b0;
-      shmoo_level_o <= '0;
-      shmoo_row_o   <= '0;
-      run_q         <= '0;
-      best_q        <= '0;
-      best_end_q    <= '0;
-      lead_q        <= '0;
-      fails_q       <= '0;
-      broken_q      <= '0;
-      previous_q    <= '0;
-      found_q       <= '0;
-      seen_q        <= '0;
-      offset_q      <= '0;
-      phase_q       <= '0;
-      word_index_q  <= '0;
-      frame_words_q <= '0;
-      marker_seen_q <= 1'b0;
+      state_q           <= Idle;
+      step_q            <= '0;
+      cause_q           <= '0;
+      index_q           <= '0;
+      done_q            <= 1'b0;
+      fail_q            <= 1'b0;
+      timer_q           <= '0;
+      step_clocks_q     <= '0;
+      clocks_o          <= '0;
+      trained_q         <= {9{5'd16}};
+      margin_q          <= '0;
+      code_q            <= '0;
+      rescan_q          <= 1'b0;
+      toggled_q         <= '0;
+      toggles_q         <= '0;
+      toggle_seen_q     <= 1'b0;
+      trim_start_o      <= 1'b0;
+      check_clear_o     <= 1'b0;
+      tx_idle_o         <= 1'b1;
+      track_hold_o      <= 1'b1;
+      framing_o         <= 1'b0;
+      frame_phase_q     <= '0;
+      tx_level_o        <= '0;
+      clk_level_o       <= '0;
+      pi_code_o         <= '0;
+      slip_o            <= '0;
+      delay_o           <= '0;
+      polarity_o        <= '0;
+      shmoo_we_o        <= 1'b0;
+      shmoo_level_o     <= '0;
+      shmoo_row_o       <= '0;
+      excluded_q        <= '0;
+      phase_q           <= Anchor;
+      second_q          <= 1'b0;
+      base_q            <= '0;
+      probe_q           <= '0;
+      low_q             <= '0;
+      length_q          <= '0;
+      passed_q          <= '0;
+      failed_q          <= '0;
+      result_q          <= 1'b0;
+      excluded_result_q <= 1'b0;
+      measured_q        <= 1'b0;
+      mask_q            <= '0;
+      last_mask_q       <= '0;
+      any_pass_q        <= 1'b0;
+      suspect_valid_q   <= 1'b0;
+      suspect_q         <= '0;
+      cleared_q         <= '0;
+      memo_valid_q      <= 1'b0;
+      margin_first_q    <= 1'b0;
+      margin_ok_q       <= 1'b0;
+      memo_q            <= '0;
+      row_q             <= '0;
+      known_q           <= '0;
+      run_q             <= '0;
+      best_q            <= '0;
+      best_end_q        <= '0;
+      lead_q            <= '0;
+      broken_q          <= 1'b0;
+      previous_q        <= '0;
+      found_q           <= '0;
+      seen_q            <= '0;
+      offset_q          <= '0;
+      word_phase_q      <= '0;
+      word_index_q      <= '0;
+      frame_words_q     <= '0;
+      marker_seen_q     <= 1'b0;
     end else begin
       trim_start_o  <= 1'b0;
       check_clear_o <= 1'b0;
@@ -350,9 +501,10 @@ module train #(
         if (clocks_o != 16'hffff) clocks_o <= clocks_o + 16'd1;
       end
 
-      // Correct a lane that receives the inverted pattern, then rescan the level. Words
-      // already in the pipe still read inverted, so each lane flips once a scan.
-      if (step_q == StepData && (state_q == CodeFlush || state_q == CodeMeasure) && !polarity_override_i) begin
+      // Correct a lane that receives the inverted pattern, then search the level again. Words
+      // already in the pipe still read inverted, so each lane flips once a search.
+      if (step_q == StepData && (state_q == CodeFlush || state_q == CodeMeasure) && margin_q == 2'd0
+          && !polarity_override_i) begin
         for (int n = 0; n < 8; n++) begin
           if (inverted_i[n] && !toggled_q[n]) begin
             polarity_o[n] <= ~polarity_o[n];
@@ -382,7 +534,7 @@ module train #(
         slip_o       <= '0;
         delay_o      <= '0;
         polarity_o   <= polarity_override_i ? polarity_i : 8'd0;
-      end else if (busy_o && step_clocks_q >= step_limit) begin
+      end else if (busy_o && 32'(step_clocks_q) >= 32'(step_limit(step_q))) begin
         fail_with(CauseTimeout, 4'd0);
       end else begin
         unique case (state_q)
@@ -432,10 +584,9 @@ module train #(
                   clk_level_o  <= (clk_level_o > 4'd13) ? 4'd15 : clk_level_o + 4'd2;
                   track_hold_o <= 1'b0;
                 end else begin
-                  state_q    <= LevelSet;
-                  timer_q    <= 12'(ApplyClocks);
-                  tx_level_o <= (clk_level_o > 4'd2) ? clk_level_o - 4'd2 : 4'd1;
-                  enter_step(StepData);
+                  state_q      <= RetrimRun;
+                  trim_start_o <= 1'b1;
+                  enter_step(StepRetrim);
                 end
               end else if (state_q == ConfirmCount || clk_level_o == 4'd15) begin
                 fail_with(CauseNoClock, 4'd8);
@@ -447,114 +598,159 @@ module train #(
             end
           end
 
-          // Data level applied at the far die
-          LevelSet: begin
-            if (timer_q == 12'd0) restart_scan();
+          // Trim the data comparators again with the clock running and the windows clocked. The
+          // data level stays 0, so every data transmitter is idle, and the clock comparator keeps
+          // its first trim.
+          RetrimRun: begin
+            if (!trim_start_o && !trim_busy_i) begin
+              if (trim_fail_i) begin
+                fail_with(CauseRange, trim_index_i);
+              end else if (trim_done_i) begin
+                trained_q[7:0] <= trim_code_i[7:0];
+                state_q        <= LevelSet;
+                timer_q        <= 12'(ApplyClocks);
+                tx_level_o     <= (clk_level_o > 4'd2) ? clk_level_o - 4'd2 : 4'd1;
+                memo_valid_q   <= 1'b0;
+                margin_ok_q    <= 1'b0;
+                excluded_q     <= '0;
+                cleared_q      <= '0;
+                enter_step(StepData);
+              end
+            end
           end
 
-          // Scan the codes modulo 28
+          // Data level applied at the far die: check the margin at the last centre first, or search
+          LevelSet: begin
+            if (timer_q == 12'd0) begin
+              row_q <= '0;
+              if (memo_valid_q) begin
+                margin_first_q <= 1'b1;
+                margin_q       <= 2'd1;
+                measure(probe_code(memo_q));
+              end else begin
+                start_search(4'd0);
+              end
+            end
+          end
+
+          // Count errors and words on every lane after the path has flushed
           CodeFlush: begin
-            if (step_q == StepData && abort && !rescan_q) begin
-              state_q <= LevelJudge;
-            end else if (timer_q == 12'd1) begin
+            if (timer_q == 12'd1) begin
               check_clear_o <= 1'b1;
             end else if (timer_q == 12'd0) begin
               state_q <= CodeMeasure;
-              timer_q <= 12'(step_q == StepCentre ? CentreWords : ScanWords);
+              timer_q <= 12'(MeasureClocks);
             end
           end
 
           CodeMeasure: begin
-            if (timer_q == 12'd0) begin
-              if (stalled) begin
+            if (any_error || all_filled || timer_q == 12'd0) begin
+              if (!any_error && !all_filled && stalled) begin
                 fail_with(CauseNoWords, 4'd0);
-              end else if (rescan_q) begin
-                restart_scan();
               end else begin
-                for (int n = 0; n < 9; n++) begin
-                  if (sample[n]) begin
-                    run_q[n] <= run_q[n] + 5'd1;
-                    if (run_q[n] + 5'd1 > best_q[n]) begin
-                      best_q[n]     <= run_q[n] + 5'd1;
-                      if (n == 8) best_end_q <= code_q;
-                    end
-                    if (!broken_q[n]) lead_q[n] <= lead_q[n] + 5'd1;
-                  end else begin
-                    run_q[n]    <= '0;
-                    broken_q[n] <= 1'b1;
-                    fails_q[n]  <= fails_q[n] + 5'd1;
-                  end
-                end
-                shmoo_row_o[code_q] <= all_pass;
-                if (code_q == 5'(Codes - 1)) begin
-                  if (step_q == StepCentre) state_q <= CentreJudge;
-                  else                      state_q <= LevelJudge;
-                end else begin
-                  state_q   <= CodeFlush;
-                  timer_q   <= 12'(FlushClocks - 1);
-                  code_q    <= code_q + 5'd1;
-                  pi_code_o <= code_q + 5'd1;
-                end
+                result_q          <= !any_error && all_filled;
+                excluded_result_q <= excluded_passed;
+                measured_q        <= 1'b1;
+                mask_q            <= any_error ? (errored & watched) : (~filled & watched);
+                if (step_q == StepCentre)  state_q <= CentreJudge;
+                else if (margin_q != 2'd0) state_q <= MarginJudge;
+                else                       state_q <= ScanJudge;
               end
             end
           end
 
-          // Accept the level only with every lane open and the centre holding at trim +2 and -2
-          LevelJudge: begin
-            shmoo_we_o    <= 1'b1;
-            shmoo_level_o <= tx_level_o;
-            if (!abort && (&lane_open) && (!broken_q[8] || best_q[8] != 5'd0)) begin
-              pi_code_o <= centre;
-              margin_q  <= 2'd1;
-              state_q   <= MarginFlush;
-              timer_q   <= 12'(FlushClocks - 1);
-            end else if (tx_level_o == 4'd15) begin
-              // Report the lane that stopped the scan, because lanes not yet scanned also read closed
-              fail_with(CauseNoLevel, lowest(abort ? too_many_fails : ~lane_open));
+          // Follow the search from the probe just judged
+          ScanJudge: begin
+            if (rescan_q) begin
+              row_q      <= '0;
+              excluded_q <= '0;
+              start_search(base_q);
             end else begin
-              tx_level_o <= tx_level_o + 4'd1;
-              state_q    <= LevelSet;
-              timer_q    <= 12'(ApplyClocks);
-            end
-          end
+              passed_q <= passed_now;
+              failed_q <= failed_now;
+              if (excluded_q == 8'd0) row_q <= row_now;
+              if (result_q) any_pass_q <= 1'b1;
+              if (suspect_new) begin
+                suspect_valid_q <= 1'b1;
+                suspect_q       <= suspect_lane;
+              end
+              if (measured_q && !result_q) last_mask_q <= mask_q;
 
-          MarginFlush: begin
-            if (timer_q == 12'd1) begin
-              check_clear_o <= 1'b1;
-            end else if (timer_q == 12'd0) begin
-              state_q <= MarginMeasure;
-              timer_q <= 12'(MarginWords);
-            end
-          end
-
-          MarginMeasure: begin
-            if (timer_q == 12'd0) begin
-              if (stalled) begin
-                fail_with(CauseNoWords, 4'd0);
-              end else if (!all_pass) begin
-                margin_q <= '0;
-                if (tx_level_o == 4'd15) begin
-                  fail_with(CauseNoLevel, lowest(~lane_pass));
-                end else begin
-                  tx_level_o <= tx_level_o + 4'd1;
-                  state_q    <= LevelSet;
-                  timer_q    <= 12'(ApplyClocks);
-                end
-              end else if (margin_q == 2'd1) begin
-                margin_q <= 2'd2;
-                state_q  <= MarginFlush;
-                timer_q  <= 12'(FlushClocks - 1);
+              if (excluded_q != 8'd0 && result_q && measured_q && excluded_result_q) begin
+                // The lane set aside passes here too, so it is not stuck
+                cleared_q <= cleared_q | excluded_q;
+                next_level(row_q, last_mask_q);
+              end else if (run_found && excluded_q != 8'd0) begin
+                fail_with(CauseStuck, {1'b0, lowest(excluded_q)});
+              end else if (run_found && margin_ok_q) begin
+                start_centre(row_now, spread(passed_now | failed_now));
+              end else if (run_found) begin
+                margin_first_q <= 1'b0;
+                margin_q       <= 2'd1;
+                measure(probe_code(probe_add(run_low, 4'(RunProbes / 2))));
+              end else if (run_dead && stuck_suspected) begin
+                // Every other lane may pass: search again without the suspected lane
+                excluded_q <= 8'(1) << suspect_lane;
+                start_search(base_q);
+              end else if (run_dead) begin
+                next_level(row_now, (measured_q && !result_q) ? mask_q : last_mask_q);
               end else begin
-                margin_q <= '0;
-                enter_step(StepCentre);
-                restart_scan();
+                phase_q  <= next_phase;
+                second_q <= next_second;
+                low_q    <= run_low;
+                if (phase_q == Anchor) length_q <= result_q ? 3'd1 : 3'd0;
+                else if (result_q)     length_q <= length_q + 3'd1;
+                probe(next_probe, passed_now, failed_now);
               end
             end
+          end
+
+          // Margin at trim +2, then -2
+          MarginJudge: begin
+            if (!result_q) begin
+              margin_q    <= '0;
+              last_mask_q <= mask_q;
+              if (!margin_first_q) begin
+                memo_valid_q <= 1'b1;
+                memo_q       <= pi_code_o[4:1];
+              end
+              next_level(row_q, mask_q);
+            end else if (margin_q == 2'd1) begin
+              margin_q <= 2'd2;
+              measure(pi_code_o);
+            end else begin
+              margin_q <= '0;
+              if (margin_first_q) begin
+                margin_ok_q <= 1'b1;
+                start_search(memo_q);
+              end else begin
+                start_centre(row_q, spread(passed_q | failed_q));
+              end
+            end
+          end
+
+          // Full scan modulo 28 at the chosen level
+          CentreJudge: begin
+            row_q[code_q] <= result_q;
+            if (result_q) begin
+              run_q <= run_q + 5'd1;
+              if (run_q + 5'd1 > best_q) begin
+                best_q     <= run_q + 5'd1;
+                best_end_q <= code_q;
+              end
+              if (!broken_q) lead_q <= lead_q + 5'd1;
+            end else begin
+              run_q    <= '0;
+              broken_q <= 1'b1;
+            end
+            if (code_q == 5'(Codes - 1)) state_q <= CentreEnd;
+            else                         centre_probe(code_q + 5'd1, row_q, known_q);
           end
 
           // Centre both groups on the codes that pass on every lane
-          CentreJudge: begin
-            if (broken_q[8] && best_q[8] == 5'd0) begin
+          CentreEnd: begin
+            record_row(row_q);
+            if (broken_q && best_q == 5'd0) begin
               fail_with(CauseNoLevel, 4'd0);
             end else begin
               pi_code_o <= centre;
@@ -581,12 +777,12 @@ module train #(
               frame_words_q <= frame_words_q + 4'd1;
               for (int n = 0; n < 8; n++) begin
                 if (match_any[n] && !found_q[n]) begin
-                  if (seen_q[n] && offset_q[n] == match_offset[n] && phase_q[n] == word_index_q) begin
+                  if (seen_q[n] && offset_q[n] == match_offset[n] && word_phase_q[n] == word_index_q) begin
                     found_q[n] <= 1'b1;
                   end else begin
                     seen_q[n]   <= 1'b1;
                     offset_q[n] <= match_offset[n];
-                    phase_q[n]  <= word_index_q;
+                    word_phase_q[n]  <= word_index_q;
                   end
                 end
               end
@@ -597,7 +793,7 @@ module train #(
               state_q <= FrameSettle;
               timer_q <= 12'(FlushClocks - 1);
             end else if (frame_words_q == 4'd15) begin
-              fail_with(CauseFraming, lowest(~found_q));
+              fail_with(CauseFraming, {1'b0, lowest(~found_q)});
             end
           end
 
@@ -620,7 +816,7 @@ module train #(
             end else if (valid_i) begin
               frame_words_q <= frame_words_q + 4'd1;
               if (all_marker) marker_seen_q <= 1'b1;
-              if (!all_marker && !all_fill) fail_with(CauseFraming, lowest(~(is_marker | is_fill)));
+              if (!all_marker && !all_fill) fail_with(CauseFraming, {1'b0, lowest(~(is_marker | is_fill))});
             end
           end
 

@@ -6,6 +6,7 @@ module tb_offset_trim;
   logic            clk = 1'b0;
   logic            rst_n = 1'b1;
   logic            start = 1'b0;
+  logic [8:0]      mask = 9'h1ff;
   logic [8:0]      cmp = '0;
   logic [8:0][4:0] trim;
   logic            busy, done, fail;
@@ -16,6 +17,7 @@ module tb_offset_trim;
     .clk_i   (clk),
     .rst_ni  (rst_n),
     .start_i (start),
+    .mask_i  (mask),
     .cmp_i   (cmp),
     .trim_o  (trim),
     .busy_o  (busy),
@@ -28,7 +30,7 @@ module tb_offset_trim;
 
   // Comparators with 10 mV hysteresis and a 4 mV trim step at 0 V input, one word clock late; a higher
   // code raises the threshold
-  real offset_mv [9];
+  real offset_mv [9], hysteresis_mv [9];
   int  stuck [9];
   bit  changed = 1'b0;
 
@@ -39,8 +41,8 @@ module tb_offset_trim;
       v = -(offset_mv[c] + 4.0 * ($itor(trim[c]) - 16.0));
       if (stuck[c] == 1)      cmp[c] = 1'b0;
       else if (stuck[c] == 2) cmp[c] = 1'b1;
-      else if (v > 10.0)      cmp[c] = 1'b1;
-      else if (v < -10.0)     cmp[c] = 1'b0;
+      else if (v > hysteresis_mv[c])  cmp[c] = 1'b1;
+      else if (v < -hysteresis_mv[c]) cmp[c] = 1'b0;
     end
   end
 
@@ -73,8 +75,9 @@ module tb_offset_trim;
     // Offsets spread over the range, both signs
     $display("nine comparators from -48 to +48 mV");
     for (int c = 0; c < 9; c++) begin
-      offset_mv[c] = -48.0 + 12.0 * c + 0.7;
-      stuck[c] = 0;
+      offset_mv[c]     = -48.0 + 12.0 * c + 0.7;
+      hysteresis_mv[c] = 10.0;
+      stuck[c]         = 0;
     end
     run_trim();
     check(done && !fail, $sformatf("done after %0d word clocks", clocks));
@@ -107,6 +110,16 @@ module tb_offset_trim;
     run_trim();
     check(fail && !done && index == 4'd1, $sformatf("fail %0d, index %0d, never done at a rail code", fail, index));
 
+    // Both rail reads pass, but the trips fall on codes 0 and 1
+    $display("comparator 3 at +62 mV with 1 mV hysteresis, midpoint at code 0");
+    offset_mv[1]     = 0.0;
+    offset_mv[3]     = 62.0;
+    hysteresis_mv[3] = 1.0;
+    run_trim();
+    check(fail && !done && index == 4'd3, $sformatf("fail %0d, index %0d, never done at a rail code", fail, index));
+    offset_mv[3]     = 0.0;
+    hysteresis_mv[3] = 10.0;
+
     $display("clock comparator stuck high, then stuck low");
     offset_mv[1] = 0.0;
     stuck[8] = 2;
@@ -115,6 +128,26 @@ module tb_offset_trim;
     stuck[8] = 1;
     run_trim();
     check(fail && index == 4'd8, $sformatf("stuck low: fail %0d, index %0d", fail, index));
+
+    // The second pass trims the data comparators alone, while the clock comparator toggles
+    $display("data comparators alone, clock comparator stuck high");
+    stuck[8] = 2;
+    mask = 9'h0ff;
+    for (int c = 0; c < 8; c++) offset_mv[c] = 40.0 - 11.0 * c + 0.3;
+    run_trim();
+    check(done && !fail, $sformatf("done after %0d word clocks", clocks));
+    for (int c = 0; c < 8; c++) begin
+      real residual;
+      residual = offset_mv[c] + 4.0 * ($itor(trim[c]) - 16.0);
+      check(residual <= 4.0 && residual >= -4.0,
+            $sformatf("comparator %0d: offset %5.1f mV, code %0d, residual %5.1f mV", c, offset_mv[c], trim[c], residual));
+    end
+
+    $display("data comparator 6 at -80 mV, clock comparator stuck low");
+    stuck[8] = 1;
+    offset_mv[6] = -80.0;
+    run_trim();
+    check(fail && !done && index == 4'd6, $sformatf("fail %0d, index %0d", fail, index));
 
     $display("failures = %0d", failures);
     $finish;

@@ -3,6 +3,8 @@
 
 module tb_regs;
 
+  import slice_pkg::*;
+
   logic             clk = 1'b0;
   logic             rst_n = 1'b1;
   logic             bus_we = 1'b0, bus_re = 1'b0;
@@ -108,45 +110,45 @@ module tb_regs;
     #1500 rst_n = 1'b1;
 
     $display("reset values");
-    expect_reg(6'h00, 16'h000c, "ctrl");
-    expect_reg(6'h04, 16'h0010, "trim_clk");
-    expect_reg(6'h0b, 16'h0010, "trim_data3");
+    expect_reg(AddrCtrl, 16'h000c, "ctrl");
+    expect_reg(AddrTrimClk, 16'h0010, "trim_clk");
+    expect_reg(AddrTrimData + 6'd3, 16'h0010, "trim_data3");
     check(tx_idle && track_hold, "transmitters idle and windows held after reset");
 
     $display("write and read back");
-    write_reg(6'h00, 16'h0012);
-    expect_reg(6'h00, 16'h0012, "ctrl");
+    write_reg(AddrCtrl, 16'h0012);
+    expect_reg(AddrCtrl, 16'h0012, "ctrl");
     check(prbs31 && !tx_idle && !track_hold && polarity_override, "ctrl fields reach their outputs");
-    write_reg(6'h01, 16'h0007); expect_reg(6'h01, 16'h0007, "tx_level");
-    write_reg(6'h02, 16'h000c); expect_reg(6'h02, 16'h000c, "clk_level");
-    write_reg(6'h03, 16'h001b); expect_reg(6'h03, 16'h001b, "pi_code");
-    write_reg(6'h04, 16'h0003); expect_reg(6'h04, 16'h0003, "trim_clk");
+    write_reg(AddrTxLevel, 16'h0007); expect_reg(AddrTxLevel, 16'h0007, "tx_level");
+    write_reg(AddrClkLevel, 16'h000c); expect_reg(AddrClkLevel, 16'h000c, "clk_level");
+    write_reg(AddrPiCode, 16'h001b); expect_reg(AddrPiCode, 16'h001b, "pi_code");
+    write_reg(AddrTrimClk, 16'h0003); expect_reg(AddrTrimClk, 16'h0003, "trim_clk");
     for (int n = 0; n < 8; n++) begin
-      write_reg(6'h08 + 6'(n), 16'(n + 20));
-      write_reg(6'h10 + 6'(n), 16'h0100 * (n % 2) + 16'h0010 * (n % 4) + 16'(n));
+      write_reg(AddrTrimData + 6'(n), 16'(n + 20));
+      write_reg(AddrSlip + 6'(n), 16'h0100 * (n % 2) + 16'h0010 * (n % 4) + 16'(n));
     end
     for (int n = 0; n < 8; n++) begin
-      expect_reg(6'h08 + 6'(n), 16'(n + 20), $sformatf("trim_data%0d", n));
-      expect_reg(6'h10 + 6'(n), 16'h0100 * (n % 2) + 16'h0010 * (n % 4) + 16'(n), $sformatf("slip%0d", n));
+      expect_reg(AddrTrimData + 6'(n), 16'(n + 20), $sformatf("trim_data%0d", n));
+      expect_reg(AddrSlip + 6'(n), 16'h0100 * (n % 2) + 16'h0010 * (n % 4) + 16'(n), $sformatf("slip%0d", n));
     end
     check(tx_level == 4'd7 && clk_level == 4'd12 && pi_code == 5'd27 && trim[8] == 5'd3 && trim[5] == 5'd25,
           "settings reach their outputs");
     check(slip[6] == 4'd6 && delay[6] == 2'd2 && polarity == 8'haa, "slip, delay and polarity reach their outputs");
 
     $display("read-only registers");
-    expect_reg(6'h05, 16'ha5c0, "status");
-    expect_reg(6'h06, 16'd2345, "clocks");
+    expect_reg(AddrStatus, 16'ha5c0, "status");
+    expect_reg(AddrClocks, 16'd2345, "clocks");
     for (int n = 0; n < 8; n++) begin
-      expect_reg(6'h20 + 6'(n), 16'h0e00 + 16'(n), $sformatf("errors%0d", n));
-      expect_reg(6'h28 + 6'(n), 16'h0a00 + 16'(n), $sformatf("words%0d", n));
+      expect_reg(AddrErrors + 6'(n), 16'h0e00 + 16'(n), $sformatf("errors%0d", n));
+      expect_reg(AddrWords + 6'(n), 16'h0a00 + 16'(n), $sformatf("words%0d", n));
     end
-    write_reg(6'h05, 16'hffff);
-    expect_reg(6'h05, 16'ha5c0, "status after a write");
+    write_reg(AddrStatus, 16'hffff);
+    expect_reg(AddrStatus, 16'ha5c0, "status after a write");
     expect_reg(6'h3f, 16'h0000, "unused");
 
     $display("start and clear pulses");
     fork
-      write_reg(6'h00, 16'h0021);
+      write_reg(AddrCtrl, 16'h0021);
       begin
         int starts, clears;
         starts = 0; clears = 0;
@@ -159,16 +161,16 @@ module tb_regs;
         check(starts == 1 && clears == 1, $sformatf("one start and one clear pulse (%0d, %0d)", starts, clears));
       end
     join
-    expect_reg(6'h00, 16'h0000, "ctrl, pulses not stored");
+    expect_reg(AddrCtrl, 16'h0000, "ctrl, pulses not stored");
 
     $display("training owns the settings while busy");
     @(negedge clk) busy = 1'b1;
-    write_reg(6'h01, 16'h0003);
+    write_reg(AddrTxLevel, 16'h0003);
     @(negedge clk);
     check(tx_level == 4'd9 && clk_level == 4'd11 && pi_code == 5'd21 && trim[2] == 5'd7 && slip[4] == 4'd5
           && delay[1] == 2'd2 && polarity == 8'h5a && !tx_idle && !track_hold, "training values on the outputs");
     @(negedge clk) busy = 1'b0;
-    expect_reg(6'h01, 16'h0009, "tx_level after training");
+    expect_reg(AddrTxLevel, 16'h0009, "tx_level after training");
 
     $display("shmoo record");
     @(negedge clk);
@@ -177,13 +179,13 @@ module tb_regs;
     shmoo_level = 4'd9; shmoo_row = 28'h0ff_f000;
     @(negedge clk);
     shmoo_we = 1'b0;
-    expect_reg(6'h19, 16'h0240, "shmoo_tried");
-    write_reg(6'h07, 16'h0006); expect_reg(6'h18, 16'h1234, "shmoo level 6, codes 0-15");
-    write_reg(6'h07, 16'h0016); expect_reg(6'h18, 16'h0bcd, "shmoo level 6, codes 16-27");
-    write_reg(6'h07, 16'h0019); expect_reg(6'h18, 16'h00ff, "shmoo level 9, codes 16-27");
-    write_reg(6'h07, 16'h0007); expect_reg(6'h18, 16'h0000, "shmoo level 7, not tried");
-    write_reg(6'h00, 16'h0001);
-    expect_reg(6'h19, 16'h0000, "shmoo_tried cleared by start");
+    expect_reg(AddrShmooTried, 16'h0240, "shmoo_tried");
+    write_reg(AddrShmooSel, 16'h0006); expect_reg(AddrShmoo, 16'h1234, "shmoo level 6, codes 0-15");
+    write_reg(AddrShmooSel, 16'h0016); expect_reg(AddrShmoo, 16'h0bcd, "shmoo level 6, codes 16-27");
+    write_reg(AddrShmooSel, 16'h0019); expect_reg(AddrShmoo, 16'h00ff, "shmoo level 9, codes 16-27");
+    write_reg(AddrShmooSel, 16'h0007); expect_reg(AddrShmoo, 16'h0000, "shmoo level 7, not tried");
+    write_reg(AddrCtrl, 16'h0001);
+    expect_reg(AddrShmooTried, 16'h0000, "shmoo_tried cleared by start");
 
     $display("failures = %0d", failures);
     $finish;

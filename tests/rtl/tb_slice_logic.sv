@@ -3,6 +3,8 @@
 
 module tb_slice_logic;
 
+  import slice_pkg::*;
+
   localparam int Sideband = 16;
 
   logic             clk = 1'b0;
@@ -48,8 +50,8 @@ module tb_slice_logic;
   always #1000 clk = ~clk;
 
   // Link conditions of each case
-  real    offset_mv [9];
-  int     clock_need, data_need [8], eye_centre [8], eye_half [8];
+  real    offset_mv [9], retrim_mv [9];
+  int     clock_need, data_need [8], eye_centre [8], eye_half [8], margin_levels;
   int     stuck [8];
   bit     face_down, clock_absent;
   int     skew_bits [8];
@@ -87,14 +89,18 @@ module tb_slice_logic;
   end
 
   // Comparators with 10 mV hysteresis and a 4 mV trim step, input at 0 V; a higher code raises the
-  // threshold
+  // threshold. Clocking the windows adds retrim_mv to the offset.
   bit link_changed = 1'b0;
 
-  always @(trim or link_changed) begin
+  function automatic real offset_now(int c);
+    return offset_mv[c] + (track_hold ? 0.0 : retrim_mv[c]);
+  endfunction
+
+  always @(trim or track_hold or link_changed) begin
     #100;
     for (int c = 0; c < 9; c++) begin
       real v;
-      v = -(offset_mv[c] + 4.0 * ($itor(trim[c]) - 16.0));
+      v = -(offset_now(c) + 4.0 * ($itor(trim[c]) - 16.0));
       if (v > 10.0) cmp[c] = 1'b1;
       else if (v < -10.0) cmp[c] = 1'b0;
     end
@@ -130,9 +136,9 @@ module tb_slice_logic;
 
   function automatic bit lane_good(int n);
     int ideal, shift, need;
-    ideal = 16 - $rtoi(offset_mv[n] / 4.0);
+    ideal = 16 - $rtoi(offset_now(n) / 4.0);
     shift = int'(trim[n]) - ideal;
-    need  = data_need[n] + ((shift >= 2 || shift <= -2) ? 1 : 0);
+    need  = data_need[n] + ((shift >= 2 || shift <= -2) ? margin_levels : 0);
     return (int'(applied_level) >= need)
            && (code_distance(int'(pi_code), eye_centre[n]) <= eye_half[n] + int'(applied_level) - need);
   endfunction
@@ -198,8 +204,12 @@ module tb_slice_logic;
   // Set up a nominal link
   task automatic nominal(input int seed);
     int divider;
-    for (int c = 0; c < 9; c++) offset_mv[c] = $itor((seed * 13 + c * 7) % 41) - 20.0;
-    clock_need   = 5;
+    for (int c = 0; c < 9; c++) begin
+      offset_mv[c] = $itor((seed * 13 + c * 7) % 41) - 20.0;
+      retrim_mv[c] = 0.0;
+    end
+    clock_need    = 5;
+    margin_levels = 1;
     for (int n = 0; n < 8; n++) begin
       data_need[n]  = 6;
       eye_centre[n] = 26 + (n % 2);
@@ -218,6 +228,18 @@ module tb_slice_logic;
   int nominal_seeds [3] = '{1, 38, 5};
   int step_clocks [8];
   int train_clocks;
+  int stall_step;
+  bit stall_forced;
+  bit prbs31_mode = 1'b0;
+
+  // Hold the training at one step, so that it can only time out
+  always @(posedge clk) begin
+    if (stall_step != 0 && int'(status[13:11]) == stall_step && !stall_forced) begin
+      stall_forced = 1'b1;
+      if (stall_step == int'(StepRetrim)) force u_dut.u_offset_trim.state_q = u_dut.u_offset_trim.UpReset;
+      else                                force u_dut.u_train.timer_q = 12'd5;
+    end
+  end
 
   task automatic run_training();
     logic [2:0] last_step;
@@ -231,7 +253,8 @@ module tb_slice_logic;
     repeat (3) @(posedge clk);
     #1300 rst_n = 1'b1;
     repeat (4) @(posedge clk);
-    write_reg(6'h00, 16'h0001 | 16'h000c);
+    clear_monitors();
+    write_reg(AddrCtrl, 16'h0001 | 16'h000c | (prbs31_mode ? 16'h0002 : 16'h0000));
     start_cycle = cycle;
     step_start  = cycle;
     last_step   = 3'd0;
@@ -246,10 +269,95 @@ module tb_slice_logic;
     end
     step_clocks[last_step] = int'(cycle - step_start);
     train_clocks = int'(cycle - start_cycle);
+    if (stall_forced) begin
+      release u_dut.u_offset_trim.state_q;
+      release u_dut.u_train.timer_q;
+    end
+    stall_step   = 0;
+    stall_forced = 1'b0;
     $display("  status %h (done %0d fail %0d step %0d cause %0d index %0d) after %0d word clocks",
              status, status[15], status[14], status[13:11], status[10:8], status[7:4], train_clocks);
-    $display("  clocks per step: trim %0d, clock %0d, data %0d, centre %0d, framing %0d",
-             step_clocks[1], step_clocks[2], step_clocks[3], step_clocks[4], step_clocks[5]);
+    $display("  clocks per step: trim %0d, clock %0d, retrim %0d, data %0d, centre %0d, framing %0d",
+             step_clocks[StepTrim], step_clocks[StepClock], step_clocks[StepRetrim], step_clocks[StepData],
+             step_clocks[StepCentre], step_clocks[StepFraming]);
+    report_levels();
+  endtask
+
+  // Measurements of the data and centre steps, seen from the training's own state
+  string       state_name, previous_name;
+  int          measure_clocks, longest_fail, fail_codes, short_passes, fewest_words;
+  int          level_clocks [16], first_margin [16], first_code [16], margin_code [16];
+  bit          level_seen [16];
+  logic [3:0]  level_now;
+  int          level_start;
+
+  task automatic clear_monitors();
+    longest_fail = 0;
+    fail_codes   = 0;
+    short_passes = 0;
+    fewest_words = 1 << 20;
+    level_start  = -1;
+    for (int l = 0; l < 16; l++) begin
+      level_clocks[l] = 0;
+      level_seen[l]   = 1'b0;
+      first_margin[l] = -1;
+      first_code[l]   = -1;
+      margin_code[l]  = -1;
+    end
+  endtask
+
+  int words_before;
+
+  always @(negedge clk) begin
+    int words_min;
+    previous_name = state_name;
+    state_name    = u_dut.u_train.state_q.name();
+    words_min = 1 << 20;
+    for (int n = 0; n < 8; n++) if (!u_dut.u_train.excluded_q[n] && int'(u_dut.words[n]) < words_min) words_min = int'(u_dut.words[n]);
+
+    // Words and clocks of each code measured
+    if (state_name == "CodeMeasure") measure_clocks++;
+    if (previous_name == "CodeMeasure" && state_name != "CodeMeasure" && state_name != "Idle") begin
+      if (u_dut.u_train.result_q) begin
+        if (words_before < 16) short_passes++;
+        if (words_before < fewest_words) fewest_words = words_before;
+      end else begin
+        fail_codes++;
+        if (measure_clocks > longest_fail) longest_fail = measure_clocks;
+      end
+    end
+    if (state_name != "CodeMeasure") measure_clocks = 0;
+    words_before = words_min;
+
+    // What each data level measures first, and its cost
+    if (int'(status[13:11]) == int'(StepData) && !status[14] && tx_level != 4'd0) begin
+      if (!level_seen[tx_level] || level_now != tx_level) begin
+        if (level_start >= 0) level_clocks[level_now] = int'(cycle) - level_start;
+        level_start = int'(cycle);
+        level_now   = tx_level;
+        level_seen[tx_level] = 1'b1;
+      end
+      if (previous_name != "CodeFlush" && state_name == "CodeFlush") begin
+        if (first_code[tx_level] < 0) begin
+          first_code[tx_level]   = int'(u_dut.u_train.pi_code_o);
+          first_margin[tx_level] = int'(u_dut.u_train.margin_q);
+        end
+        if (u_dut.u_train.margin_q != 2'd0) margin_code[tx_level] = int'(u_dut.u_train.pi_code_o);
+      end
+    end else if (level_start >= 0) begin
+      level_clocks[level_now] = int'(cycle) - level_start;
+      level_start = -1;
+    end
+  end
+
+  task automatic report_levels();
+    string line;
+    line = "";
+    for (int l = 0; l < 16; l++) if (level_seen[l]) line = {line, $sformatf(" %0d:%0d", l, level_clocks[l])};
+    $display("  data levels and their word clocks:%s", line);
+    $display("  codes failed %0d, longest failing count %0d clocks, fewest words at a pass %0d",
+             fail_codes, longest_fail, fewest_words);
+    check(short_passes == 0, $sformatf("every code passed on at least 256 bits a lane (%0d short)", short_passes));
   endtask
 
   // Received words must equal those sent, at one latency on every lane
@@ -283,34 +391,48 @@ module tb_slice_logic;
                                                   latency, matched));
   endtask
 
-  task automatic expect_pass(input string name);
+  task automatic expect_pass(input string name, input int level);
     logic [15:0] value;
     check(status[15] && !status[14], $sformatf("%s: training done", name));
     check(train_clocks <= 4000, $sformatf("%s: %0d word clocks, within 4,000", name, train_clocks));
-    check(int'(tx_level) == data_need[0] + 1, $sformatf("%s: data level %0d", name, tx_level));
+    check(int'(tx_level) == level, $sformatf("%s: data level %0d", name, tx_level));
     check(int'(clk_level) == clock_need + 2, $sformatf("%s: clock level %0d", name, clk_level));
     check(code_distance(int'(pi_code), 26) <= 1, $sformatf("%s: code %0d centred on the eye", name, pi_code));
-    read_reg(6'h06, value);
+    for (int s = 1; s <= 6; s++) begin
+      check(step_clocks[s] <= step_limit(3'(s)),
+            $sformatf("%s: step %0d took %0d word clocks, limit %0d", name, s, step_clocks[s], step_limit(3'(s))));
+    end
+    read_reg(AddrClocks, value);
     check(int'(value) == train_clocks || int'(value) + 1 == train_clocks || int'(value) == train_clocks + 1,
           $sformatf("%s: clocks register reads %0d", name, value));
     check_words();
   endtask
 
-  task automatic expect_fail(input string name, input int step, input int cause, input int index);
-    check(!status[15] && status[14] && int'(status[13:11]) == step
+  task automatic expect_fail(input string name, input logic [2:0] step, input int cause, input int index);
+    check(!status[15] && status[14] && status[13:11] == step
           && (cause < 0 || int'(status[10:8]) == cause) && (index < 0 || int'(status[7:4]) == index),
-          $sformatf("%s: fails in step %0d (status %h)", name, step, status));
+          $sformatf("%s: fails in step %0d, cause %0d, index %0d (status %h)", name, step, cause, index, status));
   endtask
 
+  // Trim codes expected from the offsets, before and after the windows are clocked
+  function automatic bit trimmed(int c, real offset);
+    real residual;
+    residual = offset + 4.0 * ($itor(trim[c]) - 16.0);
+    return residual <= 4.0 && residual >= -4.0;
+  endfunction
+
   initial begin
-    logic [15:0] value;
+    logic [15:0] value, low, high;
     int worst [8];
     int worst_total;
+    bit shifted;
     for (int i = 0; i < Sideband; i++) begin
       word_line[i] = '0; level_line[i] = '0; clock_line[i] = '0; idle_line[i] = 1'b1;
     end
     for (int s = 0; s < 8; s++) worst[s] = 0;
-    worst_total = 0;
+    worst_total  = 0;
+    stall_step   = 0;
+    stall_forced = 1'b0;
 
     // Seed 38 puts group B across a word boundary from group A, so it needs a word delay
     foreach (nominal_seeds[i]) begin
@@ -319,28 +441,54 @@ module tb_slice_logic;
       $display("nominal link, seed %0d", seed);
       nominal(seed);
       run_training();
-      expect_pass("nominal");
+      expect_pass("nominal", data_need[0] + 1);
+      check(longest_fail <= 3 && fail_codes > 0,
+            $sformatf("a code is left on its first error (%0d codes failed, at most %0d clocks counted)",
+                      fail_codes, longest_fail));
+      check(first_margin[tx_level] == 1 && first_code[tx_level] == margin_code[tx_level - 1],
+            $sformatf("level %0d first checks the margin at code %0d, where level %0d failed it (margin %0d, code %0d)",
+                      tx_level, margin_code[tx_level - 1], tx_level - 1, first_margin[tx_level], first_code[tx_level]));
+      check(level_clocks[data_need[0] - 1] <= 60, $sformatf("a closed level costs %0d word clocks",
+                                                             level_clocks[data_need[0] - 1]));
       for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
       if (train_clocks > worst_total) worst_total = train_clocks;
     end
 
     $display("shmoo record of the last run");
     for (int level = 5; level <= 7; level++) begin
-      logic [15:0] low, high;
-      write_reg(6'h07, 16'(level));
-      read_reg(6'h18, low);
-      write_reg(6'h07, 16'(level) | 16'h10);
-      read_reg(6'h18, high);
+      write_reg(AddrShmooSel, 16'(level));
+      read_reg(AddrShmoo, low);
+      write_reg(AddrShmooSel, 16'(level) | 16'h10);
+      read_reg(AddrShmoo, high);
       $display("  level %0d codes %b_%b", level, high[11:0], low);
     end
-    read_reg(6'h19, value);
+    read_reg(AddrShmooTried, value);
     check(value == 16'h00e0, $sformatf("levels 5 to 7 tried (%h)", value));
+    write_reg(AddrShmooSel, 16'd6);
+    read_reg(AddrShmoo, low);
+    write_reg(AddrShmooSel, 16'd6 | 16'h10);
+    read_reg(AddrShmoo, high);
+    check(({high[11:0], low} & 28'haaaaaaa) == 28'd0 && $countones({high[11:0], low}) >= 7,
+          $sformatf("level 6 row holds even codes only, at least 7 (%b_%b)", high[11:0], low));
+    write_reg(AddrShmooSel, 16'd7);
+    read_reg(AddrShmoo, low);
+    write_reg(AddrShmooSel, 16'd7 | 16'h10);
+    read_reg(AddrShmoo, high);
+    check({high[11:0], low} == 28'hffc00ff, $sformatf("level 7 row is the full eye, codes 18 to 7 (%b_%b)",
+                                                      high[11:0], low));
+
+    $display("nominal link on PRBS31");
+    nominal(26);
+    prbs31_mode = 1'b1;
+    run_training();
+    expect_pass("PRBS31", data_need[0] + 1);
+    prbs31_mode = 1'b0;
 
     $display("face-down die");
     nominal(11);
     face_down = 1'b1;
     run_training();
-    expect_pass("face-down");
+    expect_pass("face-down", data_need[0] + 1);
     check(u_dut.polarity == 8'hff, "every lane's polarity bit set");
 
     $display("clock lane needing level 13");
@@ -348,66 +496,136 @@ module tb_slice_logic;
     clock_need = 13;
     for (int n = 0; n < 8; n++) data_need[n] = 14;
     run_training();
-    expect_pass("late clock");
+    expect_pass("late clock", 15);
     for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
     if (train_clocks > worst_total) worst_total = train_clocks;
+
+    $display("data step from level 1, eye open from level 14, margin from level 15");
+    nominal(20);
+    clock_need = 1;
+    for (int n = 0; n < 8; n++) data_need[n] = 14;
+    run_training();
+    expect_pass("level 1 to 15", 15);
+    check(level_seen[1] && step_clocks[StepData] <= DataLimit,
+          $sformatf("data step from level 1 took %0d word clocks", step_clocks[StepData]));
+    for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
+    if (train_clocks > worst_total) worst_total = train_clocks;
+
+    $display("data step from level 1, eye and margin only at level 15");
+    nominal(21);
+    clock_need    = 1;
+    margin_levels = 0;
+    for (int n = 0; n < 8; n++) data_need[n] = 15;
+    run_training();
+    expect_pass("level 15 only", 15);
+    check(level_seen[1] && step_clocks[StepData] <= DataLimit,
+          $sformatf("data step from level 1 took %0d word clocks", step_clocks[StepData]));
+    for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
+    if (train_clocks > worst_total) worst_total = train_clocks;
+
+    // Clocking the windows moves every data offset by two or three trim steps
+    $display("offsets that move once the windows are clocked");
+    nominal(22);
+    for (int c = 0; c < 9; c++) retrim_mv[c] = (c % 2 == 0) ? 10.0 : -11.0;
+    run_training();
+    expect_pass("retrim", data_need[0] + 1);
+    shifted = 1'b1;
+    for (int n = 0; n < 8; n++) shifted &= trimmed(n, offset_mv[n] + retrim_mv[n]);
+    check(shifted, "every data comparator trimmed with the windows clocked");
+    check(trimmed(8, offset_mv[8]), $sformatf("clock comparator keeps its first trim (code %0d)", trim[8]));
+
+    $display("data comparator 4 beyond the trim range once the windows are clocked");
+    nominal(23);
+    retrim_mv[4] = 90.0;
+    run_training();
+    expect_fail("retrim +90 mV", StepRetrim, int'(CauseRange), 4);
 
     $display("comparator 3 beyond the trim range");
     nominal(13);
     offset_mv[3] = 90.0;
     link_changed = ~link_changed;
     run_training();
-    expect_fail("offset +90 mV", 1, 1, 3);
+    expect_fail("offset +90 mV", StepTrim, int'(CauseRange), 3);
 
     $display("clock comparator beyond the trim range");
     nominal(14);
     offset_mv[8] = -90.0;
     link_changed = ~link_changed;
     run_training();
-    expect_fail("offset -90 mV", 1, 1, 8);
+    expect_fail("offset -90 mV", StepTrim, int'(CauseRange), 8);
 
     $display("clock that never starts");
     nominal(15);
     clock_absent = 1'b1;
     run_training();
-    expect_fail("clock absent", 2, 3, 8);
+    expect_fail("clock absent", StepClock, int'(CauseNoClock), 8);
 
     $display("lane 2 stuck low");
     nominal(16);
     stuck[2] = 1;
     run_training();
-    expect_fail("stuck low", 3, -1, -1);
-    check(int'(status[10:8]) == 2 || int'(status[10:8]) == 5, "cause time-out or no level");
-    check(tx_level > 4'(data_need[0] + 1), $sformatf("level raised past the good one (%0d)", tx_level));
-
-    // Start the data step at level 13, so that the scan of level 15 is cut short by lane 2
-    $display("lane 2 stuck low with the data step ending at level 15");
-    nominal(19);
-    clock_need = 13;
-    for (int n = 0; n < 8; n++) data_need[n] = 14;
-    stuck[2] = 1;
-    run_training();
-    expect_fail("stuck low at level 15", 3, 5, 2);
-    check(tx_level == 4'd15, $sformatf("last level tried %0d", tx_level));
+    expect_fail("stuck low", StepData, int'(CauseStuck), 2);
+    check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
 
     $display("lane 5 stuck high");
     nominal(17);
     stuck[5] = 2;
     run_training();
-    expect_fail("stuck high", 3, -1, -1);
-    check(int'(status[10:8]) == 2 || int'(status[10:8]) == 5, "cause time-out or no level");
-    check(tx_level > 4'(data_need[0] + 1), $sformatf("level raised past the good one (%0d)", tx_level));
+    expect_fail("stuck high", StepData, int'(CauseStuck), 5);
+    check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
 
+    $display("lane 2 stuck low, clock lane needing level 13");
+    nominal(19);
+    clock_need = 13;
+    for (int n = 0; n < 8; n++) data_need[n] = 14;
+    stuck[2] = 1;
+    run_training();
+    expect_fail("stuck low at level 14", StepData, int'(CauseStuck), 2);
+
+    $display("no level opens the eye");
+    nominal(24);
+    for (int n = 0; n < 8; n++) data_need[n] = 16;
+    data_need[6] = 15;
+    run_training();
+    expect_fail("eye never open", StepData, int'(CauseNoLevel), 0);
+    check(tx_level == 4'd15 && step_clocks[StepData] <= DataLimit,
+          $sformatf("every level tried to 15 in %0d word clocks", step_clocks[StepData]));
+
+    // Lane 6's eye is centred on code 0, so its 13 codes hold 7 even codes
     $display("lane 6 opens 9, 11 and 13 codes at levels 6, 7 and 8");
     nominal(18);
     eye_half[6] = 4;
-    eye_centre[6] = 1;
+    eye_centre[6] = 0;
     run_training();
     check(status[15] && !status[14], "narrow eye: training done");
     check(tx_level == 4'd8, $sformatf("narrow eye: level %0d, the first with 13 codes", tx_level));
 
-    $display("worst clocks per step over the passing runs: trim %0d, clock %0d, data %0d, centre %0d, framing %0d, total %0d",
-             worst[1], worst[2], worst[3], worst[4], worst[5], worst_total);
+    // Every code passes at the chosen level, the costliest centre scan, on PRBS31's longer flush
+    $display("eye open at every code, PRBS31");
+    nominal(25);
+    prbs31_mode = 1'b1;
+    for (int n = 0; n < 8; n++) eye_half[n] = 13;
+    run_training();
+    prbs31_mode = 1'b0;
+    check(status[15] && !status[14], "wide eye: training done");
+    check(step_clocks[StepCentre] <= CentreLimit,
+          $sformatf("wide eye: centre step took %0d word clocks, limit %0d", step_clocks[StepCentre], CentreLimit));
+    for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
+    if (train_clocks > worst_total) worst_total = train_clocks;
+
+    $display("every step held until its time-out");
+    for (int s = 1; s <= 6; s++) begin
+      nominal(30 + s);
+      stall_step = s;
+      run_training();
+      expect_fail($sformatf("step %0d held", s), 3'(s), int'(CauseTimeout), 0);
+      check(step_clocks[s] >= step_limit(3'(s)) && step_clocks[s] <= step_limit(3'(s)) + 2,
+            $sformatf("step %0d timed out after %0d word clocks, limit %0d", s, step_clocks[s], step_limit(3'(s))));
+    end
+
+    $display("worst clocks per step over the passing runs: trim %0d, clock %0d, retrim %0d, data %0d, centre %0d, framing %0d, total %0d",
+             worst[StepTrim], worst[StepClock], worst[StepRetrim], worst[StepData], worst[StepCentre],
+             worst[StepFraming], worst_total);
     $display("failures = %0d", failures);
     $finish;
   end
