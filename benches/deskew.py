@@ -20,8 +20,8 @@ PERIOD = 250e-12
 CODES = 32
 GROUP_B = SLICES
 SEEDS = (1, 2, 3, 4, 5)
-# Simulations run side by side; DESKEW_JOBS lowers it where several bench points share the cores
-JOBS = int(os.environ.get("DESKEW_JOBS", "2"))
+# Run one simulation at a time, because signoff gives each bench point one core
+JOBS = 1
 # Hold each code three periods and judge it by the first output edge 450 ps after the change. An earlier
 # edge can carry a mixer crossing from before the code settled, which showed as false steps of 3 to 5 ps.
 SETTLE = 2.5e-9
@@ -189,7 +189,7 @@ def load_lines(pins):
     for net in PINS:
         farads = SAMPLERS_PER_BUFFER * pins["rx_samp"]
         if net in ("cka", "ckb"):
-            farads += pins["clk_div2"] + pins.get("clk_window", 0.0)
+            farads += pins["clk_div2"] + pins["clk_window"]
         lines.append(f"cload_{net} {net} 0 {farads:.4e}")
     return "\n".join(lines)
 
@@ -209,7 +209,7 @@ def pin_capacitance(table, vdd):
     values = {}
     for name, column in LOADS.items():
         if column not in table:
-            continue
+            raise DeskewError(f"the load run wrote no {column}")
         current = table[column]
         charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
         estimates = []
@@ -284,18 +284,23 @@ def windows():
 
 
 def run_loads(header, netlist, folder, vdd):
-    """Clock pin capacitance of each load cell in the netlist; the window cell only where it is listed."""
-    window = re.search(r"(?im)^\.subckt\s+clk_window\s", netlist.read_text()) is not None
-    currents = [column for name, column in LOADS.items() if window or name != "clk_window"]
+    """Clock pin capacitance of each load cell, which the netlist must all define."""
+    text = netlist.read_text()
+    missing = [name for name in list(LOADS) + ["clk_buf"]
+               if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
+    if missing:
+        raise DeskewError(f"{netlist} defines no {', '.join(missing)}, whose clock pins load the buffers")
+    currents = list(LOADS.values())
     waves = folder / "loads.txt"
     deck = LOAD_DECK.format(header=header, netlist=netlist, edge=INPUT_EDGE, high=PERIOD / 2 - INPUT_EDGE,
                             period=PERIOD, ohms=SOURCE_OHMS, waves=waves.name, currents=" ".join(currents),
-                            window=WINDOW_CELL if window else "")
+                            window=WINDOW_CELL)
     ngspice.run(deck, folder, "loads")
     table = measure.read_table(waves, ["v(ck)"] + currents)
     pins = pin_capacitance(table, vdd)
-    if not window:
-        print("deskew: clk_window is not in the netlist, so its load is left out", flush=True)
+    missing = [name for name in LOADS if name not in pins]
+    if missing:
+        raise DeskewError(f"no clock pin capacitance of {', '.join(missing)}")
     return pins
 
 

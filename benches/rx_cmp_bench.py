@@ -5,7 +5,6 @@ import concurrent.futures
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from lane import ngspice  # noqa: E402
 from lane.measure import MeasureError, crossings, read_table  # noqa: E402
 from lane.mismatch import with_mismatch  # noqa: E402
 
@@ -197,12 +197,12 @@ def doublet_edges(log):
 class Bench:
     """Runs the decks of one corner in one folder."""
 
-    def __init__(self, corner, workdir, netlist, jobs):
+    def __init__(self, corner, workdir, netlist, jobs=1, header=None):
         self.corner = corner
-        self.workdir = workdir
+        self.workdir = Path(workdir)
         self.netlist = netlist
         self.jobs = jobs
-        self.header = ROOT / "build" / "corners" / f"{corner}.spice"
+        self.header = Path(header) if header else ROOT / "build" / "corners" / f"{corner}.spice"
         if not self.header.is_file():
             raise BenchError(f"no corner header {self.header}; run make all or make crossed")
         match = re.search(r"\bvdd=([0-9.]+)", self.header.read_text())
@@ -210,23 +210,31 @@ class Bench:
             raise BenchError(f"{self.header}: no vdd parameter")
         self.vdd = float(match.group(1))
         self.count = 0
+        self.part = "comparator"
 
     def deck(self, template, netlist=None):
-        """Deck text pointed at this corner and netlist with absolute includes."""
+        """Deck text pointed at this corner and netlist with absolute includes.
+
+        A cell that the netlist already defines (signoff's netlist holds every leaf cell) loses its own include.
+        """
+        netlist = Path(netlist or self.netlist)
+        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text()))
         text = replace_once(template.read_text(), "build/corners/tt.spice", str(self.header))
-        text = replace_once(text, ".include build/netlist/rx_cmp.spice", f".include {netlist or self.netlist}")
+        text = replace_once(text, ".include build/netlist/rx_cmp.spice", f".include {netlist}")
+        for cell in re.findall(r"(?m)^\.include build/netlist/(\w+)\.spice$", text):
+            if cell in defined:
+                text = text.replace(f".include build/netlist/{cell}.spice\n", "")
         return text.replace(".include build/", f".include {ROOT}/build/")
 
     def run(self, name, text):
         """Run one deck and return its log."""
-        path = self.workdir / f"{name}.sp"
-        path.write_text(text)
-        env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "build" / "corners"))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir, capture_output=True, text=True,
-                              env=env)
-        log = done.stdout + done.stderr
-        (self.workdir / f"{name}.log").write_text(log)
-        if done.returncode or FAILURE.search(log):
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            os.environ["SPICE_USERINIT_DIR"] = str(ROOT / "build" / "corners")
+        try:
+            log = ngspice.run(text, self.workdir, name, part=self.part)
+        except ngspice.SimulationError as error:
+            raise BenchError(f"{name}: simulation failed: {error}") from None
+        if FAILURE.search(log):
             raise BenchError(f"{name}: simulation failed, see {self.workdir / name}.log")
         return log
 
@@ -247,6 +255,41 @@ class Bench:
                               ["v(out)", "v(track)", "vin", "pre", "v(xcmp.late)", "v(xcmp.state)"])
         except MeasureError as error:
             raise BenchError(str(error)) from None
+
+    def transient(self, name, lobes, stop, track="clocked", short=None, code=16, step=0.5e-12, samplers=True):
+        """One transient of the window deck at a trim code or a schedule of (time, code), the window clocked or
+        held open ("open"), with or without the sampler load."""
+        text = self.deck(WINDOW_DECK)
+        if isinstance(code, int):
+            text = with_code(text, code)
+        else:
+            for line in code_sources(code, self.vdd):
+                text, count = re.subn(rf"(?m)^{line.split()[0]} .*$", line, text)
+                if count != 1:
+                    raise BenchError(f"trim source {line.split()[0]} not found")
+        if not samplers:
+            text, count = re.subn(r"(?m)^X(even|odd) .*\n", "", text)
+            if count != 2:
+                raise BenchError("sampler lines not found")
+        text, found = re.subn(r"^Vemf emf_p emf_n pwl\(.*\)$", f"Vemf emf_p emf_n pwl({pwl(lobes, stop)})", text,
+                              flags=re.M)
+        source = "{vdd}" if track == "open" else f"pwl({track_pwl(self.vdd, stop, short)})"
+        text, found_track = re.subn(r"^Vtrack track_src 0 .*$", f"Vtrack track_src 0 {source}", text, flags=re.M)
+        text, found_tran = re.subn(r"^tran 0.5p \S+ uic$", f"tran {step * 1e12:g}p {stop * 1e12:.1f}p uic", text,
+                                   flags=re.M)
+        text = text.replace("wrdata window.txt", f"wrdata {name}.txt")
+        if (found, found_track, found_tran) != (1, 1, 1):
+            raise BenchError(f"{WINDOW_DECK}: source or transient line not found")
+        (self.workdir / f"{name}.txt").unlink(missing_ok=True)
+        self.run(name, text)
+        try:
+            table = read_table(self.workdir / f"{name}.txt",
+                               ["v(out)", "v(track)", "vin", "pre", "v(xcmp.late)", "v(xcmp.state)"])
+        except MeasureError as error:
+            raise BenchError(str(error)) from None
+        if table["time"][-1] < stop - 1e-12:
+            raise BenchError(f"{name}: the run ended at {table['time'][-1]:.4g} s, before {stop:.4g} s")
+        return table
 
     def name(self, stem):
         self.count += 1
@@ -495,6 +538,350 @@ def mismatch_part(bench, seeds, pool):
         return codes[16][2]
 
     return list(pool.map(one, range(1, seeds + 1)))
+
+
+# Characterisation for the model: lean runs that every model and lane point repeats
+TRIM_CODES = (0, 8, 15, 16, 23, 31)
+TRIM_ANCHORS = (0, 16, 31)
+CENTRE_CODE = 16
+# Trip points by ramps of the induced voltage with the window held open and no sampler load. The slow ramp
+# is the comparator bench's 0.04 mV/ps. The fast one only finds the range, and its trips lie outside the slow
+# ones because the decision lags the ramp.
+COARSE_SPAN = 0.15
+COARSE_RATE = 0.4e-3 / 1e-12
+RAMP_RATE = 0.04e-3 / 1e-12
+RAMP_MARGIN = 4e-3
+RAMP_START = 600e-12
+RAMP_MOVE = 50e-12
+RAMP_SETTLE = 100e-12
+RAMP_STEP = 2e-12
+# Pins over induced voltage at low frequency: the 200 ohm bias resistors against the coil's 10.8 ohm, which
+# scale together, as the static deck's gain
+PIN_GAIN = 0.97362
+DELAY_OVERDRIVES_MV = (5.0, 10.0, 15.0, 20.0, 40.0)
+BLANKING_OVERDRIVE_MV = 15.0
+STEP_AT = 600e-12
+STEP_EDGE = 15e-12
+STEP_HOLD = 150e-12
+STEP_SPACING = 200e-12
+# 20 ps lies between 15 and 30 ps within 0.5 % on the log-log interpolation that the budget and model use
+SENSITIVITY_WIDTHS_PS = (10, 15, 30)
+# Prior of the smallest lobe that trips: hysteresis x (1 + 70 ps / width), within a factor of 1.3 at every
+# width and corner of the comparator's first full bench
+SENSITIVITY_PRIOR_PS = 70.0
+GRID_RATIO = 1.3
+GRID_SIDE = 2
+RESOLUTION = 1.02
+# Lobe tests leave the samplers out, which moved no threshold of the sensitivity search at ss
+LOBE_SAMPLERS = False
+LOBE_STEP = 1e-12
+FINE_SPLITS = 4
+FIRST_TEST_UI = 4
+DECISION_AFTER_PS = (-4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0)
+DECISION_WIDTH_PS = 15
+
+
+def code_bits(code):
+    if not 0 <= code <= 31:
+        raise BenchError(f"trim code {code} is outside 0 to 31")
+    return [code >> bit & 1 for bit in range(5)]
+
+
+def with_code(text, code, vdd_text="{vdd}"):
+    """Deck text with the static trim sources set to a code."""
+    for bit, value in enumerate(code_bits(code)):
+        text, count = re.subn(rf"(?m)^Vtrim{bit} trim{bit} 0 .*$", f"Vtrim{bit} trim{bit} 0 {vdd_text if value else 0}",
+                              text)
+        if count != 1:
+            raise BenchError(f"trim source {bit} not found")
+    return text
+
+
+def code_sources(schedule, vdd):
+    """Trim source lines for a schedule of (time, code), each change a 10 ps edge."""
+    lines = []
+    for bit in range(5):
+        points = [(0.0, code_bits(schedule[0][1])[bit])]
+        for time, code in schedule[1:]:
+            value = code_bits(code)[bit]
+            if value != points[-1][1]:
+                points += [(time, points[-1][1]), (time + 10e-12, value)]
+        text = " ".join(f"{t * 1e12:.4g}p {v * vdd:g}" for t, v in points)
+        lines.append(f"Vtrim{bit} trim{bit} 0 pwl({text})")
+    return lines
+
+
+def ramp_schedule(segments, rate, start=RAMP_START):
+    """Induced-voltage pieces and trim schedule of a trip-point run.
+
+    segments are (code, low, high) in volts of induced voltage. Each one sets its code while the input rests
+    below, settles, ramps up to high and back down to low at the rate (V/s). Returns the pieces, the trim
+    schedule, the (code, rise start, rise end, fall end) of each ramp and the stop time."""
+    points = [(0.0, 0.0)] + [(t, v) for t, v in PRESET[1:]]
+    schedule, ramps = [(0.0, segments[0][0])], []
+    time = start
+    for code, low, high in segments:
+        schedule.append((time, code))
+        points += [(time + RAMP_MOVE, low)]
+        rise = time + RAMP_MOVE + RAMP_SETTLE
+        top = rise + (high - low) / rate
+        end = top + (high - low) / rate
+        points += [(rise, low), (top, high), (end, low)]
+        ramps.append((code, rise, top, end))
+        time = end
+    return [points], schedule, ramps, time + RAMP_MOVE
+
+
+def ramp_trips(wave, ramps, vdd):
+    """Trip points (V at the pins) of each ramp: the input where the output crosses half supply, once up and
+    once down."""
+    time, vin, out = wave["time"], wave["vin"], wave["v(out)"]
+    trips = {}
+    for code, rise, top, end in ramps:
+        found = []
+        for start, stop, rising in ((rise, top, True), (top, end, False)):
+            window = (time >= start) & (time <= stop)
+            if window.sum() < 3:
+                raise BenchError(f"code {code}: no samples on the ramp")
+            moments = crossings(time[window], out[window], vdd / 2)
+            if len(moments) != 1 or (out[window][-1] > vdd / 2) != rising:
+                raise BenchError(f"code {code}: {len(moments)} output crossings on the ramp "
+                                 f"{'up' if rising else 'down'}, the trip point is outside it or the output chatters")
+            found.append(float(np.interp(moments[0], time, vin)))
+        trips[code] = tuple(found)
+    return trips
+
+
+def ramp_run(bench, segments, rate, name):
+    pieces, schedule, ramps, stop = ramp_schedule(segments, rate)
+    wave = bench.transient(name, pieces, stop, track="open", code=schedule, step=RAMP_STEP, samplers=False)
+    return ramp_trips(wave, ramps, bench.vdd)
+
+
+def trim_shape(trips):
+    """Figures of the trim from the trip points (mV) of several codes: centres, hysteresis and step."""
+    codes = sorted(trips)
+    if CENTRE_CODE not in trips or codes[0] != 0 or codes[-1] != 31:
+        raise BenchError(f"trip points of codes 0, {CENTRE_CODE} and 31 are needed, got {codes}")
+    for code in codes:
+        up, down = trips[code]
+        if not up > down:
+            raise BenchError(f"code {code}: trip up {up:.3g} mV is not above trip down {down:.3g} mV")
+    centres = {code: (trips[code][0] + trips[code][1]) / 2 for code in codes}
+    step = (centres[31] - centres[0]) / 31
+    if not step > 0:
+        raise BenchError(f"the trim moves the trip centre by {step:.3g} mV a code, not upwards")
+    fit = np.polyfit(codes, [centres[code] for code in codes], 1)
+    steps = [(centres[b] - centres[a]) / (b - a) for a, b in zip(codes, codes[1:])]
+    up, down = trips[CENTRE_CODE]
+    return {
+        "trip_up_mv": up, "trip_down_mv": down, "hysteresis_mv": (up - down) / 2,
+        "trim_step_mv": step, "trim_low_mv": centres[0], "trim_high_mv": centres[31],
+        "trim_largest_step_mv": max(steps),
+        "trim_nonlinearity_mv": float(max(abs(centres[c] - np.polyval(fit, c)) for c in codes)),
+        "codes": {str(code): [round(trips[code][0], 4), round(trips[code][1], 4), round(centres[code], 4)]
+                  for code in codes},
+    }
+
+
+def trip_points(bench):
+    """Trip points at every code of TRIM_CODES at the slow rate: a fast ramp at three codes finds the range,
+    a slow one across code 16's hysteresis gives its width, and the other codes are ramped across that width
+    about the centre that the fast ramps predict. A code whose trip falls outside its ramp is ramped again
+    across the fast ramp's range."""
+    gain = PIN_GAIN
+    coarse = ramp_run(bench, [(code, -COARSE_SPAN, COARSE_SPAN) for code in TRIM_ANCHORS], COARSE_RATE,
+                      "trips_coarse")
+    up, down = coarse[CENTRE_CODE]
+    trips = ramp_run(bench, [(CENTRE_CODE, (down - RAMP_MARGIN) / gain, (up + RAMP_MARGIN) / gain)], RAMP_RATE,
+                     "trips_centre")
+    half = (trips[CENTRE_CODE][0] - trips[CENTRE_CODE][1]) / 2
+    shift = sum(trips[CENTRE_CODE]) / 2 - sum(coarse[CENTRE_CODE]) / 2
+    middles = {code: sum(pair) / 2 + shift for code, pair in coarse.items()}
+    codes = [code for code in TRIM_CODES if code != CENTRE_CODE]
+    segments = []
+    for code in codes:
+        middle = float(np.interp(code, sorted(middles), [middles[c] for c in sorted(middles)]))
+        segments.append((code, (middle - half - RAMP_MARGIN) / gain, (middle + half + RAMP_MARGIN) / gain))
+    try:
+        trips.update(ramp_run(bench, segments, RAMP_RATE, "trips_codes"))
+    except BenchError as error:
+        print(f"rx_cmp: {error}; every code ramped again across the fast ramp's range", flush=True)
+        wide = [(code, (coarse[0][1] - RAMP_MARGIN) / gain, (coarse[31][0] + RAMP_MARGIN) / gain) for code in codes]
+        trips.update(ramp_run(bench, wide, RAMP_RATE, "trips_codes_wide"))
+    return trim_shape({code: (up * 1e3, down * 1e3) for code, (up, down) in trips.items()})
+
+
+def step_pieces(trip_up, trip_down, gain, overdrives):
+    """Induced-voltage pieces of the delay run: a preset low, then for each overdrive a step from rest to the
+    trip-up point plus the overdrive and back, and a step to the trip-down point minus the overdrive and back."""
+    pieces = [PRESET]
+    edges = []
+    for index, overdrive in enumerate(overdrives):
+        for side, level in ((0, trip_up + overdrive), (1, trip_down - overdrive)):
+            start = STEP_AT + (2 * index + side) * STEP_SPACING
+            emf = level / gain
+            pieces.append([(start, 0.0), (start + STEP_EDGE, emf), (start + STEP_HOLD, emf),
+                           (start + STEP_HOLD + STEP_EDGE, 0.0)])
+            edges.append((overdrive, side == 0, start))
+    return pieces, edges, STEP_AT + 2 * len(overdrives) * STEP_SPACING
+
+
+def edge_delays(wave, edges, trip_up, trip_down, vdd):
+    """Delay from the input's crossing of its trip point to the output's half-supply crossing, per edge, and the
+    blanking (end of late after the output edge) of each edge."""
+    time, vin, out, late = wave["time"], wave["vin"], wave["v(out)"], wave["v(xcmp.late)"]
+    rows = {}
+    for overdrive, rising, start in edges:
+        window = (time >= start - 1e-12) & (time <= start + STEP_SPACING - 1e-12)
+        level = trip_up if rising else trip_down
+        inputs = crossings(time[window], vin[window], level, rising=rising)
+        outputs = crossings(time[window], out[window], vdd / 2, rising=rising)
+        lates = crossings(time[window], late[window], vdd / 2, rising=rising)
+        if len(inputs) < 1 or len(outputs) != 1:
+            raise BenchError(f"step of {overdrive:g} mV overdrive ({'rise' if rising else 'fall'}): "
+                             f"{len(inputs)} input and {len(outputs)} output crossings")
+        lates = lates[lates > outputs[0]]
+        if not len(lates):
+            raise BenchError(f"step of {overdrive:g} mV overdrive: late never followed the output")
+        rows.setdefault(overdrive, {})[rising] = (float(outputs[0] - inputs[0]), float(lates[0] - outputs[0]))
+    return rows
+
+
+def delay_run(bench, trip_up, trip_down, gain):
+    """Delay against overdrive and the self-timed blanking, window held open, from one transient."""
+    pieces, edges, stop = step_pieces(trip_up, trip_down, gain, [x * 1e-3 for x in DELAY_OVERDRIVES_MV])
+    wave = bench.transient("delay", pieces, stop, track="open")
+    rows = edge_delays(wave, [(round(o * 1e3, 6), r, s) for o, r, s in edges], trip_up, trip_down, bench.vdd)
+    delay = [(overdrive, rows[overdrive][True][0] * 1e12, rows[overdrive][False][0] * 1e12)
+             for overdrive in sorted(rows)]
+    blanking = rows[BLANKING_OVERDRIVE_MV]
+    return {"delay": delay, "blanking_ps": blanking[True][1] * 1e12, "blanking_fall_ps": blanking[False][1] * 1e12,
+            "rise_fall_skew_ps": abs(delay[[r[0] for r in delay].index(BLANKING_OVERDRIVE_MV)][1]
+                                     - delay[[r[0] for r in delay].index(BLANKING_OVERDRIVE_MV)][2])}
+
+
+def test_outcomes(wave, tests, vdd):
+    """Verdict of each lobe test: None where the output already sat on the lobe's side, else whether it
+    crossed once towards it and settled there within the UI. Also the pin peak of each lobe."""
+    time, out, vin = wave["time"], wave["v(out)"], wave["vin"]
+    results = []
+    for index, width, emf, sign in tests:
+        start, stop = index * UI, (index + 1) * UI
+        before = float(np.interp(start, time, out))
+        if 0.1 * vdd < before < 0.9 * vdd:
+            raise BenchError(f"output at {before:.3f} V at the start of UI {index}, not settled")
+        peak = index * UI + LOBE_AFTER_RISE
+        pin, _ = peak_between(time, vin, peak - width, peak + width, sign)
+        if (before > vdd / 2) == (sign > 0):
+            results.append((None, abs(pin)))
+            continue
+        results.append((trip_held(time, out, vdd, start, stop, sign > 0), abs(pin)))
+    return results
+
+
+def lowest_passing(results):
+    """Smallest amplitude from which every valid test passes, and the largest failing one below it.
+
+    results are (amplitude, passed or None). Returns (None, largest failure) when the largest test fails.
+    """
+    valid = sorted((amplitude, passed) for amplitude, passed in results if passed is not None)
+    if not valid:
+        raise BenchError("no valid lobe test")
+    failures = [amplitude for amplitude, passed in valid if not passed]
+    if failures and failures[-1] == valid[-1][0]:
+        return None, failures[-1]
+    above = [amplitude for amplitude, passed in valid if passed and (not failures or amplitude > failures[-1])]
+    return above[0], (failures[-1] if failures else None)
+
+
+def lobe_tests(widths, amplitudes):
+    """Tests of alternating sign, each amplitude rising then falling, one UI each, width after width."""
+    tests, index = [], FIRST_TEST_UI
+    for width in widths:
+        for amplitude in amplitudes[width]:
+            for sign in (1, -1):
+                tests.append((index, width, amplitude, sign))
+                index += 1
+    return tests, (index + 1) * UI
+
+
+def lobe_pieces(tests):
+    return [PRESET] + [doublet(index * UI + LOBE_AFTER_RISE, sign * emf, width) for index, width, emf, sign in tests]
+
+
+def sensitivity_curve(bench, hysteresis, widths=SENSITIVITY_WIDTHS_PS):
+    """Smallest doublet (EMF and pin peak, V) that trips and holds both ways at each first-lobe width, from a
+    geometric grid about a prior, widened where it does not bracket, then split between its bracketing points."""
+    seen = {width: [] for width in widths}
+    grids = {w: [hysteresis * (1 + SENSITIVITY_PRIOR_PS / w) * GRID_RATIO ** k
+                 for k in range(-GRID_SIDE, GRID_SIDE + 1)] for w in widths}
+    for attempt in range(5):
+        tests, stop = lobe_tests([w * 1e-12 for w in grids], {w * 1e-12: grids[w] for w in grids})
+        wave = bench.transient(f"sensitivity_{attempt}", lobe_pieces(tests), stop, track="clocked",
+                               samplers=LOBE_SAMPLERS, step=LOBE_STEP)
+        for (index, width, emf, sign), (passed, pin) in zip(tests, test_outcomes(wave, tests, bench.vdd)):
+            seen[round(width * 1e12)].append((emf, sign, passed, pin))
+        grids = {}
+        for width in widths:
+            found, below = lowest_passing([(emf, passed) for emf, _, passed, _ in seen[width]])
+            tried = sorted({emf for emf, _, _, _ in seen[width]})
+            if found is None:
+                grids[width] = [tried[-1] * GRID_RATIO ** k for k in range(1, 2 * GRID_SIDE + 1)]
+            elif below is None:
+                grids[width] = [tried[0] / GRID_RATIO ** k for k in range(1, 2 * GRID_SIDE + 1)]
+            elif found / below > RESOLUTION:
+                grids[width] = [below * (found / below) ** (k / FINE_SPLITS) for k in range(1, FINE_SPLITS)]
+        if not grids:
+            break
+    if grids:
+        raise BenchError(f"the sensitivity search did not close at widths {sorted(grids)} ps")
+    curve = {}
+    for width in widths:
+        found, below = lowest_passing([(emf, passed) for emf, _, passed, _ in seen[width]])
+        pins = [pin for emf, _, passed, pin in seen[width] if emf == found and passed]
+        curve[width] = {"emf": found, "pin": max(pins), "below": below,
+                        "tests": len(seen[width])}
+    return curve
+
+
+def decision_run(bench, emf, width=DECISION_WIDTH_PS):
+    """Earliest fall of the window after the lobe's peak (ps) from which every test trips and holds."""
+    tests, index = [], FIRST_TEST_UI
+    for after in DECISION_AFTER_PS:
+        for sign in (1, -1):
+            tests.append((index, width * 1e-12, emf, sign, after))
+            index += 1
+    short = {index: LOBE_AFTER_RISE + after * 1e-12 for index, _, _, _, after in tests}
+    stop = (index + 1) * UI
+    wave = bench.transient("decision", lobe_pieces([t[:4] for t in tests]), stop, track="clocked", short=short,
+                           samplers=LOBE_SAMPLERS, step=LOBE_STEP)
+    outcomes = test_outcomes(wave, [t[:4] for t in tests], bench.vdd)
+    found, _ = lowest_passing([(t[4], passed) for t, (passed, _) in zip(tests, outcomes)])
+    return found
+
+
+def characterise_comparator(bench):
+    """Every comparator figure the model takes, at the bench's corner."""
+    print(f"rx_cmp: {bench.corner}, trip points at codes {', '.join(map(str, TRIM_CODES))} by ramps", flush=True)
+    result = trip_points(bench)
+    result["pin_gain"] = PIN_GAIN
+    print(f"rx_cmp: {bench.corner}, hysteresis {result['hysteresis_mv']:.2f} mV, trim step "
+          f"{result['trim_step_mv']:.3f} mV", flush=True)
+    result.update(noise_part(bench))
+    print(f"rx_cmp: {bench.corner}, delay against overdrive", flush=True)
+    result.update(delay_run(bench, result["trip_up_mv"] * 1e-3, result["trip_down_mv"] * 1e-3, PIN_GAIN))
+    print(f"rx_cmp: {bench.corner}, sensitivity curve", flush=True)
+    curve = sensitivity_curve(bench, result["hysteresis_mv"] * 1e-3)
+    for width, point in curve.items():
+        result[f"sensitivity_{width}ps_mv"] = point["pin"] * 1e3
+        result[f"sensitivity_{width}ps_emf_mv"] = point["emf"] * 1e3
+    base = curve[DECISION_WIDTH_PS]
+    emf = base["emf"] * (base["pin"] + OVERDRIVE) / base["pin"]
+    print(f"rx_cmp: {bench.corner}, decision time", flush=True)
+    result["decision_ps"] = decision_run(bench, emf)
+    result["decision_overdrive_mv"] = OVERDRIVE * 1e3
+    return result
 
 
 def main():

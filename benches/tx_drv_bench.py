@@ -7,7 +7,7 @@ import re
 import shlex
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +24,25 @@ RISE_AT, FALL_AT, STOP = 200e-12, 600e-12, 1000e-12
 EDGE_WINDOW = 300e-12
 BASE_FRACTION = 0.1
 SETTLE = 1e-12
+DATA_EDGE = 18e-12
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Data edges, stop time, largest time step and the window after each edge that holds its doublet."""
+
+    rise_at: float = RISE_AT
+    fall_at: float = FALL_AT
+    stop: float = STOP
+    step: float = 0.25e-12
+    window: float = EDGE_WINDOW
+
+
+FULL = Timing()
+
+# The characterisation's run: the second lobe has died 150 ps after the first at every word and corner,
+# so each edge keeps 250 ps, and a 0.5 ps step moved no figure of words 1 and 63 by more than 1 %
+SHORT = Timing(rise_at=100e-12, fall_at=350e-12, stop=600e-12, step=0.5e-12, window=250e-12)
 
 
 class BenchError(Exception):
@@ -95,16 +114,17 @@ def supply_energy(time, current, voltage, start, stop):
     return float(np.trapezoid(current[inside] * voltage[inside], time[inside]))
 
 
-def measure(table):
+def measure(table, timing=FULL):
     """Figures of one run: both edges' lobes and currents, and the energy of one rise and one fall."""
     time = table["time"]
-    if time[-1] < STOP - SETTLE:
-        raise BenchError(f"run stopped at {time[-1]:.4g} s, before {STOP:.4g} s")
-    rise = first_lobe(time, table["vrx"], RISE_AT, RISE_AT + EDGE_WINDOW, 1)
-    fall = first_lobe(time, table["vrx"], FALL_AT, FALL_AT + EDGE_WINDOW, -1)
-    rise_current = current_pulse(time, table["icoil"], RISE_AT, RISE_AT + EDGE_WINDOW, 1)
-    fall_current = current_pulse(time, table["icoil"], FALL_AT, FALL_AT + EDGE_WINDOW, -1)
-    cycle = supply_energy(time, table["isupply"], table["vsupply"], RISE_AT - 50e-12, STOP)
+    if time[-1] < timing.stop - SETTLE:
+        raise BenchError(f"run stopped at {time[-1]:.4g} s, before {timing.stop:.4g} s")
+    rise_end, fall_end = timing.rise_at + timing.window, timing.fall_at + timing.window
+    rise = first_lobe(time, table["vrx"], timing.rise_at, rise_end, 1)
+    fall = first_lobe(time, table["vrx"], timing.fall_at, fall_end, -1)
+    rise_current = current_pulse(time, table["icoil"], timing.rise_at, rise_end, 1)
+    fall_current = current_pulse(time, table["icoil"], timing.fall_at, fall_end, -1)
+    cycle = supply_energy(time, table["isupply"], table["vsupply"], timing.rise_at - 50e-12, timing.stop)
     return {
         # The budget takes the weaker edge, so the worst of the two is kept with both
         "first_mv": 1e3 * min(rise["amplitude"], fall["amplitude"]),
@@ -119,16 +139,52 @@ def measure(table):
     }
 
 
-def deck(header, row, word, wire_scale=None):
-    """The testbench with its corner header, coil row and drive word replaced."""
+def equivalent_driver(text, word):
+    """tx_drv_equivalent: the predriver of tx_drv behind one enabled unit of weight word and one disabled unit
+    carrying the rest of the 63, so that the coil sees every unit's load at a third of the devices."""
+    body = re.search(r"(?ms)^\.subckt tx_drv (.*?)^\.ends", text)
+    if not body:
+        raise BenchError("tx_drv.sp holds no tx_drv")
+    lines = [f".subckt tx_drv_equivalent d coil vdd vss"]
+    units = 0
+    for line in body.group(1).split("\n")[1:]:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0][:1] in "xX":
+            units += 1
+            continue
+        lines.append(line)
+    if units != 6:
+        raise BenchError(f"tx_drv has {units} units, not 6")
+    data = "data"
+    lines.append(f"xunit_on {data} vdd coil vdd vss tx_drv_unit weight={word}")
+    if word < 63:
+        lines.append(f"xunit_off {data} vss coil vdd vss tx_drv_unit weight={63 - word}")
+    return "\n".join(lines + [".ends tx_drv_equivalent", ""])
+
+
+def deck(header, row, word, netlist=None, spice=None, timing=FULL, equivalent=False):
+    """The testbench with its corner header, leaf cells, SPICE levels, coil row, drive word and timing replaced."""
     text = DECK.read_text()
+    netlist = Path(netlist) if netlist else ROOT / "build" / "netlist" / "tx_drv_unit.spice"
+    spice = Path(spice) if spice else ROOT / "build" / "spice"
+    rise, fall = timing.rise_at * 1e12, timing.fall_at * 1e12
+    edge = DATA_EDGE * 1e12
+    source = f"vdata data_src 0 pwl(0 0 {rise:g}p 0 {rise + edge:g}p {{vdd}} {fall:g}p {{vdd}} {fall + edge:g}p 0)"
     swaps = [
         (r"(?m)^\.include build/corners/\S+$", f".include {header}"),
-        (r"(?m)^\.include build/netlist/tx_drv_unit\.spice$", f".include {ROOT / 'build/netlist/tx_drv_unit.spice'}"),
-        (r"(?m)^\.include build/spice/tx_drv\.sp$", f".include {ROOT / 'build/spice/tx_drv.sp'}"),
+        (r"(?m)^\.include build/netlist/tx_drv_unit\.spice$", f".include {netlist}"),
+        (r"(?m)^\.include build/spice/tx_drv\.sp$", f".include {spice / 'tx_drv.sp'}"),
         (r"(?m)^\.include build/coil/row_\S+$", f".include {row}"),
         (r"(?m)^\.param word=\d+$", f".param word={word}"),
+        (r"(?m)^vdata data_src 0 pwl\(.*\)$", source),
+        (r"(?m)^\.tran .*$", f".tran {timing.step * 1e12:g}p {timing.stop * 1e12:g}p 0 {timing.step * 1e12:g}p"),
     ]
+    if equivalent:
+        driver = equivalent_driver((spice / "tx_drv.sp").read_text(), word)
+        swaps.append((r"(?m)^xdrv d drive0 drive1 drive2 drive3 drive4 drive5 coil vdd vss tx_drv$",
+                      driver + "xdrv d coil vdd vss tx_drv_equivalent"))
     for pattern, line in swaps:
         text, count = re.subn(pattern, line.replace("\\", "\\\\"), text)
         if count != 1:
@@ -148,16 +204,16 @@ def coil_row(distance, folder):
     return path
 
 
-def one_point(header, folder, row, distance, word):
+def one_point(header, folder, row, distance, word, netlist=None, spice=None, timing=FULL, equivalent=False):
     """Run and measure one drive word at one distance."""
-    point = Path(folder) / f"word{word}_{distance:g}um"
+    point = Path(folder) / f"word{word}_{distance:g}um{'_equivalent' if equivalent else ''}"
     (point / "tx_drv_wave.txt").unlink(missing_ok=True)
-    run(deck(header, row, word), point, "tb_tx_drv")
+    run(deck(header, row, word, netlist, spice, timing, equivalent), point, "tb_tx_drv", part="driver")
     try:
         table = read_table(point / "tx_drv_wave.txt", COLUMNS)
     except MeasureError as error:
         raise BenchError(str(error)) from None
-    return measure(table)
+    return measure(table, timing)
 
 
 def normalised(first_mv, vdd, distance, coupling_scale, ratio):
@@ -183,7 +239,9 @@ def main(argv=None):
     parser.add_argument("--header", help="corner header (default build/corners/CORNER.spice)")
     parser.add_argument("--distances", default="15,28,43,59", help="stack distances in um")
     parser.add_argument("--words", help="drive words to run instead of the 15 levels")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--netlist", help="leaf cells holding tx_drv_unit (default build/netlist/tx_drv_unit.spice)")
+    parser.add_argument("--short", action="store_true", help="the characterisation's shorter run and coarser step")
+    parser.add_argument("--equivalent", action="store_true", help="one enabled and one disabled unit for the six")
     parser.add_argument("--run-dir", default=str(ROOT / "build" / "work" / "drive"))
     parser.add_argument("-o", "--output", help="JSON table to write")
     args = parser.parse_args(argv)
@@ -201,8 +259,8 @@ def main(argv=None):
     except ValueError as error:
         print(f"tx_drv_bench: error: {error}", file=sys.stderr)
         return 1
-    if any(not 1 <= word <= 63 for _, word in points) or args.jobs < 1:
-        print("tx_drv_bench: error: drive words must be 1 to 63 and jobs at least 1", file=sys.stderr)
+    if any(not 1 <= word <= 63 for _, word in points):
+        print("tx_drv_bench: error: drive words must be 1 to 63", file=sys.stderr)
         return 1
     folder = Path(args.run_dir).resolve() / args.corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -216,24 +274,23 @@ def main(argv=None):
     ltx = coil.self_inductance(coil.TX_COIL)
     ratio = {d: coil.mutual_inductance(coil.TX_COIL, coil.RX_COIL, d) / ltx for d in distances}
 
-    # Run every point, a few at a time
+    # Run every point, one at a time
+    timing = SHORT if args.short else FULL
     jobs = [(level, word, distance) for level, word in points for distance in distances]
     print(f"tx_drv_bench: {len(jobs)} runs at {args.corner} ({header})", flush=True)
     results = {}
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(one_point, header, folder, rows[distance], distance, word): (word, distance)
-                   for _, word, distance in jobs}
-        failed = []
-        for future, (word, distance) in futures.items():
-            try:
-                results[word, distance] = future.result()
-            except Exception as error:  # every failure is reported and fails the bench
-                failed.append(f"word {word} at {distance:g} um: {error}")
-                continue
-            r = results[word, distance]
-            print(f"tx_drv_bench: {args.corner} word {word:2d} {distance:g} um: first lobe {r['first_mv']:.1f} mV, "
-                  f"{r['width_ps']:.1f} ps, second {r['second_ratio']:.2f}, coil {r['current_ma']:.1f} mA, "
-                  f"{r['energy_pj_per_bit']:.3f} pJ/bit", flush=True)
+    failed = []
+    for _, word, distance in jobs:
+        try:
+            results[word, distance] = one_point(header, folder, rows[distance], distance, word, args.netlist,
+                                                timing=timing, equivalent=args.equivalent)
+        except Exception as error:  # every failure is reported and fails the bench
+            failed.append(f"word {word} at {distance:g} um: {error}")
+            continue
+        r = results[word, distance]
+        print(f"tx_drv_bench: {args.corner} word {word:2d} {distance:g} um: first lobe {r['first_mv']:.1f} mV, "
+              f"{r['width_ps']:.1f} ps, second {r['second_ratio']:.2f}, coil {r['current_ma']:.1f} mA, "
+              f"{r['energy_pj_per_bit']:.3f} pJ/bit", flush=True)
     if failed:
         for line in failed:
             print(f"tx_drv_bench: error: {line}", file=sys.stderr)

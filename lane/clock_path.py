@@ -39,10 +39,10 @@ def output_stage(netlist_text):
     return lines
 
 
-def code_sources(codes, vdd_name="vdd"):
+def code_sources(codes, vdd_name="vdd", hold_periods=HOLD_PERIODS):
     """Code inputs of both interpolators as bench sources, code c on group A and c + 14 on group B."""
     lines, nets = [], {"a": [], "b": []}
-    window = HOLD_PERIODS * PERIOD
+    window = hold_periods * PERIOD
     for group, offset in (("a", 0), ("b", SLICES)):
         words = [decode(code + offset) for code in codes]
         for kind, count in (("sel", 4), ("w", SLICES)):
@@ -63,14 +63,18 @@ def code_sources(codes, vdd_name="vdd"):
     return lines, nets["a"] + nets["b"]
 
 
-def deck(header, netlist, codes, pins, max_step=2e-12):
-    """The clock path from a copy of the comparator's output stage to the sampler clock pins."""
+def deck(header, netlist, codes, pins, max_step=2e-12, group_b=False, spice=None):
+    """The clock path from a copy of the comparator's output stage to the sampler clock pins.
+
+    With group_b, group B's buffers, dividers and samplers are cells as group A's are, not pin capacitances,
+    and both windows are written out."""
     ui_half = PERIOD / 2
     text = Path(netlist).read_text()
     sources, code_nets = code_sources(codes)
     stop = SETTLE + len(codes) * HOLD_PERIODS * PERIOD
+    spice = Path(spice) if spice else ROOT / "build" / "spice"
     lines = [f"* Clock path at codes {', '.join(map(str, codes))}", f".include {Path(header).resolve()}",
-             f".include {Path(netlist).resolve()}", f".include {ROOT / 'build' / 'spice' / 'rx_clock.sp'}",
+             f".include {Path(netlist).resolve()}", f".include {spice / 'rx_clock.sp'}",
              "vdd vdd 0 pwl(0 0 100p {vdd})",
              f"vsrc src 0 pulse(0 {{vdd}} {ui_half:.4e} {EDGE:.1e} {EDGE:.1e} {ui_half - EDGE:.4e} {PERIOD:.4e})",
              f"rsrc src drive {{{SOURCE_OHMS}*res_scale}}"]
@@ -80,18 +84,29 @@ def deck(header, netlist, codes, pins, max_step=2e-12):
     lines.append("xgroupa pia piab cka ckab ck2a ck1a vdd 0 clk_group")
     lines.append("xeven 0 cka qeven vdd 0 rx_samp")
     lines.append("xodd 0 ckab qodd vdd 0 rx_samp")
-    lines += load_lines(pins, tracks_a=4)
+    nets = ["clock", "drive", "cka", "ckab", "qeven", "qodd", "track_a", "track_b", "track_clock"]
+    probes = "v(clock) v(cka) v(ckab) v(xtree.i) v(xtree.q)"
+    if group_b:
+        lines.append("xgroupb pib pibb ckb ckbb ck2b ck1b vdd 0 clk_group")
+        lines.append("xevenb 0 ckb qevenb vdd 0 rx_samp")
+        lines.append("xoddb 0 ckbb qoddb vdd 0 rx_samp")
+        lines += load_lines(pins, tracks_a=4, buffers_b=False)
+        nets += ["ckb", "ckbb", "qevenb", "qoddb"]
+        probes += " v(ckb) v(ckbb) v(track_a) v(track_b)"
+    else:
+        lines += load_lines(pins, tracks_a=4)
     lines.append(f"cpin_track_clock track_clock 0 {{{pins['rx_cmp']:.4e}*cap_scale/{pins['cap_scale']:g}}}")
-    for index, net in enumerate(("clock", "drive", "cka", "ckab", "qeven", "qodd", "track_a", "track_b", "track_clock")):
+    for index, net in enumerate(nets):
         lines.append(f"cwire{index} {net} 0 {{0.15f*wire_scale}}")
     lines += [f".tran 1p {stop:.4e} 0 {max_step:.0e} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata clock.txt v(clock) v(cka) v(ckab) v(xtree.i) v(xtree.q)", ".endc", ".end", ""]
+              f"wrdata clock.txt {probes}", ".endc", ".end", ""]
     return "\n".join(lines), stop
 
 
-def load_lines(pins, tracks_a):
-    """Loads on neither path as capacitances: the other lanes' sampler clock pins on group A, group B's buffers,
-    and track pins, tracks_a of them on track_a and four on track_b.
+def load_lines(pins, tracks_a, buffers_b=True):
+    """Loads on neither path as capacitances: the other lanes' sampler clock pins on group A, group B's buffers
+    (or, without buffers_b, the other lanes' sampler clock pins on group B's buffer outputs), and track pins,
+    tracks_a of them on track_a and four on track_b.
 
     Each value is the one measured at this corner; it is written over cap_scale and times cap_scale, so that
     the capacitor carries the corner's scale without counting it twice.
@@ -101,9 +116,12 @@ def load_lines(pins, tracks_a):
     def capacitor(name, net, farads):
         return f"c{name} {net} 0 {{{farads:.4e}*cap_scale/{scale:g}}}"
 
-    lines = [capacitor("pins_cka", "cka", 3 * pins["rx_samp"]), capacitor("pins_ckab", "ckab", 3 * pins["rx_samp"]),
-             capacitor("buf_pib", "pib", pins["clk_buf"]), capacitor("buf_pibb", "pibb", pins["clk_buf"]),
-             capacitor("tracks_b", "track_b", 4 * pins["rx_cmp"])]
+    lines = [capacitor("pins_cka", "cka", 3 * pins["rx_samp"]), capacitor("pins_ckab", "ckab", 3 * pins["rx_samp"])]
+    if buffers_b:
+        lines += [capacitor("buf_pib", "pib", pins["clk_buf"]), capacitor("buf_pibb", "pibb", pins["clk_buf"])]
+    else:
+        lines += [capacitor("pins_ckb", "ckb", 3 * pins["rx_samp"]), capacitor("pins_ckbb", "ckbb", 3 * pins["rx_samp"])]
+    lines.append(capacitor("tracks_b", "track_b", 4 * pins["rx_cmp"]))
     if tracks_a:
         lines.append(capacitor("tracks_a", "track_a", tracks_a * pins["rx_cmp"]))
     return lines
@@ -118,14 +136,15 @@ def circular_phase(times, ui):
     return (mean / (2 * math.pi) % 1.0) * ui
 
 
-def delays(table, codes, vdd, ui=UI):
-    """Delay mod UI from the clock node's edges to the sampler clocks' rising edges, in the last period of each code."""
+def delays(table, codes, vdd, ui=UI, pins=("v(cka)", "v(ckab)"), rising=True, hold_periods=HOLD_PERIODS):
+    """Delay mod UI from the clock node's edges to the sampler clocks' rising edges (or to the given edges of
+    other nodes), in the last period of each code."""
     time, level = table["time"], vdd / 2
     reference = measure.crossings(time, table["v(clock)"], level)
-    sampling = np.concatenate([measure.crossings(time, table[name], level, rising=True) for name in ("v(cka)", "v(ckab)")])
+    sampling = np.concatenate([measure.crossings(time, table[name], level, rising=rising) for name in pins])
     found = []
     for index, code in enumerate(codes):
-        end = SETTLE + (index + 1) * HOLD_PERIODS * PERIOD
+        end = SETTLE + (index + 1) * hold_periods * PERIOD
         start = end - PERIOD
         edges = reference[(reference >= start) & (reference < end)]
         clocks = sampling[(sampling >= start) & (sampling < end)]
@@ -175,6 +194,118 @@ def characterise(header, netlist, folder, vdd, pins, codes=CODES):
         ngspice.run(text, folder, "clock", part="clock")
     table = measure.read_table(Path(folder) / "clock.txt", ["v(clock)", "v(cka)", "v(ckab)"])
     return delays(table, codes, vdd)
+
+
+# Every-code sweep: samplers and dividers as their clock pins' capacitance, each code held three periods and
+# judged in its last, which gave the same delays as five periods with the cells to within 0.3 ps at ss and tt
+SWEEP_PERIODS = 3
+SAMPLERS_PER_BUFFER = 4
+DIVIDER_PIN = "xdiv pin_clk_div2 q_div qb_div vdd 0 clk_div2"
+
+
+def divider_pin(header, netlist, folder):
+    """Clock pin capacitance of clk_div2 at the corner on its rising edge, by the charge over swing of lane.loads.
+
+    Only the rise is taken: on the fall the divider's dynamic stage hands charge back through the pin, and the
+    sampling edges are the rising ones."""
+    from lane import loads
+    lines = [f"vclk_div2 src_clk_div2 0 pulse(0 {{vdd}} {loads.FIRST:.4e} {loads.EDGE:.1e} {loads.EDGE:.1e} "
+             f"{loads.PERIOD / 2 - loads.EDGE:.4e} {loads.PERIOD:.4e})",
+             f"rclk_div2 src_clk_div2 pin_clk_div2 {{{loads.SOURCE_OHMS}*res_scale}}", DIVIDER_PIN]
+    probes = "v(pin_clk_div2) i(vclk_div2)"
+    text = loads.DECK.format(names="clk_div2", header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+                             pins="\n".join(lines), stop=loads.STOP, probes=probes)
+    ngspice.run(text, folder, "divider_pin", part="loads")
+    table = measure.read_table(Path(folder) / "pins.txt", probes.split())
+    time, voltage, current = table["time"], table["v(pin_clk_div2)"], table["i(vclk_div2)"]
+    first = loads.FIRST - loads.EDGE
+    return loads.pin_capacitance(time, voltage, current, first, first + loads.PERIOD / 2)
+
+
+def sweep_deck(header, netlist, codes, pins, spice=None, max_step=2e-12):
+    """The clock path of both groups from a copy of the comparator's output stage through the quadrature, both
+    interpolators and windows to the four sampler clock buffers, every sampler and divider as its pin."""
+    ui_half = PERIOD / 2
+    spice = Path(spice) if spice else ROOT / "build" / "spice"
+    sources, code_nets = code_sources(codes, hold_periods=SWEEP_PERIODS)
+    stop = SETTLE + len(codes) * SWEEP_PERIODS * PERIOD
+    scale = pins["cap_scale"]
+
+    def capacitor(name, net, farads):
+        return f"c{name} {net} 0 {{{farads:.4e}*cap_scale/{scale:g}}}"
+
+    lines = [f"* Clock path of both groups at codes {codes[0]} to {codes[-1]}", f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}", f".include {spice / 'rx_clock.sp'}",
+             "vdd vdd 0 pwl(0 0 100p {vdd})",
+             f"vsrc src 0 pulse(0 {{vdd}} {ui_half:.4e} {EDGE:.1e} {EDGE:.1e} {ui_half - EDGE:.4e} {PERIOD:.4e})",
+             f"rsrc src drive {{{SOURCE_OHMS}*res_scale}}"]
+    lines += output_stage(Path(netlist).read_text())
+    lines += sources
+    lines.append(f"xtree clock 0 0 {' '.join(code_nets)} pia piab pib pibb track_a track_b track_clock vdd 0 clk_tree")
+    for source, pin in (("pia", "cka"), ("piab", "ckab"), ("pib", "ckb"), ("pibb", "ckbb")):
+        lines.append(f"xbuf_{pin} {source} {pin} vdd 0 clk_buf")
+        farads = SAMPLERS_PER_BUFFER * pins["rx_samp"] + (pins["clk_div2"] if pin in ("cka", "ckb") else 0.0)
+        lines.append(capacitor(f"pins_{pin}", pin, farads))
+    lines += [capacitor("tracks_a", "track_a", 4 * pins["rx_cmp"]), capacitor("tracks_b", "track_b", 4 * pins["rx_cmp"]),
+              capacitor("track_clock", "track_clock", pins["rx_cmp"])]
+    nets = ["clock", "drive", "cka", "ckab", "ckb", "ckbb", "track_a", "track_b", "track_clock"]
+    lines += [f"cwire{index} {net} 0 {{0.15f*wire_scale}}" for index, net in enumerate(nets)]
+    lines += [f".tran 1p {stop:.4e} 0 {max_step:.0e} uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata clock.txt v(clock) v(cka) v(ckab) v(ckb) v(ckbb) v(track_a) v(track_b)", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def sweep_codes(header, netlist, folder, vdd, pins, codes=tuple(range(29)), spice=None):
+    """Delays at every code to both groups' sampler clocks, and the rise and fall of both windows."""
+    def attempt(max_step):
+        text, _ = sweep_deck(header, netlist, list(codes), pins, spice, max_step)
+        ngspice.run(text, folder, "clock", part="clock")
+
+    try:
+        attempt(2e-12)
+    except ngspice.SimulationError as error:
+        # Rerun once with a 1 ps step, which the kit's devices sometimes need at the fast corner
+        if "timestep too small" not in str(error).lower():
+            raise
+        print("clock_path: time step too small, rerun with a 1 ps step", flush=True)
+        attempt(1e-12)
+    names = ["v(clock)", "v(cka)", "v(ckab)", "v(ckb)", "v(ckbb)", "v(track_a)", "v(track_b)"]
+    table = measure.read_table(Path(folder) / "clock.txt", names)
+    if table["time"][-1] < SETTLE + len(codes) * SWEEP_PERIODS * PERIOD - 1e-12:
+        raise measure.MeasureError(f"the clock path run ended at {table['time'][-1]:g} s")
+
+    def column(pins, rising=True):
+        return delays(table, codes, vdd, pins=pins, rising=rising, hold_periods=SWEEP_PERIODS)
+
+    result = {"a": column(("v(cka)", "v(ckab)")), "b": column(("v(ckb)", "v(ckbb)"))}
+    for track in ("track_a", "track_b"):
+        for edge, rising in (("rise", True), ("fall", False)):
+            result[f"{track}_{edge}"] = column((f"v({track})",), rising)
+    return result
+
+
+def characterise_groups(header, netlist, folder, vdd, pins, codes=CODES, spice=None):
+    """Delays at the given codes to both groups' sampler clocks, and the rise and fall of both windows, from one
+    transient of the clock path with both groups' buffers, dividers and samplers."""
+    def attempt(max_step):
+        text, _ = deck(header, netlist, codes, pins, max_step=max_step, group_b=True, spice=spice)
+        ngspice.run(text, folder, "clock", part="clock")
+
+    try:
+        attempt(2e-12)
+    except ngspice.SimulationError as error:
+        # Rerun once with a 1 ps step, which the kit's devices sometimes need at the fast corner
+        if "timestep too small" not in str(error).lower():
+            raise
+        print("clock_path: time step too small, rerun with a 1 ps step", flush=True)
+        attempt(1e-12)
+    names = ["v(clock)", "v(cka)", "v(ckab)", "v(ckb)", "v(ckbb)", "v(track_a)", "v(track_b)"]
+    table = measure.read_table(Path(folder) / "clock.txt", names)
+    result = {"a": delays(table, codes, vdd), "b": delays(table, codes, vdd, pins=("v(ckb)", "v(ckbb)"))}
+    for track in ("track_a", "track_b"):
+        for edge, rising in (("rise", True), ("fall", False)):
+            result[f"{track}_{edge}"] = delays(table, codes, vdd, pins=(f"v({track})",), rising=rising)
+    return result
 
 
 def main():

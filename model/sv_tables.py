@@ -3,10 +3,11 @@
 import argparse
 import json
 import math
-import re
 import shlex
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -15,8 +16,8 @@ from lane.measure import MeasureError  # noqa: E402
 from model import coil, link_budget  # noqa: E402
 from model.link_budget import BudgetError  # noqa: E402
 
-TABLES = ROOT / "model" / "tables"
-DATASHEET = ROOT / "doc" / "datasheet.rst"
+# Tables that a characterisation writes into its run folder, one a block
+TABLE_NAMES = ("tx_drv", "rx_cmp", "aperture", "clock_path")
 UI_PS = 125.0
 CODES_PER_UI = 28
 GROUP_B_CODES = 14
@@ -39,6 +40,27 @@ def _read_json(path):
     if not isinstance(table, dict):
         raise TableError(f"{path}: not a table of figures")
     return table
+
+
+def read_table(folder, name, corner):
+    """One block table of a run folder, which must say which command made it and at which corner."""
+    path = Path(folder) / f"{name}.json"
+    table = _read_json(path)
+    generator = table.get("generator")
+    if not isinstance(generator, str) or not generator.strip():
+        raise TableError(f"{path}: the table names no command that made it")
+    if table.get("corner") != corner:
+        raise TableError(f"{path}: made at corner {table.get('corner')!r}, not {corner}")
+    return path, table
+
+
+def _numbers(table, key, path, count=None):
+    values = table.get(key)
+    if not isinstance(values, list) or (count is not None and len(values) != count):
+        raise TableError(f"{path}: {key} is not a list of {count or 'some'} numbers")
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        raise TableError(f"{path}: {key} holds a value that is not a number")
+    return [float(v) for v in values]
 
 
 def _number(table, key, path):
@@ -104,9 +126,22 @@ def comparator_figures(path, lobes):
     if len(delay) < 2 or any(not all(math.isfinite(x) and x > 0 for x in row) for row in delay):
         raise TableError(f"{path}: delay needs at least two positive rows")
 
+    # Measured trim centres about code 16, linear between the codes measured
+    try:
+        measured = sorted((int(code), (float(row[0]) + float(row[1])) / 2 - centre)
+                          for code, row in table["codes"].items())
+    except (TypeError, ValueError, IndexError):
+        raise TableError(f"{path}: a trip row is not a pair of numbers") from None
+    if measured[0][0] != 0 or measured[-1][0] != 31 or not all(math.isfinite(x) for _, x in measured):
+        raise TableError(f"{path}: trip rows must run from code 0 to code 31")
+    shifts = [float(np.interp(code, [c for c, _ in measured], [x for _, x in measured])) for code in range(32)]
+
     sensitivity = {level: {distance: comparator.sensitivity(lobe.width) * 1e3
                            for distance, lobe in row.items()} for level, row in lobes.items()}
     return {
+        "trim_shift_mv": shifts,
+        "trim_codes": [c for c, _ in measured],
+        "decision_ps": _number(table, "decision_ps", path),
         "hysteresis_mv": comparator.hysteresis * 1e3,
         "trip_up_mv": up - centre,
         "trip_down_mv": down - centre,
@@ -121,53 +156,35 @@ def comparator_figures(path, lobes):
     }
 
 
-def _datasheet_row(text, pattern, path):
-    match = re.search(pattern, text, re.MULTILINE)
-    if not match:
-        raise TableError(f"{path}: no row matching {pattern!r}")
-    return match
+def clock_path_figures(path, table):
+    """Codes and delays (ps) of group A, group B and both windows' edges from a clock-path table."""
+    codes = table.get("codes")
+    if not isinstance(codes, list) or not all(isinstance(c, int) and not isinstance(c, bool) for c in codes):
+        raise TableError(f"{path}: codes is not a list of integers")
+    figures = {"codes": codes}
+    for key in ("group_a_ps", "group_b_ps", "track_a_rise_ps", "track_a_fall_ps", "track_b_rise_ps",
+                "track_b_fall_ps"):
+        figures[key] = _numbers(table, key, path, len(codes))
+    return figures
 
 
-def _numbers(text):
-    return [float(x) for x in text.split("/")]
+def sampler_aperture(path, table):
+    """Setup and hold (ps) of the sampler from an aperture table."""
+    setup, hold = _number(table, "setup_ps", path), _number(table, "hold_ps", path)
+    if not setup + hold > 0:
+        raise TableError(f"{path}: setup {setup} and hold {hold} ps leave no aperture")
+    return setup, hold
 
 
-def clock_path_delays(corner, tables, datasheet):
-    """Clock-path delay (ps) at a few codes, from a table of the corner or the datasheet's row."""
-    path = Path(tables) / f"clk_path_{corner}.json"
-    if path.is_file():
-        table = _read_json(path)
-        try:
-            codes = [int(x) for x in table["codes"]]
-            delays = [float(x) for x in table["delay_ps"]]
-        except (KeyError, TypeError, ValueError):
-            raise TableError(f"{path}: needs codes and delay_ps") from None
-        return codes, delays, f"{path.name} ({table.get('generator', 'unnamed')})"
-    text = Path(datasheet).read_text()
-    match = _datasheet_row(text, r"^Clock-path delay at codes ([0-9 /]+), (\w+)\s+([0-9. /]+) ps", datasheet)
-    codes = [int(x) for x in _numbers(match.group(1))]
-    delays = _numbers(match.group(3))
-    measured = match.group(2)
-    source = f"the clock-path row of {Path(datasheet).name}, measured at {measured}"
-    if measured != corner:
-        source += f" and used at {corner} because no table holds the clock path there"
-    return codes, delays, source
-
-
-def sampler_aperture(corner, datasheet):
-    """Setup and hold (ps) of the sampler, from the datasheet's rows."""
-    text = Path(datasheet).read_text()
-    match = _datasheet_row(text, r"^Sampler setup / hold, tt\s+(-?[0-9.]+) / (-?[0-9.]+) ps", datasheet)
-    setup, hold = float(match.group(1)), float(match.group(2))
-    if corner == "tt":
-        return setup, hold, f"the sampler setup and hold row of {Path(datasheet).name}"
-    match = _datasheet_row(text, r"^Sampler aperture, ss / ff\s+([0-9.]+) / ([0-9.]+) ps", datasheet)
-    widths = dict(zip(("ss", "ff"), (float(match.group(1)), float(match.group(2)))))
-    if corner not in widths:
-        raise TableError(f"{datasheet}: no sampler aperture at {corner}")
-    middle, half = (hold - setup) / 2, widths[corner] / 2
-    return half - middle, middle + half, (f"the aperture row of {Path(datasheet).name} at {corner}, "
-                                          "placed about the typical corner's centre")
+def every_code(codes, delays, count=CODES):
+    """Delay (ps) of codes 0 to count - 1, linear between the measured codes and one UI on after code 27."""
+    if list(codes) != sorted(codes) or codes[0] != 0 or codes[-1] < CODES_PER_UI - 1:
+        raise TableError(f"clock-path codes {codes} must rise from 0 to at least {CODES_PER_UI - 1}")
+    try:
+        within = clock_path.interpolate(codes, delays, range(CODES_PER_UI))
+    except MeasureError as error:
+        raise TableError(str(error)) from None
+    return within + [within[c - CODES_PER_UI] + UI_PS for c in range(CODES_PER_UI, count)]
 
 
 def phase_figures(codes, delays, setup, hold):
@@ -188,23 +205,28 @@ def phase_figures(codes, delays, setup, hold):
     return path, centre, error, target
 
 
-def collect(corner, tables=TABLES, datasheet=DATASHEET, matrices=None):
-    """Every number of one corner's include file, with where it came from."""
+def collect(corner, tables, matrices=None):
+    """Every number of one corner's include file, with where it came from, from one run's tables folder."""
     tables = Path(tables)
-    driver = tables / f"tx_drv_{corner}.json"
-    compare = tables / f"rx_cmp_{corner}.json"
-    lobes = driver_figures(driver)
-    figures = comparator_figures(compare, lobes)
-    codes, delays, path_source = clock_path_delays(corner, tables, datasheet)
-    setup, hold, aperture_source = sampler_aperture(corner, datasheet)
-    path, centre, error, target = phase_figures(codes, delays, setup, hold)
+    if not tables.is_dir():
+        raise TableError(f"no tables folder {tables}")
+    read = {name: read_table(tables, name, corner) for name in TABLE_NAMES}
+    lobes = driver_figures(read["tx_drv"][0])
+    figures = comparator_figures(read["rx_cmp"][0], lobes)
+    setup, hold = sampler_aperture(*read["aperture"])
+    clock = clock_path_figures(*read["clock_path"])
+    path, centre, error, target = phase_figures(clock["codes"], clock["group_a_ps"], setup, hold)
+    extra = {key: every_code(clock["codes"], clock[key]) for key in
+             ("group_b_ps", "track_a_rise_ps", "track_a_fall_ps", "track_b_rise_ps", "track_b_fall_ps")}
     matrices = couplings() if matrices is None else matrices
     figures.update({
         "corner": corner, "lobes": lobes, "matrices": matrices,
         "setup_ps": setup, "hold_ps": hold, "path_ps": path, "centre_code": centre,
-        "centre_error_ps": error, "centre_target_ps": target,
-        "sources": {"driver": driver.name, "comparator": f"{compare.name} ({figures['generator']})",
-                    "path": path_source, "aperture": aperture_source},
+        "centre_error_ps": error, "centre_target_ps": target, "group_b_path_ps": extra["group_b_ps"],
+        "track_ps": {("a", "rise"): extra["track_a_rise_ps"], ("a", "fall"): extra["track_a_fall_ps"],
+                     ("b", "rise"): extra["track_b_rise_ps"], ("b", "fall"): extra["track_b_fall_ps"]},
+        "clock_codes": clock["codes"],
+        "sources": {name: f"{tables / (name + '.json')} ({table['generator']})" for name, (_, table) in read.items()},
     })
     return figures
 
@@ -229,14 +251,15 @@ def render(figures, command):
     sources = figures["sources"]
     text = [
         f"// Generated by model/sv_tables.py ({command}), do not edit",
-        f"// Corner {corner}",
-        f"// First lobe, width and second lobe: {sources['driver']} through link_budget.load_driver",
+        f"// Corner {corner}, every table from the characterisation of one run at that corner",
+        f"// First lobe, width and second lobe: {sources['tx_drv']} through link_budget.load_driver",
         "// Coupling: model/coil.py Neumann matrix of the whole row over the driver bench's main M",
-        f"// Comparator: {sources['comparator']}, keys hysteresis_mv, codes {TRIM_ZERO}, trim_step_mv, "
+        f"// Comparator: {sources['rx_cmp']}, keys hysteresis_mv, codes, trim_step_mv, "
         "trim_low_mv, trim_high_mv,",
-        "// blanking_ps, noise_sigma_mv and delay, and the sensitivity curve at each lobe's width through "
-        "link_budget.load_comparator",
-        f"// Clock path: {sources['path']}",
+        "// blanking_ps, noise_sigma_mv, decision_ps and delay, and the sensitivity curve at each lobe's width "
+        "through link_budget.load_comparator",
+        f"// Clock path: {sources['clock_path']}, measured at codes "
+        f"{', '.join(map(str, figures['clock_codes']))}",
         f"// Sampler: {sources['aperture']}",
         "",
         f'localparam string TABLE_CORNER = "{corner}";',
@@ -251,6 +274,8 @@ def render(figures, command):
         f"localparam real TRIM_HIGH_MV = {figures['trim_high_mv']:.4f};",
         f"localparam real BLANKING_PS = {figures['blanking_ps']:.3f};",
         f"localparam real NOISE_MV = {figures['noise_mv']:.4f};",
+        "// Earliest fall of track after a lobe's peak that still keeps its trip",
+        f"localparam real DECISION_PS = {figures['decision_ps']:.2f};",
         "",
         "// Sampler and clock path",
         f"localparam real SETUP_PS = {figures['setup_ps']:.2f};",
@@ -298,25 +323,45 @@ def render(figures, command):
                  f"  column = {_row([r[column] for r in delay], 3)};",
                  "  return column[row];", "endfunction", ""]
 
+    # Write the trim centre of every code about code 16, from the measured codes
+    shifts = figures["trim_shift_mv"]
+    text += [f"// Trim centre about code {TRIM_ZERO}, linear between codes {', '.join(map(str, figures['trim_codes']))}",
+             "function automatic real trim_shift_mv(input int code);",
+             f"  real column [{len(shifts)}];",
+             f"  column = {_row(shifts, 4)};",
+             "  return column[code];", "endfunction", ""]
+
     # Write the clock-path delay of every code, group B's included
     path = figures["path_ps"]
     text += ["function automatic real clock_path_ps(input int code);",
              f"  real column [{len(path)}];",
              f"  column = {_row(path, 2)};",
-             "  return column[code];", "endfunction"]
-    return "\n".join(text) + "\n"
+             "  return column[code];", "endfunction", ""]
+
+    # Write group B's own path and both windows' edges at each code of group A
+    group_b = figures["group_b_path_ps"]
+    text += ["// Group B's sampler clock when group A is at code, through group B's own interpolator and buffers",
+             "function automatic real group_b_path_ps(input int code);",
+             f"  real column [{len(group_b)}];",
+             f"  column = {_row(group_b, 2)};",
+             "  return column[code];", "endfunction", ""]
+    for edge in ("rise", "fall"):
+        rows = [(index, _row(figures["track_ps"][group, edge], 2)) for index, group in enumerate(("a", "b"))]
+        text += [f"// {edge.capitalize()} of each group's track after the clock comparator's edge, by code of group A"]
+        text += _function(f"track_{edge}_ps", "input int group, input int code", "group", rows,
+                          len(figures["track_ps"]["a", edge]), "code")
+    return "\n".join(text).rstrip("\n") + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the include file of the real-number model")
     parser.add_argument("--corner", required=True, help="corner whose tables are read (tt, ss, ff)")
-    parser.add_argument("--tables", default=str(TABLES), help="folder of the block tables")
-    parser.add_argument("--datasheet", default=str(DATASHEET), help="datasheet with the clock-path rows")
+    parser.add_argument("--tables", required=True, help="tables folder written by model/characterise.py")
     parser.add_argument("-o", "--output", required=True, help="include file to write")
     args = parser.parse_args(argv)
     command = " ".join(["model/sv_tables.py"] + [shlex.quote(a) for a in (argv or sys.argv[1:])])
     try:
-        figures = collect(args.corner, args.tables, args.datasheet)
+        figures = collect(args.corner, args.tables)
     except (TableError, OSError) as error:
         print(f"sv_tables: error: {error}", file=sys.stderr)
         return 1

@@ -77,8 +77,9 @@ def test_bracket_error(monkeypatch):
 def test_typical_corner(tmp_path):
     header = ROOT / "build" / "corners" / "tt.spice"
     netlists = [ROOT / "build" / "netlist" / "rx_samp.spice", ROOT / "build" / "netlist" / "rx_dff.spice"]
-    if shutil.which("ngspice") is None or not all(path.is_file() for path in [header] + netlists):
-        pytest.skip("needs ngspice and the built netlists (make all)")
+    missing = [str(path) for path in [header] + netlists if not path.is_file()]
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert not missing, f"build missing: {', '.join(missing)} (make all builds them)"
     os.environ.setdefault("SPICE_USERINIT_DIR", str(header.parent))
     setup, hold = aperture.measure_aperture(header, netlists, tmp_path)
     print(f"setup {setup:.2f} ps, hold {hold:.2f} ps, aperture {setup + hold:.2f} ps")

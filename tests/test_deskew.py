@@ -125,3 +125,26 @@ def test_dropped_or_extra_pulse_fails(missing):
         output[(time > 1300e-12) & (time < 1320e-12)] = VDD
     with pytest.raises(deskew.DeskewError):
         deskew.code_delays(time, table["v(ckin)"], output, VDD / 2, WINDOWS)
+
+
+def test_netlist_without_the_window_fails(tmp_path, monkeypatch):
+    print("deskew: a netlist without clk_window is refused before any run")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt clk_buf a y vdd vss\n.ends\n.subckt rx_samp d ck q vdd vss\n.ends\n"
+                       ".subckt clk_div2 ck q qb vdd vss\n.ends\n")
+    ran = []
+    monkeypatch.setattr(deskew.ngspice, "run", lambda *args, **kwargs: ran.append(args))
+    with pytest.raises(deskew.DeskewError, match="clk_window"):
+        deskew.run_loads(tmp_path / "header.spice", netlist, tmp_path, VDD)
+    assert not ran
+
+
+def test_load_run_without_a_pin_current_fails():
+    print("deskew: a load run that wrote no window current is refused")
+    time = np.arange(0, 1.6e-9, 0.5e-12)
+    phase = np.mod(time - 300e-12, 250e-12)
+    clock = VDD * np.clip(np.minimum(phase / 20e-12, (145e-12 - phase) / 20e-12), 0, 1)
+    slope = np.gradient(clock, time)
+    table = {"time": time, "v(ck)": clock, "i(vsamp)": 0.5e-15 * slope, "i(vdiv)": 0.25e-15 * slope}
+    with pytest.raises(deskew.DeskewError, match="i\\(vwin\\)"):
+        deskew.pin_capacitance(table, VDD)

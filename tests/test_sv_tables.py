@@ -1,6 +1,5 @@
 """Model table writer tests"""
 import json
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,12 +10,9 @@ from model import coil, levels, link_budget, sv_tables
 from model.sv_tables import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
-DATASHEET_ROWS = """
-Sampler setup / hold, tt                                   -5.0 / 11.0 ps                  ``lane/aperture.py``
-Sampler aperture, ss / ff                                  8.0 / 4.0 ps                    ``lane/aperture.py``
-Clock-path delay at codes 0 / 7 / 14 / 21 / 28, tt     60.0 / 85.0 / 110.0 / 135.0 / 185.0 ps     ``lane/clock_path.py``
-"""
+CASES = ROOT / "tests" / "cases" / "char_tables_tt"
 SCALE = {15.0: 1.0, 28.0: 0.5, 43.0: 0.25, 59.0: 0.125}
+STAMP = {"generator": "python3 -m model.characterise", "corner": "tt"}
 
 
 def driver_table():
@@ -25,17 +21,30 @@ def driver_table():
         lobes = {f"{d:g}": {"first_mv": 10.0 * level * SCALE[d], "width_ps": 20.0, "second_ratio": 0.5}
                  for d in coil.DISTANCES}
         rows.append({"level": level, "word": levels.drive_word(level), "energy_pj_per_bit": 0.1, "lobes": lobes})
-    return {"corner": "tt", "levels": rows}
+    return {**STAMP, "levels": rows}
 
 
 def comparator_table():
     return {
-        "corner": "tt", "hysteresis_mv": 12.0, "codes": {"16": [14.0, -10.0, 2.0]},
+        **STAMP, "hysteresis_mv": 12.0,
+        "codes": {"0": [-34.0, -58.0, -46.0], "16": [14.0, -10.0, 2.0], "31": [59.0, 35.0, 47.0]},
         "trim_step_mv": 3.0, "trim_low_mv": -46.0, "trim_high_mv": 47.0,
-        "delay": [[40.0, 20.0, 21.0], [5.0, 30.0, 32.0]], "blanking_ps": 50.0, "reject_other_mv": 600.0,
+        "delay": [[40.0, 20.0, 21.0], [5.0, 30.0, 32.0]], "blanking_ps": 50.0, "decision_ps": 2.0,
         "noise_sigma_mv": 1.5, "sensitivity_10ps_mv": 80.0, "sensitivity_20ps_mv": 40.0,
-        "sensitivity_40ps_mv": 20.0, "generator": "test",
+        "sensitivity_40ps_mv": 20.0,
     }
+
+
+def clock_table():
+    codes = [0, 7, 14, 21, 28]
+    group_a = [60.0, 85.0, 110.0, 135.0, 185.0]
+    return {**STAMP, "codes": codes, "group_a_ps": group_a, "group_b_ps": [a + 50.0 for a in group_a],
+            "track_a_rise_ps": [a + 20.0 for a in group_a], "track_a_fall_ps": [a - 40.0 for a in group_a],
+            "track_b_rise_ps": [a - 39.0 for a in group_a], "track_b_fall_ps": [a + 21.0 for a in group_a]}
+
+
+def aperture_table():
+    return {**STAMP, "setup_ps": -5.0, "hold_ps": 11.0}
 
 
 def matrices():
@@ -47,16 +56,22 @@ def matrices():
     return {d: {"ratio": ratio, "same": np.zeros(count), "other": other} for d in coil.DISTANCES}
 
 
+def write(folder, name, table):
+    (folder / f"{name}.json").write_text(json.dumps(table))
+
+
 @pytest.fixture
 def tables(tmp_path):
-    (tmp_path / "tx_drv_tt.json").write_text(json.dumps(driver_table()))
-    (tmp_path / "rx_cmp_tt.json").write_text(json.dumps(comparator_table()))
-    (tmp_path / "datasheet.rst").write_text(DATASHEET_ROWS)
-    return tmp_path
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for name, table in (("tx_drv", driver_table()), ("rx_cmp", comparator_table()), ("clock_path", clock_table()),
+                        ("aperture", aperture_table())):
+        write(folder, name, table)
+    return folder
 
 
 def collect(folder, corner="tt"):
-    return sv_tables.collect(corner, folder, folder / "datasheet.rst", matrices())
+    return sv_tables.collect(corner, folder, matrices())
 
 
 def test_comparator_figures_about_the_centre_of_code_16(tables):
@@ -71,6 +86,18 @@ def test_comparator_figures_about_the_centre_of_code_16(tables):
     assert figures["delay"] == [(5.0, 30.0, 32.0), (40.0, 20.0, 21.0)]
     assert figures["blanking_ps"] == pytest.approx(50.0)
     assert figures["noise_mv"] == pytest.approx(1.5)
+    assert figures["decision_ps"] == pytest.approx(2.0)
+
+
+def test_trim_shift_between_measured_codes(tables):
+    print("trim centre of codes 0, 8, 16, 24 and 31 about code 16, linear between codes 0, 16 and 31")
+    shifts = collect(tables)["trim_shift_mv"]
+    assert len(shifts) == 32
+    assert shifts[0] == pytest.approx(-48.0)
+    assert shifts[8] == pytest.approx(-24.0)
+    assert shifts[16] == pytest.approx(0.0)
+    assert shifts[31] == pytest.approx(45.0)
+    assert shifts[24] == pytest.approx(45.0 * 8 / 15)
 
 
 def test_lobes_and_sensitivity_in_millivolts(tables):
@@ -96,22 +123,25 @@ def test_eye_centre_code_from_the_clock_path(tables):
     assert path[45] == pytest.approx(path[17] + 125.0)
 
 
-def test_aperture_at_the_slow_corner_keeps_the_typical_centre(tables):
-    setup, hold, _ = sv_tables.sampler_aperture("ss", tables / "datasheet.rst")
-    assert setup + hold == pytest.approx(8.0)
-    assert (hold - setup) / 2 == pytest.approx(8.0)
+def test_group_b_and_window_edges_at_every_code(tables):
+    print("group B 50 ps behind group A, track edges offset by known amounts, one UI on after code 27")
+    figures = collect(tables)
+    group_b = figures["group_b_path_ps"]
+    assert len(group_b) == 32
+    assert group_b[10] == pytest.approx(figures["path_ps"][10] + 50.0)
+    assert group_b[30] == pytest.approx(group_b[2] + 125.0)
+    assert figures["track_ps"]["a", "fall"][14] == pytest.approx(70.0)
+    assert figures["track_ps"]["b", "rise"][14] == pytest.approx(71.0)
+    assert figures["track_ps"]["a", "rise"][0] == pytest.approx(80.0)
 
 
-def test_clock_path_table_of_the_corner_wins(tables):
-    (tables / "clk_path_tt.json").write_text(json.dumps({"codes": [0, 28], "delay_ps": [10.0, 135.0]}))
-    codes, delays, source = sv_tables.clock_path_delays("tt", tables, tables / "datasheet.rst")
-    assert codes == [0, 28] and delays == [10.0, 135.0]
-    assert "clk_path_tt.json" in source
-
-
-def test_datasheet_row_used_at_another_corner_says_so(tables):
-    _, _, source = sv_tables.clock_path_delays("ss", tables, tables / "datasheet.rst")
-    assert "measured at tt and used at ss" in source
+def test_every_code_known_answer():
+    delays = sv_tables.every_code([0, 14, 28], [10.0, 24.0, 66.0], count=32)
+    assert delays[7] == pytest.approx(17.0)
+    assert delays[21] == pytest.approx(45.0)
+    assert delays[29] == pytest.approx(11.0 + 125.0)
+    with pytest.raises(TableError):
+        sv_tables.every_code([0, 14], [10.0, 24.0])
 
 
 def test_include_file_text(tables):
@@ -121,8 +151,14 @@ def test_include_file_text(tables):
     assert "localparam real TRIM_STEP_MV = 3.0000;" in text
     assert "localparam real TRIM_LOW_MV = -48.0000;" in text
     assert "localparam int CENTRE_CODE = 27;" in text
+    assert "localparam real DECISION_PS = 2.00;" in text
     assert "    6: row = '{60.000, 30.000, 15.000, 7.500};" in text
     assert "    1: row = '{-0.25000, 1.00000, -0.25000, 0.00000" in text
+    for name in ("function automatic real clock_path_ps(", "function automatic real group_b_path_ps(",
+                 "function automatic real track_rise_ps(", "function automatic real track_fall_ps(",
+                 "function automatic real trim_shift_mv("):
+        assert name in text
+    assert str(tables / "clock_path.json") in text
 
 
 def test_coupling_of_the_real_row_matches_the_budget():
@@ -141,25 +177,51 @@ def test_coupling_of_the_real_row_matches_the_budget():
     assert np.abs(ratio[victim, odd]).sum() == pytest.approx(other[victim], rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["tx_drv_tt.json", "rx_cmp_tt.json"])
+@pytest.mark.parametrize("name", sv_tables.TABLE_NAMES)
 def test_missing_table_fails(tables, name):
-    (tables / name).unlink()
-    with pytest.raises(TableError):
+    print(f"a tables folder without {name}.json")
+    (tables / f"{name}.json").unlink()
+    with pytest.raises(TableError, match=name):
         collect(tables)
 
 
-@pytest.mark.parametrize("name", ["tx_drv_tt.json", "rx_cmp_tt.json"])
+@pytest.mark.parametrize("name", sv_tables.TABLE_NAMES)
 def test_garbled_table_fails(tables, name):
-    (tables / name).write_text('{"levels": [1, 2')
-    with pytest.raises(TableError):
+    print(f"{name}.json cut short")
+    (tables / f"{name}.json").write_text('{"levels": [1, 2')
+    with pytest.raises(TableError, match=name):
         collect(tables)
 
 
-@pytest.mark.parametrize("key", ["trim_step_mv", "codes", "delay", "noise_sigma_mv", "blanking_ps"])
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(TableError, match="no tables folder"):
+        collect(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("name", sv_tables.TABLE_NAMES)
+def test_table_of_another_corner_fails(tables, name):
+    print(f"{name}.json made at ss, read for tt")
+    table = json.loads((tables / f"{name}.json").read_text())
+    table["corner"] = "ss"
+    write(tables, name, table)
+    with pytest.raises(TableError, match="corner"):
+        collect(tables)
+
+
+@pytest.mark.parametrize("name", sv_tables.TABLE_NAMES)
+def test_table_without_its_command_fails(tables, name):
+    table = json.loads((tables / f"{name}.json").read_text())
+    del table["generator"]
+    write(tables, name, table)
+    with pytest.raises(TableError, match="command"):
+        collect(tables)
+
+
+@pytest.mark.parametrize("key", ["trim_step_mv", "codes", "delay", "noise_sigma_mv", "blanking_ps", "decision_ps"])
 def test_comparator_without_a_figure_fails(tables, key):
     table = comparator_table()
     del table[key]
-    (tables / "rx_cmp_tt.json").write_text(json.dumps(table))
+    write(tables, "rx_cmp", table)
     with pytest.raises(TableError):
         collect(tables)
 
@@ -167,35 +229,73 @@ def test_comparator_without_a_figure_fails(tables, key):
 def test_trip_points_not_about_their_centre_fail(tables):
     table = comparator_table()
     table["codes"]["16"] = [-10.0, 14.0, 2.0]
-    (tables / "rx_cmp_tt.json").write_text(json.dumps(table))
+    write(tables, "rx_cmp", table)
     with pytest.raises(TableError):
+        collect(tables)
+
+
+def test_trim_rows_without_the_end_codes_fail(tables):
+    table = comparator_table()
+    del table["codes"]["31"]
+    write(tables, "rx_cmp", table)
+    with pytest.raises(TableError, match="code 31"):
         collect(tables)
 
 
 def test_driver_with_a_level_missing_fails(tables):
     table = driver_table()
     del table["levels"][4]
-    (tables / "tx_drv_tt.json").write_text(json.dumps(table))
+    write(tables, "tx_drv", table)
     with pytest.raises(TableError):
         collect(tables)
 
 
-def test_datasheet_without_the_clock_path_fails(tables):
-    (tables / "datasheet.rst").write_text(DATASHEET_ROWS.replace("Clock-path delay", "Clock delay"))
+@pytest.mark.parametrize("key", ["group_a_ps", "group_b_ps", "track_a_fall_ps"])
+def test_clock_path_with_a_short_or_text_column_fails(tables, key):
+    table = clock_table()
+    table[key] = table[key][:-1]
+    write(tables, "clock_path", table)
+    with pytest.raises(TableError, match=key):
+        collect(tables)
+    table[key] = clock_table()[key][:-1] + ["185"]
+    write(tables, "clock_path", table)
+    with pytest.raises(TableError, match=key):
+        collect(tables)
+
+
+def test_aperture_without_hold_fails(tables):
+    table = aperture_table()
+    del table["hold_ps"]
+    write(tables, "aperture", table)
     with pytest.raises(TableError):
         collect(tables)
 
 
-def test_command_line_reports_a_missing_table(tables, tmp_path, capsys):
-    (tables / "rx_cmp_tt.json").unlink()
-    code = sv_tables.main(["--corner", "tt", "--tables", str(tables), "--datasheet", str(tables / "datasheet.rst"),
-                           "-o", str(tmp_path / "out.svh")])
-    assert code == 1
-    assert "rx_cmp_tt.json" in capsys.readouterr().err
+def test_command_line_needs_a_tables_folder(tmp_path):
+    print("no default folder: the writer refuses to run without --tables")
+    with pytest.raises(SystemExit):
+        sv_tables.main(["--corner", "tt", "-o", str(tmp_path / "out.svh")])
     assert not (tmp_path / "out.svh").exists()
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_command_line_reports_a_missing_table(tables, tmp_path, capsys):
+    (tables / "rx_cmp.json").unlink()
+    code = sv_tables.main(["--corner", "tt", "--tables", str(tables), "-o", str(tmp_path / "out.svh")])
+    assert code == 1
+    assert "rx_cmp.json" in capsys.readouterr().err
+    assert not (tmp_path / "out.svh").exists()
+
+
+def test_committed_test_tables_say_how_they_were_made():
+    print("the test tables in tests/cases come from the characterisation at tt")
+    for name in sv_tables.TABLE_NAMES:
+        table = json.loads((CASES / f"{name}.json").read_text())
+        assert table["corner"] == "tt"
+        assert "model.characterise" in table["generator"]
+    figures = sv_tables.collect("tt", CASES, matrices())
+    assert 0 <= figures["centre_code"] < 28
+
+
 def test_include_file_compiles_with_the_model(tables, tmp_path):
     print("the written include file elaborates with slice_model in Icarus")
     (tmp_path / "tables_tt.svh").write_text(sv_tables.render(collect(tables), "test"))

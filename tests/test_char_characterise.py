@@ -1,0 +1,179 @@
+"""Characterisation for the model: driver scaling, clock path and environment tests"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import tx_drv_bench  # noqa: E402
+from lane import clock_path  # noqa: E402
+from model import characterise, levels  # noqa: E402
+from model.characterise import CharacteriseError  # noqa: E402
+
+VDD = 0.7
+DRIVER = """* Binary-weighted coil driver
+.subckt tx_drv d drive0 drive1 drive2 drive3 drive4 drive5 coil vdd vss
+Nbuf1_p data d vdd vdd pmos_slvt l=20n nfin=6
+Nbuf1_n data d vss vss nmos_slvt l=20n nfin=6
+xunit0 data drive0 coil vdd vss tx_drv_unit weight=1
+xunit1 data drive1 coil vdd vss tx_drv_unit weight=2
+xunit2 data drive2 coil vdd vss tx_drv_unit weight=4
+xunit3 data drive3 coil vdd vss tx_drv_unit weight=8
+xunit4 data drive4 coil vdd vss tx_drv_unit weight=16
+xunit5 data drive5 coil vdd vss tx_drv_unit weight=32
+.ends tx_drv
+"""
+
+
+def figures(first, width=20.0, second=0.5):
+    return {"first_mv": first, "width_ps": width, "second_ratio": second, "rise_first_mv": first * 1.1,
+            "fall_first_mv": first, "current_ma": 10.0, "current_width_ps": 12.0, "energy_pj_per_bit": 0.1}
+
+
+def test_distance_ratio_of_anchor_levels_between_them():
+    print("15 um takes 5.0 times 43 um at level 1 and 4.8 times at level 15; level 8 takes 4.9 times")
+    main = {level: figures(10.0 * level) for level in range(1, 16)}
+    anchors = {(1, 15.0): figures(50.0, 21.0, 0.45), (15, 15.0): figures(720.0, 20.0, 0.5)}
+    factors = characterise.distance_factors(anchors, main)
+    assert factors[15.0][1]["first_mv"] == pytest.approx(5.0)
+    assert factors[15.0][15]["first_mv"] == pytest.approx(4.8)
+    level8 = characterise.scaled(main[8], factors[15.0], 8)
+    assert level8["first_mv"] == pytest.approx(80.0 * 4.9)
+    assert level8["width_ps"] == pytest.approx(20.0 * (1.05 + 1.0) / 2)
+    assert level8["second_ratio"] == pytest.approx(0.5 * (0.9 + 1.0) / 2)
+    assert "current_ma" not in level8
+
+
+def test_driver_rows_say_which_lobes_were_simulated():
+    main = {level: figures(10.0 * level) for level in range(1, 16)}
+    runs = {(level, 43.0): main[level] for level in range(1, 16)}
+    anchors = {}
+    for level in (1, 11, 15):
+        for distance, ratio in ((15.0, 5.0), (28.0, 2.0), (59.0, 0.5)):
+            runs[level, distance] = figures(10.0 * level * ratio)
+            anchors[level, distance] = runs[level, distance]
+    factors = characterise.distance_factors(anchors, main)
+    rows, _ = characterise.driver_table(runs, factors, [15.0, 28.0, 43.0, 59.0], VDD, 1.0)
+    assert [row["word"] for row in rows] == [levels.drive_word(level) for level in range(1, 16)]
+    assert rows[0]["lobes"]["15"]["simulated"] and rows[0]["lobes"]["43"]["simulated"]
+    assert not rows[4]["lobes"]["15"]["simulated"] and rows[4]["lobes"]["43"]["simulated"]
+    assert rows[4]["lobes"]["15"]["first_mv"] == pytest.approx(250.0)
+    assert rows[4]["lobes"]["59"]["first_mv"] == pytest.approx(25.0)
+
+
+def test_equivalent_driver_keeps_the_weights():
+    print("word 22 as one enabled unit of 22 and one disabled unit of 41 behind the same predriver")
+    text = tx_drv_bench.equivalent_driver(DRIVER, 22)
+    assert "xunit_on data vdd coil vdd vss tx_drv_unit weight=22" in text
+    assert "xunit_off data vss coil vdd vss tx_drv_unit weight=41" in text
+    assert "Nbuf1_p data d vdd vdd pmos_slvt l=20n nfin=6" in text
+    assert "xunit0" not in text
+    assert "xunit_off" not in tx_drv_bench.equivalent_driver(DRIVER, 63)
+    with pytest.raises(tx_drv_bench.BenchError):
+        tx_drv_bench.equivalent_driver(DRIVER.replace("xunit5", "* xunit5"), 22)
+
+
+def test_short_deck_moves_the_edges_and_the_step(tmp_path):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    (spice / "tx_drv.sp").write_text(DRIVER)
+    text = tx_drv_bench.deck(tmp_path / "h.spice", tmp_path / "row.sp", 30, tmp_path / "cells.spice", spice,
+                             tx_drv_bench.SHORT, equivalent=True)
+    assert "vdata data_src 0 pwl(0 0 100p 0 118p {vdd} 350p {vdd} 368p 0)" in text
+    assert ".tran 0.5p 600p 0 0.5p" in text
+    assert "xdrv d coil vdd vss tx_drv_equivalent" in text
+    assert f".include {tmp_path / 'cells.spice'}" in text
+
+
+def test_short_run_measures_edges_where_they_are():
+    print("lobes at 100 and 350 ps are found in the short run's windows, and missed in the full run's")
+    timing = tx_drv_bench.SHORT
+    time = np.arange(0, timing.stop + 1e-13, 0.5e-12)
+
+    def lobe(at, sign):
+        up = np.clip(1 - np.abs(time - (at + 30e-12)) / 10e-12, 0, None) * 0.05
+        down = np.clip(1 - np.abs(time - (at + 60e-12)) / 20e-12, 0, None) * 0.01
+        return sign * (up - down)
+
+    table = {"time": time, "vrx": lobe(timing.rise_at, 1) + lobe(timing.fall_at, -1),
+             "icoil": lobe(timing.rise_at, 1) + lobe(timing.fall_at, -1), "isupply": np.full_like(time, 1e-3),
+             "vsupply": np.full_like(time, VDD)}
+    result = tx_drv_bench.measure(table, timing)
+    assert result["first_mv"] == pytest.approx(50.0, rel=1e-3)
+    assert result["second_ratio"] == pytest.approx(0.2, rel=0.02)
+    with pytest.raises(tx_drv_bench.BenchError):
+        tx_drv_bench.measure(table)
+
+
+def square(time, phase, period=250e-12):
+    return np.where(np.mod(time - phase, period) < period / 2, VDD, 0.0)
+
+
+def test_group_and_window_delays_of_known_edges():
+    print("group B 20 ps after group A, track falling 5 ps after group B's edges, at two codes")
+    codes = [0, 1]
+    window = clock_path.SWEEP_PERIODS * clock_path.PERIOD
+    stop = clock_path.SETTLE + len(codes) * window
+    time = np.arange(0, stop, 0.25e-12)
+    clock = square(time, 40e-12)
+    columns = {name: np.zeros_like(time) for name in ("v(cka)", "v(ckab)", "v(ckb)", "v(ckbb)", "v(track_a)")}
+    for index, delay in enumerate((60e-12, 64e-12)):
+        start = clock_path.SETTLE + index * window if index else 0.0
+        inside = (time >= start) & (time < clock_path.SETTLE + (index + 1) * window)
+        for name, shift in (("v(cka)", 0.0), ("v(ckab)", 125e-12), ("v(ckb)", 20e-12), ("v(ckbb)", 145e-12)):
+            columns[name][inside] = square(time, 40e-12 + delay + shift)[inside]
+        track = square(time, 40e-12 + delay + 25e-12 - 62.5e-12, 125e-12)
+        columns["v(track_a)"][inside] = track[inside]
+    table = {"time": time, "v(clock)": clock, **columns}
+
+    def delays(pins, rising=True):
+        values = clock_path.delays(table, codes, VDD, pins=pins, rising=rising, hold_periods=clock_path.SWEEP_PERIODS)
+        return np.array(values) * 1e12
+
+    assert delays(("v(cka)", "v(ckab)")) == pytest.approx([60.0, 64.0], abs=0.2)
+    assert delays(("v(ckb)", "v(ckbb)")) == pytest.approx([80.0, 84.0], abs=0.2)
+    assert delays(("v(track_a)",), rising=False) == pytest.approx([85.0 - 125.0 + 125.0, 89.0], abs=0.2)
+    assert delays(("v(track_a)",), rising=True) == pytest.approx([22.5, 26.5], abs=0.2)
+
+
+def test_sweep_deck_has_both_groups_and_their_pins(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rx_cmp inp inn trim0 trim1 trim2 trim3 trim4 track vcm nbias out vdd vss\n"
+                       "Noutp out conv vdd vdd pmos_slvt l=20n nfin=6\nNoutn out conv vss vss nmos_slvt l=20n nfin=6\n"
+                       ".ends\n")
+    pins = {"rx_samp": 0.6e-15, "clk_buf": 0.3e-15, "rx_cmp": 3.9e-15, "clk_div2": 0.27e-15, "cap_scale": 1.1}
+    text, stop = clock_path.sweep_deck(tmp_path / "h.spice", netlist, list(range(29)), pins, tmp_path)
+    for pin in ("cka", "ckab", "ckb", "ckbb"):
+        assert f" {pin} vdd 0 clk_buf" in text
+    assert "cpins_cka cka 0 {2.6700e-15*cap_scale/1.1}" in text
+    assert "cpins_ckab ckab 0 {2.4000e-15*cap_scale/1.1}" in text
+    assert "rx_samp" not in text and "clk_div2" not in text
+    assert stop == pytest.approx(clock_path.SETTLE + 29 * clock_path.SWEEP_PERIODS * clock_path.PERIOD)
+
+
+def test_header_parameters_and_environment(tmp_path, monkeypatch):
+    header = tmp_path / "ss.spice"
+    header.write_text(".param vdd=0.665 res_scale=1.15 cap_scale=1.1 coupling_scale=0.9 wire_scale=1.0\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    values = characterise.header_parameters(header)
+    assert values == {"vdd": 0.665, "res_scale": 1.15, "cap_scale": 1.1, "coupling_scale": 0.9, "wire_scale": 1.0}
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_CORNER", "ss"), ("SIGNOFF_WIRE_SCALE", "1.0"), ("SIGNOFF_RES_SCALE", "1.15")):
+        monkeypatch.setenv(name, str(value))
+    assert characterise.environment()[3] == "ss"
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2.0")
+    with pytest.raises(CharacteriseError, match="wire_scale"):
+        characterise.environment()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(CharacteriseError, match="SIGNOFF_NETLIST"):
+        characterise.environment()
+
+
+def test_header_without_a_scale_fails(tmp_path):
+    header = tmp_path / "tt.spice"
+    header.write_text(".param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=1.0\n")
+    with pytest.raises(CharacteriseError, match="coupling_scale"):
+        characterise.header_parameters(header)

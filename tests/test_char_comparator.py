@@ -1,0 +1,207 @@
+"""Comparator characterisation tests"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import rx_cmp_bench as bench  # noqa: E402
+from rx_cmp_bench import BenchError  # noqa: E402
+
+VDD = 0.7
+STEP = 0.5e-12
+
+
+def hysteresis_output(time, vin, up, down, delay=0.0):
+    """Output of an ideal comparator with trip points up and down, starting low, delayed by delay."""
+    state, out = False, np.zeros_like(vin)
+    for index, value in enumerate(vin):
+        if not state and value > up:
+            state = True
+        elif state and value < down:
+            state = False
+        out[index] = VDD if state else 0.0
+    if delay:
+        out = np.interp(time - delay, time, out, left=0.0)
+    return out
+
+
+def ramp_wave(segments, rate, trips, gain=1.0):
+    pieces, schedule, ramps, stop = bench.ramp_schedule(segments, rate)
+    time = np.arange(0, stop, 2e-12)
+    grid = sorted({t for t, _ in pieces[0]})
+    emf = np.interp(time, [t for t, _ in pieces[0]], [v for _, v in pieces[0]])
+    vin = gain * emf
+    code_at = np.zeros_like(time, dtype=int)
+    for moment, code in schedule:
+        code_at[time >= moment] = code
+    state, out = False, np.zeros_like(vin)
+    for index, value in enumerate(vin):
+        up, down = trips[code_at[index]]
+        if not state and value > up:
+            state = True
+        elif state and value < down:
+            state = False
+        out[index] = VDD if state else 0.0
+    return {"time": time, "vin": vin, "v(out)": out}, ramps, grid
+
+
+def test_code_bits_and_schedule():
+    print("trim code 19 is bits 1, 1, 0, 0, 1; the schedule switches each bit once")
+    assert bench.code_bits(19) == [1, 1, 0, 0, 1]
+    with pytest.raises(BenchError):
+        bench.code_bits(32)
+    lines = bench.code_sources([(0.0, 0), (1e-9, 31)], VDD)
+    assert lines[0] == "Vtrim0 trim0 0 pwl(0p 0 1000p 0 1010p 0.7)"
+    assert len(lines) == 5
+
+
+def test_ramp_trips_known_answer():
+    print("trip points +12 / -10 mV at code 16 and +40 / +18 mV at code 31 from ideal ramps")
+    trips = {16: (12e-3, -10e-3), 31: (40e-3, 18e-3)}
+    segments = [(16, -20e-3, 20e-3), (31, 10e-3, 50e-3)]
+    wave, ramps, _ = ramp_wave(segments, bench.RAMP_RATE, trips)
+    found = bench.ramp_trips(wave, ramps, VDD)
+    assert found[16] == pytest.approx((12e-3, -10e-3), abs=0.2e-3)
+    assert found[31] == pytest.approx((40e-3, 18e-3), abs=0.2e-3)
+
+
+def test_ramp_that_misses_the_trip_fails():
+    print("a ramp that stops below the trip point is refused")
+    trips = {16: (12e-3, -10e-3)}
+    wave, ramps, _ = ramp_wave([(16, -20e-3, 8e-3)], bench.RAMP_RATE, trips)
+    with pytest.raises(BenchError, match="outside"):
+        bench.ramp_trips(wave, ramps, VDD)
+
+
+def test_chattering_output_fails():
+    trips = {16: (12e-3, -10e-3)}
+    wave, ramps, _ = ramp_wave([(16, -20e-3, 20e-3)], bench.RAMP_RATE, trips)
+    _, rise, top, _ = ramps[0]
+    middle = (rise + top) / 2
+    wave["v(out)"] = np.where(np.abs(wave["time"] - middle) < 20e-12, VDD, wave["v(out)"])
+    with pytest.raises(BenchError):
+        bench.ramp_trips(wave, ramps, VDD)
+
+
+def test_trim_shape_known_answer():
+    print("a trim of 4 mV a code with a 1 mV bow at code 15 and 3 mV more hysteresis at code 0")
+    trips = {code: (4.0 * (code - 16) + 12.0, 4.0 * (code - 16) - 10.0) for code in (0, 8, 15, 16, 23, 31)}
+    trips[15] = (trips[15][0] + 1.0, trips[15][1] + 1.0)
+    trips[0] = (trips[0][0] + 3.0, trips[0][1] - 3.0)
+    shape = bench.trim_shape(trips)
+    assert shape["hysteresis_mv"] == pytest.approx(11.0)
+    assert shape["trip_up_mv"] == pytest.approx(12.0)
+    assert shape["trim_step_mv"] == pytest.approx(4.0)
+    assert shape["trim_low_mv"] == pytest.approx(-63.0)
+    assert shape["trim_high_mv"] == pytest.approx(61.0)
+    assert shape["trim_largest_step_mv"] == pytest.approx(29.0 / 7)
+    assert shape["codes"]["15"][2] == pytest.approx(-2.0)
+
+
+def test_trim_shape_refuses_a_backward_trim_and_swapped_trips():
+    trips = {code: (-4.0 * (code - 16) + 12.0, -4.0 * (code - 16) - 10.0) for code in (0, 16, 31)}
+    with pytest.raises(BenchError, match="not upwards"):
+        bench.trim_shape(trips)
+    trips = {code: (4.0 * (code - 16) - 10.0, 4.0 * (code - 16) + 12.0) for code in (0, 16, 31)}
+    with pytest.raises(BenchError, match="not above"):
+        bench.trim_shape(trips)
+    with pytest.raises(BenchError, match="codes 0, 16 and 31"):
+        bench.trim_shape({0: (1.0, -1.0), 16: (1.0, -1.0)})
+
+
+def delayed(time, state, rise, fall):
+    """A rail-to-rail output that follows a state, its rising edges rise late and its falling ones fall late."""
+    moments = np.nonzero(np.diff(state.astype(int)))[0]
+    out = np.zeros_like(time)
+    level, last = float(state[0]), 0.0
+    for index in moments:
+        going_up = not state[index]
+        edge = time[index + 1] + (rise if going_up else fall)
+        out[(time >= last) & (time < edge)] = level
+        level, last = (VDD if going_up else 0.0), edge
+    out[time >= last] = level
+    return out
+
+
+def test_delay_of_known_steps():
+    print("a comparator 30 ps late on a rise and 22 ps on a fall, blanking 60 ps after each edge")
+    up, down = 12e-3, -10e-3
+    pieces, edges, stop = bench.step_pieces(up, down, 1.0, [5e-3, 20e-3])
+    time = np.arange(0, stop, STEP)
+    vin = np.zeros_like(time)
+    for piece in pieces:
+        vin += np.interp(time, [t for t, _ in piece], [v for _, v in piece], left=0.0, right=0.0)
+    state = hysteresis_output(time, vin, up, down) > VDD / 2
+    out = delayed(time, state, 30e-12, 22e-12)
+    late = delayed(time, state, 90e-12, 82e-12)
+    wave = {"time": time, "vin": vin, "v(out)": out, "v(xcmp.late)": late}
+    rows = bench.edge_delays(wave, [(round(o * 1e3, 6), r, s) for o, r, s in edges], up, down, VDD)
+    for overdrive in (5.0, 20.0):
+        assert rows[overdrive][True][0] == pytest.approx(30e-12, abs=1e-12)
+        assert rows[overdrive][False][0] == pytest.approx(22e-12, abs=1e-12)
+        assert rows[overdrive][True][1] == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_delay_of_an_output_that_never_moves_fails():
+    up, down = 12e-3, -10e-3
+    pieces, edges, stop = bench.step_pieces(up, down, 1.0, [5e-3])
+    time = np.arange(0, stop, STEP)
+    vin = np.zeros_like(time)
+    for piece in pieces:
+        vin += np.interp(time, [t for t, _ in piece], [v for _, v in piece], left=0.0, right=0.0)
+    wave = {"time": time, "vin": vin, "v(out)": np.zeros_like(time), "v(xcmp.late)": np.zeros_like(time)}
+    with pytest.raises(BenchError):
+        bench.edge_delays(wave, [(5.0, r, s) for _, r, s in edges], up, down, VDD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_passing_known_answer(order):
+    print("passes from 40 mV up, invalid tests ignored, in either order of the list")
+    results = [(20.0, False), (30.0, False), (30.0, None), (40.0, True), (50.0, True), (50.0, None)][::order]
+    assert bench.lowest_passing(results) == (40.0, 30.0)
+
+
+def test_lowest_passing_above_a_stray_failure():
+    results = [(20.0, False), (30.0, True), (40.0, False), (50.0, True), (60.0, True)]
+    assert bench.lowest_passing(results) == (50.0, 40.0)
+
+
+def test_lowest_passing_of_all_failures_and_of_nothing():
+    assert bench.lowest_passing([(20.0, False), (30.0, False)]) == (None, 30.0)
+    assert bench.lowest_passing([(20.0, True), (30.0, True)]) == (20.0, None)
+    with pytest.raises(BenchError):
+        bench.lowest_passing([(20.0, None)])
+
+
+def test_lobe_tests_alternate_one_ui_apart():
+    tests, stop = bench.lobe_tests([10e-12, 20e-12], {10e-12: [0.05, 0.06], 20e-12: [0.04]})
+    assert [t[0] for t in tests] == list(range(bench.FIRST_TEST_UI, bench.FIRST_TEST_UI + 6))
+    assert [t[3] for t in tests] == [1, -1, 1, -1, 1, -1]
+    assert [t[2] for t in tests] == [0.05, 0.05, 0.06, 0.06, 0.04, 0.04]
+    assert stop == pytest.approx((bench.FIRST_TEST_UI + 7) * bench.UI)
+
+
+def test_outcomes_of_known_lobes():
+    print("a comparator that takes lobes above 50 mV: the first lobe misses, the next two trip, one is invalid")
+    tests = [(4, 15e-12, 0.03, 1), (5, 15e-12, 0.03, -1), (6, 15e-12, 0.06, 1), (7, 15e-12, 0.06, -1)]
+    stop = 9 * bench.UI
+    time = np.arange(0, stop, STEP)
+    pieces = bench.lobe_pieces(tests)[1:]
+    vin = np.zeros_like(time)
+    for piece in pieces:
+        vin += np.interp(time, [t for t, _ in piece], [v for _, v in piece], left=0.0, right=0.0)
+    out = hysteresis_output(time, vin, 0.05, -0.05, 30e-12)
+    outcomes = bench.test_outcomes({"time": time, "vin": vin, "v(out)": out}, tests, VDD)
+    assert [passed for passed, _ in outcomes] == [False, None, True, True]
+    assert outcomes[2][1] == pytest.approx(0.06, rel=0.01)
+
+
+def test_outcome_of_an_unsettled_output_fails():
+    tests = [(4, 15e-12, 0.06, 1)]
+    time = np.arange(0, 6 * bench.UI, STEP)
+    wave = {"time": time, "vin": np.zeros_like(time), "v(out)": np.full_like(time, VDD / 2)}
+    with pytest.raises(BenchError, match="not settled"):
+        bench.test_outcomes(wave, tests, VDD)
