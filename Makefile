@@ -53,33 +53,36 @@ $(BUILD)/coil/done: model/coil.py
 budget: model/coil.py model/link_budget.py model/levels.py $(wildcard model/tables/*.json)
 	$(PYTHON) model/link_budget.py -o doc/link_budget.rst --plot doc/coil_coupling.png
 
-# Include files of the real-number model, one a corner
-MODEL_CORNERS := tt ss ff
-MODEL_TABLES := $(MODEL_CORNERS:%=$(BUILD)/model/sv/tables_%.svh)
+# Include file of the real-number model for the smoke test, from the test tables that the characterisation
+# wrote at tt (the model and lane benches write theirs from the tables of their own run)
+MODEL_TEST_TABLES := tests/cases/char_tables_tt
+MODEL_TABLES := $(BUILD)/model/sv/tables_tt.svh
 model_tables: $(MODEL_TABLES)
-$(BUILD)/model/sv/tables_%.svh: model/tables/tx_drv_%.json model/tables/rx_cmp_%.json model/sv_tables.py \
-		model/coil.py model/link_budget.py model/levels.py lane/clock_path.py doc/datasheet.rst
-	$(PYTHON) model/sv_tables.py --corner $* -o $@
+$(BUILD)/model/sv/tables_tt.svh: $(wildcard $(MODEL_TEST_TABLES)/*.json) model/sv_tables.py model/coil.py \
+		model/link_budget.py model/levels.py lane/clock_path.py
+	$(PYTHON) model/sv_tables.py --corner tt --tables $(MODEL_TEST_TABLES) -o $@
 
 # Project tests: build everything, lint the logic, run its testbenches and the model's smoke test, then the unit tests
 test: all lint rtl-test model-test
 	$(PYTHON) -m pytest -q tests
 
-# The lane at the typical corner, 43 um, two aggressors, 8 Gb/s
+# The lane at the typical corner, 43 um, two aggressors, 8 Gb/s, on the codes that the logic finds on the model
+# after the blocks are characterised at the corner
 LANE_DIR := $(BUILD)/lane/tt
-lane: all
+lane: netlists corners
 	@mkdir -p $(LANE_DIR)
 	cat $(CELLS:%=$(BUILD)/netlist/%.spice) > $(LANE_DIR)/cells.spice
 	SPICE_USERINIT_DIR=$(abspath $(BUILD)/corners) SIGNOFF_HEADER=$(abspath $(BUILD)/corners/tt.spice) \
 	SIGNOFF_NETLIST=$(abspath $(LANE_DIR)/cells.spice) SIGNOFF_DIR=$(abspath $(LANE_DIR)) SIGNOFF_CORNER=tt \
-	SIGNOFF_VDD=0.70 SIGNOFF_DISTANCE_UM=43 SIGNOFF_NEIGHBOURS=2 SIGNOFF_RATE_GBPS=8 SIGNOFF_WIRE_SCALE=1.0 \
+	SIGNOFF_VDD=0.70 SIGNOFF_TEMP=25 SIGNOFF_RES_SCALE=1.0 SIGNOFF_CAP_SCALE=1.0 SIGNOFF_COUPLING_SCALE=1.0 \
+	SIGNOFF_DISTANCE_UM=43 SIGNOFF_NEIGHBOURS=2 SIGNOFF_RATE_GBPS=8 SIGNOFF_WIRE_SCALE=1.0 \
 	$(PYTHON) -m lane.run
 
 clean:
 	rm -rf $(BUILD)
 
 # Logic: Verilator lint and the Icarus unit testbenches
-RTL := $(wildcard rtl/*.sv)
+RTL := rtl/slice_pkg.sv $(filter-out rtl/slice_pkg.sv,$(wildcard rtl/*.sv))
 RTL_BENCHES := $(basename $(notdir $(wildcard tests/rtl/tb_*.sv)))
 RTL_BUILD := $(BUILD)/rtl
 .PHONY: lint rtl-test model-test
@@ -99,6 +102,8 @@ $(RTL_BUILD)/%.log: tests/rtl/%.sv $(RTL)
 	@grep -q "^failures = 0$$" $@.run || { echo "$*: testbench failed"; exit 1; }
 	@mv $@.run $@
 
-# Real-number model: smoke testbench at the typical corner
+# Real-number model: smoke testbench at the typical corner, and one training that must give the same
+# verdict and codes in Icarus and Verilator
 model-test: model_tables
-	sh tests/model/run.sh tt
+	sh tests/model/run.sh tt $(BUILD)
+	$(PYTHON) tests/model/agree.py --tables $(BUILD)/model/sv/tables_tt.svh --work $(BUILD)/model/agree

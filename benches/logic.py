@@ -1,29 +1,36 @@
 #!/usr/bin/env python3
 """Logic bench"""
+import argparse
 import os
 import re
+import resource
 import shutil
 import signal
 import subprocess
 import sys
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
 MODEL = ROOT / "model" / "sv" / "slice_model.sv"
 TABLE_WRITER = ROOT / "model" / "sv_tables.py"
+CHARACTERISE = ROOT / "model" / "characterise.py"
 RTL = ROOT / "rtl"
+PACKAGE = RTL / "slice_pkg.sv"
 CORNER = "tt"
-JOBS = int(os.environ.get("LOGIC_JOBS", os.cpu_count() or 1))
-FIGURE = re.compile(r"^([a-z_]+) = (.*)$")
-CLOCK_PATH = re.compile(r"(function automatic real clock_path_ps\b.*?)return column\[code\];", re.S)
-# The bench moves the eye through this variable, added to the model's clock path
-EYE_HOOK = r"\1return column[code] + tb_logic.eye_shift_ps;"
+SEEDS = (1, 2, 3)
+REASONS = 6
+FIGURE = re.compile(r"^([a-z_0-9]+) = (.*)$")
+END_MARK = "tb_logic: end of run"
+# Verilator prints "Verilog $finish" and Icarus "$finish called"
+FINISH = re.compile(r"Verilog \$finish|\$finish called")
+MISSION_FIGURES = (["train_clocks", "level", "clock_level", "pi_code"] + [f"trim_data{lane}" for lane in range(8)]
+                   + ["trim_clk", "done", "fail", "step", "cause", "index", "bits_compared", "bits_matched",
+                      "decisions_lost", "rest_flips"])
+VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-MODDUP",
+                   "-O2", "-CFLAGS", "-O1"]
 
-print_lock = threading.Lock()
 running = set()
 
 
@@ -32,8 +39,7 @@ class BenchError(Exception):
 
 
 def say(text):
-    with print_lock:
-        print(text, flush=True)
+    print(text, flush=True)
 
 
 def need_tools(*tools):
@@ -49,11 +55,9 @@ def need_files(*paths):
 
 
 def rtl_sources():
-    sources = sorted(RTL.glob("*.sv"))
-    if not sources:
-        raise BenchError(f"no SystemVerilog sources in {RTL}")
-    need_files(RTL / "slice_logic.sv")
-    return sources
+    """The logic's sources with the package first, as both simulators need it before its users."""
+    need_files(PACKAGE, RTL / "slice_logic.sv")
+    return [PACKAGE] + sorted(path for path in RTL.glob("*.sv") if path != PACKAGE)
 
 
 def work_dir(name):
@@ -62,18 +66,29 @@ def work_dir(name):
     return path
 
 
-def run(command, prefix, log=None):
+def cpu_seconds():
+    """CPU time of this script and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run(command, prefix, log=None, echo=True):
     """Run a command, streaming its lines with a prefix; return its output, or raise on failure."""
-    process = subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, errors="replace")
+    try:
+        process = subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+    except OSError as error:
+        raise BenchError(f"{prefix}: can't start {command[0]}: {error}") from None
     running.add(process)
     lines = []
     for line in process.stdout:
         line = line.rstrip("\n")
         lines.append(line)
-        # Echo a child's figures without '=', so that only this script's own figures are read as results
-        match = FIGURE.match(line.strip())
-        say(f"{prefix}: {match.group(1)}: {match.group(2)}" if match else f"{prefix}: {line}")
+        if echo:
+            # Echo a child's figures without '=', so that only this script's own figures are read as results
+            match = FIGURE.match(line.strip())
+            say(f"{prefix}: {match.group(1)}: {match.group(2)}" if match else f"{prefix}: {line}")
     process.wait()
     running.discard(process)
     text = "\n".join(lines) + "\n"
@@ -102,21 +117,25 @@ def parse_figures(text, names):
         name, value = match.groups()
         if name in figures:
             raise BenchError(f"{name} printed twice")
-        if not re.fullmatch(r"\d+", value.strip()):
+        if not re.fullmatch(r"-?\d+", value.strip()):
             raise BenchError(f"{name} = {value!r} is not a count")
         figures[name] = int(value)
     missing = [name for name in names if name not in figures]
     if missing:
         raise BenchError(f"no {', '.join(missing)} in the log")
-    if not re.search(r"\$finish called", text):
+    if not FINISH.search(text):
         raise BenchError("the simulation did not reach $finish")
     return figures
 
 
 def parse_case_log(text, flagged):
     """Figures of one case's log; the range case also prints calibration_failure_flagged."""
+    if END_MARK not in text:
+        raise BenchError("the bench did not reach its end")
     names = ["failures", "calibration_failure_flagged"] if flagged else ["failures"]
     figures = parse_figures(text, names)
+    if figures["failures"] < 0:
+        raise BenchError("failures is negative")
     if flagged and figures["calibration_failure_flagged"] not in (0, 1):
         raise BenchError("calibration_failure_flagged is neither 0 nor 1")
     if not flagged and "calibration_failure_flagged" in text:
@@ -124,83 +143,167 @@ def parse_case_log(text, flagged):
     return figures
 
 
-def combine(figures_by_case, range_case=0):
-    """Failures summed over the cases, and the flag of the range case."""
-    if range_case not in figures_by_case:
+def failure_lines(text):
+    """The bench's own reasons for a failed case."""
+    return [line.split("FAIL ", 1)[1] for line in text.splitlines() if line.startswith("tb_logic: FAIL ")]
+
+
+def parse_mission_log(text):
+    """Figures of one mission-mode training."""
+    if END_MARK not in text:
+        raise BenchError("the bench did not reach its end")
+    return parse_figures(text, MISSION_FIGURES)
+
+
+def combine(results, range_case=0):
+    """Failures summed over every case and seed, and the range case's flag on every seed."""
+    runs = [(number, seed) for number, seed in results if number == range_case]
+    if not runs:
         raise BenchError("the range case has no result")
+    flags = [results[run]["calibration_failure_flagged"] for run in runs]
     return {
-        "failures": sum(figures["failures"] for figures in figures_by_case.values()),
-        "calibration_failure_flagged": figures_by_case[range_case]["calibration_failure_flagged"],
+        "failures": sum(figures["failures"] for figures in results.values()),
+        "calibration_failure_flagged": min(flags),
     }
 
 
-def bench_tables(text):
-    """The model's tables with the bench's eye shift added to the clock path."""
-    tables, count = CLOCK_PATH.subn(EYE_HOOK, text)
-    if count != 1:
-        raise BenchError(f"found {count} clock-path returns in the model's tables, expected one")
+def characterise(work):
+    """Block tables at the corner, from the characterisation run here on signoff's header and netlist."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"no block tables: give --tables, or run under signoff with {' and '.join(missing)} set")
+    need_files(CHARACTERISE)
+    environment = dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_CORNER=os.environ.get("SIGNOFF_CORNER", CORNER))
+    process = subprocess.run([sys.executable, "-m", "model.characterise"], cwd=ROOT, env=environment,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    (work / "characterise.log").write_text(process.stdout)
+    for line in process.stdout.splitlines():
+        say(f"characterise: {line.replace(' = ', ': ')}")
+    if process.returncode != 0:
+        raise BenchError(f"the characterisation exited with code {process.returncode}")
+    folder = work / "tables"
+    if not folder.is_dir():
+        raise BenchError(f"the characterisation wrote no folder {folder}")
+    return folder
+
+
+def write_tables(folder, work, corner=CORNER):
+    """The model's include file for a corner, written by the table writer from a folder of block tables."""
+    need_files(TABLE_WRITER)
+    tables = work / f"tables_{corner}.svh"
+    tables.unlink(missing_ok=True)
+    run([sys.executable, TABLE_WRITER, "--corner", corner, "--tables", folder, "-o", tables], "tables")
+    need_files(tables)
     return tables
 
 
-def build(work):
-    need_tools("iverilog", "vvp")
-    need_files(BENCH, MODEL, TABLE_WRITER)
+def build_binary(tables, work, prefix="verilator"):
+    """Compile bench, logic and model with Verilator for one include file of tables; return the binary."""
+    need_tools("verilator")
+    need_files(BENCH, MODEL, tables)
     sources = rtl_sources()
-
-    # Write the model's tables and the bench's copy
-    tables = work / f"tables_{CORNER}.svh"
-    run([sys.executable, TABLE_WRITER, "--corner", CORNER, "-o", tables], "tables")
-    need_files(tables)
-    (work / "tables_bench.svh").write_text(bench_tables(tables.read_text()))
-
-    # Compile bench, logic and model
-    image = work / "tb_logic.vvp"
-    image.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-I", work, '-DSLICE_TABLES="tables_bench.svh"', "-s", "tb_logic", "-o", image,
-         BENCH, *sources, MODEL], "compile")
-    need_files(image)
-    return image
+    tables = Path(tables).resolve()
+    objects = Path(work).resolve() / "obj_tb_logic"
+    binary = objects / "Vtb_logic"
+    binary.unlink(missing_ok=True)
+    run(["verilator", *VERILATOR_FLAGS, "--Mdir", objects, f"-I{tables.parent}",
+         f'-DSLICE_TABLES="{tables.name}"', "--top-module", "tb_logic", *sources, MODEL, BENCH], prefix, echo=False)
+    need_files(binary)
+    return binary
 
 
-def case_count(image):
-    text = run(["vvp", "-n", image, "+list"], "list")
+def train(binary, distance_um, seed=1, offsets_mv=None, clock_power_up=0, words=64, log=None):
+    """One training at a distance in mission mode; returns the figures of MISSION_FIGURES as integers.
+
+    offsets_mv gives the offset of each of the nine comparators (data 0 to 7, then the clock), 0 mV if
+    left out."""
+    need_files(binary)
+    offsets_mv = list(offsets_mv or [0.0] * 9)
+    if len(offsets_mv) != 9:
+        raise BenchError(f"{len(offsets_mv)} offsets given, expected 9")
+    command = [binary, "+mission", f"+distance_um={distance_um:g}", f"+model_seed={int(seed)}",
+               f"+clock_power_up={int(clock_power_up)}", f"+words={int(words)}"]
+    command += [f"+offset{index}_mv={offset:g}" for index, offset in enumerate(offsets_mv)]
+    text = run(command, f"train {distance_um:g} um", log=log, echo=False)
+    return parse_mission_log(text)
+
+
+def case_count(binary):
+    text = run([binary, "+list"], "list", echo=False)
     match = re.search(r"^cases = (\d+)$", text, re.M)
     if not match:
         raise BenchError("the bench did not list its cases")
     return int(match.group(1))
 
 
-def run_case(image, work, number):
-    text = run(["vvp", "-n", image, f"+case={number}", f"+model_seed={number + 1}"], f"case {number:2d}",
-               log=work / f"case_{number:02d}.log")
+def run_case(binary, work, number, seed):
+    """One case on one seed: its figures and reasons, or the reason it could not run."""
+    log = work / f"case_{number:02d}_seed_{seed}.log"
     try:
-        return parse_case_log(text, flagged=(number == 0))
+        text = run([binary, f"+case={number}", f"+model_seed={100 * seed + number}"], f"case {number:2d}",
+                   log=log, echo=False)
+        figures = parse_case_log(text, flagged=(number == 0))
+        return figures, failure_lines(text), text
     except BenchError as error:
-        raise BenchError(f"case {number}: {error}") from None
+        return None, [f"could not run: {error} (log {log})"], ""
 
 
-def main():
+def case_name(text, number):
+    match = re.search(r"^tb_logic: case \d+ (\S+)$", text, re.M)
+    return match.group(1) if match else f"case {number}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Closed-loop logic bench on the real-number model in Verilator")
+    parser.add_argument("--tables", help="folder of block tables at tt from an earlier characterisation "
+                        "(by default the bench characterises the blocks itself)")
+    args = parser.parse_args(argv)
     started = time.time()
     signal.signal(signal.SIGTERM, stop_children)
     signal.signal(signal.SIGINT, stop_children)
+    work = work_dir("logic_bench")
     try:
-        work = work_dir("logic_bench")
-        image = build(work)
-        cases = case_count(image)
-        say(f"logic: {cases} cases on {JOBS} jobs")
-        with ThreadPoolExecutor(max_workers=JOBS) as pool:
-            results = dict(zip(range(cases), pool.map(lambda number: run_case(image, work, number), range(cases))))
+        folder = Path(args.tables).resolve() if args.tables else characterise(work)
+        tables = write_tables(folder, work)
+        build_started = cpu_seconds()
+        binary = build_binary(tables, work)
+        say(f"logic: Verilator build took {cpu_seconds() - build_started:.0f} CPU seconds")
+        cases = case_count(binary)
+    except BenchError as error:
+        say(f"logic: error: {error}")
+        return 1
+
+    # Run every case on every seed, one at a time
+    say(f"logic: {cases} cases on seeds {', '.join(map(str, SEEDS))}")
+    results, broken = {}, []
+    for number in range(cases):
+        for seed in SEEDS:
+            before = cpu_seconds()
+            figures, reasons, text = run_case(binary, work, number, seed)
+            name = case_name(text, number)
+            spent = cpu_seconds() - before
+            if figures is None:
+                broken.append((number, seed))
+                say(f"logic: case {number} {name} seed {seed}: {reasons[0]}")
+                continue
+            results[(number, seed)] = figures
+            verdict = "passed" if figures["failures"] == 0 else f"{figures['failures']} failed checks"
+            say(f"logic: case {number} {name} seed {seed}: {verdict}, {spent:.1f} CPU s")
+            for reason in reasons[:REASONS]:
+                say(f"logic:   {reason}")
+            if len(reasons) > REASONS:
+                say(f"logic:   and {len(reasons) - REASONS} more in {work / f'case_{number:02d}_seed_{seed}.log'}")
+    try:
         figures = combine(results)
     except BenchError as error:
         say(f"logic: error: {error}")
         return 1
-    for number, result in results.items():
-        if result["failures"]:
-            say(f"logic: case {number} has {result['failures']} failed checks (log {work}/case_{number:02d}.log)")
-    say(f"logic: {time.time() - started:.0f} s")
+    figures["failures"] += len(broken)
+    figures["cpu_seconds"] = round(cpu_seconds())
+    say(f"logic: {len(results)} runs finished, {len(broken)} could not run, {time.time() - started:.0f} s")
     for name, value in figures.items():
         say(f"{name} = {value}")
-    return 0
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":

@@ -13,6 +13,8 @@ NAMES = ["unknown_outputs", "output_bits"]
 
 
 def parse(text):
+    if "tb_reset: end of run" not in text:
+        raise bench.BenchError("the reset test did not reach its end")
     figures = bench.parse_figures(text, NAMES)
     if figures["output_bits"] == 0:
         raise bench.BenchError("no output bits were checked")

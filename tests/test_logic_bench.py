@@ -1,4 +1,6 @@
-"""Logic bench and reset test log parsing"""
+"""Logic bench, mission-mode training and reset test log parsing"""
+import os
+import stat
 import sys
 from pathlib import Path
 
@@ -16,31 +18,33 @@ def read(name):
     return (CASES / name).read_text()
 
 
+# Case logs from the Verilator build
+
 def test_range_case_figures():
-    assert logic.parse_case_log(read("logic_case_range.log"), flagged=True) == {
+    assert logic.parse_case_log(read("logic_range_verilator.log"), flagged=True) == {
         "failures": 0, "calibration_failure_flagged": 1}
 
 
-def test_failed_case_counts_its_checks():
-    assert logic.parse_case_log(read("logic_case_eye.log"), flagged=False) == {"failures": 2}
+def test_failed_case_counts_its_checks_and_gives_reasons():
+    text = read("logic_trim_margin_verilator.log")
+    assert logic.parse_case_log(text, flagged=False) == {"failures": 6}
+    reasons = logic.failure_lines(text)
+    assert len(reasons) == 6
+    assert all(reason.startswith("trim_margin: lane ") and "4.5 sigma" in reason for reason in reasons)
 
 
-def test_cases_combine():
-    results = {0: {"failures": 0, "calibration_failure_flagged": 1}, 1: {"failures": 2}, 2: {"failures": 3}}
-    assert logic.combine(results) == {"failures": 5, "calibration_failure_flagged": 1}
-
-
-def test_missing_range_case_fails():
-    with pytest.raises(logic.BenchError):
-        logic.combine({1: {"failures": 0}})
+def test_case_name_from_log():
+    assert logic.case_name(read("logic_trim_margin_verilator.log"), 5) == "trim_margin"
+    assert logic.case_name("", 5) == "case 5"
 
 
 @pytest.mark.parametrize("name, flagged", [
-    ("logic_case_garbled.log", True),
-    ("logic_case_truncated.log", False),
-    ("logic_case_unfinished.log", False),
-    ("logic_case_eye.log", True),
-    ("logic_case_range.log", False),
+    ("logic_garbled_verilator.log", True),
+    ("logic_truncated_verilator.log", False),
+    ("logic_unfinished_verilator.log", False),
+    ("logic_no_end_verilator.log", False),
+    ("logic_trim_margin_verilator.log", True),
+    ("logic_range_verilator.log", False),
 ])
 def test_bad_case_log_fails(name, flagged):
     with pytest.raises(logic.BenchError):
@@ -48,39 +52,155 @@ def test_bad_case_log_fails(name, flagged):
 
 
 def test_figure_printed_twice_fails():
-    text = read("logic_case_eye.log").replace("failures = 2", "failures = 2\nfailures = 0")
+    text = read("logic_trim_margin_verilator.log").replace("failures = 6", "failures = 6\nfailures = 0")
     with pytest.raises(logic.BenchError):
         logic.parse_case_log(text, flagged=False)
 
 
 def test_flag_outside_zero_and_one_fails():
-    text = read("logic_case_range.log").replace("calibration_failure_flagged = 1", "calibration_failure_flagged = 2")
+    text = read("logic_range_verilator.log").replace("calibration_failure_flagged = 1",
+                                                     "calibration_failure_flagged = 2")
     with pytest.raises(logic.BenchError):
         logic.parse_case_log(text, flagged=True)
 
 
-def test_reset_figures():
-    assert reset.parse(read("reset_ok.log")) == {"unknown_outputs": 1, "output_bits": 220}
+def test_icarus_finish_line_is_accepted():
+    text = read("logic_range_verilator.log").replace("- benches/logic/tb_logic.sv:848: Verilog $finish",
+                                                     "benches/logic/tb_logic.sv:848: $finish called at 9 (1fs)")
+    assert "$finish called" in text
+    assert logic.parse_case_log(text, flagged=True)["failures"] == 0
 
 
-def test_truncated_reset_log_fails():
+# Seeds and cases together
+
+def test_cases_combine_over_seeds():
+    results = {(0, 1): {"failures": 0, "calibration_failure_flagged": 1},
+               (0, 2): {"failures": 0, "calibration_failure_flagged": 1},
+               (1, 1): {"failures": 2}, (1, 2): {"failures": 3}}
+    assert logic.combine(results) == {"failures": 5, "calibration_failure_flagged": 1}
+
+
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)])
+def test_range_flag_missed_on_one_seed_is_missed(order):
+    flags = dict(zip((1, 2), order))
+    results = {(0, seed): {"failures": 1 - flag, "calibration_failure_flagged": flag} for seed, flag in flags.items()}
+    assert logic.combine(results)["calibration_failure_flagged"] == 0
+
+
+def test_missing_range_case_fails():
     with pytest.raises(logic.BenchError):
-        reset.parse(read("reset_truncated.log"))
+        logic.combine({(1, 1): {"failures": 0}})
+
+
+# A case that can't run fails
+
+def test_case_without_binary_fails(tmp_path):
+    figures, reasons, _ = logic.run_case(tmp_path / "Vtb_logic", tmp_path, 3, 1)
+    assert figures is None
+    assert reasons[0].startswith("could not run")
+
+
+def script(tmp_path, body):
+    path = tmp_path / "Vtb_logic"
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return path
+
+
+def test_crashed_case_fails(tmp_path):
+    binary = script(tmp_path, "echo 'tb_logic: case 3 clock_absent'\necho 'Segmentation fault'\nexit 139\n")
+    figures, reasons, _ = logic.run_case(binary, tmp_path, 3, 1)
+    assert figures is None
+    assert "exited with code 139" in reasons[0]
+
+
+def test_case_that_stops_early_fails(tmp_path):
+    binary = script(tmp_path, "echo 'tb_logic: case 3 clock_absent'\necho 'failures = 0'\nexit 0\n")
+    figures, reasons, _ = logic.run_case(binary, tmp_path, 3, 1)
+    assert figures is None
+    assert "could not run" in reasons[0]
+
+
+def test_passing_case_from_a_binary(tmp_path):
+    log = read("logic_trim_margin_verilator.log").replace("'", "")
+    binary = script(tmp_path, f"cat <<'END'\n{log}END\n")
+    figures, reasons, _ = logic.run_case(binary, tmp_path, 5, 2)
+    assert figures == {"failures": 6}
+    assert len(reasons) == 6
+    assert (tmp_path / "case_05_seed_2.log").is_file()
+
+
+# Mission mode
+
+def test_mission_figures():
+    figures = logic.parse_mission_log(read("logic_mission_verilator.log"))
+    assert set(figures) == set(logic.MISSION_FIGURES)
+    assert (figures["done"], figures["fail"], figures["level"], figures["clock_level"]) == (1, 0, 13, 14)
+    assert figures["bits_matched"] == figures["bits_compared"] == 11136
+    assert (figures["trim_data1"], figures["trim_data5"]) == (15, 16)
+
+
+@pytest.mark.parametrize("cut", ["bits_matched = ", "tb_logic: end of run", "Verilog $finish"])
+def test_truncated_mission_log_fails(cut):
+    text = read("logic_mission_verilator.log")
+    with pytest.raises(logic.BenchError):
+        logic.parse_mission_log(text[:text.index(cut)])
+
+
+def test_mission_with_wrong_offset_count_fails(tmp_path):
+    binary = script(tmp_path, "exit 0\n")
+    with pytest.raises(logic.BenchError):
+        logic.train(binary, 43.0, offsets_mv=[0.0] * 8)
+
+
+def test_mission_passes_its_settings(tmp_path):
+    log = read("logic_mission_verilator.log")
+    binary = script(tmp_path, f'echo "$@" > {tmp_path}/arguments\ncat <<\'END\'\n{log}END\n')
+    figures = logic.train(binary, 59.0, seed=7, offsets_mv=[1.5] + [0.0] * 7 + [-2.0], clock_power_up=1)
+    assert figures["level"] == 13
+    arguments = (tmp_path / "arguments").read_text().split()
+    assert {"+mission", "+distance_um=59", "+model_seed=7", "+clock_power_up=1", "+offset0_mv=1.5",
+            "+offset8_mv=-2"} <= set(arguments)
+
+
+# Reset test
+
+def test_reset_figures():
+    assert reset.parse(read("reset_every_edge.log")) == {"unknown_outputs": 0, "output_bits": 220}
+
+
+def test_reset_planted_unknown_is_counted():
+    assert reset.parse(read("reset_planted_unknown.log")) == {"unknown_outputs": 16, "output_bits": 220}
+
+
+@pytest.mark.parametrize("cut", ["unknown_outputs = ", "output_bits = ", "tb_reset: end of run", "$finish called"])
+def test_truncated_reset_log_fails(cut):
+    text = read("reset_every_edge.log")
+    with pytest.raises(logic.BenchError):
+        reset.parse(text[:text.index(cut)])
 
 
 def test_reset_without_output_bits_fails():
-    text = read("reset_ok.log").replace("output_bits = 220", "output_bits = 0")
+    text = read("reset_every_edge.log").replace("output_bits = 220", "output_bits = 0")
     with pytest.raises(logic.BenchError):
         reset.parse(text)
 
 
-def test_eye_hook_in_tables():
-    tables = logic.bench_tables(read("logic_tables.svh"))
-    assert "return column[code] + tb_logic.eye_shift_ps;" in tables
-    assert tables.count("tb_logic.eye_shift_ps") == 1
-
-
-def test_tables_without_clock_path_fail():
-    text = read("logic_tables.svh").replace("clock_path_ps", "clock_delay_ps")
+def test_garbled_reset_figure_fails():
+    text = read("reset_every_edge.log").replace("unknown_outputs = 0", "unknown_outputs = none")
     with pytest.raises(logic.BenchError):
-        logic.bench_tables(text)
+        reset.parse(text)
+
+
+def test_package_comes_first():
+    sources = logic.rtl_sources()
+    assert sources[0].name == "slice_pkg.sv"
+    assert len(sources) == len(set(sources)) == len(list(logic.RTL.glob("*.sv")))
+    assert os.path.isfile(sources[-1])
+
+
+def test_bench_without_block_tables_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(logic.BenchError):
+        logic.characterise(tmp_path)

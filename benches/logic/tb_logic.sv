@@ -3,51 +3,37 @@
 
 module tb_logic;
 
+  import slice_pkg::*;
+
   localparam int  Sideband   = 16;
   localparam int  TrainLimit = 4000;
   localparam real WordPs     = 2000.0;
   localparam real TxPhasePs  = 730.0;
   localparam int  Codes      = 28;
   localparam int  Lanes      = 8;
+  localparam int  Steps      = 6;
+  localparam real HoldSigmas = 4.5;
 
-  // Register addresses
-  localparam logic [5:0] AddrCtrl       = 6'h00;
-  localparam logic [5:0] AddrTrimClk    = 6'h04;
-  localparam logic [5:0] AddrStatus     = 6'h05;
-  localparam logic [5:0] AddrTrimData   = 6'h08;
-  localparam logic [5:0] AddrSlip       = 6'h10;
-  localparam logic [5:0] AddrShmooTried = 6'h19;
-  localparam logic [5:0] AddrErrors     = 6'h20;
-  localparam logic [5:0] AddrWords      = 6'h28;
-
-  // Steps and causes in status
-  localparam logic [2:0] StepTrim    = 3'd1;
-  localparam logic [2:0] StepClock   = 3'd2;
-  localparam logic [2:0] StepData    = 3'd3;
-  localparam logic [2:0] StepCentre  = 3'd4;
-  localparam logic [2:0] StepFraming = 3'd5;
-
-  localparam logic [2:0] CauseRange   = 3'd1;
-  localparam logic [2:0] CauseTimeout = 3'd2;
-  localparam logic [2:0] CauseNoClock = 3'd3;
-  localparam logic [2:0] CauseNoLevel = 3'd5;
-
-  // Time-out of each step in word clocks, Trim to Framing
-  int step_limit [1:5] = '{240, 720, 2000, 660, 120};
+  // Control register bits above start
+  localparam logic [15:0] CtrlStart     = 16'h0001;
+  localparam logic [15:0] CtrlPrbs31    = 16'h0002;
+  localparam logic [15:0] CtrlTxIdle    = 16'h0004;
+  localparam logic [15:0] CtrlTrackHold = 16'h0008;
+  localparam logic [15:0] CtrlClear     = 16'h0020;
 
   // Cases
   typedef enum int {
     CaseRange, CaseStuckLow, CaseStuckHigh, CaseClockAbsent, CaseTrimClockOff, CaseTrimMargin,
-    CaseFaceDown, CaseDivider0, CaseDivider1, CaseDivider2, CaseDivider3,
-    CaseTimeoutTrim, CaseTimeoutClock, CaseTimeoutData, CaseTimeoutCentre, CaseTimeoutFraming,
+    CaseFaceDown, CaseFaceDown15, CaseDistance59, CaseDataFromLevel1, CaseClockPowerUp0, CaseClockPowerUp1,
+    CaseDivider0, CaseDivider1, CaseDivider2, CaseDivider3,
+    CaseTimeoutTrim, CaseTimeoutClock, CaseTimeoutRetrim, CaseTimeoutData, CaseTimeoutCentre, CaseTimeoutFraming,
     CaseEye
   } case_e;
 
   localparam int EyeCases = Codes;
-  localparam int Cases    = int'(CaseEye) + EyeCases;
+  localparam int Cases    = CaseEye + EyeCases;
 
   // Clocks and resets of both dies
-  // Resets start unknown, so that asserting them is an edge for every asynchronous reset
   logic clk = 1'b0;
   logic rst_n;
   logic tx_clk = 1'b0;
@@ -56,12 +42,19 @@ module tb_logic;
 
   always #(WordPs / 2) clk = ~clk;
 
+  // Both transmit clocks from one process, the word clock toggling on every second rise of tx_clk
   initial begin
+    int edges;
+    edges = 0;
     #(TxPhasePs);
-    fork
-      forever #(WordPs / 8) tx_clk = ~tx_clk;
-      forever #(WordPs / 2) tx_word_clk = ~tx_word_clk;
-    join
+    forever begin
+      tx_clk = ~tx_clk;
+      if (tx_clk) begin
+        if (edges % 2 == 0) tx_word_clk = ~tx_word_clk;
+        edges++;
+      end
+      #(WordPs / 8);
+    end
   end
 
   // Logic under test
@@ -174,40 +167,47 @@ module tb_logic;
     );
   end
 
-  // Analog slice
-  real             distance_um = 43.0;
-  real             offset_mv [9];
-  logic [1:0]      stuck [8];
-  logic            face_down = 1'b0;
-  logic            clock_absent = 1'b0;
-  logic [2:0]      divider_state = 3'd0;
-  real             blanking_ps = 0.0;
-  real             eye_shift_ps = 0.0;
+  // Analog slice and its bench settings
+  real        distance_um = 43.0;
+  real        offset_mv [9];
+  logic [1:0] stuck [8];
+  logic       face_down = 1'b0;
+  logic       clock_absent = 1'b0;
+  logic       clock_power_up = 1'b0;
+  logic [2:0] divider_state = 3'd0;
+  real        blanking_ps = 0.0;
+  real        eye_shift_ps = 0.0;
+  real        clock_gain = 1.0;
+  int         closed_below = 0;
 
   slice_model u_model (
-    .tx_clk_i      (tx_clk),
-    .tx_nibble_i   (tx_nibble),
-    .tx_level_i    (far_level),
-    .clk_level_i   (far_clock),
-    .tx_idle_i     (far_idle),
-    .trim_i        (trim),
-    .track_hold_i  (track_hold),
-    .pi_code_i     (pi_code),
-    .cmp_o         (cmp),
-    .rx_clk_o      (rx_clk),
-    .rx_byte_o     (rx_byte),
-    .distance_um   (distance_um),
-    .offset_mv     (offset_mv),
-    .stuck         (stuck),
-    .face_down     (face_down),
-    .clock_absent  (clock_absent),
-    .divider_state (divider_state),
-    .blanking_ps   (blanking_ps)
+    .tx_clk_i        (tx_clk),
+    .tx_nibble_i     (tx_nibble),
+    .tx_level_i      (far_level),
+    .clk_level_i     (far_clock),
+    .tx_idle_i       (far_idle),
+    .trim_i          (trim),
+    .track_hold_i    (track_hold),
+    .pi_code_i       (pi_code),
+    .cmp_o           (cmp),
+    .rx_clk_o        (rx_clk),
+    .rx_byte_o       (rx_byte),
+    .distance_um     (distance_um),
+    .offset_mv       (offset_mv),
+    .stuck           (stuck),
+    .face_down       (face_down),
+    .clock_absent    (clock_absent),
+    .clock_power_up  (clock_power_up),
+    .divider_state   (divider_state),
+    .blanking_ps     (blanking_ps),
+    .eye_shift_ps    (eye_shift_ps),
+    .clock_gain      (clock_gain),
+    .closed_below    (closed_below)
   );
 
   // Failure count and checks
-  int failures = 0;
-  int case_failures = 0;
+  int    failures = 0;
+  int    case_failures = 0;
   string case_name = "";
 
   function automatic void fail(input string message);
@@ -247,15 +247,18 @@ module tb_logic;
   assign index  = status[7:4];
 
   // Training monitor
-  logic     training = 1'b0;
-  int       clocks = 0;
-  int       step_start [1:5];
-  int       step_end [1:5];
+  logic       training = 1'b0;
+  int         clocks = 0;
+  int         step_start [1:Steps];
+  int         step_end [1:Steps];
   logic [2:0] step_seen = '0;
-  int       trim_rx_edges = 0;
-  int       levels_tried = 0;
+  int         trim_rx_edges = 0;
+  int         levels_tried = 0;
+  int         first_data_level = 0;
+  int         retrim_data_launches = 0;
+  int         retrim_launches_at = 0;
   logic [3:0] last_level = '0;
-  realtime  last_rx_edge = -1.0e9;
+  realtime    last_rx_edge = -1.0e9;
 
   always @(posedge rx_clk) begin
     last_rx_edge = $realtime;
@@ -269,32 +272,42 @@ module tb_logic;
         if (step_seen >= StepTrim && step_seen <= StepFraming) step_end[step_seen] = clocks;
         step_start[step] = clocks;
         step_seen = step;
+        if (step == StepRetrim) retrim_launches_at = u_model.data_launches;
       end
 
       // Trim runs with the transmitters quiet and every window held
       if (step == StepTrim && !done && !failed) begin
-        assert (track_hold) else fail("track_hold low during trim");
-        assert (far_idle || (far_level == 4'd0 && far_clock == 4'd0))
-          else fail("a transmitter sends during trim");
+        if (!track_hold) fail("track_hold low during trim");
+        if (!(far_idle || (far_level == 4'd0 && far_clock == 4'd0))) fail("a transmitter sends during trim");
+      end
+
+      // Retrim runs with the windows clocked and no data lobe once the sideband has carried the step
+      if (step == StepRetrim && !done && !failed) begin
+        if (track_hold) fail("track_hold high during retrim");
+        if (clocks - step_start[StepRetrim] > Sideband + 4 && u_model.data_launches != retrim_launches_at) begin
+          retrim_data_launches += u_model.data_launches - retrim_launches_at;
+          retrim_launches_at = u_model.data_launches;
+        end else if (clocks - step_start[StepRetrim] <= Sideband + 4) begin
+          retrim_launches_at = u_model.data_launches;
+        end
       end
 
       // Count the data levels tried
-      if (step == StepData && !done && !failed && tx_level != last_level) levels_tried++;
+      if (step == StepData && !done && !failed && tx_level != last_level) begin
+        if (levels_tried == 0) first_data_level = tx_level;
+        levels_tried++;
+      end
       last_level = tx_level;
     end
   end
 
   // The windows are released only once the forwarded clock runs
   always @(negedge track_hold) begin
-    if (training) begin
-      assert ($realtime - last_rx_edge < 100000.0)
-        else fail("track_hold released with no forwarded clock");
-    end
+    if (training && $realtime - last_rx_edge >= 100000.0) fail("track_hold released with no forwarded clock");
   end
 
   // Phase of every data edge after the last clock-lane edge, as a circular mean per lane
   localparam real Pi = 3.141592653589793;
-  localparam int  GroupBCodes = 14;
 
   logic    eye_watch = 1'b0;
   realtime clock_edge_ps = 0.0;
@@ -323,7 +336,8 @@ module tb_logic;
     worst = u_model.UI_PS;
     for (int lane = 0; lane < Lanes; lane++) begin
       position  = (lane < 4) ? lane : lane + 1;
-      sample_ps = u_model.clock_path_ps(position % 2 ? code + GroupBCodes : code) + u_model.HOLD_PS;
+      sample_ps = (position % 2 ? u_model.group_b_path_ps(code) : u_model.clock_path_ps(code)) + eye_shift_ps +
+                  u_model.HOLD_PS;
       edge_ps   = $atan2(edge_sin[lane], edge_cos[lane]) * u_model.UI_PS / (2.0 * Pi);
       distance  = sample_ps - edge_ps;
       distance  = distance - u_model.UI_PS * $floor(distance / u_model.UI_PS);
@@ -333,9 +347,32 @@ module tb_logic;
     return worst;
   endfunction
 
+  // Bench processes that act once training reaches a step: stick a lane, or stall the step by freezing
+  // the training's timer and the trim search's settling timer, so that only the step's limit can end it
+  int         stick_lane = -1;
+  logic [1:0] stick_mode = 2'd0;
+  logic [2:0] frozen_step = '0;
+  logic       frozen = 1'b0;
+
+  always @(posedge clk) begin
+    if (training && stick_lane >= 0 && step == StepClock) stuck[stick_lane] = stick_mode;
+    if (training && frozen_step != 3'd0 && step == frozen_step && !done && !failed) begin
+      if (!frozen) begin
+        force u_logic.u_train.timer_q = 9;
+        force u_logic.u_offset_trim.timer_q = 1;
+      end
+      frozen = 1'b1;
+    end else if (frozen && (!training || done || failed)) begin
+      release u_logic.u_train.timer_q;
+      release u_logic.u_offset_trim.timer_q;
+      frozen = 1'b0;
+    end
+  end
+
   // Start training and wait for done or fail within the word-clock limit
   int   end_clocks;
   logic ended;
+  logic [15:0] ctrl_start = CtrlStart | CtrlTxIdle | CtrlTrackHold;
 
   task automatic train_once(input int limit);
     logic [15:0] value;
@@ -344,12 +381,12 @@ module tb_logic;
     trim_rx_edges = 0;
     levels_tried  = 0;
     last_level    = '0;
-    for (int s = 1; s <= 5; s++) begin
+    for (int s = 1; s <= Steps; s++) begin
       step_start[s] = -1;
       step_end[s]   = -1;
     end
     training = 1'b1;
-    bus_write(AddrCtrl, 16'h000d);
+    bus_write(AddrCtrl, ctrl_start);
     ended = 1'b0;
     while (!ended && clocks < limit) begin
       @(posedge clk);
@@ -358,29 +395,32 @@ module tb_logic;
     end_clocks = clocks;
     if (step_seen >= StepTrim && step_seen <= StepFraming) step_end[step_seen] = clocks;
     training = 1'b0;
-    assert (ended) else fail($sformatf("training did not end within %0d word clocks", limit));
+    if (!ended) fail($sformatf("training did not end within %0d word clocks", limit));
     bus_read(AddrStatus, value);
-    assert (value == status) else fail($sformatf("status register %h against port %h", value, status));
-    $display("tb_logic: %s: done %0d fail %0d step %0d cause %0d index %0d after %0d word clocks",
-             case_name, done, failed, step, cause, index, end_clocks);
+    if (value != status) fail($sformatf("status register %h against port %h", value, status));
+    $display("tb_logic: %s: done %0d fail %0d step %0d cause %0d index %0d after %0d word clocks", case_name, done,
+             failed, step, cause, index, end_clocks);
+    $display("tb_logic: %s: clock level %0d, data level %0d, code %0d, data levels tried %0d from %0d", case_name,
+             clk_level, tx_level, pi_code, levels_tried, first_data_level);
   endtask
 
   // Result of a training that must succeed
-  task automatic expect_success();
-    assert (done && !failed) else fail("training did not succeed");
-    assert (end_clocks <= TrainLimit) else fail($sformatf("training took %0d word clocks", end_clocks));
-  endtask
+  function automatic logic expect_success();
+    if (!(done && !failed)) begin
+      fail($sformatf("training did not succeed (step %0d cause %0d index %0d)", step, cause, index));
+      return 1'b0;
+    end
+    if (end_clocks > TrainLimit) fail($sformatf("training took %0d word clocks", end_clocks));
+    return 1'b1;
+  endfunction
 
   // Result of a training that must fail with this step, cause and index
-  task automatic expect_failure(input logic [2:0] want_step, input logic [2:0] want_cause,
-                                input int want_index);
-    assert (failed && !done) else fail("training did not fail");
-    assert (step == want_step) else fail($sformatf("step %0d, expected %0d", step, want_step));
-    assert (cause == want_cause) else fail($sformatf("cause %0d, expected %0d", cause, want_cause));
-    if (want_index >= 0) begin
-      assert (index == 4'(want_index)) else fail($sformatf("index %0d, expected %0d", index, want_index));
-    end
-    assert (end_clocks <= TrainLimit) else fail($sformatf("failure took %0d word clocks", end_clocks));
+  task automatic expect_failure(input logic [2:0] want_step, input logic [2:0] want_cause, input int want_index);
+    if (!(failed && !done)) fail("training did not fail");
+    if (step != want_step) fail($sformatf("step %0d, expected %0d", step, want_step));
+    if (cause != want_cause) fail($sformatf("cause %0d, expected %0d", cause, want_cause));
+    if (want_index >= 0 && index != 4'(want_index)) fail($sformatf("index %0d, expected %0d", index, want_index));
+    if (end_clocks > TrainLimit) fail($sformatf("failure took %0d word clocks", end_clocks));
   endtask
 
   // PRBS through every lane after training, from the checkers
@@ -390,41 +430,35 @@ module tb_logic;
     for (int lane = 0; lane < Lanes; lane++) begin
       bus_read(AddrErrors + 6'(lane), errors);
       bus_read(AddrWords + 6'(lane), words);
-      assert (errors == 16'd0 && words >= 16'd50)
-        else fail($sformatf("lane %0d: %0d errors in %0d words after training", lane, errors, words));
+      if (!(errors == 16'd0 && words >= 16'd50))
+        fail($sformatf("lane %0d: %0d errors in %0d words after training", lane, errors, words));
     end
   endtask
 
   // Bench words on every lane after framing, in order and aligned across the lanes
-  int user_checked;
-
   task automatic expect_user_words(input int count);
     logic [7:0] expected_index, lane_index;
     logic       first;
-    int         bad;
+    int         bad, checked;
     user_words = 1'b1;
     repeat (40) @(posedge clk);
-    user_checked = 0;
+    checked = 0;
     bad = 0;
     first = 1'b1;
     expected_index = '0;
-    while (user_checked < count) begin
+    while (checked < count && bad <= 8) begin
       @(posedge clk);
       if (u_logic.rx_valid[0]) begin
         lane_index = u_logic.corrected[0][15:8];
-        if (!first) begin
-          assert (lane_index == expected_index)
-            else begin
-              bad++;
-              fail($sformatf("lane 0 word index %0d, expected %0d", lane_index, expected_index));
-            end
+        if (!first && lane_index != expected_index) begin
+          bad++;
+          fail($sformatf("lane 0 word index %0d, expected %0d", lane_index, expected_index));
         end
         for (int lane = 0; lane < Lanes; lane++) begin
-          assert (u_logic.rx_valid[lane]) else begin
+          if (!u_logic.rx_valid[lane]) begin
             bad++;
             fail($sformatf("lane %0d has no word beside lane 0", lane));
-          end
-          assert (u_logic.corrected[lane] == user_word(lane, lane_index)) else begin
+          end else if (u_logic.corrected[lane] != user_word(lane, lane_index)) begin
             bad++;
             fail($sformatf("lane %0d received %h, expected %h", lane, u_logic.corrected[lane],
                            user_word(lane, lane_index)));
@@ -432,13 +466,11 @@ module tb_logic;
         end
         first = 1'b0;
         expected_index = lane_index + 8'd1;
-        user_checked++;
-        if (bad > 20) break;
+        checked++;
       end
     end
     user_words = 1'b0;
-    $display("tb_logic: %s: %0d bench words checked on every lane, %0d mismatches", case_name, user_checked,
-             bad);
+    $display("tb_logic: %s: %0d bench words checked on every lane, %0d mismatches", case_name, checked, bad);
   endtask
 
   // Trained trim of every comparator against its offset
@@ -446,57 +478,61 @@ module tb_logic;
 
   task automatic expect_trims();
     logic [15:0] value;
-    real ideal;
+    real ideal, code;
     for (int comparator = 0; comparator < 9; comparator++) begin
       if (comparator < 8) bus_read(AddrTrimData + 6'(comparator), value);
       else                bus_read(AddrTrimClk, value);
-      trained[comparator] = int'(value[4:0]);
+      trained[comparator] = value[4:0];
+      code = trained[comparator];
       ideal = 16.0 - offset_mv[comparator] / u_model.TRIM_STEP_MV;
       $display("tb_logic: %s: comparator %0d offset %0.1f mV trim %0d, midpoint %0.2f", case_name, comparator,
-               offset_mv[comparator], value[4:0], ideal);
-      assert (value[4:0] == trim[comparator]) else fail($sformatf("comparator %0d trim register", comparator));
-      assert ((real'(value[4:0]) - ideal) <= 1.0 && (ideal - real'(value[4:0])) <= 1.0)
-        else fail($sformatf("comparator %0d trimmed to %0d, midpoint %0.2f", comparator, value[4:0], ideal));
+               offset_mv[comparator], trained[comparator], ideal);
+      if (value[4:0] != trim[comparator]) fail($sformatf("comparator %0d trim register", comparator));
+      if (code - ideal > 1.0 || ideal - code > 1.0)
+        fail($sformatf("comparator %0d trimmed to %0d, midpoint %0.2f", comparator, trained[comparator], ideal));
     end
   endtask
 
-  // Every data comparator holds both states at 0 V with its trim moved by shift
+  // Every data comparator holds both states at 0 V with its trim moved by a shift: the noise-free trip
+  // points at the moved code must lie 4.5 sigma of noise beyond 0 V on both sides
   task automatic expect_holds(input int shift);
-    int moved [Lanes];
-    int away [Lanes];
-    real centre_mv;
+    int  moved;
+    real centre_mv, up_mv, down_mv, need_mv;
+    need_mv = HoldSigmas * u_model.NOISE_MV;
     for (int lane = 0; lane < Lanes; lane++) begin
-      moved[lane] = trained[lane] + shift;
-      if (moved[lane] < 0)  moved[lane] = 0;
-      if (moved[lane] > 31) moved[lane] = 31;
+      moved = trained[lane] + shift;
+      if (moved < 0)  moved = 0;
+      if (moved > 31) moved = 31;
+      centre_mv = u_model.trip_centre_at(lane, moved);
+      up_mv     = centre_mv + u_model.TRIP_UP_MV;
+      down_mv   = centre_mv + u_model.TRIP_DOWN_MV;
+      $display("tb_logic: %s: lane %0d at trim %0d (shift %0d): trip points %0.2f and %0.2f mV, %0.2f mV needed",
+               case_name, lane, moved, shift, up_mv, down_mv, need_mv);
+      if (up_mv < need_mv)
+        fail($sformatf("lane %0d at trim %0d (shift %0d) can't hold low at 0 V: trip-up point %0.2f mV against %0.1f sigma of noise, %0.2f mV (hysteresis %0.2f mV)",
+                       lane, moved, shift, up_mv, HoldSigmas, need_mv, u_model.HYSTERESIS_MV));
+      if (-down_mv < need_mv)
+        fail($sformatf("lane %0d at trim %0d (shift %0d) can't hold high at 0 V: trip-down point %0.2f mV against %0.1f sigma of noise, %0.2f mV (hysteresis %0.2f mV)",
+                       lane, moved, shift, down_mv, HoldSigmas, need_mv, u_model.HYSTERESIS_MV));
     end
-    for (int lane = 0; lane < Lanes; lane++) bus_write(AddrTrimData + 6'(lane), 16'(moved[lane]));
-    for (int state = 0; state < 2; state++) begin
-      // Set the state with a run of equal bits, then stop every transmitter
-      user_fill  = state ? 16'hffff : 16'h0000;
-      fill_words = 1'b1;
-      repeat (30) @(posedge clk);
-      user_idle  = 1'b1;
-      repeat (10) @(posedge clk);
-      for (int lane = 0; lane < Lanes; lane++) away[lane] = 0;
-      repeat (40) begin
-        @(posedge clk);
-        for (int lane = 0; lane < Lanes; lane++) if (cmp[lane] !== state[0]) away[lane]++;
-      end
-      for (int lane = 0; lane < Lanes; lane++) begin
-        centre_mv = offset_mv[lane] + (moved[lane] - 16) * u_model.TRIM_STEP_MV;
-        assert (away[lane] == 0)
-          else fail($sformatf("lane %0d at trim %0d (%+0d), trip centre %0.1f mV: lost state %0d at 0 V in %0d of 40 clocks",
-                              lane, moved[lane], shift, centre_mv, state, away[lane]));
-      end
-      user_idle  = 1'b0;
-    end
-    fill_words = 1'b0;
-    $display("tb_logic: %s: both states checked at 0 V with every data trim moved by %+0d", case_name, shift);
   endtask
 
-  // Reset both dies and set the slice for one case
+  // Clock comparator locked to the first lobe while data runs
+  task automatic expect_first_lobe_clock();
+    int trips;
+    trips = u_model.clock_second_lobe_trips;
+    repeat (120) @(posedge clk);
+    if (u_model.clock_second_lobe_trips != trips)
+      fail($sformatf("the clock comparator tripped on %0d second lobes in 120 word clocks",
+                     u_model.clock_second_lobe_trips - trips));
+  endtask
+
+  // Reset both dies and set the slice for one case. Each reset rises before it falls, so that asserting
+  // it is an edge for every asynchronous reset in both simulators, where variables start at 0 or unknown.
   task automatic reset_dies();
+    rst_n      = 1'b1;
+    tx_rst_n   = 1'b1;
+    #1;
     rst_n      = 1'b0;
     tx_rst_n   = 1'b0;
     user_words = 1'b0;
@@ -517,194 +553,299 @@ module tb_logic;
     clock_absent  = 1'b0;
     blanking_ps   = 0.0;
     eye_shift_ps  = 0.0;
+    clock_gain    = 1.0;
+    closed_below  = 0;
+    stick_lane    = -1;
+    frozen_step   = '0;
     divider_state = 3'((number * 5 + 3) % 8);
     for (int lane = 0; lane < Lanes; lane++) stuck[lane] = 2'd0;
     for (int comparator = 0; comparator < 9; comparator++) offset_mv[comparator] = 0.0;
-    reset_dies();
   endtask
 
   task automatic end_case();
-    $display("tb_logic: case %s: %s, %0d failures", case_name, case_failures ? "FAILED" : "passed",
-             case_failures);
-  endtask
-
-  // Freeze the step timer once training reaches a step, so the step can only time out
-  task automatic time_out_in(input logic [2:0] frozen_step);
-    fork
-      begin
-        wait (training && step == frozen_step);
-        force u_logic.u_train.timer_q = 12'd9;
-        wait (!training || done || failed);
-        release u_logic.u_train.timer_q;
-      end
-    join_none
-    train_once(TrainLimit + 100);
-    expect_failure(frozen_step, CauseTimeout, -1);
-    if (step_start[frozen_step] >= 0) begin
-      assert (step_end[frozen_step] - step_start[frozen_step] <= step_limit[frozen_step] + 4)
-        else fail($sformatf("step %0d timed out after %0d word clocks, limit %0d", frozen_step,
-                            step_end[frozen_step] - step_start[frozen_step], step_limit[frozen_step]));
-    end
+    $display("tb_logic: case %s: %s, %0d failures", case_name, case_failures ? "FAILED" : "passed", case_failures);
   endtask
 
   // Cases
-  int   calibration_failure_flagged = -1;
+  int          calibration_failure_flagged = -1;
   logic [15:0] register_value;
-  int   first_case, last_case;
 
-  task automatic run_case(input int number);
+  task automatic set_case(input int number);
     unique case (number)
       CaseRange: begin
         begin_case("range", number);
         offset_mv[5] = 60.0;
-        train_once(TrainLimit);
-        bus_read(AddrTrimData + 6'd5, register_value);
-        $display("tb_logic: %s: comparator 5 at +60 mV left at trim code %0d", case_name, register_value[4:0]);
-        expect_failure(StepTrim, CauseRange, 5);
-        calibration_failure_flagged = (failed && step == StepTrim && cause == CauseRange && index == 4'd5 &&
-                                       end_clocks <= step_limit[StepTrim] + 4) ? 1 : 0;
-        assert (calibration_failure_flagged == 1) else fail("the comparator beyond its range was not flagged in time");
       end
-
-      CaseStuckLow, CaseStuckHigh: begin
-        int lane;
-        logic [1:0] mode;
-        lane = (number == CaseStuckLow) ? 2 : 6;
-        mode = (number == CaseStuckLow) ? 2'd1 : 2'd2;
-        begin_case(number == CaseStuckLow ? "stuck_low" : "stuck_high", number);
-        distance_um = (number == CaseStuckLow) ? 43.0 : 15.0;
-
-        // Stick the lane once trim is over, so that it fails the data step at every level
-        fork
-          begin
-            wait (training && step == StepClock);
-            stuck[lane] = mode;
-          end
-        join_none
-        train_once(TrainLimit + 100);
-        bus_read(AddrShmooTried, register_value);
-        $display("tb_logic: %s: %0d data levels tried at %0.0f um, shmoo levels %b", case_name, levels_tried,
-                 distance_um, register_value);
-        assert (levels_tried > 1) else fail("the data level never rose");
-        expect_failure(StepData, CauseNoLevel, lane);
+      CaseStuckLow: begin
+        begin_case("stuck_low", number);
+        stick_lane = 2;
+        stick_mode = 2'd1;
       end
-
+      CaseStuckHigh: begin
+        begin_case("stuck_high", number);
+        distance_um = 15.0;
+        stick_lane  = 6;
+        stick_mode  = 2'd2;
+      end
       CaseClockAbsent: begin
         begin_case("clock_absent", number);
         clock_absent = 1'b1;
-        train_once(TrainLimit + 100);
-        expect_failure(StepClock, CauseNoClock, 8);
       end
-
       CaseTrimClockOff: begin
         begin_case("trim_clock_off", number);
         offset_mv = '{-25.0, -12.5, -4.0, 3.0, 9.5, 17.0, 24.0, 30.0, -18.0};
-        train_once(TrainLimit);
-        expect_success();
-        assert (trim_rx_edges == 0) else fail($sformatf("%0d forwarded clock edges during trim", trim_rx_edges));
-        expect_trims();
-        expect_clean_prbs();
       end
-
       CaseTrimMargin: begin
         begin_case("trim_margin", number);
         offset_mv = '{7.0, -9.0, 14.0, -1.5, 20.0, -16.0, 1.0, -6.0, 4.0};
-        train_once(TrainLimit);
-        expect_success();
-        expect_trims();
-        expect_holds(2);
-        expect_holds(-2);
       end
-
-      CaseFaceDown: begin
-        begin_case("face_down", number);
+      CaseFaceDown, CaseFaceDown15: begin
+        begin_case(number == CaseFaceDown ? "face_down" : "face_down_15um", number);
         face_down = 1'b1;
-        train_once(TrainLimit);
-        expect_success();
-        for (int lane = 0; lane < Lanes; lane++) begin
-          bus_read(AddrSlip + 6'(lane), register_value);
-          assert (register_value[8]) else fail($sformatf("lane %0d polarity bit clear", lane));
-        end
-        expect_clean_prbs();
-        expect_user_words(64);
+        if (number == CaseFaceDown15) distance_um = 15.0;
       end
-
+      CaseDistance59: begin
+        begin_case("distance_59um", number);
+        distance_um = 59.0;
+      end
+      CaseDataFromLevel1: begin
+        // A stronger clock lane passes at level 1, so the data step starts at level 1, and the lanes
+        // stay closed below level 15
+        begin_case("data_from_level_1", number);
+        distance_um  = 15.0;
+        clock_gain   = 2.0;
+        closed_below = 15;
+      end
+      CaseClockPowerUp0, CaseClockPowerUp1: begin
+        begin_case($sformatf("clock_power_up_%0d", number - CaseClockPowerUp0), number);
+        clock_power_up = (number == CaseClockPowerUp1);
+      end
       CaseDivider0, CaseDivider1, CaseDivider2, CaseDivider3: begin
         int seed;
         seed = 1000 + number;
         begin_case($sformatf("divider_%0d", number - CaseDivider0), number);
         divider_state = 3'($random(seed) >>> 16);
         distance_um = (number % 2) ? 28.0 : 43.0;
-        $display("tb_logic: %s: divider state %0d at %0.0f um", case_name, divider_state, distance_um);
+      end
+      CaseTimeoutTrim, CaseTimeoutClock, CaseTimeoutRetrim, CaseTimeoutData, CaseTimeoutCentre, CaseTimeoutFraming:
+      begin
+        begin_case($sformatf("timeout_step_%0d", number - CaseTimeoutTrim + 1), number);
+        frozen_step = 3'(number - CaseTimeoutTrim + 1);
+      end
+      default: begin
+        begin_case($sformatf("eye_%0d", number - CaseEye), number);
+        distance_um  = 15.0;
+        eye_shift_ps = (number - CaseEye) * u_model.UI_PS / Codes;
+      end
+    endcase
+  endtask
+
+  task automatic run_case(input int number);
+    set_case(number);
+    reset_dies();
+    $display("tb_logic: %s: %0.0f um, clock comparator powers up at %0d", case_name, distance_um, clock_power_up);
+    unique case (number)
+      CaseRange: begin
         train_once(TrainLimit);
-        expect_success();
-        expect_clean_prbs();
-        expect_user_words(64);
+        bus_read(AddrTrimData + 6'd5, register_value);
+        $display("tb_logic: %s: comparator 5 at +60 mV left at trim code %0d", case_name, register_value[4:0]);
+        expect_failure(StepTrim, CauseRange, 5);
+        calibration_failure_flagged = (failed && step == StepTrim && cause == CauseRange && index == 4'd5 &&
+                                       end_clocks <= step_limit(StepTrim) + 4) ? 1 : 0;
+        if (calibration_failure_flagged != 1) fail("the comparator beyond its range was not flagged in time");
       end
 
-      CaseTimeoutTrim, CaseTimeoutClock, CaseTimeoutData, CaseTimeoutCentre, CaseTimeoutFraming: begin
-        logic [2:0] frozen;
-        frozen = 3'(number - CaseTimeoutTrim + 1);
-        begin_case($sformatf("timeout_step_%0d", frozen), number);
-        time_out_in(frozen);
+      CaseStuckLow, CaseStuckHigh: begin
+        train_once(TrainLimit + 100);
+        bus_read(AddrShmooTried, register_value);
+        $display("tb_logic: %s: %0d data levels tried at %0.0f um, shmoo levels %b", case_name, levels_tried,
+                 distance_um, register_value);
+        expect_failure(StepData, CauseStuck, stick_lane);
+      end
+
+      CaseClockAbsent: begin
+        train_once(TrainLimit + 100);
+        expect_failure(StepClock, CauseNoClock, 8);
+      end
+
+      CaseTrimClockOff: begin
+        train_once(TrainLimit);
+        if (expect_success()) begin
+          if (trim_rx_edges != 0) fail($sformatf("%0d forwarded clock edges during trim", trim_rx_edges));
+          if (retrim_data_launches != 0)
+            fail($sformatf("%0d data lobes launched during retrim", retrim_data_launches));
+          expect_trims();
+          expect_clean_prbs();
+        end
+      end
+
+      CaseTrimMargin: begin
+        train_once(TrainLimit);
+        if (expect_success()) begin
+          expect_trims();
+          expect_holds(2);
+          expect_holds(-2);
+        end
+      end
+
+      CaseFaceDown, CaseFaceDown15: begin
+        train_once(TrainLimit);
+        if (expect_success()) begin
+          for (int lane = 0; lane < Lanes; lane++) begin
+            bus_read(AddrSlip + 6'(lane), register_value);
+            if (!register_value[8]) fail($sformatf("lane %0d polarity bit clear", lane));
+          end
+          expect_clean_prbs();
+          expect_user_words(64);
+        end
+      end
+
+      CaseDataFromLevel1: begin
+        train_once(TrainLimit);
+        if (first_data_level != 1) fail($sformatf("the data step started at level %0d, not 1", first_data_level));
+        if (expect_success()) begin
+          if (tx_level != 4'd15) fail($sformatf("data level %0d, expected 15", tx_level));
+          if (step_end[StepData] - step_start[StepData] > DataLimit)
+            fail($sformatf("the data step took %0d word clocks", step_end[StepData] - step_start[StepData]));
+          expect_clean_prbs();
+        end
+      end
+
+      CaseClockPowerUp0, CaseClockPowerUp1: begin
+        train_once(TrainLimit);
+        if (expect_success()) begin
+          expect_first_lobe_clock();
+          expect_clean_prbs();
+        end
+      end
+
+      CaseDistance59, CaseDivider0, CaseDivider1, CaseDivider2, CaseDivider3: begin
+        $display("tb_logic: %s: divider state %0d at %0.0f um", case_name, divider_state, distance_um);
+        train_once(TrainLimit);
+        if (expect_success()) begin
+          expect_clean_prbs();
+          expect_user_words(64);
+        end
+      end
+
+      CaseTimeoutTrim, CaseTimeoutClock, CaseTimeoutRetrim, CaseTimeoutData, CaseTimeoutCentre, CaseTimeoutFraming:
+      begin
+        train_once(TrainLimit + 100);
+        expect_failure(frozen_step, CauseTimeout, -1);
+        if (step_start[frozen_step] < 0) fail($sformatf("training never reached step %0d", frozen_step));
+        else if (step_end[frozen_step] - step_start[frozen_step] > step_limit(frozen_step) + 4)
+          fail($sformatf("step %0d timed out after %0d word clocks, limit %0d", frozen_step,
+                         step_end[frozen_step] - step_start[frozen_step], step_limit(frozen_step)));
       end
 
       default: begin
-        int  shift, best_code, code_distance;
-        real margin_ps, best_ps;
-        shift = number - CaseEye;
-        begin_case($sformatf("eye_%0d", shift), number);
-        distance_um = 15.0;
-        eye_shift_ps = shift * u_model.UI_PS / Codes;
+        int  best_code, code_distance, trained_code;
+        real margin_ps, best_ps, code_margin_ps;
         train_once(TrainLimit);
-        expect_success();
-
-        // Find the code farthest from every lane's data edges while PRBS runs
-        for (int lane = 0; lane < Lanes; lane++) begin
-          edge_cos[lane]   = 0.0;
-          edge_sin[lane]   = 0.0;
-          edge_count[lane] = 0;
-        end
-        eye_watch = 1'b1;
-        expect_clean_prbs();
-        eye_watch = 1'b0;
-        best_code = 0;
-        best_ps   = -1.0;
-        for (int code = 0; code < Codes; code++) begin
-          if (sample_margin_ps(code) > best_ps) begin
-            best_ps   = sample_margin_ps(code);
-            best_code = code;
+        if (expect_success()) begin
+          // Find the code farthest from every lane's data edges while PRBS runs
+          for (int lane = 0; lane < Lanes; lane++) begin
+            edge_cos[lane]   = 0.0;
+            edge_sin[lane]   = 0.0;
+            edge_count[lane] = 0;
           end
+          eye_watch = 1'b1;
+          expect_clean_prbs();
+          eye_watch = 1'b0;
+          best_code = 0;
+          best_ps   = -1.0;
+          for (int code = 0; code < Codes; code++) begin
+            code_margin_ps = sample_margin_ps(code);
+            if (code_margin_ps > best_ps) begin
+              best_ps   = code_margin_ps;
+              best_code = code;
+            end
+          end
+          trained_code = pi_code;
+          margin_ps = sample_margin_ps(trained_code);
+          $display("tb_logic: %s: eye moved %0.1f ps, trained code %0d is %0.1f ps from the nearest data edge, best code %0d %0.1f ps",
+                   case_name, eye_shift_ps, trained_code, margin_ps, best_code, best_ps);
+          for (int lane = 0; lane < Lanes; lane++)
+            if (edge_count[lane] <= 100) fail($sformatf("lane %0d: %0d data edges seen", lane, edge_count[lane]));
+          code_distance = (trained_code - best_code + Codes) % Codes;
+          if (code_distance > Codes / 2) code_distance = Codes - code_distance;
+          if (!(code_distance <= 2 || margin_ps >= best_ps - 2.0 * u_model.UI_PS / Codes))
+            fail($sformatf("code %0d samples %0.1f ps from a data edge, code %0d %0.1f ps", trained_code, margin_ps,
+                           best_code, best_ps));
         end
-        margin_ps = sample_margin_ps(pi_code);
-        $display("tb_logic: %s: eye moved %0.1f ps, trained code %0d is %0.1f ps from the nearest data edge, best code %0d %0.1f ps",
-                 case_name, eye_shift_ps, pi_code, margin_ps, best_code, best_ps);
-        for (int lane = 0; lane < Lanes; lane++) begin
-          assert (edge_count[lane] > 100) else fail($sformatf("lane %0d: %0d data edges seen", lane, edge_count[lane]));
-        end
-        code_distance = (int'(pi_code) - best_code + Codes) % Codes;
-        if (code_distance > Codes / 2) code_distance = Codes - code_distance;
-        assert (code_distance <= 2 || margin_ps >= best_ps - 2.0 * u_model.UI_PS / Codes)
-          else fail($sformatf("code %0d samples %0.1f ps from a data edge, code %0d %0.1f ps", pi_code, margin_ps,
-                              best_code, best_ps));
       end
-
     endcase
     end_case();
   endtask
 
+  // Mission mode: one training at the plusargs' distance and offsets with PRBS31 on every lane, then every
+  // lane's bits compared at the final settings
+  int mission_words = 64;
+
+  task automatic run_mission();
+    logic [15:0] value, errors, words;
+    longint matched, compared;
+    real offset;
+    begin_case("mission", 0);
+    if (!$value$plusargs("distance_um=%f", distance_um)) $fatal(1, "tb_logic: mission mode needs +distance_um=");
+    for (int comparator = 0; comparator < 9; comparator++)
+      if ($value$plusargs($sformatf("offset%0d_mv=%%f", comparator), offset)) offset_mv[comparator] = offset;
+    void'($value$plusargs("clock_power_up=%d", clock_power_up));
+    void'($value$plusargs("words=%d", mission_words));
+    reset_dies();
+    ctrl_start = CtrlStart | CtrlPrbs31 | CtrlTxIdle | CtrlTrackHold;
+    train_once(TrainLimit + 100);
+
+    // Compare every lane's bits from the checkers, counted from a clear, and the model's counts with them
+    bus_write(AddrCtrl, CtrlClear | CtrlPrbs31);
+    u_model.decisions_lost = 0;
+    u_model.rest_flips = 0;
+    repeat (mission_words + 8) @(posedge clk);
+    matched = 0;
+    compared = 0;
+    for (int lane = 0; lane < Lanes; lane++) begin
+      bus_read(AddrErrors + 6'(lane), errors);
+      bus_read(AddrWords + 6'(lane), words);
+      compared += 16 * longint'(words);
+      if (16 * longint'(words) > longint'(errors)) matched += 16 * longint'(words) - longint'(errors);
+      $display("tb_logic: mission: lane %0d: %0d errors in %0d words", lane, errors, words);
+    end
+
+    // Figures
+    $display("train_clocks = %0d", end_clocks);
+    $display("level = %0d", tx_level);
+    $display("clock_level = %0d", clk_level);
+    $display("pi_code = %0d", pi_code);
+    for (int lane = 0; lane < Lanes; lane++) $display("trim_data%0d = %0d", lane, trim[lane]);
+    $display("trim_clk = %0d", trim[8]);
+    $display("done = %0d", done);
+    $display("fail = %0d", failed);
+    $display("step = %0d", step);
+    $display("cause = %0d", cause);
+    $display("index = %0d", index);
+    $display("bits_compared = %0d", compared);
+    $display("bits_matched = %0d", matched);
+    $display("decisions_lost = %0d", u_model.decisions_lost);
+    $display("rest_flips = %0d", u_model.rest_flips);
+  endtask
+
+  int first_case, last_case;
+
   initial begin
     if ($test$plusargs("list")) begin
       $display("cases = %0d", Cases);
-      $finish;
+    end else if ($test$plusargs("mission")) begin
+      run_mission();
+    end else begin
+      first_case = 0;
+      last_case  = Cases - 1;
+      if ($value$plusargs("case=%d", first_case)) last_case = first_case;
+      for (int number = first_case; number <= last_case; number++) run_case(number);
+      $display("failures = %0d", failures);
+      if (calibration_failure_flagged >= 0)
+        $display("calibration_failure_flagged = %0d", calibration_failure_flagged);
     end
-    first_case = 0;
-    last_case  = Cases - 1;
-    if ($value$plusargs("case=%d", first_case)) last_case = first_case;
-    for (int number = first_case; number <= last_case; number++) run_case(number);
-    $display("failures = %0d", failures);
-    if (calibration_failure_flagged >= 0)
-      $display("calibration_failure_flagged = %0d", calibration_failure_flagged);
+    $display("tb_logic: end of run");
     $finish;
   end
 

@@ -18,13 +18,18 @@ module slice_model (
   output logic            rx_clk_o,
   output logic [7:0][7:0] rx_byte_o,
 
+  // Bench settings
   input  real             distance_um,
   input  real             offset_mv [9],
   input  logic [1:0]      stuck [8],
   input  logic            face_down,
   input  logic            clock_absent,
+  input  logic            clock_power_up,
   input  logic [2:0]      divider_state,
-  input  real             blanking_ps
+  input  real             blanking_ps,
+  input  real             eye_shift_ps,
+  input  real             clock_gain,
+  input  int              closed_below
 );
 
   `include `SLICE_TABLES
@@ -32,7 +37,6 @@ module slice_model (
   localparam int COILS = 9;
   localparam int CLOCK = 8;
   localparam int CLOCK_POSITION = 4;
-  localparam int GROUP_B_CODES = 14;
 
   // 2 ps rms on every comparator edge, as the error-rate budget assumes
   localparam real EDGE_JITTER_PS = 2.0;
@@ -50,46 +54,88 @@ module slice_model (
     return (position < CLOCK_POSITION) ? position : position - 1;
   endfunction
 
-  function automatic int group_of(input int position);
-    return position % 2;
+  function automatic int group_of(input int index);
+    return position_of(index) % 2;
   endfunction
 
-  // Comparator state
+  // Comparator state and the counts printed at the end of a run
   logic state_q [COILS];
   logic out_q [COILS];
   real  blanked_until_ps [COILS];
   real  last_change_ps [COILS];
   logic sent_q [COILS];
+  logic clock_idle_q = 1'b1;
   int   seed = 1;
+  int   decisions_lost = 0;
+  int   rest_flips = 0;
+  int   clock_second_lobe_trips = 0;
+  int   data_second_lobe_trips = 0;
+  int   data_launches = 0;
+  real  previous_edge_ps = -1.0e9;
 
+  function automatic logic clock_running();
+    return $realtime - previous_edge_ps < 2.0 * UI_PS;
+  endfunction
+
+  // One stream of draws for each comparator, each sampler and the power-up states, so that the draws
+  // don't depend on the order in which a simulator runs processes that wake at the same time
+  localparam int STREAMS = COILS + 8 + 1;
+  localparam int POWER_UP = COILS + 8;
+
+  int streams [STREAMS];
+
+  function automatic real gaussian(input int stream);
+    int value;
+    value = streams[stream];
+    gaussian = $dist_normal(value, 0, 1000000) / 1.0e6;
+    streams[stream] = value;
+  endfunction
+
+  // Draw the data comparators' power-up states, and take the clock comparator's from the bench
   initial begin
     if (!$value$plusargs("model_seed=%d", seed)) seed = 1;
+    for (int stream = 0; stream < STREAMS; stream++) streams[stream] = seed * 7919 + stream * 104729 + 1;
     for (int index = 0; index < COILS; index++) begin
-      state_q[index] = gaussian() > 0.0;
-      out_q[index] = state_q[index];
+      state_q[index] = 1'b0;
+      out_q[index] = 1'b0;
       blanked_until_ps[index] = 0.0;
       last_change_ps[index] = -1.0e9;
       sent_q[index] = 1'b0;
     end
+
+    // Wait a picosecond for the bench's settings, which it makes at time 0 in no fixed order
+    #1;
+    for (int index = 0; index < CLOCK; index++) begin
+      state_q[index] = gaussian(POWER_UP) > 0.0;
+      out_q[index] = state_q[index];
+    end
+    state_q[CLOCK] = clock_power_up;
+    out_q[CLOCK] = clock_power_up;
     $display("slice_model: tables of corner %s, hysteresis %0.2f mV, trim step %0.3f mV, eye centre at code %0d",
              TABLE_CORNER, HYSTERESIS_MV, TRIM_STEP_MV, CENTRE_CODE);
+    $display("slice_model: seed %0d, clock comparator powers up at %0d", seed, clock_power_up);
+  end
+
+  final begin
+    $display("slice_model: %0d decisions lost to a falling track, %0d rest states flipped by noise in a listening half UI",
+             decisions_lost, rest_flips);
+    $display("slice_model: %0d clock and %0d data comparator trips on a second lobe", clock_second_lobe_trips,
+             data_second_lobe_trips);
   end
 
   for (genvar index = 0; index < COILS; index++) begin : g_output
     assign cmp_o[index] = out_q[index];
-    always @(cmp_o[index]) last_change_ps[index] = $realtime;
   end
 
-  function automatic real gaussian();
-    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  // Comparator trip centre at a trim code
+  function automatic real trip_centre_at(input int index, input int code);
+    return offset_mv[index] + trim_shift_mv(code);
   endfunction
 
   function automatic real trip_centre_mv(input int index);
-    real shift_mv;
-    shift_mv = (int'(trim_i[index]) - 16) * TRIM_STEP_MV;
-    if (shift_mv < TRIM_LOW_MV) shift_mv = TRIM_LOW_MV;
-    if (shift_mv > TRIM_HIGH_MV) shift_mv = TRIM_HIGH_MV;
-    return offset_mv[index] + shift_mv;
+    logic [4:0] code;
+    code = trim_i[index];
+    return trip_centre_at(index, code);
   endfunction
 
   // A bench value above zero replaces the table's blanking, for the planted fault
@@ -111,35 +157,6 @@ module slice_model (
     end
     return rising ? delay_rise_ps(DELAY_ROWS - 1) : delay_fall_ps(DELAY_ROWS - 1);
   endfunction
-
-  // Compare one input against the trip points, at_ps after now, with the offset, trim and noise.
-  // A lobe trips when it exceeds the sensitivity at its width plus the trip centre, the rest level when
-  // it passes the static trip points.
-  task automatic decide(input int index, input real input_mv, input real up_mv, input real down_mv,
-                        input real at_ps);
-    real margin_mv, overdrive_mv, delay_ps;
-    logic next;
-    if ($realtime + at_ps < blanked_until_ps[index]) return;
-    margin_mv = input_mv - trip_centre_mv(index);
-
-    // Draw noise only near a trip point, to keep the idle comparators cheap
-    if (state_q[index] ? margin_mv > down_mv + NOISE_REACH * NOISE_MV : margin_mv < up_mv - NOISE_REACH * NOISE_MV)
-      return;
-    margin_mv -= NOISE_MV * gaussian();
-    if (!state_q[index] && margin_mv > up_mv) begin
-      next = 1'b1;
-      overdrive_mv = margin_mv - up_mv;
-    end else if (state_q[index] && margin_mv < down_mv) begin
-      next = 1'b0;
-      overdrive_mv = down_mv - margin_mv;
-    end else begin
-      return;
-    end
-    state_q[index] = next;
-    blanked_until_ps[index] = $realtime + at_ps + blanking();
-    delay_ps = at_ps + comparator_delay(overdrive_mv, next) + EDGE_JITTER_PS * gaussian();
-    out_q[index] <= #(delay_ps) next;
-  endtask
 
   // Tables at the bench's distance, cached because a table lookup is slow in Icarus
   real coupling_q [COILS][COILS];
@@ -164,64 +181,198 @@ module slice_model (
              same_share(distance, 2), other_share(distance, 2));
   endtask
 
-  // Launch one group's bits and receive them at every coil
+  // Transmitter: the first lobe of every coil of one group whose bit changed
   int  level_q [COILS];
   real drive_q [COILS];
 
-  task launch(input int group, input int bit_index, input logic [35:0] nibble, input int data_level,
-              input int clock_level, input logic idle);
-    int distance, index, strongest;
-    real first_mv, second_mv, share_mv, largest_mv, polarity;
-    logic bit_value, moved;
-
-    distance = distance_index(distance_um);
-    if (distance < 0) $fatal(1, "slice_model: distance %0.1f um has no table", distance_um);
-    if (distance != cached_distance_q) load_distance(distance);
-    // Face-down reverses the sign of every M
-    polarity = face_down ? -1.0 : 1.0;
-
-    // Drive the coils of the group that changed
+  task automatic transmit(input int group, input int bit_index, input logic [35:0] nibble, input int data_level,
+                          input int clock_level, input logic idle, output logic moved);
+    int index;
+    logic bit_value, driven;
     moved = 1'b0;
     for (int position = 0; position < COILS; position++) drive_q[position] = 0.0;
     for (int position = group; position < COILS; position += 2) begin
       index = index_at(position);
       level_q[position] = (index == CLOCK) ? clock_level : data_level;
       bit_value = nibble[4 * index + 3 - bit_index];
-      if (bit_value != sent_q[index] && !idle && level_q[position] > 0 && !(index == CLOCK && clock_absent)) begin
+      driven = !idle && level_q[position] > 0;
+      if (index != CLOCK && level_q[position] < closed_below) driven = 1'b0;
+      if (index == CLOCK && clock_absent) driven = 1'b0;
+
+      // The receiving die presets the clock comparator to the state that a rising first lobe trips it
+      // from, at the last instant its transmitter is idle. A state forced through hold would stop the clock.
+      if (index == CLOCK) begin
+        if (!driven) clock_idle_q = 1'b1;
+        else if (clock_idle_q) begin
+          clock_idle_q = 1'b0;
+          state_q[CLOCK] = 1'b0;
+          out_q[CLOCK] = 1'b0;
+        end
+      end
+
+      if (driven && bit_value != sent_q[index]) begin
         drive_q[position] = (bit_value ? 1.0 : -1.0) * first_q[level_q[position]];
+        if (index == CLOCK) drive_q[position] *= clock_gain;
+        else data_launches++;
         moved = 1'b1;
       end
       sent_q[index] = bit_value;
     end
-    if (!moved) return;
+  endtask
 
-    // Sum the doublet at each listening coil from its own and its neighbours' lobes
-    for (int victim = 0; victim < COILS; victim++) begin
-      if (victim % 2 != group && !track_hold_i) continue;
-      first_mv = 0.0;
-      second_mv = 0.0;
-      largest_mv = 0.0;
-      strongest = group;
-      for (int aggressor = group; aggressor < COILS; aggressor += 2) begin
-        if (drive_q[aggressor] == 0.0) continue;
-        share_mv = polarity * coupling_q[victim][aggressor] * drive_q[aggressor];
-        first_mv += share_mv;
-        second_mv -= share_mv * second_q[level_q[aggressor]];
-        if (share_mv * share_mv > largest_mv * largest_mv) begin
-          largest_mv = share_mv;
-          strongest = aggressor;
-        end
+  // Coupling: the doublet at one coil from the lobes of the group, and the level of its largest share
+  task automatic couple(input int victim, input int group, output real first_mv, output real second_mv,
+                        output int strongest);
+    real share_mv, largest_mv, polarity;
+
+    // Face-down reverses the sign of every M
+    polarity = face_down ? -1.0 : 1.0;
+    first_mv = 0.0;
+    second_mv = 0.0;
+    largest_mv = 0.0;
+    strongest = group;
+    for (int aggressor = group; aggressor < COILS; aggressor += 2) begin
+      if (drive_q[aggressor] == 0.0) continue;
+      share_mv = polarity * coupling_q[victim][aggressor] * drive_q[aggressor];
+      first_mv += share_mv;
+      second_mv -= share_mv * second_q[level_q[aggressor]];
+      if (share_mv * share_mv > largest_mv * largest_mv) begin
+        largest_mv = share_mv;
+        strongest = aggressor;
       end
-
-      // Trip on the sensitivity at the width of the largest lobe, the second lobe one width later
-      index = index_at(victim);
-      decide(index, first_mv, sensitivity_q[level_q[strongest]], -sensitivity_q[level_q[strongest]], 0.0);
-      decide(index, second_mv, sensitivity_q[level_q[strongest]], -sensitivity_q[level_q[strongest]],
-             width_q[level_q[strongest]]);
     end
   endtask
 
-  // Serialise each nibble, group B half a UI after group A
+  // Comparator output, a delay after the trip, through a short queue of changes per comparator and one
+  // process each. Verilator loses delayed assignments pending together on one variable, and Icarus
+  // loses the arguments of a process forked from an automatic task.
+  localparam int PENDING = 4;
+
+  real  output_due_ps [COILS][PENDING];
+  logic output_value [COILS][PENDING];
+  int   output_head [COILS];
+  int   output_tail [COILS];
+
+  initial for (int index = 0; index < COILS; index++) begin
+    output_head[index] = 0;
+    output_tail[index] = 0;
+  end
+
+  // Round an event time to the femtosecond, so that both simulators schedule it at exactly the same instant
+  function automatic real quantise(input real time_ps);
+    return $floor(time_ps * 1000.0 + 0.5) / 1000.0;
+  endfunction
+
+  task automatic drive_output(input int index, input real delay_ps, input logic value);
+    if (output_tail[index] - output_head[index] >= PENDING)
+      $fatal(1, "slice_model: comparator %0d has too many pending changes", index);
+    output_due_ps[index][output_tail[index] % PENDING] = quantise($realtime + delay_ps);
+    output_value[index][output_tail[index] % PENDING] = value;
+    output_tail[index]++;
+  endtask
+
+  for (genvar index = 0; index < COILS; index++) begin : g_change
+    always begin
+      real wait_ps;
+      wait (output_tail[index] != output_head[index]);
+      wait_ps = output_due_ps[index][output_head[index] % PENDING] - $realtime;
+      if (wait_ps > 0.0) #(wait_ps);
+      if (out_q[index] != output_value[index][output_head[index] % PENDING]) last_change_ps[index] = $realtime;
+      out_q[index] = output_value[index][output_head[index] % PENDING];
+      output_head[index]++;
+    end
+  end
+
+  // Next fall of a group's track at or after a time, from the clock comparator's last edge, which comes
+  // once a UI
+  function automatic real next_track_fall(input int group, input real after_ps);
+    real fall_ps;
+    fall_ps = previous_edge_ps + track_fall_ps(group, pi_code_i) + eye_shift_ps;
+    return fall_ps + UI_PS * $ceil((after_ps - fall_ps) / UI_PS);
+  endfunction
+
+  // Sampling instant of a group after the clock comparator's edge
+  function automatic real sampling_ps(input int group);
+    return ((group == 0) ? clock_path_ps(pi_code_i) : group_b_path_ps(pi_code_i)) + eye_shift_ps + HOLD_PS;
+  endfunction
+
+  // Comparator: compare one input against the trip points, at_ps after now, with the offset, trim and
+  // noise. A lobe trips when it exceeds the sensitivity at its width plus the trip centre, the rest level
+  // when it passes the static trip points.
+  task automatic compare(input int index, input real input_mv, input real up_mv, input real down_mv,
+                         input real at_ps, input logic at_rest);
+    real margin_mv, overdrive_mv, delay_ps, trip_ps;
+    logic next, noiseless;
+    trip_ps = $realtime + at_ps;
+    if (trip_ps < blanked_until_ps[index]) return;
+    margin_mv = input_mv - trip_centre_mv(index);
+
+    // Draw noise only near a trip point, to keep the idle comparators cheap
+    if (state_q[index] ? margin_mv > down_mv + NOISE_REACH * NOISE_MV : margin_mv < up_mv - NOISE_REACH * NOISE_MV)
+      return;
+    noiseless = state_q[index] ? margin_mv < down_mv : margin_mv > up_mv;
+    margin_mv -= NOISE_MV * gaussian(index);
+    if (!state_q[index] && margin_mv > up_mv) begin
+      next = 1'b1;
+      overdrive_mv = margin_mv - up_mv;
+    end else if (state_q[index] && margin_mv < down_mv) begin
+      next = 1'b0;
+      overdrive_mv = down_mv - margin_mv;
+    end else begin
+      return;
+    end
+    state_q[index] = next;
+    blanked_until_ps[index] = trip_ps + blanking();
+    delay_ps = at_ps + comparator_delay(overdrive_mv, next) + EDGE_JITTER_PS * gaussian(index);
+    drive_output(index, delay_ps, next);
+
+    // Count what the budgets count, in mission mode only
+    if (!track_hold_i && clock_running()) begin
+      if (at_rest && !noiseless) rest_flips++;
+      if (!at_rest && index != CLOCK && next_track_fall(group_of(index), trip_ps) < trip_ps + DECISION_PS)
+        decisions_lost++;
+      if (!at_rest && at_ps > 0.0) begin
+        if (index == CLOCK) clock_second_lobe_trips++;
+        else data_second_lobe_trips++;
+      end
+    end
+  endtask
+
+  // Receive one group's lobes at every coil that listens in its half UI
+  task automatic receive(input int group);
+    real first_mv, second_mv, sensitivity;
+    int strongest, index;
+    for (int victim = 0; victim < COILS; victim++) begin
+      if (victim % 2 != group && !track_hold_i) continue;
+      couple(victim, group, first_mv, second_mv, strongest);
+
+      // Trip on the sensitivity at the width of the largest lobe, the second lobe one width later
+      index = index_at(victim);
+      sensitivity = sensitivity_q[level_q[strongest]];
+      compare(index, first_mv, sensitivity, -sensitivity, 0.0, 1'b0);
+      compare(index, second_mv, sensitivity, -sensitivity, width_q[level_q[strongest]], 1'b0);
+    end
+  endtask
+
+  // Check every listening comparator at rest, which is all that trim sees with the transmitters idle
+  task automatic rest(input int group);
+    for (int index = 0; index < COILS; index++)
+      if (track_hold_i || group_of(index) == group) compare(index, 0.0, TRIP_UP_MV, TRIP_DOWN_MV, 0.0, 1'b1);
+  endtask
+
+  // Launch one group's bits
+  task automatic launch(input int group, input int bit_index, input logic [35:0] nibble, input int data_level,
+                        input int clock_level, input logic idle);
+    int distance;
+    logic moved;
+    distance = distance_index(distance_um);
+    if (distance < 0) $fatal(1, "slice_model: distance %0.1f um has no table", distance_um);
+    if (distance != cached_distance_q) load_distance(distance);
+    transmit(group, bit_index, nibble, data_level, clock_level, idle, moved);
+    if (moved) receive(group);
+  endtask
+
+  // Serialise each nibble, group B half a UI after group A, each group checked at rest in its own half
   always @(posedge tx_clk_i) begin
     logic [35:0] nibble;
     int data_level, clock_level;
@@ -232,37 +383,59 @@ module slice_model (
     idle = tx_idle_i;
     for (int bit_index = 0; bit_index < 4; bit_index++) begin
       launch(0, bit_index, nibble, data_level, clock_level, idle);
-      #(UI_PS / 2);
+      #(UI_PS / 4);
+      rest(0);
+      #(UI_PS / 4);
       launch(1, bit_index, nibble, data_level, clock_level, idle);
-      if (bit_index < 3) #(UI_PS / 2);
+      #(UI_PS / 4);
+      rest(1);
+      if (bit_index < 3) #(UI_PS / 4);
     end
   end
 
-  // Check every comparator at rest once a UI, which is all that trim sees with the transmitters idle
-  always begin
-    #(UI_PS);
-    for (int index = 0; index < COILS; index++) decide(index, 0.0, TRIP_UP_MV, TRIP_DOWN_MV, 0.0);
+  // Clock path: each clock comparator edge reaches both groups' samplers through the interpolators.
+  // Only edges within two UIs of the last one pass, because the AC-coupled quadrature and interpolators
+  // carry a running clock and not the single steps of the trim search.
+  // Sampling clock of each group through its own queue, because a path longer than a UI leaves
+  // several edges in flight. An edge whose path a new code has shortened waits behind the edges already
+  // in flight, which the logic's flush after every code change covers.
+  localparam int EDGES = 8;
+
+  real strobe_due_ps [2][EDGES];
+  int  strobe_head [2];
+  int  strobe_tail [2];
+
+  initial for (int group = 0; group < 2; group++) begin
+    strobe_head[group] = 0;
+    strobe_tail[group] = 0;
   end
 
-  // Clock the samplers of each group from the clock comparator's edges through the interpolators
-  int edges_q = 0;
-  int sample_a_q = 0;
-  int sample_b_q = 0;
+  task automatic strobe(input int group, input real delay_ps);
+    if (strobe_tail[group] - strobe_head[group] >= EDGES) $fatal(1, "slice_model: too many sampling edges in flight");
+    strobe_due_ps[group][strobe_tail[group] % EDGES] = quantise($realtime + delay_ps);
+    strobe_tail[group]++;
+  endtask
 
-  real previous_edge_ps = -1.0e9;
+  for (genvar group = 0; group < 2; group++) begin : g_strobe
+    always begin
+      real wait_ps;
+      wait (strobe_tail[group] != strobe_head[group]);
+      wait_ps = strobe_due_ps[group][strobe_head[group] % EDGES] - $realtime;
+      if (wait_ps > 0.0) #(wait_ps);
+      strobe_head[group]++;
+      sample(group);
+    end
+  end
 
-  // Pass only edges within two UIs of the last one, because the AC-coupled quadrature and interpolators
-  // carry a running clock and not the single steps of the trim search
   always @(cmp_o[CLOCK]) begin
-    if ($realtime - previous_edge_ps < 2.0 * UI_PS) begin
-      edges_q++;
-      sample_a_q <= #(clock_path_ps(pi_code_i) + HOLD_PS) edges_q;
-      sample_b_q <= #(clock_path_ps(pi_code_i + GROUP_B_CODES) + HOLD_PS) edges_q;
+    if (clock_running()) begin
+      strobe(0, sampling_ps(0));
+      strobe(1, sampling_ps(1));
     end
     previous_edge_ps = $realtime;
   end
 
-  // Sample each lane, at random where its comparator moved inside the aperture. A stuck lane holds its
+  // Samplers: each lane at random where its comparator moved inside the aperture. A stuck lane holds its
   // sampled data, and its comparator still trims.
   logic [7:0] history_q [8];
   int divider_q = -1;
@@ -271,35 +444,41 @@ module slice_model (
   initial rx_clk_o = 1'b0;
   initial rx_byte_o = '0;
 
-  task automatic sample_group(input int group);
+  task automatic sample(input int group);
     logic value;
     for (int lane = 0; lane < 8; lane++) begin
-      if (group_of(position_of(lane)) != group) continue;
-      if ($realtime - last_change_ps[lane] <= SETUP_PS + HOLD_PS) value = gaussian() > 0.0;
+      if (group_of(lane) != group) continue;
+      if ($realtime - last_change_ps[lane] <= SETUP_PS + HOLD_PS) value = gaussian(COILS + lane) > 0.0;
       else value = cmp_o[lane];
       if (stuck[lane] == 2'd1) value = 1'b0;
       if (stuck[lane] == 2'd2) value = 1'b1;
       history_q[lane] = {value, history_q[lane][7:1]};
     end
+    if (group == 0) demultiplex();
   endtask
 
-  always @(sample_b_q) sample_group(1);
+  // Demultiplexer: divide by eight from the group A sampling clock, starting where the bench puts the
+  // divider, and change the bytes a clock-to-q after the edge so that a flop on rx_clk takes the previous byte
+  logic [7:0][7:0] bytes_q;
+  real             bytes_due_ps = -1.0;
 
-  // Divide by eight from the group A sampling clock, starting where the bench puts the divider
-  always @(sample_a_q) begin
-    logic [7:0][7:0] bytes;
-    sample_group(0);
+  always begin
+    wait (bytes_due_ps >= 0.0);
+    if (bytes_due_ps > $realtime) #(bytes_due_ps - $realtime);
+    rx_byte_o = bytes_q;
+    bytes_due_ps = -1.0;
+  end
+
+  task automatic demultiplex();
     if (divider_q < 0) divider_q = divider_state;
     divider_q = (divider_q + 1) % 8;
     if (divider_q == 0) begin
-      for (int lane = 0; lane < 8; lane++) bytes[lane] = history_q[lane];
-      rx_clk_o <= 1'b1;
-
-      // Change the bytes a clock-to-q after the edge, so that a flop on rx_clk takes the previous byte
-      rx_byte_o <= #(DEMUX_CLOCK_TO_Q_PS) bytes;
+      for (int lane = 0; lane < 8; lane++) bytes_q[lane] = history_q[lane];
+      rx_clk_o = 1'b1;
+      bytes_due_ps = quantise($realtime + DEMUX_CLOCK_TO_Q_PS);
     end else if (divider_q == 4) begin
-      rx_clk_o <= 1'b0;
+      rx_clk_o = 1'b0;
     end
-  end
+  endtask
 
 endmodule

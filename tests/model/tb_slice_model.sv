@@ -36,7 +36,8 @@ module tb_slice_model;
     .tx_idle_i(tx_idle), .trim_i(trim), .track_hold_i(track_hold), .pi_code_i(pi_code),
     .cmp_o(cmp), .rx_clk_o(rx_clk), .rx_byte_o(rx_byte),
     .distance_um(distance_um), .offset_mv(offset_mv), .stuck(stuck), .face_down(face_down),
-    .clock_absent(clock_absent), .divider_state(divider_state), .blanking_ps(blanking_ps)
+    .clock_absent(clock_absent), .clock_power_up(1'b0), .divider_state(divider_state), .blanking_ps(blanking_ps),
+    .eye_shift_ps(0.0), .clock_gain(1.0), .closed_below(0)
   );
 
   always #(TX_PERIOD_PS / 2) tx_clk = ~tx_clk;
