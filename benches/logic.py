@@ -148,6 +148,11 @@ def failure_lines(text):
     return [line.split("FAIL ", 1)[1] for line in text.splitlines() if line.startswith("tb_logic: FAIL ")]
 
 
+def cause_lines(text):
+    """What the block tables give as the cause of a failed check."""
+    return [line.split("CAUSE ", 1)[1] for line in text.splitlines() if line.startswith("tb_logic: CAUSE ")]
+
+
 def parse_mission_log(text):
     """Figures of one mission-mode training."""
     if END_MARK not in text:
@@ -243,7 +248,7 @@ def run_case(binary, work, number, seed):
         text = run([binary, f"+case={number}", f"+model_seed={100 * seed + number}"], f"case {number:2d}",
                    log=log, echo=False)
         figures = parse_case_log(text, flagged=(number == 0))
-        return figures, failure_lines(text), text
+        return figures, failure_lines(text) + [f"cause: {line}" for line in cause_lines(text)], text
     except BenchError as error:
         return None, [f"could not run: {error} (log {log})"], ""
 
@@ -289,10 +294,12 @@ def main(argv=None):
             results[(number, seed)] = figures
             verdict = "passed" if figures["failures"] == 0 else f"{figures['failures']} failed checks"
             say(f"logic: case {number} {name} seed {seed}: {verdict}, {spent:.1f} CPU s")
-            for reason in reasons[:REASONS]:
+            checks = [reason for reason in reasons if not reason.startswith("cause: ")]
+            causes = [reason for reason in reasons if reason.startswith("cause: ")]
+            for reason in checks[:REASONS] + causes[:REASONS]:
                 say(f"logic:   {reason}")
-            if len(reasons) > REASONS:
-                say(f"logic:   and {len(reasons) - REASONS} more in {work / f'case_{number:02d}_seed_{seed}.log'}")
+            if len(checks) > REASONS or len(causes) > REASONS:
+                say(f"logic:   and more in {work / f'case_{number:02d}_seed_{seed}.log'}")
     try:
         figures = combine(results)
     except BenchError as error:

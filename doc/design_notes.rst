@@ -374,3 +374,81 @@ Index of an aborted data scan
    When a data scan aborted, the reported index was the lowest lane whose run was not finished, which
    included healthy lanes, so a stuck lane 2 was reported as lane 0. The index is now the lowest lane that
    failed the scan, with a case in ``tests/rtl/tb_slice_logic.sv``.
+
+Closed-loop bench
+-----------------
+
+The figures below are from the logic bench at the typical corner, every case on three seeds.
+
+Comparators locked to their own second lobe
+   At 15 um the model let about 15,000 data and 2,600 clock second lobes a run trip a comparator, so
+   face-down lanes at 15 um kept their polarity bit clear, lanes locked at random to either lobe so that
+   their common eye failed (no level or framing), and the clock locked one lobe late. A comparator
+   already in the state that a first lobe asks for does not trip on it, and the model then tripped it on
+   the second lobe, compared from rest against the sensitivity at the first lobe's width. The comparator's
+   front end, whose trip amplitude times lobe width is nearly constant, still holds the first lobe when the
+   second arrives, and the coil current returns to zero, so the second lobe of a short doublet can't undo
+   more than the first did. The model now passes every doublet through one pole per level, fitted so that
+   the table's sensitivity just reaches the static trip point, with the second lobe an exponential of the
+   first lobe's area. Only the undershoot that is left is compared with the static trip points, and a data
+   comparator hears it only while its own ``track`` is high. Blanking stays self-timed from the trip, and
+   a data comparator whose ``track`` falls first stays deaf until ``track`` rises again. At 15 um the
+   undershoot is 0.037 of the first lobe at level 3, and the 87 runs at 15 um now give at most 12 data
+   and no clock second-lobe trips, where they gave 1.34 million and 227,000. The face-down case and the
+   28 eye cases at 15 um pass on every seed.
+
+Trim midpoint rounded down
+   ``offset_trim`` took the midpoint of the two trip codes as ``sum[5:1]``, so every midpoint halfway
+   between two codes went half a step low, and the margin check failed on the -2 shift alone (lane 0 of
+   the trim-margin case at trim 11, 4.91 mV against 6.53 mV). The same -2 shift cost the clock power-up
+   case and a divider case at 43 um their level. The midpoint is now rounded to the nearest code, and one
+   exactly halfway between two codes goes to the even one. ``tb_offset_trim`` checks halves rounded both
+   ways.
+
+Trim midpoint moved by noise
+   In the trim case with the clock off, comparator 3 at +3.0 mV (noise-free midpoint 15.005) was trimmed
+   to 14 on one seed, outside the bench's one code. The comparator's noise (1.45 mV, 0.48 step) moves each
+   trip code of the search by about a code, and here it moved the two by unequal amounts. The search now
+   reads each trip again from its rail, one code short of the trip and then at the trip code, and takes
+   the midpoint in quarter codes: a trip one code early moves that trip half a code early, and no trip at
+   the trip code moves it half a code late. A Monte Carlo of the search with the model's noise puts this
+   comparator outside one code in 22% of runs with the two trip codes alone and in 6% with the second
+   reads. ``tb_offset_trim`` checks second reads moving the midpoint each way. The trim step takes 220
+   word clocks of its 240 and the retrim step 199, and the case passes on every seed.
+
+Trim-margin case, a listed miss
+   The case stays failed on every seed. The training hold rule asks for two trim steps (6.03 mV) and
+   4.5 sigma (6.53 mV) before any residual, 12.56 mV against a hysteresis of 12.85 mV, so only a trim
+   within 0.29 mV (0.10 step) of its midpoint holds both shifted states, and offsets of 7, 14, 20, -16,
+   1 and -1.5 mV leave 0.3 to 0.5 step by arithmetic alone. On one seed noise also leaves comparator 1
+   at -9 mV 1.02 codes from its midpoint. The bench prints both causes with the failed lanes.
+
+Polarity flipped without end
+   Each lane could flip its polarity bit once a search, and a flip starts the search again, so a lane
+   that read inverted again at the same level restarted the level's search until the data step timed
+   out (cause time-out at 15 um, level 15, once the model was corrected). A lane now flips once a level,
+   then fails its codes, and the level ends with the step's own verdict. ``tb_slice_logic`` has a lane
+   that inverts its pattern every 48 word clocks, which now fails with cause no level and the lane's
+   index instead of a time-out.
+
+59 um, a listed miss
+   At level 15 the first lobe is 45.7 mV against a sensitivity of 35.1 mV (1.30 times), which leaves
+   4.6 mV, 3.2 sigma, with the trims moved by two steps. The eye opens, and on two seeds of three the
+   margin check fails on one or two lanes, so the data step ends with cause no level. The tables can't
+   meet the case, and the bench prints the lobe, the sensitivity and the margin in sigma.
+
+Data step from level 1 at 15 um, a listed miss
+   The case opens the lanes only at level 15, where the first lobe is 499 mV and its own second lobe still
+   leaves 43.9 mV in the front end 87 ps after the lobe starts, past the 52.7 ps of blanking and, at codes
+   that put the lobe late in its window, after the next rise of ``track``. Against 12.85 mV of hysteresis
+   it flips lanes back, or onto their second lobe, and level 15 fails on every seed. The slice
+   architecture (Blocks) asks that the driver's second lobe fall below its share of the hold rule by the
+   next rise of ``track`` at every level, and the tables miss that at the top levels at 15 um. The case
+   stays, and the bench prints the undershoot against the hysteresis and the blanking.
+
+Clock comparator's blanking against its second lobe
+   With the undershoot in the model, the clock comparator's self-timed blanking (52.7 ps) ends before its
+   own second lobe's undershoot at 43 um from level 12 up (2.9 mV at 68 ps at level 12, 8.2 mV at 87 ps
+   at level 15). No case fails on it at tt after the trim fix, but before that fix the clock power-up
+   case saw two or three such trips in 120 word clocks, so the margin is thin. The check that counts them
+   prints the undershoot and the blanking when it fails.

@@ -103,12 +103,12 @@ column gives the largest count that ``tb_slice_logic`` measured in a passing run
 =============  ==============================================================================  ========  ========
 Step (code)    What it does                                                                    Measured  Time-out
 =============  ==============================================================================  ========  ========
-Trim (1)       Every transmitter idle and ``track_hold`` high. For each comparator it finds         178       240
+Trim (1)       Every transmitter idle and ``track_hold`` high. For each comparator it finds         220       240
                the code where the output trips up and the code where it trips down, and
                sets their midpoint
 Clock (2)      Data level 0. Raises the clock level from 1 until ``rx_clk_i`` counts right,         588       720
                then adds two levels, releases ``track_hold`` and counts again
-Retrim (3)     Data level 0, the clock running at its level and every window clocked as in          157       240
+Retrim (3)     Data level 0, the clock running at its level and every window clocked as in          199       240
                mission mode. Trims the eight data comparators again by the same rule, so
                that the offset that switching the input pair adds is nulled too
 Data (4)       From two levels below the clock's, raises the data level until every lane         1,095     1,500
@@ -131,6 +131,14 @@ starts low can hold there inside its hysteresis, so a trip below code 0 is found
 code 31. A trip outside the range, or a midpoint at code 0 or 31, fails the step with cause range and the
 lowest failing comparator's index (8 is the clock comparator). The trim step never reports done at a rail
 code.
+
+The comparator's noise moves each trip code by about a code, so the search then reads each trip again
+from the same rail, first at the code one step short of the trip and then at the trip code itself. A trip
+one code early moves that trip half a code early, and no trip at the trip code moves it half a code late.
+The trim is the midpoint of the two trips in quarter codes, rounded to the nearest code, and a midpoint
+exactly halfway between two codes goes to the even one. A rule that always rounded one way would leave
+every such trim half a step off in the same direction, and the margin check would then fail on one shift
+only.
 
 The clock step divides ``rx_clk_i`` by eight in its own domain and counts the edges of that signal
 through a synchroniser for 21 word clocks. It counts right at 9 to 11 toggles. A clock that never counts
@@ -191,8 +199,10 @@ level is raised. When level 15 fails, the index in ``status`` is the lowest lane
 code or margin check.
 
 A checker that locks to the inverted pattern flips its lane's polarity bit, and the level is searched
-again. Each lane flips at most once a search, because the words already in the receive path still read
-inverted for a few clocks. This handles a face-down die.
+again. This handles a face-down die. Each lane flips at most once a level, because the words already in
+the receive path still read inverted for a few clocks. A lane that reads inverted again at the same level
+fails its codes, so a lane whose pattern keeps inverting ends the level like any failing lane instead of
+starting the search again until the step times out.
 
 The data and centre scans assume that a code change reaches the checker within 9 word clocks (the
 demultiplexer, one word of packing, the FIFO and its synchroniser, and the slip register). A receive path
@@ -287,8 +297,10 @@ tb_regs              reset values, every register written and read back, read la
                      ownership, the shmoo record
 tb_offset_trim       nine offsets from -48 to +48 mV trimmed to within one step, comparators beyond the
                      range, a trip at the rail code, a midpoint at code 0 with both rail reads passing,
-                     stuck outputs, and the data comparators trimmed alone while the clock comparator
-                     is stuck
+                     stuck outputs, the data comparators trimmed alone while the clock comparator
+                     is stuck, midpoints halfway between two codes rounded up and down to the even
+                     code, and second reads moving the midpoint each way, by a trip one code early
+                     and by no trip at the trip code
 tb_slice_logic       training closed around a behavioural link (below)
 ===================  ==============================================================================
 
@@ -303,7 +315,7 @@ time-out. Its cases are these.
 ==================================================  ================================================
 Case                                                Result
 ==================================================  ================================================
-Nominal, three byte boundaries and lane skews       done in 1,642 to 1,645 word clocks at the level
+Nominal, three byte boundaries and lane skews       done in 1,726 to 1,729 word clocks at the level
                                                     where the margin check first passes, code at the
                                                     eye centre, random words aligned on every lane
                                                     (one boundary needs a word delay on group A), a
@@ -313,9 +325,9 @@ Nominal, three byte boundaries and lane skews       done in 1,642 to 1,645 word 
                                                     failed it
 Shmoo record of the last nominal run                levels 5 to 7 tried, even codes only at level 6,
                                                     the full eye at level 7
-Nominal on PRBS31                                   done in 1,725 word clocks at the same level and code
-Face-down die                                       done in 1,666 word clocks, every polarity bit set
-Clock lane needing level 13                         done in 1,981 word clocks
+Nominal on PRBS31                                   done in 1,809 word clocks at the same level and code
+Face-down die                                       done in 1,750 word clocks, every polarity bit set
+Clock lane needing level 13                         done in 2,065 word clocks
 Data step from level 1, eye open at 14, margin      done at level 15, data step 1,095 word clocks
 at 15
 Data step from level 1, eye and margin only at 15   done at level 15, data step 906 word clocks
@@ -327,10 +339,12 @@ Clock comparator beyond the trim range              fail, step trim, cause range
 Clock that never starts                             fail, step clock, cause no clock, index 8
 Lane 2 stuck low, lane 5 stuck high                 fail, step data, cause stuck, the lane's index, at
                                                     the level where the other lanes open
+Lane 3 inverting its pattern every 48 word clocks   fail, step data, cause no level, index 3, not a
+                                                    time-out
 Lane 2 stuck low, clock lane needing level 13       fail, step data, cause stuck, index 2, at level 14
 No level opens the eye                              fail, step data, cause no level, after level 15
                                                     in 495 word clocks
-Lane 6 with an eye of 9, 11 and 13 codes            done in 1,717 word clocks at the level that opens
+Lane 6 with an eye of 9, 11 and 13 codes            done in 1,801 word clocks at the level that opens
                                                     13 codes
 Eye open at every code, on PRBS31                   done, centre step 617 word clocks
 Each step held in turn                              fail, that step, cause time-out, after its
@@ -338,3 +352,25 @@ Each step held in turn                              fail, that step, cause time-
 ==================================================  ================================================
 
 The closed-loop bench on the real-number model runs the same training under Verilator.
+Every failed check prints its own line. Where the block tables at the corner decide the outcome, the bench
+adds a cause line (``CAUSE``) with the figures behind it, and ``benches/logic.py`` prints both under the
+case.
+
+======================================  ==========================================================================
+Failed check                            Cause line
+======================================  ==========================================================================
+Shifted trim can't hold at 0 V          the training hold rule (two trim steps and 4.5 sigma) against the
+                                        hysteresis, and the largest trim error that can still hold
+Trim more than one code from midpoint   the comparator's noise in trim steps
+Data step ends with no level            level 15's first lobe against the sensitivity, the margin left with the
+                                        trims moved by two steps, and its own second lobe's undershoot in the
+                                        front end against the hysteresis and the blanking
+Clock comparator trips on second lobes  the clock level's second-lobe undershoot against the blanking and the
+                                        hysteresis
+======================================  ==========================================================================
+
+With the typical corner's tables three cases stay listed misses: the trim-margin case on every seed (a
+hysteresis of 12.85 mV against 12.56 mV of the training hold rule before any residual), the data step
+from level 1 at 15 um on every seed (43.9 mV of its own second lobe left after the blanking at level
+15), and 59 um on two seeds of three (level 15's first lobe only 1.30 times the sensitivity, 3.2 sigma
+with the trims moved by two steps).

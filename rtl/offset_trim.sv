@@ -17,7 +17,8 @@ module offset_trim #(
 );
 
   typedef enum logic [3:0] {
-    Idle, RailLow, RailHigh, RailLowAgain, UpReset, UpProbe, DownReset, DownProbe, Finish
+    Idle, RailLow, RailHigh, RailLowAgain, UpReset, UpProbe, DownReset, DownProbe,
+    BelowReset, BelowProbe, UpAgain, AboveReset, AboveProbe, DownAgain, Finish
   } state_e;
 
   state_e          state_q;
@@ -25,10 +26,11 @@ module offset_trim #(
   logic [3:0]      timer_q;
   logic [2:0]      probe_q;
   logic [8:0][4:0] up_lo_q, up_hi_q, down_lo_q, down_hi_q;
-  logic [8:0][4:0] up_mid, down_mid, centre;
+  logic [8:0][4:0] up_mid, down_mid, centre, below_up, above_down;
+  logic [8:0]      below_q, above_q, up_held_q, down_held_q, round_up;
   logic [8:0]      out_of_range, checked_q, bad;
   logic [3:0]      first_bad;
-  logic [5:0]      sum [9];
+  logic [6:0]      quarters [9];
 
   // Each comparator through its own synchroniser
   for (genvar c = 0; c < 9; c++) begin : g_sync
@@ -44,12 +46,20 @@ module offset_trim #(
   // The search works on the output with that sign taken out.
   assign above = ~cmp_sync;
 
+  // Midpoint in quarter codes. Noise moves each trip code by about one code, so each trip code and the
+  // code next to it are read once more: a trip one code early moves that trip half a code early, and no
+  // trip at the trip code moves it half a code late. A midpoint still halfway between two codes goes to
+  // the even one, so that the trims carry no bias either way.
   always_comb begin
     for (int c = 0; c < 9; c++) begin
-      up_mid[c]   = 5'((6'(up_lo_q[c]) + 6'(up_hi_q[c])) >> 1);
-      down_mid[c] = 5'((6'(down_lo_q[c]) + 6'(down_hi_q[c])) >> 1);
-      sum[c]      = 6'(up_hi_q[c]) + 6'(down_lo_q[c]);
-      centre[c]   = sum[c][5:1];
+      up_mid[c]     = 5'((6'(up_lo_q[c]) + 6'(up_hi_q[c])) >> 1);
+      down_mid[c]   = 5'((6'(down_lo_q[c]) + 6'(down_hi_q[c])) >> 1);
+      below_up[c]   = (up_hi_q[c] == 5'd0) ? 5'd0 : up_hi_q[c] - 5'd1;
+      above_down[c] = (down_lo_q[c] == 5'd31) ? 5'd31 : down_lo_q[c] + 5'd1;
+      quarters[c]   = 7'(up_hi_q[c]) + 7'(up_hi_q[c]) + 7'(down_lo_q[c]) + 7'(down_lo_q[c])
+                      - 7'(below_q[c]) + 7'(up_held_q[c]) + 7'(above_q[c]) - 7'(down_held_q[c]);
+      round_up[c]   = quarters[c][1] & (quarters[c][0] | quarters[c][2]);
+      centre[c]     = quarters[c][6:2] + {4'd0, round_up[c]};
     end
   end
 
@@ -83,6 +93,10 @@ module offset_trim #(
       up_hi_q   <= '0;
       down_lo_q <= '0;
       down_hi_q <= '0;
+      below_q     <= '0;
+      above_q     <= '0;
+      up_held_q   <= '0;
+      down_held_q <= '0;
       done_o    <= 1'b0;
       fail_o    <= 1'b0;
       index_o   <= '0;
@@ -177,12 +191,49 @@ module offset_trim #(
           end
           probe_q <= probe_q + 3'd1;
           if (probe_q == 3'd4) begin
-            state_q <= Finish;
-            timer_q <= '0;
+            state_q <= BelowReset;
+            trim_o  <= {9{5'd0}};
           end else begin
             state_q <= DownReset;
             trim_o  <= {9{5'd31}};
           end
+        end
+
+        // Read the code below the trip that turns a high output low, then the trip code itself. An
+        // output that fell one code early stays low there.
+        BelowReset: begin
+          state_q <= BelowProbe;
+          trim_o  <= below_up;
+        end
+
+        BelowProbe: begin
+          below_q <= above;
+          state_q <= UpAgain;
+          trim_o  <= up_hi_q;
+        end
+
+        UpAgain: begin
+          up_held_q <= ~above;
+          state_q   <= AboveReset;
+          trim_o    <= {9{5'd31}};
+        end
+
+        // The same from the high rail for the trip that turns a low output high
+        AboveReset: begin
+          state_q <= AboveProbe;
+          trim_o  <= above_down;
+        end
+
+        AboveProbe: begin
+          above_q <= ~above;
+          state_q <= DownAgain;
+          trim_o  <= down_lo_q;
+        end
+
+        DownAgain: begin
+          down_held_q <= above;
+          state_q     <= Finish;
+          timer_q     <= '0;
         end
 
         // Set the midpoint, never a rail code

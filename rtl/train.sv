@@ -370,7 +370,6 @@ module train
     any_pass_q      <= 1'b0;
     suspect_valid_q <= 1'b0;
     rescan_q        <= 1'b0;
-    toggled_q       <= '0;
     probe(base, 14'd0, 14'd0);
   endtask
 
@@ -385,6 +384,7 @@ module train
     record_row(row);
     excluded_q  <= '0;
     margin_ok_q <= 1'b0;
+    toggled_q   <= '0;
     if (tx_level_o == 4'd15) begin
       fail_with(CauseNoLevel, {1'b0, lowest(mask)});
     end else begin
@@ -502,7 +502,8 @@ module train
       end
 
       // Correct a lane that receives the inverted pattern, then search the level again. Words
-      // already in the pipe still read inverted, so each lane flips once a search.
+      // already in the pipe still read inverted, so each lane flips once a level, and a lane that
+      // reads inverted again at the same level fails its codes instead of starting the search over.
       if (step_q == StepData && (state_q == CodeFlush || state_q == CodeMeasure) && margin_q == 2'd0
           && !polarity_override_i) begin
         for (int n = 0; n < 8; n++) begin
@@ -614,6 +615,7 @@ module train
                 margin_ok_q    <= 1'b0;
                 excluded_q     <= '0;
                 cleared_q      <= '0;
+                toggled_q      <= '0;
                 enter_step(StepData);
               end
             end

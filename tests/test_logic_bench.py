@@ -33,6 +33,16 @@ def test_failed_case_counts_its_checks_and_gives_reasons():
     assert all(reason.startswith("trim_margin: lane ") and "4.5 sigma" in reason for reason in reasons)
 
 
+def test_cause_lines_are_kept_apart_from_failed_checks():
+    text = ("tb_logic: FAIL distance_59um: training did not succeed (step 4 cause 5 index 3)\n"
+            "tb_logic: CAUSE distance_59um: level 15 at 59 um: first lobe 45.7 mV against a sensitivity of 35.1 mV\n"
+            "slice_model: a CAUSE in another line\n")
+    assert logic.failure_lines(text) == ["distance_59um: training did not succeed (step 4 cause 5 index 3)"]
+    assert logic.cause_lines(text) == ["distance_59um: level 15 at 59 um: first lobe 45.7 mV against a sensitivity "
+                                       "of 35.1 mV"]
+    assert logic.cause_lines(read("logic_trim_margin_verilator.log")) == []
+
+
 def test_case_name_from_log():
     assert logic.case_name(read("logic_trim_margin_verilator.log"), 5) == "trim_margin"
     assert logic.case_name("", 5) == "case 5"
@@ -128,6 +138,16 @@ def test_passing_case_from_a_binary(tmp_path):
     assert figures == {"failures": 6}
     assert len(reasons) == 6
     assert (tmp_path / "case_05_seed_2.log").is_file()
+
+
+def test_failed_case_from_a_binary_gives_its_cause(tmp_path):
+    log = read("logic_trim_margin_verilator.log").replace("'", "")
+    cause = "tb_logic: CAUSE trim_margin: shift 2: the training hold rule asks for 12.56 mV\n"
+    binary = script(tmp_path, f"cat <<'END'\n{cause}{log}END\n")
+    figures, reasons, _ = logic.run_case(binary, tmp_path, 5, 2)
+    assert figures == {"failures": 6}
+    assert len(reasons) == 7
+    assert reasons[-1] == "cause: trim_margin: shift 2: the training hold rule asks for 12.56 mV"
 
 
 # Mission mode

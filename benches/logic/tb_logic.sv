@@ -404,10 +404,31 @@ module tb_logic;
              clk_level, tx_level, pi_code, levels_tried, first_data_level);
   endtask
 
+  // Causes that the tables give for a miss, printed beside the failed check
+  function automatic void cause_line(input string message);
+    $display("tb_logic: CAUSE %s: %s", case_name, message);
+  endfunction
+
+  // A data level's first lobe against the sensitivity with every trim moved by two steps, and what its own
+  // second lobe leaves in the front end once blanking is over
+  function automatic void explain_level(input int level);
+    real first_mv, sensitivity_mv, margin_mv;
+    first_mv       = u_model.first_q[level];
+    sensitivity_mv = u_model.sensitivity_q[level];
+    margin_mv      = first_mv - sensitivity_mv - 2.0 * u_model.TRIM_STEP_MV;
+    cause_line($sformatf("level %0d at %0.0f um: first lobe %0.1f mV against a sensitivity of %0.1f mV (%0.2f times), %0.1f mV or %0.1f sigma left with the trims moved by two steps",
+                         level, distance_um, first_mv, sensitivity_mv, first_mv / sensitivity_mv, margin_mv,
+                         margin_mv / u_model.NOISE_MV));
+    cause_line($sformatf("level %0d at %0.0f um: its own second lobe leaves %0.1f mV in the front end %0.1f ps after the lobe starts, against %0.2f mV of hysteresis and %0.1f ps of blanking",
+                         level, distance_um, u_model.undershoot_q[level] * first_mv, u_model.undershoot_ps_q[level],
+                         u_model.HYSTERESIS_MV, (blanking_ps > 0.0) ? blanking_ps : u_model.BLANKING_PS));
+  endfunction
+
   // Result of a training that must succeed
   function automatic logic expect_success();
     if (!(done && !failed)) begin
       fail($sformatf("training did not succeed (step %0d cause %0d index %0d)", step, cause, index));
+      if (step == StepData && cause == CauseNoLevel) explain_level(15);
       return 1'b0;
     end
     if (end_clocks > TrainLimit) fail($sformatf("training took %0d word clocks", end_clocks));
@@ -488,17 +509,21 @@ module tb_logic;
       $display("tb_logic: %s: comparator %0d offset %0.1f mV trim %0d, midpoint %0.2f", case_name, comparator,
                offset_mv[comparator], trained[comparator], ideal);
       if (value[4:0] != trim[comparator]) fail($sformatf("comparator %0d trim register", comparator));
-      if (code - ideal > 1.0 || ideal - code > 1.0)
+      if (code - ideal > 1.0 || ideal - code > 1.0) begin
         fail($sformatf("comparator %0d trimmed to %0d, midpoint %0.2f", comparator, trained[comparator], ideal));
+        cause_line($sformatf("comparator %0d: noise of %0.2f mV is %0.2f trim steps, and each trip code the search reads moves by a code with it",
+                             comparator, u_model.NOISE_MV, u_model.NOISE_MV / u_model.TRIM_STEP_MV));
+      end
     end
   endtask
 
   // Every data comparator holds both states at 0 V with its trim moved by a shift: the noise-free trip
   // points at the moved code must lie 4.5 sigma of noise beyond 0 V on both sides
   task automatic expect_holds(input int shift);
-    int  moved;
-    real centre_mv, up_mv, down_mv, need_mv;
+    int  moved, misses;
+    real centre_mv, up_mv, down_mv, need_mv, rule_mv;
     need_mv = HoldSigmas * u_model.NOISE_MV;
+    misses  = case_failures;
     for (int lane = 0; lane < Lanes; lane++) begin
       moved = trained[lane] + shift;
       if (moved < 0)  moved = 0;
@@ -515,6 +540,13 @@ module tb_logic;
         fail($sformatf("lane %0d at trim %0d (shift %0d) can't hold high at 0 V: trip-down point %0.2f mV against %0.1f sigma of noise, %0.2f mV (hysteresis %0.2f mV)",
                        lane, moved, shift, down_mv, HoldSigmas, need_mv, u_model.HYSTERESIS_MV));
     end
+
+    // The training hold rule with no residual at all
+    rule_mv = 2.0 * u_model.TRIM_STEP_MV + need_mv;
+    if (case_failures != misses)
+      cause_line($sformatf("shift %0d: the training hold rule asks for %0.2f mV (two trim steps and %0.1f sigma) before any residual, against %0.2f mV of hysteresis, so a trim more than %0.2f mV (%0.2f step) from its midpoint can't hold",
+                           shift, rule_mv, HoldSigmas, u_model.HYSTERESIS_MV, u_model.HYSTERESIS_MV - rule_mv,
+                           (u_model.HYSTERESIS_MV - rule_mv) / u_model.TRIM_STEP_MV));
   endtask
 
   // Clock comparator locked to the first lobe while data runs
@@ -522,9 +554,13 @@ module tb_logic;
     int trips;
     trips = u_model.clock_second_lobe_trips;
     repeat (120) @(posedge clk);
-    if (u_model.clock_second_lobe_trips != trips)
+    if (u_model.clock_second_lobe_trips != trips) begin
       fail($sformatf("the clock comparator tripped on %0d second lobes in 120 word clocks",
                      u_model.clock_second_lobe_trips - trips));
+      cause_line($sformatf("clock level %0d: its own second lobe leaves %0.1f mV in the front end %0.1f ps after the lobe starts, after %0.1f ps of blanking, against %0.2f mV of hysteresis",
+                           clk_level, u_model.undershoot_q[clk_level] * u_model.first_q[clk_level],
+                           u_model.undershoot_ps_q[clk_level], (blanking_ps > 0.0) ? blanking_ps : u_model.BLANKING_PS, u_model.HYSTERESIS_MV));
+    end
   endtask
 
   // Reset both dies and set the slice for one case. Each reset rises before it falls, so that asserting

@@ -164,8 +164,57 @@ module slice_model (
   real second_q [16];
   real sensitivity_q [16];
   real width_q [16];
+  real undershoot_q [16];
+  real undershoot_ps_q [16];
   int  cached_distance_q = -1;
 
+  // Front end: one pole, the first lobe a triangle of the table's width and the second an exponential of
+  // the same area, because the coil current returns to zero. Its peak and its undershoot per mV of first
+  // lobe, and the time of the undershoot after the lobe starts.
+  localparam int FRONT_END_STEPS = 400;
+
+  task automatic front_end(input real width_ps, input real ratio, input real pole_ps, output real peak,
+                           output real undershoot, output real undershoot_ps);
+    real decay_ps, span_ps, step_ps, time_ps, input_mv, output_mv, keep;
+    decay_ps = (ratio > 0.0) ? width_ps / (2.0 * ratio) : 0.0;
+    span_ps = width_ps + 6.0 * ((decay_ps > pole_ps) ? decay_ps : pole_ps);
+    step_ps = span_ps / FRONT_END_STEPS;
+    keep = $exp(-step_ps / pole_ps);
+    output_mv = 0.0;
+    peak = 0.0;
+    undershoot = 0.0;
+    undershoot_ps = width_ps;
+    for (int step = 1; step <= FRONT_END_STEPS; step++) begin
+      time_ps = (step - 0.5) * step_ps;
+      if (time_ps < width_ps) input_mv = 1.0 - ((time_ps > width_ps / 2.0) ? time_ps - width_ps / 2.0
+                                                                            : width_ps / 2.0 - time_ps) / (width_ps / 2.0);
+      else if (ratio > 0.0) input_mv = -ratio * $exp(-(time_ps - width_ps) / decay_ps);
+      else input_mv = 0.0;
+      output_mv = input_mv + (output_mv - input_mv) * keep;
+      if (output_mv > peak) peak = output_mv;
+      if (-output_mv > undershoot) begin
+        undershoot = -output_mv;
+        undershoot_ps = step * step_ps;
+      end
+    end
+  endtask
+
+  // Pole of each level: the one at which the table's sensitivity just reaches the static trip point
+  task automatic fit_front_end(input int level);
+    real low_ps, high_ps, pole_ps, peak, undershoot, undershoot_ps;
+    low_ps = 0.5;
+    high_ps = 500.0;
+    for (int step = 0; step < 30; step++) begin
+      pole_ps = $sqrt(low_ps * high_ps);
+      front_end(width_q[level], second_q[level], pole_ps, peak, undershoot, undershoot_ps);
+      if (peak * sensitivity_q[level] > HYSTERESIS_MV) low_ps = pole_ps;
+      else high_ps = pole_ps;
+    end
+    undershoot_q[level] = undershoot;
+    undershoot_ps_q[level] = undershoot_ps;
+  endtask
+
+  // Load the tables at the bench's distance
   task automatic load_distance(input int distance);
     for (int victim = 0; victim < COILS; victim++)
       for (int aggressor = 0; aggressor < COILS; aggressor++)
@@ -175,10 +224,13 @@ module slice_model (
       second_q[level] = second_ratio(level, distance);
       sensitivity_q[level] = sensitivity_mv(level, distance);
       width_q[level] = lobe_width_ps(level, distance);
+      fit_front_end(level);
     end
     cached_distance_q = distance;
     $display("slice_model: %0.0f um, D2 shares %0.3f of the same group and %0.3f of the other", distance_um,
              same_share(distance, 2), other_share(distance, 2));
+    $display("slice_model: second-lobe undershoot per mV of first lobe %0.3f at level 3, %0.3f at level 15",
+             undershoot_q[3], undershoot_q[15]);
   endtask
 
   // Transmitter: the first lobe of every coil of one group whose bit changed
@@ -235,7 +287,7 @@ module slice_model (
       if (drive_q[aggressor] == 0.0) continue;
       share_mv = polarity * coupling_q[victim][aggressor] * drive_q[aggressor];
       first_mv += share_mv;
-      second_mv -= share_mv * second_q[level_q[aggressor]];
+      second_mv -= share_mv * undershoot_q[level_q[aggressor]];
       if (share_mv * share_mv > largest_mv * largest_mv) begin
         largest_mv = share_mv;
         strongest = aggressor;
@@ -291,6 +343,32 @@ module slice_model (
     return fall_ps + UI_PS * $ceil((after_ps - fall_ps) / UI_PS);
   endfunction
 
+  function automatic real next_track_rise(input int group, input real after_ps);
+    real rise_ps;
+    rise_ps = previous_edge_ps + track_rise_ps(group, pi_code_i) + eye_shift_ps;
+    return rise_ps + UI_PS * $ceil((after_ps - rise_ps) / UI_PS);
+  endfunction
+
+  // A data comparator listens while its own track is high, that is from the rise after the last fall
+  function automatic logic listening(input int index, input real time_ps);
+    real fall_ps;
+    if (index == CLOCK || track_hold_i || !clock_running()) return 1'b1;
+    fall_ps = next_track_fall(group_of(index), time_ps);
+    if (fall_ps > time_ps) fall_ps -= UI_PS;
+    return time_ps >= next_track_rise(group_of(index), fall_ps);
+  endfunction
+
+  // End of blanking after a trip. It is self-timed, and a data comparator whose track falls first stays
+  // deaf until track rises again, by which time its low half has cleared the blanking. The clock
+  // comparator and every comparator under hold keep the self-timed length.
+  function automatic real blanking_end(input int index, input real trip_ps);
+    real end_ps, fall_ps;
+    end_ps = trip_ps + blanking();
+    if (index == CLOCK || track_hold_i || !clock_running()) return end_ps;
+    fall_ps = next_track_fall(group_of(index), trip_ps);
+    return (fall_ps < end_ps) ? next_track_rise(group_of(index), fall_ps) : end_ps;
+  endfunction
+
   // Sampling instant of a group after the clock comparator's edge
   function automatic real sampling_ps(input int group);
     return ((group == 0) ? clock_path_ps(pi_code_i) : group_b_path_ps(pi_code_i)) + eye_shift_ps + HOLD_PS;
@@ -305,6 +383,7 @@ module slice_model (
     logic next, noiseless;
     trip_ps = $realtime + at_ps;
     if (trip_ps < blanked_until_ps[index]) return;
+    if (at_ps > 0.0 && !listening(index, trip_ps)) return;
     margin_mv = input_mv - trip_centre_mv(index);
 
     // Draw noise only near a trip point, to keep the idle comparators cheap
@@ -322,7 +401,7 @@ module slice_model (
       return;
     end
     state_q[index] = next;
-    blanked_until_ps[index] = trip_ps + blanking();
+    blanked_until_ps[index] = blanking_end(index, trip_ps);
     delay_ps = at_ps + comparator_delay(overdrive_mv, next) + EDGE_JITTER_PS * gaussian(index);
     drive_output(index, delay_ps, next);
 
@@ -346,11 +425,12 @@ module slice_model (
       if (victim % 2 != group && !track_hold_i) continue;
       couple(victim, group, first_mv, second_mv, strongest);
 
-      // Trip on the sensitivity at the width of the largest lobe, the second lobe one width later
+      // Trip on the sensitivity at the width of the largest lobe. The second lobe meets the first still
+      // held in the front end, so only the undershoot that is left can pass a static trip point.
       index = index_at(victim);
       sensitivity = sensitivity_q[level_q[strongest]];
       compare(index, first_mv, sensitivity, -sensitivity, 0.0, 1'b0);
-      compare(index, second_mv, sensitivity, -sensitivity, width_q[level_q[strongest]], 1'b0);
+      compare(index, second_mv, TRIP_UP_MV, TRIP_DOWN_MV, undershoot_ps_q[level_q[strongest]], 1'b0);
     end
   endtask
 

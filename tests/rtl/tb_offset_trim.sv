@@ -30,15 +30,23 @@ module tb_offset_trim;
 
   // Comparators with 10 mV hysteresis and a 4 mV trim step at 0 V input, one word clock late; a higher
   // code raises the threshold
-  real offset_mv [9], hysteresis_mv [9];
+  real offset_mv [9], hysteresis_mv [9], reread_up_mv [9], reread_down_mv [9];
   int  stuck [9];
   bit  changed = 1'b0;
+  bit  rereading_up, rereading_down;
+
+  // Noise on the second reads at and next to each trip
+  assign rereading_up   = (u_dut.state_q == u_dut.BelowReset) || (u_dut.state_q == u_dut.BelowProbe) ||
+                          (u_dut.state_q == u_dut.UpAgain);
+  assign rereading_down = (u_dut.state_q == u_dut.AboveReset) || (u_dut.state_q == u_dut.AboveProbe) ||
+                          (u_dut.state_q == u_dut.DownAgain);
 
   always @(trim or changed) begin
     #2000;
     for (int c = 0; c < 9; c++) begin
       real v;
-      v = -(offset_mv[c] + 4.0 * ($itor(trim[c]) - 16.0));
+      v = -(offset_mv[c] + 4.0 * ($itor(trim[c]) - 16.0)) + (rereading_up ? reread_up_mv[c] : 0.0)
+          + (rereading_down ? reread_down_mv[c] : 0.0);
       if (stuck[c] == 1)      cmp[c] = 1'b0;
       else if (stuck[c] == 2) cmp[c] = 1'b1;
       else if (v > hysteresis_mv[c])  cmp[c] = 1'b1;
@@ -77,6 +85,8 @@ module tb_offset_trim;
     for (int c = 0; c < 9; c++) begin
       offset_mv[c]     = -48.0 + 12.0 * c + 0.7;
       hysteresis_mv[c] = 10.0;
+      reread_up_mv[c]   = 0.0;
+      reread_down_mv[c] = 0.0;
       stuck[c]         = 0;
     end
     run_trim();
@@ -148,6 +158,46 @@ module tb_offset_trim;
     offset_mv[6] = -80.0;
     run_trim();
     check(fail && !done && index == 4'd6, $sformatf("fail %0d, index %0d", fail, index));
+
+    // Midpoints halfway between two codes go to the even code, up for some offsets and down for others
+    $display("midpoints at 15.5, 16.5, 14.5 and 17.5 round to the even code");
+    mask     = 9'h1ff;
+    stuck[8] = 0;
+    for (int c = 0; c < 9; c++) offset_mv[c] = 0.7;
+    offset_mv[0] = 2.0;
+    offset_mv[1] = -2.0;
+    offset_mv[2] = 6.0;
+    offset_mv[3] = -6.0;
+    run_trim();
+    check(done && !fail, $sformatf("done after %0d word clocks", clocks));
+    check(trim[0] == 5'd16, $sformatf("comparator 0 at +2 mV: code %0d, expected 16", trim[0]));
+    check(trim[1] == 5'd16, $sformatf("comparator 1 at -2 mV: code %0d, expected 16", trim[1]));
+    check(trim[2] == 5'd14, $sformatf("comparator 2 at +6 mV: code %0d, expected 14", trim[2]));
+    check(trim[3] == 5'd18, $sformatf("comparator 3 at -6 mV: code %0d, expected 18", trim[3]));
+
+    // A second read that trips next to one trip moves the midpoint a quarter code towards it
+    $display("midpoints at 15.5 and 16.5 with a trip one code further on the second read");
+    reread_up_mv   = '{-2.0, 2.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+    reread_down_mv = '{-2.0, 2.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+    run_trim();
+    check(done && !fail, $sformatf("done after %0d word clocks", clocks));
+    check(trim[0] == 5'd15, $sformatf("comparator 0 at +2 mV, low trip again one code lower: code %0d, expected 15",
+                                      trim[0]));
+    check(trim[1] == 5'd17, $sformatf("comparator 1 at -2 mV, high trip again one code higher: code %0d, expected 17",
+                                      trim[1]));
+
+    // A second read that does not trip at a trip code moves the midpoint a quarter code away from it
+    $display("midpoints at 16.5 and 15.5 with no trip at one trip code on the second read");
+    reread_up_mv   = '{4.5, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+    reread_down_mv = '{0.0, -4.5, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+    offset_mv[0] = -2.0;
+    offset_mv[1] = 2.0;
+    run_trim();
+    check(done && !fail, $sformatf("done after %0d word clocks", clocks));
+    check(trim[0] == 5'd17, $sformatf("comparator 0 at -2 mV, low trip held at its code: code %0d, expected 17",
+                                      trim[0]));
+    check(trim[1] == 5'd15, $sformatf("comparator 1 at +2 mV, high trip held at its code: code %0d, expected 15",
+                                      trim[1]));
 
     $display("failures = %0d", failures);
     $finish;

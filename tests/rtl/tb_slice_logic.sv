@@ -53,6 +53,7 @@ module tb_slice_logic;
   real    offset_mv [9], retrim_mv [9];
   int     clock_need, data_need [8], eye_centre [8], eye_half [8], margin_levels;
   int     stuck [8];
+  int     flip_lane;
   bit     face_down, clock_absent;
   int     skew_bits [8];
   int     failures = 0;
@@ -156,6 +157,7 @@ module tb_slice_logic;
           if (stuck[n] == 1) value = 1'b0;
           if (stuck[n] == 2) value = 1'b1;
           if (face_down) value = ~value;
+          if (n == flip_lane && (cycle / 48) % 2 == 1) value = ~value;
           lane_bits[n][bits_tail[n] % 1024] = value;
           bits_tail[n]++;
         end
@@ -218,6 +220,7 @@ module tb_slice_logic;
     end
     face_down    = 1'b0;
     clock_absent = 1'b0;
+    flip_lane    = -1;
     divider = (seed * 11 + 5) % 16;
     link_changed = ~link_changed;
     for (int n = 0; n < 8; n++) skew_bits[n] = divider + ((n == 1 || n == 3 || n == 4 || n == 6) ? seed % 3 : 0);
@@ -573,6 +576,16 @@ module tb_slice_logic;
     run_training();
     expect_fail("stuck high", StepData, int'(CauseStuck), 5);
     check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
+
+    // A lane whose pattern keeps inverting may flip its polarity once a level, then fails its codes
+    $display("lane 3 inverting its pattern every 48 word clocks");
+    nominal(25);
+    flip_lane = 3;
+    run_training();
+    check(status[14] && int'(status[13:11]) == int'(StepData) && int'(status[10:8]) != int'(CauseTimeout),
+          $sformatf("fails in the data step with its own cause, not a time-out (step %0d cause %0d index %0d)",
+                    status[13:11], status[10:8], status[7:4]));
+    check(int'(status[7:4]) == 3, $sformatf("index %0d is the inverting lane", status[7:4]));
 
     $display("lane 2 stuck low, clock lane needing level 13");
     nominal(19);
