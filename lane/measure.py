@@ -189,3 +189,48 @@ def window_placement(time, peaks, track, level):
     if not leads:
         raise MeasureError("no lobe falls inside a track window")
     return float(min(leads)), float(min(lags)), missed
+
+
+def window_error_pct(model_ps, transistor_ps):
+    """Model against transistors on the sampling window, in percent of the transistor window."""
+    for name, value in (("model", model_ps), ("transistor", transistor_ps)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"the {name} window {value!r} is not a number")
+    if transistor_ps <= 0:
+        raise MeasureError(f"the transistor window {transistor_ps:g} ps is closed, so no error can be taken against it")
+    return 100.0 * abs(model_ps - transistor_ps) / transistor_ps
+
+
+def centre_offset_codes(path_codes, path_ps, code, error_ps, ui_ps, codes_per_ui=28):
+    """Codes from a sampling code to the eye centre, which lies error_ps after the sampling window's centre.
+
+    path_ps is the clock path's delay at each of path_codes (rising, from 0 to at least codes_per_ui - 1); a
+    code of the next UI is one UI later than the same code less codes_per_ui. The error is taken into
+    (-UI/2, UI/2] and turned into codes through the path itself, so that an uneven step counts as it is.
+    """
+    try:
+        codes = [int(value) for value in path_codes]
+        delays = [float(value) for value in path_ps]
+        error, ui = float(error_ps), float(ui_ps)
+    except (TypeError, ValueError):
+        raise MeasureError("the clock path, the code and the error must be numbers") from None
+    if isinstance(code, bool) or not isinstance(code, int) or code < 0:
+        raise MeasureError(f"sampling code {code!r} is not a code")
+    if len(codes) != len(delays) or len(codes) < 2 or codes[0] != 0 or codes[-1] < codes_per_ui - 1:
+        raise MeasureError(f"the clock path must pair a delay with each code from 0 to {codes_per_ui - 1}")
+    if not all(math.isfinite(value) for value in delays + [error, ui]) or ui <= 0:
+        raise MeasureError("a delay, the error or the UI is not a finite number")
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise MeasureError(f"the clock path's codes {codes} do not rise")
+
+    # Extend the path over the UIs before and after, then read it backwards
+    inside = [(c, d) for c, d in zip(codes, delays) if c < codes_per_ui]
+    extended = [(c + shift * codes_per_ui, d + shift * ui) for shift in (-1, 0, 1, 2) for c, d in inside]
+    along, delay = [c for c, _ in extended], [d for _, d in extended]
+    if np.any(np.diff(delay) <= 0):
+        raise MeasureError("the clock path's delay does not rise with the code, so no code can be read from a delay")
+    if code >= 2 * codes_per_ui:
+        raise MeasureError(f"sampling code {code} lies beyond the next UI")
+    sampling = float(np.interp(code, along, delay))
+    error = error - ui * math.ceil((error - ui / 2) / ui)
+    return float(np.interp(sampling + error, delay, along)) - code

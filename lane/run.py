@@ -1,9 +1,13 @@
 """Transistor lane bench"""
+import importlib.util
+import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,6 +16,7 @@ import numpy as np
 from lane import clock_path, measure, ngspice
 from lane.deck_size import count_devices
 from lane.prbs import prbs
+from model import coil, link
 from model.levels import drive_word
 from model.pi_code import decode
 
@@ -19,19 +24,6 @@ ROW = ["d0", "d1", "d2", "d3", "ck", "d4", "d5", "d6", "d7"]
 GROUP_B = {"d1", "d3", "d4", "d6"}
 VICTIM = "d2"
 SEEDS = {"d0": 0x11, "d1": 0x2B, "d2": 0x01, "d3": 0x4D, "d4": 0x35, "d5": 0x5E, "d6": 0x62, "d7": 0x7A}
-LEVELS = {15: 4, 28: 13, 43: 12, 59: 15}
-
-# Levels per corner at 43 um. The driver's second lobe grows with the level and from level 13 at tt
-# (every level at ff) it can flip the comparator on its own. The clock comparator powers up in either
-# state, and when its state already agrees with the first clock lobe it trips on the second lobe and
-# then stays locked one lobe late. Each corner takes the highest level that recovers from both
-# power-up states in a driver, coil and comparator deck. The clock uses the same level.
-CORNER_LEVELS = {(43, "tt"): 12, (43, "ss"): 14, (43, "ff"): 11}
-
-
-def level_at(point):
-    return CORNER_LEVELS.get((point.distance, point.corner), LEVELS[point.distance])
-
 
 HOLD_S = 2e-9
 SETTLE_S = 2.5e-9
@@ -50,6 +42,16 @@ MAX_STEP = 2e-12
 # notes give the study of every printed figure against the default.
 CHARGE_TOLERANCE = 1e-13
 ROOT = Path(__file__).resolve().parent.parent
+CHARACTERISE = ROOT / "model" / "characterise.py"
+TABLE_WRITER = ROOT / "model" / "sv_tables.py"
+LOGIC_BENCH = ROOT / "benches" / "logic.py"
+PACKAGE = ROOT / "rtl" / "slice_pkg.sv"
+CLOCK_TABLE = "clock_path.json"
+PINS = ("rx_samp", "clk_buf", "rx_cmp")
+TRAIN_SEED = 1
+TRAIN_WORDS = 64
+JITTER_PS = 2.0
+COMPARATORS = 9
 PROBES = ["v(xrx.data)", "v(xrxck.clock)", "v(cka)", "v(ckab)", "v(ck1a)"] + [f"v(q{index})" for index in range(8)]
 PROBES += [f"i(v{name})" for name in ("vdd_tx", "vdd_cktx", "vdd_rx", "vdd_ckrx")]
 PROBES += ["v(track_a)", "v(xrxck.track_clock)", "v(xrxck.xtree.i)", "v(xrxck.xtree.q)", "v(hold_data)"]
@@ -104,12 +106,22 @@ def active_coils(neighbours):
 
 
 @dataclass
+class Codes:
+    """Register settings of the lane: the victim's and the clock comparator's trims, both levels and the phase."""
+
+    trim: int
+    clock_trim: int
+    level: int
+    clock_level: int
+    pi: int
+
+
+@dataclass
 class Deck:
     """One transient of the lane, written as an ngspice deck."""
 
     point: Point
-    code: int
-    trim: int
+    codes: Codes
     stop: float
     pins: dict
     lines: list = field(default_factory=list)
@@ -181,7 +193,8 @@ class Deck:
     def write(self, bits, coils, max_step=MAX_STEP):
         point = self.point
         aggressors, present = active_coils(point.neighbours)
-        level = level_at(point)
+        codes = self.codes
+        level = codes.level
         self.lines += [f"* Lane at {point.distance} um, {point.neighbours} neighbours, {point.rate / 1e9:g} Gb/s, corner {point.corner}",
                        f".include {point.header}", f".include {point.netlist}"]
         self.lines += [f".include {ROOT / 'build' / 'spice' / name}.sp" for name in ("tx_drv", "rx_demux", "tx_lane", "rx_lane", "rx_clock")]
@@ -197,7 +210,7 @@ class Deck:
 
         # Transmitters: victim, clock and aggressors
         self.transmitter(VICTIM, bits[VICTIM], level, "vdd_tx")
-        self.transmitter("ck", None, level, "vdd_cktx")
+        self.transmitter("ck", None, codes.clock_level, "vdd_cktx")
         for lane in aggressors:
             self.aggressor(lane, bits[lane], level, "vdd_agg")
 
@@ -206,12 +219,12 @@ class Deck:
         self.lines.append(f"xcoils {ports} 0 0 coil_row")
 
         # Trim and phase codes as static register levels
-        trim = [("vdd_rx" if self.trim >> bit & 1 else "0") for bit in range(5)]
-        clock_trim = [("vdd_ckrx" if self.trim >> bit & 1 else "0") for bit in range(5)]
-        codes = []
-        for code in (self.code, self.code + 14):
+        trim = [("vdd_rx" if codes.trim >> bit & 1 else "0") for bit in range(5)]
+        clock_trim = [("vdd_ckrx" if codes.clock_trim >> bit & 1 else "0") for bit in range(5)]
+        phase = []
+        for code in (codes.pi, codes.pi + 14):
             select, weights = decode(code)
-            codes += [("vdd_ckrx" if bit else "0") for bit in select + weights]
+            phase += [("vdd_ckrx" if bit else "0") for bit in select + weights]
 
         # Window hold, released once the forwarded clock runs
         self.lines.append(f"vhold src_hold 0 pwl(0 0 {RAMP:.1e} {{vdd}} {HOLD_S:.4e} {{vdd}} {HOLD_S + EDGE:.4e} 0)")
@@ -220,7 +233,7 @@ class Deck:
 
         # Clock receiver with both interpolators and windows, group A's buffers and dividers
         interpolated = [self.net(name) for name in ("pia", "piab", "pib", "pibb", "track_a", "track_b")]
-        self.lines.append(f"xrxck rxp_ck rxn_ck {' '.join(clock_trim)} hold_data hold_clock {' '.join(codes + interpolated)} "
+        self.lines.append(f"xrxck rxp_ck rxn_ck {' '.join(clock_trim)} hold_data hold_clock {' '.join(phase + interpolated)} "
                           "vdd_ckrx 0 rx_clock")
         clocks = [self.net(name) for name in ("cka", "ckab", "ck2a", "ck1a")]
         self.lines.append(f"xgroupa pia piab {' '.join(clocks)} vdd_ckrx 0 clk_group")
@@ -281,8 +294,8 @@ def coil_netlist(point):
     return path
 
 
-def simulate(point, code, trim, pins, stop, name, coils, bits):
-    deck = Deck(point, code, trim, stop, pins).write(bits, coils)
+def simulate(point, codes, pins, stop, name, coils, bits):
+    deck = Deck(point, codes, stop, pins).write(bits, coils)
     library = [point.netlist.read_text(), Path(coils).read_text()]
     library += [(ROOT / "build" / "spice" / f"{cell}.sp").read_text() for cell in ("tx_drv", "rx_demux", "tx_lane", "rx_lane", "rx_clock")]
     print(f"lane: {count_devices(*library, deck)} FinFETs in the lane deck, {stop * 1e9:.2f} ns", flush=True)
@@ -294,7 +307,7 @@ def simulate(point, code, trim, pins, stop, name, coils, bits):
         if "timestep too small" not in str(error).lower():
             raise
         print("lane: time step too small, rerun with a 1 ps step", flush=True)
-        deck = Deck(point, code, trim, stop, pins).write(bits, coils, max_step=1e-12)
+        deck = Deck(point, codes, stop, pins).write(bits, coils, max_step=1e-12)
         ngspice.run(deck, folder, "lane", part="lane")
     return measure.read_table(folder / "wave.txt", PROBES)
 
@@ -323,6 +336,173 @@ def corner_scale(header, name):
     return float(found[-1])
 
 
+# CPU seconds of each part of the point, this process and every child that it has waited for
+cost = {}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+@contextmanager
+def charged(part):
+    before = cpu_seconds()
+    try:
+        yield
+    finally:
+        cost[part] = cost.get(part, 0.0) + cpu_seconds() - before
+
+
+class StepError(Exception):
+    """A step ahead of the transient that could not run or did not end well."""
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
+
+
+def child(command, prefix, log):
+    """Run a script to the end, echoing its lines under a prefix; raise if it fails.
+
+    A child's figure is echoed without its '=', so that signoff never reads it as a figure of the lane.
+    """
+    process = subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, errors="replace")
+    lines = []
+    for line in process.stdout:
+        line = line.rstrip("\n")
+        lines.append(line)
+        match = FIGURE.match(line)
+        text = f"{match.group(1)}: {match.group(2)}" if match else line
+        print(text if text.startswith(f"{prefix}: ") else f"{prefix}: {text}", flush=True)
+    process.wait()
+    Path(log).write_text("\n".join(lines) + "\n")
+    if process.returncode != 0:
+        raise StepError(f"{prefix} exited with code {process.returncode} (log {log})")
+
+
+def characterise(point):
+    """Block tables of the corner, simulated through the point's header and netlist into the point's folder."""
+    if not CHARACTERISE.is_file():
+        raise StepError(f"no characterisation script {CHARACTERISE}")
+    folder = point.folder / "tables"
+    child([sys.executable, CHARACTERISE], "characterise", point.folder / "characterise.log")
+    if not folder.is_dir():
+        raise StepError(f"the characterisation wrote no folder {folder}")
+    return folder
+
+
+def include_file(point, tables):
+    """The real-number model's include file, written from this point's tables alone."""
+    include = point.folder / f"tables_{point.corner}.svh"
+    include.unlink(missing_ok=True)
+    child([sys.executable, TABLE_WRITER, "--corner", point.corner, "--tables", tables, "-o", include], "tables",
+          point.folder / "tables.log")
+    if not include.is_file():
+        raise StepError(f"the table writer wrote no {include}")
+    return include
+
+
+def table_pins(folder, header):
+    """Clock pin capacitances of the off-path loads (farads) from the corner's clock path table."""
+    path = Path(folder) / CLOCK_TABLE
+    try:
+        table = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise StepError(f"can't read the pin loads from {path}: {error}") from None
+    found = table.get("pins_ff") if isinstance(table, dict) else None
+    if not isinstance(found, dict):
+        raise StepError(f"{path} carries no pins_ff")
+    pins = {}
+    for name in PINS:
+        value = found.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise StepError(f"{path}: pin {name} is {value!r}, not a capacitance in fF")
+        pins[name] = value * 1e-15
+    pins["cap_scale"] = corner_scale(header, "cap_scale")
+    return pins
+
+
+def logic_bench():
+    """The closed-loop logic bench, loaded by path because the module name logic is not on the path."""
+    if not LOGIC_BENCH.is_file():
+        raise StepError(f"no logic bench {LOGIC_BENCH}")
+    spec = importlib.util.spec_from_file_location("logic_bench", LOGIC_BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    missing = [name for name in ("build_binary", "train", "BenchError") if not hasattr(module, name)]
+    if missing:
+        raise StepError(f"the logic bench has no {', '.join(missing)}")
+    return module
+
+
+def comparator_offsets():
+    """Offsets of the nine comparators (data 0 to 7, then the clock) that the lane's transistors carry.
+
+    Every device of the lane is nominal, so every offset is zero.
+    """
+    return [0.0] * COMPARATORS
+
+
+def step_names(path=PACKAGE):
+    """Names of the training's steps and causes by number, from the logic's package."""
+    text = Path(path).read_text()
+    names = {}
+    for kind in ("Step", "Cause"):
+        found = re.findall(rf"localparam\s+logic\s*\[\d+:0\]\s*{kind}([A-Za-z]+)\s*=\s*\d+'d(\d+)", text)
+        if not found:
+            raise StepError(f"{path} names no {kind.lower()}")
+        names[kind.lower()] = {int(number): name.lower() for name, number in found}
+    return names
+
+
+def codes_from_training(training, distance, names):
+    """The victim's and the clock's codes from a training that ended done; raise with its step and cause if not."""
+    need = ["done", "fail", "step", "cause", "index", "train_clocks", "level", "clock_level", "pi_code", "trim_clk",
+            f"trim_data{VICTIM[1:]}"]
+    missing = [name for name in need if not isinstance(training.get(name), int) or isinstance(training.get(name), bool)]
+    if missing:
+        raise StepError(f"the training at {distance} um gave no {', '.join(missing)}")
+    if not training["done"] or training["fail"]:
+        step, cause = training["step"], training["cause"]
+        raise StepError(f"the training at {distance} um did not end done: step {step} "
+                        f"({names['step'].get(step, 'unknown')}), cause {cause} ({names['cause'].get(cause, 'unknown')}), "
+                        f"index {training['index']}, after {training['train_clocks']} word clocks")
+    codes = Codes(trim=training[f"trim_data{VICTIM[1:]}"], clock_trim=training["trim_clk"], level=training["level"],
+                  clock_level=training["clock_level"], pi=training["pi_code"])
+    for name, value, low, high in (("trim", codes.trim, 0, 31), ("clock trim", codes.clock_trim, 0, 31),
+                                   ("level", codes.level, 1, 15), ("clock level", codes.clock_level, 1, 15),
+                                   ("phase code", codes.pi, 0, 31)):
+        if not low <= value <= high:
+            raise StepError(f"the training at {distance} um ended done with {name} {value}, outside {low} to {high}")
+    return codes
+
+
+def train(point, include, offsets):
+    """Build the logic, the model and its bench once, and train at the point's distance in mission mode."""
+    logic = logic_bench()
+    folder = point.folder / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        with charged("build"):
+            binary = logic.build_binary(include, folder)
+        with charged("training"):
+            return logic.train(binary, point.distance, seed=TRAIN_SEED, offsets_mv=offsets, words=TRAIN_WORDS,
+                               log=folder / "train.log")
+    except logic.BenchError as error:
+        raise StepError(f"logic bench: {error}") from None
+
+
+def model_window(tables, point, codes, offsets):
+    """The model's figures for the victim at the trained codes, and the residual offset that they assume."""
+    victim = coil.ROW.index(VICTIM.upper())
+    residual = abs(offsets[int(VICTIM[1:])] + tables.trim_shift_mv[codes.trim])
+    result = link.estimate(tables, point.distance, codes.level, codes.clock_level, codes.pi, residual, JITTER_PS,
+                           positions=(victim,))
+    return result["lanes"][0], residual
+
+
 def main():
     point = Point.from_environment()
     point.folder.mkdir(parents=True, exist_ok=True)
@@ -332,77 +512,106 @@ def main():
         raise SystemExit(f"lane: the header sets wire_scale {corner_scale(point.header, 'wire_scale'):g}, "
                          f"not {point.wire_scale:g}")
     print(f"lane: {point.distance} um, {point.neighbours} neighbours, {point.rate / 1e9:g} Gb/s, corner {point.corner}", flush=True)
-    from lane.aperture import measure_aperture
-    from lane.loads import measure_pins
-    from lane.trim import find_trim
 
-    # Characterise the comparator, the sampler and the off-path loads
-    coils = coil_netlist(point)
-    netlists = [point.netlist]
-    trim = find_trim(point.header, netlists, point.folder / "trim")
-    print(f"lane: trim code {trim} from the comparator's trip points", flush=True)
-    setup, hold = measure_aperture(point.header, netlists, point.folder / "aperture")
+    # Characterise the blocks at the corner and write the model's include file from those tables
+    print(f"lane: characterising the blocks at {point.corner}", flush=True)
+    with charged("characterisation"):
+        folder = characterise(point)
+        tables = link.load_tables(folder, point.corner)
+        include = include_file(point, folder)
+    setup, hold = tables.setup_ps, tables.hold_ps
     aperture = setup + hold
-    print(f"lane: sampler setup {setup:.1f} ps, hold {hold:.1f} ps", flush=True)
-    pins = measure_pins(point.header, point.netlist, point.folder / "pins")
-    pins["cap_scale"] = corner_scale(point.header, "cap_scale")
-    print(f"lane: pin capacitance {pins['rx_samp'] * 1e15:.3f} fF (rx_samp ck), {pins['clk_buf'] * 1e15:.3f} fF (clk_buf a), "
-          f"{pins['rx_cmp'] * 1e15:.3f} fF (rx_cmp track)", flush=True)
+    print(f"lane: sampler setup {setup:.1f} ps, hold {hold:.1f} ps from the corner's tables", flush=True)
 
-    # Place the sampling edge from the clock path's delay at a few codes. Data and clock leave on the same
-    # group A phases through the same driver, coil and comparator at the same level, so the data eye at the
-    # sampler input is centred half a UI after the clock comparator's output edges.
-    measured = clock_path.characterise(point.header, point.netlist, point.folder / "clock", point.vdd, pins)
-    delay_by_code = dict(zip(range(28), clock_path.interpolate(list(clock_path.CODES), measured, range(28))))
-    offset = (hold - setup) * 1e-12 / 2
-    target = point.ui / 2 - offset
-    code, predicted = clock_path.choose_code(delay_by_code, target, point.ui)
-    print("lane: clock path delay " + ", ".join(f"code {c} {d * 1e12:.1f} ps" for c, d in zip(clock_path.CODES, measured)),
+    # Train the logic on the model at the point's distance, with the offsets of the lane's comparators
+    offsets = comparator_offsets()
+    print(f"lane: training the logic on the model at {point.distance} um, comparator offsets "
+          + ", ".join(f"{offset:+.1f}" for offset in offsets) + " mV", flush=True)
+    training = train(point, include, offsets)
+    codes = codes_from_training(training, point.distance, step_names())
+    print(f"lane: the logic trained on the model in {training['train_clocks']} word clocks, {training['bits_matched']} "
+          f"of {training['bits_compared']} bits matched there; codes from the logic: trim {codes.trim} ({VICTIM.upper()}), "
+          f"clock trim {codes.clock_trim}, level {codes.level}, clock level {codes.clock_level}, phase code {codes.pi}",
           flush=True)
-    print(f"lane: code {code}, sampling edge {predicted * 1e12:+.1f} ps from the predicted eye centre", flush=True)
 
-    # Run the lane and compare
-    count = int(math.ceil((READ_S + (WORDS + 3) * 8 * point.ui) / point.ui / 4)) * 4 + 64
-    bits = lane_bits(count)
-    level = point.vdd / 2
-    stop = READ_S + WORDS * 8 * point.ui + TAIL_S
-    table = simulate(point, code, trim, pins, stop, "run", coils, bits)
-    time = table["time"]
-    if time[-1] < stop - 1e-12:
-        raise measure.MeasureError(f"the run ended at {time[-1]:g} s, before {stop:g} s")
-    outputs = [table[f"v(q{index})"] for index in range(8)]
-    received = measure.sample_words(time, table["v(ck1a)"], outputs, level, READ_S, least=WORDS)[:WORDS * 8]
-    errors, compared, shift = measure.compare_bits(received, bits[VICTIM], 127)
-    width, centre = measure.eye_window(time, table["v(xrx.data)"], level, point.ui, SETTLE_S, stop)
-    sampling = sampling_phase(table, point, SETTLE_S)
-    currents = [-table[f"i(v{name})"] for name in ("vdd_tx", "vdd_rx")]
-    currents += [-table[f"i(v{name})"] / 8 for name in ("vdd_cktx", "vdd_ckrx")]
-    energy = measure.energy_per_bit(time, currents, point.vdd, SETTLE_S, time[-1], point.rate)
+    # Take the off-path loads from the corner's clock path table
+    coils = coil_netlist(point)
+    pins = table_pins(folder, point.header)
+    print(f"lane: pin capacitance {pins['rx_samp'] * 1e15:.3f} fF (rx_samp ck), {pins['clk_buf'] * 1e15:.3f} fF (clk_buf a), "
+          f"{pins['rx_cmp'] * 1e15:.3f} fF (rx_cmp track) from the corner's tables", flush=True)
 
-    # Check the prediction against the clock comparator's edges in the run
+    # Run the lane on the logic's codes and compare
+    with charged("transient"):
+        count = int(math.ceil((READ_S + (WORDS + 3) * 8 * point.ui) / point.ui / 4)) * 4 + 64
+        bits = lane_bits(count)
+        level = point.vdd / 2
+        stop = READ_S + WORDS * 8 * point.ui + TAIL_S
+        table = simulate(point, codes, pins, stop, "run", coils, bits)
+        time = table["time"]
+        if time[-1] < stop - 1e-12:
+            raise measure.MeasureError(f"the run ended at {time[-1]:g} s, before {stop:g} s")
+        outputs = [table[f"v(q{index})"] for index in range(8)]
+        received = measure.sample_words(time, table["v(ck1a)"], outputs, level, READ_S, least=WORDS)[:WORDS * 8]
+        errors, compared, shift = measure.compare_bits(received, bits[VICTIM], 127)
+        width, centre = measure.eye_window(time, table["v(xrx.data)"], level, point.ui, SETTLE_S, stop)
+        sampling = sampling_phase(table, point, SETTLE_S)
+        currents = [-table[f"i(v{name})"] for name in ("vdd_tx", "vdd_rx")]
+        currents += [-table[f"i(v{name})"] / 8 for name in ("vdd_cktx", "vdd_ckrx")]
+        energy = measure.energy_per_bit(time, currents, point.vdd, SETTLE_S, time[-1], point.rate)
+    offset = (hold - setup) * 1e-12 / 2
+    phase_error = (centre - sampling - offset + point.ui / 2) % point.ui - point.ui / 2
+    window = width * 1e12 - aperture
+
+    # Check the sampling edge against the clock comparator's edges in the run
     clock_edges = measure.crossings(time, table["v(xrxck.clock)"], level)
     clock_edges = clock_edges[clock_edges >= SETTLE_S]
     clock_phase = clock_path.circular_phase(clock_edges, point.ui)
     print(f"lane: eye centre {(centre - clock_phase) % point.ui * 1e12:.1f} ps after the clock comparator's edges")
 
-    print("lane: codes set by the bench (trim from the comparator, level from the link budget, phase from the paths), "
-          "not yet by the logic")
+    print("lane: every code comes from the logic trained on the model at this corner and distance; the bench sets none")
     print(f"errors = {errors}")
     print(f"bits = {compared}")
     print(f"latency_bits = {shift}")
     print(f"eye_width_ps = {width * 1e12:.2f}")
     print(f"aperture_ps = {aperture:.2f}")
-    print(f"window_ps = {width * 1e12 - aperture:.2f}")
-    print(f"phase_error_ps = {((centre - sampling - offset + point.ui / 2) % point.ui - point.ui / 2) * 1e12:.2f}")
+    print(f"window_ps = {window:.2f}")
+    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"level = {level_at(point)}")
-    print(f"trim_code = {trim}")
-    print(f"pi_code = {code}", flush=True)
+    print(f"level = {codes.level}")
+    print(f"clock_level = {codes.clock_level}")
+    print(f"trim_code = {codes.trim}")
+    print(f"clock_trim_code = {codes.clock_trim}")
+    print(f"pi_code = {codes.pi}")
+    print(f"train_clocks = {training['train_clocks']}", flush=True)
+
+    # Compare the model with the transistors on the window and the eye centre
+    if abs(point.ui * 1e12 - link.UI_PS) > 1e-6:
+        print(f"lane: the model runs at {1e3 / link.UI_PS:g} Gb/s alone, so at {point.rate / 1e9:g} Gb/s the lane "
+              "prints no comparison with it", flush=True)
+    else:
+        figures, residual = model_window(tables, point, codes, offsets)
+        print(f"lane: model at level {codes.level}, clock level {codes.clock_level}, code {codes.pi}, residual "
+              f"{residual:.2f} mV: window {figures['eye_ps']:.1f} ps (early margin {figures['early_margin_ps']:.1f} ps, "
+              f"late {figures['late_margin_ps']:.1f} ps), track margin {figures['track_margin_ps']:.1f} ps; the model "
+              "drives all eight neighbours with the worst polarity", flush=True)
+        shift_codes = measure.centre_offset_codes(tables.clock["codes"], tables.clock["group_a_ps"], codes.pi,
+                                                  phase_error * 1e12, link.UI_PS, link.CODES_PER_UI)
+        balance = measure.centre_offset_codes(tables.clock["codes"], tables.clock["group_a_ps"], codes.pi,
+                                              (figures["late_margin_ps"] - figures["early_margin_ps"]) / 2,
+                                              link.UI_PS, link.CODES_PER_UI)
+        print(f"lane: the link model balances its early and late margins at code "
+              f"{(codes.pi + balance) % link.CODES_PER_UI:.2f}; the logic centred the model's eye at code {codes.pi}",
+              flush=True)
+        print(f"model_window_ps = {figures['eye_ps']:.2f}")
+        print(f"window_error_pct = {measure.window_error_pct(figures['eye_ps'], window):.2f}")
+        print(f"model_centre_code = {codes.pi}")
+        print(f"eye_centre_code = {(codes.pi + shift_codes) % link.CODES_PER_UI:.2f}")
+        print(f"centre_offset_codes = {shift_codes:.2f}", flush=True)
 
     # Check each window against its comparator's lobes and latest decision
     for name, receiver, lane, track in (("data", "xrx", VICTIM, "v(track_a)"), ("clock", "xrxck", "ck", "v(xrxck.track_clock)")):
-        coil = table[f"v(rxp_{lane})"] - table[f"v(rxn_{lane})"]
-        peaks = measure.lobe_peaks(time, coil, 0.5 * float(np.max(np.abs(coil[time >= SETTLE_S]))), SETTLE_S)
+        coil_voltage = table[f"v(rxp_{lane})"] - table[f"v(rxn_{lane})"]
+        peaks = measure.lobe_peaks(time, coil_voltage, 0.5 * float(np.max(np.abs(coil_voltage[time >= SETTLE_S]))), SETTLE_S)
         lead, lag, missed = measure.window_placement(time, peaks, table[track], level)
         latest, _ = measure.track_margin(time, decision(table, receiver), table[track], level, SETTLE_S)
         print(f"lane: {name} window opens {lead * 1e12:.1f} ps before a lobe peak at least, closes {lag * 1e12:.1f} ps after, "
@@ -410,21 +619,22 @@ def main():
     margin, _ = measure.track_margin(time, decision(table, "xrx"), table["v(track_a)"], level, SETTLE_S)
     print(f"track_margin_ps = {margin * 1e12:.2f}")
 
-    print_cost()
-
 
 def print_cost():
-    parts = ", ".join(f"{part} {seconds / 60:.2f}" for part, seconds in ngspice.cpu_seconds.items())
-    print(f"lane: CPU minutes by part: {parts}")
-    print(f"cpu_minutes = {sum(ngspice.cpu_seconds.values()) / 60:.2f}")
+    total = cpu_seconds()
+    parts = dict(cost)
+    parts["bench"] = max(total - sum(cost.values()), 0.0)
+    print("lane: CPU minutes by part: " + ", ".join(f"{part} {seconds / 60:.2f}" for part, seconds in parts.items()))
+    for part, seconds in parts.items():
+        print(f"cpu_minutes_{part} = {seconds / 60:.2f}")
+    print(f"cpu_minutes = {total / 60:.2f}", flush=True)
 
 
 if __name__ == "__main__":
-    from lane.aperture import ApertureError
-    from lane.trim import TrimError
-
     try:
         main()
-    except (measure.MeasureError, ngspice.SimulationError, ApertureError, TrimError) as error:
+    except (measure.MeasureError, ngspice.SimulationError, StepError, link.LinkError) as error:
+        print(f"lane: error: {error}", flush=True)
         print_cost()
         sys.exit(f"lane: {error}")
+    print_cost()
