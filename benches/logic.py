@@ -28,7 +28,8 @@ FINISH = re.compile(r"Verilog \$finish|\$finish called")
 MISSION_FIGURES = (["train_clocks", "level", "clock_level", "pi_code"] + [f"trim_data{lane}" for lane in range(8)]
                    + ["trim_clk", "done", "fail", "step", "cause", "index", "bits_compared", "bits_matched",
                       "decisions_lost", "rest_flips"])
-VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-MODDUP",
+# Build on one job, because signoff gives every bench point one core
+VERILATOR_FLAGS = ["--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-MODDUP",
                    "-O2", "-CFLAGS", "-O1"]
 
 running = set()
