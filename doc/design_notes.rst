@@ -452,3 +452,32 @@ Clock comparator's blanking against its second lobe
    at level 15). No case fails on it at tt after the trim fix, but before that fix the clock power-up
    case saw two or three such trips in 120 word clocks, so the margin is thin. The check that counts them
    prints the undershoot and the blanking when it fails.
+
+Trims left shifted by a failed margin check
+   The registers take the trained settings on every clock that training is busy, including the clock on
+   which it ends. A training that ended in a margin measurement (the data step's last level failing its
+   check, or a time-out during it) therefore left every data trim shifted by two steps, all the same way.
+   At ss the failed trainings read back trims 18 on every lane at 0 mV of offset, and with the model
+   bench's offsets residuals of +5.8 to +9.5 mV, which looked like a trim landing 7.8 mV high. The
+   trained trims leave -2.0 to +1.7 mV. ``train`` now drops the shift on every clock that can end the
+   training during a margin check (a time-out, no words at all, or level 15 failing its check), so the
+   registers keep the trained trims. ``tb_slice_logic`` has a link whose margin check never passes and a
+   data step held in its first margin measurement, and checks every trim on its port and in its
+   register. The training verdicts did not change.
+
+Slow corner at 15, 28 and 43 um, a listed miss
+   The trim lands at code 16 on every lane, the clock starts and the eye opens over codes 10 to 22 (level
+   5 at 15 um, 12 at 28 um, 15 at 43 um). Every level from there to 15 then fails the margin check at +2
+   steps on rest flips. With a hysteresis of 11.43 mV and the trim at code 18 (+7.81 mV), the trip-down
+   point is 3.63 mV (1.92 sigma of 1.89 mV) from 0 V, so a rest state held high flips in about 2.8% of
+   listening half UIs, several times in the 256 bits of each lane. The training hold rule asks for two
+   steps (7.85 mV) and 4.5 sigma (8.52 mV), 16.37 mV before any residual, against 11.43 mV. The model
+   takes the trip points about their own centre, and code 16's trip points as measured (+12.55 and
+   -10.32 mV) would leave only 2.51 mV at the same shift, so the centring is not what fails. At 43 um the shifted trim also lets the level 15 undershoot (4.5 mV at 108 ps)
+   flip lanes back. The tables can't meet the check, and training at ss stays failed at these distances
+   until the comparator's hysteresis meets the rule.
+
+Slow corner at 59 um, a listed miss
+   The clock never starts (step clock, cause no clock). At level 15 the first lobe is 36.9 mV against a
+   sensitivity of 38.1 mV at its 26.8 ps width (0.97 times), for the clock and the data lanes alike, so
+   the top of the drive range does not reach 59 um at ss as the slice architecture (Blocks) asks.

@@ -42,29 +42,30 @@ First review
        geometric drive word (about 1.25 times a level).
      - The comparator bench ``benches/tb_rx_cmp.sp``, run by ``benches/rx_cmp_bench.py``: six doublets
        whose second lobe (34 mV) exceeds the hysteresis, none flipped back at tt with blanking and all six
-       without it. It was not run at ss and ff after the last change of the comparator. The ``model`` rows at
-       15 and 28 um are not built yet.
+       without it. It was not run at ss and ff after the last change of the comparator. The ``model`` bench
+       trains at 15 and 28 um on the model, whose second lobe passes through the comparator's front-end pole.
    * - R4
      - Trimming while the clock runs nulls its crosstalk into the offset, and a calibration mode that
        switches off the hysteresis leaves an offset that shows only in mission mode.
      - blocks at 15 um
      - Trim with every transmitter idle and the hysteresis on, from the two trip codes and their midpoint.
-     - ``lane/trim.py`` uses that rule for the lane's trim. The ``offset`` bench is not built yet.
+     - ``rtl/offset_trim.sv`` uses that rule, with every transmitter idle (``tests/rtl/tb_offset_trim.sv``),
+       and the ``offset`` bench takes the residual as the midpoint of the two trip points in mission mode.
    * - R5
      - A trim search that always completes never flags an offset beyond the range.
      - diagnosis
      - A trip not found within the range fails the trim step with cause and index.
-     - ``lane/trim.py`` raises when no trip is found. ``tests/rtl/tb_offset_trim.sv`` (out of range, a trip at a
-       rail code, stuck outputs) and the closed-loop logic bench's range case, run by hand: training fails
-       with step trim, cause range and index 5 after 34 word clocks. The logic bench is not yet in CI.
+     - ``tests/rtl/tb_offset_trim.sv`` (out of range, a trip at a rail code, stuck outputs) and the logic
+       bench's range case in CI, which prints ``calibration_failure_flagged``. The planted fault
+       ``trim_rail_done`` makes the low rail read report done, and the range case then prints 0.
    * - R6
      - Eight error-free codes (36 ps) are below the required window, and an eye near code 28 shows as two
        short runs.
      - blocks
      - Accept a level only with at least 13 error-free codes, and scan modulo 28.
-     - The closed-loop logic bench places the eye at every code, by hand: 24 of 28 cases pass, including
-       those across code 28; the other four end in a data-step time-out or with a polarity taken from the
-       first words of a level (listed). Not yet in CI.
+     - The logic bench in CI places the eye at every one of the 28 codes, on three seeds each, including
+       the eyes across code 28. The data step accepts seven consecutive even codes, the same span as 13
+       codes.
    * - R7
      - Interpolator steps exceed 6 ps with limited inputs.
      - blocks
@@ -76,18 +77,17 @@ First review
        clock counts no errors.
      - blocks
      - A separate clock level trained first, and a minimum word count at each code.
-     - The logic has its own clock level, trained first, and a minimum word count. The closed-loop bench's
-       case of a clock that never starts fails in the clock step with its own cause, by hand. Not yet in CI.
+     - The logic has its own clock level, trained first, and a minimum word count. The logic bench's case
+       of a clock that never starts fails in the clock step with cause no clock, in CI.
    * - R9
      - The model's tables left out the quadrature generator, buffers and the eight-lane load, about 40 to
        80 ps on the slow corner.
      - blocks
      - Characterise the whole data and clock paths with their full loads, and print the offset in codes
        between the model's centre and the transistor eye's.
-     - The ``lane`` bench loads each clock buffer with every sampler of its group and prints
-       ``phase_error_ps``. The real-number model takes the clock path from the typical corner's deskew
-       table at every corner (listed), and the model bench that would print the offset in codes is not
-       built.
+     - The characterisation measures the clock path at every code at the corner with the samplers' load,
+       and the ``lane`` bench prints ``centre_offset_codes``, the model's centre against the transistor
+       eye's, beside ``window_error_pct``.
    * - R10
      - The lowest passing level clears its worst pattern by only 2 to 2.5 sigma.
      - blocks
@@ -95,14 +95,14 @@ First review
      - The data step checks the centre with every data trim shifted by two steps. In the closed-loop bench,
        by hand, a lane shifted by two steps fails to hold its state at 0 V, since the hysteresis is 12.9 mV
        at tt (R16).
-       The ``model`` row ``ber_43um`` is not built.
+       The ``model`` bench prints ``ber_43um`` at the level and code that the logic trained at 43 um.
    * - R11
      - Training takes about 3,300 word clocks, not 1,900, and the clock's energy share can reach
        0.85 pJ/bit.
      - margin
      - Every step is counted (2,870 worst), and the clock lane has its own level and a 0.30 pJ/bit share.
-     - The ``lane`` bench's energy figure includes one eighth of the clock path. The training rows are
-       not built yet.
+     - The ``lane`` bench's energy figure includes one eighth of the clock path. The ``model`` bench prints
+       each training's word clocks, and the logic's step limits add up to 3,460.
 
 Second review
 -------------
@@ -130,7 +130,8 @@ its bench exist. The second was checked with the link budget.
        ones (PRBS7), or 31 zeros or 32 ones (PRBS31), so a stuck lane fails and the legal runs pass, and the
        logic bench holds a stuck-low and a stuck-high lane.
      - ``tests/rtl/tb_prbs.sv`` (stuck low and high, run limits bit by bit) and ``tests/rtl/tb_slice_logic.sv``
-       (a stuck-low and a stuck-high lane fail the data step). The lane bench's bit comparison rejects stuck
+       and the logic bench (a stuck-low and a stuck-high lane fail the data step with cause stuck and their
+       index). The lane bench's bit comparison rejects stuck
        and inverted lanes (``tests/test_measure.py``).
    * - S2
      - With X taken as the worst trimmed offset plus 7 sigma (two trim steps and one of rounding,
@@ -147,15 +148,16 @@ its bench exist. The second was checked with the link budget.
      - blocks
      - The model bench reports level 0 and a clock count above 4,000 unless training ended done with fail
        clear and every lane's bits match at the final settings.
-     - Not covered yet: the model bench is not built.
+     - The ``model`` bench prints level 0 and 4,001 word clocks unless training ended done with fail clear
+       and every lane's bits matched (``tests/test_model_bench.py``).
    * - S4
      - Nothing sets the bit-slip, so words arrive rotated, and differently on each lane and at each start,
        after a training that ends done.
      - blocks
      - After the centre step, a framing word on every lane sets each lane's slip and word delay, with a
        time-out, and the logic bench checks non-PRBS words from random divider states.
-     - The framing step sets each lane's slip and word delay. The closed-loop bench's four cases of divider
-       states deliver 64 non-PRBS words in order and aligned on all eight lanes, by hand. Not yet in CI.
+     - The framing step sets each lane's slip and word delay. The logic bench's four cases of divider
+       states deliver 64 non-PRBS words in order and aligned on all eight lanes, in CI.
 
 Review of the first lane
 ------------------------
@@ -212,8 +214,9 @@ specification was changed. Figures in the last column are from the schematic net
      - The logic holds every ``track`` high during trim, and the offset bench takes the residual with the
        window clocked.
      - The ``offset`` bench trims with ``track`` held high and takes the residual with ``track`` clocked:
-       4.5, 6.8 and 4.2 mV worst over 30 seeds at tt, ss and ff. The closed-loop logic bench's trim with the
-       clock off trims nine comparators within one code of their midpoints, with ``track_hold`` high, by hand.
+       4.5, 6.8 and 4.2 mV worst over 30 seeds at tt, ss and ff. The logic bench's trim with the clock off, in
+       CI, trims nine comparators within one code of their midpoints with ``track_hold`` high, and the
+       Retrim step trims the data comparators again with the window clocked.
    * - R16
      - The trim-margin check needs a hysteresis above two and a half trim steps plus 7 sigma of noise, about
        18 mV, and the comparator had +-8.6 mV.
@@ -221,8 +224,8 @@ specification was changed. Figures in the last column are from the schematic net
      - Static hysteresis of about 18 mV at every corner, trim step at most 4.2 mV.
      - The comparator bench: trim step 3.0, 3.9 and 2.7 mV at tt, ss and ff (met); hysteresis +-12.9,
        11.6 and 13.8 mV (not met after three recorded attempts; the best, 13.9 to 15.8 mV, raised the
-       worst trimmed offset at ss to 11.5 mV and was not kept). The closed-loop logic bench's trim-margin
-       case fails on it, by hand (see R10).
+       worst trimmed offset at ss to 11.5 mV and was not kept). The logic bench's trim-margin case fails on it
+       in CI, a listed miss (see R10).
    * - R17
      - Self-timed blanking at ss reaches the next UI's lobe, and no fixed blanking serves the clock
        comparator.
@@ -247,7 +250,7 @@ specification was changed. Figures in the last column are from the schematic net
      - ``clk_window`` and the clock comparator's window get a ``hold`` input that forces ``track`` high.
      - ``benches/tb_clk_window.sp`` checks ``hold`` at seven corners. The lane deck holds both windows
        from power-up and releases them at 2 ns. The logic drives ``track_hold`` through the trim step, and
-       the closed-loop bench checks it there, by hand.
+       the logic bench checks it there through the model's hold path, in CI.
    * - R20
      - With both interpolators on the victim's path a point still costs 17 to 20 CPU minutes, and the
        offset and deskew twins were missing from the plan's CI list.
@@ -255,3 +258,132 @@ specification was changed. Figures in the last column are from the schematic net
      - Measure one point at the slowest corner first; both interpolators stay in transistors; the twins are
        in the cost.
      - The measured ``cpu_minutes`` and the CI wall time in the README. Both twins run in CI.
+
+Third review
+------------
+
+The windowed lane, the offset and deskew benches, the logic and the real-number model were read with
+their netlists, waves, tables and logs, the lane was rerun at tt, ss and ff with moved codes, and the
+closed-loop bench was run whole in Icarus and in Verilator (R21 to R31, R36). A fresh reading of the
+revised plan by arithmetic found four more (R32 to R35). The plan was revised for each, and no limit of
+the specification was changed. This section covers the closed loop, the model and the lane's codes. The
+receiver's own findings (hold margin in the circuit, bias headroom, second lobe, interpolator grading,
+the lane's stimulus and the divider) are not yet answered in the circuits, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The comparator can't hold its state at rest with the margin that 1e-12 and the training's trim
+       check need: Vhys is 6.1 sigma at ss before any offset, and two trim steps move the worst residual
+       past 0 V.
+     - blocks
+     - Two hold rules, a mission-mode retrim, tails out of triode, a matched front end, a finer step.
+     - The logic's part is built: the Retrim step trims every data comparator again with the clock running
+       and every window clocked (``tests/rtl/tb_slice_logic.sv``), and the logic bench's trim-margin case
+       checks both shifted states against 4.5 sigma from the model's noise-free trip points (a listed
+       miss). ``model/link.py`` counts rest flips in ``ber_43um``. The comparator itself is unchanged, so
+       the circuit's part is not covered yet.
+   * - R22
+     - Every comparator tail is in triode at ss.
+     - margin
+     - Every tail and bias device saturated at ss with 50 mV to spare.
+     - Not covered yet: the comparator is unchanged.
+   * - R23
+     - The driver's second lobe outlasts the window, so levels were capped by a table outside the logic.
+     - blocks
+     - Every level usable, the clock comparator locking to its first lobe, no level table in the lane.
+     - The lane keeps no level table and runs on the levels that the logic trains on the model. The model
+       counts second-lobe trips, and the logic bench's case that opens the lanes only at level 15 at 15 um
+       fails on the lane's own second lobe (a listed miss). The driver is unchanged, and no deck yet runs
+       every level from both power-up states.
+   * - R24
+     - The interpolator is graded at ss alone and steps 8.7 ps at tt.
+     - margin
+     - Grade the slices against tt, ss and ff together; the model's clock path at every code at the
+       corner.
+     - The model's part is built: the characterisation measures the clock path at every code at the corner
+       with its full load. The grading is unchanged (largest step 8.66 ps at tt and 8.11 ps at ff in that
+       characterisation).
+   * - R25
+     - The model took its parameters from committed files and a document, and the typical clock path at
+       every corner.
+     - blocks
+     - Every table from block simulations in the same bench run at the corner.
+     - ``model/characterise.py`` runs inside the ``model``, ``logic`` and ``lane`` benches at their corner,
+       and ``model/sv_tables.py`` reads only that run's folder. ``tests/test_sv_tables.py`` checks that a
+       missing, garbled, unstamped or wrong-corner table is refused.
+   * - R26
+     - The Data step could not fit its level search into its limit.
+     - blocks
+     - Every second code while searching, the full scan only in Centre, a stuck lane failing at once.
+     - ``rtl/train.sv`` and ``tests/rtl/tb_slice_logic.sv``: a closed level costs 45 word clocks and an
+       accepted one 263 to 295, and a data step from level 1 that passes only at 15 takes 906 to 1,095 of
+       its 1,500. The logic bench's stuck-low and stuck-high lanes fail with cause stuck and their index.
+   * - R27
+     - A verdict depended on which noise values were drawn.
+     - blocks
+     - At least 256 bits a lane at each code, every case on three seeds.
+     - The logic bench runs every case on seeds 1, 2 and 3. Each comparator and sampler of the model draws
+       from its own stream, so the simulator's event order moves no draw.
+   * - R28
+     - The closed loop was too slow for CI in Icarus.
+     - blocks
+     - Verilator for every closed-loop run, the same verdict in both simulators on one seed.
+     - The logic bench, and the trainings in the ``model`` and ``lane`` benches, run in Verilator and print
+       their CPU time. ``tests/model/agree.py`` in ``make test`` trains once at 43 um in both simulators and
+       compares the verdict and every trained code.
+   * - R29
+     - The lane's aggressors were timed by a fixed serialiser delay, and D4 was silent.
+     - hides faults
+     - Aggressors timed by their own serialiser, D4 driven, groups by position.
+     - Not covered yet: the lane's stimulus is unchanged.
+   * - R30
+     - The reset test looked at one instant with the forwarded clock stopped.
+     - misses the rule
+     - Every output bit on every edge of both clocks through 64 word clocks, with the forwarded clock
+       running.
+     - The ``reset`` bench. A copy with the receive gearbox's byte phase left out of its reset gave
+       ``unknown_outputs = 16`` of 220, where the previous test gave 0 (design notes).
+   * - R31
+     - CI's cost would pass its limit as the remaining rows landed.
+     - blocks landing
+     - About 3 CPU minutes of characterisation a corner, training in Verilator, one core a bench.
+     - Every bench point prints ``cpu_minutes`` (or ``cpu_seconds``) with its parts. The logic bench and
+       the deskew bench run one simulation at a time. The CI wall time is in the README.
+   * - R32
+     - A clock comparator whose state is forced through ``hold`` can never start the clock.
+     - blocks
+     - Preset the state while the clock transmitter is idle, never forced.
+     - The model presets the clock comparator while its transmitter is idle, and the logic bench has a
+       case for each power-up state. No transistor deck of the clock path at every level yet.
+   * - R33
+     - The hold rules each spent the whole margin, but the disturbances add.
+     - blocks
+     - One mission rule and one training rule that add the own and the other group's residues.
+     - ``model/link.py`` prints the rest margin with s x Vp, r_own and r_other beside ``ber_43um``. The
+       comparator is unchanged, so the rules are not met.
+   * - R34
+     - The window's timing budget used the old lobe and the wrong jitter.
+     - blocks
+     - Both edges of ``track`` keep 19.9 ps over the codes within two of the centre.
+     - ``model/link.py`` counts a decision lost when ``track`` falls before it (2.83 ps rms), the model
+       counts them in the closed loop, and the lane prints ``track_margin_ps``. No row holds it to 19.9 ps
+       yet.
+   * - R35
+     - The Data step's budget did not cover its own range.
+     - blocks
+     - Leave a code at its first error; after a failed margin check try the check first at the next level.
+     - ``tests/rtl/tb_slice_logic.sv`` checks the early exit, the margin check at the previous centre
+       first, and a data step from level 1 to 15 within 1,500 word clocks.
+   * - R36
+     - The word-clock divider has no margin for wiring.
+     - blocks twins
+     - A static or upsized divider.
+     - Not covered yet: the divider is unchanged.

@@ -458,7 +458,12 @@ def step_names(path=PACKAGE):
 
 
 def codes_from_training(training, distance, names):
-    """The victim's and the clock's codes from a training that ended done; raise with its step and cause if not."""
+    """The victim's and the clock's codes from the training.
+
+    A training that ended done gives its codes. One whose data step ran out of levels (cause no level) gives
+    the codes that it left in its registers, the retrimmed trims, the clock level and the last data level and
+    phase code, which the caller must report as such. Any other ending raises with its step and cause.
+    """
     need = ["done", "fail", "step", "cause", "index", "train_clocks", "level", "clock_level", "pi_code", "trim_clk",
             f"trim_data{VICTIM[1:]}"]
     missing = [name for name in need if not isinstance(training.get(name), int) or isinstance(training.get(name), bool)]
@@ -466,9 +471,13 @@ def codes_from_training(training, distance, names):
         raise StepError(f"the training at {distance} um gave no {', '.join(missing)}")
     if not training["done"] or training["fail"]:
         step, cause = training["step"], training["cause"]
-        raise StepError(f"the training at {distance} um did not end done: step {step} "
-                        f"({names['step'].get(step, 'unknown')}), cause {cause} ({names['cause'].get(cause, 'unknown')}), "
-                        f"index {training['index']}, after {training['train_clocks']} word clocks")
+        ending = (f"step {step} ({names['step'].get(step, 'unknown')}), cause {cause} "
+                  f"({names['cause'].get(cause, 'unknown')}), index {training['index']}, after "
+                  f"{training['train_clocks']} word clocks")
+        if not (training["fail"] and names["step"].get(step) == "data" and names["cause"].get(cause) == "nolevel"):
+            raise StepError(f"the training at {distance} um did not end done: {ending}")
+        print(f"lane: the training at {distance} um did not end done ({ending}); the lane runs on the codes that "
+              "the logic left in its registers when its data step ran out of levels", flush=True)
     codes = Codes(trim=training[f"trim_data{VICTIM[1:]}"], clock_trim=training["trim_clk"], level=training["level"],
                   clock_level=training["clock_level"], pi=training["pi_code"])
     for name, value, low, high in (("trim", codes.trim, 0, 31), ("clock trim", codes.clock_trim, 0, 31),
@@ -529,7 +538,8 @@ def main():
           + ", ".join(f"{offset:+.1f}" for offset in offsets) + " mV", flush=True)
     training = train(point, include, offsets)
     codes = codes_from_training(training, point.distance, step_names())
-    print(f"lane: the logic trained on the model in {training['train_clocks']} word clocks, {training['bits_matched']} "
+    print(f"training_done = {int(bool(training['done']) and not training['fail'])}", flush=True)
+    print(f"lane: the logic ran on the model for {training['train_clocks']} word clocks, {training['bits_matched']} "
           f"of {training['bits_compared']} bits matched there; codes from the logic: trim {codes.trim} ({VICTIM.upper()}), "
           f"clock trim {codes.clock_trim}, level {codes.level}, clock level {codes.clock_level}, phase code {codes.pi}",
           flush=True)

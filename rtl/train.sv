@@ -93,21 +93,6 @@ module train
   assign status_o    = {done_q, fail_q, step_q, cause_q, index_q, 4'd0};
   assign trim_mask_o = (step_q == StepRetrim) ? 9'h0ff : 9'h1ff;
 
-  // Trims from the search while it runs, data trims shifted for the margin check
-  always_comb begin
-    trim_o = trained_q;
-    if (state_q == TrimRun) begin
-      trim_o = trim_code_i;
-    end else if (state_q == RetrimRun) begin
-      trim_o[7:0] = trim_code_i[7:0];
-    end else if (margin_q != 2'd0) begin
-      for (int n = 0; n < 8; n++) begin
-        if (margin_q == 2'd1) trim_o[n] = (trained_q[n] > 5'd29) ? 5'd31 : trained_q[n] + 5'd2;
-        else                  trim_o[n] = (trained_q[n] < 5'd2)  ? 5'd0  : trained_q[n] - 5'd2;
-      end
-    end
-  end
-
   // Verdict of a code on every lane, early on the first error
   logic [7:0] excluded_q;
   logic [7:0] errored, filled, receiving, watched;
@@ -139,6 +124,31 @@ module train
   logic        memo_valid_q, margin_first_q, margin_ok_q;
   logic [3:0]  memo_q;
   logic [27:0] row_q, known_q;
+
+  // Trims from the search while it runs, data trims shifted for the margin check. The registers take
+  // the trims on the clock that ends the training, so the shift is dropped on every clock that can end
+  // it during a margin check: a time-out, no words at all, or the last level failing its check.
+  logic timed_out, no_words, last_margin_failed, margin_running;
+
+  assign timed_out          = busy_o && 32'(step_clocks_q) >= 32'(step_limit(step_q));
+  assign no_words           = (state_q == CodeMeasure) && (timer_q == 12'd0) && !any_error && !all_filled
+                              && stalled;
+  assign last_margin_failed = (state_q == MarginJudge) && !result_q && (tx_level_o == 4'd15);
+  assign margin_running     = (margin_q != 2'd0) && !timed_out && !no_words && !last_margin_failed;
+
+  always_comb begin
+    trim_o = trained_q;
+    if (state_q == TrimRun) begin
+      trim_o = trim_code_i;
+    end else if (state_q == RetrimRun) begin
+      trim_o[7:0] = trim_code_i[7:0];
+    end else if (margin_running) begin
+      for (int n = 0; n < 8; n++) begin
+        if (margin_q == 2'd1) trim_o[n] = (trained_q[n] > 5'd29) ? 5'd31 : trained_q[n] + 5'd2;
+        else                  trim_o[n] = (trained_q[n] < 5'd2)  ? 5'd0  : trained_q[n] - 5'd2;
+      end
+    end
+  end
 
   // Probe index a number of even codes further on, modulo 14
   function automatic logic [3:0] probe_add(input logic [3:0] probe, input logic [3:0] step);
@@ -535,7 +545,7 @@ module train
         slip_o       <= '0;
         delay_o      <= '0;
         polarity_o   <= polarity_override_i ? polarity_i : 8'd0;
-      end else if (busy_o && 32'(step_clocks_q) >= 32'(step_limit(step_q))) begin
+      end else if (timed_out) begin
         fail_with(CauseTimeout, 4'd0);
       end else begin
         unique case (state_q)
@@ -647,7 +657,7 @@ module train
 
           CodeMeasure: begin
             if (any_error || all_filled || timer_q == 12'd0) begin
-              if (!any_error && !all_filled && stalled) begin
+              if (no_words) begin
                 fail_with(CauseNoWords, 4'd0);
               end else begin
                 result_q          <= !any_error && all_filled;

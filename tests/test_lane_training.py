@@ -27,13 +27,22 @@ def test_codes_of_the_victim_and_the_clock():
 @pytest.mark.parametrize("changes, words", [
     ({"done": 0, "fail": 1, "step": 4, "cause": 2, "index": 3}, "step 4 (data), cause 2 (timeout), index 3"),
     ({"done": 0, "fail": 0, "step": 1, "cause": 0}, "step 1 (trim), cause 0 (unknown)"),
-    ({"done": 1, "fail": 1, "step": 4, "cause": 5}, "step 4 (data), cause 5 (nolevel)"),
+    ({"done": 0, "fail": 0, "step": 4, "cause": 5}, "step 4 (data), cause 5 (nolevel)"),
+    ({"done": 0, "fail": 1, "step": 1, "cause": 5}, "step 1 (trim), cause 5 (nolevel)"),
 ])
 def test_a_training_not_done_fails_with_its_step_and_cause(changes, words):
     with pytest.raises(run.StepError, match=r"did not end done") as error:
         run.codes_from_training(training(**changes), 43, NAMES)
     print(error.value)
     assert words in str(error.value)
+
+
+@pytest.mark.parametrize("done", [0, 1])
+def test_a_data_step_out_of_levels_leaves_its_codes(done, capsys):
+    print("the logic's registers after its data step ran out of levels hold the retrimmed trims and the last level")
+    codes = run.codes_from_training(training(done=done, fail=1, step=4, cause=5, level=15, pi_code=16), 43, NAMES)
+    assert codes == run.Codes(trim=12, clock_trim=13, level=15, clock_level=14, pi=16)
+    assert "did not end done" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("changes", [{"trim_data2": None}, {"pi_code": None}, {"level": "12"}, {"done": True},

@@ -235,12 +235,18 @@ module tb_slice_logic;
   bit stall_forced;
   bit prbs31_mode = 1'b0;
 
-  // Hold the training at one step, so that it can only time out
+  // Hold the training at one step, or in its first margin measurement, so that it can only time out
+  bit stall_margin = 1'b0;
+
   always @(posedge clk) begin
     if (stall_step != 0 && int'(status[13:11]) == stall_step && !stall_forced) begin
       stall_forced = 1'b1;
       if (stall_step == int'(StepRetrim)) force u_dut.u_offset_trim.state_q = u_dut.u_offset_trim.UpReset;
       else                                force u_dut.u_train.timer_q = 12'd5;
+    end
+    if (stall_margin && u_dut.u_train.margin_q != 2'd0 && !stall_forced) begin
+      stall_forced = 1'b1;
+      force u_dut.u_train.timer_q = 12'd5;
     end
   end
 
@@ -277,6 +283,7 @@ module tb_slice_logic;
       release u_dut.u_train.timer_q;
     end
     stall_step   = 0;
+    stall_margin = 1'b0;
     stall_forced = 1'b0;
     $display("  status %h (done %0d fail %0d step %0d cause %0d index %0d) after %0d word clocks",
              status, status[15], status[14], status[13:11], status[10:8], status[7:4], train_clocks);
@@ -423,6 +430,17 @@ module tb_slice_logic;
     residual = offset + 4.0 * ($itor(trim[c]) - 16.0);
     return residual <= 4.0 && residual >= -4.0;
   endfunction
+
+  // Every data trim, on its port and in its register, as trained for the offsets and not shifted
+  task automatic expect_trained_trims(input string name);
+    logic [15:0] value;
+    for (int n = 0; n < 8; n++) begin
+      read_reg(AddrTrimData + 6'(n), value);
+      check(trimmed(n, offset_mv[n]) && value[4:0] == trim[n],
+            $sformatf("%s: lane %0d trim %0d, register %0d, for %0.0f mV", name, n, trim[n], value[4:0],
+                      offset_mv[n]));
+    end
+  endtask
 
   initial begin
     logic [15:0] value, low, high;
@@ -603,6 +621,23 @@ module tb_slice_logic;
     expect_fail("eye never open", StepData, int'(CauseNoLevel), 0);
     check(tx_level == 4'd15 && step_clocks[StepData] <= DataLimit,
           $sformatf("every level tried to 15 in %0d word clocks", step_clocks[StepData]));
+
+    // The registers take the trims on the clock that ends a training, so one that fails its margin
+    // check must not leave the data trims shifted by two steps
+    $display("eye open from level 6, margin check never passes");
+    nominal(27);
+    margin_levels = 16;
+    run_training();
+    expect_fail("margin never", StepData, int'(CauseNoLevel), -1);
+    check(tx_level == 4'd15, $sformatf("margin never: every level tried to %0d", tx_level));
+    expect_trained_trims("margin never");
+
+    $display("data step held in its first margin measurement");
+    nominal(28);
+    stall_margin = 1'b1;
+    run_training();
+    expect_fail("margin held", StepData, int'(CauseTimeout), 0);
+    expect_trained_trims("margin held");
 
     // Lane 6's eye is centred on code 0, so its 13 codes hold 7 even codes
     $display("lane 6 opens 9, 11 and 13 codes at levels 6, 7 and 8");
