@@ -481,3 +481,24 @@ Slow corner at 59 um, a listed miss
    The clock never starts (step clock, cause no clock). At level 15 the first lobe is 36.9 mV against a
    sensitivity of 38.1 mV at its 26.8 ps width (0.97 times), for the clock and the data lanes alike, so
    the top of the drive range does not reach 59 um at ss as the slice architecture (Blocks) asks.
+
+Reset test blind to the forwarded-clock domain
+   The reset test sampled every output once, four word clocks after release, with the forwarded clock
+   stopped, so an output unknown during reset, later, or in the forwarded-clock domain passed it. It now
+   checks every output bit on every edge of the word clock and of the 1 GHz forwarded clock, from reset
+   through 64 word clocks after release, and reads every register in turn so that state of the
+   forwarded-clock domain reaches ``bus_rdata``. It was run once, outside CI, on a copy whose receive
+   gearbox left its byte phase (``phase_q``) out of the reset: ``unknown_outputs = 16`` of 220, with every
+   bit of ``bus_rdata`` unknown from 73.31 ns on a forwarded-clock edge. The previous test gave 0 on the
+   same copy, and the clean tree gives 0.
+
+Lane on the codes of a failed training
+   At ss the logic's data step runs out of levels at 15, 28 and 43 um on the margin check (see "Slow corner
+   at 15, 28 and 43 um"), so no training there ends done. The lane then runs on the codes that the logic
+   left in its registers when its data step ran out of levels: the retrimmed trims, the clock level, data
+   level 15 and the last phase code. It prints ``training_done = 0`` with the step and cause, and any
+   other ending of the training still fails the point. In a ``signoff sim`` of the ss point at 43 um
+   (trim 16, level 15, clock level 15, code 16) the transistor lane made 1 error in 128 bits with a window
+   of 104.0 ps, where the previous bench, on its own codes (level 14, code 19), made none. A probe of the
+   same point at level 14 and code 19 with trim 16 made 0 errors with a 108.3 ps window, and with the
+   model's earlier trim of 18 it made 6 errors with a 63.5 ps window.
