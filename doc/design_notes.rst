@@ -502,3 +502,14 @@ Lane on the codes of a failed training
    of 104.0 ps, where the previous bench, on its own codes (level 14, code 19), made none. A probe of the
    same point at level 14 and code 19 with trim 16 made 0 errors with a 108.3 ps window, and with the
    model's earlier trim of 18 it made 6 errors with a 63.5 ps window.
+
+Inverted lock at 15 um on the lowest trained level
+   At tt, 15 um, the logic trains data level 3 (clock level 4, code 26) on the model, and the transistor
+   lane on those codes made 63 errors in 128 bits in a ``signoff sim`` of the point. Read from the
+   waveform, the victim comparator's output carries the whole PRBS7 pattern inverted and without an error
+   at any sampling phase, with a runt of two extra crossings within about 14 ps at each transition. The
+   comparator locked to its own second lobe, one lobe late, which the model no longer predicts since its
+   front-end pole holds the first lobe when the second arrives. An earlier run of the same point on the
+   logic's level 4 made no error. The model is therefore optimistic about the second lobe at the lowest
+   levels at 15 um, and the lane counts the inverted bits as errors because the logic's polarity bit was
+   set on the model, where no lane read inverted. Not mended yet.

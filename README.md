@@ -22,24 +22,45 @@ The project is judged by the machine's sign-off command, `signoff`, which the pr
 
 Lane figures are from ngspice on the xschem netlists with estimated wire loads (schematic), victim D2 with D1 and D3 as aggressors, 8 Gb/s, 128 PRBS7 bits compared, on the trims, levels and phase code that the logic found on the model at the same corner and distance. Training and error-rate figures come from the real-number model, whose tables the same bench characterised from the transistor blocks at that corner. No figure comes from a layout: the slice has none.
 
-The figures below come from `signoff sim signoff/slice.toml BENCH --corner C` runs of the benches `lane`, `model` and `logic` on this tree, made one corner at a time while the CI run was prepared, and from the CI run of c68f99f for the offset and deskew rows, whose circuits have not changed.
+Every figure below comes from the CI run of commit 63d9fcc (`signoff run signoff/slice.toml` in `.ci/run`, on a clean clone with an empty HOME), unless the row says otherwise.
 
 | Row of the specification | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 through the coils, 43 um, two aggressors | 0 errors in at least 127 bits | 0 in 128 (level 13, code 1) | 1 in 128 (level 15, code 16, left by a failed training) | | schematic, bench `lane` | missed at ss |
-| Sampling window at the sampler data input, 43 um | at least 56 ps at ss | 112.5 ps | 104.0 ps | | schematic, bench `lane` | met |
-| Model against transistors on the window, 43 um | within 20% | 1.9% | 9.8% | | model and schematic, bench `lane` | met |
-| Energy per bit at the level trained for 15 um | at most 1.2 pJ/bit, error-free | 0.331 pJ/bit at level 3, 63 errors in 128 bits | | | schematic, bench `lane` | energy met, errors missed |
+| PRBS7 through the coils, 43 um, two aggressors | 0 errors in at least 127 bits | 0 in 128 (level 13, clock level 14, code 1) | 1 in 128 (level 15, code 16, left by a training that failed) | 0 in 128 (level 10, clock level 11, code 7) | schematic, bench `lane` | missed at ss |
+| Sampling window at the sampler data input, 43 um | at least 56 ps at ss | 112.5 ps | 104.0 ps | 113.7 ps | schematic, bench `lane` | met |
+| Model against transistors on the window, 43 um | within 20% | 1.9% | 9.8% | 0.7% | model and schematic, bench `lane` | met |
+| Model's centre against the transistor eye's, 43 um | printed | -3.4 codes | +2.1 codes | -1.3 codes | model and schematic, bench `lane` | reported |
+| `track` against the latest decision, 43 um | printed | 24.7 ps | 14.6 ps | 10.6 ps | schematic, bench `lane` | reported |
+| Energy per bit at the level trained for 15 um | at most 1.2 pJ/bit, error-free | 0.331 pJ/bit at level 3, 63 errors in 128 bits (inverted lock, see the design notes) | | | schematic, bench `lane` | energy met, errors missed |
+| Energy per bit at 43 um | printed | 1.120 pJ/bit (level 13) | 1.926 pJ/bit (level 15) | 0.675 pJ/bit (level 10) | schematic, bench `lane` | reported |
 | Training time, 15 / 28 / 43 / 59 um | at most 4,000 word clocks | 1,459 / 1,844 / 1,931 / failed | failed at every distance | 1,439 / 1,528 / 1,807 / 1,984 | model, bench `model` | missed at ss, and at 59 um on tt |
 | Lowest passing level, 15 / 28 / 43 / 59 um | 1 to 15 | 3 / 7 / 13 / 0 | 0 / 0 / 0 / 0 | 2 / 4 / 10 / 14 | model, bench `model` | missed at ss, and at 59 um on tt |
 | Estimated BER at 43 um, 2 ps rms per edge | at most 1e-12 at ss | 0.080 | 1 | 1.3e-3 | model, bench `model` | missed |
-| Comparator residual offset after trim, 30 seeds | at most 12 mV | 4.46 mV | 6.79 mV | 4.23 mV | schematic, bench `offset` (CI run of c68f99f) | met |
-| Deskew step and range | at most 6 ps over at least 125 ps at ss | | 5.61 ps, 134.7 ps | | schematic, bench `deskew` (CI run of c68f99f) | met |
-| Logic bench on the model | 0 failures, calibration failure flagged | 32 failed checks, flagged | | | logic and model, bench `logic` | missed |
+| Comparator residual offset after trim, 30 seeds | at most 12 mV | 4.46 mV | 6.79 mV | 4.23 mV | schematic, bench `offset` | met |
+| Comparator offset before trim (code 16) | reported | 22.9 mV | 25.1 mV | 23.2 mV | schematic, bench `offset` | reported |
+| Deskew step and range, nominal and five seeds | at most 6 ps over at least 125 ps at ss | | 5.61 ps, 134.7 ps | | schematic, bench `deskew` | met |
+| Logic bench on the model | 0 failures, calibration failure flagged | 25 failed checks in 8 of 150 runs, flagged | | | logic and model, bench `logic` (Verilator) | failures missed, flag met |
 | Reset test, output bits unknown after reset | 0, with at least 1 bit checked | 0 of 220 | | | logic, bench `reset` (Icarus) | met |
 | Flow | as locked | flow script not built | | | | not built |
+| 16 Gb/s at 43 um (stretch) | 0 errors | no data: 6 word-clock edges where 16 are due | | | schematic, bench `lane` | not met |
+| 59 um with eight neighbours (stretch) | 0 errors | see `signoff/pending` | | | schematic, bench `lane` | not met |
+
+Wire loads doubled (every local net at 0.30 fF), same points:
+
+| Row | tt | ss | ff | Source |
+|---|---|---|---|---|
+| PRBS7, 43 um | no data: training on the model ended in the data step, and on the codes it left no lobe falls inside a `track` window | no data: 8 word-clock edges where 16 are due | no data: training on the model timed out in the data step | schematic, bench `lane` |
+| Energy at the level for 15 um | 0.341 pJ/bit at level 3, with 51 errors in 128 bits | | | schematic, bench `lane` |
+| Comparator residual offset, 30 seeds | 4.50 mV | 7.04 mV | 4.83 mV | schematic, bench `offset` |
+| Deskew step and range | | 5.95 ps, 135.2 ps | | schematic, bench `deskew` |
+
+Doubling the wire loads costs the offset residual less than 0.6 mV and the deskew step 0.34 ps of its 0.39 ps margin. On the lane it now costs the training itself at 43 um on tt and ff, so no lane figure is printed there, and at ss the divided clock stops, as before.
 
 The error-rate estimate is the link model's, at the level and code that the logic trained at 43 um, with 2 ps rms of random jitter on every edge, the comparator's input noise from `.noise` at the corner, and the worst trimmed residual of the training's comparators. It counts a lobe that misses its trip point, a rest state that noise flips in a listening half UI, a decision lost when `track` falls before it, and a sampling error, and almost all of it is rest flips: the comparator's hysteresis (12.85, 11.43 and 13.77 mV at tt, ss and ff) is short of the plan's hold rules. A run of 128 bits on transistors proves no low error rate, and ngspice's devices are silent in transient.
+
+The last whole `.ci/run`, on a clean clone of commit 63d9fcc with an empty HOME and nothing else running, ended `SIGNOFF OPEN` with exit 0 after 2,737 s (46 minutes) on 8 cores, against an aim of 30 minutes. Its `make test` passed 489 unit tests after the logic's lint, its six testbenches, the model's smoke test and the Icarus against Verilator check. Its `spec` check passed 12 of 30 items in 1,782 s, with every failure on the pending list, and its `faults` check caught two of the three planted faults in 735 s: `trim_dac_sign` (a trim DAC bit wired with the wrong sign) through `offset_seeds`, and `trim_rail_done` (the trim search's low rail read reporting done instead of fail) through `logic_calibration_failure`. The third, `blanking_short`, can't be caught while `ber_estimate` fails without it (pending). The benches print their own CPU time: ten lane points 129 CPU minutes (11 to 20 each, of which characterisation takes 2.9 to 3.7 and the Verilator build 1.5 to 1.9), three model points 16, six offset points 22, two deskew points 14 and the logic bench 6.7. The commits after 63d9fcc change only the README, the design notes and the reasons in `signoff/pending`, whose keys are unchanged.
+
+A lane point characterises the blocks at its corner, trains the logic on the model at its own distance, and then runs one transient on the trained codes. The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, taken from the same run's clock-path table. The victim's path and the clock path, both interpolators and both windows included, are transistors (1,101 FinFETs). The lane transient runs at a charge tolerance of 1e-13 C, with every other ngspice tolerance at its default (the design notes give the study). Where training ends with its data step out of levels, as at ss, the lane runs on the codes that the logic left in its registers and prints `training_done = 0`. Any other ending of the training fails the point.
 
 ## Logic and model
 
