@@ -16,7 +16,7 @@ The nine coils lie in one row, D0 D1 D2 D3 CK D4 D5 D6 D7. Even positions launch
 
 ## Sign-off
 
-The project is judged by the machine's sign-off command, `signoff`, which the project needs as a tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The slice is not signed off: the last whole CI run ended `SIGNOFF OPEN`, which means that every check passed except those in `signoff/pending`, and that list still holds binding rows. The binding rows open today are PRBS7 on transistors at ss, training time and lowest level at ss (and at 59 um on tt), the error-rate estimate, the logic bench and the flow's six rows, and the planted short-blanking fault can't be caught yet. Each reason is in `signoff/pending`, which CI prints. The root cause of most of them is one figure of the receiver: the comparator's hysteresis (11.4 to 13.8 mV) is short of the plan's two hold rules, so training on the model can't pass its trim-margin check at ss, and rest states flip with noise.
+The project is judged by the machine's sign-off command, `signoff`, which the project needs as a tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The slice is not signed off: the last whole CI run ended `SIGNOFF OPEN`, which means that every check passed except those in `signoff/pending`, and that list still holds binding rows. The binding rows open today are PRBS7 on transistors at ss, the error-free energy run at 15 um on tt, training time and lowest level at ss (and at 59 um on tt), the error-rate estimate, the logic bench and the flow's six rows, and the planted short-blanking fault can't be caught yet. Each reason is in `signoff/pending`, which CI prints. The root cause of most of them is one figure of the receiver: the comparator's hysteresis (11.4 to 13.8 mV) is short of the plan's two hold rules, so training on the model can't pass its trim-margin check at ss, and rest states flip with noise.
 
 ## Results
 
@@ -61,6 +61,8 @@ The error-rate estimate is the link model's, at the level and code that the logi
 The last whole `.ci/run`, on a clean clone of commit 63d9fcc with an empty HOME and nothing else running, ended `SIGNOFF OPEN` with exit 0 after 2,737 s (46 minutes) on 8 cores, against an aim of 30 minutes. Its `make test` passed 489 unit tests after the logic's lint, its six testbenches, the model's smoke test and the Icarus against Verilator check. Its `spec` check passed 12 of 30 items in 1,782 s, with every failure on the pending list, and its `faults` check caught two of the three planted faults in 735 s: `trim_dac_sign` (a trim DAC bit wired with the wrong sign) through `offset_seeds`, and `trim_rail_done` (the trim search's low rail read reporting done instead of fail) through `logic_calibration_failure`. The third, `blanking_short`, can't be caught while `ber_estimate` fails without it (pending). The benches print their own CPU time: ten lane points 129 CPU minutes (11 to 20 each, of which characterisation takes 2.9 to 3.7 and the Verilator build 1.5 to 1.9), three model points 16, six offset points 22, two deskew points 14 and the logic bench 6.7. The commits after 63d9fcc change only the README, the design notes and the reasons in `signoff/pending`, whose keys are unchanged.
 
 A lane point characterises the blocks at its corner, trains the logic on the model at its own distance, and then runs one transient on the trained codes. The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, taken from the same run's clock-path table. The victim's path and the clock path, both interpolators and both windows included, are transistors (1,101 FinFETs). The lane transient runs at a charge tolerance of 1e-13 C, with every other ngspice tolerance at its default (the design notes give the study). Where training ends with its data step out of levels, as at ss, the lane runs on the codes that the logic left in its registers and prints `training_done = 0`. Any other ending of the training fails the point.
+
+The eyes at the sampler data input at 43 um in `doc/eye_typical.png`, `doc/eye_slow.png` and `doc/eye_fast.png` were plotted with `python3 -m lane.plot_eye` from the waveforms of the CI run of commit f4a8b38, on the codes that the bench set then (levels 12, 14 and 11), not on the logic's codes.
 
 ## Logic and model
 
