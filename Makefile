@@ -50,8 +50,21 @@ $(BUILD)/coil/done: model/coil.py
 	  $(PYTHON) model/coil.py netlist --distance-um $$distance --coils D1,D2,D3,CK -o $(BUILD)/coil/row_$${distance}um.sp || exit 1; \
 	done
 	@touch $@
-budget: model/coil.py model/link_budget.py model/levels.py $(wildcard model/tables/*.json)
-	$(PYTHON) model/link_budget.py -o doc/link_budget.rst --plot doc/coil_coupling.png
+# The budget characterises the blocks at tt, ss and ff, and takes each corner's worst trimmed residual from the
+# offset bench of the last sign-off run (OFFSET_RUN)
+BUDGET_DIR := $(BUILD)/budget
+OFFSET_RUN := build/signoff/slice/spec/offset
+budget: netlists corners
+	@mkdir -p $(BUDGET_DIR)
+	cat $(CELLS:%=$(BUILD)/netlist/%.spice) > $(BUDGET_DIR)/cells.spice
+	for corner in tt ss ff; do \
+	  SPICE_USERINIT_DIR=$(abspath $(BUILD)/corners) SIGNOFF_HEADER=$(abspath $(BUILD)/corners)/$$corner.spice \
+	  SIGNOFF_NETLIST=$(abspath $(BUDGET_DIR)/cells.spice) SIGNOFF_DIR=$(abspath $(BUDGET_DIR))/char_$$corner \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) -m model.characterise || exit 1; \
+	done
+	$(PYTHON) model/link_budget.py --tables '$(BUDGET_DIR)/char_{corner}/tables' --corners tt,ss,ff \
+	  --offset tt=$(OFFSET_RUN) --offset ss=$(OFFSET_RUN) --offset ff=$(OFFSET_RUN) \
+	  -o doc/link_budget.rst --plot doc/coil_coupling.png
 
 # Include file of the real-number model for the smoke test, from the test tables that the characterisation
 # wrote at tt (the model and lane benches write theirs from the tables of their own run)

@@ -16,6 +16,11 @@ PERIOD = 250e-12
 SETTLE = 1.5e-9
 WINDOW = 3 * PERIOD
 EDGE = 10e-12
+SIGNALS = ("ckin", "cka", "ckb", "ya", "yb", "iquad", "ipi", "ibuf")
+
+
+class SweepError(Exception):
+    """A waveform that gives no clock path figure."""
 
 
 def code_sources(codes, vdd):
@@ -61,15 +66,26 @@ def crossings(times, values, level, rising=True):
     return found
 
 
-def first_after(edges, time):
+def first_after(edges, time, limit=None):
     for edge in edges:
-        if edge > time:
+        if edge > time and (limit is None or edge < limit):
             return edge
-    raise RuntimeError(f"no edge after {time * 1e12:.1f} ps")
+        if limit is not None and edge >= limit:
+            break
+    raise SweepError(f"no edge after {time * 1e12:.1f} ps" + (f" and before {limit * 1e12:.1f} ps" if limit else ""))
+
+
+def last_before(edges, time):
+    earlier = [edge for edge in edges if edge < time]
+    if not earlier:
+        raise SweepError(f"no edge before {time * 1e12:.1f} ps")
+    return earlier[-1]
 
 
 def unwrap(delays):
     """Remove whole periods so that adjacent codes differ by less than half a period."""
+    if not len(delays):
+        raise SweepError("no delays to unwrap")
     out = [delays[0]]
     for value in delays[1:]:
         step = (value - out[-1] + PERIOD / 2) % PERIOD - PERIOD / 2
@@ -77,27 +93,59 @@ def unwrap(delays):
     return out
 
 
+def read_waves(waves):
+    """Times and the eight signals of a wrdata file, which repeats the time before every column."""
+    path = Path(waves)
+    if not path.is_file():
+        raise SweepError(f"no waveform file {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows:
+        raise SweepError(f"{path} is empty")
+    width = 2 * len(SIGNALS)
+    try:
+        values = [[float(word) for word in row] for row in rows]
+    except ValueError as error:
+        raise SweepError(f"{path}: {error}") from None
+    short = [index for index, row in enumerate(values) if len(row) != width]
+    if short:
+        raise SweepError(f"{path}: line {short[0] + 1} has {len(values[short[0]])} values, not {width}")
+    times = [row[0] for row in values]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SweepError(f"{path}: time does not rise")
+    signals = {name: [row[2 * index + 1] for row in values] for index, name in enumerate(SIGNALS)}
+    return times, signals
+
+
 def measure(waves, codes, vdd):
-    columns = [line.split() for line in Path(waves).read_text().splitlines() if line.strip()]
-    if not columns:
-        raise RuntimeError(f"{waves} is empty")
-    times = [float(row[0]) for row in columns]
-    signals = {name: [float(row[2 * index + 1]) for row in columns]
-               for index, name in enumerate(["ckin", "cka", "ckb", "ya", "yb", "iquad", "ipi", "ibuf"])}
+    times, signals = read_waves(waves)
+    if times[-1] < SETTLE + len(codes) * WINDOW:
+        raise SweepError(f"{waves} ends at {times[-1] * 1e9:.3f} ns, before the last code's window")
     edges = {name: crossings(times, signals[name], vdd / 2) for name in ["ckin", "cka", "ckb", "ya", "yb"]}
     falls = crossings(times, signals["cka"], vdd / 2, rising=False)
     result = {name: [] for name in ["cka", "ckb", "ya", "yb", "duty"]}
     for index in range(len(codes)):
         start = SETTLE + index * WINDOW if index else SETTLE
         # Take edges late in the window, so that the mixer has seen the new code for a while
+        end = SETTLE + (index + 1) * WINDOW
         for name in ["cka", "ckb", "ya", "yb"]:
-            edge = first_after(edges[name], start + 1.8 * PERIOD)
-            result[name].append(edge - max(t for t in edges["ckin"] if t < edge))
-        rise = first_after(edges["cka"], start + 1.8 * PERIOD)
+            edge = first_after(edges[name], start + 1.8 * PERIOD, end)
+            result[name].append(edge - last_before(edges["ckin"], edge))
+        rise = first_after(edges["cka"], start + 1.8 * PERIOD, end)
         result["duty"].append((first_after(falls, rise) - rise) / PERIOD)
     span = [i for i, t in enumerate(times) if SETTLE <= t < SETTLE + 2 * PERIOD]
     currents = {name: -sum(signals[name][i] for i in span) / len(span) for name in ["iquad", "ipi", "ibuf"]}
     return result, currents
+
+
+def figures(delay_a, delay_b, duty):
+    """Largest and smallest step over both groups, the ranges, and the duty cycle extremes, in ps and %."""
+    if len(delay_a) < 2 or len(delay_b) < 2 or not len(duty):
+        raise SweepError("fewer than two codes to judge")
+    steps = [abs(b - a) for delays in (delay_a, delay_b) for a, b in zip(delays, delays[1:])]
+    return {"step_ps": max(steps) * 1e12, "step_min_ps": min(steps) * 1e12,
+            "range_ps": (delay_a[-1] - delay_a[0]) * 1e12, "range_b_ps": (delay_b[-1] - delay_b[0]) * 1e12,
+            "delay_code0_ps": delay_a[0] * 1e12,
+            "duty_min_pct": min(duty) * 100, "duty_max_pct": max(duty) * 100}
 
 
 def main():
@@ -131,7 +179,10 @@ def main():
         sys.exit(f"clk_sweep: ngspice failed, see {log}")
 
     # Measure and report
-    result, currents = measure(waves, codes, vdd)
+    try:
+        result, currents = measure(waves, codes, vdd)
+    except SweepError as error:
+        sys.exit(f"clk_sweep: {error}")
     delay_a = unwrap(result["cka"])
     delay_b = unwrap(result["ckb"])
     pin_a = unwrap(result["ya"])
@@ -139,14 +190,8 @@ def main():
     for index, code in enumerate(codes):
         print(f"{code:4d} {delay_a[index] * 1e12:8.2f} {delay_b[index] * 1e12:8.2f} "
               f"{pin_a[index] * 1e12:9.2f} {result['duty'][index] * 100:7.1f}")
-    steps = [abs(b - a) for delays in (delay_a, delay_b) for a, b in zip(delays, delays[1:])]
-    print(f"step_ps = {max(steps) * 1e12:.2f}")
-    print(f"step_min_ps = {min(steps) * 1e12:.2f}")
-    print(f"range_ps = {(delay_a[-1] - delay_a[0]) * 1e12:.2f}")
-    print(f"range_b_ps = {(delay_b[-1] - delay_b[0]) * 1e12:.2f}")
-    print(f"delay_code0_ps = {delay_a[0] * 1e12:.2f}")
-    print(f"duty_min_pct = {min(result['duty']) * 100:.1f}")
-    print(f"duty_max_pct = {max(result['duty']) * 100:.1f}")
+    for name, value in figures(delay_a, delay_b, result["duty"]).items():
+        print(f"{name} = {value:.2f}")
     for name, value in currents.items():
         print(f"{name}_ua = {value * 1e6:.1f}")
 

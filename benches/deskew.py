@@ -5,7 +5,6 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,8 +19,6 @@ PERIOD = 250e-12
 CODES = 32
 GROUP_B = SLICES
 SEEDS = (1, 2, 3, 4, 5)
-# Run one simulation at a time, because signoff gives each bench point one core
-JOBS = 1
 # Hold each code three periods and judge it by the first output edge 450 ps after the change. An earlier
 # edge can carry a mixer crossing from before the code settled, which showed as false steps of 3 to 5 ps.
 SETTLE = 2.5e-9
@@ -345,11 +342,10 @@ def main():
     for name, farads in pins.items():
         print(f"deskew: {name} clock pin {farads * 1e15:.3f} fF", flush=True)
 
-    # Run nominal devices and every seed, two at a time (an argument N keeps the first N seeds)
+    # Run nominal devices and every seed one after another, on the one core the bench is given (an argument N
+    # keeps the first N seeds)
     seeds = SEEDS[:int(sys.argv[1])] if len(sys.argv) > 1 else SEEDS
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = [pool.submit(run_seed, seed, header, netlist_text, pins, folder, vdd) for seed in (0,) + seeds]
-        results = [job.result() for job in jobs]
+    results = [run_seed(seed, header, netlist_text, pins, folder, vdd) for seed in (0,) + seeds]
     runs = {name: delays for name, delays, _ in results}
     nominal = runs["nominal"]
     power = results[0][2]

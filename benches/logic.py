@@ -3,19 +3,20 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import signal
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools import child  # noqa: E402
+
 BENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
 MODEL = ROOT / "model" / "sv" / "slice_model.sv"
 TABLE_WRITER = ROOT / "model" / "sv_tables.py"
-CHARACTERISE = ROOT / "model" / "characterise.py"
 RTL = ROOT / "rtl"
 PACKAGE = RTL / "slice_pkg.sv"
 CORNER = "tt"
@@ -32,7 +33,6 @@ MISSION_FIGURES = (["train_clocks", "level", "clock_level", "pi_code"] + [f"trim
 VERILATOR_FLAGS = ["--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-MODDUP",
                    "-O2", "-CFLAGS", "-O1"]
 
-running = set()
 
 
 class BenchError(Exception):
@@ -68,44 +68,11 @@ def work_dir(name):
 
 
 def cpu_seconds():
-    """CPU time of this script and every child it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return child.cpu_seconds()
 
 
 def run(command, prefix, log=None, echo=True):
-    """Run a command, streaming its lines with a prefix; return its output, or raise on failure."""
-    try:
-        process = subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, errors="replace")
-    except OSError as error:
-        raise BenchError(f"{prefix}: can't start {command[0]}: {error}") from None
-    running.add(process)
-    lines = []
-    for line in process.stdout:
-        line = line.rstrip("\n")
-        lines.append(line)
-        if echo:
-            # Echo a child's figures without '=', so that only this script's own figures are read as results
-            match = FIGURE.match(line.strip())
-            say(f"{prefix}: {match.group(1)}: {match.group(2)}" if match else f"{prefix}: {line}")
-    process.wait()
-    running.discard(process)
-    text = "\n".join(lines) + "\n"
-    if log:
-        Path(log).write_text(text)
-    if process.returncode != 0:
-        raise BenchError(f"{prefix}: exited with code {process.returncode}")
-    return text
-
-
-def stop_children(signum, frame):
-    """Stop every simulation still running when this script is stopped."""
-    for process in list(running):
-        process.kill()
-    say(f"stopped by signal {signum}")
-    os._exit(1)
+    return child.run(command, prefix, log=log, echo=echo, error=BenchError)
 
 
 def parse_figures(text, names):
@@ -178,19 +145,8 @@ def characterise(work):
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:
         raise BenchError(f"no block tables: give --tables, or run under signoff with {' and '.join(missing)} set")
-    need_files(CHARACTERISE)
     environment = dict(os.environ, SIGNOFF_DIR=str(work), SIGNOFF_CORNER=os.environ.get("SIGNOFF_CORNER", CORNER))
-    process = subprocess.run([sys.executable, "-m", "model.characterise"], cwd=ROOT, env=environment,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    (work / "characterise.log").write_text(process.stdout)
-    for line in process.stdout.splitlines():
-        say(f"characterise: {line.replace(' = ', ': ')}")
-    if process.returncode != 0:
-        raise BenchError(f"the characterisation exited with code {process.returncode}")
-    folder = work / "tables"
-    if not folder.is_dir():
-        raise BenchError(f"the characterisation wrote no folder {folder}")
-    return folder
+    return child.characterise(work, error=BenchError, env=environment)
 
 
 def write_tables(folder, work, corner=CORNER):
@@ -265,8 +221,8 @@ def main(argv=None):
                         "(by default the bench characterises the blocks itself)")
     args = parser.parse_args(argv)
     started = time.time()
-    signal.signal(signal.SIGTERM, stop_children)
-    signal.signal(signal.SIGINT, stop_children)
+    signal.signal(signal.SIGTERM, child.stop_children)
+    signal.signal(signal.SIGINT, child.stop_children)
     work = work_dir("logic_bench")
     try:
         folder = Path(args.tables).resolve() if args.tables else characterise(work)

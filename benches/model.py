@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """Model bench"""
 import os
-import re
-import resource
 import signal
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,9 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from model import link  # noqa: E402
+from tools import child  # noqa: E402
 
-CHARACTERISE = ROOT / "model" / "characterise.py"
-CHARACTERISE_MODULE = "model.characterise"
 TABLE_WRITER = ROOT / "model" / "sv_tables.py"
 DISTANCES = (15, 28, 43, 59)
 BER_DISTANCE = 43
@@ -31,7 +27,6 @@ DATA_LANES = 8
 OFFSET_SEED = 20261219
 OFFSET_WORST_MV = 25.0
 TRAIN_SEED = 1
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(.*)$")
 
 
 class BenchError(Exception):
@@ -58,41 +53,17 @@ def environment():
     return work, os.environ["SIGNOFF_CORNER"]
 
 
-def run(command, prefix, log):
-    """Run a child to the end, echoing its lines with a prefix and without '=' so that no child's line
-    reads as a figure of this bench; raise if it fails."""
-    process = subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, errors="replace")
-    lines = []
-    for line in process.stdout:
-        line = line.rstrip("\n")
-        lines.append(line)
-        match = FIGURE.match(line)
-        say(f"{prefix}: {match.group(1)}: {match.group(2)}" if match else f"{prefix}: {line}")
-    process.wait()
-    Path(log).write_text("\n".join(lines) + "\n")
-    if process.returncode != 0:
-        raise BenchError(f"{prefix} exited with code {process.returncode} (log {log})")
-    return "\n".join(lines)
-
-
 # Block characterisation and the model's include file
 
 def characterise(work, corner):
-    if not CHARACTERISE.is_file():
-        raise BenchError(f"no characterisation script {CHARACTERISE}")
-    folder = work / "tables"
-    run([sys.executable, "-m", CHARACTERISE_MODULE], "characterise", work / "characterise.log")
-    if not folder.is_dir():
-        raise BenchError(f"the characterisation wrote no folder {folder}")
-    return folder
+    return child.characterise(work, error=BenchError)
 
 
 def include_file(folder, corner, work):
     include = work / f"tables_{corner}.svh"
     include.unlink(missing_ok=True)
-    run([sys.executable, TABLE_WRITER, "--corner", corner, "--tables", folder, "-o", include], "tables",
-        work / "tables.log")
+    child.run([sys.executable, TABLE_WRITER, "--corner", corner, "--tables", folder, "-o", include], "tables",
+              work / "tables.log", error=BenchError)
     if not include.is_file():
         raise BenchError(f"the table writer wrote no {include}")
     return include
@@ -186,9 +157,7 @@ def error_rate(folder, corner, training, comparator_offsets):
 
 
 def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+    return child.cpu_seconds() / 60
 
 
 def main():

@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT))
 from lane import mismatch, ngspice, trim  # noqa: E402
 from model import coil  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import rx_cmp_bench  # noqa: E402
+
 SEEDS = range(1, 31)
 MIDDLE = 16
 STRIDE = 4
@@ -46,6 +49,30 @@ RETRIES = 1
 OVERLAP = 2e-3
 REACH = 15e-3
 DECIDE = 2 * TRACK_PERIOD
+
+# Retrim scan with the window clocked: each code is held for two windows and read in the middle of a
+# closed window, where the output holds the last decision
+CLOCKED_DWELL = 2 * TRACK_PERIOD
+CLOCKED_BEFORE = 50e-12
+
+# Operating point: track held high, then low, each read after the bias and the state have settled
+OP_HIGH = 1.45e-9
+OP_FALL = 1.5e-9
+OP_LOW = 2.45e-9
+OP_STOP = 2.5e-9
+
+# Tail and bias devices that must stay saturated. Each trim source is a stack of two devices that acts as
+# one of twice the length, so only its upper device is read, and only with track high, since the trim is
+# switched off while track is low.
+HEADROOM_DEVICES = {
+    "rx_bias": ("Mref", "Mwide", "Mload_d", "Mload_o"),
+    "rx_cmp": ("Mtail1", "Mtail2", "Mtail3", "Mlatch_tail", "Mtrim_top0", "Mtrim_top1", "Mtrim_top2", "Mtrim_top3",
+               "Mtrim_top4"),
+}
+TRACK_HIGH_ONLY = ("Mtrim_top0", "Mtrim_top1", "Mtrim_top2", "Mtrim_top3", "Mtrim_top4")
+INSTANCES = {"rx_bias": "Xbias", "rx_cmp": "Xcmp"}
+NETS = {"rx_bias": "vcm nbias vdd 0",
+        "rx_cmp": "inp inn trim0 trim1 trim2 trim3 trim4 track vcm nbias out vdd 0"}
 
 # Transient steps of the scan and the ramps, the finer ones for a run whose time step collapses on the
 # kit's devices
@@ -131,9 +158,10 @@ SCAN = scan_codes(1)
 COARSE = scan_codes(STRIDE)
 
 
-def scan_times(codes):
+def scan_times(codes, clocked=False):
     """Sampling instant at the end of each dwell of a scan."""
-    return [START + (index + 1) * DWELL - SAMPLE_BEFORE for index in range(len(codes))]
+    dwell, before = (CLOCKED_DWELL, CLOCKED_BEFORE) if clocked else (DWELL, SAMPLE_BEFORE)
+    return [START + (index + 1) * dwell - before for index in range(len(codes))]
 
 
 def trip_codes(forced, states, codes=SCAN):
@@ -190,7 +218,8 @@ def refined_trips(forced, states, codes, turn):
 
 
 def trim_code(code_up, code_down):
-    return (code_up + code_down) // 2
+    # Round a half code to the even one, as the logic's trim search does
+    return round((code_up + code_down) / 2)
 
 
 # Ramp plans and trip points
@@ -395,6 +424,31 @@ def worst(values):
     return max(abs(value) for value in values)
 
 
+def hold_margins(seeds, sigma, step):
+    """Worst hold margins in units of the noise over the seeds, each seed with its own hysteresis and residual.
+
+    seeds maps a seed to its (hysteresis, residual) in V. Returns ((margin, seed), (check margin, seed)): the
+    margin at rest is (Vhys - |Xres|) / sigma, and the training's check moves every trim by two steps, which
+    takes 2 step more.
+    """
+    if not seeds:
+        raise OffsetError("no seed to take a hold margin from")
+    for name, value in (("sigma", sigma), ("step", step)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise OffsetError(f"{name} {value!r} is not a positive number")
+    rest, check = [], []
+    for seed, pair in seeds.items():
+        try:
+            hysteresis, residual = pair
+        except (TypeError, ValueError):
+            raise OffsetError(f"seed {seed}: {pair!r} is not a hysteresis and a residual") from None
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in pair) or hysteresis <= 0:
+            raise OffsetError(f"seed {seed}: hysteresis {hysteresis!r} and residual {residual!r} are not valid")
+        rest.append(((hysteresis - abs(residual)) / sigma, seed))
+        check.append(((hysteresis - 2 * step - abs(residual)) / sigma, seed))
+    return min(rest), min(check)
+
+
 # Decks
 
 def coil_stand_in():
@@ -507,17 +561,33 @@ quit
 """
 
 
-def trim_deck(title, cells, header, stop, scan, breaks=()):
-    """Track held high and the samplers' clocks stopped, input at rest after one forcing pulse."""
+def trim_deck(title, cells, header, stop, scan, breaks=(), clocked=False):
+    """Input at rest after one forcing pulse, with track held high and the samplers' clocks stopped as in
+    the Trim step, or with both clocked from CLOCK_START as in the Retrim step."""
     # Force the output high once at the top code, so that the scan starts from a known state
     high = [(0.0, 0.0), (FORCE_HIGH[0], 0.0), (FORCE_HIGH[0] + 20e-12, trim.FORCE_V),
             (FORCE_HIGH[1], trim.FORCE_V), (FORCE_HIGH[1] + 20e-12, 0.0)]
-    codes = [(0.0, scan[0])] + [(START + index * DWELL, code) for index, code in enumerate(scan) if index > 0]
+    dwell = CLOCKED_DWELL if clocked else DWELL
+    codes = [(0.0, scan[0])] + [(START + index * dwell, code) for index, code in enumerate(scan) if index > 0]
     emf = pwl(with_breaks(high, breaks))
+    if clocked:
+        track, ck, ckb = clocks()
+    else:
+        track, ck, ckb = "pwl(0 0 100p {vdd})", "0", "pwl(0 0 100p {vdd})"
     body = COMMON.format(cells=cells, header=header, coil=coil_stand_in(), emf=emf, trims=trim_sources(codes),
-                         track="pwl(0 0 100p {vdd})", ck="0", ckb="pwl(0 0 100p {vdd})", ohms=SOURCE_OHMS,
-                         stop=f"{stop * 1e12:.0f}p", wave="scan.txt")
+                         track=track, ck=ck, ckb=ckb, ohms=SOURCE_OHMS, stop=f"{stop * 1e12:.0f}p", wave="scan.txt")
     return f"{title}\n{body}"
+
+
+def clocks():
+    """Track and sampler clock sources of mission mode, track held high until CLOCK_START."""
+    low = TRACK_PERIOD / 2 - TRACK_EDGE
+    track = (f"pulse({{vdd}} 0 {CLOCK_START * 1e12:g}p {TRACK_EDGE * 1e12:g}p {TRACK_EDGE * 1e12:g}p "
+             f"{low * 1e12:g}p {TRACK_PERIOD * 1e12:g}p)")
+    width = SAMPLER_PERIOD / 2 - SAMPLER_EDGE
+    delay = CLOCK_START + TRACK_PERIOD / 2 - SAMPLER_EDGE / 2
+    timing = f"{delay * 1e12:g}p {SAMPLER_EDGE * 1e12:g}p {SAMPLER_EDGE * 1e12:g}p {width * 1e12:g}p {SAMPLER_PERIOD * 1e12:g}p"
+    return track, f"pulse(0 {{vdd}} {timing})", f"pulse({{vdd}} 0 {timing})"
 
 
 def mission_deck(title, cells, header, points, codes, stop, breaks=()):
@@ -526,17 +596,99 @@ def mission_deck(title, cells, header, points, codes, stop, breaks=()):
     Track is held high until the bias has settled, because track edges during bias start-up stall the
     time step at the fast corner.
     """
-    low = TRACK_PERIOD / 2 - TRACK_EDGE
-    track = (f"pulse({{vdd}} 0 {CLOCK_START * 1e12:g}p {TRACK_EDGE * 1e12:g}p {TRACK_EDGE * 1e12:g}p "
-             f"{low * 1e12:g}p {TRACK_PERIOD * 1e12:g}p)")
-    width = SAMPLER_PERIOD / 2 - SAMPLER_EDGE
-    delay = CLOCK_START + TRACK_PERIOD / 2 - SAMPLER_EDGE / 2
-    timing = f"{delay * 1e12:g}p {SAMPLER_EDGE * 1e12:g}p {SAMPLER_EDGE * 1e12:g}p {width * 1e12:g}p {SAMPLER_PERIOD * 1e12:g}p"
+    track, ck, ckb = clocks()
     emf = pwl(with_breaks(points, breaks))
     body = COMMON.format(cells=cells, header=header, coil=coil_stand_in(), emf=emf, trims=trim_sources(codes),
-                         track=track, ck=f"pulse(0 {{vdd}} {timing})", ckb=f"pulse({{vdd}} 0 {timing})", ohms=SOURCE_OHMS,
+                         track=track, ck=ck, ckb=ckb, ohms=SOURCE_OHMS,
                          stop=f"{stop * 1e12:.0f}p", wave="ramps.txt")
     return f"{title}\n{body}"
+
+
+# Operating point
+
+def device_nodes(netlist, cell, device):
+    """Drain, source and polarity (+1 nmos, -1 pmos) of a device of a cell, named as the top level sees them."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", netlist)
+    if body is None:
+        raise OffsetError(f"no subcircuit {cell} in the netlist")
+    ports = body.group(1).split()
+    nets = NETS[cell].split()
+    if len(ports) != len(nets):
+        raise OffsetError(f"{cell} has {len(ports)} ports, the operating-point deck connects {len(nets)}")
+    line = re.search(rf"(?im)^N{device}\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(\S+)", body.group(2))
+    if line is None:
+        raise OffsetError(f"no device {device} in {cell}")
+    drain, source, model = line.groups()
+    if not model.lower().startswith(("nmos", "pmos")):
+        raise OffsetError(f"{cell} {device}: model {model} is neither nmos nor pmos")
+
+    def net(name):
+        if name in ports:
+            outer = nets[ports.index(name)]
+            return None if outer == "0" else f"v({outer})"
+        return f"v({INSTANCES[cell].lower()}.{name.lower()})"
+
+    return net(drain), net(source), (1 if model.lower().startswith("nmos") else -1)
+
+
+def saturation_vector(cell, device):
+    return f"@n.{INSTANCES[cell].lower()}.n{device.lower()}[vdssat]"
+
+
+def op_deck(cells, header, vectors):
+    """Comparator at rest at code 16, track held high and then low."""
+    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {{vdd*{(trim.CODES // 2) >> bit & 1}}}" for bit in range(5))
+    return f"""Comparator operating point of the tails and bias devices
+.include {cells}
+.include {header}
+.options rshunt=1e9
+Vsupply vdd 0 pwl(0 0 100p {{vdd}})
+Xbias {NETS["rx_bias"]} rx_bias
+{coil_stand_in()}
+Vemf emf_p emf_n 0
+{trims}
+Vtrack track 0 pwl(0 0 100p {{vdd}} {OP_FALL * 1e12:g}p {{vdd}} {OP_FALL * 1e12 + 20:g}p 0)
+Xcmp {NETS["rx_cmp"]} rx_cmp
+Croute out 0 {{1f*cap_scale}}
+.control
+save {" ".join(vectors)}
+tran 2p {OP_STOP * 1e12:g}p uic
+set wr_singlescale
+set wr_vecnames
+wrdata op.txt {" ".join(vectors)}
+quit
+.endc
+.end
+"""
+
+
+def op_vectors(netlist, devices=None):
+    """Every vector that the headroom of the devices needs, and each device's (drain, source, sign, vdsat)."""
+    devices = devices or HEADROOM_DEVICES
+    reads, vectors = {}, []
+    for cell, names in devices.items():
+        for device in names:
+            drain, source, sign = device_nodes(netlist, cell, device)
+            reads[cell, device] = (drain, source, sign, saturation_vector(cell, device))
+            vectors += [name for name in (drain, source, reads[cell, device][3]) if name and name not in vectors]
+    return vectors, reads
+
+
+def headroom(wave, reads, instants=((OP_HIGH, "track high"), (OP_LOW, "track low"))):
+    """Smallest Vds - Vdsat (V) of each device over the instants, with the state where it was smallest."""
+    rows = {}
+    for key, (drain, source, sign, saturation) in reads.items():
+        for when, state in instants:
+            if key[1] in TRACK_HIGH_ONLY and state != "track high":
+                continue
+            drain_v = value_at(wave, drain, when) if drain else 0.0
+            source_v = value_at(wave, source, when) if source else 0.0
+            spare = sign * (drain_v - source_v) - abs(value_at(wave, saturation, when))
+            if key not in rows or spare < rows[key][0]:
+                rows[key] = (spare, state)
+    if not rows:
+        raise OffsetError("no device to read")
+    return rows
 
 
 # One seed
@@ -591,7 +743,8 @@ def section_for(code, code_up, code_down, estimate, rate):
 
 
 class Bench:
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, corner="tt"):
+        self.corner = corner
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.folder = Path(folder).resolve()
@@ -654,6 +807,25 @@ class Bench:
         finally:
             self.cpu[part] += cpu_minutes() - before
 
+    def operating_point(self):
+        """Headroom of every tail and bias device in the nominal cells."""
+        folder = self.folder / "op"
+        vectors, reads = op_vectors(self.text)
+        ngspice.run(op_deck(self.netlist, self.header, vectors), folder, "op")
+        return headroom(read_wave(folder / "op.txt", vectors), reads)
+
+    def noise(self):
+        """Input-referred noise (V rms) of the nominal comparator from its .noise deck."""
+        bench = rx_cmp_bench.Bench(self.corner, self.folder / "noise", self.netlist, header=self.header)
+        bench.workdir.mkdir(parents=True, exist_ok=True)
+        try:
+            sigma = rx_cmp_bench.noise_part(bench)["noise_sigma_mv"] * 1e-3
+        except rx_cmp_bench.BenchError as problem:
+            raise OffsetError(f"noise: {problem}") from None
+        if not sigma > 0:
+            raise OffsetError(f"noise: sigma {sigma!r} V is not positive")
+        return sigma
+
     def seed_folder(self, seed):
         folder = self.folder / f"seed{seed:02d}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -666,15 +838,16 @@ class Bench:
         path.write_text(text + "\n")
         return path
 
-    def scan(self, seed, cells, codes, name):
+    def scan(self, seed, cells, codes, name, clocked=False):
         """Forced state and output states along one scan deck."""
         folder = self.seed_folder(seed)
-        times = scan_times(codes)
-        stop = times[-1] + SAMPLE_BEFORE
-        title = f"Comparator trim scan, seed {seed}"
+        times = scan_times(codes, clocked)
+        stop = times[-1] + (CLOCKED_BEFORE if clocked else SAMPLE_BEFORE)
+        title = f"Comparator {'retrim' if clocked else 'trim'} scan, seed {seed}"
 
         def make(breaks):
-            return trim_deck(title, cells, self.header, stop, codes, breaks).replace("scan.txt", f"{name}.txt")
+            deck = trim_deck(title, cells, self.header, stop, codes, breaks, clocked)
+            return deck.replace("scan.txt", f"{name}.txt")
 
         self.simulate("trim", make, folder, name)
         wave = read_wave(folder / f"{name}.txt", ["v(out)", "v(vdd)"])
@@ -683,17 +856,18 @@ class Bench:
         forced = value_at(wave, "out", FORCE_HIGH[1]) > half
         return forced, [value_at(wave, "out", when) > half for when in times]
 
-    def trim(self, seed, cells):
+    def trim(self, seed, cells, clocked=False):
         """Trip codes from a coarse scan refined around its trips, or from the full scan if they disagree."""
-        coarse = trip_codes(*self.scan(seed, cells, COARSE, "coarse"), COARSE)
+        stem = "retrim_" if clocked else ""
+        coarse = trip_codes(*self.scan(seed, cells, COARSE, f"{stem}coarse", clocked), COARSE)
         codes, turn = refine_codes(*coarse)
-        found = refined_trips(*self.scan(seed, cells, codes, "refine"), codes, turn)
+        found = refined_trips(*self.scan(seed, cells, codes, f"{stem}refine", clocked), codes, turn)
         if found is not None:
             return found
 
         # Fall back to every code when the refining scan does not bracket the coarse trips
         print(f"seed {seed}: refining scan does not bracket the coarse trip codes {coarse}, full scan", flush=True)
-        return trip_codes(*self.scan(seed, cells, SCAN, "scan"))
+        return trip_codes(*self.scan(seed, cells, SCAN, f"{stem}scan", clocked))
 
     def ramps(self, seed, cells, sections, attempt):
         folder = self.seed_folder(seed)
@@ -763,22 +937,43 @@ def main():
             raise SystemExit(f"offset: {name} is not set")
         return os.environ[name]
 
-    bench = Bench(need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), need("SIGNOFF_DIR"))
-    print(f"offset: corner {need('SIGNOFF_CORNER')}, vdd {need('SIGNOFF_VDD')} V, "
+    corner = need("SIGNOFF_CORNER")
+    bench = Bench(need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), need("SIGNOFF_DIR"), corner)
+    print(f"offset: corner {corner}, vdd {need('SIGNOFF_VDD')} V, "
           f"wire scale {os.environ.get('SIGNOFF_WIRE_SCALE', '1.0')}, {len(SEEDS)} seeds", flush=True)
-    residuals, befores, hysteresis, failed = [], [], [], []
+
+    # Headroom of the tails and bias devices, nominal devices
+    try:
+        rows = bench.operating_point()
+    except (OffsetError, ngspice.SimulationError) as problem:
+        raise SystemExit(f"offset: operating point: {problem}")
+    for (cell, device), (spare, state) in sorted(rows.items(), key=lambda item: item[1][0]):
+        print(f"operating point: {cell} {device} {spare * 1e3:+.1f} mV above saturation ({state})", flush=True)
+    (cell, device), (spare, state) = min(rows.items(), key=lambda item: item[1][0])
+    print(f"operating point: least headroom in {cell} {device}, {state}", flush=True)
+    headroom_mv = spare * 1e3
+
+    # Input-referred noise, nominal devices
+    try:
+        sigma = bench.noise()
+    except (OffsetError, ngspice.SimulationError) as problem:
+        raise SystemExit(f"offset: {problem}")
+    print(f"offset: sigma_n {sigma * 1e3:.3f} mV from the noise deck", flush=True)
+
+    residuals, befores, hysteresis, failed, held = [], [], [], [], {}
     for seed in SEEDS:
         cells = bench.cells(seed)
 
-        # Trim with track held high
+        # Trim with track held high, then again with the window clocked
         try:
-            code_up, code_down = bench.trim(seed, cells)
+            first = trim_code(*bench.trim(seed, cells))
+            code_up, code_down = bench.trim(seed, cells, clocked=True)
         except trim.TrimError as problem:
             print(f"seed {seed}: trim failed, {problem}", flush=True)
             failed.append(seed)
             continue
 
-        # Take trip points at the trimmed code and at the middle code
+        # Take trip points at the retrimmed code and at the middle code
         code = trim_code(code_up, code_down)
         codes = [code] if code == MIDDLE else [code, MIDDLE]
         try:
@@ -786,7 +981,8 @@ def main():
             residual = midpoint(*trips[code])
             before = midpoint(*trips[MIDDLE])
         except TripError as problem:
-            print(f"seed {seed}: trip codes {code_up} and {code_down}, trim {code}, failed: {problem}", flush=True)
+            print(f"seed {seed}: trim {first}, retrim codes {code_up} and {code_down}, retrim {code}, "
+                  f"failed: {problem}", flush=True)
             failed.append(seed)
             continue
         bench.estimate.learn(code_up, code_down, trips)
@@ -794,7 +990,8 @@ def main():
         residuals.append(residual)
         befores.append(before)
         hysteresis.append(half)
-        print(f"seed {seed}: trip codes {code_up} and {code_down}, trim {code}, "
+        held[seed] = (half, residual)
+        print(f"seed {seed}: trim {first}, retrim codes {code_up} and {code_down}, retrim {code}, "
               f"residual {residual * 1e3:+.2f} mV (trips {trips[code][0] * 1e3:+.2f}/{trips[code][1] * 1e3:+.2f}), "
               f"before {before * 1e3:+.2f} mV, hysteresis {half * 1e3:.2f} mV, "
               f"{cpu_minutes():.2f} CPU min so far", flush=True)
@@ -808,10 +1005,24 @@ def main():
             print(f"residual_measured_mv = {worst(residuals) * 1e3:.3f}")
     else:
         print(f"residual_mv = {worst(residuals) * 1e3:.3f}")
+    print(f"tail_headroom_mv = {headroom_mv:.1f}")
+    print(f"sigma_n_mv = {sigma * 1e3:.3f}")
     if befores:
+        step = bench.estimate.step
         print(f"before_mv = {worst(befores) * 1e3:.3f}")
-        print(f"hysteresis_min_mv = {min(hysteresis) * 1e3:.3f}")
-        print(f"mission_step_mv = {bench.estimate.step * 1e3:.3f}")
+        print(f"hysteresis_mv = {min(hysteresis) * 1e3:.3f}")
+        print(f"mission_step_mv = {step * 1e3:.3f}")
+
+    # Hold margins only over every seed, since a seed that failed may be the worst
+    if failed or not befores:
+        print("hold_sigma = untrimmed")
+        print("hold_check_sigma = untrimmed")
+    else:
+        (rest, rest_seed), (check, check_seed) = hold_margins(held, sigma, step)
+        print(f"offset: least hold margin at seed {rest_seed}, and with the trims moved by two steps at seed "
+              f"{check_seed}", flush=True)
+        print(f"hold_sigma = {rest:.2f}")
+        print(f"hold_check_sigma = {check:.2f}")
     print(f"cpu_trim_minutes = {bench.cpu['trim']:.2f}")
     print(f"cpu_ramps_minutes = {bench.cpu['ramps']:.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")

@@ -29,8 +29,10 @@ TRACK_EDGE = 15e-12
 LOBE_AFTER_RISE = 20.5e-12
 # Second lobe 0.20 of the first behind a 13 ps first lobe at 43 um, word 63
 SECOND_BASE = 65e-12
-WIDTHS_PS = (10, 15, 20, 30, 40)
-QUICK_WIDTHS_PS = (15, 20)
+WIDTHS_PS = (10, 15, 20, 27, 30, 40)
+QUICK_WIDTHS_PS = (15, 27)
+# First lobe at 43 um, on which the decision is timed
+LOBE_PS = 27
 OVERDRIVE = 5e-3
 SEEDS = 30
 
@@ -455,6 +457,14 @@ def for_noise(text):
     if (tails, pushes) != (1, 4):
         raise BenchError("latch tail or push devices not found")
     return text
+
+
+def hold_no_offset(hysteresis, sigma):
+    """Hysteresis over the input-referred noise, the hold margin of a comparator with no offset."""
+    for name, value in (("hysteresis", hysteresis), ("noise", sigma)):
+        if not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
+            raise BenchError(f"{name} {value!r} is not a positive number")
+    return hysteresis / sigma
 
 
 def offset_margin(mids, low, high):
@@ -935,15 +945,17 @@ def main():
         result[f"sensitivity_{width}ps_mv"] = None if pin is None else pin * 1e3
         result[f"sensitivity_{width}ps_emf_mv"] = None if emf is None else emf * 1e3
 
-    # Decision time at 5 mV overdrive on a 15 ps lobe
+    # Decision time at 5 mV overdrive on the 43 um lobe, and the hold at rest before any offset
     print(f"rx_cmp bench: {args.corner}, decision time", flush=True)
-    base_emf = result["sensitivity_15ps_emf_mv"]
-    base_pin = result["sensitivity_15ps_mv"]
+    base_emf = result[f"sensitivity_{LOBE_PS}ps_emf_mv"]
+    base_pin = result[f"sensitivity_{LOBE_PS}ps_mv"]
     result["decision_ps"] = None
+    result["decision_width_ps"] = LOBE_PS
     if base_emf is not None:
         emf = base_emf * 1e-3 * (base_pin + OVERDRIVE * 1e3) / base_pin
-        after = decision_time(bench, 15e-12, emf, steps)
+        after = decision_time(bench, LOBE_PS * 1e-12, emf, steps)
         result["decision_ps"] = None if after is None else after * 1e12
+    result["hold_no_offset_sigma"] = hold_no_offset(result["hysteresis_mv"], result["noise_sigma_mv"])
 
     # Offset over mismatch seeds against the trim range
     if not args.quick and args.seeds:

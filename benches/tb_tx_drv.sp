@@ -52,8 +52,9 @@ option numdgt=7
 run
 let icoil = i(vsense)
 let vrx = v(rxp_d2) - v(rxn_d2)
+let vnb = v(rxp_d1) - v(rxn_d1) + v(rxp_d3) - v(rxn_d3)
 let isupply = -i(vdd)
 let vsupply = v(vdd)
-wrdata tx_drv_wave.txt icoil vrx isupply vsupply
+wrdata tx_drv_wave.txt icoil vrx isupply vsupply vnb
 .endc
 .end

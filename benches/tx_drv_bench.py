@@ -40,8 +40,9 @@ class Timing:
 
 FULL = Timing()
 
-# The characterisation's run: the second lobe has died 150 ps after the first at every word and corner,
-# so each edge keeps 250 ps, and a 0.5 ps step moved no figure of words 1 and 63 by more than 1 %
+# The characterisation's run: each edge keeps 250 ps and the step is 0.5 ps. The damped unit's second lobe
+# of word 63 is still -2.5 mV at the falling edge, so against the full run at tt the first lobe of word 63 reads
+# 1.1 % high, its coil current 1.9 % low and its energy 2.3 % low; word 1 moves by less than 1 %
 SHORT = Timing(rise_at=100e-12, fall_at=350e-12, stop=600e-12, step=0.5e-12, window=250e-12)
 
 

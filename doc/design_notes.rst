@@ -52,6 +52,71 @@ Comparison operators in benches
    In the ngspice control language ``>`` and ``<>`` are read as file redirection, so a bench wrote a stray
    file and counted every bit as an error. Benches use ``gt``, ``ne`` and ``lt``.
 
+Second lobe against the hold rules
+   The series capacitor of 9.5 pF at word 63 against the 93 pH coil left a second lobe of 60 to 90 ps.
+   ``benches/levels.py`` measures, for every level at 43 um, what that lobe leaves against the hold rules.
+   The own residue is the largest excursion against the new state from the next rise of ``track`` on
+   through the following half UI, and the other residue is what both other-group neighbours, switching
+   together, put on the lane from the fall of its own ``track`` to the next rise. ``track`` is taken to
+   fall 29 ps after the first lobe's peak (a decision within 9 ps of the peak and 19.9 ps of jitter
+   margin), and both spans start two phase codes (8.9 ps) earlier, because the window moves with the
+   sampling phase. With the old unit at tt the own residue was at most 0.5 mV up to level 11, then 1.0,
+   3.3, 9.1 and 19.9 mV at levels 12 to 15, and the other residue 1.6 to 3.8 mV up to level 11, then 4.8,
+   5.0, 6.2 and 7.4 mV. At ss the own residue at levels 12 to 15 was 2.6, 4.2, 6.9 and 12.0 mV. The
+   figures are from the driver deck of the level deck (one enabled unit beside one disabled unit of the
+   rest, 0.5 ps step).
+
+Smaller series capacitor (first attempt, not kept)
+   A unit with 60 fF or 40 fF per weight and the old 50 ohm per weight rang: at word 63 the second lobe
+   rose from 25 to 38 and 44 mV and lasted to 177 and 222 ps after the peak, and the other residue rose to
+   11.2 and 13.0 mV. With 200 ohm per weight the ringing stopped (40 fF: own 1.4 mV, other 8.6 mV at word
+   63), but the resistor cut the first lobe at word 63 from 92.5 to 79.8 mV and its base width from 28.1
+   to 14.1 ps. The figures are from the driver deck of ``benches/tx_drv_bench.py`` at tt, 43 um, on a
+   copy of the unit's netlist.
+
+Direct current across the series capacitor (second attempt, not kept)
+   A resistor of 1 kohm / weight across the capacitor lets part of the coil current stay, so that less of
+   the first lobe's area must come back in the second lobe. At word 63 the own residue only fell from 16
+   to 10 mV, and the energy of word 22 went from 0.50 to 1.34 pJ/bit, because the direct current flows
+   for every bit at one data level.
+
+Speed-up capacitor across a larger resistor (third attempt, not kept)
+   300 ohm / weight with 50 fF / weight across it (15 ps) keeps the edge's peak and damps what follows.
+   At word 63 the first lobe kept 92.5 mV, the own residue fell from 16 to 2.5 mV and the energy stayed
+   at 1.39 pJ/bit, but the lobe narrowed to 20.8 ps and the second lobe of word 22 doubled to 25 to 29 mV.
+   In the level deck at tt the clock comparator then flipped from its high state at levels 12 and 14 and
+   the data comparator flipped at level 12, so only level 13 held, against levels 12 and 13 with the old
+   unit.
+
+Damping resistor with a speed-up capacitor at 250 fF (fourth attempt, not kept)
+   250 fF / weight behind 200 ohm / weight, with 40 fF / weight across the resistor (8 ps), kept the peak
+   of the first lobe (92.6 against 92.5 mV at word 63 at tt), lowered the second lobe at word 63 from 24.7
+   to 13.3 mV and held every level from 12 to 15 at tt and from 14 to 15 at ss in the level deck. Its
+   first lobe at word 63 lost 13% of its area at tt (1,113 against 1,277 mV ps) and 11% at ss (831
+   against 937 mV ps), because the resistor ends the lobe early, so the top level would pass less far at
+   59 um. With 20 fF across the resistor the peak fell to 90.7 mV, and with none to 86.2 mV.
+
+Larger capacitor, damping resistor and a speed-up capacitor
+   The unit now has 350 fF / weight (22 pF at word 63) behind 120 ohm / weight, with 50 fF / weight
+   across the resistor (6 ps). The damped current decays in one slope with no undershoot, and the
+   speed-up capacitor passes the edge, so the first lobe keeps its peak and its area: at word 63 94.0 mV
+   and 1,303 mV ps at tt (92.5 mV and 1,277 mV ps before) and 77.8 mV and 937 mV ps at ss (75.7 mV and
+   937 mV ps). The second lobe at word 63 falls from 24.7 to 10.9 mV at tt and from 13.9 to 6.0 mV at ss.
+   Because that lobe is longer and lower, the own residue at the top falls from 19.9 to 10.3 mV at tt,
+   and the other residue from 7.4 to 4.2 mV. At mid levels both residues stay within about 2 mV of the
+   old unit's. The energy of each word about doubles, because the larger capacitor is charged further
+   each transition. The level deck's figures are in the report of the level deck below.
+
+Residue limit of a series-capacitor driver
+   The second lobe carries the same area as the first, because the coil current returns to zero. At word
+   63 the first lobe holds 1,280 mV ps and ends 26 ps after its peak, about when the other group starts to
+   listen. Keeping the other residue below 2 mV (6.5 mV on the lane's own coil at the 43 um share) until the
+   next rise, and the own residue below 2 mV after it, would spread the remaining area over more than 400 ps,
+   a decay time that asks for several times the present capacitor and its energy. The top levels therefore
+   meet the residue share of the hold rules only with a larger hysteresis, and the level deck reports both
+   residues at every level.
+
+
 Comparator
 ----------
 
@@ -138,6 +203,129 @@ Hysteresis carried by the push (third attempt, not kept)
    lobe of about 85 mV. With the ss figures, two and a half trim steps plus 7 sigma of noise already come to
    23.4 mV before any crosstalk, so the plan's 18 mV holds only at tt. The figures are from
    ``benches/rx_cmp_bench.py`` and a copy of ``benches/offset.py`` run by hand on the copy.
+
+Figures marked quick come from the functions of ``benches/rx_cmp_bench.py`` (trip points by 0.04 mV/ps ramps
+with the window open, the ``.noise`` deck, the sensitivity search in the clocked window and the decision run)
+called by hand on the schematic's netlist or a variant of it, nominal devices. Figures marked op read vdssat
+against Vds of every device after a power-up transient, as the offset bench's operating-point check does.
+Offset figures come from ``signoff sim signoff/slice.toml offset --corner C`` on the final cell.
+
+Tails in triode at the slow corner
+   Every comparator tail was set by one reference diode of 4 fins at 40 uA (10 uA a fin), whose Vdsat is
+   186 mV at ss (0.665 V, 100 C). Reading vdssat of each device against its Vds after a power-up transient
+   (op, ss) gave the input tail -95 mV (its 48-fin steering switch took 64 mV more), the second-stage tail
+   -57, the third -45, the converter tail -74, the latch tail -20, the push sources -138 and the bias
+   mirror -10 mV. The input tail carried 0.40 mA at ss against 0.52 mA at tt, so the trim step rose from
+   3.02 to 3.92 mV (quick, tt and ss).
+
+   Scaling every tail by four at the same reference current only raised the currents (input tail 0.64 to
+   0.78 mA) and pulled the first-stage outputs down, so every tail stayed in triode. The reference now
+   runs at 2.5 uA a fin (16 fins, Vdsat 117 mV at ss), every mirror is sized to the tt currents that the
+   cell had before, the steering switch is 144 fins (20 mV), and vcm sits at 0.77 vdd instead of 0.64.
+   With 16 reference fins the beta multiplier went into weak inversion at 30 uA and its rvt start-up sense
+   device could not turn the kick off (the reference ran at 108 uA), so the reference resistor is 2.0 kohm
+   and the sense device a 4-fin lvt. The second stage has 48-fin pairs with 1.3 kohm loads, which lifts
+   the third stage, and the latch is 48 fins on a 116-fin tail. The tail currents are now 0.53 mA (input),
+   0.24, 0.25 and 0.29 mA at both tt and ss.
+
+   Tried and not kept, each from op and quick at ss:
+
+   - A 76-fin input pair with vcm at 0.70 vdd: the first-stage gain fell from 0.93 to 0.64 and the
+     trip centre at code 16 moved to -15 mV, because the pair then sat in triode on its low side.
+   - Lower loads after the second stage (1 kohm and 800 ohm) with wider converter pairs, to lift the
+     converter tail: the converter's output no longer swung far enough to switch the state inverters, the
+     trip centre moved by -6 to -24 mV and the hysteresis fell to 5.5 mV.
+   - Push sources saturated by a 32-fin pbias diode with 14- and 10-fin push switches: every variant lost
+     3 to 5 mV of hysteresis and its noise deck gain fell from 0.87 to 0.62, so sigma_n rose to 1.9 mV.
+
+   The converter's tail is now a 600 ohm resistor, since its pair sits about 0.1 V above ground at ss and
+   it only has to switch fully (static figures unchanged against the device, quick at ss).
+
+Hold margin
+   With the new bias the hysteresis is set by the latch size. Over latch pairs of 36 to 56 fins (quick,
+   ss) the hysteresis went 12.2, 15.9 (44 fins), 15.95 (48 fins on a 116-fin tail), 18.1 (48 fins on
+   128), 20.4 (52) and 22.7 mV (56), and the smallest 27 ps lobe that trips went 29.5, 50.1, 50.1, 56.7,
+   63.9 and 72.3 mV. The first lobe at 43 um, level 15, is 75.6 mV at ss, so the 48-fin latch on a
+   116-fin tail was kept: it leaves that lobe 25 mV above the trip amplitude. The 48-fin second-stage
+   pairs slow the first stage and cost about a third more trip amplitude for the same hysteresis, which
+   is the price of their tail's headroom (with the old second stage a 48-fin latch gave 15.6 mV for
+   37.7 mV).
+
+   The latch finally has 52-fin pairs on a 108-fin tail (0.27 mA): against 48 fins on 116 it gives the
+   same hysteresis (16.1 against 16.1 mV) and trip amplitude (50.7 against 50.6 mV at 27 ps) with 64
+   instead of 49 mV of headroom in its tail (quick and op, ss).
+
+Push sources in triode
+   The two pmos push sources sat 0.1 V below vdd at every corner (-138 mV of headroom at ss), because the
+   first-stage outputs sit near 0.43 V. Saturating them took larger push switches, which cost hysteresis
+   and noise (above). Both sources and their pbias mirror are replaced by one 640 ohm resistor from vdd to
+   the shared push node, which is what the triode sources were: the hysteresis, noise and 27 ps trip
+   amplitude moved by less than 0.5 mV (quick, tt and ss). The push current now follows vdd less the
+   first-stage level, as it did before, and the static hysteresis stays within 15.7 to 16.1 mV over the
+   corners (quick).
+
+Trim step against its range
+   With the tails saturated the input pair's current no longer follows vcm - Vgs, and the trim step
+   follows temperature instead (the reference and every tail are set in weak inversion): with trim
+   stacks scaled by four the step was 3.21, 2.38 and 2.15 mV at ss, tt and ff (quick), and the ff range of
+   +-33 mV could not hold the offset bench's seeds (23 mV before trim at ff plus 15 mV of hysteresis).
+   The stacks are now 6 over 5 fins per unit, which gives 3.88, 2.90 and 2.61 mV (quick) and +-40 mV at
+   ff. Stacks of 6 over 6 gave 4.15 mV at ss, too close to the 4.2 mV limit once the offset bench's
+   mission step (about 5 to 10% above the ramp step) is taken.
+
+Offset bench: two-pass trim, noise and hold margins
+   The offset bench now trims as the logic does: the trim scan with track held high (Trim step), then the
+   same scan with track and the samplers clocked as in mission mode, each code held for two windows and
+   read in the middle of a closed window (Retrim step). The residual, the hysteresis and the hold margins
+   are taken at the second pass's code. It also reads sigma_n from the characterisation's noise deck on
+   the nominal cell and prints hold_sigma and hold_check_sigma of the worst seed, and checks the
+   headroom of every tail and bias device after a power-up transient with track held high and then low.
+   With the old cell the second pass alone changed the worst seed at ss from seed 22 (+4.26 mV residual,
+   7.63 mV hysteresis) to seed 24, whose second-pass code 20 left 1.76 mV of hysteresis with both trips
+   below 0 V (-1.62/-5.14 mV): hold_sigma -0.86 and hold_check_sigma -5.38 (offset bench, ss, old cell).
+   The bench takes its code as the floor of the midpoint of the two trip codes, where the logic rounds a
+   half code to the even one, so about half the seeds whose trip codes add to an odd number are trimmed
+   one code low here (for example seed 9 at ss: codes 11 and 20, code 15, residual -4.57 mV). The bench now rounds a
+   half code to the even one, as the logic does.
+
+Results
+   Final cell, nominal devices (quick) and over the offset bench's 30 seeds (offset bench, wire scale 1.0;
+   the doubled-wire twin in brackets where it differs).
+
+   ============================  ==============  ==============  ==============
+   Figure                        tt              ss              ff
+   ============================  ==============  ==============  ==============
+   Static hysteresis (mV)        15.44           16.13           15.15
+   Trim step, ramps (mV)         2.90            3.88            2.61
+   Trim range (mV)               +-44.9          +-60.2          +-40.4
+   sigma_n (mV)                  1.406           1.676           1.261
+   27 ps trip amplitude (mV)     41.9            50.7            34.1
+   Decision (ps after peak)      0.0             0.0             0.0
+   hysteresis_mv, worst seed     9.11 (9.22)     11.58 (11.72)   9.14 (9.19)
+   residual_mv                   6.08 (5.84)     6.67 (6.70)     7.36 (7.08)
+   mission_step_mv               2.72 (2.64)     3.98 (4.11)     2.61 (2.58)
+   hold_sigma                    6.48 (6.43)     6.04 (6.22)     5.85 (4.99)
+   hold_check_sigma              2.61 (2.66)     1.28 (1.27)     1.72 (0.87)
+   tail_headroom_mv              133.5           53.4 (53.1)     175.2
+   cpu_minutes                   13.9            10.6            17.7
+   ============================  ==============  ==============  ==============
+
+   The old cell with the same offset bench at ss gave hold_sigma -0.86 (1.38), hold_check_sigma -5.38,
+   hysteresis_mv 1.76, residual_mv 6.68, sigma_n 1.893 mV and tail_headroom_mv -138.4. Its quick figures
+   were 12.85, 11.43 and 13.77 mV of hysteresis (tt, ss, ff), a step of 3.02 and 3.92 mV (tt, ss) and a
+   27 ps trip amplitude of 38.3 mV at ss.
+
+   The mission rule with both residues at zero asks a hold of 7.03 + s.Vp / sigma_n, about 8.4 (tt),
+   8.2 (ss) and 8.6 sigma (ff), so it is not met at any corner. Over the seeds the mission-mode
+   hysteresis spreads from 9 to 32 mV against 15 to 16 mV nominal, so the worst seed, not the nominal
+   cell, sets the margin. At ss, level 15 and 43 um the first lobe is 75.6 mV, which leaves 25 mV over the
+   27 ps trip amplitude, less the residual and 7 sigma_n (about 18 mV).
+
+   ``benches/rx_cmp_bench.py --corner ss --quick --seeds 0 --jobs 1`` on the final cell printed a
+   hysteresis of 16.26 mV, sigma_n 1.676 mV, a trip amplitude of 96.2 mV at 15 ps and 51.2 mV at 27 ps, a
+   decision 2.0 ps before the 27 ps lobe's peak, a supply current of 1.54 mA and a blanking of 74 ps. Its
+   fixed 15 ps, 80 mV window doublets now miss 3 of 4 slots, since 80 mV is below the 15 ps trip amplitude.
+
 
 Receive back-end
 ----------------
@@ -258,6 +446,155 @@ False steps in the sweep
    showed 3 to 5 ps steps that were settling. Each code is now held for three periods and read 450 ps after
    the change.
 
+Interpolator graded at one corner
+   The slices were graded at ss alone, and at tt the deskew bench's nominal run stepped 8.62 ps (8.26 ps at
+   ff) against 4.94 ps at ss. At tt the first quadrant of group A was 54.8 ps and the second 70.2 ps, and
+   inside each quadrant the steps ran from 2.2 ps at the ends to 8.6 ps in the middle. Three causes were
+   separated by nominal runs of the deskew bench at tt, ss and ff (one transient of 32 codes each, about
+   1 CPU minute):
+
+   * The mixer output carried enough third harmonic at tt and ff that a code moved the crossing mostly in
+     the middle of a quadrant, a staircase. A 6 fF capacitor across the mixer output took the tt step from
+     8.62 to 5.51 ps and the ff step from 8.26 to 6.52 ps. Heavier filtering (10 fF) left only about 11 mV
+     at the limiter input at ss, against several millivolts of limiter offset, so the coupling capacitors
+     into the limiter went from 8 to 20 fF and their bias resistors from 10 to 5 kohm, which brought about
+     26 mV at ss.
+   * The quadrature itself moved with the corner. With identical input networks on the four gates, the
+     i-to-q quadrant was 56.4, 64.1 and 52.5 ps at tt, ss and ff. Ideal sine waves in place of clk_quad gave
+     62.4 to 62.8 ps at all three corners and steps of 4.8 to 5.1 ps with the old grading, and ideal sine
+     waves at the polyphase filter's input gave 61.7 to 63.5 ps. The square drive of the filter was the
+     cause: its harmonics reach the four outputs unlike one another, so each output's shape differs and
+     the pairs' crossings move with the corner. The unequal input networks of i and q in clk_pi corrected
+     this at ss only, and were made alike.
+   * The drive's duty error at ss leaves a common-mode second harmonic on both filter inputs. A low-pass
+     with its capacitor across the pair removed the third harmonic (0.12 to 0.06) but not this, which then
+     stood at 0.35 of the fundamental at ss, and group B's third quadrant stepped up to 7.8 ps. The drive
+     filter is now two RC sections with their capacitors to ground (1.5 kohm, 50 fF, 1.5 kohm, 20 fF a
+     side), which leaves 0.01 of second and 0.06 of third harmonic at the filter input at ss. The buffers'
+     feedback resistors went from 22 to 47 kohm to make up the loss.
+
+   The gate bias resistors went from 15 and 30 kohm to 7 kohm, which places the gate high-pass near 4 GHz.
+   The swing at the pair gates then falls less from ff to ss, the pairs compress more nearly alike, and the
+   step profiles of the three corners come closer. The slices were then graded from the measured step
+   profiles of all four sampler clocks at tt, ss and ff together, by the grading that minimises the
+   largest step over the three corners, once and then once more from the graded result.
+
+   ======================================== ========= ========= ========= ==========
+   Nominal run of the deskew bench           tt (ps)   ss (ps)   ff (ps)   note
+   ======================================== ========= ========= ========= ==========
+   Slices graded at ss                       8.62      4.94      8.26      before
+   6 fF across the mixer                     5.51      6.78      6.52
+   10 fF across, 8 fF into the limiter       5.89      6.41      5.52      11 mV at ss
+   6 fF across, 20 fF into the limiter       5.75      5.88      6.35
+   same, alike gate networks                 6.70      6.16      7.53
+   same, drive filter across the pair        5.40      7.25      5.80
+   same, 7 kohm gate bias                    5.68      7.85      6.37
+   same, drive filter to ground              5.71      6.65      6.06
+   first grading at three corners            5.38      5.60      5.52
+   second grading                            5.32      5.30      5.48
+   ======================================== ========= ========= ========= ==========
+
+   Two attempts that failed are kept here. Raising every slice current by half (resistors times 0.67)
+   raised the limiter input by only 15%, since the tails then sit lower. Ideal current sources in place of
+   the slice resistors left the quadrants exactly where they were, so the tail's common-mode response is not
+   what moves them.
+
+   The quadrants still differ by the corner: the i-to-q quadrant is 62.9, 64.6 and 59.9 ps at tt, ss and ff
+   in the graded run, so the largest nominal step stays near 5.3 to 5.5 ps however the slices are graded. A drive
+   that is a sine at every corner (for instance from a duty-corrected divider or a third filter section with
+   more gain after it) would take the steps down to about 5 ps.
+
+Mismatch on the graded interpolator
+   The sign-off deskew bench at ss on these cells (nominal and five mismatch seeds) gave a largest step of
+   6.54 ps (seed 3, ckab) against the 6 ps limit, and a range of 134.26 ps. The nominal run gave 5.31 ps,
+   so mismatch adds 1.2 ps, against 0.66 ps with the slices graded at ss alone (4.95 ps nominal, 5.61 ps
+   over the seeds). The worst seeds fall on the complement outputs. The limiter input at ss is about 26 mV
+   now against about 38 mV before, and the gate swing is smaller, so the same device offsets move the
+   crossings further. This is not yet confirmed by a run. The cells in the tree stay graded at ss alone until the step over the
+   seeds is below 6 ps at every corner, so the graded cells described here are not the ones in the tree.
+
+Dynamic word-clock divider
+   ``clk_div2`` was a true single-phase divider of 1-fin devices whose toggle node floated while ``ck`` was
+   low. It is now a static master-slave flip-flop with transmission gates, a keeper in each latch, local
+   clock phases from two inverters, and the same output chain, with the delay capacitor cut from 1.5 fF to
+   0.8 fF so that ``q`` follows ``ck`` as before. It has 28 FinFETs against 17 (22 more in the lane, which
+   holds two). A deck of the divider chain with the lane's loads (``clk_buf``, both samplers, pin loads on
+   the sampler clocks and ``rx_demux`` on ``ck2`` and ``ck1``), 10 ns from power-up, gives every edge at
+   tt, ss and ff with wire loads doubled:
+
+   ====== ========== ================= ================= ================ =================
+   Corner Wire scale ``ck2`` edges     ``ck1`` edges     ck to ck2 (ps)   ck2 to ck1 (ps)
+   ====== ========== ================= ================= ================ =================
+   tt     1.0        every one         every one         68.0 (67.3)      73.7 (73.0)
+   ss     1.0        every one         every one         96.9 (98.2)      104.2 (105.6)
+   ff     1.0        every one         every one         50.5 (48.7)      55.4 (53.4)
+   tt     2.0        every one         every one         86.8 (82.3)      92.8 (88.1)
+   ss     2.0        every one         every one         124.6 (120.3)    132.5 (128.0)
+   ff     2.0        every one         every one         63.4 (59.0)      68.7 (64.0)
+   ====== ========== ================= ================= ================ =================
+
+   Figures in parentheses are the dynamic divider's in the same deck. Every gap between rising edges after
+   2.5 ns was one period of ``ck2`` (500 ps) and of ``ck1`` (1 ns). A first static version with the old
+   1.5 fF took 98.6 ps from ck to ck2 at tt with wires doubled (16 ps more than the dynamic one), and 0.7
+   and 0.9 fF gave 66.3 and 69.7 ps at tt, so 0.8 fF was kept.
+
+Word clock lost with wire loads doubled
+   The ss lane's doubled-wire twin counted 8 word-clock edges where 16 were due. The divider was not the
+   cause: the dynamic divider counts every edge at ss with wires doubled in the chain deck above, and in
+   the twin's waves ``cka`` itself runs at half rate once ``hold`` is released at 2 ns. From then on the
+   clock comparator toggles twice in every 500 ps (edges 155 ps and 345 ps apart) while its own window
+   (``track_clock``) stalls, so the clock comparator's window misses every other lobe. The 15 um point at
+   ss stopped in the same way with nominal wires. With the static divider the ss twin stopped again, with
+   9 word-clock edges where 16 were due: the clock comparator's rising edges came a median 469 ps apart
+   after 2.5 ns, against 250 ps, and ``ck1`` followed ``cka`` by four. The window is placed by the RC ramp
+   and squarer of ``rx_clock``, which open it 17.2 ps before a clock lobe's peak at ss with nominal wires;
+   this is left open.
+
+Level deck
+----------
+
+The level deck (``benches/levels.py``) runs the driver, the coil row at 43 um and two comparators at each
+level from 1 to 15. The victim D2 and the clock are driven as one enabled unit of the drive word beside one
+disabled unit of the rest, and the other group's D1 and D3 switch together half a UI after D2. The data
+comparator on D2 gets a bench window that is high for half a UI around each expected peak, and the clock
+comparator gets the window of ``rx_clock`` with ``hold`` high, so only its self-timed blanking stands
+against its second lobe. Each comparator is preset high and then low by its trim (code 0 from power-up for
+600 ps, later code 31 for 150 ps, each followed by code 15) with every transmitter idle, then the clock runs
+alone, then data and both neighbours run with it. A level holds when the data comparator follows every first lobe from both states
+with no other output crossing, and the clock comparator does the same up to its pass level plus two.
+
+Level deck results
+   With the old unit, 12 and 13 held at tt (the clock comparator followed its second lobe from the high state
+   at level 14 and from both states at level 15) and 14 and 15 at ss (the data comparator flipped at level
+   13). With the new unit, levels 12 to 15 hold at tt, 13 to 15 at ss and 10 to 14 at ff, from both power-up
+   states, and 11 to 14 at ff_hot_low (levels 9 to 15 run). With the old unit at ff (levels 12 to 15 run) no
+   level held: both comparators followed the second lobe from the high state at 12 and 13, and the clock
+   comparator from both states at 14 and 15. The clock comparator first follows at levels 11 (tt), 13 (ss) and
+   10 (ff). At ff level 15 the data comparator follows the second lobe from both states (so does the clock
+   comparator, which is above its pass level plus two there): the own residue is 17.8 mV against a hysteresis
+   of about 13.8 mV, so the top level at ff is open. Each corner took 12.3 (ss), 12.9 (tt) and 15.5 (ff) CPU
+   minutes with six clock UI before the data. With four the tt verdicts were the same and the run took 14.7
+   CPU minutes on a machine busy on about 7 of its 8 cores, so the deck is still above about 10 CPU minutes a
+   corner. The old unit took 10.4 (tt) and 10.6 (ss) CPU minutes.
+
+Energy at 15 um
+   At tt and 15 um the logic trains level 3 with clock level 4 on the model. The driver deck gives 0.178
+   against 0.105 pJ/bit at word 3 and 0.223 against 0.126 pJ/bit at word 4, and the lane at that point,
+   run by hand with the new unit, gives 0.390 pJ/bit (0.331 pJ/bit with the old unit in CI) with no error
+   in 128 bits.
+
+Clock span cut before its last lobe
+   The deck judges the clock comparator from its preset to just before the data segment. When a slow
+   decision was allowed up to 85 ps after the peak instead of 60 ps, the fixed end of that span dropped the
+   last clock lobe from the judgement, its crossing counted as an extra trip, and the clock comparator
+   flipped at every level from 12 up at tt on every candidate unit. The span now ends after the last clock
+   lobe's own bound, and a test checks that a missed last clock lobe is found.
+
+Output bounce at the edge of sensitivity
+   Near the smallest level that trips (levels 9 to 11 at tt) the comparator's output pulses for 4 to 9 ps
+   and falls back, or pulses and then holds. Each pulse is an extra edge into the clock path or the
+   samplers, so the deck counts it as a flip, and the lowest level holding is the first level without one.
+
 Lane
 ----
 
@@ -352,6 +689,119 @@ Offset bench stalls and its search by count
    the CI run of f1f5d32 the residual moved by at most 0.03 mV and every seed still counts, and the planted
    trim-sign fault now costs 9 to 11 CPU minutes a corner instead of about 22, with 0, 0 and 1 seeds held
    at tt, ss and ff.
+
+Aggressors timed by a fixed serialiser delay
+   The neighbours' drivers were fed from full-rate bench sources placed a fixed 150 ps after the phase
+   edges, so their lobes did not fall half a UI from the victim's (48.5 ps instead of 62.5 ps at tt). The
+   lane now measures, at the corner and the trained level, the delay of the victim's own ``tx_ser4`` and
+   ``tx_drv`` predriver against that of a bench source feeding a neighbour's predriver, by direction, in a
+   short deck of about 200 FinFETs (0.12 to 0.15 CPU minutes). Each neighbour's source edge then leads by
+   that skew: 161.9 ps (rise) and 160.6 ps (fall) at ss, 155.1 and 153.1 ps at tt, 151.3 and 149.0 ps at ff,
+   173.8 and 172.5 ps at ss with wire loads doubled. The lane prints where each
+   neighbour's own lobes peak after the victim's: 64.8 to 65.5 ps at ss and 62.7 to 63.1 ps at ff
+   (D1, D3 and D4), against 62.5 ps.
+
+Clock coil with one neighbour
+   D4 was silent, so the clock comparator's window saw only half of its crosstalk. The two-neighbour point
+   now drives D1, D3 and D4, which adds one neighbour driver (20 FinFETs).
+
+Group A neighbours in the victim's deaf half
+   Every neighbour was shifted by half a UI, so at the eight-neighbour point D0, D5 and D7 (even positions,
+   group A) launched in the victim's deaf half. Each coil now takes its group from its position in the row,
+   at every point.
+
+Worst offset seed on the victim
+   No lane run carried mismatch. At ss the victim's ``rx_bias``, ``rx_cmp`` and both samplers now carry
+   seed 22 of the offset bench (the CI run of 63d9fcc at ss left it the least distance from 0 V to its
+   nearer trip point, +11.89 and -3.37 mV). The seeded cells are drawn in the offset bench's order, and a
+   print of ``delvtrand`` on three devices gave the same values in both decks. The model that trains the
+   logic carries no mismatch, so the victim's trim comes from the logic's first-pass search (``track`` held
+   high) on its own transistors: up-trip code 12, down-trip code 16, trim 14, where the model gave 16.
+
+Clock comparator from one power-up state only
+   The clock comparator powered up low in every run. At tt its latch now has one more device that pulls
+   ``pre_n`` low until 0.35 ns, and the clock transmitter idles until 0.5 ns, so the comparator starts high
+   and the first clock lobe meets it from the other state. The lane prints the state that it starts from.
+
+Window margin at the latch's zero crossing
+   ``track_margin_ps`` timed a decision where the latch's differential voltage crossed zero, which a late
+   decision passes long before it has regenerated. A decision is now timed where the latch has reached half
+   of its settled swing, and a crossing that turns back before that is no decision. The lane also holds the
+   rise of ``track`` against the other group's lobe: a lobe of a neighbour of the other group, taken at that
+   neighbour's own receive coil, has died once it is below 10% of its peak, and the margin is the time from
+   there to the next rise of ``track``. The input pair is steered off while ``track`` is low, so only the part
+   of that lobe still alive at the input when ``track`` rises can reach the front end. ``track_margin_ps`` is
+   the smaller of the two at the trained code. The deck runs the trained code only, so the margin over two
+   codes either side (``track_margin_codes_ps``) is estimated by moving both edges along the corner's
+   clock-path table.
+
+Lane at 43 um after these changes
+   ``signoff sim signoff/slice.toml lane --corner C -j 1 --at distance_um=43 --at neighbours=2 --at rate_gbps=8
+   --at wire_scale=W``, run from a copy of the tree with this static divider and the comparator and driver before their
+   changes below, schematic netlists:
+
+   ========================= ======== ====== ========= =========== ================= =============== ===========
+   Point                     Errors   Bits   Window    Track       Track, two codes  Phase error     CPU
+                                             (ps)      margin (ps) either side (ps)  (ps)            minutes
+   ========================= ======== ====== ========= =========== ================= =============== ===========
+   ss, seed 22               25       128    35.79     -12.34      -21.2             -26.77          15.75
+   tt, clock preset high     51       128    94.04     none        none              -3.05           17.89
+   tt, no preset (by hand)   0        128    112.51    21.58       15.58             -12.52          19.49
+   ff                        0        128    113.94    8.94        0.91              -7.61           19.79
+   ss, wires doubled         none     none   none      none        none              none            15.64
+   ========================= ======== ====== ========= =========== ================= =============== ===========
+
+   Run again with the changed ``tx_drv_unit`` and characterisation, and the comparator before its change:
+
+   ========================= ======== ====== ========= =========== ================= =============== ===========
+   Point                     Errors   Bits   Window    Track       Track, two codes  Phase error     CPU
+                                             (ps)      margin (ps) either side (ps)  (ps)            minutes
+   ========================= ======== ====== ========= =========== ================= =============== ===========
+   ss, seed 22, code 14      26       128    55.29     -22.97      -31.38            42.78           21.98
+   tt, preset high, code 26  0        128    110.99    11.01       -3.41             -0.75           24.23
+   ========================= ======== ====== ========= =========== ================= =============== ===========
+
+   At ss the victim flipped at rest 17 times, and the fall margin was 4.02 ps. At tt the clock comparator
+   started high and locked to the first lobes with the changed driver.
+
+   The first ss run printed ``track_margin_ps = -55.23`` with a first version of the margin that still counted
+   the latch's flips at rest as decisions; the same wave measured with the final code gives a fall of
+   12.93 ps after the latest decision and a rise 12.34 ps before the other group's lobe has died. The tt
+   run without the preset is a hand copy of the bench with the preset moved off every corner. The ss twin
+   stopped with 9 word-clock edges where 16 were due (see below).
+
+Rest flips in the deaf half at ss
+   With seed 22 (trim 14) the victim's latch flipped to 0 at rest 22 times in 128 bits, every time while
+   ``track`` was fully low (0.01 V), 12 to 20 ps before it rose again and on the flank of a neighbour's
+   lobe. Its nearer trip point is 3.4 mV from 0 V, and the window's rejection of the other group's lobe
+   (D1 and D3 both switching bring up to 0.6 of a 78 mV lobe) does not keep the state there. This is the
+   comparator's hold margin of the review, now shown on transistors; the lane prints these flips as
+   ``rest_flips``.
+
+Clock comparator locked one lobe late
+   Preset high at tt, the clock comparator let each first lobe pass and tripped on its second lobe: every
+   output edge came 53 to 62 ps after a first lobe, in the opposite direction to it. The forwarded clock,
+   both sampling phases and both windows then sat half a lobe late, every data lobe fell in the deaf half
+   (``track`` rose 97 ps before a lobe peak at least), and the lane made 51 errors in 128 bits. Powered up
+   low, the same point made none. This is the second-lobe fault of the clock comparator that the review
+   predicted from one power-up state.
+
+Track margin short at ff and ss
+   At ff the window closes 8.94 ps after the latest regenerated decision and opens 19.99 ps after the other
+   group's lobe has died (at 10% of its peak, 5.8 ps after that peak at ff against 19.6 ps at ss). Both
+   margins grow as the window moves later against the lobes, up to the point where it opens after the
+   start of the lane's own lobe. ``clk_window`` also serves the clock comparator's own window, which at ss
+   opens only 17.2 ps ahead of a clock lobe's peak, so a fixed delay belongs on the data window's instance
+   in ``rx_clock`` (``delay_units``), not in the cell. In a deck of ``clk_window`` alone with 16 fF on each
+   output, 8 units delay both edges by about 12 ps at ff and 15 ps at tt. The ff lane's own deck, rerun by
+   hand with 8 units on the data window and the same codes, made 0 errors in 128 bits with a fall margin
+   of 16.57 ps and a rise margin of 34.17 ps, the window opening 12.5 ps ahead of a lobe peak: the delay
+   capacitor moves the rise of ``track`` about twice as far as its fall, because the pull-down of the
+   XOR stage is weaker than its pull-up. The whole lane at ff with that change stopped in training, whose
+   data step timed out on the model (cause timeout after 2,343 word clocks), so it was not kept. At ss
+   the window sits about 28 ps early against the lobes (it opens 48.4 ps ahead of a lobe's peak at the
+   median) and the victim flips at rest, so no delay alone mends that point.
+
 
 Logic
 -----
@@ -513,3 +963,48 @@ Inverted lock at 15 um on the lowest trained level
    logic's level 4 made no error. The model is therefore optimistic about the second lobe at the lowest
    levels at 15 um, and the lane counts the inverted bits as errors because the logic's polarity bit was
    set on the model, where no lane read inverted. Not mended yet.
+
+Link budget and error-rate model
+--------------------------------
+
+Analytic second lobe far shorter than the driver's
+   The link model drew each doublet as a triangle and an exponential second lobe whose time constant came
+   from the second-lobe ratio, about 27 ps at level 15 and 43 um. The driver runs of the characterisation
+   show a second lobe that stands near its depth for 60 to 90 ps (at tt, level 15, 43 um it is -20.9, -24.6,
+   -22.1 and -15.9 mV at 45, 60, 75 and 90 ps after the first lobe's peak), so the model put almost nothing of
+   the lane's own second lobe into the next listening half. The characterisation now keeps both edges' received
+   voltage from 40 ps before to 185 ps after each first lobe's peak, at every level and distance, and the model
+   takes the weaker edge for the lane's own lobe and the larger magnitude of the two for every residue.
+
+Listening half lost at the fold of the window
+   The budget's sweep of every code stopped with an empty listening half at tt, group B, code 5. The two edges
+   of the clock comparator placed the fall of `track` at +62.1 and -59.9 ps about the lobe's peak, because
+   each fall was folded into its own half UI on either side of +-62.5 ps, and the latest rise then came after
+   the earliest fall. Every edge's fall is now kept in the same UI as the first edge's, which gives +62.1 and
+   +65.1 ps there.
+
+Eye centre taken from the sampler alone
+   The first budget took the code whose sampling edge lay furthest inside the D2 lane's eye. At tt, level 10,
+   43 um that is code 26, while codes 4 to 20 leave group B's lobe outside its window and two codes either side
+   of a centre taken on one group can land there (r_own of 56 mV at code 4). The centre is now the middle of the
+   longest run of codes at which a lane of each group (D2 and D1) keeps its sampling edge inside the eye and its
+   decision before the fall of `track`, as the training centres them.
+
+Residual offset taken from the plan
+   The link budget took X as the plan's 8 mV. It now reads the offset bench's worst trimmed residual over its
+   points at the corner (the doubled-wire twin included) from a signoff sim folder, and says on each line where
+   Xres came from. The offset bench run at tt, ss and ff (``signoff sim signoff/slice.toml offset --corner C``,
+   schematic) gave 4.46 and 4.50 mV (tt, nominal and doubled wires), 6.79 and 7.04 mV (ss) and 4.23 and 4.83 mV
+   (ff), about 4 to 5 CPU minutes a point.
+
+No level meets either hold rule
+   With the doublets, the coil matrix and the window at the centre code, the budget of a characterisation
+   run by hand at tt, ss and ff on the cells before the comparator and driver changes (schematic) gives no level that both trips with 7.03 sigma_n and meets
+   the mission rule, at any distance or corner. At 43 um the lowest level that trips is 14 (tt), 15 (ss) and
+   11 (ff), where the mission rule asks 36.2, 42.1 and 27.1 mV against Vhys of 12.85, 11.43 and 13.77 mV.
+   Even level 1 asks 16.3, 22.1 and 16.8 mV, because \|Xres\| + 7.03 sigma_n alone is 14.7, 20.3 and 13.6 mV.
+   The residues grow fastest at the top levels: at tt, 43 um, r_own is 0.8 mV at level 12, 9.7 mV at level 14
+   and 20.3 mV at level 15 (the own second lobe of -20.9 to -24.9 mV at 45 to 60 ps after its peak still stands
+   when ``track`` next rises), and r_other is 4.0, 6.3 and 8.5 mV. At ff the window sits earlier at the top
+   levels and r_other reaches 20 to 24 mV from level 13. Both Vhys and the top levels' second lobe must change,
+   as the plan says; the budget only shows by how much.

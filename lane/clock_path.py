@@ -180,18 +180,25 @@ def choose_code(delay_by_code, target, ui=UI):
     return code, errors[code]
 
 
-def characterise(header, netlist, folder, vdd, pins, codes=CODES):
-    """Measured delays at the given codes, from one transient of the clock path."""
-    text, _ = deck(header, netlist, codes, pins)
+MAX_STEP = 2e-12
+RETRY_STEP = 1e-12
+
+
+def run_clock(make, folder):
+    """Run the deck that make(max_step) writes, and once more with a 1 ps step if the time step got too small."""
     try:
-        ngspice.run(text, folder, "clock", part="clock")
+        return ngspice.run(make(MAX_STEP), folder, "clock", part="clock")
     except ngspice.SimulationError as error:
         # Rerun once with a 1 ps step, which the kit's devices sometimes need at the fast corner
         if "timestep too small" not in str(error).lower():
             raise
         print("clock_path: time step too small, rerun with a 1 ps step", flush=True)
-        text, _ = deck(header, netlist, codes, pins, max_step=1e-12)
-        ngspice.run(text, folder, "clock", part="clock")
+        return ngspice.run(make(RETRY_STEP), folder, "clock", part="clock")
+
+
+def characterise(header, netlist, folder, vdd, pins, codes=CODES):
+    """Measured delays at the given codes, from one transient of the clock path."""
+    run_clock(lambda max_step: deck(header, netlist, codes, pins, max_step=max_step)[0], folder)
     table = measure.read_table(Path(folder) / "clock.txt", ["v(clock)", "v(cka)", "v(ckab)"])
     return delays(table, codes, vdd)
 
@@ -257,18 +264,7 @@ def sweep_deck(header, netlist, codes, pins, spice=None, max_step=2e-12):
 
 def sweep_codes(header, netlist, folder, vdd, pins, codes=tuple(range(29)), spice=None):
     """Delays at every code to both groups' sampler clocks, and the rise and fall of both windows."""
-    def attempt(max_step):
-        text, _ = sweep_deck(header, netlist, list(codes), pins, spice, max_step)
-        ngspice.run(text, folder, "clock", part="clock")
-
-    try:
-        attempt(2e-12)
-    except ngspice.SimulationError as error:
-        # Rerun once with a 1 ps step, which the kit's devices sometimes need at the fast corner
-        if "timestep too small" not in str(error).lower():
-            raise
-        print("clock_path: time step too small, rerun with a 1 ps step", flush=True)
-        attempt(1e-12)
+    run_clock(lambda max_step: sweep_deck(header, netlist, list(codes), pins, spice, max_step)[0], folder)
     names = ["v(clock)", "v(cka)", "v(ckab)", "v(ckb)", "v(ckbb)", "v(track_a)", "v(track_b)"]
     table = measure.read_table(Path(folder) / "clock.txt", names)
     if table["time"][-1] < SETTLE + len(codes) * SWEEP_PERIODS * PERIOD - 1e-12:
@@ -287,18 +283,8 @@ def sweep_codes(header, netlist, folder, vdd, pins, codes=tuple(range(29)), spic
 def characterise_groups(header, netlist, folder, vdd, pins, codes=CODES, spice=None):
     """Delays at the given codes to both groups' sampler clocks, and the rise and fall of both windows, from one
     transient of the clock path with both groups' buffers, dividers and samplers."""
-    def attempt(max_step):
-        text, _ = deck(header, netlist, codes, pins, max_step=max_step, group_b=True, spice=spice)
-        ngspice.run(text, folder, "clock", part="clock")
-
-    try:
-        attempt(2e-12)
-    except ngspice.SimulationError as error:
-        # Rerun once with a 1 ps step, which the kit's devices sometimes need at the fast corner
-        if "timestep too small" not in str(error).lower():
-            raise
-        print("clock_path: time step too small, rerun with a 1 ps step", flush=True)
-        attempt(1e-12)
+    run_clock(lambda max_step: deck(header, netlist, codes, pins, max_step=max_step, group_b=True, spice=spice)[0],
+              folder)
     names = ["v(clock)", "v(cka)", "v(ckab)", "v(ckb)", "v(ckbb)", "v(track_a)", "v(track_b)"]
     table = measure.read_table(Path(folder) / "clock.txt", names)
     result = {"a": delays(table, codes, vdd), "b": delays(table, codes, vdd, pins=("v(ckb)", "v(ckbb)"))}

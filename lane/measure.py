@@ -121,15 +121,58 @@ def energy_per_bit(time, currents, vdd, start, stop, rate):
     return float(np.trapezoid(total, grid) / (stop - start) * vdd / rate)
 
 
-def track_margin(time, decision, track, level, start):
+def regenerated(time, decision, share, start):
+    """Times after start at which a latch, having crossed zero, has regenerated to share of its settled swing.
+
+    The settled swing is the median of |decision| at the samples after start, because a latch spends most of
+    its time at rest. A crossing that turns back before it regenerates is no decision and is skipped, and so
+    is the first arrival when the latch is not at rest at start.
+    """
+    if not 0 < share < 1:
+        raise MeasureError(f"regeneration share {share!r} must lie between 0 and 1")
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the latch has fewer than two samples after {start:g}")
+    swing = float(np.median(np.abs(decision[inside])))
+    if not swing > 0:
+        raise MeasureError("the latch shows no swing")
+    level = share * swing
+    arrivals = [(float(moment), 1) for moment in crossings(time, decision, level, rising=True)]
+    arrivals += [(float(moment), -1) for moment in crossings(time, decision, -level, rising=False)]
+    zeros = crossings(time, decision, 0.0)
+    at_start = float(np.interp(start, time, decision))
+    moments, state = [], (1 if at_start > 0 else -1) if abs(at_start) >= level else None
+    for moment, sign in sorted(arrivals):
+        # Count an arrival only where the state changes, after a zero crossing inside the window of interest
+        if sign == state:
+            continue
+        before = zeros[zeros < moment]
+        if state is not None and len(before) and before[-1] >= start:
+            moments.append(moment)
+        state = sign
+    return np.array(moments)
+
+
+def near_lobes(moments, peaks, before, after):
+    """Split times into those that lie from before ahead of a lobe peak to after behind it, and the rest."""
+    peaks = np.asarray(peaks)
+    near = np.array([bool(np.any((peaks >= moment - after) & (peaks <= moment + before))) for moment in moments], dtype=bool)
+    moments = np.asarray(moments)
+    return moments[near] if len(moments) else moments, moments[~near] if len(moments) else moments
+
+
+def track_margin(time, decision, track, level, start, share=0.5, lobes=None, before=20e-12, after=62.5e-12):
     """Smallest time from a comparator decision to the fall of the track window it was taken in, and its time.
 
-    A decision is a zero crossing of the latch's differential voltage after start. Its window opens at the last
-    rise of track before it and closes at the first fall after that rise, so a decision taken after the window
-    closed gives a negative margin.
+    A decision is timed where the latch's differential voltage has regenerated to share of its settled swing
+    after a zero crossing, not at the crossing itself. Its window opens at the last rise of track before it and
+    closes at the first fall after that rise, so a decision that regenerates after the window closed gives a
+    negative margin. With lobes (peak times of the comparator's own input), only decisions from before ahead of
+    a peak to after behind it count, so that a flip at rest is left to the error count.
     """
-    decisions = crossings(time, decision, 0.0)
-    decisions = decisions[decisions >= start]
+    decisions = regenerated(time, decision, share, start)
+    if lobes is not None:
+        decisions, _ = near_lobes(decisions, lobes, before, after)
     if len(decisions) == 0:
         raise MeasureError(f"the comparator takes no decision after {start:g}")
     rises = crossings(time, track, level, rising=True)
@@ -150,6 +193,85 @@ def track_margin(time, decision, track, level, start):
     if worst is None:
         raise MeasureError("no decision falls inside a track window")
     return worst
+
+
+def own_lobes(time, signal, start, ui, share=0.7):
+    """Peaks of a coil's own first lobes: above share of its largest excursion after start, and within a
+    quarter UI of their circular mean phase, so that a neighbour's crosstalk half a UI away is left out."""
+    peaks = lobe_peaks(time, signal, share * float(np.max(np.abs(signal[time >= start]))), start)
+    angles = 2 * np.pi * np.mod(peaks, ui) / ui
+    mean = math.atan2(float(np.sum(np.sin(angles))), float(np.sum(np.cos(angles))))
+    distance = np.abs((angles - mean + np.pi) % (2 * np.pi) - np.pi) * ui / (2 * np.pi)
+    return peaks[distance <= ui / 4]
+
+
+def lobe_end(time, signal, peak, share=0.1):
+    """First time after a lobe's peak at which the lobe has fallen to share of its peak value."""
+    index = int(np.searchsorted(time, peak))
+    if index >= len(time):
+        raise MeasureError(f"the lobe at {peak:g} is at the end of the run")
+    height = float(np.interp(peak, time, signal))
+    after = np.nonzero(signal[index:] * np.sign(height) <= share * abs(height))[0]
+    if len(after) == 0:
+        raise MeasureError(f"the lobe at {peak:g} does not die before the end of the run")
+    stop = index + int(after[0])
+    if stop == 0:
+        return float(time[0])
+    t0, t1, v0, v1 = time[stop - 1], time[stop], signal[stop - 1], signal[stop]
+    target = share * height
+    return float(t0 + (target - v0) * (t1 - t0) / (v1 - v0)) if v1 != v0 else float(t1)
+
+
+def rise_margin(time, lobes, track, level):
+    """Smallest time from the death of another group's lobe to the rise of track that follows it.
+
+    lobes pairs each lobe's peak with the time it has died. The window that follows a lobe is the first rise of
+    track after the last fall before the peak, so a window that opens while the lobe is still alive, or one that
+    was open at the peak, gives a negative margin. Returns the margin and the peak it belongs to.
+    """
+    rises = crossings(time, track, level, rising=True)
+    falls = crossings(time, track, level, rising=False)
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasureError("track does not toggle")
+    worst = None
+    for peak, dead in lobes:
+        closed = falls[falls <= peak]
+        if len(closed) == 0:
+            continue
+        opened = rises[rises > closed[-1]]
+        if len(opened) == 0:
+            continue
+        margin = float(opened[0] - dead)
+        if worst is None or margin < worst[0]:
+            worst = (margin, float(peak))
+    if worst is None:
+        raise MeasureError("no lobe of the other group falls after a fall of track")
+    return worst
+
+
+def code_span(edges_ps, code, reach=2, codes_per_ui=28, ui_ps=125.0):
+    """Move of a track edge (ps) at each code within reach of code, against its place at code, from a table of
+    that edge's time at codes 0 to codes_per_ui - 1 (a code of the next UI is one UI later)."""
+    table = [float(value) for value in edges_ps]
+    if len(table) < codes_per_ui or not all(math.isfinite(value) for value in table):
+        raise MeasureError(f"the edge table needs a finite time at each of {codes_per_ui} codes")
+
+    def at(index):
+        turns, inside = divmod(index, codes_per_ui)
+        return table[inside] + turns * ui_ps
+
+    moves = {}
+    for step in range(-reach, reach + 1):
+        move = at(code + step) - at(code)
+        moves[step] = (move + ui_ps / 2) % ui_ps - ui_ps / 2
+    return moves
+
+
+def phase_error(centre, sampling, setup, hold, ui):
+    """Eye centre against the sampling edge, both taken modulo ui, with the sampler's aperture centre
+    (hold - setup) / 2 after its edge; the result lies in [-ui/2, ui/2)."""
+    offset = (hold - setup) / 2
+    return (centre - sampling - offset + ui / 2) % ui - ui / 2
 
 
 def lobe_peaks(time, signal, threshold, start):

@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from contextlib import contextmanager
@@ -13,15 +12,17 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import clock_path, measure, ngspice
+from lane import clock_path, measure, mismatch, ngspice, trim
 from lane.deck_size import count_devices
 from lane.prbs import prbs
 from model import coil, link
 from model.levels import drive_word
 from model.pi_code import decode
+from tools.child import characterise as run_characterise
+from tools.child import cpu_seconds as child_cpu_seconds
+from tools.child import run as run_child
 
 ROW = ["d0", "d1", "d2", "d3", "ck", "d4", "d5", "d6", "d7"]
-GROUP_B = {"d1", "d3", "d4", "d6"}
 VICTIM = "d2"
 SEEDS = {"d0": 0x11, "d1": 0x2B, "d2": 0x01, "d3": 0x4D, "d4": 0x35, "d5": 0x5E, "d6": 0x62, "d7": 0x7A}
 
@@ -32,7 +33,6 @@ TAIL_S = 0.1e-9
 WORDS = 16
 EDGE = 20e-12
 SOURCE_OHMS = 100
-SERIALISER_PS = 150
 TERMINATION_OHMS = 200
 RAMP = 100e-12
 MAX_STEP = 2e-12
@@ -42,7 +42,6 @@ MAX_STEP = 2e-12
 # notes give the study of every printed figure against the default.
 CHARGE_TOLERANCE = 1e-13
 ROOT = Path(__file__).resolve().parent.parent
-CHARACTERISE = ROOT / "model" / "characterise.py"
 TABLE_WRITER = ROOT / "model" / "sv_tables.py"
 LOGIC_BENCH = ROOT / "benches" / "logic.py"
 PACKAGE = ROOT / "rtl" / "slice_pkg.sv"
@@ -57,9 +56,31 @@ PROBES += [f"i(v{name})" for name in ("vdd_tx", "vdd_cktx", "vdd_rx", "vdd_ckrx"
 PROBES += ["v(track_a)", "v(xrxck.track_clock)", "v(xrxck.xtree.i)", "v(xrxck.xtree.q)", "v(hold_data)"]
 PROBES += [f"v({side}_{lane})" for lane in (VICTIM, "ck") for side in ("rxp", "rxn")]
 
-# Latch nodes of rx_cmp whose crossing is the comparator's decision
+# Latch nodes of rx_cmp whose difference is the comparator's decision
 DECISION = ("pre_p", "pre_n")
 PROBES += [f"v({receiver}.xcmp.{node})" for receiver in ("xrx", "xrxck") for node in DECISION]
+
+# A decision is timed where the latch has regenerated to this share of its settled swing
+REGENERATED = 0.5
+
+# An other group's lobe has died once it is below this share of its peak
+LOBE_END = 0.1
+
+# Bits of the serialiser's delay deck: a rise at bit 16 and a fall at bit 24
+SERIAL_BITS = [0] * 16 + [1] * 8 + [0] * 8
+SERIAL_STOP = 4.3e-9
+
+# Worst offset seed on the victim at ss. Seed 14 of the offset bench at ss on this comparator (signoff sim of the
+# offset bench, 30 seeds, two-pass trim) left the least distance from 0 V to its nearer trip point (trips +10.12
+# and -14.81 mV after the retrim).
+OFFSET_SEED = 14
+SEEDED_CORNER = "ss"
+SEEDED_CELLS = ("rx_bias", "rx_cmp", "rx_samp")
+
+# Corner at which the clock comparator is preset to the state opposite the one it powers up in at the others
+PRESET_CORNER = "tt"
+PRESET_S = 0.35e-9
+CLOCK_START_S = 0.5e-9
 
 
 @dataclass
@@ -93,10 +114,19 @@ class Point:
                    rate=float(need("SIGNOFF_RATE_GBPS")) * 1e9, wire_scale=float(need("SIGNOFF_WIRE_SCALE")))
 
 
+def group(lane):
+    """Launch group of a coil by its position in the row: even positions launch on A, odd ones on B."""
+    return "b" if ROW.index(lane) % 2 else "a"
+
+
 def active_coils(neighbours):
-    """Coils driven with data, the victim first, and the coils in the netlist."""
+    """Aggressors driven with data, and the coils in the netlist.
+
+    With two neighbours the victim's and the clock's neighbours are driven, so that the clock coil
+    has both of its own.
+    """
     if neighbours == 2:
-        aggressors = ["d1", "d3"]
+        aggressors = ["d1", "d3", "d4"]
     elif neighbours == 8:
         aggressors = [name for name in ROW if name not in (VICTIM, "ck")]
     else:
@@ -118,12 +148,19 @@ class Codes:
 
 @dataclass
 class Deck:
-    """One transient of the lane, written as an ngspice deck."""
+    """One transient of the lane, written as an ngspice deck.
+
+    skew is the time from a phase edge of the group to the edge of a bench source that puts a neighbour's
+    predriver output where its own serialiser would, by direction ("rise", "fall").
+    """
 
     point: Point
     codes: Codes
     stop: float
     pins: dict
+    skew: dict = field(default_factory=lambda: {"rise": 0.0, "fall": 0.0})
+    seeded: str = ""
+    preset: bool = False
     lines: list = field(default_factory=list)
     nets: list = field(default_factory=list)
 
@@ -154,23 +191,15 @@ class Deck:
         self.lines.append(f"v{name} {name} 0 pwl({text})")
 
     def aggressor(self, lane, bits, level, supply):
-        """A neighbour's driver fed straight from a full-rate bench source, half a UI after the victim's edges."""
-        ui = self.point.ui
-        shift = SERIALISER_PS * 1e-12 + ui / 2
-        points = [(0.0, bits[0])]
-        for index in range(1, len(bits)):
-            if bits[index] != bits[index - 1]:
-                time = shift + index * ui - EDGE / 2
-                points += [(time, bits[index - 1]), (time + EDGE, bits[index])]
-        text = " ".join(f"{time:.4e} {value * self.point.vdd:g}" for time, value in points)
+        """A neighbour's driver fed from a full-rate bench source timed as its own serialiser at the corner."""
+        text = serial_source(bits, self.point.ui, self.point.vdd, self.skew, self.point.ui / 2 if group(lane) == "b" else 0.0)
         source, node = f"src_{lane}", self.net(f"{lane}_serial")
         self.lines.append(f"v{source} {source} 0 pwl({text})")
         self.lines.append(f"rs_{lane} {source} {node} {{{SOURCE_OHMS}*res_scale}}")
         self.lines.append(f"xdrv_{lane} {node} tx_{lane} {supply} 0 tx_neighbour")
 
     def transmitter(self, lane, bits, level, supply):
-        group = "b" if lane in GROUP_B else "a"
-        shift = self.point.ui / 2 if group == "b" else 0.0
+        shift = self.point.ui / 2 if group(lane) == "b" else 0.0
         inputs = []
         for index in range(4):
             source = f"src_{lane}_d{index}"
@@ -184,7 +213,7 @@ class Deck:
         clocks = []
         for angle in (0, 90, 180, 270):
             node = self.net(f"{lane}_ck{angle}")
-            self.lines.append(f"rs_{lane}_ck{angle} ph{group}{angle} {node} {{{SOURCE_OHMS}*res_scale}}")
+            self.lines.append(f"rs_{lane}_ck{angle} ph{group(lane)}{angle} {node} {{{SOURCE_OHMS}*res_scale}}")
             clocks.append(node)
         word = drive_word(level)
         drive = [supply if word >> bit & 1 else "0" for bit in range(6)]
@@ -195,11 +224,19 @@ class Deck:
         aggressors, present = active_coils(point.neighbours)
         codes = self.codes
         level = codes.level
-        self.lines += [f"* Lane at {point.distance} um, {point.neighbours} neighbours, {point.rate / 1e9:g} Gb/s, corner {point.corner}",
-                       f".include {point.header}", f".include {point.netlist}"]
+        self.lines.append(f"* Lane at {point.distance} um, {point.neighbours} neighbours, {point.rate / 1e9:g} Gb/s, corner {point.corner}")
+
+        # Seed option ahead of the header, because ngspice keeps the first one that it reads
+        if self.seeded:
+            self.lines.append(f".options seed={OFFSET_SEED}")
+        self.lines += [f".include {point.header}", f".include {point.netlist}"]
         self.lines += [f".include {ROOT / 'build' / 'spice' / name}.sp" for name in ("tx_drv", "rx_demux", "tx_lane", "rx_lane", "rx_clock")]
         self.lines.append(f".include {coils}")
         self.lines += neighbour_driver((ROOT / "build" / "spice" / "tx_drv.sp").read_text(), drive_word(level))
+        if self.seeded:
+            self.lines.append(self.seeded)
+        if self.preset:
+            self.lines += preset_cells(point.netlist.read_text(), (ROOT / "build" / "spice" / "rx_clock.sp").read_text())
 
         # Supplies, one per share of the energy figure
         for name in ("vdd_tx", "vdd_agg", "vdd_cktx", "vdd_rx", "vdd_ckrx"):
@@ -208,9 +245,9 @@ class Deck:
         # Quarter-rate phases of group A, for the victim and the clock
         self.phases("a")
 
-        # Transmitters: victim, clock and aggressors
+        # Transmitters: victim, clock and aggressors; the clock idles until its comparator is preset
         self.transmitter(VICTIM, bits[VICTIM], level, "vdd_tx")
-        self.transmitter("ck", None, codes.clock_level, "vdd_cktx")
+        self.transmitter("ck", clock_bits(len(bits[VICTIM]), self.point.ui), codes.clock_level, "vdd_cktx")
         for lane in aggressors:
             self.aggressor(lane, bits[lane], level, "vdd_agg")
 
@@ -233,14 +270,21 @@ class Deck:
 
         # Clock receiver with both interpolators and windows, group A's buffers and dividers
         interpolated = [self.net(name) for name in ("pia", "piab", "pib", "pibb", "track_a", "track_b")]
-        self.lines.append(f"xrxck rxp_ck rxn_ck {' '.join(clock_trim)} hold_data hold_clock {' '.join(phase + interpolated)} "
-                          "vdd_ckrx 0 rx_clock")
+        if self.preset:
+            self.lines.append(f"vpreset src_preset 0 pwl(0 0 {RAMP:.1e} {{vdd}} {PRESET_S:.4e} {{vdd}} {PRESET_S + EDGE:.4e} 0)")
+            self.lines.append(f"rpreset src_preset {self.net('preset')} {{{SOURCE_OHMS}*res_scale}}")
+            self.lines.append(f"xrxck preset rxp_ck rxn_ck {' '.join(clock_trim)} hold_data hold_clock "
+                              f"{' '.join(phase + interpolated)} vdd_ckrx 0 rx_clock_preset")
+        else:
+            self.lines.append(f"xrxck rxp_ck rxn_ck {' '.join(clock_trim)} hold_data hold_clock {' '.join(phase + interpolated)} "
+                              "vdd_ckrx 0 rx_clock")
         clocks = [self.net(name) for name in ("cka", "ckab", "ck2a", "ck1a")]
         self.lines.append(f"xgroupa pia piab {' '.join(clocks)} vdd_ckrx 0 clk_group")
 
         # Victim receiver
         outputs = [self.net(f"q{index}") for index in range(8)]
-        self.lines.append(f"xrx rxp_{VICTIM} rxn_{VICTIM} {' '.join(trim)} track_a cka ckab ck2a ck1a {' '.join(outputs)} vdd_rx 0 rx_lane")
+        receiver = "rx_lane_seeded" if self.seeded else "rx_lane"
+        self.lines.append(f"xrx rxp_{VICTIM} rxn_{VICTIM} {' '.join(trim)} track_a cka ckab ck2a ck1a {' '.join(outputs)} vdd_rx 0 {receiver}")
 
         # Loads on neither path as the capacitances measured at this corner: the other group A lanes' sampler
         # clock pins and track pins, group B's buffers, which carry its samplers and dividers, and its track pins
@@ -256,8 +300,69 @@ class Deck:
             self.lines.append(f"cwire_top{index} {net} 0 {{0.15f*wire_scale}}")
 
         self.lines += [f".option chgtol={CHARGE_TOLERANCE:.0e}", f".tran 1p {self.stop:.4e} 0 {max_step:.1e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-                       "run", f"wrdata wave.txt {' '.join(PROBES)}", ".endc", ".end"]
+                       "run", f"wrdata wave.txt {' '.join(PROBES + coil_probes(aggressors))}", ".endc", ".end"]
         return "\n".join(self.lines) + "\n"
+
+
+def coil_probes(lanes):
+    return [f"v({side}_{lane})" for lane in lanes for side in ("rxp", "rxn")]
+
+
+def serial_source(bits, ui, vdd, skew, shift):
+    """PWL text of a full-rate source whose bit k changes skew[direction] after the phase edge that starts bit k,
+    shift + k UI + EDGE / 2 (the middle of that phase edge), crossing mid-swing then."""
+    points = [(0.0, bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            time = shift + index * ui + skew["rise" if bits[index] else "fall"]
+            points += [(time, bits[index - 1]), (time + EDGE, bits[index])]
+    return " ".join(f"{time:.7e} {value * vdd:g}" for time, value in points)
+
+
+def clock_bits(count, ui):
+    """The forwarded clock's 1010 pattern, idle at 0 until CLOCK_START_S so that a preset can settle first."""
+    idle = int(math.ceil(CLOCK_START_S / ui / 4)) * 4
+    return [0] * idle + [(index + 1) % 2 for index in range(max(count - idle, 0))]
+
+
+def subcircuit(text, name):
+    """One .subckt block of a netlist text, continuations joined."""
+    found = re.search(rf"(?ms)^\.subckt {name}\s.*?^\.ends\b[^\n]*", text.replace("\n+", " "))
+    if not found:
+        raise StepError(f"the netlist holds no {name}")
+    return found.group(0)
+
+
+def seeded_cells(netlist_text, lane_text):
+    """The victim's receiver with the offset seed's mismatch on its bias, comparator and samplers.
+
+    The mismatched cells are drawn in the order of the offset bench's deck (bias, comparator, even and odd
+    sampler), which rx_lane instantiates in the same order, so that the seed draws the same shifts.
+    """
+    cells = "\n".join(subcircuit(netlist_text, name) for name in SEEDED_CELLS)
+    text, count = mismatch.with_mismatch(cells, OFFSET_SEED)
+    text = text.split("\n", 1)[1]
+    lane = subcircuit(lane_text, "rx_lane").replace(".subckt rx_lane ", ".subckt rx_lane_seeded ", 1)
+    for name in SEEDED_CELLS:
+        text = re.sub(rf"(?m)^(\.subckt) {name}\b", rf"\1 {name}_seeded", text)
+        lane = re.sub(rf"(?m)^(x\S+ .*) {name}$", rf"\1 {name}_seeded", lane)
+    return f"* Victim receiver with offset seed {OFFSET_SEED}\n{text}\n{lane}", count
+
+
+def preset_cells(netlist_text, clock_text):
+    """rx_clock_preset: the clock receiver whose comparator latch has one more device, which pulls pre_n low
+    while the port preset is high, so that its output powers up high."""
+    comparator = subcircuit(netlist_text, "rx_cmp")
+    head, body = comparator.split("\n", 1)
+    if f" {DECISION[1]} " not in body:
+        raise StepError(f"rx_cmp has no node {DECISION[1]} to preset")
+    comparator = head.replace(".subckt rx_cmp ", ".subckt rx_cmp_preset ", 1) + " preset\n"
+    comparator += f"Npreset {DECISION[1]} preset vss vss nmos_slvt l=20n nfin=4\n" + body
+    receiver = subcircuit(clock_text, "rx_clock").replace(".subckt rx_clock ", ".subckt rx_clock_preset preset ", 1)
+    receiver, found = re.subn(r"(?m)^(xcmp .*) rx_cmp$", r"\1 preset rx_cmp_preset", receiver)
+    if found != 1:
+        raise StepError("rx_clock has no comparator instance to preset")
+    return ["* Clock receiver with a preset on its comparator", comparator, receiver]
 
 
 def neighbour_driver(text, word):
@@ -294,8 +399,74 @@ def coil_netlist(point):
     return path
 
 
-def simulate(point, codes, pins, stop, name, coils, bits):
-    deck = Deck(point, codes, stop, pins).write(bits, coils)
+def serial_deck(point, level):
+    """The victim's serialiser and driver beside a neighbour's driver fed from a bench source, both on SERIAL_BITS.
+
+    The source's edges fall on the phase edges that start each bit, so the difference of the two predriver
+    outputs' crossings is the skew that the lane's aggressors take.
+    """
+    deck = Deck(point, Codes(trim=0, clock_trim=0, level=level, clock_level=level, pi=0), SERIAL_STOP, {})
+    skew = {"rise": 0.0, "fall": 0.0}
+    word = drive_word(level)
+    deck.lines += [f"* Serialiser and neighbour's driver at level {level}, corner {point.corner}", f".include {point.header}",
+                   f".include {point.netlist}", f".include {ROOT / 'build' / 'spice' / 'tx_drv.sp'}"]
+    deck.lines += neighbour_driver((ROOT / "build" / "spice" / "tx_drv.sp").read_text(), word)
+    deck.lines.append(f"vvdd vdd 0 pwl(0 0 {RAMP:.1e} {{vdd}})")
+    deck.phases("a")
+    inputs = []
+    for index in range(4):
+        source = f"src_d{index}"
+        deck.data_source(source, index, SERIAL_BITS, 0.0)
+        inputs.append(deck.net(f"d{index}"))
+        deck.lines.append(f"rs_d{index} {source} d{index} {{{SOURCE_OHMS}*res_scale}}")
+    clocks = []
+    for angle in (0, 90, 180, 270):
+        clocks.append(deck.net(f"ck{angle}"))
+        deck.lines.append(f"rs_ck{angle} pha{angle} ck{angle} {{{SOURCE_OHMS}*res_scale}}")
+    drive = ["vdd" if word >> bit & 1 else "0" for bit in range(6)]
+    deck.lines.append(f"xser {' '.join(inputs + clocks)} {deck.net('serial')} vdd 0 tx_ser4")
+    deck.lines.append(f"xdrv serial {' '.join(drive)} {deck.net('coil')} vdd 0 tx_drv")
+    deck.lines.append(f"vsrc src 0 pwl({serial_source(SERIAL_BITS, point.ui, point.vdd, skew, 0.0)})")
+    deck.lines.append(f"rsrc src {deck.net('bench')} {{{SOURCE_OHMS}*res_scale}}")
+    deck.lines.append(f"xnb bench {deck.net('coil_nb')} vdd 0 tx_neighbour")
+    deck.lines += [f"rload coil 0 {{10*res_scale}}", f"rload_nb coil_nb 0 {{10*res_scale}}"]
+    for index, net in enumerate(deck.nets):
+        deck.lines.append(f"cwire_top{index} {net} 0 {{0.15f*wire_scale}}")
+    deck.lines += [f".tran 1p {SERIAL_STOP:.4e} 0 {MAX_STEP:.1e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+                   "run", "wrdata serial.txt v(xdrv.data) v(xnb.data)", ".endc", ".end"]
+    return "\n".join(deck.lines) + "\n"
+
+
+def serial_skew(table, ui, vdd):
+    """Skew of the bench source by direction, from the serial deck's predriver outputs: the serialiser's
+    crossing less the source's, each taken at the first crossing after the phase edge that starts the bit."""
+    time = table["time"]
+    rise, fall = SERIAL_BITS.index(1), len(SERIAL_BITS) - SERIAL_BITS[::-1].index(1)
+    skew = {}
+    for direction, bit, rising in (("rise", rise, True), ("fall", fall, False)):
+        start = bit * ui + EDGE / 2
+        found = []
+        for name in ("v(xdrv.data)", "v(xnb.data)"):
+            edges = measure.crossings(time, table[name], vdd / 2, rising=rising)
+            edges = edges[edges > start]
+            if len(edges) == 0:
+                raise measure.MeasureError(f"{name} makes no {direction} after bit {bit}")
+            found.append(float(edges[0]))
+        skew[direction] = found[0] - found[1]
+    if any(not 0 <= value < (len(SERIAL_BITS) - fall) * ui for value in skew.values()):
+        raise measure.MeasureError(f"serialiser skew {skew} lies outside the deck's bits")
+    return skew
+
+
+def serialiser_skew(point, level):
+    """The serialiser's delay against a bench source's at the corner, by direction."""
+    folder = point.folder / "serial"
+    ngspice.run(serial_deck(point, level), folder, "serial", part="serial")
+    return serial_skew(measure.read_table(folder / "serial.txt", ["v(xdrv.data)", "v(xnb.data)"]), point.ui, point.vdd)
+
+
+def simulate(point, codes, pins, stop, name, coils, bits, **options):
+    deck = Deck(point, codes, stop, pins, **options).write(bits, coils)
     library = [point.netlist.read_text(), Path(coils).read_text()]
     library += [(ROOT / "build" / "spice" / f"{cell}.sp").read_text() for cell in ("tx_drv", "rx_demux", "tx_lane", "rx_lane", "rx_clock")]
     print(f"lane: {count_devices(*library, deck)} FinFETs in the lane deck, {stop * 1e9:.2f} ns", flush=True)
@@ -307,9 +478,9 @@ def simulate(point, codes, pins, stop, name, coils, bits):
         if "timestep too small" not in str(error).lower():
             raise
         print("lane: time step too small, rerun with a 1 ps step", flush=True)
-        deck = Deck(point, codes, stop, pins).write(bits, coils, max_step=1e-12)
+        deck = Deck(point, codes, stop, pins, **options).write(bits, coils, max_step=1e-12)
         ngspice.run(deck, folder, "lane", part="lane")
-    return measure.read_table(folder / "wave.txt", PROBES)
+    return measure.read_table(folder / "wave.txt", PROBES + coil_probes(active_coils(point.neighbours)[0]))
 
 
 def sampling_phase(table, point, start):
@@ -341,9 +512,7 @@ cost = {}
 
 
 def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return child_cpu_seconds()
 
 
 @contextmanager
@@ -359,38 +528,13 @@ class StepError(Exception):
     """A step ahead of the transient that could not run or did not end well."""
 
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
-
-
 def child(command, prefix, log):
-    """Run a script to the end, echoing its lines under a prefix; raise if it fails.
-
-    A child's figure is echoed without its '=', so that signoff never reads it as a figure of the lane.
-    """
-    process = subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, errors="replace")
-    lines = []
-    for line in process.stdout:
-        line = line.rstrip("\n")
-        lines.append(line)
-        match = FIGURE.match(line)
-        text = f"{match.group(1)}: {match.group(2)}" if match else line
-        print(text if text.startswith(f"{prefix}: ") else f"{prefix}: {text}", flush=True)
-    process.wait()
-    Path(log).write_text("\n".join(lines) + "\n")
-    if process.returncode != 0:
-        raise StepError(f"{prefix} exited with code {process.returncode} (log {log})")
+    return run_child(command, prefix, log, error=StepError)
 
 
 def characterise(point):
     """Block tables of the corner, simulated through the point's header and netlist into the point's folder."""
-    if not CHARACTERISE.is_file():
-        raise StepError(f"no characterisation script {CHARACTERISE}")
-    folder = point.folder / "tables"
-    child([sys.executable, CHARACTERISE], "characterise", point.folder / "characterise.log")
-    if not folder.is_dir():
-        raise StepError(f"the characterisation wrote no folder {folder}")
-    return folder
+    return run_characterise(point.folder, error=StepError)
 
 
 def include_file(point, tables):
@@ -512,6 +656,75 @@ def model_window(tables, point, codes, offsets):
     return result["lanes"][0], residual
 
 
+def seeded_trim(point, netlist_text):
+    """Trim code of the victim's seeded comparator, found on its transistors with track held high as the
+    logic's first trim pass does, since the model that trains the logic carries no mismatch."""
+    folder = point.folder / "seeded"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f".options seed={OFFSET_SEED}\n" + point.header.read_text())
+    cells = "\n".join(subcircuit(netlist_text, name) for name in SEEDED_CELLS[:2])
+    path = folder / "cells.spice"
+    path.write_text(mismatch.with_mismatch(cells, OFFSET_SEED)[0] + "\n")
+    try:
+        return trim.find_trim(header, [path], folder)
+    except trim.TrimError as error:
+        raise StepError(f"the seeded comparator: {error}") from None
+
+
+def lobe_lag(time, victim, other, start, ui):
+    """Mean delay of a neighbour's own lobes after the victim's nearest earlier lobes, within one UI."""
+    own = measure.own_lobes(time, victim, start, ui)
+    theirs = measure.own_lobes(time, other, start, ui)
+    angles = [2 * math.pi * ((peak - own[own <= peak][-1]) % ui) / ui for peak in theirs if np.any(own <= peak)]
+    if not angles:
+        raise measure.MeasureError("no neighbour's lobe follows a lobe of the victim")
+    mean = math.atan2(sum(map(math.sin, angles)), sum(map(math.cos, angles)))
+    return (mean / (2 * math.pi) % 1.0) * ui
+
+
+def clock_table(folder):
+    path = Path(folder) / CLOCK_TABLE
+    try:
+        table = json.loads(path.read_text())
+        return [float(value) for value in table["track_a_fall_ps"]], [float(value) for value in table["track_a_rise_ps"]]
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise StepError(f"can't read the track edges from {path}: {error}") from None
+
+
+def window_margins(table, point, aggressors):
+    """Both margins of the victim's window at the trained code: the fall of track after the latest regenerated
+    decision, and the rise of track after the other group's lobe has died at the comparator's input.
+
+    The input pair is steered off while track is low, so nothing of the other group's lobe enters the front end
+    then; what it can still catch is the part of the lobe that is alive at the input when track rises.
+    """
+    time, track = table["time"], table["v(track_a)"]
+    level = point.vdd / 2
+    victim = table[f"v(rxp_{VICTIM})"] - table[f"v(rxn_{VICTIM})"]
+    own = measure.own_lobes(time, victim, SETTLE_S, point.ui)
+    fall, decided = measure.track_margin(time, decision(table, "xrx"), track, level, SETTLE_S, REGENERATED, lobes=own)
+    lobes = []
+    for lane in aggressors:
+        if group(lane) == group(VICTIM):
+            continue
+        voltage = table[f"v(rxp_{lane})"] - table[f"v(rxn_{lane})"]
+        for peak in measure.own_lobes(time, voltage, SETTLE_S, point.ui):
+            if peak < time[-1] - point.ui:
+                lobes.append((peak, measure.lobe_end(time, voltage, peak, LOBE_END)))
+    rise, peak = measure.rise_margin(time, lobes, track, level)
+    return fall, rise, decided, peak
+
+
+def rest_flips(table, point):
+    """Regenerated decisions of the victim's latch that no own lobe explains: flips at rest."""
+    time = table["time"]
+    victim = table[f"v(rxp_{VICTIM})"] - table[f"v(rxn_{VICTIM})"]
+    own = measure.own_lobes(time, victim, SETTLE_S, point.ui)
+    moments = measure.regenerated(time, decision(table, "xrx"), REGENERATED, SETTLE_S)
+    return measure.near_lobes(moments, own, 20e-12, point.ui / 2)[1]
+
+
 def main():
     point = Point.from_environment()
     point.folder.mkdir(parents=True, exist_ok=True)
@@ -544,6 +757,27 @@ def main():
           f"clock trim {codes.clock_trim}, level {codes.level}, clock level {codes.clock_level}, phase code {codes.pi}",
           flush=True)
 
+    # Time the aggressors by the serialiser's own delay at the corner
+    with charged("serialiser"):
+        skew = serialiser_skew(point, codes.level)
+    print(f"lane: aggressors' sources lead their phase edges by {skew['rise'] * 1e12:.1f} ps (rise) and "
+          f"{skew['fall'] * 1e12:.1f} ps (fall), the serialiser's delay at {point.corner} against the bench source's", flush=True)
+
+    # Put the offset bench's worst seed on the victim at its corner, trimmed on its own transistors
+    seeded = ""
+    if point.corner == SEEDED_CORNER:
+        with charged("trim"):
+            netlist_text = point.netlist.read_text()
+            seeded, count = seeded_cells(netlist_text, (ROOT / "build" / "spice" / "rx_lane.sp").read_text())
+            trained = codes.trim
+            codes.trim = seeded_trim(point, netlist_text)
+        print(f"lane: the victim's bias, comparator and samplers carry offset seed {OFFSET_SEED} ({count} FinFETs); "
+              f"its trim {codes.trim} comes from a search on its transistors, where the logic on the model gave "
+              f"{trained}", flush=True)
+    preset = point.corner == PRESET_CORNER
+    if preset:
+        print("lane: the clock comparator is preset high while its transmitter idles", flush=True)
+
     # Take the off-path loads from the corner's clock path table
     coils = coil_netlist(point)
     pins = table_pins(folder, point.header)
@@ -556,7 +790,7 @@ def main():
         bits = lane_bits(count)
         level = point.vdd / 2
         stop = READ_S + WORDS * 8 * point.ui + TAIL_S
-        table = simulate(point, codes, pins, stop, "run", coils, bits)
+        table = simulate(point, codes, pins, stop, "run", coils, bits, skew=skew, seeded=seeded, preset=preset)
         time = table["time"]
         if time[-1] < stop - 1e-12:
             raise measure.MeasureError(f"the run ended at {time[-1]:g} s, before {stop:g} s")
@@ -568,8 +802,7 @@ def main():
         currents = [-table[f"i(v{name})"] for name in ("vdd_tx", "vdd_rx")]
         currents += [-table[f"i(v{name})"] / 8 for name in ("vdd_cktx", "vdd_ckrx")]
         energy = measure.energy_per_bit(time, currents, point.vdd, SETTLE_S, time[-1], point.rate)
-    offset = (hold - setup) * 1e-12 / 2
-    phase_error = (centre - sampling - offset + point.ui / 2) % point.ui - point.ui / 2
+    phase_error = measure.phase_error(centre, sampling, setup * 1e-12, hold * 1e-12, point.ui)
     window = width * 1e12 - aperture
 
     # Check the sampling edge against the clock comparator's edges in the run
@@ -578,7 +811,11 @@ def main():
     clock_phase = clock_path.circular_phase(clock_edges, point.ui)
     print(f"lane: eye centre {(centre - clock_phase) % point.ui * 1e12:.1f} ps after the clock comparator's edges")
 
-    print("lane: every code comes from the logic trained on the model at this corner and distance; the bench sets none")
+    if seeded:
+        print("lane: every code but the victim's trim comes from the logic trained on the model at this corner and "
+              "distance; the bench sets none")
+    else:
+        print("lane: every code comes from the logic trained on the model at this corner and distance; the bench sets none")
     print(f"errors = {errors}")
     print(f"bits = {compared}")
     print(f"latency_bits = {shift}")
@@ -626,8 +863,36 @@ def main():
         latest, _ = measure.track_margin(time, decision(table, receiver), table[track], level, SETTLE_S)
         print(f"lane: {name} window opens {lead * 1e12:.1f} ps before a lobe peak at least, closes {lag * 1e12:.1f} ps after, "
               f"{latest * 1e12:.1f} ps after the latest decision; {missed} of {len(peaks)} lobes outside it", flush=True)
-    margin, _ = measure.track_margin(time, decision(table, "xrx"), table["v(track_a)"], level, SETTLE_S)
-    print(f"track_margin_ps = {margin * 1e12:.2f}")
+    # Check where the aggressors' lobes fall against the victim's
+    aggressors = active_coils(point.neighbours)[0]
+    victim = table[f"v(rxp_{VICTIM})"] - table[f"v(rxn_{VICTIM})"]
+    for lane in aggressors:
+        lag = lobe_lag(time, victim, table[f"v(rxp_{lane})"] - table[f"v(rxn_{lane})"], SETTLE_S, point.ui)
+        print(f"lane: {lane.upper()} (group {group(lane).upper()}) lobes peak {lag * 1e12:.1f} ps after the victim's", flush=True)
+    state = float(np.interp(CLOCK_START_S, time, table["v(xrxck.clock)"])) > level
+    print(f"lane: the clock comparator starts {'high' if state else 'low'}{' (preset)' if preset else ' (power-up)'}", flush=True)
+
+    # Count the victim's flips at rest, which no lobe of its own explains
+    flips = rest_flips(table, point)
+    print("lane: the victim's latch flips at rest at " + (", ".join(f"{moment * 1e9:.3f}" for moment in flips[:12]) + " ns"
+          + (" and more" if len(flips) > 12 else "") if len(flips) else "no time"), flush=True)
+    print(f"rest_flips = {len(flips)}", flush=True)
+
+    # Hold both edges of the window to their margins, at the trained code and over two codes either side
+    fall, rise, decided, peak = window_margins(table, point, aggressors)
+    falls, rises = clock_table(folder)
+    moves = {step: (measure.code_span(falls, codes.pi)[step], measure.code_span(rises, codes.pi)[step]) for step in range(-2, 3)}
+    span = min(min(fall * 1e12 + down, rise * 1e12 + up) for down, up in moves.values())
+    print(f"lane: track falls {fall * 1e12:.1f} ps after the latest regenerated decision ({decided * 1e9:.3f} ns) and "
+          f"rises {rise * 1e12:.1f} ps after the other group's lobe has died (peak {peak * 1e9:.3f} ns), at code {codes.pi}; "
+          "the deck runs that code only, so the margin over two codes either side is estimated by moving both edges "
+          "along the corner's clock path table: "
+          + ", ".join(f"{codes.pi + step}: {fall * 1e12 + down:.1f}/{rise * 1e12 + up:.1f}" for step, (down, up) in moves.items()),
+          flush=True)
+    print(f"track_fall_margin_ps = {fall * 1e12:.2f}")
+    print(f"track_rise_margin_ps = {rise * 1e12:.2f}")
+    print(f"track_margin_ps = {min(fall, rise) * 1e12:.2f}")
+    print(f"track_margin_codes_ps = {span:.2f}", flush=True)
 
 
 def print_cost():

@@ -30,6 +30,13 @@ FULL_DISTANCES = (43.0, 15.0)
 ANCHOR_LEVELS = (1, 15)
 TABLES = ("tx_drv", "rx_cmp", "aperture", "clock_path")
 
+# Received doublet of each edge, sampled about its first lobe's peak for the hold rules' residues. The short run
+# leaves each edge 250 ps, whose first lobe peaks 55 to 65 ps after the data edge, so 185 ps after the peak is
+# the latest time that every edge's window holds.
+SHAPE_START_PS = -40.0
+SHAPE_STOP_PS = 185.0
+SHAPE_STEP_PS = 1.0
+
 
 class CharacteriseError(Exception):
     """A characterisation that can't give its tables."""
@@ -108,6 +115,14 @@ def scaled(figures, factors, level):
     return result
 
 
+def scaled_shapes(main, first_mv):
+    """Both edges' doublets at another distance: the main distance's, scaled by the first lobe."""
+    if "shapes" not in main:
+        return None
+    ratio = first_mv / main["first_mv"]
+    return {edge: np.asarray(values) * ratio for edge, values in main["shapes"].items()}
+
+
 def driver_table(runs, factors, distances, vdd, coupling_scale):
     """Rows of the driver table: every level at every distance, each lobe saying whether it was simulated."""
     ltx = coil.self_inductance(coil.TX_COIL)
@@ -121,17 +136,60 @@ def driver_table(runs, factors, distances, vdd, coupling_scale):
                 figures, simulated = runs[level, distance], True
             else:
                 figures, simulated = scaled(runs[level, MAIN_DISTANCE], factors[distance], level), False
+                figures["shapes"] = scaled_shapes(runs[level, MAIN_DISTANCE], figures["first_mv"])
             lobes[f"{distance:g}"] = {
                 "first_mv": round(figures["first_mv"], 3), "width_ps": round(figures["width_ps"], 2),
                 "second_ratio": round(figures["second_ratio"], 3),
                 "f": round(tx_drv_bench.normalised(figures["first_mv"], vdd, distance, coupling_scale, ratio), 4),
                 "rise_first_mv": round(figures["rise_first_mv"], 3),
                 "fall_first_mv": round(figures["fall_first_mv"], 3), "simulated": simulated}
+            if figures.get("shapes") is not None:
+                for edge in ("rise", "fall"):
+                    lobes[f"{distance:g}"][f"{edge}_shape_mv"] = [round(float(x), 3) for x in figures["shapes"][edge]]
         main = runs[level, MAIN_DISTANCE]
         rows.append({"level": level, "word": word, "current_ma": round(main["current_ma"], 2),
                      "current_width_ps": round(main["current_width_ps"], 2),
                      "energy_pj_per_bit": round(main["energy_pj_per_bit"], 4), "lobes": lobes})
     return rows, ratio
+
+
+def shape_times():
+    count = int(round((SHAPE_STOP_PS - SHAPE_START_PS) / SHAPE_STEP_PS)) + 1
+    return SHAPE_START_PS + SHAPE_STEP_PS * np.arange(count)
+
+
+def edge_shapes(table, timing):
+    """Received voltage (mV) of the rising and the falling edge, each with its first lobe positive, sampled at
+    shape_times() from that lobe's peak."""
+    time, value = table["time"], table["vrx"]
+    offsets = shape_times() * 1e-12
+    shapes = {}
+    for name, start, sign in (("rise", timing.rise_at, 1), ("fall", timing.fall_at, -1)):
+        try:
+            lobe = tx_drv_bench.first_lobe(time, value, start, start + timing.window, sign)
+        except tx_drv_bench.BenchError as error:
+            raise CharacteriseError(f"{name} edge: {error}") from None
+        first, last = lobe["peak_at"] + offsets[0], lobe["peak_at"] + offsets[-1]
+        if first < start or last > start + timing.window or last > time[-1]:
+            raise CharacteriseError(f"{name} edge peaks at {lobe['peak_at'] * 1e12:.1f} ps, so its doublet from "
+                                    f"{SHAPE_START_PS:g} to {SHAPE_STOP_PS:g} ps about the peak leaves the edge's "
+                                    "window")
+        shapes[name] = 1e3 * sign * np.interp(lobe["peak_at"] + offsets, time, value)
+    return shapes
+
+
+def read_shapes(point, timing):
+    """Both edges' doublets from the wave that one driver run left in its folder."""
+    try:
+        table = measure.read_table(Path(point) / "tx_drv_wave.txt", tx_drv_bench.COLUMNS)
+    except measure.MeasureError as error:
+        raise CharacteriseError(f"driver wave: {error}") from None
+    return edge_shapes(table, timing)
+
+
+def point_folder(folder, word, distance):
+    """Folder where tx_drv_bench.one_point runs the equivalent driver at one word and distance."""
+    return Path(folder) / f"word{word}_{distance:g}um_equivalent"
 
 
 def characterise_driver(header, netlist, spice, folder, parameters):
@@ -150,6 +208,7 @@ def characterise_driver(header, netlist, spice, folder, parameters):
                                              timing=tx_drv_bench.SHORT, equivalent=True)
         except tx_drv_bench.BenchError as error:
             raise CharacteriseError(f"driver word {word} at {distance:g} um: {error}") from None
+        figures["shapes"] = read_shapes(point_folder(folder, word, distance), tx_drv_bench.SHORT)
         runs[level, distance] = figures
         print(f"characterise: driver level {level:2d} (word {word:2d}) at {distance:g} um: first lobe "
               f"{figures['first_mv']:.1f} mV, {figures['width_ps']:.1f} ps, second {figures['second_ratio']:.2f}",
@@ -163,12 +222,16 @@ def characterise_driver(header, netlist, spice, folder, parameters):
         "m_over_ltx": {f"{d:g}": round(ratio[d], 5) for d in distances},
         "base_fraction": tx_drv_bench.BASE_FRACTION,
         "simulated": [[levels.drive_word(level), distance] for level, distance in points],
+        "shape_start_ps": SHAPE_START_PS, "shape_step_ps": SHAPE_STEP_PS,
         "notes": (f"Every level is simulated at {' and '.join(f'{d:g}' for d in FULL_DISTANCES)} um and levels "
                   f"{', '.join(map(str, ANCHOR_LEVELS))} at every distance; the other lobes take the simulated levels' "
                   f"ratio to {MAIN_DISTANCE:g} um, interpolated over the level. The driver is the predriver of "
                   "tx_drv with one enabled unit of weight word and one disabled unit of weight 63 - word. Data edges at "
                   f"{timing.rise_at * 1e12:g} and {timing.fall_at * 1e12:g} ps, {timing.step * 1e12:g} ps step. "
-                  "first_mv and width_ps are the weaker edge; width is the base width at 0.1 of the peak."),
+                  "first_mv and width_ps are the weaker edge; width is the base width at 0.1 of the peak. rise_shape_mv "
+                  "and fall_shape_mv are each edge's received voltage with its first lobe positive, every "
+                  "shape_step_ps from shape_start_ps about that lobe's peak; a lobe that was not simulated takes "
+                  f"the shape at {MAIN_DISTANCE:g} um scaled by its first lobe."),
         "levels": entries,
     }
 
@@ -200,7 +263,12 @@ def characterise_clock(header, netlist, spice, folder, vdd, cap_scale):
 
 def write_table(folder, name, table, stamp):
     path = Path(folder) / f"{name}.json"
-    path.write_text(json.dumps({**stamp, **table}, indent=1) + "\n")
+    text = json.dumps({**stamp, **table}, indent=1)
+
+    # Keep each list of numbers on one line
+    text = re.sub(r"\[\s*([-0-9.eE+,\s]+?)\s*\]",
+                  lambda match: "[" + ", ".join(x.strip() for x in match.group(1).split(",")) + "]", text)
+    path.write_text(text + "\n")
     return path
 
 

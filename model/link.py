@@ -33,11 +33,12 @@ class LinkError(Exception):
 
 @dataclass
 class Lobe:
-    """Received first lobe at the driver bench's position."""
+    """Received first lobe at the driver bench's position, with both edges' measured doublets where known."""
 
     peak_mv: float
     width_ps: float
     second_ratio: float
+    shape: link_budget.Shape = None
 
 
 @dataclass
@@ -102,13 +103,13 @@ def numbers(table, key, path, count):
 
 
 def read_driver(path, corner):
-    """First lobe, width and second-lobe ratio of every level at every distance."""
+    """First lobe, width, second-lobe ratio and both edges' doublets of every level at every distance."""
     read_json(path, corner)
     try:
-        lobes, _ = link_budget.load_driver(path)
+        lobes, _ = link_budget.load_driver(path, shapes=True)
     except link_budget.BudgetError as error:
         raise LinkError(str(error)) from None
-    return {level: {distance: Lobe(lobe.first * 1e3, lobe.width * 1e12, lobe.second_ratio)
+    return {level: {distance: Lobe(lobe.first * 1e3, lobe.width * 1e12, lobe.second_ratio, lobe.shape)
                     for distance, lobe in row.items()} for level, row in lobes.items()}
 
 
@@ -216,13 +217,26 @@ def driver_lobe(tables, level, distance):
         raise LinkError(f"no driver lobe for level {level} at {distance:g} um") from None
 
 
-def doublet(time_ps, lobe):
-    """Received doublet of one edge starting at time 0.
+def edges(time_ps, lobe):
+    """Both edges' measured doublets with their first lobes positive, peaking at half the base width."""
+    shape = lobe.shape
+    times = shape.times() + lobe.width_ps / 2
+    rise = np.interp(time_ps, times, shape.rise_mv, left=0.0, right=0.0)
+    fall = np.interp(time_ps, times, shape.fall_mv, left=0.0, right=0.0)
+    return rise, fall
 
-    The first lobe is a triangle of the table's base width. The second lobe decays exponentially from
-    second_ratio of the peak, with the area of the first, because the coil current returns to zero.
+
+def doublet(time_ps, lobe):
+    """Received doublet of one edge starting at time 0, the first lobe peaking at half its base width.
+
+    A measured lobe takes the weaker edge at every instant, the smaller first lobe and the deeper second.
+    Otherwise the first lobe is a triangle of the table's base width and the second lobe decays
+    exponentially from second_ratio of the peak, with the area of the first, because the coil current
+    returns to zero.
     """
     time_ps = np.asarray(time_ps, dtype=float)
+    if lobe.shape is not None:
+        return np.minimum(*edges(time_ps, lobe))
     width = lobe.width_ps
     first = lobe.peak_mv * np.clip(1 - np.abs(time_ps - width / 2) / (width / 2), 0, None)
     if lobe.second_ratio <= 0:
@@ -231,6 +245,20 @@ def doublet(time_ps, lobe):
     after = np.clip(time_ps - width, 0, None)
     second = np.where(time_ps > width, -lobe.second_ratio * lobe.peak_mv * np.exp(-after / tau), 0.0)
     return first + second
+
+
+def residue(time_ps, lobe):
+    """Largest magnitude that either edge's doublet reaches at each instant, for a disturbance of either sign."""
+    time_ps = np.asarray(time_ps, dtype=float)
+    if lobe.shape is not None:
+        rise, fall = edges(time_ps, lobe)
+        return np.maximum(np.abs(rise), np.abs(fall))
+    return np.abs(doublet(time_ps, lobe))
+
+
+def doublet_span(lobe):
+    """Time after the first lobe's peak up to which a measured doublet is known; None for the analytic one."""
+    return float(lobe.shape.times()[-1]) if lobe.shape is not None else None
 
 
 # Channel
@@ -268,17 +296,17 @@ def received(time_ps, lobes, ratios, scale, victim):
     other = np.zeros_like(own)
     previous = np.zeros_like(own)
     for shift in (1, 2):
-        previous += np.abs(scale[victim] * doublet(time_ps + shift * UI_PS, lobes[victim]))
+        previous += scale[victim] * residue(time_ps + shift * UI_PS, lobes[victim])
     for aggressor in range(count):
         if aggressor == victim:
             continue
         share = ratios[victim, aggressor] * scale[victim]
         if aggressor % 2 == victim % 2:
             for shift in (0, 1, 2):
-                same += np.abs(share * doublet(time_ps + shift * UI_PS, lobes[aggressor]))
+                same += share * residue(time_ps + shift * UI_PS, lobes[aggressor])
         else:
             for shift in (-1, 0, 1, 2):
-                other += np.abs(share * doublet(time_ps - HALF_UI_PS + shift * UI_PS, lobes[aggressor]))
+                other += share * residue(time_ps - HALF_UI_PS + shift * UI_PS, lobes[aggressor])
     return own, same, other, previous
 
 
@@ -341,8 +369,12 @@ def window(tables, code, group, clock_edges_ps, peak_ps):
     for edge in clock_edges_ps:
         fall = fold(edge + clock_delay(tables, f"track_{name}_fall_ps", code) - start - peak_ps)
         rise = fold(edge + clock_delay(tables, f"track_{name}_rise_ps", code) - start - peak_ps)
+
+        # Keep every edge's fall in the same UI as the first one's, which a fall near the fold would leave
+        if falls:
+            fall = falls[0] + fold(fall - falls[0])
         falls.append(fall)
-        rises.append(rise if rise < fall else rise - UI_PS)
+        rises.append(fall - (fall - rise) % UI_PS)
         samples.append(edge + clock_delay(tables, f"group_{name}_ps", code) - start)
     return rises, falls, samples
 
@@ -414,6 +446,8 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
     fall_time = peak_time + min(falls)
     rise_time = peak_time + max(rises)
     listening = (time_ps >= rise_time) & (time_ps <= fall_time)
+    if not listening.any():
+        raise LinkError(f"track of group {'AB'[group]} has no listening half about the lobe at code {code}")
     unblanked = (time_ps >= peak_time + tables.blanking_ps) & (time_ps <= fall_time)
     same_peak = float(same[listening].max())
     own_residue = float(previous[listening].max())
@@ -468,6 +502,7 @@ def estimate(tables, distance, level, clock_level, code, residual_mv, jitter_ps=
     return {"corner": tables.corner, "distance_um": float(distance), "level": level, "clock_level": clock_level,
             "code": code, "residual_mv": abs(residual_mv), "jitter_ps": jitter_ps, "noise_mv": tables.noise_mv,
             "hysteresis_mv": tables.hysteresis_mv, "blanking_ps": tables.blanking_ps, "lanes": lanes,
+            "doublet_span_ps": doublet_span(driver_lobe(tables, level, distance)),
             "worst": worst(lanes, key=lambda lane: lane["ber"])}
 
 
@@ -480,7 +515,11 @@ def assumptions(result):
         "half the bits carry a transition (random data); the shares are independent",
         f"worst trimmed residual {result['residual_mv']:.2f} mV on every lane, with the sign that hurts",
         "every aggressor switches with the worst polarity at the same level, the clock coil at its own level",
+        "each edge's doublet as measured by the driver run, up to "
+        f"{result['doublet_span_ps']:g} ps after its first lobe's peak and zero after; the weaker edge for the "
+        "lane's own lobe and the larger of the two for every residue" if result["doublet_span_ps"] else
         "first lobe a triangle of the table's base width; second lobe exponential with the first lobe's area",
+        "residues of the lane's own last two edges and of every aggressor summed in magnitude, the worst polarity",
         "trip at the first lobe's peak; blanking from the trip for the table's time, ended by the fall of track",
         "listening from the latest rise to the earliest fall of track over both clock edges; decision time "
         "shifted with the comparator's delay at the lowest overdrive",
@@ -503,9 +542,16 @@ def report(result):
             f"{lane['late_margin_ps']:.1f}); BER {lane['ber']:.3g}")
     worst_lane = result["worst"]
     noise = result["noise_mv"]
-    lines.append(f"link: worst lane {worst_lane['position']}:")
-    for name, value in worst_lane["shares"].items():
+    shares = worst_lane["shares"]
+    lines.append(f"link: worst lane {worst_lane['position']}, estimate {worst_lane['ber']:.3g}, of which missed "
+                 f"lobes {shares['missed_lobe']:.3g} and rest states flipped by noise {shares['rest_flip']:.3g}:")
+    for name, value in shares.items():
         lines.append(f"link:   {name:22s} {value:.3g}")
+    disturbance = worst_lane["same_peak_mv"] + worst_lane["own_residue_mv"] + worst_lane["other_residue_mv"]
+    lines.append(f"link:   rest held by Vhys {result['hysteresis_mv']:.2f} mV against |Xres| "
+                 f"{result['residual_mv']:.2f} + s.Vp {worst_lane['same_peak_mv']:.2f} + r_own "
+                 f"{worst_lane['own_residue_mv']:.2f} + r_other {worst_lane['other_residue_mv']:.2f} mV; the "
+                 f"mission rule asks {result['residual_mv'] + TARGET_SIGMA * noise + disturbance:.2f} mV")
     lines.append(f"link:   rest margin {worst_lane['rest_margin_mv'] / noise:.2f} sigma_n, trip margin "
                  f"{worst_lane['trip_margin_mv'] / noise:.2f} sigma_n, track margin "
                  f"{worst_lane['track_margin_ps'] / (math.sqrt(2) * result['jitter_ps']):.2f} sigma_t")

@@ -1,4 +1,5 @@
-"""Characterisation for the model: driver scaling, clock path and environment tests"""
+"""Characterisation for the model: driver scaling, doublets, clock path and environment tests"""
+import json
 import sys
 from pathlib import Path
 
@@ -177,3 +178,87 @@ def test_header_without_a_scale_fails(tmp_path):
     header.write_text(".param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=1.0\n")
     with pytest.raises(CharacteriseError, match="coupling_scale"):
         characterise.header_parameters(header)
+
+
+def doublet_wave(timing, rise_second=0.2, fall_second=0.3, fall_first=40.0):
+    """Driver wave with a 50 mV rising and a fall_first mV falling first lobe, each 20 ps wide at its base and
+    peaking 60 ps after its edge, and a flat second lobe of the given share from 40 to 140 ps after the peak."""
+    time = np.arange(0, timing.stop + 1e-13, 0.5e-12)
+
+    def edge(at, first, second):
+        peak = at + 60e-12
+        lobe = np.clip(1 - np.abs(time - peak) / 10e-12, 0, None) * first
+        tail = np.where((time >= peak + 40e-12) & (time <= peak + 140e-12), -second * first, 0.0)
+        return 1e-3 * (lobe + tail)
+
+    vrx = edge(timing.rise_at, 50.0, rise_second) - edge(timing.fall_at, fall_first, fall_second)
+    return {"time": time, "vrx": vrx, "icoil": vrx, "isupply": np.full_like(time, 1e-3),
+            "vsupply": np.full_like(time, VDD)}
+
+
+def test_edge_shapes_known_answer():
+    print("rising lobe 50 mV with a -10 mV second lobe, falling lobe 40 mV with -12 mV, both sampled about the peak")
+    shapes = characterise.edge_shapes(doublet_wave(tx_drv_bench.SHORT), tx_drv_bench.SHORT)
+    times = list(characterise.shape_times())
+    assert times[0] == characterise.SHAPE_START_PS and times[-1] == characterise.SHAPE_STOP_PS
+    assert shapes["rise"][times.index(0.0)] == pytest.approx(50.0, rel=1e-3)
+    assert shapes["fall"][times.index(0.0)] == pytest.approx(40.0, rel=1e-3)
+    assert shapes["rise"][times.index(5.0)] == pytest.approx(25.0, rel=1e-3)
+    assert shapes["rise"][times.index(80.0)] == pytest.approx(-10.0, rel=1e-3)
+    assert shapes["fall"][times.index(80.0)] == pytest.approx(-12.0, rel=1e-3)
+    assert shapes["fall"][times.index(-20.0)] == pytest.approx(0.0, abs=1e-9)
+    assert shapes["rise"][times.index(160.0)] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_edge_shapes_of_a_reversed_or_short_wave_fail():
+    timing = tx_drv_bench.SHORT
+    wave = doublet_wave(timing)
+    with pytest.raises(CharacteriseError, match="rise edge"):
+        characterise.edge_shapes(dict(wave, vrx=-wave["vrx"]), timing)
+    late = tx_drv_bench.Timing(rise_at=timing.rise_at, fall_at=timing.fall_at, stop=timing.stop, step=timing.step,
+                               window=200e-12)
+    with pytest.raises(CharacteriseError, match="window"):
+        characterise.edge_shapes(wave, late)
+
+
+def test_shapes_read_from_a_run_folder(tmp_path):
+    wave = doublet_wave(tx_drv_bench.SHORT)
+    point = characterise.point_folder(tmp_path, 22, 43.0)
+    assert point.name == "word22_43um_equivalent"
+    point.mkdir()
+    rows = ["time icoil vrx isupply vsupply"]
+    rows += [" ".join(f"{wave[name][k]:.9e}" for name in ("time", "icoil", "vrx", "isupply", "vsupply"))
+             for k in range(len(wave["time"]))]
+    (point / "tx_drv_wave.txt").write_text("\n".join(rows) + "\n")
+    shapes = characterise.read_shapes(point, tx_drv_bench.SHORT)
+    assert max(shapes["rise"]) == pytest.approx(50.0, rel=1e-3)
+    (point / "tx_drv_wave.txt").write_text("time icoil vrx\n1 2 x\n")
+    with pytest.raises(CharacteriseError, match="driver wave"):
+        characterise.read_shapes(point, tx_drv_bench.SHORT)
+    with pytest.raises(CharacteriseError):
+        characterise.read_shapes(tmp_path / "absent", tx_drv_bench.SHORT)
+
+
+def test_driver_rows_carry_the_doublets(tmp_path):
+    print("a lobe not simulated takes the 43 um doublet scaled by its first lobe, and the table reads back")
+    count = len(characterise.shape_times())
+    main = {}
+    for level in range(1, 16):
+        main[level] = figures(10.0 * level)
+        main[level]["shapes"] = {"rise": np.full(count, 1.0) * 10.0 * level, "fall": np.full(count, 2.0) * 10.0 * level}
+    runs = {(level, 43.0): main[level] for level in range(1, 16)}
+    anchors = {}
+    for level in (1, 15):
+        for distance, ratio in ((15.0, 5.0), (28.0, 2.0), (59.0, 0.5)):
+            shapes = {edge: values * ratio for edge, values in main[level]["shapes"].items()}
+            runs[level, distance] = dict(figures(10.0 * level * ratio), shapes=shapes)
+            anchors[level, distance] = runs[level, distance]
+    factors = characterise.distance_factors(anchors, main)
+    rows, _ = characterise.driver_table(runs, factors, [15.0, 28.0, 43.0, 59.0], VDD, 1.0)
+    assert rows[4]["lobes"]["28"]["rise_shape_mv"][0] == pytest.approx(100.0)
+    assert rows[4]["lobes"]["28"]["fall_shape_mv"][-1] == pytest.approx(200.0)
+    assert rows[0]["lobes"]["59"]["fall_shape_mv"][0] == pytest.approx(10.0)
+    stamp = {"generator": "test", "corner": "tt"}
+    path = characterise.write_table(tmp_path, "tx_drv", {"levels": rows, "shape_start_ps": -40.0}, stamp)
+    assert json.loads(path.read_text())["levels"][4]["lobes"]["28"]["rise_shape_mv"][0] == pytest.approx(100.0)
+    assert len(path.read_text().splitlines()) < 15 * 4 * 20

@@ -205,3 +205,15 @@ def test_outcome_of_an_unsettled_output_fails():
     wave = {"time": time, "vin": np.zeros_like(time), "v(out)": np.full_like(time, VDD / 2)}
     with pytest.raises(BenchError, match="not settled"):
         bench.test_outcomes(wave, tests, VDD)
+
+
+def test_hold_without_offset_known_answer():
+    assert bench.hold_no_offset(11.43, 1.89) == pytest.approx(6.048, abs=1e-3)
+    assert bench.hold_no_offset(1.89, 11.43) == pytest.approx(0.1654, abs=1e-4)
+
+
+@pytest.mark.parametrize("hysteresis, sigma", [(0.0, 1.5), (12.0, 0.0), (-3.0, 1.5), (float("nan"), 1.5),
+                                               (12.0, None), ("12", 1.5)])
+def test_hold_without_offset_refuses_garbled_figures(hysteresis, sigma):
+    with pytest.raises(BenchError):
+        bench.hold_no_offset(hysteresis, sigma)

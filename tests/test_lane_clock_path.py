@@ -4,6 +4,7 @@ import pytest
 
 from lane import clock_path
 from lane.measure import MeasureError
+from lane.ngspice import SimulationError
 
 UI = 125e-12
 VDD = 0.7
@@ -82,3 +83,47 @@ def test_output_stage_copied():
 def test_missing_comparator_fails():
     with pytest.raises(MeasureError):
         clock_path.output_stage(".subckt rx_samp d ck q vdd vss\n.ends\n")
+
+
+def fake_runs(monkeypatch, outcomes):
+    """Replace ngspice.run by one that raises or returns each outcome in turn, and record the decks it got."""
+    decks = []
+
+    def run(deck, folder, name, part="other"):
+        decks.append(deck)
+        outcome = outcomes[len(decks) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(clock_path.ngspice, "run", run)
+    return decks
+
+
+def test_retry_with_fine_step(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [SimulationError("deck: exit 1, ['Timestep too small']"), "log"])
+    log = clock_path.run_clock(lambda step: f"max step {step:g}", tmp_path)
+    print(decks)
+    assert log == "log"
+    assert decks == ["max step 2e-12", "max step 1e-12"]
+
+
+def test_no_retry_on_other_failures(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [SimulationError("deck: exit 1, ['unknown subckt']"), "log"])
+    with pytest.raises(SimulationError):
+        clock_path.run_clock(lambda step: f"max step {step:g}", tmp_path)
+    assert decks == ["max step 2e-12"]
+
+
+def test_second_failure_is_raised(monkeypatch, tmp_path):
+    failure = SimulationError("deck: exit 1, ['timestep too small']")
+    decks = fake_runs(monkeypatch, [failure, failure])
+    with pytest.raises(SimulationError):
+        clock_path.run_clock(lambda step: f"max step {step:g}", tmp_path)
+    assert decks == ["max step 2e-12", "max step 1e-12"]
+
+
+def test_first_run_passes_once(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, ["log"])
+    assert clock_path.run_clock(lambda step: f"max step {step:g}", tmp_path) == "log"
+    assert decks == ["max step 2e-12"]

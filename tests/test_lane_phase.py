@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lane.measure import MeasureError
+from lane.measure import MeasureError, phase_error
 from lane.run import Point, sampling_phase
 
 UI = 125e-12
@@ -39,3 +39,17 @@ def test_dead_clock_fails():
     table["v(ckab)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         sampling_phase(table, point(), 0.3e-9)
+
+
+@pytest.mark.parametrize("centre, sampling, expected", [(70e-12, 60e-12, 6e-12), (60e-12, 70e-12, -14e-12),
+                                                         (2e-12, 120e-12, 3e-12)])
+def test_phase_error_known(centre, sampling, expected):
+    # aperture centre 4 ps after the sampling edge (setup 2 ps, hold 10 ps)
+    found = phase_error(centre, sampling, 2e-12, 10e-12, UI)
+    print(f"centre {centre * 1e12:.0f} ps, edge {sampling * 1e12:.0f} ps: error {found * 1e12:.2f} ps")
+    assert found == pytest.approx(expected, abs=1e-15)
+
+
+def test_phase_error_stays_within_half_a_ui():
+    for centre in np.linspace(0, UI, 11):
+        assert -UI / 2 <= phase_error(centre, 0.0, 0.0, 0.0, UI) < UI / 2

@@ -234,3 +234,96 @@ def test_bad_inputs_fail(tables):
         link.estimate(tables, 43, 10, 10, CODE, 2.0, jitter_ps=0.0)
     with pytest.raises(LinkError):
         link.estimate(tables, 50, 10, 10, CODE, 2.0)
+
+
+def flat_second_lobe(tables, ratio, start_ps=20.0, stop_ps=120.0, edge="both"):
+    """Every lobe with a flat second lobe of ratio times its first from start_ps to stop_ps after its peak,
+    on one edge or on both."""
+    lobes = {}
+    for level, row in tables.lobes.items():
+        lobes[level] = {}
+        for distance, lobe in row.items():
+            times = lobe.shape.times()
+            flat = np.where((times >= start_ps) & (times <= stop_ps), -ratio * lobe.peak_mv, 0.0)
+            rise = lobe.shape.rise_mv + (flat if edge in ("both", "rise") else 0.0)
+            fall = lobe.shape.fall_mv + (flat if edge in ("both", "fall") else 0.0)
+            lobes[level][distance] = dataclasses.replace(
+                lobe, shape=dataclasses.replace(lobe.shape, rise_mv=rise, fall_mv=fall))
+    return dataclasses.replace(tables, lobes=lobes)
+
+
+def test_measured_doublet_takes_the_weaker_edge():
+    print("rise peaks at 40 mV with a -4 mV second lobe, fall at 30 mV with -6 mV: own 30 and -6, residue 6")
+    from model.link_budget import Shape
+    times = np.arange(-20.0, 100.0, 1.0)
+    rise = np.where(np.abs(times) <= 10, 40.0 * (1 - np.abs(times) / 10), np.where(times > 30, -4.0, 0.0))
+    fall = np.where(np.abs(times) <= 10, 30.0 * (1 - np.abs(times) / 10), np.where(times > 30, -6.0, 0.0))
+    lobe = Lobe(peak_mv=30.0, width_ps=20.0, second_ratio=0.2, shape=Shape(-20.0, 1.0, rise, fall))
+    at = np.array([10.0, 15.0, 60.0, 200.0, -15.0])
+    assert link.doublet(at, lobe) == pytest.approx([30.0, 15.0, -6.0, 0.0, 0.0])
+    assert link.residue(at, lobe) == pytest.approx([40.0, 20.0, 6.0, 0.0, 0.0])
+    swapped = dataclasses.replace(lobe, shape=Shape(-20.0, 1.0, fall, rise))
+    assert link.doublet(at, swapped) == pytest.approx(link.doublet(at, lobe))
+    assert link.doublet_span(lobe) == pytest.approx(99.0)
+
+
+def test_own_second_lobe_enters_the_rest_margin(tables):
+    print("a flat second lobe of 0.2 x 60 mV lasting past the next rise of track costs 12 mV of rest margin")
+    plain = d2(tables, residual_mv=0.0)
+    lobed = d2(flat_second_lobe(tables, 0.2), residual_mv=0.0)
+    assert plain["own_residue_mv"] == 0.0
+    assert lobed["own_residue_mv"] == pytest.approx(12.0, rel=0.02)
+    assert lobed["rest_margin_mv"] < plain["rest_margin_mv"] - 12.0 * 0.98
+    assert lobed["shares"]["rest_flip"] > plain["shares"]["rest_flip"]
+    for edge in ("rise", "fall"):
+        one = d2(flat_second_lobe(tables, 0.2, edge=edge), residual_mv=0.0)
+        assert one["own_residue_mv"] == pytest.approx(lobed["own_residue_mv"])
+
+
+def test_other_groups_second_lobe_enters_through_its_share(tables):
+    print("a second lobe that ends before the next UI reaches the listening half only from the other group")
+    ratios, _ = link.coupling_ratios(43)
+    other = sum(ratios[D2, q] for q in range(len(coil.ROW)) if q % 2 != D2 % 2)
+    plain = d2(tables, residual_mv=0.0)
+    lobed = d2(flat_second_lobe(tables, 0.2, start_ps=20.0, stop_ps=60.0), residual_mv=0.0)
+    assert lobed["own_residue_mv"] == 0.0
+    added = lobed["other_residue_mv"] - plain["other_residue_mv"]
+    assert added == pytest.approx(0.2 * 60.0 * other, rel=0.05)
+    assert lobed["rest_margin_mv"] == pytest.approx(plain["rest_margin_mv"] - added, abs=0.2)
+
+
+def test_report_prints_both_shares_beside_the_estimate(tables):
+    result = link.estimate(flat_second_lobe(tables, 0.2), 43, 10, 10, CODE, 1.0, 2.0)
+    lines = link.report(result)
+    worst = result["worst"]
+    line = next(x for x in lines if x.startswith("link: worst lane"))
+    assert f"estimate {worst['ber']:.3g}" in line
+    assert f"missed lobes {worst['shares']['missed_lobe']:.3g}" in line
+    assert f"rest states flipped by noise {worst['shares']['rest_flip']:.3g}" in line
+    held = next(x for x in lines if "rest held by Vhys" in x)
+    assert f"r_own {worst['own_residue_mv']:.2f}" in held
+    assert "the mission rule asks" in held
+    assert any("as measured by the driver run" in x for x in lines)
+    assert not any(" = " in x for x in lines)
+
+
+def test_driver_table_without_doublets_fails(tmp_path):
+    folder = table_folder(tmp_path)
+    shutil.copy(CASES / "budget_tx_drv_ok.json", folder / "tx_drv.json")
+    table = json.loads((folder / "tx_drv.json").read_text())
+    table["corner"] = "ss"
+    (folder / "tx_drv.json").write_text(json.dumps(table))
+    with pytest.raises(LinkError, match="no doublet"):
+        link.load_tables(folder, "ss")
+
+
+def test_window_keeps_both_clock_edges_in_one_ui(tables):
+    print("two clock edges 4 ps apart whose track falls straddle the fold stay 4 ps apart")
+    lobe = link.driver_lobe(tables, 10, 43)
+    code = 5
+    base = link.clock_delay(tables, "track_a_fall_ps", code)
+    first = link.UI_PS / 2 - 2.0 + lobe.width_ps / 2 - base
+    rises, falls, _ = link.window(tables, code, 0, (first, first + 4.0), lobe.width_ps / 2)
+    assert falls[1] - falls[0] == pytest.approx(4.0)
+    assert rises[1] - rises[0] == pytest.approx(4.0)
+    assert all(fall - link.UI_PS < rise < fall for rise, fall in zip(rises, falls))

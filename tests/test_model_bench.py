@@ -63,18 +63,6 @@ def test_residual_is_the_worst_lane_either_sign():
         bench.residual_mv(training(trim_data3=32), offsets, SHIFTS)
 
 
-def test_child_figures_are_not_echoed_as_figures(tmp_path, capsys):
-    bench.run([sys.executable, "-c", "print('level_43um = 3')"], "child", tmp_path / "child.log")
-    out = capsys.readouterr().out
-    assert "level_43um = 3" not in out
-    assert "child: level_43um: 3" in out
-
-
-def test_failing_child_raises(tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.run([sys.executable, "-c", "import sys; sys.exit(3)"], "child", tmp_path / "child.log")
-
-
 def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)

@@ -46,7 +46,7 @@ def ramp_wave(name="offset_ramps_ok.txt"):
 
 # Trip codes from the trim scan
 
-@pytest.mark.parametrize("code_up, code_down, code", [(13, 19, 16), (3, 9, 6), (20, 30, 25), (0, 31, 15), (14, 19, 16)])
+@pytest.mark.parametrize("code_up, code_down, code", [(13, 19, 16), (3, 9, 6), (20, 30, 25), (0, 31, 16), (14, 19, 16), (15, 20, 18)])
 def test_trip_codes_known_answer(code_up, code_down, code):
     print(f"scan with trip codes {code_up} and {code_down}")
     found = offset.trip_codes(True, scan_states(code_up, code_down))

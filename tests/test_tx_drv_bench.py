@@ -97,3 +97,10 @@ def test_deck_without_its_lines_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "DECK", broken)
     with pytest.raises(BenchError):
         bench.deck(tmp_path / "tt.spice", tmp_path / "row.sp", 5)
+
+
+def test_deck_writes_both_neighbours_of_the_victim(tmp_path):
+    text = bench.deck(tmp_path / "tt.spice", tmp_path / "row.sp", 22)
+    print([line for line in text.split("\n") if "vnb" in line])
+    assert "let vnb = v(rxp_d1) - v(rxn_d1) + v(rxp_d3) - v(rxn_d3)" in text
+    assert "wrdata tx_drv_wave.txt icoil vrx isupply vsupply vnb" in text

@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} 800 570 0 0 {name=l9 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l11 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 800 600 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1040 600 0 0 {name=Mtail1 model=nmos_lvt l=20n nfin=64}
+C {devices/nfet.sym} 1040 600 0 0 {name=Mtail1 model=nmos_lvt l=20n nfin=172}
 C {devices/lab_pin.sym} 1060 570 0 0 {name=l13 sig_type=std_logic lab=tail_src}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1060 630 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {64 fins: 0.64 mA, gm sets trip points and narrow-lobe sensitivity} 1065 640 0 0 0.15 0.15 {}
+T {172 fins at 2.5 uA a fin: 0.43 mA, saturated at ss with the switch below the pair} 1065 640 0 0 0.15 0.15 {}
 C {devices/res.sym} 1300 600 0 0 {name=Rload1_p value=600}
 C {devices/lab_pin.sym} 1300 570 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l18 sig_type=std_logic lab=pre_p}
@@ -48,18 +48,6 @@ T {600 ohm: a 13 ps lobe must flip the latch, so the time constant is kept short
 C {devices/res.sym} 1560 600 0 0 {name=Rload1_n value=600}
 C {devices/lab_pin.sym} 1560 570 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1560 630 0 0 {name=l20 sig_type=std_logic lab=pre_n}
-C {devices/nfet.sym} 1820 600 0 0 {name=Mpref model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1840 570 0 0 {name=l21 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1800 600 0 0 {name=l22 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1840 630 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1840 600 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {copies nbias to the pull-up side} 1845 640 0 0 0.15 0.15 {}
-C {devices/pfet.sym} 0 760 0 0 {name=Mpdiode model=pmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 20 730 0 0 {name=l25 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} -20 760 0 0 {name=l26 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 20 790 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 760 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {4 fins: low density, sources stay saturated} 25 800 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 260 760 0 0 {name=Mhys_p model=pmos_slvt l=20n nfin=7}
 C {devices/lab_pin.sym} 280 730 0 0 {name=l29 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 240 760 0 0 {name=l30 sig_type=std_logic lab=state_b}
@@ -71,12 +59,10 @@ C {devices/lab_pin.sym} 540 730 0 0 {name=l33 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 500 760 0 0 {name=l34 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 540 790 0 0 {name=l35 sig_type=std_logic lab=hys_src}
 C {devices/lab_pin.sym} 540 760 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 780 760 0 0 {name=Mhys_src model=pmos_lvt l=20n nfin=20}
-C {devices/lab_pin.sym} 800 730 0 0 {name=l37 sig_type=std_logic lab=hys_src}
-C {devices/lab_pin.sym} 760 760 0 0 {name=l38 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 800 790 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 760 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {one node feeds both pushes, so source mismatch cannot move the hysteresis} 805 800 0 0 0.15 0.15 {}
+C {devices/res.sym} 780 760 0 0 {name=Rpush value=640}
+C {devices/lab_pin.sym} 780 730 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 790 0 0 {name=l39 sig_type=std_logic lab=hys_src}
+T {640 ohm feeds every push: 0.1 V above the first-stage outputs at ss is too little for a source, and one node keeps source mismatch out of the hysteresis} 805 800 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1040 760 0 0 {name=Mblank_p model=pmos_slvt l=20n nfin=5}
 C {devices/lab_pin.sym} 1060 730 0 0 {name=l41 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1020 760 0 0 {name=l42 sig_type=std_logic lab=late_b}
@@ -88,12 +74,6 @@ C {devices/lab_pin.sym} 1320 730 0 0 {name=l45 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1280 760 0 0 {name=l46 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1320 790 0 0 {name=l47 sig_type=std_logic lab=hys_src}
 C {devices/lab_pin.sym} 1320 760 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {devices/pfet.sym} 1560 760 0 0 {name=Mblank_src model=pmos_lvt l=20n nfin=20}
-C {devices/lab_pin.sym} 1580 730 0 0 {name=l49 sig_type=std_logic lab=hys_src}
-C {devices/lab_pin.sym} 1540 760 0 0 {name=l50 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1580 790 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 760 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {second half of the shared push current} 1585 800 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 1820 760 0 0 {name=Mtrim_inv0p model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1840 730 0 0 {name=l53 sig_type=std_logic lab=trim0_b}
 C {devices/lab_pin.sym} 1800 760 0 0 {name=l54 sig_type=std_logic lab=trim0}
@@ -116,13 +96,13 @@ C {devices/lab_pin.sym} 540 890 0 0 {name=l65 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 500 920 0 0 {name=l66 sig_type=std_logic lab=trim0_b}
 C {devices/lab_pin.sym} 540 950 0 0 {name=l67 sig_type=std_logic lab=trim_tail0}
 C {devices/lab_pin.sym} 540 920 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 780 920 0 0 {name=Mtrim_top0 model=nmos_lvt l=20n nfin=1}
+C {devices/nfet.sym} 780 920 0 0 {name=Mtrim_top0 model=nmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 800 890 0 0 {name=l69 sig_type=std_logic lab=trim_tail0}
 C {devices/lab_pin.sym} 760 920 0 0 {name=l70 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 800 950 0 0 {name=l71 sig_type=std_logic lab=trim_mid0}
 C {devices/lab_pin.sym} 800 920 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {lvt stack of two 1-fin: weight 1, step 3.9 mV at ss, range covers offset plus hysteresis at ff} 805 960 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1040 920 0 0 {name=Mtrim_bot0 model=nmos_lvt l=20n nfin=1}
+T {lvt stack of 6 over 5 fins: weight 1, step below 4.2 mV at ss, range covers offset plus hysteresis at ff} 805 960 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1040 920 0 0 {name=Mtrim_bot0 model=nmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 1060 890 0 0 {name=l73 sig_type=std_logic lab=trim_mid0}
 C {devices/lab_pin.sym} 1020 920 0 0 {name=l74 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1060 950 0 0 {name=l75 sig_type=std_logic lab=trim_gnd}
@@ -147,13 +127,13 @@ C {devices/lab_pin.sym} 20 1050 0 0 {name=l89 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=l90 sig_type=std_logic lab=trim1_b}
 C {devices/lab_pin.sym} 20 1110 0 0 {name=l91 sig_type=std_logic lab=trim_tail1}
 C {devices/lab_pin.sym} 20 1080 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 260 1080 0 0 {name=Mtrim_top1 model=nmos_lvt l=20n nfin=2}
+C {devices/nfet.sym} 260 1080 0 0 {name=Mtrim_top1 model=nmos_lvt l=20n nfin=12}
 C {devices/lab_pin.sym} 280 1050 0 0 {name=l93 sig_type=std_logic lab=trim_tail1}
 C {devices/lab_pin.sym} 240 1080 0 0 {name=l94 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 280 1110 0 0 {name=l95 sig_type=std_logic lab=trim_mid1}
 C {devices/lab_pin.sym} 280 1080 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {weight 2} 285 1120 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 520 1080 0 0 {name=Mtrim_bot1 model=nmos_lvt l=20n nfin=2}
+C {devices/nfet.sym} 520 1080 0 0 {name=Mtrim_bot1 model=nmos_lvt l=20n nfin=10}
 C {devices/lab_pin.sym} 540 1050 0 0 {name=l97 sig_type=std_logic lab=trim_mid1}
 C {devices/lab_pin.sym} 500 1080 0 0 {name=l98 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 540 1110 0 0 {name=l99 sig_type=std_logic lab=trim_gnd}
@@ -178,13 +158,13 @@ C {devices/lab_pin.sym} 1580 1050 0 0 {name=l113 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1540 1080 0 0 {name=l114 sig_type=std_logic lab=trim2_b}
 C {devices/lab_pin.sym} 1580 1110 0 0 {name=l115 sig_type=std_logic lab=trim_tail2}
 C {devices/lab_pin.sym} 1580 1080 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1820 1080 0 0 {name=Mtrim_top2 model=nmos_lvt l=20n nfin=4}
+C {devices/nfet.sym} 1820 1080 0 0 {name=Mtrim_top2 model=nmos_lvt l=20n nfin=24}
 C {devices/lab_pin.sym} 1840 1050 0 0 {name=l117 sig_type=std_logic lab=trim_tail2}
 C {devices/lab_pin.sym} 1800 1080 0 0 {name=l118 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1840 1110 0 0 {name=l119 sig_type=std_logic lab=trim_mid2}
 C {devices/lab_pin.sym} 1840 1080 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {weight 4} 1845 1120 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 0 1240 0 0 {name=Mtrim_bot2 model=nmos_lvt l=20n nfin=4}
+C {devices/nfet.sym} 0 1240 0 0 {name=Mtrim_bot2 model=nmos_lvt l=20n nfin=20}
 C {devices/lab_pin.sym} 20 1210 0 0 {name=l121 sig_type=std_logic lab=trim_mid2}
 C {devices/lab_pin.sym} -20 1240 0 0 {name=l122 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 1270 0 0 {name=l123 sig_type=std_logic lab=trim_gnd}
@@ -209,13 +189,13 @@ C {devices/lab_pin.sym} 1060 1210 0 0 {name=l137 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1020 1240 0 0 {name=l138 sig_type=std_logic lab=trim3_b}
 C {devices/lab_pin.sym} 1060 1270 0 0 {name=l139 sig_type=std_logic lab=trim_tail3}
 C {devices/lab_pin.sym} 1060 1240 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1300 1240 0 0 {name=Mtrim_top3 model=nmos_lvt l=20n nfin=8}
+C {devices/nfet.sym} 1300 1240 0 0 {name=Mtrim_top3 model=nmos_lvt l=20n nfin=48}
 C {devices/lab_pin.sym} 1320 1210 0 0 {name=l141 sig_type=std_logic lab=trim_tail3}
 C {devices/lab_pin.sym} 1280 1240 0 0 {name=l142 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1320 1270 0 0 {name=l143 sig_type=std_logic lab=trim_mid3}
 C {devices/lab_pin.sym} 1320 1240 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {weight 8} 1325 1280 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1560 1240 0 0 {name=Mtrim_bot3 model=nmos_lvt l=20n nfin=8}
+C {devices/nfet.sym} 1560 1240 0 0 {name=Mtrim_bot3 model=nmos_lvt l=20n nfin=40}
 C {devices/lab_pin.sym} 1580 1210 0 0 {name=l145 sig_type=std_logic lab=trim_mid3}
 C {devices/lab_pin.sym} 1540 1240 0 0 {name=l146 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1580 1270 0 0 {name=l147 sig_type=std_logic lab=trim_gnd}
@@ -240,53 +220,53 @@ C {devices/lab_pin.sym} 540 1370 0 0 {name=l161 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l162 sig_type=std_logic lab=trim4_b}
 C {devices/lab_pin.sym} 540 1430 0 0 {name=l163 sig_type=std_logic lab=trim_tail4}
 C {devices/lab_pin.sym} 540 1400 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 780 1400 0 0 {name=Mtrim_top4 model=nmos_lvt l=20n nfin=16}
+C {devices/nfet.sym} 780 1400 0 0 {name=Mtrim_top4 model=nmos_lvt l=20n nfin=96}
 C {devices/lab_pin.sym} 800 1370 0 0 {name=l165 sig_type=std_logic lab=trim_tail4}
 C {devices/lab_pin.sym} 760 1400 0 0 {name=l166 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 800 1430 0 0 {name=l167 sig_type=std_logic lab=trim_mid4}
 C {devices/lab_pin.sym} 800 1400 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {weight 16} 805 1440 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1040 1400 0 0 {name=Mtrim_bot4 model=nmos_lvt l=20n nfin=16}
+C {devices/nfet.sym} 1040 1400 0 0 {name=Mtrim_bot4 model=nmos_lvt l=20n nfin=80}
 C {devices/lab_pin.sym} 1060 1370 0 0 {name=l169 sig_type=std_logic lab=trim_mid4}
 C {devices/lab_pin.sym} 1020 1400 0 0 {name=l170 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1060 1430 0 0 {name=l171 sig_type=std_logic lab=trim_gnd}
 C {devices/lab_pin.sym} 1060 1400 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1300 1400 0 0 {name=Mamp_p model=nmos_slvt l=20n nfin=16}
+C {devices/nfet.sym} 1300 1400 0 0 {name=Mamp_p model=nmos_slvt l=20n nfin=48}
 C {devices/lab_pin.sym} 1320 1370 0 0 {name=l173 sig_type=std_logic lab=amp_n}
 C {devices/lab_pin.sym} 1280 1400 0 0 {name=l174 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1320 1430 0 0 {name=l175 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 1320 1400 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {16 fins: offset small after stage 1 gain} 1325 1440 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1560 1400 0 0 {name=Mamp_n model=nmos_slvt l=20n nfin=16}
+T {48 fins: low Vgs leaves the tail its headroom at ss} 1325 1440 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1560 1400 0 0 {name=Mamp_n model=nmos_slvt l=20n nfin=48}
 C {devices/lab_pin.sym} 1580 1370 0 0 {name=l177 sig_type=std_logic lab=amp_p}
 C {devices/lab_pin.sym} 1540 1400 0 0 {name=l178 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1580 1430 0 0 {name=l179 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 1580 1400 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1820 1400 0 0 {name=Mtail2 model=nmos_lvt l=20n nfin=24}
+C {devices/nfet.sym} 1820 1400 0 0 {name=Mtail2 model=nmos_lvt l=20n nfin=96}
 C {devices/lab_pin.sym} 1840 1370 0 0 {name=l181 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 1800 1400 0 0 {name=l182 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1840 1430 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1840 1400 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {0.24 mA for bandwidth} 1845 1440 0 0 0.15 0.15 {}
-C {devices/res.sym} 0 1560 0 0 {name=Rload2_p value=2000}
+T {0.24 mA for bandwidth, saturated at ss} 1845 1440 0 0 0.15 0.15 {}
+C {devices/res.sym} 0 1560 0 0 {name=Rload2_p value=1300}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l185 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 1590 0 0 {name=l186 sig_type=std_logic lab=amp_p}
-T {gain 2.5 per stage} 25 1600 0 0 0.15 0.15 {}
-C {devices/res.sym} 260 1560 0 0 {name=Rload2_n value=2000}
+T {1.3 kohm: lifts the next stage so that its tail stays saturated} 25 1600 0 0 0.15 0.15 {}
+C {devices/res.sym} 260 1560 0 0 {name=Rload2_n value=1300}
 C {devices/lab_pin.sym} 260 1530 0 0 {name=l187 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 260 1590 0 0 {name=l188 sig_type=std_logic lab=amp_n}
-C {devices/nfet.sym} 520 1560 0 0 {name=Mdrv_p model=nmos_slvt l=20n nfin=16}
+C {devices/nfet.sym} 520 1560 0 0 {name=Mdrv_p model=nmos_slvt l=20n nfin=48}
 C {devices/lab_pin.sym} 540 1530 0 0 {name=l189 sig_type=std_logic lab=drv_n}
 C {devices/lab_pin.sym} 500 1560 0 0 {name=l190 sig_type=std_logic lab=amp_p}
 C {devices/lab_pin.sym} 540 1590 0 0 {name=l191 sig_type=std_logic lab=tail3}
 C {devices/lab_pin.sym} 540 1560 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {second gain stage} 545 1600 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 780 1560 0 0 {name=Mdrv_n model=nmos_slvt l=20n nfin=16}
+T {second gain stage, 48 fins for the same reason as the first} 545 1600 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 780 1560 0 0 {name=Mdrv_n model=nmos_slvt l=20n nfin=48}
 C {devices/lab_pin.sym} 800 1530 0 0 {name=l193 sig_type=std_logic lab=drv_p}
 C {devices/lab_pin.sym} 760 1560 0 0 {name=l194 sig_type=std_logic lab=amp_n}
 C {devices/lab_pin.sym} 800 1590 0 0 {name=l195 sig_type=std_logic lab=tail3}
 C {devices/lab_pin.sym} 800 1560 0 0 {name=l196 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1040 1560 0 0 {name=Mtail3 model=nmos_lvt l=20n nfin=24}
+C {devices/nfet.sym} 1040 1560 0 0 {name=Mtail3 model=nmos_lvt l=20n nfin=96}
 C {devices/lab_pin.sym} 1060 1530 0 0 {name=l197 sig_type=std_logic lab=tail3}
 C {devices/lab_pin.sym} 1020 1560 0 0 {name=l198 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1060 1590 0 0 {name=l199 sig_type=std_logic lab=vss}
@@ -308,11 +288,10 @@ C {devices/lab_pin.sym} 20 1690 0 0 {name=l209 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -20 1720 0 0 {name=l210 sig_type=std_logic lab=drv_n}
 C {devices/lab_pin.sym} 20 1750 0 0 {name=l211 sig_type=std_logic lab=tail4}
 C {devices/lab_pin.sym} 20 1720 0 0 {name=l212 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 260 1720 0 0 {name=Mtail4 model=nmos_lvt l=20n nfin=20}
-C {devices/lab_pin.sym} 280 1690 0 0 {name=l213 sig_type=std_logic lab=tail4}
-C {devices/lab_pin.sym} 240 1720 0 0 {name=l214 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 280 1750 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 1720 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {devices/res.sym} 260 1720 0 0 {name=Rtail4 value=600}
+C {devices/lab_pin.sym} 260 1690 0 0 {name=l213 sig_type=std_logic lab=tail4}
+C {devices/lab_pin.sym} 260 1750 0 0 {name=l215 sig_type=std_logic lab=vss}
+T {600 ohm: the converter pair sits 0.1 V above ground at ss, too little for a source, and only has to switch fully} 285 1760 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 520 1720 0 0 {name=Mmirror_d model=pmos_slvt l=20n nfin=8}
 C {devices/lab_pin.sym} 540 1690 0 0 {name=l217 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 500 1720 0 0 {name=l218 sig_type=std_logic lab=mirror}
@@ -356,23 +335,23 @@ C {devices/lab_pin.sym} 280 1850 0 0 {name=l245 sig_type=std_logic lab=state_b}
 C {devices/lab_pin.sym} 240 1880 0 0 {name=l246 sig_type=std_logic lab=state}
 C {devices/lab_pin.sym} 280 1910 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 1880 0 0 {name=l248 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1040 2200 0 0 {name=Mlatch_p model=nmos_slvt l=20n nfin=36}
+C {devices/nfet.sym} 1040 2200 0 0 {name=Mlatch_p model=nmos_slvt l=20n nfin=52}
 C {devices/lab_pin.sym} 1060 2170 0 0 {name=l287 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1020 2200 0 0 {name=l288 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1060 2230 0 0 {name=l289 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 1060 2200 0 0 {name=l290 sig_type=std_logic lab=vss}
-T {36 fins: its offset stays under the hold margin over the mismatch seeds} 1065 2240 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1300 2200 0 0 {name=Mlatch_n model=nmos_slvt l=20n nfin=36}
+T {52 fins: sets the static hysteresis, and its offset stays under the hold margin over the mismatch seeds} 1065 2240 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 1300 2200 0 0 {name=Mlatch_n model=nmos_slvt l=20n nfin=52}
 C {devices/lab_pin.sym} 1320 2170 0 0 {name=l291 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1280 2200 0 0 {name=l292 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1320 2230 0 0 {name=l293 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 1320 2200 0 0 {name=l294 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 1560 2200 0 0 {name=Mlatch_tail model=nmos_lvt l=20n nfin=32}
+C {devices/nfet.sym} 1560 2200 0 0 {name=Mlatch_tail model=nmos_lvt l=20n nfin=108}
 C {devices/lab_pin.sym} 1580 2170 0 0 {name=l295 sig_type=std_logic lab=latch_tail}
 C {devices/lab_pin.sym} 1540 2200 0 0 {name=l296 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1580 2230 0 0 {name=l297 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 2200 0 0 {name=l298 sig_type=std_logic lab=vss}
-T {32 fins: latch gain above one with the 600 ohm loads} 1585 2240 0 0 0.15 0.15 {}
+T {108 fins: 0.27 mA, latch gain above one with the 600 ohm loads} 1585 2240 0 0 0.15 0.15 {}
 C {devices/pfet.sym} 0 2360 0 0 {name=Mtrack_bp model=pmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 2330 0 0 {name=l299 sig_type=std_logic lab=track_b}
 C {devices/lab_pin.sym} -20 2360 0 0 {name=l300 sig_type=std_logic lab=track}
@@ -384,19 +363,19 @@ C {devices/lab_pin.sym} 280 2330 0 0 {name=l303 sig_type=std_logic lab=track_b}
 C {devices/lab_pin.sym} 240 2360 0 0 {name=l304 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} 280 2390 0 0 {name=l305 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 2360 0 0 {name=l306 sig_type=std_logic lab=vss}
-C {devices/nfet.sym} 520 2360 0 0 {name=Msteer_in model=nmos_slvt l=20n nfin=48}
+C {devices/nfet.sym} 520 2360 0 0 {name=Msteer_in model=nmos_slvt l=20n nfin=144}
 C {devices/lab_pin.sym} 540 2330 0 0 {name=l307 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 500 2360 0 0 {name=l308 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} 540 2390 0 0 {name=l309 sig_type=std_logic lab=tail_src}
 C {devices/lab_pin.sym} 540 2360 0 0 {name=l310 sig_type=std_logic lab=vss}
-T {48 fins: small drop at 0.64 mA keeps the tail saturated} 545 2400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 780 2360 0 0 {name=Mdump_p model=nmos_slvt l=20n nfin=8}
+T {144 fins: 20 mV drop, so the tail below it stays saturated at ss} 545 2400 0 0 0.15 0.15 {}
+C {devices/nfet.sym} 780 2360 0 0 {name=Mdump_p model=nmos_slvt l=20n nfin=24}
 C {devices/lab_pin.sym} 800 2330 0 0 {name=l311 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 760 2360 0 0 {name=l312 sig_type=std_logic lab=track_b}
 C {devices/lab_pin.sym} 800 2390 0 0 {name=l313 sig_type=std_logic lab=tail_src}
 C {devices/lab_pin.sym} 800 2360 0 0 {name=l314 sig_type=std_logic lab=vss}
 T {track low: tail split equally, first-stage common mode kept} 805 2400 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1040 2360 0 0 {name=Mdump_n model=nmos_slvt l=20n nfin=8}
+C {devices/nfet.sym} 1040 2360 0 0 {name=Mdump_n model=nmos_slvt l=20n nfin=24}
 C {devices/lab_pin.sym} 1060 2330 0 0 {name=l315 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1020 2360 0 0 {name=l316 sig_type=std_logic lab=track_b}
 C {devices/lab_pin.sym} 1060 2390 0 0 {name=l317 sig_type=std_logic lab=tail_src}

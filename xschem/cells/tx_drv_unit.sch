@@ -84,12 +84,16 @@ C {devices/lab_pin.sym} 820 420 0 0 {name=l51 lab=ngate}
 C {devices/lab_pin.sym} 860 450 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 860 420 0 1 {name=l53 lab=vss}
 T {64 fins per weight: fewer than the PMOS, whose fins are weaker} 930 440 0 0 0.15 0.15 {}
-C {devices/res.sym} 1260 300 0 0 {name=Rseries value=50/weight}
+C {devices/res.sym} 1260 300 0 0 {name=Rseries value=120/weight}
 C {devices/lab_pin.sym} 1260 270 0 1 {name=l54 lab=drive}
 C {devices/lab_pin.sym} 1260 330 0 1 {name=l55 lab=series}
-T {50 ohm / weight: 0.8 ohm at weight 63, small beside the devices so that the iR drop does not end the first lobe early} 1350 320 0 0 0.15 0.15 {}
-C {devices/cap.sym} 1260 420 0 0 {name=Cseries value=150f*weight}
+T {120 ohm / weight: 1.9 ohm at weight 63 damps the coil against Cseries, so that the second lobe is one low slope with no undershoot} 1350 320 0 0 0.15 0.15 {}
+C {devices/cap.sym} 1260 420 0 0 {name=Cseries value=350f*weight}
 C {devices/lab_pin.sym} 1260 390 0 1 {name=l56 lab=series}
 C {devices/lab_pin.sym} 1260 450 0 1 {name=l57 lab=coil}
-T {150 fF x weight: 9.5 pF at weight 63 keeps the capacitor from cutting the first lobe short} 1350 440 0 0 0.15 0.15 {}
+T {350 fF x weight: 22 pF at weight 63, so that the damped current decays slowly and its second lobe stays low} 1350 440 0 0 0.15 0.15 {}
+C {devices/cap.sym} 1900 300 0 0 {name=Cspeed value=50f*weight}
+C {devices/lab_pin.sym} 1900 270 0 1 {name=l58 lab=drive}
+C {devices/lab_pin.sym} 1900 330 0 1 {name=l59 lab=series}
+T {50 fF x weight across Rseries (6 ps): passes the edge, so the first lobe keeps its peak and its area} 1990 320 0 0 0.15 0.15 {}
 T {The NAND and NOR drive the output gates directly, so d carries 68 fins per weight and the shared buffer in tx_drv is sized for it} 420 1100 0 0 0.15 0.15 {}

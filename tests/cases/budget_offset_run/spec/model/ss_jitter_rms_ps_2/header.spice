@@ -1,0 +1,1 @@
+* ss jitter_rms_ps=2
