@@ -326,6 +326,28 @@ Results
    decision 2.0 ps before the 27 ps lobe's peak, a supply current of 1.54 mA and a blanking of 74 ps. Its
    fixed 15 ps, 80 mV window doublets now miss 3 of 4 slots, since 80 mV is below the 15 ps trip amplitude.
 
+Sensitivity lost to the larger latch, seen in the closed loop
+   The new comparator trips on a 27 ps lobe of 41.9, 50.7 and 34.1 mV (tt, ss, ff) against about 38 mV at ss
+   before, so training climbs to higher levels, where the driver's second lobe leaves more behind. With
+   the old comparator and the new driver (``signoff sim`` of the model and logic benches, schematic tables)
+   training passed at tt at 15, 28 and 43 um (levels 3, 7 and 13) and the logic bench failed 25 checks, as
+   before. With the new comparator the model trains at tt only at 15 um (level 6): at 28 um the data step
+   times out at level 13, and at 43 um no level from 13 to 15 passes its margin check, because the model
+   counts data comparator trips on the second lobe once the trims are moved by two steps (Vhys 15.44 mV
+   less 5.8 mV of trim shift against an own residue of 10.3 mV at level 15). The logic bench then failed
+   123 checks. At ff training passes at every distance with either comparator (levels 2, 5, 11 and 15 with
+   the new one). The transistor lane on the logic's codes made no error at tt (level 15) or ff (level 11).
+   The new comparator was kept because it is the one whose tails hold at ss and whose hold margin after
+   the two-pass trim is positive at every corner. Its sensitivity and the driver's top-level residues
+   must be won back together.
+
+Clock comparator's own window at ss with the slower comparator
+   At ss the lane's word clock stopped with nominal wires (8 edges where 16 are due), as it had before
+   only with wire loads doubled. In the waves the clock comparator's window reopened about 53 ps after a
+   falling output edge but about 92 ps after a rising one, so after a rising edge it reopened 16 ps after
+   the next lobe's peak, missed it, and then missed the following lobe of the other sign as well, since
+   its state already matched it. The window is placed by the RC ramp and squarer of ``rx_clock``, and the
+   slower comparator moves its own edge about 15 ps later. This is open.
 
 Receive back-end
 ----------------
