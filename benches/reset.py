@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import logic as bench  # noqa: E402
+from tools import child  # noqa: E402
 
 TEST = bench.ROOT / "benches" / "logic" / "tb_reset.sv"
 NAMES = ["unknown_outputs", "output_bits"]
@@ -23,7 +24,7 @@ def parse(text):
 
 def main():
     started = time.time()
-    signal.signal(signal.SIGTERM, bench.stop_children)
+    signal.signal(signal.SIGTERM, child.stop_children)
     try:
         bench.need_tools("iverilog", "vvp")
         bench.need_files(TEST)

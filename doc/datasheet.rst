@@ -14,66 +14,74 @@ Transmitter
 with tri-state legs enabled by two overlapping phases. ``tx_drv`` holds a shared four-stage buffer (6, 30,
 150 and 750 fins) and six ``tx_drv_unit`` cells of weight 1 to 32 on one coil. In each unit a NAND of the
 data and the enable drives the output PMOS gate and a NOR drives the NMOS gate, and the output (80 P and
-64 N fins per weight) drives the coil through 50/weight ohm and a 150 fF times weight series capacitor.
-The capacitor stores the coil current of a rising edge and returns it on the falling edge. The 15 levels
-decode to drive words 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 16, 22, 30, 42 and 63, chosen from the measured first
-lobe, because the lobe saturates near VDD x M / Ltx at the top of the range.
+64 N fins per weight) drives the coil through 120/weight ohm, bridged by a 50 fF times weight speed-up
+capacitor, and a 350 fF times weight series capacitor. The capacitor stores the coil current of a rising
+edge and returns it on the falling edge. The resistor damps that return into one long, low slope, and the
+speed-up capacitor passes the edge so that the first lobe keeps its peak. The 15 levels decode to drive
+words 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 16, 22, 30, 42 and 63, chosen from the measured first lobe, because
+the lobe saturates near VDD x M / Ltx at the top of the range.
 
-The figures below are from ``benches/tx_drv_bench.py`` (``tb_tx_drv.sp`` through the coil model at 43 um),
-run at each corner. The full tables are ``model/tables/tx_drv_<corner>.json``.
+The figures below are from the level deck (``benches/levels.py``, driver, coil row at 43 um and both
+comparators) and from ``benches/tx_drv_bench.py``, each run by hand at the corner on the current unit.
+The residues are read with ``track`` taken to fall 29 ps after the first lobe's peak, two phase codes early.
 
-======================================================  ========================  ===================
-Figure                                                  Value                     Bench
-======================================================  ========================  ===================
-First lobe at 43 um, level 15, tt / ss / ff             92.5 / 75.7 / 104.7 mV    ``tx_drv_bench.py``
-Base width of that lobe, tt / ss / ff                   28.1 / 26.6 / 29.5 ps     ``tx_drv_bench.py``
-Second lobe over first, level 15, tt / ss / ff          0.27 / 0.18 / 0.36        ``tx_drv_bench.py``
-First lobe at 43 um, level 12 (tt) / 14 (ss) / 11 (ff)  68.0 / 63.3 / 77.4 mV     ``tx_drv_bench.py``
-Peak coil current, level 15, tt / ss / ff               133.5 / 108.0 / 150.5 mA  ``tx_drv_bench.py``
-Driver energy per bit, level 2 / 4 / 15, tt             0.084 / 0.126 / 1.386 pJ  ``tx_drv_bench.py``
-UI widths at ``q`` of the serialiser                    124.1 / 125.9 ps          ``tb_tx_ser4.sp``
-======================================================  ========================  ===================
+======================================================  ===========================  ===================
+Figure                                                  tt / ss / ff                 Bench
+======================================================  ===========================  ===================
+First lobe at 43 um, level 15                           95.0 / 79.2 / 105.4 mV       ``levels.py``
+Base width of that lobe                                 28.8 / 26.4 / 32.6 ps        ``levels.py``
+Own second-lobe residue at the next rise, level 15      10.3 / 5.0 / 17.8 mV         ``levels.py``
+Other group's residue on the lane, level 15             4.2 / 2.3 / 6.4 mV           ``levels.py``
+Own residue, level 12                                   3.2 / 1.7 / 4.6 mV           ``levels.py``
+Highest level that holds from both power-up states      15 / 15 / 14                 ``levels.py``
+Driver energy per bit, word 3 / 4 / 63, tt              0.178 / 0.223 / 2.86 pJ      ``tx_drv_bench.py``
+UI widths at ``q`` of the serialiser                    124.1 / 125.9 ps             ``tb_tx_ser4.sp``
+======================================================  ===========================  ===================
+
+The energy per word about doubled with the damped unit (0.105 pJ/bit at word 3 before), because the larger
+series capacitor is charged further at each transition. The serialiser was not rerun.
 
 Receiver comparator
 -------------------
 
-``rx_cmp`` places the receive coil between ``inp`` and ``inn``, each biased at ``vcm`` through 200 ohm,
-which also damps the coil. An NMOS input pair with 600 ohm loads feeds a cross-coupled latch on the same
-nodes, into which the five binary trim pairs and the state and delayed-state pushes also steer. Two gain
-stages and an output converter drive ``out``. While ``track`` is high the input pair tracks the coil. While
-it is low, the pair's tail is steered to a dummy pair split equally between the two first-stage outputs,
-the trim current is switched off, and the delayed state is forced to follow the state, so blanking is over
-before ``track`` rises again. With ``track`` held high, blanking is self-timed. ``rx_bias`` holds a beta-multiplier reference with start-up and a divider for ``vcm``.
+``rx_cmp`` places the receive coil between ``inp`` and ``inn``, each biased at ``vcm`` (0.77 vdd) through
+200 ohm, which also damps the coil. An NMOS input pair with 600 ohm loads feeds a cross-coupled latch of
+52-fin pairs on the same nodes, into which the five binary trim pairs and the state and delayed-state
+pushes also steer. Two gain stages and an output converter drive ``out``. While ``track`` is high the input
+pair tracks the coil. While it is low, the pair's tail is steered by a 144-fin switch (about 20 mV) to a dummy pair
+split equally between the two first-stage outputs, the trim current is switched off, and the delayed state
+is forced to follow the state, so blanking is over before ``track`` rises again. With ``track`` held high,
+blanking is self-timed. ``rx_bias`` holds a beta-multiplier reference at 2.5 uA a fin with start-up and a
+divider for ``vcm``, so that every tail and bias device stays saturated at ss.
 
-The figures below are from ``benches/rx_cmp_bench.py`` at each corner (77 FinFETs), written to
-``model/tables/rx_cmp_<corner>.json``. Sensitivity is the smallest first lobe at the pins that trips and
-holds, in the window, at trim code 16.
+The figures below are from the functions of ``benches/rx_cmp_bench.py`` run by hand at each corner on the
+current cell (72 devices), and from the offset bench (``signoff sim signoff/slice.toml offset``, 30 seeds,
+two-pass trim). Sensitivity is the smallest first lobe at the pins that trips and holds, in the window, at
+the middle trim code.
 
 ==============================================================  ===================================  ===================
 Figure                                                          tt / ss / ff                         Bench
 ==============================================================  ===================================  ===================
-Static hysteresis (half the distance between the trip points)   12.9 / 11.6 / 13.8 mV                ``rx_cmp_bench.py``
-Trim step                                                       3.02 / 3.93 / 2.68 mV                ``rx_cmp_bench.py``
-Trip-point centre at codes 0 and 31                             +-47 / +-62 / +-42 mV                ``rx_cmp_bench.py``
-Sensitivity at 10 / 15 / 20 / 30 / 40 ps, tt                    74.6 / 59.7 / 47.6 / 35.0 / 28.1 mV  ``rx_cmp_bench.py``
-Sensitivity at 10 / 15 / 20 / 30 / 40 ps, ss                    79.5 / 62.1 / 49.5 / 33.4 / 26.0 mV  ``rx_cmp_bench.py``
-Sensitivity at 10 / 15 / 20 / 30 / 40 ps, ff                    62.3 / 51.6 / 42.7 / 31.2 / 25.1 mV  ``rx_cmp_bench.py``
-Delay at 5 mV overdrive, rising                                 34.8 / 35.0 / 31.1 ps                ``rx_cmp_bench.py``
-Latest fall of ``track`` after the lobe's peak, 5 mV overdrive  -1.4 / -2.8 / -1.2 ps                ``rx_cmp_bench.py``
-Largest other-group pulse rejected with ``track`` low           above 663 / 687 / 631 mV             ``rx_cmp_bench.py``
-Blanking over before the next rise of ``track``                 46.1 / 39.9 / 51.7 ps                ``rx_cmp_bench.py``
-Doublets flipped back in the window, with blanking              0 / 0 / 0 of 4                       ``rx_cmp_bench.py``
-Input noise sigma from ``.noise``                               1.45 / 1.89 / 1.25 mV                ``rx_cmp_bench.py``
-Supply current, comparator and bias                             1.80 / 1.43 / 2.27 mA                ``rx_cmp_bench.py``
-Offset at code 16, sigma over 30 seeds                          5.74 / 5.84 / 5.66 mV                ``rx_cmp_bench.py``
+Static hysteresis (half the distance between the trip points)   15.44 / 16.13 / 15.15 mV             ``rx_cmp_bench.py``
+Trim step (ramps)                                               2.90 / 3.88 / 2.61 mV                ``rx_cmp_bench.py``
+Trim range                                                      +-44.9 / +-60.2 / +-40.4 mV          ``rx_cmp_bench.py``
+Sensitivity at 27 ps                                            41.9 / 50.7 / 34.1 mV                ``rx_cmp_bench.py``
+Sensitivity at 15 ps, ss                                        96.2 mV                              ``rx_cmp_bench.py``
+Input noise sigma from ``.noise``                               1.406 / 1.676 / 1.261 mV             ``offset.py``
+Least Vds - Vdsat of a tail or bias device                      133.5 / 53.4 / 175.2 mV              ``offset.py``
+Worst trimmed residual over 30 seeds                            6.08 / 6.67 / 7.36 mV                ``offset.py``
+Hysteresis of the worst seed                                    9.11 / 11.58 / 9.14 mV               ``offset.py``
+(Vhys - \|Xres\|) / sigma_n, worst seed                         6.48 / 6.04 / 5.85                   ``offset.py``
+(Vhys - 2 steps - \|Xres\|) / sigma_n, worst seed               2.61 / 1.28 / 1.72                   ``offset.py``
+Supply current, comparator and bias, ss                         1.54 mA                              ``rx_cmp_bench.py``
+Self-timed blanking, ss                                         74 ps                                ``rx_cmp_bench.py``
 ==============================================================  ===================================  ===================
 
-The static hysteresis is below the 18 mV of the plan. Both pushes draw on one source node, so the mismatch
-of two sources no longer sets the hysteresis, and a 36-fin latch keeps every mismatch seed in its state
-with ``track`` clocked. Together they raised the hysteresis from about 9 mV and the smallest 15 ps lobe
-that trips at ss from 51 to 62 mV. The trim current returns through a switch on ``track``, so it stops
-while the comparator holds. The offset bench with ``track`` clocked gives a worst trimmed offset over 30
-seeds of 4.5 (tt), 6.8 (ss) and 4.3 (ff) mV, from runs in a working folder of this tree before the CI run.
+The hold rules ask (Vhys - \|Xres\|) / sigma_n of about 8.4, 8.2 and 8.6 with no second-lobe residue, and the
+training rule 4.5 after two steps, so neither is met. The hysteresis of the worst seed, not the nominal
+cell, sets the margin: over the seeds it spreads from 9 to 32 mV in mission mode. The larger latch costs
+sensitivity, so the 27 ps lobe that trips at ss rose from 38.3 to 50.7 mV. The offset bench at tt, ss and ff
+also runs in every CI run, whose figures the README gives.
 
 Receive window
 --------------

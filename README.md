@@ -89,7 +89,7 @@ Run the project's tests, which build every netlist and the model's test tables f
 make test
 ```
 
-The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list of open items and its own wall time. One bench at one corner runs with `signoff sim signoff/slice.toml BENCH --corner ss` (benches `lane`, `model`, `logic`, `offset`, `deskew` and `reset`). The logic bench also runs by hand on a folder of tables, for example `python3 benches/logic.py --tables tests/cases/char_tables_tt`. The design benches of the blocks run by hand: `python3 benches/rx_cmp_bench.py --corner ss`, `python3 benches/tx_drv_bench.py --corner ss`, and the decks in `benches/` with `make sim DECK=benches/tb_clk_window.sp`. `make crossed` writes the headers of the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) that the block benches were run at once.
+The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list of open items and its own wall time. One bench at one corner runs with `signoff sim signoff/slice.toml BENCH --corner ss -j 1` (benches `lane`, `model`, `logic`, `offset`, `deskew`, `levels` and `reset`). `make budget` characterises the blocks at tt, ss and ff and writes `doc/link_budget.rst` with the hold rules at every level and distance, taking the worst trimmed residual from the offset bench of the last sign-off run in `build/signoff`. The logic bench also runs by hand on a folder of tables, for example `python3 benches/logic.py --tables tests/cases/char_tables_tt`. The design benches of the blocks run by hand: `python3 benches/rx_cmp_bench.py --corner ss`, `python3 benches/tx_drv_bench.py --corner ss`, and the decks in `benches/` with `make sim DECK=benches/tb_clk_window.sp`. `make crossed` writes the headers of the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) that the block benches were run at once.
 
 ## Contents
 
@@ -98,10 +98,11 @@ The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list o
 | `xschem/cells/` | leaf cells as xschem schematics, with the reason for each size beside the device |
 | `xschem/devices/` | the project's device symbols for the PDK's FinFETs and for scaled resistors and capacitors |
 | `spice/` | the hand-written levels above the leaf cells (`tx_drv`, `rx_demux`, `tx_lane`, `rx_lane`, `rx_clock` with its clock tree and windows) |
-| `model/` | the coil model, the link budget, the power-level and phase-code decodes, the characterisation of the blocks, the link model, the real-number model in `model/sv/` with its table writer, and the hand-run block tables in `model/tables/` behind `doc/link_budget.rst` (nothing in them feeds the model) |
+| `model/` | the coil model, the link budget, the power-level and phase-code decodes, the characterisation of the blocks, the link model, the real-number model in `model/sv/` with its table writer, and in `model/tables/` the tables that the hand-run design benches wrote for the comparator and driver before their present sizes (nothing reads them) |
 | `rtl/` | the training logic in SystemVerilog, one module a file, top `slice_logic` |
 | `lane/` | the lane bench, its clock-path deck, load, aperture and agreement measurements, and the mismatch writer |
-| `benches/` | the model, logic, offset and deskew benches, the reset test (`benches/logic/`), and the design benches of the blocks |
+| `benches/` | the model, logic, offset, deskew and level benches, the reset test (`benches/logic/`), and the design benches of the blocks |
+| `tools/` | the corner header and wire-load writers, and the child runner that the benches share |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheets, link budget, design review, design notes, eye plot |
 | `tests/` | unit tests, the logic's testbenches in `tests/rtl/`, the model's smoke testbench in `tests/model/`, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
