@@ -140,8 +140,8 @@ its bench exist. The second was checked with the link budget.
      - blocks
      - Choose the hysteresis, the coils and the level step again until the 43 um slow-corner window
        exceeds one step, and apply that offset in the model's training and error-rate runs.
-     - The second table of ``doc/link_budget.rst`` shows no level fitting at 43 um on any corner with
-       X = 12.6 mV. The case is still open.
+     - ``doc/link_budget.rst`` now judges every level against both hold rules with the offset bench's own
+       residual, and no level meets the mission rule at 43 um on any corner. The case is still open.
    * - S3
      - A training run that times out still reports a clock count below 4,000 and a level of 1 to 15, so
        the training and level rows pass at 59 um on the slow corner where no level works.
