@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rx_cmp_bench  # noqa: E402
 
 SEEDS = range(1, 31)
+FAILED_SEEDS_TO_STOP = 3
 MIDDLE = 16
 STRIDE = 4
 
@@ -962,6 +963,12 @@ def main():
 
     residuals, befores, hysteresis, failed, held = [], [], [], [], {}
     for seed in SEEDS:
+        # Stop once a few seeds can't be trimmed, because the residual then has no value
+        if len(failed) >= FAILED_SEEDS_TO_STOP:
+            left = SEEDS[SEEDS.index(seed):]
+            print(f"offset: {len(failed)} seeds failed to trim, so seeds {left[0]} to {left[-1]} were not run",
+                  flush=True)
+            break
         cells = bench.cells(seed)
 
         # Trim with track held high, then again with the window clocked

@@ -506,6 +506,25 @@ def estimate(tables, distance, level, clock_level, code, residual_mv, jitter_ps=
             "worst": worst(lanes, key=lambda lane: lane["ber"])}
 
 
+
+
+def bathtub(tables, distance, level, clock_level, residual_mv, jitter_ps=2.0, codes=None,
+            positions=DATA_POSITIONS):
+    """Worst lane's estimate at each phase code, beside the largest sampling share and the largest share of
+    decisions after track over the lanes."""
+    codes = list(range(CODES_PER_UI)) if codes is None else list(codes)
+    if not codes:
+        raise LinkError("no phase code to estimate at")
+    rows = []
+    for code in codes:
+        result = estimate(tables, distance, level, clock_level, code, residual_mv, jitter_ps, positions)
+        sampling = worst(result["lanes"], key=lambda lane: lane["shares"]["sampling"])
+        track = worst(result["lanes"], key=lambda lane: lane["shares"]["decision_after_track"])
+        rows.append({"code": code, "ber": result["worst"]["ber"], "position": result["worst"]["position"],
+                     "sampling_ber": sampling["shares"]["sampling"], "sampling_position": sampling["position"],
+                     "track_ber": track["shares"]["decision_after_track"], "track_position": track["position"]})
+    return rows
+
 def assumptions(result):
     return [
         f"random jitter {result['jitter_ps']:g} ps rms on every data and clock edge, "

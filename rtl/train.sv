@@ -64,11 +64,12 @@ module train
   localparam int RunProbes     = 7;
   localparam int MinWords      = CodeBits / 16;
   localparam int MeasureClocks = MinWords + 4;
+  localparam int PresetClocks  = 8;
 
   localparam logic [15:0] FillWord = 16'hcc33;
 
   typedef enum logic [4:0] {
-    Idle, TrimIdle, TrimRun, ClockSet, ClockCount, ConfirmSet, ConfirmCount, RetrimRun,
+    Idle, TrimIdle, TrimRun, ClockPreset, ClockSet, ClockCount, ConfirmSet, ConfirmCount, RetrimRun,
     LevelSet, CodeFlush, CodeMeasure, ScanJudge, MarginJudge, CentreJudge, CentreEnd,
     FrameWait, FrameSearch, FrameSettle, FrameVerify, FrameEnd
   } state_e;
@@ -123,7 +124,8 @@ module train
   logic [7:0]  cleared_q;
   logic        memo_valid_q, margin_first_q, margin_ok_q;
   logic [3:0]  memo_q;
-  logic [27:0] row_q, known_q;
+  logic        odd_q, base_odd_q, memo_odd_q;
+  logic [27:0] row_q, known_q, tried_q;
 
   // Trims from the search while it runs, data trims shifted for the margin check. The registers take
   // the trims on the clock that ends the training, so the shift is dropped on every clock that can end
@@ -140,6 +142,8 @@ module train
     trim_o = trained_q;
     if (state_q == TrimRun) begin
       trim_o = trim_code_i;
+    end else if (state_q == ClockPreset) begin
+      trim_o[8] = 5'd31;
     end else if (state_q == RetrimRun) begin
       trim_o[7:0] = trim_code_i[7:0];
     end else if (margin_running) begin
@@ -158,14 +162,14 @@ module train
     return sum[3:0];
   endfunction
 
-  function automatic logic [4:0] probe_code(input logic [3:0] probe);
-    return {probe, 1'b0};
+  function automatic logic [4:0] probe_code(input logic [3:0] probe, input logic odd);
+    return {probe, odd};
   endfunction
 
-  function automatic logic [27:0] spread(input logic [13:0] probes);
+  function automatic logic [27:0] spread(input logic [13:0] probes, input logic odd);
     logic [27:0] row;
     row = '0;
-    for (int i = 0; i < Probes; i++) row[2 * i] = probes[i];
+    for (int i = 0; i < Probes; i++) row[2 * i + int'(odd)] = probes[i];
     return row;
   endfunction
 
@@ -176,7 +180,7 @@ module train
   assign probe_bit  = 14'(1) << probe_q;
   assign passed_now = passed_q | (result_q ? probe_bit : 14'd0);
   assign failed_now = failed_q | (result_q ? 14'd0 : probe_bit);
-  assign row_now    = row_q | ((result_q && excluded_q == 8'd0) ? spread(probe_bit) : 28'd0);
+  assign row_now    = row_q | ((result_q && excluded_q == 8'd0) ? spread(probe_bit, odd_q) : 28'd0);
 
   // Next probe of the search and what the judged one decides
   logic       run_found, run_dead;
@@ -230,6 +234,18 @@ module train
       end
     endcase
   end
+
+  // Six passes on the first grid can be one code short of a run that the other grid holds
+  function automatic logic [3:0] count_passes(input logic [13:0] probes);
+    logic [3:0] count;
+    count = '0;
+    for (int i = 0; i < Probes; i++) count = count + 4'(probes[i]);
+    return count;
+  endfunction
+
+  logic other_grid;
+
+  assign other_grid = (odd_q == base_odd_q) && excluded_q == 8'd0 && count_passes(passed_now) >= 4'(RunProbes - 1);
 
   // Longest run of codes passing on every lane in the centre scan, modulo 28
   logic [4:0] run_q, best_q, lead_q, best_end_q;
@@ -366,21 +382,40 @@ module train
       result_q <= passed[index];
       state_q  <= ScanJudge;
     end else begin
-      measure(probe_code(index));
+      measure(probe_code(index, odd_q));
     end
   endtask
 
-  task automatic start_search(input logic [3:0] base);
+  // Search the other grid of every second code from the same base
+  task automatic start_grid(input logic [3:0] base, input logic odd);
+    base_q     <= base;
+    odd_q      <= odd;
+    phase_q    <= Anchor;
+    second_q   <= 1'b0;
+    length_q   <= '0;
+    passed_q   <= '0;
+    failed_q   <= '0;
+    probe_q    <= base;
+    measured_q <= 1'b0;
+    measure(probe_code(base, odd));
+  endtask
+
+  task automatic start_search(input logic [3:0] base, input logic odd);
     base_q          <= base;
+    odd_q           <= odd;
+    base_odd_q      <= odd;
     phase_q         <= Anchor;
     second_q        <= 1'b0;
     length_q        <= '0;
     passed_q        <= '0;
     failed_q        <= '0;
+    tried_q         <= '0;
     any_pass_q      <= 1'b0;
     suspect_valid_q <= 1'b0;
     rescan_q        <= 1'b0;
-    probe(base, 14'd0, 14'd0);
+    probe_q         <= base;
+    measured_q      <= 1'b0;
+    measure(probe_code(base, odd));
   endtask
 
   task automatic record_row(input logic [27:0] row);
@@ -484,6 +519,10 @@ module train
       margin_first_q    <= 1'b0;
       margin_ok_q       <= 1'b0;
       memo_q            <= '0;
+      memo_odd_q        <= 1'b0;
+      odd_q             <= 1'b0;
+      base_odd_q        <= 1'b0;
+      tried_q           <= '0;
       row_q             <= '0;
       known_q           <= '0;
       run_q             <= '0;
@@ -564,13 +603,23 @@ module train
               if (trim_fail_i) begin
                 fail_with(CauseRange, trim_index_i);
               end else if (trim_done_i) begin
-                trained_q   <= trim_code_i;
-                state_q     <= ClockSet;
-                timer_q     <= 12'(ApplyClocks);
-                tx_idle_o   <= 1'b0;
-                clk_level_o <= 4'd1;
-                enter_step(StepClock);
+                trained_q <= trim_code_i;
+                state_q   <= ClockPreset;
+                timer_q   <= 12'(PresetClocks);
               end
+            end
+          end
+
+          // Preset the clock comparator low, the state that the clock's rising first lobe trips it from,
+          // through trim code 31 while its transmitter is still idle. Forcing a state through hold instead
+          // would stop the clock from counting once it starts.
+          ClockPreset: begin
+            if (timer_q == 12'd0) begin
+              state_q     <= ClockSet;
+              timer_q     <= 12'(ApplyClocks);
+              tx_idle_o   <= 1'b0;
+              clk_level_o <= 4'd1;
+              enter_step(StepClock);
             end
           end
 
@@ -638,9 +687,9 @@ module train
               if (memo_valid_q) begin
                 margin_first_q <= 1'b1;
                 margin_q       <= 2'd1;
-                measure(probe_code(memo_q));
+                measure(probe_code(memo_q, memo_odd_q));
               end else begin
-                start_search(4'd0);
+                start_search(4'd0, 1'b0);
               end
             end
           end
@@ -676,7 +725,7 @@ module train
             if (rescan_q) begin
               row_q      <= '0;
               excluded_q <= '0;
-              start_search(base_q);
+              start_search(base_q, base_odd_q);
             end else begin
               passed_q <= passed_now;
               failed_q <= failed_now;
@@ -695,15 +744,19 @@ module train
               end else if (run_found && excluded_q != 8'd0) begin
                 fail_with(CauseStuck, {1'b0, lowest(excluded_q)});
               end else if (run_found && margin_ok_q) begin
-                start_centre(row_now, spread(passed_now | failed_now));
+                start_centre(row_now, tried_q | spread(passed_now | failed_now, odd_q));
               end else if (run_found) begin
                 margin_first_q <= 1'b0;
                 margin_q       <= 2'd1;
-                measure(probe_code(probe_add(run_low, 4'(RunProbes / 2))));
+                measure(probe_code(probe_add(run_low, 4'(RunProbes / 2)), odd_q));
               end else if (run_dead && stuck_suspected) begin
                 // Every other lane may pass: search again without the suspected lane
                 excluded_q <= 8'(1) << suspect_lane;
-                start_search(base_q);
+                start_search(base_q, base_odd_q);
+              end else if (run_dead && other_grid) begin
+                // An eye of 13 codes that starts on an odd code holds only six even ones
+                tried_q <= tried_q | spread(passed_now | failed_now, odd_q);
+                start_grid(base_q, !odd_q);
               end else if (run_dead) begin
                 next_level(row_now, (measured_q && !result_q) ? mask_q : last_mask_q);
               end else begin
@@ -725,6 +778,7 @@ module train
               if (!margin_first_q) begin
                 memo_valid_q <= 1'b1;
                 memo_q       <= pi_code_o[4:1];
+                memo_odd_q   <= pi_code_o[0];
               end
               next_level(row_q, mask_q);
             end else if (margin_q == 2'd1) begin
@@ -734,9 +788,9 @@ module train
               margin_q <= '0;
               if (margin_first_q) begin
                 margin_ok_q <= 1'b1;
-                start_search(memo_q);
+                start_search(memo_q, memo_odd_q);
               end else begin
-                start_centre(row_q, spread(passed_q | failed_q));
+                start_centre(row_q, tried_q | spread(passed_q | failed_q, odd_q));
               end
             end
           end

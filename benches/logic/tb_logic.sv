@@ -301,6 +301,31 @@ module tb_logic;
     end
   end
 
+  // Trace the training in mission mode
+  logic       trace = 1'b0;
+  logic       was_measuring = 1'b0;
+  logic [2:0] traced_step = '0;
+  logic [3:0] traced_level = '0, traced_clock_level = '0;
+  logic [4:0] traced_code = '0;
+
+  // Read on the falling edge, after the logic's registers and the monitor's count have settled
+  always @(negedge clk) begin
+    if (trace && training) begin
+      if (step != traced_step || tx_level != traced_level || clk_level != traced_clock_level || pi_code != traced_code)
+        $display("tb_logic: trace: clock %0d step %0d level %0d clock level %0d code %0d", clocks, step, tx_level,
+                 clk_level, pi_code);
+      if (was_measuring && u_logic.u_train.state_q != u_logic.u_train.CodeMeasure && !failed)
+        $display("tb_logic: verdict: clock %0d step %0d level %0d code %0d trim %0s %0s", clocks, step, tx_level,
+                 pi_code, (u_logic.u_train.margin_q == 2'd1) ? "+2" : (u_logic.u_train.margin_q == 2'd2) ? "-2" : "0",
+                 u_logic.u_train.result_q ? "pass" : "fail");
+      traced_step        = step;
+      traced_level       = tx_level;
+      traced_clock_level = clk_level;
+      traced_code        = pi_code;
+    end
+    was_measuring = training && u_logic.u_train.state_q == u_logic.u_train.CodeMeasure;
+  end
+
   // The windows are released only once the forwarded clock runs
   always @(negedge track_hold) begin
     if (training && $realtime - last_rx_edge >= 100000.0) fail("track_hold released with no forwarded clock");
@@ -317,6 +342,18 @@ module tb_logic;
 
   always @(cmp[8]) clock_edge_ps = $realtime;
 
+  // Phase of group A's launches after the last clock-lane edge, group B's half a UI later
+  real lobe_cos = 0.0, lobe_sin = 0.0;
+
+  always @(posedge tx_clk) begin
+    real angle;
+    if (eye_watch) begin
+      angle = 2.0 * Pi * ($realtime - clock_edge_ps) / u_model.UI_PS;
+      lobe_cos += $cos(angle);
+      lobe_sin += $sin(angle);
+    end
+  end
+
   for (genvar lane = 0; lane < Lanes; lane++) begin : g_eye
     always @(cmp[lane]) begin
       real angle;
@@ -329,11 +366,32 @@ module tb_logic;
     end
   end
 
-  // Smallest distance over the lanes between a code's sampling instant and the lane's data edges
+  // Time into a UI
+  function automatic real wrap_ps(input real time_ps);
+    return time_ps - u_model.UI_PS * $floor(time_ps / u_model.UI_PS);
+  endfunction
+
+  // Distance of a group's lobes inside its listening half at a code, negative outside it
+  function automatic real listen_margin_ps(input int group, input int code);
+    real lobe_ps, after_rise, before_fall, high;
+    lobe_ps     = $atan2(lobe_sin, lobe_cos) * u_model.UI_PS / (2.0 * Pi) + group * u_model.UI_PS / 2.0;
+    after_rise  = wrap_ps(lobe_ps - u_model.track_rise_ps(group, code) - eye_shift_ps);
+    before_fall = wrap_ps(u_model.track_fall_ps(group, code) + eye_shift_ps - lobe_ps);
+    high        = wrap_ps(u_model.track_fall_ps(group, code) - u_model.track_rise_ps(group, code));
+    if (after_rise < high) return (after_rise < before_fall) ? after_rise : before_fall;
+    return -(((after_rise - high) < (u_model.UI_PS - after_rise)) ? after_rise - high : u_model.UI_PS - after_rise);
+  endfunction
+
+  // Smallest margin over the lanes of a code: its sampling instant against the lane's data edges, and the
+  // lane's lobes against its own track, since a lobe that comes while track is low is lost
   function automatic real sample_margin_ps(input int code);
-    real worst, edge_ps, sample_ps, distance;
+    real worst, edge_ps, sample_ps, distance, listen;
     int  position;
     worst = u_model.UI_PS;
+    for (int group = 0; group < 2; group++) begin
+      listen = listen_margin_ps(group, code);
+      if (listen < worst) worst = listen;
+    end
     for (int lane = 0; lane < Lanes; lane++) begin
       position  = (lane < 4) ? lane : lane + 1;
       sample_ps = (position % 2 ? u_model.group_b_path_ps(code) : u_model.clock_path_ps(code)) + eye_shift_ps +
@@ -785,6 +843,8 @@ module tb_logic;
             edge_sin[lane]   = 0.0;
             edge_count[lane] = 0;
           end
+          lobe_cos = 0.0;
+          lobe_sin = 0.0;
           eye_watch = 1'b1;
           expect_clean_prbs();
           eye_watch = 1'b0;
@@ -799,14 +859,14 @@ module tb_logic;
           end
           trained_code = pi_code;
           margin_ps = sample_margin_ps(trained_code);
-          $display("tb_logic: %s: eye moved %0.1f ps, trained code %0d is %0.1f ps from the nearest data edge, best code %0d %0.1f ps",
+          $display("tb_logic: %s: eye moved %0.1f ps, trained code %0d is %0.1f ps inside its eye, best code %0d %0.1f ps",
                    case_name, eye_shift_ps, trained_code, margin_ps, best_code, best_ps);
           for (int lane = 0; lane < Lanes; lane++)
             if (edge_count[lane] <= 100) fail($sformatf("lane %0d: %0d data edges seen", lane, edge_count[lane]));
           code_distance = (trained_code - best_code + Codes) % Codes;
           if (code_distance > Codes / 2) code_distance = Codes - code_distance;
           if (!(code_distance <= 2 || margin_ps >= best_ps - 2.0 * u_model.UI_PS / Codes))
-            fail($sformatf("code %0d samples %0.1f ps from a data edge, code %0d %0.1f ps", trained_code, margin_ps,
+            fail($sformatf("code %0d is %0.1f ps inside its eye, code %0d %0.1f ps", trained_code, margin_ps,
                            best_code, best_ps));
         end
       end
@@ -830,7 +890,9 @@ module tb_logic;
     void'($value$plusargs("words=%d", mission_words));
     reset_dies();
     ctrl_start = CtrlStart | CtrlPrbs31 | CtrlTxIdle | CtrlTrackHold;
+    trace = 1'b1;
     train_once(TrainLimit + 100);
+    trace = 1'b0;
 
     // Compare every lane's bits from the checkers, counted from a clear, and the model's counts with them
     bus_write(AddrCtrl, CtrlClear | CtrlPrbs31);

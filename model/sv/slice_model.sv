@@ -64,7 +64,6 @@ module slice_model (
   real  blanked_until_ps [COILS];
   real  last_change_ps [COILS];
   logic sent_q [COILS];
-  logic clock_idle_q = 1'b1;
   int   seed = 1;
   int   decisions_lost = 0;
   int   rest_flips = 0;
@@ -251,17 +250,6 @@ module slice_model (
       if (index != CLOCK && level_q[position] < closed_below) driven = 1'b0;
       if (index == CLOCK && clock_absent) driven = 1'b0;
 
-      // The receiving die presets the clock comparator to the state that a rising first lobe trips it
-      // from, at the last instant its transmitter is idle. A state forced through hold would stop the clock.
-      if (index == CLOCK) begin
-        if (!driven) clock_idle_q = 1'b1;
-        else if (clock_idle_q) begin
-          clock_idle_q = 1'b0;
-          state_q[CLOCK] = 1'b0;
-          out_q[CLOCK] = 1'b0;
-        end
-      end
-
       if (driven && bit_value != sent_q[index]) begin
         drive_q[position] = (bit_value ? 1.0 : -1.0) * first_q[level_q[position]];
         if (index == CLOCK) drive_q[position] *= clock_gain;
@@ -376,14 +364,15 @@ module slice_model (
 
   // Comparator: compare one input against the trip points, at_ps after now, with the offset, trim and
   // noise. A lobe trips when it exceeds the sensitivity at its width plus the trip centre, the rest level
-  // when it passes the static trip points.
+  // when it passes the static trip points. A lobe that arrives while its track is low is not heard, the
+  // first lobe included.
   task automatic compare(input int index, input real input_mv, input real up_mv, input real down_mv,
                          input real at_ps, input logic at_rest);
     real margin_mv, overdrive_mv, delay_ps, trip_ps;
     logic next, noiseless;
     trip_ps = $realtime + at_ps;
     if (trip_ps < blanked_until_ps[index]) return;
-    if (at_ps > 0.0 && !listening(index, trip_ps)) return;
+    if (!at_rest && !listening(index, trip_ps)) return;
     margin_mv = input_mv - trip_centre_mv(index);
 
     // Draw noise only near a trip point, to keep the idle comparators cheap

@@ -176,6 +176,22 @@ module tb_slice_model;
     end
     check(lanes_clean == 8, "level 4 at 15 um gives error-free bytes on every lane");
 
+    // Half a UI from the eye centre every lobe comes while its own track is low
+    checking = 1'b0;
+    pi_code = 5'((dut.CENTRE_CODE + 14) % 28);
+    #20000;
+    restart_check();
+    checking = 1'b1;
+    wait_bytes(CHECK_BYTES);
+    lanes_dead = 0;
+    for (int lane = 0; lane < 8; lane++) begin
+      $display("tb_slice_model: 15 um level 4 code %0d lane %0d: %0d bytes match, %0d in error", pi_code, lane,
+               matched[lane], errored[lane]);
+      if (matched[lane] == 0) lanes_dead++;
+    end
+    check(lanes_dead == 8, "no lane hears its lobes in the deaf half of its window");
+    pi_code = 5'(dut.CENTRE_CODE);
+
     // Level 1 at 59 um with the clock at level 15
     checking = 1'b0;
     distance_um = 59.0;

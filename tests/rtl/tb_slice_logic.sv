@@ -648,6 +648,19 @@ module tb_slice_logic;
     check(status[15] && !status[14], "narrow eye: training done");
     check(tx_level == 4'd8, $sformatf("narrow eye: level %0d, the first with 13 codes", tx_level));
 
+    // Every lane's 13 codes start on an odd code, so they hold six even codes and seven odd ones
+    $display("every lane opens codes 17 to 1 at level 6");
+    nominal(41);
+    margin_levels = 0;
+    for (int n = 0; n < 8; n++) begin
+      eye_centre[n] = 23;
+      eye_half[n]   = 6;
+    end
+    run_training();
+    check(status[15] && !status[14], "odd eye: training done");
+    check(tx_level == 4'd6, $sformatf("odd eye: level %0d, the first that opens the eye", tx_level));
+    check(code_distance(int'(pi_code), 23) <= 1, $sformatf("odd eye: code %0d centred on the eye", pi_code));
+
     // Every code passes at the chosen level, the costliest centre scan, on PRBS31's longer flush
     $display("eye open at every code, PRBS31");
     nominal(25);
