@@ -8,7 +8,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.sp)))
 NETLISTS := $(SCHEMATICS:%=$(BUILD)/netlist/%.spice) $(LEVELS:%=$(BUILD)/spice/%.sp)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 
-.PHONY: all netlists corners crossed coil budget model_tables sim test lane plots clean
+.PHONY: all netlists corners crossed coil budget model_tables sim test lane plots flow clean
 .DELETE_ON_ERROR:
 
 all: netlists corners coil model_tables
@@ -90,6 +90,10 @@ lane: netlists corners
 	SIGNOFF_VDD=0.70 SIGNOFF_TEMP=25 SIGNOFF_RES_SCALE=1.0 SIGNOFF_CAP_SCALE=1.0 SIGNOFF_COUPLING_SCALE=1.0 \
 	SIGNOFF_DISTANCE_UM=43 SIGNOFF_NEIGHBOURS=2 SIGNOFF_RATE_GBPS=8 SIGNOFF_WIRE_SCALE=1.0 \
 	$(PYTHON) -m lane.run
+
+# Logic through the kit's stock OpenROAD flow, timed at the slow and fast corners after routing
+flow:
+	SIGNOFF_DIR=$(abspath $(BUILD))/flow $(PYTHON) benches/flow.py
 
 # Review plots in doc/ from a sign-off run (RUN); TRACED points at trainings traced apart from that run
 RUN ?= build/signoff/slice

@@ -89,8 +89,8 @@ Receive window
 ``clk_window`` makes ``track_a`` as the XOR of its inputs ``a`` and ``b`` (the interpolator outputs of
 codes c and c + 14) and ``track_b`` as its complement, each driving the ``track`` pins of its group. ``hold``
 forces both high. A second instance opens the clock comparator's window: it closes on the comparator's
-own edge and reopens where an RC ramp of that edge (9 kohm, 10 fF), squared by one AC-coupled inverter,
-crosses its mean, 39 ps (ff) to 48 ps (ss) after the edge. The cell has 31 FinFETs and a ``delay_units`` parameter of about 2.1 ps a unit.
+own edge and reopens where an RC ramp of that edge (9 kohm, 3.5 fF) passes the trip point of one inverter of
+7 fins a side, 47 ps (ff) to 68 ps (ss) after either edge in ``benches/tb_clk_window.sp`` (schematic). The cell has 31 FinFETs and a ``delay_units`` parameter of about 2.1 ps a unit.
 
 ========================================  =====================  ====================
 Figure                                    tt / ss / ff           Bench

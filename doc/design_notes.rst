@@ -343,11 +343,101 @@ Sensitivity lost to the larger latch, seen in the closed loop
 
 Clock comparator's own window at ss with the slower comparator
    At ss the lane's word clock stopped with nominal wires (8 edges where 16 are due), as it had before
-   only with wire loads doubled. In the waves the clock comparator's window reopened about 53 ps after a
-   falling output edge but about 92 ps after a rising one, so after a rising edge it reopened 16 ps after
-   the next lobe's peak, missed it, and then missed the following lobe of the other sign as well, since
-   its state already matched it. The window is placed by the RC ramp and squarer of ``rx_clock``, and the
-   slower comparator moves its own edge about 15 ps later. This is open.
+   only with wire loads doubled. The window closes on the comparator's own edge and reopens when an RC ramp
+   of that edge passes the trip point of a squarer. The squarer took the ramp through an 8 fF capacitor
+   and was biased by a 40 kohm resistor from a replica of itself, so its trip point sat at the ramp's mean.
+   Two faults followed from that coupling.
+
+   The coupling had not settled when ``hold`` was released. The clock starts about 0.85 ns into the run,
+   from a ramp held at the supply, and with the coupling's 405 ps time constant at ss the squarer's input
+   still sat 34 mV below its trip point on average at 1.6 ns. The ramp therefore crossed 52 to 58 ps after
+   a rising edge and 26 to 32 ps after a falling one, and the window reopened 106 ps after the last rising
+   edge of the hold, at the next lobe's peak. The comparator missed that lobe.
+
+   Once a lobe was missed the fault held itself. A trip point at the ramp's mean follows the clock's duty
+   cycle, so after each 375 ps high phase the window reopened later after the next rising edge (127, 145,
+   153, then 160 ps) and about 62 ps after each falling one. The comparator then followed two lobes in
+   four for the rest of the run. With wire loads doubled it followed one lobe in three.
+
+   The ramp now drives the squarer directly, and the squarer's trip point is set by its own fins. With a
+   fixed trip point a long phase makes the next crossing later and a short one makes it earlier, so a
+   missed lobe is not repeated. The ramp is 9 kohm and 3.5 fF, and the squarer has 7 fins on each side.
+   The replica pair, the capacitor and the resistor are gone, so the lane deck has 2 FinFETs fewer.
+
+   You can see the window's timing in the table below. The figures come from a deck of the clock
+   comparator, its bias, ``clk_quad`` and the window, driven with the clock coil's voltages recorded in the
+   lane at each corner (43 um, clock level 15 at ss and tt, 12 at ff), with ``hold`` released at 2 ns.
+   Each range covers every comparator edge from 2.05 to 7 ns, and the last column is the least time from
+   a reopening to the next lobe's peak after the change.
+
+   ======  ====  ================  ================  ===============  ===============  ==========
+   Corner  Wire  Before, rise      Before, fall      After, rise      After, fall      Next peak
+   ======  ====  ================  ================  ===============  ===============  ==========
+   ss      1     127.4 to 160.1    62.3 to 88.5      71.2 to 71.4     69.9 to 70.2     36.3
+   ss      2     116.1 to 124.0    98.4 to 112.2     76.5 to 76.7     73.8 to 74.6     27.9
+   tt      1     80.5 to 84.0      74.1 to 78.7      58.7 to 58.8     60.1 to 60.4     53.0
+   tt      2     86.2 to 90.1      79.4 to 84.4      62.8 to 63.0     64.2 to 64.4     47.6
+   ff      1     67.5 to 69.1      63.6 to 65.7      49.1 to 49.2     50.8 to 51.0     63.2
+   ff      2     72.0 to 73.8      67.8 to 70.1      52.4 to 52.5     54.1 to 54.2     59.1
+   ======  ====  ================  ================  ===============  ===============  ==========
+
+   All times are in ps after the comparator's rising or falling edge. Before the change the comparator
+   followed two lobes in four at ss with nominal wires and one lobe in three with wires doubled. After it,
+   the comparator has an edge every 125 ps at every corner and wire load.
+
+   ``benches/tb_clk_own_window.sp`` drives the whole clock receiver from the clock driver at drive word 63
+   through the coil model's row at 43 um, and counts 16 comparator edges in the 16 UIs after ``hold`` is
+   released at ss, tt and ff. ``benches/tb_clk_window.sp`` drives ``clk_tree`` from a copy of the
+   comparator's output inverter. Both fail when the window reopens more than 5 ps later after one edge
+   than after the other.
+
+   ================================  ==============  ==============  ==============
+   Figure                            ss              tt              ff
+   ================================  ==============  ==============  ==============
+   Reopening, ``tb_clk_own_window``  71.2 / 70.3 ps  58.7 / 60.3 ps  49.5 / 49.7 ps
+   Reopening, ``tb_clk_window``      68.2 / 67.6 ps  56.1 / 58.0 ps  46.7 / 48.8 ps
+   Reopening in the lane             71.2 / 70.0 ps  58.7 / 60.0 ps  49.1 / 50.6 ps
+   Window open before a lobe peak    35.5 ps         53.3 ps         63.2 ps
+   Window closed after a lobe peak   49.5 ps         34.8 ps         32.2 ps
+   ================================  ==============  ==============  ==============
+
+   Each reopening is given after a rising and after a falling edge. The lane gives the earliest reopening
+   and the least time before and after a peak over 137 clock lobes at 43 um with two neighbours at 8 Gb/s
+   and nominal wires, and no lobe fell outside the window. The word clock runs at every corner. With wire
+   loads doubled at ss the lane had no error in 128 bits, the window reopened 76.4 and 73.8 ps after the
+   edges, and it opened at least 27.2 ps before each lobe peak.
+
+Direct ramp too slow
+   The first direct ramp kept 9 kohm and 10 fF and one squarer of 4 fins a side. Its two edges matched
+   within 6 ps, but the squarer switched 103 to 111 ps after the edge at ss and the window reopened 138 to
+   144 ps after it, so the comparator followed one lobe in three. Three stages (2, 2 and 4 fins) behind a
+   6 kohm ramp reopened 102 to 122 ps after the edge and locked the same way.
+
+Squarer's trip point
+   With the ramp coupled directly, the squarer's fin ratio decides which edge reopens the window first. At
+   ss behind 3.5 kohm and 10 fF, 4 p-fins to 5 n-fins reopened 78.7 and 79.0 ps after the rising and the
+   falling edge, 3 to 5 fins 75.3 and 86.0 ps, and 3 to 6 fins 71.6 and 88.5 ps. The window cell adds
+   about 4 ps of its own, because a rising ``b`` reaches the XOR through the pass gate and a falling ``b``
+   through the input inverter.
+
+Ramp loading the comparator's output
+   A ramp of 3 kohm and 10 fF with a squarer of 5 and 6 fins reopened the window within 3 ps after either
+   edge, but its current slowed the comparator's own output edge by 2 to 3 ps. The clock path after
+   ``clock`` moved with it, and the characterisation's delay to the group A sampler clocks grew by 5 ps at
+   tt and by 10 ps at ss with wire loads doubled. At ss with nominal wires one sampler clock edge of code 1
+   fell 2 ps before the start of the period in which the characterisation counts edges, and it stopped.
+   A 9 kohm ramp into 3.5 fF draws a third of that current, moves the sampler clocks by less than 1 ps
+   against the original window, and keeps the same time constant.
+
+Training at tt moved by the clock path
+   With the direct ramp the characterised clock path is 0.2 to 0.4 ps later at tt than with the coupled
+   squarer, and nothing else in the corner's tables changed. The logic on the model then ran out of
+   levels in its data step (phase code 14 after 1,570 word clocks), where it had finished at code 24, and
+   in the lane the victim's comparator decided only twice after 2.5 ns. At ss the training ran out of
+   levels at phase code 6 both before and after the change, and the lane at ss had 49 errors in 128 bits
+   with no data lobe inside the data window. Since the model holds first lobes against ``track`` (see the
+   first lobe heard while its track is low), training ends without a level at every corner, so this
+   sensitivity no longer decides the lane's codes.
 
 Receive back-end
 ----------------
@@ -419,12 +509,11 @@ Clock window on the quadrature
    the window opened about 50 ps after each lobe and closed before the next one, and once ``hold`` was
    released the divided clock stopped.
 
-   The window now closes on the comparator's own edge and reopens where an RC ramp of that edge (9 kohm,
-   10 fF) crosses its mean. A square wave's ramp crosses its mean at a fixed fraction of the half period,
-   so the reopening follows the clock period and moves only from 39 ps (ff) to 48 ps (ss) after the edge.
-   In a deck of the clock driver, the 43 um coil row and the clock receiver, every lobe fell inside the
-   window at the three corners and the four crossed corners, opening 18 to 49 ps before the lobe's peak
-   and closing 28 to 39 ps after it.
+   The window then closed on the comparator's own edge and reopened where an RC ramp of that edge (9 kohm,
+   10 fF) crossed its mean. In a deck of the clock driver, the 43 um coil row and the clock receiver, every
+   lobe fell inside the window at the three corners and the four crossed corners, opening 18 to 49 ps
+   before the lobe's peak and closing 28 to 39 ps after it. The window now reopens where the ramp passes a
+   squarer's own trip point (see the clock comparator's own window at ss below).
 
    A window timed from the comparator's own edges keeps whatever lock the comparator has when ``hold`` is
    released. A neighbour that toggles every UI against the clock can hold it half a UI off, and PRBS data
@@ -534,6 +623,114 @@ Mismatch on the graded interpolator
    now against about 38 mV before, and the gate swing is smaller, so the same device offsets move the
    crossings further. This is not yet confirmed by a run. The cells in the tree stay graded at ss alone until the step over the
    seeds is below 6 ps at every corner, so the graded cells described here are not the ones in the tree.
+
+Limiter input and settling on the graded interpolator
+   With the slices graded at tt, ss and ff together, the deskew bench at ss stepped 5.31 ps with nominal
+   devices and 6.54 ps over its five seeds (seed 3, ckab). The limiter input was smaller than had been
+   thought. A probe of the nominal deck at ss shows 11 mV of swing on each side of the limiter input (22 mV
+   peak to peak), 20 mV on each mixer output, 25 mV on the pair gates and 48 mV on i and q.
+
+   Seed 3 was then run with the threshold shifts of one group of devices at a time, the others drawn but
+   multiplied by zero so that every device keeps its own draw. The limiter is the largest part:
+
+   ================================== ================= ==================
+   Devices with mismatch (seed 3, ss)  largest step (ps)  worst step change
+   ================================== ================= ==================
+   none (nominal)                      5.31
+   all                                 6.54               2.90
+   limiter (first stages, reference)   6.16               2.37
+   input pairs                         5.82               2.19
+   slices                              5.62               0.66
+   clk_quad                            5.36               0.82
+   clk_buf                             5.33
+   ================================== ================= ==================
+
+   Two effects were found. Each first-stage inverter was biased from a shared replica, and the offset
+   between them (a few millivolts) stands against only 11 mV of swing. The crossing then moves with the
+   swing of the mixed phase, which falls to 0.71 of its end value in the middle of a quadrant, so the
+   steps inside a quadrant moved by up to 1 ps on one seed. The second effect is settling. A code change
+   moves the mixer's output level, and the coupling capacitor passes that step to the limiter, whose bias
+   settled with a time constant of about 360 ps. At the edge the bench reads, 450 to 700 ps after the
+   change, the delay was still moving by up to 2.4 ps a period at ss (0.6 ps at ff). Where a seed moved
+   the first edge after 450 ps to the next period, a step read 2 ps short or long. With mismatch on the
+   pairs, each quadrant's own pair offsets set the size of that level step, so the first step of each
+   quadrant (codes 0, 14 and 28) carries the difference between two quadrants.
+
+   Each first stage is now biased through 30 kohm from its own output, and the replica inverters are
+   removed. A stage biased at its own trip point has no offset of its own, and the second stage's offset
+   is divided by the first stage's gain. The bias loop also shortens the level step: at ss the delay
+   still drifts by up to 1.2 ps a period when the testbench reads it, against 2.4 ps before. With 50 kohm
+   the limiter input at ss was 12 mV, so the square wave fed back is small, unlike the 66 mV of the
+   earlier self-biased limiter.
+
+   The slices were graded again at tt, ss and ff together, first with the largest step plus a margin
+   minimised (0.8 ps on the first step of a quadrant, 0.35 ps on the last and 0.25 ps on the rest). They
+   were then graded on the measured step profiles of every seed: at ss and on the wire-doubled twin, and
+   once more with the seeds at tt added, with the nominal profile at ff plus 0.35 ps standing in for its
+   seeds. Each step is taken to scale with its slice's current, and each quadrant keeps its length. The
+   grading predicted the sign-off figures within 0.1 ps.
+
+   At tt, seed 5 reshapes the second quadrant of ckab. The steps after codes 16 to 18 grow by 0.5 to
+   0.8 ps and the last steps of the quadrant shrink, so its length hardly changes. Before the last grading
+   that quadrant already stepped 5.5 ps at tt with nominal devices, because the quadrants differ from
+   corner to corner, and the seed took it to 6.32 ps. A quadrature that holds over the corners would give
+   the grading room.
+
+   Every figure below is the deskew bench's own measurement on the schematic netlists. The first row is
+   the earlier sign-off run, the last row the sign-off runs of the final cells, and the rows between are
+   single transients of the nominal deck and of seed 3, or of all five seeds where the last column has no
+   seed named.
+
+   ========================================= ============ ============ ============ ==============
+   Deskew bench, nominal step (ps)            tt           ss           ff           ss over seeds
+   ========================================= ============ ============ ============ ==============
+   graded cells, replica bias                 5.32         5.31         5.49         6.54
+   1.5 kohm bias from the replica                          (1)
+   self-bias 50 kohm, old grading                          5.85                      7.03 (seed 3)
+   same, graded again                         5.41         5.45         5.34         6.61
+   self-bias 30 kohm, old grading             5.58         5.53         6.13         6.35 (seed 3)
+   self-bias 20 kohm, old grading                          5.80                      6.71 (seed 3)
+   30 kohm, 8 fF onto the pair gates                       5.38                      6.47 (seed 3)
+   30 kohm, graded with margins               5.48         5.53         5.61
+   same, graded again                         5.48         5.51         5.51         5.92
+   graded on the seeds at ss                  5.48         5.57                      5.85
+   graded on the seeds at ss and tt (final)   5.52         5.61         5.63         5.90
+   ========================================= ============ ============ ============ ==============
+
+   (1) The drift after a code change stayed at 2.8 ps a period, and the limiter input fell from 11 to
+   8.2 mV. The limiter bias was not the slow part. The mixer's own output (4 kohm against about 35 fF)
+   and the code-dependent tail current leave the level step, and the bias loop can only shorten it.
+
+   The 20 kohm bias settled no better than 30 kohm and raised the nominal step at ss to 5.80 ps. Larger gate coupling capacitors
+   (8 fF and 4 kohm in place of 4 fF and 7 kohm) changed the worst seed's step by only 0.1 ps and were
+   not kept.
+
+   The remaining mismatch is mostly on the input pairs. On the 50 kohm cells, seed 3 at ss stepped 6.46 ps
+   with mismatch on the pairs alone, 5.47 ps on the tail switches alone and 6.61 ps on every device, and
+   the pairs move the first step of a quadrant by up to 0.8 ps at ss. Making the slices true current sources would remove the code-dependent mixer current that
+   carries it: every slice switch now has its gate at vdd, so its source follows the tail and the slice
+   behaves as a resistor to the tail node (the tails sit at 150 to 320 mV at ss).
+
+   The sign-off runs of the final cells (``signoff sim signoff/slice.toml deskew``, one core, schematic
+   netlists) gave:
+
+   ===================== ============= ============= =============== =============== ===========
+   Point                  step nominal  step, seeds   range nominal   range, seeds    CPU minutes
+   ===================== ============= ============= =============== =============== ===========
+   tt                     5.52          6.00          136.91          135.53          8.20
+   ss                     5.61          5.90          139.03          138.11          9.21
+   ss, wires doubled      5.63          5.91          138.86          137.82          9.83
+   ff                     5.63          6.30          135.20          132.99          9.97
+   ===================== ============= ============= =============== =============== ===========
+
+   Steps and ranges are in ps. The tt figure meets the 6 ps limit with nothing to spare, and ff misses it:
+   seed 5 steps 6.30 ps on ckab and seed 4 6.02 ps on ckbb, against 5.63 ps with nominal devices. The ff
+   seeds were not in the grading, which stood in 0.35 ps over the nominal ff profile for them, and they
+   add up to 0.67 ps. Against the cells graded at ss alone (tt 9.34, ss 5.61, ff 9.70 and 5.95 ps with
+   wires doubled, over the seeds), these cells are better at tt, ff and with wires doubled but worse at
+   ss, and they meet 6 ps everywhere except at ff. They are therefore not taken into the design. The next
+   grading should take the ff seeds' profiles in as well, and the quadrant spread between corners is what
+   leaves it no margin.
 
 Dynamic word-clock divider
    ``clk_div2`` was a true single-phase divider of 1-fin devices whose toggle node floated while ``ck`` was
@@ -712,6 +909,14 @@ Offset bench stalls and its search by count
    trim-sign fault now costs 9 to 11 CPU minutes a corner instead of about 22, with 0, 0 and 1 seeds held
    at tt, ss and ff.
 
+Offset bench past the third untrimmable seed
+   Under the planted trim-sign fault the offset bench still trimmed all 30 seeds, 20 of which failed at
+   ff, and its three corners took 10.2, 10.5 and 5.9 CPU minutes. Since two of those ran at a time, the
+   fault alone set the 16 minutes of the faults check. The bench now stops once three seeds have failed to
+   trim, prints which seeds were not run and counts only the trimmed seeds, since the residual has no value
+   by then. A clean run is unchanged. With the fault at tt and wire loads doubled it stopped after seeds 1
+   to 3 in 0.54 CPU minutes (``signoff sim signoff/slice.toml offset --corner tt`` on a patched copy).
+
 Aggressors timed by a fixed serialiser delay
    The neighbours' drivers were fed from full-rate bench sources placed a fixed 150 ps after the phase
    edges, so their lobes did not fall half a UI from the victim's (48.5 ps instead of 62.5 ps at tt). The
@@ -824,6 +1029,16 @@ Track margin short at ff and ss
    the window sits about 28 ps early against the lobes (it opens 48.4 ps ahead of a lobe's peak at the
    median) and the victim flips at rest, so no delay alone mends that point.
 
+
+Lane on the codes of a training that fails
+   Once the model held first lobes against ``track``, the logic's data step ended without a level at every
+   corner, and the lane ran on the codes where the step stopped, out of the eye. On the present tree
+   (``signoff sim signoff/slice.toml lane`` at 43 um, two neighbours, 8 Gb/s, schematic) tt stopped at
+   level 15 and phase code 14, where the data comparator decided only twice, so the point gave no figure.
+   ss stopped at phase code 8 with 6 errors in 128 bits and a window of 81.2 ps, and then the bench's check
+   found no lobe inside a track window. ff stopped at phase code 14 with 41 errors, a window of 53.1 ps
+   and a track margin of -98 ps. At 15 um the training timed out at tt, so the energy point ran no
+   transient. Every lane row fails until the windows leave the data step an eye that its rule can find.
 
 Logic
 -----
@@ -986,6 +1201,102 @@ Inverted lock at 15 um on the lowest trained level
    levels at 15 um, and the lane counts the inverted bits as errors because the logic's polarity bit was
    set on the model, where no lane read inverted. Not mended yet.
 
+Clock comparator preset by its trim
+   The model used to set the clock comparator low at the instant its transmitter started, a preset that
+   the logic never made. The logic now holds the clock comparator's trim at code 31 for 8 word clocks at
+   the end of the Trim step, with every transmitter idle and every window held open, and then restores
+   its trimmed code, so the comparator starts low, the state that the clock's rising first lobe trips it
+   from. Code 31 raises the trip centre by 43.5 mV less the trimmed code's shift (tt), which moves it past
+   the hysteresis unless the trimmed code is above about 26. The model now takes the state from its own
+   rest checks. A first version took the rail farther from the trimmed code, so a comparator trimmed above
+   code 16 started high, and at tt 15 um the training timed out in its data step, where the run before had
+   passed at level 6. Code 31 alone gave the same time-out, since the extra word clocks of the preset move
+   the model's noise draws and training at tt is marginal (``signoff sim signoff/slice.toml model
+   --corner tt``, model). The logic bench gave 124 failed checks against 123 before.
+
+Data step one code short on the even grid
+   At tt the data step timed out at 15 and 28 um and ended with cause no level at 43 um. Every level from
+   the first passed codes 18, 20, 22, 24, 26 and 0 and failed codes 2 and 16, at every distance and every
+   level, so the passing codes were 17 to 1. That is 13 consecutive codes, the 12-step span that the rule
+   asks for, but a span of 13 codes that starts on an odd code holds only six even ones, and the search
+   looked at even codes alone. No level could pass, and because the eye did not grow with the level the
+   margin check never ran, so its memorised centre never armed and every level paid for a full scan:
+   six passing codes at 29 word clocks, three failing codes at 14 and 20 to apply the level, about 240 word
+   clocks a level against the plan's 50. The search now takes the odd codes from the same base when the
+   even ones give six passes or more and no run of seven, and the centre scan keeps the codes that either
+   grid measured. On the same tables (the include file of the run before this change, mission mode at
+   28 um, seed 2) 28 um then trained at level 10, code 23, in 2,164 word clocks. ``tb_slice_logic`` gives
+   every lane codes 17 to 1 and checks that training ends at the level that opens them, centred on code 23.
+   With the odd grid switched off it ends one level higher.
+
+First lobe heard while its track is low
+   The model compared a lobe's first trip with the trip points whether or not the comparator listened,
+   and only its second lobe and the blanking were held against ``track``. A first lobe that arrives while
+   the input pair is steered off is never heard, and the lane deck shows it (every data lobe in the deaf
+   half made 51 errors in 128 bits). The model therefore passed codes whose own-group lobe fell outside
+   the window, and only the blanking that a fall of ``track`` extends to the next rise cut the eye on one
+   side. Every lobe is now held against its own ``track``, and the rest checks are not. At tt the eye on
+   the model then runs from code 22 to code 0 (four even codes) at every distance and level: at code 20
+   group B's ``track`` falls 0.3 ps after the start of its lobe, and at code 2 group A's ``track`` rises
+   4.0 ps before the start of its lobe, with 2 ps rms on the clock comparator's edge. ``model.link``
+   gives the same late edge (D1's fall 5.7 ps before the lobe's peak at code 20, 28 um, level 10).
+   ``tb_slice_model`` sets the code half a UI from the eye centre and checks that no lane matches a byte.
+   With the old comparison, lanes 0, 2, 5 and 7 still matched 28 to 36 bytes of 64 there.
+
+Eye set by the windows at every corner
+   With both changes the model eye is set by the two windows and not by the level. At tt the listening
+   half of group A is 52 to 63 ps and group B's 50 to 71 ps, depending on the code, and at code 24 both
+   are centred on their lobes with about 30 ps either side. The interpolator steps 6.5 to 8.7 ps between
+   codes 21 and 25 at tt, so those 60 ps hold about nine codes, and the 12-step span of the rule (54 ps at
+   the mean step of 4.46 ps, 64 ps where this eye sits) does not fit inside them once 3 sigma of edge
+   jitter (6 ps) is kept at each side. Every level at 15 and 28 um costs 178 word clocks (four passing
+   codes, three failing) and the data step times out, or the top levels fail on their own second lobe and
+   the step ends with cause no level. At ff the eye is codes 0 to 8 (five even codes). Group A's lobe
+   leaves its window above code 8 and group B's below code 26, and group A's listening half narrows to
+   41 ps at code 8. The windows need to be wider against the lobes, or the interpolator finer where the eye
+   sits, before the data step can pass. The logic and the model can't mend that.
+
+   ``signoff sim signoff/slice.toml model --corner C``, model, before (tree as it was) and after both
+   changes:
+
+   ====== ============================================ ============================================
+   Corner Before (15 / 28 / 43 / 59 um)                After (15 / 28 / 43 / 59 um)
+   ====== ============================================ ============================================
+   tt     time-out, time-out, no level, no level       time-out, no level, no level, no level
+   ss     time-out, no level, no level, no clock       time-out, no level, no level, no clock
+   ff     levels 2, 5, 11, 15 in 1,455 to 2,240 clocks time-out, time-out, no level, no level
+   ====== ============================================ ============================================
+
+   ``ber_43um`` was 0.0495 at ff before and is 1 at every corner after. ``signoff sim signoff/slice.toml
+   logic --corner tt`` gives 153 failed checks against 124 before, because every case that trains now
+   fails in the data step.
+
+Trims moved by two steps at 43 um, level 15
+   With the odd grid alone (first lobe not yet held against ``track``), 43 um reached the margin check at
+   level 15, code 23, and failed it at +2 steps on lane 3 (offset +25.0 mV, trim 8, 10 while shifted)
+   with four errors. The model counted five second-lobe trips on that lane in the check, each 0.3 to
+   1.1 mV past the down trip point (-15.44 mV about the trip centre) with the noise drawn. Its own second
+   lobe leaves 5.4 mV in the front end 117 ps after the lobe starts, and the shift takes 5.8 mV of the
+   hysteresis. This is the comparator's hold margin with the trims moved by two steps (1.94 sigma_n on
+   the worst seed of the offset bench against the rule's 4.5), and nothing in the check was changed.
+
+Second lobe of the top levels smaller in the model than measured
+   The model's second lobe is an exponential of the first lobe's area with the table's second-lobe ratio.
+   Through the same fitted pole, the doublet that the driver run measured at 43 um leaves 8.8 mV at 115 ps
+   after the lobe starts at level 15 against the model's 5.4 mV at 116 ps, and 5.3 mV against 3.9 mV at
+   level 14 (at 15 um, level 15: 46.9 against 28.6 mV). At levels 10 and 12 the measured doublet leaves
+   less than the model (1.2 against 2.0 mV and 2.1 against 2.8 mV after the 53 ps of blanking). The model
+   is therefore optimistic at the top levels, where the hold fails first. It is unchanged, because the
+   committed test tables of the table writer carry no doublets.
+
+Eye cases judged by the sampler alone
+   The eye cases of the logic bench took as the best code the one farthest from every lane's data edges,
+   which ignores the windows. With the eye bounded by the windows, the logic centred code 23 at a shift of
+   0 ps, 40.1 ps from a data edge, against the bench's code 27 at 57.6 ps, where group A's lobe comes only
+   13 ps after its ``track`` rises. The bench now also measures the phase of each group's launches against
+   the clock comparator's edge and takes the smaller of the sampling margin and the lobe's distance inside
+   its listening half, negative outside it.
+
 Link budget and error-rate model
 --------------------------------
 
@@ -1030,3 +1341,71 @@ No level meets either hold rule
    when ``track`` next rises), and r_other is 4.0, 6.3 and 8.5 mV. At ff the window sits earlier at the top
    levels and r_other reaches 20 to 24 mV from level 13. Both Vhys and the top levels' second lobe must change,
    as the plan says; the budget only shows by how much.
+
+Flow
+----
+
+The figures below are from ``benches/flow.py`` on the stock OpenROAD flow for ASAP7, one thread, with the
+word clock at 2,000 ps and the receive clock at 500 ps. The flow repairs at the slow and fast corners
+together, with the 5% derate in its constraints, and the slacks quoted are its own reports after the clock
+tree.
+
+Error counters through ripple adders
+   The first run mapped every adder onto the platform's full-adder and half-adder cells, which chain into
+   ripple carries. The path from a lane's word delay through the polarity, the syndrome, the 16-bit popcount
+   and the 17-bit error sum to ``errors_o`` took 2,090 ps at the slow corner, and after the clock tree the
+   worst setup slack was -148.7 ps, with 112 endpoints failing in ``prbs_check``. Timing repair can't
+   shorten a carry chain. ``ADDER_MAP_FILE`` is now empty, so ABC maps the adders. At synthesis (slow
+   corner, ideal clocks, no wires) the worst word-clock slack went from -244.6 ps to +540.8 ps, for 4% more
+   cells (28,022 against 26,892). After the clock tree the worst setup slack is now +19.8 ps against the
+   flow's 20 ps margin.
+
+Run too long for its time limit
+   The logic synthesises to 28,022 cells, 4,004 of them flip-flops. 3,044 flip-flops have an asynchronous
+   reset, and ASAP7 has no flip-flop with a reset alone, so each becomes ``DFFASRHQNx1`` with its set pin
+   tied to one of 3,045 ``TIEHI`` cells. Synthesis through the clock tree takes 9.5 CPU minutes. Global
+   routing takes 13.3 minutes, 10 of them in pin access, and the detailed router does pin access again
+   (about 13 minutes) before its first pass, which was 60% done after 20 minutes, at 7.2 GB. The bench did
+   not finish within its 60 minutes in ``signoff sim`` at tt, so the flow rows have no figure yet. A run
+   near 10 CPU minutes needs fewer cells and pins to route, for example synchronous resets, which map to
+   ``DFFHQNx1`` with no tie cell.
+
+Small floorplan fault not yet shown to fail
+   The planted fault sizes the core for 80% utilization instead of 40%. Placement fits at 82% to 85% after
+   repair, and global routing ends with no overflow (18.9% of the tracks used, 46.8% on M2), so only the
+   detailed router can catch it. Its first pass took 38.7 CPU minutes and left 8,615 violations, most of
+   them on M2 and M3 (end-of-line keep-out, rechecks, shorts and spacing). Whether the later passes clear
+   them was not run to the end.
+
+Review plots
+------------
+
+Training trace from the bench
+   The mission-mode training logs held only the final codes, so no trace or shmoo could be drawn from a
+   sign-off run. The closed-loop bench now prints a trace line whenever the step, the data level, the clock
+   level or the phase code changes, and a verdict line at the end of every code measured (level, code, trim
+   shift of 0, +2 or -2, pass or fail). It reads the logic on the falling edge of the word clock, after the
+   registers and the bench's own word-clock count have settled, and it prints in mission mode only. The
+   verdict is taken when ``u_train.state_q`` leaves ``CodeMeasure`` by name, so a state added to the enum does
+   not move it. Rebuilt in Verilator on the include files of the CI run of 059ceed and trained with the model
+   bench's offsets and seeds at 15, 28, 43 and 59 um, every figure of every log at tt, ss and ff matched that
+   run's own logs. The Verilator build took about 2 CPU minutes a corner, and Icarus compiled the bench and
+   ran one traced training at 43 um.
+
+Bathtub flat at 1 at tt and ss
+   The first bathtub drew only the worst lane's estimate, which is 1 at every code at tt and ss, because the
+   rest margin is negative at every code (-12.0 mV at tt and -19.9 mV at ss for the worst lane at the code
+   where training stopped, model on the tables of the CI run of 059ceed). The plot now also draws the largest
+   sampling share and the largest share of decisions after the fall of ``track`` over the lanes, which give
+   the timing walls. At tt the track share, not the sampler, closes the window first. It is above 1e-12
+   from code 7 up to code 23 and 0.5 from code 7 to code 18, while the transistor lane's 110.1 ps window spans codes
+   16.1 to 38.9 about its eye centre at 25.74.
+
+Plot size
+   Plots saved straight from matplotlib at 800 x 500 pixels were 75 to 98 kB. They are now saved with a
+   palette of 64 colours, which gives 10 to 31 kB with no visible change.
+
+Eye folded on one phase
+   The first eye plot folded the whole run on the phase of the first sampler clock edge, which smears the eye
+   when the forwarded clock drifts or skips an edge, as it does at ss. Each trace is now taken over one UI on
+   either side of its own clock edge, and only edges with a full UI on both sides are kept.

@@ -18,17 +18,14 @@ xtree clock hold_data hold_clock sela0 sela1 sela2 sela3 wa0 wa1 wa2 wa3 wa4 wa5
 xquad clock i q ib qb vdd vss clk_quad
 
 * Clock comparator's own window
-* The window closes on the comparator's own edge and reopens where an RC ramp of that edge crosses its
-* mean, a little less than a quarter period later. That crossing follows the clock period and moves only
-* a few ps with the RC, where the squared i and q of clk_quad moved by 35 ps from ff to ss.
-Rramp clock ramp r={9k*res_scale} $ tau 90 ps with Cramp: crossing 39 ps (ff) to 48 ps (ss) after the edge
-Cramp ramp vss c={10f*cap_scale} $ large against the squarer's input
-Nsquare_refp square_bias square_bias vdd vdd pmos_slvt l=20n nfin=2 $ replica of the squarer, sets its trip point
-Nsquare_refn square_bias square_bias vss vss nmos_slvt l=20n nfin=2
-Csquare ramp ramp_ac c={8f*cap_scale} $ with Rsquare, settles within the hold time
-Rsquare square_bias ramp_ac r={40k*res_scale}
-Nsquare_p ramp_bar ramp_ac vdd vdd pmos_slvt l=20n nfin=4 $ one stage only, because each stage is twice as slow at ss
-Nsquare_n ramp_bar ramp_ac vss vss nmos_slvt l=20n nfin=4
+* The window closes on the comparator's own edge and reopens when an RC ramp of that edge passes the
+* squarer's trip point. The ramp drives the squarer directly. Biased at the ramp's mean through a coupling
+* capacitor, the trip point followed the clock's duty cycle, so after one missed lobe the window reopened
+* later after every rising edge and the comparator followed only two lobes in four.
+Rramp clock ramp r={9k*res_scale} $ large, so that the ramp's current does not slow the comparator's edge
+Cramp ramp vss c={3.5f*cap_scale}
+Nsquare_p ramp_bar ramp vdd vdd pmos_slvt l=20n nfin=7 $ 7 fins a side: both edges reopen the window within 2 ps of each other
+Nsquare_n ramp_bar ramp vss vss nmos_slvt l=20n nfin=7
 xwinck clock ramp_bar hold_clock track_clock window_xnor vdd vss clk_window delay_units=0
 
 * Interpolators at codes c (group A) and c + 14 (group B)
