@@ -1,11 +1,152 @@
 Datasheet
 =========
 
-The slice carries eight data lanes and a forwarded clock lane between two stacked dies through coil
-pairs on a 50 um pitch. Every figure on this page comes from ngspice on the xschem netlists with
-estimated wire loads (schematic), at the typical corner (0.70 V, 25 C) unless a corner is named, and
-names the design bench that made it. Nothing is extracted from a layout. The coils have their own page,
-``doc/datasheet_coil.rst``, and the voltage budget is in ``doc/link_budget.rst``.
+The slice carries eight single-ended data lanes at 8 Gb/s each and a forwarded 4 GHz clock between two
+stacked dies, through coil pairs on a 50 um pitch, with no contact between the dies. Each data transition
+drives a current pulse into a transmit coil through a series-capacitor driver with 15 power levels. The
+receive coil sees a voltage doublet, and a hysteresis comparator with a 5-bit offset trim turns its first
+lobe back into NRZ while its own half UI is open. The forwarded clock takes the same path through its own
+coil, is split into quadrature and deskewed by a 32-code phase interpolator, and clocks half-rate samplers
+and a 1:8 demultiplexer. The training logic on the receiving die (the Training logic page,
+``doc/logic.rst``) trims every comparator, sets the clock and data levels and the phase code, and aligns
+the words.
+
+Every figure on this page comes from ngspice on the xschem netlists with estimated wire loads (schematic)
+or from the real-number model on tables characterised from them, and names the run or bench that made it.
+Nothing is extracted from a layout. The coils have their own page, ``doc/datasheet_coil.rst``, and the
+voltage budget is in ``doc/link_budget.rst``.
+
+Block diagram
+-------------
+
+::
+
+   transmitting die                                      | receiving die                      track (own half UI)
+    d[3:0] 4 x 2 Gb/s                                    |                                       v
+     -> tx_ser4 -> tx_drv -> TX coil ~~ M(d) ~~ RX coil -> rx_cmp -> rx_samp x2 -> rx_demux -> q[7:0] at 1 GHz
+         ^ group A/B phases  ^ drive[5:0]                |          ^ trim[4:0]  ^ ck, ckb     ^ ck2, ck1
+    clock lane, 1010 on group A phases                   |
+     -> tx_ser4 -> tx_drv -> TX coil ~~ M(d) ~~ RX coil -> rx_cmp -> clk_quad -> clk_pi x2 -> clk_buf -> lanes
+                                                         |    ^ own clk_window      ^ codes c, c+14 -> clk_window -> track
+
+The nine coils lie in one row, D0 D1 D2 D3 CK D4 D5 D6 D7. Even positions launch on group A phases and odd
+positions half a UI later on group B phases, so both neighbours of a coil are in the other group.
+
+Pins
+----
+
+========================  =========  =======================================================================
+Pin                       Side       Meaning
+========================  =========  =======================================================================
+d0 to d3                  TX lane    quarter-rate data, 2 Gb/s each, on the four 2 GHz phases
+ck0, ck90, ck180, ck270   TX lane    2 GHz transmit phases of the lane's launch group
+drive0 to drive5          TX lane    drive word of the power level, from the level decode
+coil                      TX lane    transmit coil, single turn, returned to vss
+inp, inn                  RX lane    receive coil, four turns
+trim0 to trim4            RX lane    comparator trim, code 16 is zero offset, a higher code raises the trip
+track                     RX lane    receive window of the lane's group, high while the comparator listens
+ck, ckb, ck2, ck1         RX lane    sampler clocks of the group and the divided clocks of the demultiplexer
+q0 to q7                  RX lane    demultiplexed bits at 1 GHz, q0 received first
+hold_data, hold_clock     RX clock   hold every data window and the clock comparator's own window open
+sela, wa, selb, wb        RX clock   quadrant select and weight of the two interpolators (codes c and c + 14)
+vdd, vss                  every      0.70 V supply and ground
+========================  =========  =======================================================================
+
+The logic's ports and registers are in the Training logic page.
+
+Operating conditions
+--------------------
+
+======  ========  ===========  =========  =========  ==============  ===========
+Corner  Process   Supply       Temp       Res, cap   Coil coupling   Wire load
+======  ========  ===========  =========  =========  ==============  ===========
+tt      tt        0.70 V       25 C       x1.00      x1.00           0.15 fF
+ss      ss        0.665 V      100 C      x1.15      x0.90           0.15 fF
+ff      ff        0.735 V      0 C        x0.85      x1.10           0.15 fF
+======  ========  ===========  =========  =========  ==============  ===========
+
+The die distance is 15 to 59 um. Every local net carries 0.15 fF of estimated wire, and each binding lane
+and block row is run again with it doubled.
+
+Training
+--------
+
+Training runs six steps on the receiving die (trim, clock, retrim, data, centre and framing) within 3,460
+word clocks of time-outs, against the 4,000 that the specification allows. The Training logic page gives
+each step and the counts measured on its testbench. On the model with the present tables, training ends
+without a level at every corner, because the data windows leave fewer codes of eye than the data step
+asks (see Results).
+
+Results
+-------
+
+The figures below come from the CI run of commit 66afcc6 (``signoff run signoff/slice.toml``, clean clone),
+schematic netlists, with the wire load doubled (x2) beside the nominal one (x1) where a twin runs. In that run
+no training ended with a level, so every lane point ran on the codes where the data step stopped; "none"
+means the point gave no figure, and the reason is in ``signoff/pending``.
+
+==========================================  ==============  ====  ==========  ==========  ==========
+Row                                         Limit           Wire  tt          ss          ff
+==========================================  ==============  ====  ==========  ==========  ==========
+PRBS7 errors, 43 um, two aggressors         0 in 127 bits   x1    none        none        41 in 128
+\                                           \               x2    none        0 in 128    none
+Sampling window at the sampler input        56 ps at ss     x1                none
+\                                           \               x2                101.07 ps
+Model against transistors on the window     20%             x1    none        none        126.8%
+\                                           \               x2    none        2.00%       none
+Energy at the level trained for 15 um       1.2 pJ/bit      x1    none
+Training time, 15 to 59 um                  4,000 clocks    x1    failed      failed      failed
+Lowest passing level, 15 to 59 um           1 to 15         x1    0           0           0
+Estimated BER, 43 um                        1e-12 at ss     x1                1
+Residual offset after trim, 30 seeds        12 mV           x1    6.73 mV     7.29 mV     7.42 mV
+\                                           \               x2    8.16 mV     7.82 mV     6.57 mV
+Offset before trim                          reported        x1    30.5 mV     29.8 mV     33.0 mV
+Deskew step, nominal and five seeds         6 ps            x1    9.34 ps     5.61 ps     9.70 ps
+\                                           \               x2                5.95 ps
+Deskew range over 32 codes                  125 ps          x1    130.4 ps    134.7 ps    127.5 ps
+\                                           \               x2                135.2 ps
+Logic bench failures                        0                     153
+Calibration failure flagged                 1                     1
+Reset test, unknown output bits             0                     0 of 220
+Flow rows                                   as locked             not run
+16 Gb/s, 43 um (stretch)                    0 errors        x1    none
+59 um, eight neighbours (stretch)           0 errors        x1    none
+==========================================  ==============  ====  ==========  ==========  ==========
+
+A limit is a maximum except for the bits compared, the window, the level, the range, the flag and
+the reset test's bits, which are minimums. The flow rows are not run, because the flow script is not in the
+configuration yet (one run takes more than 75 minutes on one core).
+
+The project's own rows in the same run: tail headroom 133.5, 53.4 and 175.2 mV (at least 50), hold margin
+6.11, 6.33 and 4.51 sigma_n (at least 7.03), training hold margin 1.94, 2.11 and 0.33 sigma_n (at least
+4.5), highest level holding 15, 15 and 14 (15), and ``track`` margin -98.0 ps at ff with no figure at tt and
+ss (at least 19.9 ps; 6.76 ps at ss with the wire load doubled).
+
+Margins and plots
+-----------------
+
+==============================  =========================================================================
+Plot                            What it shows
+==============================  =========================================================================
+``bathtub_43um.png``            estimated error rate against phase code at 43 um, model, each corner, with
+                                the transistor lane's window marked
+``training_trace_tt.png``       step, level and code against word clocks, logic on the model at tt
+``shmoo_tt.png``                data level against phase code, logic on the model at tt
+``eye_typical.png`` and others  sampler data input at 43 um, schematic, tt, ss and ff
+``sensitivity.png``             the comparator's trip amplitude against lobe width, each corner
+``level_residue.png``           own and other-group residue against level at 43 um, level deck
+``coil_coupling.png``           coupling between the coils against distance
+==============================  =========================================================================
+
+Each plot names the run that made it. The plots of this release come from the CI run of commit 059ceed,
+before the clock window and model changes that followed it.
+
+Not modelled
+------------
+
+Bumps and pads, the coils of any die in between, eddy losses in the substrate, and the layout's own
+parasitics are not modelled. The wire load is an estimate on every local net. Device noise is taken from
+``.noise`` and added in the model, since ngspice's devices are silent in transient.
 
 Transmitter
 -----------

@@ -103,16 +103,18 @@ column gives the largest count that ``tb_slice_logic`` measured in a passing run
 =============  ==============================================================================  ========  ========
 Step (code)    What it does                                                                    Measured  Time-out
 =============  ==============================================================================  ========  ========
-Trim (1)       Every transmitter idle and ``track_hold`` high. For each comparator it finds         220       240
+Trim (1)       Every transmitter idle and ``track_hold`` high. For each comparator it finds         229       240
                the code where the output trips up and the code where it trips down, and
-               sets their midpoint
+               sets their midpoint. It then holds the clock comparator's trim at code 31
+               for 8 word clocks, which presets that comparator low
 Clock (2)      Data level 0. Raises the clock level from 1 until ``rx_clk_i`` counts right,         588       720
                then adds two levels, releases ``track_hold`` and counts again
 Retrim (3)     Data level 0, the clock running at its level and every window clocked as in          199       240
                mission mode. Trims the eight data comparators again by the same rule, so
                that the offset that switching the input pair adds is nulled too
 Data (4)       From two levels below the clock's, raises the data level until every lane         1,095     1,500
-               opens 7 consecutive even codes and holds the margin check
+               opens 7 consecutive even codes, or 7 odd ones where the even codes give six
+               passes and no run of seven, and holds the margin check
 Centre (5)     Scans the 28 codes at the chosen level and sets the code at the middle of the        617       660
                codes that pass on every lane
 Framing (6)    Sends framing words, sets each lane's bit-slip and word delay, checks the             88       100

@@ -16,58 +16,67 @@ The nine coils lie in one row, D0 D1 D2 D3 CK D4 D5 D6 D7. Even positions launch
 
 ## Sign-off
 
-The project is judged by the machine's sign-off command, `signoff`, which the project needs as a tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The slice is not signed off: the last whole CI run ended `SIGNOFF OPEN`, which means that every check passed except those in `signoff/pending`, and that list still holds binding rows. The binding rows open today are the whole lane at ss (its word clock stops, so PRBS7, the bits compared, the sampling window and the model's agreement have no figure there), training time and lowest level at tt and ss, the error-rate estimate, the logic bench, the flow's six rows, and the project's own rows on the hold margins, the `track` margin, the highest level that holds at ff and the interpolator's step at tt and ff. The planted short-blanking fault can't be caught yet. Each reason is in `signoff/pending`, which CI prints.
+The project is judged by the machine's sign-off command, `signoff`, which the project needs as a tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The slice is not signed off: the last whole CI run ended `SIGNOFF OPEN`, which means that every check passed except those in `signoff/pending`, and that list still holds binding rows. Every lane row is open (PRBS7 at every corner, the bits compared, the sampling window, the model's agreement and the energy at 15 um), with the training time and lowest level at every distance and corner, the error-rate estimate, the logic bench, the flow's six rows, and the project's own rows on the hold margins, the `track` margin, the highest level that holds at ff and the interpolator's step at tt and ff. The planted short-blanking fault can't be caught yet, and the flow script is built but not in the configuration. Each reason is in `signoff/pending`, which CI prints.
 
-The comparator now has saturated tails at ss and a positive hold margin after the two-pass trim at every corner, but neither hold rule of the plan is met, and its larger latch costs sensitivity: training climbs to higher levels, where the driver's second lobe leaves more than the training's margin check tolerates. At ss the slower comparator also makes the clock comparator's own window reopen too late after a rising edge, so the forwarded clock misses every other pair of lobes.
+The lane rows fail because training fails. The data windows are the XOR of the two interpolator outputs, so they move with the phase code while each lane's lobes stay where they are, and a lobe stays inside its window over only about nine codes at tt. The data step of the training asks for seven consecutive even codes (a span of 13 codes), so it ends without a level at every corner on a model that, like the transistors, ignores a lobe that arrives while its comparator's input pair is steered off. The lane then runs on the codes where the data step stopped, outside the eye. Earlier runs met the lane rows at tt and ff only because the model still heard first lobes outside `track`. Neither hold rule of the plan is met by the comparator either, and its larger latch costs sensitivity. The clock comparator's own window now reopens within a few ps after either edge at every corner, so the forwarded clock no longer stops at ss.
 
 ## Results
 
-Lane figures are from ngspice on the xschem netlists with estimated wire loads (schematic), victim D2 with D1 and D3 of the other group and D4 beside the clock coil as aggressors, each timed by its own serialiser's delay measured at the corner, 8 Gb/s, 128 PRBS7 bits compared, on the trims, levels and phase code that the logic found on the model at the same corner and distance. At ss the victim's comparator, bias and samplers carry the offset bench's worst seed (seed 14), and at tt the clock comparator starts from the state opposite the one it powers up in. Training and error-rate figures come from the real-number model, whose tables the same bench characterised from the transistor blocks at that corner. No figure comes from a layout: the slice has none.
+Lane figures are from ngspice on the xschem netlists with estimated wire loads (schematic), victim D2 with D1 and D3 of the other group and D4 beside the clock coil as aggressors, each timed by its own serialiser's delay measured at the corner, 8 Gb/s, 128 PRBS7 bits, on the trims, levels and phase code that the logic left on the model at the same corner and distance. At ss the victim's comparator, bias and samplers carry the offset bench's worst seed (seed 14), and at tt the clock comparator starts from the state opposite the one it powers up in. Training and error-rate figures come from the real-number model, whose tables the same bench characterised from the transistor blocks at that corner. No figure comes from a layout: the slice has none.
 
-Every figure below comes from the CI run of commit 059ceed (`signoff run signoff/slice.toml` in `.ci/run`, on a clean clone with an empty HOME), unless the row says otherwise.
+Every figure below comes from the CI run of commit 66afcc6 (`signoff run signoff/slice.toml` in `.ci/run`, on a clean clone with an empty HOME), unless the row says otherwise. In that run no training ended with a level, so every lane point ran on the codes where the data step stopped.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 through the coils, 43 um, two aggressors | 0 errors in at least 127 bits | 0 in 128 (level 15, clock level 15, code 24) | no figure: 8 word-clock edges where 16 are due | 0 in 128 (level 11, clock level 12, code 7) | schematic, bench `lane` | missed at ss |
-| Sampling window at the sampler data input, 43 um | at least 56 ps at ss | 110.1 ps | no figure | 114.3 ps | schematic, bench `lane` | missed at ss |
-| Model against transistors on the window, 43 um | within 20% | 7.8% | no figure | 3.0% | model and schematic, bench `lane` | missed at ss |
-| `track` margin, the smaller of its fall after the latest regenerated decision and its rise after the other group's lobe has died, 43 um | at least 19.9 ps (own row) | -15.4 ps (fall 13.2, rise -15.4) | no figure | 13.7 ps (fall 13.7, rise 24.4) | schematic, bench `lane` | missed |
-| Energy per bit at the level trained for 15 um | at most 1.2 pJ/bit, error-free | 0.463 pJ/bit at level 5, 0 errors in 128 bits | | | schematic, bench `lane` | met |
-| Energy per bit at 43 um | printed | 3.01 pJ/bit (level 15) | | 1.18 pJ/bit (level 11) | schematic, bench `lane` | reported |
-| Training time, 15 / 28 / 43 / 59 um | at most 4,000 word clocks | 2,160 / failed / failed / failed | failed at every distance | 1,443 / 1,791 / 1,820 / 2,232 | model, bench `model` | missed at tt and ss |
-| Lowest passing level, 15 / 28 / 43 / 59 um | 1 to 15 | 6 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | 2 / 5 / 11 / 15 | model, bench `model` | missed at tt and ss |
-| Estimated BER at 43 um, 2 ps rms per edge | at most 1e-12 at ss | 1 (rest flips) | 1 (rest flips; missed lobes 4.6e-14) | 0.0495 (rest flips; missed lobes 3.3e-6) | model, bench `model` | missed |
+| PRBS7 through the coils, 43 um, two aggressors | 0 errors in at least 127 bits | no figure: at level 15 and phase code 14 the data comparator decided twice | no figure: 6 errors in 128 bits at code 8, then no lobe inside a `track` window | 41 errors in 128 (level 15, clock level 12, code 14) | schematic, bench `lane` | missed |
+| Sampling window at the sampler data input, 43 um | at least 56 ps at ss | no figure | no figure (81.2 ps before the bench stopped) | 53.1 ps | schematic, bench `lane` | missed |
+| Model against transistors on the window, 43 um | within 20% | no figure | no figure (27.5%) | 126.8% | model and schematic, bench `lane` | missed |
+| `track` margin, the smaller of its fall after the latest regenerated decision and its rise after the other group's lobe has died, 43 um | at least 19.9 ps (own row) | no figure | no figure | -98.0 ps | schematic, bench `lane` | missed |
+| Energy per bit at the level trained for 15 um | at most 1.2 pJ/bit, error-free | no figure: training at 15 um timed out in its data step (2,100 word clocks) | | | schematic, bench `lane` | missed |
+| Energy per bit at 43 um | printed | | 2.42 pJ/bit (level 15, before the bench stopped) | 3.23 pJ/bit (level 15) | schematic, bench `lane` | reported |
+| Training time, 15 / 28 / 43 / 59 um | at most 4,000 word clocks | failed at every distance | failed at every distance | failed at every distance | model, bench `model` | missed |
+| Lowest passing level, 15 / 28 / 43 / 59 um | 1 to 15 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | model, bench `model` | missed |
+| Estimated BER at 43 um, 2 ps rms per edge | at most 1e-12 at ss | | 1 | | model, bench `model` | missed |
 | Comparator residual offset after the two-pass trim, 30 seeds | at most 12 mV | 6.73 mV | 7.29 mV | 7.42 mV | schematic, bench `offset` | met |
-| Comparator offset before trim | reported | 30.5 mV | 29.8 to 33.0 mV over the corners | | schematic, bench `offset` | reported |
+| Comparator offset before trim | reported | 30.5 mV | 29.8 mV | 33.0 mV | schematic, bench `offset` | reported |
 | Tail and bias headroom, least Vds - Vdsat | at least 50 mV (own row) | 133.5 mV | 53.4 mV | 175.2 mV | schematic, bench `offset` | met |
 | Hold margin (Vhys - \|Xres\|) / sigma_n, worst seed | at least 7.03 (own row) | 6.11 | 6.33 | 4.51 | schematic, bench `offset` | missed |
 | Training hold margin (Vhys - 2 steps - \|Xres\|) / sigma_n, worst seed | at least 4.5 (own row) | 1.94 | 2.11 | 0.33 | schematic, bench `offset` | missed |
-| Highest level that holds at 43 um from both power-up states | 15 (own row) | 15 (12 to 15) | 15 (15 only) | 14 (11 to 14) | schematic, bench `levels` | missed at ff |
+| Highest level that holds at 43 um from both power-up states | 15 (own row) | 15 | 15 | 14 | schematic, bench `levels` | missed at ff |
 | Deskew step and range, nominal and five seeds | at most 6 ps over at least 125 ps (ss locked, tt and ff own rows) | 9.34 ps, 130.4 ps | 5.61 ps, 134.7 ps | 9.70 ps, 127.5 ps | schematic, bench `deskew` | step missed at tt and ff |
-| Logic bench on the model | 0 failures, calibration failure flagged | 123 failed checks over 150 runs, flagged | | | logic and model, bench `logic` (Verilator) | failures missed, flag met |
+| Logic bench on the model | 0 failures, calibration failure flagged | 153 failed checks over 150 runs, flagged | | | logic and model, bench `logic` (Verilator) | failures missed, flag met |
 | Reset test, output bits unknown after reset | 0, with at least 1 bit checked | 0 of 220 | | | logic, bench `reset` (Icarus) | met |
-| Flow | as locked | flow script not built | | | | not built |
-| 16 Gb/s at 43 um (stretch) | 0 errors | no data: 6 word-clock edges where 16 are due | | | schematic, bench `lane` | not met |
-| 59 um with eight neighbours (stretch) | 0 errors | no data: training ends with no level | | | schematic, bench `lane` | not met |
+| Flow | as locked | the flow script is built, but one run takes more than 75 minutes on one core, so it is not in the configuration | | | | missed |
+| 16 Gb/s at 43 um (stretch) | 0 errors | no figure: 6 word-clock edges where 16 are due | | | schematic, bench `lane` | not met |
+| 59 um with eight neighbours (stretch) | 0 errors | no figure: the data comparator never decided | | | schematic, bench `lane` | not met |
 
-Wire loads doubled (every local net at 0.30 fF), same points:
+The same rows with every local net's wire load doubled (0.30 fF), beside the nominal ones:
 
-| Row | tt | ss | ff | Source |
-|---|---|---|---|---|
-| PRBS7, 43 um | no data: training on the model ends in its data step, and no lobe falls in a `track` window on the codes it leaves | no data: 5 word-clock edges where 16 are due | no data: the data step times out on the model | schematic, bench `lane` |
-| Energy at the level for 15 um | no data: 8 word-clock edges where 16 are due | | | schematic, bench `lane` |
-| Comparator residual offset, 30 seeds | 8.16 mV | 7.82 mV | 6.57 mV | schematic, bench `offset` |
-| Deskew step and range | | 5.95 ps, 135.2 ps | | schematic, bench `deskew` |
+| Row | Wire load | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| PRBS7, 43 um | x1 | no figure | no figure | 41 errors in 128 | schematic, bench `lane` |
+| | x2 | no figure: 41 errors in 128, then no lobe inside a `track` window | 0 errors in 128 (code 14) | no figure: 49 errors in 128, then no lobe inside a `track` window | schematic, bench `lane` |
+| Sampling window, 43 um | x1 | | no figure | | schematic, bench `lane` |
+| | x2 | | 101.07 ps (met) | | schematic, bench `lane` |
+| Model agreement, 43 um | x1 | no figure | no figure | 126.8% | model and schematic, bench `lane` |
+| | x2 | no figure (61.2%) | 2.00% | no figure (26.7%) | model and schematic, bench `lane` |
+| `track` margin, 43 um | x2 | | 6.76 ps | | schematic, bench `lane` |
+| Energy at the level for 15 um | x1 | no figure: training timed out | | | schematic, bench `lane` |
+| | x2 | no figure: 12 word-clock edges where 16 are due | | | schematic, bench `lane` |
+| Comparator residual offset, 30 seeds | x1 | 6.73 mV | 7.29 mV | 7.42 mV | schematic, bench `offset` |
+| | x2 | 8.16 mV | 7.82 mV | 6.57 mV | schematic, bench `offset` |
+| Deskew step and range | x1 | | 5.61 ps, 134.7 ps | | schematic, bench `deskew` |
+| | x2 | | 5.95 ps, 135.2 ps | | schematic, bench `deskew` |
 
-The error-rate estimate is the link model's, at the level and code that the logic trained (or left) at 43 um, with 2 ps rms of random jitter on every edge, the comparator's input noise from `.noise` at the corner, the worst trimmed residual of the training's comparators, and the second-lobe residues of the driver's measured doublets through the coil matrix. It counts a lobe that misses its trip point, a rest state that noise flips in a listening half UI, a decision lost when `track` falls before it, and a sampling error. All of it is rest flips: at ff the mission rule asks 21.9 mV against 15.15 mV of hysteresis, at tt 37.3 mV against 15.44 mV (with r_own 10.3 mV at level 15) and at ss 46.5 mV against 16.13 mV (with r_other 23.8 mV at the code where training stopped). A run of 128 bits on transistors proves no low error rate, and ngspice's devices are silent in transient.
+The error-rate estimate is the link model's, at the level and code that the logic left at 43 um, with 2 ps rms of random jitter on every edge, the comparator's input noise from `.noise` at the corner, the worst trimmed residual of the training's comparators, and the second-lobe residues of the driver's measured doublets through the coil matrix. It counts a lobe that misses its trip point, a rest state that noise flips in a listening half UI, a decision lost when `track` falls before it, and a sampling error. A run of 128 bits on transistors proves no low error rate, and ngspice's devices are silent in transient.
 
-`doc/link_budget.rst` gives both hold rules at every level, distance and corner. It was generated by `make budget` in a clean clone of commit d5a984e (the same cells and benches as 059ceed) after that clone's CI run, whose offset bench gave the residuals. No level both trips with 7.03 sigma_n and meets the mission rule at any distance or corner.
+`doc/link_budget.rst` gives both hold rules at every level, distance and corner. It was generated by `make budget` in a clean clone of commit d5a984e (the same comparator and driver as this commit) after that clone's CI run, whose offset bench gave the residuals. No level both trips with 7.03 sigma_n and meets the mission rule at any distance or corner.
 
-The last whole `.ci/run`, on a clean clone of commit 059ceed with an empty HOME, ended `SIGNOFF OPEN` with exit 0 after 3,789 s (63 minutes) on 8 cores, above the 60 minutes the project keeps to and the 30 that the specification aims at; one characterisation run of `make budget` shared the machine for about 17 of those minutes. Its `make test` passed 634 unit tests after the logic's lint, its six testbenches, the model's smoke test and the Icarus against Verilator check. Its `spec` check passed 12 of 37 items in 2,540 s, with every failure on the pending list, and its `faults` check caught two of the three planted faults in 974 s: `trim_dac_sign` (a trim DAC bit wired with the wrong sign) through `offset_seeds`, and `trim_rail_done` (the trim search's low rail read reporting done instead of fail) through `logic_calibration_failure`. The third, `blanking_short`, can't be caught while `ber_estimate` fails without it (pending). The benches print their own CPU time: ten lane points 144 CPU minutes (13 to 22 each, of which characterisation takes about 4.5 and the Verilator build about 2.7), six offset points 70, four deskew points 31, three level points 31, three model points 16 and the logic bench 6.2. A first CI run of commit d5a984e gave the same figures, but its reset test failed on a stop handler lost when the benches' child runner was shared, which 059ceed mends. The commit after 059ceed changes only the README, `doc/link_budget.rst`, `doc/design_review.rst` and reasons in `signoff/pending`.
+The last whole `.ci/run`, on a clean clone of commit 66afcc6 with an empty HOME, ended `SIGNOFF OPEN` with exit 0 after 3,847 s (64 minutes) on 8 cores, above the 60 minutes the project keeps to and the 30 that the specification aims at. Its `make test` passed 676 unit tests after the logic's lint, its six testbenches, the model's smoke test and the Icarus against Verilator check. Its `spec` check passed 9 of 37 items in 3,062 s, with every failure on the pending list, and its `faults` check caught two of the three planted faults in 447 s (974 s before the offset bench stopped at its third untrimmable seed): `trim_dac_sign` (a trim DAC bit wired with the wrong sign) through `offset_seeds`, and `trim_rail_done` (the trim search's low rail read reporting done instead of fail) through `logic_calibration_failure`. The third, `blanking_short`, can't be caught while `ber_estimate` fails without it (pending). The fourth, a floorplan too small for the logic's routing, is built as a patch but waits for the flow script to enter the configuration. The benches print their own CPU time: ten lane points 192 CPU minutes (7 to 26 each), six offset points 87, four deskew points 36, three level points 31, three model points 21 and the logic bench 8.7. The commit after 66afcc6 changes only the README, `doc/datasheet.rst`, `doc/logic.rst` and reasons in `signoff/pending`.
 
-A lane point characterises the blocks at its corner, trains the logic on the model at its own distance, measures the serialisers' delay against the bench sources at its corner and level, and then runs one transient on the trained codes. The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources that lead by that delay, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, taken from the same run's clock-path table. The victim's path and the clock path, both interpolators and both windows included, are transistors (1,133 FinFETs at ss and ff, 1,134 at tt with the clock comparator's preset device). The lane transient runs at a charge tolerance of 1e-13 C, with every other ngspice tolerance at its default. Where training ends with its data step out of levels, the lane runs on the codes that the logic left in its registers and prints `training_done = 0`. Any other ending of the training fails the point.
+A lane point characterises the blocks at its corner, trains the logic on the model at its own distance, measures the serialisers' delay against the bench sources at its corner and level, and then runs one transient on the trained codes. The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources that lead by that delay, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, taken from the same run's clock-path table. The victim's path and the clock path, both interpolators and both windows included, are transistors (1,131 FinFETs at ss and ff, 1,132 at tt with the clock comparator's preset device). The lane transient runs at a charge tolerance of 1e-13 C, with every other ngspice tolerance at its default. Where training ends with its data step out of levels, the lane runs on the codes that the logic left in its registers and prints `training_done = 0`. Any other ending of the training, a data-step time-out among them, fails the point.
 
-The eyes at the sampler data input at 43 um in `doc/eye_typical.png`, `doc/eye_slow.png` and `doc/eye_fast.png` were plotted with `python3 -m lane.plot_eye` from the waveforms of the CI run of commit f4a8b38, on the cells and codes of that time (levels 12, 14 and 11), not on the present comparator and driver.
+The review plots in `doc/` were made with `make plots RUN=<run folder>` (`tools/plot_margins.py`) from the CI run of commit 059ceed, before the clock window and model changes of this commit: the bathtub at 43 um from the model at each corner with the transistor lane's window marked (`bathtub_43um.png`), the training trace and the shmoo of the logic on the model at tt (`training_trace_tt.png`, `shmoo_tt.png`, from trainings on that run's tables with a bench that prints its trace), the eyes at the sampler data input at tt, ss and ff (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`; the ss lane of that run gave no figure, so its eye shows only what the wave holds), the comparator's sensitivity (`sensitivity.png`) and the level deck's residues (`level_residue.png`). The coil coupling plot comes from `make budget`.
 
 ## Logic and model
 
@@ -94,7 +103,7 @@ Run the project's tests, which build every netlist and the model's test tables f
 make test
 ```
 
-The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list of open items and its own wall time. One bench at one corner runs with `signoff sim signoff/slice.toml BENCH --corner ss -j 1` (benches `lane`, `model`, `logic`, `offset`, `deskew`, `levels` and `reset`). `make budget` characterises the blocks at tt, ss and ff and writes `doc/link_budget.rst` with the hold rules at every level and distance, taking the worst trimmed residual from the offset bench of the last sign-off run in `build/signoff`. The logic bench also runs by hand on a folder of tables, for example `python3 benches/logic.py --tables tests/cases/char_tables_tt`. The design benches of the blocks run by hand: `python3 benches/rx_cmp_bench.py --corner ss`, `python3 benches/tx_drv_bench.py --corner ss`, and the decks in `benches/` with `make sim DECK=benches/tb_clk_window.sp`. `make crossed` writes the headers of the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) that the block benches were run at once.
+The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list of open items and its own wall time. One bench at one corner runs with `signoff sim signoff/slice.toml BENCH --corner ss -j 1` (benches `lane`, `model`, `logic`, `offset`, `deskew`, `levels` and `reset`; a lane point takes `--at distance_um=43 --at neighbours=2 --at rate_gbps=8 --at wire_scale=1.0`). `make budget` characterises the blocks at tt, ss and ff and writes `doc/link_budget.rst` with the hold rules at every level and distance, taking the worst trimmed residual from the offset bench of the last sign-off run in `build/signoff`. The logic bench also runs by hand on a folder of tables, for example `python3 benches/logic.py --tables tests/cases/char_tables_tt`. The design benches of the blocks run by hand: `python3 benches/rx_cmp_bench.py --corner ss`, `python3 benches/tx_drv_bench.py --corner ss`, and the decks in `benches/` with `make sim DECK=benches/tb_clk_window.sp`. `make plots RUN=build/signoff/slice` remakes the review plots from a sign-off run. `make flow` runs the logic through the kit's stock OpenROAD flow (`benches/flow.py`, configuration in `flow/`) from synthesis through detailed routing and times it at the slow and fast corners with a 5% derate; it never calls the flow's `make lvs`, which fails as installed, and it is not yet in the sign-off configuration because one run takes more than 75 minutes on one core. `make crossed` writes the headers of the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) that the block benches were run at once.
 
 ## Contents
 
@@ -107,7 +116,8 @@ The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list o
 | `rtl/` | the training logic in SystemVerilog, one module a file, top `slice_logic` |
 | `lane/` | the lane bench, its clock-path deck, load, aperture and agreement measurements, and the mismatch writer |
 | `benches/` | the model, logic, offset, deskew and level benches, the reset test (`benches/logic/`), and the design benches of the blocks |
-| `tools/` | the corner header and wire-load writers, and the child runner that the benches share |
+| `tools/` | the corner header and wire-load writers, the child runner that the benches share, and the review plots |
+| `flow/` | the stock OpenROAD flow's configuration for the logic: design settings, constraints in ps and fF, and the timing script of one corner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheets, link budget, design review, design notes, eye plot |
+| `doc/` | datasheets, link budget, design review, design notes, review plots |
 | `tests/` | unit tests, the logic's testbenches in `tests/rtl/`, the model's smoke testbench in `tests/model/`, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
