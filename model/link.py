@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Link model of the slice"""
 import argparse
+import itertools
 import json
 import math
 import sys
@@ -8,6 +9,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+from scipy.special import erfc
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -18,13 +21,25 @@ HALF_UI_PS = UI_PS / 2
 CODES_PER_UI = 28
 GROUP_B_CODES = 14
 TRIM_ZERO = 16
-STEP_PS = 0.25
+# Half a picosecond puts an instant on every sample of the driver table's 1 ps doublets for both groups
+STEP_PS = 0.5
 DRIVER_POSITION = link_budget.DRIVER_POSITION
 DATA_POSITIONS = tuple(p for p, name in enumerate(coil.ROW) if name != "CK")
 CLOCK_POSITION = coil.ROW.index("CK")
 
 # Error rate of one trial at 7.03 sigma, the margin the hold rules are sized for
 TARGET_SIGMA = 7.03
+
+# Comparator's residual target, which the offset bench holds on its worst seed
+RESIDUAL_TARGET_MV = 4.0
+
+# Lattice of the farther lanes' summed disturbance, and how far below the largest disturbance a pattern's tail
+# is still computed rather than bounded
+FARTHER_STEP_MV = 0.05
+FLOOR_SIGMA = 8.0
+
+# The noise tail is tabulated every TAIL_STEPS lattice steps and read log-linear in between
+TAIL_STEPS = 5
 
 
 class LinkError(Exception):
@@ -247,13 +262,14 @@ def doublet(time_ps, lobe):
     return first + second
 
 
-def residue(time_ps, lobe):
-    """Largest magnitude that either edge's doublet reaches at each instant, for a disturbance of either sign."""
+def edge_waves(time_ps, lobe):
+    """Received voltage of a rising and of a falling edge launched at time 0, the falling one negative."""
     time_ps = np.asarray(time_ps, dtype=float)
     if lobe.shape is not None:
         rise, fall = edges(time_ps, lobe)
-        return np.maximum(np.abs(rise), np.abs(fall))
-    return np.abs(doublet(time_ps, lobe))
+        return rise, -fall
+    wave = doublet(time_ps, lobe)
+    return wave, -wave
 
 
 def doublet_span(lobe):
@@ -266,16 +282,16 @@ def doublet_span(lobe):
 _RATIOS = {}
 
 
-def coupling_ratios(distance):
-    """|M| from every TX coil to every RX coil over the victim's own M (rows victims, columns aggressors),
-    and every position's own M over the driver bench position's."""
+def signed_ratios(distance):
+    """M from every TX coil to every RX coil over the victim's own M, with its sign (rows victims, columns
+    aggressors), and every position's own M over the driver bench position's."""
     distance = float(distance)
     if distance not in _RATIOS:
         if distance not in coil.DISTANCES:
             raise LinkError(f"no coil model at {distance:g} um")
         whole = coil.coil_matrix(coil.coupling_matrix(distance, coil.ROW))
         count = len(coil.ROW)
-        mutual = np.abs(whole[:count, count:].T)
+        mutual = whole[:count, count:].T
         main = np.diag(mutual).copy()
         if np.any(main <= 0):
             raise LinkError(f"main mutual inductance not positive at {distance:g} um")
@@ -283,31 +299,236 @@ def coupling_ratios(distance):
     return _RATIOS[distance]
 
 
-def received(time_ps, lobes, ratios, scale, victim):
-    """Own doublet, and the worst-polarity sum of each group's aggressors at the victim.
+def coupling_ratios(distance):
+    """|M| from every TX coil to every RX coil over the victim's own M, and every position's own M over the
+    driver bench position's."""
+    ratios, scale = signed_ratios(distance)
+    return np.abs(ratios), scale
 
-    lobes holds the lobe of every position (the clock coil at its own level). Time 0 is the start of
-    the victim's own lobe; the other group launches half a UI later, and every edge of the last two UIs
-    is counted.
+
+# Patterns that can occur
+
+@dataclass
+class Source:
+    """Voltage that one coil can put on the victim at each instant, a row for each of its patterns, with the
+    probability of each pattern."""
+
+    position: int
+    values: np.ndarray
+    weights: np.ndarray
+
+
+def source(position, instants, lobe, gain, launches, latest=None, present=()):
+    """Every pattern of one coil's alternating transitions at its launch times (ps), as its voltage at the victim
+    over the instants, with the probability of each.
+
+    A launch in present always holds a transition and any other holds one with probability 1/2. latest fixes
+    the sign of the latest transition (+1 rising); without it either sign is equally likely.
     """
-    count = len(coil.ROW)
-    own = scale[victim] * doublet(time_ps, lobes[victim])
-    same = np.zeros_like(own)
-    other = np.zeros_like(own)
-    previous = np.zeros_like(own)
-    for shift in (1, 2):
-        previous += scale[victim] * residue(time_ps + shift * UI_PS, lobes[victim])
-    for aggressor in range(count):
-        if aggressor == victim:
+    launches = sorted(launches)
+    present = set(present)
+    waves = [tuple(gain * wave for wave in edge_waves(instants - launch, lobe)) for launch in launches]
+
+    # Drop launches that reach no instant, the oldest always and the latest where its sign is free, since
+    # neither changes the alternation of the others
+    reaching = [j for j, (rise, fall) in enumerate(waves)
+                if launches[j] in present or np.any(rise) or np.any(fall)]
+    first = reaching[0] if reaching else len(waves)
+    last = len(waves) - 1 if latest is not None else (reaching[-1] if reaching else -1)
+    kept = list(range(first, last + 1))
+    free = [j for j in kept if launches[j] not in present]
+    signs = (1, -1) if latest is None else (latest,)
+
+    # Enumerate which launches hold a transition, then the sign of the latest
+    rows, weights = [], []
+    for bits in itertools.product((False, True), repeat=len(free)):
+        chosen = {j for j, bit in zip(free, bits) if bit}
+        on = [j for j in kept if j in chosen or launches[j] in present]
+        for sign in signs:
+            value = np.zeros(len(instants))
+            for count, j in enumerate(reversed(on)):
+                value = value + waves[j][0 if sign * (-1) ** count > 0 else 1]
+            rows.append(value)
+            weights.append(0.5 ** len(free) / len(signs))
+    return Source(position, np.array(rows), np.array(weights))
+
+
+def own_source(instants, lobe, gain, victim, state, transition):
+    """The lane's own edges of the last two UIs with its state set by the latest, and its own edge at time 0
+    where the UI holds a transition."""
+    launches = [-2 * UI_PS, -UI_PS] + ([0.0] if transition else [])
+    return source(victim, instants, lobe, gain, launches, latest=state, present={0.0} if transition else ())
+
+
+def enumerated_position(victim, position):
+    """Whether an aggressor is enumerated pattern by pattern (the adjacent lanes and the clock)."""
+    return abs(position - victim) == 1 or position == CLOCK_POSITION
+
+
+def aggressor_sources(instants, lobes, distance, victim):
+    """Patterns of every other coil at the victim over the instants, from two UIs back; the other group
+    launches half a UI after the victim's and the clock sends a transition every UI."""
+    ratios, scale = signed_ratios(distance)
+    last = float(np.max(instants))
+    sources = []
+    for position in range(len(coil.ROW)):
+        if position == victim:
             continue
-        share = ratios[victim, aggressor] * scale[victim]
-        if aggressor % 2 == victim % 2:
-            for shift in (0, 1, 2):
-                same += share * residue(time_ps + shift * UI_PS, lobes[aggressor])
-        else:
-            for shift in (-1, 0, 1, 2):
-                other += share * residue(time_ps - HALF_UI_PS + shift * UI_PS, lobes[aggressor])
-    return own, same, other, previous
+        offset = 0.0 if position % 2 == victim % 2 else HALF_UI_PS
+        launches = [offset + k * UI_PS for k in range(-3, 3) if -2 * UI_PS <= offset + k * UI_PS <= last + UI_PS]
+        present = launches if position == CLOCK_POSITION else ()
+        sources.append(source(position, instants, lobes[position], ratios[victim, position] * scale[victim],
+                              launches, present=present))
+    return sources
+
+
+def worst_instant(own, aggressors, victim):
+    """Largest disturbance against the state at one instant over the patterns that can occur, split into the
+    lane's own edges, the same group's coils and the other group's (and the farther lanes' part of both), and
+    the state and instant that give it.
+
+    own maps each state (+1 after a rising edge) to the lane's own source.
+    """
+    best = None
+    for state, mine in own.items():
+        count = mine.values.shape[1]
+        parts = {"own": (-state * mine.values).max(axis=0), "same": np.zeros(count), "other": np.zeros(count),
+                 "farther": np.zeros(count)}
+        for item in aggressors:
+            worst_pattern = (-state * item.values).max(axis=0)
+            group = "same" if item.position % 2 == victim % 2 else "other"
+            parts[group] = parts[group] + worst_pattern
+            if not enumerated_position(victim, item.position):
+                parts["farther"] = parts["farther"] + worst_pattern
+        total = parts["own"] + parts["same"] + parts["other"]
+        index = int(np.argmax(total))
+        if best is None or total[index] > best["worst_mv"]:
+            best = {f"{name}_mv": float(part[index]) + 0.0 for name, part in parts.items()}
+            best.update(worst_mv=float(total[index]) + 0.0, state=state, instant=index)
+    return best
+
+
+def convolve_rows(first, second):
+    """Convolution of every row of one array with the same row of another."""
+    if first.shape[1] < second.shape[1]:
+        first, second = second, first
+    result = np.zeros((first.shape[0], first.shape[1] + second.shape[1] - 1))
+    for column in range(second.shape[1]):
+        result[:, column:column + first.shape[1]] += second[:, column:column + 1] * first
+    return result
+
+
+def farther_distribution(harms, weights, count, step_mv=FARTHER_STEP_MV):
+    """Distribution of the summed disturbance of independent lanes at each of count instants, as the value of
+    its first lattice point (mV) and the probabilities on a lattice of step_mv (a row for each instant).
+
+    Each lane's value is shared between its two nearest lattice points so that its mean is kept, and the lanes
+    are then convolved exactly.
+    """
+    start, table = 0, np.ones((count, 1))
+    rows = np.arange(count)
+    for values, weight in zip(harms, weights):
+        position = values / step_mv
+        low = np.floor(position)
+        share = position - low
+        base = int(low.min())
+        index = (low - base).astype(int)
+        lane = np.zeros((count, int(index.max()) + 2))
+        np.add.at(lane, (np.broadcast_to(rows, index.shape), index), weight[:, None] * (1 - share))
+        np.add.at(lane, (np.broadcast_to(rows, index.shape), index + 1), weight[:, None] * share)
+        table = convolve_rows(table, lane)
+        start += base
+    return start * step_mv, table
+
+
+def worst_tails(harm, weights, start_mv, table, margin_mv, noise_mv, step_mv=FARTHER_STEP_MV):
+    """Pattern-weighted noise tail at each pattern's worst instant, with the farther lanes' distribution at that
+    instant added to the noise.
+
+    harm holds each enumerated pattern's disturbance against the state (rows patterns, columns instants), and
+    start_mv and table the farther lanes' distribution on a lattice of step_mv. A pattern more than the farther
+    lanes' span and FLOOR_SIGMA sigma below the largest disturbance is raised to that floor, which bounds its tail
+    from above.
+    """
+    if not noise_mv > 0:
+        raise LinkError(f"sigma {noise_mv} is not positive")
+    bins = table.shape[1]
+    spacing = TAIL_STEPS * step_mv
+    top = float(harm.max())
+    floor = max(float(harm.min()), top - bins * step_mv - FLOOR_SIGMA * noise_mv)
+    count = int(math.ceil((top - floor) / spacing)) + 2
+
+    # Tail at every lattice point of enumerated plus farther disturbance, summed over the farther lanes' values
+    lattice = np.arange(TAIL_STEPS * (count - 1) + bins)
+    tails = 0.5 * erfc((margin_mv - floor - start_mv - lattice * step_mv) / (noise_mv * math.sqrt(2)))
+    grid = np.einsum("tk,ik->ti", table, sliding_window_view(tails, bins)[::TAIL_STEPS])
+    logs = np.log(np.maximum(grid, 1e-300))
+
+    # Read each pattern's tail at each instant, log-linear between lattice points, and keep its worst instant
+    position = np.clip((harm - floor) / spacing, 0.0, count - 1 - 1e-9)
+    low = np.floor(position).astype(int)
+    share = position - low
+    columns = np.arange(harm.shape[1])
+    worst = (logs[columns, low] * (1 - share) + logs[columns, low + 1] * share).max(axis=1)
+    return float(np.dot(weights, np.exp(worst)))
+
+
+def flip_probability(own, enumerated, farther, margin_mv, noise_mv):
+    """Probability that noise flips the state in one listening half, weighted over the patterns of the own lane
+    (either state), the enumerated aggressors and the farther lanes, each pattern at its worst instant."""
+    count = next(iter(own.values())).values.shape[1]
+
+    # Against a falling state the farther lanes' distribution is the mirror of the one against a rising state
+    start, table = farther_distribution([-item.values for item in farther], [item.weights for item in farther], count)
+    distributions = {1: (start, table), -1: (-(start + (table.shape[1] - 1) * FARTHER_STEP_MV), table[:, ::-1])}
+
+    total = 0.0
+    for state, mine in own.items():
+        harm, weights = -state * mine.values, mine.weights
+        for item in enumerated:
+            harm = (harm[:, None, :] - state * item.values[None, :, :]).reshape(-1, count)
+            weights = np.outer(weights, item.weights).ravel()
+        total += worst_tails(harm, weights, *distributions[state], margin_mv, noise_mv) / len(own)
+    return total
+
+
+def hold(instants, lobes, distance, victim, transition, margin_mv, noise_mv):
+    """Disturbance against the state over some instants: the worst at one instant for a pattern that can occur,
+    and the pattern-weighted probability that noise overcomes margin_mv, in a UI that holds or, with
+    transition, after the lane's own edge at time 0."""
+    _, scale = signed_ratios(distance)
+    own = {state: own_source(instants, lobes[victim], scale[victim], victim, state, transition)
+           for state in (1, -1)}
+    aggressors = aggressor_sources(instants, lobes, distance, victim)
+    result = worst_instant(own, aggressors, victim)
+    result["instant_ps"] = float(instants[result.pop("instant")])
+    enumerated = [item for item in aggressors if enumerated_position(victim, item.position)]
+    farther = [item for item in aggressors if not enumerated_position(victim, item.position)]
+    result["probability"] = flip_probability(own, enumerated, farther, margin_mv, noise_mv)
+    return result
+
+
+def trip_terms(peak_ps, lobes, distance, victim):
+    """Own first lobe of either sign at its peak, and the largest disturbances against it and with it there
+    over the patterns that can occur, the lane's own earlier edges ending in the opposite state."""
+    _, scale = signed_ratios(distance)
+    instants = np.array([float(peak_ps)])
+    aggressors = aggressor_sources(instants, lobes, distance, victim)
+    rise, fall = edge_waves(instants, lobes[victim])
+    terms = {}
+    for state in (1, -1):
+        earlier = own_source(instants, lobes[victim], scale[victim], victim, -state, False)
+        against = sum(float((-state * item.values).max()) for item in [earlier] + aggressors)
+        helping = sum(float((state * item.values).max()) for item in [earlier] + aggressors)
+        terms[state] = {"own_mv": float(scale[victim] * (rise[0] if state > 0 else -fall[0])),
+                        "against_mv": against, "with_mv": helping}
+    return terms
+
+
+def instants_between(start_ps, stop_ps, anchor_ps):
+    """Instants every STEP_PS from start to stop, on the lattice through the anchor."""
+    first = anchor_ps + STEP_PS * math.ceil((start_ps - anchor_ps) / STEP_PS - 1e-9)
+    return np.arange(first, stop_ps + 1e-9, STEP_PS)
 
 
 # Comparator
@@ -406,12 +627,10 @@ def worst(values, key):
 
 def position_estimate(tables, distance, level, clock_level, code, residual_mv, jitter_ps, victim):
     """Margins and error shares of one data lane."""
-    time_ps = np.arange(-2 * UI_PS, 2 * UI_PS, STEP_PS)
     ratios, scale = coupling_ratios(distance)
     data_lobe = driver_lobe(tables, level, distance)
     clock_lobe = driver_lobe(tables, clock_level, distance)
     lobes = [clock_lobe if p == CLOCK_POSITION else data_lobe for p in range(len(coil.ROW))]
-    own, same, other, previous = received(time_ps, lobes, ratios, scale, victim)
     group = victim % 2
     hysteresis = tables.hysteresis_mv
     residual = abs(residual_mv)
@@ -421,13 +640,13 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
     # Trip on the first lobe against the sensitivity at its width
     width = data_lobe.width_ps
     peak_time = width / 2
-    at_peak = int(np.argmin(np.abs(time_ps - peak_time)))
     threshold = sensitivity(tables.sensitivity, width)
-    own_peak = float(own[at_peak])
-    disturbance_at_peak = float(same[at_peak] + other[at_peak] + previous[at_peak])
+    trip = trip_terms(peak_time, lobes, distance, victim).values()
+    own_peak = min(terms["own_mv"] for terms in trip)
+    disturbance_at_peak = own_peak - min(terms["own_mv"] - terms["against_mv"] for terms in trip)
     trip_margin = own_peak - threshold - residual - disturbance_at_peak
     overdrive_low = max(trip_margin, 0.0)
-    overdrive_high = own_peak + disturbance_at_peak + residual - threshold
+    overdrive_high = max(terms["own_mv"] + terms["with_mv"] for terms in trip) + residual - threshold
 
     # Clock comparator edges and the window they place
     clock_width = clock_lobe.width_ps
@@ -445,19 +664,17 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
     # Hold in the listening half: own second lobe once blanking ends, then at rest
     fall_time = peak_time + min(falls)
     rise_time = peak_time + max(rises)
-    listening = (time_ps >= rise_time) & (time_ps <= fall_time)
-    if not listening.any():
+    listening = instants_between(rise_time, fall_time, peak_time)
+    if not listening.size:
         raise LinkError(f"track of group {'AB'[group]} has no listening half about the lobe at code {code}")
-    unblanked = (time_ps >= peak_time + tables.blanking_ps) & (time_ps <= fall_time)
-    same_peak = float(same[listening].max())
-    own_residue = float(previous[listening].max())
-    other_residue = float(other[listening].max())
-    rest_margin = hysteresis - residual - same_peak - own_residue - other_residue
-    if unblanked.any():
-        flip_back = -own + same + other + previous
-        blanking_margin = hysteresis - residual - float(flip_back[unblanked].max())
+    rest = hold(listening, lobes, distance, victim, False, hysteresis - residual, noise)
+    rest_margin = hysteresis - residual - rest["worst_mv"]
+    unblanked = instants_between(peak_time + tables.blanking_ps, fall_time, peak_time)
+    if unblanked.size:
+        after = hold(unblanked, lobes, distance, victim, True, hysteresis - residual, noise)
+        blanking_margin = hysteresis - residual - after["worst_mv"]
     else:
-        blanking_margin = math.inf
+        after, blanking_margin = None, math.inf
 
     # Sampling window at the sampler's data input
     high = comparator_delay(tables.delay, overdrive_high)
@@ -473,8 +690,8 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
 
     shares = {
         "missed_lobe": 0.5 * tail(trip_margin, noise),
-        "rest_flip": tail(rest_margin, noise),
-        "flip_after_blanking": 0.5 * tail(blanking_margin, noise) if math.isfinite(blanking_margin) else 0.0,
+        "rest_flip": rest["probability"],
+        "flip_after_blanking": 0.5 * after["probability"] if after else 0.0,
         "decision_after_track": 0.5 * tail(track_margin, edge_jitter),
         "sampling": 0.5 * (tail(early, edge_jitter) + tail(late, edge_jitter)),
     }
@@ -483,7 +700,9 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
         "own_peak_mv": own_peak, "width_ps": width, "threshold_mv": threshold,
         "same_share": float(sum(ratios[victim, q] for q in range(len(coil.ROW)) if q != victim and q % 2 == group)),
         "other_share": float(sum(ratios[victim, q] for q in range(len(coil.ROW)) if q % 2 != group)),
-        "same_peak_mv": same_peak, "own_residue_mv": own_residue, "other_residue_mv": other_residue,
+        "peak_disturbance_mv": disturbance_at_peak, "same_peak_mv": rest["same_mv"],
+        "own_residue_mv": rest["own_mv"], "other_residue_mv": rest["other_mv"], "farther_mv": rest["farther_mv"],
+        "rest_instant_ps": rest["instant_ps"],
         "trip_margin_mv": trip_margin, "rest_margin_mv": rest_margin, "blanking_margin_mv": blanking_margin,
         "fall_after_peak_ps": min(falls), "decision_ps": decision, "track_margin_ps": track_margin,
         "eye_ps": eye_ps, "early_margin_ps": early, "late_margin_ps": late,
@@ -491,21 +710,34 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
     }
 
 
+ORIGINS = {"model": "the model's own", "target": "the target"}
+
+
+def residual_bound(model_mv, target_mv=RESIDUAL_TARGET_MV):
+    """Residual (mV) that the estimate assumes, the larger of the model's own trimmed residual and the
+    comparator's target, and which of the two it is."""
+    model_mv = abs(model_mv)
+    if not math.isfinite(model_mv):
+        raise LinkError(f"trimmed residual {model_mv} mV is not a number")
+    return (model_mv, "model") if model_mv > target_mv else (target_mv, "target")
+
+
 def estimate(tables, distance, level, clock_level, code, residual_mv, jitter_ps=2.0, positions=DATA_POSITIONS):
-    """Estimated error rate of every data lane, and the worst lane."""
+    """Estimated error rate of every data lane, and the worst lane, with the model's trimmed residual raised to
+    the comparator's residual target where it is smaller."""
     if not jitter_ps > 0:
         raise LinkError(f"jitter {jitter_ps} ps is not positive")
     if not 0 <= code < CODES_PER_UI + 4:
         raise LinkError(f"phase code {code} is outside the interpolator's codes")
-    lanes = [position_estimate(tables, distance, level, clock_level, code, residual_mv, jitter_ps, p)
+    residual, origin = residual_bound(residual_mv)
+    lanes = [position_estimate(tables, distance, level, clock_level, code, residual, jitter_ps, p)
              for p in positions]
     return {"corner": tables.corner, "distance_um": float(distance), "level": level, "clock_level": clock_level,
-            "code": code, "residual_mv": abs(residual_mv), "jitter_ps": jitter_ps, "noise_mv": tables.noise_mv,
-            "hysteresis_mv": tables.hysteresis_mv, "blanking_ps": tables.blanking_ps, "lanes": lanes,
-            "doublet_span_ps": doublet_span(driver_lobe(tables, level, distance)),
+            "code": code, "residual_mv": residual, "model_residual_mv": abs(residual_mv),
+            "residual_target_mv": RESIDUAL_TARGET_MV, "residual_origin": origin, "jitter_ps": jitter_ps,
+            "noise_mv": tables.noise_mv, "hysteresis_mv": tables.hysteresis_mv, "blanking_ps": tables.blanking_ps,
+            "lanes": lanes, "doublet_span_ps": doublet_span(driver_lobe(tables, level, distance)),
             "worst": worst(lanes, key=lambda lane: lane["ber"])}
-
-
 
 
 def bathtub(tables, distance, level, clock_level, residual_mv, jitter_ps=2.0, codes=None,
@@ -525,6 +757,7 @@ def bathtub(tables, distance, level, clock_level, residual_mv, jitter_ps=2.0, co
                      "track_ber": track["shares"]["decision_after_track"], "track_position": track["position"]})
     return rows
 
+
 def assumptions(result):
     return [
         f"random jitter {result['jitter_ps']:g} ps rms on every data and clock edge, "
@@ -532,13 +765,22 @@ def assumptions(result):
         f"comparator input noise sigma_n {result['noise_mv']:.3f} mV, Gaussian, one independent trial a "
         "listening half UI and one a transition",
         "half the bits carry a transition (random data); the shares are independent",
-        f"worst trimmed residual {result['residual_mv']:.2f} mV on every lane, with the sign that hurts",
-        "every aggressor switches with the worst polarity at the same level, the clock coil at its own level",
+        f"trimmed residual {result['residual_mv']:.2f} mV on every lane, with the sign that hurts: the larger of "
+        f"the model's own {result['model_residual_mv']:.2f} mV and the comparator's residual target of "
+        f"{result['residual_target_mv']:g} mV",
+        "every data coil at the same level, the clock coil at its own level, each through its own signed mutual "
+        "inductance; a data coil holds a transition in a UI with probability 1/2, the clock in every UI, and "
+        "every coil's transitions alternate in sign",
         "each edge's doublet as measured by the driver run, up to "
         f"{result['doublet_span_ps']:g} ps after its first lobe's peak and zero after; the weaker edge for the "
-        "lane's own lobe and the larger of the two for every residue" if result["doublet_span_ps"] else
+        "lane's own lobe against the sensitivity curve and each edge's own doublet in every disturbance"
+        if result["doublet_span_ps"] else
         "first lobe a triangle of the table's base width; second lobe exponential with the first lobe's area",
-        "residues of the lane's own last two edges and of every aggressor summed in magnitude, the worst polarity",
+        "every disturbance at one instant for a data pattern that can occur, from the edges of the last two UIs: "
+        "the lane's own edges end in its present state, the adjacent lanes and the clock are enumerated, and the "
+        f"farther lanes enter as the exact distribution of their sum on a {FARTHER_STEP_MV:g} mV lattice",
+        "rest flips and flips after blanking as the noise tail at each pattern's worst instant, weighted over the "
+        "patterns; the margins and the mission rule take the worst pattern",
         "trip at the first lobe's peak; blanking from the trip for the table's time, ended by the fall of track",
         "listening from the latest rise to the earliest fall of track over both clock edges; decision time "
         "shifted with the comparator's delay at the lowest overdrive",
@@ -549,14 +791,19 @@ def report(result):
     """Lines that print each share and every assumption beside the figure."""
     lines = [f"link: {result['corner']}, {result['distance_um']:g} um, data level {result['level']}, clock level "
              f"{result['clock_level']}, code {result['code']}, Vhys {result['hysteresis_mv']:.2f} mV, "
-             f"blanking {result['blanking_ps']:.1f} ps"]
+             f"blanking {result['blanking_ps']:.1f} ps",
+             f"link: trimmed residual {result['model_residual_mv']:.2f} mV in the model against the comparator's "
+             f"residual target of {result['residual_target_mv']:.2f} mV, so the estimate takes "
+             f"{result['residual_mv']:.2f} mV ({ORIGINS[result['residual_origin']]})"]
     for lane in result["lanes"]:
         lines.append(
             f"link: {lane['position']} ({lane['group']}): lobe {lane['own_peak_mv']:.1f} mV over {lane['width_ps']:.1f} ps "
             f"against {lane['threshold_mv']:.1f} mV, shares same {lane['same_share']:.3f} other "
-            f"{lane['other_share']:.3f}; margins trip {lane['trip_margin_mv']:.2f} mV, rest "
+            f"{lane['other_share']:.3f}; margins trip {lane['trip_margin_mv']:.2f} mV (disturbance at the peak "
+            f"{lane['peak_disturbance_mv']:.2f}), rest "
             f"{lane['rest_margin_mv']:.2f} mV (s.Vp {lane['same_peak_mv']:.2f}, r_own {lane['own_residue_mv']:.2f}, "
-            f"r_other {lane['other_residue_mv']:.2f}), after blanking {lane['blanking_margin_mv']:.2f} mV, track "
+            f"r_other {lane['other_residue_mv']:.2f} at {lane['rest_instant_ps']:.1f} ps), after blanking "
+            f"{lane['blanking_margin_mv']:.2f} mV, track "
             f"{lane['track_margin_ps']:.1f} ps, eye {lane['eye_ps']:.1f} ps ({lane['early_margin_ps']:.1f} / "
             f"{lane['late_margin_ps']:.1f}); BER {lane['ber']:.3g}")
     worst_lane = result["worst"]
@@ -569,8 +816,9 @@ def report(result):
     disturbance = worst_lane["same_peak_mv"] + worst_lane["own_residue_mv"] + worst_lane["other_residue_mv"]
     lines.append(f"link:   rest held by Vhys {result['hysteresis_mv']:.2f} mV against |Xres| "
                  f"{result['residual_mv']:.2f} + s.Vp {worst_lane['same_peak_mv']:.2f} + r_own "
-                 f"{worst_lane['own_residue_mv']:.2f} + r_other {worst_lane['other_residue_mv']:.2f} mV; the "
-                 f"mission rule asks {result['residual_mv'] + TARGET_SIGMA * noise + disturbance:.2f} mV")
+                 f"{worst_lane['own_residue_mv']:.2f} + r_other {worst_lane['other_residue_mv']:.2f} mV at one "
+                 f"instant ({worst_lane['farther_mv']:.2f} mV of it from the farther lanes); the mission rule asks "
+                 f"{result['residual_mv'] + TARGET_SIGMA * noise + disturbance:.2f} mV")
     lines.append(f"link:   rest margin {worst_lane['rest_margin_mv'] / noise:.2f} sigma_n, trip margin "
                  f"{worst_lane['trip_margin_mv'] / noise:.2f} sigma_n, track margin "
                  f"{worst_lane['track_margin_ps'] / (math.sqrt(2) * result['jitter_ps']):.2f} sigma_t")

@@ -1,5 +1,6 @@
 """Link model tests"""
 import dataclasses
+import itertools
 import json
 import math
 import shutil
@@ -88,32 +89,88 @@ def test_clock_path_wraps_one_ui_past_the_table(tables):
     assert link.fold(-70.0) == pytest.approx(55.0)
 
 
-def test_rest_margin_of_7_03_sigma_gives_1e_12(tables):
-    print("rest margin sized to exactly 7.03 sigma_n; doubling sigma_n must show")
-    lane = d2(tables, residual_mv=2.0)
+def gaussian_tail(margin, sigma=1.0):
+    return 0.5 * math.erfc(margin / (sigma * math.sqrt(2)))
+
+
+def same_group(victim=D2):
+    """Signed M over the victim's own of every same-group coil, the clock apart."""
+    ratios, _ = link.signed_ratios(43)
+    farther = [ratios[victim, q] for q in range(len(coil.ROW))
+               if q != victim and q % 2 == victim % 2 and q != link.CLOCK_POSITION]
+    return ratios[victim, link.CLOCK_POSITION], farther
+
+
+def test_rest_flip_is_weighted_over_the_patterns(tables):
+    print("D2 at rest: the clock switches every UI and D0, D5 and D7 with probability 1/2, all peaking with the "
+          "lane's own lobe; the hysteresis leaves exactly 7.03 sigma_n above the worst of them")
+    clock, farther = same_group()
+    lane = d2(tables, residual_mv=4.0)
+    worst = 60.0 * (abs(clock) + sum(abs(r) for r in farther))
     assert lane["own_residue_mv"] == 0.0 and lane["other_residue_mv"] == 0.0
-    hysteresis = 2.0 + lane["same_peak_mv"] + 7.03 * tables.noise_mv
+    assert lane["same_peak_mv"] == pytest.approx(worst, rel=1e-6)
+    assert lane["farther_mv"] == pytest.approx(worst - 60.0 * abs(clock), rel=1e-6)
+    assert lane["rest_instant_ps"] == pytest.approx(10.0)
+
+    # Sum the noise tail over the clock's sign and each farther lane's pattern, at the peak or where all are zero
+    hysteresis = 4.0 + worst + 7.03 * tables.noise_mv
+    margin = hysteresis - 4.0
+    expected = 0.0
+    for clock_sign in (1, -1):
+        at_peak = 0.0
+        for signs in itertools.product((0, 1, -1), repeat=len(farther)):
+            weight = math.prod(0.5 if s == 0 else 0.25 for s in signs)
+            value = 60.0 * (clock_sign * abs(clock) + sum(s * abs(r) for s, r in zip(signs, farther)))
+            at_peak += weight * gaussian_tail(margin - value)
+        expected += 0.5 * max(at_peak, gaussian_tail(margin))
     sized = dataclasses.replace(tables, hysteresis_mv=hysteresis)
-    lane = d2(sized, residual_mv=2.0)
+    lane = d2(sized, residual_mv=4.0)
     assert lane["rest_margin_mv"] == pytest.approx(7.03)
-    assert lane["shares"]["rest_flip"] == pytest.approx(1.03e-12, rel=0.03)
-    noisy = d2(dataclasses.replace(sized, noise_mv=2.0), residual_mv=2.0)
-    assert noisy["shares"]["rest_flip"] == pytest.approx(2.2e-4, rel=0.05)
-    assert noisy["ber"] > 1e-4
+    assert lane["shares"]["rest_flip"] == pytest.approx(expected, rel=0.03)
+    assert lane["shares"]["rest_flip"] < 0.1 * gaussian_tail(7.03)
+    noisy = d2(dataclasses.replace(sized, noise_mv=2.0), residual_mv=4.0)
+    assert noisy["shares"]["rest_flip"] > 1e-5
+    assert noisy["ber"] == pytest.approx(link.combined(noisy["shares"].values()))
 
 
-def test_residual_offset_counts_with_either_sign(tables):
-    assert d2(tables, residual_mv=3.0)["rest_margin_mv"] == pytest.approx(d2(tables, residual_mv=-3.0)["rest_margin_mv"])
-    assert d2(tables, residual_mv=3.0)["rest_margin_mv"] == pytest.approx(d2(tables, residual_mv=0.0)["rest_margin_mv"] - 3.0)
+def test_residual_bound_in_both_orders(tables):
+    print("a model residual below 4 mV is raised to the target, one above it is kept, with either sign")
+    assert link.residual_bound(2.0) == (4.0, "target")
+    assert link.residual_bound(-6.67) == (pytest.approx(6.67), "model")
+    assert link.residual_bound(4.0) == (4.0, "target")
+    with pytest.raises(LinkError):
+        link.residual_bound(math.nan)
+    below = link.estimate(tables, 43, 10, 10, CODE, 2.0, positions=(D2,))
+    above = link.estimate(tables, 43, 10, 10, CODE, -6.0, positions=(D2,))
+    assert (below["residual_mv"], below["model_residual_mv"], below["residual_origin"]) == (4.0, 2.0, "target")
+    assert (above["residual_mv"], above["model_residual_mv"], above["residual_origin"]) == (6.0, 6.0, "model")
+    assert d2(tables, residual_mv=1.0)["rest_margin_mv"] == pytest.approx(d2(tables, residual_mv=4.0)["rest_margin_mv"])
+    assert below["lanes"][0]["rest_margin_mv"] == pytest.approx(above["lanes"][0]["rest_margin_mv"] + 2.0)
+    either = [d2(tables, residual_mv=value)["rest_margin_mv"] for value in (5.0, -5.0)]
+    assert either[0] == pytest.approx(either[1])
+    text = "\n".join(link.report(below))
+    assert "trimmed residual 2.00 mV in the model against the comparator's residual target of 4.00 mV, so the " \
+           "estimate takes 4.00 mV (the target)" in text
+    assert "estimate takes 6.00 mV (the model's own)" in "\n".join(link.report(above))
 
 
 def test_trip_margin_known_answer(tables):
-    print("60 mV lobe of 20 ps against 30 mV sensitivity, 2 mV residual and the same group's share")
-    lane = d2(tables, residual_mv=2.0)
+    print("60 mV lobe of 20 ps against 30 mV sensitivity, 5 mV residual and the same group's lobes at the peak")
+    lane = d2(tables, residual_mv=5.0)
+    clock, farther = same_group()
     assert lane["own_peak_mv"] == pytest.approx(60.0, rel=1e-3)
     assert lane["threshold_mv"] == pytest.approx(30.0)
-    assert lane["trip_margin_mv"] == pytest.approx(60.0 - 30.0 - 2.0 - lane["same_peak_mv"], abs=0.05)
-    assert lane["same_peak_mv"] == pytest.approx(60.0 * lane["same_share"], rel=0.02)
+    assert lane["peak_disturbance_mv"] == pytest.approx(60.0 * (abs(clock) + sum(abs(r) for r in farther)), rel=1e-6)
+    assert lane["trip_margin_mv"] == pytest.approx(60.0 - 30.0 - 5.0 - lane["peak_disturbance_mv"], abs=1e-9)
+
+
+def test_own_earlier_edge_helps_the_trip(tables):
+    print("the edge before the lobe has the opposite sign, so its 12 mV second lobe at the peak pushes with the lobe")
+    plain = d2(tables, residual_mv=5.0)
+    lobed = d2(long_second_lobe(tables, 0.2, stop_ps=200.0), residual_mv=5.0)
+    assert lobed["peak_disturbance_mv"] == pytest.approx(plain["peak_disturbance_mv"], abs=1e-9)
+    assert lobed["trip_margin_mv"] == pytest.approx(plain["trip_margin_mv"], abs=1e-9)
+    assert lobed["own_residue_mv"] == pytest.approx(12.0, rel=1e-6)
 
 
 def test_later_track_fall_gives_more_decision_margin(tables):
@@ -253,7 +310,8 @@ def flat_second_lobe(tables, ratio, start_ps=20.0, stop_ps=120.0, edge="both"):
 
 
 def test_measured_doublet_takes_the_weaker_edge():
-    print("rise peaks at 40 mV with a -4 mV second lobe, fall at 30 mV with -6 mV: own 30 and -6, residue 6")
+    print("rise peaks at 40 mV with a -4 mV second lobe, fall at 30 mV with -6 mV: own 30 and -6, and a falling "
+          "edge received negative")
     from model.link_budget import Shape
     times = np.arange(-20.0, 100.0, 1.0)
     rise = np.where(np.abs(times) <= 10, 40.0 * (1 - np.abs(times) / 10), np.where(times > 30, -4.0, 0.0))
@@ -261,7 +319,9 @@ def test_measured_doublet_takes_the_weaker_edge():
     lobe = Lobe(peak_mv=30.0, width_ps=20.0, second_ratio=0.2, shape=Shape(-20.0, 1.0, rise, fall))
     at = np.array([10.0, 15.0, 60.0, 200.0, -15.0])
     assert link.doublet(at, lobe) == pytest.approx([30.0, 15.0, -6.0, 0.0, 0.0])
-    assert link.residue(at, lobe) == pytest.approx([40.0, 20.0, 6.0, 0.0, 0.0])
+    rising, falling = link.edge_waves(at, lobe)
+    assert rising == pytest.approx([40.0, 20.0, -4.0, 0.0, 0.0])
+    assert falling == pytest.approx([-30.0, -15.0, 6.0, 0.0, 0.0])
     swapped = dataclasses.replace(lobe, shape=Shape(-20.0, 1.0, fall, rise))
     assert link.doublet(at, swapped) == pytest.approx(link.doublet(at, lobe))
     assert link.doublet_span(lobe) == pytest.approx(99.0)
@@ -280,16 +340,19 @@ def test_own_second_lobe_enters_the_rest_margin(tables):
         assert one["own_residue_mv"] == pytest.approx(lobed["own_residue_mv"])
 
 
-def test_other_groups_second_lobe_enters_through_its_share(tables):
-    print("a second lobe that ends before the next UI reaches the listening half only from the other group")
+def test_other_groups_second_lobe_is_taken_at_one_instant(tables):
+    print("the other group's flat second lobe ends 2.5 ps before the same group's lobes peak, so the worst instant "
+          "holds all of it and three quarters of the same group's lobes")
     ratios, _ = link.coupling_ratios(43)
     other = sum(ratios[D2, q] for q in range(len(coil.ROW)) if q % 2 != D2 % 2)
     plain = d2(tables, residual_mv=0.0)
     lobed = d2(flat_second_lobe(tables, 0.2, start_ps=20.0, stop_ps=60.0), residual_mv=0.0)
     assert lobed["own_residue_mv"] == 0.0
-    added = lobed["other_residue_mv"] - plain["other_residue_mv"]
-    assert added == pytest.approx(0.2 * 60.0 * other, rel=0.05)
-    assert lobed["rest_margin_mv"] == pytest.approx(plain["rest_margin_mv"] - added, abs=0.2)
+    assert lobed["rest_instant_ps"] == pytest.approx(7.5)
+    assert lobed["other_residue_mv"] == pytest.approx(0.2 * 60.0 * other, rel=1e-6)
+    assert lobed["same_peak_mv"] == pytest.approx(0.75 * plain["same_peak_mv"], rel=1e-6)
+    disturbance = lobed["same_peak_mv"] + lobed["other_residue_mv"]
+    assert lobed["rest_margin_mv"] == pytest.approx(plain["rest_margin_mv"] + plain["same_peak_mv"] - disturbance)
 
 
 def test_report_prints_both_shares_beside_the_estimate(tables):
@@ -327,3 +390,162 @@ def test_window_keeps_both_clock_edges_in_one_ui(tables):
     assert falls[1] - falls[0] == pytest.approx(4.0)
     assert rises[1] - rises[0] == pytest.approx(4.0)
     assert all(fall - link.UI_PS < rise < fall for rise, fall in zip(rises, falls))
+
+
+# Patterns that can occur
+
+def triangle_lobe(peak_mv=10.0, width_ps=20.0, fall_scale=1.0, second=0.0, stop_ps=400.0):
+    """A lobe whose rising edge is a triangle and whose falling edge is the same scaled, with an optional flat
+    second lobe of second times the peak from 20 ps after the peak to stop_ps."""
+    from model.link_budget import Shape
+    times = np.arange(-20.0, stop_ps + 10.0, 1.0)
+    wave = peak_mv * np.clip(1 - np.abs(times) / (width_ps / 2), 0, None)
+    wave = wave + np.where((times >= 20.0) & (times <= stop_ps), -second * peak_mv, 0.0)
+    return Lobe(peak_mv, width_ps, second, Shape(-20.0, 1.0, wave, fall_scale * wave))
+
+
+def long_second_lobe(tables, ratio, stop_ps=400.0):
+    """Every lobe of the tables as a triangle with a flat second lobe longer than the driver table holds."""
+    lobes = {level: {distance: triangle_lobe(lobe.peak_mv, lobe.width_ps, second=ratio, stop_ps=stop_ps)
+                     for distance, lobe in row.items()} for level, row in tables.lobes.items()}
+    return dataclasses.replace(tables, lobes=lobes)
+
+
+def zero_own(count=1):
+    empty = link.Source(D2, np.zeros((1, count)), np.ones(1))
+    return {1: empty, -1: empty}
+
+
+def brute_force(own, enumerated, farther, margin, sigma):
+    """Pattern-weighted tail at each pattern's worst instant, every farther pattern summed at that instant."""
+    total = 0.0
+    for state, mine in own.items():
+        for rows in itertools.product(*(range(len(item.weights)) for item in [mine] + enumerated)):
+            items = [mine] + enumerated
+            harm = -state * sum(item.values[row] for item, row in zip(items, rows))
+            weight = math.prod(item.weights[row] for item, row in zip(items, rows))
+            tails = np.zeros(harm.shape)
+            for others in itertools.product(*(range(len(item.weights)) for item in farther)):
+                extra = -state * sum((item.values[row] for item, row in zip(farther, others)), np.zeros(harm.shape))
+                chance = math.prod(item.weights[row] for item, row in zip(farther, others))
+                tails += chance * np.array([gaussian_tail(margin - x, sigma) for x in harm + extra])
+            total += weight * tails.max() / len(own)
+    return total
+
+
+def test_source_enumerates_alternating_transitions():
+    print("two launches of unequal rise and fall: every subset of transitions, the latest of either sign")
+    lobe = triangle_lobe(10.0, 20.0, fall_scale=0.5)
+    instants = np.array([8.0, 128.0])
+    item = link.source(3, instants, lobe, 1.0, [0.0, 125.0])
+    r0 = np.array([8.0, 0.0])
+    r1 = np.array([0.0, 3.0])
+    expected = [np.zeros(2), np.zeros(2), r1, -0.5 * r1, r0, -0.5 * r0, r1 - 0.5 * r0, -0.5 * r1 + r0]
+    assert item.values.shape == (8, 2)
+    assert sorted(map(tuple, np.round(item.values, 9))) == sorted(map(tuple, np.round(expected, 9)))
+    assert item.weights == pytest.approx([0.125] * 8)
+
+    # A state fixes the latest sign, and a launch held present always switches
+    own = link.source(2, instants, lobe, 1.0, [0.0, 125.0], latest=-1, present={125.0})
+    assert sorted(map(tuple, np.round(own.values, 9))) == sorted(map(tuple, np.round([-0.5 * r1, -0.5 * r1 + r0], 9)))
+    assert own.weights == pytest.approx([0.5, 0.5])
+
+    # A launch that reaches no instant drops out without changing the others' probabilities
+    late = link.source(3, instants, lobe, 1.0, [0.0, 125.0, 400.0])
+    assert late.values.shape == (8, 2) and late.weights.sum() == pytest.approx(1.0)
+
+
+def test_opposite_aggressors_cancel_at_one_instant():
+    print("two aggressors of 5 mV through couplings of opposite sign: 10 mV when both push one way, 0 when they "
+          "cancel, each with its probability")
+    lobe = triangle_lobe()
+    instants = np.array([10.0])
+    first = link.source(1, instants, lobe, 0.5, [0.0])
+    second = link.source(3, instants, lobe, -0.5, [0.0])
+    margin = 17.0
+    expected = (gaussian_tail(margin - 10) / 16 + gaussian_tail(margin - 5) / 4 + 3 * gaussian_tail(margin) / 8
+                + gaussian_tail(margin + 5) / 4 + gaussian_tail(margin + 10) / 16)
+    assert link.flip_probability(zero_own(), [first, second], [], margin, 1.0) == pytest.approx(expected, rel=0.01)
+    assert link.worst_instant(zero_own(), [first, second], D2)["worst_mv"] == pytest.approx(10.0)
+
+    # Two instants at which the aggressors peak in turn: the worst is one instant's sum, not each one's worst
+    second = link.source(3, np.array([10.0, 14.0]), lobe, 0.5, [4.0])
+    first = link.source(1, np.array([10.0, 14.0]), lobe, 0.5, [0.0])
+    worst = link.worst_instant(zero_own(2), [first, second], D2)
+    assert worst["worst_mv"] == pytest.approx(8.0)
+    probability = link.flip_probability(zero_own(2), [first, second], [], margin, 1.0)
+    assert probability == pytest.approx(brute_force(zero_own(2), [first, second], [], margin, 1.0), rel=0.01)
+    assert probability < 0.5 * gaussian_tail(margin - 8.0)
+
+
+def test_own_edges_alternate_so_the_older_residue_helps():
+    print("both earlier edges leave a flat 2 mV second lobe: the later pushes against the state and the older, of "
+          "the opposite sign, with it, so the own residue is 2 mV, not 4 mV")
+    lobes = [triangle_lobe() for _ in coil.ROW]
+    lobes[D2] = triangle_lobe(second=0.2)
+    instants = np.arange(-12.0, -2.0, 0.5)
+    own = {state: link.own_source(instants, lobes[D2], 1.0, D2, state, False) for state in (1, -1)}
+    for state, item in own.items():
+        harm = sorted(np.round((-state * item.values).max(axis=1), 9))
+        assert harm == pytest.approx([0.0, 0.0, 2.0, 2.0])
+    rest = link.hold(instants, lobes, 43, D2, False, 12.0, 1.0)
+    assert rest["own_mv"] == pytest.approx(2.0)
+    assert rest["same_mv"] == 0.0 and rest["other_mv"] == 0.0
+    assert rest["probability"] == pytest.approx(0.5 * gaussian_tail(10.0) + 0.5 * gaussian_tail(12.0), rel=0.01)
+
+
+def test_own_earlier_edge_helps_the_trip():
+    print("the edge before a lobe has the opposite sign, so its second lobe at the peak pushes with the lobe")
+    plain = [triangle_lobe(60.0) for _ in coil.ROW]
+    lobed = list(plain)
+    lobed[D2] = triangle_lobe(60.0, second=0.2, stop_ps=200.0)
+    before, after = link.trip_terms(10.0, plain, 43, D2), link.trip_terms(10.0, lobed, 43, D2)
+    for state in (1, -1):
+        assert after[state]["own_mv"] == pytest.approx(60.0)
+        assert after[state]["against_mv"] == pytest.approx(before[state]["against_mv"])
+        assert after[state]["with_mv"] == pytest.approx(before[state]["with_mv"] + 12.0)
+
+
+def test_own_residue_at_rest_is_the_latest_edge_alone(tables):
+    print("a flat second lobe of 0.2 x 60 mV lasting three UIs: the old magnitude sum gave 24 mV, the pattern 12 mV")
+    lane = d2(long_second_lobe(tables, 0.2), residual_mv=4.0)
+    assert lane["own_residue_mv"] == pytest.approx(12.0, rel=1e-6)
+
+
+def test_farther_lanes_against_a_hand_sum():
+    print("lanes of +-1 mV and +-0.52 mV, each switching with probability 1/2: 0.52 mV is shared 0.6 / 0.4 between "
+          "0.50 and 0.55 mV")
+    first = np.array([[0.0], [0.0], [1.0], [-1.0]])
+    second = np.array([[0.0], [0.0], [0.52], [-0.52]])
+    weights = np.full(4, 0.25)
+    start, table = link.farther_distribution([first, second], [weights, weights], 1)
+    values = start + link.FARTHER_STEP_MV * np.arange(table.shape[1])
+    found = {round(v, 6): p for v, p in zip(values, table[0]) if p > 1e-15}
+    lane = {-0.55: 0.1, -0.5: 0.15, 0.0: 0.5, 0.5: 0.15, 0.55: 0.1}
+    expected = {}
+    for a, p in {-1.0: 0.25, 0.0: 0.5, 1.0: 0.25}.items():
+        for b, q in lane.items():
+            expected[round(a + b, 6)] = expected.get(round(a + b, 6), 0.0) + p * q
+    assert found.keys() == expected.keys()
+    for key, chance in expected.items():
+        assert found[key] == pytest.approx(chance, rel=1e-9)
+    assert table[0].sum() == pytest.approx(1.0)
+    assert np.dot(values, table[0]) == pytest.approx(0.0, abs=1e-12)
+
+    # The tail at the worst instant with the farther lanes, against every pattern summed by hand, in either state
+    rng = np.random.default_rng(3)
+    count = 5
+    source = lambda position, rows: link.Source(position, rng.normal(0.0, 2.0, (rows, count)), np.full(rows, 1 / rows))
+    own = {1: source(D2, 2), -1: source(D2, 2)}
+    enumerated, farther = [source(1, 4), source(3, 3)], [source(0, 3), source(5, 4), source(6, 2)]
+    for margin in (9.0, 20.0):
+        assert link.flip_probability(own, enumerated, farther, margin, 1.3) == pytest.approx(
+            brute_force(own, enumerated, farther, margin, 1.3), rel=0.02)
+
+
+def test_pattern_estimate_cost(tables):
+    print("the pattern-weighted estimate of every data lane stays well under a CPU second")
+    import time
+    start = time.process_time()
+    link.estimate(tables, 43, 10, 10, CODE, 4.0)
+    assert time.process_time() - start < 2.0

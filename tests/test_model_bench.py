@@ -68,3 +68,44 @@ def test_missing_environment_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError, match="missing environment"):
         bench.environment()
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+LINK_FILES = {"link_tx_drv": "tx_drv", "link_rx_cmp": "rx_cmp", "link_clock_path": "clock_path",
+              "link_aperture": "aperture"}
+
+
+def link_tables(folder):
+    for case, name in LINK_FILES.items():
+        (folder / f"{name}.json").write_text((CASES / f"{case}.json").read_text())
+    return folder
+
+
+def test_error_rate_prints_both_residuals_and_the_one_it_takes(tmp_path, capsys):
+    print("trims at code 16 leave the offsets themselves: 1 mV is raised to the 4 mV target, 6 mV is kept")
+    folder = link_tables(tmp_path)
+    trained = dict(training(level=10, clock_level=10, pi_code=4), passed=True)
+    small = bench.error_rate(folder, "ss", trained, [1.0, -0.5] + [0.0] * 7)
+    printed = capsys.readouterr().out
+    assert "trimmed residual 1.00 mV in the model against the comparator's residual target of 4.00 mV, so the " \
+           "estimate takes 4.00 mV (the target)" in printed
+    large = bench.error_rate(folder, "ss", trained, [6.0] + [0.0] * 8)
+    printed = capsys.readouterr().out
+    assert "trimmed residual 6.00 mV in the model" in printed and "takes 6.00 mV (the model's own)" in printed
+    tables = bench.link.load_tables(folder, "ss")
+    assert small == bench.link.estimate(tables, 43, 10, 10, 4, 4.0, 2.0)["worst"]["ber"]
+    assert large == bench.link.estimate(tables, 43, 10, 10, 4, 6.0, 2.0)["worst"]["ber"]
+
+
+def test_error_rate_of_an_untrained_link_is_1_with_the_estimate_for_information(tmp_path, capsys):
+    folder = link_tables(tmp_path)
+    stopped = dict(training(level=10, clock_level=10, pi_code=4, done=0, fail=1), passed=False)
+    assert bench.error_rate(folder, "ss", stopped, [0.0] * 9) == 1.0
+    printed = capsys.readouterr().out
+    assert "for information" in printed and "rest states flipped by noise" in printed
+    assert bench.error_rate(folder, "ss", dict(stopped, level=0), [0.0] * 9) == 1.0
+
+
+def test_error_rate_without_tables_fails(tmp_path):
+    with pytest.raises(bench.link.LinkError):
+        bench.error_rate(tmp_path, "ss", dict(training(), passed=True), [0.0] * 9)
