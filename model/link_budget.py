@@ -434,8 +434,9 @@ def disturbance(lane):
 
 
 def hold_point(tables, distance, level, residual_mv, positions=None, codes=None):
-    """Hold terms of one level at one distance: the data lane and code with the largest disturbance at rest,
-    over the codes within CENTRE_SPAN of the eye's centre, and the smallest trip margin."""
+    """Hold terms of one level at one distance, as the link model takes them at one instant for a pattern that
+    can occur: the data lane and code with the largest disturbance at rest, over the codes within CENTRE_SPAN of
+    the eye's centre, and the smallest trip margin."""
     link = link_model()
     positions = link.DATA_POSITIONS if positions is None else positions
     if codes is None:
@@ -561,12 +562,15 @@ def write_document(path, command, results, sources):
         "r_own + r_other, so that the Data step's check with every trim shifted by two steps is decided by the "
         "level and not by a rest flip.",
         "",
-        "Xres is the worst trimmed residual offset, sigma_n the comparator's input-referred noise and s.Vp the "
-        "largest sum of the same group's pulses at the victim in its listening half. r_own is what the lane's own "
-        "last two edges leave in that half, which at the top levels is the second lobe still standing at the "
-        "next rise of ``track``. r_other is what the other group's doublets bring into the half through the coil "
-        "matrix, mostly the second lobes that outlast the victim's deaf half. Every term is taken at the listening "
-        "half's worst instant and the terms are added, each with the polarity that hurts.",
+        "Xres is the worst trimmed residual offset, sigma_n the comparator's input-referred noise and s.Vp what "
+        "the same group's pulses put on the victim in its listening half. r_own is what the lane's own last two "
+        "edges leave in that half, which at the top levels is the second lobe still standing at the next rise of "
+        "``track``. r_other is what the other group's doublets bring into the half through the coil matrix, mostly "
+        "the second lobes that outlast the victim's deaf half. The three terms are taken together at one instant, "
+        "for the data pattern that can occur with the largest sum there. The lane's own transitions alternate in "
+        "sign, so the second lobe of the edge that set the state pushes against it and an older edge pushes with "
+        "it. Every other coil sends its own alternating transitions through its signed mutual inductance, a data "
+        "coil in any UI and the clock coil in every UI, and each takes its worst pattern at that instant.",
         "",
         "The doublets are the received voltage of both edges of the driver at each level, as the "
         "characterisation simulated them with the coil model's row, and each coil of the row scales them by its "
