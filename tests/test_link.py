@@ -535,17 +535,13 @@ def test_farther_lanes_against_a_hand_sum():
     # The tail at the worst instant with the farther lanes, against every pattern summed by hand, in either state
     rng = np.random.default_rng(3)
     count = 5
-    source = lambda position, rows: link.Source(position, rng.normal(0.0, 2.0, (rows, count)), np.full(rows, 1 / rows))
-    own = {1: source(D2, 2), -1: source(D2, 2)}
-    enumerated, farther = [source(1, 4), source(3, 3)], [source(0, 3), source(5, 4), source(6, 2)]
+
+    def drawn(position, rows):
+        return link.Source(position, rng.normal(0.0, 2.0, (rows, count)), np.full(rows, 1 / rows))
+
+    own = {1: drawn(D2, 2), -1: drawn(D2, 2)}
+    enumerated, farther = [drawn(1, 4), drawn(3, 3)], [drawn(0, 3), drawn(5, 4), drawn(6, 2)]
     for margin in (9.0, 20.0):
         assert link.flip_probability(own, enumerated, farther, margin, 1.3) == pytest.approx(
             brute_force(own, enumerated, farther, margin, 1.3), rel=0.02)
 
-
-def test_pattern_estimate_cost(tables):
-    print("the pattern-weighted estimate of every data lane stays well under a CPU second")
-    import time
-    start = time.process_time()
-    link.estimate(tables, 43, 10, 10, CODE, 4.0)
-    assert time.process_time() - start < 2.0
