@@ -1342,6 +1342,52 @@ No level meets either hold rule
    levels and r_other reaches 20 to 24 mV from level 13. Both Vhys and the top levels' second lobe must change,
    as the plan says; the budget only shows by how much.
 
+Disturbances summed over patterns that can't occur
+   The link model took each disturbance's worst over the listening half on its own, added the magnitudes and
+   gave the lane's own last two edges the same harmful sign, although the transitions of one lane alternate.
+   It now takes every disturbance at one instant for a data pattern that can occur. The lane's own edges end
+   in its present state, so the second lobe of the edge that set the state pushes against it and an older edge
+   pushes with it, and at the lobe's peak the earlier edges help the trip. The adjacent lanes and the clock
+   are enumerated over every launch of the last two UIs that reaches the instant (the clock switches in every
+   UI), each coil through its signed mutual inductance, and the farther lanes enter as the exact distribution
+   of their sum on a 0.05 mV lattice. A rest flip is the noise tail at each pattern's worst instant, weighted
+   over the patterns. The margins and both hold rules of the budget take the worst pattern from the same
+   function, so that the farther lanes count at their worst there.
+
+   The figures below are from the link model on the tables of ``python3 -m model.characterise``, run by hand at
+   each corner on the schematic cells as the budget target runs it, at level 15, 43 um and the budget's
+   centre code, with the old model's 2.0 mV residual. The worst disturbance at rest is the largest over the
+   eight lanes.
+
+   ======  ====  ==========================  ===========================  ===========================
+   Corner  Code  Worst disturbance (mV)      Rest-flip share, old rule    Rest-flip share, new rule
+   ======  ====  ==========================  ===========================  ===========================
+   tt      27    20.1 before, 16.4 after     1                            0.023
+   ss      15    12.7 before, 10.8 after     0.19                         6.3e-5
+   ff      6     41.6 before, 35.1 after     1                            0.78
+   ======  ====  ==========================  ===========================  ===========================
+
+   At ss the worst pattern is D5 at code 13, with s.Vp 5.36, r_own 3.91 and r_other 1.56 mV at the lobe's
+   peak, of which 3.15 mV come from the farther lanes (D7 and D2 at their worst sign). With the offset bench's
+   6.67 mV residual the mission rule asks 29.3 mV of Vhys there, against 32.2 mV under the old rule, and it
+   would ask 26.1 mV with the farther lanes left out. At ff the rule changes little, because the worst instant
+   lies 36 ps before the lobe's start, where the lane's own second lobe (r_own 18.0 mV) and the end of the other
+   group's first lobes (r_other 15.2 mV at D1) still stand. An estimate of all eight lanes takes 0.1 CPU s at
+   43 um and 0.17 CPU s at 15 um.
+
+   The model bench (``signoff sim signoff/slice.toml model --corner C``) still stops training at 43 um, on
+   level 15 at code 14 at tt and ff and at code 8 at ss. There the estimate stays 1 at tt and ff, and at ss it
+   fell from 1 to 0.81 (rest flips 0.30, decisions after ``track`` 0.45 with the 4 mV bound), because the
+   other group's first lobes peak inside the listening half at that code (r_other 24.9 mV on D4). The closed
+   loop counted no rest flip in its 11,136 bits at the same point.
+
+Residual below the transistors' own
+   The estimate took the model's trimmed residual, 2.0 mV at ss from the nominal cell's trim table, while the
+   offset bench's worst seed leaves 6.67 mV. It now takes the larger of the model's own residual and the
+   comparator's residual target of 4 mV, which the offset bench holds on its worst seed, and prints both and
+   the one it took. At ss, level 15, 43 um and code 15 the rest-flip share rises from 6.3e-5 to 1.5e-3 with the
+   bound, at tt (code 27) from 0.023 to 0.11 and at ff (code 6) from 0.78 to 0.98 (link model, same tables).
+
 Flow
 ----
 
