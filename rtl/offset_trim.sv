@@ -89,21 +89,11 @@ module offset_trim #(
       timer_q   <= '0;
       probe_q   <= '0;
       trim_o    <= {9{5'd16}};
-      up_lo_q   <= '0;
-      up_hi_q   <= '0;
-      down_lo_q <= '0;
-      down_hi_q <= '0;
-      below_q     <= '0;
-      above_q     <= '0;
-      up_held_q   <= '0;
-      down_held_q <= '0;
       done_o    <= 1'b0;
       fail_o    <= 1'b0;
       index_o   <= '0;
-      checked_q <= '0;
     end else if (start_i) begin
       state_q   <= RailLow;
-      checked_q <= mask_i;
       timer_q   <= 4'(SettleClocks);
       trim_o    <= {9{5'd0}};
       done_o    <= 1'b0;
@@ -148,10 +138,6 @@ module offset_trim #(
           end else begin
             state_q   <= UpProbe;
             trim_o    <= {9{5'd15}};
-            up_lo_q   <= {9{5'd0}};
-            up_hi_q   <= {9{5'd31}};
-            down_lo_q <= {9{5'd0}};
-            down_hi_q <= {9{5'd31}};
             probe_q   <= '0;
           end
         end
@@ -163,10 +149,6 @@ module offset_trim #(
         end
 
         UpProbe: begin
-          for (int c = 0; c < 9; c++) begin
-            if (above[c]) up_hi_q[c] <= up_mid[c];
-            else             up_lo_q[c] <= up_mid[c];
-          end
           probe_q <= probe_q + 3'd1;
           if (probe_q == 3'd4) begin
             state_q <= DownReset;
@@ -185,10 +167,6 @@ module offset_trim #(
         end
 
         DownProbe: begin
-          for (int c = 0; c < 9; c++) begin
-            if (above[c]) down_hi_q[c] <= down_mid[c];
-            else             down_lo_q[c] <= down_mid[c];
-          end
           probe_q <= probe_q + 3'd1;
           if (probe_q == 3'd4) begin
             state_q <= BelowReset;
@@ -207,13 +185,11 @@ module offset_trim #(
         end
 
         BelowProbe: begin
-          below_q <= above;
           state_q <= UpAgain;
           trim_o  <= up_hi_q;
         end
 
         UpAgain: begin
-          up_held_q <= ~above;
           state_q   <= AboveReset;
           trim_o    <= {9{5'd31}};
         end
@@ -225,13 +201,11 @@ module offset_trim #(
         end
 
         AboveProbe: begin
-          above_q <= ~above;
           state_q <= DownAgain;
           trim_o  <= down_lo_q;
         end
 
         DownAgain: begin
-          down_held_q <= above;
           state_q     <= Finish;
           timer_q     <= '0;
         end
@@ -249,6 +223,43 @@ module offset_trim #(
         end
 
         default: state_q <= Idle;
+      endcase
+    end
+  end
+
+
+  // Search bounds and second reads, written before they are read, so they have no reset
+  logic stepping;
+
+  assign stepping = !start_i && state_q != Idle && timer_q == 4'd0;
+
+  always_ff @(posedge clk_i) begin
+    if (start_i) checked_q <= mask_i;
+    if (stepping) begin
+      unique case (state_q)
+        RailLowAgain: begin
+          up_lo_q   <= {9{5'd0}};
+          up_hi_q   <= {9{5'd31}};
+          down_lo_q <= {9{5'd0}};
+          down_hi_q <= {9{5'd31}};
+        end
+        UpProbe: begin
+          for (int c = 0; c < 9; c++) begin
+            if (above[c]) up_hi_q[c] <= up_mid[c];
+            else          up_lo_q[c] <= up_mid[c];
+          end
+        end
+        DownProbe: begin
+          for (int c = 0; c < 9; c++) begin
+            if (above[c]) down_hi_q[c] <= down_mid[c];
+            else          down_lo_q[c] <= down_mid[c];
+          end
+        end
+        BelowProbe: below_q     <= above;
+        UpAgain:    up_held_q   <= ~above;
+        AboveProbe: above_q     <= ~above;
+        DownAgain:  down_held_q <= above;
+        default: ;
       endcase
     end
   end

@@ -9,7 +9,6 @@ module prbs_check (
   input  logic [15:0] word_i,
   input  logic        clear_i,
   output logic [15:0] errors_o,
-  output logic [15:0] words_o,
   output logic        inverted_o
 );
 
@@ -44,29 +43,25 @@ module prbs_check (
 
   assign errors_sum = {1'b0, errors_o} + {12'd0, error_bits};
 
+  // Received bits, kept without reset because nothing is counted before two words have filled them
+  always_ff @(posedge clk_i) begin
+    if (valid_i) history_q <= stream[30:0];
+  end
+
   // Count only once the history holds two words of received bits
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      history_q  <= '0;
       primed_q   <= '0;
       all_ones_q <= 1'b0;
       errors_o   <= '0;
-      words_o    <= '0;
       inverted_o <= 1'b0;
     end else begin
       inverted_o <= 1'b0;
-      if (clear_i) begin
-        errors_o <= '0;
-        words_o  <= '0;
-      end
+      if (clear_i) errors_o <= '0;
       if (valid_i) begin
-        history_q  <= stream[30:0];
         if (primed_q != 2'd2) primed_q <= primed_q + 2'd1;
         if (primed_q == 2'd2) begin
-          if (!clear_i) begin
-            errors_o <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
-            if (words_o != 16'hffff) words_o <= words_o + 16'd1;
-          end
+          if (!clear_i) errors_o <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
 
           // Two words whose every bit disagrees are the inverted pattern. Skip a word that ends a
           // run of ones too long for the pattern, because a lane resting high also disagrees on

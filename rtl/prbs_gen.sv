@@ -40,14 +40,12 @@ module prbs_gen (
   // Reload after reset, on request, or when a mode change left the register at zero
   assign state_d = (load_i || locked) ? seed : {fresh, state_q[30:16]};
 
+  // The word leaves unregistered, because the top registers it once on its way to the pins
+  assign word_o = (load_i || locked) ? 16'd0 : word_d;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      state_q <= '0;
-      word_o  <= '0;
-    end else begin
-      state_q <= state_d;
-      word_o  <= (load_i || locked) ? 16'd0 : word_d;
-    end
+    if (!rst_ni) state_q <= '0;
+    else         state_q <= state_d;
   end
 
 endmodule

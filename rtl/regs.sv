@@ -41,23 +41,20 @@ module regs
   output logic [7:0][1:0]  delay_o,
   output logic [7:0]       polarity_o,
 
-  // Results
+  // Results, with the last shmoo row held by training
   input  logic [15:0]      status_i,
   input  logic [15:0]      clocks_i,
   input  logic [7:0][15:0] errors_i,
-  input  logic [7:0][15:0] words_i,
+  input  logic [15:0]      words_i,
   input  logic             shmoo_we_i,
+  input  logic             shmoo_centre_i,
   input  logic [3:0]       shmoo_level_i,
   input  logic [27:0]      shmoo_row_i
 );
 
   logic [3:0]  ctrl_q;
-  logic [4:0]  shmoo_sel_q;
-  logic [27:0] shmoo_q [16];
-  logic [15:0] tried_q;
-  logic [27:0] shmoo_row;
   logic [2:0]  lane;
-  logic        write_trim, write_slip;
+  logic        write_trim, write_slip, read_low;
   logic        unused_wdata;
 
   assign unused_wdata = ^{bus_wdata_i[15:9], bus_wdata_i[7:6]};
@@ -70,14 +67,14 @@ module regs
   assign lane       = bus_addr_i[2:0];
   assign write_trim = bus_we_i && (bus_addr_i[5:3] == AddrTrimData[5:3]);
   assign write_slip = bus_we_i && (bus_addr_i[5:3] == AddrSlip[5:3]);
+  assign read_low   = bus_re_i && (bus_addr_i == AddrShmooLow);
 
   // Control, with idle and hold taken from training while it runs
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      ctrl_q      <= 4'b0110;
-      start_o     <= 1'b0;
-      clear_o     <= 1'b0;
-      shmoo_sel_q <= '0;
+      ctrl_q  <= 4'b0110;
+      start_o <= 1'b0;
+      clear_o <= 1'b0;
     end else begin
       start_o <= bus_we_i && (bus_addr_i == AddrCtrl) && bus_wdata_i[0];
       clear_o <= bus_we_i && (bus_addr_i == AddrCtrl) && bus_wdata_i[5];
@@ -87,7 +84,6 @@ module regs
       end else if (bus_we_i && bus_addr_i == AddrCtrl) begin
         ctrl_q <= bus_wdata_i[4:1];
       end
-      if (bus_we_i && bus_addr_i == AddrShmooSel) shmoo_sel_q <= bus_wdata_i[4:0];
     end
   end
 
@@ -123,22 +119,38 @@ module regs
     end
   end
 
-  // Shmoo record, one row of passing codes per level
+  // Shmoo rows as training records them, counted since the start, and the levels tried
+  logic [4:0]  rows_q;
+  logic        centre_q, held_q;
+  logic [15:0] tried_q, high_q, high_now;
+
+  assign high_now = (rows_q != 5'd0) ? {shmoo_level_i, shmoo_row_i[27:16]} : 16'd0;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      tried_q <= '0;
+      rows_q   <= '0;
+      centre_q <= 1'b0;
+      held_q   <= 1'b0;
+      tried_q  <= '0;
     end else if (start_o) begin
-      tried_q <= '0;
-    end else if (shmoo_we_i) begin
-      tried_q[shmoo_level_i] <= 1'b1;
+      rows_q   <= '0;
+      centre_q <= 1'b0;
+      held_q   <= 1'b0;
+      tried_q  <= '0;
+    end else begin
+      if (shmoo_we_i) begin
+        if (rows_q != 5'd31) rows_q <= rows_q + 5'd1;
+        centre_q <= shmoo_centre_i;
+        if (!shmoo_centre_i) tried_q[shmoo_level_i] <= 1'b1;
+      end
+      if (read_low) held_q <= 1'b1;
     end
   end
 
+  // Reading the low half of a row holds its high half and level, so the two halves always match
   always_ff @(posedge clk_i) begin
-    if (shmoo_we_i) shmoo_q[shmoo_level_i] <= shmoo_row_i;
+    if (read_low) high_q <= high_now;
   end
-
-  assign shmoo_row = tried_q[shmoo_sel_q[3:0]] ? shmoo_q[shmoo_sel_q[3:0]] : 28'd0;
 
   // Read data, registered
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -153,13 +165,14 @@ module regs
         AddrTrimClk:                  bus_rdata_o <= {11'd0, trim_o[8]};
         AddrStatus:                   bus_rdata_o <= status_i;
         AddrClocks:                   bus_rdata_o <= clocks_i;
-        AddrShmooSel:                 bus_rdata_o <= {11'd0, shmoo_sel_q};
+        AddrShmooCount:               bus_rdata_o <= {centre_q, 10'd0, rows_q};
         {AddrTrimData[5:3], 3'b???}:  bus_rdata_o <= {11'd0, trim_o[lane]};
         {AddrSlip[5:3], 3'b???}:      bus_rdata_o <= {7'd0, polarity_o[lane], 2'd0, delay_o[lane], slip_o[lane]};
-        AddrShmoo:                    bus_rdata_o <= shmoo_sel_q[4] ? {4'd0, shmoo_row[27:16]} : shmoo_row[15:0];
+        AddrShmooLow:                 bus_rdata_o <= (rows_q != 5'd0) ? shmoo_row_i[15:0] : 16'd0;
+        AddrShmooHigh:                bus_rdata_o <= held_q ? high_q : 16'd0;
         AddrShmooTried:               bus_rdata_o <= tried_q;
         {AddrErrors[5:3], 3'b???}:    bus_rdata_o <= errors_i[lane];
-        {AddrWords[5:3], 3'b???}:     bus_rdata_o <= words_i[lane];
+        {AddrWords[5:3], 3'b???}:     bus_rdata_o <= words_i;
         default:                      bus_rdata_o <= '0;
       endcase
     end

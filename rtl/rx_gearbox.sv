@@ -1,24 +1,30 @@
-// Byte to word with bit-slip and word delay
+// Bytes to words with bit-slip and word delay
 `timescale 1ps/1fs
 
-module rx_gearbox (
-  input  logic        rx_clk_i,
-  input  logic        clk_i,
-  input  logic        rst_ni,
-  input  logic [7:0]  byte_i,
-  input  logic [3:0]  slip_i,
-  input  logic [1:0]  delay_i,
-  output logic [15:0] word_o,
-  output logic        valid_o
+module rx_gearbox #(
+  parameter int Lanes = 8
+) (
+  input  logic                    rx_clk_i,
+  input  logic                    clk_i,
+  input  logic                    rst_ni,
+  input  logic [Lanes-1:0][7:0]   byte_i,
+  input  logic [Lanes-1:0][3:0]   slip_i,
+  input  logic [Lanes-1:0][1:0]   delay_i,
+  output logic [Lanes-1:0][15:0]  word_o,
+  output logic                    valid_o
 );
 
+  // Every lane's bytes arrive on the same forwarded clock, so one set of FIFO pointers serves them all
+  localparam int Fill = 5;
+
   // Receive clock side
-  logic       rx_rst_n;
-  logic       phase_q;
-  logic [7:0] first_q, first_bits, second_bits;
-  logic [2:0] wr_bin_q, wr_gray_q, rd_gray_rx;
-  logic       full;
-  logic [15:0] fifo_q [4];
+  logic                   rx_rst_n;
+  logic                   phase_q;
+  logic [Lanes-1:0][7:0]  first_q;
+  logic [Lanes-1:0][15:0] packed_word;
+  logic [2:0]             wr_bin_q, wr_gray_q, rd_gray_rx;
+  logic                   full;
+  logic [Lanes-1:0][15:0] fifo_q [4];
 
   sync_2ff #(.Width(1)) u_rx_reset (
     .clk_i  (rx_clk_i),
@@ -27,43 +33,43 @@ module rx_gearbox (
     .q_o    (rx_rst_n)
   );
 
-  // Put the first received bit on top of each byte
-  assign first_bits  = {first_q[0], first_q[1], first_q[2], first_q[3],
-                         first_q[4], first_q[5], first_q[6], first_q[7]};
-  assign second_bits = {byte_i[0], byte_i[1], byte_i[2], byte_i[3],
-                        byte_i[4], byte_i[5], byte_i[6], byte_i[7]};
+  // Put the first received bit of each byte on top
+  for (genvar n = 0; n < Lanes; n++) begin : g_pack
+    for (genvar b = 0; b < 8; b++) begin : g_bit
+      assign packed_word[n][15 - b] = first_q[n][b];
+      assign packed_word[n][7 - b]  = byte_i[n][b];
+    end
+  end
 
   assign full = (wr_gray_q == {~rd_gray_rx[2:1], rd_gray_rx[0]});
 
   always_ff @(posedge rx_clk_i or negedge rx_rst_n) begin
     if (!rx_rst_n) begin
       phase_q   <= 1'b0;
-      first_q   <= '0;
       wr_bin_q  <= '0;
       wr_gray_q <= '0;
     end else begin
       phase_q <= ~phase_q;
-      if (!phase_q) begin
-        first_q <= byte_i;
-      end else if (!full) begin
+      if (phase_q && !full) begin
         wr_bin_q  <= wr_bin_q + 3'd1;
         wr_gray_q <= (wr_bin_q + 3'd1) ^ ((wr_bin_q + 3'd1) >> 1);
       end
     end
   end
 
-  // FIFO storage is written only on the receive clock and has no reset
+  // Byte and FIFO storage have no reset
   always_ff @(posedge rx_clk_i) begin
-    if (phase_q && !full) fifo_q[wr_bin_q[1:0]] <= {first_bits, second_bits};
+    if (!phase_q) first_q <= byte_i;
+    if (phase_q && !full) fifo_q[wr_bin_q[1:0]] <= packed_word;
   end
 
   // Word clock side
-  logic [2:0]  rd_bin_q, rd_gray_q, wr_gray_sync;
-  logic        empty;
-  logic [15:0] raw_q, previous_q, slipped;
-  logic        raw_valid_q, slipped_valid_q;
-  logic [31:0] pair;
-  logic [15:0] line_q [4];
+  logic [2:0]             rd_bin_q, rd_gray_q, wr_gray_sync;
+  logic                   empty;
+  logic                   raw_valid_q, slipped_valid_q;
+  logic [2:0]             fill_q;
+  logic [Lanes-1:0][15:0] raw_q, previous_q, slipped;
+  logic [Lanes-1:0][15:0] line_q [4];
 
   sync_2ff #(.Width(3)) u_sync_wr (
     .clk_i  (clk_i),
@@ -81,43 +87,40 @@ module rx_gearbox (
 
   assign empty = (wr_gray_sync == rd_gray_q);
 
+  // Words are valid once the slip and the longest word delay hold received bits only
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      rd_bin_q    <= '0;
-      rd_gray_q   <= '0;
-      raw_q       <= '0;
-      raw_valid_q <= 1'b0;
+      rd_bin_q        <= '0;
+      rd_gray_q       <= '0;
+      raw_valid_q     <= 1'b0;
+      slipped_valid_q <= 1'b0;
+      fill_q          <= '0;
     end else begin
-      raw_valid_q <= !empty;
+      raw_valid_q     <= !empty;
+      slipped_valid_q <= raw_valid_q;
       if (!empty) begin
-        raw_q     <= fifo_q[rd_bin_q[1:0]];
         rd_bin_q  <= rd_bin_q + 3'd1;
         rd_gray_q <= (rd_bin_q + 3'd1) ^ ((rd_bin_q + 3'd1) >> 1);
       end
+      if (raw_valid_q && fill_q != 3'(Fill)) fill_q <= fill_q + 3'd1;
     end
   end
 
-  // Slip takes each word that many bits earlier in the stream
-  assign pair    = {previous_q, raw_q};
-  assign slipped = pair[{1'b0, slip_i} +: 16];
+  // Slip takes each word that many bits earlier in the stream, and word delay counts words, not clocks
+  for (genvar n = 0; n < Lanes; n++) begin : g_lane
+    assign slipped[n] = 16'({previous_q[n], raw_q[n]} >> slip_i[n]);
+    assign word_o[n]  = line_q[delay_i[n]][n];
+  end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      previous_q      <= '0;
-      slipped_valid_q <= 1'b0;
-      for (int i = 0; i < 4; i++) line_q[i] <= '0;
-    end else begin
-      slipped_valid_q <= raw_valid_q;
-      if (raw_valid_q) begin
-        previous_q <= raw_q;
-        line_q[0]  <= slipped;
-        for (int i = 1; i < 4; i++) line_q[i] <= line_q[i-1];
-      end
+  always_ff @(posedge clk_i) begin
+    if (!empty) raw_q <= fifo_q[rd_bin_q[1:0]];
+    if (raw_valid_q) begin
+      previous_q <= raw_q;
+      line_q[0]  <= slipped;
+      for (int i = 1; i < 4; i++) line_q[i] <= line_q[i-1];
     end
   end
 
-  // Word delay counts words, not clocks
-  assign word_o  = line_q[delay_i];
-  assign valid_o = slipped_valid_q;
+  assign valid_o = slipped_valid_q && (fill_q == 3'(Fill));
 
 endmodule

@@ -36,8 +36,9 @@ module slice_logic (
   logic [7:0][1:0]  train_delay, delay;
   logic [7:0]       train_polarity, polarity;
   logic [15:0]      clocks;
-  logic [7:0][15:0] errors, words;
-  logic             shmoo_we;
+  logic [7:0][15:0] errors;
+  logic [15:0]      words;
+  logic             shmoo_we, shmoo_centre;
   logic [3:0]       shmoo_level;
   logic [27:0]      shmoo_row;
 
@@ -77,6 +78,7 @@ module slice_logic (
     .errors_i            (errors),
     .words_i             (words),
     .shmoo_we_i          (shmoo_we),
+    .shmoo_centre_i      (shmoo_centre),
     .shmoo_level_i       (shmoo_level),
     .shmoo_row_i         (shmoo_row)
   );
@@ -124,11 +126,23 @@ module slice_logic (
     .q_o    (rx_toggle)
   );
 
-  // Lanes
+  // Lanes, received through one gearbox whose FIFO serves every lane on the same clocks
   logic [7:0][15:0] prbs_word, rx_word, corrected;
-  logic [7:0]       rx_valid, inverted;
+  logic             rx_valid;
+  logic [7:0]       inverted;
   logic [7:0][15:0] frame_tx;
   logic             framing, check_clear;
+
+  rx_gearbox #(.Lanes(8)) u_rx_gearbox (
+    .rx_clk_i (rx_clk_i),
+    .clk_i    (clk_i),
+    .rst_ni   (rst_ni),
+    .byte_i   (rx_byte_i),
+    .slip_i   (slip),
+    .delay_i  (delay),
+    .word_o   (rx_word),
+    .valid_o  (rx_valid)
+  );
 
   for (genvar n = 0; n < 8; n++) begin : g_lane
     prbs_gen u_prbs_gen (
@@ -140,36 +154,36 @@ module slice_logic (
       .word_o   (prbs_word[n])
     );
 
-    rx_gearbox u_rx_gearbox (
-      .rx_clk_i (rx_clk_i),
-      .clk_i    (clk_i),
-      .rst_ni   (rst_ni),
-      .byte_i   (rx_byte_i[n]),
-      .slip_i   (slip[n]),
-      .delay_i  (delay[n]),
-      .word_o   (rx_word[n]),
-      .valid_o  (rx_valid[n])
-    );
-
     assign corrected[n] = rx_word[n] ^ {16{polarity[n]}};
 
     prbs_check u_prbs_check (
       .clk_i      (clk_i),
       .rst_ni     (rst_ni),
       .prbs31_i   (prbs31),
-      .valid_i    (rx_valid[n]),
+      .valid_i    (rx_valid),
       .word_i     (corrected[n]),
       .clear_i    (check_clear || clear),
       .errors_o   (errors[n]),
-      .words_o    (words[n]),
       .inverted_o (inverted[n])
     );
   end
 
-  // Training, paced by lane 0 because every lane's FIFO moves on the same clocks
-  logic unused_valid;
-  assign unused_valid = ^rx_valid[7:1];
+  // Words checked since the last clear, counted once for every lane from the third word after reset,
+  // as each checker counts its errors
+  logic [1:0] primed_q;
 
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      primed_q <= '0;
+      words    <= '0;
+    end else begin
+      if (rx_valid && primed_q != 2'd2) primed_q <= primed_q + 2'd1;
+      if (check_clear || clear)                                   words <= '0;
+      else if (rx_valid && primed_q == 2'd2 && words != 16'hffff) words <= words + 16'd1;
+    end
+  end
+
+  // Training
   train u_train (
     .clk_i               (clk_i),
     .rst_ni              (rst_ni),
@@ -190,7 +204,7 @@ module slice_logic (
     .words_i             (words),
     .inverted_i          (inverted),
     .word_i              (corrected),
-    .valid_i             (rx_valid[0]),
+    .valid_i             (rx_valid),
     .busy_o              (busy),
     .tx_idle_o           (train_idle),
     .track_hold_o        (train_hold),
@@ -206,6 +220,7 @@ module slice_logic (
     .status_o            (status_o),
     .clocks_o            (clocks),
     .shmoo_we_o          (shmoo_we),
+    .shmoo_centre_o      (shmoo_centre),
     .shmoo_level_o       (shmoo_level),
     .shmoo_row_o         (shmoo_row)
   );

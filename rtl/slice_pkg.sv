@@ -11,11 +11,12 @@ package slice_pkg;
   localparam logic [5:0] AddrTrimClk    = 6'h04;
   localparam logic [5:0] AddrStatus     = 6'h05;
   localparam logic [5:0] AddrClocks     = 6'h06;
-  localparam logic [5:0] AddrShmooSel   = 6'h07;
+  localparam logic [5:0] AddrShmooCount = 6'h07;
   localparam logic [5:0] AddrTrimData   = 6'h08;
   localparam logic [5:0] AddrSlip       = 6'h10;
-  localparam logic [5:0] AddrShmoo      = 6'h18;
-  localparam logic [5:0] AddrShmooTried = 6'h19;
+  localparam logic [5:0] AddrShmooLow   = 6'h18;
+  localparam logic [5:0] AddrShmooHigh  = 6'h19;
+  localparam logic [5:0] AddrShmooTried = 6'h1a;
   localparam logic [5:0] AddrErrors     = 6'h20;
   localparam logic [5:0] AddrWords      = 6'h28;
 
@@ -36,13 +37,18 @@ package slice_pkg;
   localparam logic [2:0] CauseFraming = 3'd6;
   localparam logic [2:0] CauseStuck   = 3'd7;
 
-  // Word clocks allowed in each step
+  // Word clocks allowed in each step, and in all
   localparam int TrimLimit    = 240;
   localparam int ClockLimit   = 720;
   localparam int RetrimLimit  = 240;
   localparam int DataLimit    = 1500;
-  localparam int CentreLimit  = 660;
+  localparam int CentreLimit  = 700;
   localparam int FramingLimit = 100;
+  localparam int TrainLimit   = 4000;
+
+  // Word clocks of one data level, which the step's limit is sized on: 14 closed levels and an accepted one
+  localparam int ClosedLevelClocks = 70;
+  localparam int OpenLevelClocks   = 260;
 
   function automatic int step_limit(input logic [2:0] step);
     unique case (step)
@@ -55,5 +61,7 @@ package slice_pkg;
       default:     return 4095;
     endcase
   endfunction
+
+  localparam int StepsLimit = TrimLimit + ClockLimit + RetrimLimit + DataLimit + CentreLimit + FramingLimit;
 
 endpackage

@@ -28,10 +28,10 @@ module train
   // Forwarded clock divided by eight, synchronised
   input  logic             rx_toggle_i,
 
-  // Checkers and received words after polarity
+  // Checkers, the shared word count and the received words after polarity
   output logic             check_clear_o,
   input  logic [7:0][15:0] errors_i,
-  input  logic [7:0][15:0] words_i,
+  input  logic [15:0]      words_i,
   input  logic [7:0]       inverted_i,
   input  logic [7:0][15:0] word_i,
   input  logic             valid_i,
@@ -54,6 +54,7 @@ module train
   output logic [15:0]      status_o,
   output logic [15:0]      clocks_o,
   output logic             shmoo_we_o,
+  output logic             shmoo_centre_o,
   output logic [3:0]       shmoo_level_o,
   output logic [27:0]      shmoo_row_o
 );
@@ -61,16 +62,28 @@ module train
   localparam int ApplyClocks   = SidebandClocks + 4;
   localparam int Codes         = 28;
   localparam int Probes        = Codes / 2;
-  localparam int RunProbes     = 7;
+  localparam int RunProbes     = 4;
   localparam int MinWords      = CodeBits / 16;
+  localparam int QuietWords    = 2;
   localparam int MeasureClocks = MinWords + 4;
   localparam int PresetClocks  = 8;
+  localparam int ShortRun      = 10;
+  localparam int RiseCodes     = 5;
 
   localparam logic [15:0] FillWord = 16'hcc33;
 
+  // The step limits hold a data step of closed levels and the whole training
+  if (14 * ClosedLevelClocks + OpenLevelClocks > DataLimit || StepsLimit > TrainLimit) begin : g_limits
+    $error("train: the step limits do not hold their own costs");
+  end
+
+  // Lanes of each launch group, at coil positions 0, 2, 5, 7 and 1, 3, 4, 6
+  localparam logic [7:0] GroupA = 8'b1010_0101;
+  localparam logic [7:0] GroupB = 8'b0101_1010;
+
   typedef enum logic [4:0] {
     Idle, TrimIdle, TrimRun, ClockPreset, ClockSet, ClockCount, ConfirmSet, ConfirmCount, RetrimRun,
-    LevelSet, CodeFlush, CodeMeasure, ScanJudge, MarginJudge, CentreJudge, CentreEnd,
+    LevelSet, CodeFlush, CodeMeasure, ScanJudge, CentreJudge, CentreEnd,
     FrameWait, FrameSearch, FrameSettle, FrameVerify, FrameEnd
   } state_e;
 
@@ -84,58 +97,202 @@ module train
   logic [11:0]     step_clocks_q;
   logic [8:0][4:0] trained_q;
   logic [1:0]      margin_q;
-  logic [4:0]      code_q;
-  logic            rescan_q;
   logic [7:0]      toggled_q;
+  logic            rescan_q;
   logic [5:0]      toggles_q;
   logic            toggle_seen_q;
+  logic            timed_out;
+
+  // Memory of a level that opened the eye but failed the margin check
+  logic            memo_valid_q, margin_first_q, margin_ok_q;
+  logic [4:0]      memo_q;
+  logic [7:0]      fail_lanes_q;
 
   assign busy_o      = (state_q != Idle);
   assign status_o    = {done_q, fail_q, step_q, cause_q, index_q, 4'd0};
   assign trim_mask_o = (step_q == StepRetrim) ? 9'h0ff : 9'h1ff;
 
-  // Verdict of a code on every lane, early on the first error
-  logic [7:0] excluded_q;
-  logic [7:0] errored, filled, receiving, watched;
-  logic       any_error, all_filled, stalled, excluded_passed;
+  // Lowest lane of a mask, reported as the index of a failure
+  function automatic logic [2:0] lowest(input logic [7:0] mask);
+    logic [2:0] lane;
+    lane = '0;
+    for (int n = 7; n >= 0; n--) if (mask[n]) lane = 3'(n);
+    return lane;
+  endfunction
 
-  for (genvar n = 0; n < 8; n++) begin : g_lane
-    assign errored[n]   = (errors_i[n] != 16'd0);
-    assign filled[n]    = (words_i[n] >= 16'(MinWords));
-    assign receiving[n] = (words_i[n] != 16'd0);
+  // Next even code up or down, modulo 28
+  function automatic logic [3:0] probe_step(input logic [3:0] probe, input logic up);
+    if (up) return (probe == 4'(Probes - 1)) ? 4'd0 : probe + 4'd1;
+    return (probe == 4'd0) ? 4'(Probes - 1) : probe - 4'd1;
+  endfunction
+
+  function automatic logic [27:0] spread(input logic [13:0] probes);
+    logic [27:0] row;
+    row = '0;
+    for (int i = 0; i < Probes; i++) row[2 * i] = probes[i];
+    return row;
+  endfunction
+
+  // Transitions seen on each lane since the count was cleared
+  logic [7:0] moved_q, last_bit_q, moved_now, word_last;
+
+  for (genvar n = 0; n < 8; n++) begin : g_moved
+    assign moved_now[n] = (word_i[n] != 16'h0000 && word_i[n] != 16'hffff)
+                          || (words_i != 16'd0 && word_i[n][15] != last_bit_q[n]);
+    assign word_last[n] = word_i[n][0];
   end
 
-  assign watched         = ~excluded_q;
-  assign any_error       = |(errored & watched);
-  assign all_filled      = &(filled | excluded_q);
-  assign stalled         = ~|receiving;
-  assign excluded_passed = |(excluded_q & filled & ~errored);
+  always_ff @(posedge clk_i) begin
+    if (valid_i) last_bit_q <= word_last;
+  end
 
-  // Search of a level over the even codes
-  phase_e      phase_q;
-  logic        second_q;
-  logic [3:0]  base_q, probe_q, low_q;
-  logic [2:0]  length_q;
+  // At a start code a lane that shows no transition while another lane of its group moves is set aside,
+  // and masked if every other lane then passes. A group whose window misses its lobes at a code is silent
+  // as a whole, and at a window's edge some lanes of a group hear a few lobes and others none.
+  logic       start_code_q;
+  logic [7:0] mask_q, heard, quiet, watched, errored, failing;
+  logic       filled, any_error, measure_done, measured_pass, no_words;
+
+  for (genvar n = 0; n < 8; n++) begin : g_lane
+    assign errored[n] = (errors_i[n] != 16'd0);
+  end
+
+  assign heard     = (|(moved_q & GroupA) ? GroupA : 8'd0) | (|(moved_q & GroupB) ? GroupB : 8'd0);
+  assign quiet     = (state_q == CodeMeasure && start_code_q && words_i >= 16'(QuietWords)) ? (heard & ~moved_q)
+                                                                                             : 8'd0;
+  assign watched   = ~(mask_q | quiet);
+  assign filled    = (words_i >= 16'(MinWords));
+  assign any_error = |(errored & watched);
+  assign failing   = any_error ? (errored & watched) : watched;
+
+  // End of a count: the first error in a watched lane, after enough words to judge quiet lanes at a
+  // start code, or 256 bits a lane, or no words at all
+  assign measure_done  = (state_q == CodeMeasure)
+                         && ((any_error && (!start_code_q || words_i >= 16'(QuietWords))) || filled
+                             || timer_q == 12'd0);
+  assign measured_pass = !any_error && filled && watched != 8'd0;
+  assign no_words      = measure_done && words_i == 16'd0;
+
+  // Verdict being judged: a count just ended, or a code measured earlier at this level
   logic [13:0] passed_q, failed_q;
-  logic        result_q, excluded_result_q, measured_q;
-  logic [7:0]  mask_q, last_mask_q;
-  logic        any_pass_q, suspect_valid_q;
-  logic [2:0]  suspect_q;
-  logic [7:0]  cleared_q;
-  logic        memo_valid_q, margin_first_q, margin_ok_q;
-  logic [3:0]  memo_q;
-  logic        odd_q, base_odd_q, memo_odd_q;
-  logic [27:0] row_q, known_q, tried_q;
+  logic [3:0]  probe_q;
+  logic [4:0]  code_q;
+  logic        acting, judging, verdict;
+
+  assign acting  = !start_i && !timed_out;
+  assign judging = acting && ((measure_done && !no_words) || state_q == ScanJudge || state_q == CentreJudge);
+
+  always_comb begin
+    unique case (state_q)
+      ScanJudge:   verdict = passed_q[probe_q];
+      CentreJudge: verdict = passed_q[code_q[4:1]];
+      default:     verdict = measured_pass;
+    endcase
+  end
+
+  // What a measurement was for
+  logic scan_judged, margin_judged, centre_judged;
+
+  assign scan_judged   = judging && step_q == StepData && margin_q == 2'd0;
+  assign margin_judged = judging && step_q == StepData && margin_q != 2'd0;
+  assign centre_judged = judging && step_q == StepCentre;
+
+  // Search of a level from each start code in turn for a run of even codes
+  phase_e      phase_q;
+  logic [1:0]  start_q;
+  logic [3:0]  low_q;
+  logic [2:0]  length_q;
+  logic [13:0] probe_bit, passed_now;
+
+  assign probe_bit  = 14'(1) << probe_q;
+  assign passed_now = passed_q | (verdict ? probe_bit : 14'd0);
+
+  logic       run_found, start_dead;
+  logic [3:0] next_probe, next_low;
+  logic [2:0] next_length;
+  phase_e     next_phase;
+  logic [4:0] run_centre;
+
+  always_comb begin
+    start_dead  = 1'b0;
+    next_phase  = phase_q;
+    next_probe  = probe_q;
+    next_low    = low_q;
+    next_length = length_q;
+    unique case (phase_q)
+      Anchor: begin
+        if (verdict) begin
+          next_phase  = Right;
+          next_low    = probe_q;
+          next_length = 3'd1;
+          next_probe  = probe_step(probe_q, 1'b1);
+        end else begin
+          start_dead = 1'b1;
+        end
+      end
+      Right: begin
+        if (verdict) begin
+          next_length = length_q + 3'd1;
+          next_probe  = probe_step(probe_q, 1'b1);
+        end else begin
+          next_phase = Left;
+          next_probe = probe_step(low_q, 1'b0);
+        end
+      end
+      default: begin
+        if (verdict) begin
+          next_length = length_q + 3'd1;
+          next_low    = probe_q;
+          next_probe  = probe_step(probe_q, 1'b0);
+        end else begin
+          start_dead = 1'b1;
+        end
+      end
+    endcase
+    run_found = verdict && next_length == 3'(RunProbes);
+  end
+
+  // Centre of the run for the margin check, three codes above its lowest even code
+  always_comb begin
+    logic [5:0] sum;
+    sum = {1'b0, next_low, 1'b0} + 6'd3;
+    if (sum >= 6'(Codes)) sum = sum - 6'(Codes);
+    run_centre = sum[4:0];
+  end
+
+  // Longest run of codes passing on every lane in the centre scan, modulo 28
+  logic [4:0]  run_q, best_q, lead_q, best_end_q;
+  logic        broken_q;
+  logic [27:0] row_q;
+  logic [4:0] centre, run_length, run_low;
+
+  always_comb begin
+    logic [5:0] wrap_length, low, code;
+    wrap_length = 6'(lead_q) + 6'(run_q);
+    low         = '0;
+    if (wrap_length > 6'(best_q)) begin
+      run_length = wrap_length[4:0];
+      run_low    = (run_q == 5'd0) ? 5'd0 : 5'(Codes) - run_q;
+    end else begin
+      run_length = best_q;
+      low        = 6'(best_end_q) + 6'(Codes) + 6'd1 - 6'(best_q);
+      if (low >= 6'(Codes)) low = low - 6'(Codes);
+      run_low    = low[4:0];
+    end
+
+    // Five codes above the lower end, where the fall of track meets the latest decision, or the middle
+    code = 6'(run_low) + ((run_length >= 5'(ShortRun)) ? 6'(RiseCodes) : 6'(run_length >> 1));
+    if (code >= 6'(Codes)) code = code - 6'(Codes);
+    centre = broken_q ? code[4:0] : 5'(Codes / 2);
+  end
 
   // Trims from the search while it runs, data trims shifted for the margin check. The registers take
   // the trims on the clock that ends the training, so the shift is dropped on every clock that can end
   // it during a margin check: a time-out, no words at all, or the last level failing its check.
-  logic timed_out, no_words, last_margin_failed, margin_running;
+  logic last_margin_failed, margin_running;
 
   assign timed_out          = busy_o && 32'(step_clocks_q) >= 32'(step_limit(step_q));
-  assign no_words           = (state_q == CodeMeasure) && (timer_q == 12'd0) && !any_error && !all_filled
-                              && stalled;
-  assign last_margin_failed = (state_q == MarginJudge) && !result_q && (tx_level_o == 4'd15);
+  assign last_margin_failed = margin_judged && !verdict && (tx_level_o == 4'd15);
   assign margin_running     = (margin_q != 2'd0) && !timed_out && !no_words && !last_margin_failed;
 
   always_comb begin
@@ -154,139 +311,10 @@ module train
     end
   end
 
-  // Probe index a number of even codes further on, modulo 14
-  function automatic logic [3:0] probe_add(input logic [3:0] probe, input logic [3:0] step);
-    logic [4:0] sum;
-    sum = 5'(probe) + 5'(step);
-    if (sum >= 5'(Probes)) sum = sum - 5'(Probes);
-    return sum[3:0];
-  endfunction
-
-  function automatic logic [4:0] probe_code(input logic [3:0] probe, input logic odd);
-    return {probe, odd};
-  endfunction
-
-  function automatic logic [27:0] spread(input logic [13:0] probes, input logic odd);
-    logic [27:0] row;
-    row = '0;
-    for (int i = 0; i < Probes; i++) row[2 * i + int'(odd)] = probes[i];
-    return row;
-  endfunction
-
-  // Results so far, with the probe being judged
-  logic [13:0] probe_bit, passed_now, failed_now;
-  logic [27:0] row_now;
-
-  assign probe_bit  = 14'(1) << probe_q;
-  assign passed_now = passed_q | (result_q ? probe_bit : 14'd0);
-  assign failed_now = failed_q | (result_q ? 14'd0 : probe_bit);
-  assign row_now    = row_q | ((result_q && excluded_q == 8'd0) ? spread(probe_bit, odd_q) : 28'd0);
-
-  // Next probe of the search and what the judged one decides
-  logic       run_found, run_dead;
-  logic [3:0] next_probe, run_low;
-  phase_e     next_phase;
-  logic       next_second;
-
-  always_comb begin
-    run_found   = 1'b0;
-    run_dead    = 1'b0;
-    next_probe  = probe_q;
-    next_phase  = phase_q;
-    next_second = second_q;
-    run_low     = low_q;
-    unique case (phase_q)
-      Anchor: begin
-        if (result_q) begin
-          next_phase = Right;
-          next_probe = probe_add(probe_q, 4'd1);
-          run_low    = probe_q;
-        end else if (!second_q) begin
-          next_second = 1'b1;
-          next_probe  = probe_add(base_q, 4'(RunProbes));
-        end else begin
-          run_dead = 1'b1;
-        end
-      end
-      Right: begin
-        if (result_q && length_q == 3'(RunProbes - 1)) begin
-          run_found = 1'b1;
-        end else if (result_q) begin
-          next_probe = probe_add(probe_q, 4'd1);
-        end else begin
-          next_phase = Left;
-          next_probe = probe_add(low_q, 4'(Probes - 1));
-        end
-      end
-      default: begin
-        if (result_q) run_low = probe_q;
-        if (result_q && length_q == 3'(RunProbes - 1)) begin
-          run_found = 1'b1;
-        end else if (result_q) begin
-          next_probe = probe_add(probe_q, 4'(Probes - 1));
-        end else if (!second_q) begin
-          next_second = 1'b1;
-          next_phase  = Anchor;
-          next_probe  = probe_add(base_q, 4'(RunProbes));
-        end else begin
-          run_dead = 1'b1;
-        end
-      end
-    endcase
-  end
-
-  // Six passes on the first grid can be one code short of a run that the other grid holds
-  function automatic logic [3:0] count_passes(input logic [13:0] probes);
-    logic [3:0] count;
-    count = '0;
-    for (int i = 0; i < Probes; i++) count = count + 4'(probes[i]);
-    return count;
-  endfunction
-
-  logic other_grid;
-
-  assign other_grid = (odd_q == base_odd_q) && excluded_q == 8'd0 && count_passes(passed_now) >= 4'(RunProbes - 1);
-
-  // Longest run of codes passing on every lane in the centre scan, modulo 28
-  logic [4:0] run_q, best_q, lead_q, best_end_q;
-  logic       broken_q;
-  logic [4:0] centre;
-  logic [5:0] wrap_run, wrap_centre;
-
-  always_comb begin
-    wrap_run    = 6'(lead_q) + 6'(run_q);
-    wrap_centre = 6'(Codes) - 6'(run_q) + (wrap_run >> 1);
-    if (wrap_centre >= 6'(Codes)) wrap_centre = wrap_centre - 6'(Codes);
-    if (!broken_q)                   centre = 5'(Codes / 2);
-    else if (wrap_run > 6'(best_q))  centre = wrap_centre[4:0];
-    else                             centre = best_end_q - (best_q >> 1);
-  end
-
-  // Lowest lane of a mask, reported as the index of a failure
-  function automatic logic [2:0] lowest(input logic [7:0] mask);
-    logic [2:0] lane;
-    lane = '0;
-    for (int n = 7; n >= 0; n--) if (mask[n]) lane = 3'(n);
-    return lane;
-  endfunction
-
-  function automatic logic one_hot(input logic [7:0] mask);
-    return (mask != 8'd0) && ((mask & (mask - 8'd1)) == 8'd0);
-  endfunction
-
-  // A lane alone in failing a code, while no code of the level has passed yet
-  logic       suspect_new, stuck_suspected;
-  logic [2:0] suspect_lane;
-
-  assign suspect_new     = measured_q && !result_q && excluded_q == 8'd0 && !suspect_valid_q && one_hot(mask_q);
-  assign suspect_lane    = suspect_valid_q ? suspect_q : lowest(mask_q);
-  assign stuck_suspected = excluded_q == 8'd0 && !any_pass_q && !result_q && (suspect_valid_q || suspect_new)
-                           && !cleared_q[suspect_lane];
-
   // Framing words and their search
   logic [7:0][15:0] frame_word;
   logic [7:0][15:0] previous_q;
-  logic [7:0]       match_any;
+  logic [7:0]       match_any, accept, repeat_match;
   logic [7:0][3:0]  match_offset;
   logic [7:0]       found_q, seen_q;
   logic [7:0][3:0]  offset_q;
@@ -317,6 +345,11 @@ module train
     if (state_q == FrameSearch) begin
       for (int n = 0; n < 8; n++) {match_any[n], match_offset[n]} = find_marker(previous_q[n], word_i[n], frame_word[n]);
     end
+  end
+
+  for (genvar n = 0; n < 8; n++) begin : g_match
+    assign accept[n]       = (state_q == FrameSearch) && valid_i && match_any[n] && !found_q[n];
+    assign repeat_match[n] = seen_q[n] && offset_q[n] == match_offset[n] && word_phase_q[n] == word_index_q;
   end
 
   // Marker once in four words, so a word delay of 0 to 3 is unambiguous
@@ -354,6 +387,30 @@ module train
   assign all_marker = &is_marker;
   assign all_fill   = &is_fill;
 
+  // Outcomes of a judged code
+  logic scan_restart, scan_stuck, scan_centre, scan_closed, margin_fail, margin_done;
+  logic level_search, search_restart, row_taken, centre_start, centre_finish;
+
+  assign scan_restart = scan_judged && rescan_q;
+  assign scan_stuck   = scan_judged && !rescan_q && run_found && (mask_q | quiet) != 8'd0;
+  assign scan_centre  = scan_judged && !rescan_q && run_found && (mask_q | quiet) == 8'd0 && margin_ok_q;
+  assign scan_closed  = scan_judged && !rescan_q && start_dead && start_q == 2'd3;
+  assign margin_fail  = margin_judged && !verdict;
+  assign margin_done  = margin_judged && verdict && margin_q == 2'd2;
+
+  assign level_search   = acting && state_q == LevelSet && timer_q == 12'd0;
+  assign search_restart = level_search || scan_restart || (margin_done && margin_first_q);
+  assign centre_start   = scan_centre || (margin_done && !margin_first_q);
+  assign row_taken      = scan_stuck || scan_closed || margin_fail || centre_start;
+  assign centre_finish  = acting && state_q == CentreEnd;
+
+  // Events that the other data registers follow
+  logic trim_taken, retrim_taken, framed;
+
+  assign trim_taken   = state_q == TrimRun && !trim_start_o && !trim_busy_i && !trim_fail_i && trim_done_i;
+  assign retrim_taken = state_q == RetrimRun && !trim_start_o && !trim_busy_i && !trim_fail_i && trim_done_i;
+  assign framed       = state_q == FrameSearch && &found_q;
+
   // Enter a step, or end training
   task automatic enter_step(input logic [2:0] step);
     step_q        <= step;
@@ -368,70 +425,36 @@ module train
   endtask
 
   // PRBS31 predicts each bit from bits up to two words back, so it flushes two words longer
-  task automatic measure(input logic [4:0] code);
-    pi_code_o <= code;
-    state_q   <= CodeFlush;
-    timer_q   <= prbs31_i ? 12'(FlushClocks + 1) : 12'(FlushClocks - 1);
+  task automatic measure(input logic [4:0] code, input logic start_code);
+    pi_code_o    <= code;
+    start_code_q <= start_code;
+    state_q      <= CodeFlush;
+    timer_q      <= prbs31_i ? 12'(FlushClocks + 1) : 12'(FlushClocks - 1);
   endtask
 
-  // Judge a probe from an earlier measurement, or measure it
-  task automatic probe(input logic [3:0] index, input logic [13:0] passed, input logic [13:0] failed);
-    probe_q    <= index;
-    measured_q <= 1'b0;
-    if (passed[index] || failed[index]) begin
-      result_q <= passed[index];
-      state_q  <= ScanJudge;
-    end else begin
-      measure(probe_code(index, odd_q));
-    end
+  // Judge a probe from an earlier measurement at this level, or measure it
+  task automatic probe(input logic [3:0] index, input logic [13:0] passed, input logic [13:0] failed,
+                       input logic start_code);
+    probe_q <= index;
+    if (passed[index] || failed[index]) state_q <= ScanJudge;
+    else                                measure({index, 1'b0}, start_code);
   endtask
 
-  // Search the other grid of every second code from the same base
-  task automatic start_grid(input logic [3:0] base, input logic odd);
-    base_q     <= base;
-    odd_q      <= odd;
-    phase_q    <= Anchor;
-    second_q   <= 1'b0;
-    length_q   <= '0;
-    passed_q   <= '0;
-    failed_q   <= '0;
-    probe_q    <= base;
-    measured_q <= 1'b0;
-    measure(probe_code(base, odd));
-  endtask
-
-  task automatic start_search(input logic [3:0] base, input logic odd);
-    base_q          <= base;
-    odd_q           <= odd;
-    base_odd_q      <= odd;
-    phase_q         <= Anchor;
-    second_q        <= 1'b0;
-    length_q        <= '0;
-    passed_q        <= '0;
-    failed_q        <= '0;
-    tried_q         <= '0;
-    any_pass_q      <= 1'b0;
-    suspect_valid_q <= 1'b0;
-    rescan_q        <= 1'b0;
-    probe_q         <= base;
-    measured_q      <= 1'b0;
-    measure(probe_code(base, odd));
-  endtask
-
-  task automatic record_row(input logic [27:0] row);
-    shmoo_we_o    <= 1'b1;
-    shmoo_level_o <= tx_level_o;
-    shmoo_row_o   <= row;
+  task automatic start_search();
+    start_q  <= '0;
+    phase_q  <= Anchor;
+    rescan_q <= 1'b0;
+    probe(4'd0, 14'd0, 14'd0, 1'b1);
   endtask
 
   // Give up a level and raise the data level
-  task automatic next_level(input logic [27:0] row, input logic [7:0] mask);
-    record_row(row);
-    excluded_q  <= '0;
-    margin_ok_q <= 1'b0;
+  task automatic next_level(input logic [7:0] lanes);
+    mask_q      <= '0;
     toggled_q   <= '0;
+    rescan_q    <= 1'b0;
+    margin_ok_q <= 1'b0;
     if (tx_level_o == 4'd15) begin
-      fail_with(CauseNoLevel, {1'b0, lowest(mask)});
+      fail_with(CauseNoLevel, {1'b0, lowest(lanes)});
     end else begin
       tx_level_o <= tx_level_o + 4'd1;
       state_q    <= LevelSet;
@@ -440,108 +463,73 @@ module train
   endtask
 
   // Take a code of the centre scan from the data step, or measure it
-  task automatic centre_probe(input logic [4:0] code, input logic [27:0] row, input logic [27:0] known);
+  task automatic centre_probe(input logic [4:0] code, input logic [13:0] known);
     code_q <= code;
-    if (known[code]) begin
-      result_q <= row[code];
-      state_q  <= CentreJudge;
-    end else begin
-      measure(code);
-    end
+    if (!code[0] && known[code[4:1]]) state_q <= CentreJudge;
+    else                              measure(code, 1'b0);
   endtask
 
-  // Start the centre scan, keeping the codes the data step measured at this level
-  task automatic start_centre(input logic [27:0] row, input logic [27:0] known);
-    record_row(row);
+  // Start the centre scan, keeping the even codes that the data step measured at this level
+  task automatic start_centre(input logic [13:0] known);
     enter_step(StepCentre);
-    row_q      <= row;
-    known_q    <= known;
     run_q      <= '0;
     best_q     <= '0;
-    best_end_q <= '0;
     lead_q     <= '0;
     broken_q   <= 1'b0;
-    centre_probe(5'd0, row, known);
+    centre_probe(5'd0, known);
   endtask
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q           <= Idle;
-      step_q            <= '0;
-      cause_q           <= '0;
-      index_q           <= '0;
-      done_q            <= 1'b0;
-      fail_q            <= 1'b0;
-      timer_q           <= '0;
-      step_clocks_q     <= '0;
-      clocks_o          <= '0;
-      trained_q         <= {9{5'd16}};
-      margin_q          <= '0;
-      code_q            <= '0;
-      rescan_q          <= 1'b0;
-      toggled_q         <= '0;
-      toggles_q         <= '0;
-      toggle_seen_q     <= 1'b0;
-      trim_start_o      <= 1'b0;
-      check_clear_o     <= 1'b0;
-      tx_idle_o         <= 1'b1;
-      track_hold_o      <= 1'b1;
-      framing_o         <= 1'b0;
-      frame_phase_q     <= '0;
-      tx_level_o        <= '0;
-      clk_level_o       <= '0;
-      pi_code_o         <= '0;
-      slip_o            <= '0;
-      delay_o           <= '0;
-      polarity_o        <= '0;
-      shmoo_we_o        <= 1'b0;
-      shmoo_level_o     <= '0;
-      shmoo_row_o       <= '0;
-      excluded_q        <= '0;
-      phase_q           <= Anchor;
-      second_q          <= 1'b0;
-      base_q            <= '0;
-      probe_q           <= '0;
-      low_q             <= '0;
-      length_q          <= '0;
-      passed_q          <= '0;
-      failed_q          <= '0;
-      result_q          <= 1'b0;
-      excluded_result_q <= 1'b0;
-      measured_q        <= 1'b0;
-      mask_q            <= '0;
-      last_mask_q       <= '0;
-      any_pass_q        <= 1'b0;
-      suspect_valid_q   <= 1'b0;
-      suspect_q         <= '0;
-      cleared_q         <= '0;
-      memo_valid_q      <= 1'b0;
-      margin_first_q    <= 1'b0;
-      margin_ok_q       <= 1'b0;
-      memo_q            <= '0;
-      memo_odd_q        <= 1'b0;
-      odd_q             <= 1'b0;
-      base_odd_q        <= 1'b0;
-      tried_q           <= '0;
-      row_q             <= '0;
-      known_q           <= '0;
-      run_q             <= '0;
-      best_q            <= '0;
-      best_end_q        <= '0;
-      lead_q            <= '0;
-      broken_q          <= 1'b0;
-      previous_q        <= '0;
-      found_q           <= '0;
-      seen_q            <= '0;
-      offset_q          <= '0;
-      word_phase_q      <= '0;
-      word_index_q      <= '0;
-      frame_words_q     <= '0;
-      marker_seen_q     <= 1'b0;
+      state_q        <= Idle;
+      step_q         <= '0;
+      cause_q        <= '0;
+      index_q        <= '0;
+      done_q         <= 1'b0;
+      fail_q         <= 1'b0;
+      timer_q        <= '0;
+      step_clocks_q  <= '0;
+      clocks_o       <= '0;
+      margin_q       <= '0;
+      rescan_q       <= 1'b0;
+      toggled_q      <= '0;
+      toggles_q      <= '0;
+      toggle_seen_q  <= 1'b0;
+      trim_start_o   <= 1'b0;
+      check_clear_o  <= 1'b0;
+      tx_idle_o      <= 1'b1;
+      track_hold_o   <= 1'b1;
+      framing_o      <= 1'b0;
+      frame_phase_q  <= '0;
+      tx_level_o     <= '0;
+      clk_level_o    <= '0;
+      pi_code_o      <= '0;
+      polarity_o     <= '0;
+      shmoo_we_o     <= 1'b0;
+      mask_q         <= '0;
+      moved_q        <= '0;
+      start_code_q   <= 1'b0;
+      phase_q        <= Anchor;
+      start_q        <= '0;
+      probe_q        <= '0;
+      length_q       <= '0;
+      memo_valid_q   <= 1'b0;
+      margin_first_q <= 1'b0;
+      margin_ok_q    <= 1'b0;
+      code_q         <= '0;
+      run_q          <= '0;
+      best_q         <= '0;
+      lead_q         <= '0;
+      broken_q       <= 1'b0;
+      found_q        <= '0;
+      seen_q         <= '0;
+      word_index_q   <= '0;
+      frame_words_q  <= '0;
+      marker_seen_q  <= 1'b0;
     end else begin
       trim_start_o  <= 1'b0;
       check_clear_o <= 1'b0;
-      shmoo_we_o    <= 1'b0;
+      shmoo_we_o    <= row_taken || centre_finish;
       frame_phase_q <= frame_phase_q + 2'd1;
       toggle_seen_q <= rx_toggle_i;
       if (timer_q != 12'd0) timer_q <= timer_q - 12'd1;
@@ -549,6 +537,7 @@ module train
         step_clocks_q <= step_clocks_q + 12'd1;
         if (clocks_o != 16'hffff) clocks_o <= clocks_o + 16'd1;
       end
+      if (state_q == CodeMeasure && valid_i) moved_q <= moved_q | moved_now;
 
       // Correct a lane that receives the inverted pattern, then search the level again. Words
       // already in the pipe still read inverted, so each lane flips once a level, and a lane that
@@ -573,7 +562,6 @@ module train
         done_q       <= 1'b0;
         fail_q       <= 1'b0;
         clocks_o     <= '0;
-        trained_q    <= {9{5'd16}};
         margin_q     <= '0;
         tx_idle_o    <= 1'b1;
         track_hold_o <= 1'b1;
@@ -581,8 +569,6 @@ module train
         tx_level_o   <= '0;
         clk_level_o  <= '0;
         pi_code_o    <= '0;
-        slip_o       <= '0;
-        delay_o      <= '0;
         polarity_o   <= polarity_override_i ? polarity_i : 8'd0;
       end else if (timed_out) begin
         fail_with(CauseTimeout, 4'd0);
@@ -603,9 +589,8 @@ module train
               if (trim_fail_i) begin
                 fail_with(CauseRange, trim_index_i);
               end else if (trim_done_i) begin
-                trained_q <= trim_code_i;
-                state_q   <= ClockPreset;
-                timer_q   <= 12'(PresetClocks);
+                state_q <= ClockPreset;
+                timer_q <= 12'(PresetClocks);
               end
             end
           end
@@ -666,15 +651,13 @@ module train
               if (trim_fail_i) begin
                 fail_with(CauseRange, trim_index_i);
               end else if (trim_done_i) begin
-                trained_q[7:0] <= trim_code_i[7:0];
-                state_q        <= LevelSet;
-                timer_q        <= 12'(ApplyClocks);
-                tx_level_o     <= (clk_level_o > 4'd2) ? clk_level_o - 4'd2 : 4'd1;
-                memo_valid_q   <= 1'b0;
-                margin_ok_q    <= 1'b0;
-                excluded_q     <= '0;
-                cleared_q      <= '0;
-                toggled_q      <= '0;
+                state_q      <= LevelSet;
+                timer_q      <= 12'(ApplyClocks);
+                tx_level_o   <= (clk_level_o > 4'd2) ? clk_level_o - 4'd2 : 4'd1;
+                memo_valid_q <= 1'b0;
+                margin_ok_q  <= 1'b0;
+                mask_q       <= '0;
+                toggled_q    <= '0;
                 enter_step(StepData);
               end
             end
@@ -683,13 +666,12 @@ module train
           // Data level applied at the far die: check the margin at the last centre first, or search
           LevelSet: begin
             if (timer_q == 12'd0) begin
-              row_q <= '0;
               if (memo_valid_q) begin
                 margin_first_q <= 1'b1;
                 margin_q       <= 2'd1;
-                measure(probe_code(memo_q, memo_odd_q));
+                measure(memo_q, 1'b0);
               end else begin
-                start_search(4'd0, 1'b0);
+                start_search();
               end
             end
           end
@@ -701,121 +683,77 @@ module train
             end else if (timer_q == 12'd0) begin
               state_q <= CodeMeasure;
               timer_q <= 12'(MeasureClocks);
+              moved_q <= '0;
             end
           end
 
-          CodeMeasure: begin
-            if (any_error || all_filled || timer_q == 12'd0) begin
-              if (no_words) begin
-                fail_with(CauseNoWords, 4'd0);
-              end else begin
-                result_q          <= !any_error && all_filled;
-                excluded_result_q <= excluded_passed;
-                measured_q        <= 1'b1;
-                mask_q            <= any_error ? (errored & watched) : (~filled & watched);
-                if (step_q == StepCentre)  state_q <= CentreJudge;
-                else if (margin_q != 2'd0) state_q <= MarginJudge;
-                else                       state_q <= ScanJudge;
-              end
-            end
-          end
+          CodeMeasure, ScanJudge, CentreJudge: begin
+            if (no_words) begin
+              fail_with(CauseNoWords, 4'd0);
+            end else if (scan_judged) begin
+              if (state_q == CodeMeasure && start_code_q && measured_pass) mask_q <= mask_q | quiet;
 
-          // Follow the search from the probe just judged
-          ScanJudge: begin
-            if (rescan_q) begin
-              row_q      <= '0;
-              excluded_q <= '0;
-              start_search(base_q, base_odd_q);
-            end else begin
-              passed_q <= passed_now;
-              failed_q <= failed_now;
-              if (excluded_q == 8'd0) row_q <= row_now;
-              if (result_q) any_pass_q <= 1'b1;
-              if (suspect_new) begin
-                suspect_valid_q <= 1'b1;
-                suspect_q       <= suspect_lane;
-              end
-              if (measured_q && !result_q) last_mask_q <= mask_q;
-
-              if (excluded_q != 8'd0 && result_q && measured_q && excluded_result_q) begin
-                // The lane set aside passes here too, so it is not stuck
-                cleared_q <= cleared_q | excluded_q;
-                next_level(row_q, last_mask_q);
-              end else if (run_found && excluded_q != 8'd0) begin
-                fail_with(CauseStuck, {1'b0, lowest(excluded_q)});
+              if (rescan_q) begin
+                start_search();
+              end else if (run_found && (mask_q | quiet) != 8'd0) begin
+                // The other lanes pass a run while a masked lane never moved
+                fail_with(CauseStuck, {1'b0, lowest(mask_q | quiet)});
               end else if (run_found && margin_ok_q) begin
-                start_centre(row_now, tried_q | spread(passed_now | failed_now, odd_q));
+                start_centre(passed_now | failed_q);
               end else if (run_found) begin
                 margin_first_q <= 1'b0;
                 margin_q       <= 2'd1;
-                measure(probe_code(probe_add(run_low, 4'(RunProbes / 2)), odd_q));
-              end else if (run_dead && stuck_suspected) begin
-                // Every other lane may pass: search again without the suspected lane
-                excluded_q <= 8'(1) << suspect_lane;
-                start_search(base_q, base_odd_q);
-              end else if (run_dead && other_grid) begin
-                // An eye of 13 codes that starts on an odd code holds only six even ones
-                tried_q <= tried_q | spread(passed_now | failed_now, odd_q);
-                start_grid(base_q, !odd_q);
-              end else if (run_dead) begin
-                next_level(row_now, (measured_q && !result_q) ? mask_q : last_mask_q);
+                measure(run_centre, 1'b0);
+              end else if (start_dead && start_q == 2'd3) begin
+                next_level(state_q == CodeMeasure ? failing : fail_lanes_q);
+              end else if (start_dead) begin
+                start_q <= start_q + 2'd1;
+                phase_q <= Anchor;
+                probe({start_q + 2'd1, 2'b00}, passed_now, failed_q | (verdict ? 14'd0 : probe_bit), 1'b1);
               end else begin
                 phase_q  <= next_phase;
-                second_q <= next_second;
-                low_q    <= run_low;
-                if (phase_q == Anchor) length_q <= result_q ? 3'd1 : 3'd0;
-                else if (result_q)     length_q <= length_q + 3'd1;
-                probe(next_probe, passed_now, failed_now);
+                low_q    <= next_low;
+                length_q <= next_length;
+                probe(next_probe, passed_now, failed_q | (verdict ? 14'd0 : probe_bit), 1'b0);
               end
-            end
-          end
-
-          // Margin at trim +2, then -2
-          MarginJudge: begin
-            if (!result_q) begin
-              margin_q    <= '0;
-              last_mask_q <= mask_q;
-              if (!margin_first_q) begin
-                memo_valid_q <= 1'b1;
-                memo_q       <= pi_code_o[4:1];
-                memo_odd_q   <= pi_code_o[0];
-              end
-              next_level(row_q, mask_q);
-            end else if (margin_q == 2'd1) begin
-              margin_q <= 2'd2;
-              measure(pi_code_o);
-            end else begin
-              margin_q <= '0;
-              if (margin_first_q) begin
-                margin_ok_q <= 1'b1;
-                start_search(memo_q, memo_odd_q);
+            end else if (margin_judged) begin
+              // Margin at trim +2, then -2
+              if (!verdict) begin
+                margin_q <= '0;
+                if (!margin_first_q) begin
+                  memo_valid_q <= 1'b1;
+                  memo_q       <= pi_code_o;
+                end
+                next_level(failing);
+              end else if (margin_q == 2'd1) begin
+                margin_q <= 2'd2;
+                measure(pi_code_o, 1'b0);
               end else begin
-                start_centre(row_q, tried_q | spread(passed_q | failed_q, odd_q));
+                margin_q <= '0;
+                if (margin_first_q) begin
+                  margin_ok_q <= 1'b1;
+                  start_search();
+                end else begin
+                  start_centre(passed_q | failed_q);
+                end
               end
-            end
-          end
-
-          // Full scan modulo 28 at the chosen level
-          CentreJudge: begin
-            row_q[code_q] <= result_q;
-            if (result_q) begin
-              run_q <= run_q + 5'd1;
-              if (run_q + 5'd1 > best_q) begin
-                best_q     <= run_q + 5'd1;
-                best_end_q <= code_q;
+            end else if (centre_judged) begin
+              // Full scan modulo 28 at the chosen level
+              if (verdict) begin
+                run_q <= run_q + 5'd1;
+                if (run_q + 5'd1 > best_q) best_q <= run_q + 5'd1;
+                if (!broken_q) lead_q <= lead_q + 5'd1;
+              end else begin
+                run_q    <= '0;
+                broken_q <= 1'b1;
               end
-              if (!broken_q) lead_q <= lead_q + 5'd1;
-            end else begin
-              run_q    <= '0;
-              broken_q <= 1'b1;
+              if (code_q == 5'(Codes - 1)) state_q <= CentreEnd;
+              else                         centre_probe(code_q + 5'd1, passed_q | failed_q);
             end
-            if (code_q == 5'(Codes - 1)) state_q <= CentreEnd;
-            else                         centre_probe(code_q + 5'd1, row_q, known_q);
           end
 
           // Centre both groups on the codes that pass on every lane
           CentreEnd: begin
-            record_row(row_q);
             if (broken_q && best_q == 5'd0) begin
               fail_with(CauseNoLevel, 4'd0);
             end else begin
@@ -838,24 +776,14 @@ module train
 
           FrameSearch: begin
             if (valid_i) begin
-              previous_q    <= word_i;
               word_index_q  <= word_index_q + 2'd1;
               frame_words_q <= frame_words_q + 4'd1;
               for (int n = 0; n < 8; n++) begin
-                if (match_any[n] && !found_q[n]) begin
-                  if (seen_q[n] && offset_q[n] == match_offset[n] && word_phase_q[n] == word_index_q) begin
-                    found_q[n] <= 1'b1;
-                  end else begin
-                    seen_q[n]   <= 1'b1;
-                    offset_q[n] <= match_offset[n];
-                    word_phase_q[n]  <= word_index_q;
-                  end
-                end
+                if (accept[n] && repeat_match[n]) found_q[n] <= 1'b1;
+                else if (accept[n])               seen_q[n]  <= 1'b1;
               end
             end
             if (&found_q) begin
-              slip_o  <= offset_q;
-              delay_o <= lane_delay;
               state_q <= FrameSettle;
               timer_q <= 12'(FlushClocks - 1);
             end else if (frame_words_q == 4'd15) begin
@@ -898,6 +826,55 @@ module train
           default: state_q <= Idle;
         endcase
       end
+    end
+  end
+
+  // Data registers, written before they are read, so they have no reset
+  always_ff @(posedge clk_i) begin
+    if (start_i) trained_q <= {9{5'd16}};
+    else if (trim_taken) trained_q <= trim_code_i;
+    else if (retrim_taken) trained_q[7:0] <= trim_code_i[7:0];
+
+    if (valid_i) previous_q <= word_i;
+
+    // Codes measured at this level, cleared whenever the search starts again
+    if (search_restart) begin
+      passed_q <= '0;
+      failed_q <= '0;
+    end else if (scan_judged && state_q == CodeMeasure) begin
+      passed_q <= passed_now;
+      failed_q <= failed_q | (verdict ? 14'd0 : probe_bit);
+    end
+
+    if (measure_done && !measured_pass) fail_lanes_q <= failing;
+
+    // Centre scan, with the end of its longest run
+    if (centre_judged) row_q[code_q] <= verdict;
+    if (centre_judged && verdict && run_q + 5'd1 > best_q) best_end_q <= code_q;
+
+    // Shmoo rows: the even codes that passed when a level is left, and the full row of the centre scan
+    if (row_taken) begin
+      shmoo_row_o    <= spread(scan_judged ? passed_now : passed_q);
+      shmoo_level_o  <= tx_level_o;
+      shmoo_centre_o <= 1'b0;
+    end else if (centre_finish) begin
+      shmoo_row_o    <= row_q;
+      shmoo_centre_o <= 1'b1;
+    end
+
+    // Framing offsets and phases
+    for (int n = 0; n < 8; n++) begin
+      if (accept[n] && !repeat_match[n]) begin
+        offset_q[n]     <= match_offset[n];
+        word_phase_q[n] <= word_index_q;
+      end
+    end
+    if (start_i) begin
+      slip_o  <= '0;
+      delay_o <= '0;
+    end else if (framed) begin
+      slip_o  <= offset_q;
+      delay_o <= lane_delay;
     end
   end
 

@@ -10,7 +10,7 @@ module tb_gearbox;
   logic [7:0]  rx_byte = '0;
   logic [3:0]  slip = '0;
   logic [1:0]  delay = '0;
-  logic [15:0] rx_word;
+  logic [15:0] rx_word, next_word;
   logic        rx_valid;
   int          failures = 0;
   int          rx_phase_ps = 0;
@@ -23,14 +23,15 @@ module tb_gearbox;
     .nibble_o (nibble)
   );
 
-  rx_gearbox u_rx (
+  // Two lanes on the same bytes, the second slipped one bit further than the first
+  rx_gearbox #(.Lanes(2)) u_rx (
     .rx_clk_i (rx_clk),
     .clk_i    (clk),
     .rst_ni   (rst_n),
-    .byte_i   (rx_byte),
-    .slip_i   (slip),
-    .delay_i  (delay),
-    .word_o   (rx_word),
+    .byte_i   ({rx_byte, rx_byte}),
+    .slip_i   ({slip + 4'd1, slip}),
+    .delay_i  ({delay, delay}),
+    .word_o   ({next_word, rx_word}),
     .valid_o  (rx_valid)
   );
 
@@ -131,6 +132,13 @@ module tb_gearbox;
         end
       end
       check(slip_found >= 0, $sformatf("one slip found (%0d)", slip_found));
+      if (slip_found >= 0 && slip_found < 15) begin
+        slip = 4'(slip_found);
+        repeat (8) @(posedge clk);
+        #1;
+        check(next_word[14:0] == rx_word[15:1],
+              $sformatf("second lane's own slip takes each word a bit earlier (%h against %h)", next_word, rx_word));
+      end
       if (slip_found >= 0) begin
         int lag_delayed;
         slip = 4'(slip_found);

@@ -7,7 +7,8 @@ module tb_prbs;
   logic        rst_n = 1'b1;
   logic        load = 1'b0, prbs31 = 1'b0, clear = 1'b0, valid = 1'b1;
   logic [15:0] word, received;
-  logic [15:0] errors, words;
+  logic [15:0] errors;
+  int          words;
   logic        inverted;
   logic [15:0] flip = '0;
   int          mode = 0;
@@ -40,7 +41,6 @@ module tb_prbs;
     .word_i     (received),
     .clear_i    (clear),
     .errors_o   (errors),
-    .words_o    (words),
     .inverted_o (inverted)
   );
 
@@ -67,6 +67,12 @@ module tb_prbs;
       for (int b = 15; b >= 0; b--) stream[stream_length++] = word[b];
     end
   endtask
+
+  // Words since the last clear, as the slice counts them for every lane at once
+  always @(posedge clk) begin
+    if (clear) words <= 0;
+    else if (valid) words <= words + 1;
+  end
 
   task automatic clear_counts();
     @(negedge clk) clear = 1'b1;

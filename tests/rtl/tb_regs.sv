@@ -19,15 +19,15 @@ module tb_regs;
   logic [7:0][3:0]  slip;
   logic [7:0][1:0]  delay;
   logic [7:0]       polarity;
-  logic [7:0][15:0] errors, words;
-  logic             shmoo_we = 1'b0;
+  logic [7:0][15:0] errors;
+  logic [15:0]      words = 16'h0a5e;
+  logic             shmoo_we = 1'b0, shmoo_centre = 1'b0;
   logic [3:0]       shmoo_level = '0;
-  logic [27:0]      shmoo_row = '0;
+  logic [27:0]      shmoo_row;
   int               failures = 0;
 
   for (genvar n = 0; n < 8; n++) begin : g_counts
     assign errors[n] = 16'h0e00 + 16'(n);
-    assign words[n]  = 16'h0a00 + 16'(n);
   end
 
   regs u_dut (
@@ -66,6 +66,7 @@ module tb_regs;
     .errors_i            (errors),
     .words_i             (words),
     .shmoo_we_i          (shmoo_we),
+    .shmoo_centre_i      (shmoo_centre),
     .shmoo_level_i       (shmoo_level),
     .shmoo_row_i         (shmoo_row)
   );
@@ -140,7 +141,7 @@ module tb_regs;
     expect_reg(AddrClocks, 16'd2345, "clocks");
     for (int n = 0; n < 8; n++) begin
       expect_reg(AddrErrors + 6'(n), 16'h0e00 + 16'(n), $sformatf("errors%0d", n));
-      expect_reg(AddrWords + 6'(n), 16'h0a00 + 16'(n), $sformatf("words%0d", n));
+      expect_reg(AddrWords + 6'(n), 16'h0a5e, $sformatf("words%0d, the shared count", n));
     end
     write_reg(AddrStatus, 16'hffff);
     expect_reg(AddrStatus, 16'ha5c0, "status after a write");
@@ -172,20 +173,38 @@ module tb_regs;
     @(negedge clk) busy = 1'b0;
     expect_reg(AddrTxLevel, 16'h0009, "tx_level after training");
 
-    $display("shmoo record");
+    // The row input is unknown until training records one, as the logic leaves it without reset
+    $display("shmoo rows");
+    expect_reg(AddrShmooCount, 16'h0000, "shmoo_count before a row");
+    expect_reg(AddrShmooLow, 16'h0000, "shmoo_low before a row");
+    expect_reg(AddrShmooHigh, 16'h0000, "shmoo_high before a row");
     @(negedge clk);
     shmoo_we = 1'b1; shmoo_level = 4'd6; shmoo_row = 28'hbcd_1234;
     @(negedge clk);
+    shmoo_we = 1'b0;
+    expect_reg(AddrShmooCount, 16'h0001, "shmoo_count after one row");
+    expect_reg(AddrShmooLow, 16'h1234, "level 6 row, codes 0-15");
     shmoo_level = 4'd9; shmoo_row = 28'h0ff_f000;
+    expect_reg(AddrShmooHigh, 16'h6bcd, "level 6 row, codes 16-27 held by its low half's read");
+    @(negedge clk);
+    shmoo_we = 1'b1;
     @(negedge clk);
     shmoo_we = 1'b0;
-    expect_reg(AddrShmooTried, 16'h0240, "shmoo_tried");
-    write_reg(AddrShmooSel, 16'h0006); expect_reg(AddrShmoo, 16'h1234, "shmoo level 6, codes 0-15");
-    write_reg(AddrShmooSel, 16'h0016); expect_reg(AddrShmoo, 16'h0bcd, "shmoo level 6, codes 16-27");
-    write_reg(AddrShmooSel, 16'h0019); expect_reg(AddrShmoo, 16'h00ff, "shmoo level 9, codes 16-27");
-    write_reg(AddrShmooSel, 16'h0007); expect_reg(AddrShmoo, 16'h0000, "shmoo level 7, not tried");
+    expect_reg(AddrShmooLow, 16'hf000, "level 9 row, codes 0-15");
+    expect_reg(AddrShmooHigh, 16'h90ff, "level 9 row, codes 16-27");
+    @(negedge clk);
+    shmoo_we = 1'b1; shmoo_centre = 1'b1; shmoo_row = 28'h0f0_00ff;
+    @(negedge clk);
+    shmoo_we = 1'b0; shmoo_centre = 1'b0;
+    expect_reg(AddrShmooCount, 16'h8003, "shmoo_count after the centre row");
+    expect_reg(AddrShmooLow, 16'h00ff, "centre row, codes 0-15");
+    expect_reg(AddrShmooHigh, 16'h90f0, "centre row, codes 16-27");
+    expect_reg(AddrShmooTried, 16'h0240, "shmoo_tried, levels of the data rows only");
     write_reg(AddrCtrl, 16'h0001);
+    expect_reg(AddrShmooCount, 16'h0000, "shmoo_count cleared by start");
+    expect_reg(AddrShmooHigh, 16'h0000, "shmoo_high cleared by start");
     expect_reg(AddrShmooTried, 16'h0000, "shmoo_tried cleared by start");
+    expect_reg(AddrShmooLow, 16'h0000, "shmoo_low reads 0 until a row is recorded");
 
     $display("failures = %0d", failures);
     $finish;

@@ -55,9 +55,15 @@ module tb_slice_logic;
   int     stuck [8];
   int     flip_lane;
   bit     face_down, clock_absent;
+  bit     deaf [8];
   int     skew_bits [8];
   int     failures = 0;
   longint cycle = 0;
+
+  // Lanes of launch group A, at coil positions 0, 2, 5 and 7
+  function automatic bit group_a(int n);
+    return n == 0 || n == 2 || n == 5 || n == 7;
+  endfunction
 
   // Sideband to the transmitting die
   logic [7:0][15:0] word_line [Sideband];
@@ -123,6 +129,7 @@ module tb_slice_logic;
   bit lane_bits [8][1024];
   logic [31:0] noise;
   int bits_head [8], bits_tail [8];
+  bit held [8];
 
   task automatic push_bit(input int n, input bit value);
     lane_bits[n][bits_tail[n] % 1024] = value;
@@ -135,15 +142,20 @@ module tb_slice_logic;
     return (d > 14) ? 28 - d : d;
   endfunction
 
-  function automatic bit lane_good(int n);
-    int ideal, shift, need;
-    ideal = 16 - $rtoi(offset_now(n) / 4.0);
-    shift = int'(trim[n]) - ideal;
-    need  = data_need[n] + ((shift >= 2 || shift <= -2) ? margin_levels : 0);
-    return (int'(applied_level) >= need)
-           && (code_distance(int'(pi_code), eye_centre[n]) <= eye_half[n] + int'(applied_level) - need);
+  // A lane is correct at a level and code inside its eye, which widens by a code each side a level
+  function automatic bit eye_open(int n, int level, int code, int shift);
+    int need;
+    need = data_need[n] + ((shift >= 2 || shift <= -2) ? margin_levels : 0);
+    return (level >= need) && (code_distance(code, eye_centre[n]) <= eye_half[n] + level - need);
   endfunction
 
+  function automatic bit lane_good(int n);
+    int ideal;
+    ideal = 16 - $rtoi(offset_now(n) / 4.0);
+    return eye_open(n, int'(applied_level), int'(pi_code), int'(trim[n]) - ideal);
+  endfunction
+
+  // Outside its eye a lane receives noise, or holds its last bit when it is deaf there
   always @(posedge clk) begin
     if (clock_runs) begin
       for (int n = 0; n < 8; n++) begin
@@ -153,11 +165,12 @@ module tb_slice_logic;
         for (int b = 15; b >= 0; b--) begin
           bit value;
           value = applied_idle ? 1'b0 : applied_flat[n*16 + b];
-          if (!good) value = noise[b];
+          if (!good) value = deaf[n] ? held[n] : noise[b];
           if (stuck[n] == 1) value = 1'b0;
           if (stuck[n] == 2) value = 1'b1;
           if (face_down) value = ~value;
           if (n == flip_lane && (cycle / 48) % 2 == 1) value = ~value;
+          held[n] = value ^ face_down;
           lane_bits[n][bits_tail[n] % 1024] = value;
           bits_tail[n]++;
         end
@@ -177,6 +190,33 @@ module tb_slice_logic;
       end
     end
   end
+
+  // Code that the centre rule picks at a level: five codes above the lower end of the longest run that
+  // every lane passes, modulo 28, or the middle of a run shorter than ten codes, or 14 on a full eye
+  function automatic int rule_code(int level);
+    bit row [28];
+    int length, best, best_low, start, all;
+    all = 1;
+    for (int c = 0; c < 28; c++) begin
+      row[c] = 1'b1;
+      for (int n = 0; n < 8; n++) if (stuck[n] != 0 || !eye_open(n, level, c, 0)) row[c] = 1'b0;
+      all &= row[c];
+    end
+    if (all) return 14;
+    best = 0;
+    best_low = 0;
+    for (start = 0; start < 28; start++) begin
+      if (!row[start] || row[(start + 27) % 28]) continue;
+      length = 0;
+      while (length < 28 && row[(start + length) % 28]) length++;
+      if (length > best) begin
+        best = length;
+        best_low = start;
+      end
+    end
+    if (best == 0) return -1;
+    return (best_low + ((best >= 10) ? 5 : best / 2)) % 28;
+  endfunction
 
   // Bus access
   task automatic write_reg(input logic [5:0] addr, input logic [15:0] data);
@@ -217,6 +257,7 @@ module tb_slice_logic;
       eye_centre[n] = 26 + (n % 2);
       stuck[n]      = 0;
       eye_half[n]   = 8;
+      deaf[n]       = 1'b0;
     end
     face_down    = 1'b0;
     clock_absent = 1'b0;
@@ -226,6 +267,50 @@ module tb_slice_logic;
     for (int n = 0; n < 8; n++) skew_bits[n] = divider + ((n == 1 || n == 3 || n == 4 || n == 6) ? seed % 3 : 0);
     $display("  byte boundary %0d bits, group B lanes %0d bits later", divider, seed % 3);
   endtask
+
+  // Every lane with the same eye
+  task automatic eye_everywhere(input int centre, input int half);
+    for (int n = 0; n < 8; n++) begin
+      eye_centre[n] = centre;
+      eye_half[n]   = half;
+    end
+  endtask
+
+  // Shmoo rows read over the bus while training records them: centre flag, level and codes
+  bit          polling = 1'b0, poll_busy = 1'b0;
+  logic [32:0] rows [32];
+  int          row_count, rows_missed;
+
+  function automatic bit row_centre(int r);
+    return rows[r][32];
+  endfunction
+
+  function automatic int row_level(int r);
+    return int'(rows[r][31:28]);
+  endfunction
+
+  function automatic logic [27:0] row_codes(int r);
+    return rows[r][27:0];
+  endfunction
+
+  task automatic poll_rows();
+    logic [15:0] count, low, high;
+    poll_busy = 1'b1;
+    read_reg(AddrShmooCount, count);
+    if (int'(count[4:0]) > row_count && row_count < 32) begin
+      if (int'(count[4:0]) > row_count + 1) rows_missed++;
+      read_reg(AddrShmooLow, low);
+      read_reg(AddrShmooHigh, high);
+      rows[row_count] = {count[15], high[15:12], high[11:0], low};
+      row_count++;
+    end
+    poll_busy = 1'b0;
+  endtask
+
+  initial forever begin
+    @(negedge clk);
+    if (polling) poll_rows();
+  end
 
   // Reset, train, and wait for the end
   int nominal_seeds [3] = '{1, 38, 5};
@@ -257,6 +342,7 @@ module tb_slice_logic;
     for (int n = 0; n < 8; n++) begin
       bits_head[n] = 0;
       bits_tail[n] = 0;
+      held[n]      = 1'b0;
       for (int k = 0; k < 16 + skew_bits[n]; k++) push_bit(n, 1'b0);
     end
     repeat (3) @(posedge clk);
@@ -264,6 +350,7 @@ module tb_slice_logic;
     repeat (4) @(posedge clk);
     clear_monitors();
     write_reg(AddrCtrl, 16'h0001 | 16'h000c | (prbs31_mode ? 16'h0002 : 16'h0000));
+    polling     = 1'b1;
     start_cycle = cycle;
     step_start  = cycle;
     last_step   = 3'd0;
@@ -278,6 +365,9 @@ module tb_slice_logic;
     end
     step_clocks[last_step] = int'(cycle - step_start);
     train_clocks = int'(cycle - start_cycle);
+    polling = 1'b0;
+    if (poll_busy) @(negedge poll_busy);
+    poll_rows();
     if (stall_forced) begin
       release u_dut.u_offset_trim.state_q;
       release u_dut.u_train.timer_q;
@@ -294,52 +384,56 @@ module tb_slice_logic;
   endtask
 
   // Measurements of the data and centre steps, seen from the training's own state
-  string       state_name, previous_name;
-  int          measure_clocks, longest_fail, fail_codes, short_passes, fewest_words;
+  int          measure_clocks, longest_fail, longest_start_fail, fail_codes, short_passes, fewest_words;
   int          level_clocks [16], first_margin [16], first_code [16], margin_code [16];
+  int          starts [16][8];
+  int          start_count [16];
   bit          level_seen [16];
   logic [3:0]  level_now;
   int          level_start;
+  int          masked_at_end;
 
   task automatic clear_monitors();
-    longest_fail = 0;
-    fail_codes   = 0;
-    short_passes = 0;
-    fewest_words = 1 << 20;
-    level_start  = -1;
+    longest_fail       = 0;
+    longest_start_fail = 0;
+    fail_codes         = 0;
+    short_passes       = 0;
+    fewest_words       = 1 << 20;
+    level_start        = -1;
+    rows_missed        = 0;
+    row_count          = 0;
     for (int l = 0; l < 16; l++) begin
       level_clocks[l] = 0;
       level_seen[l]   = 1'b0;
       first_margin[l] = -1;
       first_code[l]   = -1;
       margin_code[l]  = -1;
+      start_count[l]  = 0;
     end
   endtask
 
-  int words_before;
+  string state_name, previous_name;
 
   always @(negedge clk) begin
-    int words_min;
     previous_name = state_name;
     state_name    = u_dut.u_train.state_q.name();
-    words_min = 1 << 20;
-    for (int n = 0; n < 8; n++) if (!u_dut.u_train.excluded_q[n] && int'(u_dut.words[n]) < words_min) words_min = int'(u_dut.words[n]);
 
-    // Words and clocks of each code measured
+    // Words and clocks of each code measured, judged on the clock that ends its count
     if (state_name == "CodeMeasure") measure_clocks++;
-    if (previous_name == "CodeMeasure" && state_name != "CodeMeasure" && state_name != "Idle") begin
-      if (u_dut.u_train.result_q) begin
-        if (words_before < 16) short_passes++;
-        if (words_before < fewest_words) fewest_words = words_before;
+    if (u_dut.u_train.measure_done && !u_dut.u_train.no_words) begin
+      if (u_dut.u_train.measured_pass) begin
+        if (u_dut.words < 16) short_passes++;
+        if (int'(u_dut.words) < fewest_words) fewest_words = int'(u_dut.words);
       end else begin
         fail_codes++;
-        if (measure_clocks > longest_fail) longest_fail = measure_clocks;
+        if (u_dut.u_train.start_code_q && measure_clocks > longest_start_fail) longest_start_fail = measure_clocks;
+        if (!u_dut.u_train.start_code_q && measure_clocks > longest_fail) longest_fail = measure_clocks;
       end
     end
     if (state_name != "CodeMeasure") measure_clocks = 0;
-    words_before = words_min;
+    masked_at_end = u_dut.u_train.mask_q;
 
-    // What each data level measures first, and its cost
+    // What each data level measures first, its start codes, and its cost
     if (int'(status[13:11]) == int'(StepData) && !status[14] && tx_level != 4'd0) begin
       if (!level_seen[tx_level] || level_now != tx_level) begin
         if (level_start >= 0) level_clocks[level_now] = int'(cycle) - level_start;
@@ -353,6 +447,10 @@ module tb_slice_logic;
           first_margin[tx_level] = int'(u_dut.u_train.margin_q);
         end
         if (u_dut.u_train.margin_q != 2'd0) margin_code[tx_level] = int'(u_dut.u_train.pi_code_o);
+        if (u_dut.u_train.start_code_q && start_count[tx_level] < 8) begin
+          starts[tx_level][start_count[tx_level]] = int'(u_dut.u_train.pi_code_o);
+          start_count[tx_level]++;
+        end
       end
     end else if (level_start >= 0) begin
       level_clocks[level_now] = int'(cycle) - level_start;
@@ -365,10 +463,29 @@ module tb_slice_logic;
     line = "";
     for (int l = 0; l < 16; l++) if (level_seen[l]) line = {line, $sformatf(" %0d:%0d", l, level_clocks[l])};
     $display("  data levels and their word clocks:%s", line);
-    $display("  codes failed %0d, longest failing count %0d clocks, fewest words at a pass %0d",
-             fail_codes, longest_fail, fewest_words);
+    $display("  codes failed %0d, longest failing count %0d clocks (%0d at a start code), fewest words at a pass %0d",
+             fail_codes, longest_fail, longest_start_fail, fewest_words);
+    line = "";
+    for (int r = 0; r < row_count; r++)
+      line = {line, $sformatf(" %0d%s:%h", row_level(r), row_centre(r) ? "c" : "", row_codes(r))};
+    $display("  shmoo rows read while training ran:%s", line);
     check(short_passes == 0, $sformatf("every code passed on at least 256 bits a lane (%0d short)", short_passes));
+    check(rows_missed == 0, $sformatf("every shmoo row read as it was recorded (%0d rows, %0d missed)", row_count,
+                                      rows_missed));
   endtask
+
+  // Start codes of a level, in the order they were measured
+  function automatic string code_list(int level);
+    string line;
+    line = "";
+    for (int k = 0; k < start_count[level]; k++) line = {line, $sformatf(" %0d", starts[level][k])};
+    return line;
+  endfunction
+
+  function automatic bit four_starts(int level);
+    return start_count[level] == 4 && starts[level][0] == 0 && starts[level][1] == 8 && starts[level][2] == 16
+           && starts[level][3] == 24;
+  endfunction
 
   // Received words must equal those sent, at one latency on every lane
   logic [7:0][15:0] sent [256];
@@ -394,7 +511,7 @@ module tb_slice_logic;
       @(negedge clk);
       force u_dut.tx_word_o = {$urandom, $urandom, $urandom, $urandom};
       index = cycle[7:0] - 8'(latency);
-      if (u_dut.rx_valid[0] && u_dut.corrected == sent[index]) matched++;
+      if (u_dut.rx_valid && u_dut.corrected == sent[index]) matched++;
     end
     release u_dut.tx_word_o;
     check(latency > 0 && matched >= 31, $sformatf("random words arrive as sent on every lane (latency %0d, %0d of 32 match)",
@@ -404,10 +521,11 @@ module tb_slice_logic;
   task automatic expect_pass(input string name, input int level);
     logic [15:0] value;
     check(status[15] && !status[14], $sformatf("%s: training done", name));
-    check(train_clocks <= 4000, $sformatf("%s: %0d word clocks, within 4,000", name, train_clocks));
-    check(int'(tx_level) == level, $sformatf("%s: data level %0d", name, tx_level));
+    check(train_clocks <= TrainLimit, $sformatf("%s: %0d word clocks, within %0d", name, train_clocks, TrainLimit));
+    check(int'(tx_level) == level, $sformatf("%s: data level %0d, expected %0d", name, tx_level, level));
     check(int'(clk_level) == clock_need + 2, $sformatf("%s: clock level %0d", name, clk_level));
-    check(code_distance(int'(pi_code), 26) <= 1, $sformatf("%s: code %0d centred on the eye", name, pi_code));
+    check(int'(pi_code) == rule_code(int'(tx_level)),
+          $sformatf("%s: code %0d, the centre rule's %0d", name, pi_code, rule_code(int'(tx_level))));
     for (int s = 1; s <= 6; s++) begin
       check(step_clocks[s] <= step_limit(3'(s)),
             $sformatf("%s: step %0d took %0d word clocks, limit %0d", name, s, step_clocks[s], step_limit(3'(s))));
@@ -442,16 +560,31 @@ module tb_slice_logic;
     end
   endtask
 
+  // Worst clocks of the passing runs
+  int worst [8];
+  int worst_total = 0;
+
+  task automatic keep_worst();
+    for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
+    if (train_clocks > worst_total) worst_total = train_clocks;
+  endtask
+
+  // Every lane's eye of seven codes about a centre, at the level that opens it, with the margin check passing there
+  task automatic seven_codes(input int seed, input int centre);
+    nominal(seed);
+    margin_levels = 0;
+    eye_everywhere(centre, 3);
+    run_training();
+  endtask
+
   initial begin
-    logic [15:0] value, low, high;
-    int worst [8];
-    int worst_total;
+    logic [15:0] value;
     bit shifted;
+    int expected_starts;
     for (int i = 0; i < Sideband; i++) begin
       word_line[i] = '0; level_line[i] = '0; clock_line[i] = '0; idle_line[i] = 1'b1;
     end
     for (int s = 0; s < 8; s++) worst[s] = 0;
-    worst_total  = 0;
     stall_step   = 0;
     stall_forced = 1'b0;
 
@@ -463,46 +596,44 @@ module tb_slice_logic;
       nominal(seed);
       run_training();
       expect_pass("nominal", data_need[0] + 1);
-      check(longest_fail <= 3 && fail_codes > 0,
-            $sformatf("a code is left on its first error (%0d codes failed, at most %0d clocks counted)",
-                      fail_codes, longest_fail));
+      check(pi_code == 5'd23, $sformatf("code %0d is five codes above the lower end of codes 18 to 7", pi_code));
+      check(longest_fail <= 2 && longest_start_fail <= 3 && fail_codes > 0,
+            $sformatf("a code is left on its first error, a start code once two words are in (%0d codes failed, %0d and %0d clocks counted)",
+                      fail_codes, longest_fail, longest_start_fail));
       check(first_margin[tx_level] == 1 && first_code[tx_level] == margin_code[tx_level - 1],
             $sformatf("level %0d first checks the margin at code %0d, where level %0d failed it (margin %0d, code %0d)",
                       tx_level, margin_code[tx_level - 1], tx_level - 1, first_margin[tx_level], first_code[tx_level]));
-      check(level_clocks[data_need[0] - 1] <= 60, $sformatf("a closed level costs %0d word clocks",
-                                                             level_clocks[data_need[0] - 1]));
-      for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
-      if (train_clocks > worst_total) worst_total = train_clocks;
+      check(margin_code[tx_level - 1] == 3, $sformatf("the margin is checked at code %0d, the centre of codes 0 to 6",
+                                                      margin_code[tx_level - 1]));
+      check(level_clocks[data_need[0] - 1] <= ClosedLevelClocks && four_starts(data_need[0] - 1),
+            $sformatf("a closed level costs %0d word clocks, limit %0d, from start codes%s",
+                      level_clocks[data_need[0] - 1], ClosedLevelClocks, code_list(data_need[0] - 1)));
+      keep_worst();
     end
 
-    $display("shmoo record of the last run");
-    for (int level = 5; level <= 7; level++) begin
-      write_reg(AddrShmooSel, 16'(level));
-      read_reg(AddrShmoo, low);
-      write_reg(AddrShmooSel, 16'(level) | 16'h10);
-      read_reg(AddrShmoo, high);
-      $display("  level %0d codes %b_%b", level, high[11:0], low);
+    $display("shmoo rows of the last run, read over the bus as training recorded them");
+    check(row_count == 4, $sformatf("four rows (%0d)", row_count));
+    if (row_count == 4) begin
+      check(row_level(0) == 5 && row_codes(0) == 28'd0 && !row_centre(0),
+            $sformatf("level 5 passes no code (%h)", row_codes(0)));
+      check(row_level(1) == 6 && (row_codes(1) & 28'haaaaaaa) == 28'd0 && $countones(row_codes(1)) >= 4,
+            $sformatf("level 6 row holds even codes only, at least four (%b)", row_codes(1)));
+      check(row_level(2) == 7 && !row_centre(2), $sformatf("level 7 data row (%b)", row_codes(2)));
+      check(row_level(3) == 7 && row_centre(3) && row_codes(3) == 28'hffc00ff,
+            $sformatf("level 7 centre row is the full eye, codes 18 to 7 (%b)", row_codes(3)));
     end
     read_reg(AddrShmooTried, value);
     check(value == 16'h00e0, $sformatf("levels 5 to 7 tried (%h)", value));
-    write_reg(AddrShmooSel, 16'd6);
-    read_reg(AddrShmoo, low);
-    write_reg(AddrShmooSel, 16'd6 | 16'h10);
-    read_reg(AddrShmoo, high);
-    check(({high[11:0], low} & 28'haaaaaaa) == 28'd0 && $countones({high[11:0], low}) >= 7,
-          $sformatf("level 6 row holds even codes only, at least 7 (%b_%b)", high[11:0], low));
-    write_reg(AddrShmooSel, 16'd7);
-    read_reg(AddrShmoo, low);
-    write_reg(AddrShmooSel, 16'd7 | 16'h10);
-    read_reg(AddrShmoo, high);
-    check({high[11:0], low} == 28'hffc00ff, $sformatf("level 7 row is the full eye, codes 18 to 7 (%b_%b)",
-                                                      high[11:0], low));
 
     $display("nominal link on PRBS31");
     nominal(26);
     prbs31_mode = 1'b1;
     run_training();
     expect_pass("PRBS31", data_need[0] + 1);
+    // PRBS31 flushes two words longer at each of the four start codes
+    check(level_clocks[data_need[0] - 1] <= ClosedLevelClocks + 8 && four_starts(data_need[0] - 1),
+          $sformatf("a closed level on PRBS31 costs %0d word clocks, limit %0d", level_clocks[data_need[0] - 1],
+                    ClosedLevelClocks + 8));
     prbs31_mode = 1'b0;
 
     $display("face-down die");
@@ -518,8 +649,7 @@ module tb_slice_logic;
     for (int n = 0; n < 8; n++) data_need[n] = 14;
     run_training();
     expect_pass("late clock", 15);
-    for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
-    if (train_clocks > worst_total) worst_total = train_clocks;
+    keep_worst();
 
     $display("data step from level 1, eye open from level 14, margin from level 15");
     nominal(20);
@@ -528,9 +658,21 @@ module tb_slice_logic;
     run_training();
     expect_pass("level 1 to 15", 15);
     check(level_seen[1] && step_clocks[StepData] <= DataLimit,
-          $sformatf("data step from level 1 took %0d word clocks", step_clocks[StepData]));
-    for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
-    if (train_clocks > worst_total) worst_total = train_clocks;
+          $sformatf("data step from level 1 took %0d word clocks, limit %0d", step_clocks[StepData], DataLimit));
+    begin
+      int dearest;
+      bit starts_ok;
+      dearest = 0;
+      starts_ok = 1'b1;
+      for (int l = 1; l <= 13; l++) begin
+        if (level_clocks[l] > dearest) dearest = level_clocks[l];
+        starts_ok &= four_starts(l);
+      end
+      check(dearest <= ClosedLevelClocks && starts_ok,
+            $sformatf("closed levels 1 to 13 cost at most %0d word clocks each, limit %0d, each from codes 0, 8, 16, 24",
+                      dearest, ClosedLevelClocks));
+    end
+    keep_worst();
 
     $display("data step from level 1, eye and margin only at level 15");
     nominal(21);
@@ -540,9 +682,8 @@ module tb_slice_logic;
     run_training();
     expect_pass("level 15 only", 15);
     check(level_seen[1] && step_clocks[StepData] <= DataLimit,
-          $sformatf("data step from level 1 took %0d word clocks", step_clocks[StepData]));
-    for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
-    if (train_clocks > worst_total) worst_total = train_clocks;
+          $sformatf("data step from level 1 took %0d word clocks, limit %0d", step_clocks[StepData], DataLimit));
+    keep_worst();
 
     // Clocking the windows moves every data offset by two or three trim steps
     $display("offsets that move once the windows are clocked");
@@ -581,12 +722,14 @@ module tb_slice_logic;
     run_training();
     expect_fail("clock absent", StepClock, int'(CauseNoClock), 8);
 
+    // A stuck lane shows no transition, and is masked at a start code that every other lane passes
     $display("lane 2 stuck low");
     nominal(16);
     stuck[2] = 1;
     run_training();
     expect_fail("stuck low", StepData, int'(CauseStuck), 2);
     check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
+    check(masked_at_end == 8'h04, $sformatf("lane 2 alone masked (%b)", masked_at_end[7:0]));
 
     $display("lane 5 stuck high");
     nominal(17);
@@ -594,6 +737,40 @@ module tb_slice_logic;
     run_training();
     expect_fail("stuck high", StepData, int'(CauseStuck), 5);
     check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
+    check(masked_at_end == 8'h20, $sformatf("lane 5 alone masked (%b)", masked_at_end[7:0]));
+
+    // Each group hears only inside its own eye and holds its last bit outside it, so at codes 16 and 0
+    // a whole group shows no transition while the other passes
+    $display("groups A and B with eyes four codes apart, each deaf outside its eye");
+    nominal(29);
+    margin_levels = 0;
+    for (int n = 0; n < 8; n++) begin
+      eye_centre[n] = group_a(n) ? 20 : 24;
+      eye_half[n]   = 6;
+      deaf[n]       = 1'b1;
+    end
+    run_training();
+    expect_pass("deaf groups", data_need[0]);
+
+    $display("lane 5 stuck high, groups deaf outside eyes four codes apart");
+    nominal(30);
+    margin_levels = 0;
+    for (int n = 0; n < 8; n++) begin
+      eye_centre[n] = group_a(n) ? 20 : 24;
+      eye_half[n]   = 6;
+      deaf[n]       = 1'b1;
+    end
+    stuck[5] = 2;
+    run_training();
+    expect_fail("stuck high, deaf groups", StepData, int'(CauseStuck), 5);
+
+    // A lane that toggles but errs only raises the level
+    $display("lane 2 marginal until level 8, the other lanes open from level 6");
+    nominal(31);
+    data_need[2] = 8;
+    run_training();
+    expect_pass("marginal lane", 9);
+    check(masked_at_end == 8'h00, $sformatf("no lane masked (%b)", masked_at_end[7:0]));
 
     // A lane whose pattern keeps inverting may flip its polarity once a level, then fails its codes
     $display("lane 3 inverting its pattern every 48 word clocks");
@@ -639,40 +816,68 @@ module tb_slice_logic;
     expect_fail("margin held", StepData, int'(CauseTimeout), 0);
     expect_trained_trims("margin held");
 
-    // Lane 6's eye is centred on code 0, so its 13 codes hold 7 even codes
-    $display("lane 6 opens 9, 11 and 13 codes at levels 6, 7 and 8");
+    // Nine codes hold a run of four even codes
+    $display("lane 6 opens codes 24 to 4 at level 6");
     nominal(18);
     eye_half[6] = 4;
     eye_centre[6] = 0;
     run_training();
-    check(status[15] && !status[14], "narrow eye: training done");
-    check(tx_level == 4'd8, $sformatf("narrow eye: level %0d, the first with 13 codes", tx_level));
+    expect_pass("nine codes on lane 6", data_need[0] + 1);
 
-    // Every lane's 13 codes start on an odd code, so they hold six even codes and seven odd ones
+    // Each eye of seven codes holds four even codes and exactly one start code
+    for (int quarter = 0; quarter < 4; quarter++) begin
+      int centre;
+      centre = (quarter == 0) ? 1 : (quarter == 1) ? 7 : (quarter == 2) ? 13 : 21;
+      $display("every lane opens codes %0d to %0d at level 6", (centre + 25) % 28, (centre + 3) % 28);
+      seven_codes(40 + quarter, centre);
+      expect_pass($sformatf("seven codes about %0d", centre), data_need[0]);
+      check(int'(pi_code) == centre, $sformatf("code %0d at the middle of the seven", pi_code));
+      expected_starts = quarter + 1;
+      check(start_count[6] == expected_starts && starts[6][expected_starts - 1] == 8 * quarter,
+            $sformatf("level 6 searched from start codes%s, the last one inside the eye", code_list(6)));
+    end
+
+    // Three even codes are not a run
+    $display("every lane opens codes 11 to 17 at level 6 and 10 to 18 at level 7");
+    nominal(44);
+    margin_levels = 0;
+    eye_everywhere(14, 3);
+    run_training();
+    expect_pass("three even codes", data_need[0] + 1);
+    check(pi_code == 5'd14, $sformatf("code %0d at the middle of codes 10 to 18", pi_code));
+
+    // A common eye of eight codes, the lanes of odd index one code later
+    $display("common eye of codes 10 to 17");
+    nominal(45);
+    margin_levels = 0;
+    for (int n = 0; n < 8; n++) begin
+      eye_centre[n] = 13 + (n % 2);
+      eye_half[n]   = 4;
+    end
+    run_training();
+    expect_pass("eight codes", data_need[0]);
+    check(pi_code == 5'd14, $sformatf("code %0d, the upper middle of codes 10 to 17", pi_code));
+
+    // Every lane's codes 17 to 1 at level 6, thirteen codes that start on an odd one
     $display("every lane opens codes 17 to 1 at level 6");
     nominal(41);
     margin_levels = 0;
-    for (int n = 0; n < 8; n++) begin
-      eye_centre[n] = 23;
-      eye_half[n]   = 6;
-    end
+    eye_everywhere(23, 6);
     run_training();
-    check(status[15] && !status[14], "odd eye: training done");
-    check(tx_level == 4'd6, $sformatf("odd eye: level %0d, the first that opens the eye", tx_level));
-    check(code_distance(int'(pi_code), 23) <= 1, $sformatf("odd eye: code %0d centred on the eye", pi_code));
+    expect_pass("odd eye", 6);
+    check(pi_code == 5'd22, $sformatf("code %0d is five codes above code 17", pi_code));
 
     // Every code passes at the chosen level, the costliest centre scan, on PRBS31's longer flush
     $display("eye open at every code, PRBS31");
     nominal(25);
     prbs31_mode = 1'b1;
-    for (int n = 0; n < 8; n++) eye_half[n] = 13;
+    eye_everywhere(26, 13);
     run_training();
     prbs31_mode = 1'b0;
-    check(status[15] && !status[14], "wide eye: training done");
+    expect_pass("wide eye", data_need[0] + 1);
     check(step_clocks[StepCentre] <= CentreLimit,
           $sformatf("wide eye: centre step took %0d word clocks, limit %0d", step_clocks[StepCentre], CentreLimit));
-    for (int s = 0; s < 8; s++) if (step_clocks[s] > worst[s]) worst[s] = step_clocks[s];
-    if (train_clocks > worst_total) worst_total = train_clocks;
+    keep_worst();
 
     $display("every step held until its time-out");
     for (int s = 1; s <= 6; s++) begin
@@ -687,6 +892,8 @@ module tb_slice_logic;
     $display("worst clocks per step over the passing runs: trim %0d, clock %0d, retrim %0d, data %0d, centre %0d, framing %0d, total %0d",
              worst[StepTrim], worst[StepClock], worst[StepRetrim], worst[StepData], worst[StepCentre],
              worst[StepFraming], worst_total);
+    check(worst_total <= StepsLimit, $sformatf("worst training %0d word clocks, within the steps' %0d", worst_total,
+                                               StepsLimit));
     $display("failures = %0d", failures);
     $finish;
   end
