@@ -1,5 +1,6 @@
 """Logic bench, mission-mode training and reset test log parsing"""
 import os
+import re
 import stat
 import sys
 from pathlib import Path
@@ -10,8 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import logic  # noqa: E402
 import reset  # noqa: E402
+from tools import plot_margins  # noqa: E402
 
 
 def read(name):
@@ -158,6 +161,62 @@ def test_mission_figures():
     assert (figures["done"], figures["fail"], figures["level"], figures["clock_level"]) == (1, 0, 13, 14)
     assert figures["bits_matched"] == figures["bits_compared"] == 11136
     assert (figures["trim_data1"], figures["trim_data5"]) == (15, 16)
+
+
+# A mission-mode training of the bench as built on tests/cases/char_tables_tt, at 43 um with model seed 1
+# (Vtb_logic +mission +distance_um=43 +model_seed=1), with its trace, the masked lanes and the shmoo rows
+# read over the bus
+
+TRACED = "logic_mission_traced_verilator.log"
+ROW = re.compile(r"^tb_logic: shmoo: clock (\d+) row (\d+) level (\d+) centre ([01]) codes ([01]{28})$")
+
+
+def shmoo_rows(text):
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("tb_logic: shmoo:"):
+            match = ROW.match(line)
+            assert match, line
+            clock, number, level, centre, codes = match.groups()
+            rows.append({"clock": int(clock), "row": int(number), "level": int(level), "centre": centre == "1",
+                         "codes": {code for code in range(28) if codes[27 - code] == "1"}})
+    return rows
+
+
+def test_traced_mission_keeps_its_figures_and_trace():
+    print("the traced mission log gives every mission figure, and the plot tool reads its trace")
+    text = read(TRACED)
+    figures = logic.parse_mission_log(text)
+    assert set(figures) == set(logic.MISSION_FIGURES)
+    assert (figures["done"], figures["fail"], figures["level"], figures["pi_code"]) == (1, 0, 13, 27)
+    settings, verdicts = plot_margins.read_trace(CASES / TRACED)
+    assert settings[-1]["step"] == 6 and settings[-1]["code"] == 27
+    checks = [(verdict["code"], verdict["trim"], verdict["passed"]) for verdict in verdicts if verdict["trim"]]
+    assert checks == [(1, 2, True), (1, -2, True)]
+
+
+def test_traced_mission_rows_match_its_verdicts():
+    print("every shmoo row read over the bus holds the codes that the trace passed at its level")
+    text = read(TRACED)
+    rows = shmoo_rows(text)
+    assert [row["row"] for row in rows] == [1, 2, 3]
+    assert [(row["level"], row["centre"]) for row in rows] == [(12, False), (13, False), (13, True)]
+    _, verdicts = plot_margins.read_trace(CASES / TRACED)
+    data = {verdict["code"] for verdict in verdicts if verdict["step"] == 4 and verdict["level"] == 13
+            and verdict["trim"] == 0 and verdict["passed"]}
+    centre = {verdict["code"] for verdict in verdicts if verdict["step"] == 5 and verdict["passed"]}
+    assert rows[0]["codes"] == set()
+    assert rows[1]["codes"] == data == {0, 2, 4, 26}
+    assert rows[2]["codes"] == data | centre
+    assert centre_code(rows[2]["codes"]) == logic.parse_mission_log(text)["pi_code"]
+
+
+def centre_code(codes):
+    # Five codes above the lower end of the longest circular run, or the middle of a shorter one
+    runs = [low for low in codes if (low - 1) % 28 not in codes]
+    low = max(runs, key=lambda start: next(n for n in range(1, 29) if (start + n) % 28 not in codes))
+    length = next(n for n in range(1, 29) if (low + n) % 28 not in codes)
+    return (low + (5 if length >= 10 else length // 2)) % 28
 
 
 @pytest.mark.parametrize("cut", ["bits_matched = ", "tb_logic: end of run", "Verilog $finish"])

@@ -6,13 +6,13 @@ module tb_logic;
   import slice_pkg::*;
 
   localparam int  Sideband   = 16;
-  localparam int  TrainLimit = 4000;
   localparam real WordPs     = 2000.0;
   localparam real TxPhasePs  = 730.0;
   localparam int  Codes      = 28;
   localparam int  Lanes      = 8;
   localparam int  Steps      = 6;
   localparam real HoldSigmas = 4.5;
+  localparam real ClockGain43 = 30.0;
 
   // Control register bits above start
   localparam logic [15:0] CtrlStart     = 16'h0001;
@@ -27,7 +27,8 @@ module tb_logic;
     CaseFaceDown, CaseFaceDown15, CaseDistance59, CaseDataFromLevel1, CaseClockPowerUp0, CaseClockPowerUp1,
     CaseDivider0, CaseDivider1, CaseDivider2, CaseDivider3,
     CaseTimeoutTrim, CaseTimeoutClock, CaseTimeoutRetrim, CaseTimeoutData, CaseTimeoutCentre, CaseTimeoutFraming,
-    CaseEye
+    CaseFourEven, CaseQuarter0, CaseQuarter1, CaseQuarter2, CaseQuarter3, CaseWideEye, CaseMarginal,
+    CaseDataFromLevel1At43, CaseEye
   } case_e;
 
   localparam int EyeCases = Codes;
@@ -69,7 +70,8 @@ module tb_logic;
   logic [4:0]       pi_code;
   logic [8:0]       cmp;
   logic             rx_clk;
-  logic [7:0][7:0]  rx_byte;
+  logic [7:0][7:0]  rx_byte, model_byte;
+  logic [4:0]       model_code;
   logic [15:0]      status;
 
   slice_logic u_logic (
@@ -188,10 +190,10 @@ module tb_logic;
     .tx_idle_i       (far_idle),
     .trim_i          (trim),
     .track_hold_i    (track_hold),
-    .pi_code_i       (pi_code),
+    .pi_code_i       (model_code),
     .cmp_o           (cmp),
     .rx_clk_o        (rx_clk),
-    .rx_byte_o       (rx_byte),
+    .rx_byte_o       (model_byte),
     .distance_um     (distance_um),
     .offset_mv       (offset_mv),
     .stuck           (stuck),
@@ -204,6 +206,34 @@ module tb_logic;
     .clock_gain      (clock_gain),
     .closed_below    (closed_below)
   );
+
+  // Eye set by the bench: a code inside eye_mask reaches the model as the open code, where the model's own
+  // eye is, and any other code as the code half a UI away, where both groups' windows miss their lobes
+  logic [27:0] eye_mask = '0;
+  int          open_code = 0;
+
+  always_comb begin
+    if (eye_mask == 28'd0)   model_code = pi_code;
+    else if (eye_mask[pi_code]) model_code = 5'(open_code);
+    else                     model_code = 5'((open_code + Codes / 2) % Codes);
+  end
+
+  // Marginal lane: one bit in about every fourth byte flipped while the far die's data level is below
+  // marginal_below, so the lane still toggles but errs
+  int          marginal_lane = -1;
+  int          marginal_below = 0;
+  logic [7:0]  flip_byte = '0;
+  logic [15:0] flip_state = 16'hace1;
+
+  always @(negedge rx_clk) begin
+    flip_state = {flip_state[14:0], flip_state[15] ^ flip_state[13] ^ flip_state[12] ^ flip_state[10]};
+    flip_byte  = (marginal_lane >= 0 && int'(far_level) < marginal_below && flip_state[1:0] == 2'd0)
+                 ? 8'(1) << flip_state[4:2] : 8'd0;
+  end
+
+  for (genvar lane = 0; lane < Lanes; lane++) begin : g_marginal
+    assign rx_byte[lane] = model_byte[lane] ^ ((lane == marginal_lane) ? flip_byte : 8'd0);
+  end
 
   // Failure count and checks
   int    failures = 0;
@@ -303,10 +333,10 @@ module tb_logic;
 
   // Trace the training in mission mode
   logic       trace = 1'b0;
-  logic       was_measuring = 1'b0;
   logic [2:0] traced_step = '0;
   logic [3:0] traced_level = '0, traced_clock_level = '0;
   logic [4:0] traced_code = '0;
+  logic [7:0] traced_mask = '0;
 
   // Read on the falling edge, after the logic's registers and the monitor's count have settled
   always @(negedge clk) begin
@@ -314,16 +344,19 @@ module tb_logic;
       if (step != traced_step || tx_level != traced_level || clk_level != traced_clock_level || pi_code != traced_code)
         $display("tb_logic: trace: clock %0d step %0d level %0d clock level %0d code %0d", clocks, step, tx_level,
                  clk_level, pi_code);
-      if (was_measuring && u_logic.u_train.state_q != u_logic.u_train.CodeMeasure && !failed)
+      // A count ends on the next clock, so its code and trim shift are read before they move on
+      if (u_logic.u_train.measure_done && !u_logic.u_train.no_words && !failed)
         $display("tb_logic: verdict: clock %0d step %0d level %0d code %0d trim %0s %0s", clocks, step, tx_level,
                  pi_code, (u_logic.u_train.margin_q == 2'd1) ? "+2" : (u_logic.u_train.margin_q == 2'd2) ? "-2" : "0",
-                 u_logic.u_train.result_q ? "pass" : "fail");
+                 u_logic.u_train.measured_pass ? "pass" : "fail");
+      if (u_logic.u_train.mask_q != traced_mask)
+        $display("tb_logic: masked: clock %0d lanes %b", clocks, u_logic.u_train.mask_q);
+      traced_mask        = u_logic.u_train.mask_q;
       traced_step        = step;
       traced_level       = tx_level;
       traced_clock_level = clk_level;
       traced_code        = pi_code;
     end
-    was_measuring = training && u_logic.u_train.state_q == u_logic.u_train.CodeMeasure;
   end
 
   // The windows are released only once the forwarded clock runs
@@ -427,6 +460,37 @@ module tb_logic;
     end
   end
 
+  // Shmoo rows read over the bus while training records them, as a user reads them
+  logic        polling = 1'b0, poll_busy = 1'b0;
+  int          rows_read = 0, rows_missed = 0;
+  logic [27:0] last_row = '0;
+  logic [3:0]  last_row_level = '0;
+  logic        last_row_centre = 1'b0;
+
+  task automatic poll_rows();
+    logic [15:0] count, low, high;
+    poll_busy = 1'b1;
+    bus_read(AddrShmooCount, count);
+    if (int'(count[4:0]) > rows_read) begin
+      rows_missed += int'(count[4:0]) - rows_read - 1;
+      rows_read = int'(count[4:0]);
+      bus_read(AddrShmooLow, low);
+      bus_read(AddrShmooHigh, high);
+      last_row        = {high[11:0], low};
+      last_row_level  = high[15:12];
+      last_row_centre = count[15];
+      if (trace)
+        $display("tb_logic: shmoo: clock %0d row %0d level %0d centre %0d codes %b", clocks, rows_read, last_row_level,
+                 last_row_centre, last_row);
+    end
+    poll_busy = 1'b0;
+  endtask
+
+  initial forever begin
+    @(negedge clk);
+    if (polling) poll_rows();
+  end
+
   // Start training and wait for done or fail within the word-clock limit
   int   end_clocks;
   logic ended;
@@ -445,6 +509,9 @@ module tb_logic;
     end
     training = 1'b1;
     bus_write(AddrCtrl, ctrl_start);
+    rows_read   = 0;
+    rows_missed = 0;
+    polling     = 1'b1;
     ended = 1'b0;
     while (!ended && clocks < limit) begin
       @(posedge clk);
@@ -453,14 +520,24 @@ module tb_logic;
     end_clocks = clocks;
     if (step_seen >= StepTrim && step_seen <= StepFraming) step_end[step_seen] = clocks;
     training = 1'b0;
+    polling  = 1'b0;
+    while (poll_busy) @(negedge clk);
+    poll_rows();
     if (!ended) fail($sformatf("training did not end within %0d word clocks", limit));
+    if (rows_missed != 0) fail($sformatf("%0d of %0d shmoo rows missed over the bus", rows_missed, rows_read));
     bus_read(AddrStatus, value);
     if (value != status) fail($sformatf("status register %h against port %h", value, status));
     $display("tb_logic: %s: done %0d fail %0d step %0d cause %0d index %0d after %0d word clocks", case_name, done,
              failed, step, cause, index, end_clocks);
     $display("tb_logic: %s: clock level %0d, data level %0d, code %0d, data levels tried %0d from %0d", case_name,
              clk_level, tx_level, pi_code, levels_tried, first_data_level);
+    $display("tb_logic: %s: word clocks of each step: %0d, %0d, %0d, %0d, %0d, %0d", case_name, step_clocks(1),
+             step_clocks(2), step_clocks(3), step_clocks(4), step_clocks(5), step_clocks(6));
   endtask
+
+  function automatic int step_clocks(input int number);
+    return (step_start[number] < 0) ? 0 : step_end[number] - step_start[number];
+  endfunction
 
   // Causes that the tables give for a miss, printed beside the failed check
   function automatic void cause_line(input string message);
@@ -527,14 +604,14 @@ module tb_logic;
     expected_index = '0;
     while (checked < count && bad <= 8) begin
       @(posedge clk);
-      if (u_logic.rx_valid[0]) begin
+      if (u_logic.rx_valid) begin
         lane_index = u_logic.corrected[0][15:8];
         if (!first && lane_index != expected_index) begin
           bad++;
           fail($sformatf("lane 0 word index %0d, expected %0d", lane_index, expected_index));
         end
         for (int lane = 0; lane < Lanes; lane++) begin
-          if (!u_logic.rx_valid[lane]) begin
+          if (!u_logic.rx_valid) begin
             bad++;
             fail($sformatf("lane %0d has no word beside lane 0", lane));
           end else if (u_logic.corrected[lane] != user_word(lane, lane_index)) begin
@@ -638,6 +715,59 @@ module tb_logic;
     repeat (4) @(negedge clk);
   endtask
 
+  // Codes from a first code on, modulo 28
+  function automatic logic [27:0] code_span(input int first, input int count);
+    logic [27:0] mask;
+    mask = '0;
+    for (int k = 0; k < count; k++) mask[(first + k) % Codes] = 1'b1;
+    return mask;
+  endfunction
+
+  // Code that the centre step picks from a row: five codes above the lower end of its longest run, modulo 28,
+  // or the middle of a run shorter than ten codes, or code 14 when every code passes
+  function automatic int centre_rule(input logic [27:0] row);
+    int best, best_low, length;
+    if (row == {28{1'b1}}) return Codes / 2;
+    best = 0;
+    best_low = 0;
+    for (int low = 0; low < Codes; low++) begin
+      if (!row[low] || row[(low + Codes - 1) % Codes]) continue;
+      length = 0;
+      while (length < Codes && row[(low + length) % Codes]) length++;
+      if (length > best) begin
+        best = length;
+        best_low = low;
+      end
+    end
+    return (best_low + ((best >= 10) ? 5 : best / 2)) % Codes;
+  endfunction
+
+  // One training on the model's own eye, whose code the cases with a bench eye take as the open code
+  task automatic calibrate();
+    logic [27:0] mask;
+    mask = eye_mask;
+    eye_mask = '0;
+    train_once(TrainLimit);
+    if (done && !failed) begin
+      open_code = int'(pi_code);
+    end else begin
+      open_code = u_model.CENTRE_CODE;
+      fail($sformatf("the training on the model's own eye did not succeed (step %0d cause %0d), so code %0d is taken",
+                     step, cause, open_code));
+    end
+    $display("tb_logic: %s: the model's own eye trains at level %0d, code %0d", case_name, tx_level, open_code);
+    eye_mask = mask;
+  endtask
+
+  // Last shmoo row over the bus: the centre scan at the trained level, equal to the codes that the bench opened
+  task automatic expect_centre_row(input logic [27:0] mask);
+    if (!last_row_centre || last_row_level != tx_level)
+      fail($sformatf("the last shmoo row is %0s at level %0d, not the centre scan at level %0d",
+                     last_row_centre ? "a centre row" : "a data row", last_row_level, tx_level));
+    else if (last_row != mask)
+      fail($sformatf("centre row %b against the open codes %b", last_row, mask));
+  endtask
+
   task automatic begin_case(input string name, input int number);
     case_name     = name;
     case_failures = 0;
@@ -652,6 +782,10 @@ module tb_logic;
     stick_lane    = -1;
     frozen_step   = '0;
     divider_state = 3'((number * 5 + 3) % 8);
+    eye_mask      = '0;
+    open_code     = 0;
+    marginal_lane = -1;
+    marginal_below = 0;
     for (int lane = 0; lane < Lanes; lane++) stuck[lane] = 2'd0;
     for (int comparator = 0; comparator < 9; comparator++) offset_mv[comparator] = 0.0;
   endtask
@@ -707,7 +841,7 @@ module tb_logic;
         // stay closed below level 15
         begin_case("data_from_level_1", number);
         distance_um  = 15.0;
-        clock_gain   = 2.0;
+        clock_gain   = 4.0;
         closed_below = 15;
       end
       CaseClockPowerUp0, CaseClockPowerUp1: begin
@@ -726,6 +860,31 @@ module tb_logic;
         begin_case($sformatf("timeout_step_%0d", number - CaseTimeoutTrim + 1), number);
         frozen_step = 3'(number - CaseTimeoutTrim + 1);
       end
+      CaseFourEven: begin
+        begin_case("four_even_codes", number);
+        distance_um = 28.0;
+        eye_mask    = code_span(10, 7);
+      end
+      CaseQuarter0, CaseQuarter1, CaseQuarter2, CaseQuarter3: begin
+        begin_case($sformatf("quarter_%0d", number - CaseQuarter0), number);
+        distance_um = 28.0;
+        eye_mask    = code_span((7 * (number - CaseQuarter0) + Codes - 4) % Codes, 9);
+      end
+      CaseWideEye: begin
+        begin_case("wide_eye", number);
+        distance_um = 28.0;
+        eye_mask    = code_span(0, Codes);
+      end
+      CaseMarginal: begin
+        begin_case("marginal_lane", number);
+        distance_um = 28.0;
+      end
+      CaseDataFromLevel1At43: begin
+        // The clock lane passes at level 1 with this gain at 43 um, and the data lanes stay closed below 15
+        begin_case("data_from_level_1_43um", number);
+        clock_gain   = ClockGain43;
+        closed_below = 15;
+      end
       default: begin
         begin_case($sformatf("eye_%0d", number - CaseEye), number);
         distance_um  = 15.0;
@@ -737,6 +896,7 @@ module tb_logic;
   task automatic run_case(input int number);
     set_case(number);
     reset_dies();
+    trace = $test$plusargs("trace");
     $display("tb_logic: %s: %0.0f um, clock comparator powers up at %0d", case_name, distance_um, clock_power_up);
     unique case (number)
       CaseRange: begin
@@ -794,7 +954,47 @@ module tb_logic;
         end
       end
 
-      CaseDataFromLevel1: begin
+      CaseFourEven, CaseQuarter0, CaseQuarter1, CaseQuarter2, CaseQuarter3, CaseWideEye: begin
+        logic [27:0] mask;
+        int          want;
+        mask     = eye_mask;
+        eye_mask = '0;
+        calibrate();
+        reset_dies();
+        eye_mask = mask;
+        want     = centre_rule(mask);
+        $display("tb_logic: %s: codes %b open, at the model's code %0d", case_name, mask, open_code);
+        train_once(TrainLimit);
+        if (expect_success()) begin
+          expect_centre_row(mask);
+          if (int'(pi_code) != want) fail($sformatf("code %0d, the centre rule gives %0d", pi_code, want));
+          if (step_end[StepCentre] - step_start[StepCentre] > CentreLimit)
+            fail($sformatf("the centre step took %0d word clocks, limit %0d",
+                           step_end[StepCentre] - step_start[StepCentre], CentreLimit));
+          expect_clean_prbs();
+        end
+      end
+
+      CaseMarginal: begin
+        int lowest_level;
+        calibrate();
+        lowest_level = int'(tx_level);
+        reset_dies();
+        marginal_lane  = 2;
+        marginal_below = lowest_level + 1;
+        $display("tb_logic: %s: lane 2 errs below level %0d, one above the lowest passing level", case_name,
+                 marginal_below);
+        train_once(TrainLimit);
+        if (first_data_level > lowest_level)
+          fail($sformatf("the data step started at level %0d, above level %0d", first_data_level, lowest_level));
+        if (expect_success()) begin
+          if (int'(tx_level) != marginal_below)
+            fail($sformatf("data level %0d, expected %0d, the lowest that lane 2 passes", tx_level, marginal_below));
+          expect_clean_prbs();
+        end
+      end
+
+      CaseDataFromLevel1, CaseDataFromLevel1At43: begin
         train_once(TrainLimit);
         if (first_data_level != 1) fail($sformatf("the data step started at level %0d, not 1", first_data_level));
         if (expect_success()) begin
