@@ -1062,6 +1062,54 @@ Index of an aborted data scan
    included healthy lanes, so a stuck lane 2 was reported as lane 0. The index is now the lowest lane that
    failed the scan, with a case in ``tests/rtl/tb_slice_logic.sv``.
 
+Data step on the window-limited eye
+   The data step asked for 7 consecutive even codes (13 codes), but ``track`` is the XOR of codes c and
+   c + 14, so a phase scan sees only the window-limited eye of 9 to 11 codes, and every training case of
+   the logic bench ended in its data step (``failures = 153`` over 150 runs in the CI run of 66afcc6, on
+   the model). A level now passes on a run of 4 consecutive even codes, the search starts from codes 0, 8,
+   16 and 24, and the odd-code grid is gone. On the committed test tables (``python3 benches/logic.py
+   --tables tests/cases/char_tables_tt``, model) the bench gives 23 failed checks over 174 runs, all in the
+   trim-margin and 59 um cases, and mission-mode training at 15, 28 and 43 um ends done at levels 3, 7 and
+   13 in 1,324, 1,579 and 1,756 word clocks, on codes 0, 0 and 27. On the tables that ``signoff sim
+   signoff/slice.toml logic --corner tt`` characterises (model) it gives 6 failed checks over 174 runs, in
+   the 59 um case and in two cases at 43 um whose margin check fails at level 15.
+
+Stuck lane never named
+   A stuck lane errs on its first word at every code, so every code was left before the other lanes had
+   counted 256 bits, and the stuck cases of the logic bench ended with cause no level or time-out (CI run
+   of 66afcc6, model). The rule that waited for every other lane to pass first, with its suspect and
+   exclusion states, is gone. At a start code a lane whose words show no transition is set aside once two
+   words are in, and masked for the rest of the level if the other lanes pass the code. The stuck-low and
+   stuck-high cases now end with cause stuck and the lane's index on every seed.
+
+Lane named stuck at the edge of a window
+   The first version of that rule masked a quiet lane as soon as another lane of its launch group moved.
+   On the model at 15 um (eye cases 4, 5, 7, 10, 18 and 20, 11 of 84 runs of the bench on the test tables)
+   level 3 then ended with cause stuck. At code 16, on the edge of group B's window, lanes 3 and 4 heard a
+   few lobes and lanes 1 and 6 none, so 1 and 6 were masked, and the other lanes passed a run at codes 20
+   to 26. A quiet lane is now masked only when every other lane passes the start code, and every eye case
+   passes on every seed. The group condition stays, because at a code where a group's window misses its
+   lobes every lane of that group is quiet, and ``tb_slice_logic`` has a case whose groups are deaf at
+   different codes.
+
+Centre in the middle of the eye
+   The centre step set the code at the middle of the longest passing run, where the fall of ``track`` is
+   close, and on an eye open at every code a copy of the logic with four start codes took 661 word clocks
+   against the step's limit of 660. The code is now five codes above the lower end of the run,
+   or the middle of a run shorter than ten codes, and the limit is 700. The count that ends a measurement
+   decides the next code on the same clock, so the wide-eye case of ``tb_slice_logic`` (PRBS31) takes 677
+   word clocks.
+
+Logic too large for its flow
+   The stock flow's synthesis gave 28,460 cells and 4,049 flip-flops, 3,089 of them with an asynchronous
+   reset, because the register block held every shmoo row, each checker had its own word counter, the
+   generator's word was registered twice and nearly every register was reset. Training now holds only the
+   last row, which you read as it is recorded, one word count serves every lane behind one set of FIFO
+   pointers, the generator's word leaves unregistered, and only control state is reset. The same synthesis
+   (``make synth`` of the stock flow with ``NUM_CORES=1``, on ``flow/config.mk``) gives 23,002 cells and
+   3,077 flip-flops, 1,008 of them with a reset. The reset test still finds no unknown output bit (0 of 220
+   in 414 samples).
+
 Closed-loop bench
 -----------------
 
@@ -1168,6 +1216,20 @@ Slow corner at 59 um, a listed miss
    The clock never starts (step clock, cause no clock). At level 15 the first lobe is 36.9 mV against a
    sensitivity of 38.1 mV at its 26.8 ps width (0.97 times), for the clock and the data lanes alike, so
    the top of the drive range does not reach 59 um at ss as the slice architecture (Blocks) asks.
+
+Data step from level 1 starting at level 2
+   The case gives the clock lane twice its drive, so that the clock counts right at level 1 and the data
+   step starts there. On the tables that ``signoff sim signoff/slice.toml logic --corner tt`` characterised
+   (model, hysteresis 15.44 mV) the clock counted right only at level 2 on every seed, as in the CI run of
+   66afcc6, so the case did not test what it names. The clock lane now has four times its drive, and the data
+   step starts at level 1 and ends done at level 15 on every seed, on those tables and on the test tables.
+
+Data step from level 1 at 43 um, a listed miss
+   With the data lanes closed below level 15 at 43 um, level 15 opens codes 22 to 0 on the tables of the
+   sign-off run at tt (model), and its margin check at code 25 fails at +2 steps on two seeds of three, so
+   the step ends with cause no level (index 1). The trim case with the clock off fails the same way on one
+   seed, at levels 14 and 15. The trims moved by two steps take the comparator's hold margin, as in "Trims
+   moved by two steps at 43 um, level 15", and the logic can't mend that.
 
 Reset test blind to the forwarded-clock domain
    The reset test sampled every output once, four word clocks after release, with the forwarded clock

@@ -14,9 +14,10 @@ Module        Function
 ============  =================================================================================
 slice_pkg     register addresses, step and cause codes, and the time-out of every step
 prbs_gen      PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), 16 bits a clock, a seed per lane
-prbs_check    self-synchronising checker with error and word counts and inverted-pattern detection
+prbs_check    self-synchronising checker with an error count and inverted-pattern detection
 tx_gearbox    16-bit word to four 4-bit nibbles on the 2 GHz clock, bit 15 first
-rx_gearbox    bytes on the 1 GHz ``rx_clk_i`` to words, bit-slip 0 to 15, word delay 0 to 3, four-entry FIFO with Gray pointers
+rx_gearbox    bytes of every lane on the 1 GHz ``rx_clk_i`` to words, bit-slip 0 to 15 and word delay 0 to 3 a
+              lane, one four-entry FIFO with Gray pointers for all lanes
 level_decode  level 0 to 15 to the 6-bit drive word
 regs          register block on the bus
 offset_trim   both trip codes of every comparator, or of the data comparators alone, trim set to their midpoint
@@ -74,23 +75,33 @@ Address  Name         Access  Fields                                            
 0x04     trim_clk     rw      [4:0] clock comparator trim, trained                                16
 0x05     status       ro      [15] done, [14] fail, [13:11] step, [10:8] cause, [7:4] index       0
 0x06     clocks       ro      word clocks used by the last training                               0
-0x07     shmoo_sel    rw      [3:0] level, [4] upper half of the shmoo row                        0
+0x07     shmoo_count  ro      [4:0] shmoo rows recorded since the start, [15] the last row is     0
+                              the centre scan
 0x08+n   trim_data n  rw      [4:0] trim of data comparator n, trained                            16
 0x10+n   slip n       rw      [3:0] bit-slip, [5:4] word delay, [8] polarity, trained             0
-0x18     shmoo        ro      codes 0 to 15 of the selected level, or 16 to 27 in [11:0]          0
-0x19     shmoo_tried  ro      bit L set for every level L that the data step tried                0
+0x18     shmoo_low    ro      codes 0 to 15 of the last row, and holds the rest of the row        0
+0x19     shmoo_high   ro      [11:0] codes 16 to 27 and [15:12] level of the row held by the      0
+                              last read of ``shmoo_low``
+0x1a     shmoo_tried  ro      bit L set for every level L that the data step tried                0
 0x20+n   errors n     ro      bit errors of lane n since the last clear, saturating               0
-0x28+n   words n      ro      words checked on lane n since the last clear, saturating            0
+0x28+n   words n      ro      words checked since the last clear, saturating, the same count on   0
+                              every lane
 =======  ===========  ======  ==================================================================  =======
 
 The ``tx_idle`` and ``track_hold`` bits of ``ctrl`` also follow training while it runs, so after a
 successful training they read 0 and the link stays up. With polarity override set, training keeps the
 polarity bits that you wrote to ``slip n``. Otherwise it sets them itself.
 
-The shmoo record holds one row for every data level that training tried, with bit c set for each code c
-that passed on every lane. The row of a level that the data step gave up holds the even codes its search
-passed, and codes that it did not measure read 0. The row of the chosen level is the full row of the
-centre step.
+Training records a shmoo row, with bit c set for each code c that passed on every lane, each time the
+data step leaves a level and once more when the centre step ends. A data row holds the even codes that the
+level's search passed at nominal trims, and a code that it did not measure reads 0. The chosen level
+therefore has two rows, its data row and then the full row of the centre scan. Only the last row is held,
+so you read the rows as training records them. Poll ``shmoo_count`` until it changes, then read
+``shmoo_low`` and ``shmoo_high``. Reading ``shmoo_low`` holds the rest of the same row for ``shmoo_high``,
+so the two halves always belong together. Rows come at least 20 word clocks apart, and the six word
+clocks of the three reads keep up with them. A count that moved by more than one since your last read
+means that a row was missed. Every shmoo register reads 0 after reset and after a start until the first
+row is recorded.
 
 Training sequence
 -----------------
@@ -112,18 +123,19 @@ Clock (2)      Data level 0. Raises the clock level from 1 until ``rx_clk_i`` co
 Retrim (3)     Data level 0, the clock running at its level and every window clocked as in          199       240
                mission mode. Trims the eight data comparators again by the same rule, so
                that the offset that switching the input pair adds is nulled too
-Data (4)       From two levels below the clock's, raises the data level until every lane         1,095     1,500
-               opens 7 consecutive even codes, or 7 odd ones where the even codes give six
-               passes and no run of seven, and holds the margin check
-Centre (5)     Scans the 28 codes at the chosen level and sets the code at the middle of the        617       660
-               codes that pass on every lane
-Framing (6)    Sends framing words, sets each lane's bit-slip and word delay, checks the             88       100
+Data (4)       From two levels below the clock's, raises the data level until every lane         1,210     1,500
+               passes 4 consecutive even codes, searched from codes 0, 8, 16 and 24, and
+               holds the margin check
+Centre (5)     Scans the 28 codes at the chosen level and sets the code five codes above the        677       700
+               lower end of the codes that pass on every lane, or at their middle
+Framing (6)    Sends framing words, sets each lane's bit-slip and word delay, checks the             87       100
                alignment, and returns to PRBS
-Total                                                                                                       3,460
+Total                                                                                                       3,500
 =============  ==============================================================================  ========  ========
 
-The 3,460 word clocks of the time-outs are within the specification's 4,000. A step that runs to its
-time-out fails with cause time-out and index 0.
+The 3,500 word clocks of the time-outs are within the specification's 4,000, and the longest passing
+training of ``tb_slice_logic`` took 2,289. A step that runs to its time-out fails with cause time-out and
+index 0.
 
 Every change of level or of ``tx_idle`` is followed by 20 word clocks, because the sideband applies it 16
 word clocks later. The trim search runs on all nine comparators at once. It reads each comparator through
@@ -160,51 +172,58 @@ Data step
 Every measurement at an interpolator code waits 9 word clocks for the receive path to flush, clears the
 checkers, and then counts until every lane has checked at least 16 words (256 bits). With PRBS31 the
 flush takes 11 word clocks, because the checker predicts each bit from bits up to two words back. A lane
-passes the code with no errors in those words. The code is left on the first error in any lane, without
-waiting for the rest of the count, so on PRBS7 a failing code costs about 12 word clocks and a passing
-one 27. A count that sees no word on any lane within 20 word clocks fails the step with cause no words,
-because the forwarded clock or the receive path has stopped.
+passes the code with no errors in those words. The code is left on the first error in any lane that is
+not masked, without waiting for the rest of the count, so on PRBS7 a failing code costs 11 word clocks and
+a passing one 26. At a start code (below) the first error is acted on only once two words are in. A count
+that sees no word within 20 word clocks fails the step with cause no words, because the forwarded clock
+or the receive path has stopped.
 
-While it searches, the step measures only the 14 even codes. A level is open when 7 consecutive even codes
-pass on every lane, modulo 28, which is the same 12-step span as 13 consecutive codes and may wrap from
-code 26 to code 0. Every run of 7 even codes holds exactly one of codes 2k and 2k + 14, so the search
-measures that pair first, and the level is closed when both fail. From the first of them that passes, it
-extends the run to higher codes and then to lower codes until the run holds 7 codes or meets a failing
-code on each side. Note that an eye of exactly 13 codes that starts on an odd code holds only 6 even
-codes, so the search can need 14 codes to open a level.
+The track windows move with the code, so a phase scan sees only the window-limited eye of 9 to 11 codes.
+The search therefore measures only the 14 even codes and asks for a run of 4 consecutive even codes that
+pass on every lane, modulo 28 (a span of 6 steps, 27 ps at the nominal step). Any eye of 9 codes holds 4
+even codes. The search starts from code 0, then 8, 16 and 24, so that an eye of 9 codes holds a start
+code, and so does any eye with 4 even codes. From a start code that passes, it extends the run to higher
+even codes and then to lower ones until the run holds 4 codes or meets a failing code on each side. Codes
+already measured at the level are not measured again. A level whose four starts give no run is closed.
 
-At the middle of the run, every data trim is shifted by +2 steps and then by -2 steps, and each must give
-no errors in 256 bits on every lane. The clock comparator's trim is not shifted, because the clock lane's
-margin comes from its two extra levels. A level that passes both checks is the data level. A level that
-opened the eye but failed the margin check passes its code to the next level, which checks the margin at
-that code first and searches only if the check passes. The level is then accepted once its search opens 7
-codes. The level costs are these.
+At the centre of the run, three codes above its lowest even code, every data trim is shifted by +2 steps
+and then by -2 steps, and each must give no errors in 256 bits on every lane. The clock comparator's trim
+is not shifted, because the clock lane's margin comes from its two extra levels. A level that passes both
+checks is the data level. A level that opened the eye but failed the margin check passes that centre to
+the next level, which checks the margin there first and searches only if the check passes. The level is
+then accepted once its search finds a run. ``tb_slice_logic`` measured these level costs on PRBS7.
 
 =======================================================  ============
 Level                                                    Word clocks
 =======================================================  ============
-closed, both first codes failing                         about 45
-margin check failing at the previous level's code        31 to 60
-eye open, margin check failing                           about 235
-accepted                                                 260 to 300
+closed, all four start codes failing                     69
+margin check failing at the previous level's centre      32
+eye open, margin check failing                           136
+accepted, margin first at the previous centre, run at 0   176
+accepted, run from start code 24, margin at its centre   223
 =======================================================  ============
 
-A data step that starts at level 1 and passes only at level 15 therefore stays within its 1,500 word
-clocks. A level that is open on some codes but not on 7 consecutive ones costs up to about 220, and the
-levels on PRBS31 cost about 5% more.
+The step's limit of 1,500 word clocks holds 14 closed levels and an accepted one (14 x 70 + 260 =
+1,240), so a data step that starts at level 1 and passes only at level 15 stays within it (1,210 in
+``tb_slice_logic``). On PRBS31 the flush adds two word clocks to every code, and a closed level costs 77.
 
-A lane that fails a code alone, at a level where no code has yet passed on every lane, is suspected stuck.
-When such a level closes, the step searches it again with that lane set aside. If the other lanes then
-open 7 codes while the suspected lane passes none of them, the step fails with cause stuck and the lane's
-index. If the suspected lane passes a code, it is cleared of suspicion for the rest of the step and the
-level is raised. When level 15 fails, the index in ``status`` is the lowest lane that failed the last
-code or margin check.
+A stuck lane shows no transition in its words, and it must not hide the other lanes, whose count is left
+on the stuck lane's first error. At a start code, once two words are in, a lane whose words show no
+transition is set aside for the rest of the count, provided another lane of its launch group (lanes 0, 2,
+5 and 7, or 1, 3, 4 and 6) shows one. If every other lane then passes the code, the quiet lane is masked
+for the rest of the level, and its errors no longer count. If the other lanes then pass a run, the step
+fails with cause stuck and the masked lane's index. Two cases do not mask a lane. At a code where a
+group's window misses its lobes, every lane of that group is quiet, which is why a lane needs a moving lane
+of its own group. At the edge of a window, some lanes of a group hear a few lobes and others none, which
+is why every other lane must pass the code. A lane that toggles but errs is marginal, not stuck. It only
+makes the level fail, and the step raises the level. When level 15 fails, the index in ``status`` is the
+lowest lane that failed the last measured code or margin check.
 
 A checker that locks to the inverted pattern flips its lane's polarity bit, and the level is searched
 again. This handles a face-down die. Each lane flips at most once a level, because the words already in
 the receive path still read inverted for a few clocks. A lane that reads inverted again at the same level
 fails its codes, so a lane whose pattern keeps inverting ends the level like any failing lane instead of
-starting the search again until the step times out.
+starting the search again until the step times out. Such a lane costs about 144 word clocks a level.
 
 The data and centre scans assume that a code change reaches the checker within 9 word clocks (the
 demultiplexer, one word of packing, the FIFO and its synchroniser, and the slip register). A receive path
@@ -217,10 +236,15 @@ Centre step
 
 The centre step completes the row of the chosen level over all 28 codes, with at least 256 bits a lane at
 each code. The even codes that the data step measured at that level, at the same trims and polarity, are
-taken as they are, and every other code is measured, again leaving a code on its first error. The code at
-the middle of the longest run that passes on every lane, modulo 28, is set. One code serves both launch
-groups, because the interpolator outputs c and c + 14 sample groups A and B. The step costs at most about
-620 word clocks, when every code passes on PRBS31 and the data step measured only 7 of them.
+taken as they are, and every other code is measured, again leaving a code on its first error. The step
+then takes the longest run of codes that passes on every lane of both groups, modulo 28, and sets the
+code five codes above its lower end, where the fall of ``track`` meets the latest decision. A run shorter
+than ten codes is centred instead, on its middle code, or on the upper of its two middle codes when its
+length is even. The fall of ``track`` is a hard edge and its rise a voltage edge that the error-rate
+estimate counts, which is why the code sits nearer the lower end of a long run. When every code passes,
+the code is set to 14. One code serves both launch groups, because the interpolator outputs c and c + 14
+sample groups A and B. The step costs at most 677 word clocks, when every code passes on PRBS31 and the
+data step measured only 4 of them.
 
 Framing
 -------
@@ -250,11 +274,15 @@ Code   Cause         Meaning
 4      no words      no lane received a word during a code's count
 5      no level      no level up to 15 passed (index is the lowest failing lane)
 6      framing       a marker was not found or the lanes did not align (index is the lane)
-7      stuck         one lane passed no code while every other lane opened the level (index is the lane)
+7      stuck         a masked lane showed no transition while every other lane passed a run (index is the lane)
 =====  ============  ===========================================================================
 
 The register addresses, step codes, cause codes and time-outs are defined once, in the package
-``slice_pkg``, which every module and testbench that names them imports.
+``slice_pkg``, which every module and testbench that names them imports. The package also holds the cost
+of a closed level (70 word clocks) and of an accepted one (260) that the data step's limit is sized on,
+and the training's limit of 4,000. ``train`` stops the build if 14 closed levels and an accepted one
+exceed the data step's limit, or if the step limits add up to more than 4,000, and ``tb_slice_logic``
+checks its measured costs against the same figures.
 
 Checker
 -------
@@ -270,7 +298,32 @@ every bit disagrees with the prediction mark the inverted pattern. A word that e
 than the pattern holds is not counted, because a lane that rests high also disagrees on every bit and must
 not flip its polarity. The inverted pattern holds at most 6 or 30 ones, so its detection is unaffected.
 After training, the checkers keep counting the PRBS that every lane sends, and you can read and clear the
-counts over the bus.
+counts over the bus. Every lane's words pass through the same FIFO pointers on the same clocks, so one word
+count serves all eight checkers, and ``words n`` reads the same count for every lane.
+
+Reset and size
+--------------
+
+Only control state has an asynchronous reset: the state machines, counters, pointers and valid flags, and
+every register that drives a pin or an analog block (the trims, levels, code, idle and hold bits, the
+transmitted words, the status and the read data). Data registers and storage have none. These are the FIFO
+and its word line, each checker's history, the trim search's bounds, the framing search's words and
+offsets, the trained trims, slips and word delays that training loads at its start, the codes that a level
+has measured, and the shmoo row. Each is written before it is read, or is read only behind a valid flag
+that is reset. The received words are valid only once five words have entered the word line, so that the
+slip and the longest word delay hold received bits, and a checker counts only from its third word. If you
+add a register, reset it only if it is control state in this sense.
+
+The reset test (``benches/reset.py``) checks in Icarus that no output bit is unknown on any edge of the word
+clock or of the forwarded clock, from reset through 64 word clocks after its release, while every register
+is read in turn. In the stock flow's synthesis (ASAP7, ``CORNER = WC``) the logic has these cells.
+
+==============================================  ==========  ============  ===============
+Version                                         Cells       Flip-flops    With reset
+==============================================  ==========  ============  ===============
+whole shmoo held, eight word counters           28,460      4,049         3,089
+rows read as recorded, one count, data unreset  23,002      3,077         1,008
+==============================================  ==========  ============  ===============
 
 Training result
 ---------------
@@ -293,10 +346,12 @@ Testbench            What it checks
 tb_prbs              both patterns against their recurrences, PRBS7 period and runs, clean, flipped,
                      inverted, stuck-low and stuck-high words (stuck-high never read as inverted),
                      and the run limits bit by bit
-tb_gearbox           transmit bit order, exactly one bit-slip of 16 at three byte boundaries, word delay
+tb_gearbox           transmit bit order, exactly one bit-slip of 16 at three byte boundaries, a second
+                     lane's own slip on the shared FIFO, word delay
 tb_level_decode      the drive word of every level
 tb_regs              reset values, every register written and read back, read latency, pulses, training
-                     ownership, the shmoo record
+                     ownership, the shared word count, shmoo rows read as recorded with the high half
+                     held by the low half's read, and their count and centre flag
 tb_offset_trim       nine offsets from -48 to +48 mV trimmed to within one step, comparators beyond the
                      range, a trip at the rail code, a midpoint at code 0 with both rail reads passing,
                      stuck outputs, the data comparators trimmed alone while the clock comparator
@@ -309,30 +364,35 @@ tb_slice_logic       training closed around a behavioural link (below)
 ``tb_slice_logic`` closes the loop around a behavioural link, not around the real-number model. Its
 comparators have 10 mV hysteresis and a 4 mV trim step, and each can take an extra offset once the windows
 are clocked. The clock runs from a chosen clock level, and a lane's bits are correct only at a data level,
-trim shift and code inside an eye that widens with the level. With every trim shifted by two steps a lane
-needs one level more. The testbench follows the training's own state, and in every run it checks that
-each passing code was counted on at least 16 words on every lane, and that every step stayed within its
-time-out. Its cases are these.
+trim shift and code inside an eye that widens by a code each side a level. With every trim shifted by two
+steps a lane needs one level more. Outside its eye a lane receives noise, or holds its last bit where the
+case makes it deaf. The testbench follows the training's own state. In every run it checks that each
+passing code was counted on at least 16 words on every lane, that every shmoo row was read over the bus
+as training recorded it, and that every step stayed within its time-out. In every passing run it also
+checks the trained code against the centre rule applied to the eye at the trained level. Its cases are
+these.
 
 ==================================================  ================================================
 Case                                                Result
 ==================================================  ================================================
-Nominal, three byte boundaries and lane skews       done in 1,726 to 1,729 word clocks at the level
-                                                    where the margin check first passes, code at the
-                                                    eye centre, random words aligned on every lane
-                                                    (one boundary needs a word delay on group A), a
-                                                    failing code left within 2 clocks of counting, a
-                                                    closed level in 45 word clocks, and the margin
-                                                    checked first at the code where the level below
-                                                    failed it
-Shmoo record of the last nominal run                levels 5 to 7 tried, even codes only at level 6,
-                                                    the full eye at level 7
-Nominal on PRBS31                                   done in 1,809 word clocks at the same level and code
-Face-down die                                       done in 1,750 word clocks, every polarity bit set
-Clock lane needing level 13                         done in 2,065 word clocks
-Data step from level 1, eye open at 14, margin      done at level 15, data step 1,095 word clocks
-at 15
-Data step from level 1, eye and margin only at 15   done at level 15, data step 906 word clocks
+Nominal, three byte boundaries and lane skews       done in 1,626 to 1,629 word clocks at the level
+                                                    where the margin check first passes, code 23,
+                                                    five above the lower end of codes 18 to 7, random
+                                                    words aligned on every lane (one boundary needs a
+                                                    word delay on group A), a failing code left within
+                                                    2 clocks of counting (3 at a start code), a closed
+                                                    level in 69 word clocks from codes 0, 8, 16 and
+                                                    24, and the margin checked first at code 3, where
+                                                    the level below failed it
+Shmoo rows of the last nominal run                  four rows: level 5 with no code, even codes only at
+                                                    level 6, the level 7 data row, and the level 7
+                                                    centre row, the full eye
+Nominal on PRBS31                                   done in 1,705 word clocks, a closed level in 77
+Face-down die                                       done in 1,654 word clocks, every polarity bit set
+Clock lane needing level 13                         done in 1,965 word clocks
+Data step from level 1, eye open at 14, margin      done at level 15, data step 1,210 word clocks,
+at 15                                               every closed level 69
+Data step from level 1, eye and margin only at 15   done at level 15, data step 1,143 word clocks
 Data offsets that move when the windows are         done, every data comparator trimmed to its
 clocked, clock comparator's too                     clocked offset, the clock comparator to its first
 Data comparator 4 beyond the range once clocked     fail, step retrim, cause range, index 4
@@ -340,20 +400,49 @@ Data comparator 3 beyond the trim range             fail, step trim, cause range
 Clock comparator beyond the trim range              fail, step trim, cause range, index 8
 Clock that never starts                             fail, step clock, cause no clock, index 8
 Lane 2 stuck low, lane 5 stuck high                 fail, step data, cause stuck, the lane's index, at
-                                                    the level where the other lanes open
+                                                    the level where the other lanes open, with that
+                                                    lane alone masked
+Groups A and B with eyes four codes apart, each     done at level 6, where a group is deaf at codes 0
+deaf outside its eye                                and 16 while the other passes, no lane masked
+Lane 5 stuck high, groups deaf as above             fail, step data, cause stuck, index 5
+Lane 2 marginal until level 8, the others open at   done at level 9, where lane 2 passes the margin
+6                                                   check, no lane masked
 Lane 3 inverting its pattern every 48 word clocks   fail, step data, cause no level, index 3, not a
-                                                    time-out
+                                                    time-out (data step 1,494 word clocks)
 Lane 2 stuck low, clock lane needing level 13       fail, step data, cause stuck, index 2, at level 14
 No level opens the eye                              fail, step data, cause no level, after level 15
-                                                    in 495 word clocks
-Lane 6 with an eye of 9, 11 and 13 codes            done in 1,801 word clocks at the level that opens
-                                                    13 codes
-Eye open at every code, on PRBS31                   done, centre step 617 word clocks
+                                                    in 759 word clocks
+Margin check that never passes                      fail, step data, cause no level, trims unshifted
+Data step held in its first margin measurement      fail, step data, cause time-out, trims unshifted
+Lane 6 with an eye of 9 codes at level 6            done at level 7, where the margin check passes
+Every lane with 7 codes about 1, 7, 13 and 21,      done at level 6 on the code at the middle of the
+each holding 4 even codes and one start code        seven, from start codes 0; 0, 8; 0, 8, 16; and
+                                                    0, 8, 16, 24
+Every lane with 7 codes holding 3 even codes        done one level higher, where 9 codes hold 5
+Common eye of 8 codes, 10 to 17                     done, code 14, the upper middle code
+Every lane with codes 17 to 1                       done, code 22, five above code 17
+Eye open at every code, on PRBS31                   done, code 14, centre step 677 word clocks
 Each step held in turn                              fail, that step, cause time-out, after its
                                                     time-out
 ==================================================  ================================================
 
-The closed-loop bench on the real-number model runs the same training under Verilator.
+The closed-loop bench on the real-number model (``benches/logic.py``) runs the same training under
+Verilator, every case on three fixed seeds. Its cases cover a comparator beyond the trim range, stuck-low
+and stuck-high lanes, a clock that never starts, the trims, a face-down die, 59 um, random divider states,
+both power-up states of the clock comparator, a time-out in each step, the data step from level 1 at
+15 um and at 43 um with the lanes closed below level 15, and the model's own eye moved to each of the 28
+codes. Some cases set the eye with the bench. The bench maps the logic's code to the model's before it
+reaches the model, so that a code it opens behaves as the code that the model's own eye trains at (found
+by a first training in the same case), and any other code as the code half a UI away, where both groups'
+windows miss their lobes. These cases are an eye of exactly four even codes (10 to 16), eyes of nine
+codes about codes 0, 7, 14 and 21, and an eye open at every code. Each must train on the code that the
+centre rule gives for the open codes, and its centre row, read over the bus, must equal them. In the
+marginal-lane case the bench flips a bit in about one byte in four of lane 2 while the data level at the
+far die is at or below the lowest level that the model's own eye passes, and the training must end done
+one level higher. While any training runs the bench reads every shmoo row over the bus, and a missed row
+fails the case. With ``+trace`` a case prints the same trace as mission mode, with the rows and the masked
+lanes.
+
 Every failed check prints its own line. Where the block tables at the corner decide the outcome, the bench
 adds a cause line (``CAUSE``) with the figures behind it, and ``benches/logic.py`` prints both under the
 case.
@@ -371,8 +460,13 @@ Clock comparator trips on second lobes  the clock level's second-lobe undershoot
                                         hysteresis
 ======================================  ==========================================================================
 
-With the typical corner's tables three cases stay listed misses: the trim-margin case on every seed (a
-hysteresis of 12.85 mV against 12.56 mV of the training hold rule before any residual), the data step
-from level 1 at 15 um on every seed (43.9 mV of its own second lobe left after the blanking at level
-15), and 59 um on two seeds of three (level 15's first lobe only 1.30 times the sensitivity, 3.2 sigma
-with the trims moved by two steps).
+The bench's figure depends on the tables it runs on. With the committed test tables
+(``tests/cases/char_tables_tt``, hysteresis 12.85 mV) it gives 23 failed checks in 174 runs, in two cases:
+the trim-margin case on every seed (12.56 mV of the training hold rule before any residual, against the
+hysteresis), and 59 um on every seed (level 15's first lobe only 1.30 times the sensitivity, 3.2 sigma
+with the trims moved by two steps). Under ``signoff sim signoff/slice.toml logic --corner tt``, which
+characterises the blocks first (hysteresis 15.44 mV), it gives 6 in 174 runs, all with cause no level:
+59 um on every seed (the first lobe 1.11 times the sensitivity, -0.9 sigma with the trims moved), and the
+data step from level 1 at 43 um on two seeds and the trim case with the clock off at 43 um on one, where
+the margin check fails at level 15 with the trims moved by two steps. On those tables the wide-eye case
+spends 629 word clocks in its centre step, and the data step from level 1 at 15 um takes 1,192.
