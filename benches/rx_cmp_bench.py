@@ -13,8 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from lane import ngspice  # noqa: E402
-from lane.measure import MeasureError, crossings, read_table  # noqa: E402
+from lane.measure import REGENERATED, MeasureError, crossings, read_table, regenerated  # noqa: E402
 from lane.mismatch import with_mismatch  # noqa: E402
+from model.link import sensitivity as curve_sensitivity  # noqa: E402
 
 STATIC_DECK = ROOT / "benches" / "tb_rx_cmp.sp"
 WINDOW_DECK = ROOT / "benches" / "tb_rx_cmp_window.sp"
@@ -105,20 +106,22 @@ def pwl(pieces, stop):
     return " ".join(f"{t * 1e12:.4g}p {v:.6g}" for t, v in zip(grid, total))
 
 
-def track_pwl(vdd, stop, short=None):
+def track_pwl(vdd, stop, short=None, fall_edge=TRACK_EDGE):
     """Window source: high for the first half of each UI (50 % points at n UI and n UI + 62.5 ps).
 
-    short maps a UI index to the time after that UI's start at which its window falls instead.
+    short maps a UI index to the time after that UI's start at which its window falls instead, over fall_edge
+    from full to none.
     """
     short = short or {}
     points = [(0.0, 0.0)]
     for index in range(1, int(stop / UI) + 2):
         rise = index * UI
         fall = rise + short.get(index, WINDOW)
-        if fall - rise < TRACK_EDGE:
-            raise BenchError(f"window {index} shorter than an edge")
+        edge = fall_edge if index in short else TRACK_EDGE
+        if fall - edge / 2 < rise + TRACK_EDGE / 2 or fall + edge / 2 > rise + UI - TRACK_EDGE / 2:
+            raise BenchError(f"window {index} leaves no room for its edges")
         points += [(rise - TRACK_EDGE / 2, 0.0), (rise + TRACK_EDGE / 2, vdd),
-                   (fall - TRACK_EDGE / 2, vdd), (fall + TRACK_EDGE / 2, 0.0)]
+                   (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
     return " ".join(f"{t * 1e12:.4g}p {v:.6g}" for t, v in points if t <= stop + UI)
 
 
@@ -258,9 +261,10 @@ class Bench:
         except MeasureError as error:
             raise BenchError(str(error)) from None
 
-    def transient(self, name, lobes, stop, track="clocked", short=None, code=16, step=0.5e-12, samplers=True):
+    def transient(self, name, lobes, stop, track="clocked", short=None, code=16, step=0.5e-12, samplers=True,
+                  fall_edge=TRACK_EDGE):
         """One transient of the window deck at a trim code or a schedule of (time, code), the window clocked or
-        held open ("open"), with or without the sampler load."""
+        held open ("open"), with or without the sampler load; a shortened window falls over fall_edge."""
         text = self.deck(WINDOW_DECK)
         if isinstance(code, int):
             text = with_code(text, code)
@@ -275,7 +279,7 @@ class Bench:
                 raise BenchError("sampler lines not found")
         text, found = re.subn(r"^Vemf emf_p emf_n pwl\(.*\)$", f"Vemf emf_p emf_n pwl({pwl(lobes, stop)})", text,
                               flags=re.M)
-        source = "{vdd}" if track == "open" else f"pwl({track_pwl(self.vdd, stop, short)})"
+        source = "{vdd}" if track == "open" else f"pwl({track_pwl(self.vdd, stop, short, fall_edge)})"
         text, found_track = re.subn(r"^Vtrack track_src 0 .*$", f"Vtrack track_src 0 {source}", text, flags=re.M)
         text, found_tran = re.subn(r"^tran 0.5p \S+ uic$", f"tran {step * 1e12:g}p {stop * 1e12:.1f}p uic", text,
                                    flags=re.M)
@@ -587,8 +591,15 @@ LOBE_SAMPLERS = False
 LOBE_STEP = 1e-12
 FINE_SPLITS = 4
 FIRST_TEST_UI = 4
-DECISION_AFTER_PS = (-4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0)
-DECISION_WIDTH_PS = 15
+# Decision timing on lobes of the 43 um width, overdrive over the sensitivity that the model reads at that width.
+# A row that does not trip is left out, because the curve's log-log reading can sit a few mV off at that width.
+TIMING_OVERDRIVES_MV = (2.5, 5.0, 10.0, 20.0, 40.0, 80.0)
+TIMING_LEAST_ROWS = 4
+# Hand-over: lobes of the timing row at 10 mV, peaking late in a window that falls over the lane's own edge
+# from HANDOVER_PS before their regenerated decision, so that the edge has room after the window opens
+HANDOVER_ROW = 2
+HANDOVER_AFTER_RISE = 62e-12
+HANDOVER_PS = (0.0, 3.0, 6.0, 9.0, 12.0, 15.0, 18.0, 21.0, 24.0)
 
 
 def code_bits(code):
@@ -855,24 +866,143 @@ def sensitivity_curve(bench, hysteresis, widths=SENSITIVITY_WIDTHS_PS):
     return curve
 
 
-def decision_run(bench, emf, width=DECISION_WIDTH_PS):
-    """Earliest fall of the window after the lobe's peak (ps) from which every test trips and holds."""
+def curve_reading(curve, width_ps):
+    """Smallest pin peak (mV) that trips at a width, read from the curve as the model reads it, and the EMF
+    over pin peak there, linear in width between the curve's widths and held beyond them."""
+    widths = sorted(curve)
+    trips = [(float(width), curve[width]["pin"] * 1e3) for width in widths]
+    ratios = [curve[width]["emf"] / curve[width]["pin"] for width in widths]
+    return curve_sensitivity(trips, width_ps), float(np.interp(width_ps, widths, ratios))
+
+
+def timing_tests(width_ps, threshold_mv, ratio, overdrives=TIMING_OVERDRIVES_MV):
+    """A rising then a falling lobe at each overdrive, one UI each, and the stop time."""
     tests, index = [], FIRST_TEST_UI
-    for after in DECISION_AFTER_PS:
+    for overdrive in overdrives:
         for sign in (1, -1):
-            tests.append((index, width * 1e-12, emf, sign, after))
+            tests.append((index, width_ps * 1e-12, (threshold_mv + overdrive) * 1e-3 * ratio, sign))
             index += 1
-    short = {index: LOBE_AFTER_RISE + after * 1e-12 for index, _, _, _, after in tests}
-    stop = (index + 1) * UI
-    wave = bench.transient("decision", lobe_pieces([t[:4] for t in tests]), stop, track="clocked", short=short,
-                           samplers=LOBE_SAMPLERS, step=LOBE_STEP)
-    outcomes = test_outcomes(wave, [t[:4] for t in tests], bench.vdd)
-    found, _ = lowest_passing([(t[4], passed) for t, (passed, _) in zip(tests, outcomes)])
-    return found
+    return tests, (index + 1) * UI
 
 
-def characterise_comparator(bench):
-    """Every comparator figure the model takes, at the bench's corner."""
+def lobe_timing(wave, tests, threshold_mv, vdd, share=REGENERATED):
+    """Rows (overdrive mV, regenerated rise and fall ps, output rise and fall ps) of lobe tests, each time taken
+    from the lobe's peak at the pins: to the moment the latch has regenerated to share of its settled swing, and
+    to the output's half-supply crossing. The overdrive is the pin peak over threshold_mv, the mean of both
+    lobes of a row. Lobes are paired in order, rising first, and a pair that does not trip both ways is left
+    out. Also returns each row's induced voltage and the count of rows left out."""
+    time, vin, pre, out = wave["time"], wave["vin"], wave["pre"], wave["v(out)"]
+    if len(tests) % 2 or not tests:
+        raise BenchError("timing tests must come in pairs of a rising and a falling lobe")
+    outcomes = test_outcomes(wave, tests, vdd)
+    moments = regenerated(time, pre, share, tests[0][0] * UI)
+    rows, skipped = [], 0
+    for first in range(0, len(tests), 2):
+        pair = tests[first:first + 2]
+        if [sign for _, _, _, sign in pair] != [1, -1]:
+            raise BenchError("each pair of timing tests must rise, then fall")
+        found = []
+        for (index, width, _, sign), (passed, pin) in zip(pair, outcomes[first:first + 2]):
+            if passed is None:
+                raise BenchError(f"UI {index}: the output already sat on the lobe's side")
+            if not passed:
+                break
+            start, stop = index * UI, (index + 1) * UI
+            middle = index * UI + LOBE_AFTER_RISE
+            _, peak = peak_between(time, vin, middle - width, middle + width, sign)
+            latch = moments[(moments > start) & (moments < stop)]
+            edges = crossings(time, out, vdd / 2, rising=sign > 0)
+            edges = edges[(edges > start) & (edges < stop)]
+            if len(latch) != 1 or len(edges) != 1:
+                raise BenchError(f"UI {index}: {len(latch)} regenerated decisions and {len(edges)} output edges, "
+                                 "not one of each")
+            found.append((float(pin * 1e3 - threshold_mv), float((latch[0] - peak) * 1e12),
+                          float((edges[0] - peak) * 1e12)))
+        if len(found) < 2:
+            skipped += 1
+            continue
+        (rise_over, rise_latch, rise_out), (fall_over, fall_latch, fall_out) = found
+        rows.append(([(rise_over + fall_over) / 2, rise_latch, fall_latch, rise_out, fall_out], pair[0][2]))
+    rows.sort()
+    return [row for row, _ in rows], [emf for _, emf in rows], skipped
+
+
+def timing_run(bench, curve, width_ps):
+    """Lobe timing against overdrive in the clocked window that the sensitivity curve is measured in, with the
+    samplers on the output. The window falls 42 ps after each lobe's peak, and the latch finishes a decision
+    that it has started by then."""
+    threshold, ratio = curve_reading(curve, width_ps)
+    tests, stop = timing_tests(width_ps, threshold, ratio)
+    wave = bench.transient("timing", lobe_pieces(tests), stop, track="clocked", step=LOBE_STEP)
+    rows, emfs, skipped = lobe_timing(wave, tests, threshold, bench.vdd)
+    if len(rows) < TIMING_LEAST_ROWS or rows[-1][0] < TIMING_OVERDRIVES_MV[-1] / 2:
+        raise BenchError(f"{len(rows)} lobe timing rows tripped both ways, fewer than {TIMING_LEAST_ROWS} or short of "
+                         "the largest overdrive")
+    if skipped:
+        print(f"rx_cmp: {bench.corner}, {skipped} lobe timing rows did not trip both ways and are left out", flush=True)
+    return rows, emfs, threshold
+
+
+def handover_tests(width_ps, emf, regenerated_ps, leads=HANDOVER_PS):
+    """A rising then a falling lobe for each lead, each in a window that falls lead ps before the lobe's
+    regenerated decision; returns the tests as (index, lead, sign), the induced-voltage pieces, the window falls
+    and the stop time."""
+    tests, pieces, short, index = [], [PRESET], {}, FIRST_TEST_UI
+    for lead in leads:
+        for sign in (1, -1):
+            pieces.append(doublet(index * UI + HANDOVER_AFTER_RISE, sign * emf, width_ps * 1e-12))
+            short[index] = HANDOVER_AFTER_RISE + (regenerated_ps - lead) * 1e-12
+            tests.append((index, lead, sign))
+            index += 1
+    return tests, pieces, short, (index + 1) * UI
+
+
+def handover(wave, tests, width_ps, regenerated_ps, vdd):
+    """Time (ps) by which the fall of the window may come ahead of the regenerated decision and the decision still
+    trip and hold: the regenerated decision less the earliest fall after the lobe's peak from which every pair of
+    lobes, and every pair with a later fall, tripped and held. None when no pair held."""
+    time, vin, track, out = wave["time"], wave["vin"], wave["v(track)"], wave["v(out)"]
+    falls = crossings(time, track, vdd / 2, rising=False)
+    width = width_ps * 1e-12
+    results = []
+    for index, lead, sign in tests:
+        start = index * UI
+        _, peak = peak_between(time, vin, start + HANDOVER_AFTER_RISE - width, start + HANDOVER_AFTER_RISE + width,
+                               sign)
+        fall = falls[(falls > start) & (falls < start + UI)]
+        if len(fall) != 1:
+            raise BenchError(f"UI {index}: {len(fall)} falls of the window, not one")
+        results.append(((fall[0] - peak) * 1e12, trip_held(time, out, vdd, start, start + UI, sign > 0)))
+    found, _ = lowest_passing(results)
+    return None if found is None else regenerated_ps - found
+
+
+def handover_run(bench, rows, emfs, width_ps, fall_edge):
+    """The hand-over at the corner on the lobe of one timing row, with the window falling over the lane's own
+    edge; returns it and the row's overdrive."""
+    index = min(HANDOVER_ROW, len(rows) - 1)
+    row = rows[index]
+    regenerated_ps = max(row[1], row[2])
+    tests, pieces, short, stop = handover_tests(width_ps, emfs[index], regenerated_ps)
+    wave = bench.transient("handover", pieces, stop, track="clocked", short=short, step=LOBE_STEP,
+                           samplers=LOBE_SAMPLERS, fall_edge=fall_edge)
+    found = handover(wave, tests, width_ps, regenerated_ps, bench.vdd)
+    if found is None:
+        raise BenchError("no lobe of the hand-over run tripped and held, even with the window falling at its "
+                         "regenerated decision")
+    return found, row[0]
+
+
+def later_after_peak(rows, overdrive_mv, columns=(1, 2)):
+    """The later of a rising and a falling time (ps after the peak) of the lobe timing rows at an overdrive,
+    linear between rows and held beyond them: the regenerated decisions by default, (3, 4) for the output."""
+    overdrives = [row[0] for row in rows]
+    return max(float(np.interp(overdrive_mv, overdrives, [row[column] for row in rows])) for column in columns)
+
+
+def characterise_comparator(bench, width_ps=LOBE_PS, fall_ps=TRACK_EDGE):
+    """Every comparator figure the model takes, at the bench's corner, with the decision timed on lobes of the
+    given base width and the hand-over taken with the window falling from full to none over fall_ps."""
     print(f"rx_cmp: {bench.corner}, trip points at codes {', '.join(map(str, TRIM_CODES))} by ramps", flush=True)
     result = trip_points(bench)
     result["pin_gain"] = PIN_GAIN
@@ -886,11 +1016,18 @@ def characterise_comparator(bench):
     for width, point in curve.items():
         result[f"sensitivity_{width}ps_mv"] = point["pin"] * 1e3
         result[f"sensitivity_{width}ps_emf_mv"] = point["emf"] * 1e3
-    base = curve[DECISION_WIDTH_PS]
-    emf = base["emf"] * (base["pin"] + OVERDRIVE) / base["pin"]
-    print(f"rx_cmp: {bench.corner}, decision time", flush=True)
-    result["decision_ps"] = decision_run(bench, emf)
+    print(f"rx_cmp: {bench.corner}, decision timing on {width_ps:.1f} ps lobes", flush=True)
+    rows, emfs, threshold = timing_run(bench, curve, width_ps)
+    result["lobe_delay"] = [[round(value, 3) for value in row] for row in rows]
+    result["lobe_delay_width_ps"] = round(width_ps, 3)
+    result["lobe_delay_sensitivity_mv"] = round(threshold, 3)
+    result["decision_ps"] = later_after_peak(rows, OVERDRIVE * 1e3)
     result["decision_overdrive_mv"] = OVERDRIVE * 1e3
+    print(f"rx_cmp: {bench.corner}, hand-over with the window falling over {fall_ps * 1e12:.1f} ps", flush=True)
+    found, overdrive = handover_run(bench, rows, emfs, width_ps, fall_ps)
+    result["handover_ps"] = round(found, 3)
+    result["handover_overdrive_mv"] = round(overdrive, 3)
+    result["handover_fall_ps"] = round(fall_ps * 1e12, 3)
     return result
 
 

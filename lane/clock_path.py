@@ -277,7 +277,22 @@ def sweep_codes(header, netlist, folder, vdd, pins, codes=tuple(range(29)), spic
     for track in ("track_a", "track_b"):
         for edge, rising in (("rise", True), ("fall", False)):
             result[f"{track}_{edge}"] = column((f"v({track})",), rising)
+    result["track_a_fall_tail"] = fall_tail(table["time"], table["v(track_a)"], vdd, SETTLE)
     return result
+
+
+def fall_tail(time, value, vdd, start, low=0.1):
+    """Mean time from each fall's half-supply crossing after start to its crossing of low of the supply."""
+    halves = measure.crossings(time, value, vdd / 2, rising=False)
+    ends = measure.crossings(time, value, low * vdd, rising=False)
+    tails = []
+    for half in halves[halves >= start]:
+        after = ends[ends > half]
+        if len(after):
+            tails.append(float(after[0] - half))
+    if not tails:
+        raise measure.MeasureError(f"no fall reaches {low:g} of the supply after {start:g} s")
+    return float(np.mean(tails))
 
 
 def characterise_groups(header, netlist, folder, vdd, pins, codes=CODES, spice=None):

@@ -38,6 +38,18 @@ SHAPE_STOP_PS = 185.0
 SHAPE_STEP_PS = 1.0
 
 
+COMPARATOR_NOTES = (
+    "trip points by 0.04 mV/ps ramps with the window held open; sensitivity is the smallest doublet that trips and "
+    "holds in the clocked window with doublets of alternating sign one UI apart; lobe_delay rows are overdrive (mV "
+    "over lobe_delay_sensitivity_mv, the curve read log-log at lobe_delay_width_ps, the width of the top level at "
+    f"{MAIN_DISTANCE:g} um), then the time (ps) from the lobe's peak at the pins to the latch's regeneration to "
+    f"{measure.REGENERATED:g} of its settled swing on a rising and a falling lobe, and to the output's half-supply "
+    "crossing on each, with the window clocked as for the sensitivity and the samplers on the output; decision_ps "
+    "is the later regenerated decision at decision_overdrive_mv; handover_ps is how long before the regenerated "
+    "decision of a lobe at handover_overdrive_mv the window may fall and the trip still hold, the window falling "
+    "linearly over handover_fall_ps, which gives the tail of track_a's own fall from half to a tenth")
+
+
 class CharacteriseError(Exception):
     """A characterisation that can't give its tables."""
 
@@ -245,9 +257,11 @@ def characterise_clock(header, netlist, spice, folder, vdd, cap_scale):
     found = clock_path.sweep_codes(header, netlist, Path(folder) / "clock", vdd, pins, codes, spice)
     table = {"codes": codes, "ui_ps": clock_path.UI * 1e12,
              "pins_ff": {name: round(pins[name] * 1e15, 4) for name in ("rx_samp", "clk_buf", "rx_cmp", "clk_div2")},
+             "track_a_fall_tail_ps": round(found["track_a_fall_tail"] * 1e12, 3),
              "notes": "delays from the clock comparator's output edges, modulo one UI and unwrapped over the codes; "
                       "group_b_ps is group B's sampler clock at code + 14 when group A is at code, counted in the same "
-                      "UI as group A's at code + 14; track edges are modulo one UI; every sampler "
+                      "UI as group A's at code + 14; track edges are modulo one UI; track_a_fall_tail_ps is "
+                      "the mean time from a fall of track_a at half supply to a tenth; every sampler "
                       "and divider is its clock pin's capacitance at the corner"}
     # Count group B's delays in the same UI as group A's at code + 14, which drives the same interpolator
     ui = clock_path.UI
@@ -301,18 +315,25 @@ def characterise(header, netlist, folder, corner, spice=None, command="python3 -
     paths = {"tx_drv": write_table(tables, "tx_drv", driver, stamp)}
     spent["driver"] = cpu_seconds() - mark
 
+    # Clock path
+    mark = cpu_seconds()
+    clock = characterise_clock(header, netlist, spice, work, parameters["vdd"], parameters["cap_scale"])
+    paths["clock_path"] = write_table(tables, "clock_path", clock, stamp)
+    spent["clock"] = cpu_seconds() - mark
+
     # Comparator
     mark = cpu_seconds()
     bench = rx_cmp_bench.Bench(corner, work / "comparator", netlist, header=header)
     bench.workdir.mkdir(parents=True, exist_ok=True)
+    # Take the decision on the top level's lobe at 43 um, and the hand-over under the window's own fall, whose
+    # tail from half to a tenth is 0.4 of a linear edge
+    width = driver["levels"][-1]["lobes"][f"{MAIN_DISTANCE:g}"]["width_ps"]
+    fall = clock["track_a_fall_tail_ps"] * 1e-12 / 0.4
     try:
-        comparator = rx_cmp_bench.characterise_comparator(bench)
+        comparator = rx_cmp_bench.characterise_comparator(bench, width, fall)
     except (rx_cmp_bench.BenchError, measure.MeasureError) as error:
         raise CharacteriseError(f"comparator: {error}") from None
-    comparator["notes"] = ("trip points by 0.04 mV/ps ramps with the window held open; sensitivity is the smallest "
-                           "doublet that trips and holds in the clocked window with doublets of alternating sign "
-                           "one UI apart; decision_ps is the earliest fall of the window after the lobe's peak "
-                           "from which a 15 ps lobe 5 mV above the sensitivity still trips and holds")
+    comparator["notes"] = COMPARATOR_NOTES
     paths["rx_cmp"] = write_table(tables, "rx_cmp", comparator, stamp)
     spent["comparator"] = cpu_seconds() - mark
 
@@ -325,12 +346,6 @@ def characterise(header, netlist, folder, corner, spice=None, command="python3 -
     paths["aperture"] = write_table(tables, "aperture", {"setup_ps": round(setup, 3), "hold_ps": round(hold, 3)},
                                     stamp)
     spent["aperture"] = cpu_seconds() - mark
-
-    # Clock path
-    mark = cpu_seconds()
-    clock = characterise_clock(header, netlist, spice, work, parameters["vdd"], parameters["cap_scale"])
-    paths["clock_path"] = write_table(tables, "clock_path", clock, stamp)
-    spent["clock"] = cpu_seconds() - mark
 
     minutes = (cpu_seconds() - started) / 60
     print("characterise: CPU minutes by part: " + ", ".join(f"{part} {seconds / 60:.2f}"
@@ -347,7 +362,9 @@ def summary(driver, comparator, setup, hold, clock):
         "hysteresis_mv": comparator["hysteresis_mv"], "trim_step_mv": comparator["trim_step_mv"],
         "noise_sigma_mv": comparator["noise_sigma_mv"], "blanking_ps": comparator["blanking_ps"],
         "sensitivity_15ps_mv": comparator["sensitivity_15ps_mv"], "delay_5mv_ps": comparator["delay"][0][1],
-        "decision_ps": comparator["decision_ps"], "setup_ps": setup, "hold_ps": hold,
+        "decision_ps": comparator["decision_ps"], "handover_ps": comparator["handover_ps"],
+        "lobe_output_5mv_ps": rx_cmp_bench.later_after_peak(comparator["lobe_delay"], 5.0, (3, 4)),
+        "setup_ps": setup, "hold_ps": hold,
         "clock_path_code0_ps": clock["group_a_ps"][0], "clock_path_code28_ps": clock["group_a_ps"][-1],
     }
 

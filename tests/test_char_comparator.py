@@ -217,3 +217,117 @@ def test_hold_without_offset_known_answer():
 def test_hold_without_offset_refuses_garbled_figures(hysteresis, sigma):
     with pytest.raises(BenchError):
         bench.hold_no_offset(hysteresis, sigma)
+
+
+def pwl_wave(text, time):
+    """Values at time of an ngspice PWL text in ps and volts."""
+    words = text.split()
+    stamps = [float(word[:-1]) * 1e-12 for word in words[0::2]]
+    return np.interp(time, stamps, [float(word) for word in words[1::2]])
+
+
+def lobe_wave(tests, stop, decisions, edges, swing=0.1):
+    """Induced voltage of the tests as the pins' voltage, and a latch and an output that change at the given
+    times after each lobe's peak (None where a lobe does not trip)."""
+    time = np.arange(0, stop, STEP)
+    vin = np.zeros_like(time)
+    for piece in bench.lobe_pieces(tests):
+        vin += np.interp(time, [t for t, _ in piece], [v for _, v in piece], left=0.0, right=0.0)
+    pre = np.full_like(time, -swing)
+    out = np.zeros_like(time)
+    side = -1
+    for (index, _, _, sign), latch, edge in zip(tests, decisions, edges):
+        if latch is None:
+            continue
+        peak = index * bench.UI + bench.LOBE_AFTER_RISE
+        ramp = np.clip((time - peak - latch * 1e-12) / 4e-12 + 0.75, 0, 1)
+        pre = np.where(time >= peak + latch * 1e-12 - 3e-12, side * swing * (1 - 2 * ramp), pre)
+        rail = np.clip((time - peak - edge * 1e-12) / 10e-12 + 0.5, 0, 1)
+        out = np.where(time >= peak + edge * 1e-12 - 5e-12, VDD * (rail if sign > 0 else 1 - rail), out)
+        side = -side
+    return {"time": time, "vin": vin, "pre": pre, "v(out)": out}
+
+
+def test_lobe_timing_known_answer():
+    print("three rows: decisions and output edges set after each peak, rise and fall unequal both ways")
+    tests, stop = bench.timing_tests(27, 50.0, 1.0, overdrives=(5.0, 20.0, 40.0))
+    decisions = [4.0, 3.0, 1.0, 2.0, -1.0, -2.5]
+    edges = [20.0, 19.0, 15.0, 16.0, 11.0, 10.0]
+    wave = lobe_wave(tests, stop, decisions, edges)
+    rows, emfs, skipped = bench.lobe_timing(wave, tests, 50.0, VDD)
+    for row in rows:
+        print([round(value, 2) for value in row])
+    assert skipped == 0
+    assert [row[0] for row in rows] == pytest.approx([5.0, 20.0, 40.0], abs=0.01)
+    assert [row[1:] for row in rows] == [pytest.approx([4.0, 3.0, 20.0, 19.0], abs=0.3),
+                                         pytest.approx([1.0, 2.0, 15.0, 16.0], abs=0.3),
+                                         pytest.approx([-1.0, -2.5, 11.0, 10.0], abs=0.3)]
+    assert emfs == pytest.approx([0.055, 0.070, 0.090])
+    assert bench.later_after_peak(rows, 5.0) == pytest.approx(4.0, abs=0.3)
+    assert bench.later_after_peak(rows, 20.0) == pytest.approx(2.0, abs=0.3)
+    assert bench.later_after_peak(rows, 30.0) == pytest.approx(0.0, abs=0.3)
+    assert bench.later_after_peak(rows, 20.0, (3, 4)) == pytest.approx(16.0, abs=0.3)
+    assert bench.later_after_peak(rows, 1.0) == pytest.approx(4.0, abs=0.3)
+
+
+def test_lobe_timing_leaves_out_a_row_that_does_not_trip():
+    tests, stop = bench.timing_tests(27, 50.0, 1.0, overdrives=(5.0, 20.0))
+    wave = lobe_wave(tests, stop, [None, None, 1.0, 2.0], [None, None, 15.0, 16.0])
+    rows, _, skipped = bench.lobe_timing(wave, tests, 50.0, VDD)
+    assert skipped == 1
+    assert len(rows) == 1 and rows[0][0] == pytest.approx(20.0, abs=0.01)
+
+
+def test_lobe_timing_refuses_an_output_that_chatters():
+    tests, stop = bench.timing_tests(27, 50.0, 1.0, overdrives=(5.0,))
+    wave = lobe_wave(tests, stop, [4.0, 3.0], [20.0, 19.0])
+    glitch = (wave["time"] > tests[0][0] * bench.UI + 60e-12) & (wave["time"] < tests[0][0] * bench.UI + 62e-12)
+    wave["pre"] = np.where(glitch, -0.1, wave["pre"])
+    with pytest.raises(BenchError):
+        bench.lobe_timing(wave, tests, 50.0, VDD)
+    with pytest.raises(BenchError):
+        bench.lobe_timing(wave, tests[:1], 50.0, VDD)
+
+
+def handover_wave(tests, pieces, short, stop, kept, fall_edge):
+    """Pins, window and output of hand-over tests, where a lobe trips only if its lead is at most kept."""
+    time = np.arange(0, stop, STEP)
+    vin = np.zeros_like(time)
+    for piece in pieces:
+        vin += np.interp(time, [t for t, _ in piece], [v for _, v in piece], left=0.0, right=0.0)
+    track = pwl_wave(bench.track_pwl(VDD, stop, short, fall_edge), time)
+    out = np.zeros_like(time)
+    level = 0.0
+    for index, lead, sign in tests:
+        start = index * bench.UI
+        if lead <= kept:
+            level = VDD if sign > 0 else 0.0
+        out = np.where(time >= start + 100e-12, level, out)
+    return {"time": time, "vin": vin, "v(track)": track, "v(out)": out}
+
+
+@pytest.mark.parametrize("kept, expected", [(4.0, 3.0), (10.0, 9.0), (0.0, 0.0)])
+def test_handover_known_answer(kept, expected):
+    print(f"decisions kept with the window falling up to {kept} ps ahead of them, leads 3 ps apart")
+    regenerated = 2.0
+    tests, pieces, short, stop = bench.handover_tests(27, 0.06, regenerated, leads=(0.0, 3.0, 6.0, 9.0, 12.0))
+    wave = handover_wave(tests, pieces, short, stop, kept, 40e-12)
+    assert bench.handover(wave, tests, 27, regenerated, VDD) == pytest.approx(expected, abs=0.2)
+
+
+def test_handover_with_nothing_kept_is_none():
+    tests, pieces, short, stop = bench.handover_tests(27, 0.06, 2.0, leads=(0.0, 3.0))
+    wave = handover_wave(tests, pieces, short, stop, -1.0, 40e-12)
+    assert bench.handover(wave, tests, 27, 2.0, VDD) is None
+
+
+def test_short_window_falls_over_its_own_edge():
+    print("a window shortened to 50 ps falls linearly over 40 ps, the others over the usual edge")
+    time = np.arange(0, 3 * bench.UI, STEP)
+    track = pwl_wave(bench.track_pwl(VDD, 3 * bench.UI, {1: 50e-12}, 40e-12), time)
+    first = bench.UI
+    assert np.interp(first + 50e-12, time, track) == pytest.approx(VDD / 2, abs=1e-3)
+    assert np.interp(first + 60e-12, time, track) == pytest.approx(VDD / 4, abs=1e-3)
+    assert np.interp(2 * first + 62.5e-12 + 3.75e-12, time, track) == pytest.approx(VDD / 4, abs=1e-3)
+    with pytest.raises(BenchError):
+        bench.track_pwl(VDD, 3 * bench.UI, {1: 20e-12}, 40e-12)

@@ -127,3 +127,32 @@ def test_first_run_passes_once(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, ["log"])
     assert clock_path.run_clock(lambda step: f"max step {step:g}", tmp_path) == "log"
     assert decks == ["max step 2e-12"]
+
+
+def ramps(time, falls, edge):
+    """A signal that rises 30 ps before each fall and falls linearly over edge, half supply at each fall."""
+    value = np.zeros_like(time)
+    for fall in falls:
+        up = np.clip((time - fall + 30e-12) / 5e-12, 0, 1)
+        down = np.clip((time - fall) / edge + 0.5, 0, 1)
+        value = np.maximum(value, VDD * np.minimum(up, 1 - down) * (time < fall + edge))
+    return value
+
+
+@pytest.mark.parametrize("edge", [20e-12, 50e-12])
+def test_fall_tail_of_a_linear_edge(edge):
+    print(f"a linear fall over {edge * 1e12:.0f} ps takes 0.4 of it from half supply to a tenth")
+    time = np.arange(0, 1e-9, 0.25e-12)
+    falls = [200e-12 + 125e-12 * index for index in range(6)]
+    assert clock_path.fall_tail(time, ramps(time, falls, edge), VDD, 100e-12) == pytest.approx(0.4 * edge, abs=0.3e-12)
+    assert clock_path.fall_tail(time, ramps(time, falls, edge), VDD, 100e-12, low=0.3) == pytest.approx(0.2 * edge,
+                                                                                                           abs=0.3e-12)
+
+
+def test_fall_tail_without_a_full_fall_fails():
+    time = np.arange(0, 1e-9, 0.25e-12)
+    with pytest.raises(MeasureError):
+        clock_path.fall_tail(time, np.full_like(time, VDD), VDD, 0.0)
+    half = 0.6 * ramps(time, [300e-12], 20e-12) + 0.3 * VDD
+    with pytest.raises(MeasureError):
+        clock_path.fall_tail(time, half, VDD, 0.0)
