@@ -53,6 +53,8 @@ class Tables:
     sensitivity: list
     blanking_ps: float
     delay: list
+    lobe_delay: list
+    handover_ps: float
     decision_ps: float
     decision_overdrive_mv: float
     trim_shift_mv: list
@@ -163,7 +165,24 @@ def read_comparator(path, corner):
     if len(delay) < 2 or any(not all(math.isfinite(x) and x > 0 for x in row) for row in delay):
         raise LinkError(f"{path}: delay needs at least two rows of positive numbers")
     figures["delay"] = delay
+    figures["lobe_delay"] = read_lobe_delay(table, path)
+    figures["handover_ps"] = number(table, "handover_ps", path)
     return figures
+
+
+def read_lobe_delay(table, path):
+    """Rows of overdrive (mV), regenerated rise and fall and output rise and fall (ps after the lobe's peak)."""
+    rows = table.get("lobe_delay")
+    try:
+        rows = sorted(tuple(float(value) for value in row) for row in rows)
+    except (TypeError, ValueError):
+        raise LinkError(f"{path}: lobe_delay is not a list of rows of numbers") from None
+    if len(rows) < 2 or any(len(row) != 5 or not all(math.isfinite(x) for x in row) for row in rows):
+        raise LinkError(f"{path}: lobe_delay needs at least two rows of overdrive and four times")
+    overdrives = [row[0] for row in rows]
+    if overdrives[0] <= 0 or len(set(overdrives)) != len(overdrives):
+        raise LinkError(f"{path}: lobe_delay overdrives {overdrives} are not positive and distinct")
+    return rows
 
 
 CLOCK_KEYS = ("group_a_ps", "group_b_ps", "track_a_rise_ps", "track_a_fall_ps", "track_b_rise_ps", "track_b_fall_ps")
@@ -334,12 +353,25 @@ def sensitivity(curve, width_ps):
     return math.exp(math.log(trips[lower]) + share * math.log(trips[upper] / trips[lower]))
 
 
-def comparator_delay(delay, overdrive_mv):
-    """Rise and fall delay (ps) at an overdrive, linear between rows and held beyond them."""
+def comparator_delay(delay, overdrive_mv, columns=(1, 2)):
+    """Rise and fall delay (ps) at an overdrive from two columns of a table, linear between rows and held
+    beyond them."""
     overdrive = [row[0] for row in delay]
-    rise = float(np.interp(overdrive_mv, overdrive, [row[1] for row in delay]))
-    fall = float(np.interp(overdrive_mv, overdrive, [row[2] for row in delay]))
+    rise = float(np.interp(overdrive_mv, overdrive, [row[columns[0]] for row in delay]))
+    fall = float(np.interp(overdrive_mv, overdrive, [row[columns[1]] for row in delay]))
     return rise, fall
+
+
+def lobe_output(tables, overdrive_mv):
+    """Rise and fall of the comparator's output (ps after a first lobe's peak) at an overdrive."""
+    return comparator_delay(tables.lobe_delay, overdrive_mv, (3, 4))
+
+
+def decision_time(tables, overdrive_mv):
+    """Latest regenerated decision (ps after a first lobe's peak) at an overdrive: the comparator's decision time
+    at its reference overdrive, moved along the lobe table."""
+    reference = max(comparator_delay(tables.lobe_delay, tables.decision_overdrive_mv))
+    return tables.decision_ps + max(comparator_delay(tables.lobe_delay, overdrive_mv)) - reference
 
 
 # Clock path and window
@@ -429,17 +461,15 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
     overdrive_low = max(trip_margin, 0.0)
     overdrive_high = own_peak + disturbance_at_peak + residual - threshold
 
-    # Clock comparator edges and the window they place
+    # Clock comparator edges and the window they place, every first lobe peaking at the same time
     clock_width = clock_lobe.width_ps
     clock_overdrive = max(scale[CLOCK_POSITION] * clock_lobe.peak_mv - sensitivity(tables.sensitivity, clock_width),
                           0.0)
-    clock_edges = comparator_delay(tables.delay, clock_overdrive)
+    clock_edges = [peak_time + delay for delay in lobe_output(tables, clock_overdrive)]
     rises, falls, samples = window(tables, code, group, clock_edges, peak_time)
 
     # Decision against the fall of track, later at low overdrive
-    reference = comparator_delay(tables.delay, tables.decision_overdrive_mv)
-    slow = comparator_delay(tables.delay, overdrive_low)
-    decision = tables.decision_ps + max(s - r for s, r in zip(slow, reference))
+    decision = decision_time(tables, overdrive_low)
     track_margin = min(falls) - decision
 
     # Hold in the listening half: own second lobe once blanking ends, then at rest
@@ -460,8 +490,8 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
         blanking_margin = math.inf
 
     # Sampling window at the sampler's data input
-    high = comparator_delay(tables.delay, overdrive_high)
-    low = comparator_delay(tables.delay, overdrive_low)
+    high = tuple(peak_time + delay for delay in lobe_output(tables, overdrive_high))
+    low = tuple(peak_time + delay for delay in lobe_output(tables, overdrive_low))
     earliest, latest = min(high + low), max(high + low)
     eye_ps = UI_PS - (latest - earliest) - (tables.setup_ps + tables.hold_ps)
     early_margins, late_margins = [], []
@@ -475,7 +505,7 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
         "missed_lobe": 0.5 * tail(trip_margin, noise),
         "rest_flip": tail(rest_margin, noise),
         "flip_after_blanking": 0.5 * tail(blanking_margin, noise) if math.isfinite(blanking_margin) else 0.0,
-        "decision_after_track": 0.5 * tail(track_margin, edge_jitter),
+        "decision_after_track": 0.5 * tail(track_margin + tables.handover_ps, edge_jitter),
         "sampling": 0.5 * (tail(early, edge_jitter) + tail(late, edge_jitter)),
     }
     return {
@@ -540,8 +570,9 @@ def assumptions(result):
         "first lobe a triangle of the table's base width; second lobe exponential with the first lobe's area",
         "residues of the lane's own last two edges and of every aggressor summed in magnitude, the worst polarity",
         "trip at the first lobe's peak; blanking from the trip for the table's time, ended by the fall of track",
-        "listening from the latest rise to the earliest fall of track over both clock edges; decision time "
-        "shifted with the comparator's delay at the lowest overdrive",
+        "listening from the latest rise to the earliest fall of track over both clock edges; the clock and data "
+        "outputs and the regenerated decision timed from each first lobe's peak by the comparator's lobe table, "
+        "the decision at the lowest overdrive and lost when it comes over the hand-over after the fall of track",
     ]
 
 

@@ -23,6 +23,7 @@ CODES_PER_UI = 28
 GROUP_B_CODES = 14
 CODES = 32
 TRIM_ZERO = 16
+NEVER_MV = 1e9
 
 
 class TableError(Exception):
@@ -138,10 +139,14 @@ def comparator_figures(path, lobes):
 
     sensitivity = {level: {distance: comparator.sensitivity(lobe.width) * 1e3
                            for distance, lobe in row.items()} for level, row in lobes.items()}
+    curve = [(width * 1e12, trip * 1e3) for width, trip in zip(comparator.widths, comparator.trips)]
     return {
         "trim_shift_mv": shifts,
         "trim_codes": [c for c, _ in measured],
-        "decision_ps": _number(table, "decision_ps", path),
+        "lobe_delay": lobe_delay(table, path),
+        "lobe_delay_width_ps": _number(table, "lobe_delay_width_ps", path),
+        "handover_ps": _number(table, "handover_ps", path),
+        "curve": curve,
         "hysteresis_mv": comparator.hysteresis * 1e3,
         "trip_up_mv": up - centre,
         "trip_down_mv": down - centre,
@@ -154,6 +159,23 @@ def comparator_figures(path, lobes):
         "noise_mv": _number(table, "noise_sigma_mv", path),
         "generator": table.get("generator", "unnamed"),
     }
+
+
+def lobe_delay(table, path):
+    """Rows of overdrive (mV), regenerated rise and fall and output rise and fall (ps after the lobe's peak), by
+    rising overdrive."""
+    rows = table.get("lobe_delay")
+    if not isinstance(rows, list) or len(rows) < 2:
+        raise TableError(f"{path}: lobe_delay is not a list of at least two rows")
+    for row in rows:
+        if (not isinstance(row, list) or len(row) != 5
+                or any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in row)):
+            raise TableError(f"{path}: a lobe_delay row is not overdrive and four times")
+    rows = sorted([float(v) for v in row] for row in rows)
+    overdrives = [row[0] for row in rows]
+    if overdrives[0] <= 0 or any(b <= a for a, b in zip(overdrives, overdrives[1:])):
+        raise TableError(f"{path}: lobe_delay overdrives {overdrives} are not positive and distinct")
+    return rows
 
 
 def clock_path_figures(path, table):
@@ -256,8 +278,8 @@ def render(figures, command):
         "// Coupling: model/coil.py Neumann matrix of the whole row over the driver bench's main M",
         f"// Comparator: {sources['rx_cmp']}, keys hysteresis_mv, codes, trim_step_mv, "
         "trim_low_mv, trim_high_mv,",
-        "// blanking_ps, noise_sigma_mv, decision_ps and delay, and the sensitivity curve at each lobe's width "
-        "through link_budget.load_comparator",
+        "// blanking_ps, noise_sigma_mv, delay, lobe_delay, lobe_delay_width_ps and handover_ps, and the "
+        "sensitivity curve through link_budget.load_comparator",
         f"// Clock path: {sources['clock_path']}, measured at codes "
         f"{', '.join(map(str, figures['clock_codes']))}",
         f"// Sampler: {sources['aperture']}",
@@ -274,8 +296,8 @@ def render(figures, command):
         f"localparam real TRIM_HIGH_MV = {figures['trim_high_mv']:.4f};",
         f"localparam real BLANKING_PS = {figures['blanking_ps']:.3f};",
         f"localparam real NOISE_MV = {figures['noise_mv']:.4f};",
-        "// Earliest fall of track after a lobe's peak that still keeps its trip",
-        f"localparam real DECISION_PS = {figures['decision_ps']:.2f};",
+        "// Time by which a fall of track may come ahead of a regenerated decision that the latch still finishes",
+        f"localparam real HANDOVER_PS = {figures['handover_ps']:.2f};",
         "",
         "// Sampler and clock path",
         f"localparam real SETUP_PS = {figures['setup_ps']:.2f};",
@@ -322,6 +344,29 @@ def render(figures, command):
                  f"  real column [{len(delay)}];",
                  f"  column = {_row([r[column] for r in delay], 3)};",
                  "  return column[row];", "endfunction", ""]
+
+    # Write the lobe timing after the lobe's peak
+    rows = figures["lobe_delay"]
+    text += [f"// Lobe timing after the peak of a {figures['lobe_delay_width_ps']:.2f} ps lobe, by overdrive over the "
+             "sensitivity: the latch regenerated, then the output's crossing",
+             f"localparam int LOBE_ROWS = {len(rows)};"]
+    for column, name in enumerate(("lobe_overdrive_mv", "lobe_regenerated_rise_ps", "lobe_regenerated_fall_ps",
+                                   "lobe_output_rise_ps", "lobe_output_fall_ps")):
+        text += [f"function automatic real {name}(input int row);",
+                 f"  real column [{len(rows)}];",
+                 f"  column = {_row([r[column] for r in rows], 3)};",
+                 "  return column[row];", "endfunction", ""]
+
+    # Write the sensitivity curve for lobes that a late rise of track clips
+    curve = figures["curve"]
+    trips = [trip if math.isfinite(trip) else NEVER_MV for _, trip in curve]
+    text += [f"// Sensitivity curve, {NEVER_MV:.0e} mV where a width never tripped",
+             f"localparam int CURVE_POINTS = {len(curve)};"]
+    for name, values in (("curve_width_ps", [width for width, _ in curve]), ("curve_trip_mv", trips)):
+        text += [f"function automatic real {name}(input int point);",
+                 f"  real column [{len(curve)}];",
+                 f"  column = {_row(values, 3)};",
+                 "  return column[point];", "endfunction", ""]
 
     # Write the trim centre of every code about code 16, from the measured codes
     shifts = figures["trim_shift_mv"]

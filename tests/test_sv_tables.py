@@ -30,6 +30,8 @@ def comparator_table():
         "codes": {"0": [-34.0, -58.0, -46.0], "16": [14.0, -10.0, 2.0], "31": [59.0, 35.0, 47.0]},
         "trim_step_mv": 3.0, "trim_low_mv": -46.0, "trim_high_mv": 47.0,
         "delay": [[40.0, 20.0, 21.0], [5.0, 30.0, 32.0]], "blanking_ps": 50.0, "decision_ps": 2.0,
+        "lobe_delay": [[40.0, -3.0, -2.5, 18.0, 19.0], [5.0, 6.0, 7.0, 28.0, 30.0]], "lobe_delay_width_ps": 27.0,
+        "handover_ps": 6.5,
         "noise_sigma_mv": 1.5, "sensitivity_10ps_mv": 80.0, "sensitivity_20ps_mv": 40.0,
         "sensitivity_40ps_mv": 20.0,
     }
@@ -86,7 +88,26 @@ def test_comparator_figures_about_the_centre_of_code_16(tables):
     assert figures["delay"] == [(5.0, 30.0, 32.0), (40.0, 20.0, 21.0)]
     assert figures["blanking_ps"] == pytest.approx(50.0)
     assert figures["noise_mv"] == pytest.approx(1.5)
-    assert figures["decision_ps"] == pytest.approx(2.0)
+
+
+def test_lobe_timing_by_rising_overdrive(tables):
+    print("lobe timing rows come back sorted by overdrive, each with its two decisions and two output edges")
+    figures = collect(tables)
+    assert figures["lobe_delay"] == [[5.0, 6.0, 7.0, 28.0, 30.0], [40.0, -3.0, -2.5, 18.0, 19.0]]
+    assert figures["lobe_delay_width_ps"] == pytest.approx(27.0)
+    assert figures["curve"] == [pytest.approx((10.0, 80.0)), pytest.approx((20.0, 40.0)), pytest.approx((40.0, 20.0))]
+
+
+@pytest.mark.parametrize("rows", [[[5.0, 6.0, 7.0, 28.0, 30.0]], [[5.0, 6.0, 7.0, 28.0], [40.0, -3.0, -2.5, 18.0]],
+                                  [[5.0, 6.0, 7.0, 28.0, 30.0], [5.0, -3.0, -2.5, 18.0, 19.0]],
+                                  [[0.0, 6.0, 7.0, 28.0, 30.0], [40.0, -3.0, -2.5, 18.0, 19.0]],
+                                  [[5.0, 6.0, 7.0, 28.0, "30"], [40.0, -3.0, -2.5, 18.0, 19.0]], "none"])
+def test_garbled_lobe_timing_fails(tables, rows):
+    table = comparator_table()
+    table["lobe_delay"] = rows
+    write(tables, "rx_cmp", table)
+    with pytest.raises(TableError, match="lobe_delay"):
+        collect(tables)
 
 
 def test_trim_shift_between_measured_codes(tables):
@@ -151,12 +172,19 @@ def test_include_file_text(tables):
     assert "localparam real TRIM_STEP_MV = 3.0000;" in text
     assert "localparam real TRIM_LOW_MV = -48.0000;" in text
     assert "localparam int CENTRE_CODE = 27;" in text
-    assert "localparam real DECISION_PS = 2.00;" in text
+    assert "DECISION_PS" not in text
+    assert "localparam real HANDOVER_PS = 6.50;" in text
+    assert "localparam int LOBE_ROWS = 2;" in text
+    assert "  column = '{6.000, -3.000};" in text
+    assert "  column = '{28.000, 18.000};" in text
+    assert "localparam int CURVE_POINTS = 3;" in text
+    assert "  column = '{10.000, 20.000, 40.000};" in text
     assert "    6: row = '{60.000, 30.000, 15.000, 7.500};" in text
     assert "    1: row = '{-0.25000, 1.00000, -0.25000, 0.00000" in text
     for name in ("function automatic real clock_path_ps(", "function automatic real group_b_path_ps(",
                  "function automatic real track_rise_ps(", "function automatic real track_fall_ps(",
-                 "function automatic real trim_shift_mv("):
+                 "function automatic real trim_shift_mv(", "function automatic real lobe_regenerated_fall_ps(",
+                 "function automatic real lobe_output_rise_ps(", "function automatic real curve_trip_mv("):
         assert name in text
     assert str(tables / "clock_path.json") in text
 
@@ -217,7 +245,8 @@ def test_table_without_its_command_fails(tables, name):
         collect(tables)
 
 
-@pytest.mark.parametrize("key", ["trim_step_mv", "codes", "delay", "noise_sigma_mv", "blanking_ps", "decision_ps"])
+@pytest.mark.parametrize("key", ["trim_step_mv", "codes", "delay", "noise_sigma_mv", "blanking_ps", "lobe_delay",
+                                 "lobe_delay_width_ps", "handover_ps"])
 def test_comparator_without_a_figure_fails(tables, key):
     table = comparator_table()
     del table[key]

@@ -157,6 +157,40 @@ module slice_model (
     return rising ? delay_rise_ps(DELAY_ROWS - 1) : delay_fall_ps(DELAY_ROWS - 1);
   endfunction
 
+  // Lobe timing after the lobe's peak against overdrive, to the latch's regeneration or to the output's
+  // crossing, linear between rows and held beyond them
+  function automatic real lobe_column(input int row, input logic rising, input logic latch);
+    if (latch) return rising ? lobe_regenerated_rise_ps(row) : lobe_regenerated_fall_ps(row);
+    return rising ? lobe_output_rise_ps(row) : lobe_output_fall_ps(row);
+  endfunction
+
+  function automatic real lobe_delay(input real overdrive_mv, input logic rising, input logic latch);
+    real share;
+    if (overdrive_mv <= lobe_overdrive_mv(0)) return lobe_column(0, rising, latch);
+    for (int row = 1; row < LOBE_ROWS; row++) begin
+      if (overdrive_mv <= lobe_overdrive_mv(row)) begin
+        share = (overdrive_mv - lobe_overdrive_mv(row - 1)) / (lobe_overdrive_mv(row) - lobe_overdrive_mv(row - 1));
+        return lobe_column(row - 1, rising, latch)
+               + share * (lobe_column(row, rising, latch) - lobe_column(row - 1, rising, latch));
+      end
+    end
+    return lobe_column(LOBE_ROWS - 1, rising, latch);
+  endfunction
+
+  // Sensitivity at any width, log-log between the curve's widths, in proportion to the width below the
+  // narrowest and flat above the widest, as the table writer reads it for whole lobes
+  function automatic real sensitivity_at(input real width_ps);
+    real share;
+    if (width_ps <= curve_width_ps(0)) return curve_trip_mv(0) * curve_width_ps(0) / width_ps;
+    for (int point = 1; point < CURVE_POINTS; point++) begin
+      if (width_ps <= curve_width_ps(point)) begin
+        share = $ln(width_ps / curve_width_ps(point - 1)) / $ln(curve_width_ps(point) / curve_width_ps(point - 1));
+        return $exp($ln(curve_trip_mv(point - 1)) + share * $ln(curve_trip_mv(point) / curve_trip_mv(point - 1)));
+      end
+    end
+    return curve_trip_mv(CURVE_POINTS - 1);
+  endfunction
+
   // Tables at the bench's distance, cached because a table lookup is slow in Icarus
   real coupling_q [COILS][COILS];
   real first_q [16];
@@ -165,6 +199,7 @@ module slice_model (
   real width_q [16];
   real undershoot_q [16];
   real undershoot_ps_q [16];
+  real lobe_peak_ps_q;
   int  cached_distance_q = -1;
 
   // Front end: one pole, the first lobe a triangle of the table's width and the second an exponential of
@@ -218,11 +253,13 @@ module slice_model (
     for (int victim = 0; victim < COILS; victim++)
       for (int aggressor = 0; aggressor < COILS; aggressor++)
         coupling_q[victim][aggressor] = coupling(distance, victim, aggressor);
+    lobe_peak_ps_q = 0.0;
     for (int level = 1; level < 16; level++) begin
       first_q[level] = first_lobe_mv(level, distance);
       second_q[level] = second_ratio(level, distance);
       sensitivity_q[level] = sensitivity_mv(level, distance);
       width_q[level] = lobe_width_ps(level, distance);
+      if (width_q[level] / 2.0 > lobe_peak_ps_q) lobe_peak_ps_q = width_q[level] / 2.0;
       fit_front_end(level);
     end
     cached_distance_q = distance;
@@ -259,6 +296,13 @@ module slice_model (
       sent_q[index] = bit_value;
     end
   endtask
+
+  // Start of a level's first lobe after its launch. Every level's first lobe peaks at the same time after its
+  // data edge, while the widths grow threefold over the levels, so lobes are aligned on their peaks and the
+  // widest starts at the launch.
+  function automatic real lobe_start_ps(input int level);
+    return lobe_peak_ps_q - width_q[level] / 2.0;
+  endfunction
 
   // Coupling: the doublet at one coil from the lobes of the group, and the level of its largest share
   task automatic couple(input int victim, input int group, output real first_mv, output real second_mv,
@@ -362,10 +406,8 @@ module slice_model (
     return ((group == 0) ? clock_path_ps(pi_code_i) : group_b_path_ps(pi_code_i)) + eye_shift_ps + HOLD_PS;
   endfunction
 
-  // Comparator: compare one input against the trip points, at_ps after now, with the offset, trim and
-  // noise. A lobe trips when it exceeds the sensitivity at its width plus the trip centre, the rest level
-  // when it passes the static trip points. A lobe that arrives while its track is low is not heard, the
-  // first lobe included.
+  // Comparator: compare a second lobe or the rest level against the static trip points, at_ps after now,
+  // with the offset, trim and noise. A second lobe that arrives while its track is low is not heard.
   task automatic compare(input int index, input real input_mv, input real up_mv, input real down_mv,
                          input real at_ps, input logic at_rest);
     real margin_mv, overdrive_mv, delay_ps, trip_ps;
@@ -397,8 +439,6 @@ module slice_model (
     // Count what the budgets count, in mission mode only
     if (!track_hold_i && clock_running()) begin
       if (at_rest && !noiseless) rest_flips++;
-      if (!at_rest && index != CLOCK && next_track_fall(group_of(index), trip_ps) < trip_ps + DECISION_PS)
-        decisions_lost++;
       if (!at_rest && at_ps > 0.0) begin
         if (index == CLOCK) clock_second_lobe_trips++;
         else data_second_lobe_trips++;
@@ -406,10 +446,66 @@ module slice_model (
     end
   endtask
 
+  // Start of the part of a lobe that the comparator hears: the lobe's start while track is high then, else a
+  // rise of track inside the lobe, else -1 for a lobe that comes and goes in the deaf half
+  function automatic real heard_from(input int index, input real start_ps, input real width_ps);
+    real rise_ps;
+    if (listening(index, start_ps)) return start_ps;
+    rise_ps = next_track_rise(group_of(index), start_ps);
+    return (rise_ps < start_ps + width_ps) ? rise_ps : -1.0;
+  endfunction
+
+  // First lobe: a triangle from start_ps over width_ps. A late rise of track clips it, and the part heard then needs
+  // the sensitivity at its own width. The latch finishes a decision that regenerates up to the hand-over
+  // after the fall of the track it was heard in, and keeps its state when the decision comes later still.
+  task automatic first_lobe(input int index, input real input_mv, input real start_ps, input real width_ps,
+                            input real sensitivity_mv);
+    real heard_ps, peak_ps, kept_ps, height, threshold_mv, margin_mv, overdrive_mv, jitter_ps, decided_ps;
+    logic next, windowed;
+    if (start_ps < blanked_until_ps[index]) return;
+    heard_ps = heard_from(index, start_ps, width_ps);
+    if (heard_ps < 0.0) return;
+
+    // Clip the lobe at the rise of track
+    peak_ps = start_ps + width_ps / 2.0;
+    kept_ps = start_ps + width_ps - heard_ps;
+    height = (heard_ps <= peak_ps) ? 1.0 : kept_ps / (width_ps / 2.0);
+    threshold_mv = (heard_ps > start_ps) ? sensitivity_at(kept_ps) : sensitivity_mv;
+    margin_mv = height * input_mv - trip_centre_mv(index);
+
+    // Draw noise only near a trip point, to keep the idle comparators cheap
+    if (state_q[index] ? margin_mv > -threshold_mv + NOISE_REACH * NOISE_MV
+                       : margin_mv < threshold_mv - NOISE_REACH * NOISE_MV)
+      return;
+    margin_mv -= NOISE_MV * gaussian(index);
+    if (!state_q[index] && margin_mv > threshold_mv) begin
+      next = 1'b1;
+      overdrive_mv = margin_mv - threshold_mv;
+    end else if (state_q[index] && margin_mv < -threshold_mv) begin
+      next = 1'b0;
+      overdrive_mv = -threshold_mv - margin_mv;
+    end else begin
+      return;
+    end
+
+    // Time the decision from the peak of the part heard
+    if (heard_ps > peak_ps) peak_ps = heard_ps;
+    jitter_ps = EDGE_JITTER_PS * gaussian(index);
+    decided_ps = peak_ps + lobe_delay(overdrive_mv, next, 1'b1) + jitter_ps;
+    windowed = index != CLOCK && !track_hold_i && clock_running();
+    if (windowed && next_track_fall(group_of(index), heard_ps) < decided_ps - HANDOVER_PS) begin
+      decisions_lost++;
+      return;
+    end
+    state_q[index] = next;
+    blanked_until_ps[index] = blanking_end(index, start_ps);
+    drive_output(index, peak_ps + lobe_delay(overdrive_mv, next, 1'b0) + jitter_ps - $realtime, next);
+  endtask
+
   // Receive one group's lobes at every coil that listens in its half UI
   task automatic receive(input int group);
-    real first_mv, second_mv, sensitivity;
-    int strongest, index;
+    real first_mv, second_mv;
+    int strongest, index, level;
     for (int victim = 0; victim < COILS; victim++) begin
       if (victim % 2 != group && !track_hold_i) continue;
       couple(victim, group, first_mv, second_mv, strongest);
@@ -417,9 +513,9 @@ module slice_model (
       // Trip on the sensitivity at the width of the largest lobe. The second lobe meets the first still
       // held in the front end, so only the undershoot that is left can pass a static trip point.
       index = index_at(victim);
-      sensitivity = sensitivity_q[level_q[strongest]];
-      compare(index, first_mv, sensitivity, -sensitivity, 0.0, 1'b0);
-      compare(index, second_mv, TRIP_UP_MV, TRIP_DOWN_MV, undershoot_ps_q[level_q[strongest]], 1'b0);
+      level = level_q[strongest];
+      first_lobe(index, first_mv, $realtime + lobe_start_ps(level), width_q[level], sensitivity_q[level]);
+      compare(index, second_mv, TRIP_UP_MV, TRIP_DOWN_MV, lobe_start_ps(level) + undershoot_ps_q[level], 1'b0);
     end
   endtask
 

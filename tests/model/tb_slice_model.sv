@@ -27,6 +27,7 @@ module tb_slice_model;
   logic            clock_absent = 1'b0;
   logic [2:0]      divider_state;
   real             blanking_ps = 0.0;
+  int              closed_below = 0;
 
   int failures = 0;
   int seed = 7;
@@ -37,7 +38,7 @@ module tb_slice_model;
     .cmp_o(cmp), .rx_clk_o(rx_clk), .rx_byte_o(rx_byte),
     .distance_um(distance_um), .offset_mv(offset_mv), .stuck(stuck), .face_down(face_down),
     .clock_absent(clock_absent), .clock_power_up(1'b0), .divider_state(divider_state), .blanking_ps(blanking_ps),
-    .eye_shift_ps(0.0), .clock_gain(1.0), .closed_below(0)
+    .eye_shift_ps(0.0), .clock_gain(1.0), .closed_below(closed_below)
   );
 
   always #(TX_PERIOD_PS / 2) tx_clk = ~tx_clk;
@@ -127,6 +128,82 @@ module tb_slice_model;
     end
   endtask
 
+  function automatic logic near(input real value, input real expected, input real tolerance);
+    return value - expected < tolerance && expected - value < tolerance;
+  endfunction
+
+  // Lobe timing and sensitivity read back against the include file's own rows
+  task automatic check_tables();
+    real middle;
+    middle = (dut.lobe_overdrive_mv(0) + dut.lobe_overdrive_mv(1)) / 2.0;
+    $display("tb_slice_model: decision %0.2f ps and output %0.2f ps after the peak at %0.2f mV overdrive",
+             dut.lobe_delay(dut.lobe_overdrive_mv(1), 1'b1, 1'b1), dut.lobe_delay(dut.lobe_overdrive_mv(1), 1'b1, 1'b0),
+             dut.lobe_overdrive_mv(1));
+    check(near(dut.lobe_delay(dut.lobe_overdrive_mv(1), 1'b1, 1'b1), dut.lobe_regenerated_rise_ps(1), 1e-6) &&
+          near(dut.lobe_delay(dut.lobe_overdrive_mv(1), 1'b0, 1'b0), dut.lobe_output_fall_ps(1), 1e-6) &&
+          near(dut.lobe_delay(middle, 1'b0, 1'b1),
+               (dut.lobe_regenerated_fall_ps(0) + dut.lobe_regenerated_fall_ps(1)) / 2.0, 1e-6) &&
+          near(dut.lobe_delay(0.0, 1'b1, 1'b0), dut.lobe_output_rise_ps(0), 1e-6),
+          "lobe timing reads each row and column, halfway between rows and held below the first");
+    check(near(dut.sensitivity_at(dut.curve_width_ps(1)), dut.curve_trip_mv(1), 1e-6) &&
+          near(dut.sensitivity_at(dut.curve_width_ps(0) / 2.0), 2.0 * dut.curve_trip_mv(0), 1e-6) &&
+          near(dut.sensitivity_at(dut.width_q[15]), dut.sensitivity_q[15], 0.01 * dut.sensitivity_q[15]),
+          "sensitivity at any width follows the curve and agrees with the table's at a level's width");
+  endtask
+
+  // Wait for an edge of the clock comparator and a picosecond more, so that the model's track edges are
+  // timed from that edge until the next one, a UI later
+  task automatic after_clock_edge();
+    @(dut.cmp_o[8]);
+    #1;
+  endtask
+
+  // A code whose track rises 30 to 60 ps after the clock comparator's edge and falls a half UI later, so
+  // that a lobe placed against either edge starts and is judged before the next clock edge moves them
+  function automatic int quiet_code();
+    real phase_ps;
+    for (int code = 0; code < 28; code++) begin
+      phase_ps = dut.track_rise_ps(0, code) - 125.0 * $floor(dut.track_rise_ps(0, code) / 125.0);
+      if (phase_ps > 30.0 && phase_ps < 60.0) return code;
+    end
+    return -1;
+  endfunction
+
+  // One first lobe of lane 0 with its decision due offset_ps after the next fall of its track, from the
+  // rows at the overdrive given; returns whether the comparator changed state and the decisions lost. The
+  // lobe is at least 40 ps wide and starts at least 16 ps before the fall, so that track hears it.
+  task automatic lobe_against_fall(input real offset_ps, input real overdrive_mv, output logic moved,
+                                   output int lost);
+    real width_ps, threshold_mv, fall_ps, start_ps;
+    logic was;
+    width_ps = (offset_ps + 16.0 > 20.0) ? 2.0 * (offset_ps + 16.0) : 40.0;
+    threshold_mv = dut.sensitivity_at(width_ps);
+    after_clock_edge();
+    fall_ps = dut.next_track_fall(0, $realtime);
+    start_ps = fall_ps + offset_ps - width_ps / 2.0 - dut.lobe_delay(overdrive_mv, !dut.state_q[0], 1'b1);
+    #(start_ps - $realtime);
+    was = dut.state_q[0];
+    lost = dut.decisions_lost;
+    dut.first_lobe(0, was ? -(threshold_mv + overdrive_mv) : threshold_mv + overdrive_mv, $realtime, width_ps,
+                   threshold_mv);
+    moved = dut.state_q[0] != was;
+    lost = dut.decisions_lost - lost;
+  endtask
+
+  // One 20 ps first lobe of lane 0 of which share arrives after its track rises; returns whether the
+  // comparator changed state
+  task automatic lobe_into_rise(input real share, input real amplitude_mv, output logic moved);
+    real width_ps, rise_ps;
+    logic was;
+    width_ps = 20.0;
+    after_clock_edge();
+    rise_ps = dut.next_track_rise(0, $realtime);
+    #(rise_ps - (1.0 - share) * width_ps - $realtime);
+    was = dut.state_q[0];
+    dut.first_lobe(0, was ? -amplitude_mv : amplitude_mv, $realtime, width_ps, dut.sensitivity_at(width_ps));
+    moved = dut.state_q[0] != was;
+  endtask
+
   // Trim search on the bare offset, as the logic does it with every transmitter idle
   int up [9];
   int down [9];
@@ -149,7 +226,10 @@ module tb_slice_model;
   endtask
 
   initial begin
-    int lanes_clean, lanes_dead, edges_before;
+    int lanes_clean, lanes_dead, edges_before, lost, lost_early, lost_kept, lost_late, moved_early, moved_kept;
+    int moved_late;
+    int clipped_small, clipped_large;
+    logic moved;
     real ideal;
 
     void'($value$plusargs("seed=%d", seed));
@@ -226,6 +306,59 @@ module tb_slice_model;
     #100000;
     $display("tb_slice_model: %0d rx_clk edges in 100 ns with the clock back", rx_edges - edges_before);
     check(rx_edges - edges_before >= 99, "rx_clk runs again with the clock back");
+
+    // First lobes of lane 0 against its own track, with the data lanes closed and the clock running
+    check_tables();
+    closed_below = 16;
+    pi_code = 5'(quiet_code());
+    check(quiet_code() >= 0, $sformatf("code %0d places track 30 to 60 ps after the clock comparator's edge", pi_code));
+    #20000;
+    lost_early = 0;
+    lost_kept = 0;
+    lost_late = 0;
+    moved_early = 0;
+    moved_kept = 0;
+    moved_late = 0;
+    for (int trial = 0; trial < 8; trial++) begin
+      lobe_against_fall(-8.0, 20.0, moved, lost);
+      moved_early += moved;
+      lost_early += lost;
+      #1000;
+      lobe_against_fall(dut.HANDOVER_PS - 8.0, 20.0, moved, lost);
+      moved_kept += moved;
+      lost_kept += lost;
+      #1000;
+      lobe_against_fall(dut.HANDOVER_PS + 8.0, 20.0, moved, lost);
+      moved_late += moved;
+      lost_late += lost;
+      #1000;
+    end
+    $display("tb_slice_model: decisions 8 ps before the fall of track: %0d of 8 taken, %0d lost", moved_early, lost_early);
+    $display("tb_slice_model: decisions %0.1f ps after the fall, 8 ps inside the hand-over: %0d of 8 taken, %0d lost",
+             dut.HANDOVER_PS - 8.0, moved_kept, lost_kept);
+    $display("tb_slice_model: decisions %0.1f ps after the fall, 8 ps past the hand-over: %0d of 8 taken, %0d lost",
+             dut.HANDOVER_PS + 8.0, moved_late, lost_late);
+    check(moved_early == 8 && lost_early == 0, "a decision that regenerates before track falls is taken");
+    check(moved_kept == 8 && lost_kept == 0, "a decision that regenerates inside the hand-over after the fall is finished");
+    check(moved_late == 0 && lost_late == 8, "a decision that regenerates past the hand-over is lost and the state kept");
+
+    // A late rise keeps a quarter of a 20 ps lobe at half its height, which needs the sensitivity at 5 ps
+    clipped_small = 0;
+    clipped_large = 0;
+    for (int trial = 0; trial < 4; trial++) begin
+      lobe_into_rise(0.25, 1.5 * dut.sensitivity_at(20.0), moved);
+      clipped_small += moved;
+      #1000;
+      lobe_into_rise(0.25, 2.0 * dut.sensitivity_at(5.0) + 20.0, moved);
+      clipped_large += moved;
+      #1000;
+    end
+    $display("tb_slice_model: lobes clipped to 5 ps by a late rise: %0d of 4 trip at 1.5 times the whole lobe's sensitivity",
+             clipped_small);
+    $display("tb_slice_model: lobes clipped to 5 ps by a late rise: %0d of 4 trip at twice the clipped part's", clipped_large);
+    check(clipped_small == 0 && clipped_large == 4, "a lobe clipped by a late rise needs the sensitivity at its clipped width");
+    closed_below = 0;
+    pi_code = 5'(dut.CENTRE_CODE);
 
     // Trim with every transmitter idle and the windows held open
     tx_idle = 1'b1;
