@@ -5,6 +5,10 @@ from pathlib import Path
 import numpy as np
 
 
+# A decision is timed where the latch has regenerated to this share of its settled swing
+REGENERATED = 0.5
+
+
 class MeasureError(Exception):
     """A waveform that is missing, garbled or too short to measure."""
 
@@ -195,6 +199,56 @@ def track_margin(time, decision, track, level, start, share=0.5, lobes=None, bef
     return worst
 
 
+def fall_margin(time, decision, track, level, lobes, start, share=REGENERATED, before=20e-12, after=62.5e-12):
+    """Least time from an own lobe's regenerated decision to the fall of the track window that it falls in, the
+    time of that decision, and the count of own lobes that took no decision.
+
+    lobes pairs the peak time of each of the comparator's own first lobes with its sign, which is the side that
+    its decision takes. A lobe asks for a decision when the latch sits on the other side at before ahead of its
+    peak, and takes one when the latch regenerates to share of its settled swing on the lobe's side from then to
+    after behind the peak; a decision after the fall gives a negative margin. A lobe that asks and takes none is
+    counted, and gives the time from the first fall of track after its start to the next rise, as if it were
+    decided only once track opens again, so the margin is then negative. A lobe that asks for nothing (the latch
+    already there, after a flip at rest) is left to the error count.
+    """
+    moments = regenerated(time, decision, share, start)
+    sides = np.sign(np.interp(moments, time, decision)) if len(moments) else np.array([])
+    rises = crossings(time, track, level, rising=True)
+    falls = crossings(time, track, level, rising=False)
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasureError("track does not toggle")
+    worst, undecided, asked = None, 0, 0
+    for peak, sign in lobes:
+        if sign not in (1, -1):
+            raise MeasureError(f"lobe sign {sign!r} is neither +1 nor -1")
+        if peak - before < start or peak + after > time[-1]:
+            continue
+        if np.sign(np.interp(peak - before, time, decision)) == sign:
+            continue
+        asked += 1
+        taken = moments[(moments > peak - before) & (moments <= peak + after) & (sides == sign)]
+        if len(taken):
+            moment = float(taken[0])
+            opened = rises[rises < moment]
+            closed = falls[falls > opened[-1]] if len(opened) else []
+            if len(closed) == 0:
+                raise MeasureError(f"the decision at {moment:g} has no track window around it")
+            margin = float(closed[0] - moment)
+        else:
+            undecided += 1
+            moment = float(peak)
+            closed = falls[falls > peak - before]
+            opened = rises[rises > closed[0]] if len(closed) else []
+            if len(opened) == 0:
+                raise MeasureError(f"the lobe at {peak:g} has no fall and rise of track after it")
+            margin = float(closed[0] - opened[0])
+        if worst is None or margin < worst[0]:
+            worst = (margin, moment)
+    if worst is None:
+        raise MeasureError(f"no own lobe after {start:g} asks the comparator for a decision")
+    return worst[0], worst[1], undecided, asked
+
+
 def own_lobes(time, signal, start, ui, share=0.7):
     """Peaks of a coil's own first lobes: above share of its largest excursion after start, and within a
     quarter UI of their circular mean phase, so that a neighbour's crosstalk half a UI away is left out."""
@@ -321,6 +375,29 @@ def window_error_pct(model_ps, transistor_ps):
     if transistor_ps <= 0:
         raise MeasureError(f"the transistor window {transistor_ps:g} ps is closed, so no error can be taken against it")
     return 100.0 * abs(model_ps - transistor_ps) / transistor_ps
+
+
+def eye_placement_codes(path_codes, fall_ps, code, model_margin_ps, lane_margin_ps, ui_ps, codes_per_ui=28):
+    """Codes by which the model places a code higher inside its window-limited eye than the transistors do.
+
+    The lower end of that eye is where the fall of track meets the latest regenerated decision. The decision
+    stays with the lobe while the fall moves with the code, so each side's fall margin at the code puts its
+    lower end at the code whose fall comes that margin earlier, read through the corner's table of the fall
+    (fall_ps at path_codes, modulo one UI). The result is the transistors' lower end less the model's, positive
+    when the model's eye lies at lower codes than the transistors'.
+    """
+    try:
+        falls = [float(value) for value in fall_ps]
+        margins = [float(model_margin_ps), float(lane_margin_ps)]
+    except (TypeError, ValueError):
+        raise MeasureError("the fall table and both margins must be numbers") from None
+    if not all(math.isfinite(value) for value in falls + margins):
+        raise MeasureError("a fall time or a margin is not a finite number")
+    unwrapped = falls[:1]
+    for value in falls[1:]:
+        unwrapped.append(unwrapped[-1] + (value - unwrapped[-1] + ui_ps / 2) % ui_ps - ui_ps / 2)
+    ends = [centre_offset_codes(path_codes, unwrapped, code, -margin, ui_ps, codes_per_ui) for margin in margins]
+    return ends[1] - ends[0]
 
 
 def centre_offset_codes(path_codes, path_ps, code, error_ps, ui_ps, codes_per_ui=28):

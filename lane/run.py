@@ -56,12 +56,11 @@ PROBES += [f"i(v{name})" for name in ("vdd_tx", "vdd_cktx", "vdd_rx", "vdd_ckrx"
 PROBES += ["v(track_a)", "v(xrxck.track_clock)", "v(xrxck.xtree.i)", "v(xrxck.xtree.q)", "v(hold_data)"]
 PROBES += [f"v({side}_{lane})" for lane in (VICTIM, "ck") for side in ("rxp", "rxn")]
 
-# Latch nodes of rx_cmp whose difference is the comparator's decision
+# Latch nodes of rx_cmp whose difference is the comparator's decision, and its side for a positive lobe: the
+# input device on inp drains pre_n
 DECISION = ("pre_p", "pre_n")
+POLARITY = 1
 PROBES += [f"v({receiver}.xcmp.{node})" for receiver in ("xrx", "xrxck") for node in DECISION]
-
-# A decision is timed where the latch has regenerated to this share of its settled swing
-REGENERATED = 0.5
 
 # An other group's lobe has died once it is below this share of its peak
 LOBE_END = 0.1
@@ -694,7 +693,9 @@ def clock_table(folder):
 
 def window_margins(table, point, aggressors):
     """Both margins of the victim's window at the trained code: the fall of track after the latest regenerated
-    decision, and the rise of track after the other group's lobe has died at the comparator's input.
+    decision of an own lobe, where a lobe that took no decision counts against it, and the rise of track after the
+    other group's lobe has died at the comparator's input. Returns both margins, the latest decision, the peak
+    that sets the rise, and the own lobes that took no decision of those that asked for one.
 
     The input pair is steered off while track is low, so nothing of the other group's lobe enters the front end
     then; what it can still catch is the part of the lobe that is alive at the input when track rises.
@@ -703,7 +704,9 @@ def window_margins(table, point, aggressors):
     level = point.vdd / 2
     victim = table[f"v(rxp_{VICTIM})"] - table[f"v(rxn_{VICTIM})"]
     own = measure.own_lobes(time, victim, SETTLE_S, point.ui)
-    fall, decided = measure.track_margin(time, decision(table, "xrx"), track, level, SETTLE_S, REGENERATED, lobes=own)
+    signs = [POLARITY * int(np.sign(np.interp(peak, time, victim))) for peak in own]
+    fall, decided, undecided, asked = measure.fall_margin(time, decision(table, "xrx"), track, level,
+                                                          list(zip(own, signs)), SETTLE_S, measure.REGENERATED)
     lobes = []
     for lane in aggressors:
         if group(lane) == group(VICTIM):
@@ -713,7 +716,7 @@ def window_margins(table, point, aggressors):
             if peak < time[-1] - point.ui:
                 lobes.append((peak, measure.lobe_end(time, voltage, peak, LOBE_END)))
     rise, peak = measure.rise_margin(time, lobes, track, level)
-    return fall, rise, decided, peak
+    return fall, rise, decided, peak, undecided, asked
 
 
 def rest_flips(table, point):
@@ -721,7 +724,7 @@ def rest_flips(table, point):
     time = table["time"]
     victim = table[f"v(rxp_{VICTIM})"] - table[f"v(rxn_{VICTIM})"]
     own = measure.own_lobes(time, victim, SETTLE_S, point.ui)
-    moments = measure.regenerated(time, decision(table, "xrx"), REGENERATED, SETTLE_S)
+    moments = measure.regenerated(time, decision(table, "xrx"), measure.REGENERATED, SETTLE_S)
     return measure.near_lobes(moments, own, 20e-12, point.ui / 2)[1]
 
 
@@ -831,7 +834,11 @@ def main():
     print(f"pi_code = {codes.pi}")
     print(f"train_clocks = {training['train_clocks']}", flush=True)
 
-    # Compare the model with the transistors on the window and the eye centre
+    # Time the victim's window against its own decisions and the other group's lobes
+    aggressors = active_coils(point.neighbours)[0]
+    fall, rise, decided, peak, undecided, asked = window_margins(table, point, aggressors)
+
+    # Compare the model with the transistors on the window and on the code's place in the window-limited eye
     if abs(point.ui * 1e12 - link.UI_PS) > 1e-6:
         print(f"lane: the model runs at {1e3 / link.UI_PS:g} Gb/s alone, so at {point.rate / 1e9:g} Gb/s the lane "
               "prints no comparison with it", flush=True)
@@ -843,17 +850,25 @@ def main():
               "drives all eight neighbours with the worst polarity", flush=True)
         shift_codes = measure.centre_offset_codes(tables.clock["codes"], tables.clock["group_a_ps"], codes.pi,
                                                   phase_error * 1e12, link.UI_PS, link.CODES_PER_UI)
+        placement = measure.eye_placement_codes(tables.clock["codes"], tables.clock["track_a_fall_ps"], codes.pi,
+                                                figures["track_margin_ps"], fall * 1e12, link.UI_PS,
+                                                link.CODES_PER_UI)
         balance = measure.centre_offset_codes(tables.clock["codes"], tables.clock["group_a_ps"], codes.pi,
                                               (figures["late_margin_ps"] - figures["early_margin_ps"]) / 2,
                                               link.UI_PS, link.CODES_PER_UI)
         print(f"lane: the link model balances its early and late margins at code "
               f"{(codes.pi + balance) % link.CODES_PER_UI:.2f}; the logic centred the model's eye at code {codes.pi}",
               flush=True)
+        print(f"lane: the fall of track "
+              f"comes {figures['track_margin_ps']:.1f} ps after the model's latest decision and {fall * 1e12:.1f} ps "
+              f"after the transistors', so the model places code {codes.pi} {placement:+.2f} codes higher in its "
+              "window-limited eye than the transistors do", flush=True)
         print(f"model_window_ps = {figures['eye_ps']:.2f}")
         print(f"window_error_pct = {measure.window_error_pct(figures['eye_ps'], window):.2f}")
         print(f"model_centre_code = {codes.pi}")
         print(f"eye_centre_code = {(codes.pi + shift_codes) % link.CODES_PER_UI:.2f}")
-        print(f"centre_offset_codes = {shift_codes:.2f}", flush=True)
+        print(f"model_track_margin_ps = {figures['track_margin_ps']:.2f}")
+        print(f"centre_offset_codes = {placement:.2f}", flush=True)
 
     # Check each window against its comparator's lobes and latest decision
     for name, receiver, lane, track in (("data", "xrx", VICTIM, "v(track_a)"), ("clock", "xrxck", "ck", "v(xrxck.track_clock)")):
@@ -864,7 +879,6 @@ def main():
         print(f"lane: {name} window opens {lead * 1e12:.1f} ps before a lobe peak at least, closes {lag * 1e12:.1f} ps after, "
               f"{latest * 1e12:.1f} ps after the latest decision; {missed} of {len(peaks)} lobes outside it", flush=True)
     # Check where the aggressors' lobes fall against the victim's
-    aggressors = active_coils(point.neighbours)[0]
     victim = table[f"v(rxp_{VICTIM})"] - table[f"v(rxn_{VICTIM})"]
     for lane in aggressors:
         lag = lobe_lag(time, victim, table[f"v(rxp_{lane})"] - table[f"v(rxn_{lane})"], SETTLE_S, point.ui)
@@ -878,20 +892,19 @@ def main():
           + (" and more" if len(flips) > 12 else "") if len(flips) else "no time"), flush=True)
     print(f"rest_flips = {len(flips)}", flush=True)
 
-    # Hold both edges of the window to their margins, at the trained code and over two codes either side
-    fall, rise, decided, peak = window_margins(table, point, aggressors)
+    # Hold the fall of the window to its margin at the trained code, and estimate it over two codes either side
     falls, rises = clock_table(folder)
     moves = {step: (measure.code_span(falls, codes.pi)[step], measure.code_span(rises, codes.pi)[step]) for step in range(-2, 3)}
-    span = min(min(fall * 1e12 + down, rise * 1e12 + up) for down, up in moves.values())
-    print(f"lane: track falls {fall * 1e12:.1f} ps after the latest regenerated decision ({decided * 1e9:.3f} ns) and "
-          f"rises {rise * 1e12:.1f} ps after the other group's lobe has died (peak {peak * 1e9:.3f} ns), at code {codes.pi}; "
-          "the deck runs that code only, so the margin over two codes either side is estimated by moving both edges "
-          "along the corner's clock path table: "
-          + ", ".join(f"{codes.pi + step}: {fall * 1e12 + down:.1f}/{rise * 1e12 + up:.1f}" for step, (down, up) in moves.items()),
-          flush=True)
-    print(f"track_fall_margin_ps = {fall * 1e12:.2f}")
+    span = min(fall * 1e12 + down for down, _ in moves.values())
+    print(f"lane: track falls {fall * 1e12:.1f} ps after the latest regenerated decision ({decided * 1e9:.3f} ns), "
+          f"{undecided} of {asked} own lobes took no decision, and track rises {rise * 1e12:.1f} ps after the other "
+          f"group's lobe has died (peak {peak * 1e9:.3f} ns), at code {codes.pi}; the deck runs that code only, so the "
+          "margins over two codes either side are estimated by moving both edges along the corner's clock path "
+          "table: " + ", ".join(f"{codes.pi + step}: {fall * 1e12 + down:.1f}/{rise * 1e12 + up:.1f}"
+                                for step, (down, up) in moves.items()), flush=True)
+    print(f"lobes_undecided = {undecided}")
     print(f"track_rise_margin_ps = {rise * 1e12:.2f}")
-    print(f"track_margin_ps = {min(fall, rise) * 1e12:.2f}")
+    print(f"track_margin_ps = {fall * 1e12:.2f}")
     print(f"track_margin_codes_ps = {span:.2f}", flush=True)
 
 

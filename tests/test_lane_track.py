@@ -2,9 +2,8 @@
 import numpy as np
 import pytest
 
-from lane.measure import (MeasureError, code_span, lobe_end, lobe_peaks, near_lobes, own_lobes, regenerated, rise_margin,
-                          track_margin,
-                          window_placement)
+from lane.measure import (MeasureError, code_span, eye_placement_codes, fall_margin, lobe_end, lobe_peaks, near_lobes,
+                          own_lobes, regenerated, rise_margin, track_margin, window_placement)
 
 VDD = 0.7
 UI = 125e-12
@@ -197,3 +196,118 @@ def test_flip_at_rest_is_left_out_of_the_margin():
     assert margin == pytest.approx(-7.5e-12, abs=0.2e-12)
     near, rest = near_lobes(np.array(decisions), lobes, 20e-12, 62.5e-12)
     assert list(near) == [decisions[0]] and list(rest) == [decisions[1]]
+
+
+def signed_latch(time, decisions, start_side=-1, rise=4e-12, swing=0.1):
+    """A latch difference that ramps from one side to the other over rise at each decision, reaching half its
+    swing at the decision time."""
+    value = np.full_like(time, start_side * swing)
+    side = start_side
+    for moment in decisions:
+        ramp = np.clip((time - moment) / rise + 0.75, 0, 1)
+        value = np.where(time >= moment - 0.75 * rise, side * swing * (1 - 2 * ramp), value)
+        side = -side
+    return value
+
+
+@pytest.mark.parametrize("first, second", [(55e-12, 30e-12), (30e-12, 55e-12)])
+def test_fall_margin_takes_the_latest_decision_in_either_order(first, second):
+    # windows close at 72.5 ps in every UI; lobes peak at 25 ps and alternate in sign
+    lobes = [(UI * 3 + 25e-12, 1), (UI * 6 + 25e-12, -1)]
+    decisions = [UI * 3 + first, UI * 6 + second]
+    margin, moment, undecided, asked = fall_margin(TIME, signed_latch(TIME, decisions), window(TIME), VDD / 2, lobes,
+                                                   0.0)
+    print(f"margin {margin * 1e12:.2f} ps at {moment * 1e12:.1f} ps, {undecided} of {asked} undecided")
+    assert margin == pytest.approx(72.5e-12 - 55e-12, abs=0.3e-12)
+    assert moment == pytest.approx(decisions[0] if first > second else decisions[1], abs=0.3e-12)
+    assert (undecided, asked) == (0, 2)
+
+
+def test_fall_margin_counts_a_missing_decision_against_the_window():
+    # the second lobe asks for a fall and the latch never moves: its window falls at 72.5 ps and track
+    # rises again at 135 ps, so the margin is -62.5 ps; the third asks for nothing, the latch being high
+    lobes = [(UI * 3 + 25e-12, 1), (UI * 6 + 25e-12, -1), (UI * 9 + 25e-12, 1)]
+    decisions = [UI * 3 + 40e-12]
+    margin, moment, undecided, asked = fall_margin(TIME, signed_latch(TIME, decisions), window(TIME), VDD / 2, lobes,
+                                                   0.0)
+    print(f"margin {margin * 1e12:.2f} ps, {undecided} of {asked} undecided")
+    assert margin == pytest.approx(-62.5e-12, abs=0.3e-12)
+    assert moment == pytest.approx(lobes[1][0])
+    assert (undecided, asked) == (1, 2)
+
+
+def test_fall_margin_of_a_decision_after_the_fall_is_negative():
+    lobes = [(UI * 4 + 60e-12, 1)]
+    margin, _, undecided, _ = fall_margin(TIME, signed_latch(TIME, [UI * 4 + 80e-12]), window(TIME), VDD / 2, lobes,
+                                          0.0)
+    assert margin == pytest.approx(-7.5e-12, abs=0.3e-12)
+    assert undecided == 0
+
+
+def test_fall_margin_takes_only_a_decision_to_the_lobes_side():
+    # the latch flips the wrong way after a rising lobe, which is then undecided
+    lobes = [(UI * 4 + 25e-12, 1)]
+    latch = signed_latch(TIME, [UI * 4 + 40e-12], start_side=1)
+    with pytest.raises(MeasureError):
+        fall_margin(TIME, latch, window(TIME), VDD / 2, lobes, 0.0)
+    margin, _, undecided, asked = fall_margin(TIME, latch, window(TIME), VDD / 2, [(UI * 4 + 25e-12, -1)], 0.0)
+    assert margin == pytest.approx(32.5e-12, abs=0.3e-12)
+    assert (undecided, asked) == (0, 1)
+    _, _, undecided, asked = fall_margin(TIME, signed_latch(TIME, [UI * 4 + 40e-12]), window(TIME), VDD / 2,
+                                         [(UI * 4 + 25e-12, 1), (UI * 7 + 25e-12, 1)], 0.0)
+    assert (undecided, asked) == (0, 1)
+
+
+def test_fall_margin_refuses_garbled_lobes_and_a_held_track():
+    latch = signed_latch(TIME, [UI * 4 + 40e-12])
+    with pytest.raises(MeasureError):
+        fall_margin(TIME, latch, window(TIME), VDD / 2, [(UI * 4 + 25e-12, 0)], 0.0)
+    with pytest.raises(MeasureError):
+        fall_margin(TIME, latch, window(TIME), VDD / 2, [], 0.0)
+    with pytest.raises(MeasureError):
+        fall_margin(TIME, latch, np.full_like(TIME, VDD), VDD / 2, [(UI * 4 + 25e-12, 1)], 0.0)
+
+
+STEP = 125.0 / 28
+
+
+def fall_table(base=50.0):
+    """A track fall table of codes 0 to 28 modulo one UI, at 28 codes a UI."""
+    return list(range(29)), [(base + STEP * code) % 125.0 for code in range(29)]
+
+
+@pytest.mark.parametrize("code", [3, 16, 20])
+def test_eye_placement_known_answer_and_sign(code):
+    # two steps more fall margin on the model than on transistors put the model's lower end two codes lower
+    codes, falls = fall_table()
+    found = eye_placement_codes(codes, falls, code, 11.0 + 2 * STEP, 11.0, 125.0)
+    print(f"code {code}: {found:+.3f} codes")
+    assert found == pytest.approx(2.0, abs=1e-6)
+    assert eye_placement_codes(codes, falls, code, 11.0, 11.0 + 2 * STEP, 125.0) == pytest.approx(-2.0, abs=1e-6)
+    assert eye_placement_codes(codes, falls, code, 11.0 + 4 * STEP, 11.0, 125.0) == pytest.approx(4.0, abs=1e-6)
+    assert eye_placement_codes(codes, falls, code, 11.0, 11.0, 125.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_eye_placement_reads_an_uneven_step_as_it_is():
+    # 6.25 ps a code up to code 10 and 62.5 / 18 ps above it; from code 12 the transistors' lower end is code 10
+    # and the model's code 8.5, where equal steps would read 2.1 codes
+    codes = list(range(29))
+    slow, fast = 6.25, 62.5 / 18
+    falls = [(slow * min(code, 10) + fast * max(code - 10, 0)) % 125.0 for code in codes]
+    found = eye_placement_codes(codes, falls, 12, 2 * fast + 1.5 * slow, 2 * fast, 125.0)
+    assert found == pytest.approx(1.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("model, lane", [(None, 11.0), (20.0, float("nan")), ("x", 11.0), (20.0, None)])
+def test_eye_placement_refuses_a_missing_margin(model, lane):
+    codes, falls = fall_table()
+    with pytest.raises(MeasureError):
+        eye_placement_codes(codes, falls, 12, model, lane, 125.0)
+
+
+def test_eye_placement_refuses_a_short_or_garbled_table():
+    codes, falls = fall_table()
+    with pytest.raises(MeasureError):
+        eye_placement_codes(codes[:10], falls[:10], 5, 20.0, 11.0, 125.0)
+    with pytest.raises(MeasureError):
+        eye_placement_codes(codes, falls[:-1] + [float("inf")], 5, 20.0, 11.0, 125.0)
