@@ -1040,6 +1040,86 @@ Lane on the codes of a training that fails
    and a track margin of -98 ps. At 15 um the training timed out at tt, so the energy point ran no
    transient. Every lane row fails until the windows leave the data step an eye that its rule can find.
 
+Fall margin only over the decisions that happened
+   ``track_margin_ps`` took the latest regenerated decision that the latch made, so a lobe that made none
+   did not count. At ss, code 22, the lane printed 5.06 ps with 35 errors in 128 bits, while 29 of its 69
+   own lobes had no decision at all. The fall margin now goes over every own lobe that asks for a decision
+   (the latch sits on the other side 20 ps ahead of the lobe's peak), and a lobe that asks and gets no
+   regenerated decision by 62.5 ps after its peak counts as decided only when ``track`` next rises, so the
+   margin is then about -62 ps. The count is printed as ``lobes_undecided``. Measured again on the same
+   wave, code 22 gives -59.79 ps with 10 of 50 asking lobes undecided (the others found the latch already
+   where they asked it to go, after an undecided lobe). ``tests/test_lane_track.py`` has a missing decision,
+   a decision after the fall, a decision to the wrong side, and two decisions in both orders.
+
+Rise of track in the fall margin
+   ``track_margin_ps`` was the smaller of the fall and rise margins, so a rise that clips the lane's own
+   lobe, which the estimate counts as a voltage edge, set the project's hard-edge row. It is now the fall
+   margin alone, and the rise margin is printed as ``track_rise_margin_ps``. ``track_margin_codes_ps`` moves
+   the fall alone over the two codes either side.
+
+Transistor eye at chosen codes
+   The lane's deck was run outside the bench at fixed codes, through ``lane.run``'s own deck, stimulus and
+   measurement functions, on the trims, clock level and serialiser skew that the bench takes at each corner
+   (level 15, 43 um, two neighbours, schematic, the offset seed and its trim 15 at ss, clock level 15 at ss
+   and tt and 12 at ff). Each point is 128 bits.
+
+   ====== ==== ======== ========== ============ ========== ============================================
+   Corner Code Errors   Window     Fall margin  Undecided  Cause of the errors
+                        (ps)       (ps)         lobes
+   ====== ==== ======== ========== ============ ========== ============================================
+   ss     8    6        81.21      -45.68       0 of 64    second lobe after the early rise of track
+   ss     9    0        100.68     -7.90        0 of 68
+   ss     10   0        101.69     -2.70        0 of 68
+   ss     20   0        105.82     44.24        0 of 68
+   ss     21   8        85.47      -0.75        0 of 64    late decisions on lobes clipped by the rise
+   ss     22   35       76.62      -59.79       10 of 50   lobes clipped by the rise
+   tt     18   41       67.02      -53.45       25 of 42   decisions lost to the fall
+   tt     19   28       67.98      -53.23       11 of 56   decisions lost to the fall
+   tt     20   0        107.72     -7.56        0 of 68
+   tt     22   0        109.88     5.64         0 of 68
+   tt     2    0        112.45     30.18        0 of 68
+   tt     4    4        94.55      -68.50       3 of 65    lobes clipped by the rise
+   tt     6    54       93.57      -75.10       30 of 38   lobes clipped by the rise
+   ff     4    18       78.38      4.51         0 of 55    12 flips at rest
+   ff     8    5        89.75      20.26        0 of 65    2 flips at rest
+   ff     14   41       53.05      -56.09       5 of 44    clipped lobes and 18 flips at rest
+   ff     18   51       52.08      -49.28       10 of 11   clipped lobes and 47 flips at rest
+   ff     24   63       66.52      -6.18        0 of 4     55 flips at rest
+   ff     26   59       63.61      -9.55        0 of 7     48 flips at rest
+   ====== ==== ======== ========== ============ ========== ============================================
+
+   The window-limited eye on transistors is codes 9 to 20 at ss and 20 to 2 at tt. Decisions regenerate
+   within 6 ps of the lobe's peak at the comparator's pins at every code that passes, and survive a half-supply
+   fall of ``track`` up to about 8 ps ahead of them (ss, code 9), because the fall takes 23 ps from half
+   supply to a tenth at ss and the input pair listens through it. A rise of ``track`` later than about 7 ps
+   ahead of the peak leaves the lobe without a decision at ss and tt. At ff level 15 flips at rest at every
+   code tried, as the levels bench found, so no code passes there, and the timing alone bounds the eye at
+   about code 13 from above (rises from 6.6 ps ahead of the peak at code 14).
+
+Model's place in the window-limited eye
+   The lane prints ``centre_offset_codes``, which one transient can measure. The lower end of the
+   window-limited eye is where the fall of ``track`` meets the latest regenerated decision, and the decision
+   stays with the lobe while the fall moves with the code. The model's fall margin at the trained code
+   (``model_track_margin_ps``, from the link model on the corner's tables) and the lane's then place each
+   side's lower end at the code whose fall comes that margin earlier, read through the corner's table of
+   the fall of ``track``, and the figure is the transistors' lower end less the model's. It is positive when
+   the model's eye lies at lower codes. On the runs above with the final tables it gives -0.47 and -0.42
+   codes at ss codes 10 and 20, +0.88, +0.58 and +0.69 at tt codes 20, 22 and 2, and +2.77 and +2.89 at ff
+   codes 4 and 8, where the fall moves only 1.6 to 2.8 ps a code and the lane's fall spreads over 7 ps
+   with the pattern.
+
+Lane at ss with the model's decision timing
+   ``signoff sim signoff/slice.toml lane --corner ss -j 1 --at distance_um=43 --at neighbours=2 --at
+   rate_gbps=8 --at wire_scale=1.0`` (schematic): the logic's data step still ran out of levels on the model
+   and left level 15, clock level 15 and phase code 10, now inside the transistor eye. The lane made 0 errors
+   in 128 bits with a window of 101.69 ps, ``track_margin_ps`` -2.70 (no lobe undecided, against the 19.9 ps
+   of the project's row), ``track_rise_margin_ps`` -26.81, ``model_track_margin_ps`` -5.45 and
+   ``centre_offset_codes`` -0.57, in 8.99 CPU minutes (characterisation 2.16, Verilator build 1.23,
+   transient 5.37). The model's window is 113.21 ps, 11.33% over the transistors', where the landed tree's
+   model gave about 2% at ss. Its data edges now spread only by the lobe table's dependence on overdrive
+   (about 3 ps between the lowest and highest overdrive at ss), while the step runs' delays spread 13 ps over
+   the same overdrives and the transistors' edges spread 15.6 ps at the sampler's input.
+
 Logic
 -----
 
@@ -1296,6 +1376,66 @@ Eye cases judged by the sampler alone
    13 ps after its ``track`` rises. The bench now also measures the phase of each group's launches against
    the clock comparator's edge and takes the smaller of the sampling margin and the lobe's distance inside
    its listening half, negative outside it.
+
+Real-number model
+-----------------
+
+The eyes below are phase scans of the model in Icarus at 43 um, data level 15 and the clock level that
+the training left at each corner (15, 15 and 12 at tt, ss and ff), 48 bytes a code on every lane with
+PRBS7 and no offsets, run by hand outside the project on the tables of one characterisation at each
+corner. They list the codes at which D2, the lane's victim, matched every byte.
+
+Decisions timed at the output's crossing
+   The model timed every output change of a first lobe from the delay-against-overdrive table of its
+   step runs, from the input's crossing of the trip point to the output's crossing, and put that crossing
+   at the lobe's start, so the clock comparator's edge, and with it ``track``, sat about 6 ps late against
+   the lobes at ss. The decision time it kept (the earliest fall of the window that still kept a 15 ps lobe
+   at 5 mV over the sensitivity) only counted decisions against the fall, and a first lobe was heard in
+   full whenever its ``track`` was high at its start. The model passed codes 8 to 17 at ss, where the
+   transistors pass 9 to 20. The characterisation now times lobes of the top level's width at 43 um
+   (26.45 ps at ss) in the clocked window with the samplers on the output, at six overdrives over the
+   sensitivity that the model reads at that width, from the lobe's peak at the pins to the latch's
+   regeneration to half its settled swing and to the output's crossing, both ways (``lobe_delay``). At ss
+   the later decision comes 2.3 ps after the peak at 5 mV and 1.3 ps at 24 mV, and the later output 15.6
+   and 15.3 ps after it. The model takes both outputs, the clock's and the data's, from that table, and a late rise
+   of ``track`` clips the lobe, whose part after the rise needs the sensitivity at its own width.
+
+First attempt: a decision lost at its regenerated moment
+   With each decision lost when it regenerates after its fall of ``track``, the model passed codes 12 to
+   20 at ss, 22 to 1 at tt and 6 to 18 at ff (before the change 8 to 17, 19 to 1 and 24 to 7). The
+   upper ends moved up with the clipped lobe and the earlier clock edge. The lower ends came two codes above
+   the transistors' at ss and tt, since the transistors finish decisions that regenerate up to 8 ps after
+   a half-supply fall of ``track``.
+
+Lobes aligned on their starts
+   The model started every first lobe at its launch, so a lobe peaked half its width later. The driver
+   runs of the characterisation put the peaks of levels 8 to 15 within 2 ps of each other after their data
+   edge at 43 um while the widths run from 11.5 to 32.8 ps (ff), so at ff the clock's level 12 lobe peaked
+   8.7 ps ahead of the data's level 15 lobe in the model, and on transistors the fall of ``track`` came
+   8 to 9 ps later against the lobe's peak than the model put it at ff codes 4 and 8 (at ss and tt, where
+   both lanes run at level 15, 1 to 3 ps). Every first lobe is now aligned on its peak, the widest starting
+   at the launch, and the link model places the clock comparator's edges from the lane's own peak. ff then
+   passed codes 3 to 12, ss and tt as before.
+
+Decision finished after the fall of track
+   The fall of ``track`` on the lane is slow (23.3 ps from half supply to a tenth at ss, 18.8 at tt and
+   16.8 at ff, in the clock path run of the characterisation), and the input pair listens through it. The
+   characterisation now also runs a lobe of the 10 mV timing row at the corner with its window falling
+   linearly over 2.5 times that tail, 0 to 24 ps ahead of its regenerated decision, and takes as the
+   hand-over (``handover_ps``) the longest lead after which the lobe still trips and holds: 11.6 ps at ss,
+   10.9 at tt and 11.1 at ff. With the bench's usual 15 ps edges it was about 5 ps at ss. The model loses
+   a decision only when it regenerates more than the hand-over after its fall of ``track``, and the link
+   model counts a decision after ``track`` from the fall margin plus the hand-over. The model then passes
+   codes 10 to 20 at ss, 20 to 1 at tt and 26 to 12 at ff, against 9 to 20 and 20 to 2 on transistors and
+   about 13 at ff as the upper bound set by the rise. At tt it also passes code 5 alone in the clipped
+   region, where a clipped lobe's late output meets the sampler. ``tb_slice_model`` times a lobe's decision
+   8 ps before the fall, 8 ps inside the hand-over and 8 ps past it, and clips a lobe to 5 ps with a late
+   rise.
+
+Cost of the characterisation
+   The timing and hand-over runs replace the decision run. Run side by side at ss, the characterisation of
+   the tree before the change took 2.11 CPU minutes (comparator 0.61) and the present one 2.21 (comparator
+   0.65); at tt and ff the present one took 2.32 and 2.36.
 
 Link budget and error-rate model
 --------------------------------

@@ -455,9 +455,9 @@ module slice_model (
     return (rise_ps < start_ps + width_ps) ? rise_ps : -1.0;
   endfunction
 
-  // First lobe: a triangle from start_ps over width_ps. A late rise of track clips it, and the part heard then needs
-  // the sensitivity at its own width. The latch finishes a decision that regenerates up to the hand-over
-  // after the fall of the track it was heard in, and keeps its state when the decision comes later still.
+  // First lobe: a triangle from start_ps over width_ps. A late rise of track clips it, and the part heard
+  // then needs the sensitivity at its own width. The latch finishes a decision that regenerates up to the
+  // hand-over after the fall of the track it was heard in, and keeps its state when the decision comes later.
   task automatic first_lobe(input int index, input real input_mv, input real start_ps, input real width_ps,
                             input real sensitivity_mv);
     real heard_ps, peak_ps, kept_ps, height, threshold_mv, margin_mv, overdrive_mv, jitter_ps, decided_ps;
