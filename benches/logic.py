@@ -210,6 +210,16 @@ def run_case(binary, work, number, seed):
         return None, [f"could not run: {error} (log {log})"], ""
 
 
+def run_judge_test(binary, work):
+    """The bench's known answers for its centre rule and eye judge: failed checks and their reasons."""
+    log = work / "judge_test.log"
+    text = run([binary, "+judge_test"], "judge test", log=log, echo=False)
+    figures = parse_case_log(text, flagged=False)
+    if "tb_logic: case judge: " not in text:
+        raise BenchError(f"the judge test did not report its result (log {log})")
+    return figures["failures"], failure_lines(text)
+
+
 def case_name(text, number):
     match = re.search(r"^tb_logic: case \d+ (\S+)$", text, re.M)
     return match.group(1) if match else f"case {number}"
@@ -235,9 +245,20 @@ def main(argv=None):
         say(f"logic: error: {error}")
         return 1
 
+    # Check the judge of the eye cases on its known answers
+    results, broken = {}, []
+    try:
+        judge_failures, reasons = run_judge_test(binary, work)
+        say(f"logic: judge test: {'passed' if judge_failures == 0 else f'{judge_failures} failed checks'}")
+        for reason in reasons[:REASONS]:
+            say(f"logic:   {reason}")
+    except BenchError as error:
+        judge_failures = 0
+        broken.append(("judge", 0))
+        say(f"logic: judge test could not run: {error}")
+
     # Run every case on every seed, one at a time
     say(f"logic: {cases} cases on seeds {', '.join(map(str, SEEDS))}")
-    results, broken = {}, []
     for number in range(cases):
         for seed in SEEDS:
             before = cpu_seconds()
@@ -262,7 +283,7 @@ def main(argv=None):
     except BenchError as error:
         say(f"logic: error: {error}")
         return 1
-    figures["failures"] += len(broken)
+    figures["failures"] += judge_failures + len(broken)
     figures["cpu_seconds"] = round(cpu_seconds())
     say(f"logic: {len(results)} runs finished, {len(broken)} could not run, {time.time() - started:.0f} s")
     for name, value in figures.items():

@@ -153,6 +153,74 @@ def test_failed_case_from_a_binary_gives_its_cause(tmp_path):
     assert reasons[-1] == "cause: trim_margin: shift 2: the training hold rule asks for 12.56 mV"
 
 
+# Judge of the eye cases on its known answers, compiled here in Icarus, and its log from the Verilator build of
+# the bench (Vtb_logic +judge_test)
+
+@pytest.fixture(scope="module")
+def icarus_judge(tmp_path_factory):
+    work = tmp_path_factory.mktemp("judge")
+    tables = logic.write_tables(CASES / "char_tables_tt", work)
+    image = work / "tb_logic.vvp"
+    logic.run(["iverilog", "-g2012", "-I", tables.parent, f'-DSLICE_TABLES="{tables.name}"', "-s", "tb_logic",
+               "-o", image, *logic.rtl_sources(), logic.MODEL, logic.BENCH], "icarus compile", echo=False)
+    return logic.run(["vvp", "-n", image, "+judge_test"], "judge test", echo=False)
+
+
+def test_judge_holds_its_known_answers_in_icarus(icarus_judge):
+    print("the centre rule and the eye judge give their known answers in Icarus")
+    assert logic.parse_case_log(icarus_judge, flagged=False) == {"failures": 0}
+    assert "tb_logic: case judge: passed, 0 failures" in icarus_judge
+
+
+@pytest.mark.parametrize("line", [
+    "code 25 on ten codes from 20 holds",
+    "code 27 on ten codes from 23 holds",
+    "code 1 on ten codes from 23 holds",
+    "code 2 on ten codes from 23: code 2, the centre rule gives 0 on the scanned codes",
+    "code 4 on sixteen codes from 24: code 4, the centre rule gives 1 on the scanned codes",
+    "code 29 on sixteen codes from 24: code 29 lies outside codes 0 to 27",
+    "code 14 on no code: no code passes on every lane in the scan",
+])
+def test_judge_refuses_wrong_rules_in_both_simulators(icarus_judge, line):
+    for text in (icarus_judge, read("logic_judge_verilator.log")):
+        assert f"tb_logic: judge: {line}" in text
+
+
+def test_judge_log_from_a_binary(tmp_path):
+    log = read("logic_judge_verilator.log")
+    binary = script(tmp_path, f"cat <<'END'\n{log}END\n")
+    assert logic.run_judge_test(binary, tmp_path) == (0, [])
+    assert (tmp_path / "judge_test.log").is_file()
+
+
+def test_failed_judge_counts_its_checks(tmp_path):
+    reason = "tb_logic: FAIL judge: centre rule on ten codes from 20 gives 24, expected 25\n"
+    log = read("logic_judge_verilator.log").replace("failures = 0", "failures = 1")
+    binary = script(tmp_path, f"cat <<'END'\n{reason}{log}END\n")
+    assert logic.run_judge_test(binary, tmp_path) == (1, ["judge: centre rule on ten codes from 20 gives 24, "
+                                                          "expected 25"])
+
+
+@pytest.mark.parametrize("cut", ["failures = 0", "tb_logic: end of run", "Verilog $finish"])
+def test_truncated_judge_log_fails(tmp_path, cut):
+    log = read("logic_judge_verilator.log")
+    binary = script(tmp_path, f"cat <<'END'\n{log[:log.index(cut)]}END\n")
+    with pytest.raises(logic.BenchError):
+        logic.run_judge_test(binary, tmp_path)
+
+
+def test_judge_log_without_its_result_fails(tmp_path):
+    log = read("logic_judge_verilator.log").replace("tb_logic: case judge: passed, 0 failures\n", "")
+    binary = script(tmp_path, f"cat <<'END'\n{log}END\n")
+    with pytest.raises(logic.BenchError):
+        logic.run_judge_test(binary, tmp_path)
+
+
+def test_judge_without_binary_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.run_judge_test(tmp_path / "Vtb_logic", tmp_path)
+
+
 # Mission mode
 
 def test_mission_figures():

@@ -31,8 +31,9 @@ module tb_logic;
     CaseDataFromLevel1At43, CaseEye
   } case_e;
 
-  localparam int EyeCases = Codes;
-  localparam int Cases    = CaseEye + EyeCases;
+  localparam int EyeCases    = Codes;
+  localparam int CaseLongEye = CaseEye + EyeCases;
+  localparam int Cases       = CaseLongEye + 1;
 
   // Clocks and resets of both dies
   logic clk = 1'b0;
@@ -364,80 +365,6 @@ module tb_logic;
     if (training && $realtime - last_rx_edge >= 100000.0) fail("track_hold released with no forwarded clock");
   end
 
-  // Phase of every data edge after the last clock-lane edge, as a circular mean per lane
-  localparam real Pi = 3.141592653589793;
-
-  logic    eye_watch = 1'b0;
-  realtime clock_edge_ps = 0.0;
-  real     edge_cos [Lanes];
-  real     edge_sin [Lanes];
-  int      edge_count [Lanes];
-
-  always @(cmp[8]) clock_edge_ps = $realtime;
-
-  // Phase of group A's launches after the last clock-lane edge, group B's half a UI later
-  real lobe_cos = 0.0, lobe_sin = 0.0;
-
-  always @(posedge tx_clk) begin
-    real angle;
-    if (eye_watch) begin
-      angle = 2.0 * Pi * ($realtime - clock_edge_ps) / u_model.UI_PS;
-      lobe_cos += $cos(angle);
-      lobe_sin += $sin(angle);
-    end
-  end
-
-  for (genvar lane = 0; lane < Lanes; lane++) begin : g_eye
-    always @(cmp[lane]) begin
-      real angle;
-      if (eye_watch) begin
-        angle = 2.0 * Pi * ($realtime - clock_edge_ps) / u_model.UI_PS;
-        edge_cos[lane] += $cos(angle);
-        edge_sin[lane] += $sin(angle);
-        edge_count[lane]++;
-      end
-    end
-  end
-
-  // Time into a UI
-  function automatic real wrap_ps(input real time_ps);
-    return time_ps - u_model.UI_PS * $floor(time_ps / u_model.UI_PS);
-  endfunction
-
-  // Distance of a group's lobes inside its listening half at a code, negative outside it
-  function automatic real listen_margin_ps(input int group, input int code);
-    real lobe_ps, after_rise, before_fall, high;
-    lobe_ps     = $atan2(lobe_sin, lobe_cos) * u_model.UI_PS / (2.0 * Pi) + group * u_model.UI_PS / 2.0;
-    after_rise  = wrap_ps(lobe_ps - u_model.track_rise_ps(group, code) - eye_shift_ps);
-    before_fall = wrap_ps(u_model.track_fall_ps(group, code) + eye_shift_ps - lobe_ps);
-    high        = wrap_ps(u_model.track_fall_ps(group, code) - u_model.track_rise_ps(group, code));
-    if (after_rise < high) return (after_rise < before_fall) ? after_rise : before_fall;
-    return -(((after_rise - high) < (u_model.UI_PS - after_rise)) ? after_rise - high : u_model.UI_PS - after_rise);
-  endfunction
-
-  // Smallest margin over the lanes of a code: its sampling instant against the lane's data edges, and the
-  // lane's lobes against its own track, since a lobe that comes while track is low is lost
-  function automatic real sample_margin_ps(input int code);
-    real worst, edge_ps, sample_ps, distance, listen;
-    int  position;
-    worst = u_model.UI_PS;
-    for (int group = 0; group < 2; group++) begin
-      listen = listen_margin_ps(group, code);
-      if (listen < worst) worst = listen;
-    end
-    for (int lane = 0; lane < Lanes; lane++) begin
-      position  = (lane < 4) ? lane : lane + 1;
-      sample_ps = (position % 2 ? u_model.group_b_path_ps(code) : u_model.clock_path_ps(code)) + eye_shift_ps +
-                  u_model.HOLD_PS;
-      edge_ps   = $atan2(edge_sin[lane], edge_cos[lane]) * u_model.UI_PS / (2.0 * Pi);
-      distance  = sample_ps - edge_ps;
-      distance  = distance - u_model.UI_PS * $floor(distance / u_model.UI_PS);
-      if (u_model.UI_PS - distance < distance) distance = u_model.UI_PS - distance;
-      if (distance < worst) worst = distance;
-    end
-    return worst;
-  endfunction
-
   // Bench processes that act once training reaches a step: stick a lane, or stall the step by freezing
   // the training's timer and the trim search's settling timer, so that only the step's limit can end it
   int         stick_lane = -1;
@@ -742,6 +669,146 @@ module tb_logic;
     return (best_low + ((best >= 10) ? 5 : best / 2)) % Codes;
   endfunction
 
+  // Shortest distance between two codes, modulo 28
+  function automatic int code_distance(input int first, input int second);
+    int distance;
+    distance = ((first - second) % Codes + Codes) % Codes;
+    return (distance > Codes / 2) ? Codes - distance : distance;
+  endfunction
+
+  // Trained code against the centre rule applied to a scanned row, empty when it holds. A code above 27
+  // is refused even where it samples the same phase as a code of the row one UI later, because the
+  // centre step scans codes 0 to 27 only.
+  function automatic string centre_verdict(input int trained, input logic [27:0] row);
+    int want;
+    if (row == '0) return "no code passes on every lane in the scan";
+    want = centre_rule(row);
+    if (trained < 0 || trained >= Codes) return $sformatf("code %0d lies outside codes 0 to %0d", trained, Codes - 1);
+    if (code_distance(trained, want) > 1)
+      return $sformatf("code %0d, the centre rule gives %0d on the scanned codes %b", trained, want, row);
+    return "";
+  endfunction
+
+  // Eye scan over the bus after training, at the trained level and trims, with the training's own flush
+  // and twice its 16 words at each code
+  localparam int ScanWords = 32;
+
+  logic [15:0] scan_control = '0;
+
+  function automatic logic scan_passes(input int words, input logic [7:0] erred);
+    return words >= ScanWords && erred == 8'd0;
+  endfunction
+
+  // Move the code over the bus, then clear the counts once the receive path holds only the new code
+  task automatic set_code(input int code);
+    bus_write(AddrPiCode, 16'(code));
+    repeat ((scan_control & CtrlPrbs31) != 16'd0 ? 11 : 9) @(posedge clk);
+    bus_write(AddrCtrl, scan_control | CtrlClear);
+  endtask
+
+  task automatic scan_eye(output logic [27:0] row);
+    logic [15:0] trained_code, errors, words;
+    logic [7:0]  erred;
+    bus_read(AddrPiCode, trained_code);
+    bus_read(AddrCtrl, scan_control);
+    row = '0;
+    for (int code = 0; code < Codes; code++) begin
+      set_code(code);
+      repeat (ScanWords) @(posedge clk);
+
+      // Poll the word count, since words can pause for a few clocks after a code change
+      bus_read(AddrWords, words);
+      for (int poll = 0; poll < 10 && int'(words) < ScanWords; poll++) bus_read(AddrWords, words);
+      erred = '0;
+      for (int lane = 0; lane < Lanes; lane++) begin
+        bus_read(AddrErrors + 6'(lane), errors);
+        erred[lane] = (errors != 16'd0);
+      end
+      row[code] = scan_passes(int'(words), erred);
+      $display("tb_logic: %s: scan code %0d: %0d words, lanes in error %b", case_name, code, words, erred);
+      if (int'(words) < ScanWords)
+        fail($sformatf("scan code %0d: %0d words in %0d word clocks, %0d needed", code, words, ScanWords + 22,
+                       ScanWords));
+    end
+    set_code(int'(trained_code[4:0]));
+  endtask
+
+  // Eye that the model presents at the trained level, the centre rule on it, and PRBS at the trained code
+  task automatic judge_eye();
+    logic [27:0] row;
+    int          trained;
+    string       verdict;
+    trained = int'(pi_code);
+    scan_eye(row);
+    $display("tb_logic: %s: level %0d, centre row %b, scan %b, trained code %0d, centre rule on the scan %0d",
+             case_name, tx_level, last_row, row, trained, (row == '0) ? -1 : centre_rule(row));
+    verdict = centre_verdict(trained, row);
+    if (verdict != "") fail(verdict);
+    if (int'(pi_code) != trained) fail($sformatf("code %0d after the scan, trained %0d", pi_code, trained));
+    expect_clean_prbs();
+  endtask
+
+  // Known answers of the centre rule and of the judge, run alone with +judge_test
+  task automatic expect_rule(input logic [27:0] row, input int want, input string what);
+    if (centre_rule(row) != want)
+      fail($sformatf("centre rule on %s gives %0d, expected %0d", what, centre_rule(row), want));
+  endtask
+
+  task automatic expect_verdict(input int trained, input logic [27:0] row, input logic holds, input string what);
+    string verdict;
+    verdict = centre_verdict(trained, row);
+    if (verdict == "") $display("tb_logic: judge: code %0d on %s holds", trained, what);
+    else               $display("tb_logic: judge: code %0d on %s: %s", trained, what, verdict);
+    if ((verdict == "") != holds) fail($sformatf("code %0d on %s %0s", trained, what, holds ? "refused" : "accepted"));
+  endtask
+
+  task automatic test_judge();
+    logic [27:0] ten, long, wrapped;
+    case_name = "judge";
+    $display("tb_logic: case 0 judge");
+    ten     = code_span(20, 10);
+    long    = code_span(24, 16);
+    wrapped = code_span(23, 10);
+
+    // Check the rule on single runs
+    expect_rule(ten, 25, "ten codes from 20");
+    expect_rule(long, 1, "sixteen codes from 24");
+    expect_rule(wrapped, 0, "ten codes from 23");
+    expect_rule(code_span(10, 7), 13, "seven codes from 10");
+    expect_rule(code_span(10, 8), 14, "eight codes from 10");
+    expect_rule(code_span(25, 9), 1, "nine codes from 25");
+    expect_rule({Codes{1'b1}}, 14, "every code");
+
+    // Check that the longest run wins in either order, the run across code 0 too
+    expect_rule(code_span(0, 4) | code_span(10, 12), 15, "four codes from 0 and twelve from 10");
+    expect_rule(code_span(0, 12) | code_span(20, 4), 5, "twelve codes from 0 and four from 20");
+    expect_rule(code_span(26, 6) | code_span(10, 4), 1, "six codes from 26 and four from 10");
+    expect_rule(code_span(10, 8) | code_span(26, 4), 14, "eight codes from 10 and four from 26");
+
+    // Check the judge within one code, across code 0, and against wrong rules
+    expect_verdict(25, ten, 1'b1, "ten codes from 20");
+    expect_verdict(24, ten, 1'b1, "ten codes from 20");
+    expect_verdict(26, ten, 1'b1, "ten codes from 20");
+    expect_verdict(23, ten, 1'b0, "ten codes from 20");
+    expect_verdict(27, ten, 1'b0, "ten codes from 20");
+    expect_verdict(27, wrapped, 1'b1, "ten codes from 23");
+    expect_verdict(1, wrapped, 1'b1, "ten codes from 23");
+    expect_verdict(2, wrapped, 1'b0, "ten codes from 23");
+    expect_verdict(1, long, 1'b1, "sixteen codes from 24");
+    expect_verdict(4, long, 1'b0, "sixteen codes from 24");
+    expect_verdict(29, long, 1'b0, "sixteen codes from 24");
+    expect_verdict(28, wrapped, 1'b0, "ten codes from 23");
+    expect_verdict(14, '0, 1'b0, "no code");
+
+    // Check the verdict of one scanned code
+    if (!scan_passes(ScanWords, 8'h00)) fail("a clean code with enough words refused");
+    if (scan_passes(ScanWords - 1, 8'h00)) fail("a code one word short accepted");
+    if (scan_passes(0, 8'h00)) fail("a code with no words accepted");
+    if (scan_passes(2 * ScanWords, 8'h01)) fail("a code with lane 0 in error accepted");
+    if (scan_passes(2 * ScanWords, 8'h80)) fail("a code with lane 7 in error accepted");
+    $display("tb_logic: case judge: %s, %0d failures", case_failures ? "FAILED" : "passed", case_failures);
+  endtask
+
   // One training on the model's own eye, whose code the cases with a bench eye take as the open code
   task automatic calibrate();
     logic [27:0] mask;
@@ -875,6 +942,13 @@ module tb_logic;
         distance_um = 28.0;
         eye_mask    = code_span(0, Codes);
       end
+      CaseLongEye: begin
+        // Sixteen codes across code 0 tell the centre rule from the middle of the run and from a sum that
+        // is not taken modulo 28
+        begin_case("long_eye", number);
+        distance_um = 28.0;
+        eye_mask    = code_span(24, 16);
+      end
       CaseMarginal: begin
         begin_case("marginal_lane", number);
         distance_um = 28.0;
@@ -954,7 +1028,7 @@ module tb_logic;
         end
       end
 
-      CaseFourEven, CaseQuarter0, CaseQuarter1, CaseQuarter2, CaseQuarter3, CaseWideEye: begin
+      CaseFourEven, CaseQuarter0, CaseQuarter1, CaseQuarter2, CaseQuarter3, CaseWideEye, CaseLongEye: begin
         logic [27:0] mask;
         int          want;
         mask     = eye_mask;
@@ -1033,42 +1107,8 @@ module tb_logic;
       end
 
       default: begin
-        int  best_code, code_distance, trained_code;
-        real margin_ps, best_ps, code_margin_ps;
         train_once(TrainLimit);
-        if (expect_success()) begin
-          // Find the code farthest from every lane's data edges while PRBS runs
-          for (int lane = 0; lane < Lanes; lane++) begin
-            edge_cos[lane]   = 0.0;
-            edge_sin[lane]   = 0.0;
-            edge_count[lane] = 0;
-          end
-          lobe_cos = 0.0;
-          lobe_sin = 0.0;
-          eye_watch = 1'b1;
-          expect_clean_prbs();
-          eye_watch = 1'b0;
-          best_code = 0;
-          best_ps   = -1.0;
-          for (int code = 0; code < Codes; code++) begin
-            code_margin_ps = sample_margin_ps(code);
-            if (code_margin_ps > best_ps) begin
-              best_ps   = code_margin_ps;
-              best_code = code;
-            end
-          end
-          trained_code = pi_code;
-          margin_ps = sample_margin_ps(trained_code);
-          $display("tb_logic: %s: eye moved %0.1f ps, trained code %0d is %0.1f ps inside its eye, best code %0d %0.1f ps",
-                   case_name, eye_shift_ps, trained_code, margin_ps, best_code, best_ps);
-          for (int lane = 0; lane < Lanes; lane++)
-            if (edge_count[lane] <= 100) fail($sformatf("lane %0d: %0d data edges seen", lane, edge_count[lane]));
-          code_distance = (trained_code - best_code + Codes) % Codes;
-          if (code_distance > Codes / 2) code_distance = Codes - code_distance;
-          if (!(code_distance <= 2 || margin_ps >= best_ps - 2.0 * u_model.UI_PS / Codes))
-            fail($sformatf("code %0d is %0.1f ps inside its eye, code %0d %0.1f ps", trained_code, margin_ps,
-                           best_code, best_ps));
-        end
+        if (expect_success()) judge_eye();
       end
     endcase
     end_case();
@@ -1132,6 +1172,9 @@ module tb_logic;
   initial begin
     if ($test$plusargs("list")) begin
       $display("cases = %0d", Cases);
+    end else if ($test$plusargs("judge_test")) begin
+      test_judge();
+      $display("failures = %0d", failures);
     end else if ($test$plusargs("mission")) begin
       run_mission();
     end else begin
