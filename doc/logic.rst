@@ -431,17 +431,33 @@ Verilator, every case on three fixed seeds. Its cases cover a comparator beyond 
 and stuck-high lanes, a clock that never starts, the trims, a face-down die, 59 um, random divider states,
 both power-up states of the clock comparator, a time-out in each step, the data step from level 1 at
 15 um and at 43 um with the lanes closed below level 15, and the model's own eye moved to each of the 28
-codes. Some cases set the eye with the bench. The bench maps the logic's code to the model's before it
-reaches the model, so that a code it opens behaves as the code that the model's own eye trains at (found
-by a first training in the same case), and any other code as the code half a UI away, where both groups'
-windows miss their lobes. These cases are an eye of exactly four even codes (10 to 16), eyes of nine
-codes about codes 0, 7, 14 and 21, and an eye open at every code. Each must train on the code that the
-centre rule gives for the open codes, and its centre row, read over the bus, must equal them. In the
-marginal-lane case the bench flips a bit in about one byte in four of lane 2 while the data level at the
-far die is at or below the lowest level that the model's own eye passes, and the training must end done
-one level higher. While any training runs the bench reads every shmoo row over the bus, and a missed row
-fails the case. With ``+trace`` a case prints the same trace as mission mode, with the rows and the masked
-lanes.
+codes.
+
+The moved eye is judged on the eye that the model presents at 15 um. After a training that ends done, the
+bench scans every code over the bus at the trained level and trims, as the centre step does. It writes
+``pi_code``, waits the training's flush, clears the counts, and reads the errors of every lane once at
+least 32 words (512 bits a lane) are in. The trained code must lie within one code of the code that the
+centre rule gives on the codes that pass on every lane, and PRBS must then run clean at the trained code.
+The one code allows for a code at the edge of the eye that passes the training's 256 bits and fails the
+scan's 512. A code above 27 fails, although it samples the phase of a code one UI earlier, because the
+centre step scans codes 0 to 27 only. A scanned code whose count does not reach 32 words within 54 word
+clocks fails the case. Run with ``+judge_test``, the bench checks the centre rule and this judge on known
+rows and prints ``failures = N``. ``benches/logic.py`` runs that first and adds its failures to the
+bench's figure, and the unit tests run it in Icarus.
+
+Some cases set the eye with the bench. The bench maps the logic's code to the model's before it reaches the
+model, so that a code it opens behaves as the code that the model's own eye trains at (found by a first
+training in the same case), and any other code as the code half a UI away, where both groups' windows miss
+their lobes. These cases are an eye of exactly four even codes (10 to 16), eyes of nine codes about codes
+0, 7, 14 and 21, an eye open at every code, and an eye of sixteen codes from code 24 to code 11. Each must
+train on exactly the code that the centre rule gives for the open codes, and its centre row, read over
+the bus, must equal them. The model's own eye is 7 to 11 codes wide, where the middle of the run lies
+within a code of the rule, so the sixteen-code eye is the case that refuses a centre at the middle of the
+run (code 4 against code 1). In the marginal-lane case the bench flips a bit in about one byte in four of
+lane 2 while the data level at the far die is at or below the lowest level that the model's own eye
+passes, and the training must end done one level higher. While any training runs the bench reads every
+shmoo row over the bus, and a missed row fails the case. With ``+trace`` a case prints the same trace as
+mission mode, with the rows and the masked lanes.
 
 Every failed check prints its own line. Where the block tables at the corner decide the outcome, the bench
 adds a cause line (``CAUSE``) with the figures behind it, and ``benches/logic.py`` prints both under the
@@ -461,12 +477,11 @@ Clock comparator trips on second lobes  the clock level's second-lobe undershoot
 ======================================  ==========================================================================
 
 The bench's figure depends on the tables it runs on. With the committed test tables
-(``tests/cases/char_tables_tt``, hysteresis 12.85 mV) it gives 23 failed checks in 174 runs, in two cases:
-the trim-margin case on every seed (12.56 mV of the training hold rule before any residual, against the
-hysteresis), and 59 um on every seed (level 15's first lobe only 1.30 times the sensitivity, 3.2 sigma
-with the trims moved by two steps). Under ``signoff sim signoff/slice.toml logic --corner tt``, which
-characterises the blocks first (hysteresis 15.44 mV), it gives 6 in 174 runs, all with cause no level:
-59 um on every seed (the first lobe 1.11 times the sensitivity, -0.9 sigma with the trims moved), and the
-data step from level 1 at 43 um on two seeds and the trim case with the clock off at 43 um on one, where
-the margin check fails at level 15 with the trims moved by two steps. On those tables the wide-eye case
-spends 629 word clocks in its centre step, and the data step from level 1 at 15 um takes 1,192.
+(``tests/cases/char_tables_tt``) and under ``signoff sim signoff/slice.toml logic --corner tt``, which
+characterises the blocks first, the hysteresis is 15.44 mV and the bench gives the same 5 failed checks in
+177 runs, all with cause no level. They are 59 um on every seed (level 15's first lobe 1.11 times the
+sensitivity, -0.9 sigma with the trims moved by two steps) and the data step from level 1 at 43 um on
+seeds 2 and 3, where the margin check fails at level 15 with the trims moved by two steps. Every moved eye
+trains done, at level 3 (level 4 on two runs), on the code of the rule or one code from it (54 and 30 of
+84 runs), with scanned runs of 7 to 11 codes. On those tables the wide-eye case spends 629 word clocks in
+its centre step, and the data step from level 1 at 15 um takes 1,193 to 1,198.
