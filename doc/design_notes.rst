@@ -1453,19 +1453,22 @@ Eye cases judged on a drawn window
    The first scan counted 32 words in a fixed 34 word clocks after each clear. Run on the binary of the
    bench with the tables of that sign-off run (model), 10 runs read only 27 to 31 words at a code where the
    words pause after the code change (codes 9 and 10 at eye_2, 1 and 2 at eye_10, 24 at eye_15, 18 and 19
-   at eye_23), for 24 failed checks in 177 runs. The scan now polls the count for up to 20 more word
-   clocks. ``signoff sim signoff/slice.toml logic --corner tt`` (model) then gives 5 failed checks in 177
-   runs, none in an eye case. The trained code equals the rule on the scan in 54 of the 84 moved-eye runs
-   and is one code from it in 30, where an edge code passed the training's 256 bits and failed the scan's
-   512. The scanned runs are 7 to 11 codes and the training's centre rows 7 to 12.
+   at eye_23), for 24 failed checks in 177 runs. The second polled the count for up to 20 more word clocks
+   and gave 5 failed checks, none in an eye case, but the 177 runs took 91 CPU seconds against 61 for the
+   bench before the change, run the same way on the same tables. The scan now reads every lane's errors 8
+   word clocks after the clear, one register a clock, and leaves a code that shows an error there, as the
+   centre step does. The runs then took 75 CPU seconds against 54 on a more loaded machine, and
+   ``signoff sim signoff/slice.toml logic --corner tt`` (model) gives 5 failed checks in 177 runs, none in
+   an eye case. The trained code equals the rule on the scan in 55 of the 84 moved-eye runs and is one code
+   from it in 29, where an edge code passed the training's 256 bits and failed the scan's 512. The scanned
+   runs are 7 to 11 codes and the training's centre rows 7 to 12.
 
    Copies of the logic with a wrong centre step were run once on the same binary and tables. With the
    code at the middle of every run the bench gave 8 failed checks, the 3 new ones all in the sixteen-code
    eye (code 4 against 1), since the middle of 7 to 11 codes lies within a code of the rule. With five
    codes above the lower end but no wrap it gave 29, 24 new, in eye_0 and eye_23 to eye_27 (codes 28 to
-   31, or code 0 against 4 and 5) and in the quarter and sixteen-code eyes, whose framing failed at a code
-   above 27. The scans add about 30 CPU seconds to the 177 runs (92 against 62 for the bench before the
-   change, run the same way on the same tables).
+   31, or code 0 against 4) and in the quarter and sixteen-code eyes, whose framing failed at a code above
+   27.
 
 Real-number model
 -----------------

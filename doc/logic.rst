@@ -435,13 +435,13 @@ codes.
 
 The moved eye is judged on the eye that the model presents at 15 um. After a training that ends done, the
 bench scans every code over the bus at the trained level and trims, as the centre step does. It writes
-``pi_code``, waits the training's flush, clears the counts, and reads the errors of every lane once at
-least 32 words (512 bits a lane) are in. The trained code must lie within one code of the code that the
-centre rule gives on the codes that pass on every lane, and PRBS must then run clean at the trained code.
-The one code allows for a code at the edge of the eye that passes the training's 256 bits and fails the
-scan's 512. A code above 27 fails, although it samples the phase of a code one UI earlier, because the
-centre step scans codes 0 to 27 only. A scanned code whose count does not reach 32 words within 54 word
-clocks fails the case. Run with ``+judge_test``, the bench checks the centre rule and this judge on known
+``pi_code``, waits the training's flush, clears the counts and reads the errors of every lane 8 word clocks
+later. A code with an error there fails, and any other code is read again once at least 32 words (512 bits
+a lane) are in. The trained code must lie within one code of the code that the centre rule gives on the
+codes that pass on every lane, and PRBS must then run clean at the trained code. The one code allows for a
+code at the edge of the eye that passes the training's 256 bits and fails the scan's 512. A code above 27
+fails, although it samples the phase of a code one UI earlier, because the centre step scans codes 0 to 27
+only. A scanned code whose count does not reach 32 words within 57 word clocks fails the case. Run with ``+judge_test``, the bench checks the centre rule and this judge on known
 rows and prints ``failures = N``. ``benches/logic.py`` runs that first and adds its failures to the
 bench's figure, and the unit tests run it in Icarus.
 
@@ -482,6 +482,6 @@ characterises the blocks first, the hysteresis is 15.44 mV and the bench gives t
 177 runs, all with cause no level. They are 59 um on every seed (level 15's first lobe 1.11 times the
 sensitivity, -0.9 sigma with the trims moved by two steps) and the data step from level 1 at 43 um on
 seeds 2 and 3, where the margin check fails at level 15 with the trims moved by two steps. Every moved eye
-trains done, at level 3 (level 4 on two runs), on the code of the rule or one code from it (54 and 30 of
+trains done, at level 3 (level 4 on two runs), on the code of the rule or one code from it (55 and 29 of
 84 runs), with scanned runs of 7 to 11 codes. On those tables the wide-eye case spends 629 word clocks in
 its centre step, and the data step from level 1 at 15 um takes 1,193 to 1,198.

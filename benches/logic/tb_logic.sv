@@ -689,9 +689,13 @@ module tb_logic;
     return "";
   endfunction
 
-  // Eye scan over the bus after training, at the trained level and trims, with the training's own flush
-  // and twice its 16 words at each code
-  localparam int ScanWords = 32;
+  // Eye scan over the bus after training, at the trained level and trims, with the training's own flush.
+  // A code is left on an error read after 8 words, as the centre step leaves it on its first error, and
+  // passes with no error once at least twice the training's 16 words are in.
+  localparam int ScanWords   = 32;
+  localparam int EarlyClocks = 8;
+  localparam int WordPolls   = 20;
+  localparam int ScanClocks  = EarlyClocks + Lanes + 1 + 2 * WordPolls;
 
   logic [15:0] scan_control = '0;
 
@@ -706,29 +710,43 @@ module tb_logic;
     bus_write(AddrCtrl, scan_control | CtrlClear);
   endtask
 
+  // Read the error count of every lane, one register a clock
+  task automatic read_errors(output logic [7:0] erred);
+    @(negedge clk);
+    bus_re = 1'b1;
+    for (int lane = 0; lane < Lanes; lane++) begin
+      bus_addr = AddrErrors + 6'(lane);
+      @(negedge clk);
+      erred[lane] = (bus_rdata != 16'd0);
+    end
+    bus_re = 1'b0;
+  endtask
+
   task automatic scan_eye(output logic [27:0] row);
-    logic [15:0] trained_code, errors, words;
+    logic [15:0] trained_code, words;
     logic [7:0]  erred;
     bus_read(AddrPiCode, trained_code);
     bus_read(AddrCtrl, scan_control);
     row = '0;
     for (int code = 0; code < Codes; code++) begin
       set_code(code);
-      repeat (ScanWords) @(posedge clk);
+      repeat (EarlyClocks) @(posedge clk);
+      read_errors(erred);
+      words = '0;
 
       // Poll the word count, since words can pause for a few clocks after a code change
-      bus_read(AddrWords, words);
-      for (int poll = 0; poll < 10 && int'(words) < ScanWords; poll++) bus_read(AddrWords, words);
-      erred = '0;
-      for (int lane = 0; lane < Lanes; lane++) begin
-        bus_read(AddrErrors + 6'(lane), errors);
-        erred[lane] = (errors != 16'd0);
+      if (erred == 8'd0) begin
+        for (int poll = 0; poll < WordPolls && int'(words) < ScanWords; poll++) bus_read(AddrWords, words);
+        read_errors(erred);
+        if (int'(words) < ScanWords)
+          fail($sformatf("scan code %0d: %0d words in %0d word clocks, %0d needed", code, words, ScanClocks,
+                         ScanWords));
       end
       row[code] = scan_passes(int'(words), erred);
-      $display("tb_logic: %s: scan code %0d: %0d words, lanes in error %b", case_name, code, words, erred);
-      if (int'(words) < ScanWords)
-        fail($sformatf("scan code %0d: %0d words in %0d word clocks, %0d needed", code, words, ScanWords + 22,
-                       ScanWords));
+      if (words == '0) $display("tb_logic: %s: scan code %0d: lanes in error %b after %0d word clocks", case_name,
+                                code, erred, EarlyClocks);
+      else             $display("tb_logic: %s: scan code %0d: %0d words, lanes in error %b", case_name, code, words,
+                                erred);
     end
     set_code(int'(trained_code[4:0]));
   endtask
