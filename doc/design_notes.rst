@@ -1459,7 +1459,8 @@ Eye cases judged on a drawn window
    word clocks after the clear, one register a clock, and leaves a code that shows an error there, as the
    centre step does. The runs then took 75 CPU seconds against 54 on a more loaded machine, and
    ``signoff sim signoff/slice.toml logic --corner tt`` (model) gives 5 failed checks in 177 runs, none in
-   an eye case. The trained code equals the rule on the scan in 55 of the 84 moved-eye runs and is one code
+   an eye case, in 293 CPU seconds (characterisation 132, build 83, cases 77) against 263 before the change
+   (130, 77, 58). The trained code equals the rule on the scan in 55 of the 84 moved-eye runs and is one code
    from it in 29, where an edge code passed the training's 256 bits and failed the scan's 512. The scanned
    runs are 7 to 11 codes and the training's centre rows 7 to 12.
 
