@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import json
+import math
 import os
 import re
 import sys
@@ -600,6 +601,14 @@ TIMING_LEAST_ROWS = 4
 HANDOVER_ROW = 2
 HANDOVER_AFTER_RISE = 62e-12
 HANDOVER_PS = (0.0, 3.0, 6.0, 9.0, 12.0, 15.0, 18.0, 21.0, 24.0)
+# The driver's own doublets, each at shares of the induced voltage that the driver gives it. A pair that fails at
+# every share is taken to hold only from one share step above the largest. Each doublet keeps only the
+# breakpoints of its 1 ps samples that hold it within DOUBLET_TOLERANCE of its peak, because a breakpoint every
+# picosecond cost the run 2.5 times its simulation time. Runs are split so that every breakpoint, on whole
+# picoseconds, stays exact in the source's four-digit picosecond print.
+DOUBLET_STEP = 1e-12
+DOUBLET_TOLERANCE = 0.005
+DOUBLET_RUN_UI = 70
 
 
 def code_bits(code):
@@ -991,6 +1000,169 @@ def handover_run(bench, rows, emfs, width_ps, fall_edge):
         raise BenchError("no lobe of the hand-over run tripped and held, even with the window falling at its "
                          "regenerated decision")
     return found, row[0]
+
+
+def doublet_tests(cases, first_ui=FIRST_TEST_UI):
+    """One UI of the driver's own doublet for each step of each case's plan. cases are (key, plan, emf): plan is a
+    list of (share, sign) steps, the induced voltage at share of the driver's own on its rising (+1) or falling (-1)
+    edge, and emf maps +1 and -1 to the times (s, about the first lobe's peak at the pins) and values (V) of that
+    edge's induced voltage. Returns the tests as (index, key, share, sign), the pieces, and the stop time."""
+    tests, pieces, index = [], [PRESET], first_ui
+    for key, plan, emf in cases:
+        for share, sign in plan:
+            times, values = (np.asarray(part, dtype=float) for part in emf[sign])
+            if len(times) < 2 or np.any(np.diff(times) <= 0) or len(values) != len(times):
+                raise BenchError(f"doublet {key}: the induced voltage of the {'rising' if sign > 0 else 'falling'} "
+                                 "edge is not a rising time axis with one value a time")
+            peak = index * UI + LOBE_AFTER_RISE
+            first = math.ceil(round((peak + times[0]) / DOUBLET_STEP, 6))
+            last = math.floor(round((peak + times[-1]) / DOUBLET_STEP, 6))
+            grid = np.arange(first, last + 1) * DOUBLET_STEP
+            shape = share * np.interp(grid - peak, times, values)
+            kept = simplified(grid, shape, DOUBLET_TOLERANCE * float(np.max(np.abs(shape))))
+            pieces.append(list(zip(grid[kept], shape[kept])))
+            tests.append((index, key, share, sign))
+            index += 1
+    return tests, pieces, (index + 1) * UI
+
+
+def simplified(times, values, tolerance):
+    """Indices of the samples that keep a piecewise-linear curve through them within tolerance of every sample."""
+    keep = np.zeros(len(times), dtype=bool)
+    keep[[0, -1]] = True
+    spans = [(0, len(times) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        line = np.interp(times[first + 1:last], [times[first], times[last]], [values[first], values[last]])
+        error = np.abs(values[first + 1:last] - line)
+        worst = int(np.argmax(error))
+        if error[worst] > tolerance:
+            middle = first + 1 + worst
+            keep[middle] = True
+            spans += [(first, middle), (middle, last)]
+    return np.nonzero(keep)[0]
+
+
+def doublet_outcomes(wave, tests, vdd, share=REGENERATED):
+    """Each test's verdict and timing. A test asks for a trip where the output sat on the other side of its first
+    lobe at the start of its UI, and then held where the output stood on the lobe's side at the end. One that
+    asks for nothing locks where the output ended on the other side, tripped from rest by a later lobe. Times are
+    taken after the lobe's peak at the pins: the output's last half-supply crossing in the UI, and the latch's last
+    regeneration to the lobe's side, where its differential voltage has reached share of its settled swing. A
+    doublet rings where the latch regenerates more than once in the UI, turning back on a later lobe."""
+    time, vin, pre, out = wave["time"], wave["vin"], wave["pre"], wave["v(out)"]
+    moments = regenerated(time, pre, share, tests[0][0] * UI)
+    sides = np.sign(np.interp(moments, time, pre)) if len(moments) else np.array([])
+    edges = crossings(time, out, vdd / 2)
+    results = []
+    for index, key, level_share, sign in tests:
+        start, stop = index * UI, (index + 1) * UI
+        if stop > time[-1]:
+            raise BenchError(f"UI {index} ends after the run")
+        before, after = float(np.interp(start, time, out)), float(np.interp(stop, time, out))
+        for moment, value in ((start, before), (stop, after)):
+            if 0.1 * vdd < value < 0.9 * vdd:
+                raise BenchError(f"output at {value:.3f} V at {moment * 1e12:.0f} ps, not settled")
+        middle = start + LOBE_AFTER_RISE
+        pin, peak = peak_between(time, vin, middle - 15e-12, middle + 15e-12, sign)
+        inside = (moments > start) & (moments < stop)
+        towards = moments[inside & (sides == sign)]
+        crossed = edges[(edges > start) & (edges < stop)]
+        asked = (before > vdd / 2) != (sign > 0)
+        ended = (after > vdd / 2) == (sign > 0)
+        results.append({"index": index, "key": key, "share": level_share, "sign": sign, "pin_mv": abs(pin) * 1e3,
+                        "held": ended if asked else None, "locks": None if asked else not ended,
+                        "rings": bool(np.count_nonzero(inside) > 1),
+                        "output_ps": float((crossed[-1] - peak) * 1e12) if len(crossed) else None,
+                        "decision_ps": float((towards[-1] - peak) * 1e12) if len(towards) else None})
+    return results
+
+
+def doublet_summary(results, shares_of):
+    """Per case: the share of its own induced voltage from which it held at every larger share tried, whether it
+    rang, whether a later lobe tripped it from rest, its pin peak at the largest share, and the output's and the
+    latch's settled times at the smallest share from which it held, rising then falling. A share holds where no
+    test that asked for a trip lost and one held at least, and a share where no test asked for a trip is passed
+    over. A case that held down to a share and lost at the next one holds from their geometric mean, and one that
+    held at no share gets the largest share times the ladder's step, and no times."""
+    summary = {}
+    for key, shares in shares_of.items():
+        shares = sorted(set(shares), reverse=True)
+        own = [result for result in results if result["key"] == key]
+        held, lost = None, None
+        for value in shares:
+            tried = [result["held"] for result in own if result["share"] == value and result["held"] is not None]
+            if not tried:
+                continue
+            if not all(tried):
+                lost = value
+                break
+            held = value
+        step = shares[0] / shares[1] if len(shares) > 1 else 1.0 / 0.85
+        if held is None:
+            hold = shares[0] * step
+        else:
+            hold = held if lost is None else math.sqrt(held * lost)
+        times = {}
+        if held is not None:
+            for sign in (1, -1):
+                found = [result for result in own if result["share"] == held and result["sign"] == sign
+                         and result["held"]]
+                times[sign] = found[0] if found else None
+            for sign in (1, -1):
+                if times[sign] is None:
+                    times[sign] = times[-sign]
+        top = [result["pin_mv"] for result in own if result["share"] == shares[0]]
+        summary[key] = {"hold_share": hold, "rings": any(result["rings"] for result in own),
+                        "locks": any(result["locks"] for result in own),
+                        "pin_mv": max(top) if top else None,
+                        "output_ps": [times[sign]["output_ps"] for sign in (1, -1)] if times else None,
+                        "decision_ps": [times[sign]["decision_ps"] for sign in (1, -1)] if times else None}
+    return summary
+
+
+def doublet_batches(cases, run_ui):
+    """Cases grouped so that each run holds at most run_ui UIs."""
+    batches, batch, used = [], [], 0
+    for case in cases:
+        need = len(case[1])
+        if batch and used + need > run_ui - FIRST_TEST_UI - 1:
+            batches.append(batch)
+            batch, used = [], 0
+        batch.append(case)
+        used += need
+    return batches + ([batch] if batch else [])
+
+
+def doublet_run(bench, cases, low=0.85, run_ui=DOUBLET_RUN_UI, samplers=LOBE_SAMPLERS):
+    """The comparator on the driver's own doublets in the clocked window, in runs of at most run_ui UIs. cases are
+    (key, emf) as doublet_tests takes them. Each case runs rising and falling at low of its own induced voltage,
+    then falling again at its own, where its first lobe asks for nothing and a later lobe may trip it from rest;
+    a case that did not hold at low runs once more at its own, rising and falling, and falling again where its
+    first run left it nothing to trip from rest. Returns doublet_summary of every case."""
+    keys = [key for key, _ in cases]
+    if len(set(keys)) != len(keys):
+        raise BenchError("a doublet case is given twice")
+    emfs = dict(cases)
+    results, number = [], 0
+
+    def run(plans):
+        nonlocal results, number
+        for batch in doublet_batches([(key, plan, emfs[key]) for key, plan in plans], run_ui):
+            tests, pieces, stop = doublet_tests(batch)
+            wave = bench.transient(f"doublet_{number}", pieces, stop, track="clocked", step=LOBE_STEP,
+                                   samplers=samplers)
+            results += doublet_outcomes(wave, tests, bench.vdd)
+            number += 1
+
+    run([(key, [(low, 1), (low, -1), (1.0, -1)]) for key in keys])
+    first = doublet_summary(results, {key: (low,) for key in keys})
+    judged = {result["key"] for result in results if result["locks"] is not None}
+    again = [key for key in keys if first[key]["hold_share"] > low]
+    run([(key, [(1.0, 1), (1.0, -1)] + ([] if key in judged else [(1.0, -1)])) for key in again])
+    return doublet_summary(results, {key: (1.0, low) for key in keys})
 
 
 def later_after_peak(rows, overdrive_mv, columns=(1, 2)):

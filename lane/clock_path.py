@@ -278,20 +278,30 @@ def sweep_codes(header, netlist, folder, vdd, pins, codes=tuple(range(29)), spic
         for edge, rising in (("rise", True), ("fall", False)):
             result[f"{track}_{edge}"] = column((f"v({track})",), rising)
     result["track_a_fall_tail"] = fall_tail(table["time"], table["v(track_a)"], vdd, SETTLE)
+    result["track_a_rise_tail"] = rise_tail(table["time"], table["v(track_a)"], vdd, SETTLE)
     return result
 
 
 def fall_tail(time, value, vdd, start, low=0.1):
     """Mean time from each fall's half-supply crossing after start to its crossing of low of the supply."""
-    halves = measure.crossings(time, value, vdd / 2, rising=False)
-    ends = measure.crossings(time, value, low * vdd, rising=False)
+    return edge_tail(time, value, vdd, start, low, rising=False)
+
+
+def rise_tail(time, value, vdd, start, high=0.9):
+    """Mean time from each rise's half-supply crossing after start to its crossing of high of the supply."""
+    return edge_tail(time, value, vdd, start, high, rising=True)
+
+
+def edge_tail(time, value, vdd, start, share, rising):
+    halves = measure.crossings(time, value, vdd / 2, rising=rising)
+    ends = measure.crossings(time, value, share * vdd, rising=rising)
     tails = []
     for half in halves[halves >= start]:
         after = ends[ends > half]
         if len(after):
             tails.append(float(after[0] - half))
     if not tails:
-        raise measure.MeasureError(f"no fall reaches {low:g} of the supply after {start:g} s")
+        raise measure.MeasureError(f"no {'rise' if rising else 'fall'} reaches {share:g} of the supply after {start:g} s")
     return float(np.mean(tails))
 
 

@@ -37,6 +37,14 @@ SHAPE_START_PS = -40.0
 SHAPE_STOP_PS = 185.0
 SHAPE_STEP_PS = 1.0
 
+# The comparator is run on the driver's own doublet of every level and distance whose first lobe reaches
+# DOUBLET_REACH of the sensitivity at its width and whose second lobe is at least DOUBLET_RATIO of its first, or
+# reaches the sensitivity at the curve's widest width, first at DOUBLET_LOW of its own induced voltage
+DOUBLET_RATIO = 0.3
+DOUBLET_REACH = 1.0
+DOUBLET_LOW = 0.85
+DOUBLET_SPAN_PS = (-40.0, 150.0)
+
 
 COMPARATOR_NOTES = (
     "trip points by 0.04 mV/ps ramps with the window held open; sensitivity is the smallest doublet that trips and "
@@ -47,7 +55,13 @@ COMPARATOR_NOTES = (
     "crossing on each, with the window clocked as for the sensitivity and the samplers on the output; decision_ps "
     "is the later regenerated decision at decision_overdrive_mv; handover_ps is how long before the regenerated "
     "decision of a lobe at handover_overdrive_mv the window may fall and the trip still hold, the window falling "
-    "linearly over handover_fall_ps, which gives the tail of track_a's own fall from half to a tenth")
+    "linearly over handover_fall_ps, which gives the tail of track_a's own fall from half to a tenth; doublet rows "
+    "are level, distance (um), hold_share, rings, locks, pin_mv, then the output's last crossing on a rising and a "
+    "falling lobe and the latch's last regeneration to the lobe's side on each (ps after the peak at the pins), "
+    "from the driver's own induced voltage of that level and distance in the clocked window without the samplers; "
+    "hold_share is the share of that voltage from which it held at every larger share run, rings says that the "
+    "latch turned back on a later lobe, locks that a later lobe tripped it from rest when its first lobe asked for "
+    "nothing, and a row that held at no share has its times at 0")
 
 
 class CharacteriseError(Exception):
@@ -192,11 +206,76 @@ def edge_shapes(table, timing):
 
 def read_shapes(point, timing):
     """Both edges' doublets from the wave that one driver run left in its folder."""
+    return edge_shapes(driver_wave(point), timing)
+
+
+def driver_wave(point):
     try:
-        table = measure.read_table(Path(point) / "tx_drv_wave.txt", tx_drv_bench.COLUMNS)
+        return measure.read_table(Path(point) / "tx_drv_wave.txt", tx_drv_bench.COLUMNS)
     except measure.MeasureError as error:
         raise CharacteriseError(f"driver wave: {error}") from None
-    return edge_shapes(table, timing)
+
+
+def edge_emfs(table, timing, mutual_h):
+    """Voltage induced in the receive coil by each edge's coil current through mutual_h, as times (s) about that
+    edge's first lobe peak at the pins and values (V), keyed +1 for the rising edge and -1 for the falling one."""
+    time, value, current = table["time"], table["vrx"], table["icoil"]
+    offsets = np.arange(DOUBLET_SPAN_PS[0], DOUBLET_SPAN_PS[1] + SHAPE_STEP_PS / 2, SHAPE_STEP_PS) * 1e-12
+    induced = mutual_h * np.gradient(current, time)
+    emfs = {}
+    for name, start, sign in (("rise", timing.rise_at, 1), ("fall", timing.fall_at, -1)):
+        try:
+            lobe = tx_drv_bench.first_lobe(time, value, start, start + timing.window, sign)
+        except tx_drv_bench.BenchError as error:
+            raise CharacteriseError(f"{name} edge: {error}") from None
+        first, last = lobe["peak_at"] + offsets[0], lobe["peak_at"] + offsets[-1]
+        if first < start or last > start + timing.window or last > time[-1]:
+            raise CharacteriseError(f"{name} edge peaks at {lobe['peak_at'] * 1e12:.1f} ps, so its induced voltage "
+                                    f"from {DOUBLET_SPAN_PS[0]:g} to {DOUBLET_SPAN_PS[1]:g} ps about the peak leaves "
+                                    "the edge's window")
+        emfs[sign] = (offsets, np.interp(lobe["peak_at"] + offsets, time, induced))
+    return emfs
+
+
+def doublet_cases(driver, emfs, sensitivity, widest_ps):
+    """Levels and distances whose own doublet the comparator is run on, each as ((level, distance), emf).
+
+    sensitivity gives the smallest first lobe (mV) that trips at a width (ps), and widest_ps is the curve's widest
+    width. A distance that was not simulated takes the induced voltage at the main distance scaled by its first
+    lobe, as its shape is."""
+    cases = []
+    for row in driver["levels"]:
+        level = row["level"]
+        for name, lobe in row["lobes"].items():
+            distance = float(name)
+            reach = sensitivity(lobe["width_ps"])
+            second_mv = lobe["second_ratio"] * lobe["first_mv"]
+            if lobe["first_mv"] < DOUBLET_REACH * reach:
+                continue
+            if lobe["second_ratio"] < DOUBLET_RATIO and second_mv < sensitivity(widest_ps):
+                continue
+            if (level, distance) in emfs:
+                emf = emfs[level, distance]
+            else:
+                main = emfs.get((level, MAIN_DISTANCE))
+                if main is None:
+                    raise CharacteriseError(f"no induced voltage of level {level} at {MAIN_DISTANCE:g} um to scale")
+                ratio = lobe["first_mv"] / row["lobes"][f"{MAIN_DISTANCE:g}"]["first_mv"]
+                emf = {sign: (times, values * ratio) for sign, (times, values) in main.items()}
+            cases.append(((level, distance), emf))
+    return cases
+
+
+def doublet_rows(summary):
+    """Rows of the comparator table from rx_cmp_bench.doublet_summary, by level and distance."""
+    rows = []
+    for (level, distance), found in sorted(summary.items()):
+        times = (found["output_ps"] or [0.0, 0.0]) + (found["decision_ps"] or [0.0, 0.0])
+        if any(value is None for value in times):
+            raise CharacteriseError(f"level {level} at {distance:g} um held with no output crossing or decision")
+        rows.append([level, distance, round(found["hold_share"], 4), int(found["rings"]), int(found["locks"]),
+                     round(found["pin_mv"], 2)] + [round(value, 3) for value in times])
+    return rows
 
 
 def point_folder(folder, word, distance):
@@ -205,14 +284,15 @@ def point_folder(folder, word, distance):
 
 
 def characterise_driver(header, netlist, spice, folder, parameters):
-    """Driver table: every level at 43 um, the anchor levels at every distance, the rest scaled."""
+    """Driver table: every level at 43 um, the anchor levels at every distance, the rest scaled; and the voltage
+    that each simulated edge induces in the receive coil, by level and distance."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     distances = [float(d) for d in coil.DISTANCES]
     rows = {d: tx_drv_bench.coil_row(d, folder) for d in distances}
     points = [(level, d) for d in FULL_DISTANCES for level in range(1, levels.LEVELS + 1)]
     points += [(level, d) for level in ANCHOR_LEVELS for d in distances if d not in FULL_DISTANCES]
-    runs = {}
+    runs, emfs = {}, {}
     for level, distance in points:
         word = levels.drive_word(level)
         try:
@@ -220,7 +300,10 @@ def characterise_driver(header, netlist, spice, folder, parameters):
                                              timing=tx_drv_bench.SHORT, equivalent=True)
         except tx_drv_bench.BenchError as error:
             raise CharacteriseError(f"driver word {word} at {distance:g} um: {error}") from None
-        figures["shapes"] = read_shapes(point_folder(folder, word, distance), tx_drv_bench.SHORT)
+        wave = driver_wave(point_folder(folder, word, distance))
+        figures["shapes"] = edge_shapes(wave, tx_drv_bench.SHORT)
+        mutual = coil.mutual_inductance(coil.TX_COIL, coil.RX_COIL, distance) * parameters["coupling_scale"]
+        emfs[level, distance] = edge_emfs(wave, tx_drv_bench.SHORT, mutual)
         runs[level, distance] = figures
         print(f"characterise: driver level {level:2d} (word {word:2d}) at {distance:g} um: first lobe "
               f"{figures['first_mv']:.1f} mV, {figures['width_ps']:.1f} ps, second {figures['second_ratio']:.2f}",
@@ -230,7 +313,7 @@ def characterise_driver(header, netlist, spice, folder, parameters):
     factors = distance_factors(anchors, main)
     entries, ratio = driver_table(runs, factors, distances, parameters["vdd"], parameters["coupling_scale"])
     timing = tx_drv_bench.SHORT
-    return {
+    return emfs, {
         "m_over_ltx": {f"{d:g}": round(ratio[d], 5) for d in distances},
         "base_fraction": tx_drv_bench.BASE_FRACTION,
         "simulated": [[levels.drive_word(level), distance] for level, distance in points],
@@ -258,10 +341,12 @@ def characterise_clock(header, netlist, spice, folder, vdd, cap_scale):
     table = {"codes": codes, "ui_ps": clock_path.UI * 1e12,
              "pins_ff": {name: round(pins[name] * 1e15, 4) for name in ("rx_samp", "clk_buf", "rx_cmp", "clk_div2")},
              "track_a_fall_tail_ps": round(found["track_a_fall_tail"] * 1e12, 3),
+             "track_a_rise_tail_ps": round(found["track_a_rise_tail"] * 1e12, 3),
              "notes": "delays from the clock comparator's output edges, modulo one UI and unwrapped over the codes; "
                       "group_b_ps is group B's sampler clock at code + 14 when group A is at code, counted in the same "
                       "UI as group A's at code + 14; track edges are modulo one UI; track_a_fall_tail_ps is "
-                      "the mean time from a fall of track_a at half supply to a tenth; every sampler "
+                      "the mean time from a fall of track_a at half supply to a tenth, and track_a_rise_tail_ps "
+                      "from a rise at half supply to nine tenths; every sampler "
                       "and divider is its clock pin's capacitance at the corner"}
     # Count group B's delays in the same UI as group A's at code + 14, which drives the same interpolator
     ui = clock_path.UI
@@ -311,7 +396,7 @@ def characterise(header, netlist, folder, corner, spice=None, command="python3 -
 
     # Driver
     mark = cpu_seconds()
-    driver = characterise_driver(header, netlist, spice, work / "driver", parameters)
+    emfs, driver = characterise_driver(header, netlist, spice, work / "driver", parameters)
     paths = {"tx_drv": write_table(tables, "tx_drv", driver, stamp)}
     spent["driver"] = cpu_seconds() - mark
 
@@ -333,6 +418,22 @@ def characterise(header, netlist, folder, corner, spice=None, command="python3 -
         comparator = rx_cmp_bench.characterise_comparator(bench, width, fall)
     except (rx_cmp_bench.BenchError, measure.MeasureError) as error:
         raise CharacteriseError(f"comparator: {error}") from None
+
+    # Run the comparator on the driver's own doublets where a large second lobe follows a first lobe within reach
+    curve = [(float(width), comparator[f"sensitivity_{width}ps_mv"]) for width in rx_cmp_bench.SENSITIVITY_WIDTHS_PS]
+    cases = doublet_cases(driver, emfs, lambda width_ps: rx_cmp_bench.curve_sensitivity(curve, width_ps),
+                          curve[-1][0])
+    print(f"rx_cmp: {corner}, the driver's own doublets at {len(cases)} levels and distances", flush=True)
+    try:
+        found = rx_cmp_bench.doublet_run(bench, cases, DOUBLET_LOW)
+    except (rx_cmp_bench.BenchError, measure.MeasureError) as error:
+        raise CharacteriseError(f"comparator doublets: {error}") from None
+    comparator["doublet"] = doublet_rows(found)
+    for level, distance, hold, rings, locks, pin, *times in comparator["doublet"]:
+        verdict = f"holds from {hold:.2f} of its own" if hold <= 1 else "holds at no share run"
+        settled = f", settles {max(times[:2]):.1f} ps after the peak" if hold <= 1 else ""
+        print(f"characterise: level {level:2d} at {distance:g} um, {pin:.1f} mV at the pins, {verdict}"
+              f"{', rings' if rings else ''}{', locks from rest' if locks else ''}{settled}", flush=True)
     comparator["notes"] = COMPARATOR_NOTES
     paths["rx_cmp"] = write_table(tables, "rx_cmp", comparator, stamp)
     spent["comparator"] = cpu_seconds() - mark

@@ -262,3 +262,68 @@ def test_driver_rows_carry_the_doublets(tmp_path):
     path = characterise.write_table(tmp_path, "tx_drv", {"levels": rows, "shape_start_ps": -40.0}, stamp)
     assert json.loads(path.read_text())["levels"][4]["lobes"]["28"]["rise_shape_mv"][0] == pytest.approx(100.0)
     assert len(path.read_text().splitlines()) < 15 * 4 * 20
+
+
+def test_induced_voltage_of_each_edge_known_answer():
+    print("a coil current ramping 1 mA in 10 ps through 0.1 nH induces 10 mV, rising and then falling")
+    timing = tx_drv_bench.SHORT
+    wave = doublet_wave(timing)
+    time = wave["time"]
+    current = np.zeros_like(time)
+    for at, sign in ((timing.rise_at, 1), (timing.fall_at, -1)):
+        current += sign * 1e-3 * np.clip((time - at - 55e-12) / 10e-12, 0, 1)
+    wave["icoil"] = current
+    emfs = characterise.edge_emfs(wave, timing, 0.1e-9)
+    for sign in (1, -1):
+        times, values = emfs[sign]
+        assert times[0] == pytest.approx(characterise.DOUBLET_SPAN_PS[0] * 1e-12)
+        assert times[-1] == pytest.approx(characterise.DOUBLET_SPAN_PS[1] * 1e-12)
+        assert float(np.interp(0.0, times, values)) == pytest.approx(sign * 10e-3, rel=0.02)
+        assert float(np.interp(-30e-12, times, values)) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(CharacteriseError, match="rise edge"):
+        characterise.edge_emfs(dict(wave, vrx=-wave["vrx"]), timing, 0.1e-9)
+
+
+def driver_levels(second=0.5):
+    rows = []
+    for level in range(1, 16):
+        lobes = {name: {"first_mv": 10.0 * level * scale, "width_ps": 10.0, "second_ratio": second if level < 12 else 0.1}
+                 for name, scale in (("15", 4.0), ("28", 2.0), ("43", 1.0), ("59", 0.5))}
+        rows.append({"level": level, "lobes": lobes})
+    return {"levels": rows}
+
+
+def test_doublet_cases_take_ringing_lobes_within_reach():
+    print("a 100 mV sensitivity: lobes of 100 mV and more with a second lobe of 0.3 or more are run, and 28 um takes "
+          "the 43 um voltage scaled by its first lobe")
+    emf = {1: (np.array([-1e-12, 0.0, 1e-12]), np.array([0.0, 1.0, 0.0])),
+           -1: (np.array([-1e-12, 0.0, 1e-12]), np.array([0.0, -1.0, 0.0]))}
+    emfs = {(level, distance): emf for level in range(1, 16) for distance in (15.0, 43.0)}
+    cases = characterise.doublet_cases(driver_levels(), emfs, lambda width: 100.0, 30.0)
+    found = dict(cases)
+    assert sorted(k for k in found if k[1] == 15.0) == [(level, 15.0) for level in range(3, 12)]
+    assert sorted(k for k in found if k[1] == 28.0) == [(level, 28.0) for level in range(5, 12)]
+    assert sorted(k for k in found if k[1] == 43.0) == [(level, 43.0) for level in range(10, 12)]
+    assert not [k for k in found if k[1] == 59.0]
+    scaled = found[5, 28.0]
+    assert scaled[1][1][1] == pytest.approx(2.0) and scaled[-1][1][1] == pytest.approx(-2.0)
+    assert characterise.doublet_cases(driver_levels(0.2), emfs, lambda width: 100.0, 30.0) == []
+    print("a second lobe of 0.1 that reaches the 30 ps sensitivity of 40 mV is run too")
+    tails = dict(characterise.doublet_cases(driver_levels(), emfs, lambda width: 100.0 if width < 20 else 40.0, 30.0))
+    assert (12, 15.0) in tails and (15, 15.0) in tails and (12, 28.0) not in tails
+    with pytest.raises(CharacteriseError, match="level 5"):
+        characterise.doublet_cases(driver_levels(), {key: emf for key in emfs if key != (5, 43.0)}, lambda width: 100.0,
+                                   30.0)
+
+
+def test_doublet_rows_by_level_and_distance():
+    summary = {(4, 15.0): {"hold_share": 0.85, "rings": True, "locks": False, "pin_mv": 130.12345,
+                           "output_ps": [31.0, 30.5], "decision_ps": [21.0, 20.0]},
+               (3, 15.0): {"hold_share": 1.0 / 0.85, "rings": True, "locks": True, "pin_mv": 101.0, "output_ps": None,
+                           "decision_ps": None}}
+    rows = characterise.doublet_rows(summary)
+    assert rows == [[3, 15.0, 1.1765, 1, 1, 101.0, 0.0, 0.0, 0.0, 0.0],
+                    [4, 15.0, 0.85, 1, 0, 130.12, 31.0, 30.5, 21.0, 20.0]]
+    summary[4, 15.0]["decision_ps"] = [21.0, None]
+    with pytest.raises(CharacteriseError, match="level 4"):
+        characterise.doublet_rows(summary)

@@ -331,3 +331,175 @@ def test_short_window_falls_over_its_own_edge():
     assert np.interp(2 * first + 62.5e-12 + 3.75e-12, time, track) == pytest.approx(VDD / 4, abs=1e-3)
     with pytest.raises(BenchError):
         bench.track_pwl(VDD, 3 * bench.UI, {1: 20e-12}, 40e-12)
+
+
+def triangle_emf(width=8e-12, height=0.1):
+    times = np.arange(-40e-12, 150.5e-12, 1e-12)
+    rise = height * np.clip(1 - np.abs(times) / width, 0, None)
+    return {1: (times, rise), -1: (times, -rise)}
+
+
+def doublet_wave(tests, stop, events):
+    """A latch and an output that toggle at the given times after each test's peak, (latch, output) lists by test;
+    the latch starts low, and vin carries a triangle of the test's sign and share at each peak."""
+    time = np.arange(0, stop, 0.25e-12)
+    vin = np.zeros_like(time)
+    latch_times, output_times = [], []
+    for (index, _, share, sign), (latch, output) in zip(tests, events):
+        peak = index * bench.UI + bench.LOBE_AFTER_RISE
+        vin += sign * share * 0.1 * np.clip(1 - np.abs(time - peak) / 8e-12, 0, None)
+        latch_times += [peak + moment * 1e-12 for moment in latch]
+        output_times += [peak + moment * 1e-12 for moment in output]
+    pre, side = np.full_like(time, -0.1), -1
+    for moment in latch_times:
+        ramp = np.clip((time - moment) / 4e-12 + 0.75, 0, 1)
+        pre = np.where(time >= moment - 3e-12, side * 0.1 * (1 - 2 * ramp), pre)
+        side = -side
+    out, high = np.zeros_like(time), False
+    for moment in output_times:
+        rail = np.clip((time - moment) / 4e-12 + 0.5, 0, 1)
+        out = np.where(time >= moment - 2e-12, VDD * (1 - rail if high else rail), out)
+        high = not high
+    return {"time": time, "vin": vin, "pre": pre, "v(out)": out}
+
+
+CLEAN = ([-1.0], [10.0])
+RINGING = ([-1.0, 9.0, 20.0], [10.0, 20.0, 31.0])
+TURNED_BACK = ([0.0, 9.0], [12.0, 18.0])
+QUIET = ([], [])
+FROM_REST = ([12.0], [22.0])
+
+
+def test_doublet_tests_put_breakpoints_on_whole_picoseconds():
+    print("a plan of three steps gives three tests, the falling ones on the falling edge's voltage")
+    tests, pieces, stop = bench.doublet_tests([((4, 15.0), [(0.85, 1), (0.85, -1), (1.0, -1)], triangle_emf())])
+    assert [(index, share, sign) for index, _, share, sign in tests] == [(4, 0.85, 1), (5, 0.85, -1), (6, 1.0, -1)]
+    assert stop == pytest.approx(8 * bench.UI)
+    peak = 4 * bench.UI + bench.LOBE_AFTER_RISE
+    times = np.array([t for t, _ in pieces[1]])
+    assert np.allclose(times * 1e12, np.round(times * 1e12))
+    assert times[0] >= peak - 40e-12 and times[-1] <= peak + 150e-12
+    assert len(times) < 20
+    assert max(v for _, v in pieces[1]) == pytest.approx(0.085 * (1 - 0.5e-12 / 8e-12), rel=1e-6)
+    assert min(v for _, v in pieces[3]) == pytest.approx(-0.1 * (1 - 0.5e-12 / 8e-12), rel=1e-6)
+    garbled = triangle_emf()
+    garbled[-1] = (garbled[-1][0][::-1], garbled[-1][1])
+    with pytest.raises(BenchError, match="falling"):
+        bench.doublet_tests([((4, 15.0), [(1.0, -1)], garbled)])
+
+
+def test_simplified_curve_keeps_the_corners():
+    times = np.arange(0, 101) * 1e-12
+    values = np.interp(times, [0, 20e-12, 30e-12, 100e-12], [0.0, 1.0, -0.5, 0.0])
+    kept = bench.simplified(times, values, 0.01)
+    assert list(times[kept] * 1e12) == pytest.approx([0.0, 20.0, 30.0, 100.0])
+
+
+def test_doublet_outcomes_known_answer():
+    print("a clean lobe, a ringing doublet that decides again, one that turns back for good, and one that a later "
+          "lobe trips from rest")
+    plan = [(1.0, 1), (1.0, -1)]
+    cases = [("clean", plan, triangle_emf()), ("ringing", plan, triangle_emf()), ("turned", plan, triangle_emf()),
+             ("locking", plan + [(1.0, -1)], triangle_emf())]
+    tests, _, stop = bench.doublet_tests(cases)
+    events = [CLEAN, CLEAN, RINGING, RINGING, TURNED_BACK, QUIET, CLEAN, CLEAN, FROM_REST]
+    results = bench.doublet_outcomes(doublet_wave(tests, stop, events), tests, VDD)
+    found = {(result["key"], result["index"] - tests[0][0]): result for result in results}
+    assert found["clean", 0]["held"] and not found["clean", 0]["rings"] and found["clean", 0]["locks"] is None
+    assert found["clean", 1]["output_ps"] == pytest.approx(10.0, abs=0.3)
+    assert found["clean", 1]["decision_ps"] == pytest.approx(-1.0, abs=0.3)
+    assert found["ringing", 2]["held"] and found["ringing", 2]["rings"]
+    assert found["ringing", 2]["output_ps"] == pytest.approx(31.0, abs=0.3)
+    assert found["ringing", 3]["decision_ps"] == pytest.approx(20.0, abs=0.3)
+    assert found["turned", 4]["held"] is False and found["turned", 4]["rings"]
+    assert found["turned", 5]["held"] is None and found["turned", 5]["locks"] is False
+    assert found["locking", 8]["held"] is None and found["locking", 8]["locks"] is True
+    assert found["clean", 0]["pin_mv"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_doublet_outcomes_refuse_an_output_left_between_the_rails():
+    tests, _, stop = bench.doublet_tests([("clean", [(1.0, 1), (1.0, -1)], triangle_emf())])
+    wave = doublet_wave(tests, stop, [CLEAN, CLEAN])
+    wave["v(out)"] = np.where(wave["time"] > 5.5 * bench.UI, VDD / 2, wave["v(out)"])
+    with pytest.raises(BenchError, match="not settled"):
+        bench.doublet_outcomes(wave, tests, VDD)
+
+
+def result(key, share, sign, held, output=30.0, decision=20.0, locks=None):
+    return {"key": key, "share": share, "sign": sign, "held": held, "locks": locks, "rings": True,
+            "pin_mv": 100.0 * share, "output_ps": output, "decision_ps": decision}
+
+
+def test_doublet_summary_takes_the_share_that_holds_from_below():
+    print("held at both shares, at the larger only, at neither, at the smaller with the larger unjudged, and with "
+          "one sign left unjudged")
+    results = [result("both", 1.0, 1, True, 31.0), result("both", 1.0, -1, True, 30.0),
+               result("both", 0.85, 1, True, 29.0), result("both", 0.85, -1, True, 28.0),
+               result("top", 1.0, 1, True), result("top", 1.0, -1, True), result("top", 0.85, 1, False),
+               result("top", 0.85, -1, None, locks=False),
+               result("none", 1.0, 1, False), result("none", 1.0, -1, None), result("none", 0.85, 1, True),
+               result("none", 0.85, -1, True),
+               result("low", 0.85, 1, True, 27.0), result("low", 0.85, -1, True), result("low", 1.0, -1, None, locks=True),
+               result("half", 1.0, 1, None), result("half", 1.0, -1, True, 29.0, 19.0)]
+    shares = {"both": (1.0, 0.85), "top": (0.85, 1.0), "none": (1.0, 0.85), "low": (1.0, 0.85), "half": (1.0,)}
+    summary = bench.doublet_summary(results, shares)
+    assert summary["both"]["hold_share"] == pytest.approx(0.85)
+    assert summary["both"]["output_ps"] == [29.0, 28.0]
+    assert summary["top"]["hold_share"] == pytest.approx(0.85 ** 0.5) and not summary["top"]["locks"]
+    assert summary["none"]["hold_share"] == pytest.approx(1.0 / 0.85)
+    assert summary["none"]["output_ps"] is None
+    assert summary["low"]["hold_share"] == pytest.approx(0.85) and summary["low"]["locks"]
+    assert summary["low"]["output_ps"] == [27.0, 30.0]
+    assert summary["half"]["hold_share"] == pytest.approx(1.0)
+    assert summary["half"]["output_ps"] == [29.0, 29.0] and summary["half"]["decision_ps"] == [19.0, 19.0]
+    assert summary["both"]["pin_mv"] == pytest.approx(100.0)
+
+
+class StandIn:
+    """A stand-in bench whose comparator takes every doublet of the cases named in lost as turning back for good
+    and every other as a clean lobe, and counts its runs' tests."""
+
+    vdd = VDD
+
+    def __init__(self, lost=()):
+        self.runs = []
+        self.lost = lost
+        self.plans = []
+
+    def transient(self, name, pieces, stop, **options):
+        tests = self.plans.pop(0)
+        self.runs.append(len(tests))
+        events, high = [], False
+        for _, key, _, sign in tests:
+            asked = high != (sign > 0)
+            if not asked:
+                events.append(QUIET)
+            elif key in self.lost:
+                events.append(TURNED_BACK)
+            else:
+                events.append(CLEAN)
+                high = sign > 0
+        return doublet_wave(tests, stop, events)
+
+
+def test_doublet_run_splits_its_tests_and_runs_again_at_full_share(monkeypatch):
+    print("twenty-four cases of three tests need 72 UIs, so they run in two decks, and the two that turn back at "
+          "0.85 run again at their own voltage, rising and falling")
+    stand_in = StandIn(lost=((3, 15.0), (4, 15.0)))
+    made = bench.doublet_tests
+
+    def recorded(cases, first_ui=bench.FIRST_TEST_UI):
+        found = made(cases, first_ui)
+        stand_in.plans.append(found[0])
+        return found
+
+    monkeypatch.setattr(bench, "doublet_tests", recorded)
+    cases = [((level, 15.0), triangle_emf()) for level in range(1, 25)]
+    summary = bench.doublet_run(stand_in, cases, 0.85, run_ui=70)
+    assert stand_in.runs == [63, 9, 4]
+    assert summary[1, 15.0]["hold_share"] == pytest.approx(0.85) and not summary[1, 15.0]["locks"]
+    assert summary[3, 15.0]["hold_share"] == pytest.approx(1.0 / 0.85)
+    assert summary[2, 15.0]["output_ps"] == pytest.approx([10.0, 10.0], abs=0.3)
+    assert sorted(summary) == [(level, 15.0) for level in range(1, 25)]
+    with pytest.raises(BenchError, match="twice"):
+        bench.doublet_run(stand_in, cases[:1] * 2)

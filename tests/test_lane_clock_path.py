@@ -149,6 +149,24 @@ def test_fall_tail_of_a_linear_edge(edge):
                                                                                                            abs=0.3e-12)
 
 
+@pytest.mark.parametrize("edge", [20e-12, 50e-12])
+def test_rise_tail_of_a_linear_edge(edge):
+    print(f"a linear rise over {edge * 1e12:.0f} ps takes 0.4 of it from half supply to nine tenths, and its fast fall "
+          "takes almost none")
+    time = np.arange(0, 1e-9, 0.25e-12)
+    rises = [200e-12 + 125e-12 * index for index in range(6)]
+    value = VDD - ramps(time, rises, edge)
+    assert clock_path.rise_tail(time, value, VDD, 100e-12) == pytest.approx(0.4 * edge, abs=0.3e-12)
+    assert clock_path.fall_tail(time, value, VDD, 100e-12) < 3e-12
+
+
+def test_rise_tail_without_a_full_rise_fails():
+    time = np.arange(0, 1e-9, 0.25e-12)
+    half = 0.6 * (VDD - ramps(time, [300e-12], 20e-12))
+    with pytest.raises(MeasureError):
+        clock_path.rise_tail(time, half, VDD, 0.0)
+
+
 def test_fall_tail_without_a_full_fall_fails():
     time = np.arange(0, 1e-9, 0.25e-12)
     with pytest.raises(MeasureError):
