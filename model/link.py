@@ -77,6 +77,7 @@ class Tables:
     setup_ps: float
     hold_ps: float
     sources: dict = field(default_factory=dict)
+    settled: dict = field(default_factory=dict)
 
 
 # Table reading
@@ -182,7 +183,28 @@ def read_comparator(path, corner):
     figures["delay"] = delay
     figures["lobe_delay"] = read_lobe_delay(table, path)
     figures["handover_ps"] = number(table, "handover_ps", path)
+    figures["settled"] = read_settled(table, path)
     return figures
+
+
+def read_settled(table, path):
+    """Settled times of the ringing doublets that hold, by level and distance (um): the output's last crossing and
+    the latch's last regeneration to the lobe's side, each rising then falling (ps after the lobe's peak)."""
+    rows = table.get("doublet")
+    if not isinstance(rows, list):
+        raise LinkError(f"{path}: no doublet rows")
+    settled = {}
+    for row in rows:
+        if not isinstance(row, list) or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                                            for value in row):
+            raise LinkError(f"{path}: a doublet row is not a list of numbers")
+        values = [float(value) for value in row]
+        if len(values) != 10 or not all(math.isfinite(value) for value in values):
+            raise LinkError(f"{path}: a doublet row is not level, distance, hold share, rings, locks, pin and four "
+                            "times")
+        if values[3] and values[2] <= 1:
+            settled[int(values[0]), values[1]] = {"output_ps": tuple(values[6:8]), "decision_ps": tuple(values[8:10])}
+    return settled
 
 
 def read_lobe_delay(table, path):
@@ -583,14 +605,29 @@ def comparator_delay(delay, overdrive_mv, columns=(1, 2)):
     return rise, fall
 
 
-def lobe_output(tables, overdrive_mv):
-    """Rise and fall of the comparator's output (ps after a first lobe's peak) at an overdrive."""
+def ringing(tables, level, distance):
+    """Settled times of the level's doublet at the distance where it rings and holds, else None."""
+    if level is None:
+        return None
+    return tables.settled.get((level, float(distance)))
+
+
+def lobe_output(tables, overdrive_mv, level=None, distance=None):
+    """Rise and fall of the comparator's output (ps after a first lobe's peak) at an overdrive, or the settled
+    output where the level's doublet rings at the distance."""
+    found = ringing(tables, level, distance)
+    if found:
+        return found["output_ps"]
     return comparator_delay(tables.lobe_delay, overdrive_mv, (3, 4))
 
 
-def decision_time(tables, overdrive_mv):
+def decision_time(tables, overdrive_mv, level=None, distance=None):
     """Latest regenerated decision (ps after a first lobe's peak) at an overdrive: the comparator's decision time
-    at its reference overdrive, moved along the lobe table."""
+    at its reference overdrive, moved along the lobe table, or the latch's settled decision where the level's
+    doublet rings at the distance."""
+    found = ringing(tables, level, distance)
+    if found:
+        return max(found["decision_ps"])
     reference = max(comparator_delay(tables.lobe_delay, tables.decision_overdrive_mv))
     return tables.decision_ps + max(comparator_delay(tables.lobe_delay, overdrive_mv)) - reference
 
@@ -684,11 +721,11 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
     clock_width = clock_lobe.width_ps
     clock_overdrive = max(scale[CLOCK_POSITION] * clock_lobe.peak_mv - sensitivity(tables.sensitivity, clock_width),
                           0.0)
-    clock_edges = [peak_time + delay for delay in lobe_output(tables, clock_overdrive)]
+    clock_edges = [peak_time + delay for delay in lobe_output(tables, clock_overdrive, clock_level, distance)]
     rises, falls, samples = window(tables, code, group, clock_edges, peak_time)
 
     # Decision against the fall of track, later at low overdrive
-    decision = decision_time(tables, overdrive_low)
+    decision = decision_time(tables, overdrive_low, level, distance)
     track_margin = min(falls) - decision
 
     # Hold in the listening half: own second lobe once blanking ends, then at rest
@@ -707,8 +744,8 @@ def position_estimate(tables, distance, level, clock_level, code, residual_mv, j
         after, blanking_margin = None, math.inf
 
     # Sampling window at the sampler's data input
-    high = tuple(peak_time + delay for delay in lobe_output(tables, overdrive_high))
-    low = tuple(peak_time + delay for delay in lobe_output(tables, overdrive_low))
+    high = tuple(peak_time + delay for delay in lobe_output(tables, overdrive_high, level, distance))
+    low = tuple(peak_time + delay for delay in lobe_output(tables, overdrive_low, level, distance))
     earliest, latest = min(high + low), max(high + low)
     eye_ps = UI_PS - (latest - earliest) - (tables.setup_ps + tables.hold_ps)
     early_margins, late_margins = [], []

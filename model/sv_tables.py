@@ -144,6 +144,7 @@ def comparator_figures(path, lobes):
         "trim_shift_mv": shifts,
         "trim_codes": [c for c, _ in measured],
         "lobe_delay": lobe_delay(table, path),
+        "doublet": doublet_rows(table, path, lobes),
         "lobe_delay_width_ps": _number(table, "lobe_delay_width_ps", path),
         "handover_ps": _number(table, "handover_ps", path),
         "curve": curve,
@@ -178,6 +179,34 @@ def lobe_delay(table, path):
     return rows
 
 
+def doublet_rows(table, path, lobes):
+    """Doublets that ring or lock, by level and distance: whether the latch turns back on a later lobe, whether a
+    later lobe trips it from rest, the first lobe (mV) from which the doublet holds, and the output's and the
+    latch's settled times (ps after the peak) on a rising and a falling lobe. Levels and distances that the
+    characterisation did not run, or whose latch neither turned back nor tripped from rest, are left out."""
+    rows = table.get("doublet")
+    if not isinstance(rows, list):
+        raise TableError(f"{path}: no doublet rows")
+    found = {}
+    for row in rows:
+        if (not isinstance(row, list) or len(row) != 10
+                or any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in row)):
+            raise TableError(f"{path}: a doublet row is not level, distance, hold share, rings, locks, pin and four "
+                             "times")
+        level, distance, share, rings, locks = int(row[0]), float(row[1]), float(row[2]), int(row[3]), int(row[4])
+        if level not in lobes or distance not in lobes[level]:
+            raise TableError(f"{path}: a doublet row names level {level} at {distance:g} um, which the driver has not")
+        if not share > 0 or rings not in (0, 1) or locks not in (0, 1) or (level, distance) in found:
+            raise TableError(f"{path}: the doublet row of level {level} at {distance:g} um is not usable")
+        times = [float(value) for value in row[6:]]
+        if rings and share <= 1 and not all(value > 0 for value in times[:2]):
+            raise TableError(f"{path}: the doublet of level {level} at {distance:g} um holds with no output time")
+        found[level, distance] = {"rings": bool(rings), "locks": bool(locks),
+                                  "hold_mv": share * lobes[level][distance].first * 1e3, "output_ps": times[:2],
+                                  "decision_ps": times[2:]}
+    return {key: value for key, value in found.items() if value["rings"] or value["locks"]}
+
+
 def clock_path_figures(path, table):
     """Codes and delays (ps) of group A, group B and both windows' edges from a clock-path table."""
     codes = table.get("codes")
@@ -187,6 +216,9 @@ def clock_path_figures(path, table):
     for key in ("group_a_ps", "group_b_ps", "track_a_rise_ps", "track_a_fall_ps", "track_b_rise_ps",
                 "track_b_fall_ps"):
         figures[key] = _numbers(table, key, path, len(codes))
+    figures["track_rise_tail_ps"] = _number(table, "track_a_rise_tail_ps", path)
+    if not figures["track_rise_tail_ps"] > 0:
+        raise TableError(f"{path}: the rise of track takes no time from half supply to nine tenths")
     return figures
 
 
@@ -247,7 +279,7 @@ def collect(corner, tables, matrices=None):
         "centre_error_ps": error, "centre_target_ps": target, "group_b_path_ps": extra["group_b_ps"],
         "track_ps": {("a", "rise"): extra["track_a_rise_ps"], ("a", "fall"): extra["track_a_fall_ps"],
                      ("b", "rise"): extra["track_b_rise_ps"], ("b", "fall"): extra["track_b_fall_ps"]},
-        "clock_codes": clock["codes"],
+        "clock_codes": clock["codes"], "track_rise_tail_ps": clock["track_rise_tail_ps"],
         "sources": {name: f"{tables / (name + '.json')} ({table['generator']})" for name, (_, table) in read.items()},
     })
     return figures
@@ -278,7 +310,7 @@ def render(figures, command):
         "// Coupling: model/coil.py Neumann matrix of the whole row over the driver bench's main M",
         f"// Comparator: {sources['rx_cmp']}, keys hysteresis_mv, codes, trim_step_mv, "
         "trim_low_mv, trim_high_mv,",
-        "// blanking_ps, noise_sigma_mv, delay, lobe_delay, lobe_delay_width_ps and handover_ps, and the "
+        "// blanking_ps, noise_sigma_mv, delay, lobe_delay, lobe_delay_width_ps, handover_ps and doublet, and the "
         "sensitivity curve through link_budget.load_comparator",
         f"// Clock path: {sources['clock_path']}, measured at codes "
         f"{', '.join(map(str, figures['clock_codes']))}",
@@ -298,6 +330,9 @@ def render(figures, command):
         f"localparam real NOISE_MV = {figures['noise_mv']:.4f};",
         "// Time by which a fall of track may come ahead of a regenerated decision that the latch still finishes",
         f"localparam real HANDOVER_PS = {figures['handover_ps']:.2f};",
+        "",
+        "// Time from a rise of track at half supply to nine tenths",
+        f"localparam real TRACK_RISE_TAIL_PS = {figures['track_rise_tail_ps']:.2f};",
         "",
         "// Sampler and clock path",
         f"localparam real SETUP_PS = {figures['setup_ps']:.2f};",
@@ -356,6 +391,24 @@ def render(figures, command):
                  f"  real column [{len(rows)}];",
                  f"  column = {_row([r[column] for r in rows], 3)};",
                  "  return column[row];", "endfunction", ""]
+
+    # Write the ringing doublets, zero where a level at a distance does not ring
+    ringing = figures["doublet"]
+    text += ["// Own doublets: 1 where the latch turns back on a later lobe, 1 where a later lobe trips it from rest, "
+             "the first lobe from which",
+             "// the doublet holds, and the output's and the latch's settled times after the peak on a rising and a "
+             "falling lobe"]
+    columns = (("doublet_rings", lambda found: float(found["rings"]), 1),
+               ("doublet_locks", lambda found: float(found["locks"]), 1),
+               ("doublet_hold_mv", lambda found: found["hold_mv"], 3),
+               ("doublet_output_rise_ps", lambda found: found["output_ps"][0], 2),
+               ("doublet_output_fall_ps", lambda found: found["output_ps"][1], 2),
+               ("doublet_decision_rise_ps", lambda found: found["decision_ps"][0], 2),
+               ("doublet_decision_fall_ps", lambda found: found["decision_ps"][1], 2))
+    for name, value, digits in columns:
+        rows = [(level, _row([value(ringing[level, d]) if (level, d) in ringing else 0.0 for d in distances], digits))
+                for level in sorted(lobes)]
+        text += _function(name, "input int level, input int distance", "level", rows, len(distances), "distance")
 
     # Write the sensitivity curve for lobes that a late rise of track clips
     curve = figures["curve"]

@@ -545,3 +545,34 @@ def test_farther_lanes_against_a_hand_sum():
         assert link.flip_probability(own, enumerated, farther, margin, 1.3) == pytest.approx(
             brute_force(own, enumerated, farther, margin, 1.3), rel=0.02)
 
+
+
+def test_ringing_doublet_timed_at_its_settled_output_and_decision(tmp_path):
+    print("level 10 at 43 um rings and holds: the clock's edges and the data's settle 30 and 31 ps after the peak and "
+          "the latch 21 ps after it, 20 ps later than the lobe table gives them")
+    folder = table_folder(tmp_path)
+    table = json.loads((folder / "rx_cmp.json").read_text())
+    clean = link.load_tables(folder, "ss")
+    table["doublet"] = [[10, 43.0, 0.85, 1, 0, 90.0, 30.0, 31.0, 20.0, 21.0],
+                        [9, 43.0, 1.1765, 1, 0, 70.0, 0.0, 0.0, 0.0, 0.0], [11, 43.0, 0.85, 0, 1, 95.0, 9.0, 8.0, -2.0, -3.0]]
+    (folder / "rx_cmp.json").write_text(json.dumps(table))
+    ringing = link.load_tables(folder, "ss")
+    assert sorted(ringing.settled) == [(10, 43.0)]
+    assert link.lobe_output(ringing, 10.0, 10, 43) == (30.0, 31.0)
+    assert link.decision_time(ringing, 10.0, 10, 43) == pytest.approx(21.0)
+    assert link.lobe_output(ringing, 10.0, 11, 43) == link.lobe_output(clean, 10.0)
+    assert link.decision_time(ringing, 10.0, 9, 43) == pytest.approx(link.decision_time(clean, 10.0))
+    before, after = d2(clean, residual_mv=0.0), d2(ringing, residual_mv=0.0)
+    assert after["decision_ps"] == pytest.approx(21.0)
+    assert after["track_margin_ps"] < before["track_margin_ps"]
+
+
+@pytest.mark.parametrize("rows", ["none", [[10, 43.0, 0.85, 1, 0, 90.0, 30.0, 31.0, 20.0]],
+                                  [[10, 43.0, 0.85, 1, 0, 90.0, 30.0, 31.0, 20.0, "21"]]])
+def test_garbled_doublet_rows_fail(tmp_path, rows):
+    folder = table_folder(tmp_path)
+    table = json.loads((folder / "rx_cmp.json").read_text())
+    table["doublet"] = rows
+    (folder / "rx_cmp.json").write_text(json.dumps(table))
+    with pytest.raises(LinkError, match="doublet"):
+        link.load_tables(folder, "ss")

@@ -32,6 +32,8 @@ def comparator_table():
         "delay": [[40.0, 20.0, 21.0], [5.0, 30.0, 32.0]], "blanking_ps": 50.0, "decision_ps": 2.0,
         "lobe_delay": [[40.0, -3.0, -2.5, 18.0, 19.0], [5.0, 6.0, 7.0, 28.0, 30.0]], "lobe_delay_width_ps": 27.0,
         "handover_ps": 6.5,
+        "doublet": [[4, 15.0, 0.85, 1, 0, 45.0, 31.0, 30.5, 21.0, 20.0], [5, 28.0, 1.1765, 1, 0, 30.0, 0.0, 0.0, 0.0, 0.0],
+                    [9, 43.0, 1.0, 0, 0, 25.0, 11.0, 10.0, -1.0, -2.0], [8, 15.0, 0.85, 0, 1, 90.0, 9.0, 8.0, -2.0, -3.0]],
         "noise_sigma_mv": 1.5, "sensitivity_10ps_mv": 80.0, "sensitivity_20ps_mv": 40.0,
         "sensitivity_40ps_mv": 20.0,
     }
@@ -42,7 +44,8 @@ def clock_table():
     group_a = [60.0, 85.0, 110.0, 135.0, 185.0]
     return {**STAMP, "codes": codes, "group_a_ps": group_a, "group_b_ps": [a + 50.0 for a in group_a],
             "track_a_rise_ps": [a + 20.0 for a in group_a], "track_a_fall_ps": [a - 40.0 for a in group_a],
-            "track_b_rise_ps": [a - 39.0 for a in group_a], "track_b_fall_ps": [a + 21.0 for a in group_a]}
+            "track_b_rise_ps": [a - 39.0 for a in group_a], "track_b_fall_ps": [a + 21.0 for a in group_a],
+            "track_a_rise_tail_ps": 24.0}
 
 
 def aperture_table():
@@ -110,6 +113,39 @@ def test_garbled_lobe_timing_fails(tables, rows):
         collect(tables)
 
 
+def test_ringing_doublets_by_level_and_distance(tables):
+    print("level 4 at 15 um rings and holds from 0.85 of its 40 mV, level 5 at 28 um holds at no share, level 8 at "
+          "15 um locks from rest without ringing, and level 9 at 43 um neither rings nor locks, so it is left out")
+    ringing = collect(tables)["doublet"]
+    assert sorted(ringing) == [(4, 15.0), (5, 28.0), (8, 15.0)]
+    assert ringing[8, 15.0]["locks"] and not ringing[8, 15.0]["rings"] and not ringing[4, 15.0]["locks"]
+    assert ringing[8, 15.0]["hold_mv"] == pytest.approx(0.85 * 80.0)
+    assert ringing[4, 15.0]["hold_mv"] == pytest.approx(34.0)
+    assert ringing[4, 15.0]["output_ps"] == [31.0, 30.5]
+    assert ringing[4, 15.0]["decision_ps"] == [21.0, 20.0]
+    assert ringing[5, 28.0]["hold_mv"] == pytest.approx(1.1765 * 25.0)
+
+
+@pytest.mark.parametrize("row", [[4, 15.0, 0.85, 1, 0, 45.0, 31.0, 30.5, 21.0],
+                                 [4, 15.0, 0.85, 1, 0, 45.0, 31.0, 30.5, 21.0, "20"],
+                                 [16, 15.0, 0.85, 1, 0, 45.0, 31.0, 30.5, 21.0, 20.0],
+                                 [4, 20.0, 0.85, 1, 0, 45.0, 31.0, 30.5, 21.0, 20.0],
+                                 [4, 15.0, 0.0, 1, 0, 45.0, 31.0, 30.5, 21.0, 20.0],
+                                 [4, 15.0, 0.85, 2, 0, 45.0, 31.0, 30.5, 21.0, 20.0],
+                                 [4, 15.0, 0.85, 1, 3, 45.0, 31.0, 30.5, 21.0, 20.0],
+                                 [4, 15.0, 0.85, 1, 0, 45.0, 0.0, 30.5, 21.0, 20.0], "none"])
+def test_garbled_doublet_rows_fail(tables, row):
+    table = comparator_table()
+    table["doublet"] = [table["doublet"][1], row] if row != "none" else "none"
+    write(tables, "rx_cmp", table)
+    with pytest.raises(TableError, match="doublet"):
+        collect(tables)
+    table["doublet"] = [comparator_table()["doublet"][0]] * 2
+    write(tables, "rx_cmp", table)
+    with pytest.raises(TableError, match="doublet"):
+        collect(tables)
+
+
 def test_trim_shift_between_measured_codes(tables):
     print("trim centre of codes 0, 8, 16, 24 and 31 about code 16, linear between codes 0, 16 and 31")
     shifts = collect(tables)["trim_shift_mv"]
@@ -174,6 +210,12 @@ def test_include_file_text(tables):
     assert "localparam int CENTRE_CODE = 27;" in text
     assert "DECISION_PS" not in text
     assert "localparam real HANDOVER_PS = 6.50;" in text
+    assert "localparam real TRACK_RISE_TAIL_PS = 24.00;" in text
+    assert "    4: row = '{34.000, 0.000, 0.000, 0.000};" in text
+    assert "    8: row = '{68.000, 0.000, 0.000, 0.000};" in text
+    assert "function automatic real doublet_locks(" in text
+    assert "    5: row = '{0.0, 1.0, 0.0, 0.0};" in text
+    assert "    4: row = '{31.00, 0.00, 0.00, 0.00};" in text
     assert "localparam int LOBE_ROWS = 2;" in text
     assert "  column = '{6.000, -3.000};" in text
     assert "  column = '{28.000, 18.000};" in text
@@ -246,7 +288,7 @@ def test_table_without_its_command_fails(tables, name):
 
 
 @pytest.mark.parametrize("key", ["trim_step_mv", "codes", "delay", "noise_sigma_mv", "blanking_ps", "lobe_delay",
-                                 "lobe_delay_width_ps", "handover_ps"])
+                                 "lobe_delay_width_ps", "handover_ps", "doublet"])
 def test_comparator_without_a_figure_fails(tables, key):
     table = comparator_table()
     del table[key]
@@ -289,6 +331,18 @@ def test_clock_path_with_a_short_or_text_column_fails(tables, key):
     table[key] = clock_table()[key][:-1] + ["185"]
     write(tables, "clock_path", table)
     with pytest.raises(TableError, match=key):
+        collect(tables)
+
+
+def test_clock_path_without_the_rise_of_track_fails(tables):
+    table = clock_table()
+    del table["track_a_rise_tail_ps"]
+    write(tables, "clock_path", table)
+    with pytest.raises(TableError, match="track_a_rise_tail_ps"):
+        collect(tables)
+    table["track_a_rise_tail_ps"] = 0.0
+    write(tables, "clock_path", table)
+    with pytest.raises(TableError, match="nine tenths"):
         collect(tables)
 
 

@@ -66,6 +66,8 @@ module slice_model (
   logic sent_q [COILS];
   int   seed = 1;
   int   decisions_lost = 0;
+  int   doublets_unheld = 0;
+  int   doublets_locked = 0;
   int   rest_flips = 0;
   int   clock_second_lobe_trips = 0;
   int   data_second_lobe_trips = 0;
@@ -120,6 +122,8 @@ module slice_model (
              decisions_lost, rest_flips);
     $display("slice_model: %0d clock and %0d data comparator trips on a second lobe", clock_second_lobe_trips,
              data_second_lobe_trips);
+    $display("slice_model: %0d ringing doublets turned back below their own threshold", doublets_unheld);
+    $display("slice_model: %0d doublets whose later lobe tripped a comparator from rest", doublets_locked);
   end
 
   for (genvar index = 0; index < COILS; index++) begin : g_output
@@ -202,6 +206,13 @@ module slice_model (
   real lobe_peak_ps_q;
   int  cached_distance_q = -1;
 
+  // Own doublets at the bench's distance, their times indexed by the direction (1 rising)
+  logic rings_q [16];
+  logic locks_q [16];
+  real  hold_q [16];
+  real  settled_output_ps_q [16][2];
+  real  settled_decision_ps_q [16][2];
+
   // Front end: one pole, the first lobe a triangle of the table's width and the second an exponential of
   // the same area, because the coil current returns to zero. Its peak and its undershoot per mV of first
   // lobe, and the time of the undershoot after the lobe starts.
@@ -259,6 +270,13 @@ module slice_model (
       second_q[level] = second_ratio(level, distance);
       sensitivity_q[level] = sensitivity_mv(level, distance);
       width_q[level] = lobe_width_ps(level, distance);
+      rings_q[level] = doublet_rings(level, distance) > 0.5;
+      locks_q[level] = doublet_locks(level, distance) > 0.5;
+      hold_q[level] = doublet_hold_mv(level, distance);
+      settled_output_ps_q[level][1] = doublet_output_rise_ps(level, distance);
+      settled_output_ps_q[level][0] = doublet_output_fall_ps(level, distance);
+      settled_decision_ps_q[level][1] = doublet_decision_rise_ps(level, distance);
+      settled_decision_ps_q[level][0] = doublet_decision_fall_ps(level, distance);
       if (width_q[level] / 2.0 > lobe_peak_ps_q) lobe_peak_ps_q = width_q[level] / 2.0;
       fit_front_end(level);
     end
@@ -446,24 +464,31 @@ module slice_model (
     end
   endtask
 
-  // Start of the part of a lobe that the comparator hears: the lobe's start while track is high then, else a
-  // rise of track inside the lobe, else -1 for a lobe that comes and goes in the deaf half
-  function automatic real heard_from(input int index, input real start_ps, input real width_ps);
+  // Start of the part of a lobe that the comparator hears: the lobe's start while track has been high for tail_ps,
+  // else tail_ps after a rise of track inside the lobe, else -1 for a lobe that comes and goes in the deaf half
+  function automatic real heard_from(input int index, input real start_ps, input real width_ps, input real tail_ps);
     real rise_ps;
-    if (listening(index, start_ps)) return start_ps;
-    rise_ps = next_track_rise(group_of(index), start_ps);
+    if (listening(index, start_ps - tail_ps) && listening(index, start_ps)) return start_ps;
+    rise_ps = next_track_rise(group_of(index), start_ps - tail_ps) + tail_ps;
     return (rise_ps < start_ps + width_ps) ? rise_ps : -1.0;
   endfunction
 
   // First lobe: a triangle from start_ps over width_ps. A late rise of track clips it, and the part heard
   // then needs the sensitivity at its own width. The latch finishes a decision that regenerates up to the
   // hand-over after the fall of the track it was heard in, and keeps its state when the decision comes later.
-  task automatic first_lobe(input int index, input real input_mv, input real start_ps, input real width_ps,
-                            input real sensitivity_mv);
-    real heard_ps, peak_ps, kept_ps, height, threshold_mv, margin_mv, overdrive_mv, jitter_ps, decided_ps;
-    logic next, windowed;
+  // The latch turns back on the later lobes of a ringing doublet and decides again, so such a doublet holds only
+  // from its own first lobe, settles late, and is heard only once track has risen to nine tenths, because a
+  // ringing doublet heard through the rise follows its later lobes. A doublet whose first lobe finds the
+  // comparator already on its side trips it from rest on its later lobe one lobe width on, where the
+  // characterisation found that it does and that lobe is heard, so a comparator that misses one lobe of such a
+  // doublet follows the later lobes inverted.
+  task automatic first_lobe(input int index, input int level, input real input_mv, input real start_ps,
+                            input real width_ps, input real sensitivity_mv);
+    real heard_ps, peak_ps, kept_ps, height, threshold_mv, margin_mv, overdrive_mv, jitter_ps, decided_ps, settle_ps;
+    logic next, windowed, ringing;
     if (start_ps < blanked_until_ps[index]) return;
-    heard_ps = heard_from(index, start_ps, width_ps);
+    ringing = rings_q[level];
+    heard_ps = heard_from(index, start_ps, width_ps, ringing ? TRACK_RISE_TAIL_PS : 0.0);
     if (heard_ps < 0.0) return;
 
     // Clip the lobe at the rise of track
@@ -472,6 +497,12 @@ module slice_model (
     height = (heard_ps <= peak_ps) ? 1.0 : kept_ps / (width_ps / 2.0);
     threshold_mv = (heard_ps > start_ps) ? sensitivity_at(kept_ps) : sensitivity_mv;
     margin_mv = height * input_mv - trip_centre_mv(index);
+
+    // Trip from rest on the later lobe where the first finds the comparator on its side already
+    if (locks_q[level] && (state_q[index] ? margin_mv > threshold_mv : margin_mv < -threshold_mv)) begin
+      trip_from_rest(index, start_ps + 1.5 * width_ps, width_ps);
+      return;
+    end
 
     // Draw noise only near a trip point, to keep the idle comparators cheap
     if (state_q[index] ? margin_mv > -threshold_mv + NOISE_REACH * NOISE_MV
@@ -488,10 +519,16 @@ module slice_model (
       return;
     end
 
+    // Leave the state where a ringing doublet turns the latch back for good
+    if (ringing && (next ? margin_mv : -margin_mv) < hold_q[level]) begin
+      if (!track_hold_i && clock_running()) doublets_unheld++;
+      return;
+    end
+
     // Time the decision from the peak of the part heard
     if (heard_ps > peak_ps) peak_ps = heard_ps;
     jitter_ps = EDGE_JITTER_PS * gaussian(index);
-    decided_ps = peak_ps + lobe_delay(overdrive_mv, next, 1'b1) + jitter_ps;
+    decided_ps = peak_ps + jitter_ps + (ringing ? settled_decision_ps_q[level][next] : lobe_delay(overdrive_mv, next, 1'b1));
     windowed = index != CLOCK && !track_hold_i && clock_running();
     if (windowed && next_track_fall(group_of(index), heard_ps) < decided_ps - HANDOVER_PS) begin
       decisions_lost++;
@@ -499,7 +536,21 @@ module slice_model (
     end
     state_q[index] = next;
     blanked_until_ps[index] = blanking_end(index, start_ps);
-    drive_output(index, peak_ps + lobe_delay(overdrive_mv, next, 1'b0) + jitter_ps - $realtime, next);
+    settle_ps = ringing ? settled_output_ps_q[level][next] : lobe_delay(overdrive_mv, next, 1'b0);
+    drive_output(index, peak_ps + settle_ps + jitter_ps - $realtime, next);
+  endtask
+
+  // Later lobe of a doublet that trips a comparator from rest, peaking at peak_ps, when it is heard and not blanked
+  task automatic trip_from_rest(input int index, input real peak_ps, input real width_ps);
+    real jitter_ps;
+    logic next;
+    if (peak_ps < blanked_until_ps[index] || !listening(index, peak_ps)) return;
+    next = !state_q[index];
+    state_q[index] = next;
+    blanked_until_ps[index] = blanking_end(index, peak_ps - width_ps / 2.0);
+    jitter_ps = EDGE_JITTER_PS * gaussian(index);
+    drive_output(index, peak_ps + lobe_delay(0.0, next, 1'b0) + jitter_ps - $realtime, next);
+    if (!track_hold_i && clock_running()) doublets_locked++;
   endtask
 
   // Receive one group's lobes at every coil that listens in its half UI
@@ -514,7 +565,7 @@ module slice_model (
       // held in the front end, so only the undershoot that is left can pass a static trip point.
       index = index_at(victim);
       level = level_q[strongest];
-      first_lobe(index, first_mv, $realtime + lobe_start_ps(level), width_q[level], sensitivity_q[level]);
+      first_lobe(index, level, first_mv, $realtime + lobe_start_ps(level), width_q[level], sensitivity_q[level]);
       compare(index, second_mv, TRIP_UP_MV, TRIP_DOWN_MV, lobe_start_ps(level) + undershoot_ps_q[level], 1'b0);
     end
   endtask

@@ -169,6 +169,20 @@ module tb_slice_model;
     return -1;
   endfunction
 
+  // Highest level at the bench's distance whose doublet does not ring, and the lowest that rings, holds at its
+  // own first lobe, and has a threshold at least margin_mv over its sensitivity (or any, at 0 mV)
+  function automatic int clean_level();
+    for (int level = 15; level > 0; level--) if (!dut.rings_q[level]) return level;
+    return -1;
+  endfunction
+
+  function automatic int ringing_level(input real margin_mv);
+    for (int level = 1; level < 16; level++)
+      if (dut.rings_q[level] && dut.hold_q[level] <= dut.first_q[level]
+          && dut.hold_q[level] - dut.sensitivity_q[level] >= margin_mv) return level;
+    return -1;
+  endfunction
+
   // One first lobe of lane 0 with its decision due offset_ps after the next fall of its track, from the
   // rows at the overdrive given; returns whether the comparator changed state and the decisions lost. The
   // lobe is at least 40 ps wide and starts at least 16 ps before the fall, so that track hears it.
@@ -184,8 +198,8 @@ module tb_slice_model;
     #(start_ps - $realtime);
     was = dut.state_q[0];
     lost = dut.decisions_lost;
-    dut.first_lobe(0, was ? -(threshold_mv + overdrive_mv) : threshold_mv + overdrive_mv, $realtime, width_ps,
-                   threshold_mv);
+    dut.first_lobe(0, clean_level(), was ? -(threshold_mv + overdrive_mv) : threshold_mv + overdrive_mv, $realtime,
+                   width_ps, threshold_mv);
     moved = dut.state_q[0] != was;
     lost = dut.decisions_lost - lost;
   endtask
@@ -200,8 +214,34 @@ module tb_slice_model;
     rise_ps = dut.next_track_rise(0, $realtime);
     #(rise_ps - (1.0 - share) * width_ps - $realtime);
     was = dut.state_q[0];
-    dut.first_lobe(0, was ? -amplitude_mv : amplitude_mv, $realtime, width_ps, dut.sensitivity_at(width_ps));
+    dut.first_lobe(0, clean_level(), was ? -amplitude_mv : amplitude_mv, $realtime, width_ps,
+                   dut.sensitivity_at(width_ps));
     moved = dut.state_q[0] != was;
+  endtask
+
+  function automatic int locking_level();
+    for (int level = 1; level < 16; level++) if (dut.locks_q[level]) return level;
+    return -1;
+  endfunction
+
+  // One first lobe of lane 0 at the level's own width, starting lead_ps after its track rises, towards the other
+  // state or towards the one it is in (along); returns whether the comparator changed state, the doublets left
+  // unheld, and the output's change after the peak
+  task automatic ringing_lobe(input int level, input real amplitude_mv, input real lead_ps, output logic moved,
+                              output int unheld, output real settle_ps, input logic along = 1'b0);
+    real start_ps;
+    logic was;
+    after_clock_edge();
+    start_ps = dut.next_track_rise(0, $realtime) + lead_ps;
+    #(start_ps - $realtime);
+    was = dut.state_q[0];
+    unheld = dut.doublets_unheld;
+    dut.first_lobe(0, level, (was ^ along) ? -amplitude_mv : amplitude_mv, $realtime, dut.width_q[level],
+                   dut.sensitivity_q[level]);
+    moved = dut.state_q[0] != was;
+    unheld = dut.doublets_unheld - unheld;
+    #100;
+    settle_ps = dut.last_change_ps[0] - (start_ps + dut.width_q[level] / 2.0);
   endtask
 
   // Trim search on the bare offset, as the logic does it with every transmitter idle
@@ -229,6 +269,8 @@ module tb_slice_model;
     int lanes_clean, lanes_dead, edges_before, lost, lost_early, lost_kept, lost_late, moved_early, moved_kept;
     int moved_late;
     int clipped_small, clipped_large;
+    int ringing, unheld_level, locking, taken, left, heard_early, settled;
+    real settle_ps;
     logic moved;
     real ideal;
 
@@ -239,22 +281,26 @@ module tb_slice_model;
     for (int lane = 0; lane < 8; lane++) stuck[lane] = 2'd0;
     $display("tb_slice_model: divider state %0d, eye centre code %0d", divider_state, dut.CENTRE_CODE);
 
-    // Level 4 at 15 um
-    distance_um = 15.0;
-    tx_level = 4'd4;
-    clk_level = 4'd4;
+    // Lowest level at 28 um whose doublet neither rings nor locks
+    distance_um = 28.0;
+    tx_level = 4'd15;
+    clk_level = 4'd15;
     tx_idle = 1'b0;
     pi_code = 5'(dut.CENTRE_CODE);
+    #2000;
+    for (int level = 15; level > 0 && !dut.rings_q[level] && !dut.locks_q[level]; level--) tx_level = 4'(level);
+    clk_level = tx_level;
+    $display("tb_slice_model: level %0d is the lowest at 28 um whose doublet neither rings nor locks", tx_level);
     restart_check();
     checking = 1'b1;
     wait_bytes(CHECK_BYTES);
     lanes_clean = 0;
     for (int lane = 0; lane < 8; lane++) begin
-      $display("tb_slice_model: 15 um level 4 lane %0d: %0d bytes match, %0d in error%s", lane, matched[lane],
-               errored[lane], inverted[lane] ? ", inverted" : "");
+      $display("tb_slice_model: 28 um level %0d lane %0d: %0d bytes match, %0d in error%s", tx_level, lane,
+               matched[lane], errored[lane], inverted[lane] ? ", inverted" : "");
       if (matched[lane] >= CHECK_BYTES && errored[lane] == 0) lanes_clean++;
     end
-    check(lanes_clean == 8, "level 4 at 15 um gives error-free bytes on every lane");
+    check(lanes_clean == 8, $sformatf("level %0d at 28 um gives error-free bytes on every lane", tx_level));
 
     // Half a UI from the eye centre every lobe comes while its own track is low
     checking = 1'b0;
@@ -265,7 +311,7 @@ module tb_slice_model;
     wait_bytes(CHECK_BYTES);
     lanes_dead = 0;
     for (int lane = 0; lane < 8; lane++) begin
-      $display("tb_slice_model: 15 um level 4 code %0d lane %0d: %0d bytes match, %0d in error", pi_code, lane,
+      $display("tb_slice_model: 28 um level %0d code %0d lane %0d: %0d bytes match, %0d in error", tx_level, pi_code, lane,
                matched[lane], errored[lane]);
       if (matched[lane] == 0) lanes_dead++;
     end
@@ -357,6 +403,47 @@ module tb_slice_model;
              clipped_small);
     $display("tb_slice_model: lobes clipped to 5 ps by a late rise: %0d of 4 trip at twice the clipped part's", clipped_large);
     check(clipped_small == 0 && clipped_large == 4, "a lobe clipped by a late rise needs the sensitivity at its clipped width");
+
+    // Ringing doublets at 15 um: one level below its own threshold, one above it, heard through the rise or after it
+    ringing = ringing_level(0.0);
+    unheld_level = ringing_level(8.0 * dut.NOISE_MV + 8.0 * dut.NOISE_MV);
+    check(ringing > 0 && unheld_level > 0, $sformatf("levels %0d and %0d ring at 15 um, the second %0.0f mV over its sensitivity", ringing, unheld_level, 16.0 * dut.NOISE_MV));
+    if (ringing > 0 && unheld_level > 0) begin
+      taken = 0;
+      left = 0;
+      heard_early = 0;
+      settled = 0;
+      for (int trial = 0; trial < 4; trial++) begin
+        ringing_lobe(unheld_level, (dut.sensitivity_q[unheld_level] + dut.hold_q[unheld_level]) / 2.0,
+                     dut.TRACK_RISE_TAIL_PS + 2.0, moved, lost, settle_ps);
+        left += !moved && lost == 1;
+        #1000;
+        ringing_lobe(ringing, dut.hold_q[ringing] + 20.0, dut.TRACK_RISE_TAIL_PS + 2.0, moved, lost, settle_ps);
+        taken += moved && lost == 0;
+        settled += moved && near(settle_ps, dut.settled_output_ps_q[ringing][dut.state_q[0]], 7.0);
+        $display("tb_slice_model: ringing level %0d output %0.1f ps after the peak, its table %0.1f ps", ringing,
+                 settle_ps, dut.settled_output_ps_q[ringing][dut.state_q[0]]);
+        #1000;
+        ringing_lobe(ringing, dut.hold_q[ringing] + 20.0, 2.0, moved, lost, settle_ps);
+        heard_early += moved;
+        #1000;
+      end
+      check(left == 4, $sformatf("a ringing doublet of level %0d between its sensitivity and its own threshold leaves the state, %0d of 4", unheld_level, left));
+      check(taken == 4 && settled == 4, $sformatf("a ringing doublet of level %0d over its threshold is taken and settles as its table says, %0d and %0d of 4", ringing, taken, settled));
+      check(heard_early == 0, $sformatf("a ringing doublet 2 ps after the rise of track is not heard, %0d of 4 were",
+            heard_early));
+    end
+    locking = locking_level();
+    check(locking > 0, $sformatf("level %0d locks from rest at 15 um", locking));
+    if (locking > 0) begin
+      taken = 0;
+      for (int trial = 0; trial < 4; trial++) begin
+        ringing_lobe(locking, dut.first_q[locking], dut.TRACK_RISE_TAIL_PS + 2.0, moved, lost, settle_ps, 1'b1);
+        taken += moved;
+        #1000;
+      end
+      check(taken == 4, $sformatf("a doublet of level %0d that finds the comparator on its side already trips it the other way on its later lobe, %0d of 4", locking, taken));
+    end
     closed_below = 0;
     pi_code = 5'(dut.CENTRE_CODE);
 
