@@ -206,10 +206,13 @@ def fall_margin(time, decision, track, level, lobes, start, share=REGENERATED, b
     lobes pairs the peak time of each of the comparator's own first lobes with its sign, which is the side that
     its decision takes. A lobe asks for a decision when the latch sits on the other side at before ahead of its
     peak, and takes one when the latch regenerates to share of its settled swing on the lobe's side from then to
-    after behind the peak; a decision after the fall gives a negative margin. A lobe that asks and takes none is
-    counted, and gives the time from the first fall of track after its start to the next rise, as if it were
-    decided only once track opens again, so the margin is then negative. A lobe that asks for nothing (the latch
-    already there, after a flip at rest) is left to the error count.
+    after behind the peak; a decision after the fall gives a negative margin. A latch that turns back on a later
+    lobe of a ringing doublet and decides again is timed at its last regeneration to the lobe's side, and one
+    that turns back for good has taken no decision. A lobe that asks and takes none is counted, and gives the
+    time from the first fall of track after its start to the next rise, as if it were decided only once track
+    opens again, so the margin is then negative. A lobe that asks for nothing (the latch already there, after a
+    flip at rest) is left to the error count. Where no lobe asks for anything, the latch follows the later lobes
+    of each doublet, locked inverted, and every lobe counts as one that took no decision.
     """
     moments = regenerated(time, decision, share, start)
     sides = np.sign(np.interp(moments, time, decision)) if len(moments) else np.array([])
@@ -217,18 +220,21 @@ def fall_margin(time, decision, track, level, lobes, start, share=REGENERATED, b
     falls = crossings(time, track, level, rising=False)
     if len(rises) == 0 or len(falls) == 0:
         raise MeasureError("track does not toggle")
-    worst, undecided, asked = None, 0, 0
-    for peak, sign in lobes:
+    for _, sign in lobes:
         if sign not in (1, -1):
             raise MeasureError(f"lobe sign {sign!r} is neither +1 nor -1")
-        if peak - before < start or peak + after > time[-1]:
-            continue
-        if np.sign(np.interp(peak - before, time, decision)) == sign:
+    inside = [(peak, sign) for peak, sign in lobes if peak - before >= start and peak + after <= time[-1]]
+    locked = bool(inside) and all(np.sign(np.interp(peak - before, time, decision)) == sign for peak, sign in inside)
+    worst, undecided, asked = None, 0, 0
+    for peak, sign in inside:
+        if not locked and np.sign(np.interp(peak - before, time, decision)) == sign:
             continue
         asked += 1
-        taken = moments[(moments > peak - before) & (moments <= peak + after) & (sides == sign)]
-        if len(taken):
-            moment = float(taken[0])
+        span = (moments > peak - before) & (moments <= peak + after)
+        taken = moments[span & (sides == sign)]
+        turned = moments[span & (sides != sign)]
+        if not locked and len(taken) and not (len(turned) and turned[-1] > taken[-1]):
+            moment = float(taken[-1])
             opened = rises[rises < moment]
             closed = falls[falls > opened[-1]] if len(opened) else []
             if len(closed) == 0:

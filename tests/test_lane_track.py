@@ -245,17 +245,52 @@ def test_fall_margin_of_a_decision_after_the_fall_is_negative():
 
 
 def test_fall_margin_takes_only_a_decision_to_the_lobes_side():
-    # the latch flips the wrong way after a rising lobe, which is then undecided
+    # the latch sits high and flips the wrong way after a rising lobe, which asks for nothing and so counts as
+    # a lobe of a latch locked to its later lobes
     lobes = [(UI * 4 + 25e-12, 1)]
     latch = signed_latch(TIME, [UI * 4 + 40e-12], start_side=1)
+    margin, _, undecided, asked = fall_margin(TIME, latch, window(TIME), VDD / 2, lobes, 0.0)
+    assert margin == pytest.approx(-62.5e-12, abs=0.3e-12)
+    assert (undecided, asked) == (1, 1)
     with pytest.raises(MeasureError):
-        fall_margin(TIME, latch, window(TIME), VDD / 2, lobes, 0.0)
+        fall_margin(TIME, latch, window(TIME), VDD / 2, [], 0.0)
     margin, _, undecided, asked = fall_margin(TIME, latch, window(TIME), VDD / 2, [(UI * 4 + 25e-12, -1)], 0.0)
     assert margin == pytest.approx(32.5e-12, abs=0.3e-12)
     assert (undecided, asked) == (0, 1)
     _, _, undecided, asked = fall_margin(TIME, signed_latch(TIME, [UI * 4 + 40e-12]), window(TIME), VDD / 2,
                                          [(UI * 4 + 25e-12, 1), (UI * 7 + 25e-12, 1)], 0.0)
     assert (undecided, asked) == (0, 1)
+
+
+def test_fall_margin_times_a_ringing_doublet_at_its_settled_decision():
+    # the latch decides at 24 ps, turns back on the second lobe at 34 ps and decides again at 46 ps; the
+    # window falls at 72.5 ps
+    lobes = [(UI * 4 + 25e-12, 1)]
+    latch = signed_latch(TIME, [UI * 4 + 24e-12, UI * 4 + 34e-12, UI * 4 + 46e-12])
+    margin, moment, undecided, asked = fall_margin(TIME, latch, window(TIME), VDD / 2, lobes, 0.0)
+    print(f"settled decision at {moment * 1e12:.1f} ps, margin {margin * 1e12:.2f} ps")
+    assert margin == pytest.approx(72.5e-12 - 46e-12, abs=0.3e-12)
+    assert moment == pytest.approx(UI * 4 + 46e-12, abs=0.3e-12)
+    assert (undecided, asked) == (0, 1)
+
+
+def test_fall_margin_counts_a_doublet_that_turns_back_for_good():
+    lobes = [(UI * 4 + 25e-12, 1), (UI * 7 + 25e-12, -1)]
+    latch = signed_latch(TIME, [UI * 4 + 24e-12, UI * 4 + 34e-12])
+    margin, moment, undecided, asked = fall_margin(TIME, latch, window(TIME), VDD / 2, lobes, 0.0)
+    assert (undecided, asked) == (1, 1)
+    assert margin == pytest.approx(-62.5e-12, abs=0.3e-12)
+    assert moment == pytest.approx(lobes[0][0])
+
+
+def test_fall_margin_of_a_latch_locked_to_the_later_lobes():
+    # every lobe finds the latch on its side already, since the latch follows the later lobe of each doublet
+    lobes = [(UI * 3 + 25e-12, 1), (UI * 5 + 25e-12, -1), (UI * 8 + 25e-12, 1)]
+    latch = signed_latch(TIME, [UI * 3 + 40e-12, UI * 5 + 40e-12], start_side=1)
+    margin, moment, undecided, asked = fall_margin(TIME, latch, window(TIME), VDD / 2, lobes, 0.0)
+    print(f"locked latch: margin {margin * 1e12:.2f} ps, {undecided} of {asked} undecided")
+    assert (undecided, asked) == (3, 3)
+    assert margin == pytest.approx(-62.5e-12, abs=0.3e-12)
 
 
 def test_fall_margin_refuses_garbled_lobes_and_a_held_track():
