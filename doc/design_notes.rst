@@ -1120,6 +1120,42 @@ Lane at ss with the model's decision timing
    (about 3 ps between the lowest and highest overdrive at ss), while the step runs' delays spread 13 ps over
    the same overdrives and the transistors' edges spread 15.6 ps at the sampler's input.
 
+Fall margin at ff set by the second interpolator's fine steps
+   At ff, 43 um the logic centred code 5 and the lane kept 7.24 ps between the latest decision and the fall
+   of ``track`` (``signoff sim signoff/slice.toml lane`` on be33707), against the 19.9 ps of the project's
+   row. The Centre step sets the code five codes above the lower end of the window-limited eye, and the lower
+   end sits where the fall comes about 3.5 ps before the latest decision, inside the 11.1 ps hand-over. The
+   fall of ``track_a`` is the XOR's edge that the interpolator at code c + 14 sets, and at ff that
+   interpolator's steps from code 14 to 19 are 1.8 to 2.9 ps, so in the clock-path table of the
+   characterisation at ff the fall moves 1.59, 1.84, 2.07, 2.38 and 2.83 ps over codes 0 to 5 (10.7 ps in
+   all), against 16.5 ps at tt and 20.5 ps at ss over the same codes. Five codes therefore give 10.7 ps less
+   the 3.5 ps at the lower end, which is the 7.2 ps measured. Holding 19.9 ps at ff takes 23.4 ps of fall
+   above the lower end, eight codes there (23.9 ps), which the graded interpolator's uneven steps within a
+   quadrant at ff (1.4 to 8.5 ps) set and a rule in codes can't follow. The logic is unchanged.
+
+Lane at 15 um on the model's own doublets
+   ``signoff sim signoff/slice.toml lane --corner tt -j 1 --at distance_um=15 --at neighbours=2 --at
+   rate_gbps=8 --at wire_scale=1.0`` (schematic): the logic skipped levels 4 to 11, whose eyes on the model
+   hold none of its start codes or lock lanes on and off, and trained level 12, clock level 6 and code 23 in
+   2,200 word clocks, with the lanes that locked inverted on the model read through their polarity bits. On
+   the transistors the victim locked inverted as well: 63 errors in 128 bits, every one of the 68 own lobes
+   finding the latch on its side already, a window of 103.59 ps (the model's 118.96 ps, 14.83% over),
+   1.0981 pJ/bit, ``track_margin_ps`` -55.37 and ``centre_offset_codes`` +23.15, which a lane with no
+   decision of its own can't place. The point took 13.23 CPU minutes (characterisation 3.83 on a busy
+   machine, transient 7.77). The same command at 43 um gave what be33707 gave: level 14, clock level 15,
+   code 26, 0 errors, a window of 111.40 ps, a fall margin of 18.76 ps and ``centre_offset_codes`` +0.40, in
+   14.21 CPU minutes. ``signoff sim signoff/slice.toml model --corner tt`` trained no level at 15 um (levels
+   4 to 15 tried, lanes 3 and 7 locking on and off), level 10 at 28 um (1,632 word clocks, level 8 before) and
+   level 14 at 43 um.
+
+   No level at 15 um gives the lane a data eye that the data step can take on this comparator at tt. Levels
+   4 and 5 hold and do not lock, but the ring leaves them four to five codes between the rise's tail and
+   the latch's second decision, and every level from 6 up can lock inverted from rest, on the ring below
+   level 11 and on the slow tail of the second lobe above it (-20 to -55 mV for 100 ps at the pins), because
+   a lobe that finds the comparator on its side starts no blanking. The levers are in the comparator, a
+   blanking started by every first lobe whether or not it trips, or a hysteresis push that arrives before
+   the second lobe, and in the driver, a damped edge at low drive words. The rows at 15 um stay missed.
+
 Logic
 -----
 
@@ -1498,6 +1534,109 @@ Cost of the characterisation
    The timing and hand-over runs replace the decision run. Run side by side at ss, the characterisation of
    the tree before the change took 2.11 CPU minutes (comparator 0.61) and the present one 2.21 (comparator
    0.65); at tt and ff the present one took 2.32 and 2.36.
+
+Lobe table taken from a doublet that does not ring
+   At 15 um and tt the logic trained level 3 with clock level 5 and code 0 on the model, and the lane on
+   those codes made 64 errors in 128 bits with 54 of its 68 own lobes undecided (``signoff sim
+   signoff/slice.toml lane`` at 15 um on be33707, schematic). Every timing the model took for a first lobe came
+   from the bench's raised-cosine doublet, whose second lobe carries the first lobe's area back over 65 ps
+   (0.16 of its height at 10 ps). Below level 11 at 15 um the driver's own doublet is the receive coil ringing
+   instead: the second lobe is 0.93 of the first at level 3 and 0.82 at level 5, about 10 ps after it, and a
+   third follows at half. The latch follows that ring. In the lane every clock lobe at level 5 crossed the
+   clock comparator's output three times, the first 10.4 ps and the last 32.7 ps after the lobe's peak (median
+   over 136 lobes), while the model put its one edge 8.5 ps after the peak. ``track`` followed the last
+   crossing (its rise came 91.1 ps after it, against 91.7 ps in the clock-path table at code 0), so it rose
+   3.6 ps ahead of the data lobes' peaks (median) where the model put it about 25 ps ahead, and the data lobes
+   were clipped by the rise. At level 3 the doublet does not hold at all: run on the comparator's window deck
+   with the driver's own induced voltage, the latch decides and turns back for good at 91 to 111 mV at the
+   pins, which is why the lane also failed level 3 at codes 12, 18 and 24 (48, 64 and 64 errors), where
+   ``track`` was well placed.
+
+Own doublets in the characterisation
+   The characterisation now runs the comparator on the voltage that the driver's own coil current induces
+   (M times di/dt of each driver run) at every level and distance whose first lobe reaches the sensitivity
+   at its width and whose second lobe is at least 0.3 of it or reaches the sensitivity at 30 ps. Each case
+   runs rising and falling at 0.85 of its own voltage and then falling again at its own, where its first
+   lobe finds the comparator on its side already, and a case that does not hold at 0.85 runs again at its
+   own voltage. The comparator table's ``doublet`` rows give the share from which the doublet holds (the
+   geometric mean of the two shares where it holds at one and not the other), whether the latch turns back
+   on a later lobe (rings), whether a later lobe trips it from rest (locks), and the output's last crossing
+   and the latch's last regeneration to the lobe's side. The clock-path run also gives the rise of
+   ``track`` from half supply to nine tenths (21.4 ps at tt). The include file carries both, and the model
+   applies four rules to a level at a distance that rings or locks:
+
+   - a ringing doublet below its own threshold leaves the state,
+   - its output and decision come at the settled times (output 31 to 34 ps after the peak at tt),
+   - a data comparator hears it only from the rise of ``track`` plus that tail, because one heard through
+     the rise follows its later lobes (transistors at level 5: a rise 26 ps ahead of the peak passes, 17 and
+     11 ps ahead fail), and
+   - a doublet whose first lobe finds the comparator on its side already flips it on its later lobe, one
+     lobe width later, where it locks from rest and that lobe is heard.
+
+   The link model times a ringing level by the same settled times, and the lane's fall margin takes a
+   ringing doublet's last regeneration to its side and counts a latch that turns back for good, or that no
+   lobe asks for anything, as undecided. The pin peaks of the cases are about 12% below the driver bench's,
+   whose coil model differs a little, so every threshold is kept as a share of the driver's own lobe.
+
+   ``python3 -m model.characterise`` at tt (schematic) gives:
+
+   ======  ========  ==========  ===========  ===========  ====================
+   Level   Distance  Pins (mV)   Holds from   Rings        Locks from rest
+   ======  ========  ==========  ===========  ===========  ====================
+   3       15        99.2        no share     yes          no
+   4       15        126.6       0.92         yes          no
+   5       15        145.8       0.85         yes          no
+   6-10    15        169-270     0.85-1.00    yes          yes
+   11-15   15        313-509     0.85-1.00    no           yes
+   7       28        83.2        no share     yes          no
+   8, 9    28        92, 102     0.92, 0.85   yes          no
+   10, 11  28        114, 132    0.85         no           no
+   ======  ========  ==========  ===========  ===========  ====================
+
+   Levels 12 to 15 at 15 um lock on the slow tail of the second lobe (about 20 to 55 mV for 100 ps), which
+   trips the comparator from rest because no trip of its own has started its blanking. At ss no level or
+   distance locks, and levels 6 to 10 at 15 um ring. No level at 43 um is run, so the model at 43 um is
+   unchanged, and a phase scan of it at ss, level 15 (tables of the same characterisation at ss) passes codes
+   10 to 20 on D2 as before.
+
+Model against the transistors at 15 um
+   The lane's deck was run outside the bench at fixed codes and levels through ``lane.run``'s own deck,
+   stimulus and measurement functions, on the tables, trims (16, 16) and serialiser skew of the be33707 run at
+   tt, 128 bits each. The model's eye is a phase scan of D2 on the include file of the table above
+   (Icarus, PRBS7, 48 bytes a code). The model before this change passed code 0 at level 3.
+
+   =============  =============================================  ==============================
+   Level, clock   Transistors: errors at code                    Model: D2 passes codes
+   =============  =============================================  ==============================
+   3, 5           0: 64, 12: 48, 18: 64, 24: 64                  none
+   4, 6           18: 48, 20: 14, 22: 0, 24: 4                   20 to 23
+   5, 6           18: 52, 20: 0, 22: 0, 24: 0, 25: 45, 26: 56    20 to 23
+   6, 6           18: 58, 22: 0, 26: 59                          20 to 23
+   8, 6           22: 0                                          20 to 23
+   11, 6          14: 11, 18: 10, 24: 63, 0: 63                  not run
+   12, 6          16: 20, 20: 23, 24: 63, 0: 63                  20 to 26
+   =============  =============================================  ==============================
+
+   At levels 4 to 6 the model's eye lies within one code of the transistors' at both ends. Its lower end is
+   where the fall of ``track`` cuts the latch before it decides again (falls 6.7 to 15.9 ps after the peak
+   lost the level 5 lobes at code 18), and its upper end is the rise's tail. An eye of four or five codes
+   holds none of the data step's start codes (0, 8, 16 and 24) and no run of four even codes, so training
+   skips these levels on the model as it would on the transistors. At codes 24 and 0 of levels 11 and 12 the
+   victim locked inverted (63 errors, every bit inverted), and at codes 14 to 20, where the fall of ``track``
+   cuts the second lobe, it made 10 to 23 errors, at code 20 of level 12 with ``track`` rising 4.9 ps before
+   the other group's lobe had died. The model misses both at level 12: the scan's checker, like the logic's,
+   takes a lane locked inverted as passing, and the model does not carry the other group's slow tail into
+   the listening half, so its eye at levels above 11 at 15 um is wider than the transistors'. That is not
+   mended.
+
+Cost of the characterisation with the own doublets
+   The doublet runs take 31 to 35 CPU seconds at tt, about 8 ns of the window deck without the samplers,
+   because lobes of 100 to 500 mV make the comparator switch hard. A breakpoint every picosecond of the source
+   cost nothing measurable next to that, and neither did a 2 ps largest step (31.0 against 32.6 CPU seconds,
+   every figure within 0.2 ps). The characterisation at tt took 3.04 to 3.19 CPU minutes on a machine busy on
+   7 to 8 of its 8 cores (driver 0.45, clock 1.11, comparator 1.45, aperture 0.17), where the same parts took
+   0.39, 0.98, 0.67 and 0.13 on a quieter machine, so it is about 2.8 CPU minutes a corner, above the 2.2 of
+   the tree before.
 
 Link budget and error-rate model
 --------------------------------
