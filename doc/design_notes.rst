@@ -633,9 +633,9 @@ Limiter input and settling on the graded interpolator
    Seed 3 was then run with the threshold shifts of one group of devices at a time, the others drawn but
    multiplied by zero so that every device keeps its own draw. The limiter is the largest part:
 
-   ================================== ================= ==================
+   =================================== ================= ==================
    Devices with mismatch (seed 3, ss)  largest step (ps)  worst step change
-   ================================== ================= ==================
+   =================================== ================= ==================
    none (nominal)                      5.31
    all                                 6.54               2.90
    limiter (first stages, reference)   6.16               2.37
@@ -643,7 +643,7 @@ Limiter input and settling on the graded interpolator
    slices                              5.62               0.66
    clk_quad                            5.36               0.82
    clk_buf                             5.33
-   ================================== ================= ==================
+   =================================== ================= ==================
 
    Two effects were found. Each first-stage inverter was biased from a shared replica, and the offset
    between them (a few millivolts) stands against only 11 mV of swing. The crossing then moves with the

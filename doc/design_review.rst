@@ -387,3 +387,125 @@ the lane's stimulus and the divider) are not yet answered in the circuits, and t
      - blocks twins
      - A static or upsized divider.
      - Not covered yet: the divider is unchanged.
+
+Fourth review
+-------------
+
+The landings after the third review were read with ``make test`` from a clean clone, the ``model`` bench at
+tt, ss and ff as landed and on copies with the Data step's run and starts changed, the transistor lane at tt
+and ss on codes inside its window with its waves, the driver's doublets and the comparator's sensitivity
+against level from a fresh characterisation, and the logic through the stock flow's synthesis (R37 to R45).
+A reading of the revised plan by arithmetic found five more (R46 to R50), and a copy of the revised logic
+run on the model and in its testbenches two more (R51, R52). The plan was revised for each, and no limit of
+the specification was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - The Data step asked for 13 codes of eye, but a phase scan sees only the window-limited eye of 9 to 11
+       codes at 43 um, because ``track`` moves with the code. Training ended with no level or a time-out
+       everywhere.
+     - blocks
+     - A level passes on a run of 4 even codes.
+     - ``rtl/train.sv``; the logic bench's ``four_even_codes`` case, and the ``model`` bench at tt, ss and
+       ff, which prints how each training ended.
+   * - R38
+     - With starts at codes 0 and 8 the search missed the slow corner's eye at codes 10 to 18.
+     - blocks
+     - Starts at codes 0, 8, 16 and 24.
+     - The logic bench's ``quarter_0`` to ``quarter_3`` cases, with the eye at each quarter of the circle.
+   * - R39
+     - The link can't close at 43 um on the slow corner with the second comparator: the 27 ps lobe that
+       trips it is 2.7 to 3.5 times its static hysteresis, and more drive raises the residues faster than
+       the lobe.
+     - blocks
+     - Comparator targets from the four bounds at once: step at most 3.0 mV, worst residual 4 mV, sigma_n
+       1.7 mV, k at most 1.9 at 27 ps, Vhys about 26 mV, offset before trim below about 20 mV.
+     - @R39@
+   * - R40
+     - The link model added each disturbance's worst over the listening half and gave both of the lane's
+       own edges the harmful sign, so the rest-flip share was near 1 where the closed loop counted none.
+     - degrades
+     - One instant and one possible pattern: own edges alternate, the adjacent lanes and the clock are
+       enumerated, the farther lanes are convolved.
+     - ``tests/test_link.py`` (alternating own edges, two aggressors of opposite sign, each with a known
+       answer); ``model/link_budget.py`` takes its hold rules from the same function.
+   * - R41
+     - The estimate used the nominal trim table's residual (2.0 mV at ss) where the offset bench's worst
+       seed left 6.67 mV.
+     - lets a row pass falsely
+     - The estimate takes the larger of its own residual and 4 mV, and prints both.
+     - ``ber_43um`` prints the model's residual, the bound and which one it used; the project row
+       ``offset_residual_target`` holds the offset bench's worst seed to 4 mV.
+   * - R42
+     - 19.9 ps on both edges of ``track`` can't fit in a half UI with the lobe and two steps each side.
+     - blocks
+     - The fall is held to 19.9 ps after the latest decision at the trained code; the rise is counted by
+       the estimate.
+     - The project row ``track_margin`` at tt, ss and ff; ``track_rise_margin_ps`` is printed for
+       information.
+   * - R43
+     - The lane's fall margin timed only the decisions that happened, so a code with 29 undecided lobes
+       printed 5.06 ps.
+     - wrong figure
+     - An own lobe with no decision inside its ``track`` counts against the margin and is printed.
+     - ``tests/test_lane_track.py`` (a missing decision counted against the window); the lane prints
+       ``lobes_undecided``.
+   * - R44
+     - The model placed the eye about four codes early against the transistors at ss.
+     - degrades
+     - Each model decision is timed from the characterised delay to the latch's regenerated level.
+     - The project row ``centre_offset`` (within one code) at tt, ss and ff.
+   * - R45
+     - The logic was too large for its flow to finish in CI (28,460 cells, 4,049 flip-flops).
+     - blocks
+     - The shmoo read a row at a time, one word counter, one generator register, reset on control state
+       only, the flow on four threads.
+     - @R45@
+   * - R46
+     - The comparator targets left out the Data step's check at two shifted trim steps.
+     - blocks
+     - Targets from the mission and check bounds together (step 3.0 mV, k at most 1.9).
+     - @R46@
+   * - R47
+     - A 5-bit trim can't hold both trip codes and a small residual with a 4.2 mV step and 30 mV of
+       hysteresis.
+     - blocks
+     - The trim's 15.5 steps a side cover Vhys plus the worst offset before trim, and the residual is
+       carried as one step plus the DAC's nonlinearity.
+     - @R47@
+   * - R48
+     - The estimate's residual rule and the offset bench disagreed.
+     - blocks
+     - One bound, 4 mV, used by the estimate and held by the offset bench's project row.
+     - As R41.
+   * - R49
+     - A stuck lane errs at every start code, so it was never named and the step climbed to level 15.
+     - blocks
+     - A lane with no transition at a start code is masked for the rest of the level and fails with cause
+       stuck if the others then pass.
+     - The logic bench's ``stuck_low`` and ``stuck_high`` cases on three seeds.
+   * - R50
+     - Centre put the code in the middle of the eye, where the fall is short.
+     - degrades
+     - Centre five codes above the lower end of the common run, or its middle below ten codes.
+     - ``tests/rtl/tb_slice_logic.sv``, the logic bench's eye judge (every code scanned after training),
+       and the lane's fall margin at three corners.
+   * - R51
+     - The step limits no longer matched the step costs (a closed level 69 word clocks against 60, Centre
+       661 against 660).
+     - blocks
+     - A closed level about 70 word clocks, Centre 700, 3,500 in all.
+     - ``tests/rtl/tb_slice_logic.sv`` cost checks and the logic bench's ``wide_eye`` case.
+   * - R52
+     - A lane that toggled but erred at a start code was named stuck at 28 um.
+     - blocks
+     - Stuck means no transition at a start code; a marginal lane only raises the level.
+     - The logic bench's ``marginal_lane`` case.

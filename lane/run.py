@@ -647,12 +647,13 @@ def train(point, include, offsets):
 
 
 def model_window(tables, point, codes, offsets):
-    """The model's figures for the victim at the trained codes, and the residual offset that they assume."""
+    """The model's figures for the victim at the trained codes, and the residual offset that they assume (the
+    victim's own trimmed residual, raised to the comparator's residual target where it is smaller)."""
     victim = coil.ROW.index(VICTIM.upper())
     residual = abs(offsets[int(VICTIM[1:])] + tables.trim_shift_mv[codes.trim])
     result = link.estimate(tables, point.distance, codes.level, codes.clock_level, codes.pi, residual, JITTER_PS,
                            positions=(victim,))
-    return result["lanes"][0], residual
+    return result["lanes"][0], result["residual_mv"]
 
 
 def seeded_trim(point, netlist_text):
@@ -845,9 +846,9 @@ def main():
     else:
         figures, residual = model_window(tables, point, codes, offsets)
         print(f"lane: model at level {codes.level}, clock level {codes.clock_level}, code {codes.pi}, residual "
-              f"{residual:.2f} mV: window {figures['eye_ps']:.1f} ps (early margin {figures['early_margin_ps']:.1f} ps, "
+              f"{residual:.2f} mV (at least the comparator's residual target): window {figures['eye_ps']:.1f} ps (early margin {figures['early_margin_ps']:.1f} ps, "
               f"late {figures['late_margin_ps']:.1f} ps), track margin {figures['track_margin_ps']:.1f} ps; the model "
-              "drives all eight neighbours with the worst polarity", flush=True)
+              "takes the adjacent lanes and the clock over their patterns and the farther lanes exactly", flush=True)
         shift_codes = measure.centre_offset_codes(tables.clock["codes"], tables.clock["group_a_ps"], codes.pi,
                                                   phase_error * 1e12, link.UI_PS, link.CODES_PER_UI)
         placement = measure.eye_placement_codes(tables.clock["codes"], tables.clock["track_a_fall_ps"], codes.pi,
