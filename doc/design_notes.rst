@@ -1670,6 +1670,20 @@ Cost of the characterisation with the own doublets
    0.39, 0.98, 0.67 and 0.13 on a quieter machine, so it is about 2.8 CPU minutes a corner, above the 2.2 of
    the tree before.
 
+Trim offset taken for a lobe that locks
+   With the comparator with a linear stage ahead of its latch, the doublets of every level at 15 um and of
+   levels 5 to 12 at 28 um lock from rest in the characterisation at tt. The model's rule for a doublet
+   whose first lobe finds the comparator on its side compared the first lobe's margin against the trip
+   centre, so a comparator held far on one side by its trim code counted as locking on a neighbour's few
+   millivolts. In the Retrim step every comparator sits at trim code 0 with the clock running, and each
+   one flipped low, so the model bench at tt ended every distance below 59 um with cause range at the rail
+   check. The later lobe must now pass the trip point itself (its share of the first lobe, taken from the
+   driver table, against the trip centre), and the model's smoke testbench checks that a 60 mV doublet of a
+   locking level leaves a comparator at trim code 0 where it is. On the same tables the model bench at tt
+   then trained 28, 43 and 59 um (levels 4, 11 and 15) and estimated 1.51e-13 at 43 um, and 15 um failed its
+   Framing step at level 4 (a run outside the project, on a copy of the new comparator's branch with the
+   window driver scaled by 1.5).
+
 Link budget and error-rate model
 --------------------------------
 

@@ -480,11 +480,12 @@ module slice_model (
   // from its own first lobe, settles late, and is heard only once track has risen to nine tenths, because a
   // ringing doublet heard through the rise follows its later lobes. A doublet whose first lobe finds the
   // comparator already on its side trips it from rest on its later lobe one lobe width on, where the
-  // characterisation found that it does and that lobe is heard, so a comparator that misses one lobe of such a
-  // doublet follows the later lobes inverted.
+  // characterisation found that it does, that lobe is heard and passes the trip point, so a comparator that
+  // misses one lobe of such a doublet follows the later lobes inverted.
   task automatic first_lobe(input int index, input int level, input real input_mv, input real start_ps,
                             input real width_ps, input real sensitivity_mv);
-    real heard_ps, peak_ps, kept_ps, height, threshold_mv, margin_mv, overdrive_mv, jitter_ps, decided_ps, settle_ps;
+    real heard_ps, peak_ps, kept_ps, height, threshold_mv, margin_mv, later_mv, overdrive_mv, jitter_ps, decided_ps;
+    real settle_ps;
     logic next, windowed, ringing;
     if (start_ps < blanked_until_ps[index]) return;
     ringing = rings_q[level];
@@ -498,8 +499,12 @@ module slice_model (
     threshold_mv = (heard_ps > start_ps) ? sensitivity_at(kept_ps) : sensitivity_mv;
     margin_mv = height * input_mv - trip_centre_mv(index);
 
-    // Trip from rest on the later lobe where the first finds the comparator on its side already
-    if (locks_q[level] && (state_q[index] ? margin_mv > threshold_mv : margin_mv < -threshold_mv)) begin
+    // Trip from rest on the later lobe where the first finds the comparator on its side already. The later
+    // lobe must pass the trip point itself: a trim code far from the offset puts the comparator deep on one
+    // side with no lobe at all, and a neighbour's small doublet can't flip it.
+    later_mv = -second_q[level] * height * input_mv - trip_centre_mv(index);
+    if (locks_q[level] && (state_q[index] ? margin_mv > threshold_mv && later_mv < -threshold_mv
+                                          : margin_mv < -threshold_mv && later_mv > threshold_mv)) begin
       trip_from_rest(index, start_ps + 1.5 * width_ps, width_ps);
       return;
     end

@@ -443,6 +443,14 @@ module tb_slice_model;
         #1000;
       end
       check(taken == 4, $sformatf("a doublet of level %0d that finds the comparator on its side already trips it the other way on its later lobe, %0d of 4", locking, taken));
+
+      // A rail trim code holds the comparator far on one side, so a small doublet of that level can't flip it
+      trim[0] = 5'd0;
+      #2000;
+      ringing_lobe(locking, 60.0, dut.TRACK_RISE_TAIL_PS + 2.0, moved, lost, settle_ps, 1'b1);
+      check(!moved, $sformatf("a 60 mV doublet of level %0d along the state leaves lane 0 at trim code 0 where it is", locking));
+      trim[0] = 5'd16;
+      #2000;
     end
     closed_below = 0;
     pi_code = 5'(dut.CENTRE_CODE);
