@@ -23,9 +23,9 @@ TRAIN_LIMIT = 4000
 FAILED_CLOCKS = TRAIN_LIMIT + 1
 DATA_LANES = 8
 
-# Comparator offsets before trim, worst of the nine scaled to the offset bench's size, so that trim works
+# Comparator offsets before trim, worst of the nine scaled to the offset bench's worst over its seeds
 OFFSET_SEED = 20261219
-OFFSET_WORST_MV = 25.0
+OFFSET_WORST_MV = 12.0
 TRAIN_SEED = 1
 
 

@@ -24,8 +24,9 @@ def test_offsets_are_fixed_and_scaled_to_the_worst():
     first, again = bench.offsets(), bench.offsets()
     assert first == again
     assert len(first) == 9
-    assert max(abs(x) for x in first) == pytest.approx(25.0)
-    assert min(abs(x) for x in first) < 20.0
+    assert max(abs(x) for x in first) == pytest.approx(bench.OFFSET_WORST_MV)
+    assert min(abs(x) for x in first) < 0.8 * bench.OFFSET_WORST_MV
+    assert max(abs(x) for x in bench.offsets(worst_mv=25.0)) == pytest.approx(25.0)
     assert bench.offsets(seed=7) != first
 
 

@@ -906,11 +906,12 @@ module tb_logic;
       end
       CaseTrimClockOff: begin
         begin_case("trim_clock_off", number);
-        offset_mv = '{-25.0, -12.5, -4.0, 3.0, 9.5, 17.0, 24.0, 30.0, -18.0};
+        // Offsets up to the offset bench's worst before trim (about 12 mV over its seeds) and a little past it
+        offset_mv = '{-12.5, -6.0, -2.0, 1.5, 5.0, 8.5, 12.0, 15.0, -9.0};
       end
       CaseTrimMargin: begin
         begin_case("trim_margin", number);
-        offset_mv = '{7.0, -9.0, 14.0, -1.5, 20.0, -16.0, 1.0, -6.0, 4.0};
+        offset_mv = '{3.5, -4.5, 7.0, -1.0, 10.0, -8.0, 0.5, -3.0, 2.0};
       end
       CaseFaceDown, CaseFaceDown15: begin
         begin_case(number == CaseFaceDown ? "face_down" : "face_down_15um", number);
