@@ -680,7 +680,11 @@ def tail(margin, sigma):
 
 def combined(rates):
     """Rate of at least one of several independent errors a bit."""
-    return 1.0 - math.prod(1.0 - min(rate, 1.0) for rate in rates)
+    # Sum the logs of the complements, so that rates far below the float step of 1.0 are not lost
+    rates = [min(rate, 1.0) for rate in rates]
+    if any(rate >= 1.0 for rate in rates):
+        return 1.0
+    return -math.expm1(sum(math.log1p(-rate) for rate in rates))
 
 
 def worst(values, key):

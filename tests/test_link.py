@@ -229,6 +229,9 @@ def test_combined_rate():
     assert link.combined([1e-12, 2e-12]) == pytest.approx(3e-12, rel=1e-6)
     assert link.combined([0.5, 0.5]) == pytest.approx(0.75)
     assert link.combined([2.0]) == 1.0
+    assert link.combined([6.47e-38, 1.23e-45]) == pytest.approx(6.47e-38, rel=1e-6)
+    assert link.combined([1.23e-45, 6.47e-38]) == pytest.approx(6.47e-38, rel=1e-6)
+    assert link.combined([0.0, 0.0]) == 0.0
 
 
 def test_missing_table_fails(tmp_path):
