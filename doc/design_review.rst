@@ -287,14 +287,14 @@ the lane's stimulus and the divider) are not yet answered in the circuits, and t
      - Two hold rules, a mission-mode retrim, tails out of triode, a matched front end, a finer step.
      - The logic's part is built: the Retrim step trims every data comparator again with the clock running
        and every window clocked (``tests/rtl/tb_slice_logic.sv``), and the logic bench's trim-margin case
-       checks both shifted states against 4.5 sigma from the model's noise-free trip points (a listed
-       miss). ``model/link.py`` counts rest flips in ``ber_43um``. The comparator itself is unchanged, so
-       the circuit's part is not covered yet.
+       checks both shifted states against 4.5 sigma from the model's noise-free trip points.
+       ``model/link.py`` counts rest flips in ``ber_43um``. The circuit's part is the comparator of R39,
+       and the project rows ``hold_mission`` and ``hold_check`` hold its margins on the offset bench.
    * - R22
      - Every comparator tail is in triode at ss.
      - margin
      - Every tail and bias device saturated at ss with 50 mV to spare.
-     - Not covered yet: the comparator is unchanged.
+     - The project row ``comparator_tails`` on the offset bench at three corners.
    * - R23
      - The driver's second lobe outlasts the window, so levels were capped by a table outside the logic.
      - blocks
@@ -386,7 +386,9 @@ the lane's stimulus and the divider) are not yet answered in the circuits, and t
      - The word-clock divider has no margin for wiring.
      - blocks twins
      - A static or upsized divider.
-     - Not covered yet: the divider is unchanged.
+     - ``clk_div2`` is a static master-slave flip-flop, and a deck of the divider chain with the lane's
+       loads counts every edge at tt, ss and ff with wire loads doubled (design notes, dynamic word-clock
+       divider). The lane's doubled-wire twins print the word-clock edges counted.
 
 Fourth review
 -------------
@@ -428,7 +430,10 @@ the specification was changed.
      - blocks
      - Comparator targets from the four bounds at once: step at most 3.0 mV, worst residual 4 mV, sigma_n
        1.7 mV, k at most 1.9 at 27 ps, Vhys about 26 mV, offset before trim below about 20 mV.
-     - @R39@
+     - A comparator with a degenerated linear stage ahead of its latch and a resistor trim DAC (design notes,
+       comparator). The offset bench prints k, sigma_n, Vhys and both hold margins at three corners, the
+       project rows ``hold_mission`` and ``hold_check`` hold them, and the ``model`` bench estimates
+       ``ber_43um`` at ss.
    * - R40
      - The link model added each disturbance's worst over the listening half and gave both of the lane's
        own edges the harmful sign, so the rest-flip share was near 1 where the closed loop counted none.
@@ -468,19 +473,22 @@ the specification was changed.
      - blocks
      - The shmoo read a row at a time, one word counter, one generator register, reset on control state
        only, the flow on four threads.
-     - @R45@
+     - The ``flow`` bench in the configuration on four threads, with the ``floorplan_small`` fault; the
+       cell and flip-flop counts are in the README.
    * - R46
      - The comparator targets left out the Data step's check at two shifted trim steps.
      - blocks
      - Targets from the mission and check bounds together (step 3.0 mV, k at most 1.9).
-     - @R46@
+     - The project row ``hold_check`` (the hold margin with the trims moved by two steps) at three corners,
+       and the logic bench's ``trim_margin`` case.
    * - R47
      - A 5-bit trim can't hold both trip codes and a small residual with a 4.2 mV step and 30 mV of
        hysteresis.
      - blocks
      - The trim's 15.5 steps a side cover Vhys plus the worst offset before trim, and the residual is
        carried as one step plus the DAC's nonlinearity.
-     - @R47@
+     - The offset bench's offset before trim and worst residual at three corners; the project row
+       ``offset_residual_target``.
    * - R48
      - The estimate's residual rule and the offset bench disagreed.
      - blocks
