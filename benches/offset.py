@@ -42,6 +42,7 @@ CLOCK_START = 700e-12
 RESIDUAL_RATE = 30e-3 / 1e-9
 BEFORE_RATE = 80e-3 / 1e-9
 MOVE = 50e-12
+APPROACH_RATE = 0.15e-3 / 1e-12
 PARK = 60e-12
 PARK_MARGIN = 0.03
 CODE_SETTLE = 100e-12
@@ -50,6 +51,9 @@ RETRIES = 1
 OVERLAP = 2e-3
 REACH = 15e-3
 DECIDE = 2 * TRACK_PERIOD
+# Mission-mode step from a code this far from the middle, for the first seeds
+STEP_SPAN = 8
+STEP_SAMPLES = 3
 
 # Retrim scan with the window clocked: each code is held for two windows and read in the middle of a
 # closed window, where the output holds the last decision
@@ -62,15 +66,12 @@ OP_FALL = 1.5e-9
 OP_LOW = 2.45e-9
 OP_STOP = 2.5e-9
 
-# Tail and bias devices that must stay saturated. Each trim source is a stack of two devices that acts as
-# one of twice the length, so only its upper device is read, and only with track high, since the trim is
-# switched off while track is low.
+# Tail and bias devices that must stay saturated, read with track high and with track low
 HEADROOM_DEVICES = {
-    "rx_bias": ("Mref", "Mwide", "Mload_d", "Mload_o"),
-    "rx_cmp": ("Mtail1", "Mtail2", "Mtail3", "Mlatch_tail", "Mtrim_top0", "Mtrim_top1", "Mtrim_top2", "Mtrim_top3",
-               "Mtrim_top4"),
+    "rx_bias": ("Mref", "Mcore_ref", "Mcore_wide", "Mload_d", "Mload_o", "Mcopy"),
+    "rx_cmp": ("Mlin_tail_p", "Mlin_tail_n", "Mtail1", "Mtail2", "Mtail3", "Mlatch_tail", "Mhold_tail"),
 }
-TRACK_HIGH_ONLY = ("Mtrim_top0", "Mtrim_top1", "Mtrim_top2", "Mtrim_top3", "Mtrim_top4")
+TRACK_HIGH_ONLY = ()
 INSTANCES = {"rx_bias": "Xbias", "rx_cmp": "Xcmp"}
 NETS = {"rx_bias": "vcm nbias vdd 0",
         "rx_cmp": "inp inn trim0 trim1 trim2 trim3 trim4 track vcm nbias out vdd 0"}
@@ -276,6 +277,11 @@ def window_around(centre, half, rate, rising):
     return Window(low, high, rate) if rising else Window(high, low, rate)
 
 
+def approach(start, stop):
+    """Time (s) of a move from start to stop (V) towards a trip point: MOVE, or longer at APPROACH_RATE."""
+    return max(MOVE, abs(stop - start) / APPROACH_RATE)
+
+
 def plan(sections):
     """PWL points of the differential input and of the trim code for a list of sections.
 
@@ -298,9 +304,9 @@ def plan(sections):
             now += MOVE + CODE_SETTLE
             points += [(now, park)]
 
-        # Sweep up through the up window
+        # Approach the up window slowly, since a fast step overshoots through the linear stage's peaking
         if section.up is not None:
-            now += MOVE
+            now += approach(points[-1][1], section.up.start)
             points.append((now, section.up.start))
             now = section.up.place(now)
             points.append((now, section.up.stop))
@@ -319,7 +325,7 @@ def plan(sections):
         now += PARK
         points.append((now, high_park))
         if section.down is not None:
-            now += MOVE
+            now += approach(high_park, section.down.start)
             points.append((now, section.down.start))
             now = section.down.place(now)
             points.append((now, section.down.stop))
@@ -727,6 +733,16 @@ class Estimate:
             self.steps.append((sum(trips[high]) - sum(trips[low])) / 2 / (high - low))
 
 
+def ramp_codes(code, steps_learnt):
+    """Codes whose trip points a seed's ramps take: the retrimmed code and the middle code, and, until
+    STEP_SAMPLES steps are learnt, a code STEP_SPAN from the middle on the far side of the retrimmed code, since
+    seeds trimmed near the middle give no step."""
+    codes = [code] if code == MIDDLE else [code, MIDDLE]
+    if steps_learnt < STEP_SAMPLES:
+        codes.append(MIDDLE - STEP_SPAN if code >= MIDDLE else MIDDLE + STEP_SPAN)
+    return codes
+
+
 def predicted_trips(code, code_up, code_down, estimate):
     """Expected up and down trip points (V) at a code, from the trip codes."""
     centre = (code - (code_up + code_down) / 2) * estimate.step
@@ -982,7 +998,7 @@ def main():
 
         # Take trip points at the retrimmed code and at the middle code
         code = trim_code(code_up, code_down)
-        codes = [code] if code == MIDDLE else [code, MIDDLE]
+        codes = ramp_codes(code, len(bench.estimate.steps))
         try:
             trips = bench.trips(seed, cells, code_up, code_down, codes)
             residual = midpoint(*trips[code])
@@ -1014,14 +1030,14 @@ def main():
         print(f"residual_mv = {worst(residuals) * 1e3:.3f}")
     print(f"tail_headroom_mv = {headroom_mv:.1f}")
     print(f"sigma_n_mv = {sigma * 1e3:.3f}")
+    step = bench.estimate.step if bench.estimate.steps else None
     if befores:
-        step = bench.estimate.step
         print(f"before_mv = {worst(befores) * 1e3:.3f}")
         print(f"hysteresis_mv = {min(hysteresis) * 1e3:.3f}")
-        print(f"mission_step_mv = {step * 1e3:.3f}")
+        print(f"mission_step_mv = {'none' if step is None else format(step * 1e3, '.3f')}")
 
-    # Hold margins only over every seed, since a seed that failed may be the worst
-    if failed or not befores:
+    # Hold margins only over every seed, since a seed that failed may be the worst, and only with a measured step
+    if failed or not befores or step is None:
         print("hold_sigma = untrimmed")
         print("hold_check_sigma = untrimmed")
     else:

@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import json
+import math
 import os
 import re
 import sys
@@ -174,15 +175,54 @@ def threshold(passes, low, high, steps):
     return high
 
 
+def bracketed(passes, guess, ratio, tries, steps, floor=0.0, ceiling=math.inf):
+    """Smallest value that passes, given that passes rises with the value: steps of ratio from guess, downwards
+    until a value fails and upwards until one passes, then bisection between the two.
+
+    Raises BenchError when no failing or no passing value is found within tries steps or the limits, because a
+    threshold that is not bracketed from both sides is no figure.
+    """
+    if not (guess > 0 and ratio > 1 and tries >= 1 and floor < guess < ceiling):
+        raise BenchError(f"search from {guess!r} by {ratio!r} within {floor!r} to {ceiling!r} is not valid")
+    tried = {guess: passes(guess)}
+    low = high = guess
+    for _ in range(tries):
+        if tried[low] and low / ratio > floor:
+            low /= ratio
+            tried[low] = passes(low)
+        elif not tried[high] and high * ratio < ceiling:
+            high *= ratio
+            tried[high] = passes(high)
+        else:
+            break
+    failing = [value for value, ok in tried.items() if not ok]
+    passing = [value for value, ok in tried.items() if ok]
+    if not failing or not passing:
+        side = "fails" if passing else "passes"
+        raise BenchError(f"no value {side} between {min(tried):.4g} and {max(tried):.4g}, so the threshold is not "
+                         "bracketed")
+    low, high = max(failing), min(v for v in passing if v > max(failing))
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 def delay_table(log):
     """Rows (overdrive mV, rise ps, fall ps) from the static deck."""
     rows = re.findall(r"^overdrive (\S+) mV: delay_rise_ps = (\S+) delay_fall_ps = (\S+)\s*$", log, re.M)
     if not rows:
         raise BenchError("no delay rows in the log")
     try:
-        return [tuple(float(x) for x in row) for row in rows]
+        table = [tuple(float(x) for x in row) for row in rows]
     except ValueError:
         raise BenchError("a delay row is not numeric") from None
+    if any(not (rise > 0 and fall > 0) for _, rise, fall in table):
+        raise BenchError("a delay is not positive, so an edge was not found where the step was")
+    return table
 
 
 def trip_codes(log):
@@ -303,8 +343,23 @@ class Bench:
 
 
 # Window scenarios: every run presets out low, then works in whole UIs
-PRESET = [(100e-12, 0.0), (120e-12, -0.06), (400e-12, -0.06), (450e-12, 0.0)]
+PRESET = [(100e-12, 0.0), (120e-12, -0.12), (280e-12, -0.12), (480e-12, 0.0)]
 UP_UI, DOWN_UI = 6, 9
+# Search of the smallest doublet (induced volts) that trips and holds, bracketed from both sides
+SENSITIVITY_GUESS = 0.05
+SENSITIVITY_RATIO = 1.5
+SENSITIVITY_TRIES = 8
+SENSITIVITY_FLOOR = 1e-3
+SENSITIVITY_CEILING = 0.8
+# Doublets of the driver at the nearest distance, each in a slot of quiet UIs, and its largest one scaled up
+HELD_DISTANCE_UM = 15
+HELD_FORCE_UI = 2
+HELD_SETTLE_UI = 1
+HELD_TEST_UI = 3
+# Trim codes that force the state low (before a rising doublet) and high
+HELD_FORCE_CODE = {1: 31, -1: 0}
+HELD_SCALES = (1.25, 1.5)
+FIRST_HELD_UI = 6
 
 
 def sensitivity_case(bench, width, emf):
@@ -330,9 +385,8 @@ def sensitivity(bench, width, steps):
         seen[emf] = pin
         return ok
 
-    emf = threshold(passes, 0.015, 0.175, steps)
-    if emf is None:
-        return None, None
+    emf = bracketed(passes, SENSITIVITY_GUESS, SENSITIVITY_RATIO, SENSITIVITY_TRIES, steps, SENSITIVITY_FLOOR,
+                    SENSITIVITY_CEILING)
     return emf, seen[emf]
 
 
@@ -379,13 +433,14 @@ def rejection_case(bench, emf, strong, width=15e-12):
                                                    doublet(other_down, emf, width)], stop)
     time, out = wave["time"], wave["v(out)"]
     vdd = bench.vdd
-    if not trip_held(time, out, vdd, own_up - UI / 2, own_down - UI / 2, True):
+    if not trip_held(time, out, vdd, own_up - UI / 2, other_up - width, True):
         raise BenchError("the own lobe of the rejection run did not trip")
-    if not trip_held(time, out, vdd, own_down - UI / 2, stop, False):
-        raise BenchError("the own falling lobe of the rejection run did not trip")
     pin, _ = peak_between(time, wave["vin"], other_up - width, other_up + width, -1)
-    kept = stayed(time, out, vdd, own_up + UI / 2, own_down - width) and stayed(time, out, vdd, own_down + UI / 2,
-                                                                                 stop)
+    kept = stayed(time, out, vdd, other_up - width, own_down - width)
+    if kept:
+        if not trip_held(time, out, vdd, own_down - UI / 2, other_down - width, False):
+            raise BenchError("the own falling lobe of the rejection run did not trip")
+        kept = stayed(time, out, vdd, other_down - width, stop)
     return kept, -pin, wave
 
 
@@ -446,20 +501,110 @@ def doublet_case(bench, netlist, tag):
     return flipped, missed, -second_pin
 
 
+def drive_lobes(corner, distance_um=HELD_DISTANCE_UM, table=None):
+    """(level, pin peak V, base width s, second-lobe ratio) of every level of the driver's table at a distance.
+
+    A crossed corner takes the table of the corner it is crossed from (ss for ss_cold).
+    """
+    path = Path(table) if table else ROOT / "model" / "tables" / f"tx_drv_{corner.split('_')[0]}.json"
+    try:
+        levels = json.loads(path.read_text())["levels"]
+        lobes = []
+        for row in levels:
+            lobe = row["lobes"][f"{distance_um:g}"]
+            lobes.append((int(row["level"]), lobe["first_mv"] * 1e-3, lobe["width_ps"] * 1e-12,
+                          float(lobe["second_ratio"])))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: no driver lobes at {distance_um:g} um ({error})") from None
+    if not lobes or any(not (peak > 0 and width > 0 and ratio > 0) for _, peak, width, ratio in lobes):
+        raise BenchError(f"{path}: a driver lobe at {distance_um:g} um is not positive")
+    return lobes
+
+
+def held_pieces(doublets, first_ui=FIRST_HELD_UI):
+    """Induced-voltage pieces and trim schedule of doublets, each (EMF, width, ratio, sign) with its second lobe
+    returning the first lobe's area. Each doublet has its own slot, in which the trim first forces the state
+    against the doublet, then returns to the centre code before the doublet's UI. Returns the pieces, the trim
+    schedule as (time, code), the slots as (start, stop, sign) from the doublet's UI, and the stop time."""
+    pieces, schedule, slots = [PRESET], [(0.0, CENTRE_CODE)], []
+    slot_ui = HELD_FORCE_UI + HELD_SETTLE_UI + HELD_TEST_UI
+    for index, (emf, width, ratio, sign) in enumerate(doublets):
+        begin = (first_ui + index * slot_ui) * UI
+        start = begin + (HELD_FORCE_UI + HELD_SETTLE_UI) * UI
+        schedule += [(begin, HELD_FORCE_CODE[sign]), (begin + HELD_FORCE_UI * UI, CENTRE_CODE)]
+        pieces.append(doublet(start + LOBE_AFTER_RISE, sign * emf, width, ratio=ratio, spread=1 / ratio))
+        slots.append((start, start + HELD_TEST_UI * UI, sign))
+    return pieces, schedule, slots, slots[-1][1] + UI
+
+
+def held_outcomes(wave, slots, vdd):
+    """Each slot's verdict and pin peak: "held" for one output crossing that stays, "missed" for none and
+    "flipped" for a trip that the rest of the doublet undid."""
+    time, out, vin = wave["time"], wave["v(out)"], wave["vin"]
+    results = []
+    for start, stop, sign in slots:
+        before = float(np.interp(start, time, out))
+        if not (before < 0.1 * vdd if sign > 0 else before > 0.9 * vdd):
+            raise BenchError(f"output at {before:.3f} V at {start * 1e12:.0f} ps, not forced against the doublet")
+        peak = start + LOBE_AFTER_RISE
+        pin, _ = peak_between(time, vin, peak - 30e-12, peak + 10e-12, sign)
+        window = (time >= start) & (time <= stop)
+        edges = len(crossings(time[window], out[window], vdd / 2))
+        if edges == 0:
+            results.append(("missed", abs(pin)))
+        elif trip_held(time, out, vdd, start, stop, sign > 0):
+            results.append(("held", abs(pin)))
+        else:
+            results.append(("flipped", abs(pin)))
+    return results
+
+
+def held_doublets(bench, lobes, scales=HELD_SCALES):
+    """Verdicts on the driver's doublets of every level, and on its largest one scaled up, each of both signs, with
+    the window clocked. A first run at PIN_GAIN measures each doublet's pin peak, and a second one is scaled to the
+    driver's. Returns rows (name, sign, pin peak V, verdict)."""
+    top = max(lobes, key=lambda lobe: lobe[1])
+    shapes = [(f"level {level}", peak, width, ratio) for level, peak, width, ratio in lobes]
+    shapes += [(f"level {top[0]} x{scale:g}", top[1] * scale, top[2], top[3]) for scale in scales]
+    shapes = [(name, sign, peak, width, ratio) for name, peak, width, ratio in shapes for sign in (1, -1)]
+    emfs = [peak / PIN_GAIN for _, _, peak, _, _ in shapes]
+    for attempt in range(2):
+        pieces, schedule, slots, stop = held_pieces([(emf, width, ratio, sign) for emf, (_, sign, _, width, ratio)
+                                                     in zip(emfs, shapes)])
+        wave = bench.transient(f"held_{attempt}", pieces, stop, track="clocked", code=schedule,
+                               samplers=LOBE_SAMPLERS, step=LOBE_STEP)
+        outcomes = held_outcomes(wave, slots, bench.vdd)
+        emfs = [emf * peak / pin for emf, (_, _, peak, _, _), (_, pin) in zip(emfs, shapes, outcomes)]
+    print(f"rx_cmp: {bench.corner}, doublets at {HELD_DISTANCE_UM} um: "
+          + ", ".join(f"{name} {'+' if sign > 0 else '-'}{pin * 1e3:.0f} mV {verdict}"
+                      for (name, sign, _, _, _), (verdict, pin) in zip(shapes, outcomes)), flush=True)
+    return [(name, sign, pin, verdict) for (name, sign, _, _, _), (verdict, pin) in zip(shapes, outcomes)]
+
+
+def held_figures(rows):
+    """Largest pin peak held, the count of doublets flipped back and the smallest of them (None if none)."""
+    held = [pin for _, _, pin, verdict in rows if verdict == "held"]
+    flipped = [pin for _, _, pin, verdict in rows if verdict == "flipped"]
+    if not held:
+        raise BenchError("no doublet tripped and held")
+    return {"largest_doublet_held_mv": max(held) * 1e3, "doublets_flipped": len(flipped),
+            "smallest_doublet_flipped_mv": min(flipped) * 1e3 if flipped else None}
+
+
 def without_blanking(text):
-    """Netlist with the blanking pushes driven from state, so that they cancel the hysteresis push only."""
-    pattern = re.compile(r"^(NMblank_([pn]) \S+) (late_b|late) ", re.M)
+    """Netlist with the hold pairs enabled from state instead of late, so that only the pair armed for the next
+    trip is ever enabled and no hold follows a trip."""
+    pattern = re.compile(r"^(NMhold_(up|dn)_en \S+) (late_b|late_d|late) ", re.M)
     if len(pattern.findall(text)) != 2:
-        raise BenchError("blanking push devices not found")
+        raise BenchError("hold enable devices not found")
     return pattern.sub(lambda m: f"{m.group(1)} {'state_b' if m.group(3) == 'late_b' else 'state'} ", text)
 
 
 def for_noise(text):
-    """Netlist with the latch tail off and every push gate at vss, so that the first stage is linear."""
-    text, tails = re.subn(r"^(NMlatch_tail \S+) nbias ", r"\1 vss ", text, flags=re.M)
-    text, pushes = re.subn(r"^(NM(?:hys|blank)_[pn] \S+) \S+ ", r"\1 vss ", text, flags=re.M)
-    if (tails, pushes) != (1, 4):
-        raise BenchError("latch tail or push devices not found")
+    """Netlist with the latch and hold tails off, so that the first stage is linear."""
+    text, tails = re.subn(r"^(NM(?:latch|hold)_tail \S+) nbias ", r"\1 vss ", text, flags=re.M)
+    if tails != 2:
+        raise BenchError("latch or hold tail not found")
     return text
 
 
@@ -528,6 +673,26 @@ def static_part(bench, quick):
     return result
 
 
+def headroom_part(bench):
+    """Least Vds - Vdsat (mV) over the tail and bias devices of the nominal cells after a power-up, with track held
+    high and then low, as the offset bench reads it; also the device that has it."""
+    import offset
+
+    netlist = Path(bench.netlist).read_text()
+    if not re.search(r"(?im)^\.subckt\s+rx_bias\b", netlist):
+        netlist = (ROOT / "build" / "netlist" / "rx_bias.spice").read_text() + "\n" + netlist
+    cells = bench.workdir / "op_cells.spice"
+    cells.write_text(netlist)
+    try:
+        vectors, reads = offset.op_vectors(netlist)
+        bench.run("op", offset.op_deck(cells, bench.header, vectors))
+        rows = offset.headroom(offset.read_wave(bench.workdir / "op.txt", vectors), reads)
+    except offset.OffsetError as error:
+        raise BenchError(f"operating point: {error}") from None
+    (cell, device), (spare, state) = min(rows.items(), key=lambda item: item[1][0])
+    return {"tail_headroom_mv": spare * 1e3, "tail_headroom_device": f"{cell} {device}, {state}"}
+
+
 def noise_part(bench):
     variant = bench.workdir / "rx_cmp_noise.spice"
     variant.write_text(for_noise(Path(bench.netlist).read_text()))
@@ -577,7 +742,10 @@ BLANKING_OVERDRIVE_MV = 15.0
 STEP_AT = 600e-12
 STEP_EDGE = 15e-12
 STEP_HOLD = 150e-12
-STEP_SPACING = 200e-12
+# Each step returns to rest slowly, because a fast return overshoots through the linear stage's peaking and can
+# trip the comparator back before the next step
+STEP_RETURN = 200e-12
+STEP_SPACING = 400e-12
 # 20 ps lies between 15 and 30 ps within 0.5 % on the log-log interpolation that the budget and model use
 SENSITIVITY_WIDTHS_PS = (10, 15, 30)
 # Prior of the smallest lobe that trips: hysteresis x (1 + 70 ps / width), within a factor of 1.3 at every
@@ -735,7 +903,8 @@ def trip_points(bench):
 
 def step_pieces(trip_up, trip_down, gain, overdrives):
     """Induced-voltage pieces of the delay run: a preset low, then for each overdrive a step from rest to the
-    trip-up point plus the overdrive and back, and a step to the trip-down point minus the overdrive and back."""
+    trip-up point plus the overdrive and a slow return, and a step to the trip-down point minus the overdrive and a
+    slow return."""
     pieces = [PRESET]
     edges = []
     for index, overdrive in enumerate(overdrives):
@@ -743,7 +912,7 @@ def step_pieces(trip_up, trip_down, gain, overdrives):
             start = STEP_AT + (2 * index + side) * STEP_SPACING
             emf = level / gain
             pieces.append([(start, 0.0), (start + STEP_EDGE, emf), (start + STEP_HOLD, emf),
-                           (start + STEP_HOLD + STEP_EDGE, 0.0)])
+                           (start + STEP_HOLD + STEP_RETURN, 0.0)])
             edges.append((overdrive, side == 0, start))
     return pieces, edges, STEP_AT + 2 * len(overdrives) * STEP_SPACING
 
@@ -1059,6 +1228,8 @@ def main():
     with_blank = pool.submit(doublet_case, bench, None, "blanking")
     without = pool.submit(doublet_case, bench, variant, "no_blanking")
     noise = pool.submit(noise_part, bench)
+    headroom = pool.submit(headroom_part, bench)
+    held_job = pool.submit(held_doublets, bench, drive_lobes(args.corner))
 
     # Sensitivity curve in the clocked window
     print(f"rx_cmp bench: {args.corner}, sensitivity curve", flush=True)
@@ -1077,6 +1248,10 @@ def main():
     result.update(window_doublet_flipback_no_blanking=flipped, window_doublet_missed_no_blanking=missed)
     result.update(static.result())
     result.update(noise.result())
+    result.update(headroom.result())
+    held = held_job.result()
+    result.update(held_figures(held))
+    result["doublets"] = [[name, sign, round(pin * 1e3, 2), verdict] for name, sign, pin, verdict in held]
     for width, job in curve.items():
         emf, pin = job.result()
         result[f"sensitivity_{width}ps_mv"] = None if pin is None else pin * 1e3
@@ -1093,6 +1268,8 @@ def main():
         after = decision_time(bench, LOBE_PS * 1e-12, emf, steps)
         result["decision_ps"] = None if after is None else after * 1e12
     result["hold_no_offset_sigma"] = hold_no_offset(result["hysteresis_mv"], result["noise_sigma_mv"])
+    result["k_27ps"] = result[f"sensitivity_{LOBE_PS}ps_mv"] / result["hysteresis_mv"]
+    result["k_sigma_mv"] = result["k_27ps"] * result["noise_sigma_mv"]
 
     # Offset over mismatch seeds against the trim range
     if not args.quick and args.seeds:
@@ -1108,7 +1285,7 @@ def main():
     # Figures
     print(f"rx_cmp bench: {args.corner}, figures", flush=True)
     for key, value in result.items():
-        if key in ("delay", "codes", "corner"):
+        if key in ("delay", "codes", "corner", "doublets"):
             continue
         print(f"{key} = {'none' if value is None else format(value, '.4g') if isinstance(value, float) else value}")
     print("delay against overdrive (mV, rise ps, fall ps)")

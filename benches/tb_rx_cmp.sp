@@ -132,14 +132,21 @@ if $run_trim
 end
 
 * Delay against overdrive, from rest, both edges
+* The input returns to rest over 500 ps, because a fast return overshoots
+* through the peaking stage and can trip the comparator ahead of the next step
 if $run_delay
   foreach od 0.005 0.01 0.015 0.02 0.04
     let start = -0.06/$gain
     let high = ($trip_up15 + $od)/$gain
     let low = ($trip_down15 - $od)/$gain
-    alter @Vemf[pwl] = [ 0 0 0.1n $&start 0.4n $&start 0.45n 0 1n 0 1.015n $&high 1.4n $&high 1.45n 0 2n 0 2.015n $&low 2.4n $&low 2.45n 0 ]
+    alter @Vemf[pwl] = [ 0 0 0.1n $&start 0.3n $&start 0.8n 0 1n 0 1.015n $&high 1.3n $&high 1.8n 0 2n 0 2.015n $&low 2.4n $&low 2.45n 0 ]
     tran 0.5p 2.4n uic
     let vin = v(inp) - v(inn)
+    * Clear the measures first, since a failed one keeps its old value
+    let cross_up = 0
+    let out_up = 0
+    let cross_down = 0
+    let out_down = 0
     meas tran cross_up when vin=$trip_up15 rise=1 from=0.99n to=1.1n
     meas tran out_up when v(out)=$vhalf rise=1 from=0.99n to=1.4n
     meas tran cross_down when vin=$trip_down15 fall=1 from=1.99n to=2.1n
@@ -150,6 +157,8 @@ if $run_delay
     echo "overdrive $&od_mv mV: delay_rise_ps = $&rise_ps delay_fall_ps = $&fall_ps"
     if $od = 0.015
       * Edges and blanking at 15 mV overdrive
+      let late_up = 0
+      let late_down = 0
       meas tran late_up when v(xcmp.late)=$vhalf rise=1 from=0.99n to=1.4n
       meas tran late_down when v(xcmp.late)=$vhalf fall=1 from=1.99n to=2.4n
       meas tran out_r1 when v(out)=$vlow rise=1 from=0.99n to=1.4n
@@ -171,10 +180,12 @@ if $run_delay
     end
   end
 
-  * First lobe 25 ps wide, peak 15 mV beyond the trip point
+  * Doublet of a first lobe 25 ps wide, peak 15 mV beyond the trip point, and a
+  * second lobe that returns its area over 62.5 ps
   let peak = ($trip_up15 + 0.015)/$gain
   let start = -0.06/$gain
-  alter @Vemf[pwl] = [ 0 0 0.1n $&start 0.4n $&start 0.45n 0 1n 0 1.0125n $&peak 1.025n 0 ]
+  let back = -0.4*peak
+  alter @Vemf[pwl] = [ 0 0 0.1n $&start 0.3n $&start 0.8n 0 1n 0 1.0125n $&peak 1.025n 0 1.05625n $&back 1.0875n 0 ]
   tran 0.5p 1.4n uic
   let vin = v(inp) - v(inn)
   meas tran lobe_peak max vin from=1n to=1.1n

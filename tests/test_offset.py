@@ -292,6 +292,19 @@ def test_plan_places_windows_in_order():
         assert high > section.up.stop and low < section.down.stop
 
 
+def test_plan_approaches_each_window_slowly():
+    estimate = offset.Estimate(steps=[4e-3], hysteresis=[20e-3 / 6])
+    sections = [offset.section_for(16, 13, 19, estimate, offset.RESIDUAL_RATE)]
+    points, _, _ = offset.plan(sections)
+    for window in (sections[0].up, sections[0].down):
+        index = points.index((window.begin, window.start))
+        (before, level), (after, _) = points[index - 1], points[index]
+        print(f"approach of {abs(window.start - level) * 1e3:.1f} mV over {(after - before) * 1e12:.0f} ps")
+        assert abs(window.start - level) / (after - before) == pytest.approx(offset.APPROACH_RATE, rel=1e-6)
+    assert offset.approach(0.0, 1e-3) == offset.MOVE
+    assert offset.approach(0.03, -0.03) == pytest.approx(0.06 / offset.APPROACH_RATE)
+
+
 def test_plan_with_one_window_clears_known_trips():
     rate = offset.RESIDUAL_RATE
     up_only = offset.Section(16, up=offset.Window(0.005, 0.025, rate), clear=[-0.020])
@@ -316,6 +329,17 @@ def test_plan_with_one_window_clears_known_trips():
 def test_section_without_windows_fails():
     with pytest.raises(offset.OffsetError):
         offset.Section(16).park_levels()
+
+
+def test_ramp_codes_add_a_step_code_until_enough_steps_are_learnt():
+    assert offset.ramp_codes(14, 0) == [14, offset.MIDDLE, offset.MIDDLE + offset.STEP_SPAN]
+    assert offset.ramp_codes(19, 1) == [19, offset.MIDDLE, offset.MIDDLE - offset.STEP_SPAN]
+    assert offset.ramp_codes(offset.MIDDLE, 2) == [offset.MIDDLE, offset.MIDDLE - offset.STEP_SPAN]
+    assert offset.ramp_codes(14, offset.STEP_SAMPLES) == [14, offset.MIDDLE]
+    assert offset.ramp_codes(offset.MIDDLE, offset.STEP_SAMPLES) == [offset.MIDDLE]
+    estimate = offset.Estimate()
+    estimate.learn(11, 19, {15: (21e-3, -19e-3), 16: (24e-3, -16e-3), 24: (43.5e-3, 3.5e-3)})
+    assert estimate.steps == [pytest.approx(2.5e-3)]
 
 
 def test_predicted_trips_known_answer():

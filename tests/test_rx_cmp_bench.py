@@ -174,12 +174,149 @@ def test_offset_margin_both_orders():
 def test_netlist_variants():
     text = (CASES / "cmp_netlist.spice").read_text()
     plain = bench.without_blanking(text)
-    assert "NMblank_p pre_n state_b blank_src" in plain
-    assert "NMblank_n pre_p state blank_src" in plain
+    assert "NMhold_up_en hold_up state_b hold_src" in plain
+    assert "NMhold_dn_en hold_dn state hold_src" in plain
+    assert "late" not in " ".join(line for line in plain.split("\n") if line.startswith("NMhold_"))
     quiet = bench.for_noise(text)
     assert "NMlatch_tail latch_tail vss vss" in quiet
-    assert "NMhys_p pre_p vss hys_src" in quiet
+    assert "NMhold_tail hold_src vss vss" in quiet
+    assert quiet.count(" nbias ") == text.count(" nbias ") - 2
     with pytest.raises(bench.BenchError):
-        bench.without_blanking(text.replace("NMblank_n", "NMother"))
+        bench.without_blanking(text.replace("NMhold_dn_en", "NMother"))
     with pytest.raises(bench.BenchError):
         bench.for_noise(text.replace("NMlatch_tail", "NMtail9"))
+    with pytest.raises(bench.BenchError):
+        bench.for_noise(text.replace("NMhold_tail", "NMtail9"))
+
+
+# Two-sided threshold search
+
+@pytest.mark.parametrize("limit", [0.004, 0.05, 0.41])
+def test_bracketed_search_finds_known_limit_from_either_side(limit):
+    tried = []
+
+    def passes(value):
+        tried.append(value)
+        return value >= limit
+
+    found = bench.bracketed(passes, 0.05, 1.5, 10, 12)
+    print(f"limit {limit}: found {found:.5f} after {len(tried)} runs")
+    assert found == pytest.approx(limit, rel=1e-3)
+    assert found >= limit
+    assert any(value < limit for value in tried) and any(value >= limit for value in tried)
+
+
+def test_bracketed_search_fails_without_a_bracket():
+    with pytest.raises(bench.BenchError, match="no value fails"):
+        bench.bracketed(lambda value: True, 0.05, 1.5, 4, 4)
+    with pytest.raises(bench.BenchError, match="no value passes"):
+        bench.bracketed(lambda value: False, 0.05, 1.5, 4, 4)
+    with pytest.raises(bench.BenchError, match="no value passes"):
+        bench.bracketed(lambda value: value > 1.0, 0.05, 1.5, 20, 4, ceiling=0.8)
+    with pytest.raises(bench.BenchError):
+        bench.bracketed(lambda value: True, 0.05, 1.0, 4, 4)
+    with pytest.raises(bench.BenchError):
+        bench.bracketed(lambda value: True, 0.9, 1.5, 4, 4, ceiling=0.8)
+
+
+# Doublets of the driver at 15 um
+
+def test_drive_lobes_read_the_table():
+    lobes = bench.drive_lobes("ss", 15, CASES / "cmp_drive_lobes.json")
+    assert lobes[0] == (1, pytest.approx(0.040), pytest.approx(10e-12), pytest.approx(0.9))
+    assert [level for level, *_ in lobes] == [1, 2, 3]
+    assert bench.drive_lobes("ss", 43, CASES / "cmp_drive_lobes.json")[2][1] == pytest.approx(0.055)
+    with pytest.raises(bench.BenchError):
+        bench.drive_lobes("ss", 28, CASES / "cmp_drive_lobes.json")
+    with pytest.raises(bench.BenchError):
+        bench.drive_lobes("ss", 15, CASES / "cmp_drive_lobes_garbled.json")
+    with pytest.raises(bench.BenchError):
+        bench.drive_lobes("ss", 15, CASES / "missing.json")
+
+
+def test_held_pieces_force_each_slot_against_its_doublet():
+    pieces, schedule, slots, stop = bench.held_pieces([(0.1, 10e-12, 0.5, 1), (0.2, 20e-12, 0.25, -1)])
+    slot_ui = bench.HELD_FORCE_UI + bench.HELD_SETTLE_UI + bench.HELD_TEST_UI
+    begin = bench.FIRST_HELD_UI * bench.UI
+    assert schedule[0] == (0.0, bench.CENTRE_CODE)
+    assert schedule[1] == (pytest.approx(begin), 31) and schedule[3][1] == 0
+    assert schedule[2] == (pytest.approx(begin + bench.HELD_FORCE_UI * bench.UI), bench.CENTRE_CODE)
+    start = begin + (bench.HELD_FORCE_UI + bench.HELD_SETTLE_UI) * bench.UI
+    assert slots[0] == (pytest.approx(start), pytest.approx(start + bench.HELD_TEST_UI * bench.UI), 1)
+    assert slots[1][0] == pytest.approx(start + slot_ui * bench.UI) and slots[1][2] == -1
+    assert stop == pytest.approx(slots[-1][1] + bench.UI)
+    for piece, (emf, width, ratio, sign), (start, _, _) in zip(pieces[1:], [(0.1, 10e-12, 0.5, 1), (0.2, 20e-12, 0.25, -1)],
+                                                              slots):
+        times = np.array([t for t, _ in piece])
+        volts = np.array([v for _, v in piece])
+        peak = np.argmax(sign * volts)
+        assert times[peak] == pytest.approx(start + bench.LOBE_AFTER_RISE)
+        assert volts[peak] == pytest.approx(sign * emf)
+        assert -min(sign * volts) == pytest.approx(ratio * emf)
+        area = np.sum(0.5 * (volts[1:] + volts[:-1]) * np.diff(times))
+        assert abs(area) < 0.03 * emf * width / 2
+
+
+STEP = 0.5e-12
+
+
+def held_wave(slots, edges, stop):
+    """Output forced against each slot's doublet, then switched at the given edge times (s) of each slot."""
+    time = np.arange(0, stop, STEP)
+    out = np.zeros_like(time)
+    for (start, end, sign), moments in zip(slots, edges):
+        inside = (time >= start - 250e-12) & (time < end)
+        level = 0.0 if sign > 0 else VDD
+        out[inside] = level
+        for moment in moments:
+            level = VDD - level
+            out[inside & (time >= moment)] = level
+    vin = np.zeros_like(time)
+    for start, _, sign in slots:
+        vin += sign * 0.1 * np.exp(-((time - start - bench.LOBE_AFTER_RISE) / 5e-12) ** 2)
+    return {"time": time, "v(out)": out, "vin": vin}
+
+
+def test_held_outcomes_known_answers_of_both_signs():
+    _, _, slots, stop = bench.held_pieces([(0.1, 10e-12, 0.5, sign) for sign in (1, -1, 1, -1, 1, -1)])
+    edges = []
+    for start, _, _ in slots:
+        edges.append([start + 30e-12])
+    edges[2] = []
+    edges[3] = []
+    edges[4] = [slots[4][0] + 30e-12, slots[4][0] + 60e-12]
+    edges[5] = [slots[5][0] + 30e-12, slots[5][0] + 60e-12]
+    outcomes = bench.held_outcomes(held_wave(slots, edges, stop), slots, VDD)
+    assert [verdict for verdict, _ in outcomes] == ["held", "held", "missed", "missed", "flipped", "flipped"]
+    assert all(pin == pytest.approx(0.1, rel=1e-3) for _, pin in outcomes)
+
+
+def test_held_outcomes_refuse_an_unforced_slot():
+    _, _, slots, stop = bench.held_pieces([(0.1, 10e-12, 0.5, 1), (0.1, 10e-12, 0.5, -1)])
+    wave = held_wave(slots, [[slots[0][0] + 30e-12], [slots[1][0] + 30e-12]], stop)
+    wave["v(out)"][(wave["time"] > slots[1][0] - 20e-12) & (wave["time"] <= slots[1][0])] = 0.0
+    with pytest.raises(bench.BenchError, match="not forced"):
+        bench.held_outcomes(wave, slots, VDD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_figures_in_either_order(order):
+    rows = [("level 1", 1, 0.04, "missed"), ("level 2", 1, 0.12, "held"), ("level 3", -1, 0.30, "flipped"),
+            ("level 3", 1, 0.29, "held"), ("level 4", 1, 0.45, "flipped")][::order]
+    figures = bench.held_figures(rows)
+    assert figures == {"largest_doublet_held_mv": pytest.approx(290.0), "doublets_flipped": 2,
+                       "smallest_doublet_flipped_mv": pytest.approx(300.0)}
+    assert bench.held_figures([("level 2", 1, 0.12, "held")])["smallest_doublet_flipped_mv"] is None
+    with pytest.raises(bench.BenchError):
+        bench.held_figures([("level 1", 1, 0.04, "missed"), ("level 4", 1, 0.45, "flipped")])
+
+
+def test_delay_steps_return_slowly_before_the_next():
+    pieces, edges, stop = bench.step_pieces(20e-3, -20e-3, 1.0, [5e-3, 40e-3])
+    for piece, (_, rising, start) in zip(pieces[1:], edges):
+        times = [t for t, _ in piece]
+        assert times[0] == pytest.approx(start)
+        assert times[-1] - times[-2] == pytest.approx(bench.STEP_RETURN)
+        assert times[-1] < start + bench.STEP_SPACING
+        assert (piece[1][1] > 0) == rising
+    assert stop == pytest.approx(bench.STEP_AT + 4 * bench.STEP_SPACING)
