@@ -41,7 +41,7 @@ NMtrim_n4 trim_x4 trim4_b deg_n vss nmos_slvt l=20n nfin=64
 NMin_p pre_n lin_p tail1 vss nmos_slvt l=20n nfin=96
 NMin_n pre_p lin_n tail1 vss nmos_slvt l=20n nfin=96
 NMtail1 tail_src nbias vss vss nmos_lvt l=20n nfin=172
-NMsteer_in tail1 track tail_src vss nmos_slvt l=20n nfin=240
+NMsteer_in tail1 track tail_src vss nmos_slvt l=20n nfin=152
 NMdump vdd track_b tail_src vss nmos_slvt l=20n nfin=48
 NMtrack_bp track_b track vdd vdd pmos_slvt l=20n nfin=6
 NMtrack_bn track_b track vss vss nmos_slvt l=20n nfin=6

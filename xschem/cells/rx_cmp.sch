@@ -207,12 +207,12 @@ C {devices/lab_pin.sym} 760 1560 0 0 {name=l132 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 800 1590 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 1560 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {172 fins: 0.5 mA, saturated at ss with the switch above it} 805 1600 0 0 0.15 0.15 {}
-C {devices/nfet.sym} 1040 1560 0 0 {name=Msteer_in model=nmos_slvt l=20n nfin=240}
+C {devices/nfet.sym} 1040 1560 0 0 {name=Msteer_in model=nmos_slvt l=20n nfin=152}
 C {devices/lab_pin.sym} 1060 1530 0 0 {name=l135 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 1020 1560 0 0 {name=l136 sig_type=std_logic lab=track}
 C {devices/lab_pin.sym} 1060 1590 0 0 {name=l137 sig_type=std_logic lab=tail_src}
 C {devices/lab_pin.sym} 1060 1560 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {240 fins: small drop, so the tail below it stays saturated} 1065 1600 0 0 0.15 0.15 {}
+T {152 fins: the tail below stays saturated at ss, and track carries about 7 fF a comparator} 1065 1600 0 0 0.15 0.15 {}
 C {devices/nfet.sym} 1300 1560 0 0 {name=Mdump model=nmos_slvt l=20n nfin=48}
 C {devices/lab_pin.sym} 1320 1530 0 0 {name=l139 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 1560 0 0 {name=l140 sig_type=std_logic lab=track_b}
