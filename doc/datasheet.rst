@@ -174,7 +174,7 @@ Base width of that lobe                                 28.8 / 26.4 / 32.6 ps   
 Own second-lobe residue at the next rise, level 15      10.3 / 5.0 / 17.8 mV         ``levels.py``
 Other group's residue on the lane, level 15             4.2 / 2.3 / 6.4 mV           ``levels.py``
 Own residue, level 12                                   3.2 / 1.7 / 4.6 mV           ``levels.py``
-Highest level that holds from both power-up states      15 / 15 / 14                 ``levels.py``
+Highest level that holds from both power-up states      10 / 15 / none               ``levels.py``
 Driver energy per bit, word 3 / 4 / 63, tt              0.178 / 0.223 / 2.86 pJ      ``tx_drv_bench.py``
 UI widths at ``q`` of the serialiser                    124.1 / 125.9 ps             ``tb_tx_ser4.sp``
 ======================================================  ===========================  ===================
@@ -186,43 +186,59 @@ Receiver comparator
 -------------------
 
 ``rx_cmp`` places the receive coil between ``inp`` and ``inn``, each biased at ``vcm`` (0.77 vdd) through
-200 ohm, which also damps the coil. An NMOS input pair with 600 ohm loads feeds a cross-coupled latch of
-52-fin pairs on the same nodes, into which the five binary trim pairs and the state and delayed-state
-pushes also steer. Two gain stages and an output converter drive ``out``. While ``track`` is high the input
-pair tracks the coil. While it is low, the pair's tail is steered by a 144-fin switch (about 20 mV) to a dummy pair
-split equally between the two first-stage outputs, the trim current is switched off, and the delayed state
-is forced to follow the state, so blanking is over before ``track`` rises again. With ``track`` held high,
-blanking is self-timed. ``rx_bias`` holds a beta-multiplier reference at 2.5 uA a fin with start-up and a
+200 ohm, which also damps the coil. A linear stage comes first: an NMOS pair of 192 fins with one tail a
+side, whose sources are joined by 700 ohm in parallel with 70 fF, into 480 ohm loads. The degeneration
+gives the first lobe more gain than the static input, and the stage's gain divides the offset of what
+follows. The first stage, a 96-fin pair with 480 ohm loads, carries a cross-coupled latch of 73-fin pairs on
+its outputs, and two hold pairs on their own tail pull the latch towards the new state from each trip until
+the delayed state has followed it. Two gain stages and an output converter drive ``out``. The trim is a DAC
+of five binary resistors from vdd, each steered into one of the linear stage's two source nodes, so its step
+is set by a resistor ratio and the degeneration. While ``track`` is high the first stage follows the linear
+stage. While it is low, the 152-fin switch above its tail opens and a 48-fin switch dumps the tail current
+to vdd, the latch holds the state, and the delayed state is forced to follow the state, so blanking is over
+before ``track`` rises again. With
+``track`` held high, blanking is self-timed. ``rx_bias`` holds a beta-multiplier reference with start-up and a
 divider for ``vcm``, so that every tail and bias device stays saturated at ss.
 
-The figures below are from the functions of ``benches/rx_cmp_bench.py`` run by hand at each corner on the
-current cell (72 devices), and from the offset bench (``signoff sim signoff/slice.toml offset``, 30 seeds,
-two-pass trim). Sensitivity is the smallest first lobe at the pins that trips and holds, in the window, at
-the middle trim code.
+The figures below are from ``python3 benches/rx_cmp_bench.py --corner C --jobs 1`` at each corner on the
+current cell (69 FinFETs, nominal devices unless a row says seeds), and from the offset bench
+(``signoff sim signoff/slice.toml offset --corner C -j 1``, 30 seeds, two-pass trim, nominal wires).
+Sensitivity is the smallest first lobe at the pins that trips and holds, in the window, at the middle trim
+code, and k is its ratio to the static hysteresis at 27 ps.
 
 ==============================================================  ===================================  ===================
 Figure                                                          tt / ss / ff                         Bench
 ==============================================================  ===================================  ===================
-Static hysteresis (half the distance between the trip points)   15.44 / 16.13 / 15.15 mV             ``rx_cmp_bench.py``
-Trim step (ramps)                                               2.90 / 3.88 / 2.61 mV                ``rx_cmp_bench.py``
-Trim range                                                      +-44.9 / +-60.2 / +-40.4 mV          ``rx_cmp_bench.py``
-Sensitivity at 27 ps                                            41.9 / 50.7 / 34.1 mV                ``rx_cmp_bench.py``
-Sensitivity at 15 ps, ss                                        96.2 mV                              ``rx_cmp_bench.py``
-Input noise sigma from ``.noise``                               1.406 / 1.676 / 1.261 mV             ``offset.py``
-Least Vds - Vdsat of a tail or bias device                      133.5 / 53.4 / 175.2 mV              ``offset.py``
-Worst trimmed residual over 30 seeds                            6.08 / 6.67 / 7.36 mV                ``offset.py``
-Hysteresis of the worst seed                                    9.11 / 11.58 / 9.14 mV               ``offset.py``
-(Vhys - \|Xres\|) / sigma_n, worst seed                         6.48 / 6.04 / 5.85                   ``offset.py``
-(Vhys - 2 steps - \|Xres\|) / sigma_n, worst seed               2.61 / 1.28 / 1.72                   ``offset.py``
-Supply current, comparator and bias, ss                         1.54 mA                              ``rx_cmp_bench.py``
-Self-timed blanking, ss                                         74 ps                                ``rx_cmp_bench.py``
+Static hysteresis (half the distance between the trip points)   25.44 / 26.22 / 27.57 mV             ``rx_cmp_bench.py``
+Trim step (ramps)                                               2.754 / 2.841 / 2.790 mV             ``rx_cmp_bench.py``
+Trim range                                                      +-42.7 / +-44.0 / +-43.3 mV          ``rx_cmp_bench.py``
+Sensitivity at 15 ps                                            40.2 / 60.5 / 37.6 mV                ``rx_cmp_bench.py``
+Sensitivity at 27 ps                                            29.1 / 41.7 / 28.6 mV                ``rx_cmp_bench.py``
+Sensitivity at 40 ps                                            23.6 / 32.3 / 24.4 mV                ``rx_cmp_bench.py``
+k at 27 ps                                                      1.14 / 1.59 / 1.04                   ``rx_cmp_bench.py``
+k x sigma_n                                                     1.50 / 2.54 / 1.25 mV                ``rx_cmp_bench.py``
+Input noise sigma from ``.noise``                               1.315 / 1.599 / 1.199 mV             ``rx_cmp_bench.py``
+Decision at 5 mV overdrive, after the 27 ps lobe's peak         -1.1 / -0.7 / -1.4 ps                ``rx_cmp_bench.py``
+Least Vds - Vdsat of a tail or bias device                      142.5 / 53.3 / 166.7 mV              ``rx_cmp_bench.py``
+Largest doublet at the pins held, none flipped back             743 / 606 / 842 mV                   ``rx_cmp_bench.py``
+Supply current, comparator and bias                             3.38 / 3.34 / 4.11 mA                ``rx_cmp_bench.py``
+Self-timed blanking                                             54.6 / 75.1 / 41.7 ps                ``rx_cmp_bench.py``
+Worst offset before trim, 30 seeds                              9.99 / 8.51 / 9.12 mV                ``offset.py``
+Worst trimmed residual, 30 seeds                                3.18 / 3.44 / 3.61 mV                ``offset.py``
+Mission-mode trim step                                          2.82 / 2.95 / 2.67 mV                ``offset.py``
+Hysteresis of the worst seed                                    23.28 / 26.83 / 23.76 mV             ``offset.py``
+(Vhys - \|Xres\|) / sigma_n, worst seed                         16.25 / 16.11 / 19.74                ``offset.py``
+(Vhys - 2 steps - \|Xres\|) / sigma_n, worst seed               11.96 / 12.42 / 15.28                ``offset.py``
 ==============================================================  ===================================  ===================
 
-The hold rules ask (Vhys - \|Xres\|) / sigma_n of about 8.4, 8.2 and 8.6 with no second-lobe residue, and the
-training rule 4.5 after two steps, so neither is met. The hysteresis of the worst seed, not the nominal
-cell, sets the margin: over the seeds it spreads from 9 to 32 mV in mission mode. The larger latch costs
-sensitivity, so the 27 ps lobe that trips at ss rose from 38.3 to 50.7 mV. The offset bench at tt, ss and ff
-also runs in every CI run, whose figures the README gives.
+The largest doublet is the driver's level 15 at 15 um scaled by 1.5, each of both signs, with the state
+first forced against it. The trim's nonlinearity is 0.03 mV at tt, against a step of 2.75 mV. The trim
+range less the hysteresis covers an offset of about +-17 mV at tt, which is 3.7 sigma of the offset
+before trim (4.7 mV over the bench's 30 seeds). Where the first lobe of a doublet finds the comparator on
+its side already, the second lobe trips it the other way from level 2 at 15 um upwards (characterisation
+at tt), which only happens once a bit has been lost. In the level deck the same trip the other way, after a
+first lobe that asks for none, stops levels 11 to 14 at tt and every level at ff from holding from the high
+power-up state.
 
 Receive window
 --------------

@@ -288,8 +288,8 @@ Offset bench: two-pass trim, noise and hold margins
    one code low here (for example seed 9 at ss: codes 11 and 20, code 15, residual -4.57 mV). The bench now rounds a
    half code to the even one, as the logic does.
 
-Results
-   Final cell, nominal devices (quick) and over the offset bench's 30 seeds (offset bench, wire scale 1.0;
+Results of the single-stage cell
+   Single-stage cell, nominal devices (quick) and over the offset bench's 30 seeds (offset bench, wire scale 1.0;
    the doubled-wire twin in brackets where it differs).
 
    ============================  ==============  ==============  ==============
@@ -438,6 +438,168 @@ Training at tt moved by the clock path
    with no data lobe inside the data window. Since the model holds first lobes against ``track`` (see the
    first lobe heard while its track is low), training ends without a level at every corner, so this
    sensitivity no longer decides the lane's codes.
+
+Linear stage ahead of the latch
+   With the latch on the input pair's outputs the 27 ps lobe that trips stayed at about three times the
+   static hysteresis at every latch size: 41.9, 50.7 and 34.1 mV against 15.4, 16.1 and 15.2 mV (tt, ss,
+   ff), so k was 2.7 at tt and 3.1 to 3.5 at ss. A one-pole fit to the sensitivity curve gave 25 ps at tt
+   and 33 ps at ss. More drive does not help, because word 63 already drives the first lobe to 1.06 times
+   the coil's ceiling at ss, and words 94 and 126 raised the residue share from 0.16 to 0.23 and 0.28 while
+   closure at 43 um got worse (83.9 and 86.0 against 79.2 mV). The comparator therefore has to trip on a
+   smaller lobe for the same hysteresis and noise.
+
+   The cell now has a linear stage ahead of the first stage. Its pair of 192 fins has one 800-fin tail a
+   side, and the two sources are joined by 700 ohm in parallel with 70 fF, so the stage peaks towards the
+   lobe's frequencies and the latch's own offset is divided by its gain. The trim is a DAC of five binary
+   resistors from vdd (91 kohm for the unit), each steered into one degeneration node or the other, so the
+   step is the unit current times the degeneration resistance and needs no matched current sources. The
+   first stage (96 fins on 172, behind the steering switch) carries the latch (73-fin pairs on 160 fins) on
+   its outputs. Two hold pairs on their own 176-fin tail pull the latch towards the new state from each
+   trip until the delayed state has followed it, which replaces the state and blanking pushes. While
+   ``track`` is low the first stage's current is dumped to vdd and the latch keeps the state.
+
+   Tried and not kept (a copy of the cell at ss, nominal devices, quick): a linear stage with a peaking of
+   about 2 between DC and 10 to 20 GHz, twice the current, a larger latch and a small capacitor at the
+   stage's outputs gave k = 1.86 at 26.4 mV of hysteresis, sigma_n 1.681 mV and 2.47 mA of supply. Over its
+   variants k x sigma_n stayed between 3.1 and 3.3 mV. Its input tail kept 23 mV of headroom, the trim step
+   rose to 3.2 to 3.3 mV, the worst offset before trim was 19.5 mV over 30 seeds, the hysteresis fell to
+   22.4 and 21.2 mV at tt and ff, and its peaked second lobe flipped the state on doublets above about
+   225 mV, which 15 um reaches above about level 7.
+
+Sensitivity search without a bracket
+   The sensitivity search of ``benches/rx_cmp_bench.py`` took the largest amplitude it tried as a pass,
+   and behind the linear stage it returned no trip amplitude when that amplitude failed. The search now
+   steps by a factor of 1.5 from 50 mV, down until an amplitude fails and up until one passes, within 1 mV
+   and 0.8 V, and bisects between the two. It fails when it finds no amplitude on one side.
+
+Overshoot of fast returns to rest
+   The static deck's delay test stepped the input from -60 mV back to 0 in 50 ps. Behind the peaking stage
+   that step overshot by about 24 mV and tripped the comparator before the step under test, so the delay,
+   blanking and skew tables could not be made. Each return to rest now takes 500 ps in
+   ``benches/tb_rx_cmp.sp`` and 200 ps in the window runs' preset and delay steps, every measure is cleared
+   before it is taken, and a delay that is not positive fails the run. The offset bench moves towards each
+   trip window at 0.15 mV/ps for the same reason.
+
+Trim step with small offsets
+   With offsets before trim of about 10 mV most seeds trimmed at the middle code, and the offset bench
+   learnt no mission-mode step from them. Until three steps are learnt, each seed's ramps now also take a
+   code eight from the middle on the far side of its own code. Without a measured step the bench prints
+   both hold margins as untrimmed.
+
+Steering switch loading the window
+   The first linear-stage cell had a 240-fin steering switch, which raised the comparator's ``track`` pin
+   from 6.97 to 10.25 fF (tt). Four comparators on ``track_a`` slowed its edges until the characterisation
+   at tt measured a fall tail of 315.7 ps (half supply to a tenth) and a rise tail of 1618 ps, since many
+   edges no longer reached a tenth or nine tenths of the supply before the next one, and it stopped at the
+   hand-over run ("window 4 leaves no room for its edges"). At ss the clock-path sweep found no rise that
+   reached nine tenths. The switch is now 152 fins. The figures below come from the characterisation's
+   clock-path sweep and from the bench's operating-point check, on copies of the cell with the switch
+   changed.
+
+   ======  ===========  ==================  ==================  ====================
+   Fins    Pin (fF)     Fall / rise, tt     Fall / rise, ss     Least headroom, ss
+   ======  ===========  ==================  ==================  ====================
+   240     10.25        315.7 / 1618 ps     no rise             61.9 mV
+   176     7.82         20.8 / 23.8 ps      33.7 / 3100 ps      56.5 mV
+   152     6.91         18.6 / 21.2 ps      25.3 / 373 ps       53.3 mV
+   144     6.61         17.9 / 20.4 ps      24.3 / 104 ps       52.1 mV
+   ======  ===========  ==================  ==================  ====================
+
+   The least headroom is the first stage's tail (``Mtail1``, track high) in every row. At 152 fins the
+   pin and the tt tails are those of the single-stage cell (6.97 fF, 18.8 and 21.4 ps). The rise tail at
+   ss is still long at every size, because at some codes ``track_a`` falls again before it reaches nine
+   tenths of the supply. The model reads only the fall tail.
+
+Doublets of the new cell
+   The characterisation at tt (``python3 -m model.characterise`` as ``make budget`` runs it) found that no
+   doublet of the driver rings, against 11 of 18 cases with the single-stage cell. 23 of its 27 cases lock
+   from rest, from level 2 at 15 um up, against 10 of 18 before: where the first lobe finds the comparator
+   on its side already, the second lobe is larger than the trip amplitude at its width and trips it the
+   other way. Every case holds from at most its own induced voltage except level 3 at 28 um (42.0 mV at
+   the pins), whose first lobe does not trip the comparator. The model's testbench marks one held doublet
+   as ringing for its ringing checks when the tables have none, and its trim check plants offsets of
+   +-12 mV, because the range less the hysteresis now covers about +-17 mV at tt against about +-29 mV
+   before.
+
+Results of the linear-stage cell
+   The figures come from ``python3 benches/rx_cmp_bench.py --corner C --jobs 1`` (nominal devices, 30 seeds
+   for the bench's own offset) and from ``signoff sim signoff/slice.toml offset --corner C -j 1`` (30 seeds,
+   two-pass trim, wires doubled in brackets), both on the schematic with the 152-fin switch.
+
+   ==================================  ==============  ==============  ==============
+   Figure                              tt              ss              ff
+   ==================================  ==============  ==============  ==============
+   Static hysteresis (mV)              25.44           26.22           27.57
+   Trim step, ramps (mV)               2.754           2.841           2.790
+   Trim range (mV)                     +-42.7          +-44.0          +-43.3
+   15 / 27 / 40 ps trip (mV)           40.2 / 29.1 /   60.5 / 41.7 /   37.6 / 28.6 /
+                                       23.6            32.3            24.4
+   k at 27 ps                          1.14            1.59            1.04
+   k x sigma_n (mV)                    1.50            2.54            1.25
+   sigma_n (mV)                        1.315           1.599           1.199
+   Decision (ps after peak)            -1.1            -0.7            -1.4
+   Supply current (mA)                 3.38            3.34            4.11
+   Least headroom (mV)                 142.5           53.3            166.7
+   Largest doublet held (mV)           743             606             842
+   Offset before trim, bench (mV)      11.28           11.86           11.25
+   before_mv                           9.99 (9.98)     8.51 (10.56)    9.12 (9.40)
+   residual_mv                         3.18 (3.33)     3.44 (2.92)     3.61 (3.72)
+   mission_step_mv                     2.82 (2.82)     2.95 (2.81)     2.67 (2.78)
+   hysteresis_mv, worst seed           23.28 (23.33)   26.83 (26.81)   23.76 (23.85)
+   hold_sigma                          16.25 (16.36)   16.11 (16.26)   19.74 (19.87)
+   hold_check_sigma                    11.96 (12.06)   12.42 (12.73)   15.28 (15.21)
+   tail_headroom_mv                    142.5           53.3            166.7
+   cpu_minutes                         8.58 (8.19)     7.66 (7.50)     10.52 (9.66)
+   ==================================  ==============  ==============  ==============
+
+   Every seed trimmed at every corner (offset_seeds 30). No doublet of the driver at 15 um flipped back,
+   up to level 15 scaled by 1.5. The least headroom at ss is the first stage's tail with ``track`` high,
+   and at tt and ff the bias mirror's ``Mload_d``. At 8 Gb/s the supply current comes to 0.30, 0.28 and
+   0.38 pJ/bit at tt, ss and ff for each comparator.
+
+Level deck with the linear-stage cell
+   The level deck (``signoff sim signoff/slice.toml levels --corner C -j 1``, schematic) holds levels 13 to 15 at
+   ss, levels 10 and 15 at tt (the highest holding from the lowest is 10) and no level at ff, against 13 to 15,
+   12 to 15 and 10 to 14 with the single-stage cell, so the specification's row on levels holding is missed at tt
+   and ff. Except at level 6 at ff, which flips from both states, every failure comes from the high power-up
+   state, where the first lobe of the clock and of the data finds the comparator on its side already. The
+   comparator then trips the other way about 30 to 70 ps after that lobe's peak, although it follows every first
+   lobe from the low state. At tt the pins' undershoot 12 ps after the peak is -31 to -34 mV at levels 9 to 11
+   but only -16 mV at level 13 and -11 mV at level 15, well below the trip amplitude at rest. A first lobe that
+   asks for no trip therefore drives the latch the other way through the linear stage, and since no trip came
+   before it, no hold pair is enabled against it. The data comparator, whose bench window is high for half a UI
+   around each peak, holds at level 15 at every corner. The clock comparator, listening with ``hold`` high, flips
+   at every level from 11 at tt and from 6 at ff. This is the doublet that locks from rest in the
+   characterisation, and it is open.
+
+   ======  ==================  =====================  ===============  ===========
+   Corner  Levels holding      Clock passes from      Own residue max  CPU minutes
+   ======  ==================  =====================  ===============  ===========
+   tt      10, 15              10                     10.30 mV         5.94
+   ss      13 to 15            none (misses, high)    4.98 mV          6.36
+   ff      none                none                   17.81 mV         7.37
+   ======  ==================  =====================  ===============  ===========
+
+   At ss the clock comparator misses from the high state at every level, without an extra edge. At level 15
+   its first trip, a fall at 959 ps after a long rest, leaves ``late`` at 0.31 V 90 ps later, against 0.13 V
+   after the same trip in steady running, because the delayed state has settled further. The hold after that
+   trip then still covers the next rising lobe (peak near 1060 ps), and from the next lobe on the comparator
+   follows. The self-timed blanking after a fall at ss is 88.6 ps against 75.1 ps after a rise (bench).
+
+Clock comparator's own window with the linear-stage cell
+   ``benches/tb_clk_own_window.sp`` (run with ``make sim`` from copies that name the tt and ff headers)
+   counts 16 comparator edges in 16 UIs at every corner, with no error.
+
+   ======  ================  ================  ==============
+   Corner  Closes after      Reopens after     Reopen skew
+           rise / fall (ps)  rise / fall (ps)  (ps)
+   ======  ================  ================  ==============
+   ss      35.0 / 34.8       71.8 / 70.4       1.43
+   tt      26.6 / 26.3       59.5 / 60.0       -0.50
+   ff      22.5 / 22.3       49.7 / 50.6       -0.90
+   ======  ================  ================  ==============
+
+   The reopening is within 1 ps of the single-stage cell's at every corner.
 
 Receive back-end
 ----------------
