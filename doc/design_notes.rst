@@ -580,6 +580,15 @@ Level deck with the linear-stage cell
    ff      none                none                   17.81 mV         7.37
    ======  ==================  =====================  ===============  ===========
 
+   The cell with the 240-fin switch gives the same verdicts at tt (levels 9, 10 and 15 hold, 11 to 14 flip
+   from the high state, 6.89 CPU minutes), so the switch is not the cause. Lobes 13 ps wide at the base that
+   ask for no trip, driven by the bench's window deck with ``track`` held high, confirm the trip the other
+   way. With no second lobe at all, 63 and 95 mV at the pins leave the state, and 127 mV (tt) or 123 mV (ff)
+   trips the comparator the other way. With a second lobe of 0.4 of the first lobe's height and twice its
+   width, 95 mV (tt) or 92 mV (ff) already does. The first lobe alone, passed through the peaking stage, can
+   therefore flip a comparator that it finds on its side, and the pins' second lobe lowers the amplitude at
+   which it does.
+
    At ss the clock comparator misses from the high state at every level, without an extra edge. At level 15
    its first trip, a fall at 959 ps after a long rest, leaves ``late`` at 0.31 V 90 ps later, against 0.13 V
    after the same trip in steady running, because the delayed state has settled further. The hold after that
