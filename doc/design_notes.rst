@@ -514,8 +514,7 @@ Doublets of the new cell
    The characterisation at tt (``python3 -m model.characterise`` as ``make budget`` runs it) found that no
    doublet of the driver rings, against 11 of 18 cases with the single-stage cell. 23 of its 27 cases lock
    from rest, from level 2 at 15 um up, against 10 of 18 before: where the first lobe finds the comparator
-   on its side already, the second lobe is larger than the trip amplitude at its width and trips it the
-   other way. Every case holds from at most its own induced voltage except level 3 at 28 um (42.0 mV at
+   on its side already, the comparator trips the other way after it (see the level deck below). Every case holds from at most its own induced voltage except level 3 at 28 um (42.0 mV at
    the pins), whose first lobe does not trip the comparator. The model's testbench marks one held doublet
    as ringing for its ringing checks when the tables have none, and its trim check plants offsets of
    +-12 mV, because the range less the hysteresis now covers about +-17 mV at tt against about +-29 mV
