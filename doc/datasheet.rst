@@ -235,8 +235,8 @@ The largest doublet is the driver's level 15 at 15 um scaled by 1.5, each of bot
 first forced against it. The trim's nonlinearity is 0.03 mV at tt, against a step of 2.75 mV. The trim
 range less the hysteresis covers an offset of about +-17 mV at tt, which is 3.7 sigma of the offset
 before trim (4.7 mV over the bench's 30 seeds). Where the first lobe of a doublet finds the comparator on
-its side already, the second lobe trips it the other way from level 2 at 15 um upwards (characterisation
-at tt), which only happens once a bit has been lost. In the level deck the same trip the other way, after a
+its side already, the comparator trips the other way after it from level 2 at 15 um upwards
+(characterisation at tt), which only happens once a bit has been lost. In the level deck the same trip the other way, after a
 first lobe that asks for none, stops levels 11 to 14 at tt and every level at ff from holding from the high
 power-up state.
 
