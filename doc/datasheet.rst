@@ -231,14 +231,14 @@ Hysteresis of the worst seed                                    23.28 / 26.83 / 
 (Vhys - 2 steps - \|Xres\|) / sigma_n, worst seed               11.96 / 12.42 / 15.28                ``offset.py``
 ==============================================================  ===================================  ===================
 
-The largest doublet is the driver's level 15 at 15 um scaled by 1.5, each of both signs, with the state
-first forced against it. The trim's nonlinearity is 0.03 mV at tt, against a step of 2.75 mV. The trim
-range less the hysteresis covers an offset of about +-17 mV at tt, which is 3.7 sigma of the offset
-before trim (4.7 mV over the bench's 30 seeds). Where the first lobe of a doublet finds the comparator on
-its side already, the comparator trips the other way after it from level 2 at 15 um upwards
-(characterisation at tt), which only happens once a bit has been lost. In the level deck the same trip the other way, after a
-first lobe that asks for none, stops levels 11 to 14 at tt and every level at ff from holding from the high
-power-up state.
+The largest doublet is the driver's level 15 at 15 um scaled by 1.5, each of both signs, with the state first
+forced against it. The trim's nonlinearity is 0.03 mV at tt, against a step of 2.75 mV. The trim range less
+the hysteresis covers an offset of about +-17 mV at tt, which is 3.7 sigma of the offset before trim (4.7 mV
+over the bench's 30 seeds). Where the first lobe of a doublet finds the comparator on its side already, the
+comparator trips the other way after it from level 2 at 15 um upwards (characterisation at tt), which happens
+at power-up or once a bit has been lost. In the level deck the same trip the other way, after a first lobe
+that asks for none, stops levels 11 to 14 at tt and every level at ff from holding from the high power-up
+state.
 
 Receive window
 --------------
