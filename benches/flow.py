@@ -16,6 +16,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 TIMING_SCRIPT = ROOT / "flow" / "timing.tcl"
 DESIGN_PATH = Path("asap7") / "slice_logic" / "base"
 STEPS = ["synth", "floorplan", "place", "cts", "route"]
+THREADS = 4
 CORNERS = ["slow", "fast"]
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$")
@@ -23,6 +24,7 @@ ROUTE_END = "[INFO DRT-0198] Complete detail routing."
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 DERATE = re.compile(r"^set_timing_derate\b(.*)$")
 CELLS = re.compile(r"^cells (\S+)\s*$")
+FLIP_FLOPS = re.compile(r"^flip-flops (\S+)\s*$")
 REPORT_END = "end of timing report"
 
 
@@ -64,8 +66,15 @@ def route_violations(log_text):
     return counts[-1]
 
 
+def count(line, pattern):
+    match = pattern.match(line)
+    if not match or not re.fullmatch(r"\d+", match.group(1)):
+        raise FlowError(f"can't read {line.strip()!r}")
+    return int(match.group(1))
+
+
 def timing_figures(report_text):
-    """Worst setup and hold slack (ps) and the cell count of one corner's timing report."""
+    """Worst setup and hold slack (ps), and the cell and flip-flop counts, of one corner's timing report."""
     if REPORT_END not in report_text:
         raise FlowError("the timing report stops before its end")
     figures = {}
@@ -79,11 +88,10 @@ def timing_figures(report_text):
                 raise FlowError(f"{name} slack is given twice")
             figures[name] = number(match.group(2), f"{name} slack")
         elif line.startswith("cells"):
-            match = CELLS.match(line)
-            if not match or not re.fullmatch(r"\d+", match.group(1)):
-                raise FlowError(f"can't read {line.strip()!r}")
-            figures["cells"] = int(match.group(1))
-    missing = [name for name in ("setup", "hold", "cells") if name not in figures]
+            figures["cells"] = count(line, CELLS)
+        elif line.startswith("flip-flops"):
+            figures["flip_flops"] = count(line, FLIP_FLOPS)
+    missing = [name for name in ("setup", "hold", "cells", "flip_flops") if name not in figures]
     if missing:
         raise FlowError(f"the timing report gives no {', '.join(missing)}")
     return figures
@@ -124,9 +132,10 @@ def flow_home():
 
 
 def make(home, work, target, log, extra=()):
-    # Run the flow's own Makefile, writing only under the work folder, on one thread
+    # Run the flow's own Makefile, writing only under the work folder
     environment = dict(os.environ, TMPDIR="/tmp", HOME=os.environ.get("HOME") or str(work))
-    command = ["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1", *extra, target]
+    command = ["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={THREADS}", *extra,
+               target]
     return child.run(command, target, log=log, echo=False, env=environment, error=FlowError)
 
 
@@ -142,8 +151,9 @@ def run_flow(work):
     # Run synthesis through detailed routing
     for step in STEPS:
         started = time.time()
+        cpu = child.cpu_seconds()
         make(home, work, step, work / f"make_{step}.log")
-        say(f"flow: {step} done in {time.time() - started:.0f} s")
+        say(f"flow: {step} done in {time.time() - started:.0f} s, {(child.cpu_seconds() - cpu) / 60:.1f} CPU minutes")
     if not (results / "5_route.odb").is_file():
         raise FlowError("the flow wrote no routed design")
     violations = route_violations(read_report(logs / "5_2_route.log"))
@@ -162,6 +172,7 @@ def run_flow(work):
         figures[f"setup_slack_{corner}_ps"] = timing["setup"]
         figures[f"hold_slack_{corner}_ps"] = timing["hold"]
         figures["cell_count"] = timing["cells"]
+        figures["flip_flop_count"] = timing["flip_flops"]
         say(f"flow: {corner} corner setup {timing['setup']:.1f} ps, hold {timing['hold']:.1f} ps")
     figures["derate_pct"] = worst(derates)
     return figures
@@ -180,7 +191,7 @@ def main():
         return 1
     say(f"flow: {time.time() - started:.0f} s")
     for name in ["route_violations", "derate_pct", "setup_slack_slow_ps", "hold_slack_slow_ps",
-                 "setup_slack_fast_ps", "hold_slack_fast_ps", "cell_count"]:
+                 "setup_slack_fast_ps", "hold_slack_fast_ps", "cell_count", "flip_flop_count"]:
         value = figures[name]
         say(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     say(f"cpu_minutes = {child.cpu_seconds() / 60:.1f}")

@@ -3,8 +3,9 @@ current_design slice_logic
 
 # Clocks
 create_clock -name word_clk -period 2000 [get_ports clk_i]
-# The receive clock is timed at 2 GHz, the byte rate at 16 Gb/s, which covers 1 GHz at 8 Gb/s.
-create_clock -name rx_clk -period 500 [get_ports rx_clk_i]
+# Both clocks are met at their own rates: the word clock at 500 MHz and the receive byte clock at 1 GHz, which
+# is what the forwarded clock gives at 8 Gb/s.
+create_clock -name rx_clk -period 1000 [get_ports rx_clk_i]
 
 # Word clock ports
 set word_inputs [list [get_ports rst_ni] [get_ports bus_we_i] [get_ports bus_re_i] \
@@ -23,7 +24,7 @@ set_false_path -from [get_ports rst_ni] -to [get_clocks rx_clk]
 
 # Crossings
 # The FIFO pointers are Gray coded and pass through two-flop synchronisers, so only their skew is bounded, to
-# one receive clock period.
+# half a receive clock period.
 set_max_delay 500 -ignore_clock_latency -from [get_clocks rx_clk] -to [get_clocks word_clk]
 set_max_delay 500 -ignore_clock_latency -from [get_clocks word_clk] -to [get_clocks rx_clk]
 set_false_path -hold -from [get_clocks rx_clk] -to [get_clocks word_clk]

@@ -27,14 +27,19 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 write_sdc -no_timestamp $::env(REPORTS_DIR)/7_timing_$corner.sdc
 
+# Count the logic's own cells, without taps and fill
+set physical [concat [get_cells -quiet -filter "ref_name =~ TAPCELL*"] [get_cells -quiet -filter "ref_name =~ FILLER*"] \
+  [get_cells -quiet -filter "ref_name =~ DECAP*"]]
+set flip_flops [get_cells -quiet -filter "ref_name =~ DFF*"]
+
 # Write the report
-set physical [get_cells -quiet -filter "ref_name =~ TAPCELL*"]
 sta::redirect_file_begin $report
 puts "corner $corner"
 foreach library $::env($library_key) {
   puts "liberty $library"
 }
 puts "cells [expr {[llength [get_cells *]] - [llength $physical]}]"
+puts "flip-flops [llength $flip_flops]"
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 report_tns -digits 3

@@ -26,11 +26,29 @@ module prbs_check (
   assign syndrome = prbs31_i ? (stream[15:0] ^ stream[46:31] ^ stream[43:28])
                              : (stream[15:0] ^ stream[22:7]  ^ stream[21:6]);
 
+  // A one anywhere in each of the sixteen windows of one width. Each window is the end of one block of that
+  // width joined to the start of the next, so that the sixteen windows share their gates.
+  function automatic logic [15:0] window_any(input logic [46:0] bits, input int width);
+    logic [46:0] suffix, prefix;
+    logic [15:0] any;
+    for (int i = 46; i >= 0; i--) begin
+      if (i == 46 || i % width == width - 1) suffix[i] = bits[i];
+      else                                   suffix[i] = bits[i] | suffix[i + 1];
+    end
+    for (int i = 0; i < 47; i++) begin
+      if (i % width == 0) prefix[i] = bits[i];
+      else                prefix[i] = bits[i] | prefix[i - 1];
+    end
+    for (int j = 0; j < 16; j++) begin
+      if (j % width == 0) any[j] = suffix[j];
+      else                any[j] = suffix[j] | prefix[j + width - 1];
+    end
+    return any;
+  endfunction
+
   // Flag runs longer than the pattern holds, so stuck lanes count errors
-  for (genvar j = 0; j < 16; j++) begin : g_run
-    assign zero_run[j] = prbs31_i ? ~|stream[j +: 31] : ~|stream[j +: 7];
-    assign one_run[j]  = prbs31_i ? &stream[j +: 32]  : &stream[j +: 8];
-  end
+  assign zero_run = prbs31_i ? ~window_any(stream, 31) : ~window_any(stream, 7);
+  assign one_run  = prbs31_i ? ~window_any(~stream, 32) : ~window_any(~stream, 8);
 
   assign run_error = zero_run | one_run;
 

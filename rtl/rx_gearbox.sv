@@ -57,9 +57,10 @@ module rx_gearbox #(
     end
   end
 
-  // Byte and FIFO storage have no reset
+  // Byte and FIFO storage have no reset. The first byte is taken on every clock, because only the one taken
+  // just before a write is used.
   always_ff @(posedge rx_clk_i) begin
-    if (!phase_q) first_q <= byte_i;
+    first_q <= byte_i;
     if (phase_q && !full) fifo_q[wr_bin_q[1:0]] <= packed_word;
   end
 
@@ -112,8 +113,10 @@ module rx_gearbox #(
     assign word_o[n]  = line_q[delay_i[n]][n];
   end
 
+  // The FIFO is read on every clock, also while it is empty, because the word is used only behind
+  // raw_valid_q. A word read from an empty FIFO can be caught mid-write, and is never taken.
   always_ff @(posedge clk_i) begin
-    if (!empty) raw_q <= fifo_q[rd_bin_q[1:0]];
+    raw_q <= fifo_q[rd_bin_q[1:0]];
     if (raw_valid_q) begin
       previous_q <= raw_q;
       line_q[0]  <= slipped;

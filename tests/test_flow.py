@@ -12,8 +12,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import flow  # noqa: E402
 
-SLOW_FIGURES = {"cells": 30696, "setup": 38.248, "hold": 49.25}
-FAST_FIGURES = {"cells": 30696, "setup": 287.483, "hold": 21.743}
+SLOW_FIGURES = {"cells": 30696, "flip_flops": 4004, "setup": 38.248, "hold": 49.25}
+FAST_FIGURES = {"cells": 30696, "flip_flops": 4004, "setup": 287.483, "hold": 21.743}
 
 
 def read(name):
@@ -80,6 +80,18 @@ def test_report_without_hold_slack_fails():
     text = "\n".join(line for line in read("flow_timing_slow.rpt").splitlines()
                      if not line.startswith("worst slack min"))
     with pytest.raises(flow.FlowError, match="no hold"):
+        flow.timing_figures(text)
+
+
+def test_report_without_flip_flops_fails():
+    text = "\n".join(line for line in read("flow_timing_slow.rpt").splitlines() if not line.startswith("flip-flops"))
+    with pytest.raises(flow.FlowError, match="no flip_flops"):
+        flow.timing_figures(text)
+
+
+def test_garbled_flip_flop_count_fails():
+    text = read("flow_timing_slow.rpt").replace("flip-flops 4004", "flip-flops 4O04")
+    with pytest.raises(flow.FlowError, match="can't read 'flip-flops 4O04'"):
         flow.timing_figures(text)
 
 
