@@ -4,7 +4,7 @@ current_design slice_logic
 # Clocks
 create_clock -name word_clk -period 2000 [get_ports clk_i]
 # Both clocks are met at their own rates: the word clock at 500 MHz and the receive byte clock at 1 GHz, which
-# is what the forwarded clock gives at 8 Gb/s.
+# is what the forwarded clock gives at 8 Gb/s. The 16 Gb/s stretch rate (a 2 GHz byte clock) is not timed.
 create_clock -name rx_clk -period 1000 [get_ports rx_clk_i]
 
 # Word clock ports
