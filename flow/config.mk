@@ -37,6 +37,12 @@ export SETUP_SLACK_MARGIN = 20
 # Let global routing end with overflow, so that the detailed router counts what does not fit instead of the
 # flow stopping ahead of it.
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -verbose -allow_congestion
-# Stop the detailed router after 20 passes, so that a congested floorplan ends its run with its violations
-# counted instead of spending hours on them.
-export DETAILED_ROUTE_END_ITERATION = 20
+# Stop the detailed router after 6 passes, where the working floorplan needs 4, so that a congested
+# floorplan ends its run with its violations counted instead of spending hours on them.
+export DETAILED_ROUTE_END_ITERATION = 6
+
+# Antennas
+# The platform has no diode cell, so the antenna repair passes can't change anything and only rerun the
+# routers. The routed design is still checked for antennas.
+export SKIP_ANTENNA_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
