@@ -114,8 +114,8 @@ Flow rows                                   as locked             not run
 ==========================================  ==============  ====  ==========  ==========  ==========
 
 A limit is a maximum except for the bits compared, the window, the level, the range, the flag and
-the reset test's bits, which are minimums. The flow rows are not run, because the flow script is not in the
-configuration yet (one run takes more than 75 minutes on one core).
+the reset test's bits, which are minimums. The flow rows were not run in that CI run, because the flow
+script was not yet in the configuration. The flow's own figures are in the Training logic page.
 
 The project's own rows in the same run: tail headroom 133.5, 53.4 and 175.2 mV (at least 50), hold margin
 6.11, 6.33 and 4.51 sigma_n (at least 7.03), training hold margin 1.94, 2.11 and 0.33 sigma_n (at least

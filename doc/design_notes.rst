@@ -1764,10 +1764,11 @@ Residual below the transistors' own
 Flow
 ----
 
-The figures below are from ``benches/flow.py`` on the stock OpenROAD flow for ASAP7, one thread, with the
-word clock at 2,000 ps and the receive clock at 500 ps. The flow repairs at the slow and fast corners
-together, with the 5% derate in its constraints, and the slacks quoted are its own reports after the clock
-tree.
+The figures below are from ``benches/flow.py`` on the stock OpenROAD flow for ASAP7 with the word clock at
+2,000 ps. The flow repairs at the slow and fast corners together, with the 5% derate in its constraints. The
+first three entries ran on one thread with the receive clock at 500 ps, and the slacks they quote are the
+flow's own reports after the clock tree. The later runs are on four threads, and their slacks come from the
+script's own timing of the routed design, one corner at a time, on extracted wires.
 
 Error counters through ripple adders
    The first run mapped every adder onto the platform's full-adder and half-adder cells, which chain into
@@ -1795,6 +1796,48 @@ Small floorplan fault not yet shown to fail
    detailed router can catch it. Its first pass took 38.7 CPU minutes and left 8,615 violations, most of
    them on M2 and M3 (end-of-line keep-out, rechecks, shorts and spacing). Whether the later passes clear
    them was not run to the end.
+
+Recovery miss with the receive clock at twice its rate
+   The first run on four threads, with the logic resized as in the Logic section and the receive clock still
+   at 500 ps, routed with no violation but missed setup at the slow corner by 0.37 ps. The path is the
+   recovery check of the FIFO write pointer's reset against the receive reset synchroniser, which a
+   500 ps period leaves no room for. Hold was 32.5 ps at the slow corner, and the fast corner had 240.8 ps of
+   setup and 23.8 ps of hold slack. The run took 2,269 s and 92.7 CPU minutes on a machine shared with five to
+   nine other jobs: synthesis 63 s, floorplan 48 s, placement 216 s, clock tree 145 s and routing 1,769 s.
+   Global routing took 480 s, 312 of them in timing repair of 495 failing receive-clock endpoints, and the
+   detailed router took 1,279 s and 58 CPU minutes in four passes that left 5,770, 493, 294 and 0
+   violations. 500 ps is the byte period at the 16 Gb/s stretch rate, while the forwarded clock gives the
+   logic a 1 GHz byte clock at 8 Gb/s. The receive clock is now constrained at 1,000 ps, and the crossing
+   bound between the clocks stays at 500 ps.
+
+Run detector and gearbox enables
+   Each of the sixteen run windows of a checker was a 31- or 32-input gate of its own, so the checkers'
+   run logic grew with the window count times its width. The windows of one width now share OR chains run
+   up and down each block of that width, so that every window is the end of one block joined to the start
+   of the next. The gearbox takes its first byte on every receive clock and reads the FIFO on every word
+   clock, because only the byte taken before a write and only a word behind ``raw_valid_q`` are used, which
+   removes the enables of 64 and 128 flip-flops. Synthesis gives 22,953 cells against 23,002, with the same
+   3,077 flip-flops (1,008 with a reset). The unit testbenches pass and the reset test still finds no
+   unknown output bit (0 of 220). On the tables that ``signoff sim signoff/slice.toml logic --corner tt``
+   characterised, the logic bench gives the same result on each of its 177 runs with and without the change
+   (81 failed checks, calibration failure flagged).
+
+Routed on four threads
+   The run that is now committed took 1,487 s and 79.3 CPU minutes on four threads, on a machine shared with
+   other jobs (load of about six to eight on eight cores): synthesis 55 s, floorplan 35 s, placement 141 s,
+   clock tree 47 s and routing 1,182 s. Global routing took 161 s, 102 of them in pin access, and needed no
+   timing repair. The detailed router did its own pin access in 110 s (7.3 CPU minutes) and then four
+   passes of 5.5, 5.7, 2.7 and 0.9 minutes (20.9, 21.6, 9.9 and 3.0 CPU minutes) that left 6,043, 475, 252
+   and 0 violations, most of the first pass's on M2 as end-of-line keep-out. Timing both corners took
+   27 s. The routed design has 23,365 cells without taps, fill and decap, 3,077 of them flip-flops. Setup
+   slack is 244.7 ps at the slow corner and 379.5 ps at the fast one, and hold slack 24.6 and 17.9 ps.
+   Over generic gates (Yosys' coarse synthesis and ABC without the kit's cells), the logic's 16,911 gates
+   are 5,710 in ``train``, 4,424 in the eight checkers, 2,494 in ``offset_trim``, 1,399 in ``regs``, 1,376
+   in the eight generators, 1,027 in ``rx_gearbox`` and 480 in the top. The detailed router's first two
+   passes are three quarters of the route step, and the aim of about 20 minutes is missed by about five.
+   The flow's antenna repair is skipped, because ASAP7 has no diode cell and the repair could only rerun
+   the routers, and ``check_antennas`` still reports on the routed design. The detailed router stops after
+   six passes (``DETAILED_ROUTE_END_ITERATION``), where the working floorplan needs four.
 
 Review plots
 ------------

@@ -323,7 +323,37 @@ Version                                         Cells       Flip-flops    With r
 ==============================================  ==========  ============  ===============
 whole shmoo held, eight word counters           28,460      4,049         3,089
 rows read as recorded, one count, data unreset  23,002      3,077         1,008
+run windows shared, gearbox enables removed     22,953      3,077         1,008
 ==============================================  ==========  ============  ===============
+
+Stock flow
+----------
+
+``make flow`` runs ``benches/flow.py``, which takes the logic through the kit's stock OpenROAD flow for ASAP7
+on four threads (``NUM_CORES=4``) from synthesis through detailed routing. It then extracts the routed wires
+and times the design at the slow and at the fast corner, each alone, with a derate of 5% early and late. The
+word clock is constrained at 2,000 ps (500 MHz) and the receive clock at 1,000 ps, the byte clock that the
+forwarded clock gives at 8 Gb/s. The 16 Gb/s stretch rate is not timed. The script never calls the flow's
+``make lvs``, which fails as installed.
+
+The core is sized for 40% utilization with a placement density of 0.60. The detailed router stops after six
+passes, so that a floorplan that can't be routed still ends with its violations counted. The flow's antenna
+repair is skipped because the platform has no diode cell, and the routed design is still checked for
+antennas. The script fails when a step fails or when one of the flow's reports is missing or can't be read.
+
+==============================================  ================  ================
+Figure                                          Slow corner       Fast corner
+==============================================  ================  ================
+Worst setup slack                               244.7 ps          379.5 ps
+Worst hold slack                                24.6 ps           17.9 ps
+Routing violations                              0
+Cells after routing (no taps, fill or decap)    23,365
+Flip-flops                                      3,077
+Wall time on four threads                       1,487 s
+CPU time                                        79.3 minutes
+==============================================  ================  ================
+
+The run was made on a machine shared with other jobs. Detailed routing takes 882 s of it in four passes.
 
 Training result
 ---------------

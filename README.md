@@ -103,7 +103,7 @@ Run the project's tests, which build every netlist and the model's test tables f
 make test
 ```
 
-The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list of open items and its own wall time. One bench at one corner runs with `signoff sim signoff/slice.toml BENCH --corner ss -j 1` (benches `lane`, `model`, `logic`, `offset`, `deskew`, `levels` and `reset`; a lane point takes `--at distance_um=43 --at neighbours=2 --at rate_gbps=8 --at wire_scale=1.0`). `make budget` characterises the blocks at tt, ss and ff and writes `doc/link_budget.rst` with the hold rules at every level and distance, taking the worst trimmed residual from the offset bench of the last sign-off run in `build/signoff`. The logic bench also runs by hand on a folder of tables, for example `python3 benches/logic.py --tables tests/cases/char_tables_tt`. The design benches of the blocks run by hand: `python3 benches/rx_cmp_bench.py --corner ss`, `python3 benches/tx_drv_bench.py --corner ss`, and the decks in `benches/` with `make sim DECK=benches/tb_clk_window.sp`. `make plots RUN=build/signoff/slice` remakes the review plots from a sign-off run. `make flow` runs the logic through the kit's stock OpenROAD flow (`benches/flow.py`, configuration in `flow/`) from synthesis through detailed routing and times it at the slow and fast corners with a 5% derate; it never calls the flow's `make lvs`, which fails as installed, and it is not yet in the sign-off configuration because one run takes more than 75 minutes on one core. `make crossed` writes the headers of the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) that the block benches were run at once.
+The whole sign-off, as CI runs it, is `bash .ci/run`, which ends with the list of open items and its own wall time. One bench at one corner runs with `signoff sim signoff/slice.toml BENCH --corner ss -j 1` (benches `lane`, `model`, `logic`, `offset`, `deskew`, `levels`, `reset` and `flow`; a lane point takes `--at distance_um=43 --at neighbours=2 --at rate_gbps=8 --at wire_scale=1.0`). `make budget` characterises the blocks at tt, ss and ff and writes `doc/link_budget.rst` with the hold rules at every level and distance, taking the worst trimmed residual from the offset bench of the last sign-off run in `build/signoff`. The logic bench also runs by hand on a folder of tables, for example `python3 benches/logic.py --tables tests/cases/char_tables_tt`. The design benches of the blocks run by hand: `python3 benches/rx_cmp_bench.py --corner ss`, `python3 benches/tx_drv_bench.py --corner ss`, and the decks in `benches/` with `make sim DECK=benches/tb_clk_window.sp`. `make plots RUN=build/signoff/slice` remakes the review plots from a sign-off run. `make flow` runs the logic through the kit's stock OpenROAD flow (`benches/flow.py`, configuration in `flow/`) from synthesis through detailed routing and times it at the slow and fast corners with a 5% derate; it runs on four threads, never calls the flow's `make lvs`, which fails as installed, and is the sign-off configuration's `flow` bench. `make crossed` writes the headers of the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) that the block benches were run at once.
 
 ## Contents
 
