@@ -1820,7 +1820,8 @@ Run detector and gearbox enables
    3,077 flip-flops (1,008 with a reset). The unit testbenches pass and the reset test still finds no
    unknown output bit (0 of 220). On the tables that ``signoff sim signoff/slice.toml logic --corner tt``
    characterised, the logic bench gives the same result on each of its 177 runs with and without the change
-   (81 failed checks, calibration failure flagged).
+   (81 failed checks, calibration failure flagged), and so it does on the committed test tables
+   (``benches/logic.py --tables tests/cases/char_tables_tt``, the same 81 failed checks).
 
 Routed on four threads
    The run that is now committed took 1,487 s and 79.3 CPU minutes on four threads, on a machine shared with
@@ -1838,6 +1839,17 @@ Routed on four threads
    The flow's antenna repair is skipped, because ASAP7 has no diode cell and the repair could only rerun
    the routers, and ``check_antennas`` still reports on the routed design. The detailed router stops after
    six passes (``DETAILED_ROUTE_END_ITERATION``), where the working floorplan needs four.
+
+Small floorplan at 80% routes clean
+   With the resized logic, the planted fault's core at 80% utilization and a density of 0.90 no longer
+   fails. Placement reaches 83% after repair, global routing ends with no overflow (18.8% of the tracks
+   used, 46.3% on M2), and the detailed router's five passes leave 6,503, 700, 504, 8 and 0 violations. The
+   run took 1,785 s and 95.5 CPU minutes on four threads (routing 1,426 s, of which 1,027 s in the detailed
+   router), with setup slack of 243.6 and 380.4 ps and hold slack of 28.2 and 20.5 ps at the slow and fast
+   corners. The upper layers are nearly unused, so only pin access on M2 and M3 limits a smaller core.
+   A core for 93% utilization with a density of 0.97 can't be placed at all. The global placer stops with
+   GPL-0301, because it counts 3,513 um2 of movable cells in a core of 3,295 um2 (107.2%), and the bench
+   then fails with no routing figure.
 
 Review plots
 ------------

@@ -1,5 +1,6 @@
 """Flow bench report parsing"""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -149,4 +150,13 @@ def test_fault_patch_applies_to_a_copy(tmp_path):
     print(result.stdout)
     assert result.returncode == 0
     assert patch.read_text().startswith("Deliberate test bug")
-    assert "CORE_UTILIZATION  = 80" in (tmp_path / "flow" / "config.mk").read_text()
+    patched = (tmp_path / "flow" / "config.mk").read_text()
+    assert "CORE_UTILIZATION  = 85" in patched
+    assert "PLACE_DENSITY     = 0.99" in patched
+
+
+def test_detailed_router_stops_after_a_count_of_passes():
+    text = (ROOT / "flow" / "config.mk").read_text()
+    match = re.search(r"^export DETAILED_ROUTE_END_ITERATION = (\d+)$", text, re.MULTILINE)
+    assert match
+    assert 4 < int(match.group(1)) <= 8
