@@ -1838,7 +1838,7 @@ Routed on four threads
    passes are three quarters of the route step, and the aim of about 20 minutes is missed by about five.
    The flow's antenna repair is skipped, because ASAP7 has no diode cell and the repair could only rerun
    the routers, and ``check_antennas`` still reports on the routed design. The detailed router stops after
-   six passes (``DETAILED_ROUTE_END_ITERATION``), where the working floorplan needs four.
+   seven passes (``DETAILED_ROUTE_END_ITERATION = 6``), where the working floorplan is clean after four.
 
 Small floorplan at 80% routes clean
    With the resized logic, the planted fault's core at 80% utilization and a density of 0.90 no longer
@@ -1850,6 +1850,16 @@ Small floorplan at 80% routes clean
    A core for 93% utilization with a density of 0.97 can't be placed at all. The global placer stops with
    GPL-0301, because it counts 3,513 um2 of movable cells in a core of 3,295 um2 (107.2%), and the bench
    then fails with no routing figure.
+
+Small floorplan fault at 85%
+   The fault now sizes the core for 85% utilization with a density of 0.99, so that the global placer
+   counts 94.7% of the core as cells. Global routing still ends with no overflow (22.7% of the tracks used,
+   52.7% on M2), and the detailed router's seven passes leave 7,993, 962, 685, 15, 5, 3 and 2 violations,
+   so ``route_violations`` is 2. The run took 2,185 s and 119.3 CPU minutes on four threads: synthesis 65 s,
+   floorplan 44 s, placement 176 s, clock tree 57 s and routing 1,809 s (global routing 256 s, 205 of them
+   in pin access, and the detailed router 1,541 s). Its slacks are 214.9 and 367.7 ps of setup and 33.5 and
+   23.3 ps of hold at the slow and fast corners. The fault is caught by a small count, because the last
+   passes clear a few violations each, and a router that clears two more in seven passes would hide it.
 
 Review plots
 ------------

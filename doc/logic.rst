@@ -336,8 +336,9 @@ word clock is constrained at 2,000 ps (500 MHz) and the receive clock at 1,000 p
 forwarded clock gives at 8 Gb/s. The 16 Gb/s stretch rate is not timed. The script never calls the flow's
 ``make lvs``, which fails as installed.
 
-The core is sized for 40% utilization with a placement density of 0.60. The detailed router stops after six
-passes, so that a floorplan that can't be routed still ends with its violations counted. The flow's antenna
+The core is sized for 40% utilization with a placement density of 0.60. The detailed router stops after
+seven passes (``DETAILED_ROUTE_END_ITERATION = 6``), so that a floorplan that can't be routed still ends
+with its violations counted. The flow's antenna
 repair is skipped because the platform has no diode cell, and the routed design is still checked for
 antennas. The script fails when a step fails or when one of the flow's reports is missing or can't be read.
 

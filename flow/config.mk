@@ -37,8 +37,9 @@ export SETUP_SLACK_MARGIN = 20
 # Let global routing end with overflow, so that the detailed router counts what does not fit instead of the
 # flow stopping ahead of it.
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -verbose -allow_congestion
-# Stop the detailed router after 6 passes, where the working floorplan needs 4, so that a congested
-# floorplan ends its run with its violations counted instead of spending hours on them.
+# Stop the detailed router after its iteration 6 (seven passes), where the working floorplan is clean after
+# four, so that a congested floorplan ends its run with its violations counted instead of spending hours on
+# them.
 export DETAILED_ROUTE_END_ITERATION = 6
 
 # Antennas
