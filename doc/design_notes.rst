@@ -1835,10 +1835,12 @@ Routed on four threads
    Over generic gates (Yosys' coarse synthesis and ABC without the kit's cells), the logic's 16,911 gates
    are 5,710 in ``train``, 4,424 in the eight checkers, 2,494 in ``offset_trim``, 1,399 in ``regs``, 1,376
    in the eight generators, 1,027 in ``rx_gearbox`` and 480 in the top. The detailed router's first two
-   passes are three quarters of the route step, and the aim of about 20 minutes is missed by about five.
+   passes are more than half of the route step, and the aim of about 20 minutes is missed by about five.
    The flow's antenna repair is skipped, because ASAP7 has no diode cell and the repair could only rerun
    the routers, and ``check_antennas`` still reports on the routed design. The detailed router stops after
    seven passes (``DETAILED_ROUTE_END_ITERATION = 6``), where the working floorplan is clean after four.
+   This run was made with the limit at 8, which it never reached, so the lower limit leaves its result as it
+   is.
 
 Small floorplan at 80% routes clean
    With the resized logic, the planted fault's core at 80% utilization and a density of 0.90 no longer
