@@ -1,5 +1,6 @@
 """Flow bench report parsing"""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +13,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import flow  # noqa: E402
 
-SLOW_FIGURES = {"cells": 30696, "setup": 38.248, "hold": 49.25}
-FAST_FIGURES = {"cells": 30696, "setup": 287.483, "hold": 21.743}
+SLOW_FIGURES = {"cells": 30696, "flip_flops": 4004, "setup": 38.248, "hold": 49.25}
+FAST_FIGURES = {"cells": 30696, "flip_flops": 4004, "setup": 287.483, "hold": 21.743}
 
 
 def read(name):
@@ -83,6 +84,18 @@ def test_report_without_hold_slack_fails():
         flow.timing_figures(text)
 
 
+def test_report_without_flip_flops_fails():
+    text = "\n".join(line for line in read("flow_timing_slow.rpt").splitlines() if not line.startswith("flip-flops"))
+    with pytest.raises(flow.FlowError, match="no flip_flops"):
+        flow.timing_figures(text)
+
+
+def test_garbled_flip_flop_count_fails():
+    text = read("flow_timing_slow.rpt").replace("flip-flops 4004", "flip-flops 4O04")
+    with pytest.raises(flow.FlowError, match="can't read 'flip-flops 4O04'"):
+        flow.timing_figures(text)
+
+
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError, match="missing report"):
         flow.read_report(tmp_path / "7_timing_slow.rpt")
@@ -137,4 +150,13 @@ def test_fault_patch_applies_to_a_copy(tmp_path):
     print(result.stdout)
     assert result.returncode == 0
     assert patch.read_text().startswith("Deliberate test bug")
-    assert "CORE_UTILIZATION  = 80" in (tmp_path / "flow" / "config.mk").read_text()
+    patched = (tmp_path / "flow" / "config.mk").read_text()
+    assert "CORE_UTILIZATION  = 85" in patched
+    assert "PLACE_DENSITY     = 0.99" in patched
+
+
+def test_detailed_router_stops_after_a_count_of_passes():
+    text = (ROOT / "flow" / "config.mk").read_text()
+    match = re.search(r"^export DETAILED_ROUTE_END_ITERATION = (\d+)$", text, re.MULTILINE)
+    assert match
+    assert 4 < int(match.group(1)) <= 8
