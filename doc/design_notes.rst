@@ -2047,6 +2047,15 @@ Small floorplan fault at 85%
    23.3 ps of hold at the slow and fast corners. The fault is caught by a small count, because the last
    passes clear a few violations each, and a router that clears two more in seven passes would hide it.
 
+Small floorplan fault in the sign-off run
+   The fault at 85% reruns the flow for about 36 minutes on four threads after the 25 of the working run,
+   and the sign-off runs its faults after its rows, so it would take the whole CI run past 80 minutes. The
+   fault in ``tests/faults/floorplan_small.patch`` is therefore the core for 93% utilization with a density
+   of 0.97, which global placement can't fit: the flow stops with GPL-0301, writes no routed design, and
+   ``flow_routing`` has no figure and fails. It shows that the routing row can't pass on a flow that did not
+   route, and not that the router counts the violations of a congested core, which only the 85% run above
+   shows.
+
 Review plots
 ------------
 
