@@ -605,7 +605,8 @@ def codes_from_training(training, distance, names):
 
     A training that ended done gives its codes. One whose data step ran out of levels (cause no level) gives
     the codes that it left in its registers, the retrimmed trims, the clock level and the last data level and
-    phase code, which the caller must report as such. Any other ending raises with its step and cause.
+    phase code, and so does one that failed in its framing step, after its level and centre were set. The
+    caller must report them as such. Any other ending raises with its step and cause.
     """
     need = ["done", "fail", "step", "cause", "index", "train_clocks", "level", "clock_level", "pi_code", "trim_clk",
             f"trim_data{VICTIM[1:]}"]
@@ -617,10 +618,13 @@ def codes_from_training(training, distance, names):
         ending = (f"step {step} ({names['step'].get(step, 'unknown')}), cause {cause} "
                   f"({names['cause'].get(cause, 'unknown')}), index {training['index']}, after "
                   f"{training['train_clocks']} word clocks")
-        if not (training["fail"] and names["step"].get(step) == "data" and names["cause"].get(cause) == "nolevel"):
+        out_of_levels = names["step"].get(step) == "data" and names["cause"].get(cause) == "nolevel"
+        framing = names["step"].get(step) == "framing" and names["cause"].get(cause) == "framing"
+        if not (training["fail"] and (out_of_levels or framing)):
             raise StepError(f"the training at {distance} um did not end done: {ending}")
+        stage = "its data step ran out of levels" if out_of_levels else "its framing step failed"
         print(f"lane: the training at {distance} um did not end done ({ending}); the lane runs on the codes that "
-              "the logic left in its registers when its data step ran out of levels", flush=True)
+              f"the logic left in its registers when {stage}", flush=True)
     codes = Codes(trim=training[f"trim_data{VICTIM[1:]}"], clock_trim=training["trim_clk"], level=training["level"],
                   clock_level=training["clock_level"], pi=training["pi_code"])
     for name, value, low, high in (("trim", codes.trim, 0, 31), ("clock trim", codes.clock_trim, 0, 31),

@@ -7,7 +7,7 @@ import pytest
 from lane import run
 
 CASES = Path(__file__).parent / "cases"
-NAMES = {"step": {1: "trim", 4: "data"}, "cause": {2: "timeout", 5: "nolevel"}}
+NAMES = {"step": {1: "trim", 4: "data", 6: "framing"}, "cause": {2: "timeout", 5: "nolevel", 6: "framing"}}
 
 
 def training(**changes):
@@ -29,6 +29,8 @@ def test_codes_of_the_victim_and_the_clock():
     ({"done": 0, "fail": 0, "step": 1, "cause": 0}, "step 1 (trim), cause 0 (unknown)"),
     ({"done": 0, "fail": 0, "step": 4, "cause": 5}, "step 4 (data), cause 5 (nolevel)"),
     ({"done": 0, "fail": 1, "step": 1, "cause": 5}, "step 1 (trim), cause 5 (nolevel)"),
+    ({"done": 0, "fail": 1, "step": 6, "cause": 2}, "step 6 (framing), cause 2 (timeout)"),
+    ({"done": 0, "fail": 1, "step": 4, "cause": 6}, "step 4 (data), cause 6 (framing)"),
 ])
 def test_a_training_not_done_fails_with_its_step_and_cause(changes, words):
     with pytest.raises(run.StepError, match=r"did not end done") as error:
@@ -50,6 +52,12 @@ def test_a_data_step_out_of_levels_leaves_its_codes(done, capsys):
 def test_a_missing_or_garbled_figure_fails(changes):
     with pytest.raises(run.StepError):
         run.codes_from_training(training(**changes), 43, NAMES)
+
+
+def test_a_framing_failure_leaves_its_codes(capsys):
+    codes = run.codes_from_training(training(done=0, fail=1, step=6, cause=6, index=1, level=4, pi_code=4), 15, NAMES)
+    assert codes == run.Codes(trim=12, clock_trim=13, level=4, clock_level=14, pi=4)
+    assert "its framing step failed" in capsys.readouterr().out
 
 
 def test_step_names_come_from_the_package():
