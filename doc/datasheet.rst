@@ -71,56 +71,64 @@ and block row is run again with it doubled.
 Training
 --------
 
-Training runs six steps on the receiving die (trim, clock, retrim, data, centre and framing) within 3,460
+Training runs six steps on the receiving die (trim, clock, retrim, data, centre and framing) within 3,500
 word clocks of time-outs, against the 4,000 that the specification allows. The Training logic page gives
-each step and the counts measured on its testbench. On the model with the present tables, training ends
-without a level at every corner, because the data windows leave fewer codes of eye than the data step
-asks (see Results).
+each step and the counts measured on its testbench. On the model, training ends done at 28 and 43 um at
+every corner, at 15 um at ss and at 59 um at ff (see Results).
 
 Results
 -------
 
-The figures below come from the CI run of commit 66afcc6 (``signoff run signoff/slice.toml``, clean clone),
-schematic netlists, with the wire load doubled (x2) beside the nominal one (x1) where a twin runs. In that run
-no training ended with a level, so every lane point ran on the codes where the data step stopped; "none"
-means the point gave no figure, and the reason is in ``signoff/pending``.
+The figures below come from a local whole sign-off run of commit 00a2bde (``bash .ci/run``, clean clone),
+schematic netlists and the model on their tables, with the wire load doubled (x2) beside the nominal one
+(x1) where a twin runs. The 15 um energy point comes from the lane point run alone on commit 469c73d, and
+the flow rows from ``benches/flow.py`` run alone on the same logic. "none" means the point gave no figure,
+and the reason is in ``signoff/pending``.
 
 ==========================================  ==============  ====  ==========  ==========  ==========
 Row                                         Limit           Wire  tt          ss          ff
 ==========================================  ==============  ====  ==========  ==========  ==========
-PRBS7 errors, 43 um, two aggressors         0 in 127 bits   x1    none        none        41 in 128
-\                                           \               x2    none        0 in 128    none
-Sampling window at the sampler input        56 ps at ss     x1                none
-\                                           \               x2                101.07 ps
-Model against transistors on the window     20%             x1    none        none        126.8%
-\                                           \               x2    none        2.00%       none
-Energy at the level trained for 15 um       1.2 pJ/bit      x1    none
-Training time, 15 to 59 um                  4,000 clocks    x1    failed      failed      failed
-Lowest passing level, 15 to 59 um           1 to 15         x1    0           0           0
-Estimated BER, 43 um                        1e-12 at ss     x1                1
-Residual offset after trim, 30 seeds        12 mV           x1    6.73 mV     7.29 mV     7.42 mV
-\                                           \               x2    8.16 mV     7.82 mV     6.57 mV
-Offset before trim                          reported        x1    30.5 mV     29.8 mV     33.0 mV
+PRBS7 errors, 43 um, two aggressors         0 in 127 bits   x1    0 in 128    0 in 128    0 in 128
+\                                           \               x2    0 in 128    4 in 128    0 in 128
+Sampling window at the sampler input        56 ps at ss     x1    112.23 ps   104.74 ps   114.93 ps
+\                                           \               x2    106.80 ps   101.38 ps   112.67 ps
+Model against transistors on the window     20%             x1    4.06%       10.16%      1.85%
+\                                           \               x2    6.93%       14.79%      3.41%
+Energy at the level trained for 15 um       1.2 pJ/bit      x1    0.59
+PRBS7 errors in that energy run             0               x1    48 in 128
+Training time, 15 um                        4,000 clocks    x1    failed      1,312       failed
+Training time, 28 um                        4,000 clocks    x1    1,295       1,651       1,872
+Training time, 43 um                        4,000 clocks    x1    1,904       1,872       1,724
+Training time, 59 um                        4,000 clocks    x1    failed      failed      1,872
+Lowest passing level, 15/28/43/59 um        1 to 15         x1    0/4/12/0    4/11/15/0   0/6/8/14
+Estimated BER, 43 um                        1e-12 at ss     x1    1.11e-26    2.53e-16    1.43e-11
+Residual offset after trim, 30 seeds        12 mV           x1    3.18 mV     3.44 mV     3.61 mV
+\                                           \               x2    3.33 mV     2.92 mV     3.72 mV
+Offset before trim                          reported        x1    9.99 mV     8.51 mV     9.12 mV
 Deskew step, nominal and five seeds         6 ps            x1    9.34 ps     5.61 ps     9.70 ps
 \                                           \               x2                5.95 ps
 Deskew range over 32 codes                  125 ps          x1    130.4 ps    134.7 ps    127.5 ps
 \                                           \               x2                135.2 ps
-Logic bench failures                        0                     153
+Logic bench failures                        0                     95
 Calibration failure flagged                 1                     1
 Reset test, unknown output bits             0                     0 of 220
-Flow rows                                   as locked             not run
+Flow routing violations                     0                     0
+Flow setup slack, slow corner               0 ps                  244.73 ps
+Flow setup slack, fast corner               0 ps                  379.51 ps
+Flow hold slack, slow corner                0 ps                  24.63 ps
+Flow hold slack, fast corner                0 ps                  17.89 ps
 16 Gb/s, 43 um (stretch)                    0 errors        x1    none
-59 um, eight neighbours (stretch)           0 errors        x1    none
+59 um, eight neighbours (stretch)           0 errors        x1    0 in 128
 ==========================================  ==============  ====  ==========  ==========  ==========
 
 A limit is a maximum except for the bits compared, the window, the level, the range, the flag and
-the reset test's bits, which are minimums. The flow rows were not run in that CI run, because the flow
-script was not yet in the configuration. The flow's own figures are in the Training logic page.
+the slacks and the reset test's bits, which are minimums. The flow's derate is 5% early and late.
 
-The project's own rows in the same run: tail headroom 133.5, 53.4 and 175.2 mV (at least 50), hold margin
-6.11, 6.33 and 4.51 sigma_n (at least 7.03), training hold margin 1.94, 2.11 and 0.33 sigma_n (at least
-4.5), highest level holding 15, 15 and 14 (15), and ``track`` margin -98.0 ps at ff with no figure at tt and
-ss (at least 19.9 ps; 6.76 ps at ss with the wire load doubled).
+The project's own rows in the same run: tail headroom 142.5, 53.3 and 166.7 mV (at least 50), hold margin
+16.25, 16.11 and 19.74 sigma_n (at least 7.03), training hold margin 11.96, 12.42 and 15.28 sigma_n (at
+least 4.5), worst residual 3.18, 3.44 and 3.61 mV (at most 4), highest level holding 10, 15 and none (15),
+``track`` fall margin 23.09, 14.35 and 8.99 ps (at least 19.9), and the model's place in the eye 0.59,
+0.63 and 0.02 codes from the transistors' (within one), at tt, ss and ff.
 
 Margins and plots
 -----------------
@@ -138,8 +146,8 @@ Plot                            What it shows
 ``coil_coupling.png``           coupling between the coils against distance
 ==============================  =========================================================================
 
-Each plot names the run that made it. The plots of this release come from the CI run of commit 059ceed,
-before the clock window and model changes that followed it.
+Each plot names the run that made it. The plots of this release come from the local whole sign-off run of
+commit 00a2bde.
 
 Not modelled
 ------------

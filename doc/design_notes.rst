@@ -1303,6 +1303,15 @@ Fall margin at ff set by the second interpolator's fine steps
    above the lower end, eight codes there (23.9 ps), which the graded interpolator's uneven steps within a
    quadrant at ff (1.4 to 8.5 ps) set and a rule in codes can't follow. The logic is unchanged.
 
+Lane at 15 um after a failed framing step
+   With the comparator with a linear stage, training at 15 um on the model at tt ends in its framing step
+   with cause framing after 1,741 word clocks, level 4 and code 3 set, and the lane point gave no figure,
+   because it ran only on a training that ended done or whose data step ran out of levels. A failed
+   framing step leaves the level, the trims and the centred code in the registers, so the lane now runs on
+   them as well and prints ``training_done = 0``. Run alone on commit 469c73d at tt, the point gave
+   0.59 pJ/bit with 48 errors in 128 bits, a window of 80.5 ps and 53 own lobes undecided: the victim
+   follows its later lobes once one is missed (the comparator's lock from rest).
+
 Lane at 15 um on the model's own doublets
    ``signoff sim signoff/slice.toml lane --corner tt -j 1 --at distance_um=15 --at neighbours=2 --at
    rate_gbps=8 --at wire_scale=1.0`` (schematic): the logic skipped levels 4 to 11, whose eyes on the model
