@@ -166,6 +166,11 @@ def threshold(passes, low, high, steps):
         return None
     if passes(low):
         return low
+    return bisect(passes, low, high, steps)
+
+
+def bisect(passes, low, high, steps):
+    """Bisection between a failing low and a passing high value: the passing end after the steps."""
     for _ in range(steps):
         middle = (low + high) / 2
         if passes(middle):
@@ -202,13 +207,7 @@ def bracketed(passes, guess, ratio, tries, steps, floor=0.0, ceiling=math.inf):
         raise BenchError(f"no value {side} between {min(tried):.4g} and {max(tried):.4g}, so the threshold is not "
                          "bracketed")
     low, high = max(failing), min(v for v in passing if v > max(failing))
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    return bisect(passes, low, high, steps)
 
 
 def delay_table(log):

@@ -121,7 +121,7 @@ Flow hold slack, fast corner                0 ps                  17.89 ps
 59 um, eight neighbours (stretch)           0 errors        x1    0 in 128
 ==========================================  ==============  ====  ==========  ==========  ==========
 
-A limit is a maximum except for the bits compared, the window, the level, the range, the flag and
+A limit is a maximum except for the bits compared, the window, the level, the range, the flag,
 the slacks and the reset test's bits, which are minimums. The flow's derate is 5% early and late.
 
 The project's own rows in the same run: tail headroom 142.5, 53.3 and 166.7 mV (at least 50), hold margin
