@@ -75,8 +75,11 @@ $(BUILD)/model/sv/tables_tt.svh: $(wildcard $(MODEL_TEST_TABLES)/*.json) model/s
 		model/link_budget.py model/levels.py lane/clock_path.py
 	$(PYTHON) model/sv_tables.py --corner tt --tables $(MODEL_TEST_TABLES) -o $@
 
-# Project tests: build everything, lint the logic, run its testbenches and the model's smoke test, then the unit tests
-test: all lint rtl-test model-test
+# Project tests: build everything, lint the logic, run its testbenches and the model's smoke test on every core,
+# each target's output kept together, then the unit tests
+JOBS ?= $(shell nproc)
+test:
+	$(MAKE) -j$(JOBS) --output-sync=target all lint rtl-test model-test
 	$(PYTHON) -m pytest -q tests
 
 # The lane at the typical corner, 43 um, two aggressors, 8 Gb/s, on the codes that the logic finds on the model
@@ -108,20 +111,32 @@ RTL := rtl/slice_pkg.sv $(filter-out rtl/slice_pkg.sv,$(wildcard rtl/*.sv))
 RTL_BENCHES := $(basename $(notdir $(wildcard tests/rtl/tb_*.sv)))
 RTL_BUILD := $(BUILD)/rtl
 .PHONY: lint rtl-test model-test
+.PRECIOUS: $(RTL_BUILD)/%.vvp
 
 lint:
 	verilator --lint-only -Wall -Irtl $(RTL) --top-module slice_logic
 	verilator --lint-only -Wall -Irtl rtl/sync_2ff.sv rtl/tx_gearbox.sv --top-module tx_gearbox
 	verilator --lint-only -Wall rtl/level_decode.sv --top-module level_decode
 
-rtl-test: $(RTL_BENCHES:%=$(RTL_BUILD)/%.log)
+# The top's testbench trains the logic about thirty times, so its cases run in four parts at once
+SLICE_PARTS := 0 1 2 3
+RTL_LOGS := $(patsubst %,$(RTL_BUILD)/%.log,$(filter-out tb_slice_logic,$(RTL_BENCHES))) \
+            $(SLICE_PARTS:%=$(RTL_BUILD)/tb_slice_logic.part%.log)
+rtl-test: $(RTL_LOGS)
 	@grep -H "^failures = " $^
 
-$(RTL_BUILD)/%.log: tests/rtl/%.sv $(RTL)
+$(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL)
 	@mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -s $* -o $(RTL_BUILD)/$*.vvp $(RTL) $<
-	vvp -n $(RTL_BUILD)/$*.vvp | tee $@.run
+	iverilog -g2012 -s $* -o $@ $(RTL) $<
+
+$(RTL_BUILD)/%.log: $(RTL_BUILD)/%.vvp
+	vvp -n $< | tee $@.run
 	@grep -q "^failures = 0$$" $@.run || { echo "$*: testbench failed"; exit 1; }
+	@mv $@.run $@
+
+$(RTL_BUILD)/tb_slice_logic.part%.log: $(RTL_BUILD)/tb_slice_logic.vvp
+	vvp -n $< +parts=$(words $(SLICE_PARTS)) +part=$* | tee $@.run
+	@grep -q "^failures = 0$$" $@.run || { echo "tb_slice_logic part $*: testbench failed"; exit 1; }
 	@mv $@.run $@
 
 # Real-number model: smoke testbench at the typical corner, and one training that must give the same

@@ -577,10 +577,26 @@ module tb_slice_logic;
     run_training();
   endtask
 
+  // The cases run in parts that can be simulated at once: with +parts=N +part=K this run takes every case whose
+  // place in the list leaves K when divided by N (all of them by default)
+  int parts = 1, part = 0, case_count = 0, cases_run = 0;
+
+  function automatic bit mine();
+    mine = (case_count % parts) == part;
+    case_count++;
+    if (mine) cases_run++;
+  endfunction
+
   initial begin
     logic [15:0] value;
     bit shifted;
     int expected_starts;
+    if (!$value$plusargs("parts=%d", parts)) parts = 1;
+    if (!$value$plusargs("part=%d", part)) part = 0;
+    if (parts < 1 || part < 0 || part >= parts) begin
+      $display("FAIL part %0d of %0d does not exist", part, parts);
+      failures++;
+    end
     for (int i = 0; i < Sideband; i++) begin
       word_line[i] = '0; level_line[i] = '0; clock_line[i] = '0; idle_line[i] = 1'b1;
     end
@@ -589,304 +605,360 @@ module tb_slice_logic;
     stall_forced = 1'b0;
 
     // Seed 38 puts group B across a word boundary from group A, so it needs a word delay
-    foreach (nominal_seeds[i]) begin
-      int seed;
-      seed = nominal_seeds[i];
-      $display("nominal link, seed %0d", seed);
-      nominal(seed);
+    if (mine()) begin
+      foreach (nominal_seeds[i]) begin
+        int seed;
+        seed = nominal_seeds[i];
+        $display("nominal link, seed %0d", seed);
+        nominal(seed);
+        run_training();
+        expect_pass("nominal", data_need[0] + 1);
+        check(pi_code == 5'd23, $sformatf("code %0d is five codes above the lower end of codes 18 to 7", pi_code));
+        check(longest_fail <= 2 && longest_start_fail <= 3 && fail_codes > 0,
+              $sformatf("a code is left on its first error, a start code once two words are in (%0d codes failed, %0d and %0d clocks counted)",
+                        fail_codes, longest_fail, longest_start_fail));
+        check(first_margin[tx_level] == 1 && first_code[tx_level] == margin_code[tx_level - 1],
+              $sformatf("level %0d first checks the margin at code %0d, where level %0d failed it (margin %0d, code %0d)",
+                        tx_level, margin_code[tx_level - 1], tx_level - 1, first_margin[tx_level], first_code[tx_level]));
+        check(margin_code[tx_level - 1] == 3, $sformatf("the margin is checked at code %0d, the centre of codes 0 to 6",
+                                                        margin_code[tx_level - 1]));
+        check(level_clocks[data_need[0] - 1] <= ClosedLevelClocks && four_starts(data_need[0] - 1),
+              $sformatf("a closed level costs %0d word clocks, limit %0d, from start codes%s",
+                        level_clocks[data_need[0] - 1], ClosedLevelClocks, code_list(data_need[0] - 1)));
+        keep_worst();
+      end
+
+      $display("shmoo rows of the last run, read over the bus as training recorded them");
+      check(row_count == 4, $sformatf("four rows (%0d)", row_count));
+      if (row_count == 4) begin
+        check(row_level(0) == 5 && row_codes(0) == 28'd0 && !row_centre(0),
+              $sformatf("level 5 passes no code (%h)", row_codes(0)));
+        check(row_level(1) == 6 && (row_codes(1) & 28'haaaaaaa) == 28'd0 && $countones(row_codes(1)) >= 4,
+              $sformatf("level 6 row holds even codes only, at least four (%b)", row_codes(1)));
+        check(row_level(2) == 7 && !row_centre(2), $sformatf("level 7 data row (%b)", row_codes(2)));
+        check(row_level(3) == 7 && row_centre(3) && row_codes(3) == 28'hffc00ff,
+              $sformatf("level 7 centre row is the full eye, codes 18 to 7 (%b)", row_codes(3)));
+      end
+      read_reg(AddrShmooTried, value);
+      check(value == 16'h00e0, $sformatf("levels 5 to 7 tried (%h)", value));
+    end
+
+    if (mine()) begin
+      $display("nominal link on PRBS31");
+      nominal(26);
+      prbs31_mode = 1'b1;
       run_training();
-      expect_pass("nominal", data_need[0] + 1);
-      check(pi_code == 5'd23, $sformatf("code %0d is five codes above the lower end of codes 18 to 7", pi_code));
-      check(longest_fail <= 2 && longest_start_fail <= 3 && fail_codes > 0,
-            $sformatf("a code is left on its first error, a start code once two words are in (%0d codes failed, %0d and %0d clocks counted)",
-                      fail_codes, longest_fail, longest_start_fail));
-      check(first_margin[tx_level] == 1 && first_code[tx_level] == margin_code[tx_level - 1],
-            $sformatf("level %0d first checks the margin at code %0d, where level %0d failed it (margin %0d, code %0d)",
-                      tx_level, margin_code[tx_level - 1], tx_level - 1, first_margin[tx_level], first_code[tx_level]));
-      check(margin_code[tx_level - 1] == 3, $sformatf("the margin is checked at code %0d, the centre of codes 0 to 6",
-                                                      margin_code[tx_level - 1]));
-      check(level_clocks[data_need[0] - 1] <= ClosedLevelClocks && four_starts(data_need[0] - 1),
-            $sformatf("a closed level costs %0d word clocks, limit %0d, from start codes%s",
-                      level_clocks[data_need[0] - 1], ClosedLevelClocks, code_list(data_need[0] - 1)));
+      expect_pass("PRBS31", data_need[0] + 1);
+      // PRBS31 flushes two words longer at each of the four start codes
+      check(level_clocks[data_need[0] - 1] <= ClosedLevelClocks + 8 && four_starts(data_need[0] - 1),
+            $sformatf("a closed level on PRBS31 costs %0d word clocks, limit %0d", level_clocks[data_need[0] - 1],
+                      ClosedLevelClocks + 8));
+      prbs31_mode = 1'b0;
+    end
+
+    if (mine()) begin
+      $display("face-down die");
+      nominal(11);
+      face_down = 1'b1;
+      run_training();
+      expect_pass("face-down", data_need[0] + 1);
+      check(u_dut.polarity == 8'hff, "every lane's polarity bit set");
+    end
+
+    if (mine()) begin
+      $display("clock lane needing level 13");
+      nominal(12);
+      clock_need = 13;
+      for (int n = 0; n < 8; n++) data_need[n] = 14;
+      run_training();
+      expect_pass("late clock", 15);
       keep_worst();
     end
 
-    $display("shmoo rows of the last run, read over the bus as training recorded them");
-    check(row_count == 4, $sformatf("four rows (%0d)", row_count));
-    if (row_count == 4) begin
-      check(row_level(0) == 5 && row_codes(0) == 28'd0 && !row_centre(0),
-            $sformatf("level 5 passes no code (%h)", row_codes(0)));
-      check(row_level(1) == 6 && (row_codes(1) & 28'haaaaaaa) == 28'd0 && $countones(row_codes(1)) >= 4,
-            $sformatf("level 6 row holds even codes only, at least four (%b)", row_codes(1)));
-      check(row_level(2) == 7 && !row_centre(2), $sformatf("level 7 data row (%b)", row_codes(2)));
-      check(row_level(3) == 7 && row_centre(3) && row_codes(3) == 28'hffc00ff,
-            $sformatf("level 7 centre row is the full eye, codes 18 to 7 (%b)", row_codes(3)));
-    end
-    read_reg(AddrShmooTried, value);
-    check(value == 16'h00e0, $sformatf("levels 5 to 7 tried (%h)", value));
-
-    $display("nominal link on PRBS31");
-    nominal(26);
-    prbs31_mode = 1'b1;
-    run_training();
-    expect_pass("PRBS31", data_need[0] + 1);
-    // PRBS31 flushes two words longer at each of the four start codes
-    check(level_clocks[data_need[0] - 1] <= ClosedLevelClocks + 8 && four_starts(data_need[0] - 1),
-          $sformatf("a closed level on PRBS31 costs %0d word clocks, limit %0d", level_clocks[data_need[0] - 1],
-                    ClosedLevelClocks + 8));
-    prbs31_mode = 1'b0;
-
-    $display("face-down die");
-    nominal(11);
-    face_down = 1'b1;
-    run_training();
-    expect_pass("face-down", data_need[0] + 1);
-    check(u_dut.polarity == 8'hff, "every lane's polarity bit set");
-
-    $display("clock lane needing level 13");
-    nominal(12);
-    clock_need = 13;
-    for (int n = 0; n < 8; n++) data_need[n] = 14;
-    run_training();
-    expect_pass("late clock", 15);
-    keep_worst();
-
-    $display("data step from level 1, eye open from level 14, margin from level 15");
-    nominal(20);
-    clock_need = 1;
-    for (int n = 0; n < 8; n++) data_need[n] = 14;
-    run_training();
-    expect_pass("level 1 to 15", 15);
-    check(level_seen[1] && step_clocks[StepData] <= DataLimit,
-          $sformatf("data step from level 1 took %0d word clocks, limit %0d", step_clocks[StepData], DataLimit));
-    begin
-      int dearest;
-      bit starts_ok;
-      dearest = 0;
-      starts_ok = 1'b1;
-      for (int l = 1; l <= 13; l++) begin
-        if (level_clocks[l] > dearest) dearest = level_clocks[l];
-        starts_ok &= four_starts(l);
+    if (mine()) begin
+      $display("data step from level 1, eye open from level 14, margin from level 15");
+      nominal(20);
+      clock_need = 1;
+      for (int n = 0; n < 8; n++) data_need[n] = 14;
+      run_training();
+      expect_pass("level 1 to 15", 15);
+      check(level_seen[1] && step_clocks[StepData] <= DataLimit,
+            $sformatf("data step from level 1 took %0d word clocks, limit %0d", step_clocks[StepData], DataLimit));
+      begin
+        int dearest;
+        bit starts_ok;
+        dearest = 0;
+        starts_ok = 1'b1;
+        for (int l = 1; l <= 13; l++) begin
+          if (level_clocks[l] > dearest) dearest = level_clocks[l];
+          starts_ok &= four_starts(l);
+        end
+        check(dearest <= ClosedLevelClocks && starts_ok,
+              $sformatf("closed levels 1 to 13 cost at most %0d word clocks each, limit %0d, each from codes 0, 8, 16, 24",
+                        dearest, ClosedLevelClocks));
       end
-      check(dearest <= ClosedLevelClocks && starts_ok,
-            $sformatf("closed levels 1 to 13 cost at most %0d word clocks each, limit %0d, each from codes 0, 8, 16, 24",
-                      dearest, ClosedLevelClocks));
+      keep_worst();
     end
-    keep_worst();
 
-    $display("data step from level 1, eye and margin only at level 15");
-    nominal(21);
-    clock_need    = 1;
-    margin_levels = 0;
-    for (int n = 0; n < 8; n++) data_need[n] = 15;
-    run_training();
-    expect_pass("level 15 only", 15);
-    check(level_seen[1] && step_clocks[StepData] <= DataLimit,
-          $sformatf("data step from level 1 took %0d word clocks, limit %0d", step_clocks[StepData], DataLimit));
-    keep_worst();
-
-    // Clocking the windows moves every data offset by two or three trim steps
-    $display("offsets that move once the windows are clocked");
-    nominal(22);
-    for (int c = 0; c < 9; c++) retrim_mv[c] = (c % 2 == 0) ? 10.0 : -11.0;
-    run_training();
-    expect_pass("retrim", data_need[0] + 1);
-    shifted = 1'b1;
-    for (int n = 0; n < 8; n++) shifted &= trimmed(n, offset_mv[n] + retrim_mv[n]);
-    check(shifted, "every data comparator trimmed with the windows clocked");
-    check(trimmed(8, offset_mv[8]), $sformatf("clock comparator keeps its first trim (code %0d)", trim[8]));
-
-    $display("data comparator 4 beyond the trim range once the windows are clocked");
-    nominal(23);
-    retrim_mv[4] = 90.0;
-    run_training();
-    expect_fail("retrim +90 mV", StepRetrim, int'(CauseRange), 4);
-
-    $display("comparator 3 beyond the trim range");
-    nominal(13);
-    offset_mv[3] = 90.0;
-    link_changed = ~link_changed;
-    run_training();
-    expect_fail("offset +90 mV", StepTrim, int'(CauseRange), 3);
-
-    $display("clock comparator beyond the trim range");
-    nominal(14);
-    offset_mv[8] = -90.0;
-    link_changed = ~link_changed;
-    run_training();
-    expect_fail("offset -90 mV", StepTrim, int'(CauseRange), 8);
-
-    $display("clock that never starts");
-    nominal(15);
-    clock_absent = 1'b1;
-    run_training();
-    expect_fail("clock absent", StepClock, int'(CauseNoClock), 8);
-
-    // A stuck lane shows no transition, and is masked at a start code that every other lane passes
-    $display("lane 2 stuck low");
-    nominal(16);
-    stuck[2] = 1;
-    run_training();
-    expect_fail("stuck low", StepData, int'(CauseStuck), 2);
-    check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
-    check(masked_at_end == 8'h04, $sformatf("lane 2 alone masked (%b)", masked_at_end[7:0]));
-
-    $display("lane 5 stuck high");
-    nominal(17);
-    stuck[5] = 2;
-    run_training();
-    expect_fail("stuck high", StepData, int'(CauseStuck), 5);
-    check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
-    check(masked_at_end == 8'h20, $sformatf("lane 5 alone masked (%b)", masked_at_end[7:0]));
-
-    // Each group hears only inside its own eye and holds its last bit outside it, so at codes 16 and 0
-    // a whole group shows no transition while the other passes
-    $display("groups A and B with eyes four codes apart, each deaf outside its eye");
-    nominal(29);
-    margin_levels = 0;
-    for (int n = 0; n < 8; n++) begin
-      eye_centre[n] = group_a(n) ? 20 : 24;
-      eye_half[n]   = 6;
-      deaf[n]       = 1'b1;
+    if (mine()) begin
+      $display("data step from level 1, eye and margin only at level 15");
+      nominal(21);
+      clock_need    = 1;
+      margin_levels = 0;
+      for (int n = 0; n < 8; n++) data_need[n] = 15;
+      run_training();
+      expect_pass("level 15 only", 15);
+      check(level_seen[1] && step_clocks[StepData] <= DataLimit,
+            $sformatf("data step from level 1 took %0d word clocks, limit %0d", step_clocks[StepData], DataLimit));
+      keep_worst();
     end
-    run_training();
-    expect_pass("deaf groups", data_need[0]);
 
-    $display("lane 5 stuck high, groups deaf outside eyes four codes apart");
-    nominal(30);
-    margin_levels = 0;
-    for (int n = 0; n < 8; n++) begin
-      eye_centre[n] = group_a(n) ? 20 : 24;
-      eye_half[n]   = 6;
-      deaf[n]       = 1'b1;
+    if (mine()) begin
+      // Clocking the windows moves every data offset by two or three trim steps
+      $display("offsets that move once the windows are clocked");
+      nominal(22);
+      for (int c = 0; c < 9; c++) retrim_mv[c] = (c % 2 == 0) ? 10.0 : -11.0;
+      run_training();
+      expect_pass("retrim", data_need[0] + 1);
+      shifted = 1'b1;
+      for (int n = 0; n < 8; n++) shifted &= trimmed(n, offset_mv[n] + retrim_mv[n]);
+      check(shifted, "every data comparator trimmed with the windows clocked");
+      check(trimmed(8, offset_mv[8]), $sformatf("clock comparator keeps its first trim (code %0d)", trim[8]));
     end
-    stuck[5] = 2;
-    run_training();
-    expect_fail("stuck high, deaf groups", StepData, int'(CauseStuck), 5);
 
-    // A lane that toggles but errs only raises the level
-    $display("lane 2 marginal until level 8, the other lanes open from level 6");
-    nominal(31);
-    data_need[2] = 8;
-    run_training();
-    expect_pass("marginal lane", 9);
-    check(masked_at_end == 8'h00, $sformatf("no lane masked (%b)", masked_at_end[7:0]));
+    if (mine()) begin
+      $display("data comparator 4 beyond the trim range once the windows are clocked");
+      nominal(23);
+      retrim_mv[4] = 90.0;
+      run_training();
+      expect_fail("retrim +90 mV", StepRetrim, int'(CauseRange), 4);
+    end
 
-    // A lane whose pattern keeps inverting may flip its polarity once a level, then fails its codes
-    $display("lane 3 inverting its pattern every 48 word clocks");
-    nominal(25);
-    flip_lane = 3;
-    run_training();
-    check(status[14] && int'(status[13:11]) == int'(StepData) && int'(status[10:8]) != int'(CauseTimeout),
-          $sformatf("fails in the data step with its own cause, not a time-out (step %0d cause %0d index %0d)",
-                    status[13:11], status[10:8], status[7:4]));
-    check(int'(status[7:4]) == 3, $sformatf("index %0d is the inverting lane", status[7:4]));
+    if (mine()) begin
+      $display("comparator 3 beyond the trim range");
+      nominal(13);
+      offset_mv[3] = 90.0;
+      link_changed = ~link_changed;
+      run_training();
+      expect_fail("offset +90 mV", StepTrim, int'(CauseRange), 3);
+    end
 
-    $display("lane 2 stuck low, clock lane needing level 13");
-    nominal(19);
-    clock_need = 13;
-    for (int n = 0; n < 8; n++) data_need[n] = 14;
-    stuck[2] = 1;
-    run_training();
-    expect_fail("stuck low at level 14", StepData, int'(CauseStuck), 2);
+    if (mine()) begin
+      $display("clock comparator beyond the trim range");
+      nominal(14);
+      offset_mv[8] = -90.0;
+      link_changed = ~link_changed;
+      run_training();
+      expect_fail("offset -90 mV", StepTrim, int'(CauseRange), 8);
+    end
 
-    $display("no level opens the eye");
-    nominal(24);
-    for (int n = 0; n < 8; n++) data_need[n] = 16;
-    data_need[6] = 15;
-    run_training();
-    expect_fail("eye never open", StepData, int'(CauseNoLevel), 0);
-    check(tx_level == 4'd15 && step_clocks[StepData] <= DataLimit,
-          $sformatf("every level tried to 15 in %0d word clocks", step_clocks[StepData]));
+    if (mine()) begin
+      $display("clock that never starts");
+      nominal(15);
+      clock_absent = 1'b1;
+      run_training();
+      expect_fail("clock absent", StepClock, int'(CauseNoClock), 8);
+    end
 
-    // The registers take the trims on the clock that ends a training, so one that fails its margin
-    // check must not leave the data trims shifted by two steps
-    $display("eye open from level 6, margin check never passes");
-    nominal(27);
-    margin_levels = 16;
-    run_training();
-    expect_fail("margin never", StepData, int'(CauseNoLevel), -1);
-    check(tx_level == 4'd15, $sformatf("margin never: every level tried to %0d", tx_level));
-    expect_trained_trims("margin never");
+    if (mine()) begin
+      // A stuck lane shows no transition, and is masked at a start code that every other lane passes
+      $display("lane 2 stuck low");
+      nominal(16);
+      stuck[2] = 1;
+      run_training();
+      expect_fail("stuck low", StepData, int'(CauseStuck), 2);
+      check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
+      check(masked_at_end == 8'h04, $sformatf("lane 2 alone masked (%b)", masked_at_end[7:0]));
+    end
 
-    $display("data step held in its first margin measurement");
-    nominal(28);
-    stall_margin = 1'b1;
-    run_training();
-    expect_fail("margin held", StepData, int'(CauseTimeout), 0);
-    expect_trained_trims("margin held");
+    if (mine()) begin
+      $display("lane 5 stuck high");
+      nominal(17);
+      stuck[5] = 2;
+      run_training();
+      expect_fail("stuck high", StepData, int'(CauseStuck), 5);
+      check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
+      check(masked_at_end == 8'h20, $sformatf("lane 5 alone masked (%b)", masked_at_end[7:0]));
+    end
 
-    // Nine codes hold a run of four even codes
-    $display("lane 6 opens codes 24 to 4 at level 6");
-    nominal(18);
-    eye_half[6] = 4;
-    eye_centre[6] = 0;
-    run_training();
-    expect_pass("nine codes on lane 6", data_need[0] + 1);
+    if (mine()) begin
+      // Each group hears only inside its own eye and holds its last bit outside it, so at codes 16 and 0
+      // a whole group shows no transition while the other passes
+      $display("groups A and B with eyes four codes apart, each deaf outside its eye");
+      nominal(29);
+      margin_levels = 0;
+      for (int n = 0; n < 8; n++) begin
+        eye_centre[n] = group_a(n) ? 20 : 24;
+        eye_half[n]   = 6;
+        deaf[n]       = 1'b1;
+      end
+      run_training();
+      expect_pass("deaf groups", data_need[0]);
+    end
+
+    if (mine()) begin
+      $display("lane 5 stuck high, groups deaf outside eyes four codes apart");
+      nominal(30);
+      margin_levels = 0;
+      for (int n = 0; n < 8; n++) begin
+        eye_centre[n] = group_a(n) ? 20 : 24;
+        eye_half[n]   = 6;
+        deaf[n]       = 1'b1;
+      end
+      stuck[5] = 2;
+      run_training();
+      expect_fail("stuck high, deaf groups", StepData, int'(CauseStuck), 5);
+    end
+
+    if (mine()) begin
+      // A lane that toggles but errs only raises the level
+      $display("lane 2 marginal until level 8, the other lanes open from level 6");
+      nominal(31);
+      data_need[2] = 8;
+      run_training();
+      expect_pass("marginal lane", 9);
+      check(masked_at_end == 8'h00, $sformatf("no lane masked (%b)", masked_at_end[7:0]));
+    end
+
+    if (mine()) begin
+      // A lane whose pattern keeps inverting may flip its polarity once a level, then fails its codes
+      $display("lane 3 inverting its pattern every 48 word clocks");
+      nominal(25);
+      flip_lane = 3;
+      run_training();
+      check(status[14] && int'(status[13:11]) == int'(StepData) && int'(status[10:8]) != int'(CauseTimeout),
+            $sformatf("fails in the data step with its own cause, not a time-out (step %0d cause %0d index %0d)",
+                      status[13:11], status[10:8], status[7:4]));
+      check(int'(status[7:4]) == 3, $sformatf("index %0d is the inverting lane", status[7:4]));
+    end
+
+    if (mine()) begin
+      $display("lane 2 stuck low, clock lane needing level 13");
+      nominal(19);
+      clock_need = 13;
+      for (int n = 0; n < 8; n++) data_need[n] = 14;
+      stuck[2] = 1;
+      run_training();
+      expect_fail("stuck low at level 14", StepData, int'(CauseStuck), 2);
+    end
+
+    if (mine()) begin
+      $display("no level opens the eye");
+      nominal(24);
+      for (int n = 0; n < 8; n++) data_need[n] = 16;
+      data_need[6] = 15;
+      run_training();
+      expect_fail("eye never open", StepData, int'(CauseNoLevel), 0);
+      check(tx_level == 4'd15 && step_clocks[StepData] <= DataLimit,
+            $sformatf("every level tried to 15 in %0d word clocks", step_clocks[StepData]));
+    end
+
+    if (mine()) begin
+      // The registers take the trims on the clock that ends a training, so one that fails its margin
+      // check must not leave the data trims shifted by two steps
+      $display("eye open from level 6, margin check never passes");
+      nominal(27);
+      margin_levels = 16;
+      run_training();
+      expect_fail("margin never", StepData, int'(CauseNoLevel), -1);
+      check(tx_level == 4'd15, $sformatf("margin never: every level tried to %0d", tx_level));
+      expect_trained_trims("margin never");
+    end
+
+    if (mine()) begin
+      $display("data step held in its first margin measurement");
+      nominal(28);
+      stall_margin = 1'b1;
+      run_training();
+      expect_fail("margin held", StepData, int'(CauseTimeout), 0);
+      expect_trained_trims("margin held");
+    end
+
+    if (mine()) begin
+      // Nine codes hold a run of four even codes
+      $display("lane 6 opens codes 24 to 4 at level 6");
+      nominal(18);
+      eye_half[6] = 4;
+      eye_centre[6] = 0;
+      run_training();
+      expect_pass("nine codes on lane 6", data_need[0] + 1);
+    end
 
     // Each eye of seven codes holds four even codes and exactly one start code
     for (int quarter = 0; quarter < 4; quarter++) begin
-      int centre;
-      centre = (quarter == 0) ? 1 : (quarter == 1) ? 7 : (quarter == 2) ? 13 : 21;
-      $display("every lane opens codes %0d to %0d at level 6", (centre + 25) % 28, (centre + 3) % 28);
-      seven_codes(40 + quarter, centre);
-      expect_pass($sformatf("seven codes about %0d", centre), data_need[0]);
-      check(int'(pi_code) == centre, $sformatf("code %0d at the middle of the seven", pi_code));
-      expected_starts = quarter + 1;
-      check(start_count[6] == expected_starts && starts[6][expected_starts - 1] == 8 * quarter,
-            $sformatf("level 6 searched from start codes%s, the last one inside the eye", code_list(6)));
+      if (mine()) begin
+        int centre;
+        centre = (quarter == 0) ? 1 : (quarter == 1) ? 7 : (quarter == 2) ? 13 : 21;
+        $display("every lane opens codes %0d to %0d at level 6", (centre + 25) % 28, (centre + 3) % 28);
+        seven_codes(40 + quarter, centre);
+        expect_pass($sformatf("seven codes about %0d", centre), data_need[0]);
+        check(int'(pi_code) == centre, $sformatf("code %0d at the middle of the seven", pi_code));
+        expected_starts = quarter + 1;
+        check(start_count[6] == expected_starts && starts[6][expected_starts - 1] == 8 * quarter,
+              $sformatf("level 6 searched from start codes%s, the last one inside the eye", code_list(6)));
+      end
+      end
+
+    if (mine()) begin
+      // Three even codes are not a run
+      $display("every lane opens codes 11 to 17 at level 6 and 10 to 18 at level 7");
+      nominal(44);
+      margin_levels = 0;
+      eye_everywhere(14, 3);
+      run_training();
+      expect_pass("three even codes", data_need[0] + 1);
+      check(pi_code == 5'd14, $sformatf("code %0d at the middle of codes 10 to 18", pi_code));
     end
 
-    // Three even codes are not a run
-    $display("every lane opens codes 11 to 17 at level 6 and 10 to 18 at level 7");
-    nominal(44);
-    margin_levels = 0;
-    eye_everywhere(14, 3);
-    run_training();
-    expect_pass("three even codes", data_need[0] + 1);
-    check(pi_code == 5'd14, $sformatf("code %0d at the middle of codes 10 to 18", pi_code));
-
-    // A common eye of eight codes, the lanes of odd index one code later
-    $display("common eye of codes 10 to 17");
-    nominal(45);
-    margin_levels = 0;
-    for (int n = 0; n < 8; n++) begin
-      eye_centre[n] = 13 + (n % 2);
-      eye_half[n]   = 4;
+    if (mine()) begin
+      // A common eye of eight codes, the lanes of odd index one code later
+      $display("common eye of codes 10 to 17");
+      nominal(45);
+      margin_levels = 0;
+      for (int n = 0; n < 8; n++) begin
+        eye_centre[n] = 13 + (n % 2);
+        eye_half[n]   = 4;
+      end
+      run_training();
+      expect_pass("eight codes", data_need[0]);
+      check(pi_code == 5'd14, $sformatf("code %0d, the upper middle of codes 10 to 17", pi_code));
     end
-    run_training();
-    expect_pass("eight codes", data_need[0]);
-    check(pi_code == 5'd14, $sformatf("code %0d, the upper middle of codes 10 to 17", pi_code));
 
-    // Every lane's codes 17 to 1 at level 6, thirteen codes that start on an odd one
-    $display("every lane opens codes 17 to 1 at level 6");
-    nominal(41);
-    margin_levels = 0;
-    eye_everywhere(23, 6);
-    run_training();
-    expect_pass("odd eye", 6);
-    check(pi_code == 5'd22, $sformatf("code %0d is five codes above code 17", pi_code));
+    if (mine()) begin
+      // Every lane's codes 17 to 1 at level 6, thirteen codes that start on an odd one
+      $display("every lane opens codes 17 to 1 at level 6");
+      nominal(41);
+      margin_levels = 0;
+      eye_everywhere(23, 6);
+      run_training();
+      expect_pass("odd eye", 6);
+      check(pi_code == 5'd22, $sformatf("code %0d is five codes above code 17", pi_code));
+    end
 
-    // Every code passes at the chosen level, the costliest centre scan, on PRBS31's longer flush
-    $display("eye open at every code, PRBS31");
-    nominal(25);
-    prbs31_mode = 1'b1;
-    eye_everywhere(26, 13);
-    run_training();
-    prbs31_mode = 1'b0;
-    expect_pass("wide eye", data_need[0] + 1);
-    check(step_clocks[StepCentre] <= CentreLimit,
-          $sformatf("wide eye: centre step took %0d word clocks, limit %0d", step_clocks[StepCentre], CentreLimit));
-    keep_worst();
+    if (mine()) begin
+      // Every code passes at the chosen level, the costliest centre scan, on PRBS31's longer flush
+      $display("eye open at every code, PRBS31");
+      nominal(25);
+      prbs31_mode = 1'b1;
+      eye_everywhere(26, 13);
+      run_training();
+      prbs31_mode = 1'b0;
+      expect_pass("wide eye", data_need[0] + 1);
+      check(step_clocks[StepCentre] <= CentreLimit,
+            $sformatf("wide eye: centre step took %0d word clocks, limit %0d", step_clocks[StepCentre], CentreLimit));
+      keep_worst();
+    end
 
     $display("every step held until its time-out");
     for (int s = 1; s <= 6; s++) begin
-      nominal(30 + s);
-      stall_step = s;
-      run_training();
-      expect_fail($sformatf("step %0d held", s), 3'(s), int'(CauseTimeout), 0);
-      check(step_clocks[s] >= step_limit(3'(s)) && step_clocks[s] <= step_limit(3'(s)) + 2,
-            $sformatf("step %0d timed out after %0d word clocks, limit %0d", s, step_clocks[s], step_limit(3'(s))));
+      if (mine()) begin
+        nominal(30 + s);
+        stall_step = s;
+        run_training();
+        expect_fail($sformatf("step %0d held", s), 3'(s), int'(CauseTimeout), 0);
+        check(step_clocks[s] >= step_limit(3'(s)) && step_clocks[s] <= step_limit(3'(s)) + 2,
+              $sformatf("step %0d timed out after %0d word clocks, limit %0d", s, step_clocks[s], step_limit(3'(s))));
+      end
     end
 
     $display("worst clocks per step over the passing runs: trim %0d, clock %0d, retrim %0d, data %0d, centre %0d, framing %0d, total %0d",
@@ -894,6 +966,8 @@ module tb_slice_logic;
              worst[StepFraming], worst_total);
     check(worst_total <= StepsLimit, $sformatf("worst training %0d word clocks, within the steps' %0d", worst_total,
                                                StepsLimit));
+    $display("part %0d of %0d ran %0d of the %0d cases", part, parts, cases_run, case_count);
+    check(cases_run > 0, "this part ran a case");
     $display("failures = %0d", failures);
     $finish;
   end
