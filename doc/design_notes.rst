@@ -2057,13 +2057,19 @@ Small floorplan fault at 85%
    passes clear a few violations each, and a router that clears two more in seven passes would hide it.
 
 Small floorplan fault in the sign-off run
-   The fault at 85% reruns the flow for about 36 minutes on four threads after the 25 of the working run,
-   and the sign-off runs its faults after its rows, so it would take the whole CI run past 80 minutes. The
-   fault in ``tests/faults/floorplan_small.patch`` is therefore the core for 93% utilization with a density
-   of 0.97, which global placement can't fit: the flow stops with GPL-0301, writes no routed design, and
-   ``flow_routing`` has no figure and fails. It shows that the routing row can't pass on a flow that did not
-   route, and not that the router counts the violations of a congested core, which only the 85% run above
-   shows.
+   For a shorter sign-off run the fault was once the core for 93% utilization with a density of 0.97, which
+   global placement can't fit: the flow stops with GPL-0301 and writes no routed design. The CI run of
+   commit b13e4f7 then failed its ``faults`` check: the sign-off command counts a bench that exits with an
+   error as no catch, since the row has no figure, so the fault has to give a routing figure that fails.
+   The fault in ``tests/faults/floorplan_small.patch`` is the 85% core with a density of 0.99 again. A run
+   of the flow bench on it (commit 5aad3f5 with the patch, four threads, beside one other flow run) gave the
+   same seven counts as the run above, 7,993, 962, 685, 15, 5, 3 and 2 violations, so ``route_violations``
+   is 2, with the same slacks, in 2,002 s and 103.8 CPU minutes (route step 1,707 s). The catch rests on
+   those 2 violations. A core for 87% with a density of 0.99, run beside it, routed clean in the same seven
+   passes (8,217, 893, 804, 41, 7, 7 and 0, setup slack 171.1 and 348.4 ps, hold slack 30.6 and 26.3 ps,
+   2,092 s), so the router's last count does not grow steadily as the core shrinks: the routing row catches
+   a core that is too small for the detailed router's seven passes, not every core smaller than the working
+   one. The fault reruns the flow after the sign-off's rows and adds about 35 minutes to a whole run.
 
 Review plots
 ------------

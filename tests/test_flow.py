@@ -151,8 +151,8 @@ def test_fault_patch_applies_to_a_copy(tmp_path):
     assert result.returncode == 0
     assert patch.read_text().startswith("Deliberate test bug")
     patched = (tmp_path / "flow" / "config.mk").read_text()
-    assert "CORE_UTILIZATION  = 93" in patched
-    assert "PLACE_DENSITY     = 0.97" in patched
+    assert "CORE_UTILIZATION  = 85" in patched
+    assert "PLACE_DENSITY     = 0.99" in patched
 
 
 def test_detailed_router_stops_after_a_count_of_passes():
