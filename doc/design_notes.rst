@@ -2070,6 +2070,8 @@ Small floorplan fault in the sign-off run
    2,092 s), so the router's last count does not grow steadily as the core shrinks: the routing row catches
    a core that is too small for the detailed router's seven passes, not every core smaller than the working
    one. The fault reruns the flow after the sign-off's rows and adds about 35 minutes to a whole run.
+   The 93% core stays in the configuration as the fault ``floorplan_unplaceable``, with
+   ``tests/faults/floorplan_unplaceable.patch``, and is listed as not caught.
 
 Review plots
 ------------

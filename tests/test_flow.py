@@ -141,18 +141,20 @@ def test_missing_flow_fails_with_its_reason(tmp_path):
     assert "route_violations =" not in result.stdout
 
 
-def test_fault_patch_applies_to_a_copy(tmp_path):
+@pytest.mark.parametrize("name, utilization, density", [("floorplan_small", "85", "0.99"),
+                                                        ("floorplan_unplaceable", "93", "0.97")])
+def test_fault_patch_applies_to_a_copy(tmp_path, name, utilization, density):
     (tmp_path / "flow").mkdir()
     (tmp_path / "flow" / "config.mk").write_text((ROOT / "flow" / "config.mk").read_text())
-    patch = ROOT / "tests" / "faults" / "floorplan_small.patch"
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
     result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     print(result.stdout)
     assert result.returncode == 0
     assert patch.read_text().startswith("Deliberate test bug")
     patched = (tmp_path / "flow" / "config.mk").read_text()
-    assert "CORE_UTILIZATION  = 85" in patched
-    assert "PLACE_DENSITY     = 0.99" in patched
+    assert f"CORE_UTILIZATION  = {utilization}\n" in patched
+    assert f"PLACE_DENSITY     = {density}\n" in patched
 
 
 def test_detailed_router_stops_after_a_count_of_passes():
