@@ -594,6 +594,19 @@ Level deck with the linear-stage cell
    trip then still covers the next rising lobe (peak near 1060 ps), and from the next lobe on the comparator
    follows. The self-timed blanking after a fall at ss is 88.6 ps against 75.1 ps after a rise (bench).
 
+Linear-stage cell at the slow corner with passives low
+   ``python3 benches/rx_cmp_bench.py --corner ss_passives_low --jobs 2`` (commit 88804d6, nominal devices,
+   30 seeds, headers from ``make crossed``: ss devices, 0.665 V, 100 C, res_scale 0.85, cap_scale 0.90) gives
+   15, 27 and 40 ps trips of 49.2, 34.6 and 27.4 mV, k of 1.75 at 27 ps with sigma_n of 1.70 mV (k x sigma_n
+   2.97 mV), a static hysteresis of 19.8 mV, a trim step of 2.97 mV over +-46 mV, a worst offset before trim
+   of 12.4 mV over the 30 seeds, blanking of 67.6 ps and 4.42 mA of supply. Every doublet of the driver at
+   15 um from level 4 up to level 15 scaled by 1.5 (606 mV) is held, and no doublet flips it back. The first
+   comparator did not trip on a 15 ps lobe of 150 mV there, so the linear stage mends that. Two figures fall
+   short of the comparator's targets at this corner: the hysteresis is 19.8 mV against about 26, and the
+   least headroom is 13.5 mV (``Mtail1``, ``track`` high) against the 50 mV rule. Their causes were not
+   traced, and neither was reworked; the lane, the offset bench and the hold rules were not run at this
+   corner.
+
 Clock comparator's own window with the linear-stage cell
    ``benches/tb_clk_own_window.sp`` (run with ``make sim`` from copies that name the tt and ff headers)
    counts 16 comparator edges in 16 UIs at every corner, with no error.
