@@ -577,6 +577,47 @@ module tb_slice_logic;
     run_training();
   endtask
 
+  // A stuck lane shows no transition, and is found at the level where the other lanes open, masked alone
+  task automatic stuck_lane(input int seed, input int lane, input int kind, input string name);
+    nominal(seed);
+    stuck[lane] = kind;
+    run_training();
+    expect_fail(name, StepData, int'(CauseStuck), lane);
+    check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
+    check(masked_at_end == 8'(1 << lane), $sformatf("lane %0d alone masked (%b)", lane, masked_at_end[7:0]));
+  endtask
+
+  // Groups A and B with eyes four codes apart, each deaf outside its own eye
+  task automatic deaf_groups(input int seed);
+    nominal(seed);
+    margin_levels = 0;
+    for (int n = 0; n < 8; n++) begin
+      eye_centre[n] = group_a(n) ? 20 : 24;
+      eye_half[n]   = 6;
+      deaf[n]       = 1'b1;
+    end
+  endtask
+
+  // A comparator offset beyond the trim range, found in the step that trims it
+  task automatic beyond_range(input int seed, input int comparator, input real mv, input logic [2:0] step,
+                              input bit with_windows, input string name);
+    nominal(seed);
+    if (with_windows) retrim_mv[comparator] = mv;
+    else begin
+      offset_mv[comparator] = mv;
+      link_changed = ~link_changed;
+    end
+    run_training();
+    expect_fail(name, step, int'(CauseRange), comparator);
+  endtask
+
+  // The clock lane needing level 13 and every data lane level 14
+  task automatic late_clock(input int seed);
+    nominal(seed);
+    clock_need = 13;
+    for (int n = 0; n < 8; n++) data_need[n] = 14;
+  endtask
+
   // The cases run in parts that can be simulated at once: with +parts=N +part=K this run takes every case whose
   // place in the list leaves K when divided by N (all of them by default)
   int parts = 1, part = 0, case_count = 0, cases_run = 0;
@@ -667,9 +708,7 @@ module tb_slice_logic;
 
     if (mine()) begin
       $display("clock lane needing level 13");
-      nominal(12);
-      clock_need = 13;
-      for (int n = 0; n < 8; n++) data_need[n] = 14;
+      late_clock(12);
       run_training();
       expect_pass("late clock", 15);
       keep_worst();
@@ -728,28 +767,17 @@ module tb_slice_logic;
 
     if (mine()) begin
       $display("data comparator 4 beyond the trim range once the windows are clocked");
-      nominal(23);
-      retrim_mv[4] = 90.0;
-      run_training();
-      expect_fail("retrim +90 mV", StepRetrim, int'(CauseRange), 4);
+      beyond_range(23, 4, 90.0, StepRetrim, 1'b1, "retrim +90 mV");
     end
 
     if (mine()) begin
       $display("comparator 3 beyond the trim range");
-      nominal(13);
-      offset_mv[3] = 90.0;
-      link_changed = ~link_changed;
-      run_training();
-      expect_fail("offset +90 mV", StepTrim, int'(CauseRange), 3);
+      beyond_range(13, 3, 90.0, StepTrim, 1'b0, "offset +90 mV");
     end
 
     if (mine()) begin
       $display("clock comparator beyond the trim range");
-      nominal(14);
-      offset_mv[8] = -90.0;
-      link_changed = ~link_changed;
-      run_training();
-      expect_fail("offset -90 mV", StepTrim, int'(CauseRange), 8);
+      beyond_range(14, 8, -90.0, StepTrim, 1'b0, "offset -90 mV");
     end
 
     if (mine()) begin
@@ -763,48 +791,26 @@ module tb_slice_logic;
     if (mine()) begin
       // A stuck lane shows no transition, and is masked at a start code that every other lane passes
       $display("lane 2 stuck low");
-      nominal(16);
-      stuck[2] = 1;
-      run_training();
-      expect_fail("stuck low", StepData, int'(CauseStuck), 2);
-      check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
-      check(masked_at_end == 8'h04, $sformatf("lane 2 alone masked (%b)", masked_at_end[7:0]));
+      stuck_lane(16, 2, 1, "stuck low");
     end
 
     if (mine()) begin
       $display("lane 5 stuck high");
-      nominal(17);
-      stuck[5] = 2;
-      run_training();
-      expect_fail("stuck high", StepData, int'(CauseStuck), 5);
-      check(int'(tx_level) == data_need[0], $sformatf("found at the level where the other lanes open (%0d)", tx_level));
-      check(masked_at_end == 8'h20, $sformatf("lane 5 alone masked (%b)", masked_at_end[7:0]));
+      stuck_lane(17, 5, 2, "stuck high");
     end
 
     if (mine()) begin
       // Each group hears only inside its own eye and holds its last bit outside it, so at codes 16 and 0
       // a whole group shows no transition while the other passes
       $display("groups A and B with eyes four codes apart, each deaf outside its eye");
-      nominal(29);
-      margin_levels = 0;
-      for (int n = 0; n < 8; n++) begin
-        eye_centre[n] = group_a(n) ? 20 : 24;
-        eye_half[n]   = 6;
-        deaf[n]       = 1'b1;
-      end
+      deaf_groups(29);
       run_training();
       expect_pass("deaf groups", data_need[0]);
     end
 
     if (mine()) begin
       $display("lane 5 stuck high, groups deaf outside eyes four codes apart");
-      nominal(30);
-      margin_levels = 0;
-      for (int n = 0; n < 8; n++) begin
-        eye_centre[n] = group_a(n) ? 20 : 24;
-        eye_half[n]   = 6;
-        deaf[n]       = 1'b1;
-      end
+      deaf_groups(30);
       stuck[5] = 2;
       run_training();
       expect_fail("stuck high, deaf groups", StepData, int'(CauseStuck), 5);
@@ -834,9 +840,7 @@ module tb_slice_logic;
 
     if (mine()) begin
       $display("lane 2 stuck low, clock lane needing level 13");
-      nominal(19);
-      clock_need = 13;
-      for (int n = 0; n < 8; n++) data_need[n] = 14;
+      late_clock(19);
       stuck[2] = 1;
       run_training();
       expect_fail("stuck low at level 14", StepData, int'(CauseStuck), 2);
