@@ -79,11 +79,10 @@ every corner, at 15 um at ss and at 59 um at ff (see Results).
 Results
 -------
 
-The figures below come from a local whole sign-off run of commit 00a2bde (``bash .ci/run``, clean clone),
-schematic netlists and the model on their tables, with the wire load doubled (x2) beside the nominal one
-(x1) where a twin runs. The 15 um energy point comes from the lane point run alone on commit 469c73d, and
-the flow rows from ``benches/flow.py`` run alone on the same logic. "none" means the point gave no figure,
-and the reason is in ``signoff/pending``.
+The figures below come from the local whole sign-off run of commit 5e94cd8 (``bash .ci/run``, clean
+clone), schematic netlists and the model on their tables, with the wire load doubled (x2) beside the
+nominal one (x1) where a twin runs; every row figure equals the one that the run of commit 00a2bde gave,
+where both ran. "none" means the point gave no figure, and the reason is in ``signoff/pending``.
 
 ==========================================  ==============  ====  ==========  ==========  ==========
 Row                                         Limit           Wire  tt          ss          ff

@@ -16,7 +16,7 @@ The nine coils lie in one row, D0 D1 D2 D3 CK D4 D5 D6 D7. Even positions launch
 
 ## Sign-off
 
-The project is judged by the machine's sign-off command, `signoff`, which the project needs as a tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The slice is not signed off. The CI run of commit b13e4f7 ended `SIGNOFF FAIL`, because a planted fault that stopped the flow before routing counts as no catch (the fault is now one that routes; see the run paragraph below); its `spec` check and the local whole run of commit 00a2bde were `OPEN`, which means that every row passed except those in `signoff/pending`, and that list still holds binding rows: training and the lowest level at 15 and 59 um, the error-free energy run at 15 um, the logic bench, and the project's own rows on the `track` fall margin at ss and ff, the highest level that holds at tt and ff and the interpolator's step at tt and ff. The planted short-blanking fault is not caught. Each reason is in `signoff/pending`, which CI prints.
+The project is judged by the machine's sign-off command, `signoff`, which the project needs as a tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. The slice is not signed off. The last whole run ended `SIGNOFF OPEN`, which means that every check passed except those in `signoff/pending`, and that list still holds binding rows: training and the lowest level at 15 and 59 um, the error-free energy run at 15 um, the logic bench, and the project's own rows on the `track` fall margin at ss and ff, the highest level that holds at tt and ff and the interpolator's step at tt and ff. The planted short-blanking fault and a core too small to place the logic are not caught. Each reason is in `signoff/pending`, which CI prints.
 
 The comparator now has a degenerated linear stage ahead of its hysteresis latch and a resistor trim DAC. It meets its targets at every corner (trim step 2.75 to 2.84 mV, worst residual 3.2 to 3.6 mV over 30 seeds, sigma_n 1.2 to 1.6 mV, k at 27 ps 1.04 to 1.59, Vhys 23 to 27 mV), both hold rules and the error-rate estimate at ss. Its weakness is a lobe that finds it on its side already: the stage's recovery after that lobe trips it the other way, so a lane that misses one lobe, or powers up in the wrong state, follows every later lobe inverted. That holds back 15 um at tt and ff, the level deck from the high power-up state and most of the logic bench's failures.
 
@@ -24,7 +24,7 @@ The comparator now has a degenerated linear stage ahead of its hysteresis latch 
 
 Lane figures are from ngspice on the xschem netlists with estimated wire loads (schematic), victim D2 with D1 and D3 of the other group and D4 beside the clock coil as aggressors, each timed by its own serialiser's delay measured at the corner, 8 Gb/s, 128 PRBS7 bits, on the trims, levels and phase code that the logic trained on the model at the same corner and distance. At ss the victim's comparator, bias and samplers carry the offset bench's worst seed. Training and error-rate figures come from the real-number model, whose tables the same bench characterised from the transistor blocks at that corner. The flow's figures come from the stock OpenROAD flow on the logic. No figure comes from a layout of the analog blocks: the slice has none.
 
-Every figure below comes from a local whole sign-off run of commit 00a2bde (`bash .ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The flow was not yet in that commit's configuration, so its figures come from `benches/flow.py` run alone on four threads, on the same logic. The 15 um energy point comes from the lane point run alone on commit 469c73d, where a training that fails in its framing step leaves its codes to the lane.
+Every figure below comes from the local whole sign-off run of commit 5e94cd8 (`bash .ci/run` on a clean clone with an empty HOME). Every row figure of that run equals the one that the run of commit 00a2bde gave, where both ran; the flow and the 15 um energy point entered the configuration between them. At 15 um the training fails in its framing step, and the lane runs on the codes it left.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below comes from a local whole sign-off run of commit 00a2bde (`bas
 | Model against transistors on the window, 43 um | within 20% | 4.06% | 10.16% | 1.85% | model and schematic, bench `lane` | met |
 | `track` fall after the latest regenerated decision, 43 um | at least 19.9 ps (own row) | 23.09 ps | 14.35 ps | 8.99 ps | schematic, bench `lane` | missed at ss and ff |
 | Model's place in the eye against the transistors', 43 um | within one code (own row) | 0.59 | 0.63 | 0.02 | model and schematic, bench `lane` | met |
-| Energy per bit at the level trained for 15 um | at most 1.2 pJ/bit, error-free | 0.59 pJ/bit with 48 errors in 128 (level 4, code 3, framing failed) | | | schematic, bench `lane` (commit 469c73d) | energy met, errors missed |
+| Energy per bit at the level trained for 15 um | at most 1.2 pJ/bit, error-free | 0.59 pJ/bit with 48 errors in 128 (level 4, code 3, framing failed) | | | schematic, bench `lane` | energy met, errors missed |
 | Energy per bit at 43 um | printed | 1.35 pJ/bit | 2.60 pJ/bit | 0.94 pJ/bit | schematic, bench `lane` | reported |
 | Training time, 15 / 28 / 43 / 59 um | at most 4,000 word clocks | failed / 1,295 / 1,904 / failed | 1,312 / 1,651 / 1,872 / failed | failed / 1,872 / 1,724 / 1,872 | model, bench `model` | missed at 15 and 59 um |
 | Lowest passing level, 15 / 28 / 43 / 59 um | 1 to 15 | 0 / 4 / 12 / 0 | 4 / 11 / 15 / 0 | 0 / 6 / 8 / 14 | model, bench `model` | missed at 15 and 59 um |
@@ -47,7 +47,7 @@ Every figure below comes from a local whole sign-off run of commit 00a2bde (`bas
 | Deskew step and range, nominal and five seeds | at most 6 ps over at least 125 ps (ss locked, tt and ff own rows) | 9.34 ps, 130.4 ps | 5.61 ps, 134.7 ps | 9.70 ps, 127.5 ps | schematic, bench `deskew` | step missed at tt and ff |
 | Logic bench on the model | 0 failures, calibration failure flagged | 95 failed checks in 92 of 177 runs, flagged | | | logic and model, bench `logic` (Verilator) | failures missed, flag met |
 | Reset test, output bits unknown after reset | 0, with at least 1 bit checked | 0 of 220 | | | logic, bench `reset` (Icarus) | met |
-| Flow: routing violations, derate, worst setup and hold slack | 0, at least 5%, at least 0 ps | 0 violations, 5%, setup 244.73 ps (slow) and 379.51 ps (fast), hold 24.63 ps (slow) and 17.89 ps (fast) | | | logic, `benches/flow.py` alone | met |
+| Flow: routing violations, derate, worst setup and hold slack | 0, at least 5%, at least 0 ps | 0 violations, 5%, setup 244.73 ps (slow) and 379.51 ps (fast), hold 24.63 ps (slow) and 17.89 ps (fast) | | | logic, bench `flow` | met |
 | 16 Gb/s at 43 um (stretch) | 0 errors | no figure: 8 word-clock edges where 16 are due | | | schematic, bench `lane` | not met |
 | 59 um with eight neighbours (stretch) | 0 errors | 0 in 128 (level 15, code 20, data step out of levels) | | | schematic, bench `lane` | met |
 
@@ -63,7 +63,7 @@ The same rows with every local net's wire load doubled (0.30 fF), beside the nom
 | | x2 | 6.93% | 14.79% | 3.41% | model and schematic, bench `lane` |
 | `track` fall margin, 43 um | x1 | 23.09 ps | 14.35 ps | 8.99 ps | schematic, bench `lane` |
 | | x2 | 25.19 ps | 15.66 ps | 4.31 ps | schematic, bench `lane` |
-| Energy at the level for 15 um | x1 | 0.59 pJ/bit, 48 errors (commit 469c73d) | | | schematic, bench `lane` |
+| Energy at the level for 15 um | x1 | 0.59 pJ/bit, 48 errors | | | schematic, bench `lane` |
 | | x2 | no figure: training failed in framing, then no output crossing | | | schematic, bench `lane` |
 | Comparator residual offset, 30 seeds | x1 | 3.18 mV | 3.44 mV | 3.61 mV | schematic, bench `offset` |
 | | x2 | 3.33 mV | 2.92 mV | 3.72 mV | schematic, bench `offset` |
@@ -76,11 +76,11 @@ The error-rate estimate is the link model's, at the level and code that the logi
 
 `doc/link_budget.rst` gives both hold rules at every level, distance and corner. It was generated by `model/link_budget.py` (the script behind `make budget`) on the tables that the `model` bench characterised and the offset bench's residuals, both from the local run of commit 00a2bde.
 
-The whole-run figures in this README come from the local whole run of commit 00a2bde, a clean clone with an empty HOME, which ended `SIGNOFF OPEN` with exit 0 after 3,349 s (56 minutes) on 8 cores shared with two other jobs, without the flow: `make test` passed 781 unit tests after the logic's lint, its testbenches, the model's smoke test and the Icarus against Verilator check, `spec` passed 23 of 39 items in 2,613 s, and `faults` caught two of the three planted faults then in the configuration in 449 s: `trim_dac_sign` (a trim DAC bit wired with the wrong sign) through `offset_seeds`, and `trim_rail_done` (the trim search's low rail read reporting done instead of fail) through `logic_calibration_failure`. The third, `blanking_short`, does not move `ber_estimate` (pending). The CI run of commit b13e4f7, the first whole run with the flow, took 3,484 s (58 minutes) on 8 cores: `make test` about 12 minutes, `spec` 30 of 39 items in 2,424 s with every miss on the pending list, and `faults` 2 of 4 in 305 s. It ended `SIGNOFF FAIL`, because its fourth fault, a core too small to place the logic, made the flow bench exit with an error, which the sign-off command counts as no catch. The fourth fault, `floorplan_small`, is now a core for 85% utilization that places and routes with 2 violations left after the detailed router's seven passes, which `flow_routing` catches; its flow run took 2,002 s by itself, and the sign-off runs it after its rows, so a whole run is expected near 80 minutes. `make test` now runs its testbenches on every core, the top's testbench in four parts, which took 231 s for the build and testbenches beside two flow runs, against about 11 minutes one at a time. The flow alone took 1,487 s (25 minutes) and 79 CPU minutes on four threads. The benches print their own CPU time: a lane point 14 to 18 CPU minutes, an offset point 9 to 12, a deskew point about 7, a model point about 6 and the logic bench 7.3.
+The local whole run of commit 5e94cd8, a clean clone with an empty HOME on 8 cores with no other job, ended `SIGNOFF OPEN` with exit 0 after 4,807 s (80 minutes). Its `make test` passed 787 unit tests after the logic's lint, its testbenches, the model's smoke test and the Icarus against Verilator check, in about 5 minutes with the install. Its `spec` check passed 30 of 39 items in 2,539 s, with every miss on the pending list, and its `faults` check caught three of the four planted faults in 2,052 s: `trim_dac_sign` (a trim DAC bit wired with the wrong sign) through `offset_seeds`, `trim_rail_done` (the trim search's low rail read reporting done instead of fail) through `logic_calibration_failure`, and `floorplan_small` (a core for 85% utilization, which the router leaves with 2 violations) through `flow_routing`. `blanking_short` does not move `ber_estimate` (pending). The fifth fault, `floorplan_unplaceable` (a core for 93% utilization, which global placement can't fit), entered the configuration after that run; in the CI run of commit b13e4f7, where it was the only floorplan fault, the flow bench exited with an error before routing, which the sign-off command counts as no catch, and that run ended `SIGNOFF FAIL` (3,484 s), so it is listed as not caught. The run is over the 60 minutes that the project keeps to: the rows' benches take about 320 CPU minutes (ten lane points 124, the flow 82 on four threads, six offset points 51, four deskew points 22, three level decks 20, three model points 15 and the logic bench 6.4), and the floorplan fault reruns the flow for about 34 minutes after the rows. `make test` runs its testbenches on every core, the top's testbench in four parts. The benches print their own CPU time, as above.
 
 A lane point characterises the blocks at its corner, trains the logic on the model at its own distance, measures the serialisers' delay against the bench sources at its corner and level, and then runs one transient on the trained codes. The neighbours' drivers are one driver unit scaled to the drive word behind the real predriver, fed at the full rate from bench sources that lead by that delay, and their receive coils end in 200 ohm resistors. The other lanes' samplers, group B's clock buffers and the other comparators' `track` pins are their input capacitances, taken from the same run's clock-path table. The victim's path and the clock path, both interpolators and both windows included, are transistors. The lane transient runs at a charge tolerance of 1e-13 C, with every other ngspice tolerance at its default. Where training ends with its data step out of levels, or fails in its framing step after its level and centre are set, the lane runs on the codes that the logic left in its registers and prints `training_done = 0`. Any other ending of the training fails the point.
 
-The review plots in `doc/` were made with `make plots RUN=<run folder>` (`tools/plot_margins.py`) from the local run of commit 00a2bde: the bathtub at 43 um from the model at each corner with the transistor lane's window marked (`bathtub_43um.png`), the training trace and the shmoo of the logic on the model at tt (`training_trace_tt.png`, `shmoo_tt.png`), the eyes at the sampler data input at tt, ss and ff (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the comparator's sensitivity (`sensitivity.png`) and the level deck's residues (`level_residue.png`). The coil coupling plot comes from the link budget's script.
+The review plots in `doc/` were made with `make plots RUN=<run folder>` (`tools/plot_margins.py`) from the local run of commit 00a2bde, whose figures the run of 5e94cd8 repeats: the bathtub at 43 um from the model at each corner with the transistor lane's window marked (`bathtub_43um.png`), the training trace and the shmoo of the logic on the model at tt (`training_trace_tt.png`, `shmoo_tt.png`), the eyes at the sampler data input at tt, ss and ff (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the comparator's sensitivity (`sensitivity.png`) and the level deck's residues (`level_residue.png`). The coil coupling plot comes from the link budget's script.
 
 ## Logic and model
 
