@@ -595,7 +595,7 @@ Level deck with the linear-stage cell
    follows. The self-timed blanking after a fall at ss is 88.6 ps against 75.1 ps after a rise (bench).
 
 Linear-stage cell at the slow corner with passives low
-   ``python3 benches/rx_cmp_bench.py --corner ss_passives_low --jobs 2`` (commit 88804d6, nominal devices,
+   ``python3 benches/rx_cmp_bench.py --corner ss_passives_low --jobs 2`` (commit 5e94cd8, nominal devices,
    30 seeds, headers from ``make crossed``: ss devices, 0.665 V, 100 C, res_scale 0.85, cap_scale 0.90) gives
    15, 27 and 40 ps trips of 49.2, 34.6 and 27.4 mV, k of 1.75 at 27 ps with sigma_n of 1.70 mV (k x sigma_n
    2.97 mV), a static hysteresis of 19.8 mV, a trim step of 2.97 mV over +-46 mV, a worst offset before trim
@@ -2075,7 +2075,7 @@ Small floorplan fault in the sign-off run
    commit b13e4f7 then failed its ``faults`` check: the sign-off command counts a bench that exits with an
    error as no catch, since the row has no figure, so the fault has to give a routing figure that fails.
    The fault in ``tests/faults/floorplan_small.patch`` is the 85% core with a density of 0.99 again. A run
-   of the flow bench on it (commit 5aad3f5 with the patch, four threads, beside one other flow run) gave the
+   of the flow bench on it (commit b13e4f7 with the patch, four threads, beside one other flow run) gave the
    same seven counts as the run above, 7,993, 962, 685, 15, 5, 3 and 2 violations, so ``route_violations``
    is 2, with the same slacks, in 2,002 s and 103.8 CPU minutes (route step 1,707 s). The catch rests on
    those 2 violations. A core for 87% with a density of 0.99, run beside it, routed clean in the same seven
