@@ -48,7 +48,9 @@ track                     RX lane    receive window of the lane's group, high wh
 ck, ckb, ck2, ck1         RX lane    sampler clocks of the group and the divided clocks of the demultiplexer
 q0 to q7                  RX lane    demultiplexed bits at 1 GHz, q0 received first
 hold_data, hold_clock     RX clock   hold every data window and the clock comparator's own window open
-sela, wa, selb, wb        RX clock   quadrant select and weight of the two interpolators (codes c and c + 14)
+sela, wa, selb, wb        RX clock   interpolator A takes code c and B code c + 14, each as sel one-hot at
+                                     code // 14 (sel0 first) with w0 to w(code mod 14 - 1) high and the
+                                     other weights low
 vdd, vss                  every      0.70 V supply and ground
 ========================  =========  =======================================================================
 

@@ -48,7 +48,8 @@ clk_level_o     out   4        clock lane level, 0 is off
 tx_idle_o       out   1        every transmitter idle, the clock transmitter's too
 track_hold_o    out   1        holds every track window and the clock comparator's window high
 trim_o          out   9 x 5    comparator trims, index 8 the clock comparator, code 16 is zero
-pi_code_o       out   5        interpolator code
+pi_code_o       out   5        interpolator code c, decoded to the clock block's pins as the
+                               Datasheet's Pins table gives
 cmp_i           in    9        comparator outputs, asynchronous
 rx_clk_i        in    1        1 GHz divided forwarded clock
 rx_byte_i       in    8 x 8    demultiplexer bytes on ``rx_clk_i``, bit 0 received first
