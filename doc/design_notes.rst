@@ -2086,6 +2086,17 @@ Small floorplan fault in the sign-off run
    The 93% core stays in the configuration as the fault ``floorplan_unplaceable``, with
    ``tests/faults/floorplan_unplaceable.patch``, and is listed as not caught.
 
+Flow at its time-out on a slower host
+   Two whole runs of commit 124c577 ran on a host that took about 1.7 times the CPU minutes for the same
+   work. In ``spec`` the flow's four threads shared the 8 cores with seven one-core benches, and the
+   detailed router's first two passes took 33 and 35 CPU minutes (12.4 and 10.3 minutes) against 20.9 and
+   21.6 before, with the same 6,043 and 475 violations. The flow bench took 2,936 s in one run, within its
+   50 minutes, and passed them in the other. The ``floorplan_small`` fault's flow passed them after three
+   of its seven router passes, so the fault was not caught. The cause is the route step's wall time, which
+   leaves about a factor of two to the time-out (1,487 s against 3,000 s in the run under Routed on four threads). The fix is a shorter route step
+   (fewer pins on M2 and M3, or a fault that reuses the placed design), not a longer time-out, because the
+   whole run was already over 120 minutes on that host. It is not made yet, and CI time stays pending.
+
 Review plots
 ------------
 
