@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import child  # noqa: E402
+from tools import cache, child  # noqa: E402
 
 BENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
 MODEL = ROOT / "model" / "sv" / "slice_model.sv"
@@ -160,7 +160,9 @@ def write_tables(folder, work, corner=CORNER):
 
 
 def build_binary(tables, work, prefix="verilator"):
-    """Compile bench, logic and model with Verilator for one include file of tables; return the binary."""
+    """Compile bench, logic and model with Verilator for one include file of tables; return the binary.
+
+    Points whose tables differ only in their comments share one build through the cache."""
     need_tools("verilator")
     need_files(BENCH, MODEL, tables)
     sources = rtl_sources()
@@ -168,9 +170,25 @@ def build_binary(tables, work, prefix="verilator"):
     objects = Path(work).resolve() / "obj_tb_logic"
     binary = objects / "Vtb_logic"
     binary.unlink(missing_ok=True)
-    run(["verilator", *VERILATOR_FLAGS, "--Mdir", objects, f"-I{tables.parent}",
-         f'-DSLICE_TABLES="{tables.name}"', "--top-module", "tb_logic", *sources, MODEL, BENCH], prefix, echo=False)
-    need_files(binary)
+    version = run(["verilator", "--version"], prefix, echo=False).strip()
+    try:
+        key = cache.build_key([version, *VERILATOR_FLAGS, tables.name, cache.without_comments(tables.read_text())],
+                              [*sources, MODEL, BENCH], folders=("rtl", "model/sv", "benches/logic"))
+    except cache.CacheError as error:
+        raise BenchError(f"{prefix}: no cache key: {error}") from None
+    with cache.entry("verilator", key) as entry:
+        if cache.complete(entry):
+            # Take the binary of an earlier point with the same key
+            objects.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(entry / binary.name, binary)
+            say(f"{prefix}: binary of cache entry {key}, built in {cache.origin(entry)}")
+            return binary
+
+        run(["verilator", *VERILATOR_FLAGS, "--Mdir", objects, f"-I{tables.parent}",
+             f'-DSLICE_TABLES="{tables.name}"', "--top-module", "tb_logic", *sources, MODEL, BENCH], prefix,
+            echo=False)
+        need_files(binary)
+        cache.store(entry, {binary.name: binary}, objects)
     return binary
 
 

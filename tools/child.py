@@ -2,11 +2,16 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools import cache  # noqa: E402
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
 
 running = set()
@@ -54,15 +59,36 @@ def stop_children(signum, frame):
 
 
 def characterise(work, error=ChildError, env=None):
-    """Block tables of the corner, simulated through signoff's header and netlist into work/tables."""
+    """Block tables of the corner, simulated through signoff's header and netlist into work/tables.
+
+    Points of the same corner share one characterisation through the cache, whose key holds every input."""
     script = ROOT / "model" / "characterise.py"
     if not script.is_file():
         raise error(f"no characterisation script {script}")
-    run([sys.executable, "-m", "model.characterise"], "characterise", Path(work) / "characterise.log", env=env,
-        error=error)
+    environment = os.environ if env is None else env
+    try:
+        key = cache.characterisation_key(environment)
+    except (cache.CacheError, OSError) as problem:
+        raise error(f"characterise: no cache key: {problem}") from None
     folder = Path(work) / "tables"
-    if not folder.is_dir():
-        raise error(f"the characterisation wrote no folder {folder}")
+    log = Path(work) / "characterise.log"
+    with cache.entry("characterise", key) as entry:
+        if cache.complete(entry):
+            # Take the tables of an earlier point with the same key
+            folder.mkdir(parents=True, exist_ok=True)
+            for table in sorted((entry / "tables").glob("*.json")):
+                shutil.copy2(table, folder / table.name)
+            text = (entry / "characterise.log").read_text(errors="replace")
+            log.write_text(f"characterise: tables of cache entry {key}, made in {cache.origin(entry)}\n" + text)
+            print(f"characterise: tables of cache entry {key}, made in {cache.origin(entry)}", flush=True)
+            return folder
+
+        run([sys.executable, "-m", "model.characterise"], "characterise", log, env=env, error=error)
+        if not folder.is_dir():
+            raise error(f"the characterisation wrote no folder {folder}")
+        files = {f"tables/{table.name}": table for table in sorted(folder.glob("*.json"))}
+        cache.store(entry, {**files, "characterise.log": log}, Path(work).resolve())
+        print(f"characterise: tables kept as cache entry {key}", flush=True)
     return folder
 
 
