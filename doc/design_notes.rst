@@ -1876,6 +1876,22 @@ Trim offset taken for a lobe that locks
    Framing step at level 4 (a run outside the project, on a copy of the new comparator's branch with the
    window driver scaled by 1.5).
 
+Characterisation and build repeated at every point
+   Every lane, model and logic point characterised the blocks and compiled the closed-loop bench in
+   Verilator for itself, so a whole sign-off run characterised 14 times and compiled 14 times where the
+   corners and wire loads give six distinct sets of tables. At tt a model point took 7.53 CPU minutes, of
+   which 4.99 were the characterisation, 2.48 the build and 0.05 the training at four distances. The
+   points now share both through ``build/cache``. A characterisation is keyed on the corner, the header less
+   the point's own parameters (distance, neighbours, rate, jitter), the netlist less its comments, ngspice's
+   start-up file, the model and start-up files these load, and every file under ``model``, ``lane``,
+   ``spice``, ``tools``, ``benches`` and the built netlists. A build is keyed on Verilator's version and
+   flags, the logic, model and testbench sources and the include file less its comments, which name the run
+   folder. A second point of the same key waits on the entry's lock and copies the tables or the binary into
+   its own folder, and its log names the folder that made them. Run with ``signoff sim`` at tt, the model
+   point then took 0.08 CPU minutes with the same figures (levels 4 and 12 at 28 and 43 um, 1.11e-26), and
+   the logic bench took the model point's binary and gave the same 95 failed checks. A planted fault in a
+   cell or in a source changes the key, so its copy characterises afresh.
+
 Link budget and error-rate model
 --------------------------------
 
@@ -2095,7 +2111,17 @@ Flow at its time-out on a slower host
    of its seven router passes, so the fault was not caught. The cause is the route step's wall time, which
    leaves about a factor of two to the time-out (1,487 s against 3,000 s in the run under Routed on four threads). The fix is a shorter route step
    (fewer pins on M2 and M3, or a fault that reuses the placed design), not a longer time-out, because the
-   whole run was already over 120 minutes on that host. It is not made yet, and CI time stays pending.
+   whole run was already over 120 minutes on that host.
+
+   Three changes were run through the detailed router's first passes on the same slower host, in five runs
+   two at a time, each on four threads: cell padding of two sites in global and one in detailed placement, global
+   routing with M2 and M3 derated by 0.5 and 0.5 or 0.7 and 0.6 instead of 0.25, and the core for 30% and
+   25% utilization at densities of 0.45 and 0.35. The first pass left 5,080, 5,071, 4,578, 5,208 and 5,153
+   violations in 28 to 37 CPU minutes (8.3 to 9.5 minutes), against 6,043 in 33 CPU minutes, and the
+   derated layers took global routing from 80 s to 303 s. None shortens the route step enough to matter,
+   so the floorplan stays as it is. With the padding, the planted 85% core can no longer be placed (141%
+   of the core in padded cells). The flow's own work is bounded by its count of router passes, so the
+   bench's time-out only has to cover the host, and it is now 60 minutes.
 
 Review plots
 ------------

@@ -86,7 +86,7 @@ The review plots in `doc/` were made with `make plots RUN=<run folder>` (`tools/
 
 The training logic is synthesisable SystemVerilog in `rtl/` (top `slice_logic`, register map and status codes in `rtl/slice_pkg.sv`), described for its users in `doc/logic.rst`. It trims every comparator with the transmitters idle and every `track` held high, raises the clock level until the forwarded clock counts right, trims the data comparators again with the clock running and every window clocked, finds the lowest data level whose eye holds a run of four even codes on every lane, searched from codes 0, 8, 16 and 24, and whose centre survives every data trim moved by two steps, sets the code five codes above the lower end of the run that every lane passes (its middle when the run is shorter than ten codes), and aligns the words of the eight lanes with a framing word. Every step has its own time-out (240, 720, 240, 1,500, 700 and 100 word clocks, 3,500 in all against 4,000). The stock flow's synthesis gives 22,953 cells and 3,077 flip-flops (1,008 of them with a reset), and the routed design 23,365 cells without taps, fill and decap. Verilator's lint runs clean with `-Wall`, and six Icarus testbenches in `tests/rtl/` pass in `make test`.
 
-The real-number model `model/sv/slice_model.sv` has one task for each block along the signal path: drivers, the coil matrix, comparators with a front-end pole fitted to the sensitivity curve, trip points at every trim code, blanking and the receive window, the clock path of every code to each group's samplers, the samplers with their aperture, and the demultiplexer. Its tables come from `model/characterise.py`, which simulates the transistor blocks at the corner of the bench that calls it (about 4 to 5 CPU minutes) and writes them into that run's own folder; `model/sv_tables.py` writes the model's include file from that folder alone and refuses a table that is missing, garbled, unstamped or of another corner. `model/link.py` is the link model of the error-rate estimate. It counts a lobe that misses its trip point, a rest state that noise flips in a listening half UI, a decision lost when `track` falls before it and a sampling error, each printed with its assumptions. Every closed-loop run is compiled with Verilator, and `make test` trains once in both Verilator and Icarus and checks that the verdict and every trained code agree.
+The real-number model `model/sv/slice_model.sv` has one task for each block along the signal path: drivers, the coil matrix, comparators with a front-end pole fitted to the sensitivity curve, trip points at every trim code, blanking and the receive window, the clock path of every code to each group's samplers, the samplers with their aperture, and the demultiplexer. Its tables come from `model/characterise.py`, which simulates the transistor blocks at the corner of the bench that calls it (about 4 to 5 CPU minutes) and writes them into that run's own folder. The lane, model and logic points of one corner and wire load share one characterisation and one Verilator build through `build/cache`, whose keys hold every input, and each point copies them into its own folder. `model/sv_tables.py` writes the model's include file from that folder alone and refuses a table that is missing, garbled, unstamped or of another corner. `model/link.py` is the link model of the error-rate estimate. It counts a lobe that misses its trip point, a rest state that noise flips in a listening half UI, a decision lost when `track` falls before it and a sampling error, each printed with its assumptions. Every closed-loop run is compiled with Verilator, and `make test` trains once in both Verilator and Icarus and checks that the verdict and every trained code agree.
 
 Three benches close the loops, each at the corner that signoff gives it. `model` characterises the blocks and trains the logic on the model at 15, 28, 43 and 59 um with every lane active and comparator offsets of up to 12 mV (the offset bench's worst before trim over its seeds is 8.5 to 10.0 mV), then estimates the error rate at 43 um. A distance where training did not end done, with fail clear and every lane's bits matching, prints level 0 and 4,001 word clocks. `logic` runs 59 cases of the logic on the model, each on three fixed seeds, among them a comparator beyond the trim range, stuck lanes, a clock that never starts, the eye at every code, face-down dies, random divider states and a time-out in every step. `lane` characterises, trains at its own distance and corner, and runs the transistor lane on the codes that the logic found.
 
