@@ -2123,6 +2123,14 @@ Flow at its time-out on a slower host
    of the core in padded cells). The flow's own work is bounded by its count of router passes, so the
    bench's time-out only has to cover the host, and it is now 60 minutes.
 
+   In the whole run of commit 207bd40 on that host the flow bench took 2,934 s in ``spec``, and the
+   ``floorplan_small`` fault's flow ran alone on four threads: synthesis through the clock tree 8.6
+   minutes, global routing 501 s, the detailed router's pin access 6.5 minutes and passes of 12.6, 12.1
+   and 9.8 minutes that left 7,993, 962 and 685 violations. The sign-off command gives a fault's own run
+   60 minutes whatever the bench's time-out, and stopped it in the fourth pass, so that fault was not
+   caught and the run took 7,464 s. On that host the fault needs a shorter route step, which is not made
+   yet.
+
 Review plots
 ------------
 
