@@ -171,11 +171,8 @@ def build_binary(tables, work, prefix="verilator"):
     binary = objects / "Vtb_logic"
     binary.unlink(missing_ok=True)
     version = run(["verilator", "--version"], prefix, echo=False).strip()
-    try:
-        key = cache.build_key([version, *VERILATOR_FLAGS, tables.name, cache.without_comments(tables.read_text())],
-                              [*sources, MODEL, BENCH], folders=("rtl", "model/sv", "benches/logic"))
-    except cache.CacheError as error:
-        raise BenchError(f"{prefix}: no cache key: {error}") from None
+    key = cache.build_key([version, *VERILATOR_FLAGS, tables.name, cache.without_comments(tables.read_text())],
+                          ("rtl", "model/sv", "benches/logic"))
     with cache.entry("verilator", key) as entry:
         if cache.complete(entry):
             # Take the binary of an earlier point with the same key

@@ -89,20 +89,21 @@ def test_missing_inputs_fail(tmp_path):
 
 
 def test_comments_do_not_move_a_build(tmp_path):
-    source = tmp_path / "logic.sv"
+    (tmp_path / "rtl").mkdir()
+    source = tmp_path / "rtl" / "logic.sv"
     source.write_text("module a; endmodule\n")
     first = "// from /run/one\nlocalparam real A = 1.0;\n"
     second = "  // from /run/two\nlocalparam real A = 1.0;\n"
     assert cache.without_comments(first) == cache.without_comments(second) == "localparam real A = 1.0;"
-    assert cache.build_key([cache.without_comments(first)], [source]) == \
-        cache.build_key([cache.without_comments(second)], [source])
-    assert cache.build_key(["localparam real A = 1.5;"], [source]) != \
-        cache.build_key(["localparam real A = 1.0;"], [source])
-    before = cache.build_key(["x"], [source])
+    assert cache.build_key([cache.without_comments(first)], ["rtl"], tmp_path) == \
+        cache.build_key([cache.without_comments(second)], ["rtl"], tmp_path)
+    assert cache.build_key(["localparam real A = 1.5;"], ["rtl"], tmp_path) != \
+        cache.build_key(["localparam real A = 1.0;"], ["rtl"], tmp_path)
+    before = cache.build_key(["x"], ["rtl"], tmp_path)
     source.write_text("module b; endmodule\n")
-    assert cache.build_key(["x"], [source]) != before
-    with pytest.raises(cache.CacheError):
-        cache.build_key(["x"], [tmp_path / "missing.sv"])
+    assert cache.build_key(["x"], ["rtl"], tmp_path) != before
+    (tmp_path / "rtl" / "extra.sv").write_text("module c; endmodule\n")
+    assert cache.build_key(["x"], ["rtl"], tmp_path) != before
 
 
 def test_an_entry_is_complete_only_when_stored(tmp_path):

@@ -110,14 +110,12 @@ def without_comments(text):
     return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("//"))
 
 
-def build_key(parts, files, root=ROOT, folders=()):
-    """Key of a build: its words, the content of its files and of every file under its folders."""
+def build_key(parts, folders, root=ROOT):
+    """Key of a build: its words and every file under its folders."""
     digest = hashlib.sha256()
     for part in parts:
         digest.update(str(part).encode())
         digest.update(b"\0")
-    for path in files:
-        digest.update(hashlib.sha256(_file(path)).digest())
     digest.update(tree_digest(root, folders).encode())
     return digest.hexdigest()[:24]
 

@@ -7,11 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tools import cache
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from tools import cache  # noqa: E402
-
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
 
 running = set()
