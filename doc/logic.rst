@@ -338,10 +338,10 @@ forwarded clock gives at 8 Gb/s. The 16 Gb/s stretch rate is not timed. The scri
 ``make lvs``, which fails as installed.
 
 The core is sized for 40% utilization with a placement density of 0.60. The detailed router stops after
-seven passes (``DETAILED_ROUTE_END_ITERATION = 6``), so that a floorplan that can't be routed still ends
-with its violations counted. The flow's antenna
-repair is skipped because the platform has no diode cell, and the routed design is still checked for
-antennas. The script fails when a step fails or when one of the flow's reports is missing or can't be read.
+four passes (``-droute_end_iter 3`` in ``DETAILED_ROUTE_ARGS``), where the working floorplan is clean, so that
+a floorplan that can't be routed still ends with its violations counted. It takes the pin access points that
+global routing found (``-no_pin_access``). The flow's antenna repair is skipped because the platform has
+no diode cell, and the routed design is still checked for antennas. The script fails when a step fails or when one of the flow's reports is missing or can't be read.
 
 ==============================================  ================  ================
 Figure                                          Slow corner       Fast corner

@@ -37,10 +37,12 @@ export SETUP_SLACK_MARGIN = 20
 # Let global routing end with overflow, so that the detailed router counts what does not fit instead of the
 # flow stopping ahead of it.
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -verbose -allow_congestion
-# Stop the detailed router after its iteration 6 (seven passes), where the working floorplan is clean after
-# four, so that a congested floorplan ends its run with its violations counted instead of spending hours on
-# them.
-export DETAILED_ROUTE_END_ITERATION = 6
+# Stop the detailed router after its iteration 3 (four passes), where the working floorplan is clean, so that
+# a congested floorplan ends its run with its violations counted instead of spending hours on them. The
+# router takes the access points that global routing found instead of finding them again, which took about
+# two minutes of four threads and gave the same violation count after each pass. These arguments replace the
+# flow's own, which on this platform add only a report of the violations at iteration 5, after the last pass.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 3 -verbose 1 -no_pin_access
 
 # Antennas
 # The platform has no diode cell, so the antenna repair passes can't change anything and only rerun the

@@ -159,6 +159,10 @@ def test_fault_patch_applies_to_a_copy(tmp_path, name, utilization, density):
 
 def test_detailed_router_stops_after_a_count_of_passes():
     text = (ROOT / "flow" / "config.mk").read_text()
-    match = re.search(r"^export DETAILED_ROUTE_END_ITERATION = (\d+)$", text, re.MULTILINE)
+    match = re.search(r"^export DETAILED_ROUTE_ARGS = (.*)$", text, re.MULTILINE)
     assert match
-    assert 4 < int(match.group(1)) <= 8
+    arguments = match.group(1).split()
+    assert 3 <= int(arguments[arguments.index("-droute_end_iter") + 1]) <= 8
+    # The bench reads the violation count that the router prints after each pass
+    assert arguments[arguments.index("-verbose") + 1] == "1"
+    assert "DETAILED_ROUTE_END_ITERATION" not in text
