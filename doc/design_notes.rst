@@ -2131,6 +2131,32 @@ Flow at its time-out on a slower host
    caught and the run took 7,464 s. On that host the fault needs a shorter route step, which is not made
    yet.
 
+Pin access once and four router passes
+   The flow found the pins' access points twice, once in the global route step and again at the start of
+   the detailed router. With ``-no_pin_access`` the detailed router takes the points that global routing
+   stored. Run from the global route of the working floorplan (commit c97ca59), its first pass left the
+   same 6,043 violations as with its own pin access, which had taken 118 s and 7.9 CPU minutes. The
+   detailed router now also stops after four passes (``-droute_end_iter 3``) instead of seven, since the
+   working floorplan is clean after four. The planted 85% core then ends with 15 violations instead of 2.
+   Its run with both changes (commit c97ca59 with ``tests/faults/floorplan_small.patch``, four threads,
+   beside a second flow run for its first 24 minutes) left 7,993, 962, 685 and 15 violations in passes of
+   6.4, 7.6, 5.3 and 3.2 minutes, with the same slacks as before. It took 2,066 s and 111.2 CPU minutes,
+   260 s of them in global routing (203 s in pin access) and 1,361 s in the detailed router.
+
+   Two other changes were run and not kept. The area script of ABC gave 23,835 cells against 22,953. A
+   core for 30% utilization at a density of 0.35 left 4,878 and 380 violations after two passes, against
+   6,043 and 475, so the working floorplan can't be routed clean in fewer passes, and the router's limit
+   can't go lower. The two changes save the detailed router's pin access (6.5 minutes of the planted
+   core's run on the slower host in the whole run of 207bd40) and its last three passes, while its first
+   three passes there took 34.5 minutes, so that run is still close to the sign-off command's 60 minutes
+   for a fault's run on that host.
+
+   The whole run of commit f3d7df4 (a clean clone, an empty HOME, 8 cores, no other job, on a host that was
+   not timed against the slower one) ended ``SIGNOFF OPEN`` after 5,285 s. The flow bench took 2,295 s and
+   92.7 CPU minutes in ``spec``, with the same four counts and slacks as before, and was the last job of
+   that check, which took 2,865 s. The ``floorplan_small`` fault's flow took 2,128 s and 114.2 CPU minutes
+   and left 15 violations, so the fault was caught. No whole run of it was made on the slower host.
+
 Review plots
 ------------
 
