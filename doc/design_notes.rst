@@ -2059,10 +2059,10 @@ Routed on four threads
    in the eight generators, 1,027 in ``rx_gearbox`` and 480 in the top. The detailed router's first two
    passes are more than half of the route step, and the aim of about 20 minutes is missed by about five.
    The flow's antenna repair is skipped, because ASAP7 has no diode cell and the repair could only rerun
-   the routers, and ``check_antennas`` still reports on the routed design. The detailed router stops after
-   seven passes (``DETAILED_ROUTE_END_ITERATION = 6``), where the working floorplan is clean after four.
-   This run was made with the limit at 8, which it never reached, so the lower limit leaves its result as it
-   is.
+   the routers, and ``check_antennas`` still reports on the routed design. The detailed router then
+   stopped after seven passes (``DETAILED_ROUTE_END_ITERATION = 6``), and the working floorplan was clean
+   after four. This run was made with the limit at 8, which it never reached, so the lower limit left its
+   result as it was.
 
 Small floorplan at 80% routes clean
    With the resized logic, the planted fault's core at 80% utilization and a density of 0.90 no longer
@@ -2145,8 +2145,7 @@ Pin access once and four router passes
 
    Two other changes were run and not kept. The area script of ABC gave 23,835 cells against 22,953. A
    core for 30% utilization at a density of 0.35 left 4,878 and 380 violations after two passes, against
-   6,043 and 475, so the working floorplan can't be routed clean in fewer passes, and the router's limit
-   can't go lower. The two changes save the detailed router's pin access (6.5 minutes of the planted
+   6,043 and 475, so it was not clean after two passes either, and the router's limit stays at four. The two changes save the detailed router's pin access (6.5 minutes of the planted
    core's run on the slower host in the whole run of 207bd40) and its last three passes, while its first
    three passes there took 34.5 minutes, so that run is still close to the sign-off command's 60 minutes
    for a fault's run on that host.

@@ -341,7 +341,8 @@ The core is sized for 40% utilization with a placement density of 0.60. The deta
 four passes (``-droute_end_iter 3`` in ``DETAILED_ROUTE_ARGS``), where the working floorplan is clean, so that
 a floorplan that can't be routed still ends with its violations counted. It takes the pin access points that
 global routing found (``-no_pin_access``). The flow's antenna repair is skipped because the platform has
-no diode cell, and the routed design is still checked for antennas. The script fails when a step fails or when one of the flow's reports is missing or can't be read.
+no diode cell, and the routed design is still checked for antennas. The script fails when a step fails or
+when one of the flow's reports is missing or can't be read.
 
 ==============================================  ================  ================
 Figure                                          Slow corner       Fast corner

@@ -24,7 +24,7 @@ The comparator now has a degenerated linear stage ahead of its hysteresis latch 
 
 Lane figures are from ngspice on the xschem netlists with estimated wire loads (schematic), victim D2 with D1 and D3 of the other group and D4 beside the clock coil as aggressors, each timed by its own serialiser's delay measured at the corner, 8 Gb/s, 128 PRBS7 bits, on the trims, levels and phase code that the logic trained on the model at the same corner and distance. At ss the victim's comparator, bias and samplers carry the offset bench's worst seed. Training and error-rate figures come from the real-number model, whose tables the same bench characterised from the transistor blocks at that corner. The flow's figures come from the stock OpenROAD flow on the logic. No figure comes from a layout of the analog blocks: the slice has none.
 
-Every figure below comes from the local whole sign-off run of commit 5e94cd8 (`bash .ci/run` on a clean clone with an empty HOME). Every row figure of that run equals the one that the run of commit 00a2bde gave, where both ran; the flow and the 15 um energy point entered the configuration between them. At 15 um the training fails in its framing step, and the lane runs on the codes it left.
+Every figure below comes from the local whole sign-off run of commit 5e94cd8 (`bash .ci/run` on a clean clone with an empty HOME). The whole runs of commits f3d7df4 and e600e0e gave the same figures, as far as their values were compared with this table. Every row figure of that run equals the one that the run of commit 00a2bde gave, where both ran; the flow and the 15 um energy point entered the configuration between them. At 15 um the training fails in its framing step, and the lane runs on the codes it left.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
